@@ -1,0 +1,43 @@
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+CONFIG := signoff/strobe_dll.toml
+CORNER ?= tt_0p70v_25c
+BENCH ?= line
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all setup loop behavioural bench test pytest signoff plots clean
+
+all: setup loop plots
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+loop: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+behavioural: setup
+	$(PYTHON) -m strobe_dll.loop --behavioural build/behavioural
+
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+plots: setup
+	$(PYTHON) -m strobe_dll.plots build/signoff/strobe_dll.sim.loop doc/plots
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+test: pytest signoff
+
+clean:
+	rm -rf build

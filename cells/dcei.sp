@@ -1,0 +1,78 @@
+.subckt dcei_leg a b w y ntail ptail vdd vss
+Nwp wb w vdd vdd pmos_rvt nfin=1 $ static select
+Nwn wb w vss vss nmos_rvt nfin=1 $ static select
+
+* pull-down from the selected input
+Nsa y wb na vss nmos_slvt nfin=4 $ matching
+Nia na a ntail vss nmos_slvt nfin=4 $ matching
+Nsb y w nb vss nmos_slvt nfin=4 $ matching
+Nib nb b ntail vss nmos_slvt nfin=4 $ matching
+
+* pull-up from the selected input
+Nqa y w pa vdd pmos_slvt nfin=4 $ matching
+Nja pa a ptail vdd pmos_slvt nfin=4 $ matching
+Nqb y wb pb vdd pmos_slvt nfin=4 $ matching
+Njb pb b ptail vdd pmos_slvt nfin=4 $ matching
+
+Cw1 wb vss {cwire}
+Cw2 na vss {cwire}
+Cw3 nb vss {cwire}
+Cw4 pa vss {cwire}
+Cw5 pb vss {cwire}
+.ends
+
+.subckt dcei a b w0 w1 w2 w3 w4 w5 w6 w7 y vdd vss
+* unit legs
+X0 a b w0 y ntail ptail vdd vss dcei_leg
+X1 a b w1 y ntail ptail vdd vss dcei_leg
+X2 a b w2 y ntail ptail vdd vss dcei_leg
+X3 a b w3 y ntail ptail vdd vss dcei_leg
+X4 a b w4 y ntail ptail vdd vss dcei_leg
+X5 a b w5 y ntail ptail vdd vss dcei_leg
+X6 a b w6 y ntail ptail vdd vss dcei_leg
+X7 a b w7 y ntail ptail vdd vss dcei_leg
+Cy y vss {4f*cscale} $ interpolation time constant, linear to about 30 ps spacing at tt
+
+* leg arming
+Nrn ntail rb vss vss nmos_slvt nfin=32 $ shared by eight legs, drop independent of weight
+Nrp ptail rb vdd vdd pmos_slvt nfin=32 $ shared by eight legs, drop independent of weight
+
+* common stacks
+Ncp1 y a cp vdd pmos_slvt nfin=2 $ holds y between edges, small so the pair spans one tap spacing
+Ncp2 cp b vdd vdd pmos_slvt nfin=2 $ holds y between edges
+Ncn1 y a cn vss nmos_slvt nfin=2 $ holds y between edges, small so the pair spans one tap spacing
+Ncn2 cn b vss vss nmos_slvt nfin=2 $ holds y between edges
+
+* retention cell
+* y joins a and b here, so rb flips only once y has finished its edge. With a and b alone, rb could
+* disarm the legs in the middle of an edge whose weight sits on the late input.
+Nyp yb y vdd vdd pmos_slvt nfin=1 $ light load on y
+Nyn yb y vss vss nmos_slvt nfin=1 $ light load on y
+Nep1 e1 a vdd vdd pmos_slvt nfin=2
+Nep2 e2 b e1 vdd pmos_slvt nfin=2
+Nep3 rb yb e2 vdd pmos_slvt nfin=2
+Nen3 rb yb e3 vss nmos_slvt nfin=2
+Nen2 e3 b e4 vss nmos_slvt nfin=2
+Nen1 e4 a vss vss nmos_slvt nfin=2
+Nkp keep rb vdd vdd pmos_slvt nfin=1
+Nkn keep rb vss vss nmos_slvt nfin=1
+Nfp1 f1 keep vdd vdd pmos_rvt nfin=1 $ weak keeper
+Nfp2 rb vss f1 vdd pmos_rvt nfin=1 $ weak keeper
+Nfn2 rb vdd f2 vss nmos_rvt nfin=1 $ weak keeper
+Nfn1 f2 keep vss vss nmos_rvt nfin=1 $ weak keeper
+
+Cw1 y vss {cwire}
+Cw2 ntail vss {cwire}
+Cw3 ptail vss {cwire}
+Cw4 cp vss {cwire}
+Cw5 cn vss {cwire}
+Cw6 yb vss {cwire}
+Cw7 rb vss {cwire}
+Cw8 keep vss {cwire}
+Cw9 e1 vss {cwire}
+Cw10 e2 vss {cwire}
+Cw11 e3 vss {cwire}
+Cw12 e4 vss {cwire}
+Cw13 f1 vss {cwire}
+Cw14 f2 vss {cwire}
+.ends

@@ -1,0 +1,215 @@
+.subckt div8 wck rst_n stby acq uclk en_m hold_m en_s sel ld vdd vss
+
+* local clock and reset
+Np1 ck_b wck vdd vdd pmos_lvt nfin=3 $ drives 22 transmission gates and the ck inverter
+Nn1 ck_b wck vss vss nmos_lvt nfin=3
+Np2 ck ck_b vdd vdd pmos_lvt nfin=3 $ drives 22 transmission gates
+Nn2 ck ck_b vss vss nmos_lvt nfin=3
+Np3 rst rst_n vdd vdd pmos_lvt nfin=1
+Nn3 rst rst_n vss vss nmos_lvt nfin=1
+
+* johnson counter
+Xcount0 q3_b ck ck_b rst_n rst q0 q0_b vdd vss div8_flop
+Xcount1 q0 ck ck_b rst_n rst q1 q1_b vdd vss div8_flop
+Xcount2 q1 ck ck_b rst_n rst q2 q2_b vdd vss div8_flop
+Xcount3 q2 ck ck_b rst_n rst q3 q3_b vdd vss div8_flop
+
+* mode, taken in cycle 4
+* acq and stby change just after uclk rises, so holding the latches open in cycle 4 alone leaves four cycles of margin on each side.
+Xacq acq cycle4_b ld rst_n acq_r_b acq_r vdd vss div8_latch_set
+Xstby stby cycle4_b ld rst_n stby_r_b stby_r vdd vss div8_latch_set
+Np4 acq_x acq_r_b vdd vdd pmos_lvt nfin=1
+Np5 acq_on stby_r acq_x vdd pmos_lvt nfin=1
+Nn4 acq_on acq_r_b vss vss nmos_lvt nfin=1
+Nn5 acq_on stby_r vss vss nmos_lvt nfin=1
+Np6 track_x acq_r vdd vdd pmos_lvt nfin=1
+Np7 track_on stby_r track_x vdd pmos_lvt nfin=1
+Nn6 track_on acq_r vss vss nmos_lvt nfin=1
+Nn7 track_on stby_r vss vss nmos_lvt nfin=1
+
+* master gate, open in cycle 0 when acquiring
+Np8 cycle0_b q0 vdd vdd pmos_lvt nfin=1
+Np9 cycle0_b q1_b vdd vdd pmos_lvt nfin=1
+Nn8 cycle0_b q0 cycle0_x vss nmos_lvt nfin=1
+Nn9 cycle0_x q1_b vss vss nmos_lvt nfin=1
+Np10 open_m acq_r vdd vdd pmos_lvt nfin=1
+Np11 open_m cycle0_b vdd vdd pmos_lvt nfin=1
+Nn10 open_m acq_r open_x vss nmos_lvt nfin=1
+Nn11 open_x cycle0_b vss vss nmos_lvt nfin=1
+Np12 en_m_d_b stby_r_b vdd vdd pmos_lvt nfin=1
+Np13 en_m_d_b open_m vdd vdd pmos_lvt nfin=1
+Nn12 en_m_d_b stby_r_b en_m_x vss nmos_lvt nfin=1
+Nn13 en_m_x open_m vss vss nmos_lvt nfin=1
+Xen_m en_m_d_b ck ck_b rst_n en_m en_m_b vdd vss div8_latch_set
+
+* slave gate
+Xen_s stby_r ck ck_b rst_n en_s en_s_b vdd vss div8_latch_set
+
+* master hold, cycles 1 to 4 when acquiring
+Np14 cycle4_b q1 vdd vdd pmos_lvt nfin=1
+Np15 cycle4_b q0_b vdd vdd pmos_lvt nfin=1
+Nn14 cycle4_b q1 cycle4_x vss nmos_lvt nfin=1
+Nn15 cycle4_x q0_b vss vss nmos_lvt nfin=1
+Np16 hold_d_b acq_on vdd vdd pmos_lvt nfin=1
+Np17 hold_d_b cycle4_b vdd vdd pmos_lvt nfin=1
+Nn16 hold_d_b acq_on hold_x vss nmos_lvt nfin=1
+Nn17 hold_x cycle4_b vss vss nmos_lvt nfin=1
+Xhold hold_d_b ck ck_b rst hold_on hold_on_b vdd vss div8_latch_clear
+Np18 hold_y q1_b vdd vdd pmos_lvt nfin=2
+Np19 hold_m hold_on_b hold_y vdd pmos_lvt nfin=2
+Nn18 hold_m q1_b vss vss nmos_lvt nfin=1
+Nn19 hold_m hold_on_b vss vss nmos_lvt nfin=1
+
+* detector select, cycle 6 tracking or cycle 2 acquiring
+Np20 sel6_b track_on vdd vdd pmos_lvt nfin=1
+Np21 sel6_b q3 vdd vdd pmos_lvt nfin=1
+Np22 sel6_b q2_b vdd vdd pmos_lvt nfin=1
+Nn20 sel6_b track_on sel6_x vss nmos_lvt nfin=1
+Nn21 sel6_x q3 sel6_y vss nmos_lvt nfin=1
+Nn22 sel6_y q2_b vss vss nmos_lvt nfin=1
+Np23 sel2_b acq_on vdd vdd pmos_lvt nfin=1
+Np24 sel2_b q2 vdd vdd pmos_lvt nfin=1
+Np25 sel2_b q3_b vdd vdd pmos_lvt nfin=1
+Nn23 sel2_b acq_on sel2_x vss nmos_lvt nfin=1
+Nn24 sel2_x q2 sel2_y vss nmos_lvt nfin=1
+Nn25 sel2_y q3_b vss vss nmos_lvt nfin=1
+Np26 sel sel6_b vdd vdd pmos_lvt nfin=1
+Np27 sel sel2_b vdd vdd pmos_lvt nfin=1
+Nn26 sel sel6_b sel_x vss nmos_lvt nfin=1
+Nn27 sel_x sel2_b vss vss nmos_lvt nfin=1
+
+* register load, cycle 4
+Np28 ld_x q1_b vdd vdd pmos_lvt nfin=2
+Np29 ld q0 ld_x vdd pmos_lvt nfin=2
+Nn28 ld q1_b vss vss nmos_lvt nfin=1
+Nn29 ld q0 vss vss nmos_lvt nfin=1
+
+* update clock
+Np30 uclk q0_b vdd vdd pmos_lvt nfin=2
+Nn30 uclk q0_b vss vss nmos_lvt nfin=2
+
+Cw1 ck_b vss {cwire}
+Cw2 ck vss {cwire}
+Cw3 rst vss {cwire}
+Cw4 q0 vss {cwire}
+Cw5 q0_b vss {cwire}
+Cw6 q1 vss {cwire}
+Cw7 q1_b vss {cwire}
+Cw8 q2 vss {cwire}
+Cw9 q2_b vss {cwire}
+Cw10 q3 vss {cwire}
+Cw11 q3_b vss {cwire}
+Cw12 acq_r vss {cwire}
+Cw13 acq_r_b vss {cwire}
+Cw14 stby_r vss {cwire}
+Cw15 stby_r_b vss {cwire}
+Cw16 acq_x vss {cwire}
+Cw17 acq_on vss {cwire}
+Cw18 track_x vss {cwire}
+Cw19 track_on vss {cwire}
+Cw20 cycle0_b vss {cwire}
+Cw21 cycle0_x vss {cwire}
+Cw22 open_m vss {cwire}
+Cw23 open_x vss {cwire}
+Cw24 en_m_d_b vss {cwire}
+Cw25 en_m_x vss {cwire}
+Cw26 en_m vss {cwire}
+Cw27 en_m_b vss {cwire}
+Cw28 en_s vss {cwire}
+Cw29 en_s_b vss {cwire}
+Cw30 cycle4_b vss {cwire}
+Cw31 cycle4_x vss {cwire}
+Cw32 hold_d_b vss {cwire}
+Cw33 hold_x vss {cwire}
+Cw34 hold_on vss {cwire}
+Cw35 hold_on_b vss {cwire}
+Cw36 hold_y vss {cwire}
+Cw37 hold_m vss {cwire}
+Cw38 sel6_b vss {cwire}
+Cw39 sel6_x vss {cwire}
+Cw40 sel6_y vss {cwire}
+Cw41 sel2_b vss {cwire}
+Cw42 sel2_x vss {cwire}
+Cw43 sel2_y vss {cwire}
+Cw44 sel vss {cwire}
+Cw45 sel_x vss {cwire}
+Cw46 ld_x vss {cwire}
+Cw47 ld vss {cwire}
+Cw48 uclk vss {cwire}
+.ends
+
+.subckt div8_flop d ck ck_b rst_n rst q q_b vdd vss
+
+* master, open while ck is low
+Nn1 master ck_b d vss nmos_lvt nfin=1
+Np1 master ck d vdd pmos_lvt nfin=1
+Np2 master_b master vdd vdd pmos_lvt nfin=1
+Np3 master_b rst_n vdd vdd pmos_lvt nfin=1
+Nn2 master_b master master_x vss nmos_lvt nfin=1
+Nn3 master_x rst_n vss vss nmos_lvt nfin=1
+Np4 master_f master_b vdd vdd pmos_lvt nfin=1
+Nn4 master_f master_b vss vss nmos_lvt nfin=1
+Nn5 master ck master_f vss nmos_lvt nfin=1
+Np5 master ck_b master_f vdd pmos_lvt nfin=1
+
+* slave, open while ck is high
+Nn6 slave ck master_b vss nmos_lvt nfin=1
+Np6 slave ck_b master_b vdd pmos_lvt nfin=1
+Np7 slave_x rst vdd vdd pmos_lvt nfin=1
+Np8 q slave slave_x vdd pmos_lvt nfin=1
+Nn7 q slave vss vss nmos_lvt nfin=1
+Nn8 q rst vss vss nmos_lvt nfin=1
+Np9 q_b q vdd vdd pmos_lvt nfin=1
+Nn9 q_b q vss vss nmos_lvt nfin=1
+Nn10 slave ck_b q_b vss nmos_lvt nfin=1
+Np10 slave ck q_b vdd pmos_lvt nfin=1
+
+Cw1 master vss {cwire}
+Cw2 master_b vss {cwire}
+Cw3 master_x vss {cwire}
+Cw4 master_f vss {cwire}
+Cw5 slave vss {cwire}
+Cw6 slave_x vss {cwire}
+Cw7 q vss {cwire}
+Cw8 q_b vss {cwire}
+.ends
+
+.subckt div8_latch_set d_b ck ck_b rst_n q q_b vdd vss
+
+* open while ck is low
+Nn1 hold d_b ck_b vss nmos_lvt nfin=1
+Np1 hold d_b ck vdd pmos_lvt nfin=1
+Np2 q hold vdd vdd pmos_lvt nfin=2 $ drives an entry gate input
+Np3 q rst_n vdd vdd pmos_lvt nfin=2
+Nn2 q hold q_x vss nmos_lvt nfin=2
+Nn3 q_x rst_n vss vss nmos_lvt nfin=2
+Np4 q_b q vdd vdd pmos_lvt nfin=1
+Nn4 q_b q vss vss nmos_lvt nfin=1
+Nn5 hold ck q_b vss nmos_lvt nfin=1
+Np5 hold ck_b q_b vdd pmos_lvt nfin=1
+
+Cw1 hold vss {cwire}
+Cw2 q vss {cwire}
+Cw3 q_x vss {cwire}
+Cw4 q_b vss {cwire}
+.ends
+
+.subckt div8_latch_clear d_b ck ck_b rst q q_b vdd vss
+
+* open while ck is low
+Nn1 hold d_b ck_b vss nmos_lvt nfin=1
+Np1 hold d_b ck vdd pmos_lvt nfin=1
+Np2 q_x rst vdd vdd pmos_lvt nfin=1
+Np3 q hold q_x vdd pmos_lvt nfin=1
+Nn2 q hold vss vss nmos_lvt nfin=1
+Nn3 q rst vss vss nmos_lvt nfin=1
+Np4 q_b q vdd vdd pmos_lvt nfin=1
+Nn4 q_b q vss vss nmos_lvt nfin=1
+Nn5 hold ck q_b vss nmos_lvt nfin=1
+Np5 hold ck_b q_b vdd pmos_lvt nfin=1
+
+Cw1 hold vss {cwire}
+Cw2 q vss {cwire}
+Cw3 q_x vss {cwire}
+Cw4 q_b vss {cwire}
+.ends

@@ -1,0 +1,240 @@
+"""Bang-bang detector bench: decision threshold in tracking and in acquisition, and the time to resolve."""
+
+import resource
+import sys
+
+import numpy as np
+
+from strobe_dll import measure, spice
+
+CYCLES = 8
+EDGE = 17e-12
+SELECT_DELAY = 20e-12
+TRACKING_CYCLE = 6
+ACQUISITION_CYCLE = 2
+HIGH_CYCLES = 3.5
+COARSE = np.arange(-12, 12.5, 4) * 1e-12
+# the stand-in strobe driver delays fb by about 27 ps at tt, so its source is launched that much earlier
+DRIVER_LEAD = -27e-12
+FINE_STEP = 0.25e-12
+GUARD = 6e-12
+RESOLVE_SKEW = 1e-12
+PROBES = ["wck", "fb_line", "ref", "fb", "up", "xdetector.hold"]
+
+
+def interleave(skews):
+    """Skews ordered from both ends inwards, so neighbouring updates mostly fall on opposite sides."""
+    ordered = sorted(skews)
+    picked = []
+    while ordered:
+        picked.append(ordered.pop(0))
+        if ordered:
+            picked.append(ordered.pop())
+    return picked
+
+
+def threshold(skews, decisions):
+    """Skew at which the decision turns from up (fb early) to down, halfway between the two nearest skews."""
+    skews = np.asarray(skews, dtype=float)
+    decisions = np.asarray(decisions)
+    if skews.size != decisions.size or skews.size < 2:
+        raise ValueError(f"{skews.size} skews against {decisions.size} decisions")
+    if not np.all(np.isfinite(skews)):
+        raise ValueError("a skew is NaN or infinite")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("a decision is neither 0 nor 1")
+    order = np.argsort(skews)
+    skews, decisions = skews[order], decisions[order]
+    if decisions[0] != 1 or decisions[-1] != 0:
+        raise ValueError("the skews do not bracket the threshold")
+    flip = int(np.argmin(decisions))
+    if np.any(decisions[flip:] == 1):
+        raise ValueError("the decision is not monotonic in skew")
+    return 0.5 * (skews[flip - 1] + skews[flip])
+
+
+def edge_times(period, cycles):
+    """Midpoint times of the WCK source's rising edges."""
+    return period / 4 + EDGE / 2 + period * np.arange(cycles + 1)
+
+
+def pwl(name, plus, minus, points):
+    body = " ".join(f"{time:.6g} {level}" for time, level in points)
+    return f"{name} {plus} {minus} pwl({body})"
+
+
+def pulse(start, stop, low, high):
+    """Points of one pulse whose edges cross midway at start and stop."""
+    return [(start - EDGE / 2, low), (start + EDGE / 2, high), (stop - EDGE / 2, high), (stop + EDGE / 2, low)]
+
+
+def deck(env, mode, skews):
+    """One update of eight WCK cycles for every skew. The fb source is inverted by the stand-in strobe driver."""
+    period = env.period
+    cycles = CYCLES * len(skews)
+    edges = edge_times(period, cycles)
+    chosen = TRACKING_CYCLE if mode == "tracking" else ACQUISITION_CYCLE
+
+    vdd = env.vdd
+    fb_points = [(0, vdd)]
+    sel_points = [(0, 0)]
+    for update, skew in enumerate(skews):
+        first = update * CYCLES
+        if mode == "tracking":
+            for cycle in range(first, first + CYCLES):
+                fb_points += pulse(edges[cycle] + skew, edges[cycle] + skew + period / 2, vdd, 0)
+        else:
+            rise = edges[first + ACQUISITION_CYCLE] + skew
+            fb_points += pulse(rise, rise + HIGH_CYCLES * period, vdd, 0)
+        sel_points += pulse(edges[first + chosen] + SELECT_DELAY,
+                            edges[first + chosen + 1] + SELECT_DELAY, 0, vdd)
+
+    stop = edges[cycles] - EDGE
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vwck wck_source 0 pulse(0 {{vdd}} {period / 4:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} "
+        f"{period:.6g})",
+        "Rwck wck_source wck {200*rscale}",
+        "Xreference wck ref vdd 0 ckbuf",
+        "",
+        "* stand-in for the master strobe_buf and its 20 fF",
+        pwl("Vfb", "fb_source", "0", fb_points),
+        "Rfb fb_source fb_gate {200*rscale}",
+        "Nfbp fb_line fb_gate vdd vdd pmos_slvt nfin=8",
+        "Nfbn fb_line fb_gate 0 0 nmos_slvt nfin=8",
+        "Cstrobe fb_line 0 {20f*cscale}",
+        "Xfeedback fb_line fb vdd 0 ckbuf",
+        "",
+        pwl("Vsel", "sel_source", "0", sel_points),
+        "Rsel sel_source sel {200*rscale}",
+        "Xdetector ref fb wck sel up vdd 0 bbpd",
+        "",
+        "* logic input pin and its wire",
+        "Cup up 0 {1f*cscale}",
+        "",
+        ".option method=trap",
+        f".tran 1p {stop:.6g} 0 1p",
+        spice.control(spice.wrdata_line("detector.txt", [f"v({name})" for name in PROBES])),
+    ]
+    return "\n".join(lines)
+
+
+def simulate(env, name, mode, skews):
+    run = spice.run(env, name, deck(env, mode, skews))
+    table = run.table("detector.txt", [f"v({name})" for name in PROBES])
+    return {name.removeprefix("v(").removesuffix(")"): values for name, values in table.items()}
+
+
+def nearest(times, when):
+    index = np.argmin(np.abs(times - when))
+    return times[index]
+
+
+def decisions(table, mode, count, period, vdd):
+    """Skew at the buffer inputs and at the detector pins, and the decision, for every update."""
+    time = table["time"]
+    level = vdd / 2
+    wck = measure.crossings(time, table["wck"], level, "rise")
+    fb_line = measure.crossings(time, table["fb_line"], level, "rise")
+    ref = measure.crossings(time, table["ref"], level, "rise")
+    fb = measure.crossings(time, table["fb"], level, "rise")
+    up_edges = np.sort(np.concatenate([measure.crossings(time, table["up"], level, edge)
+                                       for edge in ("rise", "fall")]))
+    chosen = TRACKING_CYCLE if mode == "tracking" else ACQUISITION_CYCLE
+    if wck.size < count * CYCLES:
+        raise spice.SimulationError(f"{mode}: {wck.size} WCK edges for {count} updates")
+
+    found = []
+    for update in range(count):
+        edge = wck[update * CYCLES + chosen]
+        sampled = edge + period / 2
+        moves = [change for change in up_edges if edge < change < edge + period * CYCLES - period / 2]
+        if any(not sampled < change < sampled + period / 4 for change in moves):
+            raise spice.SimulationError(f"{mode}: up moved outside its retiming edge in update {update}")
+        end = edge + (CYCLES - chosen) * period - period / 4
+        decision = int(np.interp(end, time, table["up"]) > level)
+        input_skew = nearest(fb_line, edge) - edge
+        reference_pin = nearest(ref, edge)
+        found.append((input_skew, nearest(fb, reference_pin) - reference_pin, decision))
+    return found
+
+
+def resolve_time(table, period, vdd, updates):
+    """Reference pin rising to the hold latch output crossing midway, for updates that flip the latch."""
+    time = table["time"]
+    level = vdd / 2
+    ref = measure.crossings(time, table["ref"], level, "rise")
+    hold = np.sort(np.concatenate([measure.crossings(time, table["xdetector.hold"], level, edge)
+                                   for edge in ("rise", "fall")]))
+    times = []
+    for update in updates:
+        start = ref[ref > period * (update * CYCLES)][0]
+        after = hold[(hold > start) & (hold < start + period)]
+        if after.size == 0:
+            raise spice.SimulationError(f"the hold latch did not flip in update {update}")
+        times.append(after[0] - start)
+    return max(times)
+
+
+def sweep(env, name, mode, skews):
+    table = simulate(env, name, mode, interleave(skews))
+    return decisions(table, mode, len(skews), env.period, env.vdd)
+
+
+def bracket(found):
+    """The nearest skews either side of the flip, at the buffer inputs."""
+    early = max(skew for skew, _, decision in found if decision == 1)
+    late = min(skew for skew, _, decision in found if decision == 0)
+    return early, late
+
+
+def refine(env, mode, found, shift):
+    """Three more skews inside the bracket a run until it is no wider than one fine step."""
+    rounds = 0
+    while np.subtract(*reversed(bracket(found))) > 1.01 * FINE_STEP:
+        early, late = bracket(found)
+        inside = early + (late - early) * np.arange(1, 4) / 4
+        found += sweep(env, f"{mode}_{rounds}", mode, list(inside + shift))
+        rounds += 1
+        if rounds > 4:
+            raise spice.SimulationError(f"{mode}: the bracket did not close")
+    return found
+
+
+def split(found):
+    inputs, pins, decided = zip(*found)
+    return threshold(inputs, decided), threshold(pins, decided)
+
+
+def main():
+    env = spice.Env.from_environment()
+    figures = {}
+
+    programmed = COARSE + DRIVER_LEAD
+    coarse = sweep(env, "tracking", "tracking", list(programmed))
+    shift = np.mean([source - measured for source, (measured, _, _) in zip(programmed, sorted(coarse))])
+    tracking, pins = split(refine(env, "tracking", coarse, shift))
+
+    centre = tracking + shift
+    table = simulate(env, "resolve", "tracking", [centre + GUARD, centre - RESOLVE_SKEW, centre + RESOLVE_SKEW])
+    figures["resolve_ps"] = resolve_time(table, env.period, env.vdd, [1, 2]) * 1e12
+
+    nearby = FINE_STEP * (np.arange(-4, 4) + 0.5)
+    acquisition = sweep(env, "acquisition", "acquisition", [centre - GUARD, centre + GUARD] + list(centre + nearby))
+    acquired, _ = split(refine(env, "acquisition", acquisition, shift))
+
+    figures["offset_ps"] = tracking * 1e12
+    figures["acq_threshold_ps"] = acquired * 1e12
+    figures["mode_gap_ps"] = abs(acquired - tracking) * 1e12
+    figures["pin_offset_ps"] = pins * 1e12
+    figures["buffer_mismatch_ps"] = (pins - tracking) * 1e12
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"bbpd bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,209 @@
+"""The closed loop on transistors: every analog block with the logic cosimulated, from a preset phase error."""
+
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from strobe_dll import measure, spice
+
+BAND_MARGIN = 20e-12
+PRESET_OFFSET = -8
+MASTER_TOP = 128
+HELD_UPDATES = 4
+WINDOW_UPDATES = 4
+
+CONTROL_INPUTS = ["uclk", "rst_n", "up", "preset"] + [f"pm{bit}" for bit in range(8)] + ["pb0", "pb1"]
+OUTPUTS = ([f"mt{bit}" for bit in range(17)] + [f"me{bit}" for bit in range(17)] + [f"mw{bit}" for bit in range(8)]
+           + ["b0", "b1"] + [f"sd{bit}" for bit in range(13)] + ["locked", "acq", "stby"]
+           + [f"mc{bit}" for bit in range(8)] + [f"sc{bit}" for bit in range(6)])
+PARENTS = ("dll_analog.sp", "master_line.sp", "slave_line.sp")
+PROBES = ["wck", "strobe", "uclk", "locked"] + [f"mc{bit}" for bit in range(8)] + [f"sc{bit}" for bit in range(6)]
+
+
+@dataclass
+class Start:
+    band: int
+    lock_code: int
+    preset: int
+
+
+def choose(dm0, step, period):
+    """Band and lock code as the band search would find them: the fastest band that reaches the period
+    with the margin at its top code, and the code whose delay is nearest the period."""
+    for band in sorted(dm0):
+        if dm0[band] + MASTER_TOP * step[band] - BAND_MARGIN >= period:
+            code = int(round((period - dm0[band]) / step[band]))
+            if not 0 <= code <= MASTER_TOP:
+                raise ValueError(f"band {band} puts the lock code at {code}, outside the line")
+            return Start(band, code, min(max(code + PRESET_OFFSET, 0), MASTER_TOP))
+    raise ValueError("no band reaches the period")
+
+
+def deck(env, start, updates, behavioural=False):
+    """The whole loop from reset release with preset codes. behavioural=True puts the logic and the
+    bench-side models of benches/behavioural into one cosimulated block, since Icarus runs once a process."""
+    period = env.period
+    stop = (updates * 8 + 4) * period
+    preset_bits = [(start.preset >> bit) & 1 for bit in range(8)]
+    band_bits = [(start.band >> bit) & 1 for bit in range(2)]
+    constants = dict(preset=1, **{f"pm{bit}": value for bit, value in enumerate(preset_bits)},
+                     **{f"pb{bit}": value for bit, value in enumerate(band_bits)})
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vwck wck_source 0 pulse(0 {{vdd}} {period / 4:.4g} 20p 20p {period / 2 - 20e-12:.4g} {period:.6g})",
+        "Rwck wck_source wck {200*rscale}",
+        f"Vreset rst_n 0 pwl(0 0 {2 * period:.4g} 0 {2 * period + 20e-12:.4g} {{vdd}})",
+        "Cstrobe strobe 0 {20f*cscale}",
+        *(f"V{name} {name} 0 {{{value}*vdd}}" for name, value in constants.items()),
+        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p",
+    ]
+    if behavioural:
+        inputs = ["wck", "rst_n", *constants]
+        outputs = ["uclk", "up", "strobe", "locked"] + [f"mc{bit}" for bit in range(8)] + [f"sc{bit}" for bit in range(6)] + ["wck_echo"]
+        lines += [
+            bridge("aread", inputs, [f"d_{name}" for name in inputs], "to_logic"),
+            bridge("aloop", [f"d_{name}" for name in inputs], [f"q_{name}" for name in outputs], "loop"),
+            '.model loop d_cosim simulation="ivlng" sim_args=["blocks.vvp"] delay=1e-12',
+            bridge("awrite", [f"q_{name}" for name in outputs], outputs, "from_logic"),
+        ]
+    else:
+        lines += [
+            bridge("aread", CONTROL_INPUTS, [f"d_{name}" for name in CONTROL_INPUTS], "to_logic"),
+            bridge("alogic", [f"d_{name}" for name in CONTROL_INPUTS], [f"q_{name}" for name in OUTPUTS], "logic"),
+            '.model logic d_cosim simulation="ivlng" sim_args=["dll.vvp"] delay=20e-12',
+            bridge("awrite", [f"q_{name}" for name in OUTPUTS], OUTPUTS, "from_logic"),
+            "xdll wck rst_n " + " ".join(OUTPUTS[:57]) + " acq stby up uclk strobe vdd 0 dll_analog",
+        ]
+    # the behavioural strobe is timed against WCK after the same bridges, so that they cancel
+    probes = [f"v({'wck_echo' if behavioural and name == 'wck' else name})" for name in PROBES]
+    lines += [".option method=trap", f".tran 1p {stop:.6g} 0 1p",
+              spice.control(spice.wrdata_line("loop.txt", probes + ["i(vdd)"]))]
+    return "\n".join(lines)
+
+
+def bridge(name, inputs, outputs, model):
+    """An XSPICE instance on vectors; d_cosim takes the highest bit first, so both lists are reversed."""
+    return f"{name} [{' '.join(reversed(inputs))}] [{' '.join(reversed(outputs))}] {model}"
+
+
+def code_at(table, names, when):
+    bits = [np.interp(when, table["time"], table[name]) > table["vdd"] / 2 for name in names]
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+def analyse(table, period, vdd):
+    """Per-update codes and lock flag, then lock, quarter error and power over the locked window."""
+    table = dict(table, vdd=vdd)
+    uclk = measure.crossings(table["time"], table["uclk"], vdd / 2, "rise")
+    if uclk.size < HELD_UPDATES + 2:
+        raise ValueError(f"only {uclk.size} update clock edges")
+    samples = uclk[1:] - period / 2
+    master = np.array([code_at(table, [f"mc{bit}" for bit in range(8)], when) for when in samples])
+    slave = np.array([code_at(table, [f"sc{bit}" for bit in range(6)], when) for when in samples])
+    flag = np.array([np.interp(when, table["time"], table["locked"]) > vdd / 2 for when in samples])
+
+    cleared = np.nonzero(~flag)[0]
+    first_held = 0 if cleared.size == 0 else cleared[-1] + 1
+    held = flag.size - first_held
+    wander = np.abs(master[first_held:] - np.median(master[first_held:])) if held else np.array([99])
+    locked = held >= HELD_UPDATES and wander.max() <= 1
+
+    start = uclk[-1 - WINDOW_UPDATES]
+    wck = measure.crossings(table["time"], table["wck"], vdd / 2, "rise")
+    strobe = measure.crossings(table["time"], table["strobe"], vdd / 2, "rise")
+    delay = measure.delays(wck[wck >= start], strobe)
+    inside = (table["time"] >= start) & (table["time"] <= uclk[-1])
+    current = -np.trapezoid(table["supply"][inside], table["time"][inside]) / (uclk[-1] - start)
+
+    return {
+        "locked": float(locked),
+        "settle_updates": float(first_held if held else flag.size),
+        "quarter_err_ps": (delay.mean() - period / 4) * 1e12,
+        "power_uw": current * vdd * 1e6,
+        "master_code": float(master[-1]),
+        "slave_code": float(slave[-1]),
+    }, master, slave, flag
+
+
+def compile_verilog(target, top, sources):
+    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(target), *map(str, sources)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"iverilog failed on {top}: {done.stderr.strip()[:300]}")
+
+
+def build_logic(folder):
+    compile_verilog(folder / "dll.vvp", "dll_cosim", sorted((spice.ROOT / "rtl").glob("*.sv")))
+
+
+def report(start, figures, master, slave, flag):
+    print(f"band {start.band}, lock code {start.lock_code}, preset {start.preset}", file=sys.stderr)
+    print("master codes " + " ".join(map(str, master)), file=sys.stderr)
+    print("slave codes  " + " ".join(map(str, slave)), file=sys.stderr)
+    print("lock flag    " + "".join(str(int(bit)) for bit in flag), file=sys.stderr)
+    figures.update(band=float(start.band), lock_code=float(start.lock_code), preset_code=float(start.preset))
+    spice.figures(figures)
+
+
+def probe_table(run):
+    table = run.table("loop.txt", [*PROBES, "supply"])
+    return table
+
+
+def behavioural_main(folder, updates=24):
+    """The loop with the bench-side models of benches/behavioural at tt and the write clock's top rate."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(".temp 25\n.param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15 fwck=3.2e9\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("* no transistor cells\n")
+    env = spice.Env(header, netlist, folder, "behavioural_tt", 0.7, 25.0,
+                    dict(rscale=1.0, cscale=1.0, cwire=0.15e-15, fwck=3.2e9))
+    ins_s, t_c = 50e-12, 18.4e-12
+    dm0 = {band: 4 * ins_s for band in range(4)}
+    step = {band: t_c * (1 + 0.15 * band) / 8 for band in range(4)}
+    start = choose(dm0, step, env.period)
+    (folder / "loop").mkdir(exist_ok=True)
+    logic = [path for path in sorted((spice.ROOT / "rtl").glob("*.sv")) if path.stem != "dll_cosim"]
+    compile_verilog(folder / "loop" / "blocks.vvp", "dll_behavioural",
+                    [spice.ROOT / "benches/behavioural/dll_behavioural.v", *logic])
+    run = spice.run(env, "loop", deck(env, start, updates, behavioural=True))
+    figures, master, slave, flag = analyse(probe_table(run), env.period, env.vdd)
+    figures.pop("power_uw")
+    report(start, figures, master, slave, flag)
+
+
+def main(updates=16):
+    from strobe_dll import line
+
+    env = spice.Env.from_environment()
+    found = line.measure(env)
+    dm0 = {band: found[f"dm0_{band}_ps"] * 1e-12 for band in range(4)}
+    step = {band: found[f"q{band}_ps"] * 1e-12 for band in range(4)}
+    start = choose(dm0, step, env.period)
+
+    folder = env.folder / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    build_logic(folder)
+    clock = time.time()
+    run = spice.run(env, "loop", deck(env, start, updates), includes=PARENTS)
+    figures, master, slave, flag = analyse(probe_table(run), env.period, env.vdd)
+    figures.update(deck_cpu_s=resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, deck_wall_s=time.time() - clock)
+    report(start, figures, master, slave, flag)
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:2] == ["--behavioural"]:
+            behavioural_main(Path(sys.argv[2]))
+        else:
+            main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,73 @@
+"""Edge times, delays and step linearity from simulated waveforms."""
+
+import numpy as np
+
+
+def _series(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} is empty or not a series")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return array
+
+
+def crossings(time, voltage, level, edge):
+    """Times at which a waveform crosses a level in one direction, linearly interpolated."""
+    time, voltage = _series(time, "time"), _series(voltage, "voltage")
+    if time.size != voltage.size:
+        raise ValueError(f"time has {time.size} points and voltage {voltage.size}")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+
+    above = voltage >= level
+    if edge == "rise":
+        starts = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        starts = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = voltage[starts], voltage[starts + 1]
+    t0, t1 = time[starts], time[starts + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def delays(reference, output):
+    """Each reference edge paired with the first output edge after it."""
+    reference, output = _series(reference, "reference edges"), _series(output, "output edges")
+    index = np.searchsorted(output, reference, side="right")
+    kept = index < output.size
+    if not np.any(kept):
+        raise ValueError("no output edge follows a reference edge")
+    return output[index[kept]] - reference[kept]
+
+
+def steps(delay_by_code):
+    """Step sizes, end-point DNL and INL in LSB, and monotonicity of a delay against its code."""
+    delay = _series(delay_by_code, "delay by code")
+    if delay.size < 3:
+        raise ValueError("a transfer curve needs three codes or more")
+    span = delay[-1] - delay[0]
+    if span == 0:
+        raise ValueError("the delay does not move over the codes")
+    lsb = span / (delay.size - 1)
+    step = np.diff(delay)
+    ideal = delay[0] + lsb * np.arange(delay.size)
+    return {
+        "lsb": lsb,
+        "step": step,
+        "dnl": step / lsb - 1,
+        "inl": (delay - ideal) / lsb,
+        "monotonic": bool(np.all(step * np.sign(span) > 0)),
+    }
+
+
+def peak_to_peak(values):
+    values = _series(values, "values")
+    return float(values.max() - values.min())
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = _series(values, "values")
+    return float(values[np.argmax(np.abs(values))])

@@ -1,0 +1,61 @@
+"""Small PNG plots for the datasheet from a loop run's record."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from strobe_dll import loop, measure, spice  # noqa: E402
+
+
+def lock_transient(record, target, period, vdd, title):
+    table = spice.read_table(record, [*loop.PROBES, "supply"])
+    figures, master, slave, flag = loop.analyse(table, period, vdd)
+    uclk = measure.crossings(table["time"], table["uclk"], vdd / 2, "rise")
+    wck = measure.crossings(table["time"], table["wck"], vdd / 2, "rise")
+    strobe = measure.crossings(table["time"], table["strobe"], vdd / 2, "rise")
+    index = np.searchsorted(strobe, wck)
+    kept = index < strobe.size
+    error = (strobe[index[kept]] - wck[kept] - period / 4) * 1e12
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    updates = uclk[1:] * 1e9
+    top.step(updates, master, where="post", label="master code M")
+    top.step(updates, 4 * slave, where="post", label="4 x slave code S")
+    locked = updates[np.asarray(flag, bool)]
+    if locked.size:
+        top.axvspan(locked[0], updates[-1], color="0.9", label="lock flag")
+    top.set_ylabel("code")
+    top.legend(loc="lower right", fontsize=8)
+    top.set_title(title, fontsize=9)
+    bottom.plot(wck[kept] * 1e9, error, ".", markersize=2)
+    bottom.axhline(0, color="0.5", linewidth=0.8)
+    bottom.set_ylim(-40, 40)
+    bottom.set_ylabel("strobe delay - T/4 (ps)")
+    bottom.set_xlabel("time (ns)")
+    fig.tight_layout()
+    fig.savefig(target, dpi=90)
+    plt.close(fig)
+    return figures
+
+
+def main(run_folder, target_folder):
+    target_folder = Path(target_folder)
+    target_folder.mkdir(parents=True, exist_ok=True)
+    records = sorted(Path(run_folder).glob("spec/loop/*/loop/loop.txt"))
+    if not records:
+        raise SystemExit(f"plots: no loop record under {run_folder}")
+    for record in records:
+        corner = record.parent.parent.name
+        header = spice.header_params((record.parent.parent / "header.spice").read_text())
+        period = 1 / header["fwck"]
+        lock_transient(record, target_folder / f"lock_transient_{corner}.png", period, header["vdd"],
+                       f"closed loop on transistors, schematic, {corner}, {header['fwck'] / 1e9:.1f} GHz")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

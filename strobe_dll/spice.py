@@ -1,0 +1,155 @@
+"""Running ngspice decks inside a signoff command bench."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUMBER})(?:\s|$)", re.M)
+_PARAM = re.compile(r"^\.param\s+(.*)$", re.M | re.I)
+_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+    r"unable to open|undefined parameter|too (few|many) parameters|could not find",
+    re.I | re.M,
+)
+_FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed)", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Env:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_environment(cls):
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        params = header_params(header.read_text())
+        if "vdd" not in params:
+            raise SimulationError(f"{header} sets no vdd")
+        temp = re.search(r"^\.temp\s+(\S+)", header.read_text(), re.M)
+        if not temp:
+            raise SimulationError(f"{header} sets no temperature")
+        vdd = params.pop("vdd")
+        return cls(header, netlist, Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"], vdd,
+                   float(temp[1]), params)
+
+    @property
+    def period(self):
+        return 1.0 / self.params["fwck"]
+
+
+def header_params(text):
+    """Numeric .param values of a header; the last definition wins, as in ngspice."""
+    found = {}
+    for line in _PARAM.findall(text):
+        for name, value in re.findall(rf"(\w+)\s*=\s*({_NUMBER})(?=\s|$)", line):
+            found[name.lower()] = float(value)
+    return found
+
+
+@dataclass
+class Run:
+    folder: Path
+    log: str
+    values: dict
+
+    def table(self, filename, names):
+        return read_table(self.folder / filename, names)
+
+
+def wrdata_line(filename, vectors):
+    """A control line that writes vectors to a text file, one time column per vector."""
+    return f"wrdata {filename} " + " ".join(vectors)
+
+
+def read_table(path, names):
+    """Columns of a wrdata file as {name: array}, with the time axis under 'time'."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} is garbled: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path} has {data.shape} values, not pairs for {len(names)} vectors")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        table[name] = data[:, 2 * index + 1]
+    return table
+
+
+def values(log):
+    return {name.lower(): float(number) for name, number in _VALUE.findall(log)}
+
+
+def check(log, where):
+    errors = [line.strip() for line in log.splitlines() if _ERROR.search(line)]
+    failed = [match[0] or match[1] for match in _FAILED_MEASURE.findall(log)]
+    if errors:
+        raise SimulationError(f"{where}: {errors[0][:200]}")
+    if failed:
+        raise SimulationError(f"{where}: measure {', '.join(failed)} failed")
+    if "run ended" not in log:
+        raise SimulationError(f"{where}: the run did not reach its end")
+
+
+def run(env, name, body, timeout_s=None, includes=()):
+    """Write and run one deck in its own folder under the bench's folder."""
+    folder = env.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {name} at {env.corner}", f'.include "{env.header}"', f'.include "{env.netlist}"']
+    lines += [f'.include "{CELLS / include}"' for include in includes]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} ran out of time") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    check(log, deck)
+    if done.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit code {done.returncode}")
+    return Run(folder, log, values(log))
+
+
+END_OF_RUN = 'echo "run ended"'
+
+
+def control(*lines):
+    """A .control block that runs the analysis and then marks the end of the run."""
+    return "\n".join([".control", "run", *lines, END_OF_RUN, ".endc"])
+
+
+def figures(found):
+    """Print figures as signoff reads them."""
+    for name, value in found.items():
+        if value is None or not np.isfinite(value):
+            raise SimulationError(f"figure {name} was not measured")
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,9 @@
+* tt_0p70v_25c
+.include "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
+.option seed=1 method=trap
+.temp 25
+.param vdd=0.7
+.param rscale=1.0
+.param cscale=1.0
+.param cwire=1.5e-16
+.param fwck=3200000000.0

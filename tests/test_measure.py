@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from strobe_dll import measure
+
+
+def clock(period, offset, edge_time=20e-12, cycles=6, points=4000, vdd=0.7):
+    """A trapezoid clock whose rising edge crosses vdd/2 at offset + k * period."""
+    time = np.linspace(0, cycles * period, points)
+    phase = np.mod(time - offset + edge_time / 2, period)
+    rising = np.clip(phase / edge_time, 0, 1)
+    falling = np.clip((phase - period / 2) / edge_time, 0, 1)
+    return time, vdd * (rising - falling)
+
+
+def test_crossings_find_known_rising_edges():
+    time, voltage = clock(312.5e-12, 40e-12)
+    found = measure.crossings(time, voltage, 0.35, "rise")
+    expected = 40e-12 + 312.5e-12 * np.arange(found.size)
+    assert found.size >= 5
+    assert np.allclose(found, expected, atol=0.05e-12)
+
+
+def test_crossings_tell_falling_from_rising():
+    time, voltage = clock(312.5e-12, 40e-12)
+    rising = measure.crossings(time, voltage, 0.35, "rise")
+    falling = measure.crossings(time, voltage, 0.35, "fall")
+    assert np.allclose(falling[:3] - rising[:3], 312.5e-12 / 2, atol=0.1e-12)
+
+
+def test_delay_of_a_known_offset_and_its_sign():
+    time, reference = clock(312.5e-12, 40e-12)
+    _, output = clock(312.5e-12, 118e-12)
+    ref_edges = measure.crossings(time, reference, 0.35, "rise")
+    out_edges = measure.crossings(time, output, 0.35, "rise")
+    assert np.allclose(measure.delays(ref_edges, out_edges), 78e-12, atol=0.05e-12)
+    backwards = measure.delays(out_edges, ref_edges)
+    assert np.allclose(backwards, 312.5e-12 - 78e-12, atol=0.05e-12)
+
+
+def test_steps_of_a_straight_line_and_a_wide_step():
+    straight = measure.steps(10e-12 + 2.5e-12 * np.arange(9))
+    assert straight["lsb"] == pytest.approx(2.5e-12)
+    assert np.allclose(straight["dnl"], 0, atol=1e-9)
+    assert straight["monotonic"]
+
+    bent = 2.5e-12 * np.array([0, 1, 2, 3, 4.6, 5.6, 6.6, 7.6, 8.0])
+    result = measure.steps(bent)
+    assert result["dnl"][3] == pytest.approx(0.6 / 1.0, abs=1e-9)
+    assert result["inl"][4] == pytest.approx(0.6, abs=1e-9)
+    assert result["monotonic"]
+
+
+def test_steps_catch_a_reversal_in_either_direction():
+    rising = np.array([0.0, 1.0, 2.0, 1.9, 4.0])
+    assert not measure.steps(rising)["monotonic"]
+    assert not measure.steps(rising[::-1])["monotonic"]
+    assert measure.steps(np.array([4.0, 3.0, 2.0, 1.0, 0.0]))["monotonic"]
+
+
+def test_worst_and_peak_to_peak_in_both_orders():
+    assert measure.worst([0.1, -0.4, 0.3]) == pytest.approx(-0.4)
+    assert measure.worst([0.3, -0.4, 0.1][::-1]) == pytest.approx(-0.4)
+    assert measure.worst([0.45, -0.4]) == pytest.approx(0.45)
+    assert measure.peak_to_peak([3.0, 1.0, 2.5]) == pytest.approx(2.0)
+    assert measure.peak_to_peak([2.5, 1.0, 3.0]) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("bad", [[], [1.0, float("nan")], [[1.0, 2.0]]])
+def test_garbled_input_fails(bad):
+    with pytest.raises(ValueError):
+        measure.peak_to_peak(bad)
+    with pytest.raises(ValueError):
+        measure.steps(bad)
+
+
+def test_crossings_reject_mismatched_or_backward_time():
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5, "rise")
+    with pytest.raises(ValueError):
+        measure.crossings([0, 2, 1], [0, 1, 0], 0.5, "rise")
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1, 2], [0, 1, 0], 0.5, "up")
+
+
+def test_delays_need_a_later_output_edge():
+    with pytest.raises(ValueError):
+        measure.delays([5.0, 6.0], [1.0, 2.0])

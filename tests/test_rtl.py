@@ -1,0 +1,63 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCH = ROOT / "tests" / "rtl" / "tb_dll_ctrl.sv"
+CASES = ROOT / "tests" / "cases"
+
+
+def compile_top(top, sources, output):
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-s", top, "-o", str(output), *map(str, sources)],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert result.returncode == 0, f"iverilog failed for {top}:\n{result.stdout}{result.stderr}"
+
+
+def bench_figures(log):
+    figures = dict(re.findall(r"^(checks|failures) = (\d+)$", log, re.MULTILINE))
+    if set(figures) != {"checks", "failures"}:
+        raise ValueError("the bench printed no summary")
+    return int(figures["checks"]), int(figures["failures"])
+
+
+def test_bench_summary_parsing():
+    assert bench_figures("FAIL at 5 ps: x\nchecks = 12\nfailures = 1\n") == (12, 1)
+    for garbled in ("", "checks = 12\n", "checks = twelve\nfailures = 0\n"):
+        try:
+            bench_figures(garbled)
+        except ValueError:
+            continue
+        raise AssertionError(f"accepted {garbled!r}")
+
+
+def test_code_tables_match_reference():
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "tests" / "gen_code_table.py"), "--check"],
+        capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 0, result.stderr
+
+
+def test_cosim_wrapper_compiles(tmp_path):
+    compile_top("dll_cosim", RTL, tmp_path / "dll_cosim.vvp")
+
+
+def test_dll_ctrl_bench(tmp_path):
+    program = tmp_path / "tb_dll_ctrl.vvp"
+    compile_top("tb_dll_ctrl", [*RTL, BENCH], program)
+
+    result = subprocess.run(
+        ["vvp", "-n", str(program), f"+cases={CASES}"],
+        capture_output=True, text=True, timeout=300, cwd=tmp_path,
+    )
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+
+    checks, failures = bench_figures(log)
+    failed = [line for line in log.splitlines() if line.startswith("FAIL")]
+    assert checks > 0, "the bench ran no check"
+    assert failures == 0 and not failed, "\n".join(failed[:20])

@@ -1,0 +1,64 @@
+import pytest
+
+from strobe_dll import spice
+
+LOG = """Circuit: * line at tt
+tpd                 =  3.766220e-10 targ=  1.177116e-09 trig=  8.004943e-10
+dm_code0 = 2.5e-10
+No. of Data Rows : 115
+run ended
+"""
+
+
+def test_values_read_measures_and_echoes():
+    found = spice.values(LOG)
+    assert found["tpd"] == pytest.approx(3.76622e-10)
+    assert found["dm_code0"] == pytest.approx(2.5e-10)
+    assert "targ" not in found
+
+
+def test_a_clean_log_passes_and_a_broken_one_fails():
+    spice.check(LOG, "deck")
+    for broken in (
+        LOG.replace("run ended", ""),
+        LOG + "doAnalyses: TRAN:  Timestep too small; time = 4.4e-10\n",
+        LOG + "run simulation(s) aborted\n",
+        LOG + "Error: measure  tpd  :  failed!\n",
+    ):
+        with pytest.raises(spice.SimulationError):
+            spice.check(broken, "deck")
+
+
+def test_header_parameters_and_environment(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(open("tests/cases/header_tt.spice").read())
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70v_25c")
+    env = spice.Env.from_environment()
+    assert env.vdd == pytest.approx(0.7)
+    assert env.temp == pytest.approx(25)
+    assert env.period == pytest.approx(312.5e-12)
+    assert env.params["cwire"] == pytest.approx(0.15e-15)
+
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(spice.SimulationError):
+        spice.Env.from_environment()
+
+
+def test_tables_must_hold_every_vector(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0.0 0 0.7\n1e-12 0.1 1e-12 0.6\n2e-12 0.2 2e-12 0.5\n")
+    table = spice.read_table(path, ["a", "b"])
+    assert table["b"][2] == pytest.approx(0.5)
+    assert table["time"][1] == pytest.approx(1e-12)
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, ["a", "b", "c"])
+    path.write_text("0 0.0 0 garbled\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, ["a", "b"])
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "absent.txt", ["a"])
