@@ -11,12 +11,14 @@ Nn3 grant_fb fb stack_fb vss nmos_slvt nfin=4
 Nn4 stack_fb grant_ref vss vss nmos_slvt nfin=4
 
 * metastability filter
-Np5 won_ref grant_ref grant_fb vdd pmos_slvt nfin=2
+Np5 won_ref grant_ref grant_fb vdd pmos_slvt nfin=2 $ fed from the other grant, conducts only once the pair has split
 Nn5 won_ref grant_ref vss vss nmos_slvt nfin=1
 Np6 won_fb grant_fb grant_ref vdd pmos_slvt nfin=2
 Nn6 won_fb grant_fb vss vss nmos_slvt nfin=1
 
 * sample window
+* The window must close before the earlier input falls, because the arbiter then passes the grant to the
+* later input. Its length bounds the early side of the tracking range to about T/2 minus the window.
 Np7 ref_b ref vdd vdd pmos_slvt nfin=2
 Nn7 ref_b ref vss vss nmos_slvt nfin=2
 Np8 fb_dummy fb vdd vdd pmos_slvt nfin=2 $ matches the window inverter on ref
@@ -29,16 +31,16 @@ Np11 delay2 delay1 vdd vdd pmos_rvt nfin=1
 Nn11 delay2 delay1 vss vss nmos_rvt nfin=1
 Np12 delay3 delay2 vdd vdd pmos_rvt nfin=1
 Nn12 delay3 delay2 vss vss nmos_rvt nfin=1
-Cdelay1 delay1 vss {1f*cscale} $ window length
-Cdelay3 delay3 vss {1f*cscale}
 Np13 ref_late_b delay3 vdd vdd pmos_rvt nfin=1
 Nn13 ref_late_b delay3 vss vss nmos_rvt nfin=1
+Cdelay1 delay1 vss {1f*cscale} $ closes the window 69 ps after ref at tt
+Cdelay3 delay3 vss {1f*cscale}
 
 * hold latch
 Np14 set_b won_fb vdd vdd pmos_slvt nfin=1
 Np15 set_b ref_early vdd vdd pmos_slvt nfin=1
 Np16 set_b ref_late_b vdd vdd pmos_slvt nfin=1
-Nn14 set_b won_fb set_x vss nmos_slvt nfin=2
+Nn14 set_b won_fb set_x vss nmos_slvt nfin=2 $ three-high stack
 Nn15 set_x ref_early set_y vss nmos_slvt nfin=2
 Nn16 set_y ref_late_b vss vss nmos_slvt nfin=2
 Np17 reset_b won_ref vdd vdd pmos_slvt nfin=1
@@ -77,13 +79,14 @@ Nn30 master wck_b master_n vss nmos_lvt nfin=1
 Nn31 master_n master_b vss vss nmos_lvt nfin=1
 Nn32 slave wck_b master_b vss nmos_lvt nfin=1
 Np32 slave wck master_b vdd pmos_lvt nfin=1
-Np33 up slave vdd vdd pmos_lvt nfin=2
+Np33 up slave vdd vdd pmos_lvt nfin=2 $ drives the logic input and the mux
 Nn33 up slave vss vss nmos_lvt nfin=2
 Np34 slave_p up vdd vdd pmos_lvt nfin=1
 Np35 slave wck_b slave_p vdd pmos_lvt nfin=1
 Nn34 slave wck slave_n vss nmos_lvt nfin=1
 Nn35 slave_n up vss vss nmos_lvt nfin=1
 
+* wire load
 Cw1 grant_ref vss {cwire}
 Cw2 grant_fb vss {cwire}
 Cw3 stack_ref vss {cwire}

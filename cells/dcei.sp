@@ -3,6 +3,8 @@ Nwp wb w vdd vdd pmos_rvt nfin=1 $ static select
 Nwn wb w vss vss nmos_rvt nfin=1 $ static select
 
 * pull-down from the selected input
+* The select devices sit next to y, so an unselected input never shares charge with y and every leg
+* loads y the same way whatever the weight.
 Nsa y wb na vss nmos_slvt nfin=4 $ matching
 Nia na a ntail vss nmos_slvt nfin=4 $ matching
 Nsb y w nb vss nmos_slvt nfin=4 $ matching
@@ -34,8 +36,8 @@ X7 a b w7 y ntail ptail vdd vss dcei_leg
 Cy y vss {4f*cscale} $ interpolation time constant, linear to about 30 ps spacing at tt
 
 * leg arming
-Nrn ntail rb vss vss nmos_slvt nfin=32 $ shared by eight legs, drop independent of weight
-Nrp ptail rb vdd vdd pmos_slvt nfin=32 $ shared by eight legs, drop independent of weight
+Nrn ntail rb vss vss nmos_slvt nfin=32 $ shared by eight legs, wide so the tail drop does not depend on the weight
+Nrp ptail rb vdd vdd pmos_slvt nfin=32 $ shared by eight legs, wide so the tail drop does not depend on the weight
 
 * common stacks
 Ncp1 y a cp vdd pmos_slvt nfin=2 $ holds y between edges, small so the pair spans one tap spacing
@@ -46,20 +48,16 @@ Ncn2 cn b vss vss nmos_slvt nfin=2 $ holds y between edges
 * retention cell
 * y joins a and b here, so rb flips only once y has finished its edge. With a and b alone, rb could
 * disarm the legs in the middle of an edge whose weight sits on the late input.
+* rb floats only while the inputs disagree, which lasts one window, so it has no keeper. A keeper
+* fought the three-high stack at ss and held rb near 0.3 V.
 Nyp yb y vdd vdd pmos_slvt nfin=1 $ light load on y
 Nyn yb y vss vss nmos_slvt nfin=1 $ light load on y
-Nep1 e1 a vdd vdd pmos_slvt nfin=2
-Nep2 e2 b e1 vdd pmos_slvt nfin=2
-Nep3 rb yb e2 vdd pmos_slvt nfin=2
-Nen3 rb yb e3 vss nmos_slvt nfin=2
-Nen2 e3 b e4 vss nmos_slvt nfin=2
-Nen1 e4 a vss vss nmos_slvt nfin=2
-Nkp keep rb vdd vdd pmos_slvt nfin=1
-Nkn keep rb vss vss nmos_slvt nfin=1
-Nfp1 f1 keep vdd vdd pmos_rvt nfin=1 $ weak keeper
-Nfp2 rb vss f1 vdd pmos_rvt nfin=1 $ weak keeper
-Nfn2 rb vdd f2 vss nmos_rvt nfin=1 $ weak keeper
-Nfn1 f2 keep vss vss nmos_rvt nfin=1 $ weak keeper
+Nep1 e1 a vdd vdd pmos_slvt nfin=4 $ drives both tails
+Nep2 e2 b e1 vdd pmos_slvt nfin=4 $ drives both tails
+Nep3 rb yb e2 vdd pmos_slvt nfin=4 $ drives both tails
+Nen3 rb yb e3 vss nmos_slvt nfin=4 $ drives both tails
+Nen2 e3 b e4 vss nmos_slvt nfin=4 $ drives both tails
+Nen1 e4 a vss vss nmos_slvt nfin=4 $ drives both tails
 
 Cw1 y vss {cwire}
 Cw2 ntail vss {cwire}
@@ -68,11 +66,8 @@ Cw4 cp vss {cwire}
 Cw5 cn vss {cwire}
 Cw6 yb vss {cwire}
 Cw7 rb vss {cwire}
-Cw8 keep vss {cwire}
 Cw9 e1 vss {cwire}
 Cw10 e2 vss {cwire}
 Cw11 e3 vss {cwire}
 Cw12 e4 vss {cwire}
-Cw13 f1 vss {cwire}
-Cw14 f2 vss {cwire}
 .ends

@@ -15,7 +15,7 @@ Xcount2 q1 ck ck_b rst_n rst q2 q2_b vdd vss div8_flop
 Xcount3 q2 ck ck_b rst_n rst q3 q3_b vdd vss div8_flop
 
 * mode, taken in cycle 4
-* acq and stby change just after uclk rises, so holding the latches open in cycle 4 alone leaves four cycles of margin on each side.
+* the mode latches are open only while ld is high, four cycles away from the uclk edge that moves acq and stby
 Xacq acq cycle4_b ld rst_n acq_r_b acq_r vdd vss div8_latch_set
 Xstby stby cycle4_b ld rst_n stby_r_b stby_r vdd vss div8_latch_set
 Np4 acq_x acq_r_b vdd vdd pmos_lvt nfin=1
@@ -177,8 +177,8 @@ Cw8 q_b vss {cwire}
 .subckt div8_latch_set d_b ck ck_b rst_n q q_b vdd vss
 
 * open while ck is low
-Nn1 hold d_b ck_b vss nmos_lvt nfin=1
-Np1 hold d_b ck vdd pmos_lvt nfin=1
+Nn1 hold ck_b d_b vss nmos_lvt nfin=1
+Np1 hold ck d_b vdd pmos_lvt nfin=1
 Np2 q hold vdd vdd pmos_lvt nfin=2 $ drives an entry gate input
 Np3 q rst_n vdd vdd pmos_lvt nfin=2
 Nn2 q hold q_x vss nmos_lvt nfin=2
@@ -197,8 +197,8 @@ Cw4 q_b vss {cwire}
 .subckt div8_latch_clear d_b ck ck_b rst q q_b vdd vss
 
 * open while ck is low
-Nn1 hold d_b ck_b vss nmos_lvt nfin=1
-Np1 hold d_b ck vdd pmos_lvt nfin=1
+Nn1 hold ck_b d_b vss nmos_lvt nfin=1
+Np1 hold ck d_b vdd pmos_lvt nfin=1
 Np2 q_x rst vdd vdd pmos_lvt nfin=1
 Np3 q hold q_x vdd pmos_lvt nfin=1
 Nn2 q hold vss vss nmos_lvt nfin=1

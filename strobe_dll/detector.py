@@ -14,7 +14,8 @@ TRACKING_CYCLE = 6
 ACQUISITION_CYCLE = 2
 HIGH_CYCLES = 3.5
 COARSE = np.arange(-12, 12.5, 4) * 1e-12
-# the stand-in strobe driver delays fb by about 27 ps at tt, so its source is launched that much earlier
+# the stand-in strobe driver delays fb by about 27 ps at tt, and more at ss, so one update at this lead
+# measures the offset from the fb source to the buffer input before the sweep is placed
 DRIVER_LEAD = -27e-12
 FINE_STEP = 0.25e-12
 GUARD = 6e-12
@@ -210,9 +211,9 @@ def main():
     env = spice.Env.from_environment()
     figures = {}
 
-    programmed = COARSE + DRIVER_LEAD
-    coarse = sweep(env, "tracking", "tracking", list(programmed))
-    shift = np.mean([source - measured for source, (measured, _, _) in zip(programmed, sorted(coarse))])
+    calibration = sweep(env, "calibration", "tracking", [DRIVER_LEAD])
+    shift = DRIVER_LEAD - calibration[0][0]
+    coarse = calibration + sweep(env, "tracking", "tracking", list(COARSE + shift))
     tracking, pins = split(refine(env, "tracking", coarse, shift))
 
     centre = tracking + shift

@@ -23,7 +23,6 @@ OUTPUTS = ["uclk", "en_m", "hold_m", "en_s", "sel", "ld"]
 PROBES = ["wck", "rst_n"] + OUTPUTS
 RESET_STATE = {"uclk": 0, "en_m": 1, "hold_m": 0, "en_s": 1, "sel": 0, "ld": 0}
 RISING_HALF = {"uclk", "sel", "ld"}
-FALLING_HALF = {"en_m", "en_s"}
 
 
 def modes_by_cycle(schedule, count):
@@ -38,6 +37,11 @@ def modes_by_cycle(schedule, count):
     return modes
 
 
+def master_gate(mode, phase):
+    """en_m set in the low half of a cycle."""
+    return {"track": 1, "stby": 0, "acq": int(phase == 0)}[mode]
+
+
 def expected(schedule, count):
     """Level of each output at the end of the high and of the low half of every cycle."""
     modes = modes_by_cycle(schedule, count)
@@ -46,13 +50,12 @@ def expected(schedule, count):
         phase = cycle % CYCLES
         before = modes[cycle - 1] if cycle else "track"
         start = modes[cycle - phase]
-        uclk = int(phase < 4)
-        levels["uclk"][cycle] = uclk
+        levels["uclk"][cycle] = int(phase < CYCLES // 2)
         levels["ld"][cycle] = int(phase == 4)
         levels["sel"][cycle] = int((mode == "track" and phase == 6) or (mode == "acq" and phase == 2))
         levels["en_s"][cycle] = (int(before != "stby"), int(mode != "stby"))
-        opened = {"track": 1, "stby": 0, "acq": int(phase == 1)}[before] if cycle else 1
-        levels["en_m"][cycle] = (opened, {"track": 1, "stby": 0, "acq": int(phase == 0)}[mode])
+        opened = master_gate(before, (phase - 1) % CYCLES) if cycle else 1
+        levels["en_m"][cycle] = (opened, master_gate(mode, phase))
         holding = start == "acq" and 1 <= phase <= 4
         levels["hold_m"][cycle] = (int(holding), int(holding and phase != 4))
     return levels
@@ -64,7 +67,8 @@ def source(name, points):
 
 
 def deck(env, period, schedule, count):
-    """Reset, then one mode an update; acq and stby move shortly after each uclk rising edge."""
+    """Reset, then one mode an update; acq and stby move shortly after each uclk rising edge. The run
+    starts from zero with rst_n low (uic), since the operating point does not converge at ff -40 C."""
     first_rise = period / 4 + EDGE / 2
     release = first_rise + (RESET_CYCLES - 0.25) * period
     cycle0 = first_rise + RESET_CYCLES * period
@@ -117,7 +121,7 @@ def deck(env, period, schedule, count):
         "Cuclk uclk 0 {1f*cscale}",
         "",
         ".option method=trap",
-        f".tran 1p {stop:.6g} 0 1p",
+        f".tran 1p {stop:.6g} 0 1p uic",
         f".meas tran supply avg i(Vdd) from={power_start:.6g} to={min(power_start + CYCLES * period, stop):.6g}",
         spice.control(spice.wrdata_line("divider.txt", [f"v({name})" for name in PROBES])),
     ]
@@ -200,7 +204,8 @@ def main():
     env = spice.Env.from_environment()
     figures = {}
 
-    run, nominal_ok, nominal_margin, delays = simulate(env, "nominal", env.period, NOMINAL_SCHEDULE, NOMINAL_CYCLES)
+    run, nominal_ok, nominal_margin, delays = simulate(env, "nominal", env.period, NOMINAL_SCHEDULE,
+                                                       NOMINAL_CYCLES)
     figures["ok_fwck"] = int(nominal_ok)
     figures["power_uw"] = -run.values["supply"] * env.vdd * 1e6
 

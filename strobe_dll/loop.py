@@ -82,7 +82,8 @@ def deck(env, start, updates, behavioural=False):
         ]
     # the behavioural strobe is timed against WCK after the same bridges, so that they cancel
     probes = [f"v({'wck_echo' if behavioural and name == 'wck' else name})" for name in PROBES]
-    lines += [".option method=trap", f".tran 1p {stop:.6g} 0 1p",
+    # uic: a power-up start under reset, because the latches give the operating point no unique solution
+    lines += [".option method=trap", f".tran 1p {stop:.6g} 0 1p uic",
               spice.control(spice.wrdata_line("loop.txt", probes + ["i(vdd)"]))]
     return "\n".join(lines)
 

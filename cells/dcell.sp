@@ -1,0 +1,45 @@
+.subckt dcell in out rti rto rpi rpo en turn b0 b1 vdd vss
+* forward nand
+* The signal enters at the bottom of the stack in this nand and the turn nand, so their input load
+* hardly changes with en and turn and a tap keeps its delay whether it is the near or the far one.
+Nfp1 out in vdd vdd pmos_slvt nfin=4 $ matching
+Nfp2 out en vdd vdd pmos_slvt nfin=4 $ matching
+Nfn1 out en fx vss nmos_slvt nfin=7 $ fall equal to rise, so even and odd steps match
+Nfn2 fx in vss vss nmos_slvt nfin=7 $ fall equal to rise, so even and odd steps match
+Cf out vss {2.5f*cscale} $ sets t_c near 18 ps in band 0
+
+* turn nand
+Ntp1 t in vdd vdd pmos_slvt nfin=6 $ short code-0 tap
+Ntp2 t turn vdd vdd pmos_slvt nfin=6 $ short code-0 tap
+Ntn1 t turn tx vss nmos_slvt nfin=10 $ short code-0 tap
+Ntn2 tx in vss vss nmos_slvt nfin=10 $ short code-0 tap
+
+* turning return
+Nrp1 rto t vdd vdd pmos_slvt nfin=6 $ drives the interpolator input at cell 0
+Nrp2 rto rti vdd vdd pmos_slvt nfin=6 $ drives the interpolator input at cell 0
+Nrn1 rto t rx vss nmos_slvt nfin=12 $ drives the interpolator input at cell 0
+Nrn2 rx rti vss vss nmos_slvt nfin=12 $ drives the interpolator input at cell 0
+
+* passing return
+Npp1 rpo vdd vdd vdd pmos_slvt nfin=6 $ copy of the turning return
+Npp2 rpo rpi vdd vdd pmos_slvt nfin=6 $ copy of the turning return
+Npn1 rpo vdd px vss nmos_slvt nfin=12 $ copy of the turning return
+Npn2 px rpi vss vss nmos_slvt nfin=12 $ copy of the turning return
+
+* band loads
+Ns0 out b0 l0 vss nmos_slvt nfin=4 $ on-resistance well below the load's time constant
+Cl0 l0 vss {0.8f*cscale}
+Ns1 out b1 l1 vss nmos_slvt nfin=4 $ on-resistance well below the load's time constant
+Cl1 l1 vss {2.2f*cscale}
+
+Cw1 out vss {cwire}
+Cw2 fx vss {cwire}
+Cw3 t vss {cwire}
+Cw4 tx vss {cwire}
+Cw5 rto vss {cwire}
+Cw6 rx vss {cwire}
+Cw7 rpo vss {cwire}
+Cw8 px vss {cwire}
+Cw9 l0 vss {cwire}
+Cw10 l1 vss {cwire}
+.ends

@@ -1,0 +1,204 @@
+"""Bench line: master delay range per band and the slave's fixed delay."""
+
+import sys
+
+from strobe_dll import codes, spice
+from strobe_dll.measure import crossings
+
+MASTER_CELLS = 17
+SLAVE_CELLS = 5
+BANDS = (0, 1, 2, 3)
+LOW, HIGH = 0, codes.top_code(MASTER_CELLS)
+SLAVE_HIGH = codes.top_code(SLAVE_CELLS)
+EDGE_S = 18e-12
+LEAD_S = 100e-12
+SECOND_LAUNCH = 3
+FIRST_LIMIT_S = 0.75e-9
+LONGEST_S = 1.1e-9
+
+
+def schedule(period):
+    """Launch times of the two measured WCK edges, the code change between them and the gate windows.
+
+    One edge a code passes the entry gate, so the pairing of launched and arriving edges holds even when
+    the delay spans several periods. The code changes once the first edge has left cell 0. The forward
+    chain still carries the first pulse, which turns at the new cells and comes out one code-128 delay
+    after its launch, so the second launch waits three periods and its window opens one code-0 delay after
+    it. Two periods were not enough at ss in band 3.
+    """
+    first = LEAD_S
+    second = LEAD_S + SECOND_LAUNCH * period
+    change = LEAD_S + 1.1 * period
+    gate = [(0.0, 1), (first + 0.7 * period, 0), (second - 0.3 * period, 1), (second + 0.7 * period, 0)]
+    return first, second, change, gate
+
+
+def pwl(points, vdd, edge=EDGE_S):
+    """PWL text for a bit that steps between 0 and vdd at the given (time, level) points."""
+    text = ["0", f"{points[0][1] * vdd:.4g}"]
+    level = points[0][1]
+    for time, new in points[1:]:
+        if new != level:
+            text += [f"{time:.6e}", f"{level * vdd:.4g}", f"{time + edge:.6e}", f"{new * vdd:.4g}"]
+            level = new
+    return "PWL(" + " ".join(text) + ")"
+
+
+def control_bits(prefix, low, high, cells, change, enables=True):
+    """Turn, enable and weight nets of one line as {net: [(time, level)]}, stepping from low to high.
+
+    The enables of the high code hold from the start. Changing them on an idle line sends a transition
+    down the forward chain and back through the new turn, which reaches the output as a pulse after
+    about one line delay. At the low code the extra enabled cells carry no turn, and the code-0 delay
+    moved by less than 0.3 ps at tt when this was introduced.
+    """
+    before, after = codes.steering(low, cells), codes.steering(high, cells)
+    bits = {}
+    for cell in range(cells):
+        bits[f"{prefix}turn{cell}"] = [(0.0, before.turn[cell]), (change, after.turn[cell])]
+        if enables:
+            bits[f"{prefix}en{cell}"] = [(0.0, after.enable[cell])]
+    for unit in range(codes.STEPS):
+        bits[f"{prefix}w{unit}"] = [(0.0, before.weight[unit]), (change, after.weight[unit])]
+    return bits
+
+
+def deck(env, band, stop, with_slave):
+    period = env.period
+    first, _, change, gate = schedule(period)
+
+    lines = ["Vdd vdd 0 PWL(0 0 40p {vdd})", "Vss vss 0 0", ""]
+    lines.append(f"Vwck wck_src 0 PULSE(0 {{vdd}} {first:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
+                 f"{period / 2 - EDGE_S:.6e} {period:.6e})")
+    lines.append("Rwck wck_src wck {200*rscale}")
+    lines.append(f"Vgate gate_src 0 {pwl(gate, env.vdd)}")
+    lines.append("Rgate gate_src gate {200*rscale}")
+    lines.append(f"Vband0 b0 0 {(band & 1) * env.vdd:.4g}")
+    lines.append(f"Vband1 b1 0 {(band >> 1) * env.vdd:.4g}")
+
+    # The code nets are ideal because they are still while an edge is in the line.
+    bits = control_bits("m", LOW, HIGH, MASTER_CELLS, change)
+    if with_slave:
+        bits.update(control_bits("s", LOW, SLAVE_HIGH, SLAVE_CELLS, change, enables=False))
+    for name, points in bits.items():
+        lines.append(f"V{name} {name} 0 {pwl(points, env.vdd)}")
+
+    master = " ".join([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
+                      + [f"mw{unit}" for unit in range(codes.STEPS)])
+    lines += ["", "* master path, loaded by the feedback buffer",
+              f"Xmaster wck gate vss {master} b0 b1 out vdd vss master_line",
+              "Xfeedback out fb vdd vss ckbuf"]
+    probes = ["v(wck)", "v(out)"]
+    if with_slave:
+        slave = " ".join([f"sturn{cell}" for cell in range(SLAVE_CELLS)] + [f"sw{unit}" for unit in range(codes.STEPS)])
+        lines += ["", "* slave path, with a ckbuf standing in for the code register clock pin",
+                  f"Xslave wck gate {slave} b0 b1 strobe vdd vss slave_line",
+                  "Cstrobe strobe vss {20f*cscale}",
+                  "Xregister strobe register_clock vdd vss ckbuf"]
+        probes.append("v(strobe)")
+
+    # uic skips the operating point, which does not converge on the full master path. The supply ramps
+    # up in the lead time instead.
+    lines += ["", ".option method=trap", f".tran 1p {stop:.6e} 0 1p uic",
+              spice.control(spice.wrdata_line("edges.txt", probes))]
+    return "\n".join(lines), probes
+
+
+def launched_delays(time, launch_wave, output_wave, level, windows, period):
+    """Delay of each launched rising edge to the single output rising edge in its window.
+
+    windows holds (launch, earliest, close) times. Output edges outside every window are ignored, which
+    drops the glitch that a code change leaves on the idle line. A window with no edge or with two raises
+    ValueError.
+    """
+    reference = crossings(time, launch_wave, level, "rise")
+    output = crossings(time, output_wave, level, "rise")
+    delays = []
+    for launch, earliest, close in windows:
+        near = reference[abs(reference - launch) < period / 4]
+        if near.size != 1:
+            raise ValueError(f"no single WCK edge near the launch at {launch * 1e12:.1f} ps")
+        arrivals = output[(output > near[0] + earliest) & (output < close)]
+        if arrivals.size != 1:
+            raise ValueError(f"{arrivals.size} output edges follow the launch at {launch * 1e12:.1f} ps")
+        delays.append(arrivals[0] - near[0])
+    return delays
+
+
+def run_band(env, band, limit, with_slave):
+    first, second, change, _ = schedule(env.period)
+    stop = second + limit
+    body, probes = deck(env, band, stop, with_slave)
+    run = spice.run(env, f"band{band}", body, includes=("master_line.sp", "slave_line.sp"))
+    names = [probe[2:-1] for probe in probes]
+    table = run.table("edges.txt", names)
+    level = env.vdd / 2
+    found = {}
+    for name, probe in (("master", "out"), ("slave", "strobe")):
+        if probe not in table:
+            continue
+        wave = table["time"], table["wck"], table[probe], level
+        low = launched_delays(*wave, [(first, 0.0, change)], env.period)[0]
+        high = launched_delays(*wave, [(second, low, stop)], env.period)[0]
+        found[name] = (low, high)
+    return found
+
+
+def summary(low_by_band, high_by_band, ins_s, slave_high):
+    """Figures in ps from delays in seconds, keyed by band, at codes 0 and 128."""
+    bands = sorted(low_by_band)
+    if not bands or sorted(high_by_band) != bands:
+        raise ValueError("codes 0 and 128 need the same bands")
+    if bands != list(range(bands[0], bands[-1] + 1)):
+        raise ValueError(f"bands {bands} are not adjacent")
+    delays = [*low_by_band.values(), *high_by_band.values()]
+    figures = {
+        "dmin_ps": min(delays) * 1e12,
+        "dmax_ps": max(delays) * 1e12,
+    }
+    if len(bands) > 1:
+        figures["overlap_ps"] = min(high_by_band[band] - low_by_band[band + 1] for band in bands[:-1]) * 1e12
+    ins_m = low_by_band[bands[0]]
+    figures.update(ins_s_ps=ins_s * 1e12, ins_m_ps=ins_m * 1e12, insertion_error_ps=(ins_s - ins_m / 4) * 1e12,
+                   ds32_ps=slave_high * 1e12)
+    for band in bands:
+        figures[f"q{band}_ps"] = (high_by_band[band] - low_by_band[band]) / HIGH * 1e12
+        figures[f"dm0_{band}_ps"] = low_by_band[band] * 1e12
+        figures[f"dm128_{band}_ps"] = high_by_band[band] * 1e12
+    return figures
+
+
+def measure(env, bands=BANDS):
+    """Master delay at codes 0 and 128 for each band, and the slave at codes 0 and 32, as figures in ps.
+
+    ins_m_ps and ins_s_ps come from the first band given.
+    """
+    low, high = {}, {}
+    slave = None
+    limit = FIRST_LIMIT_S
+    for band in bands:
+        try:
+            found = run_band(env, band, limit, slave is None)
+        except ValueError:
+            if limit == LONGEST_S:
+                raise
+            found = run_band(env, band, LONGEST_S, slave is None)
+        low[band], high[band] = found["master"]
+        slave = slave or found["slave"]
+        # A band is about 10 % slower than the one below at code 128, so its run can stop well short of the
+        # longest delay. A run that stops too early is repeated at full length.
+        limit = min(LONGEST_S, 1.1 * high[band] + 25e-12)
+    return summary(low, high, *slave)
+
+
+def main():
+    env = spice.Env.from_environment()
+    spice.figures(measure(env))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"line: {error}", file=sys.stderr)
+        sys.exit(1)
