@@ -6,9 +6,9 @@ CORNER ?= tt_0p70v_25c
 BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup loop behavioural bench test pytest signoff plots clean
+.PHONY: all setup loop loop-direct behavioural bench test pytest signoff plots clean
 
-all: setup loop plots
+all: setup loop-direct plots
 
 setup: $(VENV)/.installed
 
@@ -20,6 +20,9 @@ $(VENV)/.installed: requirements.txt
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+loop-direct: setup
+	signoff sim $(CONFIG) loop_direct --corner $(CORNER) --out build/signoff/loop_direct
+
 behavioural: setup
 	$(PYTHON) -m strobe_dll.loop --behavioural build/behavioural
 
@@ -27,7 +30,7 @@ bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 plots: setup
-	$(PYTHON) -m strobe_dll.plots build/signoff/strobe_dll.sim.loop doc/plots
+	$(PYTHON) -m strobe_dll.plots build/signoff/loop_direct doc/plots
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,6 @@
 """Bang-bang detector bench: decision threshold in tracking and in acquisition, and the time to resolve."""
 
 import resource
-import sys
 
 import numpy as np
 
@@ -234,8 +233,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"bbpd bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "bbpd")

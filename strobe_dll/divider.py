@@ -220,8 +220,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        print(f"div8 bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "div8")

@@ -32,15 +32,6 @@ def probe_schedule():
     return [(pair, 0, measured) for pair in PAIRS for measured in (False, True)]
 
 
-def pwl(points, vdd):
-    """PWL text for a bit that changes at the given (time, level) points with 10 ps ramps."""
-    text = ["0", f"{points[0][1] * vdd:.4g}"]
-    level = points[0][1]
-    for time, new in points[1:]:
-        if new != level:
-            text += [f"{time:.6e}", f"{level * vdd:.4g}", f"{time + 10e-12:.6e}", f"{new * vdd:.4g}"]
-            level = new
-    return "PWL(" + " ".join(text) + ")"
 
 
 def deck(env, band, cycles, offsets):
@@ -62,7 +53,7 @@ def deck(env, band, cycles, offsets):
                  f"{period / 2 - EDGE_S:.6e} {period:.6e})")
     lines.append("Rwck wck_src wck {200*rscale}")
     for name, points in bits.items():
-        lines.append(f"V{name} {name}_src 0 {pwl(points, env.vdd)}")
+        lines.append(f"V{name} {name}_src 0 {spice.pwl(points, env.vdd)}")
         lines.append(f"R{name} {name}_src {name} {{200*rscale}}")
 
     lines += [
@@ -209,8 +200,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"interp: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "interp")

@@ -1,6 +1,5 @@
 """Bench line: master delay range per band and the slave's fixed delay."""
 
-import sys
 
 from strobe_dll import codes, spice
 from strobe_dll.measure import crossings
@@ -33,15 +32,6 @@ def schedule(period):
     return first, second, change, gate
 
 
-def pwl(points, vdd, edge=EDGE_S):
-    """PWL text for a bit that steps between 0 and vdd at the given (time, level) points."""
-    text = ["0", f"{points[0][1] * vdd:.4g}"]
-    level = points[0][1]
-    for time, new in points[1:]:
-        if new != level:
-            text += [f"{time:.6e}", f"{level * vdd:.4g}", f"{time + edge:.6e}", f"{new * vdd:.4g}"]
-            level = new
-    return "PWL(" + " ".join(text) + ")"
 
 
 def control_bits(prefix, low, high, cells, change, enables=True):
@@ -71,7 +61,7 @@ def deck(env, band, stop, with_slave):
     lines.append(f"Vwck wck_src 0 PULSE(0 {{vdd}} {first:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
                  f"{period / 2 - EDGE_S:.6e} {period:.6e})")
     lines.append("Rwck wck_src wck {200*rscale}")
-    lines.append(f"Vgate gate_src 0 {pwl(gate, env.vdd)}")
+    lines.append(f"Vgate gate_src 0 {spice.pwl(gate, env.vdd, EDGE_S)}")
     lines.append("Rgate gate_src gate {200*rscale}")
     lines.append(f"Vband0 b0 0 {(band & 1) * env.vdd:.4g}")
     lines.append(f"Vband1 b1 0 {(band >> 1) * env.vdd:.4g}")
@@ -81,7 +71,7 @@ def deck(env, band, stop, with_slave):
     if with_slave:
         bits.update(control_bits("s", LOW, SLAVE_HIGH, SLAVE_CELLS, change, enables=False))
     for name, points in bits.items():
-        lines.append(f"V{name} {name} 0 {pwl(points, env.vdd)}")
+        lines.append(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}")
 
     master = " ".join([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
                       + [f"mw{unit}" for unit in range(codes.STEPS)])
@@ -197,8 +187,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"line: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "line")

@@ -3,7 +3,6 @@
 import resource
 import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +15,10 @@ PRESET_OFFSET = -8
 MASTER_TOP = 128
 HELD_UPDATES = 4
 WINDOW_UPDATES = 4
+DIRECT_UPDATES = 20
+SETTLE_UPDATES = 24
+CHECK_UPDATES = 5
+CHECK_WINDOW = 2
 
 CONTROL_INPUTS = ["uclk", "rst_n", "up", "preset"] + [f"pm{bit}" for bit in range(8)] + ["pb0", "pb1"]
 OUTPUTS = ([f"mt{bit}" for bit in range(17)] + [f"me{bit}" for bit in range(17)] + [f"mw{bit}" for bit in range(8)]
@@ -132,8 +135,8 @@ def analyse(table, period, vdd):
     }, master, slave, flag
 
 
-def compile_verilog(target, top, sources):
-    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(target), *map(str, sources)],
+def compile_verilog(target, top, sources, options=()):
+    done = subprocess.run(["iverilog", "-g2012", *options, "-s", top, "-o", str(target), *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise spice.SimulationError(f"iverilog failed on {top}: {done.stderr.strip()[:300]}")
@@ -143,22 +146,116 @@ def build_logic(folder):
     compile_verilog(folder / "dll.vvp", "dll_cosim", sorted((spice.ROOT / "rtl").glob("*.sv")))
 
 
-def report(start, figures, master, slave, flag):
-    print(f"band {start.band}, lock code {start.lock_code}, preset {start.preset}", file=sys.stderr)
-    print("master codes " + " ".join(map(str, master)), file=sys.stderr)
-    print("slave codes  " + " ".join(map(str, slave)), file=sys.stderr)
-    print("lock flag    " + "".join(str(int(bit)) for bit in flag), file=sys.stderr)
-    figures.update(band=float(start.band), lock_code=float(start.lock_code), preset_code=float(start.preset))
-    spice.figures(figures)
+def report(start, master, slave, flag, label):
+    print(f"{label}: band {start.band}, lock code {start.lock_code}, preset {start.preset}", file=sys.stderr)
+    print(f"{label}: master codes " + " ".join(map(str, master)), file=sys.stderr)
+    print(f"{label}: slave codes  " + " ".join(map(str, slave)), file=sys.stderr)
+    print(f"{label}: lock flag    " + "".join(str(int(bit)) for bit in flag), file=sys.stderr)
 
 
 def probe_table(run):
-    table = run.table("loop.txt", [*PROBES, "supply"])
-    return table
+    return run.table("loop.txt", [*PROBES, "supply"])
+
+
+@dataclass
+class Fit:
+    """Line figures at a corner: the slave's insertion, and the master's insertion and fine step by band."""
+    ins_s: float
+    dm0: dict
+    step: dict
+
+    @classmethod
+    def from_line(cls, found):
+        return cls(found["ins_s_ps"] * 1e-12, {band: found[f"dm0_{band}_ps"] * 1e-12 for band in range(4)},
+                   {band: found[f"q{band}_ps"] * 1e-12 for band in range(4)})
+
+    def master_delay(self, band, code):
+        return self.dm0[band] + code * self.step[band]
+
+    def parameters(self):
+        """Overrides of the behavioural model's delays, in its unit of fs."""
+        found = {"INS_S": self.ins_s}
+        for band in range(4):
+            found[f"INS_M{band}"] = self.dm0[band]
+            found[f"T_C{band}"] = 8 * self.step[band]
+        return {name: value * 1e15 for name, value in found.items()}
+
+
+NOMINAL = Fit(50e-12, {band: 200e-12 for band in range(4)}, {band: 18.4e-12 * (1 + 0.15 * band) / 8 for band in range(4)})
+
+
+def settling_run(env, fit, start, updates, name="settle"):
+    """The loop from the preset phase error with the bench-side models fitted to the line at this corner."""
+    folder = env.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    logic = [path for path in sorted((spice.ROOT / "rtl").glob("*.sv")) if path.stem != "dll_cosim"]
+    overrides = [f"-Pdll_behavioural.{key}={value:.6g}" for key, value in fit.parameters().items()]
+    compile_verilog(folder / "blocks.vvp", "dll_behavioural",
+                    [spice.ROOT / "benches/behavioural/dll_behavioural.v", *logic], overrides)
+    run = spice.run(env, name, deck(env, start, updates, behavioural=True))
+    figures, master, slave, flag = analyse(probe_table(run), env.period, env.vdd)
+    report(start, master, slave, flag, name)
+    return figures
+
+
+def direct_run(env, start, updates, name="loop"):
+    """Every analog block on transistors with the logic cosimulated, from the preset phase error."""
+    folder = env.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    build_logic(folder)
+    run = spice.run(env, name, deck(env, start, updates), includes=PARENTS)
+    figures, master, slave, flag = analyse(probe_table(run), env.period, env.vdd)
+    report(start, master, slave, flag, name)
+    return figures
+
+
+def judge_check(table, fit, start, period, vdd):
+    """Count, sign of every correction and hold of a transistor run started at the lock code."""
+    table = dict(table, vdd=vdd)
+    uclk = measure.crossings(table["time"], table["uclk"], vdd / 2, "rise")
+    if uclk.size < CHECK_UPDATES - 1:
+        raise ValueError(f"only {uclk.size} update clock edges in the check run")
+    master = np.array([code_at(table, [f"mc{bit}" for bit in range(8)], when) for when in uclk[1:] - period / 2])
+    # judge from the first update that carries the preset; the logic's outputs stay at 0 until then
+    loaded = np.nonzero(master == start.preset)[0]
+    if loaded.size == 0:
+        raise ValueError("the preset code never reached the master line")
+    master, uclk = master[loaded[0]:], uclk[loaded[0]:]
+    count = np.diff(uclk) / period
+    moves = np.sign(np.diff(master))
+    expected = np.sign(period - np.array([fit.master_delay(start.band, code) for code in master[:-1]]))
+    judged = np.abs(np.array([fit.master_delay(start.band, code) for code in master[:-1]]) - period) > fit.step[start.band] / 2
+
+    window = uclk[-1 - CHECK_WINDOW]
+    wck = measure.crossings(table["time"], table["wck"], vdd / 2, "rise")
+    strobe = measure.crossings(table["time"], table["strobe"], vdd / 2, "rise")
+    delay = measure.delays(wck[wck >= window], strobe)
+    inside = (table["time"] >= window) & (table["time"] <= uclk[-1])
+    current = -np.trapezoid(table["supply"][inside], table["time"][inside]) / (uclk[-1] - window)
+    return {
+        "check_count_ok": float(np.all(np.abs(count - 8) < 0.05)),
+        "check_sign_ok": float(np.all(moves[judged] == expected[judged]) and np.all(moves != 0)),
+        "check_held": float(np.abs(master - start.lock_code).max() <= 2),
+        "check_decisions": float(moves.size),
+        "quarter_err_ps": (delay.mean() - period / 4) * 1e12,
+        "power_uw": current * vdd * 1e6,
+    }, master
+
+
+def check_run(env, fit, start, name="check"):
+    """Every analog block on transistors with the logic acting, started at the lock code for a few updates."""
+    in_lock = Start(start.band, start.lock_code, start.lock_code)
+    folder = env.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    build_logic(folder)
+    run = spice.run(env, name, deck(env, in_lock, CHECK_UPDATES), includes=PARENTS)
+    figures, master = judge_check(probe_table(run), fit, in_lock, env.period, env.vdd)
+    print(f"{name}: master codes " + " ".join(map(str, master)), file=sys.stderr)
+    return figures
 
 
 def behavioural_main(folder, updates=24):
-    """The loop with the bench-side models of benches/behavioural at tt and the write clock's top rate."""
+    """The loop with the bench-side models at nominal tt delays and the write clock's top rate."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(".temp 25\n.param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15 fwck=3.2e9\n")
@@ -166,45 +263,40 @@ def behavioural_main(folder, updates=24):
     netlist.write_text("* no transistor cells\n")
     env = spice.Env(header, netlist, folder, "behavioural_tt", 0.7, 25.0,
                     dict(rscale=1.0, cscale=1.0, cwire=0.15e-15, fwck=3.2e9))
-    ins_s, t_c = 50e-12, 18.4e-12
-    dm0 = {band: 4 * ins_s for band in range(4)}
-    step = {band: t_c * (1 + 0.15 * band) / 8 for band in range(4)}
-    start = choose(dm0, step, env.period)
-    (folder / "loop").mkdir(exist_ok=True)
-    logic = [path for path in sorted((spice.ROOT / "rtl").glob("*.sv")) if path.stem != "dll_cosim"]
-    compile_verilog(folder / "loop" / "blocks.vvp", "dll_behavioural",
-                    [spice.ROOT / "benches/behavioural/dll_behavioural.v", *logic])
-    run = spice.run(env, "loop", deck(env, start, updates, behavioural=True))
-    figures, master, slave, flag = analyse(probe_table(run), env.period, env.vdd)
+    start = choose(NOMINAL.dm0, NOMINAL.step, env.period)
+    figures = settling_run(env, NOMINAL, start, updates, name="loop")
     figures.pop("power_uw")
-    report(start, figures, master, slave, flag)
+    figures.update(lock_code=float(start.lock_code), preset_code=float(start.preset))
+    spice.figures(figures)
 
 
-def main(updates=16):
+def main(direct=False):
+    """Two runs in place of the whole loop, whose transistor deck takes over 30 CPU minutes a corner: the
+    settling run on fitted models, and a transistor run started at the lock code. direct=True runs the
+    whole transistor loop from the preset phase error instead."""
     from strobe_dll import line
 
     env = spice.Env.from_environment()
-    found = line.measure(env)
-    dm0 = {band: found[f"dm0_{band}_ps"] * 1e-12 for band in range(4)}
-    step = {band: found[f"q{band}_ps"] * 1e-12 for band in range(4)}
-    start = choose(dm0, step, env.period)
-
-    folder = env.folder / "loop"
-    folder.mkdir(parents=True, exist_ok=True)
-    build_logic(folder)
-    clock = time.time()
-    run = spice.run(env, "loop", deck(env, start, updates), includes=PARENTS)
-    figures, master, slave, flag = analyse(probe_table(run), env.period, env.vdd)
-    figures.update(deck_cpu_s=resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, deck_wall_s=time.time() - clock)
-    report(start, figures, master, slave, flag)
+    fit = Fit.from_line(line.measure(env))
+    start = choose(fit.dm0, fit.step, env.period)
+    figures = {"band": float(start.band), "lock_code": float(start.lock_code), "preset_code": float(start.preset)}
+    if direct:
+        found = direct_run(env, start, DIRECT_UPDATES)
+        figures.update(found)
+    else:
+        settled = settling_run(env, fit, start, SETTLE_UPDATES)
+        checked = check_run(env, fit, start)
+        figures.update({f"settle_{key}": value for key, value in settled.items() if key != "power_uw"})
+        figures.update(checked)
+        figures["settle_updates"] = settled["settle_updates"]
+        figures["locked"] = float(settled["locked"] == 1 and checked["check_count_ok"] == 1
+                                  and checked["check_sign_ok"] == 1 and checked["check_held"] == 1)
+    figures["deck_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        if sys.argv[1:2] == ["--behavioural"]:
-            behavioural_main(Path(sys.argv[2]))
-        else:
-            main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    if sys.argv[1:2] == ["--behavioural"]:
+        spice.command(behavioural_main, "loop", Path(sys.argv[2]))
+    else:
+        spice.command(main, "loop", sys.argv[1:2] == ["--direct"])

@@ -46,7 +46,7 @@ def lock_transient(record, target, period, vdd, title):
 def main(run_folder, target_folder):
     target_folder = Path(target_folder)
     target_folder.mkdir(parents=True, exist_ok=True)
-    records = sorted(Path(run_folder).glob("spec/loop/*/loop/loop.txt"))
+    records = sorted(Path(run_folder).glob("spec/*/*/loop/loop.txt"))
     if not records:
         raise SystemExit(f"plots: no loop record under {run_folder}")
     for record in records:

@@ -1,7 +1,6 @@
 """Slave code register bench: reset state, load gating, and setup and hold of d against the falling strobe."""
 
 import resource
-import sys
 
 import numpy as np
 
@@ -314,8 +313,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"code_reg bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "code_reg")

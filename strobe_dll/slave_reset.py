@@ -1,7 +1,6 @@
 """The slave path from a bad power-up state of its code register: the strobe must run within two cycles of
 reset release."""
 
-import sys
 
 import numpy as np
 
@@ -84,8 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as error:
-        print(f"slave_reset: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "slave_reset")

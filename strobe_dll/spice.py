@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -153,3 +154,23 @@ def figures(found):
         if value is None or not np.isfinite(value):
             raise SimulationError(f"figure {name} was not measured")
         print(f"{name} = {value:.6g}")
+
+
+def pwl(points, vdd, edge=10e-12):
+    """PWL text for a bit that steps between 0 and vdd at the given (time, level) points."""
+    text = ["0", f"{points[0][1] * vdd:.4g}"]
+    level = points[0][1]
+    for time, new in points[1:]:
+        if new != level:
+            text += [f"{time:.6e}", f"{level * vdd:.4g}", f"{time + edge:.6e}", f"{new * vdd:.4g}"]
+            level = new
+    return "PWL(" + " ".join(text) + ")"
+
+
+def command(main, name, *args):
+    """Run a bench's main; a failed simulation or a garbled result prints its reason and exits non-zero."""
+    try:
+        main(*args)
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -69,3 +69,54 @@ def test_too_short_a_record_fails():
     table = recorded_run([49, 48], [1, 1], PERIOD / 4)
     with pytest.raises(ValueError):
         loop.analyse(table, PERIOD, VDD)
+
+
+FIT = loop.Fit(50e-12, {band: 200e-12 for band in range(4)}, {band: 2.3e-12 for band in range(4)})
+IN_LOCK = loop.Start(0, 49, 49)
+
+
+def test_a_check_run_that_dithers_about_the_lock_code():
+    table = recorded_run([49, 48, 49, 48, 49, 48], [0] * 6, PERIOD / 4 + 1.0e-12)
+    figures, master = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
+    assert list(master[:3]) == [49, 48, 49]
+    assert figures["check_count_ok"] == 1
+    assert figures["check_sign_ok"] == 1
+    assert figures["check_held"] == 1
+    assert figures["quarter_err_ps"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_updates_before_the_preset_load_are_not_judged():
+    table = recorded_run([0, 49, 48, 49, 48, 49], [0] * 6, PERIOD / 4)
+    figures, master = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
+    assert list(master) == [49, 48, 49, 48, 49]
+    assert figures["check_held"] == 1 and figures["check_count_ok"] == 1
+    with pytest.raises(ValueError):
+        loop.judge_check(recorded_run([0, 0, 0, 0, 0, 0], [0] * 6, PERIOD / 4), FIT, IN_LOCK, PERIOD, VDD)
+
+
+def test_a_correction_of_the_wrong_sign_or_a_drift_is_caught():
+    table = recorded_run([49, 48, 47, 46, 45, 44], [0] * 6, PERIOD / 4)
+    figures, _ = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
+    assert figures["check_sign_ok"] == 0
+    assert figures["check_held"] == 0
+    rising = recorded_run([47, 48, 49, 50, 51, 52], [0] * 6, PERIOD / 4)
+    figures, _ = loop.judge_check(rising, FIT, IN_LOCK, PERIOD, VDD)
+    assert figures["check_sign_ok"] == 0
+
+
+def test_a_wrong_update_count_is_caught():
+    table = recorded_run([49, 48, 49, 48, 49, 48], [0] * 6, PERIOD / 4)
+    time = table["time"]
+    table["uclk"] = square(time, 7 * PERIOD, PERIOD / 4)
+    figures, _ = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
+    assert figures["check_count_ok"] == 0
+
+
+def test_fit_parameters_are_in_femtoseconds():
+    found = {"ins_s_ps": 49.2, **{f"dm0_{band}_ps": 199.8 for band in range(4)},
+             **{f"q{band}_ps": 2.3 + 0.3 * band for band in range(4)}}
+    fit = loop.Fit.from_line(found)
+    parameters = fit.parameters()
+    assert parameters["INS_S"] == pytest.approx(49.2e3)
+    assert parameters["T_C3"] == pytest.approx(8 * 3.2e3)
+    assert fit.master_delay(1, 10) == pytest.approx(199.8e-12 + 26e-12)

@@ -1,10 +1,17 @@
 `timescale 1fs/1fs
 
-// bench-side stand-in for every analog block of the loop, with nominal delays at tt, around the real logic
+// bench-side stand-in for every analog block of the loop around the real logic; delays in fs, fitted to
+// the line bench at a corner (the defaults are nominal tt figures)
 module dll_behavioural #(
     parameter real INS_S = 50e3,
-    parameter real T_C = 18.4e3,
-    parameter real BAND_STEP = 0.15
+    parameter real INS_M0 = 200e3,
+    parameter real INS_M1 = 200e3,
+    parameter real INS_M2 = 200e3,
+    parameter real INS_M3 = 200e3,
+    parameter real T_C0 = 18.4e3,
+    parameter real T_C1 = 21.2e3,
+    parameter real T_C2 = 23.9e3,
+    parameter real T_C3 = 26.7e3
 ) (
     input  [12:0] din,
     output [18:0] dout
@@ -15,6 +22,7 @@ module dll_behavioural #(
     reg [2:0]  count;
     reg        decision, up, fb, strobe;
     reg [12:0] s_q;
+    real       cell_delay, master_insertion, master_delay, slave_delay;
 
     wire [16:0] m_turn, m_en;
     wire [7:0]  m_w;
@@ -50,12 +58,19 @@ module dll_behavioural #(
                     else tap_a = k;
                 end
             on_b = ones(weight);
-            line_delay = T_C * (1.0 + BAND_STEP * band) * (tap_a * (8.0 - on_b) + tap_b * on_b) / 8.0;
+            line_delay = cell_delay * (tap_a * (8.0 - on_b) + tap_b * on_b) / 8.0;
         end
     endfunction
 
-    real master_delay, slave_delay;
-    always @* master_delay = 4.0 * INS_S + line_delay(m_turn, m_w);
+    always @* begin
+        case (band)
+            2'd0: begin cell_delay = T_C0; master_insertion = INS_M0; end
+            2'd1: begin cell_delay = T_C1; master_insertion = INS_M1; end
+            2'd2: begin cell_delay = T_C2; master_insertion = INS_M2; end
+            default: begin cell_delay = T_C3; master_insertion = INS_M3; end
+        endcase
+    end
+    always @* master_delay = master_insertion + line_delay(m_turn, m_w);
     always @* slave_delay = INS_S + line_delay({12'd0, s_q[4:0]}, s_q[12:5]);
 
     // delay lines as transport delays
