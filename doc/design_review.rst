@@ -23,22 +23,24 @@ First review
        buffer), so 4 ins_s exceeded 300 ps and even T at the slow corner.
      - Blocks line_cover_low and lock at ss.
      - Entry gate folded into cell 0, one slvt strobe stage, interpolator kept short.
-     - ``line`` bench prints ``ins_s_ps`` at every corner and holds line_cover_low.
+     - ``line`` bench prints ``ins_s_ps`` at every corner (48.0 ps at tt, 68.0 ps at ss) and holds
+       line_cover_low (282.8 ps at ss).
    * - R2
      - Separate acquisition and tracking flops switch about ten fine steps apart, so the searches end long
        and tracking restarts the search for ever.
      - Blocks lock_from_reset.
      - One arbiter decides in both modes. In acquisition the entry gate launches one edge and holds the
        line input high, and the sample one period later reads Dm <= T.
-     - ``bbpd`` bench prints the threshold in both modes and their gap. A run from reset on transistors is
-       pending (the start-up sequencer is not built yet).
+     - ``bbpd`` bench prints the threshold in both modes and holds their gap within 1 ps (0.11 ps at
+       most). A run from reset on transistors is pending (the start-up sequencer is not built yet).
    * - R3
      - A loop deck started eight steps off makes eight equal decisions before its first reversal, and an
        eight-decision loss-of-lock rule restarted the band search.
      - Blocks lock_typical.
      - Loss of lock is armed only after lock and needs 16 equal decisions.
-     - ``loop`` bench from an eight-step preset. The logic bench case of a large step before lock is
-       pending (loss of lock is not built yet).
+     - ``loop`` and ``loop_direct`` benches from an eight-step preset (lock flag at update 13 on
+       transistors at every corner). The logic bench case of a large step before lock is pending (loss of
+       lock is not built yet).
    * - R4
      - A band accepted with 10 ps to spare runs out of range after a 2 % step, and a code stuck at a clamp
        restarted acquisition for ever with no flag.
@@ -67,8 +69,9 @@ First review
      - Risks a dead strobe.
      - ``code_reg`` resets to the code-0 steering, and standby reaches the divider, which opens and closes
        the slave gate while WCK is low.
-     - ``code_reg`` bench checks the reset state from both starting states of every bit. The short slave
-       deck that shows the strobe toggling within two cycles of reset release is pending.
+     - ``code_reg`` bench checks the reset state from both starting states of every bit. The
+       ``slave_reset`` bench starts the slave path with every bit opposite its reset value, and with every
+       bit clear, and the strobe runs within 0.51 WCK cycles of reset release at every corner.
 
 Second review
 -------------

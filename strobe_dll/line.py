@@ -1,6 +1,5 @@
 """Bench line: master delay range per band and the slave's fixed delay."""
 
-
 from strobe_dll import codes, spice
 from strobe_dll.measure import crossings
 

@@ -1,7 +1,6 @@
 """The slave path from a bad power-up state of its code register: the strobe must run within two cycles of
 reset release."""
 
-
 import numpy as np
 
 from strobe_dll import measure, spice

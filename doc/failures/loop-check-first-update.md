@@ -1,0 +1,9 @@
+# The transistor check run judged an update before the preset
+
+The first two-run loop bench at tt reported no lock although the transistor run held the lock code. The
+logic's outputs stay at 0 until the first uclk edge after reset, so the first sampled update carried code 0,
+and the update clock's first period after reset release was short. Both the hold and the count checks saw
+them.
+
+The check now starts at the first update that carries the preset code, and fails if the preset never
+arrives. A unit test covers a record that starts with code 0.
