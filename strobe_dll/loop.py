@@ -101,6 +101,16 @@ def code_at(table, names, when):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
+def in_lock(table, start, stop, period, vdd):
+    """Mean strobe delay less a quarter period, and supply power, over whole updates from start to stop."""
+    wck = measure.crossings(table["time"], table["wck"], vdd / 2, "rise")
+    strobe = measure.crossings(table["time"], table["strobe"], vdd / 2, "rise")
+    delay = measure.delays(wck[(wck >= start) & (wck < stop)], strobe)
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    current = -np.trapezoid(table["supply"][inside], table["time"][inside]) / (stop - start)
+    return {"quarter_err_ps": (delay.mean() - period / 4) * 1e12, "power_uw": current * vdd * 1e6}
+
+
 def analyse(table, period, vdd):
     """Per-update codes and lock flag, then lock, quarter error and power over the locked window."""
     table = dict(table, vdd=vdd)
@@ -118,18 +128,10 @@ def analyse(table, period, vdd):
     wander = np.abs(master[first_held:] - np.median(master[first_held:])) if held else np.array([99])
     locked = held >= HELD_UPDATES and wander.max() <= 1
 
-    start = uclk[-1 - WINDOW_UPDATES]
-    wck = measure.crossings(table["time"], table["wck"], vdd / 2, "rise")
-    strobe = measure.crossings(table["time"], table["strobe"], vdd / 2, "rise")
-    delay = measure.delays(wck[wck >= start], strobe)
-    inside = (table["time"] >= start) & (table["time"] <= uclk[-1])
-    current = -np.trapezoid(table["supply"][inside], table["time"][inside]) / (uclk[-1] - start)
-
     return {
         "locked": float(locked),
         "settle_updates": float(first_held if held else flag.size),
-        "quarter_err_ps": (delay.mean() - period / 4) * 1e12,
-        "power_uw": current * vdd * 1e6,
+        **in_lock(table, uclk[-1 - WINDOW_UPDATES], uclk[-1], period, vdd),
         "master_code": float(master[-1]),
         "slave_code": float(slave[-1]),
     }, master, slave, flag
@@ -226,19 +228,12 @@ def judge_check(table, fit, start, period, vdd):
     expected = np.sign(period - np.array([fit.master_delay(start.band, code) for code in master[:-1]]))
     judged = np.abs(np.array([fit.master_delay(start.band, code) for code in master[:-1]]) - period) > fit.step[start.band] / 2
 
-    window = uclk[-1 - CHECK_WINDOW]
-    wck = measure.crossings(table["time"], table["wck"], vdd / 2, "rise")
-    strobe = measure.crossings(table["time"], table["strobe"], vdd / 2, "rise")
-    delay = measure.delays(wck[wck >= window], strobe)
-    inside = (table["time"] >= window) & (table["time"] <= uclk[-1])
-    current = -np.trapezoid(table["supply"][inside], table["time"][inside]) / (uclk[-1] - window)
     return {
         "check_count_ok": float(np.all(np.abs(count - 8) < 0.05)),
         "check_sign_ok": float(np.all(moves[judged] == expected[judged]) and np.all(moves != 0)),
         "check_held": float(np.abs(master - start.lock_code).max() <= 2),
         "check_decisions": float(moves.size),
-        "quarter_err_ps": (delay.mean() - period / 4) * 1e12,
-        "power_uw": current * vdd * 1e6,
+        **in_lock(table, uclk[-1 - CHECK_WINDOW], uclk[-1], period, vdd),
     }, master
 
 
