@@ -6,7 +6,7 @@ CORNER ?= tt_0p70v_25c
 BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup loop loop-direct behavioural bench test pytest signoff plots clean
+.PHONY: all setup loop loop-direct behavioural bench test pytest signoff plots interp-plot clean
 
 all: setup loop-direct plots
 
@@ -31,6 +31,10 @@ bench: setup
 
 plots: setup
 	$(PYTHON) -m strobe_dll.plots build/signoff/loop_direct doc/plots
+
+interp-plot: setup
+	signoff sim $(CONFIG) interp --corner $(CORNER) --out build/signoff/interp
+	$(PYTHON) -m strobe_dll.plots --interp build/signoff/interp doc/plots
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

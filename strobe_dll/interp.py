@@ -1,5 +1,6 @@
 """Bench interp: interpolator steps on real coarse-line taps, every band, both pairs and both edges."""
 
+import json
 import sys
 
 import numpy as np
@@ -194,6 +195,8 @@ def main():
         if band == 0:
             delay = code0_delay(table, starts, level)
 
+    record = {f"band{band} {pair} {edge}": [value * 1e12 for value in curve] for (band, pair, edge), curve in found.items()}
+    (env.folder / "curves.json").write_text(json.dumps(record, indent=1))
     figures = summary(found)
     figures["delay_ps"] = delay * 1e12
     spice.figures(figures)

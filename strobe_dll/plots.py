@@ -1,5 +1,6 @@
 """Small PNG plots for the datasheet from a loop run's record."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -43,6 +44,28 @@ def lock_transient(record, target, period, vdd, title):
     return figures
 
 
+def interpolator_transfer(record, target, title):
+    """Output delay against the fine weight, from the interp bench's curves, every band and pair."""
+    curves = json.loads(Path(record).read_text())
+    fig, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), sharey=True)
+    for axis, edge in zip(axes, ("rise", "fall")):
+        for name, delays in sorted(curves.items()):
+            band, pair, curve_edge = name.split()
+            if curve_edge != edge:
+                continue
+            delays = np.array(delays)
+            style = "-" if pair == "even" else "--"
+            axis.plot(np.arange(delays.size), delays - delays[0], style, marker=".", label=f"{band} {pair}")
+        axis.set_xlabel("weight on input b")
+        axis.set_title(f"{edge} edges", fontsize=9)
+    axes[0].set_ylabel("delay from weight 0 (ps)")
+    axes[1].legend(fontsize=6, ncol=2)
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(target, dpi=90)
+    plt.close(fig)
+
+
 def main(run_folder, target_folder):
     target_folder = Path(target_folder)
     target_folder.mkdir(parents=True, exist_ok=True)
@@ -57,5 +80,20 @@ def main(run_folder, target_folder):
                        f"closed loop on transistors, schematic, {corner}, {header['fwck'] / 1e9:.1f} GHz")
 
 
+def transfers(run_folder, target_folder):
+    target_folder = Path(target_folder)
+    target_folder.mkdir(parents=True, exist_ok=True)
+    records = sorted(Path(run_folder).glob("spec/interp/*/curves.json"))
+    if not records:
+        raise SystemExit(f"plots: no interpolator record under {run_folder}")
+    for record in records:
+        corner = record.parent.name
+        interpolator_transfer(record, target_folder / f"interp_transfer_{corner}.png",
+                              f"interpolator on coarse-line taps, schematic, {corner} (interp bench)")
+
+
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if sys.argv[1:2] == ["--interp"]:
+        transfers(*sys.argv[2:4])
+    else:
+        main(*sys.argv[1:3])

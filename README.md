@@ -61,6 +61,10 @@ acting for five updates, and checks that each update lasts eight WCK cycles, tha
 sign the `line` bench predicts and that the code holds. The quarter error and the power come from that
 transistor run. The `loop` bench takes 17 to 20 CPU minutes a corner, most of it the transistor run.
 
+`doc/plots/` holds the lock transient of the whole transistor loop at tt (`loop_direct`, drawn by
+`make plots`) and the interpolator's transfer on real coarse-line taps at tt (`interp`, drawn by
+`make interp-plot`).
+
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints. The datasheet
 (`doc/datasheet.rst`) describes the blocks and their ports.
 
