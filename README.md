@@ -53,8 +53,8 @@ The figures come from `make test` (`signoff run signoff/strobe_dll.toml`), excep
 a number in the specification's list are the project's own rows, taken from the plan's budgets.
 
 The whole transistor loop of `loop_direct` (1558 devices, 20 updates or 51 ns at a 1 ps step) takes 47 to
-69 CPU minutes a corner (47 at tt for 18 updates on an idle machine, 69 at tt for 20 updates beside other
-runs), over the 30 minutes a corner that CI allows. CI therefore runs the
+82 CPU minutes a corner (47 at tt for 18 updates on an idle machine, 69 at tt, 69 at ss and 82 at ff for
+20 updates beside other runs), over the 30 minutes a corner that CI allows. CI therefore runs the
 `loop` bench in the two-run form of the specification. Its settling run closes the real logic around
 bench-side models of the lines, detector and divider, fitted to the `line` bench at that corner, from the
 same eight-step phase error. Its transistor run starts every analog block at the lock code with the logic
