@@ -66,29 +66,27 @@ def interpolator_transfer(record, target, title):
     plt.close(fig)
 
 
+def records(run_folder, target_folder, pattern):
+    Path(target_folder).mkdir(parents=True, exist_ok=True)
+    found = sorted(Path(run_folder).glob(pattern))
+    if not found:
+        raise SystemExit(f"plots: no {pattern} under {run_folder}")
+    return found
+
+
 def main(run_folder, target_folder):
-    target_folder = Path(target_folder)
-    target_folder.mkdir(parents=True, exist_ok=True)
-    records = sorted(Path(run_folder).glob("spec/*/*/loop/loop.txt"))
-    if not records:
-        raise SystemExit(f"plots: no loop record under {run_folder}")
-    for record in records:
+    for record in records(run_folder, target_folder, "spec/*/*/loop/loop.txt"):
         corner = record.parent.parent.name
         header = spice.header_params((record.parent.parent / "header.spice").read_text())
         period = 1 / header["fwck"]
-        lock_transient(record, target_folder / f"lock_transient_{corner}.png", period, header["vdd"],
+        lock_transient(record, Path(target_folder) / f"lock_transient_{corner}.png", period, header["vdd"],
                        f"closed loop on transistors, schematic, {corner}, {header['fwck'] / 1e9:.1f} GHz")
 
 
 def transfers(run_folder, target_folder):
-    target_folder = Path(target_folder)
-    target_folder.mkdir(parents=True, exist_ok=True)
-    records = sorted(Path(run_folder).glob("spec/interp/*/curves.json"))
-    if not records:
-        raise SystemExit(f"plots: no interpolator record under {run_folder}")
-    for record in records:
+    for record in records(run_folder, target_folder, "spec/interp/*/curves.json"):
         corner = record.parent.name
-        interpolator_transfer(record, target_folder / f"interp_transfer_{corner}.png",
+        interpolator_transfer(record, Path(target_folder) / f"interp_transfer_{corner}.png",
                               f"interpolator on coarse-line taps, schematic, {corner} (interp bench)")
 
 
