@@ -34,24 +34,8 @@ def interleave(skews):
 
 
 def threshold(skews, decisions):
-    """Skew at which the decision turns from up (fb early) to down, halfway between the two nearest skews."""
-    skews = np.asarray(skews, dtype=float)
-    decisions = np.asarray(decisions)
-    if skews.size != decisions.size or skews.size < 2:
-        raise ValueError(f"{skews.size} skews against {decisions.size} decisions")
-    if not np.all(np.isfinite(skews)):
-        raise ValueError("a skew is NaN or infinite")
-    if not np.all(np.isin(decisions, (0, 1))):
-        raise ValueError("a decision is neither 0 nor 1")
-    order = np.argsort(skews)
-    skews, decisions = skews[order], decisions[order]
-    if decisions[0] != 1 or decisions[-1] != 0:
-        raise ValueError("the skews do not bracket the threshold")
-    flip = int(np.argmin(decisions))
-    if np.any(decisions[flip:] == 1):
-        raise ValueError("the decision is not monotonic in skew")
-    return 0.5 * (skews[flip - 1] + skews[flip])
-
+    """Skew at which the decision turns from up (fb early) to down."""
+    return measure.switch_point(skews, decisions, 1)
 
 def edge_times(period, cycles):
     """Midpoint times of the WCK source's rising edges."""

@@ -71,3 +71,24 @@ def worst(values):
     """The value of largest magnitude, with its sign."""
     values = _series(values, "values")
     return float(values[np.argmax(np.abs(values))])
+
+
+def switch_point(sweep, outcome, first):
+    """Sweep value at which a 0/1 outcome turns once from `first` to the other value, halfway between the
+    two nearest points. The sweep must bracket the turn, and the outcome must not turn back."""
+    sweep = np.asarray(sweep, dtype=float)
+    outcome = np.asarray(outcome)
+    if sweep.size != outcome.size or sweep.size < 2:
+        raise ValueError(f"{sweep.size} sweep points against {outcome.size} outcomes")
+    if not np.all(np.isfinite(sweep)):
+        raise ValueError("a sweep point is NaN or infinite")
+    if not np.all(np.isin(outcome, (0, 1))):
+        raise ValueError("an outcome is neither 0 nor 1")
+    order = np.argsort(sweep)
+    sweep, changed = sweep[order], outcome[order].astype(int) != first
+    if changed[0] or not changed[-1]:
+        raise ValueError("the sweep does not bracket the turn")
+    turn = int(np.argmax(changed))
+    if not np.all(changed[turn:]):
+        raise ValueError("the outcome turns more than once")
+    return 0.5 * (sweep[turn - 1] + sweep[turn])

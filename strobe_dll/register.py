@@ -37,25 +37,8 @@ def reset_code():
 
 
 def boundary(offsets, passed):
-    """Offset at which a timing check turns from failing to passing, halfway between the two nearest
-    offsets. The check must fail at the smallest offset, pass at the largest and turn only once."""
-    offsets = np.asarray(offsets, dtype=float)
-    passed = np.asarray(passed)
-    if offsets.size != passed.size or offsets.size < 2:
-        raise ValueError(f"{offsets.size} offsets against {passed.size} results")
-    if not np.all(np.isfinite(offsets)):
-        raise ValueError("an offset is NaN or infinite")
-    if not np.all(np.isin(passed, (0, 1))):
-        raise ValueError("a result is neither pass nor fail")
-    order = np.argsort(offsets)
-    offsets, passed = offsets[order], passed[order].astype(int)
-    if passed[0] != 0 or passed[-1] != 1:
-        raise ValueError("the offsets do not bracket the boundary")
-    turn = int(np.argmax(passed))
-    if np.any(passed[turn:] == 0):
-        raise ValueError("the check does not turn once with the offset")
-    return 0.5 * (offsets[turn - 1] + offsets[turn])
-
+    """Offset at which a timing check turns from failing to passing."""
+    return measure.switch_point(offsets, passed, 0)
 
 def captured(time, q, start, stop, rising, nominal, vdd):
     """True when q moves once to its new level within the pushout limit of its nominal clock-to-q delay

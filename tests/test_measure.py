@@ -86,3 +86,17 @@ def test_crossings_reject_mismatched_or_backward_time():
 def test_delays_need_a_later_output_edge():
     with pytest.raises(ValueError):
         measure.delays([5.0, 6.0], [1.0, 2.0])
+
+
+def test_switch_point_in_both_directions_and_orders():
+    sweep = [-2e-12, -1e-12, 1e-12, 2e-12]
+    assert measure.switch_point(sweep, [1, 1, 0, 0], 1) == pytest.approx(0.0)
+    assert measure.switch_point(sweep[::-1], [0, 0, 1, 1], 1) == pytest.approx(0.0)
+    assert measure.switch_point(sweep, [0, 1, 1, 1], 0) == pytest.approx(-1.5e-12)
+    assert measure.switch_point(sweep, [1, 1, 1, 0], 1) == pytest.approx(1.5e-12)
+
+
+@pytest.mark.parametrize("outcome", [[1, 0, 1, 0], [0, 0, 0, 0], [0, 1, 1, 1], [1, 1, 2, 0]])
+def test_switch_point_refuses_a_sweep_it_cannot_judge(outcome):
+    with pytest.raises(ValueError):
+        measure.switch_point([1.0, 2.0, 3.0, 4.0], outcome, 1)
