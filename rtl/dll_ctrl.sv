@@ -2,17 +2,20 @@ module dll_ctrl (
   input  logic        uclk,
   input  logic        rst_n,
   input  logic        up,
-  input  logic        preset,
-  input  logic [7:0]  preset_m,
-  input  logic [1:0]  preset_band,
+  input  logic        stby,
+  input  logic        we,
+  input  logic [3:0]  addr,
+  input  logic [7:0]  wdata,
+  output logic [7:0]  rdata,
   output logic [16:0] m_turn,
   output logic [16:0] m_en,
   output logic [7:0]  m_w,
   output logic [1:0]  band,
   output logic [12:0] s_d,
   output logic        acq,
-  output logic        stby,
+  output logic        gates_off,
   output logic        locked,
+  output logic        cal_fail,
   output logic [7:0]  m_code,
   output logic [5:0]  s_code
 );
@@ -20,149 +23,256 @@ module dll_ctrl (
   localparam int M_TOP = 128;
   localparam int S_TOP = 32;
   localparam int HISTORY = 12;
-  localparam int LOCK_WINDOW = 16;
-  localparam int LOCK_REVERSALS = 4;
+  localparam int WINDOW = 16;
 
-  // The slave moves when the 12-update average is 2.5 steps from 4*S. Both sides are scaled by 12 to
-  // compare the running sum against 48*S without a divider.
-  localparam int SLAVE_THRESHOLD = 30;
+  localparam logic [3:0] ADDR_CTRL    = 4'd0;
+  localparam logic [3:0] ADDR_BAND    = 4'd1;
+  localparam logic [3:0] ADDR_OFFSET  = 4'd2;
+  localparam logic [3:0] ADDR_LOCK    = 4'd3;
+  localparam logic [3:0] ADDR_HYST    = 4'd4;
+  localparam logic [3:0] ADDR_STATUS  = 4'd8;
+  localparam logic [3:0] ADDR_MCODE   = 4'd9;
+  localparam logic [3:0] ADDR_SCODE   = 4'd10;
+  localparam logic [3:0] ADDR_BANDNOW = 4'd11;
 
-  // Band, coarse, fine and standby have no entry yet, so reset leads straight to tracking.
   typedef enum logic [2:0] {
-    START,
-    BAND,
-    COARSE,
-    FINE,
-    TRACK,
-    STANDBY
+    START   = 3'd0,
+    BAND    = 3'd1,
+    ZERO    = 3'd2,
+    COARSE  = 3'd3,
+    FINE    = 3'd4,
+    TRACK   = 3'd5,
+    STANDBY = 3'd6,
+    FAIL    = 3'd7
   } state_t;
 
-  state_t                       state, state_next;
-  logic [7:0]                   m_next;
-  logic [1:0]                   band_next;
-  logic [5:0]                   s_next;
-  logic [HISTORY-1:0][7:0]      history, history_next;
-  logic [10:0]                  history_sum, history_sum_next;
-  logic                         last_up, last_up_next;
-  logic                         decided, decided_next;
-  logic [LOCK_WINDOW-1:0]       reversals, reversals_next;
-  logic                         locked_next;
+  state_t                  state, state_next;
+  logic [7:0]              m_next;
+  logic [1:0]              band_next;
+  logic [5:0]              s_next;
 
-  logic [7:0]                   load_m;
-  logic [5:0]                   load_s;
-  logic [7:0]                   step_m;
-  logic [HISTORY-1:0][7:0]      step_history;
-  logic [10:0]                  step_sum;
-  logic signed [11:0]           slave_offset;
-  logic [5:0]                   step_s;
-  logic [LOCK_WINDOW-1:0]       step_reversals;
-  logic [4:0]                   reversal_count;
-  logic [4:0]                   s_turn;
-  logic [7:0]                   s_w;
+  // control registers
+  logic                    standby_request;
+  logic [1:0]              forced_band;
+  logic                    force_band;
+  logic [7:0]              band_offset;
+  logic [3:0]              lock_reversals;
+  logic [7:0]              hysteresis;
 
-  // preset load
-  assign load_m = (preset_m > M_TOP) ? 8'(M_TOP) : preset_m;
-  assign load_s = 6'((9'(load_m) + 9'd2) >> 2);
+  // write decode
+  logic                    restart;
+  logic                    restore;
+  logic [7:0]              restore_m;
+  logic [5:0]              restore_s;
+  logic signed [9:0]       restore_error;
+
+  // standby pin synchroniser
+  logic                    stby_meta;
+  logic                    stby_sync;
+
+  // slave history: oldest master code and the eleven steps since, and 12*A - 48*S
+  logic [7:0]              oldest, oldest_next;
+  logic [HISTORY-2:0][1:0] steps, steps_next;
+  logic signed [9:0]       slave_error, slave_error_next;
+
+  // decisions in tracking
+  logic                    last_up, last_up_next;
+  logic                    decided, decided_next;
+  logic [WINDOW-1:0]       reversals, reversals_next;
+  logic [4:0]              reversal_count, reversal_count_next;
+  logic                    locked_next;
+
+  logic [7:0]              step_m;
+  logic [1:0]              step_delta;
+  logic signed [10:0]      step_error;
+  logic signed [10:0]      threshold;
+  logic [5:0]              step_s;
+  logic signed [9:0]       settled_error;
+  logic [HISTORY-2:0][1:0] shifted_steps;
+  logic [7:0]              shifted_oldest;
+  logic [1:0]              restore_band;
+  logic                    reversal;
+  logic [WINDOW-1:0]       shifted_reversals;
+  logic [4:0]              step_count;
+  logic                    lock_seen;
+
+  logic [4:0]              s_turn;
+  logic [7:0]              s_w;
+
+  // register writes
+  assign restart   = we && addr == ADDR_CTRL && wdata[0];
+  assign restore   = we && addr[3:2] == 2'b11;
+  assign restore_m = (wdata > M_TOP) ? 8'(M_TOP) : wdata;
+  assign restore_band = addr[1:0];
+  assign restore_s = 6'((9'(restore_m) + 9'd2) >> 2);
+
+  // 12*M - 48*round(M/4) is 12 times M[1:0] read as a signed number
+  assign restore_error = 10'(12 * $signed(restore_m[1:0]));
+
+  always_ff @(posedge uclk or negedge rst_n) begin
+    if (!rst_n) begin
+      standby_request <= 1'b0;
+      forced_band     <= 2'd0;
+      force_band      <= 1'b0;
+      band_offset     <= 8'd8;
+      lock_reversals  <= 4'd4;
+      hysteresis      <= 8'd30;
+    end else if (we) begin
+      case (addr)
+        ADDR_CTRL:   standby_request <= wdata[1];
+        ADDR_BAND:   {force_band, forced_band} <= wdata[2:0];
+        ADDR_OFFSET: band_offset <= wdata;
+        ADDR_LOCK:   lock_reversals <= wdata[3:0];
+        ADDR_HYST:   hysteresis <= wdata;
+        default: ;
+      endcase
+    end
+  end
+
+  // register reads
+  always_comb begin
+    case (addr)
+      ADDR_CTRL:    rdata = {6'd0, standby_request, 1'b0};
+      ADDR_BAND:    rdata = {5'd0, force_band, forced_band};
+      ADDR_OFFSET:  rdata = band_offset;
+      ADDR_LOCK:    rdata = {4'd0, lock_reversals};
+      ADDR_HYST:    rdata = hysteresis;
+      ADDR_STATUS:  rdata = {1'b0, state, 1'b0, state == STANDBY, cal_fail, locked};
+      ADDR_MCODE:   rdata = m_code;
+      ADDR_SCODE:   rdata = {2'd0, s_code};
+      ADDR_BANDNOW: rdata = {6'd0, band};
+      default:      rdata = 8'd0;
+    endcase
+  end
+
+  // standby pin
+  always_ff @(posedge uclk or negedge rst_n) begin
+    if (!rst_n) begin
+      stby_meta <= 1'b0;
+      stby_sync <= 1'b0;
+    end else begin
+      stby_meta <= stby;
+      stby_sync <= stby_meta;
+    end
+  end
 
   // bang-bang step
   always_comb begin
-    if (up)
-      step_m = (m_code == M_TOP) ? m_code : m_code + 8'd1;
-    else
-      step_m = (m_code == 0) ? m_code : m_code - 8'd1;
+    if (up) begin
+      step_m     = (m_code == M_TOP) ? m_code : m_code + 8'd1;
+      step_delta = (m_code == M_TOP) ? 2'b00 : 2'b01;
+    end else begin
+      step_m     = (m_code == 0) ? m_code : m_code - 8'd1;
+      step_delta = (m_code == 0) ? 2'b00 : 2'b11;
+    end
   end
 
-  // 12-update history
-  assign step_history = {history[HISTORY-2:0], step_m};
-  assign step_sum     = history_sum + 11'(step_m) - 11'(history[HISTORY-1]);
+  // history shift
+  assign shifted_steps  = {steps[HISTORY-3:0], step_delta};
+  assign shifted_oldest = oldest + {{6{steps[HISTORY-2][1]}}, steps[HISTORY-2]};
 
   // slave hysteresis
-  // A single step of S is exact rounding here, because the sum moves by at most 12 an update.
-  assign slave_offset = $signed({1'b0, step_sum}) - $signed(12'(48 * s_code));
+  // The error moves by at most 12 an update, so one slave step lands on round(A/4) whenever the
+  // threshold is 24 or more.
+  assign step_error = 11'(slave_error) + $signed({3'b0, step_m}) - $signed({3'b0, oldest});
+  assign threshold  = $signed({3'b0, hysteresis});
 
   always_comb begin
-    step_s = s_code;
-    if (slave_offset >= SLAVE_THRESHOLD && s_code < S_TOP)
-      step_s = s_code + 6'd1;
-    else if (slave_offset <= -SLAVE_THRESHOLD && s_code > 0)
-      step_s = s_code - 6'd1;
+    step_s        = s_code;
+    settled_error = 10'(step_error);
+    if (step_error >= threshold && s_code < S_TOP) begin
+      step_s        = s_code + 6'd1;
+      settled_error = 10'(step_error - 11'sd48);
+    end else if (step_error <= -threshold && s_code > 0) begin
+      step_s        = s_code - 6'd1;
+      settled_error = 10'(step_error + 11'sd48);
+    end
   end
 
   // reversal window
-  assign step_reversals = {reversals[LOCK_WINDOW-2:0], decided && (up != last_up)};
-
-  always_comb begin
-    reversal_count = '0;
-    for (int k = 0; k < LOCK_WINDOW; k++)
-      reversal_count += 5'(step_reversals[k]);
-  end
+  assign reversal   = decided && (up != last_up);
+  assign shifted_reversals = {reversals[WINDOW-2:0], reversal};
+  assign step_count = reversal_count + 5'(reversal) - 5'(reversals[WINDOW-1]);
+  assign lock_seen  = step_count >= 5'(lock_reversals)
+                      && settled_error < 10'(threshold) && settled_error > -10'(threshold);
 
   // next state
   always_comb begin
-    state_next       = state;
-    m_next           = m_code;
-    band_next        = band;
-    s_next           = s_code;
-    history_next     = history;
-    history_sum_next = history_sum;
-    last_up_next     = last_up;
-    decided_next     = decided;
-    reversals_next   = reversals;
-    locked_next      = locked;
+    state_next          = state;
+    m_next              = m_code;
+    band_next           = band;
+    s_next              = s_code;
+    oldest_next         = oldest;
+    steps_next          = steps;
+    slave_error_next    = slave_error;
+    last_up_next        = last_up;
+    decided_next        = decided;
+    reversals_next      = reversals;
+    reversal_count_next = reversal_count;
+    locked_next         = locked;
 
-    case (state)
-      START: begin
-        state_next = TRACK;
+    if (restore) begin
+      state_next          = TRACK;
+      m_next              = restore_m;
+      band_next           = restore_band;
+      s_next              = restore_s;
+      oldest_next         = restore_m;
+      steps_next          = '0;
+      slave_error_next    = restore_error;
+      decided_next        = 1'b0;
+      reversals_next      = '0;
+      reversal_count_next = '0;
+      locked_next         = 1'b0;
+    end else begin
+      case (state)
+        START: state_next = TRACK;
 
-        // Without a preset, tracking starts from the reset codes (code 0, band 0).
-        if (preset) begin
-          m_next           = load_m;
-          band_next        = preset_band;
-          s_next           = load_s;
-          history_next     = {HISTORY{load_m}};
-          history_sum_next = 11'(HISTORY * load_m);
+        TRACK: begin
+          m_next              = step_m;
+          s_next              = step_s;
+          oldest_next         = shifted_oldest;
+          steps_next          = shifted_steps;
+          slave_error_next    = settled_error;
+          last_up_next        = up;
+          decided_next        = 1'b1;
+          reversals_next      = shifted_reversals;
+          reversal_count_next = step_count;
+          locked_next         = locked || lock_seen;
         end
-      end
 
-      TRACK: begin
-        m_next           = step_m;
-        s_next           = step_s;
-        history_next     = step_history;
-        history_sum_next = step_sum;
-        last_up_next     = up;
-        decided_next     = 1'b1;
-        reversals_next   = step_reversals;
-        locked_next      = locked || (reversal_count >= LOCK_REVERSALS);
-      end
-
-      default: ;
-    endcase
+        default: ;
+      endcase
+    end
   end
 
   // registers
   always_ff @(posedge uclk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= START;
-      m_code      <= '0;
-      band        <= '0;
-      s_code      <= '0;
-      history     <= '0;
-      history_sum <= '0;
-      last_up     <= 1'b0;
-      decided     <= 1'b0;
-      reversals   <= '0;
-      locked      <= 1'b0;
+      state          <= START;
+      m_code         <= '0;
+      band           <= '0;
+      s_code         <= '0;
+      oldest         <= '0;
+      steps          <= '0;
+      slave_error    <= '0;
+      last_up        <= 1'b0;
+      decided        <= 1'b0;
+      reversals      <= '0;
+      reversal_count <= '0;
+      locked         <= 1'b0;
     end else begin
-      state       <= state_next;
-      m_code      <= m_next;
-      band        <= band_next;
-      s_code      <= s_next;
-      history     <= history_next;
-      history_sum <= history_sum_next;
-      last_up     <= last_up_next;
-      decided     <= decided_next;
-      reversals   <= reversals_next;
-      locked      <= locked_next;
+      state          <= state_next;
+      m_code         <= m_next;
+      band           <= band_next;
+      s_code         <= s_next;
+      oldest         <= oldest_next;
+      steps          <= steps_next;
+      slave_error    <= slave_error_next;
+      last_up        <= last_up_next;
+      decided        <= decided_next;
+      reversals      <= reversals_next;
+      reversal_count <= reversal_count_next;
+      locked         <= locked_next;
     end
   end
 
@@ -181,8 +291,9 @@ module dll_ctrl (
     .w    (s_w)
   );
 
-  assign s_d  = {s_w, s_turn};
-  assign acq  = (state == BAND) || (state == COARSE) || (state == FINE);
-  assign stby = state == STANDBY;
+  assign s_d       = {s_w, s_turn};
+  assign acq       = (state == BAND) || (state == ZERO) || (state == COARSE) || (state == FINE);
+  assign gates_off = state == STANDBY;
+  assign cal_fail  = state == FAIL;
 
 endmodule

@@ -11,17 +11,22 @@ module tb_dll_ctrl;
   logic        uclk = 1'b0;
   logic        rst_n;
   logic        up;
+  logic        stby;
+  logic        we;
+  logic [3:0]  addr;
+  logic [7:0]  wdata;
+  logic [7:0]  rdata;
   logic        preset;
   logic [7:0]  preset_m;
-  logic [1:0]  preset_band;
   logic [16:0] m_turn;
   logic [16:0] m_en;
   logic [7:0]  m_w;
   logic [1:0]  band;
   logic [12:0] s_d;
   logic        acq;
-  logic        stby;
+  logic        gates_off;
   logic        locked;
+  logic        cal_fail;
   logic [7:0]  m_code;
   logic [5:0]  s_code;
 
@@ -61,22 +66,25 @@ module tb_dll_ctrl;
   bit         expect_locked;
 
   dll_ctrl dut (
-    .uclk        (uclk),
-    .rst_n       (rst_n),
-    .up          (up),
-    .preset      (preset),
-    .preset_m    (preset_m),
-    .preset_band (preset_band),
-    .m_turn      (m_turn),
-    .m_en        (m_en),
-    .m_w         (m_w),
-    .band        (band),
-    .s_d         (s_d),
-    .acq         (acq),
-    .stby        (stby),
-    .locked      (locked),
-    .m_code      (m_code),
-    .s_code      (s_code)
+    .uclk      (uclk),
+    .rst_n     (rst_n),
+    .up        (up),
+    .stby      (stby),
+    .we        (we),
+    .addr      (addr),
+    .wdata     (wdata),
+    .rdata     (rdata),
+    .m_turn    (m_turn),
+    .m_en      (m_en),
+    .m_w       (m_w),
+    .band      (band),
+    .s_d       (s_d),
+    .acq       (acq),
+    .gates_off (gates_off),
+    .locked    (locked),
+    .cal_fail  (cal_fail),
+    .m_code    (m_code),
+    .s_code    (s_code)
   );
 
   dll_code_map #(.CELLS(17)) master_map (
@@ -110,7 +118,7 @@ module tb_dll_ctrl;
 
   // Icarus 13 can report a known concatenation as unknown through $isunknown, so test with an xor reduction.
   function automatic bit outputs_known();
-    return (^{m_turn, m_en, m_w, band, s_d, acq, stby, locked, m_code, s_code}) !== 1'bx;
+    return (^{rdata, m_turn, m_en, m_w, band, s_d, acq, gates_off, locked, cal_fail, m_code, s_code}) !== 1'bx;
   endfunction
 
   function automatic bit master_map_matches(input int code);
@@ -131,7 +139,7 @@ module tb_dll_ctrl;
   task automatic check_reset_values(input string when);
     check(outputs_known(), {"unknown output ", when});
     check(m_code === 8'd0 && s_code === 6'd0 && band === 2'd0, {"codes not cleared ", when});
-    check(locked === 1'b0 && acq === 1'b0 && stby === 1'b0, {"status not cleared ", when});
+    check(locked === 1'b0 && acq === 1'b0 && gates_off === 1'b0 && cal_fail === 1'b0, {"status not cleared ", when});
     check(master_map_matches(0) && slave_map_matches(0), {"steering is not code 0 ", when});
   endtask
 
@@ -146,7 +154,7 @@ module tb_dll_ctrl;
 
       updates++;
       check(outputs_known(), "unknown output while running");
-      check(acq === 1'b0 && stby === 1'b0, "acq or stby asserted in tracking");
+      check(acq === 1'b0 && gates_off === 1'b0, "acq or gates_off asserted in tracking");
       check(m_code <= M_TOP && s_code <= S_TOP, $sformatf("code out of range, M = %0d, S = %0d", m_code, s_code));
       check(master_map_matches(m_code), $sformatf("master steering wrong at M = %0d", m_code));
       check(slave_map_matches(s_code), $sformatf("slave steering wrong at S = %0d", s_code));
@@ -205,8 +213,8 @@ module tb_dll_ctrl;
     end
   end
 
-  // Reset is asserted after a falling edge and released before the next rising edge, so the monitor
-  // sees the preset load as update 1.
+  // Reset is asserted after a falling edge and released before the next rising edge, and a RESTORE
+  // write waits on the port for the first rising edge, so the monitor sees the load as update 1.
   task automatic restart(input bit use_preset, input int start, input int start_band);
     @(negedge uclk);
     #(HALF_PERIOD / 5);
@@ -215,9 +223,12 @@ module tb_dll_ctrl;
     #1;
     check_reset_values("straight after an asynchronous reset");
 
+    stby = 1'b0;
     preset = use_preset;
     preset_m = 8'(start);
-    preset_band = 2'(start_band);
+    we = use_preset;
+    addr = 4'(12 + start_band);
+    wdata = 8'(start);
     expected_band = use_preset ? start_band : 0;
     @(negedge uclk);
     #(HALF_PERIOD / 5);
@@ -225,6 +236,9 @@ module tb_dll_ctrl;
     updates = 0;
     rst_n = 1'b1;
     monitor_on = 1'b1;
+    @(posedge uclk);
+    #1;
+    we = 1'b0;
   endtask
 
   task automatic lock_case(input real new_period, input real new_insertion, input real new_step, input int offset,
@@ -345,9 +359,10 @@ module tb_dll_ctrl;
     // reset with every input unknown
     // Reset is asserted after time 0 because an x-to-0 step at time 0 can race the flops' first wait.
     up = 1'bx;
-    preset = 1'bx;
-    preset_m = 8'bx;
-    preset_band = 2'bx;
+    stby = 1'bx;
+    we = 1'bx;
+    addr = 4'bx;
+    wdata = 8'bx;
     #10;
     rst_n = 1'b0;
     repeat (3) begin
