@@ -131,6 +131,10 @@ In standby en_m and en_s are low and sel stays low. acq and stby from the logic 
 Logic
 -----
 
+The logic (``dll_ctrl``) runs at uclk. After reset it calibrates the band, finds the lock code by two
+binary searches and then tracks one step an update. The slave code follows the master, and a register port
+holds the settings, the status and the code load that a PHY uses to restore retained codes.
+
 .. list-table::
    :header-rows: 1
 
@@ -142,25 +146,243 @@ Logic
      - update clock, asynchronous active-low reset
    * - up
      - in
-     - detector decision: fb early, so M rises
-   * - preset, preset_m[7:0], preset_band[1:0]
+     - detector decision: 1 when fb is early (Dm < T), so M rises
+   * - stby
      - in
-     - start in tracking from a given code and band at reset release
+     - standby request from the PHY, asynchronous, synchronised by two uclk flops
+   * - we, addr[3:0], wdata[7:0]
+     - in
+     - register write, taken at a uclk rising edge
+   * - rdata[7:0]
+     - out
+     - register at addr, combinational
    * - m_turn[16:0], m_en[16:0], m_w[7:0], band[1:0]
      - out
      - master steering and band
    * - s_d[12:0]
      - out
      - slave turn bits (4:0) and weight (12:5), to ``code_reg``
-   * - acq, stby
+   * - acq
      - out
-     - divider modes (tracking only so far)
+     - acquisition mode, to ``div8``
+   * - gates_off
+     - out
+     - closes both entry gates, to the ``stby`` pin of ``div8``
    * - locked
      - out
-     - four decision reversals within the last 16 updates
+     - lock declared
+   * - cal_fail
+     - out
+     - calibration failed
    * - m_code[7:0], s_code[5:0]
      - out
      - codes, for observation
 
-The cosimulation wrapper ``dll_cosim`` packs these into one input vector (14 bits) and one output vector
-(74 bits) for ngspice's d_cosim.
+Every output is known while reset is held, whatever the inputs, and after release.
+
+Sequencer
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - state (STATUS 6:4)
+     - action
+     - acq, gates_off
+     - exit
+   * - START (0)
+     - holds code 0 in band 0, entered by reset and by a restart
+     - 0, 0
+     - next update to BAND, or to ZERO in the forced band
+   * - BAND (1)
+     - tests bands 0 to 3 in turn at code 128 − OFFSET
+     - 1, 0
+     - to ZERO at the first band that reads too long, to FAIL after band 3
+   * - ZERO (2)
+     - tests code 0
+     - 1, 0
+     - to COARSE if code 0 reads too short, to FAIL otherwise
+   * - COARSE (3)
+     - binary search of M bits 6 to 3 from 64
+     - 1, 0
+     - to FINE after bit 3
+   * - FINE (4)
+     - binary search of M bits 2 to 0
+     - 1, 0
+     - to TRACK after bit 0, with the slave history loaded
+   * - TRACK (5)
+     - bang-bang tracking, slave hysteresis, lock detection
+     - 0, 0
+     - to BAND (or ZERO) on loss of lock or a first clamp run, to FAIL on a second clamp run
+   * - STANDBY (6)
+     - holds every code and flag
+     - 0, 1
+     - when the request ends, to FAIL if cal_fail is set, to TRACK if the codes are kept from a lock or a
+       RESTORE, and to BAND (or ZERO) otherwise
+   * - FAIL (7)
+     - holds the codes with cal_fail asserted
+     - 0, 0
+     - only by a restart, a RESTORE or reset
+
+A standby request (the synchronised ``stby`` pin or CTRL bit 1) moves every state except STANDBY to
+STANDBY at the next edge, without a code change. A RESTORE write goes to TRACK, or stays in STANDBY while
+standby is requested, and a restart goes to START, or to STANDBY with the codes no longer kept. Both
+take precedence over the state's own exit.
+
+Searches
+~~~~~~~~
+
+A search decision is a WCK launch sampled one period later, high when Dm ≤ T. The binary searches keep
+each bit of M that reads high, so they end at the last code with Dm ≤ T, one step below the tracking
+boundary. Band b is accepted when it reads low at code 128 − OFFSET (Dm > T). The binary searches stay
+within codes 0 to 127, and tracking reaches 128 when it is needed.
+
+Each trial code is held for two updates and only the decision seen at the second edge is used. A mode set
+at edge n reaches ``div8`` in cycle 4 of update n. While acq is high, a trial code set at edge n is
+therefore launched in update n, one WCK cycle after the code change, and again in update n + 1 with the
+line settled. The
+decision of that second launch is the one seen at edge n + 2. The same rule covers the first trial after
+acq rises, whose update n has no launch at all. When the fine search ends at edge n, acq falls with the
+final code and the tracking sample in cycle 6 of update n gives the first tracking decision at edge n + 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - decisions
+     - updates
+   * - START
+     - 0
+     - 1
+   * - band search, band b chosen
+     - b + 1
+     - 2b + 2
+   * - code 0
+     - 1
+     - 2
+   * - coarse search
+     - 4
+     - 8
+   * - fine search
+     - 3
+     - 6
+
+Tracking therefore starts 2b + 19 updates after START (19 to 25). With FORCE set the band search is
+skipped and tracking starts 17 updates after START.
+
+Tracking, lock and range
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each tracking decision moves M by one step, and M clamps at 0 and 128. The slave keeps the last 12 master
+codes as the oldest code and eleven single steps, and holds E = 12·A − 48·S, where A is their average.
+S steps by one towards round(A/4) when E reaches ±HYST (30, so 2.5 steps), and S clamps at 0 and 32. At
+the end of the fine search and at a RESTORE the history is filled with M and S = round(M/4).
+
+Lock is declared when the last 16 tracking updates hold at least LOCK reversals (4) and the updated E lies
+within ±HYST. The flag stays until loss of lock, a clamp run, standby exit, a RESTORE, a restart or reset.
+Once lock has been declared, loss of lock is armed until the next band search or RESTORE, and 16 equal
+decisions in a row start a new band search. Standby exit clears the flag but not the arming.
+
+A clamp run is 16 decisions in a row that push M outwards while it is held at 0 or 128. The first one
+starts a new band search and the second one asserts cal_fail. Lock declaration forgets the first one.
+cal_fail is also asserted when no band reads too long at 128 − OFFSET and when code 0 reads too long.
+cal_fail is cleared by a restart, a RESTORE or reset.
+
+Standby
+~~~~~~~
+
+``stby`` passes two uclk flops, so standby is entered two or three edges after the pin rises. In standby
+``div8`` closes both entry gates and issues no sel, so up holds its last value and is ignored. The exit
+clears the lock flag, the reversal window and the last decision, and keeps the codes, the history and E.
+When it returns to TRACK, the first decision is the tracking sample of the exit update.
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - addr
+     - name
+     - access
+     - reset
+     - bits
+   * - 0
+     - CTRL
+     - rw
+     - 0x00
+     - 0 restart (write 1 for a new acquisition from START, reads 0), 1 standby request (OR-ed with ``stby``)
+   * - 1
+     - BAND
+     - rw
+     - 0x00
+     - 1:0 forced band, 2 FORCE (the searches run in the forced band without a band search)
+   * - 2
+     - OFFSET
+     - rw
+     - 8
+     - band-search code 128 − OFFSET (0 above 128)
+   * - 3
+     - LOCK
+     - rw
+     - 4
+     - 3:0 reversals needed within 16 updates
+   * - 4
+     - HYST
+     - rw
+     - 30
+     - slave threshold in twelfths of a step
+   * - 8
+     - STATUS
+     - ro
+     - 0x00
+     - 0 locked, 1 cal_fail, 2 in standby, 6:4 sequencer state
+   * - 9
+     - MCODE
+     - ro
+     - 0
+     - master code
+   * - 10
+     - SCODE
+     - ro
+     - 0
+     - slave code
+   * - 11
+     - BANDNOW
+     - ro
+     - 0
+     - 1:0 band in use
+   * - 12 to 15
+     - RESTORE
+     - wo
+     -
+     - writing M at 12 + b loads band b and M (128 above 128), fills the history with M and
+       S = round(M/4), clears the lock flag, the reversal window and the last decision, and tracks
+
+Unused addresses read 0 and ignore writes. A setting written at edge n acts from edge n + 1, and OFFSET
+and FORCE act at the next band search. HYST below 24 can step S past round(A/4), and the slave then
+oscillates.
+
+Cosimulation wrapper
+~~~~~~~~~~~~~~~~~~~~
+
+``dll_cosim`` wraps ``dll_ctrl`` for ngspice's d_cosim in Icarus. With start high at reset release it
+writes RESTORE (address 12 + start_band, data start_m) at the first uclk edge after release, so tracking
+runs from the given codes in the first update. dout stays 0 until that edge, and ngspice receives it as
+``dout_upper[74:64]``, ``dout_middle[63:32]`` and ``dout_lower[31:0]``, in that order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vector
+     - bits, most significant first
+   * - din[14:0]
+     - start_band[1:0] (14:13), start_m[7:0] (12:5), start (4), stby (3), up (2), rst_n (1), uclk (0)
+   * - dout[74:0]
+     - cal_fail (74), s_code (73:68), m_code (67:60), gates_off (59), acq (58), locked (57), s_d (56:44),
+       band (43:42), m_w (41:34), m_en (33:17), m_turn (16:0)
+
+The testbench ``tests/rtl/tb_dll_ctrl.sv`` closes the logic around an ideal master line per band and the
+detector and divider timing above, in which a launch one cycle after a code change reads inverted. It
+checks every tracking update against a reference of the rules above, and the searches' band, code and
+update count at 26 periods from 300 to 441 ps.

@@ -24,6 +24,7 @@ module dll_ctrl (
   localparam int S_TOP = 32;
   localparam int HISTORY = 12;
   localparam int WINDOW = 16;
+  localparam int RUN_LIMIT = 16;
 
   localparam logic [3:0] ADDR_CTRL    = 4'd0;
   localparam logic [3:0] ADDR_BAND    = 4'd1;
@@ -59,55 +60,77 @@ module dll_ctrl (
   logic [3:0]              lock_reversals;
   logic [7:0]              hysteresis;
 
-  // write decode
+  // writes with side effects
   logic                    restart;
   logic                    restore;
   logic [7:0]              restore_m;
-  logic [5:0]              restore_s;
-  logic signed [9:0]       restore_error;
+  logic [1:0]              restore_band;
 
   // standby pin synchroniser
   logic                    stby_meta;
   logic                    stby_sync;
+  logic                    standby_wanted;
 
-  // slave history: oldest master code and the eleven steps since, and 12*A - 48*S
+  // searches
+  logic                    settled, settled_next;
+  logic [6:0]              probe, probe_next;
+  logic [7:0]              band_code;
+  logic [7:0]              search_m;
+  logic [1:0]              first_band;
+  logic [7:0]              first_m;
+  state_t                  first_state;
+
+  // slave history: oldest master code, the eleven steps since, and 12*A - 48*S
   logic [7:0]              oldest, oldest_next;
   logic [HISTORY-2:0][1:0] steps, steps_next;
   logic signed [9:0]       slave_error, slave_error_next;
+  logic                    load;
+  logic [7:0]              load_m;
+  logic [5:0]              load_s;
+  logic signed [9:0]       load_error;
 
-  // decisions in tracking
+  // tracking decisions
   logic                    last_up, last_up_next;
   logic                    decided, decided_next;
   logic [WINDOW-1:0]       reversals, reversals_next;
   logic [4:0]              reversal_count, reversal_count_next;
+  logic [4:0]              run, run_next;
+  logic [4:0]              clamp, clamp_next;
+
+  // flags
   logic                    locked_next;
+  logic                    cal_fail_next;
+  logic                    armed, armed_next;
+  logic                    resume, resume_next;
+  logic                    out_once, out_once_next;
 
   logic [7:0]              step_m;
   logic [1:0]              step_delta;
+  logic [HISTORY-2:0][1:0] shifted_steps;
+  logic [7:0]              shifted_oldest;
   logic signed [10:0]      step_error;
   logic signed [10:0]      threshold;
   logic [5:0]              step_s;
   logic signed [9:0]       settled_error;
-  logic [HISTORY-2:0][1:0] shifted_steps;
-  logic [7:0]              shifted_oldest;
-  logic [1:0]              restore_band;
   logic                    reversal;
   logic [WINDOW-1:0]       shifted_reversals;
   logic [4:0]              step_count;
+  logic                    same;
+  logic                    pushed_out;
+  logic [4:0]              step_run;
+  logic [4:0]              step_clamp;
+  logic                    out_of_range;
+  logic                    lost;
   logic                    lock_seen;
 
   logic [4:0]              s_turn;
   logic [7:0]              s_w;
 
   // register writes
-  assign restart   = we && addr == ADDR_CTRL && wdata[0];
-  assign restore   = we && addr[3:2] == 2'b11;
-  assign restore_m = (wdata > M_TOP) ? 8'(M_TOP) : wdata;
-  assign restore_band = addr[1:0];
-  assign restore_s = 6'((9'(restore_m) + 9'd2) >> 2);
-
-  // 12*M - 48*round(M/4) is 12 times M[1:0] read as a signed number
-  assign restore_error = 10'(12 * $signed(restore_m[1:0]));
+  assign restart       = we && addr == ADDR_CTRL && wdata[0];
+  assign restore       = we && addr[3:2] == 2'b11;
+  assign restore_m     = (wdata > M_TOP) ? 8'(M_TOP) : wdata;
+  assign restore_band  = addr[1:0];
 
   always_ff @(posedge uclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -137,7 +160,7 @@ module dll_ctrl (
       ADDR_OFFSET:  rdata = band_offset;
       ADDR_LOCK:    rdata = {4'd0, lock_reversals};
       ADDR_HYST:    rdata = hysteresis;
-      ADDR_STATUS:  rdata = {1'b0, state, 1'b0, state == STANDBY, cal_fail, locked};
+      ADDR_STATUS:  rdata = {1'b0, state, 1'b0, gates_off, cal_fail, locked};
       ADDR_MCODE:   rdata = m_code;
       ADDR_SCODE:   rdata = {2'd0, s_code};
       ADDR_BANDNOW: rdata = {6'd0, band};
@@ -155,6 +178,22 @@ module dll_ctrl (
       stby_sync <= stby_meta;
     end
   end
+
+  assign standby_wanted = stby_sync || standby_request;
+
+  // search codes
+  // With the force bit set the band search is skipped and acquisition starts at the code-0 check.
+  assign band_code   = (band_offset > M_TOP) ? 8'd0 : 8'(M_TOP - band_offset);
+  assign search_m    = (up ? m_code : m_code & ~{1'b0, probe}) | {2'b0, probe[6:1]};
+  assign first_band  = force_band ? forced_band : 2'd0;
+  assign first_m     = force_band ? 8'd0 : band_code;
+  assign first_state = state_t'(force_band ? ZERO : BAND);
+
+  // history load
+  // 12*M - 48*round(M/4) is 12 times M[1:0] read as a signed number.
+  assign load_m     = restore ? restore_m : search_m;
+  assign load_s     = 6'((9'(load_m) + 9'd2) >> 2);
+  assign load_error = 10'(12 * $signed(load_m[1:0]));
 
   // bang-bang step
   always_comb begin
@@ -189,12 +228,18 @@ module dll_ctrl (
     end
   end
 
-  // reversal window
-  assign reversal   = decided && (up != last_up);
+  // reversal window and runs
+  assign reversal          = decided && (up != last_up);
   assign shifted_reversals = {reversals[WINDOW-2:0], reversal};
-  assign step_count = reversal_count + 5'(reversal) - 5'(reversals[WINDOW-1]);
-  assign lock_seen  = step_count >= 5'(lock_reversals)
-                      && settled_error < 10'(threshold) && settled_error > -10'(threshold);
+  assign step_count        = reversal_count + 5'(reversal) - 5'(reversals[WINDOW-1]);
+  assign same              = decided && (up == last_up);
+  assign step_run          = !same ? 5'd1 : (run == RUN_LIMIT) ? run : run + 5'd1;
+  assign pushed_out        = up ? (m_code == M_TOP) : (m_code == 0);
+  assign step_clamp        = !pushed_out ? 5'd0 : (clamp == RUN_LIMIT) ? clamp : clamp + 5'd1;
+  assign out_of_range      = step_clamp == RUN_LIMIT;
+  assign lost              = armed && step_run == RUN_LIMIT;
+  assign lock_seen         = step_count >= 5'(lock_reversals)
+                             && settled_error < 10'(threshold) && settled_error > -10'(threshold);
 
   // next state
   always_comb begin
@@ -202,6 +247,8 @@ module dll_ctrl (
     m_next              = m_code;
     band_next           = band;
     s_next              = s_code;
+    settled_next        = 1'b1;
+    probe_next          = probe;
     oldest_next         = oldest;
     steps_next          = steps;
     slave_error_next    = slave_error;
@@ -209,23 +256,87 @@ module dll_ctrl (
     decided_next        = decided;
     reversals_next      = reversals;
     reversal_count_next = reversal_count;
+    run_next            = run;
+    clamp_next          = clamp;
     locked_next         = locked;
+    cal_fail_next       = cal_fail;
+    armed_next          = armed;
+    resume_next         = resume;
+    out_once_next       = out_once;
+    load                = 1'b0;
 
     if (restore) begin
-      state_next          = TRACK;
-      m_next              = restore_m;
-      band_next           = restore_band;
-      s_next              = restore_s;
-      oldest_next         = restore_m;
-      steps_next          = '0;
-      slave_error_next    = restore_error;
-      decided_next        = 1'b0;
-      reversals_next      = '0;
-      reversal_count_next = '0;
-      locked_next         = 1'b0;
+      state_next    = state_t'(standby_wanted ? STANDBY : TRACK);
+      m_next        = restore_m;
+      band_next     = restore_band;
+      load          = 1'b1;
+      locked_next   = 1'b0;
+      cal_fail_next = 1'b0;
+      armed_next    = 1'b0;
+      resume_next   = 1'b1;
+      out_once_next = 1'b0;
+    end else if (restart) begin
+      state_next    = state_t'(standby_wanted ? STANDBY : START);
+      locked_next   = 1'b0;
+      cal_fail_next = 1'b0;
+      armed_next    = 1'b0;
+      resume_next   = 1'b0;
+      out_once_next = 1'b0;
+    end else if (standby_wanted && state != STANDBY) begin
+      state_next = STANDBY;
     end else begin
       case (state)
-        START: state_next = TRACK;
+        START: begin
+          state_next   = first_state;
+          band_next    = first_band;
+          m_next       = first_m;
+          settled_next = 1'b0;
+        end
+
+        // Every trial code is held for two updates, and only the decision of the second one is used,
+        // because the launch of the first follows the code change by one WCK cycle.
+        BAND: begin
+          if (settled) begin
+            settled_next = 1'b0;
+            if (!up) begin
+              state_next = ZERO;
+              m_next     = 8'd0;
+            end else if (band == 2'd3) begin
+              state_next    = FAIL;
+              cal_fail_next = 1'b1;
+            end else begin
+              band_next = band + 2'd1;
+            end
+          end
+        end
+
+        ZERO: begin
+          if (settled) begin
+            settled_next = 1'b0;
+            if (!up) begin
+              state_next    = FAIL;
+              cal_fail_next = 1'b1;
+            end else begin
+              state_next = COARSE;
+              m_next     = 8'd64;
+              probe_next = 7'd64;
+            end
+          end
+        end
+
+        COARSE, FINE: begin
+          if (settled) begin
+            settled_next = 1'b0;
+            m_next       = search_m;
+            probe_next   = probe >> 1;
+            if (probe == 7'd8)
+              state_next = FINE;
+            if (probe == 7'd1) begin
+              state_next = TRACK;
+              load       = 1'b1;
+            end
+          end
+        end
 
         TRACK: begin
           m_next              = step_m;
@@ -237,11 +348,66 @@ module dll_ctrl (
           decided_next        = 1'b1;
           reversals_next      = shifted_reversals;
           reversal_count_next = step_count;
-          locked_next         = locked || lock_seen;
+          run_next            = step_run;
+          clamp_next          = step_clamp;
+
+          if (out_of_range && out_once) begin
+            state_next    = FAIL;
+            cal_fail_next = 1'b1;
+            locked_next   = 1'b0;
+            armed_next    = 1'b0;
+          end else if (out_of_range || lost) begin
+            state_next    = first_state;
+            band_next     = first_band;
+            m_next        = first_m;
+            settled_next  = 1'b0;
+            locked_next   = 1'b0;
+            armed_next    = 1'b0;
+            resume_next   = 1'b0;
+            out_once_next = out_once || out_of_range;
+          end else if (lock_seen) begin
+            locked_next   = 1'b1;
+            armed_next    = 1'b1;
+            resume_next   = 1'b1;
+            out_once_next = 1'b0;
+          end
+        end
+
+        STANDBY: begin
+          if (!standby_wanted) begin
+            locked_next = 1'b0;
+            if (cal_fail) begin
+              state_next = FAIL;
+            end else if (resume) begin
+              state_next = TRACK;
+            end else begin
+              state_next   = first_state;
+              band_next    = first_band;
+              m_next       = first_m;
+              settled_next = 1'b0;
+            end
+          end
         end
 
         default: ;
       endcase
+    end
+
+    // history load at RESTORE and at the end of the fine search
+    if (load) begin
+      s_next           = load_s;
+      oldest_next      = load_m;
+      steps_next       = '0;
+      slave_error_next = load_error;
+    end
+
+    // fresh decisions whenever tracking starts
+    if (restore || (state_next == TRACK && state != TRACK)) begin
+      decided_next        = 1'b0;
+      reversals_next      = '0;
+      reversal_count_next = '0;
+      run_next            = '0;
+      clamp_next          = '0;
     end
   end
 
@@ -252,6 +418,8 @@ module dll_ctrl (
       m_code         <= '0;
       band           <= '0;
       s_code         <= '0;
+      settled        <= 1'b0;
+      probe          <= '0;
       oldest         <= '0;
       steps          <= '0;
       slave_error    <= '0;
@@ -259,12 +427,20 @@ module dll_ctrl (
       decided        <= 1'b0;
       reversals      <= '0;
       reversal_count <= '0;
+      run            <= '0;
+      clamp          <= '0;
       locked         <= 1'b0;
+      cal_fail       <= 1'b0;
+      armed          <= 1'b0;
+      resume         <= 1'b0;
+      out_once       <= 1'b0;
     end else begin
       state          <= state_next;
       m_code         <= m_next;
       band           <= band_next;
       s_code         <= s_next;
+      settled        <= settled_next;
+      probe          <= probe_next;
       oldest         <= oldest_next;
       steps          <= steps_next;
       slave_error    <= slave_error_next;
@@ -272,7 +448,13 @@ module dll_ctrl (
       decided        <= decided_next;
       reversals      <= reversals_next;
       reversal_count <= reversal_count_next;
+      run            <= run_next;
+      clamp          <= clamp_next;
       locked         <= locked_next;
+      cal_fail       <= cal_fail_next;
+      armed          <= armed_next;
+      resume         <= resume_next;
+      out_once       <= out_once_next;
     end
   end
 
@@ -294,6 +476,5 @@ module dll_ctrl (
   assign s_d       = {s_w, s_turn};
   assign acq       = (state == BAND) || (state == ZERO) || (state == COARSE) || (state == FINE);
   assign gates_off = state == STANDBY;
-  assign cal_fail  = state == FAIL;
 
 endmodule

@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "tests" / "rtl" / "tb_dll_ctrl.sv"
+COSIM_BENCH = ROOT / "tests" / "rtl" / "tb_dll_cosim.sv"
 CASES = ROOT / "tests" / "cases"
 
 
@@ -46,13 +47,13 @@ def test_cosim_wrapper_compiles(tmp_path):
     compile_top("dll_cosim", RTL, tmp_path / "dll_cosim.vvp")
 
 
-def test_dll_ctrl_bench(tmp_path):
-    program = tmp_path / "tb_dll_ctrl.vvp"
-    compile_top("tb_dll_ctrl", [*RTL, BENCH], program)
+def run_bench(top, bench, folder):
+    program = folder / f"{top}.vvp"
+    compile_top(top, [*RTL, bench], program)
 
     result = subprocess.run(
         ["vvp", "-n", str(program), f"+cases={CASES}"],
-        capture_output=True, text=True, timeout=300, cwd=tmp_path,
+        capture_output=True, text=True, timeout=300, cwd=folder,
     )
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
@@ -61,3 +62,11 @@ def test_dll_ctrl_bench(tmp_path):
     failed = [line for line in log.splitlines() if line.startswith("FAIL")]
     assert checks > 0, "the bench ran no check"
     assert failures == 0 and not failed, "\n".join(failed[:20])
+
+
+def test_dll_ctrl_bench(tmp_path):
+    run_bench("tb_dll_ctrl", BENCH, tmp_path)
+
+
+def test_cosim_vectors_and_start_write(tmp_path):
+    run_bench("tb_dll_cosim", COSIM_BENCH, tmp_path)

@@ -16,6 +16,8 @@ module tb_reset;
   logic [5:0]  s_code;
   logic        acq, gates_off, locked, cal_fail;
   int          unknown = 0;
+  int          updates = 0;
+  bit          driving = 1'b0;
 
   dll_ctrl ctrl (
     .uclk(uclk), .rst_n(rst_n), .up(up), .stby(stby), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
@@ -24,6 +26,14 @@ module tb_reset;
   );
 
   always #1250 uclk = ~uclk;
+
+  // A decision pattern of period five takes the sequencer through the band, coarse and fine searches
+  // into tracking, so that every register has been used once it is checked.
+  always @(negedge uclk)
+    if (driving) begin
+      updates++;
+      up <= updates % 5 < 2;
+    end
 
   // every output bit, counted one by one so that a single x is seen
   function automatic int unknown_bits();
@@ -60,8 +70,12 @@ module tb_reset;
     addr = 4'd0;
     wdata = 8'd0;
     rst_n = 1'b1;
-    #20000 unknown += unknown_bits();
+    driving = 1'b1;
+    repeat (40) begin
+      @(negedge uclk) #1 unknown += unknown_bits();
+    end
     read_all();
+    driving = 1'b0;
 
     // release with a RESTORE write at the first edge
     rst_n = 1'b0;
