@@ -159,6 +159,17 @@ def summary(curves_by_band):
     }
 
 
+def largest_steps(curves):
+    """Largest fine step of each band in ps, over both pairs and both edges; keys are (band, pair, edge)."""
+    found = {}
+    for (band, _, _), curve in curves.items():
+        step = float(np.max(np.abs(measure.steps(curve)["step"])))
+        found[band] = max(found.get(band, 0.0), step)
+    if not found:
+        raise ValueError("no curves")
+    return {f"step_max_b{band}_ps": value * 1e12 for band, value in sorted(found.items())}
+
+
 def probe(env, band, level):
     body, starts, _ = deck(env, band, probe_schedule(), {pair: 0.0 for pair in PAIRS})
     run = spice.run(env, f"interp_probe{band}", body)
@@ -198,6 +209,7 @@ def main():
     record = {f"band{band} {pair} {edge}": [value * 1e12 for value in curve] for (band, pair, edge), curve in found.items()}
     (env.folder / "curves.json").write_text(json.dumps(record, indent=1))
     figures = summary(found)
+    figures.update(largest_steps(found))
     figures["delay_ps"] = delay * 1e12
     spice.figures(figures)
 

@@ -13,6 +13,8 @@ LEAD_S = 100e-12
 SECOND_LAUNCH = 3
 FIRST_LIMIT_S = 0.75e-9
 LONGEST_S = 1.1e-9
+SEARCH_OFFSET = 8
+RATES_HZ = (2.4e9, 3.2e9)
 
 
 def schedule(period):
@@ -133,6 +135,21 @@ def run_band(env, band, limit, with_slave):
     return found
 
 
+def chosen_band(low_by_band, high_by_band, period):
+    """The band that the band search takes at a period, or -1 if none reaches it.
+
+    The search takes the fastest band whose delay at the top code less SEARCH_OFFSET is at least the
+    period. That delay is read off the straight line between codes 0 and 128.
+    """
+    if not low_by_band or sorted(low_by_band) != sorted(high_by_band):
+        raise ValueError("codes 0 and 128 need the same bands")
+    for band in sorted(low_by_band):
+        low, high = low_by_band[band], high_by_band[band]
+        if low + (high - low) * (HIGH - SEARCH_OFFSET) / HIGH >= period:
+            return band
+    return -1
+
+
 def summary(low_by_band, high_by_band, ins_s, slave_high):
     """Figures in ps from delays in seconds, keyed by band, at codes 0 and 128."""
     bands = sorted(low_by_band)
@@ -154,6 +171,8 @@ def summary(low_by_band, high_by_band, ins_s, slave_high):
         figures[f"q{band}_ps"] = (high_by_band[band] - low_by_band[band]) / HIGH * 1e12
         figures[f"dm0_{band}_ps"] = low_by_band[band] * 1e12
         figures[f"dm128_{band}_ps"] = high_by_band[band] * 1e12
+    for rate in RATES_HZ:
+        figures[f"band_{rate / 1e6:.0f}mhz"] = float(chosen_band(low_by_band, high_by_band, 1 / rate))
     return figures
 
 

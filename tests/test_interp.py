@@ -58,3 +58,28 @@ def test_each_pair_steps_every_weight_after_one_settling_cycle():
         mine = [cycle for cycle in cycles if cycle[0] == pair]
         assert mine[0][2] is False
         assert [weight for _, weight, measured in mine if measured] == list(range(9))
+
+
+def test_largest_step_per_band_over_pairs_and_edges():
+    long_step = np.array([0, 1, 2, 3, 4, 6, 7, 8, 9]) * PS
+    curves = {(0, "even", "rise"): ramp(2.0), (0, "odd", "fall"): -long_step,
+              (1, "even", "rise"): ramp(3.0), (1, "odd", "rise"): ramp(2.5)}
+    found = interp.largest_steps(curves)
+    assert found == pytest.approx({"step_max_b0_ps": 2.0, "step_max_b1_ps": 3.0})
+    reordered = dict(reversed(list(curves.items())))
+    assert interp.largest_steps(reordered) == pytest.approx(found)
+
+
+def test_the_largest_step_is_not_the_mean_step():
+    curve = np.array([0, 1, 2, 3, 4, 7.5, 8.5, 9.5, 10.5]) * PS
+    found = interp.largest_steps({(2, "odd", "rise"): curve})
+    assert found["step_max_b2_ps"] == pytest.approx(3.5)
+
+
+def test_largest_steps_fail_without_curves_or_on_a_garbled_one():
+    with pytest.raises(ValueError):
+        interp.largest_steps({})
+    curve = ramp(1.0)
+    curve[2] = np.inf
+    with pytest.raises(ValueError):
+        interp.largest_steps({(0, "even", "rise"): curve})

@@ -79,3 +79,36 @@ def test_mismatched_bands_fail():
         line.summary({0: 200 * PS}, {1: 400 * PS}, 50 * PS, 100 * PS)
     with pytest.raises(ValueError):
         line.summary({0: 200 * PS, 2: 201 * PS}, {0: 400 * PS, 2: 500 * PS}, 50 * PS, 100 * PS)
+
+
+def test_the_fastest_band_that_reaches_the_period_at_code_120():
+    low = {band: 200 * PS for band in range(4)}
+    high = {0: 400 * PS, 1: 440 * PS, 2: 480 * PS, 3: 520 * PS}
+    # code 120 sits at 200 + (high - 200) * 120 / 128: 387.5, 425, 462.5 and 500 ps
+    assert line.chosen_band(low, high, 1 / 2.4e9) == 1
+    assert line.chosen_band(low, high, 387 * PS) == 0
+    assert line.chosen_band(low, high, 388 * PS) == 1
+    assert line.chosen_band(low, high, 501 * PS) == -1
+
+
+def test_the_chosen_band_does_not_depend_on_the_order_of_the_bands():
+    low = {3: 200 * PS, 1: 200 * PS, 2: 200 * PS, 0: 200 * PS}
+    high = {2: 480 * PS, 0: 400 * PS, 3: 520 * PS, 1: 440 * PS}
+    assert line.chosen_band(low, high, 420 * PS) == 1
+
+
+def test_summary_reports_the_chosen_band_at_both_rates():
+    low = {band: 200 * PS for band in range(4)}
+    high = {0: 310 * PS, 1: 440 * PS, 2: 480 * PS, 3: 640 * PS}
+    found = line.summary(low, high, 50 * PS, 100 * PS)
+    assert found["band_3200mhz"] == 1
+    assert found["band_2400mhz"] == 1
+    high[1] = 420 * PS
+    assert line.summary(low, high, 50 * PS, 100 * PS)["band_2400mhz"] == 2
+
+
+def test_a_chosen_band_needs_both_codes():
+    with pytest.raises(ValueError):
+        line.chosen_band({0: 200 * PS}, {1: 400 * PS}, 300 * PS)
+    with pytest.raises(ValueError):
+        line.chosen_band({}, {}, 300 * PS)
