@@ -6,7 +6,7 @@ Nfp1 out in vdd vdd pmos_slvt nfin=4 $ matching
 Nfp2 out en vdd vdd pmos_slvt nfin=4 $ matching
 Nfn1 out en fx vss nmos_slvt nfin=7 $ fall equal to rise, so even and odd steps match
 Nfn2 fx in vss vss nmos_slvt nfin=7 $ fall equal to rise, so even and odd steps match
-Cf out vss {2.5f*cscale} $ sets t_c near 18 ps in band 0
+Cf out vss {0.5f*cscale} $ sets t_c near 13 ps in band 0, so the fine step at ss stays near 2.2 ps
 
 * turn nand
 Ntp1 t in vdd vdd pmos_slvt nfin=6 $ short code-0 tap
@@ -27,10 +27,18 @@ Npn1 rpo vdd px vss nmos_slvt nfin=12 $ copy of the turning return
 Npn2 px rpi vss vss nmos_slvt nfin=12 $ copy of the turning return
 
 * band loads
+* Each load hangs on a transmission gate. An nmos switch alone passed a rising out edge with its whole
+* load and a falling one with part of it, which made even and odd steps differ in bands 2 and 3.
+Nb0p b0_b b0 vdd vdd pmos_slvt nfin=1 $ static
+Nb0n b0_b b0 vss vss nmos_slvt nfin=1 $ static
+Nb1p b1_b b1 vdd vdd pmos_slvt nfin=1 $ static
+Nb1n b1_b b1 vss vss nmos_slvt nfin=1 $ static
 Ns0 out b0 l0 vss nmos_slvt nfin=4 $ on-resistance well below the load's time constant
-Cl0 l0 vss {0.8f*cscale}
+Nt0 out b0_b l0 vdd pmos_slvt nfin=4 $ on-resistance well below the load's time constant
+Cl0 l0 vss {1.75f*cscale} $ band factors near 1.4, 1.7 and 2.2 at tt
 Ns1 out b1 l1 vss nmos_slvt nfin=4 $ on-resistance well below the load's time constant
-Cl1 l1 vss {2.2f*cscale}
+Nt1 out b1_b l1 vdd pmos_slvt nfin=4 $ on-resistance well below the load's time constant
+Cl1 l1 vss {3.5f*cscale} $ band 3 must reach 450 ps at ff
 
 Cw1 out vss {cwire}
 Cw2 fx vss {cwire}
@@ -42,4 +50,6 @@ Cw7 rpo vss {cwire}
 Cw8 px vss {cwire}
 Cw9 l0 vss {cwire}
 Cw10 l1 vss {cwire}
+Cw11 b0_b vss {cwire}
+Cw12 b1_b vss {cwire}
 .ends

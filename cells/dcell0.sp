@@ -18,7 +18,7 @@ Nfn1 out en fx vss nmos_slvt nfin=7 $ as in dcell
 Nfn2 fx in vss vss nmos_slvt nfin=7 $ as in dcell
 * The entry gate gives this nand a sharper input edge than a forward output does, which shortens
 * the first coarse step. The extra 0.15 fF puts tap 0 back on the line of the other taps in band 0.
-Cf out vss {2.65f*cscale}
+Cf out vss {0.65f*cscale}
 
 * turn nand
 Ntp1 t in vdd vdd pmos_slvt nfin=6 $ as in dcell
@@ -27,22 +27,30 @@ Ntn1 t turn tx vss nmos_slvt nfin=10 $ as in dcell
 Ntn2 tx in vss vss nmos_slvt nfin=10 $ as in dcell
 
 * turning return
-Nrp1 rto t vdd vdd pmos_slvt nfin=6 $ as in dcell
-Nrp2 rto rti vdd vdd pmos_slvt nfin=6 $ as in dcell
-Nrn1 rto t rx vss nmos_slvt nfin=12 $ as in dcell
-Nrn2 rx rti vss vss nmos_slvt nfin=12 $ as in dcell
+* Both returns of cell 0 drive an interpolator input, so they are a third wider than in dcell. That
+* takes 1.4 ps off the slave's code-0 path at ss, more than the lighter forward load had added to it.
+Nrp1 rto t vdd vdd pmos_slvt nfin=8 $ drives the interpolator input
+Nrp2 rto rti vdd vdd pmos_slvt nfin=8 $ drives the interpolator input
+Nrn1 rto t rx vss nmos_slvt nfin=16 $ drives the interpolator input
+Nrn2 rx rti vss vss nmos_slvt nfin=16 $ drives the interpolator input
 
 * passing return
-Npp1 rpo vdd vdd vdd pmos_slvt nfin=6 $ as in dcell
-Npp2 rpo rpi vdd vdd pmos_slvt nfin=6 $ as in dcell
-Npn1 rpo vdd px vss nmos_slvt nfin=12 $ as in dcell
-Npn2 px rpi vss vss nmos_slvt nfin=12 $ as in dcell
+Npp1 rpo vdd vdd vdd pmos_slvt nfin=8 $ copy of the turning return
+Npp2 rpo rpi vdd vdd pmos_slvt nfin=8 $ copy of the turning return
+Npn1 rpo vdd px vss nmos_slvt nfin=16 $ copy of the turning return
+Npn2 px rpi vss vss nmos_slvt nfin=16 $ copy of the turning return
 
 * band loads
+Nb0p b0_b b0 vdd vdd pmos_slvt nfin=1 $ as in dcell
+Nb0n b0_b b0 vss vss nmos_slvt nfin=1 $ as in dcell
+Nb1p b1_b b1 vdd vdd pmos_slvt nfin=1 $ as in dcell
+Nb1n b1_b b1 vss vss nmos_slvt nfin=1 $ as in dcell
 Ns0 out b0 l0 vss nmos_slvt nfin=4 $ as in dcell
-Cl0 l0 vss {0.8f*cscale}
+Nt0 out b0_b l0 vdd pmos_slvt nfin=4 $ as in dcell
+Cl0 l0 vss {1.75f*cscale}
 Ns1 out b1 l1 vss nmos_slvt nfin=4 $ as in dcell
-Cl1 l1 vss {2.2f*cscale}
+Nt1 out b1_b l1 vdd pmos_slvt nfin=4 $ as in dcell
+Cl1 l1 vss {3.5f*cscale}
 
 Cw1 out vss {cwire}
 Cw2 fx vss {cwire}
@@ -59,4 +67,6 @@ Cw12 x vss {cwire}
 Cw13 ex vss {cwire}
 Cw14 in vss {cwire}
 Cw15 gx vss {cwire}
+Cw16 b0_b vss {cwire}
+Cw17 b1_b vss {cwire}
 .ends
