@@ -7,25 +7,29 @@
 + b1 out vdd vss
 
 * replicas of the slave's code-0 path
+* Each replica's load stands in for the strobe's 20 fF and the code register's clock pin (0.70 fF), less
+* the next entry gate (0.78 fF), both from the entry_cap bench at ss. A further 2.4 fF comes off because
+* the next entry gate is driven by this buffer's edge, which is slower than WCK's and cost each later
+* stage 3.2 ps at ss and 0.4 ps at ff with the full load (line bench, code-0 stages).
 * Their cell 1 has en tied high as in the slave line, so the loads on each replica's taps match the
 * slave's own.
 xr1cell0 wck en_m hold_m r1out0 r1ret_a1 r1tap_a r1ret_b1 r1tap_b vdd vdd b0 b1 vdd vss dcell0
 xr1cell1 r1out0 r1out1 vdd r1ret_b1 vss r1ret_a1 vdd vdd b0 b1 vdd vss dcell
 xr1interp r1tap_a r1tap_b vss vss vss vss vss vss vss vss r1y vdd vss dcei
 xr1buffer r1y r1out vdd vss strobe_buf
-cr1load r1out vss {20f*cscale} $ stands in for the slave's strobe load
+cr1load r1out vss {17.5f*cscale}
 
 xr2cell0 r1out vdd vss r2out0 r2ret_a1 r2tap_a r2ret_b1 r2tap_b vdd vdd b0 b1 vdd vss dcell0
 xr2cell1 r2out0 r2out1 vdd r2ret_b1 vss r2ret_a1 vdd vdd b0 b1 vdd vss dcell
 xr2interp r2tap_a r2tap_b vss vss vss vss vss vss vss vss r2y vdd vss dcei
 xr2buffer r2y r2out vdd vss strobe_buf
-cr2load r2out vss {20f*cscale} $ stands in for the slave's strobe load
+cr2load r2out vss {17.5f*cscale}
 
 xr3cell0 r2out vdd vss r3out0 r3ret_a1 r3tap_a r3ret_b1 r3tap_b vdd vdd b0 b1 vdd vss dcell0
 xr3cell1 r3out0 r3out1 vdd r3ret_b1 vss r3ret_a1 vdd vdd b0 b1 vdd vss dcell
 xr3interp r3tap_a r3tap_b vss vss vss vss vss vss vss vss r3y vdd vss dcei
 xr3buffer r3y r3out vdd vss strobe_buf
-cr3load r3out vss {20f*cscale} $ stands in for the slave's strobe load
+cr3load r3out vss {17.5f*cscale}
 
 * line
 xcell0 r3out vdd vss out0 ret_a1 ret_a0 ret_b1 ret_b0 en0 turn0 b0 b1 vdd vss dcell0
