@@ -10,7 +10,8 @@
 * Each replica's load stands in for the strobe's 20 fF and the code register's clock pin (0.70 fF), less
 * the next entry gate (0.78 fF), both from the entry_cap bench at ss. A further 2.4 fF comes off because
 * the next entry gate is driven by this buffer's edge, which is slower than WCK's and cost each later
-* stage 3.2 ps at ss and 0.4 ps at ff with the full load (line bench, code-0 stages).
+* stage 3.2 ps at ss and 0.4 ps at ff with the full load (line bench deck at code 0, replica outputs
+* probed). The line bench holds the result with the insertion_match row.
 * Their cell 1 has en tied high as in the slave line, so the loads on each replica's taps match the
 * slave's own.
 xr1cell0 wck en_m hold_m r1out0 r1ret_a1 r1tap_a r1ret_b1 r1tap_b vdd vdd b0 b1 vdd vss dcell0
