@@ -6,6 +6,5 @@ with its full load only until the load node nears vdd minus a threshold, and a f
 load only once `out` has fallen below that level, so the switched load is larger on one edge than on the
 other. The same effect holds the band 3 factor at 1.44 rather than 1.5.
 
-This is open. A transmission gate per band bit would make the load equal on both edges, at the cost of
-an inverter and a pmos for each bit (six more devices a cell). Band 0 and band 1 are not affected
-enough to matter, and at 3.2 GHz the band search picks band 0 at every corner.
+A transmission gate per band bit now makes the load equal on both edges, at the cost of an inverter and a
+pmos for each bit (six more devices a cell). The note on band factor spread gives the figures.
