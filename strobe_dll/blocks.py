@@ -1,0 +1,381 @@
+"""Block measurement for the loop model: per-code delays of the master and slave lines, and the detector's
+threshold and metastable window, at the corner of the run."""
+
+import math
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from strobe_dll import codes, detector, interp, line, measure, spice
+from strobe_dll.model import Blocks
+
+TEMPLATE = spice.ROOT / "benches" / "model" / "lines.sp"
+MASTER_CELLS = line.MASTER_CELLS
+SLAVE_CELLS = line.SLAVE_CELLS
+MASTER_TOP = codes.top_code(MASTER_CELLS)
+SLAVE_TOP = codes.top_code(SLAVE_CELLS)
+EDGE_S = line.EDGE_S
+STEPS = codes.STEPS
+
+# The first launch waits for the power-up settling wave to run well ahead of it down the forward chain.
+LEAD_S = 300e-12
+DRAIN_S = 0.75e-9
+LONGEST_DRAIN_S = 1.25e-9
+SHORT_DRAIN_S = 0.45e-9
+AGREEMENT_S = 1e-12
+WINDOW_AHEAD_S = 2e-12
+WINDOW_CLEAR_S = 20e-12
+FAR_SKEW = 2e-12
+NEAR_SKEW = 0.5e-12
+
+WATCHED = ["wck", "out", "fb", "ref", "strobe"]
+MASTER_FORWARD = [f"xmaster.out{cell}" for cell in range(MASTER_CELLS - 1)]
+MASTER_CHAINS = {"a": [f"xmaster.ret_a{cell}" for cell in range(MASTER_CELLS)],
+                 "b": [f"xmaster.ret_b{cell}" for cell in range(MASTER_CELLS - 1)]}
+SLAVE_FORWARD = [f"xslave.out{cell}" for cell in range(SLAVE_CELLS - 1)]
+SLAVE_CHAINS = {"a": [f"xslave.ret_a{cell}" for cell in range(SLAVE_CELLS)],
+                "b": [f"xslave.ret_b{cell}" for cell in range(SLAVE_CELLS - 1)]}
+NODES = WATCHED + MASTER_FORWARD + MASTER_CHAINS["a"] + MASTER_CHAINS["b"] + SLAVE_FORWARD + SLAVE_CHAINS["a"] \
+    + SLAVE_CHAINS["b"]
+NEAR_NODES = ["xmaster.ret_a0", "xmaster.ret_b0", "out", "fb", "xslave.ret_a0", "xslave.ret_b0", "strobe"]
+
+
+@dataclass(frozen=True)
+class Schedule:
+    """Launch A at the top codes, then launch B at code 0 once the line has drained."""
+    first: float
+    change: float
+    second: float
+    stop: float
+    period: float
+
+    @classmethod
+    def make(cls, period, drain):
+        first = LEAD_S
+        change = first + period / 2 + drain
+        # the code change sends a glitch down the return chains of the idle line; it must clear first
+        second = first + period * math.ceil((change + drain / 2 - first) / period)
+        stop = second + period / 2 + SHORT_DRAIN_S
+        return cls(first, change, second, stop, period)
+
+    def gate(self):
+        period = self.period
+        return [(0.0, 1), (self.first + 0.7 * period, 0), (self.second - 0.3 * period, 1),
+                (self.second + 0.7 * period, 0)]
+
+
+def code_sources(change):
+    """Master and slave code nets from the top codes to code 0. Every master enable of the top code holds
+    from the start, so no enable changes while an edge runs."""
+    bits = line.control_bits("m", MASTER_TOP, 0, MASTER_CELLS, change, enables=False)
+    top = codes.steering(MASTER_TOP, MASTER_CELLS)
+    bits.update({f"men{cell}": [(0.0, top.enable[cell])] for cell in range(MASTER_CELLS)})
+    bits.update(line.control_bits("s", SLAVE_TOP, 0, SLAVE_CELLS, change, enables=False))
+    return bits
+
+
+def deck(env, band, schedule):
+    period = env.period
+    bits = code_sources(schedule.change)
+    master = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
+              + [f"mw{unit}" for unit in range(STEPS)])
+    slave = [f"sturn{cell}" for cell in range(SLAVE_CELLS)] + [f"sw{unit}" for unit in range(STEPS)]
+    fields = {
+        "wck": f"PULSE(0 {{vdd}} {schedule.first:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} "
+               f"{period:.6e})",
+        "gate": spice.pwl(schedule.gate(), env.vdd, EDGE_S),
+        "band0": f"{(band & 1) * env.vdd:.4g}",
+        "band1": f"{(band >> 1) * env.vdd:.4g}",
+        "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}" for name, points in bits.items()),
+        "master_bits": " ".join(master),
+        "slave_bits": " ".join(slave),
+        "stop": f"{schedule.stop:.6e}",
+        "control": spice.control(spice.wrdata_line("nodes.txt", [f"v({name})" for name in NODES])),
+    }
+    return Template(TEMPLATE.read_text()).substitute(fields)
+
+
+def launch_edges(table, name, start, stop, period, level):
+    """Transitions of a node for the rising and the falling edge of one launched WCK pulse.
+
+    The last two crossings inside the window are taken, because the power-up settling wave can still be
+    passing at its start. They must have opposite directions, lie about half a period apart and be clear
+    of the window's end.
+    """
+    time, wave = table["time"], table[name]
+    found = [(edge_time, 1) for edge_time in measure.crossings(time, wave, level, "rise")]
+    found += [(edge_time, 0) for edge_time in measure.crossings(time, wave, level, "fall")]
+    inside = sorted(item for item in found if start < item[0] < stop)
+    if len(inside) < 2:
+        raise spice.SimulationError(f"{name}: {len(inside)} transitions for a launched pulse")
+    (rise, first_way), (fall, second_way) = inside[-2:]
+    if first_way == second_way or not period / 4 < fall - rise < 3 * period / 4:
+        raise spice.SimulationError(f"{name}: the launched pulse's transitions at {rise * 1e12:.1f} and "
+                                    f"{fall * 1e12:.1f} ps do not pair")
+    if fall > stop - WINDOW_CLEAR_S:
+        raise spice.SimulationError(f"{name}: the launched pulse has not cleared the window at {stop * 1e12:.1f} ps")
+    return rise, fall
+
+
+def wck_edges(table, launch, level):
+    """The source's rising crossing at a launch and the falling one after it."""
+    time, wave = table["time"], table["wck"]
+    rises = measure.crossings(time, wave, level, "rise")
+    falls = measure.crossings(time, wave, level, "fall")
+    rise = rises[np.abs(rises - launch) < EDGE_S + WINDOW_AHEAD_S]
+    if rise.size != 1:
+        raise spice.SimulationError(f"no single WCK rising edge at {launch * 1e12:.1f} ps")
+    fall = falls[falls > rise[0]]
+    if fall.size == 0:
+        raise spice.SimulationError("no WCK falling edge after the launch")
+    return rise[0], fall[0]
+
+
+def window_times(table, names, start, stop, period, level):
+    """{node: (rise, fall)} for one launched pulse, relative to the WCK rising and falling edges."""
+    reference = wck_edges(table, start, level)
+    found = {}
+    for name in names:
+        rise, fall = launch_edges(table, name, start - WINDOW_AHEAD_S, stop, period, level)
+        found[name] = (rise - reference[0], fall - reference[1])
+    return found
+
+
+def reference_buffer(table, level):
+    wck = measure.crossings(table["time"], table["wck"], level, "rise")
+    ref = measure.crossings(table["time"], table["ref"], level, "rise")
+    return float(np.median(measure.delays(wck[wck > LEAD_S / 2], ref)))
+
+
+def tap_times(far, near, forward, chains, cells, edge):
+    """Arrival of every tap's edge at the line's first cell, one edge (0 rise, 1 fall) of the pulse.
+
+    far holds the node times of the launch at the top code, whose taps are the last two cells, and near
+    those at code 0, whose taps are cells 0 and 1. A tap c in between arrives when the top tap of its chain
+    does, less the forward cells it does not pass and the return cells it skips.
+    """
+    top = {cells - 1: "a" if (cells - 1) % 2 == 0 else "b", cells - 2: "a" if (cells - 2) % 2 == 0 else "b"}
+    turns = {chain: cell for cell, chain in top.items()}
+    taps = np.zeros(cells)
+    taps[0] = near[chains["a"][0]][edge]
+    taps[1] = near[chains["b"][0]][edge]
+    for cell in range(2, cells):
+        chain = "a" if cell % 2 == 0 else "b"
+        turn = turns[chain]
+        nodes = chains[chain]
+        skipped_return = far[nodes[cell]][edge] - far[nodes[turn]][edge]
+        skipped_forward = far[forward[turn - 1]][edge] - far[forward[cell - 1]][edge]
+        taps[cell] = far[nodes[0]][edge] - skipped_return - skipped_forward
+    return taps
+
+
+@dataclass(frozen=True)
+class Interpolator:
+    """The interpolator's end delay from tap a at weight 0 and the fraction of the tap spacing moved at
+    each weight, by pair ('even', 'odd') and edge ('rise', 'fall'), from the interp bench's circuit."""
+    end: dict
+    fraction: dict
+
+    def code_delays(self, taps, top, edge):
+        """Delay of every code 0..top from the tap arrivals, to the interpolator's load."""
+        cells = len(taps)
+        delays = []
+        for code in range(top + 1):
+            coarse, fine = divmod(code, STEPS)
+            if coarse == cells - 1:
+                a, b, weight, pair = coarse, coarse - 1, 0, "odd"
+            elif coarse % 2 == 0:
+                a, b, weight, pair = coarse, coarse + 1, fine, "even"
+            else:
+                a, b, weight, pair = coarse + 1, coarse, STEPS - fine, "odd"
+            delays.append(taps[a] + self.end[pair, edge] + self.fraction[pair, edge][weight] * (taps[b] - taps[a]))
+        return np.array(delays)
+
+
+def interpolator_from_table(table, starts, level):
+    """End delays and fractions from one interp run: tap and strobe edges in every measured cycle."""
+    period = starts[1] - starts[0]
+    delays = interp.curves(table, starts, level)
+    end, fraction = {}, {}
+    for edge in ("rise", "fall"):
+        reference = measure.crossings(table["time"], table["wck"], level, edge)
+        reference = reference[reference > interp.LEAD_S / 2]
+        arrivals = {}
+        for index, (pair, _, measured) in enumerate(interp.schedule()):
+            if not measured:
+                continue
+            for name in ("tap_a", "tap_b"):
+                crossings = measure.crossings(table["time"], table[name], level, edge)
+                # the next cycle's steering change can glitch a tap late in this one, so the first edge counts
+                inside = crossings[(crossings > reference[index]) & (crossings < reference[index] + period / 2)]
+                if inside.size == 0:
+                    raise spice.SimulationError(f"no {edge} edge of {name} in cycle {index}")
+                arrivals.setdefault((pair, name), []).append(inside[0] - reference[index])
+        for pair in interp.PAIRS:
+            a = float(np.mean(arrivals[pair, "tap_a"]))
+            b = float(np.mean(arrivals[pair, "tap_b"]))
+            curve = delays[pair, edge]
+            end[pair, edge] = curve[0] - a
+            fraction[pair, edge] = (curve - curve[0]) / (b - a)
+    return Interpolator(end, fraction)
+
+
+def measure_interpolator(env, band, level):
+    offsets = interp.probe(env, band, level)
+    body, starts, changes = interp.deck(env, band, interp.schedule(), offsets)
+    run = spice.run(env, f"interp_band{band}", body)
+    table = run.table("edges.txt", interp.NODES)
+    interp.check_changes(table, changes, level)
+    return interpolator_from_table(table, starts, level)
+
+
+@dataclass(frozen=True)
+class LineRun:
+    far: dict
+    near: dict
+    reference: float
+
+    def master(self, interpolator):
+        """Dm for codes 0..128: WCK to the detector's data pin, less the reference buffer."""
+        taps = tap_times(self.far, self.near, MASTER_FORWARD, MASTER_CHAINS, MASTER_CELLS, 0)
+        feedback = self.far["fb"][0] - self.far["out"][0]
+        return interpolator.code_delays(taps, MASTER_TOP, "rise") + feedback - self.reference
+
+    def slave(self, interpolator, edge):
+        index = 0 if edge == "rise" else 1
+        taps = tap_times(self.far, self.near, SLAVE_FORWARD, SLAVE_CHAINS, SLAVE_CELLS, index)
+        return interpolator.code_delays(taps, SLAVE_TOP, edge)
+
+    def direct(self):
+        """Launched delays to the master output (rise) and the strobe (both edges), at the top code and 0."""
+        return {"master": (self.near["out"][0], self.far["out"][0]),
+                "slave rise": (self.near["strobe"][0], self.far["strobe"][0]),
+                "slave fall": (self.near["strobe"][1], self.far["strobe"][1])}
+
+    def composed_tap1(self):
+        """Tap 1 of the master built from the top-code launch, less its own arrival at code 0."""
+        turn = MASTER_CELLS - 2
+        far, nodes = self.far, MASTER_CHAINS["b"]
+        built = (far[nodes[0]][0] - (far[nodes[1]][0] - far[nodes[turn]][0])
+                 - (far[MASTER_FORWARD[turn - 1]][0] - far[MASTER_FORWARD[0]][0]))
+        return built - self.near[nodes[0]][0]
+
+
+def run_lines(env, band, drain):
+    schedule = Schedule.make(env.period, drain)
+    run = spice.run(env, f"lines_band{band}", deck(env, band, schedule), includes=("master_line.sp", "slave_line.sp"))
+    return analyse_lines(read_nodes(run.folder / "nodes.txt"), schedule, env.vdd / 2)
+
+
+def read_nodes(path):
+    table = spice.read_table(path, [f"v({name})" for name in NODES])
+    return {name.removeprefix("v(").removesuffix(")"): values for name, values in table.items()}
+
+
+def analyse_lines(table, schedule, level):
+    far_nodes = [name for name in NODES if name not in ("wck", "ref")]
+    far = window_times(table, far_nodes, schedule.first, schedule.change, schedule.period, level)
+    near = window_times(table, NEAR_NODES, schedule.second, schedule.stop, schedule.period, level)
+    return LineRun(far, near, reference_buffer(table, level))
+
+
+def cross_check(run, interpolator):
+    """Composed against launched delays at the end codes of each path; more than 1 ps apart fails."""
+    master_out = interpolator.code_delays(
+        tap_times(run.far, run.near, MASTER_FORWARD, MASTER_CHAINS, MASTER_CELLS, 0), MASTER_TOP, "rise")
+    composed = {"master": (master_out[0], master_out[-1])}
+    for edge in ("rise", "fall"):
+        slave = run.slave(interpolator, edge)
+        composed[f"slave {edge}"] = (slave[0], slave[-1])
+    differences = {}
+    for name, (low, high) in run.direct().items():
+        differences[name] = (composed[name][0] - low, composed[name][1] - high)
+        worst = max(abs(value) for value in differences[name])
+        if worst > AGREEMENT_S:
+            raise spice.SimulationError(f"{name}: composed and launched delays at the end codes differ by "
+                                        f"{worst * 1e12:.2f} ps")
+    return differences
+
+
+def measure_band(env, band, drain):
+    started = cpu()
+    try:
+        run = run_lines(env, band, drain)
+    except spice.SimulationError as error:
+        print(f"band {band}: {error}; again with a longer drain", file=sys.stderr)
+        run = run_lines(env, band, LONGEST_DRAIN_S)
+    lines_cpu = cpu() - started
+    interpolator = measure_interpolator(env, band, env.vdd / 2)
+    differences = cross_check(run, interpolator)
+    for name, (low, high) in differences.items():
+        print(f"band {band} {name}: composed less launched {low * 1e12:+.2f} ps at the lowest code, "
+              f"{high * 1e12:+.2f} ps at the top", file=sys.stderr)
+    print(f"band {band}: master tap 1 built from the top code less its launched arrival "
+          f"{run.composed_tap1() * 1e12:+.2f} ps", file=sys.stderr)
+    master = run.master(interpolator)
+    tables = (master, run.slave(interpolator, "rise"), run.slave(interpolator, "fall"))
+    return tables, lines_cpu, cpu() - started - lines_cpu
+
+
+def measure_detector(env):
+    """Tracking threshold at the detector's pins, and the metastable window from two resolve times."""
+    calibration = detector.sweep(env, "bbpd_calibration", "tracking", [detector.DRIVER_LEAD])
+    shift = detector.DRIVER_LEAD - calibration[0][0]
+    coarse = calibration + detector.sweep(env, "bbpd_tracking", "tracking", list(detector.COARSE + shift))
+    found = detector.refine(env, "tracking", coarse, shift)
+    at_inputs, at_pins = detector.split(found)
+
+    centre = at_inputs + shift
+    table = detector.simulate(env, "bbpd_resolve", "tracking", [centre + detector.GUARD, centre - FAR_SKEW,
+                                                                centre + detector.GUARD, centre - NEAR_SKEW])
+    far = detector.resolve_time(table, env.period, env.vdd, [1])
+    near = detector.resolve_time(table, env.period, env.vdd, [3])
+    buffer = reference_buffer(table, env.vdd / 2)
+    return at_pins, metastable_window(far, near, env.period / 2 - buffer)
+
+
+def metastable_window(far, near, available):
+    """Width of the skew window in which the latch is still undecided when the retiming edge comes.
+
+    A regenerative latch resolves in t0 + tau ln(1/|skew|), so tau comes from the resolve times at the two
+    skews and the window from the time available.
+    """
+    if not 0 < far < near:
+        raise spice.SimulationError(f"resolve times {far * 1e12:.1f} ps at {FAR_SKEW * 1e12:g} ps and "
+                                    f"{near * 1e12:.1f} ps at {NEAR_SKEW * 1e12:g} ps do not grow as the skew shrinks")
+    tau = (near - far) / math.log(FAR_SKEW / NEAR_SKEW)
+    return 2 * NEAR_SKEW * math.exp(-(available - near) / tau)
+
+
+def cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def measure_blocks(env, bands, enough=None):
+    """Blocks for the model at the run's corner, in the order of bands, up to the first band for which
+    enough(master table) holds; CPU seconds by block."""
+    master, rise, fall = {}, {}, {}
+    usage = {"lines_cpu_s": 0.0, "interp_cpu_s": 0.0}
+    drain = DRAIN_S
+    for band in bands:
+        (master[band], rise[band], fall[band]), lines_cpu, interp_cpu = measure_band(env, band, drain)
+        usage["lines_cpu_s"] += lines_cpu
+        usage["interp_cpu_s"] += interp_cpu
+        if enough is not None and enough(master[band]):
+            break
+        drain = min(LONGEST_DRAIN_S, 1.15 * master[band][-1] + 30e-12)
+    started = cpu()
+    threshold, window = measure_detector(env)
+    usage["detector_cpu_s"] = cpu() - started
+    about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp}
+    return Blocks(master, rise, fall, threshold, window, about), usage
+
+
+def write(blocks, folder):
+    path = Path(folder) / "blocks.json"
+    path.write_text(blocks.to_json() + "\n")
+    return path

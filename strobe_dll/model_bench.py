@@ -1,0 +1,106 @@
+"""Bench model: the blocks measured at the corner, then lock from reset, relock after a 2 % step and dither on
+the loop model around the real logic."""
+
+import json
+import sys
+
+import numpy as np
+
+from strobe_dll import blocks as block_bench
+from strobe_dll import harness, measure, model, model_runs, spice
+
+BANDS = (0, 1, 2, 3)
+BAND_SEARCH_CODE = 128 - 8
+# A band whose delay at the band-search code is past this many periods also holds after a 2 % step down,
+# so no later band can be needed.
+ENOUGH_PERIODS = 1.03
+STATES = {1: "band_search", 2: "zero_check", 3: "coarse", 4: "fine", 5: "tracking"}
+RUNS = ("lock", "relock_up", "relock_down", "dither")
+
+
+def band_is_enough(period):
+    return lambda table: table[BAND_SEARCH_CODE] >= ENOUGH_PERIODS * period
+
+
+def run_model(blocks_path, period, folder):
+    results = folder / "results"
+    harness.simulate("strobe_dll.model_runs", folder, {"MODEL_BLOCKS": blocks_path, "MODEL_PERIOD": repr(period),
+                                                       "MODEL_RESULTS": results})
+    found = {}
+    for name in RUNS:
+        path = results / f"{name}.json"
+        if not path.is_file():
+            raise spice.SimulationError(f"the model run {name} wrote no result")
+        found[name] = json.loads(path.read_text())
+    return found
+
+
+def phases(trace):
+    counts = {name: 0 for name in STATES.values()}
+    for update in trace:
+        if update["state"] in STATES:
+            counts[STATES[update["state"]]] += 1
+    return {f"{name}_updates": float(count) for name, count in counts.items()}
+
+
+def summary(results, blocks):
+    """Figures of the three runs; a run that could not be judged is named in the returned list."""
+    figures, missing = {}, []
+    lock = results["lock"]
+    figures["lock_cycles"] = float(lock["updates"])
+    if not lock["locked"]:
+        print(f"model: no lock within {model_runs.LOCK_LIMIT} updates (cal_fail {lock['cal_fail']})", file=sys.stderr)
+        return figures, ["relock_cycles", "dither_pp_ps"]
+    band = lock["band"]
+    figures.update(band=float(band), lock_code=float(lock["code"]), **phases(lock["trace"]))
+
+    errors = [lock["strobe_error"]]
+    relocks = []
+    for direction in ("up", "down"):
+        record = results[f"relock_{direction}"]
+        if "error" in record:
+            print(f"model: relock {direction}: {record['error']}", file=sys.stderr)
+            missing.append("relock_cycles")
+            continue
+        figures[f"relock_{direction}_cycles"] = float(record["updates"])
+        relocks.append(record["updates"])
+        if record["locked"]:
+            errors.append(record["strobe_error"])
+    if len(relocks) == 2:
+        figures["relock_cycles"] = float(max(relocks))
+    figures["flag_strobe_err_ps"] = measure.worst(errors) / model.PS
+
+    dither = results["dither"]
+    if "error" in dither:
+        print(f"model: dither: {dither['error']}", file=sys.stderr)
+        missing.append("dither_pp_ps")
+    else:
+        figures["dither_pp_ps"] = dither["largest_step"] / model.PS
+        figures.update(dither_slave_low=float(dither["slave_low"]), dither_slave_high=float(dither["slave_high"]),
+                       dither_unlocked_updates=float(dither["unlocked_updates"]))
+
+    figures["fine_step_max_ps"] = float(np.abs(blocks.fine_steps(band)).max()) / model.PS
+    figures["slave_step_max_ps"] = float(np.abs(blocks.slave_steps(band)).max()) / model.PS
+    return figures, missing
+
+
+def main():
+    env = spice.Env.from_environment()
+    measured, usage = block_bench.measure_blocks(env, BANDS, band_is_enough(env.period))
+    path = block_bench.write(measured, env.folder)
+
+    started = block_bench.cpu()
+    results = run_model(path, env.period, env.folder / "model")
+    usage["model_cpu_s"] = block_bench.cpu() - started
+
+    figures, missing = summary(results, measured)
+    figures.update(offset_ps=measured.threshold / model.PS, window_ps=measured.window / model.PS,
+                   bands_measured=float(len(measured.bands)), **usage)
+    figures["cpu_s"] = block_bench.cpu()
+    spice.figures(figures)
+    if missing:
+        raise spice.SimulationError(f"not judged: {', '.join(sorted(set(missing)))}")
+
+
+if __name__ == "__main__":
+    spice.command(main, "model")

@@ -1,0 +1,139 @@
+"""The model bench's runs as cocotb tests on dll_ctrl: lock from reset, relock after a 2 % step through
+standby, and dither while the period drifts across the chosen band."""
+
+import json
+import os
+from dataclasses import asdict
+from pathlib import Path
+
+import cocotb
+
+from strobe_dll import harness, model
+
+LOCK_LIMIT = 1000
+HELD_UPDATES = 32
+STANDBY_UPDATES = 8
+FLAG_CLEAR_LIMIT = 8
+FREQUENCY_STEP = 0.02
+DRIFT_CODES = 1 / 64
+DRIFT_MARGIN_CODES = 3
+SEED = 1
+
+
+def settings():
+    blocks = model.Blocks.load(os.environ["MODEL_BLOCKS"])
+    return blocks, float(os.environ["MODEL_PERIOD"]), Path(os.environ["MODEL_RESULTS"])
+
+
+def save(name, record, trace):
+    folder = settings()[2]
+    folder.mkdir(parents=True, exist_ok=True)
+    record["trace"] = [asdict(update) for update in trace]
+    (folder / f"{name}.json").write_text(json.dumps(record))
+
+
+def worst_strobe_error(update):
+    errors = [update.strobe_rise - update.period / 4, update.strobe_fall - update.period / 4]
+    return max(errors, key=abs)
+
+
+async def lock(bench):
+    """Reset, then updates to the lock flag; None if the flag never comes or cal_fail rises."""
+    await bench.reset()
+    trace = await bench.run(LOCK_LIMIT, until=lambda update: update.locked or update.cal_fail)
+    if not trace[-1].locked:
+        return None, trace
+    return len(trace), trace
+
+
+@cocotb.test()
+async def lock_from_reset(dut):
+    blocks, period, _ = settings()
+    bench = harness.Harness(dut, blocks, period, seed=SEED)
+    updates, trace = await lock(bench)
+    record = {"locked": updates is not None, "updates": updates if updates else LOCK_LIMIT + 1,
+              "cal_fail": trace[-1].cal_fail}
+    if updates:
+        record.update(code=trace[-1].m, band=trace[-1].band, strobe_error=worst_strobe_error(trace[-1]))
+    save("lock", record, trace)
+
+
+async def relock(dut, direction):
+    blocks, period, _ = settings()
+    bench = harness.Harness(dut, blocks, period, seed=SEED)
+    updates, trace = await lock(bench)
+    if updates is None:
+        save(f"relock_{direction}", {"error": "no lock from reset"}, trace)
+        return
+    await bench.run(HELD_UPDATES)
+
+    bench.standby(True)
+    held = await bench.run(STANDBY_UPDATES)
+    if not held[-1].gates_off:
+        save(f"relock_{direction}", {"error": "standby did not close the gates"}, bench.trace)
+        return
+    code = held[-1].m
+    step = FREQUENCY_STEP if direction == "up" else -FREQUENCY_STEP
+    bench.set_period(period / (1 + step))
+    bench.standby(False)
+
+    # the exit must clear the flag before it can count as a relock
+    after = await bench.run(FLAG_CLEAR_LIMIT, until=lambda update: not update.locked)
+    if after[-1].locked:
+        save(f"relock_{direction}", {"error": "the lock flag stayed high through the standby exit"}, bench.trace)
+        return
+    rest = await bench.run(LOCK_LIMIT, until=lambda update: update.locked or update.cal_fail)
+    relocked = bool(rest[-1].locked)
+    record = {"locked": relocked, "updates": len(after) + len(rest) if relocked else LOCK_LIMIT + 1,
+              "retained_code": code, "code": rest[-1].m, "band": rest[-1].band,
+              "strobe_error": worst_strobe_error(rest[-1])}
+    save(f"relock_{direction}", record, bench.trace)
+
+
+@cocotb.test()
+async def relock_up(dut):
+    await relock(dut, "up")
+
+
+@cocotb.test()
+async def relock_down(dut):
+    await relock(dut, "down")
+
+
+def drift(blocks, band, period, rate):
+    """Periods of a slow drift from the lock period up to the band's top, down to its bottom and back."""
+    table = blocks.master[band]
+    top = table[-1 - DRIFT_MARGIN_CODES]
+    bottom = table[DRIFT_MARGIN_CODES]
+    periods = []
+    for start, stop in ((period, top), (top, bottom), (bottom, period)):
+        count = max(int(abs(stop - start) / rate), 1)
+        periods += [start + (stop - start) * index / count for index in range(count)]
+    return periods
+
+
+@cocotb.test()
+async def dither(dut):
+    blocks, period, _ = settings()
+    bench = harness.Harness(dut, blocks, period, seed=SEED)
+    updates, trace = await lock(bench)
+    if updates is None:
+        save("dither", {"error": "no lock from reset"}, trace)
+        return
+    band = trace[-1].band
+    rate = DRIFT_CODES * float(abs(blocks.fine_steps(band)).mean())
+    start = len(bench.trace)
+    for drifted in drift(blocks, band, period, rate):
+        bench.set_period(drifted)
+        await bench.step()
+    swept = bench.trace[start:]
+    codes = [update.s for update in swept]
+    record = {"band": band, "updates": len(swept), "slave_low": min(codes), "slave_high": max(codes),
+              "unlocked_updates": sum(1 for update in swept if not update.locked),
+              "bands_seen": sorted({update.band for update in swept})}
+    try:
+        record["largest_step"] = model.largest_strobe_step([update.strobe_rise for update in swept],
+                                                           [update.strobe_fall for update in swept], codes)
+    except ValueError as error:
+        record["error"] = str(error)
+    save("dither", record, [])

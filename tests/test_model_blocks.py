@@ -1,0 +1,199 @@
+import math
+
+import numpy as np
+import pytest
+
+from strobe_dll import blocks, interp, spice
+from strobe_dll.blocks import Interpolator, LineRun
+
+PS = 1e-12
+PERIOD = 312.5 * PS
+FORWARD = 17 * PS
+RETURN = 5 * PS
+TURN = {"a": 20 * PS, "b": 23 * PS}
+INPUT = 150 * PS
+FALL_LATER = 2 * PS
+
+
+def line_nodes(forward_names, chains, cells):
+    """Node times of a line with known stage delays: far launch at the top code, near launch at code 0."""
+    def edges(time):
+        return (time, time + FALL_LATER)
+
+    forward = [INPUT + (cell + 1) * FORWARD for cell in range(cells - 1)]
+    far = {name: edges(forward[cell]) for cell, name in enumerate(forward_names)}
+    for chain, turn in (("a", cells - 1 if (cells - 1) % 2 == 0 else cells - 2),
+                        ("b", cells - 1 if (cells - 1) % 2 else cells - 2)):
+        for cell, name in enumerate(chains[chain]):
+            if cell <= turn:
+                far[name] = edges(forward[turn - 1] + TURN[chain] + (turn - cell) * RETURN)
+    near = {chains["a"][0]: edges(INPUT + TURN["a"]), chains["b"][0]: edges(forward[0] + TURN["b"] + RETURN)}
+    return far, near
+
+
+def expected_taps(cells):
+    taps = [INPUT + TURN["a"]]
+    for cell in range(1, cells):
+        taps.append(INPUT + cell * FORWARD + TURN["a" if cell % 2 == 0 else "b"] + cell * RETURN)
+    return np.array(taps)
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_master_taps_from_the_top_code_launch(edge):
+    far, near = line_nodes(blocks.MASTER_FORWARD, blocks.MASTER_CHAINS, blocks.MASTER_CELLS)
+    taps = blocks.tap_times(far, near, blocks.MASTER_FORWARD, blocks.MASTER_CHAINS, blocks.MASTER_CELLS, edge)
+    assert np.allclose(taps, expected_taps(blocks.MASTER_CELLS) + edge * FALL_LATER, atol=1e-16)
+
+
+def test_slave_taps_from_the_top_code_launch():
+    far, near = line_nodes(blocks.SLAVE_FORWARD, blocks.SLAVE_CHAINS, blocks.SLAVE_CELLS)
+    taps = blocks.tap_times(far, near, blocks.SLAVE_FORWARD, blocks.SLAVE_CHAINS, blocks.SLAVE_CELLS, 0)
+    assert np.allclose(taps, expected_taps(blocks.SLAVE_CELLS), atol=1e-16)
+    assert np.diff(taps) == pytest.approx([FORWARD + RETURN + TURN["b"] - TURN["a"],
+                                           FORWARD + RETURN + TURN["a"] - TURN["b"]] * 2)
+
+
+def test_a_slower_forward_stage_moves_only_the_taps_beyond_it():
+    far, near = line_nodes(blocks.MASTER_FORWARD, blocks.MASTER_CHAINS, blocks.MASTER_CELLS)
+    for cell in range(5, 16):
+        name = blocks.MASTER_FORWARD[cell]
+        far[name] = tuple(time + 3 * PS for time in far[name])
+    for chain in ("a", "b"):
+        for name in blocks.MASTER_CHAINS[chain]:
+            if name in far:
+                far[name] = tuple(time + 3 * PS for time in far[name])
+    taps = blocks.tap_times(far, near, blocks.MASTER_FORWARD, blocks.MASTER_CHAINS, blocks.MASTER_CELLS, 0)
+    shift = taps - expected_taps(blocks.MASTER_CELLS)
+    assert np.allclose(shift[:6], 0, atol=1e-16)
+    assert np.allclose(shift[6:], 3 * PS, rtol=0, atol=1e-16)
+
+
+LINEAR = Interpolator({(pair, edge): 30 * PS for pair in ("even", "odd") for edge in ("rise", "fall")},
+                      {(pair, edge): np.arange(9) / 8 for pair in ("even", "odd") for edge in ("rise", "fall")})
+
+
+def test_a_linear_interpolator_splits_every_pair_into_eight_steps():
+    taps = 100 * PS + 18 * PS * np.arange(17)
+    delays = LINEAR.code_delays(taps, 128, "rise")
+    assert delays.size == 129
+    assert np.allclose(delays, 130 * PS + 18 * PS / 8 * np.arange(129), rtol=0, atol=1e-16)
+
+
+def test_the_odd_pair_runs_from_its_lower_tap():
+    fraction = dict(LINEAR.fraction)
+    bowed = np.arange(9) / 8
+    bowed[4] += 0.25
+    fraction["odd", "rise"] = bowed
+    taps = 100 * PS + 16 * PS * np.arange(5)
+    delays = Interpolator(LINEAR.end, fraction).code_delays(taps, 32, "rise")
+    straight = 130 * PS + 2 * PS * np.arange(33)
+    moved = np.nonzero(~np.isclose(delays, straight, rtol=0, atol=1e-16))[0]
+    # weight 4 on b of an odd pair is fine code 4 of pairs 1 and 3
+    assert list(moved) == [12, 28]
+    assert delays[12] - straight[12] == pytest.approx(-0.25 * 16 * PS)
+
+
+def square(time, pulses, edge=4 * PS):
+    wave = np.zeros_like(time)
+    for rise, fall in pulses:
+        wave += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - fall) / edge + 0.5, 0, 1)
+    return 0.7 * wave
+
+
+def test_interpolator_from_a_known_interp_run():
+    cycles = interp.schedule()
+    starts = [interp.LEAD_S + index * PERIOD for index in range(len(cycles))]
+    time = np.arange(0, starts[-1] + PERIOD, 0.25 * PS)
+    taps = {"even": (20 * PS, 38 * PS), "odd": (56 * PS, 38 * PS)}
+    pulses = {name: [] for name in interp.NODES}
+    for start, (pair, weight, _) in zip(starts, cycles):
+        a, b = taps[pair]
+        out = a + 28 * PS + (b - a) * weight / 8
+        for name, delay in (("wck", 0.0), ("tap_a", a), ("tap_b", b), ("y", out - 10 * PS), ("out", out)):
+            pulses[name].append((start + delay, start + delay + PERIOD / 2))
+    table = {"time": time, **{name: square(time, times) for name, times in pulses.items()}}
+    found = blocks.interpolator_from_table(table, starts, 0.35)
+    for pair in ("even", "odd"):
+        for edge in ("rise", "fall"):
+            assert found.end[pair, edge] == pytest.approx(28 * PS, abs=0.05 * PS)
+            assert np.allclose(found.fraction[pair, edge], np.arange(9) / 8, atol=0.005)
+
+
+def node_table(pulses, stop=1000 * PS):
+    time = np.arange(0, stop, 0.5 * PS)
+    return {"time": time, "node": square(time, pulses)}
+
+
+def test_launch_edges_skip_the_settling_wave():
+    table = node_table([(0.0, 40 * PS), (300 * PS, 455 * PS)])
+    rise, fall = blocks.launch_edges(table, "node", 100 * PS, 900 * PS, PERIOD, 0.35)
+    assert rise == pytest.approx(300 * PS, abs=0.3 * PS)
+    assert fall == pytest.approx(455 * PS, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("pulses, stop", [
+    ([(300 * PS, 2000 * PS)], 900 * PS),
+    ([(300 * PS, 455 * PS)], 465 * PS),
+    ([(300 * PS, 320 * PS)], 900 * PS),
+    ([], 900 * PS),
+])
+def test_launch_edges_fail_on_a_missing_late_or_short_pulse(pulses, stop):
+    with pytest.raises(spice.SimulationError):
+        blocks.launch_edges(node_table(pulses, stop=1000 * PS), "node", 100 * PS, stop, PERIOD, 0.35)
+
+
+def test_the_metastable_window_from_two_resolve_times():
+    tau, t0 = 5 * PS, 30 * PS
+    def resolve(skew):
+        return t0 + tau * math.log(blocks.FAR_SKEW / skew)
+    available = 141 * PS
+    width = blocks.metastable_window(resolve(blocks.FAR_SKEW), resolve(blocks.NEAR_SKEW), available)
+    half = blocks.FAR_SKEW * math.exp(-(available - t0) / tau)
+    assert width == pytest.approx(2 * half, rel=1e-9)
+    assert resolve(width / 2) == pytest.approx(available)
+
+
+def test_resolve_times_that_do_not_grow_fail():
+    with pytest.raises(spice.SimulationError):
+        blocks.metastable_window(30 * PS, 29 * PS, 141 * PS)
+    with pytest.raises(spice.SimulationError):
+        blocks.metastable_window(0.0, 29 * PS, 141 * PS)
+
+
+def line_run(near_out_shift=0.0):
+    far, near = line_nodes(blocks.MASTER_FORWARD, blocks.MASTER_CHAINS, blocks.MASTER_CELLS)
+    slave_far, slave_near = line_nodes(blocks.SLAVE_FORWARD, blocks.SLAVE_CHAINS, blocks.SLAVE_CELLS)
+    far.update(slave_far)
+    near.update(slave_near)
+    master = expected_taps(blocks.MASTER_CELLS)
+    slave = expected_taps(blocks.SLAVE_CELLS)
+    end = 30 * PS
+    far.update(out=(master[16] + end, 0.0), fb=(master[16] + end + 12 * PS, 0.0),
+               strobe=(slave[4] + end, slave[4] + end + FALL_LATER))
+    near.update(out=(master[0] + end + near_out_shift, 0.0), fb=(master[0] + end + 12 * PS, 0.0),
+                strobe=(slave[0] + end, slave[0] + end + FALL_LATER))
+    return LineRun(far, near, 14 * PS)
+
+
+def test_the_master_table_runs_to_the_detector_pins():
+    table = line_run().master(LINEAR)
+    taps = expected_taps(blocks.MASTER_CELLS)
+    assert table[0] == pytest.approx(taps[0] + 30 * PS + 12 * PS - 14 * PS)
+    assert table[128] == pytest.approx(taps[16] + 30 * PS - 2 * PS)
+
+
+def test_the_cross_check_passes_a_consistent_run_and_fails_past_one_ps():
+    differences = blocks.cross_check(line_run(), LINEAR)
+    assert all(abs(value) < 1e-15 for pair in differences.values() for value in pair)
+    with pytest.raises(spice.SimulationError):
+        blocks.cross_check(line_run(near_out_shift=1.2 * PS), LINEAR)
+    blocks.cross_check(line_run(near_out_shift=0.8 * PS), LINEAR)
+
+
+def test_the_schedule_drains_before_the_code_change():
+    schedule = blocks.Schedule.make(PERIOD, 0.75e-9)
+    assert schedule.change - schedule.first == pytest.approx(PERIOD / 2 + 0.75e-9)
+    assert (schedule.second - schedule.first) / PERIOD == pytest.approx(round((schedule.second - schedule.first) / PERIOD))
+    assert schedule.second - schedule.change >= 0.75e-9 / 2
+    gate = schedule.gate()
+    assert gate[1][0] > schedule.first + PERIOD / 2 and gate[2][0] > schedule.change

@@ -1,0 +1,71 @@
+import shutil
+
+import pytest
+
+from strobe_dll import harness, model_bench, model_runs, spice
+from strobe_dll.harness_tests import ideal_blocks
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_the_harness_on_the_logic(tmp_path):
+    harness.simulate("strobe_dll.harness_tests", tmp_path, {})
+
+
+def test_a_results_file_with_a_failed_test_fails(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite><testcase name="a"/><testcase name="b"><failure/></testcase>'
+                    "</testsuite></testsuites>")
+    assert harness.test_results(path) == (1, 2)
+    path.write_text("<testsuites><testsuite>")
+    with pytest.raises(spice.SimulationError):
+        harness.test_results(path)
+    with pytest.raises(spice.SimulationError):
+        harness.test_results(tmp_path / "none.xml")
+
+
+def update(state=5, locked=0):
+    return {"state": state, "locked": locked}
+
+
+def results(lock_updates=30, up=11, down=14, locked=True, dither_error=None):
+    lock = {"locked": locked, "updates": lock_updates if locked else model_runs.LOCK_LIMIT + 1, "cal_fail": 0,
+            "trace": [update(1), update(1), update(3), update(4), update(5)]}
+    if locked:
+        lock.update(code=45, band=0, strobe_error=1.5e-12)
+    dither = {"error": dither_error} if dither_error else {"largest_step": 2.6e-12, "slave_low": 1, "slave_high": 31,
+                                                           "unlocked_updates": 0}
+    return {"lock": lock, "dither": dither,
+            "relock_up": {"locked": True, "updates": up, "strobe_error": -2.5e-12},
+            "relock_down": {"locked": True, "updates": down, "strobe_error": 0.5e-12}}
+
+
+@pytest.mark.parametrize("up, down", [(11, 14), (14, 11)])
+def test_relock_takes_the_worse_step(up, down):
+    figures, missing = model_bench.summary(results(up=up, down=down), ideal_blocks())
+    assert figures["relock_cycles"] == 14
+    assert figures["lock_cycles"] == 30 and figures["coarse_updates"] == 1 and figures["band_search_updates"] == 2
+    assert figures["flag_strobe_err_ps"] == pytest.approx(-2.5)
+    assert figures["dither_pp_ps"] == pytest.approx(2.6)
+    assert figures["fine_step_max_ps"] == pytest.approx(2.5)
+    assert not missing
+
+
+def test_no_lock_prints_a_failing_count_and_judges_nothing_else():
+    figures, missing = model_bench.summary(results(locked=False), ideal_blocks())
+    assert figures["lock_cycles"] > 128
+    assert set(missing) == {"relock_cycles", "dither_pp_ps"}
+
+
+def test_a_slave_that_never_moved_is_not_judged():
+    figures, missing = model_bench.summary(results(dither_error="the slave code never moved"), ideal_blocks())
+    assert "dither_pp_ps" not in figures and missing == ["dither_pp_ps"]
+
+
+def test_the_band_search_code_decides_whether_a_band_is_enough():
+    period = 312.5e-12
+    enough = model_bench.band_is_enough(period)
+    table = [0.0] * 129
+    table[120] = 1.04 * period
+    assert enough(table)
+    table[120] = 1.01 * period
+    assert not enough(table)
