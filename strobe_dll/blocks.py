@@ -175,13 +175,12 @@ def tap_times(far, near, forward, chains, cells, edge):
 
 @dataclass(frozen=True)
 class Interpolator:
-    """The interpolator's end delay from tap a at weight 0 and the fraction of the tap spacing moved at
-    each weight, by pair ('even', 'odd') and edge ('rise', 'fall'), from the interp bench's circuit."""
-    end: dict
+    """The fraction of the tap spacing that the interpolator's output moves at each weight, by pair ('even',
+    'odd') and edge ('rise', 'fall'), from the interp bench's circuit."""
     fraction: dict
 
-    def code_delays(self, taps, top, edge):
-        """Delay of every code 0..top from the tap arrivals, to the interpolator's load."""
+    def code_delays(self, taps, top, edge, end):
+        """Delay of every code 0..top from the tap arrivals; end[pair] is the delay from tap a at weight 0."""
         cells = len(taps)
         delays = []
         for code in range(top + 1):
@@ -192,15 +191,15 @@ class Interpolator:
                 a, b, weight, pair = coarse, coarse + 1, fine, "even"
             else:
                 a, b, weight, pair = coarse + 1, coarse, STEPS - fine, "odd"
-            delays.append(taps[a] + self.end[pair, edge] + self.fraction[pair, edge][weight] * (taps[b] - taps[a]))
+            delays.append(taps[a] + end[pair] + self.fraction[pair, edge][weight] * (taps[b] - taps[a]))
         return np.array(delays)
 
 
 def interpolator_from_table(table, starts, level):
-    """End delays and fractions from one interp run: tap and strobe edges in every measured cycle."""
+    """Fractions from one interp run: tap and strobe edges in every measured cycle."""
     period = starts[1] - starts[0]
     delays = interp.curves(table, starts, level)
-    end, fraction = {}, {}
+    fraction = {}
     for edge in ("rise", "fall"):
         reference = measure.crossings(table["time"], table["wck"], level, edge)
         reference = reference[reference > interp.LEAD_S / 2]
@@ -219,9 +218,8 @@ def interpolator_from_table(table, starts, level):
             a = float(np.mean(arrivals[pair, "tap_a"]))
             b = float(np.mean(arrivals[pair, "tap_b"]))
             curve = delays[pair, edge]
-            end[pair, edge] = curve[0] - a
             fraction[pair, edge] = (curve - curve[0]) / (b - a)
-    return Interpolator(end, fraction)
+    return Interpolator(fraction)
 
 
 def measure_interpolator(env, band, level):
@@ -239,16 +237,28 @@ class LineRun:
     near: dict
     reference: float
 
+    def end_stage(self, path):
+        """Interpolator and strobe buffer from tap a at weight 0 on path, by pair, for the rising and the
+        falling edge. Both paths drive 20 fF and one ckbuf, while the interp bench's output has no ckbuf."""
+        output, chain = ("out", MASTER_CHAINS["a"][0]) if path == "master" else ("strobe", SLAVE_CHAINS["a"][0])
+        return [{"even": self.near[output][index] - self.near[chain][index],
+                 "odd": self.far[output][index] - self.far[chain][index]} for index in (0, 1)]
+
+    def master_output(self, interpolator):
+        """WCK to the master line's output for codes 0..128, with the slave's end stage, so that the master's
+        own launched delays check the build."""
+        taps = tap_times(self.far, self.near, MASTER_FORWARD, MASTER_CHAINS, MASTER_CELLS, 0)
+        return interpolator.code_delays(taps, MASTER_TOP, "rise", self.end_stage("slave")[0])
+
     def master(self, interpolator):
         """Dm for codes 0..128: WCK to the detector's data pin, less the reference buffer."""
-        taps = tap_times(self.far, self.near, MASTER_FORWARD, MASTER_CHAINS, MASTER_CELLS, 0)
         feedback = self.far["fb"][0] - self.far["out"][0]
-        return interpolator.code_delays(taps, MASTER_TOP, "rise") + feedback - self.reference
+        return self.master_output(interpolator) + feedback - self.reference
 
     def slave(self, interpolator, edge):
         index = 0 if edge == "rise" else 1
         taps = tap_times(self.far, self.near, SLAVE_FORWARD, SLAVE_CHAINS, SLAVE_CELLS, index)
-        return interpolator.code_delays(taps, SLAVE_TOP, edge)
+        return interpolator.code_delays(taps, SLAVE_TOP, edge, self.end_stage("master")[index])
 
     def direct(self):
         """Launched delays to the master output (rise) and the strobe (both edges), at the top code and 0."""
@@ -285,8 +295,7 @@ def analyse_lines(table, schedule, level):
 
 def cross_check(run, interpolator):
     """Composed against launched delays at the end codes of each path; more than 1 ps apart fails."""
-    master_out = interpolator.code_delays(
-        tap_times(run.far, run.near, MASTER_FORWARD, MASTER_CHAINS, MASTER_CELLS, 0), MASTER_TOP, "rise")
+    master_out = run.master_output(interpolator)
     composed = {"master": (master_out[0], master_out[-1])}
     for edge in ("rise", "fall"):
         slave = run.slave(interpolator, edge)

@@ -68,13 +68,13 @@ def test_a_slower_forward_stage_moves_only_the_taps_beyond_it():
     assert np.allclose(shift[6:], 3 * PS, rtol=0, atol=1e-16)
 
 
-LINEAR = Interpolator({(pair, edge): 30 * PS for pair in ("even", "odd") for edge in ("rise", "fall")},
-                      {(pair, edge): np.arange(9) / 8 for pair in ("even", "odd") for edge in ("rise", "fall")})
+LINEAR = Interpolator({(pair, edge): np.arange(9) / 8 for pair in ("even", "odd") for edge in ("rise", "fall")})
+END = {"even": 30 * PS, "odd": 30 * PS}
 
 
 def test_a_linear_interpolator_splits_every_pair_into_eight_steps():
     taps = 100 * PS + 18 * PS * np.arange(17)
-    delays = LINEAR.code_delays(taps, 128, "rise")
+    delays = LINEAR.code_delays(taps, 128, "rise", END)
     assert delays.size == 129
     assert np.allclose(delays, 130 * PS + 18 * PS / 8 * np.arange(129), rtol=0, atol=1e-16)
 
@@ -85,7 +85,7 @@ def test_the_odd_pair_runs_from_its_lower_tap():
     bowed[4] += 0.25
     fraction["odd", "rise"] = bowed
     taps = 100 * PS + 16 * PS * np.arange(5)
-    delays = Interpolator(LINEAR.end, fraction).code_delays(taps, 32, "rise")
+    delays = Interpolator(fraction).code_delays(taps, 32, "rise", END)
     straight = 130 * PS + 2 * PS * np.arange(33)
     moved = np.nonzero(~np.isclose(delays, straight, rtol=0, atol=1e-16))[0]
     # weight 4 on b of an odd pair is fine code 4 of pairs 1 and 3
@@ -115,7 +115,6 @@ def test_interpolator_from_a_known_interp_run():
     found = blocks.interpolator_from_table(table, starts, 0.35)
     for pair in ("even", "odd"):
         for edge in ("rise", "fall"):
-            assert found.end[pair, edge] == pytest.approx(28 * PS, abs=0.05 * PS)
             assert np.allclose(found.fraction[pair, edge], np.arange(9) / 8, atol=0.005)
 
 
@@ -168,9 +167,10 @@ def line_run(near_out_shift=0.0):
     master = expected_taps(blocks.MASTER_CELLS)
     slave = expected_taps(blocks.SLAVE_CELLS)
     end = 30 * PS
-    far.update(out=(master[16] + end, 0.0), fb=(master[16] + end + 12 * PS, 0.0),
+    far.update(out=(master[16] + end, master[16] + end + FALL_LATER), fb=(master[16] + end + 12 * PS, 0.0),
                strobe=(slave[4] + end, slave[4] + end + FALL_LATER))
-    near.update(out=(master[0] + end + near_out_shift, 0.0), fb=(master[0] + end + 12 * PS, 0.0),
+    near.update(out=(master[0] + end + near_out_shift, master[0] + end + FALL_LATER),
+                fb=(master[0] + end + 12 * PS, 0.0),
                 strobe=(slave[0] + end, slave[0] + end + FALL_LATER))
     return LineRun(far, near, 14 * PS)
 
