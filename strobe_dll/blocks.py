@@ -23,7 +23,7 @@ STEPS = codes.STEPS
 
 # The first launch waits for the power-up settling wave to run well ahead of it down the forward chain.
 LEAD_S = 300e-12
-DRAIN_S = 0.75e-9
+DRAIN_S = 0.95e-9
 LONGEST_DRAIN_S = 1.25e-9
 SHORT_DRAIN_S = 0.45e-9
 AGREEMENT_S = 1e-12
