@@ -323,11 +323,10 @@ def measure_band(env, band, drain):
     for name, (low, high) in differences.items():
         print(f"band {band} {name}: composed less launched {low * 1e12:+.2f} ps at the lowest code, "
               f"{high * 1e12:+.2f} ps at the top", file=sys.stderr)
-    print(f"band {band}: master tap 1 built from the top code less its launched arrival "
-          f"{run.composed_tap1() * 1e12:+.2f} ps", file=sys.stderr)
-    master = run.master(interpolator)
-    tables = (master, run.slave(interpolator, "rise"), run.slave(interpolator, "fall"))
-    return tables, lines_cpu, cpu() - started - lines_cpu
+    checks = {"end_code_check_ps": measure.worst([value for pair in differences.values() for value in pair]) * 1e12,
+              "tap1_check_ps": run.composed_tap1() * 1e12}
+    tables = (run.master(interpolator), run.slave(interpolator, "rise"), run.slave(interpolator, "fall"))
+    return tables, lines_cpu, cpu() - started - lines_cpu, checks
 
 
 def measure_detector(env):
@@ -366,14 +365,19 @@ def cpu():
 
 def measure_blocks(env, bands, enough=None):
     """Blocks for the model at the run's corner, in the order of bands, up to the first band for which
-    enough(master table) holds; CPU seconds by block."""
+    enough(master table) holds, with the CPU seconds of each block and the worst differences (ps) of the
+    build's checks: built less launched delays at the end codes, and tap 1 built from the top code less
+    its launched arrival."""
     master, rise, fall = {}, {}, {}
     usage = {"lines_cpu_s": 0.0, "interp_cpu_s": 0.0}
+    checks = {}
     drain = DRAIN_S
     for band in bands:
-        (master[band], rise[band], fall[band]), lines_cpu, interp_cpu = measure_band(env, band, drain)
+        (master[band], rise[band], fall[band]), lines_cpu, interp_cpu, found = measure_band(env, band, drain)
         usage["lines_cpu_s"] += lines_cpu
         usage["interp_cpu_s"] += interp_cpu
+        for name, value in found.items():
+            checks[name] = measure.worst([value, checks.get(name, 0.0)])
         if enough is not None and enough(master[band]):
             break
         drain = min(LONGEST_DRAIN_S, 1.15 * master[band][-1] + 30e-12)
@@ -381,7 +385,7 @@ def measure_blocks(env, bands, enough=None):
     threshold, window = measure_detector(env)
     usage["detector_cpu_s"] = cpu() - started
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp}
-    return Blocks(master, rise, fall, threshold, window, about), usage
+    return Blocks(master, rise, fall, threshold, window, about), {**usage, **checks}
 
 
 def write(blocks, folder):
