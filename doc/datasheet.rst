@@ -386,3 +386,72 @@ The testbench ``tests/rtl/tb_dll_ctrl.sv`` closes the logic around an ideal mast
 detector and divider timing above, in which a launch one cycle after a code change reads inverted. It
 checks every tracking update against a reference of the rules above, and the searches' band, code and
 update count at 26 periods from 300 to 441 ps.
+
+Loop model
+----------
+
+The loop model (``strobe_dll/model.py``) closes the real logic around the analog blocks as measured at one
+corner, one update at a time. The logic runs in Icarus under cocotb, driven by the harness in
+``strobe_dll/harness.py``, which gives every uclk edge the detector decision that the model computes from
+the codes the logic set.
+
+In update n the master line holds the code M[n] set at edge n, and its delay Dm = L(band, M) is read from
+the measured table of the band in use. Dm runs from the common WCK point to the detector's data pin, less
+the reference buffer to its clock pin. The decision seen at edge n + 1 is taken as follows:
+
+- In tracking (select in cycle 6) up = 1 when Dm − T, wrapped into ±T/2, lies below the detector's
+  threshold.
+- In acquisition (launch in cycle 1, select in cycle 2) up = 1 when Dm − T lies below the threshold, for Dm
+  up to 5T.
+- Inside the metastable window around the threshold the decision is a seeded random bit.
+- div8 takes acq and gates_off in cycle 4, so cycles 0 to 3 of update n run in the mode set at edge n − 1.
+  An update with no select, and every update with the gates closed, keeps the previous decision.
+
+The strobe delay of either edge is Ds = Ls(band, S[n]) from the slave's tables. One extra update of latency
+can be set for comparison, and the decision then comes from M[n − 1].
+
+Block measurement
+~~~~~~~~~~~~~~~~~
+
+``strobe_dll/blocks.py`` measures the tables at the run's corner and WCK rate. One transient per band
+(``benches/model/lines.sp``) holds the master and slave paths, the feedback and reference ckbufs and the
+detector as their load. A pulse is launched at the top codes (128 and 32) and timed at every forward node
+and both return chains, and a second pulse is launched at code 0 once the line has drained. A tap between
+the ends arrives when the top tap of its chain does, less the forward cells and return cells it skips.
+Every code is then built from its pair of taps, the delay from tap a through the interpolator and strobe
+buffer (taken from the other path, which carries the same load) and the fraction of the tap spacing at each
+weight from the interp bench's circuit. The built delays at codes 0 and 128 (master) and 0 and 32 (slave)
+must agree with the launched delays of the same run within 1 ps, or the bench fails.
+
+The detector's threshold is found at its pins with the detector bench's sweep. The metastable window is the
+skew range in which the latch has not resolved half a period less the reference buffer after ref rises,
+extrapolated from its resolve times at 2 ps and 0.5 ps of skew. It comes out below 1e-13 ps at every corner,
+so the random bit is never drawn in practice.
+
+The bench measures bands from band 0 up to the first whose delay at the band-search code (120) is at least
+1.03 T, so it also serves after a 2 % step down. Only that band gets its own interp run, and the bands
+before it take its fractions. The tables are written to ``blocks.json`` in the run folder.
+
+Model bench
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+   * - ``lock_cycles``
+     - updates from reset release to the lock flag, band search and binary searches included
+   * - ``relock_cycles``
+     - the worse of two runs that lock, enter standby through the stby pin, step WCK by +2 % or −2 % and
+       leave standby, counted from the pin's release to the lock flag
+   * - ``dither_pp_ps``
+     - in lock, T drifts by 1/64 of a mean fine step an update from the lock period up to the band's code
+       125, down to code 3 and back, and the figure is the largest strobe step of either edge; the run
+       fails if S never moves
+   * - ``flag_strobe_err_ps``
+     - strobe delay less T/4, the worse edge, at the lock flag of each of the three runs
+
+A lock that has not come after 1000 updates prints 1001. The bench also prints the band, the lock code,
+the updates of each sequencer state, the largest fine step of the band and of the slave, the threshold,
+the window and the CPU time of each block.

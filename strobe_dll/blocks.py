@@ -26,6 +26,7 @@ LEAD_S = 300e-12
 DRAIN_S = 0.95e-9
 LONGEST_DRAIN_S = 1.25e-9
 SHORT_DRAIN_S = 0.45e-9
+GLITCH_S = 0.15e-9
 AGREEMENT_S = 1e-12
 WINDOW_AHEAD_S = 2e-12
 WINDOW_CLEAR_S = 20e-12
@@ -54,12 +55,13 @@ class Schedule:
     period: float
 
     @classmethod
-    def make(cls, period, drain):
+    def make(cls, period, drain, short=SHORT_DRAIN_S):
+        """drain must cover the top-code pulse and short the code-0 pulse, each from its falling edge."""
         first = LEAD_S
         change = first + period / 2 + drain
         # the code change sends a glitch down the return chains of the idle line; it must clear first
-        second = first + period * math.ceil((change + drain / 2 - first) / period)
-        stop = second + period / 2 + SHORT_DRAIN_S
+        second = first + period * math.ceil((change + max(drain / 4, GLITCH_S) - first) / period)
+        stop = second + period / 2 + short
         return cls(first, change, second, stop, period)
 
     def gate(self):
@@ -275,8 +277,8 @@ class LineRun:
         return built - self.near[nodes[0]][0]
 
 
-def run_lines(env, band, drain):
-    schedule = Schedule.make(env.period, drain)
+def run_lines(env, band, drain, short=SHORT_DRAIN_S):
+    schedule = Schedule.make(env.period, drain, short)
     run = spice.run(env, f"lines_band{band}", deck(env, band, schedule), includes=("master_line.sp", "slave_line.sp"))
     return analyse_lines(read_nodes(run.folder / "nodes.txt"), schedule, env.vdd / 2)
 
@@ -310,15 +312,16 @@ def cross_check(run, interpolator):
     return differences
 
 
-def measure_band(env, band, drain):
-    started = cpu()
+def measure_lines(env, band, drain, short):
     try:
-        run = run_lines(env, band, drain)
+        return run_lines(env, band, drain, short)
     except spice.SimulationError as error:
-        print(f"band {band}: {error}; again with a longer drain", file=sys.stderr)
-        run = run_lines(env, band, LONGEST_DRAIN_S)
-    lines_cpu = cpu() - started
-    interpolator = measure_interpolator(env, band, env.vdd / 2)
+        print(f"band {band}: {error}; again with longer drains", file=sys.stderr)
+        return run_lines(env, band, LONGEST_DRAIN_S, SHORT_DRAIN_S)
+
+
+def build_band(band, run, interpolator):
+    """Per-code tables of one band and the worst differences (ps) of the build's checks."""
     differences = cross_check(run, interpolator)
     for name, (low, high) in differences.items():
         print(f"band {band} {name}: composed less launched {low * 1e12:+.2f} ps at the lowest code, "
@@ -326,7 +329,11 @@ def measure_band(env, band, drain):
     checks = {"end_code_check_ps": measure.worst([value for pair in differences.values() for value in pair]) * 1e12,
               "tap1_check_ps": run.composed_tap1() * 1e12}
     tables = (run.master(interpolator), run.slave(interpolator, "rise"), run.slave(interpolator, "fall"))
-    return tables, lines_cpu, cpu() - started - lines_cpu, checks
+    return tables, checks
+
+
+LINEAR = Interpolator({(pair, edge): np.arange(STEPS + 1) / STEPS for pair in interp.PAIRS
+                       for edge in ("rise", "fall")})
 
 
 def measure_detector(env):
@@ -367,24 +374,41 @@ def measure_blocks(env, bands, enough=None):
     """Blocks for the model at the run's corner, in the order of bands, up to the first band for which
     enough(master table) holds, with the CPU seconds of each block and the worst differences (ps) of the
     build's checks: built less launched delays at the end codes, and tap 1 built from the top code less
-    its launched arrival."""
-    master, rise, fall = {}, {}, {}
-    usage = {"lines_cpu_s": 0.0, "interp_cpu_s": 0.0}
-    checks = {}
-    drain = DRAIN_S
+    its launched arrival.
+
+    Only the last band gets its own interp run, and the bands before it, which the band search can only
+    reject at its code, take the same fractions. Their tables are exact at the end codes and within about
+    0.2 ps at the band-search code.
+    """
+    runs = {}
+    usage = {}
+    started = cpu()
+    drain, short = DRAIN_S, SHORT_DRAIN_S
     for band in bands:
-        (master[band], rise[band], fall[band]), lines_cpu, interp_cpu, found = measure_band(env, band, drain)
-        usage["lines_cpu_s"] += lines_cpu
-        usage["interp_cpu_s"] += interp_cpu
+        runs[band] = measure_lines(env, band, drain, short)
+        table = runs[band].master(LINEAR)
+        if enough is not None and enough(table):
+            break
+        drain = min(LONGEST_DRAIN_S, 1.15 * table[-1] + 30e-12)
+        short = min(SHORT_DRAIN_S, 1.25 * table[0] + 50e-12)
+    usage["lines_cpu_s"] = cpu() - started
+
+    started = cpu()
+    last = list(runs)[-1]
+    interpolator = measure_interpolator(env, last, env.vdd / 2)
+    usage["interp_cpu_s"] = cpu() - started
+
+    master, rise, fall, checks = {}, {}, {}, {}
+    for band, run in runs.items():
+        (master[band], rise[band], fall[band]), found = build_band(band, run, interpolator)
         for name, value in found.items():
             checks[name] = measure.worst([value, checks.get(name, 0.0)])
-        if enough is not None and enough(master[band]):
-            break
-        drain = min(LONGEST_DRAIN_S, 1.15 * master[band][-1] + 30e-12)
+
     started = cpu()
     threshold, window = measure_detector(env)
     usage["detector_cpu_s"] = cpu() - started
-    about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp}
+    about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
+             "interpolator_band": last}
     return Blocks(master, rise, fall, threshold, window, about), {**usage, **checks}
 
 

@@ -194,6 +194,10 @@ def test_the_schedule_drains_before_the_code_change():
     schedule = blocks.Schedule.make(PERIOD, 0.75e-9)
     assert schedule.change - schedule.first == pytest.approx(PERIOD / 2 + 0.75e-9)
     assert (schedule.second - schedule.first) / PERIOD == pytest.approx(round((schedule.second - schedule.first) / PERIOD))
-    assert schedule.second - schedule.change >= 0.75e-9 / 2
+    assert schedule.second - schedule.change >= max(0.75e-9 / 4, blocks.GLITCH_S)
+    assert schedule.stop - schedule.second == pytest.approx(PERIOD / 2 + blocks.SHORT_DRAIN_S)
+    short = blocks.Schedule.make(PERIOD, 0.4e-9, 0.2e-9)
+    assert short.second - short.change >= blocks.GLITCH_S
+    assert short.stop - short.second == pytest.approx(PERIOD / 2 + 0.2e-9)
     gate = schedule.gate()
     assert gate[1][0] > schedule.first + PERIOD / 2 and gate[2][0] > schedule.change
