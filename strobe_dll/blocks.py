@@ -23,7 +23,7 @@ STEPS = codes.STEPS
 
 # The first launch waits for the power-up settling wave to run well ahead of it down the forward chain.
 LEAD_S = 300e-12
-DRAIN_S = 0.95e-9
+DRAIN_S = 0.75e-9
 LONGEST_DRAIN_S = 1.25e-9
 SHORT_DRAIN_S = 0.45e-9
 GLITCH_S = 0.15e-9
@@ -31,6 +31,7 @@ AGREEMENT_S = 1e-12
 WINDOW_AHEAD_S = 2e-12
 WINDOW_CLEAR_S = 20e-12
 FAR_SKEW = 2e-12
+NEAR_SWEEP = np.array([-4e-12, 0.0, 4e-12])
 NEAR_SKEW = 0.5e-12
 
 WATCHED = ["wck", "out", "fb", "ref", "strobe"]
@@ -337,18 +338,26 @@ LINEAR = Interpolator({(pair, edge): np.arange(STEPS + 1) / STEPS for pair in in
 
 
 def measure_detector(env):
-    """Tracking threshold at the detector's pins, and the metastable window from two resolve times."""
+    """Tracking threshold at the detector's pins, and the metastable window from two resolve times.
+
+    The first sweep holds three skews about zero, since the threshold lies within a few ps, and the detector
+    bench's full sweep follows only if they do not bracket it.
+    """
     calibration = detector.sweep(env, "bbpd_calibration", "tracking", [detector.DRIVER_LEAD])
     shift = detector.DRIVER_LEAD - calibration[0][0]
-    coarse = calibration + detector.sweep(env, "bbpd_tracking", "tracking", list(detector.COARSE + shift))
-    found = detector.refine(env, "tracking", coarse, shift)
+    found = calibration + detector.sweep(env, "bbpd_tracking", "tracking", list(NEAR_SWEEP + shift))
+    decisions = {decision for _, _, decision in found}
+    if decisions != {0, 1}:
+        found += detector.sweep(env, "bbpd_tracking_wide", "tracking", list(detector.COARSE + shift))
+    found = detector.refine(env, "tracking", found, shift)
     at_inputs, at_pins = detector.split(found)
 
+    # the latch flips in updates 1 (up) and 2 (down)
     centre = at_inputs + shift
     table = detector.simulate(env, "bbpd_resolve", "tracking", [centre + detector.GUARD, centre - FAR_SKEW,
-                                                                centre + detector.GUARD, centre - NEAR_SKEW])
+                                                                centre + NEAR_SKEW])
     far = detector.resolve_time(table, env.period, env.vdd, [1])
-    near = detector.resolve_time(table, env.period, env.vdd, [3])
+    near = detector.resolve_time(table, env.period, env.vdd, [2])
     buffer = reference_buffer(table, env.vdd / 2)
     return at_pins, metastable_window(far, near, env.period / 2 - buffer)
 

@@ -7,6 +7,7 @@ gave 200.7 ps instead of 197.7 ps for the master at code 0 in band 0, and 49.2 p
 slave, at tt, 3.2 GHz.
 
 The model's first launch is at 300 ps and each node's last two transitions in a launch window are taken.
-The second launch waits until the first pulse and the glitch of the code change have left the line. A drain
-of 0.75 ns was too short for band 0 at ss, so the first band now gets 0.95 ns, a later band 1.15 times the
-top-code delay of the band before, and a run that has not drained is repeated with 1.25 ns.
+The second launch waits until the first pulse and the glitch of the code change have left the line. The
+first band gets a drain of 0.75 ns and a later band 1.15 times the top-code delay of the band before. That
+is too short for band 0 at ss, so a run whose pulse has not cleared its window is repeated with 1.25 ns,
+which costs one more line run at ss and keeps the runs at tt and ff short.
