@@ -1,10 +1,9 @@
-"""Block measurement for the loop model: per-code delays of the master and slave lines, and the detector's
-threshold and metastable window, at the corner of the run."""
+"""Block measurement for the loop model at the run's corner."""
 
 import math
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from string import Template
 
@@ -32,6 +31,8 @@ WINDOW_AHEAD_S = 2e-12
 WINDOW_CLEAR_S = 20e-12
 FAR_SKEW = 2e-12
 NEAR_SWEEP = np.array([-4e-12, 0.0, 4e-12])
+INTERP_FWCK = 3.2e9
+DRAIN_GROWTH = 1.3
 NEAR_SKEW = 0.5e-12
 
 WATCHED = ["wck", "out", "fb", "ref", "strobe"]
@@ -398,13 +399,22 @@ def measure_blocks(env, bands, enough=None):
         table = runs[band].master(LINEAR)
         if enough is not None and enough(table):
             break
-        drain = min(LONGEST_DRAIN_S, 1.15 * table[-1] + 30e-12)
+        drain = min(LONGEST_DRAIN_S, DRAIN_GROWTH * table[-1] + 30e-12)
         short = min(SHORT_DRAIN_S, 1.25 * table[0] + 50e-12)
     usage["lines_cpu_s"] = cpu() - started
 
     started = cpu()
     last = list(runs)[-1]
-    interpolator = measure_interpolator(env, last, env.vdd / 2)
+    interp_rate = env.params["fwck"]
+    try:
+        interpolator = measure_interpolator(env, last, env.vdd / 2)
+    except spice.SimulationError as error:
+        # At 2.4 GHz the interp bench's pair change can fall inside the last measured cycle's window, so
+        # the fractions are taken at the interp bench's own rate instead.
+        print(f"interp at {interp_rate / 1e9:g} GHz: {error}; again at {INTERP_FWCK / 1e9:g} GHz", file=sys.stderr)
+        interp_rate = INTERP_FWCK
+        interpolator = measure_interpolator(replace(env, params={**env.params, "fwck": interp_rate}), last,
+                                            env.vdd / 2)
     usage["interp_cpu_s"] = cpu() - started
 
     master, rise, fall, checks = {}, {}, {}, {}
@@ -417,7 +427,7 @@ def measure_blocks(env, bands, enough=None):
     threshold, window = measure_detector(env)
     usage["detector_cpu_s"] = cpu() - started
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
-             "interpolator_band": last}
+             "interpolator_band": last, "interpolator_fwck": interp_rate}
     return Blocks(master, rise, fall, threshold, window, about), {**usage, **checks}
 
 

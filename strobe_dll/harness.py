@@ -1,5 +1,4 @@
-"""dll_ctrl under cocotb and Icarus, closed around the loop model: reset, register access, standby, the period
-and a per-update trace."""
+"""dll_ctrl under cocotb and Icarus, closed around the loop model."""
 
 import os
 import xml.etree.ElementTree as ElementTree

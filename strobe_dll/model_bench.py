@@ -1,5 +1,4 @@
-"""Bench model: the blocks measured at the corner, then lock from reset, relock after a 2 % step and dither on
-the loop model around the real logic."""
+"""Bench model: the loop model around the real logic, on blocks measured at the run's corner."""
 
 import json
 import sys

@@ -1,5 +1,4 @@
-"""The model bench's runs as cocotb tests on dll_ctrl: lock from reset, relock after a 2 % step through
-standby, and dither while the period drifts across the chosen band."""
+"""The model bench's runs, as cocotb tests on dll_ctrl."""
 
 import json
 import os

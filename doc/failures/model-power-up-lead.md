@@ -8,6 +8,6 @@ slave, at tt, 3.2 GHz.
 
 The model's first launch is at 300 ps and each node's last two transitions in a launch window are taken.
 The second launch waits until the first pulse and the glitch of the code change have left the line. The
-first band gets a drain of 0.75 ns and a later band 1.15 times the top-code delay of the band before. That
+first band gets a drain of 0.75 ns and a later band 1.3 times the top-code delay of the band before. That
 is too short for band 0 at ss, so a run whose pulse has not cleared its window is repeated with 1.25 ns,
 which costs one more line run at ss and keeps the runs at tt and ff short.
