@@ -425,12 +425,13 @@ must agree with the launched delays of the same run within 1 ps, or the bench fa
 
 The detector's threshold is found at its pins with the detector bench's sweep. The metastable window is the
 skew range in which the latch has not resolved half a period less the reference buffer after ref rises,
-extrapolated from its resolve times at 2 ps and 0.5 ps of skew. It comes out below 1e-13 ps at every corner,
-so the random bit is never drawn in practice.
+extrapolated from its resolve times at 2 ps and 0.5 ps of skew. It comes out below 0.001 ps, so the random
+bit is hardly ever drawn.
 
 The bench measures bands from band 0 up to the first whose delay at the band-search code (120) is at least
 1.03 T, so it also serves after a 2 % step down. Only that band gets its own interp run, and the bands
-before it take its fractions. The tables are written to ``blocks.json`` in the run folder.
+before it take its fractions. Where the interp run fails at the bench's rate, it is repeated at 3.2 GHz.
+The tables are written to ``blocks.json`` in the run folder, with the band and rate of the fractions.
 
 Model bench
 ~~~~~~~~~~~
@@ -450,7 +451,10 @@ Model bench
        125, down to code 3 and back, and the figure is the largest strobe step of either edge; the run
        fails if S never moves
    * - ``flag_strobe_err_ps``
-     - strobe delay less T/4, the worse edge, at the lock flag of each of the three runs
+     - rising strobe delay less T/4 at the lock flag of each of the three runs, the worst
+   * - ``flag_strobe_fall_err_ps``
+     - the same for the falling edge against the WCK falling edge, which carries the strobe path's duty-cycle
+       distortion and gates nothing
 
 A lock that has not come after 1000 updates prints 1001. The bench also prints the band, the lock code,
 the updates of each sequencer state, the largest fine step of the band and of the slave, the threshold,

@@ -53,7 +53,7 @@ def summary(results, blocks):
     band = lock["band"]
     figures.update(band=float(band), lock_code=float(lock["code"]), **phases(lock["trace"]))
 
-    errors = [lock["strobe_error"]]
+    errors, fall_errors = [lock["strobe_error"]], [lock["strobe_fall_error"]]
     relocks = []
     for direction in ("up", "down"):
         record = results[f"relock_{direction}"]
@@ -65,9 +65,11 @@ def summary(results, blocks):
         relocks.append(record["updates"])
         if record["locked"]:
             errors.append(record["strobe_error"])
+            fall_errors.append(record["strobe_fall_error"])
     if len(relocks) == 2:
         figures["relock_cycles"] = float(max(relocks))
     figures["flag_strobe_err_ps"] = measure.worst(errors) / model.PS
+    figures["flag_strobe_fall_err_ps"] = measure.worst(fall_errors) / model.PS
 
     dither = results["dither"]
     if "error" in dither:

@@ -31,9 +31,9 @@ def save(name, record, trace):
     (folder / f"{name}.json").write_text(json.dumps(record))
 
 
-def worst_strobe_error(update):
-    errors = [update.strobe_rise - update.period / 4, update.strobe_fall - update.period / 4]
-    return max(errors, key=abs)
+def strobe_errors(update):
+    return {"strobe_error": update.strobe_rise - update.period / 4,
+            "strobe_fall_error": update.strobe_fall - update.period / 4}
 
 
 async def lock(bench):
@@ -53,7 +53,7 @@ async def lock_from_reset(dut):
     record = {"locked": updates is not None, "updates": updates if updates else LOCK_LIMIT + 1,
               "cal_fail": trace[-1].cal_fail}
     if updates:
-        record.update(code=trace[-1].m, band=trace[-1].band, strobe_error=worst_strobe_error(trace[-1]))
+        record.update(code=trace[-1].m, band=trace[-1].band, **strobe_errors(trace[-1]))
     save("lock", record, trace)
 
 
@@ -84,8 +84,7 @@ async def relock(dut, direction):
     rest = await bench.run(LOCK_LIMIT, until=lambda update: update.locked or update.cal_fail)
     relocked = bool(rest[-1].locked)
     record = {"locked": relocked, "updates": len(after) + len(rest) if relocked else LOCK_LIMIT + 1,
-              "retained_code": code, "code": rest[-1].m, "band": rest[-1].band,
-              "strobe_error": worst_strobe_error(rest[-1])}
+              "retained_code": code, "code": rest[-1].m, "band": rest[-1].band, **strobe_errors(rest[-1])}
     save(f"relock_{direction}", record, bench.trace)
 
 

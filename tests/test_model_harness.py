@@ -31,12 +31,13 @@ def results(lock_updates=30, up=11, down=14, locked=True, dither_error=None):
     lock = {"locked": locked, "updates": lock_updates if locked else model_runs.LOCK_LIMIT + 1, "cal_fail": 0,
             "trace": [update(1), update(1), update(3), update(4), update(5)]}
     if locked:
-        lock.update(code=45, band=0, strobe_error=1.5e-12)
+        lock.update(code=45, band=0, strobe_error=1.5e-12, strobe_fall_error=4.5e-12)
     dither = {"error": dither_error} if dither_error else {"largest_step": 2.6e-12, "slave_low": 1, "slave_high": 31,
                                                            "unlocked_updates": 0}
     return {"lock": lock, "dither": dither,
-            "relock_up": {"locked": True, "updates": up, "strobe_error": -2.5e-12},
-            "relock_down": {"locked": True, "updates": down, "strobe_error": 0.5e-12}}
+            "relock_up": {"locked": True, "updates": up, "strobe_error": -2.5e-12, "strobe_fall_error": 1e-12},
+            "relock_down": {"locked": True, "updates": down, "strobe_error": 0.5e-12,
+                            "strobe_fall_error": -5e-12}}
 
 
 @pytest.mark.parametrize("up, down", [(11, 14), (14, 11)])
@@ -45,6 +46,7 @@ def test_relock_takes_the_worse_step(up, down):
     assert figures["relock_cycles"] == 14
     assert figures["lock_cycles"] == 30 and figures["coarse_updates"] == 1 and figures["band_search_updates"] == 2
     assert figures["flag_strobe_err_ps"] == pytest.approx(-2.5)
+    assert figures["flag_strobe_fall_err_ps"] == pytest.approx(-5.0)
     assert figures["dither_pp_ps"] == pytest.approx(2.6)
     assert figures["fine_step_max_ps"] == pytest.approx(2.5)
     assert not missing
