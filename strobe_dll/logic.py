@@ -1,14 +1,19 @@
-"""The logic's reset test in Icarus: every output known while reset is held with unknown inputs, and after
-release."""
+"""The logic bench: the reset test in Icarus, then the self-checking cocotb bench around the loop model."""
 
+import os
 import re
+import resource
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 from strobe_dll import spice
 
 BENCH = spice.ROOT / "benches" / "logic" / "tb_reset.sv"
+TESTS = ("lock_from_reset_cases", "relock_cases", "standby_cases", "loss_of_lock_cases", "band_three_case",
+         "calibration_failure_cases", "clamp_cases", "hysteresis_case", "register_cases", "random_sequences")
+TIMEOUT_S = 600
 
 
 def synthesisable_sources():
@@ -22,7 +27,7 @@ def unknown_outputs(log):
     return int(found[0])
 
 
-def main():
+def reset_test():
     with tempfile.TemporaryDirectory() as folder:
         image = Path(folder) / "reset.vvp"
         built = subprocess.run(["iverilog", "-g2012", "-s", "tb_reset", "-o", str(image), str(BENCH),
@@ -32,8 +37,70 @@ def main():
         ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
     if ran.returncode != 0:
         raise spice.SimulationError(f"vvp exit code {ran.returncode}")
-    print(f"reset_unknown_outputs = {unknown_outputs(ran.stdout)}")
+    return unknown_outputs(ran.stdout)
+
+
+def simulate(folder):
+    """Build dll_ctrl and run every cocotb test of the bench in folder (run in a child process)."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    runner = get_runner("icarus")
+    runner.build(sources=synthesisable_sources(), hdl_toplevel="dll_ctrl", build_dir=folder,
+                 timescale=("1ps", "1ps"), always=True, build_args=["-g2012"])
+    runner.test(test_module="strobe_dll.logic_bench", hdl_toplevel="dll_ctrl", build_dir=folder,
+                test_dir=folder, seed=1, results_xml=str(folder / "results.xml"),
+                extra_env={"LOGIC_BENCH_RESULTS": str(folder / "checks.jsonl"),
+                           "PYTHONPATH": os.pathsep.join(filter(None, [str(spice.ROOT),
+                                                                        os.environ.get("PYTHONPATH")]))})
+
+
+def tally(folder):
+    """Checks and failures of a finished bench run; a test that crashed or wrote nothing fails the run."""
+    from cocotb_tools.check_results import get_results
+
+    from strobe_dll.logic_checks import load_results
+
+    folder = Path(folder)
+    try:
+        tests, crashed = get_results(folder / "results.xml")
+    except RuntimeError as error:
+        raise spice.SimulationError(str(error)) from None
+    if crashed:
+        raise spice.SimulationError(f"{crashed} of {tests} cocotb tests stopped with an error")
+    results = load_results(folder / "checks.jsonl")
+    missing = set(TESTS) - {test for test, _ in results}
+    if missing:
+        raise spice.SimulationError(f"no checks from {', '.join(sorted(missing))}")
+    for test, result in results:
+        if not result.passed:
+            print(f"failed: {test}: {result.case}: {result.name}: {result.detail}")
+    return len(results), sum(not result.passed for _, result in results)
+
+
+def main():
+    unknown = reset_test()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()) / "logic_bench"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "checks.jsonl").unlink(missing_ok=True)
+    (folder / "results.xml").unlink(missing_ok=True)
+    try:
+        ran = subprocess.run([sys.executable, "-m", "strobe_dll.logic", "--simulate", str(folder)],
+                             capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise spice.SimulationError(f"the cocotb bench ran past {TIMEOUT_S} s") from None
+    (folder / "bench.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise spice.SimulationError(f"the cocotb bench exited with code {ran.returncode}, see {folder}/bench.log")
+    checks, failures = tally(folder)
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"checks = {checks}")
+    print(f"failures = {failures}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":
-    spice.command(main, "logic")
+    if sys.argv[1:2] == ["--simulate"]:
+        spice.command(simulate, "logic", sys.argv[2])
+    else:
+        spice.command(main, "logic")

@@ -1,0 +1,658 @@
+"""Self-checking cocotb bench of dll_ctrl with its loops closed around the sampled model."""
+
+import os
+import random
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from strobe_dll import logic_checks as checks
+from strobe_dll.logic_checks import Checks, Update
+from strobe_dll.model import Blocks, Loop, Outputs
+
+PS = 1e-12
+HALF_PERIOD_PS = 1250
+CORNERS = ("tt", "ss", "ff")
+RATES = (2.4e9, 3.2e9)
+LOW_RATE, HIGH_RATE = RATES
+STEP = 0.02
+STANDBY_LATENCY = 4
+SEQUENCES = 200
+
+ADDR_CTRL, ADDR_BAND, ADDR_OFFSET, ADDR_LOCK, ADDR_HYST = 0, 1, 2, 3, 4
+ADDR_STATUS, ADDR_MCODE, ADDR_SCODE, ADDR_BANDNOW, ADDR_RESTORE = 8, 9, 10, 11, 12
+RESET_VALUES = {ADDR_CTRL: 0x00, ADDR_BAND: 0x00, ADDR_OFFSET: 8, ADDR_LOCK: 4, ADDR_HYST: 30}
+OUTPUTS = ("m_turn", "m_en", "m_w", "band", "s_d", "acq", "gates_off", "locked", "cal_fail", "m_code",
+           "s_code", "rdata")
+
+
+def cases_folder():
+    return Path(os.environ.get("LOGIC_BENCH_CASES", Path(__file__).resolve().parent.parent / "tests" / "cases"))
+
+
+def load_blocks(corner):
+    return Blocks.load(cases_folder() / f"blocks_{corner}.json")
+
+
+def slave_code(master):
+    return (master + 2) // 4
+
+
+def top_band_code(blocks, band):
+    return checks.MASTER_TOP - RESET_VALUES[ADDR_OFFSET]
+
+
+def search_band(blocks, period):
+    """The band that the band search should take: the fastest whose delay at its test code reaches T."""
+    for band in blocks.bands:
+        if blocks.master_delay(band, top_band_code(blocks, band)) >= period:
+            return band
+    return None
+
+
+def lock_code(blocks, band, period):
+    """The code whose master delay is nearest the period plus the detector threshold."""
+    target = period + blocks.threshold
+    return min(range(checks.MASTER_TOP + 1), key=lambda code: abs(blocks.master_delay(band, code) - target))
+
+
+class Rig:
+    """dll_ctrl with its uclk driven from here and its decisions from the model, one update at a time."""
+
+    def __init__(self, dut, blocks, period, seed, case, results):
+        self.dut = dut
+        self.blocks = blocks
+        self.period = period
+        self.seed = seed
+        self.case = case
+        self.results = results
+        self.trace = []
+        self.ups = []
+        self.loop = None
+        self.edges = 0
+        self.steps = {band: max(blocks.fine_steps(band)) for band in blocks.bands}
+
+    def check(self, name, passed, detail=""):
+        return self.results.check(self.case, name, passed, detail)
+
+    async def reset(self):
+        dut = self.dut
+        dut.uclk.value = 0
+        dut.rst_n.value = 0
+        dut.up.value = 0
+        dut.stby.value = 0
+        dut.we.value = 0
+        dut.addr.value = ADDR_STATUS
+        dut.wdata.value = 0
+        await Timer(3 * HALF_PERIOD_PS, "ps")
+        dut.rst_n.value = 1
+        await Timer(HALF_PERIOD_PS, "ps")
+        self.loop = Loop(self.blocks, self.period, seed=self.seed)
+        self.trace = []
+        self.ups = []
+        self.edges = 0
+
+    def set_period(self, period):
+        self.period = period
+        self.loop.period = period
+
+    def standby_pin(self, level):
+        self.dut.stby.value = level
+
+    async def update(self, write=None, event=""):
+        """One uclk edge: an optional register write lands on it, and the model decides for the next."""
+        dut = self.dut
+        if write is not None:
+            dut.we.value = 1
+            dut.addr.value = write[0]
+            dut.wdata.value = write[1]
+        await Timer(HALF_PERIOD_PS, "ps")
+        self.ups.append(int(dut.up.value))
+        dut.uclk.value = 1
+        await Timer(HALF_PERIOD_PS, "ps")
+        self.edges += 1
+        if write is not None:
+            dut.we.value = 0
+            dut.addr.value = ADDR_STATUS
+            dut.wdata.value = 0
+            await Timer(1, "ps")
+
+        values, unknown = {}, []
+        for name in OUTPUTS:
+            value = getattr(dut, name).value
+            if value.is_resolvable:
+                values[name] = int(value)
+            else:
+                unknown.append(name)
+                values[name] = 0
+        band = values["band"]
+        outputs = Outputs(values["m_code"], values["s_code"], band, values["acq"], values["gates_off"])
+        known = band in self.blocks.bands and values["m_code"] <= checks.MASTER_TOP \
+            and values["s_code"] <= checks.SLAVE_TOP
+        if known:
+            master = self.blocks.master_delay(band, values["m_code"])
+            strobe = (self.blocks.strobe_delay(band, values["s_code"], "rise")
+                      + self.blocks.strobe_delay(band, values["s_code"], "fall")) / 2
+            tolerance = checks.LOCK_STEPS * self.steps[band] + self.blocks.window / 2
+        else:
+            master = strobe = tolerance = float("nan")
+        self.trace.append(Update(self.edges, self.period, values["m_code"], values["s_code"], band,
+                                 values["acq"], values["gates_off"], values["locked"], values["cal_fail"],
+                                 master, strobe, tolerance, self.blocks.threshold, tuple(unknown), event))
+        if known:
+            dut.up.value = self.loop.after_edge(outputs)
+        dut.uclk.value = 0
+        return self.trace[-1]
+
+    async def run(self, count):
+        for _ in range(count):
+            await self.update()
+        return self.trace[-1]
+
+    async def run_until(self, flag, limit, value=1):
+        """Updates until the flag reads value, at most limit; the trace position, or None."""
+        for _ in range(limit):
+            update = await self.update()
+            if getattr(update, flag) == value:
+                return len(self.trace) - 1
+        return None
+
+    async def write(self, address, data, event=""):
+        return await self.update(write=(address, data), event=event)
+
+    async def restore(self, band, code):
+        return await self.write(ADDR_RESTORE + band, code, event="restore")
+
+    async def read(self, address):
+        self.dut.addr.value = address
+        await Timer(1, "ps")
+        value = self.dut.rdata.value
+        self.dut.addr.value = ADDR_STATUS
+        await Timer(1, "ps")
+        return int(value) if value.is_resolvable else None
+
+    async def standby(self, updates, by_register=False, period=None):
+        """Standby for a number of updates, with an optional new period while in it; the trace
+        positions of entry and exit, where gates_off rose and fell."""
+        if by_register:
+            await self.write(ADDR_CTRL, 0x02)
+        else:
+            self.standby_pin(1)
+        entry = await self.run_until("gates_off", STANDBY_LATENCY)
+        await self.run(updates)
+        if period is not None:
+            self.set_period(period)
+        if by_register:
+            await self.write(ADDR_CTRL, 0x00)
+        else:
+            self.standby_pin(0)
+        exit = await self.run_until("gates_off", STANDBY_LATENCY, value=0)
+        return entry, exit
+
+    def lock_at(self, position, name="lock"):
+        """Checks at the update where the flag rose: loop on lock and strobe on its quarter."""
+        if position is None:
+            self.check(f"{name}: strobe on its quarter at the flag", False, "no flag")
+            return
+        update = self.trace[position]
+        self.check(f"{name}: strobe on its quarter at the flag", abs(update.quarter_error) <= checks.QUARTER_LIMIT,
+                   f"Ds - T/4 = {update.quarter_error / PS:.2f} ps at update {update.index}")
+
+    def finish(self, name="trace"):
+        """Checks that hold over the whole trace of every case."""
+        trace = self.trace
+        found = checks.unknown_outputs(trace)
+        self.check(f"{name}: no unknown output", not found, checks.summary(found))
+        found = checks.range_errors(trace)
+        self.check(f"{name}: codes inside their range", not found, checks.summary(found))
+        found = checks.history_errors(trace)
+        self.check(f"{name}: |A - 4S| < 2.5 whenever locked", not found, checks.summary(found))
+        found = checks.false_locks(trace)
+        self.check(f"{name}: no false lock", not found, checks.summary(found))
+
+
+def results_path():
+    path = os.environ.get("LOGIC_BENCH_RESULTS")
+    if not path:
+        raise RuntimeError("LOGIC_BENCH_RESULTS is not set")
+    return path
+
+
+class Case:
+    """One cocotb test's checks, written out when it ends so that a crash loses none that were made."""
+
+    def __init__(self, test):
+        self.test = test
+        self.results = Checks()
+
+    def rig(self, dut, corner, rate, seed, case):
+        return Rig(dut, load_blocks(corner), 1 / rate, seed, case, self.results)
+
+    def save(self):
+        self.results.save(results_path(), self.test)
+        for result in self.results.failures:
+            cocotb.log.warning(f"failed: {result.case}: {result.name}: {result.detail}")
+
+
+async def lock_from_reset(rig, limit=checks.LOCK_UPDATES):
+    await rig.reset()
+    position = await rig.run_until("locked", limit)
+    rig.check("lock from reset within 128 updates", position is not None,
+              f"flag at update {rig.trace[position].index}" if position is not None else "no flag")
+    rig.lock_at(position)
+    return position
+
+
+@cocotb.test()
+async def lock_from_reset_cases(dut):
+    case = Case("lock_from_reset_cases")
+    for number, (corner, rate) in enumerate((corner, rate) for corner in CORNERS for rate in RATES):
+        rig = case.rig(dut, corner, rate, 100 + number, f"lock from reset, {corner}, {rate / 1e9:.1f} GHz")
+        position = await lock_from_reset(rig)
+        expected = search_band(rig.blocks, rig.period)
+        update = rig.trace[-1]
+        rig.check("band as the band search rule gives", update.band == expected,
+                  f"band {update.band}, expected {expected}")
+        rig.check("no cal_fail", not any(update.cal_fail for update in rig.trace))
+        await rig.run(64)
+        if position is not None:
+            held = all(update.locked for update in rig.trace[position:])
+            rig.check("lock held for 64 updates", held)
+        rig.finish()
+    case.save()
+
+
+@cocotb.test()
+async def relock_cases(dut):
+    case = Case("relock_cases")
+    number = 0
+    for corner in CORNERS:
+        for rate in RATES:
+            for sign in (1, -1):
+                number += 1
+                rig = case.rig(dut, corner, rate, 200 + number,
+                               f"relock, {corner}, {rate / 1e9:.1f} GHz, {sign * STEP:+.0%}")
+                await lock_from_reset(rig)
+                await rig.run(32)
+                kept = rig.trace[-1]
+                entry, exit = await rig.standby(8, period=1 / (rate * (1 + sign * STEP)))
+                rig.check("standby entered and left", entry is not None and exit is not None)
+                if exit is None:
+                    continue
+                relock = await rig.run_until("locked", checks.RELOCK_UPDATES)
+                rig.check("relock within 32 updates of standby exit", relock is not None,
+                          f"flag {relock - exit} updates after exit" if relock is not None else "no flag")
+                rig.lock_at(relock, "relock")
+                after = rig.trace[exit:]
+                rig.check("tracks from the kept codes", not any(update.acq for update in after)
+                          and after[0].band == kept.band and abs(after[0].m - kept.m) <= 1,
+                          f"kept M = {kept.m} band {kept.band}, after exit M = {after[0].m} band {after[0].band}")
+                await rig.run(32)
+                rig.finish()
+    case.save()
+
+
+@cocotb.test()
+async def standby_cases(dut):
+    case = Case("standby_cases")
+    for number, by_register in enumerate((False, True)):
+        how = "CTRL bit 1" if by_register else "stby pin"
+        rig = case.rig(dut, "tt", HIGH_RATE, 300 + number, f"standby after lock by the {how}")
+        await lock_from_reset(rig)
+        await rig.run(20)
+        kept = rig.trace[-1]
+        entry, exit = await rig.standby(24, by_register=by_register)
+        rig.check("gates_off asserted within 4 updates of the request", entry is not None)
+        rig.check("gates_off released within 4 updates of the release", exit is not None)
+        if entry is None or exit is None:
+            rig.finish()
+            continue
+        inside = rig.trace[entry:exit]
+        rig.check("codes kept in standby", all((update.m, update.s, update.band) == (kept.m, kept.s, kept.band)
+                                               for update in inside),
+                  f"kept M {kept.m} S {kept.s} band {kept.band}")
+        rig.check("gates_off held through standby", all(update.gates_off for update in inside))
+        rig.check("lock flag cleared at exit", not rig.trace[exit].locked)
+        await rig.run(checks.RELOCK_UPDATES + 8)
+        after = rig.trace[exit:]
+        moved = next((update for update in after if update.m != kept.m), None)
+        rig.check("tracking resumes from the kept codes", not any(update.acq for update in after)
+                  and moved is not None and abs(moved.m - kept.m) == 1 and moved.band == kept.band,
+                  f"kept M {kept.m}, first move to {moved.m if moved else None}")
+        relock = checks.rises(rig.trace, "locked", exit)
+        rig.check("lock declared again after exit", relock is not None)
+        rig.lock_at(relock, "relock")
+        rig.finish()
+
+    rig = case.rig(dut, "tt", HIGH_RATE, 310, "standby before lock")
+    await rig.reset()
+    await rig.run(12)
+    kept = rig.trace[-1]
+    rig.check("acquisition running when standby is requested", kept.acq and not kept.locked)
+    entry, exit = await rig.standby(16)
+    rig.check("gates_off asserted within 4 updates of the request", entry is not None)
+    rig.check("gates_off released within 4 updates of the release", exit is not None)
+    if entry is not None and exit is not None:
+        inside = rig.trace[entry:exit]
+        rig.check("codes kept in standby", len({(update.m, update.s, update.band) for update in inside}) == 1)
+        rig.check("no lock flag at exit", not rig.trace[exit].locked)
+        restarted = checks.first(rig.trace, "acq", exit)
+        rig.check("acquisition restarts after exit", restarted is not None and restarted - exit <= 2,
+                  f"acq {restarted - exit if restarted is not None else None} updates after exit")
+        position = await rig.run_until("locked", checks.LOCK_UPDATES)
+        rig.check("lock within 128 updates of exit", position is not None)
+        rig.lock_at(position)
+    rig.finish()
+    case.save()
+
+
+def restart_after(rig, start, clamp=None):
+    """Where the first band search after start began, and the run of equal decisions (or of outward
+    decisions at the clamp code) seen up to it."""
+    position = checks.rises(rig.trace, "acq", start)
+    if position is None:
+        return None, 0
+    run = 0
+    for index in range(position - 1, start - 1, -1):
+        update = rig.trace[index]
+        decision = rig.ups[index]
+        if clamp is not None and (update.m != clamp or decision != (clamp > 0)):
+            break
+        if clamp is None and decision != rig.ups[position - 1]:
+            break
+        run += 1
+    return position, run
+
+
+@cocotb.test()
+async def loss_of_lock_cases(dut):
+    case = Case("loss_of_lock_cases")
+    rig = case.rig(dut, "tt", LOW_RATE, 400, "loss of lock after a large step")
+    await lock_from_reset(rig)
+    await rig.run(16)
+    step = len(rig.trace)
+    rig.set_period(1 / 2.8e9)
+    await rig.run(checks.LOSS_DECISIONS + 4)
+    position, run = restart_after(rig, step)
+    rig.check("band search restarts after the step", position is not None)
+    if position is not None:
+        rig.check("restart after 16 equal decisions, not sooner", checks.LOSS_DECISIONS <= run
+                  <= checks.LOSS_DECISIONS + 2, f"{run} equal decisions before the restart")
+        rig.check("lock flag cleared at the restart", not rig.trace[position].locked)
+        relock = await rig.run_until("locked", checks.LOCK_UPDATES)
+        rig.check("lock within 128 updates of the restart", relock is not None)
+        rig.lock_at(relock, "relock")
+    rig.finish()
+
+    rig = case.rig(dut, "tt", HIGH_RATE, 401, "large step before lock")
+    await rig.reset()
+    band = search_band(rig.blocks, rig.period)
+    target = lock_code(rig.blocks, band, rig.period)
+    start = max(target - 24, 0)
+    await rig.restore(band, start)
+    position = await rig.run_until("locked", 64)
+    rig.check("tracks 24 codes without a restart", not any(update.acq for update in rig.trace),
+              f"start {start}, lock code {target}")
+    rig.check("locks by tracking within 64 updates", position is not None)
+    rig.lock_at(position)
+    rig.finish()
+    case.save()
+
+
+@cocotb.test()
+async def band_three_case(dut):
+    case = Case("band_three_case")
+    rig = case.rig(dut, "ff", LOW_RATE, 500, "ff, 2.4 GHz, band 3")
+    rig.check("band 3 is the only band that reaches T at its test code", search_band(rig.blocks, rig.period) == 3,
+              f"rule gives band {search_band(rig.blocks, rig.period)}")
+    position = await lock_from_reset(rig)
+    if position is not None:
+        rig.check("locked in band 3", rig.trace[position].band == 3, f"band {rig.trace[position].band}")
+    rig.check("no cal_fail", not any(update.cal_fail for update in rig.trace))
+    rig.finish()
+    case.save()
+
+
+@cocotb.test()
+async def calibration_failure_cases(dut):
+    case = Case("calibration_failure_cases")
+    for number, corner in enumerate(CORNERS):
+        blocks = load_blocks(corner)
+        longest = max(blocks.master_delay(band, checks.MASTER_TOP) for band in blocks.bands)
+        shortest = min(blocks.master_delay(band, 0) for band in blocks.bands)
+        for where, period in (("below", 1.15 * longest), ("above", 0.8 * shortest)):
+            rig = case.rig(dut, corner, 1 / period, 600 + 2 * number + (where == "above"),
+                           f"WCK {where} the range, {corner}, {1e-9 / period:.2f} GHz")
+            await rig.reset()
+            position = await rig.run_until("cal_fail", checks.LOCK_UPDATES)
+            rig.check("cal_fail within 128 updates", position is not None)
+            await rig.run(64)
+            rig.check("no lock flag ever", not any(update.locked for update in rig.trace))
+            if position is not None:
+                rig.check("cal_fail held", all(update.cal_fail for update in rig.trace[position:]))
+            rig.finish()
+    case.save()
+
+
+async def clamp_restart(rig, start, clamp):
+    """Runs until a band search starts after start and checks that the clamp rule started it."""
+    position = await rig.run_until("acq", 160)
+    at_clamp = any(update.m == clamp for update in rig.trace[start:])
+    rig.check(f"code reaches the clamp at {clamp}", at_clamp)
+    rig.check("band search restarts at the clamp", position is not None)
+    if position is None:
+        return None
+    _, run = restart_after(rig, start, clamp)
+    rig.check("restart after 16 outward decisions at the clamp, not sooner",
+              checks.LOSS_DECISIONS <= run <= checks.LOSS_DECISIONS + 2, f"{run} outward decisions")
+    return position
+
+
+@cocotb.test()
+async def clamp_cases(dut):
+    case = Case("clamp_cases")
+    blocks = load_blocks("tt")
+    low_step = blocks.master_delay(0, 1) - blocks.master_delay(0, 0)
+
+    # a 2 % step at the top of band 0 while locked
+    period = blocks.master_delay(0, 125) - blocks.threshold
+    rig = Rig(dut, blocks, period, 700, "2 % step at the top of band 0, tt", case.results)
+    await rig.reset()
+    await rig.restore(0, 125)
+    position = await rig.run_until("locked", checks.RELOCK_UPDATES)
+    rig.check("locked at the top of band 0 before the step", position is not None)
+    step = len(rig.trace)
+    rig.set_period(period * (1 + STEP))
+    position = await rig.run_until("acq", 40)
+    rig.check("band search restarts after the step", position is not None)
+    if position is not None:
+        relock = await rig.run_until("locked", checks.LOCK_UPDATES)
+        rig.check("lock in a slower band", relock is not None and rig.trace[relock].band > 0,
+                  f"band {rig.trace[relock].band}" if relock is not None else "no flag")
+        rig.lock_at(relock)
+    rig.check("no cal_fail", not any(update.cal_fail for update in rig.trace[step:]))
+    rig.finish()
+
+    # retained codes in a band too fast for T: the clamp rule, then lock in another band
+    period = blocks.master_delay(0, checks.MASTER_TOP) + 3 * low_step
+    rig = Rig(dut, blocks, period, 701, "clamp at the top of band 0, tt", case.results)
+    await rig.reset()
+    await rig.restore(0, 120)
+    position = await clamp_restart(rig, 1, checks.MASTER_TOP)
+    if position is not None:
+        relock = await rig.run_until("locked", checks.LOCK_UPDATES)
+        rig.check("lock in a slower band after one band search", relock is not None
+                  and rig.trace[relock].band > 0)
+        rig.lock_at(relock)
+
+        # drift on to the top of the new band: a second clamp gives cal_fail
+        if relock is not None:
+            band = rig.trace[relock].band
+            top = blocks.master_delay(band, checks.MASTER_TOP) + 3 * rig.steps[band]
+            second = len(rig.trace)
+            while rig.period < top and not rig.trace[-1].acq and not rig.trace[-1].cal_fail:
+                rig.set_period(min(rig.period + 1 * PS, top))
+                await rig.run(4)
+            failed = await rig.run_until("cal_fail", 40)
+            rig.check("second clamp gives cal_fail", failed is not None)
+            rig.check("no band search after the second clamp",
+                      not any(update.acq for update in rig.trace[second:]))
+            rig.check("no lock flag after cal_fail",
+                      failed is None or not any(update.locked for update in rig.trace[failed:]))
+    rig.finish()
+
+    # retained codes at the top of band 3 with T beyond it: the new band search can't succeed
+    high_step = rig.steps[3]
+    period = blocks.master_delay(3, checks.MASTER_TOP) + 3 * high_step
+    rig = Rig(dut, blocks, period, 702, "clamp at the top of band 3, tt", case.results)
+    await rig.reset()
+    await rig.restore(3, 120)
+    position = await clamp_restart(rig, 1, checks.MASTER_TOP)
+    failed = await rig.run_until("cal_fail", checks.LOCK_UPDATES)
+    rig.check("cal_fail after the band search", failed is not None)
+    rig.check("no lock flag", not any(update.locked for update in rig.trace))
+    rig.finish()
+
+    # retained codes at the bottom of band 0 with T below it
+    period = blocks.master_delay(0, 0) - 3 * low_step
+    rig = Rig(dut, blocks, period, 703, "clamp at code 0 of band 0, tt", case.results)
+    await rig.reset()
+    await rig.restore(0, 8)
+    position = await clamp_restart(rig, 1, 0)
+    failed = await rig.run_until("cal_fail", checks.LOCK_UPDATES)
+    rig.check("cal_fail after the band search", failed is not None)
+    rig.check("no lock flag", not any(update.locked for update in rig.trace))
+    rig.finish()
+    case.save()
+
+
+@cocotb.test()
+async def hysteresis_case(dut):
+    case = Case("hysteresis_case")
+    rig = case.rig(dut, "tt", HIGH_RATE, 800, "slow drift while locked, tt")
+    await lock_from_reset(rig)
+    start = len(rig.trace)
+    base = rig.period
+    for sign in (1, -1, 1):
+        for _ in range(40):
+            rig.set_period(rig.period + sign * 0.5 * PS)
+            await rig.run(3)
+    rig.set_period(base)
+    await rig.run(24)
+    moves = sum(1 for before, after in zip(rig.trace[start:], rig.trace[start + 1:]) if after.s != before.s)
+    rig.check("slave code follows the drift", moves >= 4, f"{moves} slave steps")
+    rig.check("lock held through the drift", all(update.locked for update in rig.trace[start:]))
+    rig.finish()
+    case.save()
+
+
+@cocotb.test()
+async def register_cases(dut):
+    case = Case("register_cases")
+    rig = case.rig(dut, "tt", HIGH_RATE, 900, "registers")
+    await rig.reset()
+    for address, value in RESET_VALUES.items():
+        read = await rig.read(address)
+        rig.check(f"reset value of register {address}", read == value, f"read {read}, expected {value}")
+
+    patterns = {ADDR_BAND: (0x07, 0x05, 0x02, 0x00), ADDR_OFFSET: (0x5A, 0xA5, 0x08),
+                ADDR_LOCK: (0x0F, 0x0A, 0x04), ADDR_HYST: (0x55, 0xAA, 0x1E)}
+    for address, values in patterns.items():
+        for value in values:
+            await rig.write(address, value)
+            read = await rig.read(address)
+            rig.check(f"write and read register {address}", read == value, f"wrote {value}, read {read}")
+
+    await rig.write(ADDR_CTRL, 0x02)
+    read = await rig.read(ADDR_CTRL)
+    rig.check("CTRL standby bit reads back", read == 0x02, f"read {read}")
+    await rig.write(ADDR_CTRL, 0x00)
+    read = await rig.read(ADDR_CTRL)
+    rig.check("CTRL standby bit clears", read == 0x00, f"read {read}")
+
+    # read-only registers
+    await rig.run_until("locked", checks.LOCK_UPDATES)
+    for address in (ADDR_STATUS, ADDR_MCODE, ADDR_SCODE, ADDR_BANDNOW):
+        before = rig.trace[-1]
+        update = await rig.write(address, 0xFF)
+        rig.check(f"write to read-only register {address} changes nothing",
+                  abs(update.m - before.m) <= 1 and update.band == before.band and update.locked == before.locked
+                  and update.cal_fail == before.cal_fail and not update.gates_off)
+    update = rig.trace[-1]
+    status = await rig.read(ADDR_STATUS)
+    rig.check("STATUS shows the flags", status is not None and status & 1 == update.locked
+              and (status >> 1) & 1 == update.cal_fail and (status >> 2) & 1 == update.gates_off,
+              f"STATUS {status}")
+    for address, expected in ((ADDR_MCODE, update.m), (ADDR_SCODE, update.s), (ADDR_BANDNOW, update.band)):
+        read = await rig.read(address)
+        rig.check(f"register {address} reads the output", read == expected, f"read {read}, output {expected}")
+
+    # restore
+    for band, code in ((0, 37), (1, 64), (2, 101), (3, 128), (2, 0)):
+        update = await rig.restore(band, code)
+        rig.check(f"RESTORE of band {band}, code {code}", (update.band, update.m, update.s, update.locked)
+                  == (band, code, slave_code(code), 0) and not update.acq,
+                  f"band {update.band}, M {update.m}, S {update.s}, locked {update.locked}")
+        after = await rig.update()
+        rig.check("tracking after RESTORE", abs(after.m - code) <= 1 and after.band == band and not after.acq)
+    update = await rig.restore(1, 0xFF)
+    rig.check("RESTORE beyond the top keeps the code in range", update.m <= checks.MASTER_TOP, f"M {update.m}")
+
+    # restart, and a forced band
+    await rig.write(ADDR_BAND, 0x06)
+    await rig.write(ADDR_CTRL, 0x01)
+    read = await rig.read(ADDR_CTRL)
+    rig.check("restart bit reads 0", read == 0, f"read {read}")
+    start = len(rig.trace)
+    position = await rig.run_until("locked", checks.LOCK_UPDATES)
+    rig.check("restart runs a band search", any(update.acq for update in rig.trace[start:start + 3]))
+    rig.check("forced band 2 held through the search and lock",
+              all(update.band == 2 for update in rig.trace[start + 1:]) and position is not None)
+    rig.lock_at(position, "forced band")
+    await rig.write(ADDR_BAND, 0x00)
+    rig.finish()
+    case.save()
+
+
+async def random_sequence(rig, generator):
+    await rig.reset()
+    low, high = LOW_RATE * (1 - STEP), HIGH_RATE * (1 + STEP)
+    await rig.run(generator.randrange(1, 80))
+    for _ in range(generator.randrange(2, 7)):
+        kind = generator.choice(("standby", "standby register", "restart", "restore kept", "restore any",
+                                 "step"))
+        if kind.startswith("standby"):
+            period = None
+            if generator.random() < 0.5:
+                period = 1 / min(max(1 / rig.period * (1 + generator.uniform(-STEP, STEP)), low), high)
+            await rig.standby(generator.randrange(1, 40), by_register=kind.endswith("register"), period=period)
+        elif kind == "restart":
+            await rig.write(ADDR_CTRL, 0x01, event="restart")
+        elif kind == "restore kept":
+            await rig.restore(rig.trace[-1].band, rig.trace[-1].m)
+        elif kind == "restore any":
+            await rig.restore(generator.randrange(4), generator.randrange(checks.MASTER_TOP + 1))
+        else:
+            rig.set_period(1 / min(max(1 / rig.period * (1 + generator.uniform(-STEP, STEP)), low), high))
+        await rig.run(generator.randrange(1, 80))
+    last = len(rig.trace)
+    for _ in range(checks.SETTLE_UPDATES):
+        update = await rig.update()
+        if (update.locked and not update.gates_off) or update.cal_fail:
+            break
+    await rig.run(16)
+    rig.check("ends locked or with cal_fail within 256 updates", checks.settles(rig.trace, last))
+
+
+@cocotb.test()
+async def random_sequences(dut):
+    case = Case("random_sequences")
+    generator = random.Random(1000)
+    for number in range(SEQUENCES):
+        corner = generator.choice(CORNERS)
+        rate = generator.uniform(LOW_RATE, HIGH_RATE)
+        rig = case.rig(dut, corner, rate, 1000 + number, f"random sequence {number}, {corner}, {rate / 1e9:.3f} GHz")
+        await random_sequence(rig, generator)
+        rig.finish()
+    case.save()

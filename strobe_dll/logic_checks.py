@@ -1,0 +1,192 @@
+"""Checks of the logic's behaviour on a trace of updates, one record per uclk edge."""
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+PS = 1e-12
+MASTER_TOP = 128
+SLAVE_TOP = 32
+HISTORY = 12
+HYSTERESIS = 2.5
+QUARTER_LIMIT = 5 * PS
+LOCK_STEPS = 3
+LOCK_UPDATES = 128
+RELOCK_UPDATES = 32
+SETTLE_UPDATES = 256
+LOSS_DECISIONS = 16
+
+
+@dataclass
+class Update:
+    """The logic's outputs after one uclk edge, with the delays that the model gives for them."""
+    index: int
+    period: float
+    m: int
+    s: int
+    band: int
+    acq: int
+    gates_off: int
+    locked: int
+    cal_fail: int
+    master_delay: float
+    strobe_delay: float
+    lock_tolerance: float
+    threshold: float = 0.0
+    unknown: tuple = ()
+    event: str = ""
+
+    @property
+    def phase_error(self):
+        return self.master_delay - self.period - self.threshold
+
+    @property
+    def quarter_error(self):
+        return self.strobe_delay - self.period / 4
+
+
+@dataclass
+class Result:
+    case: str
+    name: str
+    passed: bool
+    detail: str = ""
+
+
+@dataclass
+class Checks:
+    results: list = field(default_factory=list)
+
+    def check(self, case, name, passed, detail=""):
+        self.results.append(Result(case, name, bool(passed), detail))
+        return bool(passed)
+
+    @property
+    def failures(self):
+        return [result for result in self.results if not result.passed]
+
+    def save(self, path, test):
+        with Path(path).open("a") as file:
+            for result in self.results:
+                file.write(json.dumps({"test": test, **asdict(result)}) + "\n")
+
+
+def load_results(path):
+    """Every check recorded in a results file, with the tests that wrote them; a garbled line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} was not written")
+    results = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            record = json.loads(line)
+            results.append((record["test"], Result(record["case"], record["name"], record["passed"],
+                                                   record.get("detail", ""))))
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ValueError(f"{path} line {number} is garbled: {error!r}") from None
+        if not isinstance(results[-1][1].passed, bool):
+            raise ValueError(f"{path} line {number} has no pass or fail")
+    return results
+
+
+def rises(trace, name, start=0):
+    """Index into trace of the first update at or after start where the flag goes from 0 to 1."""
+    for position in range(max(start, 1), len(trace)):
+        if getattr(trace[position], name) and not getattr(trace[position - 1], name):
+            return position
+    if start == 0 and trace and getattr(trace[0], name):
+        return 0
+    return None
+
+
+def first(trace, name, start=0):
+    """Index of the first update at or after start where the flag is set."""
+    for position in range(start, len(trace)):
+        if getattr(trace[position], name):
+            return position
+    return None
+
+
+def lock_fault(update):
+    """Why a raised lock flag is wrong at this update, or an empty string."""
+    reasons = []
+    if abs(update.phase_error) > update.lock_tolerance:
+        reasons.append(f"Dm - T = {(update.master_delay - update.period) / PS:.1f} ps")
+    if abs(update.quarter_error) > QUARTER_LIMIT:
+        reasons.append(f"Ds - T/4 = {update.quarter_error / PS:.2f} ps")
+    return ", ".join(reasons)
+
+
+def false_locks(trace, settle=HISTORY + 4):
+    """Updates where the flag is up while the loop is off lock or the strobe is off its quarter.
+
+    Standby is left out because the flag is only cleared at its exit. An update within settle updates
+    after a period step is left out unless the flag rose there, since the flag is kept through a step
+    smaller than the loss-of-lock rule and tracking needs a few updates to follow it.
+    """
+    found = []
+    last_step = None
+    for position, update in enumerate(trace):
+        if position and update.period != trace[position - 1].period:
+            last_step = position
+        if not update.locked or update.gates_off:
+            continue
+        rose = position == 0 or not trace[position - 1].locked or trace[position - 1].gates_off
+        if not rose and last_step is not None and position - last_step < settle:
+            continue
+        reason = lock_fault(update)
+        if reason:
+            found.append((update.index, reason))
+    return found
+
+
+def history_errors(trace):
+    """Updates where the flag is up and |A - 4S| is 2.5 or more, with A the mean of the last 12 master
+    codes. The history is loaded with M at a RESTORE write and where acquisition ends."""
+    found = []
+    history = []
+    for position, update in enumerate(trace):
+        ended = position and trace[position - 1].acq and not update.acq
+        if update.event == "restore" or ended or not history:
+            history = [update.m] * HISTORY
+        else:
+            history = history[1:] + [update.m]
+        average = sum(history) / HISTORY
+        if update.locked and abs(average - 4 * update.s) >= HYSTERESIS:
+            found.append((update.index, f"A = {average:.2f}, S = {update.s}"))
+    return found
+
+
+def range_errors(trace):
+    return [(update.index, f"M = {update.m}, S = {update.s}, band = {update.band}") for update in trace
+            if not (0 <= update.m <= MASTER_TOP and 0 <= update.s <= SLAVE_TOP and 0 <= update.band <= 3)]
+
+
+def unknown_outputs(trace):
+    return [(update.index, ", ".join(update.unknown)) for update in trace if update.unknown]
+
+
+def settles(trace, start, bound=SETTLE_UPDATES):
+    """True when the loop is locked or calibration has failed within bound updates after start."""
+    for update in trace[start:start + bound + 1]:
+        if (update.locked and not update.gates_off) or update.cal_fail:
+            return True
+    return False
+
+
+def equal_decisions(ups):
+    """Length of the run of equal decisions that ends at the last one."""
+    count = 0
+    for up in reversed(ups):
+        if up != ups[-1]:
+            break
+        count += 1
+    return count
+
+
+def summary(found, limit=3):
+    """A short text of the first few (index, reason) pairs."""
+    if not found:
+        return ""
+    text = "; ".join(f"update {index}: {reason}" for index, reason in found[:limit])
+    return text + (f" and {len(found) - limit} more" if len(found) > limit else "")

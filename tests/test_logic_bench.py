@@ -1,0 +1,170 @@
+import json
+
+import pytest
+
+from strobe_dll import logic, logic_checks as checks
+from strobe_dll.logic_checks import Checks, Update
+
+PS = 1e-12
+PERIOD = 312.5 * PS
+STEP = 2.5 * PS
+TOLERANCE = checks.LOCK_STEPS * STEP
+
+
+def update(index, m=100, s=25, locked=0, master=PERIOD, strobe=PERIOD / 4, **fields):
+    return Update(index, fields.pop("period", PERIOD), m, s, fields.pop("band", 0), fields.pop("acq", 0),
+                  fields.pop("gates_off", 0), locked, fields.pop("cal_fail", 0), master, strobe, TOLERANCE,
+                  **fields)
+
+
+def locked_trace(count=20, **fields):
+    return [update(index + 1, locked=int(index >= 4), **fields) for index in range(count)]
+
+
+def test_a_clean_lock_passes():
+    trace = locked_trace()
+    assert checks.false_locks(trace) == []
+    assert checks.history_errors(trace) == []
+    assert checks.range_errors(trace) == []
+    assert checks.unknown_outputs(trace) == []
+    assert checks.rises(trace, "locked") == 4
+
+
+@pytest.mark.parametrize("master", [PERIOD + 3.5 * STEP, PERIOD - 3.5 * STEP, 2 * PERIOD])
+def test_a_flag_off_lock_is_caught(master):
+    found = checks.false_locks(locked_trace(master=master))
+    assert found and found[0][0] == 5
+    assert "Dm - T" in found[0][1]
+
+
+def test_a_flag_just_inside_the_tolerance_passes():
+    assert checks.false_locks(locked_trace(master=PERIOD + 2.9 * STEP)) == []
+
+
+@pytest.mark.parametrize("error", [5.2 * PS, -5.2 * PS])
+def test_a_flag_with_the_strobe_off_its_quarter_is_caught(error):
+    found = checks.false_locks(locked_trace(strobe=PERIOD / 4 + error))
+    assert found and "Ds - T/4" in found[0][1]
+    assert checks.false_locks(locked_trace(strobe=PERIOD / 4 + 0.96 * error)) == []
+
+
+def test_the_detector_threshold_moves_the_lock_point():
+    trace = locked_trace(master=PERIOD + 10 * PS, threshold=10 * PS)
+    assert checks.false_locks(trace) == []
+    assert checks.false_locks(locked_trace(master=PERIOD + 10 * PS)) != []
+
+
+def test_standby_is_left_out_but_its_exit_is_not():
+    trace = [update(index + 1, locked=1, gates_off=int(index < 5), master=PERIOD + 20 * PS) for index in range(8)]
+    found = checks.false_locks(trace)
+    assert [index for index, _ in found] == [6, 7, 8]
+
+
+def test_a_period_step_gets_its_settling_time_but_a_rising_flag_does_not():
+    settle = checks.HISTORY + 4
+    trace = locked_trace(count=40)
+    for position in range(10, 40):
+        trace[position].period = PERIOD * 1.05
+    assert checks.false_locks(trace)[0][0] == 10 + settle + 1
+    rising = locked_trace(count=40)
+    for position in range(10, 40):
+        rising[position].period = PERIOD * 1.05
+        rising[position].locked = int(position >= 12)
+    assert checks.false_locks(rising)[0][0] == 13
+
+
+def test_the_slave_history_bound():
+    codes = [100] * 12 + [101] * 12
+    trace = [update(index + 1, m=code, s=25, locked=1) for index, code in enumerate(codes)]
+    assert checks.history_errors(trace) == []
+    far = [update(index + 1, m=code, s=24, locked=1) for index, code in enumerate(codes)]
+    found = checks.history_errors(far)
+    assert found and found[0][0] == 1
+    assert "A = 100.00, S = 24" in found[0][1]
+    # A moves by 10/12 an update after the jump and crosses 102.5 on the sixth code of 108
+    close = [update(index + 1, m=code, s=25, locked=1) for index, code in enumerate([98] * 12 + [108] * 12)]
+    assert [index for index, _ in checks.history_errors(close)][0] == 18
+
+
+def test_the_history_is_loaded_at_restore_and_at_the_end_of_acquisition():
+    trace = [update(1, m=60, s=15), update(2, m=100, s=25, locked=1, event="restore")]
+    assert checks.history_errors(trace) == []
+    trace = [update(1, m=60, s=15, acq=1), update(2, m=100, s=25, locked=1)]
+    assert checks.history_errors(trace) == []
+    trace = [update(1, m=60, s=15), update(2, m=100, s=25, locked=1)]
+    assert checks.history_errors(trace) != []
+
+
+@pytest.mark.parametrize("fields", [dict(m=129), dict(m=-1), dict(s=33), dict(band=4)])
+def test_codes_out_of_range_are_caught(fields):
+    assert checks.range_errors([update(1), update(2, **fields)])[0][0] == 2
+
+
+def test_unknown_outputs_are_listed():
+    trace = [update(1), update(2, unknown=("m_code", "locked"))]
+    assert checks.unknown_outputs(trace) == [(2, "m_code, locked")]
+
+
+def test_settling_needs_lock_or_cal_fail_within_the_bound():
+    trace = [update(index + 1) for index in range(300)]
+    assert not checks.settles(trace, 0)
+    trace[200].cal_fail = 1
+    assert checks.settles(trace, 0)
+    assert not checks.settles(trace, 0, bound=150)
+    trace[200].cal_fail = 0
+    trace[100].locked = 1
+    trace[100].gates_off = 1
+    assert not checks.settles(trace, 0)
+
+
+def test_checks_are_counted_one_by_one(tmp_path):
+    results = Checks()
+    results.check("case", "first", True)
+    results.check("case", "second", False, "detail")
+    results.check("case", "third", 0)
+    assert [result.name for result in results.failures] == ["second", "third"]
+    path = tmp_path / "checks.jsonl"
+    results.save(path, "test")
+    loaded = checks.load_results(path)
+    assert [(test, result.passed) for test, result in loaded] == [("test", True), ("test", False),
+                                                                   ("test", False)]
+
+
+@pytest.mark.parametrize("text", ["{", '{"test": "t"}\n', '{"test": "t", "case": "c", "name": "n", "passed": 1}\n'])
+def test_a_garbled_results_file_fails(tmp_path, text):
+    path = tmp_path / "checks.jsonl"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        checks.load_results(path)
+    with pytest.raises(ValueError):
+        checks.load_results(tmp_path / "missing.jsonl")
+
+
+def results_xml(tests, failed=0):
+    return (f'<testsuites><testsuite name="all" tests="{tests}" failures="{failed}" errors="0">'
+            '</testsuite></testsuites>')
+
+
+def write_run(folder, tests, failed=0, passed=True):
+    (folder / "results.xml").write_text(results_xml(len(tests), failed))
+    with (folder / "checks.jsonl").open("w") as file:
+        for test in tests:
+            file.write(json.dumps({"test": test, "case": "c", "name": "n", "passed": passed}) + "\n")
+
+
+def test_the_tally_counts_checks_and_failures(tmp_path):
+    write_run(tmp_path, logic.TESTS)
+    assert logic.tally(tmp_path) == (len(logic.TESTS), 0)
+    write_run(tmp_path, logic.TESTS, passed=False)
+    assert logic.tally(tmp_path) == (len(logic.TESTS), len(logic.TESTS))
+
+
+def test_a_crashed_or_silent_test_fails_the_run(tmp_path):
+    with pytest.raises(logic.spice.SimulationError):
+        logic.tally(tmp_path)
+    write_run(tmp_path, logic.TESTS, failed=1)
+    with pytest.raises(logic.spice.SimulationError):
+        logic.tally(tmp_path)
+    write_run(tmp_path, logic.TESTS[1:])
+    with pytest.raises(logic.spice.SimulationError):
+        logic.tally(tmp_path)
