@@ -158,11 +158,17 @@ class Rig:
                 return len(self.trace) - 1
         return None
 
-    async def write(self, address, data, event=""):
+    async def write(self, address, data):
+        if address >= ADDR_RESTORE:
+            event = "restore"
+        elif address == ADDR_CTRL and data & 1:
+            event = "restart"
+        else:
+            event = ""
         return await self.update(write=(address, data), event=event)
 
     async def restore(self, band, code):
-        return await self.write(ADDR_RESTORE + band, code, event="restore")
+        return await self.write(ADDR_RESTORE + band, code)
 
     async def read(self, address):
         self.dut.addr.value = address
@@ -275,11 +281,12 @@ async def relock_cases(dut):
                                f"relock, {corner}, {rate / 1e9:.1f} GHz, {sign * STEP:+.0%}")
                 await lock_from_reset(rig)
                 await rig.run(32)
-                kept = rig.trace[-1]
                 entry, exit = await rig.standby(8, period=1 / (rate * (1 + sign * STEP)))
                 rig.check("standby entered and left", entry is not None and exit is not None)
-                if exit is None:
+                if entry is None or exit is None:
+                    rig.finish()
                     continue
+                kept = rig.trace[entry]
                 relock = await rig.run_until("locked", checks.RELOCK_UPDATES)
                 rig.check("relock within 32 updates of standby exit", relock is not None,
                           f"flag {relock - exit} updates after exit" if relock is not None else "no flag")
@@ -301,13 +308,13 @@ async def standby_cases(dut):
         rig = case.rig(dut, "tt", HIGH_RATE, 300 + number, f"standby after lock by the {how}")
         await lock_from_reset(rig)
         await rig.run(20)
-        kept = rig.trace[-1]
         entry, exit = await rig.standby(24, by_register=by_register)
         rig.check("gates_off asserted within 4 updates of the request", entry is not None)
         rig.check("gates_off released within 4 updates of the release", exit is not None)
         if entry is None or exit is None:
             rig.finish()
             continue
+        kept = rig.trace[entry]
         inside = rig.trace[entry:exit]
         rig.check("codes kept in standby", all((update.m, update.s, update.band) == (kept.m, kept.s, kept.band)
                                                for update in inside),
@@ -328,8 +335,7 @@ async def standby_cases(dut):
     rig = case.rig(dut, "tt", HIGH_RATE, 310, "standby before lock")
     await rig.reset()
     await rig.run(12)
-    kept = rig.trace[-1]
-    rig.check("acquisition running when standby is requested", kept.acq and not kept.locked)
+    rig.check("acquisition running when standby is requested", rig.trace[-1].acq and not rig.trace[-1].locked)
     entry, exit = await rig.standby(16)
     rig.check("gates_off asserted within 4 updates of the request", entry is not None)
     rig.check("gates_off released within 4 updates of the release", exit is not None)
@@ -347,22 +353,21 @@ async def standby_cases(dut):
     case.save()
 
 
-def restart_after(rig, start, clamp=None):
-    """Where the first band search after start began, and the run of equal decisions (or of outward
-    decisions at the clamp code) seen up to it."""
-    position = checks.rises(rig.trace, "acq", start)
-    if position is None:
-        return None, 0
+def decision_run(rig, position, clamp=None):
+    """The run that the logic counted at the edge of trace position: equal decisions in tracking, or
+    with clamp given, decisions pushing outward while the code sat at that clamp."""
+    outward = int(clamp == checks.MASTER_TOP)
     run = 0
-    for index in range(position - 1, start - 1, -1):
-        update = rig.trace[index]
-        decision = rig.ups[index]
-        if clamp is not None and (update.m != clamp or decision != (clamp > 0)):
+    for index in range(position, 0, -1):
+        before = rig.trace[index - 1]
+        if before.acq or before.gates_off or before.event:
             break
-        if clamp is None and decision != rig.ups[position - 1]:
+        if clamp is not None and (before.m != clamp or rig.ups[index] != outward):
+            break
+        if clamp is None and rig.ups[index] != rig.ups[position]:
             break
         run += 1
-    return position, run
+    return run
 
 
 @cocotb.test()
@@ -374,11 +379,12 @@ async def loss_of_lock_cases(dut):
     step = len(rig.trace)
     rig.set_period(1 / 2.8e9)
     await rig.run(checks.LOSS_DECISIONS + 4)
-    position, run = restart_after(rig, step)
+    position = checks.rises(rig.trace, "acq", step)
     rig.check("band search restarts after the step", position is not None)
     if position is not None:
-        rig.check("restart after 16 equal decisions, not sooner", checks.LOSS_DECISIONS <= run
-                  <= checks.LOSS_DECISIONS + 2, f"{run} equal decisions before the restart")
+        run = decision_run(rig, position)
+        rig.check("restart at the 16th equal decision", run == checks.LOSS_DECISIONS,
+                  f"{run} equal decisions up to the restart")
         rig.check("lock flag cleared at the restart", not rig.trace[position].locked)
         relock = await rig.run_until("locked", checks.LOCK_UPDATES)
         rig.check("lock within 128 updates of the restart", relock is not None)
@@ -435,17 +441,27 @@ async def calibration_failure_cases(dut):
     case.save()
 
 
-async def clamp_restart(rig, start, clamp):
-    """Runs until a band search starts after start and checks that the clamp rule started it."""
-    position = await rig.run_until("acq", 160)
+async def clamp_restart(rig, start, clamp, armed=False):
+    """Runs until a band search starts after start and checks the rule that started it. With lock
+    declared, the run of equal decisions can reach 16 before the run at the clamp does, and either
+    rule restarts the search."""
+    if not rig.trace[-1].acq:
+        await rig.run_until("acq", 160)
+    position = checks.rises(rig.trace, "acq", start)
     at_clamp = any(update.m == clamp for update in rig.trace[start:])
     rig.check(f"code reaches the clamp at {clamp}", at_clamp)
     rig.check("band search restarts at the clamp", position is not None)
     if position is None:
         return None
-    _, run = restart_after(rig, start, clamp)
-    rig.check("restart after 16 outward decisions at the clamp, not sooner",
-              checks.LOSS_DECISIONS <= run <= checks.LOSS_DECISIONS + 2, f"{run} outward decisions")
+    run = decision_run(rig, position, clamp)
+    if armed:
+        equal = decision_run(rig, position)
+        rig.check("restart at the 16th equal or outward decision",
+                  checks.LOSS_DECISIONS in (run, equal) and max(run, equal) <= checks.LOSS_DECISIONS,
+                  f"{equal} equal and {run} outward decisions up to the restart")
+    else:
+        rig.check("restart at the 16th outward decision at the clamp", run == checks.LOSS_DECISIONS,
+                  f"{run} outward decisions up to the restart")
     return position
 
 
@@ -456,16 +472,15 @@ async def clamp_cases(dut):
     low_step = blocks.master_delay(0, 1) - blocks.master_delay(0, 0)
 
     # a 2 % step at the top of band 0 while locked
-    period = blocks.master_delay(0, 125) - blocks.threshold
+    period = blocks.master_delay(0, 126) - blocks.threshold
     rig = Rig(dut, blocks, period, 700, "2 % step at the top of band 0, tt", case.results)
     await rig.reset()
-    await rig.restore(0, 125)
+    await rig.restore(0, 126)
     position = await rig.run_until("locked", checks.RELOCK_UPDATES)
     rig.check("locked at the top of band 0 before the step", position is not None)
     step = len(rig.trace)
     rig.set_period(period * (1 + STEP))
-    position = await rig.run_until("acq", 40)
-    rig.check("band search restarts after the step", position is not None)
+    position = await clamp_restart(rig, step, checks.MASTER_TOP, armed=True)
     if position is not None:
         relock = await rig.run_until("locked", checks.LOCK_UPDATES)
         rig.check("lock in a slower band", relock is not None and rig.trace[relock].band > 0,
@@ -486,20 +501,42 @@ async def clamp_cases(dut):
                   and rig.trace[relock].band > 0)
         rig.lock_at(relock)
 
-        # drift on to the top of the new band: a second clamp gives cal_fail
+        # a later drift past the top of the new band: the search before it ended in lock, so this one
+        # is a first clamp run again
         if relock is not None:
             band = rig.trace[relock].band
             top = blocks.master_delay(band, checks.MASTER_TOP) + 3 * rig.steps[band]
             second = len(rig.trace)
-            while rig.period < top and not rig.trace[-1].acq and not rig.trace[-1].cal_fail:
+            while rig.period < top and not rig.trace[-1].acq:
                 rig.set_period(min(rig.period + 1 * PS, top))
                 await rig.run(4)
-            failed = await rig.run_until("cal_fail", 40)
-            rig.check("second clamp gives cal_fail", failed is not None)
-            rig.check("no band search after the second clamp",
-                      not any(update.acq for update in rig.trace[second:]))
-            rig.check("no lock flag after cal_fail",
-                      failed is None or not any(update.locked for update in rig.trace[failed:]))
+            position = await clamp_restart(rig, second, checks.MASTER_TOP, armed=True)
+            relock = await rig.run_until("locked", checks.LOCK_UPDATES)
+            rig.check("lock in a slower band after the drift", relock is not None
+                      and rig.trace[relock].band > band)
+            rig.lock_at(relock, "after the drift")
+    rig.check("no cal_fail", not any(update.cal_fail for update in rig.trace))
+    rig.finish()
+
+    # a band search after a clamp run whose band is out of range again before lock: cal_fail
+    period = blocks.master_delay(0, checks.MASTER_TOP) + 3 * low_step
+    rig = Rig(dut, blocks, period, 704, "second clamp run before lock, tt", case.results)
+    await rig.reset()
+    await rig.restore(0, 120)
+    position = await clamp_restart(rig, 1, checks.MASTER_TOP)
+    ended = await rig.run_until("acq", checks.LOCK_UPDATES, value=0)
+    rig.check("acquisition ends after the first clamp run", ended is not None)
+    if ended is not None:
+        band = rig.trace[ended].band
+        rig.set_period(blocks.master_delay(band, checks.MASTER_TOP) + 3 * rig.steps[band])
+        failed = await rig.run_until("cal_fail", 160)
+        rig.check("cal_fail at the second clamp run", failed is not None)
+        if failed is not None:
+            outward = decision_run(rig, failed, checks.MASTER_TOP)
+            rig.check("cal_fail at the 16th outward decision", outward == checks.LOSS_DECISIONS,
+                      f"{outward} outward decisions up to cal_fail")
+        rig.check("no band search after the second clamp run", not any(update.acq for update in rig.trace[ended:]))
+    rig.check("no lock flag", not any(update.locked for update in rig.trace))
     rig.finish()
 
     # retained codes at the top of band 3 with T beyond it: the new band search can't succeed
@@ -615,34 +652,51 @@ async def register_cases(dut):
     case.save()
 
 
+def stepped_period(rig, generator):
+    """The period after a random frequency step of up to 2 %, kept inside the specified range."""
+    rate = min(max(1 / rig.period * (1 + generator.uniform(-STEP, STEP)), LOW_RATE), HIGH_RATE)
+    return 1 / rate
+
+
+def trackable_codes(rig):
+    """Every (band, code) whose master delay is within half a period of T, where tracking decides right."""
+    return [(band, code) for band in rig.blocks.bands for code in range(checks.MASTER_TOP + 1)
+            if abs(rig.blocks.master_delay(band, code) - rig.period) < rig.period / 2]
+
+
 async def random_sequence(rig, generator):
+    """Power-state changes at random updates. A RESTORE either loads the codes read back at the last
+    lock, as a PHY retains them, or any code inside the tracking range, because a code with Dm near 2T
+    tracks the second period by design."""
     await rig.reset()
-    low, high = LOW_RATE * (1 - STEP), HIGH_RATE * (1 + STEP)
     await rig.run(generator.randrange(1, 80))
     for _ in range(generator.randrange(2, 7)):
-        kind = generator.choice(("standby", "standby register", "restart", "restore kept", "restore any",
-                                 "step"))
+        kind = generator.choice(("standby", "standby register", "restart", "restore retained",
+                                 "restore trackable", "step"))
         if kind.startswith("standby"):
-            period = None
-            if generator.random() < 0.5:
-                period = 1 / min(max(1 / rig.period * (1 + generator.uniform(-STEP, STEP)), low), high)
+            period = stepped_period(rig, generator) if generator.random() < 0.5 else None
             await rig.standby(generator.randrange(1, 40), by_register=kind.endswith("register"), period=period)
         elif kind == "restart":
-            await rig.write(ADDR_CTRL, 0x01, event="restart")
-        elif kind == "restore kept":
-            await rig.restore(rig.trace[-1].band, rig.trace[-1].m)
-        elif kind == "restore any":
-            await rig.restore(generator.randrange(4), generator.randrange(checks.MASTER_TOP + 1))
+            await rig.write(ADDR_CTRL, 0x01)
+        elif kind == "restore retained":
+            retained = next((update for update in reversed(rig.trace) if update.locked and not update.gates_off),
+                            rig.trace[-1])
+            await rig.restore(retained.band, retained.m)
+        elif kind == "restore trackable":
+            await rig.restore(*generator.choice(trackable_codes(rig)))
         else:
-            rig.set_period(1 / min(max(1 / rig.period * (1 + generator.uniform(-STEP, STEP)), low), high))
+            rig.set_period(stepped_period(rig, generator))
         await rig.run(generator.randrange(1, 80))
+
     last = len(rig.trace)
     for _ in range(checks.SETTLE_UPDATES):
         update = await rig.update()
         if (update.locked and not update.gates_off) or update.cal_fail:
             break
     await rig.run(16)
-    rig.check("ends locked or with cal_fail within 256 updates", checks.settles(rig.trace, last))
+    rig.check("ends locked within 256 updates", any(update.locked and not update.gates_off
+                                                   for update in rig.trace[last:last + checks.SETTLE_UPDATES + 1]))
+    rig.check("no cal_fail with WCK inside the range", not any(update.cal_fail for update in rig.trace))
 
 
 @cocotb.test()

@@ -15,6 +15,7 @@ LOCK_UPDATES = 128
 RELOCK_UPDATES = 32
 SETTLE_UPDATES = 256
 LOSS_DECISIONS = 16
+DECISION_LATENCY = 2
 
 
 @dataclass
@@ -120,9 +121,10 @@ def lock_fault(update):
 def false_locks(trace, settle=HISTORY + 4):
     """Updates where the flag is up while the loop is off lock or the strobe is off its quarter.
 
-    Standby is left out because the flag is only cleared at its exit. An update within settle updates
-    after a period step is left out unless the flag rose there, since the flag is kept through a step
-    smaller than the loss-of-lock rule and tracking needs a few updates to follow it.
+    Standby is left out because the flag is only cleared at its exit. After a period step a flag that
+    was already up is left alone for settle updates, since it is kept through a step smaller than the
+    loss-of-lock rule and tracking needs a few updates to follow. A flag that rises is judged at once,
+    unless the step came after the decision that raised it.
     """
     found = []
     last_step = None
@@ -132,7 +134,8 @@ def false_locks(trace, settle=HISTORY + 4):
         if not update.locked or update.gates_off:
             continue
         rose = position == 0 or not trace[position - 1].locked or trace[position - 1].gates_off
-        if not rose and last_step is not None and position - last_step < settle:
+        since = position - last_step if last_step is not None else None
+        if since is not None and since < (DECISION_LATENCY if rose else settle):
             continue
         reason = lock_fault(update)
         if reason:
@@ -142,14 +145,18 @@ def false_locks(trace, settle=HISTORY + 4):
 
 def history_errors(trace):
     """Updates where the flag is up and |A - 4S| is 2.5 or more, with A the mean of the last 12 master
-    codes. The history is loaded with M at a RESTORE write and where acquisition ends."""
+    codes that tracking took. The history is loaded with M at a RESTORE write and where acquisition
+    ends, and stands still in standby and on the edges that enter and leave it."""
     found = []
     history = []
     for position, update in enumerate(trace):
-        ended = position and trace[position - 1].acq and not update.acq
+        before = trace[position - 1] if position else None
+        ended = before is not None and before.acq and not update.acq
+        tracking = before is not None and not (before.acq or before.gates_off or before.cal_fail
+                                               or update.gates_off)
         if update.event == "restore" or ended or not history:
             history = [update.m] * HISTORY
-        else:
+        elif tracking:
             history = history[1:] + [update.m]
         average = sum(history) / HISTORY
         if update.locked and abs(average - 4 * update.s) >= HYSTERESIS:

@@ -71,6 +71,8 @@ def test_a_period_step_gets_its_settling_time_but_a_rising_flag_does_not():
         rising[position].period = PERIOD * 1.05
         rising[position].locked = int(position >= 12)
     assert checks.false_locks(rising)[0][0] == 13
+    rising[11].locked = 1
+    assert checks.false_locks(rising)[0][0] == 10 + settle + 1
 
 
 def test_the_slave_history_bound():
