@@ -41,33 +41,22 @@ def reset_test():
 
 
 def simulate(folder):
-    """Build dll_ctrl and run every cocotb test of the bench in folder (run in a child process)."""
-    from cocotb_tools.runner import get_runner
+    """Every cocotb test of the bench on dll_ctrl, in folder; run in a child process to time it out."""
+    from strobe_dll import harness
 
     folder = Path(folder).resolve()
-    runner = get_runner("icarus")
-    runner.build(sources=synthesisable_sources(), hdl_toplevel="dll_ctrl", build_dir=folder,
-                 timescale=("1ps", "1ps"), always=True, build_args=["-g2012"])
-    runner.test(test_module="strobe_dll.logic_bench", hdl_toplevel="dll_ctrl", build_dir=folder,
-                test_dir=folder, seed=1, results_xml=str(folder / "results.xml"),
-                extra_env={"LOGIC_BENCH_RESULTS": str(folder / "checks.jsonl"),
-                           "PYTHONPATH": os.pathsep.join(filter(None, [str(spice.ROOT),
-                                                                        os.environ.get("PYTHONPATH")]))})
+    harness.simulate("strobe_dll.logic_bench", folder, {"LOGIC_BENCH_RESULTS": folder / "checks.jsonl"})
 
 
 def tally(folder):
     """Checks and failures of a finished bench run; a test that crashed or wrote nothing fails the run."""
-    from cocotb_tools.check_results import get_results
-
+    from strobe_dll import harness
     from strobe_dll.logic_checks import load_results
 
     folder = Path(folder)
-    try:
-        tests, crashed = get_results(folder / "results.xml")
-    except RuntimeError as error:
-        raise spice.SimulationError(str(error)) from None
-    if crashed:
-        raise spice.SimulationError(f"{crashed} of {tests} cocotb tests stopped with an error")
+    crashed, ran = harness.test_results(folder / "results.xml")
+    if crashed or not ran:
+        raise spice.SimulationError(f"{crashed} of {ran} cocotb tests stopped with an error")
     results = load_results(folder / "checks.jsonl")
     missing = set(TESTS) - {test for test, _ in results}
     if missing:

@@ -7,18 +7,18 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from strobe_dll import logic_checks as checks
+from strobe_dll import harness, logic_checks as checks
 from strobe_dll.logic_checks import Checks, Update
-from strobe_dll.model import Blocks, Loop, Outputs
+from strobe_dll.model import Blocks, Outputs
 
 PS = 1e-12
-HALF_PERIOD_PS = 1250
 CORNERS = ("tt", "ss", "ff")
 RATES = (2.4e9, 3.2e9)
 LOW_RATE, HIGH_RATE = RATES
 STEP = 0.02
 STANDBY_LATENCY = 4
 SEQUENCES = 200
+BAND_TEST_CODE = 128 - 8
 
 ADDR_CTRL, ADDR_BAND, ADDR_OFFSET, ADDR_LOCK, ADDR_HYST = 0, 1, 2, 3, 4
 ADDR_STATUS, ADDR_MCODE, ADDR_SCODE, ADDR_BANDNOW, ADDR_RESTORE = 8, 9, 10, 11, 12
@@ -39,14 +39,10 @@ def slave_code(master):
     return (master + 2) // 4
 
 
-def top_band_code(blocks, band):
-    return checks.MASTER_TOP - RESET_VALUES[ADDR_OFFSET]
-
-
 def search_band(blocks, period):
     """The band that the band search should take: the fastest whose delay at its test code reaches T."""
     for band in blocks.bands:
-        if blocks.master_delay(band, top_band_code(blocks, band)) >= period:
+        if blocks.master_delay(band, BAND_TEST_CODE) >= period:
             return band
     return None
 
@@ -57,134 +53,78 @@ def lock_code(blocks, band, period):
     return min(range(checks.MASTER_TOP + 1), key=lambda code: abs(blocks.master_delay(band, code) - target))
 
 
-class Rig:
-    """dll_ctrl with its uclk driven from here and its decisions from the model, one update at a time."""
+class Rig(harness.Harness):
+    """The model's harness with each update recorded for the checks, unknown outputs counted rather
+    than raised, and register writes that restart or restore marked in the record."""
 
     def __init__(self, dut, blocks, period, seed, case, results):
-        self.dut = dut
-        self.blocks = blocks
-        self.period = period
-        self.seed = seed
+        super().__init__(dut, blocks, period, seed=seed)
         self.case = case
         self.results = results
-        self.trace = []
-        self.ups = []
-        self.loop = None
-        self.edges = 0
+        self.updates = []
+        self.unknown = ()
         self.steps = {band: max(blocks.fine_steps(band)) for band in blocks.bands}
 
     def check(self, name, passed, detail=""):
         return self.results.check(self.case, name, passed, detail)
 
+    def _outputs(self):
+        self.unknown = tuple(name for name in OUTPUTS if not getattr(self.dut, name).value.is_resolvable)
+        values = [getattr(self.dut, name).value for name in ("m_code", "s_code", "band", "acq", "gates_off")]
+        return Outputs(*(int(value) if value.is_resolvable else 0 for value in values))
+
     async def reset(self):
-        dut = self.dut
-        dut.uclk.value = 0
-        dut.rst_n.value = 0
-        dut.up.value = 0
-        dut.stby.value = 0
-        dut.we.value = 0
-        dut.addr.value = ADDR_STATUS
-        dut.wdata.value = 0
-        await Timer(3 * HALF_PERIOD_PS, "ps")
-        dut.rst_n.value = 1
-        await Timer(HALF_PERIOD_PS, "ps")
-        self.loop = Loop(self.blocks, self.period, seed=self.seed)
-        self.trace = []
-        self.ups = []
-        self.edges = 0
+        await super().reset()
+        self.updates = []
 
-    def set_period(self, period):
-        self.period = period
-        self.loop.period = period
-
-    def standby_pin(self, level):
-        self.dut.stby.value = level
-
-    async def update(self, write=None, event=""):
-        """One uclk edge: an optional register write lands on it, and the model decides for the next."""
-        dut = self.dut
-        if write is not None:
-            dut.we.value = 1
-            dut.addr.value = write[0]
-            dut.wdata.value = write[1]
-        await Timer(HALF_PERIOD_PS, "ps")
-        self.ups.append(int(dut.up.value))
-        dut.uclk.value = 1
-        await Timer(HALF_PERIOD_PS, "ps")
-        self.edges += 1
-        if write is not None:
-            dut.we.value = 0
-            dut.addr.value = ADDR_STATUS
-            dut.wdata.value = 0
-            await Timer(1, "ps")
-
-        values, unknown = {}, []
-        for name in OUTPUTS:
-            value = getattr(dut, name).value
-            if value.is_resolvable:
-                values[name] = int(value)
-            else:
-                unknown.append(name)
-                values[name] = 0
-        band = values["band"]
-        outputs = Outputs(values["m_code"], values["s_code"], band, values["acq"], values["gates_off"])
-        known = band in self.blocks.bands and values["m_code"] <= checks.MASTER_TOP \
-            and values["s_code"] <= checks.SLAVE_TOP
-        if known:
-            master = self.blocks.master_delay(band, values["m_code"])
-            strobe = (self.blocks.strobe_delay(band, values["s_code"], "rise")
-                      + self.blocks.strobe_delay(band, values["s_code"], "fall")) / 2
-            tolerance = checks.LOCK_STEPS * self.steps[band] + self.blocks.window / 2
-        else:
-            master = strobe = tolerance = float("nan")
-        self.trace.append(Update(self.edges, self.period, values["m_code"], values["s_code"], band,
-                                 values["acq"], values["gates_off"], values["locked"], values["cal_fail"],
-                                 master, strobe, tolerance, self.blocks.threshold, tuple(unknown), event))
-        if known:
-            dut.up.value = self.loop.after_edge(outputs)
-        dut.uclk.value = 0
-        return self.trace[-1]
+    async def update(self, write=None):
+        """One uclk edge; an optional register write lands on it."""
+        event = ""
+        if write is not None and write[0] >= ADDR_RESTORE:
+            event = "restore"
+        elif write is not None and write[0] == ADDR_CTRL and write[1] & 1:
+            event = "restart"
+        step = await self.step(write)
+        tolerance = checks.LOCK_STEPS * self.steps[step.band] + self.blocks.window / 2
+        self.updates.append(Update(step.index + 1, step.period, step.m, step.s, step.band, step.acq, step.gates_off,
+                                   step.locked, step.cal_fail, step.error + step.period, step.strobe_rise,
+                                   step.strobe_fall, tolerance, self.blocks.threshold, self.unknown, event, step.up))
+        return self.updates[-1]
 
     async def run(self, count):
         for _ in range(count):
             await self.update()
-        return self.trace[-1]
+        return self.updates[-1]
 
     async def run_until(self, flag, limit, value=1):
         """Updates until the flag reads value, at most limit; the trace position, or None."""
         for _ in range(limit):
             update = await self.update()
             if getattr(update, flag) == value:
-                return len(self.trace) - 1
+                return len(self.updates) - 1
         return None
 
     async def write(self, address, data):
-        if address >= ADDR_RESTORE:
-            event = "restore"
-        elif address == ADDR_CTRL and data & 1:
-            event = "restart"
-        else:
-            event = ""
-        return await self.update(write=(address, data), event=event)
+        return await self.update(write=(address, data))
 
     async def restore(self, band, code):
         return await self.write(ADDR_RESTORE + band, code)
 
     async def read(self, address):
         self.dut.addr.value = address
-        await Timer(1, "ps")
+        await Timer(1, unit="ps")
         value = self.dut.rdata.value
         self.dut.addr.value = ADDR_STATUS
-        await Timer(1, "ps")
+        await Timer(1, unit="ps")
         return int(value) if value.is_resolvable else None
 
-    async def standby(self, updates, by_register=False, period=None):
+    async def standby_for(self, updates, by_register=False, period=None):
         """Standby for a number of updates, with an optional new period while in it; the trace
         positions of entry and exit, where gates_off rose and fell."""
         if by_register:
             await self.write(ADDR_CTRL, 0x02)
         else:
-            self.standby_pin(1)
+            self.standby(True)
         entry = await self.run_until("gates_off", STANDBY_LATENCY)
         await self.run(updates)
         if period is not None:
@@ -192,7 +132,7 @@ class Rig:
         if by_register:
             await self.write(ADDR_CTRL, 0x00)
         else:
-            self.standby_pin(0)
+            self.standby(False)
         exit = await self.run_until("gates_off", STANDBY_LATENCY, value=0)
         return entry, exit
 
@@ -201,13 +141,13 @@ class Rig:
         if position is None:
             self.check(f"{name}: strobe on its quarter at the flag", False, "no flag")
             return
-        update = self.trace[position]
+        update = self.updates[position]
         self.check(f"{name}: strobe on its quarter at the flag", abs(update.quarter_error) <= checks.QUARTER_LIMIT,
                    f"Ds - T/4 = {update.quarter_error / PS:.2f} ps at update {update.index}")
 
     def finish(self, name="trace"):
         """Checks that hold over the whole trace of every case."""
-        trace = self.trace
+        trace = self.updates
         found = checks.unknown_outputs(trace)
         self.check(f"{name}: no unknown output", not found, checks.summary(found))
         found = checks.range_errors(trace)
@@ -245,7 +185,7 @@ async def lock_from_reset(rig, limit=checks.LOCK_UPDATES):
     await rig.reset()
     position = await rig.run_until("locked", limit)
     rig.check("lock from reset within 128 updates", position is not None,
-              f"flag at update {rig.trace[position].index}" if position is not None else "no flag")
+              f"flag at update {rig.updates[position].index}" if position is not None else "no flag")
     rig.lock_at(position)
     return position
 
@@ -257,13 +197,13 @@ async def lock_from_reset_cases(dut):
         rig = case.rig(dut, corner, rate, 100 + number, f"lock from reset, {corner}, {rate / 1e9:.1f} GHz")
         position = await lock_from_reset(rig)
         expected = search_band(rig.blocks, rig.period)
-        update = rig.trace[-1]
+        update = rig.updates[-1]
         rig.check("band as the band search rule gives", update.band == expected,
                   f"band {update.band}, expected {expected}")
-        rig.check("no cal_fail", not any(update.cal_fail for update in rig.trace))
+        rig.check("no cal_fail", not any(update.cal_fail for update in rig.updates))
         await rig.run(64)
         if position is not None:
-            held = all(update.locked for update in rig.trace[position:])
+            held = all(update.locked for update in rig.updates[position:])
             rig.check("lock held for 64 updates", held)
         rig.finish()
     case.save()
@@ -281,17 +221,17 @@ async def relock_cases(dut):
                                f"relock, {corner}, {rate / 1e9:.1f} GHz, {sign * STEP:+.0%}")
                 await lock_from_reset(rig)
                 await rig.run(32)
-                entry, exit = await rig.standby(8, period=1 / (rate * (1 + sign * STEP)))
+                entry, exit = await rig.standby_for(8, period=1 / (rate * (1 + sign * STEP)))
                 rig.check("standby entered and left", entry is not None and exit is not None)
                 if entry is None or exit is None:
                     rig.finish()
                     continue
-                kept = rig.trace[entry]
+                kept = rig.updates[entry]
                 relock = await rig.run_until("locked", checks.RELOCK_UPDATES)
                 rig.check("relock within 32 updates of standby exit", relock is not None,
                           f"flag {relock - exit} updates after exit" if relock is not None else "no flag")
                 rig.lock_at(relock, "relock")
-                after = rig.trace[exit:]
+                after = rig.updates[exit:]
                 rig.check("tracks from the kept codes", not any(update.acq for update in after)
                           and after[0].band == kept.band and abs(after[0].m - kept.m) <= 1,
                           f"kept M = {kept.m} band {kept.band}, after exit M = {after[0].m} band {after[0].band}")
@@ -308,26 +248,26 @@ async def standby_cases(dut):
         rig = case.rig(dut, "tt", HIGH_RATE, 300 + number, f"standby after lock by the {how}")
         await lock_from_reset(rig)
         await rig.run(20)
-        entry, exit = await rig.standby(24, by_register=by_register)
+        entry, exit = await rig.standby_for(24, by_register=by_register)
         rig.check("gates_off asserted within 4 updates of the request", entry is not None)
         rig.check("gates_off released within 4 updates of the release", exit is not None)
         if entry is None or exit is None:
             rig.finish()
             continue
-        kept = rig.trace[entry]
-        inside = rig.trace[entry:exit]
+        kept = rig.updates[entry]
+        inside = rig.updates[entry:exit]
         rig.check("codes kept in standby", all((update.m, update.s, update.band) == (kept.m, kept.s, kept.band)
                                                for update in inside),
                   f"kept M {kept.m} S {kept.s} band {kept.band}")
         rig.check("gates_off held through standby", all(update.gates_off for update in inside))
-        rig.check("lock flag cleared at exit", not rig.trace[exit].locked)
+        rig.check("lock flag cleared at exit", not rig.updates[exit].locked)
         await rig.run(checks.RELOCK_UPDATES + 8)
-        after = rig.trace[exit:]
+        after = rig.updates[exit:]
         moved = next((update for update in after if update.m != kept.m), None)
         rig.check("tracking resumes from the kept codes", not any(update.acq for update in after)
                   and moved is not None and abs(moved.m - kept.m) == 1 and moved.band == kept.band,
                   f"kept M {kept.m}, first move to {moved.m if moved else None}")
-        relock = checks.rises(rig.trace, "locked", exit)
+        relock = checks.rises(rig.updates, "locked", exit)
         rig.check("lock declared again after exit", relock is not None)
         rig.lock_at(relock, "relock")
         rig.finish()
@@ -335,15 +275,15 @@ async def standby_cases(dut):
     rig = case.rig(dut, "tt", HIGH_RATE, 310, "standby before lock")
     await rig.reset()
     await rig.run(12)
-    rig.check("acquisition running when standby is requested", rig.trace[-1].acq and not rig.trace[-1].locked)
-    entry, exit = await rig.standby(16)
+    rig.check("acquisition running when standby is requested", rig.updates[-1].acq and not rig.updates[-1].locked)
+    entry, exit = await rig.standby_for(16)
     rig.check("gates_off asserted within 4 updates of the request", entry is not None)
     rig.check("gates_off released within 4 updates of the release", exit is not None)
     if entry is not None and exit is not None:
-        inside = rig.trace[entry:exit]
+        inside = rig.updates[entry:exit]
         rig.check("codes kept in standby", len({(update.m, update.s, update.band) for update in inside}) == 1)
-        rig.check("no lock flag at exit", not rig.trace[exit].locked)
-        restarted = checks.first(rig.trace, "acq", exit)
+        rig.check("no lock flag at exit", not rig.updates[exit].locked)
+        restarted = checks.first(rig.updates, "acq", exit)
         rig.check("acquisition restarts after exit", restarted is not None and restarted - exit <= 2,
                   f"acq {restarted - exit if restarted is not None else None} updates after exit")
         position = await rig.run_until("locked", checks.LOCK_UPDATES)
@@ -359,12 +299,12 @@ def decision_run(rig, position, clamp=None):
     outward = int(clamp == checks.MASTER_TOP)
     run = 0
     for index in range(position, 0, -1):
-        before = rig.trace[index - 1]
+        before = rig.updates[index - 1]
         if before.acq or before.gates_off or before.event:
             break
-        if clamp is not None and (before.m != clamp or rig.ups[index] != outward):
+        if clamp is not None and (before.m != clamp or rig.updates[index].up != outward):
             break
-        if clamp is None and rig.ups[index] != rig.ups[position]:
+        if clamp is None and rig.updates[index].up != rig.updates[position].up:
             break
         run += 1
     return run
@@ -376,16 +316,16 @@ async def loss_of_lock_cases(dut):
     rig = case.rig(dut, "tt", LOW_RATE, 400, "loss of lock after a large step")
     await lock_from_reset(rig)
     await rig.run(16)
-    step = len(rig.trace)
+    step = len(rig.updates)
     rig.set_period(1 / 2.8e9)
     await rig.run(checks.LOSS_DECISIONS + 4)
-    position = checks.rises(rig.trace, "acq", step)
+    position = checks.rises(rig.updates, "acq", step)
     rig.check("band search restarts after the step", position is not None)
     if position is not None:
         run = decision_run(rig, position)
         rig.check("restart at the 16th equal decision", run == checks.LOSS_DECISIONS,
                   f"{run} equal decisions up to the restart")
-        rig.check("lock flag cleared at the restart", not rig.trace[position].locked)
+        rig.check("lock flag cleared at the restart", not rig.updates[position].locked)
         relock = await rig.run_until("locked", checks.LOCK_UPDATES)
         rig.check("lock within 128 updates of the restart", relock is not None)
         rig.lock_at(relock, "relock")
@@ -398,7 +338,7 @@ async def loss_of_lock_cases(dut):
     start = max(target - 24, 0)
     await rig.restore(band, start)
     position = await rig.run_until("locked", 64)
-    rig.check("tracks 24 codes without a restart", not any(update.acq for update in rig.trace),
+    rig.check("tracks 24 codes without a restart", not any(update.acq for update in rig.updates),
               f"start {start}, lock code {target}")
     rig.check("locks by tracking within 64 updates", position is not None)
     rig.lock_at(position)
@@ -414,8 +354,8 @@ async def band_three_case(dut):
               f"rule gives band {search_band(rig.blocks, rig.period)}")
     position = await lock_from_reset(rig)
     if position is not None:
-        rig.check("locked in band 3", rig.trace[position].band == 3, f"band {rig.trace[position].band}")
-    rig.check("no cal_fail", not any(update.cal_fail for update in rig.trace))
+        rig.check("locked in band 3", rig.updates[position].band == 3, f"band {rig.updates[position].band}")
+    rig.check("no cal_fail", not any(update.cal_fail for update in rig.updates))
     rig.finish()
     case.save()
 
@@ -434,9 +374,9 @@ async def calibration_failure_cases(dut):
             position = await rig.run_until("cal_fail", checks.LOCK_UPDATES)
             rig.check("cal_fail within 128 updates", position is not None)
             await rig.run(64)
-            rig.check("no lock flag ever", not any(update.locked for update in rig.trace))
+            rig.check("no lock flag ever", not any(update.locked for update in rig.updates))
             if position is not None:
-                rig.check("cal_fail held", all(update.cal_fail for update in rig.trace[position:]))
+                rig.check("cal_fail held", all(update.cal_fail for update in rig.updates[position:]))
             rig.finish()
     case.save()
 
@@ -445,10 +385,10 @@ async def clamp_restart(rig, start, clamp, armed=False):
     """Runs until a band search starts after start and checks the rule that started it. With lock
     declared, the run of equal decisions can reach 16 before the run at the clamp does, and either
     rule restarts the search."""
-    if not rig.trace[-1].acq:
+    if not rig.updates[-1].acq:
         await rig.run_until("acq", 160)
-    position = checks.rises(rig.trace, "acq", start)
-    at_clamp = any(update.m == clamp for update in rig.trace[start:])
+    position = checks.rises(rig.updates, "acq", start)
+    at_clamp = any(update.m == clamp for update in rig.updates[start:])
     rig.check(f"code reaches the clamp at {clamp}", at_clamp)
     rig.check("band search restarts at the clamp", position is not None)
     if position is None:
@@ -478,15 +418,15 @@ async def clamp_cases(dut):
     await rig.restore(0, 126)
     position = await rig.run_until("locked", checks.RELOCK_UPDATES)
     rig.check("locked at the top of band 0 before the step", position is not None)
-    step = len(rig.trace)
+    step = len(rig.updates)
     rig.set_period(period * (1 + STEP))
     position = await clamp_restart(rig, step, checks.MASTER_TOP, armed=True)
     if position is not None:
         relock = await rig.run_until("locked", checks.LOCK_UPDATES)
-        rig.check("lock in a slower band", relock is not None and rig.trace[relock].band > 0,
-                  f"band {rig.trace[relock].band}" if relock is not None else "no flag")
+        rig.check("lock in a slower band", relock is not None and rig.updates[relock].band > 0,
+                  f"band {rig.updates[relock].band}" if relock is not None else "no flag")
         rig.lock_at(relock)
-    rig.check("no cal_fail", not any(update.cal_fail for update in rig.trace[step:]))
+    rig.check("no cal_fail", not any(update.cal_fail for update in rig.updates[step:]))
     rig.finish()
 
     # retained codes in a band too fast for T: the clamp rule, then lock in another band
@@ -498,24 +438,24 @@ async def clamp_cases(dut):
     if position is not None:
         relock = await rig.run_until("locked", checks.LOCK_UPDATES)
         rig.check("lock in a slower band after one band search", relock is not None
-                  and rig.trace[relock].band > 0)
+                  and rig.updates[relock].band > 0)
         rig.lock_at(relock)
 
         # a later drift past the top of the new band: the search before it ended in lock, so this one
         # is a first clamp run again
         if relock is not None:
-            band = rig.trace[relock].band
+            band = rig.updates[relock].band
             top = blocks.master_delay(band, checks.MASTER_TOP) + 3 * rig.steps[band]
-            second = len(rig.trace)
-            while rig.period < top and not rig.trace[-1].acq:
+            second = len(rig.updates)
+            while rig.period < top and not rig.updates[-1].acq:
                 rig.set_period(min(rig.period + 1 * PS, top))
                 await rig.run(4)
             position = await clamp_restart(rig, second, checks.MASTER_TOP, armed=True)
             relock = await rig.run_until("locked", checks.LOCK_UPDATES)
             rig.check("lock in a slower band after the drift", relock is not None
-                      and rig.trace[relock].band > band)
+                      and rig.updates[relock].band > band)
             rig.lock_at(relock, "after the drift")
-    rig.check("no cal_fail", not any(update.cal_fail for update in rig.trace))
+    rig.check("no cal_fail", not any(update.cal_fail for update in rig.updates))
     rig.finish()
 
     # a band search after a clamp run whose band is out of range again before lock: cal_fail
@@ -527,7 +467,7 @@ async def clamp_cases(dut):
     ended = await rig.run_until("acq", checks.LOCK_UPDATES, value=0)
     rig.check("acquisition ends after the first clamp run", ended is not None)
     if ended is not None:
-        band = rig.trace[ended].band
+        band = rig.updates[ended].band
         rig.set_period(blocks.master_delay(band, checks.MASTER_TOP) + 3 * rig.steps[band])
         failed = await rig.run_until("cal_fail", 160)
         rig.check("cal_fail at the second clamp run", failed is not None)
@@ -535,8 +475,8 @@ async def clamp_cases(dut):
             outward = decision_run(rig, failed, checks.MASTER_TOP)
             rig.check("cal_fail at the 16th outward decision", outward == checks.LOSS_DECISIONS,
                       f"{outward} outward decisions up to cal_fail")
-        rig.check("no band search after the second clamp run", not any(update.acq for update in rig.trace[ended:]))
-    rig.check("no lock flag", not any(update.locked for update in rig.trace))
+        rig.check("no band search after the second clamp run", not any(update.acq for update in rig.updates[ended:]))
+    rig.check("no lock flag", not any(update.locked for update in rig.updates))
     rig.finish()
 
     # retained codes at the top of band 3 with T beyond it: the new band search can't succeed
@@ -548,7 +488,7 @@ async def clamp_cases(dut):
     position = await clamp_restart(rig, 1, checks.MASTER_TOP)
     failed = await rig.run_until("cal_fail", checks.LOCK_UPDATES)
     rig.check("cal_fail after the band search", failed is not None)
-    rig.check("no lock flag", not any(update.locked for update in rig.trace))
+    rig.check("no lock flag", not any(update.locked for update in rig.updates))
     rig.finish()
 
     # retained codes at the bottom of band 0 with T below it
@@ -559,7 +499,7 @@ async def clamp_cases(dut):
     position = await clamp_restart(rig, 1, 0)
     failed = await rig.run_until("cal_fail", checks.LOCK_UPDATES)
     rig.check("cal_fail after the band search", failed is not None)
-    rig.check("no lock flag", not any(update.locked for update in rig.trace))
+    rig.check("no lock flag", not any(update.locked for update in rig.updates))
     rig.finish()
     case.save()
 
@@ -569,7 +509,7 @@ async def hysteresis_case(dut):
     case = Case("hysteresis_case")
     rig = case.rig(dut, "tt", HIGH_RATE, 800, "slow drift while locked, tt")
     await lock_from_reset(rig)
-    start = len(rig.trace)
+    start = len(rig.updates)
     base = rig.period
     for sign in (1, -1, 1):
         for _ in range(40):
@@ -577,9 +517,9 @@ async def hysteresis_case(dut):
             await rig.run(3)
     rig.set_period(base)
     await rig.run(24)
-    moves = sum(1 for before, after in zip(rig.trace[start:], rig.trace[start + 1:]) if after.s != before.s)
+    moves = sum(1 for before, after in zip(rig.updates[start:], rig.updates[start + 1:]) if after.s != before.s)
     rig.check("slave code follows the drift", moves >= 4, f"{moves} slave steps")
-    rig.check("lock held through the drift", all(update.locked for update in rig.trace[start:]))
+    rig.check("lock held through the drift", all(update.locked for update in rig.updates[start:]))
     rig.finish()
     case.save()
 
@@ -611,12 +551,12 @@ async def register_cases(dut):
     # read-only registers
     await rig.run_until("locked", checks.LOCK_UPDATES)
     for address in (ADDR_STATUS, ADDR_MCODE, ADDR_SCODE, ADDR_BANDNOW):
-        before = rig.trace[-1]
+        before = rig.updates[-1]
         update = await rig.write(address, 0xFF)
         rig.check(f"write to read-only register {address} changes nothing",
                   abs(update.m - before.m) <= 1 and update.band == before.band and update.locked == before.locked
                   and update.cal_fail == before.cal_fail and not update.gates_off)
-    update = rig.trace[-1]
+    update = rig.updates[-1]
     status = await rig.read(ADDR_STATUS)
     rig.check("STATUS shows the flags", status is not None and status & 1 == update.locked
               and (status >> 1) & 1 == update.cal_fail and (status >> 2) & 1 == update.gates_off,
@@ -641,11 +581,11 @@ async def register_cases(dut):
     await rig.write(ADDR_CTRL, 0x01)
     read = await rig.read(ADDR_CTRL)
     rig.check("restart bit reads 0", read == 0, f"read {read}")
-    start = len(rig.trace)
+    start = len(rig.updates)
     position = await rig.run_until("locked", checks.LOCK_UPDATES)
-    rig.check("restart runs a band search", any(update.acq for update in rig.trace[start:start + 3]))
+    rig.check("restart runs a band search", any(update.acq for update in rig.updates[start:start + 3]))
     rig.check("forced band 2 held through the search and lock",
-              all(update.band == 2 for update in rig.trace[start + 1:]) and position is not None)
+              all(update.band == 2 for update in rig.updates[start + 1:]) and position is not None)
     rig.lock_at(position, "forced band")
     await rig.write(ADDR_BAND, 0x00)
     rig.finish()
@@ -675,12 +615,12 @@ async def random_sequence(rig, generator):
                                  "restore trackable", "step"))
         if kind.startswith("standby"):
             period = stepped_period(rig, generator) if generator.random() < 0.5 else None
-            await rig.standby(generator.randrange(1, 40), by_register=kind.endswith("register"), period=period)
+            await rig.standby_for(generator.randrange(1, 40), by_register=kind.endswith("register"), period=period)
         elif kind == "restart":
             await rig.write(ADDR_CTRL, 0x01)
         elif kind == "restore retained":
-            retained = next((update for update in reversed(rig.trace) if update.locked and not update.gates_off),
-                            rig.trace[-1])
+            retained = next((update for update in reversed(rig.updates) if update.locked and not update.gates_off),
+                            rig.updates[-1])
             await rig.restore(retained.band, retained.m)
         elif kind == "restore trackable":
             await rig.restore(*generator.choice(trackable_codes(rig)))
@@ -688,15 +628,15 @@ async def random_sequence(rig, generator):
             rig.set_period(stepped_period(rig, generator))
         await rig.run(generator.randrange(1, 80))
 
-    last = len(rig.trace)
+    last = len(rig.updates)
     for _ in range(checks.SETTLE_UPDATES):
         update = await rig.update()
         if (update.locked and not update.gates_off) or update.cal_fail:
             break
     await rig.run(16)
     rig.check("ends locked within 256 updates", any(update.locked and not update.gates_off
-                                                   for update in rig.trace[last:last + checks.SETTLE_UPDATES + 1]))
-    rig.check("no cal_fail with WCK inside the range", not any(update.cal_fail for update in rig.trace))
+                                                   for update in rig.updates[last:last + checks.SETTLE_UPDATES + 1]))
+    rig.check("no cal_fail with WCK inside the range", not any(update.cal_fail for update in rig.updates))
 
 
 @cocotb.test()

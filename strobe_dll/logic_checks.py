@@ -31,11 +31,13 @@ class Update:
     locked: int
     cal_fail: int
     master_delay: float
-    strobe_delay: float
+    strobe_rise: float
+    strobe_fall: float
     lock_tolerance: float
     threshold: float = 0.0
     unknown: tuple = ()
     event: str = ""
+    up: int = 0
 
     @property
     def phase_error(self):
@@ -43,7 +45,8 @@ class Update:
 
     @property
     def quarter_error(self):
-        return self.strobe_delay - self.period / 4
+        """Strobe delay less a quarter period, of the edge farther from it."""
+        return max(self.strobe_rise - self.period / 4, self.strobe_fall - self.period / 4, key=abs)
 
 
 @dataclass

@@ -13,8 +13,8 @@ TOLERANCE = checks.LOCK_STEPS * STEP
 
 def update(index, m=100, s=25, locked=0, master=PERIOD, strobe=PERIOD / 4, **fields):
     return Update(index, fields.pop("period", PERIOD), m, s, fields.pop("band", 0), fields.pop("acq", 0),
-                  fields.pop("gates_off", 0), locked, fields.pop("cal_fail", 0), master, strobe, TOLERANCE,
-                  **fields)
+                  fields.pop("gates_off", 0), locked, fields.pop("cal_fail", 0), master, strobe,
+                  fields.pop("fall", strobe), TOLERANCE, **fields)
 
 
 def locked_trace(count=20, **fields):
@@ -46,6 +46,14 @@ def test_a_flag_with_the_strobe_off_its_quarter_is_caught(error):
     found = checks.false_locks(locked_trace(strobe=PERIOD / 4 + error))
     assert found and "Ds - T/4" in found[0][1]
     assert checks.false_locks(locked_trace(strobe=PERIOD / 4 + 0.96 * error)) == []
+
+
+def test_either_strobe_edge_off_its_quarter_is_caught():
+    trace = locked_trace(fall=PERIOD / 4 - 5.2 * PS)
+    found = checks.false_locks(trace)
+    assert found and "Ds - T/4 = -5.20 ps" in found[0][1]
+    trace = locked_trace(strobe=PERIOD / 4 + 4 * PS, fall=PERIOD / 4 - 4.5 * PS)
+    assert trace[0].quarter_error == pytest.approx(-4.5 * PS)
 
 
 def test_the_detector_threshold_moves_the_lock_point():
@@ -143,12 +151,13 @@ def test_a_garbled_results_file_fails(tmp_path, text):
 
 
 def results_xml(tests, failed=0):
-    return (f'<testsuites><testsuite name="all" tests="{tests}" failures="{failed}" errors="0">'
-            '</testsuite></testsuites>')
+    cases = "".join(f'<testcase name="{test}">{"<failure/>" if index < failed else ""}</testcase>'
+                    for index, test in enumerate(tests))
+    return f"<testsuites><testsuite>{cases}</testsuite></testsuites>"
 
 
 def write_run(folder, tests, failed=0, passed=True):
-    (folder / "results.xml").write_text(results_xml(len(tests), failed))
+    (folder / "results.xml").write_text(results_xml(tests, failed))
     with (folder / "checks.jsonl").open("w") as file:
         for test in tests:
             file.write(json.dumps({"test": test, "case": "c", "name": "n", "passed": passed}) + "\n")
