@@ -68,7 +68,7 @@ def tally(folder):
 
 
 def main():
-    unknown = reset_test()
+    print(f"reset_unknown_outputs = {reset_test()}", flush=True)
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()) / "logic_bench"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "checks.jsonl").unlink(missing_ok=True)
@@ -82,7 +82,6 @@ def main():
     if ran.returncode != 0:
         raise spice.SimulationError(f"the cocotb bench exited with code {ran.returncode}, see {folder}/bench.log")
     checks, failures = tally(folder)
-    print(f"reset_unknown_outputs = {unknown}")
     print(f"checks = {checks}")
     print(f"failures = {failures}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")

@@ -179,3 +179,40 @@ def test_a_crashed_or_silent_test_fails_the_run(tmp_path):
     write_run(tmp_path, logic.TESTS[1:])
     with pytest.raises(logic.spice.SimulationError):
         logic.tally(tmp_path)
+
+
+class Recorded:
+    def __init__(self, updates):
+        self.updates = updates
+
+
+def tracking_run(ups, m=100, **fields):
+    """Updates in tracking with the given decisions, and a band search at the last."""
+    updates = [update(index + 1, m=m, up=up) for index, up in enumerate(ups)]
+    for field, value in fields.items():
+        setattr(updates[-1], field, value)
+    return Recorded(updates)
+
+
+def test_the_run_up_to_a_restart_is_counted():
+    from strobe_dll.logic_bench import decision_run
+
+    ups = [0, 1, 0, 1] + [0] * 16
+    assert decision_run(tracking_run(ups, acq=1), len(ups) - 1) == 16
+    assert decision_run(tracking_run(ups[:-1], acq=1), len(ups) - 2) == 15
+    # the run stops at a RESTORE, which clears the last decision
+    recorded = tracking_run([0] * 20, acq=1)
+    recorded.updates[6].event = "restore"
+    assert decision_run(recorded, 19) == 12
+
+
+def test_the_run_at_a_clamp_counts_outward_decisions_there_only():
+    from strobe_dll.logic_bench import decision_run
+
+    recorded = tracking_run([1] * 20, m=checks.MASTER_TOP, acq=1)
+    for position in range(3):
+        recorded.updates[position].m = 125 + position
+    assert decision_run(recorded, 19, checks.MASTER_TOP) == 16
+    assert decision_run(recorded, 19, 0) == 0
+    recorded.updates[10].up = 0
+    assert decision_run(recorded, 19, checks.MASTER_TOP) == 9
