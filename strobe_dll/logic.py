@@ -67,6 +67,17 @@ def tally(folder):
     return len(results), sum(not result.passed for _, result in results)
 
 
+def measure_blocks():
+    """Block data of every band at the run's corner for tests/cases. The model bench stops at the first
+    band that holds the period, and the logic bench needs all four."""
+    from strobe_dll import blocks
+
+    env = spice.Env.from_environment()
+    measured, usage = blocks.measure_blocks(env, (0, 1, 2, 3))
+    blocks.write(measured, env.folder)
+    spice.figures({"bands_measured": float(len(measured.bands)), **usage, "cpu_s": blocks.cpu()})
+
+
 def main():
     print(f"reset_unknown_outputs = {reset_test()}", flush=True)
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()) / "logic_bench"
@@ -90,5 +101,7 @@ def main():
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--simulate"]:
         spice.command(simulate, "logic", sys.argv[2])
+    elif sys.argv[1:2] == ["--blocks"]:
+        spice.command(measure_blocks, "logic_blocks")
     else:
         spice.command(main, "logic")

@@ -1,9 +1,7 @@
-"""Copy the block data of a model bench run into tests/cases for the logic bench.
+"""Copy the block data of a logic_blocks run into tests/cases for the logic bench.
 
+    signoff sim signoff/strobe_dll.toml logic_blocks --corner CORNER --out RUN_FOLDER
     python tests/gen_logic_cases.py RUN_FOLDER
-
-RUN_FOLDER is the --out folder of a `signoff sim ... model` run. The logic bench needs all four bands,
-so the run must be at a rate low enough that no band before band 3 passes the model bench's band test.
 """
 
 import json
@@ -27,7 +25,7 @@ def cells_commit():
 
 def main(run):
     run = Path(run)
-    found = sorted(run.glob("spec/model/*/blocks.json"))
+    found = sorted(run.glob("spec/logic_blocks/*/blocks.json"))
     if len(found) != 1:
         raise SystemExit(f"{run} holds {len(found)} block files, not one")
     corner = found[0].parent.name
@@ -35,11 +33,11 @@ def main(run):
         raise SystemExit(f"{corner} is not a corner of the project")
     blocks = Blocks.load(found[0])
     if blocks.bands != [0, 1, 2, 3]:
-        raise SystemExit(f"{found[0]} holds bands {blocks.bands}; run the model bench at a lower fwck")
+        raise SystemExit(f"{found[0]} holds bands {blocks.bands}, not all four")
     record = json.loads(found[0].read_text())
     record["about"].update({
-        "generated": "by tests/gen_logic_cases.py from the blocks.json of a model bench run",
-        "run": f"signoff sim signoff/strobe_dll.toml model --corner {corner} --at fwck={blocks.about['fwck']:.3g}",
+        "generated": "by tests/gen_logic_cases.py from the blocks.json of a logic_blocks run",
+        "run": f"signoff sim signoff/strobe_dll.toml logic_blocks --corner {corner}",
         "cells_commit": cells_commit(),
     })
     target = ROOT / "tests" / "cases" / f"blocks_{CORNERS[corner]}.json"
