@@ -480,8 +480,7 @@ async def clamp_cases(dut):
     rig.finish()
 
     # retained codes at the top of band 3 with T beyond it: the new band search can't succeed
-    high_step = rig.steps[3]
-    period = blocks.master_delay(3, checks.MASTER_TOP) + 3 * high_step
+    period = blocks.master_delay(3, checks.MASTER_TOP) + 3 * max(blocks.fine_steps(3))
     rig = Rig(dut, blocks, period, 702, "clamp at the top of band 3, tt", case.results)
     await rig.reset()
     await rig.restore(3, 120)
@@ -510,12 +509,10 @@ async def hysteresis_case(dut):
     rig = case.rig(dut, "tt", HIGH_RATE, 800, "slow drift while locked, tt")
     await lock_from_reset(rig)
     start = len(rig.updates)
-    base = rig.period
-    for sign in (1, -1, 1):
+    for sign in (1, -1, -1, 1):
         for _ in range(40):
             rig.set_period(rig.period + sign * 0.5 * PS)
             await rig.run(3)
-    rig.set_period(base)
     await rig.run(24)
     moves = sum(1 for before, after in zip(rig.updates[start:], rig.updates[start + 1:]) if after.s != before.s)
     rig.check("slave code follows the drift", moves >= 4, f"{moves} slave steps")
