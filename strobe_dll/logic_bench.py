@@ -596,15 +596,18 @@ def stepped_period(rig, generator):
 
 
 def trackable_codes(rig):
-    """Every (band, code) whose master delay is within half a period of T, where tracking decides right."""
-    return [(band, code) for band in rig.blocks.bands for code in range(checks.MASTER_TOP + 1)
+    """Codes of the band that the band search takes for T whose master delay is within half a period of
+    T, where tracking decides right."""
+    band = search_band(rig.blocks, rig.period)
+    return [(band, code) for code in range(checks.MASTER_TOP + 1)
             if abs(rig.blocks.master_delay(band, code) - rig.period) < rig.period / 2]
 
 
 async def random_sequence(rig, generator):
-    """Power-state changes at random updates. A RESTORE either loads the codes read back at the last
-    lock, as a PHY retains them, or any code inside the tracking range, because a code with Dm near 2T
-    tracks the second period by design."""
+    """Power-state changes at random updates. A RESTORE loads either the codes read back at the last lock,
+    as a PHY retains them, or a code of the band that the search takes inside the tracking range. A code
+    with Dm near 2T tracks the second period, and a band that the search would not take is outside the
+    quarter-error budget, so neither is restored."""
     await rig.reset()
     await rig.run(generator.randrange(1, 80))
     for _ in range(generator.randrange(2, 7)):
