@@ -69,13 +69,30 @@ def tally(folder):
 
 def measure_blocks():
     """Block data of every band at the run's corner for tests/cases. The model bench stops at the first
-    band that holds the period, and the logic bench needs all four."""
+    band that holds the period and shares one interpolator run among its bands, while the logic bench
+    locks in any band, so each band here gets its own interpolator run."""
     from strobe_dll import blocks
+    from strobe_dll.model import Blocks
 
     env = spice.Env.from_environment()
-    measured, usage = blocks.measure_blocks(env, (0, 1, 2, 3))
-    blocks.write(measured, env.folder)
-    spice.figures({"bands_measured": float(len(measured.bands)), **usage, "cpu_s": blocks.cpu()})
+    tables = {"master": {}, "rise": {}, "fall": {}}
+    checks = {}
+    drain, short = blocks.DRAIN_S, blocks.SHORT_DRAIN_S
+    for band in range(4):
+        run = blocks.measure_lines(env, band, drain, short)
+        interpolator = blocks.measure_interpolator(env, band, env.vdd / 2)
+        built, found = blocks.build_band(band, run, interpolator)
+        for name, table in zip(tables, built):
+            tables[name][band] = table
+        for name, value in found.items():
+            checks[name] = max(value, checks.get(name, 0.0), key=abs)
+        drain = min(blocks.LONGEST_DRAIN_S, 1.15 * built[0][-1] + 30e-12)
+        short = min(blocks.SHORT_DRAIN_S, 1.25 * built[0][0] + 50e-12)
+    threshold, window = blocks.measure_detector(env)
+    about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
+             "interpolator_band": "each band its own"}
+    blocks.write(Blocks(tables["master"], tables["rise"], tables["fall"], threshold, window, about), env.folder)
+    spice.figures({"bands_measured": 4.0, **checks, "cpu_s": blocks.cpu()})
 
 
 def main():
