@@ -634,8 +634,7 @@ async def random_sequence(rig, generator):
         if (update.locked and not update.gates_off) or update.cal_fail:
             break
     await rig.run(16)
-    rig.check("ends locked within 256 updates", any(update.locked and not update.gates_off
-                                                   for update in rig.updates[last:last + checks.SETTLE_UPDATES + 1]))
+    rig.check("ends locked or with cal_fail within 256 updates", checks.settles(rig.updates, last))
     rig.check("no cal_fail with WCK inside the range", not any(update.cal_fail for update in rig.updates))
 
 

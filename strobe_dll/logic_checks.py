@@ -184,16 +184,6 @@ def settles(trace, start, bound=SETTLE_UPDATES):
     return False
 
 
-def equal_decisions(ups):
-    """Length of the run of equal decisions that ends at the last one."""
-    count = 0
-    for up in reversed(ups):
-        if up != ups[-1]:
-            break
-        count += 1
-    return count
-
-
 def summary(found, limit=3):
     """A short text of the first few (index, reason) pairs."""
     if not found:
