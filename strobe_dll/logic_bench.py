@@ -143,7 +143,8 @@ class Rig(harness.Harness):
             return
         update = self.updates[position]
         self.check(f"{name}: strobe on its quarter at the flag", abs(update.quarter_error) <= checks.QUARTER_LIMIT,
-                   f"Ds - T/4 = {update.quarter_error / PS:.2f} ps at update {update.index}")
+                   f"Ds - T/4 = {update.quarter_error / PS:.2f} ps (falling edge {update.fall_error / PS:.2f} ps) "
+                   f"at update {update.index}")
 
     def finish(self, name="trace"):
         """Checks that hold over the whole trace of every case."""

@@ -45,8 +45,13 @@ class Update:
 
     @property
     def quarter_error(self):
-        """Strobe delay less a quarter period, of the edge farther from it."""
-        return max(self.strobe_rise - self.period / 4, self.strobe_fall - self.period / 4, key=abs)
+        """Rising strobe delay less a quarter period, as the quarter-error row takes it. The falling edge
+        also carries the strobe path's duty-cycle distortion, which this design does not correct."""
+        return self.strobe_rise - self.period / 4
+
+    @property
+    def fall_error(self):
+        return self.strobe_fall - self.period / 4
 
 
 @dataclass

@@ -17,8 +17,8 @@ from strobe_dll.model import Blocks  # noqa: E402
 CORNERS = {"tt_0p70v_25c": "tt", "ss_0p665v_110c": "ss", "ff_0p735v_m40c": "ff"}
 
 
-def last_commit(*paths):
-    found = subprocess.run(["git", "log", "-1", "--format=%H", "--", *paths], cwd=ROOT, capture_output=True,
+def last_commit(path):
+    found = subprocess.run(["git", "log", "-1", "--format=%H", "--", path], cwd=ROOT, capture_output=True,
                            text=True, check=True)
     return found.stdout.strip()
 
@@ -39,7 +39,6 @@ def main(run):
         "generated": "by tests/gen_logic_cases.py from the blocks.json of a logic_blocks run",
         "run": f"signoff sim signoff/strobe_dll.toml logic_blocks --corner {corner}",
         "cells_commit": last_commit("cells"),
-        "measurement_commit": last_commit("strobe_dll/blocks.py", "strobe_dll/logic.py"),
     })
     target = ROOT / "tests" / "cases" / f"blocks_{CORNERS[corner]}.json"
     target.write_text(json.dumps(record, indent=1) + "\n")

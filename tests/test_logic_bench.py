@@ -48,12 +48,13 @@ def test_a_flag_with_the_strobe_off_its_quarter_is_caught(error):
     assert checks.false_locks(locked_trace(strobe=PERIOD / 4 + 0.96 * error)) == []
 
 
-def test_either_strobe_edge_off_its_quarter_is_caught():
-    trace = locked_trace(fall=PERIOD / 4 - 5.2 * PS)
-    found = checks.false_locks(trace)
+def test_the_rising_edge_is_judged_and_the_falling_edge_is_not():
+    assert checks.false_locks(locked_trace(fall=PERIOD / 4 - 5.2 * PS)) == []
+    found = checks.false_locks(locked_trace(strobe=PERIOD / 4 - 5.2 * PS, fall=PERIOD / 4))
     assert found and "Ds - T/4 = -5.20 ps" in found[0][1]
     trace = locked_trace(strobe=PERIOD / 4 + 4 * PS, fall=PERIOD / 4 - 4.5 * PS)
-    assert trace[0].quarter_error == pytest.approx(-4.5 * PS)
+    assert trace[0].quarter_error == pytest.approx(4 * PS)
+    assert trace[0].fall_error == pytest.approx(-4.5 * PS)
 
 
 def test_the_detector_threshold_moves_the_lock_point():
