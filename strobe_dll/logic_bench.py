@@ -2,12 +2,11 @@
 
 import os
 import random
-from pathlib import Path
 
 import cocotb
 from cocotb.triggers import Timer
 
-from strobe_dll import harness, logic_checks as checks
+from strobe_dll import harness, logic_checks as checks, spice
 from strobe_dll.logic_checks import Checks, Update
 from strobe_dll.model import Blocks, Outputs
 
@@ -27,12 +26,8 @@ OUTPUTS = ("m_turn", "m_en", "m_w", "band", "s_d", "acq", "gates_off", "locked",
            "s_code", "rdata")
 
 
-def cases_folder():
-    return Path(os.environ.get("LOGIC_BENCH_CASES", Path(__file__).resolve().parent.parent / "tests" / "cases"))
-
-
 def load_blocks(corner):
-    return Blocks.load(cases_folder() / f"blocks_{corner}.json")
+    return Blocks.load(spice.ROOT / "tests" / "cases" / f"blocks_{corner}.json")
 
 
 def slave_code(master):
