@@ -1,14 +1,19 @@
-"""The logic's reset test in Icarus: every output known while reset is held with unknown inputs, and after
-release."""
+"""The logic bench: the reset test in Icarus, then the self-checking cocotb bench around the loop model."""
 
+import os
 import re
+import resource
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 from strobe_dll import spice
 
 BENCH = spice.ROOT / "benches" / "logic" / "tb_reset.sv"
+TESTS = ("lock_from_reset_cases", "relock_cases", "standby_cases", "loss_of_lock_cases", "band_three_case",
+         "calibration_failure_cases", "clamp_cases", "hysteresis_case", "register_cases", "random_sequences")
+TIMEOUT_S = 600
 
 
 def synthesisable_sources():
@@ -22,7 +27,7 @@ def unknown_outputs(log):
     return int(found[0])
 
 
-def main():
+def reset_test():
     with tempfile.TemporaryDirectory() as folder:
         image = Path(folder) / "reset.vvp"
         built = subprocess.run(["iverilog", "-g2012", "-s", "tb_reset", "-o", str(image), str(BENCH),
@@ -32,8 +37,88 @@ def main():
         ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
     if ran.returncode != 0:
         raise spice.SimulationError(f"vvp exit code {ran.returncode}")
-    print(f"reset_unknown_outputs = {unknown_outputs(ran.stdout)}")
+    return unknown_outputs(ran.stdout)
+
+
+def simulate(folder):
+    """Every cocotb test of the bench on dll_ctrl, in folder; run in a child process to time it out."""
+    from strobe_dll import harness
+
+    folder = Path(folder).resolve()
+    harness.simulate("strobe_dll.logic_bench", folder, {"LOGIC_BENCH_RESULTS": folder / "checks.jsonl"})
+
+
+def tally(folder):
+    """Checks and failures of a finished bench run; a test that crashed or wrote nothing fails the run."""
+    from strobe_dll import harness
+    from strobe_dll.logic_checks import load_results
+
+    folder = Path(folder)
+    crashed, ran = harness.test_results(folder / "results.xml")
+    if crashed or not ran:
+        raise spice.SimulationError(f"{crashed} of {ran} cocotb tests stopped with an error")
+    results = load_results(folder / "checks.jsonl")
+    missing = set(TESTS) - {test for test, _ in results}
+    if missing:
+        raise spice.SimulationError(f"no checks from {', '.join(sorted(missing))}")
+    for test, result in results:
+        if not result.passed:
+            print(f"failed: {test}: {result.case}: {result.name}: {result.detail}")
+    return len(results), sum(not result.passed for _, result in results)
+
+
+def measure_blocks():
+    """Block data of every band at the run's corner for tests/cases. The model bench stops at the first
+    band that holds the period and shares one interpolator run among its bands, while the logic bench
+    locks in any band, so each band here gets its own interpolator run."""
+    from strobe_dll import blocks
+    from strobe_dll.model import Blocks
+
+    env = spice.Env.from_environment()
+    tables = {"master": {}, "rise": {}, "fall": {}}
+    checks = {}
+    drain, short = blocks.DRAIN_S, blocks.SHORT_DRAIN_S
+    for band in range(4):
+        run = blocks.measure_lines(env, band, drain, short)
+        interpolator = blocks.measure_interpolator(env, band, env.vdd / 2)
+        built, found = blocks.build_band(band, run, interpolator)
+        for name, table in zip(tables, built):
+            tables[name][band] = table
+        for name, value in found.items():
+            checks[name] = max(value, checks.get(name, 0.0), key=abs)
+        drain = min(blocks.LONGEST_DRAIN_S, 1.15 * built[0][-1] + 30e-12)
+        short = min(blocks.SHORT_DRAIN_S, 1.25 * built[0][0] + 50e-12)
+    threshold, window = blocks.measure_detector(env)
+    about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
+             "interpolator_band": "each band its own"}
+    blocks.write(Blocks(tables["master"], tables["rise"], tables["fall"], threshold, window, about), env.folder)
+    spice.figures({"bands_measured": 4.0, **checks, "cpu_s": blocks.cpu()})
+
+
+def main():
+    print(f"reset_unknown_outputs = {reset_test()}", flush=True)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()) / "logic_bench"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "checks.jsonl").unlink(missing_ok=True)
+    (folder / "results.xml").unlink(missing_ok=True)
+    try:
+        ran = subprocess.run([sys.executable, "-m", "strobe_dll.logic", "--simulate", str(folder)],
+                             capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise spice.SimulationError(f"the cocotb bench ran past {TIMEOUT_S} s") from None
+    (folder / "bench.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise spice.SimulationError(f"the cocotb bench exited with code {ran.returncode}, see {folder}/bench.log")
+    checks, failures = tally(folder)
+    print(f"checks = {checks}")
+    print(f"failures = {failures}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":
-    spice.command(main, "logic")
+    if sys.argv[1:2] == ["--simulate"]:
+        spice.command(simulate, "logic", sys.argv[2])
+    elif sys.argv[1:2] == ["--blocks"]:
+        spice.command(measure_blocks, "logic_blocks")
+    else:
+        spice.command(main, "logic")
