@@ -1,0 +1,346 @@
+"""Bench line_mismatch: the slave's quarter against the master at the lock code, under threshold mismatch."""
+
+import hashlib
+import re
+import resource
+import sys
+from dataclasses import dataclass, field
+from string import Template
+
+import numpy as np
+
+from strobe_dll import codes, line, spice
+from strobe_dll.loop import choose
+
+SIGMA_ONE_FIN = 25e-3
+SEEDS = tuple(range(1, 21))
+NOMINAL_SEED = 0
+TEMPLATE = spice.ROOT / "benches" / "line_mismatch.sp"
+PARENTS = ("master_line.sp", "slave_line.sp")
+MATCHED = ("xmaster", "xfeedback", "xreference", "xslave")
+TERMINALS = {"n": 4, "c": 2, "r": 2}
+PROBES = ["wck", "ref", "fb", "strobe"]
+
+MASTER_CELLS = line.MASTER_CELLS
+SLAVE_CELLS = line.SLAVE_CELLS
+LOW, HIGH = line.LOW, line.HIGH
+BANDS = line.BANDS
+LEAD_S = 60e-12
+EDGE_S = line.EDGE_S
+SHORT_LIMIT_S = 0.35e-9
+LOCK_MARGIN_S = 40e-12
+SETTLE_PERIODS = 1
+TRACKING_EDGE = 1
+
+
+@dataclass
+class Subcircuit:
+    ports: list
+    elements: list = field(default_factory=list)
+
+
+def logical_lines(text):
+    """Lines in lower case with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        stripped = re.split(r"\s\$", raw, maxsplit=1)[0].strip().lower()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation {raw.strip()!r} follows no line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuits(*texts):
+    """Subcircuit definitions by name from netlist texts. A name defined twice must be defined alike."""
+    found = {}
+    for text in texts:
+        name, current = None, None
+        for line_text in logical_lines(text):
+            words = line_text.split()
+            keyword = words[0]
+            if keyword == ".subckt":
+                if current is not None:
+                    raise ValueError(f"subcircuit {words[1:2]} opens inside {name}")
+                if len(words) < 3:
+                    raise ValueError(f"{line_text!r} names no ports")
+                if any("=" in word or word == "params:" for word in words):
+                    raise ValueError(f"subcircuit {words[1]} takes parameters, which are not passed down")
+                name, current = words[1], Subcircuit(words[2:])
+            elif keyword == ".ends":
+                if current is None:
+                    raise ValueError(".ends with no subcircuit open")
+                if name in found and found[name] != current:
+                    raise ValueError(f"subcircuit {name} is defined twice, differently")
+                found[name], name, current = current, None, None
+            elif current is not None:
+                if keyword.startswith("."):
+                    raise ValueError(f"{line_text!r} inside subcircuit {name}")
+                current.elements.append(line_text)
+        if current is not None:
+            raise ValueError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def flatten(library, instance, path=""):
+    """Element lines of one instance with every level expanded. Inner nets and element names carry the
+    instance path as ngspice writes it (n.xmaster.xcell0.nfp1, xmaster.xcell0.out)."""
+    words = instance.lower().split()
+    if len(words) < 3 or words[0][0] != "x":
+        raise ValueError(f"{instance!r} is not a subcircuit instance")
+    name, cell = words[0], words[-1]
+    nodes = ["0" if node == "gnd" else node for node in words[1:-1]]
+    if cell not in library:
+        raise ValueError(f"{name} uses {cell}, which no netlist defines")
+    definition = library[cell]
+    if len(nodes) != len(definition.ports):
+        raise ValueError(f"{name} has {len(nodes)} nodes and {cell} {len(definition.ports)} ports")
+
+    here = path + name
+    nets = dict(zip(definition.ports, nodes))
+
+    def net(node):
+        if node in ("0", "gnd"):
+            return "0"
+        return nets.get(node, f"{here}.{node}")
+
+    lines = []
+    for element in definition.elements:
+        parts = element.split()
+        kind = parts[0][0]
+        if kind == "x":
+            lines += flatten(library, " ".join([parts[0], *map(net, parts[1:-1]), parts[-1]]), here + ".")
+        elif kind in TERMINALS:
+            count = TERMINALS[kind]
+            if len(parts) < count + 2:
+                raise ValueError(f"{element!r} in {cell} is short of nodes or a value")
+            terminals = [net(node) for node in parts[1:1 + count]]
+            lines.append(" ".join([f"{kind}.{here}.{parts[0]}", *terminals, *parts[1 + count:]]))
+        else:
+            raise ValueError(f"{element!r} in {cell} is an element the flattening does not know")
+    return lines
+
+
+def fins(device):
+    found = re.search(r"\bnfin\s*=\s*(\S+)", device)
+    if not found:
+        raise ValueError(f"{device.split()[0]} gives no nfin")
+    try:
+        count = float(found[1])
+    except ValueError:
+        raise ValueError(f"{device.split()[0]} has nfin {found[1]!r}, not a number") from None
+    if count < 1:
+        raise ValueError(f"{device.split()[0]} has {count} fins")
+    return count
+
+
+def offsets(lines, seed, sigma_one_fin=SIGMA_ONE_FIN):
+    """Threshold offset in volts for every transistor, with sigma sigma_one_fin / sqrt(nfin).
+
+    Each device draws from its own stream, keyed by the seed and its name, so a device keeps its value when
+    others are added or removed.
+    """
+    found = {}
+    for device in lines:
+        name = device.split()[0]
+        if name[0] != "n":
+            continue
+        if "delvtrand" in device:
+            raise ValueError(f"{name} already carries a threshold offset")
+        if name in found:
+            raise ValueError(f"{name} appears twice")
+        sigma = sigma_one_fin / np.sqrt(fins(device))
+        key = int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "little")
+        stream = np.random.default_rng([seed, key])
+        found[name] = 0.0 if seed == NOMINAL_SEED else float(sigma * stream.standard_normal())
+    if not found:
+        raise ValueError("no transistor to offset")
+    return found
+
+
+def with_offsets(lines, values):
+    return [f"{device} delvtrand={values[device.split()[0]]:.6e}" if device.split()[0] in values else device
+            for device in lines]
+
+
+def statistics(errors):
+    """Mean, sample sigma and the larger of |mean + 3 sigma| and |mean - 3 sigma|."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise ValueError(f"{errors.size} samples are too few for a sigma")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a sample is NaN or infinite")
+    mean, sigma = float(errors.mean()), float(errors.std(ddof=1))
+    return mean, sigma, max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))
+
+
+def code_sources(master_code, slave_code, vdd):
+    master = codes.steering(master_code, MASTER_CELLS)
+    slave = codes.steering(slave_code, SLAVE_CELLS)
+    levels = {}
+    levels.update({f"mturn{cell}": bit for cell, bit in enumerate(master.turn)})
+    levels.update({f"men{cell}": bit for cell, bit in enumerate(master.enable)})
+    levels.update({f"mw{unit}": bit for unit, bit in enumerate(master.weight)})
+    levels.update({f"sturn{cell}": bit for cell, bit in enumerate(slave.turn)})
+    levels.update({f"sw{unit}": bit for unit, bit in enumerate(slave.weight)})
+    return "\n".join(f"V{name} {name} 0 {level * vdd:.4g}" for name, level in levels.items())
+
+
+def deck(env, band, master_code, slave_code, gate, stop):
+    """The bench deck from its template, with the matched instances still as written."""
+    period = env.period
+    master_nets = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
+                   + [f"mw{unit}" for unit in range(codes.STEPS)])
+    slave_nets = [f"sturn{cell}" for cell in range(SLAVE_CELLS)] + [f"sw{unit}" for unit in range(codes.STEPS)]
+    return Template(TEMPLATE.read_text()).substitute(
+        first=f"{LEAD_S:.6e}", high=f"{period / 2 - EDGE_S:.6e}", period=f"{period:.6e}",
+        gate=spice.pwl(gate, env.vdd, EDGE_S), band0=f"{(band & 1) * env.vdd:.4g}",
+        band1=f"{(band >> 1) * env.vdd:.4g}", codes=code_sources(master_code, slave_code, env.vdd),
+        master_codes=" ".join(master_nets), slave_codes=" ".join(slave_nets), stop=f"{stop:.6e}",
+        control=spice.control(spice.wrdata_line("edges.txt", [f"v({probe})" for probe in PROBES])))
+
+
+def expand(text, library, values):
+    """The deck with every matched instance replaced by its flattened devices and their offsets."""
+    out = []
+    for line_text in text.splitlines():
+        words = line_text.split()
+        if words and words[0].lower() in MATCHED:
+            devices = with_offsets(flatten(library, line_text), values)
+            out += [f"* {line_text}, flattened", *devices]
+        else:
+            out.append(line_text)
+    return "\n".join(out)
+
+
+def matched_devices(library, text):
+    lines = []
+    for line_text in text.splitlines():
+        words = line_text.split()
+        if words and words[0].lower() in MATCHED:
+            lines += flatten(library, line_text)
+    found = [device for device in lines if device[0] == "n"]
+    names = {device.split()[0].split(".")[1] for device in found}
+    if names != set(MATCHED):
+        raise ValueError(f"the deck matches {sorted(names)}, not {sorted(MATCHED)}")
+    return lines
+
+
+def edges(table, launch, period, level, earliest=0.0):
+    """Master delay Dm as the detector sees it (fb less ref) and slave delay Ds of the WCK edge at launch.
+
+    The feedback edge is taken after earliest, so an edge still in the master line from an earlier launch
+    is not paired with this one.
+    """
+    time, wck, stop = table["time"], table["wck"], table["time"][-1]
+    reference = line.launched_delays(time, wck, table["ref"], level, [(launch, 0.0, launch + period / 2)], period)
+    feedback = line.launched_delays(time, wck, table["fb"], level, [(launch, earliest, stop)], period)
+    strobe = line.launched_delays(time, wck, table["strobe"], level, [(launch, 0.0, launch + period / 2)], period)
+    return feedback[0] - reference[0], strobe[0]
+
+
+@dataclass
+class Bench:
+    env: object
+    library: dict
+    runs: int = 0
+    devices: int = 0
+
+    def run(self, name, band, master_code, slave_code, seed, launch, gate, stop, earliest=0.0):
+        text = deck(self.env, band, master_code, slave_code, gate, stop)
+        values = offsets(matched_devices(self.library, text), seed)
+        self.devices = len(values)
+        result = spice.run(self.env, name, expand(text, self.library, values))
+        self.runs += 1
+        table = result.table("edges.txt", PROBES)
+        return edges(table, launch, self.env.period, self.env.vdd / 2, earliest)
+
+    def master(self, band, code, limit):
+        """Nominal master delay of one WCK edge through a line that has settled since power-up."""
+        launch = LEAD_S + SETTLE_PERIODS * self.env.period
+        gate = [(0.0, 0), (launch - 0.3 * self.env.period, 1), (launch + 0.7 * self.env.period, 0)]
+        name = f"band{band}_code{code}"
+        try:
+            return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + limit)[0]
+        except ValueError:
+            if limit >= line.LONGEST_S:
+                raise
+            return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + line.LONGEST_S)[0]
+
+    def lock(self):
+        """Band and lock code as the band search would find them, from the master's nominal delays."""
+        dm0, step = {}, {}
+        limit = line.FIRST_LIMIT_S
+        for band in BANDS:
+            dm0[band] = self.master(band, LOW, SHORT_LIMIT_S)
+            high = self.master(band, HIGH, limit)
+            step[band] = (high - dm0[band]) / HIGH
+            try:
+                return choose(dm0, step, self.env.period), dm0, step
+            except ValueError:
+                if band == BANDS[-1]:
+                    raise
+            limit = min(line.LONGEST_S, 1.1 * high + 25e-12)
+
+    def quarter(self, band, master_code, seed):
+        """Dm, Ds and the quarter error Ds - Dm/4 in tracking, where every WCK edge enters both lines."""
+        period = self.env.period
+        launch = LEAD_S + TRACKING_EDGE * period
+        stop = launch + period + LOCK_MARGIN_S
+        master, slave = self.run(f"seed{seed}", band, master_code, codes.slave_code(master_code), seed, launch,
+                                 [(0.0, 1)], stop, earliest=period / 2)
+        return master, slave, slave - master / 4
+
+
+def load_library(env):
+    texts = [env.netlist.read_text()] + [(spice.CELLS / parent).read_text() for parent in PARENTS]
+    return subcircuits(*texts)
+
+
+def measure(env, seeds=SEEDS):
+    bench = Bench(env, load_library(env))
+    start, dm0, step = bench.lock()
+    band, code = start.band, start.lock_code
+    print(f"line_mismatch: band {band}, lock code {code}, slave code {codes.slave_code(code)}, "
+          f"dm0 {dm0[band] * 1e12:.2f} ps, step {step[band] * 1e12:.3f} ps", file=sys.stderr)
+
+    nominal = bench.quarter(band, code, NOMINAL_SEED)
+    samples = []
+    for seed in seeds:
+        samples.append(bench.quarter(band, code, seed))
+        master, slave, error = samples[-1]
+        print(f"line_mismatch: seed {seed}: Dm {master * 1e12:.2f} ps, Ds {slave * 1e12:.2f} ps, "
+              f"error {error * 1e12:+.3f} ps", file=sys.stderr)
+    masters, slaves, errors = (np.array(column) for column in zip(*samples))
+    mean, sigma, worst = statistics(errors * 1e12)
+    return {
+        "quarter_3sigma_ps": worst,
+        "quarter_mean_ps": mean,
+        "quarter_sigma_ps": sigma,
+        "quarter_nominal_ps": nominal[2] * 1e12,
+        "master_sigma_ps": float(masters.std(ddof=1)) * 1e12,
+        "slave_sigma_ps": float(slaves.std(ddof=1)) * 1e12,
+        "band": float(band),
+        "lock_code": float(code),
+        "slave_code": float(codes.slave_code(code)),
+        "seeds": float(len(samples)),
+        "devices": float(bench.devices),
+        "sigma_one_fin_mv": SIGMA_ONE_FIN * 1e3,
+        "runs": float(bench.runs),
+    }
+
+
+def main():
+    env = spice.Env.from_environment()
+    found = measure(env)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["deck_cpu_s"] = usage.ru_utime + usage.ru_stime
+    spice.figures(found)
+
+
+if __name__ == "__main__":
+    spice.command(main, "line_mismatch")

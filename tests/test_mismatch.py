@@ -1,0 +1,226 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from strobe_dll import mismatch, spice
+
+PS = 1e-12
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+LIBRARY = """
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_slvt nfin=4 $ pull-up
+Nn y a vss vss nmos_slvt
++ nfin=2
+Cw y vss {cwire}
+.ends inv
+* two stages
+.subckt pair in out vdd vss
+X1 in mid vdd vss inv
+X2 mid out vdd vss inv
+Cg mid 0 1f
+.ends
+"""
+
+
+def devices(count, fins):
+    return [f"n.x.d{index} d g s b nmos_slvt nfin={fins}" for index in range(count)]
+
+
+# flattening
+
+def test_flatten_maps_ports_and_names_inner_nets_by_path():
+    lines = mismatch.flatten(mismatch.subcircuits(LIBRARY), "Xtop a b vdd gnd pair")
+    assert lines == [
+        "n.xtop.x1.np xtop.mid a vdd vdd pmos_slvt nfin=4",
+        "n.xtop.x1.nn xtop.mid a 0 0 nmos_slvt nfin=2",
+        "c.xtop.x1.cw xtop.mid 0 {cwire}",
+        "n.xtop.x2.np b xtop.mid vdd vdd pmos_slvt nfin=4",
+        "n.xtop.x2.nn b xtop.mid 0 0 nmos_slvt nfin=2",
+        "c.xtop.x2.cw b 0 {cwire}",
+        "c.xtop.cg xtop.mid 0 1f",
+    ]
+
+
+def test_flatten_of_the_product_deck():
+    env = spice.Env(Path("header.spice"), Path("cells.spice"), Path("."), "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    texts = [(CELLS / f"{name}.sp").read_text() for name in
+             ("dcell0", "dcell", "dcei", "strobe_buf", "ckbuf", "bbpd", "master_line", "slave_line")]
+    library = mismatch.subcircuits(*texts)
+    text = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9)
+    assert "$" not in text
+
+    lines = mismatch.matched_devices(library, text)
+    transistors = [line for line in lines if line.startswith("n.")]
+    names = [line.split()[0] for line in transistors]
+    assert len(names) == len(set(names))
+    assert {name.split(".")[1] for name in names} == set(mismatch.MATCHED)
+    assert sum(name.startswith("n.xfeedback.") for name in names) == 4
+
+    values = mismatch.offsets(lines, 3)
+    expanded = mismatch.expand(text, library, values)
+    offset = [line for line in expanded.splitlines() if "delvtrand=" in line]
+    assert len(offset) == len(transistors)
+    assert "Xdetector ref fb" in expanded and "Xregister strobe" in expanded
+    assert not any(line.lower().startswith(("xmaster", "xslave", "xfeedback", "xreference"))
+                   for line in expanded.splitlines())
+
+
+@pytest.mark.parametrize("text, reason", [
+    (".subckt inv a y\nNp y a vdd vdd pmos_slvt nfin=1\n", "no .ends"),
+    (".subckt inv a y w=1\nNp y a vdd vdd pmos_slvt nfin=1\n.ends\n", "parameters"),
+    (".subckt inv a y\nEa y 0 a 0 2\n.ends\n", "does not know"),
+    (".subckt inv a y\nNp y a vdd\n.ends\n", "short"),
+    (".subckt inv a y\n.include x.sp\n.ends\n", "inside"),
+    (".ends\n", "no subcircuit open"),
+    ("+ nfin=2\n", "follows no line"),
+])
+def test_garbled_netlists_fail(text, reason):
+    with pytest.raises(ValueError, match=reason):
+        mismatch.flatten(mismatch.subcircuits(text), "X1 in out inv")
+
+
+def test_unknown_cell_and_wrong_node_count_fail():
+    library = mismatch.subcircuits(LIBRARY)
+    with pytest.raises(ValueError, match="no netlist defines"):
+        mismatch.flatten(library, "X1 a b vdd 0 nand")
+    with pytest.raises(ValueError, match="ports"):
+        mismatch.flatten(library, "X1 a b vdd pair")
+
+
+def test_a_cell_defined_twice_differently_fails():
+    other = LIBRARY.replace("nfin=4", "nfin=6")
+    assert mismatch.subcircuits(LIBRARY, LIBRARY)
+    with pytest.raises(ValueError, match="twice"):
+        mismatch.subcircuits(LIBRARY, other)
+
+
+# threshold offsets
+
+def test_each_device_gets_its_own_value():
+    values = mismatch.offsets(devices(50, 4), 1)
+    assert len(set(values.values())) == 50
+
+
+def test_sigma_scales_with_one_over_root_fins():
+    one = np.array(list(mismatch.offsets(devices(4000, 1), 5).values()))
+    four = np.array(list(mismatch.offsets(devices(4000, 4), 5).values()))
+    assert one.std() == pytest.approx(25e-3, rel=0.05)
+    assert four.std() == pytest.approx(12.5e-3, rel=0.05)
+    assert abs(one.mean()) < 2e-3
+
+
+def test_a_fixed_seed_repeats_and_another_differs():
+    lines = devices(20, 2)
+    first = mismatch.offsets(lines, 7)
+    assert mismatch.offsets(lines, 7) == first
+    other = mismatch.offsets(lines, 8)
+    assert all(other[name] != first[name] for name in first)
+
+
+def test_a_device_keeps_its_value_when_others_are_added():
+    few = mismatch.offsets(devices(5, 4), 2)
+    many = mismatch.offsets(devices(9, 4), 2)
+    assert all(many[name] == value for name, value in few.items())
+
+
+def test_the_nominal_seed_has_no_offset():
+    assert set(mismatch.offsets(devices(10, 4), mismatch.NOMINAL_SEED).values()) == {0.0}
+
+
+def test_offsets_reach_transistors_only():
+    lines = mismatch.flatten(mismatch.subcircuits(LIBRARY), "Xtop a b vdd 0 pair")
+    values = mismatch.offsets(lines, 1)
+    assert len(values) == 4
+    written = mismatch.with_offsets(lines, values)
+    assert all(("delvtrand=" in line) == line.startswith("n.") for line in written)
+    assert float(written[0].split("delvtrand=")[1]) == pytest.approx(values["n.xtop.x1.np"], rel=1e-6)
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("n.x.d0 d g s b nmos_slvt", "no nfin"),
+    ("n.x.d0 d g s b nmos_slvt nfin={fins}", "not a number"),
+    ("n.x.d0 d g s b nmos_slvt nfin=0", "fins"),
+    ("n.x.d0 d g s b nmos_slvt nfin=2 delvtrand=0.01", "already"),
+])
+def test_bad_devices_fail(line, reason):
+    with pytest.raises(ValueError, match=reason):
+        mismatch.offsets([line], 1)
+
+
+def test_no_transistor_fails():
+    with pytest.raises(ValueError):
+        mismatch.offsets(["c.x.c1 a 0 1f"], 1)
+
+
+# statistic
+
+def test_statistics_known_answer():
+    mean, sigma, worst = mismatch.statistics([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert mean == pytest.approx(3.0)
+    assert sigma == pytest.approx(np.sqrt(2.5))
+    assert worst == pytest.approx(3.0 + 3 * np.sqrt(2.5))
+
+
+@pytest.mark.parametrize("samples", [[-3.0, 1.0], [1.0, -3.0]])
+def test_statistics_takes_the_worse_sign(samples):
+    # mean -1, sigma 2 sqrt 2: |-1 - 6 sqrt 2| beats |-1 + 6 sqrt 2|
+    assert mismatch.statistics(samples)[2] == pytest.approx(1 + 6 * np.sqrt(2))
+    flipped = [-value for value in samples]
+    assert mismatch.statistics(flipped)[2] == pytest.approx(1 + 6 * np.sqrt(2))
+
+
+@pytest.mark.parametrize("samples", [[], [1.0], [1.0, float("nan")], [[1.0, 2.0], [3.0, 4.0]]])
+def test_statistics_of_bad_samples_fail(samples):
+    with pytest.raises(ValueError):
+        mismatch.statistics(samples)
+
+
+# edges
+
+def square(time, rises, width=100 * PS):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + width)] = 1.0
+    return wave
+
+
+def table(fb_rises, strobe_rises, period=300 * PS):
+    time = np.arange(0, 1000) * PS
+    launches = 100 * PS + np.arange(3) * period
+    return {
+        "time": time,
+        "wck": square(time, launches + 0.5 * PS, period / 2),
+        "ref": square(time, launches + 10.5 * PS),
+        "fb": square(time, fb_rises),
+        "strobe": square(time, strobe_rises),
+    }
+
+
+def test_edges_known_answer():
+    master, slave = mismatch.edges(table([412.5 * PS], [180.5 * PS]), 100 * PS, 300 * PS, 0.5)
+    assert master / PS == pytest.approx(302.0, abs=0.01)
+    assert slave / PS == pytest.approx(80.0, abs=0.01)
+
+
+def test_edges_of_a_later_launch_skip_the_edge_still_in_the_line():
+    # launch 1 at 400 ps: the feedback edge of launch 0 lands just after it and is not paired with it
+    found = table([412.5 * PS, 705.5 * PS], [180.5 * PS, 478.5 * PS])
+    master, slave = mismatch.edges(found, 400 * PS, 300 * PS, 0.5, earliest=150 * PS)
+    assert master / PS == pytest.approx(295.0, abs=0.01)
+    assert slave / PS == pytest.approx(78.0, abs=0.01)
+    with pytest.raises(ValueError):
+        mismatch.edges(found, 400 * PS, 300 * PS, 0.5)
+
+
+def test_a_missing_feedback_edge_fails():
+    found = table([412.5 * PS], [180.5 * PS])
+    found["fb"] = np.zeros_like(found["time"])
+    with pytest.raises(ValueError):
+        mismatch.edges(found, 100 * PS, 300 * PS, 0.5)
+
+
+def test_a_missing_edge_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "edges.txt", mismatch.PROBES)
