@@ -25,10 +25,10 @@ MASTER_CELLS = line.MASTER_CELLS
 SLAVE_CELLS = line.SLAVE_CELLS
 LOW, HIGH = line.LOW, line.HIGH
 BANDS = line.BANDS
-LEAD_S = 60e-12
+LEAD_S = 50e-12
 EDGE_S = line.EDGE_S
-SHORT_LIMIT_S = 0.35e-9
-LOCK_MARGIN_S = 40e-12
+SHORT_LIMIT_S = 0.33e-9
+LOCK_MARGIN_S = 25e-12
 SETTLE_PERIODS = 1
 TRACKING_EDGE = 1
 
@@ -274,9 +274,11 @@ class Bench:
     def lock(self):
         """Band and lock code as the band search would find them, from the master's nominal delays."""
         dm0, step = {}, {}
-        limit = line.FIRST_LIMIT_S
+        limit = None
         for band in BANDS:
             dm0[band] = self.master(band, LOW, SHORT_LIMIT_S)
+            # code 128 in band 0 came near 2.5 times code 0 at every corner, so the run stops at three times
+            limit = limit or min(line.FIRST_LIMIT_S, 3 * dm0[band] + 25e-12)
             high = self.master(band, HIGH, limit)
             step[band] = (high - dm0[band]) / HIGH
             try:
