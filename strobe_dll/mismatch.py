@@ -31,6 +31,7 @@ SHORT_LIMIT_S = 0.33e-9
 LOCK_MARGIN_S = 25e-12
 SETTLE_PERIODS = 1
 TRACKING_EDGE = 1
+MIN_SPREAD_PS = 0.1
 
 
 @dataclass
@@ -303,6 +304,29 @@ def load_library(env):
     return subcircuits(*texts)
 
 
+def summary(nominal, samples):
+    """Figures in ps from the nominal run and each seed's Dm, Ds and quarter error in seconds.
+
+    A model that ignored delvtrand would give every seed the nominal delays and a figure of the mean alone,
+    so a master delay that does not spread over the seeds fails.
+    """
+    if len(samples) < 2:
+        raise ValueError(f"{len(samples)} seeds are too few for a sigma")
+    masters, slaves, errors = (np.array(column, dtype=float) * 1e12 for column in zip(*samples))
+    mean, sigma, worst = statistics(errors)
+    if masters.std(ddof=1) < MIN_SPREAD_PS:
+        raise ValueError(f"the master delay spreads by {masters.std(ddof=1):.3g} ps over the seeds")
+    return {
+        "quarter_3sigma_ps": worst,
+        "quarter_mean_ps": mean,
+        "quarter_sigma_ps": sigma,
+        "quarter_nominal_ps": nominal[2] * 1e12,
+        "master_sigma_ps": float(masters.std(ddof=1)),
+        "slave_sigma_ps": float(slaves.std(ddof=1)),
+        "seeds": float(len(samples)),
+    }
+
+
 def measure(env, seeds=SEEDS):
     bench = Bench(env, load_library(env))
     start, dm0, step = bench.lock()
@@ -317,23 +341,11 @@ def measure(env, seeds=SEEDS):
         master, slave, error = samples[-1]
         print(f"line_mismatch: seed {seed}: Dm {master * 1e12:.2f} ps, Ds {slave * 1e12:.2f} ps, "
               f"error {error * 1e12:+.3f} ps", file=sys.stderr)
-    masters, slaves, errors = (np.array(column) for column in zip(*samples))
-    mean, sigma, worst = statistics(errors * 1e12)
-    return {
-        "quarter_3sigma_ps": worst,
-        "quarter_mean_ps": mean,
-        "quarter_sigma_ps": sigma,
-        "quarter_nominal_ps": nominal[2] * 1e12,
-        "master_sigma_ps": float(masters.std(ddof=1)) * 1e12,
-        "slave_sigma_ps": float(slaves.std(ddof=1)) * 1e12,
-        "band": float(band),
-        "lock_code": float(code),
-        "slave_code": float(codes.slave_code(code)),
-        "seeds": float(len(samples)),
-        "devices": float(bench.devices),
-        "sigma_one_fin_mv": SIGMA_ONE_FIN * 1e3,
-        "runs": float(bench.runs),
-    }
+
+    found = summary(nominal, samples)
+    found.update(band=float(band), lock_code=float(code), slave_code=float(codes.slave_code(code)),
+                 devices=float(bench.devices), sigma_one_fin_mv=SIGMA_ONE_FIN * 1e3, runs=float(bench.runs))
+    return found
 
 
 def main():

@@ -177,6 +177,27 @@ def test_statistics_of_bad_samples_fail(samples):
         mismatch.statistics(samples)
 
 
+def test_summary_known_answer():
+    samples = [(312e-12 + index * 1e-12, 78e-12, (index - 2) * 1e-12) for index in range(5)]
+    found = mismatch.summary((312e-12, 77e-12, -1.5e-12), samples)
+    assert found["quarter_mean_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert found["quarter_3sigma_ps"] == pytest.approx(3 * np.sqrt(2.5))
+    assert found["quarter_nominal_ps"] == pytest.approx(-1.5)
+    assert found["master_sigma_ps"] == pytest.approx(np.sqrt(2.5))
+    assert found["seeds"] == 5
+
+
+def test_seeds_that_do_not_move_the_master_fail():
+    samples = [(312e-12, 78e-12, index * 1e-12) for index in range(5)]
+    with pytest.raises(ValueError, match="spreads"):
+        mismatch.summary((312e-12, 78e-12, 0.0), samples)
+
+
+def test_a_single_seed_fails():
+    with pytest.raises(ValueError):
+        mismatch.summary((312e-12, 78e-12, 0.0), [(312e-12, 78e-12, 0.0)])
+
+
 # edges
 
 def square(time, rises, width=100 * PS):
