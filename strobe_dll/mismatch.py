@@ -278,7 +278,7 @@ class Bench:
         limit = None
         for band in BANDS:
             dm0[band] = self.master(band, LOW, SHORT_LIMIT_S)
-            # code 128 in band 0 came near 2.5 times code 0 at every corner, so the run stops at three times
+            # code 128 in band 0 stays under three times code 0 at every corner, so the run stops there
             limit = limit or min(line.FIRST_LIMIT_S, 3 * dm0[band] + 25e-12)
             high = self.master(band, HIGH, limit)
             step[band] = (high - dm0[band]) / HIGH
