@@ -11,8 +11,9 @@ Vband1 b1 0 $band1
 $codes
 
 * master path and detector
-* The detector's retiming clock is held low. Its flop loads neither input, and clocking it cost a third
-* of the run time.
+* The bench flattens Xmaster, Xfeedback, Xreference and Xslave and gives each of their transistors its own
+* threshold offset. The detector's retiming clock is held low. That moved Dm by less than 0.01 ps at tt,
+* and clocking it cost a third of the run time.
 Xmaster wck gate vss $master_codes b0 b1 out vdd vss master_line
 Xfeedback out fb vdd vss ckbuf
 Xreference wck ref vdd vss ckbuf
