@@ -1,6 +1,6 @@
 Vdd vdd 0 PWL(0 0 40p {vdd})
 Vss vss 0 0
-Vwck wck_src 0 PULSE(0 {vdd} $first 18p 18p $high $period)
+Vwck wck_src 0 PULSE($start $end $first 18p 18p $width $period)
 Rwck wck_src wck {200*rscale}
 Vgate gate_src 0 $gate
 Rgate gate_src gate {200*rscale}

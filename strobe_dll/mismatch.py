@@ -30,7 +30,6 @@ EDGE_S = line.EDGE_S
 SHORT_LIMIT_S = 0.33e-9
 LOCK_MARGIN_S = 25e-12
 SETTLE_PERIODS = 1
-TRACKING_EDGE = 1
 MIN_SPREAD_PS = 0.1
 
 
@@ -191,14 +190,16 @@ def code_sources(master_code, slave_code, vdd):
     return "\n".join(f"V{name} {name} 0 {level * vdd:.4g}" for name, level in levels.items())
 
 
-def deck(env, band, master_code, slave_code, gate, stop):
-    """The bench deck from its template, with the matched instances still as written."""
+def deck(env, band, master_code, slave_code, gate, stop, falling_first=False):
+    """The bench deck from its template, with the matched instances still as written. WCK starts low and
+    rises at LEAD_S, or with falling_first starts high and falls there."""
     period = env.period
     master_nets = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
                    + [f"mw{unit}" for unit in range(codes.STEPS)])
     slave_nets = [f"sturn{cell}" for cell in range(SLAVE_CELLS)] + [f"sw{unit}" for unit in range(codes.STEPS)]
     return Template(TEMPLATE.read_text()).substitute(
-        first=f"{LEAD_S:.6e}", high=f"{period / 2 - EDGE_S:.6e}", period=f"{period:.6e}",
+        start="{vdd}" if falling_first else "0", end="0" if falling_first else "{vdd}", first=f"{LEAD_S:.6e}",
+        width=f"{period / 2 - EDGE_S:.6e}", period=f"{period:.6e}",
         gate=spice.pwl(gate, env.vdd, EDGE_S), band0=f"{(band & 1) * env.vdd:.4g}",
         band1=f"{(band >> 1) * env.vdd:.4g}", codes=code_sources(master_code, slave_code, env.vdd),
         master_codes=" ".join(master_nets), slave_codes=" ".join(slave_nets), stop=f"{stop:.6e}",
@@ -251,8 +252,8 @@ class Bench:
     runs: int = 0
     devices: int = 0
 
-    def run(self, name, band, master_code, slave_code, seed, launch, gate, stop, earliest=0.0):
-        text = deck(self.env, band, master_code, slave_code, gate, stop)
+    def run(self, name, band, master_code, slave_code, seed, launch, gate, stop, earliest=0.0, falling_first=False):
+        text = deck(self.env, band, master_code, slave_code, gate, stop, falling_first)
         values = offsets(matched_devices(self.library, text), seed)
         self.devices = len(values)
         result = spice.run(self.env, name, expand(text, self.library, values))
@@ -287,15 +288,20 @@ class Bench:
             except ValueError:
                 if band == BANDS[-1]:
                     raise
-            limit = min(line.LONGEST_S, 1.1 * high + 25e-12)
+            limit = min(line.LONGEST_S, 1.35 * high + 25e-12)
 
     def quarter(self, band, master_code, seed):
-        """Dm, Ds and the quarter error Ds - Dm/4 in tracking, where every WCK edge enters both lines."""
+        """Dm, Ds and the quarter error Ds - Dm/4 in tracking, where every WCK edge enters both lines.
+
+        WCK starts high, so the measured rising edge follows a falling edge by half a period as in tracking,
+        and the lines have settled from power-up by then. The master's power-up edge reaches fb before
+        three quarters of a period after the launch, where the window for the measured edge opens.
+        """
         period = self.env.period
-        launch = LEAD_S + TRACKING_EDGE * period
+        launch = LEAD_S + period / 2
         stop = launch + period + LOCK_MARGIN_S
         master, slave = self.run(f"seed{seed}", band, master_code, codes.slave_code(master_code), seed, launch,
-                                 [(0.0, 1)], stop, earliest=period / 2)
+                                 [(0.0, 1)], stop, earliest=0.75 * period, falling_first=True)
         return master, slave, slave - master / 4
 
 

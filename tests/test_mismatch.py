@@ -50,6 +50,8 @@ def test_flatten_of_the_product_deck():
     library = mismatch.subcircuits(*texts)
     text = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9)
     assert "$" not in text
+    assert "PULSE(0 {vdd} 5.000000e-11" in text
+    assert "PULSE({vdd} 0 5.000000e-11" in mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, falling_first=True)
 
     lines = mismatch.matched_devices(library, text)
     transistors = [line for line in lines if line.startswith("n.")]
