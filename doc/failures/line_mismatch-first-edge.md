@@ -10,6 +10,11 @@ first edge was 2.4 ps short at the master (code 49) and 1.2 ps short at the slav
 edge was within 0.03 ps of the fourth at tt and within 0.01 ps at ss (code 9).
 
 The nominal runs that choose the lock code now keep the entry gates closed for one period before the
-measured edge. The mismatch runs let every edge in and measure the second one. The settled master delay
-at code 0 in band 0 at tt is 201.5 ps (fb less ref), where the first edge gave 198.1 ps. The lock code
-from the settled figures is 48, one below the code that the line bench's figures give.
+measured edge. The settled master delay at code 0 in band 0 at tt is 201.5 ps (fb less ref), where the
+first edge gave 198.1 ps, and the lock code from the settled figures is 48, one below the code that the
+line bench's figures give.
+
+The seed runs start WCK high, so the measured rising edge follows a falling edge by half a period as in
+tracking. On the repaired lines it agreed with the second edge of a train within 0.02 ps (Dm) and
+0.03 ps (Ds) at tt and ff, and within 0.18 ps (Dm) and 0.01 ps (Ds) at ss, which moves the quarter error
+by at most 0.05 ps.
