@@ -9,7 +9,9 @@ BANDS = (0, 1, 2, 3)
 LOW, HIGH = 0, codes.top_code(MASTER_CELLS)
 SLAVE_HIGH = codes.top_code(SLAVE_CELLS)
 EDGE_S = 18e-12
-LEAD_S = 100e-12
+# The first launch waits for the power-up wave to leave the line. At 100 ps after the supply ramp the
+# code-0 delays read 3.8 ps short on the master and 1.4 ps on the slave (tt).
+LEAD_S = 300e-12
 SECOND_LAUNCH = 3
 FIRST_LIMIT_S = 0.75e-9
 LONGEST_S = 1.1e-9
