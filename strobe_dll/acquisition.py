@@ -1,0 +1,289 @@
+"""Acquisition decisions on transistors: the divider launches one WCK edge an update into the master path and
+the detector samples it one period later."""
+
+import resource
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from strobe_dll import codes, line, measure, spice
+
+MASTER_CELLS = 17
+TOP = codes.top_code(MASTER_CELLS)
+CYCLES = 8
+EDGE_S = 18e-12
+RESET_CYCLES = 1
+CHANGE_CYCLE = 6.25
+SPAN = 8
+GUARD = 0.75
+SPAN_GUARD_S = 50e-12
+LONG_TARGET = 2.0
+SETTLED = 0.1
+STILL_CYCLES = 1
+MAX_STEP_S = 2e-12
+BENCHES = spice.ROOT / "benches"
+PROBES = ["wck", "ref", "fb", "up", "uclk"]
+
+
+@dataclass(frozen=True)
+class Launch:
+    band: int
+    code: int
+
+
+@dataclass(frozen=True)
+class Decision:
+    launch: float
+    skew: float
+    up: int
+    settled: int
+
+
+def update_start(period, update):
+    """Midpoint of the WCK source's rising edge that starts an update; update 0 follows reset release."""
+    return period / 4 + EDGE_S / 2 + (RESET_CYCLES + CYCLES * update) * period
+
+
+def crossing(low, high, delay_low, delay_high, target):
+    """Code at which a delay reaches a target, interpolated between two codes."""
+    if not delay_high > delay_low:
+        raise ValueError(f"the delay does not lengthen from code {low} to code {high}")
+    return low + (target - delay_low) / (delay_high - delay_low) * (high - low)
+
+
+def long_launch(dm0, dm_top, period):
+    """A launch near two periods in band 0 if band 0 reaches that far, else at the top code of band 3."""
+    if dm_top >= LONG_TARGET * period:
+        return Launch(0, int(round(crossing(0, TOP, dm0, dm_top, LONG_TARGET * period))))
+    return Launch(3, TOP)
+
+
+def plan(centre, last):
+    """Launches in band 0 at the two nearest codes on each side of the period that clear its estimate by
+    GUARD, ordered so that the expected decisions alternate, then the long launch."""
+    short = int(np.floor(centre - GUARD))
+    long = int(np.ceil(centre + GUARD))
+    near = [short - 1, long + 1, short, long]
+    if min(near) < 0 or max(near) > TOP:
+        raise ValueError(f"band 0 reaches the period at code {centre:.1f}, too near the end of the line")
+    return [Launch(0, code) for code in near] + [last]
+
+
+def quiet_starts(period, count):
+    """Times from which the line must be still before each launch, which are also the code changes."""
+    return [update_start(period, update - 1) + CHANGE_CYCLE * period for update in range(1, count + 1)]
+
+
+def vectors(env, launches, max_step):
+    """Code and band sources for launches in updates 1, 2 and on, the transient and the probes.
+
+    The enables of the longest code are held from the start, since turning a cell on at an idle line sends an
+    edge down the forward chain that comes back out like a launch. Turn, weight and band bits change in the
+    quiet end of the update before their launch.
+    """
+    period = env.period
+    times = [0.0, *quiet_starts(period, len(launches))[1:]]
+
+    bits = {f"b{bit}": [(time, (launch.band >> bit) & 1) for time, launch in zip(times, launches)]
+            for bit in range(2)}
+    enable = codes.steering(max(launch.code for launch in launches), MASTER_CELLS).enable
+    steering = [codes.steering(launch.code, MASTER_CELLS) for launch in launches]
+    for cell in range(MASTER_CELLS):
+        bits[f"mturn{cell}"] = [(time, steer.turn[cell]) for time, steer in zip(times, steering)]
+        bits[f"men{cell}"] = [(0.0, enable[cell])]
+    for unit in range(codes.STEPS):
+        bits[f"mw{unit}"] = [(time, steer.weight[unit]) for time, steer in zip(times, steering)]
+
+    stop = update_start(period, len(launches) + 1) + period / 2
+    lines = ["", wck_source(period, period / 4), "", "* master codes and band"]
+    lines += [f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}" for name, points in bits.items()]
+    lines += ["", f".tran 1p {stop:.6e} 0 {max_step:.3e} uic",
+              spice.control(spice.wrdata_line("acquisition.txt", [f"v({name})" for name in PROBES]))]
+    return "\n".join(lines)
+
+
+def wck_source(period, delay):
+    return (f"Vwck wck_source 0 PULSE(0 {{vdd}} {delay:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} "
+            f"{period:.6e})")
+
+
+def deck(part, body):
+    return (BENCHES / "acquisition.sp").read_text() + (BENCHES / part).read_text() + body
+
+
+def simulate(env, launches, max_step=MAX_STEP_S):
+    body = deck("acquisition_divider.sp", vectors(env, launches, max_step))
+    run = spice.run(env, "acquisition", body, includes=("master_line.sp",))
+    table = run.table("acquisition.txt", [f"v({probe})" for probe in PROBES])
+    return {key.removeprefix("v(").removesuffix(")"): values for key, values in table.items()}
+
+
+def rises(table, name, vdd):
+    return measure.crossings(table["time"], table[name], vdd / 2, "rise")
+
+
+def level(table, name, when, vdd):
+    """Logic level of a probe at a time; a level between the rails fails."""
+    value = np.interp(when, table["time"], table[name])
+    if SETTLED * vdd < value < (1 - SETTLED) * vdd:
+        raise ValueError(f"{name} is {value:.3f} V at {when * 1e12:.1f} ps, between the rails")
+    return int(value > vdd / 2)
+
+
+def decisions(table, vdd, quiet, release, period):
+    """Each launched edge paired with its arrival at fb, the reference edge one period later and up at the
+    next update.
+
+    Update 0 starts at the first uclk rise after reset release and the launches are in updates 1 and on. The
+    launch is the first WCK rising edge after uclk rises, which starts cycle 1. Its arrival is the only fb
+    rising edge from the launch to the next quiet start. fb must be low and still for STILL_CYCLES before the
+    launch, and the edges that a code change sends out earlier in the quiet stretch are counted.
+    """
+    wck, ref, fb, uclk = (rises(table, name, vdd) for name in ("wck", "ref", "fb", "uclk"))
+    fb_edges = np.sort(np.concatenate([fb, measure.crossings(table["time"], table["fb"], vdd / 2, "fall")]))
+    uclk = uclk[uclk > release]
+    count = len(quiet)
+    if uclk.size < count + 2:
+        raise ValueError(f"uclk rose {uclk.size} times after reset, {count + 2} needed")
+
+    found = []
+    for index in range(count):
+        update = index + 1
+        after = wck[wck > uclk[update]]
+        if after.size < 2:
+            raise ValueError(f"no launch in update {update}")
+        launch, sample = after[0], after[1]
+        still = launch - STILL_CYCLES * period
+        if np.any((fb_edges > still) & (fb_edges < launch)) or level(table, "fb", launch, vdd):
+            raise ValueError(f"fb moved in the cycle before the launch of update {update}")
+        settled = int(np.sum((fb_edges > quiet[index]) & (fb_edges <= still)))
+
+        close = quiet[index + 1] if index + 1 < count else uclk[update + 1]
+        arrivals = fb[(fb > launch) & (fb < close)]
+        if arrivals.size != 1:
+            raise ValueError(f"{arrivals.size} fb rising edges follow the launch of update {update}")
+        reference = ref[ref > sample]
+        if reference.size == 0:
+            raise ValueError(f"no reference edge after the launch of update {update}")
+        up = level(table, "up", uclk[update + 1], vdd)
+        found.append(Decision(launch, arrivals[0] - reference[0], up, settled))
+    return found
+
+
+def local_step(codes, skews):
+    """Fine step in the run, as the slope of arrival against code."""
+    codes, skews = np.asarray(codes, dtype=float), np.asarray(skews, dtype=float)
+    if codes.size != skews.size or np.unique(codes).size < 2:
+        raise ValueError(f"{codes.size} codes against {skews.size} skews, two different codes needed")
+    step = np.polyfit(codes, skews, 1)[0]
+    if not step > 0:
+        raise ValueError(f"the delay does not lengthen with the code ({step * 1e12:.2f} ps a code)")
+    return step
+
+
+def judge(skews, ups, step):
+    """Correctness of every decision more than half a step from the period, and the nearest judged skew on
+    each side of it."""
+    skews = np.asarray(skews, dtype=float)
+    ups = np.asarray(ups)
+    if skews.size == 0 or skews.size != ups.size or not np.all(np.isfinite(skews)):
+        raise ValueError(f"{skews.size} skews against {ups.size} decisions")
+    if not np.all(np.isin(ups, (0, 1))):
+        raise ValueError("a decision is neither 0 nor 1")
+    if not step > 0:
+        raise ValueError(f"fine step {step} is not positive")
+    judged = np.abs(skews) > step / 2
+    short = skews[judged & (skews < 0)]
+    long = skews[judged & (skews > 0)]
+    if short.size == 0 or long.size == 0:
+        raise ValueError("the judged launches do not lie on both sides of the period")
+    correct = np.all(ups[judged] == (skews[judged] <= 0))
+    return {"correct": int(correct), "judged": int(judged.sum()),
+            "short_margin_ps": -short.max() * 1e12, "long_margin_ps": long.min() * 1e12}
+
+
+def launch_skews(table, vdd, windows, period):
+    """Arrival at fb of each launched edge less the reference edge one period after its launch, for launch
+    windows as in the line bench."""
+    time = table["time"]
+    delays = line.launched_delays(time, table["wck"], table["fb"], vdd / 2, windows, period)
+    wck, ref = rises(table, "wck", vdd), rises(table, "ref", vdd)
+    skews = []
+    for (launch, _, _), delay in zip(windows, delays):
+        launched = wck[np.argmin(np.abs(wck - launch))]
+        reference = ref[ref > launched + period / 2]
+        if reference.size == 0:
+            raise ValueError(f"no reference edge after the launch at {launch * 1e12:.1f} ps")
+        skews.append(launched + delay - reference[0])
+    return skews
+
+
+def gated_skews(env, name, low, high, limit, enable_code):
+    """Skew at the detector pins in band 0 at two codes, with the entry gate opened for one edge a code as in
+    the line bench and the enables of enable_code, as in the acquisition run."""
+    period = env.period
+    first, second, change, gate = line.schedule(period)
+    stop = second + limit
+    lines = ["", wck_source(period, first), f"Vgate gate_source 0 {spice.pwl(gate, env.vdd, EDGE_S)}",
+             "Vb0 b0 0 0", "Vb1 b1 0 0"]
+    bits = line.control_bits("m", low, high, MASTER_CELLS, change, enables=False)
+    enable = codes.steering(enable_code, MASTER_CELLS).enable
+    bits.update({f"men{cell}": [(0.0, enable[cell])] for cell in range(MASTER_CELLS)})
+    lines += [f"V{net} {net} 0 {spice.pwl(points, env.vdd, EDGE_S)}" for net, points in bits.items()]
+    lines += ["", f".tran 1p {stop:.6e} 0 {MAX_STEP_S:.3e} uic",
+              spice.control(spice.wrdata_line("gated.txt", ["v(wck)", "v(ref)", "v(fb)"]))]
+    run = spice.run(env, name, deck("acquisition_gate.sp", "\n".join(lines)), includes=("master_line.sp",))
+    table = run.table("gated.txt", ["wck", "ref", "fb"])
+    low_skew = launch_skews(table, env.vdd, [(first, 0.0, change)], period)[0]
+    high_skew = launch_skews(table, env.vdd, [(second, low_skew + period, stop)], period)[0]
+    return low_skew, high_skew
+
+
+def nominal(env):
+    """The long launch and the code at which band 0 reaches the period, from band 0 over its whole range, then
+    over one coarse span that the first run places to within a few codes."""
+    period = env.period
+    try:
+        skew0, skew_top = gated_skews(env, "gated_range", 0, TOP, line.FIRST_LIMIT_S, TOP)
+    except ValueError:
+        skew0, skew_top = gated_skews(env, "gated_range", 0, TOP, line.LONGEST_S, TOP)
+    last = long_launch(skew0 + period, skew_top + period, period)
+    rough = crossing(0, TOP, skew0, skew_top, 0.0)
+    low = min(max(int(round(rough)) - SPAN // 2, 0), TOP - SPAN)
+    limit = period + SPAN * (skew_top - skew0) / TOP + SPAN_GUARD_S
+    skew_low, skew_high = gated_skews(env, "gated_span", low, low + SPAN, limit, max(last.code, low + SPAN))
+    centre = crossing(low, low + SPAN, skew_low, skew_high, 0.0)
+    print(f"nominal: period reached at code {rough:.2f} over the range and {centre:.2f} over codes {low} to "
+          f"{low + SPAN}", file=sys.stderr)
+    return centre, last
+
+
+def report(launches, found, step):
+    print(f"{'band':>4} {'code':>4} {'Dm-T ps':>8} {'up':>3} {'expected':>8} {'settled':>7}", file=sys.stderr)
+    for launch, decision in zip(launches, found):
+        expected = "-" if abs(decision.skew) <= step / 2 else str(int(decision.skew <= 0))
+        print(f"{launch.band:>4} {launch.code:>4} {decision.skew * 1e12:>8.2f} {decision.up:>3} {expected:>8} "
+              f"{decision.settled:>7}", file=sys.stderr)
+
+
+def main():
+    env = spice.Env.from_environment()
+    launches = plan(*nominal(env), env.period)
+    nominal_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    table = simulate(env, launches)
+    found = decisions(table, env.vdd, quiet_starts(env.period, len(launches)), RESET_CYCLES * env.period,
+                      env.period)
+    step = local_step([launch.code for launch in launches[:-1]], [decision.skew for decision in found[:-1]])
+    report(launches, found, step)
+
+    figures = judge([decision.skew for decision in found], [decision.up for decision in found], step)
+    figures["step_ps"] = step * 1e12
+    figures["long_ratio"] = 1 + found[-1].skew / env.period
+    figures["nominal_cpu_s"] = nominal_cpu
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.figures(figures)
+
+
+if __name__ == "__main__":
+    spice.command(main, "acquisition")
