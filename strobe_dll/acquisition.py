@@ -16,7 +16,7 @@ EDGE_S = 18e-12
 RESET_CYCLES = 1
 CHANGE_CYCLE = 6.25
 SPAN = 8
-GUARD = 0.75
+GUARD = 1.5
 SPAN_GUARD_S = 50e-12
 LONG_TARGET = 2.0
 SETTLED = 0.1
@@ -80,7 +80,8 @@ def vectors(env, launches, max_step):
 
     The enables of the longest code are held from the start, since turning a cell on at an idle line sends an
     edge down the forward chain that comes back out like a launch. Turn, weight and band bits change in the
-    quiet end of the update before their launch.
+    quiet end of the update before their launch. A change of tap can still send a short pulse to fb, which
+    must be over a cycle before the launch.
     """
     period = env.period
     times = [0.0, *quiet_starts(period, len(launches))[1:]]
@@ -171,12 +172,12 @@ def decisions(table, vdd, quiet, release, period):
     return found
 
 
-def local_step(codes, skews):
+def local_step(launched, skews):
     """Fine step in the run, as the slope of arrival against code."""
-    codes, skews = np.asarray(codes, dtype=float), np.asarray(skews, dtype=float)
-    if codes.size != skews.size or np.unique(codes).size < 2:
-        raise ValueError(f"{codes.size} codes against {skews.size} skews, two different codes needed")
-    step = np.polyfit(codes, skews, 1)[0]
+    launched, skews = np.asarray(launched, dtype=float), np.asarray(skews, dtype=float)
+    if launched.size != skews.size or np.unique(launched).size < 2:
+        raise ValueError(f"{launched.size} codes against {skews.size} skews, two different codes needed")
+    step = np.polyfit(launched, skews, 1)[0]
     if not step > 0:
         raise ValueError(f"the delay does not lengthen with the code ({step * 1e12:.2f} ps a code)")
     return step
@@ -269,7 +270,7 @@ def report(launches, found, step):
 
 def main():
     env = spice.Env.from_environment()
-    launches = plan(*nominal(env), env.period)
+    launches = plan(*nominal(env))
     nominal_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     table = simulate(env, launches)
     found = decisions(table, env.vdd, quiet_starts(env.period, len(launches)), RESET_CYCLES * env.period,

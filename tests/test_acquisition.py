@@ -170,8 +170,8 @@ def test_crossing_rejects_a_delay_that_does_not_lengthen(delays):
         acquisition.crossing(40, 48, *delays, PERIOD)
 
 
-@pytest.mark.parametrize("centre, near", [(45.0, [43, 47, 44, 46]), (45.3, [43, 48, 44, 47]),
-                                          (44.7, [42, 47, 43, 46])])
+@pytest.mark.parametrize("centre, near", [(45.0, [42, 48, 43, 47]), (45.3, [42, 48, 43, 47]),
+                                          (44.4, [41, 47, 42, 46])])
 def test_plan_clears_the_estimate_on_both_sides_with_alternating_decisions(centre, near):
     launches = acquisition.plan(centre, Launch(3, 128))
     assert launches == [Launch(0, code) for code in near] + [Launch(3, 128)]

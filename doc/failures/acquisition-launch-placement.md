@@ -1,0 +1,20 @@
+# Acquisition launches placed off the period
+
+The acquisition bench places two codes each side of the code at which band 0 reaches the period. The
+first version took that code from a straight line through codes 0 and 128 measured as in the line bench.
+At tt it gave code 49, while the acquisition run reached the period between codes 47 (−0.62 ps) and 48
+(+1.16 ps), so three of the four codes were long and the bench stopped with no judged short decision.
+
+A second deck over the eight codes around the first estimate gave 48.6, still more than a code late. It
+measured WCK to the master output, while the acquisition run compares fb with ref at the detector pins, with
+every block on wck. The nominal decks now measure that skew at the pins with the acquisition deck's loads,
+the divider's clock inverter kept as a load and the entry gate driven from the bench, and hold the enables
+of the acquisition run. At tt they gave 48.36 with the enables of their own higher code and again 48.36 with
+those of code 128, so the enables are not the cause.
+
+The remaining gap of about one code at tt is not explained. The divider drives en_m and hold_m in the
+acquisition run only, and hold_m rises shortly after the launched edge has entered the entry gate. No deck
+was run to separate the two. With codes 0.75 of a code clear of the estimate, the
+merged line cells gave one judged short code at tt and at ss (the nearest short code read +0.60 ps and
++0.06 ps, within half a step). The codes are now placed 1.5 codes clear of the estimate on each side, and
+the bench stops when the judged decisions do not lie on both sides of the period.
