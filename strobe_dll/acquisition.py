@@ -21,7 +21,7 @@ SPAN_GUARD_S = 50e-12
 LONG_TARGET = 2.0
 SETTLED = 0.1
 STILL_CYCLES = 1
-MAX_STEP_S = 2e-12
+MAX_STEPS_S = (2e-12, 1e-12)
 BENCHES = spice.ROOT / "benches"
 PROBES = ["wck", "ref", "fb", "up", "uclk"]
 
@@ -113,9 +113,21 @@ def deck(part, body):
     return (BENCHES / "acquisition.sp").read_text() + (BENCHES / part).read_text() + body
 
 
-def simulate(env, launches, max_step=MAX_STEP_S):
-    body = deck("acquisition_divider.sp", vectors(env, launches, max_step))
-    run = spice.run(env, "acquisition", body, includes=("master_line.sp",))
+def run_stepped(env, name, part, body):
+    """Run a deck at the longest maximum step that gets through. A 2 ps step halves the CPU time against 1 ps
+    but can stop with a time step too small, as it did at ff."""
+    for max_step in MAX_STEPS_S:
+        try:
+            return spice.run(env, f"{name}_{max_step * 1e12:.0f}ps", deck(part, body(max_step)),
+                             includes=("master_line.sp",))
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS_S[-1]:
+                raise
+            print(f"{name}: {error}; run again at a shorter step", file=sys.stderr)
+
+
+def simulate(env, launches):
+    run = run_stepped(env, "acquisition", "acquisition_divider.sp", lambda step: vectors(env, launches, step))
     table = run.table("acquisition.txt", [f"v({probe})" for probe in PROBES])
     return {key.removeprefix("v(").removesuffix(")"): values for key, values in table.items()}
 
@@ -232,9 +244,12 @@ def gated_skews(env, name, low, high, limit, enable_code):
     enable = codes.steering(enable_code, MASTER_CELLS).enable
     bits.update({f"men{cell}": [(0.0, enable[cell])] for cell in range(MASTER_CELLS)})
     lines += [f"V{net} {net} 0 {spice.pwl(points, env.vdd, EDGE_S)}" for net, points in bits.items()]
-    lines += ["", f".tran 1p {stop:.6e} 0 {MAX_STEP_S:.3e} uic",
-              spice.control(spice.wrdata_line("gated.txt", ["v(wck)", "v(ref)", "v(fb)"]))]
-    run = spice.run(env, name, deck("acquisition_gate.sp", "\n".join(lines)), includes=("master_line.sp",))
+
+    def body(max_step):
+        return "\n".join(lines + ["", f".tran 1p {stop:.6e} 0 {max_step:.3e} uic",
+                                   spice.control(spice.wrdata_line("gated.txt", ["v(wck)", "v(ref)", "v(fb)"]))])
+
+    run = run_stepped(env, name, "acquisition_gate.sp", body)
     table = run.table("gated.txt", ["wck", "ref", "fb"])
     low_skew = launch_skews(table, env.vdd, [(first, 0.0, change)], period)[0]
     high_skew = launch_skews(table, env.vdd, [(second, low_skew + period, stop)], period)[0]

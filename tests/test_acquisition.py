@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from strobe_dll import acquisition
+from strobe_dll import acquisition, spice
 from strobe_dll.acquisition import Launch
 
 PS = 1e-12
@@ -221,3 +221,35 @@ def test_a_gated_launch_without_an_arrival_fails():
     first = 100 * PS
     with pytest.raises(ValueError):
         acquisition.launch_skews(gated_table([]), VDD, [(first, 0.0, first + 1.1 * PERIOD)], PERIOD)
+
+
+class FakeRuns:
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.steps = []
+
+    def __call__(self, env, name, body, includes=()):
+        self.steps.append(name)
+        error = self.errors.pop(0)
+        if error:
+            raise spice.SimulationError(error)
+        return name
+
+
+def stepped(monkeypatch, errors):
+    runs = FakeRuns(errors)
+    monkeypatch.setattr(spice, "run", runs)
+    monkeypatch.setattr(acquisition, "deck", lambda part, body: body)
+    return runs, acquisition.run_stepped(None, "deck", "part.sp", lambda step: f"{step}")
+
+
+def test_a_step_too_long_is_run_again_shorter(monkeypatch):
+    runs, found = stepped(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 1.2e-09", None])
+    assert runs.steps == ["deck_2ps", "deck_1ps"] and found == "deck_1ps"
+
+
+@pytest.mark.parametrize("errors", [["deck.sp: measure delay failed"],
+                                    ["Timestep too small; time = 1e-9", "Timestep too small; time = 2e-9"]])
+def test_other_failures_and_a_failure_at_the_shortest_step_fail(monkeypatch, errors):
+    with pytest.raises(spice.SimulationError):
+        stepped(monkeypatch, errors)

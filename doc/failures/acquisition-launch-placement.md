@@ -18,3 +18,8 @@ was run to separate the two. With codes 0.75 of a code clear of the estimate, th
 merged line cells gave one judged short code at tt and at ss (the nearest short code read +0.60 ps and
 +0.06 ps, within half a step). The codes are now placed 1.5 codes clear of the estimate on each side, and
 the bench stops when the judged decisions do not lie on both sides of the period.
+
+On the repaired line cells this gives two judged codes on each side at tt (−3.10, −1.29, +5.17 and +6.78 ps)
+and at ss (−3.94, −1.89, +6.68 and +8.86 ps). The long launch is checked against band 0 only. Band 0 does
+not reach two periods at either corner, so the long launch goes to the top code of band 3, which is 2.09 T
+at tt but 3.06 T at ss, where a lower code of band 3 would have been nearer 2 T. Both read too long.
