@@ -52,22 +52,22 @@ def crossing(low, high, delay_low, delay_high, target):
     return low + (target - delay_low) / (delay_high - delay_low) * (high - low)
 
 
-def long_launch(dm0, dm_top, period):
-    """A launch near two periods in band 0 if band 0 reaches that far, else at the top code of band 3."""
+def long_launch(band, dm0, dm_top, period):
+    """A launch near two periods in the band if it reaches that far, else at the top code of band 3."""
     if dm_top >= LONG_TARGET * period:
-        return Launch(0, int(round(crossing(0, TOP, dm0, dm_top, LONG_TARGET * period))))
+        return Launch(band, int(round(crossing(0, TOP, dm0, dm_top, LONG_TARGET * period))))
     return Launch(3, TOP)
 
 
-def plan(centre, last):
-    """Launches in band 0 at the two nearest codes on each side of the period that clear its estimate by
+def plan(band, centre, last):
+    """Launches in the band at the two nearest codes on each side of the period that clear its estimate by
     GUARD, ordered so that the expected decisions alternate, then the long launch."""
     short = int(np.floor(centre - GUARD))
     long = int(np.ceil(centre + GUARD))
     near = [short - 1, long + 1, short, long]
     if min(near) < 0 or max(near) > TOP:
-        raise ValueError(f"band 0 reaches the period at code {centre:.1f}, too near the end of the line")
-    return [Launch(0, code) for code in near] + [last]
+        raise ValueError(f"band {band} reaches the period at code {centre:.1f}, too near the end of the line")
+    return [Launch(band, code) for code in near] + [last]
 
 
 def quiet_starts(period, count):
@@ -232,14 +232,14 @@ def launch_skews(table, vdd, windows, period):
     return skews
 
 
-def gated_skews(env, name, low, high, limit, enable_code):
-    """Skew at the detector pins in band 0 at two codes, with the entry gate opened for one edge a code as in
+def gated_skews(env, name, band, low, high, limit, enable_code):
+    """Skew at the detector pins in a band at two codes, with the entry gate opened for one edge a code as in
     the line bench and the enables of enable_code, as in the acquisition run."""
     period = env.period
     first, second, change, gate = line.schedule(period)
     stop = second + limit
     lines = ["", wck_source(period, first), f"Vgate gate_source 0 {spice.pwl(gate, env.vdd, EDGE_S)}",
-             "Vb0 b0 0 0", "Vb1 b1 0 0"]
+             f"Vb0 b0 0 {(band & 1) * env.vdd:.4g}", f"Vb1 b1 0 {(band >> 1) * env.vdd:.4g}"]
     bits = line.control_bits("m", low, high, MASTER_CELLS, change, enables=False)
     enable = codes.steering(enable_code, MASTER_CELLS).enable
     bits.update({f"men{cell}": [(0.0, enable[cell])] for cell in range(MASTER_CELLS)})
@@ -256,23 +256,34 @@ def gated_skews(env, name, low, high, limit, enable_code):
     return low_skew, high_skew
 
 
-def nominal(env):
-    """The long launch and the code at which band 0 reaches the period, from band 0 over its whole range, then
-    over one coarse span that the first run places to within a few codes."""
-    period = env.period
+def band_range(env, band):
     try:
-        skew0, skew_top = gated_skews(env, "gated_range", 0, TOP, line.FIRST_LIMIT_S, TOP)
+        return gated_skews(env, f"gated_band{band}", band, 0, TOP, line.FIRST_LIMIT_S, TOP)
     except ValueError:
-        skew0, skew_top = gated_skews(env, "gated_range", 0, TOP, line.LONGEST_S, TOP)
-    last = long_launch(skew0 + period, skew_top + period, period)
+        return gated_skews(env, f"gated_band{band}", band, 0, TOP, line.LONGEST_S, TOP)
+
+
+def nominal(env):
+    """The band that the band search takes, the code at which it reaches the period and the long launch. Each
+    band from the fastest is run over its whole range until one is taken, then that band over one coarse span
+    that the first run places to within a few codes."""
+    period = env.period
+    for band in line.BANDS:
+        skew0, skew_top = band_range(env, band)
+        if line.chosen_band({band: skew0 + period}, {band: skew_top + period}, period) == band:
+            break
+    else:
+        raise ValueError("no band reaches the period")
+    last = long_launch(band, skew0 + period, skew_top + period, period)
     rough = crossing(0, TOP, skew0, skew_top, 0.0)
     low = min(max(int(round(rough)) - SPAN // 2, 0), TOP - SPAN)
     limit = period + SPAN * (skew_top - skew0) / TOP + SPAN_GUARD_S
-    skew_low, skew_high = gated_skews(env, "gated_span", low, low + SPAN, limit, max(last.code, low + SPAN))
+    enable_code = max(last.code, low + SPAN)
+    skew_low, skew_high = gated_skews(env, "gated_span", band, low, low + SPAN, limit, enable_code)
     centre = crossing(low, low + SPAN, skew_low, skew_high, 0.0)
-    print(f"nominal: period reached at code {rough:.2f} over the range and {centre:.2f} over codes {low} to "
-          f"{low + SPAN}", file=sys.stderr)
-    return centre, last
+    print(f"nominal: band {band} reaches the period at code {rough:.2f} over its range and {centre:.2f} over "
+          f"codes {low} to {low + SPAN}", file=sys.stderr)
+    return band, centre, last
 
 
 def report(launches, found, step):

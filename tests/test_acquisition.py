@@ -173,23 +173,23 @@ def test_crossing_rejects_a_delay_that_does_not_lengthen(delays):
 @pytest.mark.parametrize("centre, near", [(45.0, [42, 48, 43, 47]), (45.3, [42, 48, 43, 47]),
                                           (44.4, [41, 47, 42, 46])])
 def test_plan_clears_the_estimate_on_both_sides_with_alternating_decisions(centre, near):
-    launches = acquisition.plan(centre, Launch(3, 128))
-    assert launches == [Launch(0, code) for code in near] + [Launch(3, 128)]
+    launches = acquisition.plan(1, centre, Launch(3, 128))
+    assert launches == [Launch(1, code) for code in near] + [Launch(3, 128)]
 
 
-def test_long_launch_reaches_two_periods_in_band_0_when_it_can():
-    found = acquisition.long_launch(200 * PS, 200 * PS + 128 * 3.5 * PS, PERIOD)
-    assert found == Launch(0, round((2 * PERIOD - 200 * PS) / (3.5 * PS)))
+def test_long_launch_reaches_two_periods_in_its_band_when_it_can():
+    found = acquisition.long_launch(1, 200 * PS, 200 * PS + 128 * 3.5 * PS, PERIOD)
+    assert found == Launch(1, round((2 * PERIOD - 200 * PS) / (3.5 * PS)))
 
 
-def test_long_launch_takes_the_top_of_band_3_when_band_0_is_short():
-    assert acquisition.long_launch(200 * PS, 456 * PS, PERIOD) == Launch(3, 128)
+def test_long_launch_takes_the_top_of_band_3_when_the_band_is_short():
+    assert acquisition.long_launch(0, 200 * PS, 456 * PS, PERIOD) == Launch(3, 128)
 
 
 @pytest.mark.parametrize("centre", [1.0, 126.5])
 def test_plan_rejects_a_period_at_the_end_of_the_line(centre):
     with pytest.raises(ValueError):
-        acquisition.plan(centre, Launch(3, 128))
+        acquisition.plan(0, centre, Launch(3, 128))
 
 
 def test_codes_change_only_in_the_quiet_stretch_before_each_launch():
