@@ -28,3 +28,6 @@ is 2.09 T at tt but 3.06 T at ss, where a lower code of band 3 would have been n
 On the repaired cells band 0 no longer reaches the period at ff (code 132 by the nominal decks), and the bench
 stopped there. It now runs the bands from the fastest over their whole range and takes the first that the band
 search would take, by the line bench's own rule.
+
+At ff the search takes band 1. The nominal decks put the period at code 98.67 and the acquisition run at about
+99.3, so the gap changes sign between corners, and the nearest short code read −4.55 ps.
