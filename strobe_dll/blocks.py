@@ -34,6 +34,7 @@ NEAR_SWEEP = np.array([-4e-12, 0.0, 4e-12])
 INTERP_FWCK = 3.2e9
 DRAIN_GROWTH = 1.3
 NEAR_SKEW = 0.5e-12
+EXIT_MARGIN_S = 40e-12
 
 WATCHED = ["wck", "out", "fb", "ref", "strobe"]
 MASTER_FORWARD = [f"xmaster.out{cell}" for cell in range(MASTER_CELLS - 1)]
@@ -337,6 +338,98 @@ def build_band(band, run, interpolator):
 LINEAR = Interpolator({(pair, edge): np.arange(STEPS + 1) / STEPS for pair in interp.PAIRS
                        for edge in ("rise", "fall")})
 
+def pair_ends(top=SLAVE_TOP):
+    """First and last code of every interpolator pair; the last pair also takes the top code."""
+    ends = [(start, start + STEPS - 1) for start in range(0, top, STEPS)]
+    ends[-1] = (ends[-1][0], top)
+    return ends
+
+
+def anchor_codes(top=SLAVE_TOP):
+    return sorted({code for pair in pair_ends(top) for code in pair})
+
+
+def anchored(table, launched):
+    """The composed table moved onto launched delays at the end codes of every pair, the correction
+    running linearly across each pair."""
+    table = np.asarray(table, dtype=float)
+    corrected = table.copy()
+    for first, last in pair_ends(len(table) - 1):
+        if first not in launched or last not in launched:
+            raise ValueError(f"no launched delay at code {first if first not in launched else last}")
+        low, high = launched[first] - table[first], launched[last] - table[last]
+        span = np.arange(first, last + 1)
+        corrected[span] = table[span] + low + (high - low) * (span - first) / (last - first)
+    return corrected
+
+
+def anchor_sources(sequence, changes):
+    """Slave code nets stepping through sequence at the change times; the master holds code 0."""
+    bits = line.control_bits("m", 0, 0, MASTER_CELLS, 0.0, enables=False)
+    bottom = codes.steering(0, MASTER_CELLS)
+    bits.update({f"men{cell}": [(0.0, bottom.enable[cell])] for cell in range(MASTER_CELLS)})
+    for cell in range(SLAVE_CELLS):
+        bits[f"sturn{cell}"] = [(0.0, codes.steering(sequence[0], SLAVE_CELLS).turn[cell])]
+    for unit in range(STEPS):
+        bits[f"sw{unit}"] = [(0.0, codes.steering(sequence[0], SLAVE_CELLS).weight[unit])]
+    for time, code in zip(changes, sequence[1:]):
+        steering = codes.steering(code, SLAVE_CELLS)
+        for cell in range(SLAVE_CELLS):
+            bits[f"sturn{cell}"].append((time, steering.turn[cell]))
+        for unit in range(STEPS):
+            bits[f"sw{unit}"].append((time, steering.weight[unit]))
+    return bits
+
+
+def anchor_deck(env, band, sequence, longest):
+    """One launch per code of sequence, the code changing once the falling edge has left the line and the
+    glitch of the change clearing before the next launch."""
+    period = env.period
+    exit_time = period / 2 + longest + EXIT_MARGIN_S
+    spacing = period * math.ceil((exit_time + GLITCH_S) / period)
+    launches = [LEAD_S + index * spacing for index in range(len(sequence))]
+    changes = [launch + exit_time for launch in launches[:-1]]
+    gate = [(0.0, 1)]
+    for launch in launches:
+        gate += [(launch - 0.3 * period, 1), (launch + 0.7 * period, 0)]
+    fields = {
+        "wck": f"PULSE(0 {{vdd}} {LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} {period:.6e})",
+        "gate": spice.pwl(gate, env.vdd, EDGE_S),
+        "band0": f"{(band & 1) * env.vdd:.4g}",
+        "band1": f"{(band >> 1) * env.vdd:.4g}",
+        "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"
+                           for name, points in anchor_sources(sequence, changes).items()),
+        "master_bits": " ".join([f"mturn{cell}" for cell in range(MASTER_CELLS)]
+                                + [f"men{cell}" for cell in range(MASTER_CELLS)] + [f"mw{unit}" for unit in range(STEPS)]),
+        "slave_bits": " ".join([f"sturn{cell}" for cell in range(SLAVE_CELLS)] + [f"sw{unit}" for unit in range(STEPS)]),
+        "stop": f"{launches[-1] + exit_time:.6e}",
+        "control": spice.control(spice.wrdata_line("strobe.txt", ["v(wck)", "v(strobe)"])),
+    }
+    return Template(TEMPLATE.read_text()).substitute(fields), launches, changes + [launches[-1] + exit_time]
+
+
+def anchor_sequence(top=SLAVE_TOP):
+    """The pair end codes from the top down, after one settling launch at the top code. The first launch
+    after power-up comes out early on the rising edge, so it is not used."""
+    found = anchor_codes(top)[::-1]
+    return [found[0], *found]
+
+
+def launched_strobe(table, sequence, launches, closes, period, level):
+    """{code: (rise, fall)} of the strobe for every launch but the settling one."""
+    found = {}
+    for code, launch, close in list(zip(sequence, launches, closes))[1:]:
+        found[code] = window_times(table, ["strobe"], launch, close, period, level)["strobe"]
+    return found
+
+
+def measure_anchors(env, band, longest):
+    sequence = anchor_sequence()
+    body, launches, closes = anchor_deck(env, band, sequence, longest)
+    run = spice.run(env, f"anchors_band{band}", body, includes=("master_line.sp", "slave_line.sp"))
+    table = run.table("strobe.txt", ["wck", "strobe"])
+    return launched_strobe(table, sequence, launches, closes, env.period, env.vdd / 2)
+
 
 def measure_detector(env):
     """Tracking threshold at the detector's pins, and the metastable window from two resolve times.
@@ -388,7 +481,8 @@ def measure_blocks(env, bands, enough=None):
 
     Only the last band gets its own interp run, and the bands before it, which the band search can only
     reject at its code, take the same fractions. Their tables are exact at the end codes and within about
-    0.2 ps at the band-search code.
+    0.2 ps at the band-search code. The last band's slave tables are also moved onto launched delays at
+    the end codes of every interpolator pair, so the step from one pair to the next is a launched one.
     """
     runs = {}
     usage = {}
@@ -422,6 +516,18 @@ def measure_blocks(env, bands, enough=None):
         (master[band], rise[band], fall[band]), found = build_band(band, run, interpolator)
         for name, value in found.items():
             checks[name] = measure.worst([value, checks.get(name, 0.0)])
+
+    # slave anchors
+    started = cpu()
+    longest = max(runs[last].far["strobe"])
+    launched = measure_anchors(env, last, longest)
+    corrections = []
+    for index, tables in enumerate((rise, fall)):
+        edge = {code: pair[index] for code, pair in launched.items()}
+        corrections += [edge[code] - tables[last][code] for code in edge]
+        tables[last] = anchored(tables[last], edge)
+    checks["anchor_check_ps"] = measure.worst(corrections) * 1e12
+    usage["anchors_cpu_s"] = cpu() - started
 
     started = cpu()
     threshold, window = measure_detector(env)

@@ -201,3 +201,65 @@ def test_the_schedule_drains_before_the_code_change():
     assert short.stop - short.second == pytest.approx(PERIOD / 2 + 0.2e-9)
     gate = schedule.gate()
     assert gate[1][0] > schedule.first + PERIOD / 2 and gate[2][0] > schedule.change
+
+
+def test_pair_ends_of_the_slave():
+    assert blocks.pair_ends(32) == [(0, 7), (8, 15), (16, 23), (24, 32)]
+    assert blocks.anchor_codes(32) == [0, 7, 8, 15, 16, 23, 24, 32]
+    sequence = blocks.anchor_sequence(32)
+    assert sequence[:2] == [32, 32] and sorted(sequence[1:]) == blocks.anchor_codes(32)
+
+
+def test_anchoring_removes_an_error_linear_across_each_pair():
+    truth = np.cumsum(np.full(33, 2.0 * PS))
+    error = np.zeros(33)
+    for (first, last), low, high in zip(blocks.pair_ends(32), (0.4, -0.3, 0.1, 0.0), (0.5, 0.2, -0.4, 0.3)):
+        span = np.arange(first, last + 1)
+        error[span] = (low + (high - low) * (span - first) / (last - first)) * PS
+    composed = truth + error
+    launched = {code: truth[code] for code in blocks.anchor_codes(32)}
+    assert np.allclose(blocks.anchored(composed, launched), truth, atol=1e-18)
+    later = {code: value + 1 * PS for code, value in launched.items()}
+    assert np.allclose(blocks.anchored(composed, later), truth + 1 * PS, atol=1e-18)
+
+
+def test_anchoring_keeps_a_table_that_meets_its_launches_and_needs_every_end():
+    table = np.linspace(70, 140, 33) * PS
+    launched = {code: table[code] for code in blocks.anchor_codes(32)}
+    assert np.array_equal(blocks.anchored(table, launched), table)
+    del launched[23]
+    with pytest.raises(ValueError):
+        blocks.anchored(table, launched)
+
+
+def test_launched_strobe_edges_by_code():
+    period = 416.7 * PS
+    sequence = [32, 32, 7, 8]
+    delays = {32: (137 * PS, 141 * PS), 7: (82 * PS, 86 * PS), 8: (85 * PS, 90 * PS)}
+    launches = [300 * PS + index * 2 * period for index in range(len(sequence))]
+    closes = [launch + period / 2 + 161 * PS for launch in launches]
+    wck, strobe = [], []
+    for launch, code in zip(launches, sequence):
+        wck.append((launch, launch + period / 2))
+        strobe.append((launch + delays[code][0], launch + period / 2 + delays[code][1]))
+    time = np.arange(0, launches[-1] + 2 * period, 0.25 * PS)
+    table = {"time": time, "wck": square(time, wck), "strobe": square(time, strobe)}
+    found = blocks.launched_strobe(table, sequence, launches, closes, period, 0.35)
+    assert sorted(found) == [7, 8, 32]
+    for code, (rise, fall) in found.items():
+        assert rise == pytest.approx(delays[code][0], abs=0.3 * PS)
+        assert fall == pytest.approx(delays[code][1], abs=0.3 * PS)
+    table["strobe"] = square(time, strobe[:-1])
+    with pytest.raises(spice.SimulationError):
+        blocks.launched_strobe(table, sequence, launches, closes, period, 0.35)
+
+
+def test_the_anchor_deck_changes_codes_only_on_an_idle_line():
+    env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    sequence = blocks.anchor_sequence()
+    body, launches, closes = blocks.anchor_deck(env, 0, sequence, 141 * PS)
+    assert len(launches) == len(sequence) == len(closes)
+    for launch, close, following in zip(launches, closes, launches[1:]):
+        assert close - launch >= env.period / 2 + 141 * PS
+        assert following - close >= blocks.GLITCH_S
+    assert "Vsturn4 sturn4 0" in body and "$" not in body
