@@ -8,5 +8,7 @@ coarse tap a moves and all eight legs go to tap b, and the interp bench's curves
 show the output moving further there than at any step inside a pair. At ss, 3.2 GHz the same step is
 3.97 ps.
 
-Nothing in the model changes this figure. It needs a smaller boundary step in the interpolator or a
-smaller fine step at ss in band 0, and the row stays open until then.
+Launching the slave at those codes showed that the model's table overstated the step. The launched falling
+steps are 3.81 and 3.63 ps (see the note on composed slave tables). The model bench now anchors each
+interpolator pair of the slave tables on launched delays, and gives 3.80 ps at ss, 2.4 GHz and 3.74 ps at
+ss, 3.2 GHz on the same cells. The row is met by 0.2 ps, and the boundary step is still the largest.
