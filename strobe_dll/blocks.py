@@ -338,6 +338,7 @@ def build_band(band, run, interpolator):
 LINEAR = Interpolator({(pair, edge): np.arange(STEPS + 1) / STEPS for pair in interp.PAIRS
                        for edge in ("rise", "fall")})
 
+
 def pair_ends(top=SLAVE_TOP):
     """First and last code of every interpolator pair; the last pair also takes the top code."""
     ends = [(start, start + STEPS - 1) for start in range(0, top, STEPS)]
