@@ -39,6 +39,8 @@ printed as anchor_check_ps.
 | ss, 2.4 GHz | 3.80 | 0.97 | 268 | 504 |
 | ss, 3.2 GHz, before (earlier run) | 3.97 | | | |
 | ss, 3.2 GHz | 3.74 | 0.94 | 217 | 418 |
+| tt, 2.4 GHz (band 1) | 2.86 | 0.99 | 315 | 648 |
+| ff, 2.4 GHz (band 3) | 3.03 | 0.65 | 317 | 853 |
 
 The anchors agree with the fixed-code launches above within 0.01 ps on the falling edge. On the rising
 edge they lie 0.15 to 0.4 ps later, which is again the launch history. The largest step at both rates is
