@@ -92,3 +92,54 @@ def switch_point(sweep, outcome, first):
     if not np.all(changed[turn:]):
         raise ValueError("the outcome turns more than once")
     return 0.5 * (sweep[turn - 1] + sweep[turn])
+
+
+def phase_errors(reference, feedback, marks, period):
+    """Feedback edge less reference edge at each mark: the first reference edge at or after the mark, paired
+    with the nearest feedback edge, which may lie before the mark. A pair wider than half a period fails,
+    because the detector's decision is only valid inside it."""
+    reference, feedback = _series(reference, "reference edges"), _series(feedback, "feedback edges")
+    marks = _series(marks, "marks")
+    errors = []
+    for mark in marks:
+        after = reference[reference >= mark]
+        if after.size == 0 or after[0] - mark >= period:
+            raise ValueError(f"no reference edge within a period after {mark * 1e12:.1f} ps")
+        edge = after[0]
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) >= period / 2:
+            raise ValueError(f"no feedback edge within half a period of the reference edge at {edge * 1e12:.1f} ps")
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def step_response(errors):
+    """Ramp slope (per update), updates to the first reversal and peak to peak after it, from a phase error
+    sampled once an update from the start codes on."""
+    errors = _series(errors, "phase errors")
+    moves = np.sign(np.diff(errors))
+    if moves.size == 0 or moves[0] == 0:
+        raise ValueError("the first update makes no correction")
+    reversed_at = np.nonzero(moves == -moves[0])[0]
+    if reversed_at.size == 0:
+        raise ValueError(f"no reversal in {errors.size} updates")
+    first = int(reversed_at[0])
+    if first > errors.size - 2:
+        raise ValueError("too few updates after the first reversal")
+    return {
+        "slope": (errors[first] - errors[0]) / first,
+        "reversal": float(first),
+        "peak_to_peak": peak_to_peak(errors[first:]),
+    }
+
+
+def agreement(model, transistors):
+    """Worst relative difference, in percent, of the model's step response from the transistors', both
+    sampled once an update from the same start. The model is cut to the transistor run's length."""
+    transistors = _series(transistors, "transistor phase errors")
+    model = _series(model, "model phase errors")
+    if model.size < transistors.size:
+        raise ValueError(f"the model gives {model.size} updates against {transistors.size}")
+    found = step_response(transistors)
+    predicted = step_response(model[:transistors.size])
+    return max(100 * abs(predicted[name] - found[name]) / abs(found[name]) for name in found)

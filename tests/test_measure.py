@@ -100,3 +100,104 @@ def test_switch_point_in_both_directions_and_orders():
 def test_switch_point_refuses_a_sweep_it_cannot_judge(outcome):
     with pytest.raises(ValueError):
         measure.switch_point([1.0, 2.0, 3.0, 4.0], outcome, 1)
+
+
+def test_phase_errors_of_a_known_offset_in_both_directions():
+    period = 312.5e-12
+    reference = 30e-12 + period * np.arange(40)
+    marks = 20e-12 + 8 * period * np.arange(4)
+    late = measure.phase_errors(reference, reference + 7.5e-12, marks, period)
+    early = measure.phase_errors(reference, reference - 4.0e-12, marks, period)
+    assert np.allclose(late, 7.5e-12, atol=1e-15)
+    assert np.allclose(early, -4.0e-12, atol=1e-15)
+
+
+def test_phase_errors_pair_across_an_update_boundary():
+    period = 312.5e-12
+    reference = 30e-12 + period * np.arange(40)
+    feedback = reference - 25e-12
+    marks = reference[[8, 16, 24]] - 10e-12
+    found = measure.phase_errors(reference, feedback, marks, period)
+    assert np.allclose(found, -25e-12, atol=1e-15)
+    edges = measure.crossings(*clock(period, 30e-12, cycles=12), 0.35, "rise")
+    shifted = measure.crossings(*clock(period, 30e-12 - 25e-12, cycles=12), 0.35, "rise")
+    assert np.allclose(measure.phase_errors(edges, shifted, [edges[4] - 1e-12], period), -25e-12, atol=0.1e-12)
+
+
+def test_phase_errors_follow_a_step_between_updates():
+    period = 312.5e-12
+    reference = 30e-12 + period * np.arange(24)
+    offset = np.where(np.arange(24) < 12, -6e-12, 3e-12)
+    marks = [reference[6] - 1e-12, reference[18] - 1e-12]
+    assert np.allclose(measure.phase_errors(reference, reference + offset, marks, period), [-6e-12, 3e-12],
+                       atol=1e-15)
+
+
+def test_phase_errors_fail_on_a_missing_edge():
+    period = 312.5e-12
+    reference = 30e-12 + period * np.arange(24)
+    feedback = np.delete(reference + 5e-12, 6)
+    with pytest.raises(ValueError):
+        measure.phase_errors(reference, feedback, [reference[6] - 1e-12], period)
+    with pytest.raises(ValueError):
+        measure.phase_errors(reference[:5], reference[:5], [reference[6] - 1e-12], period)
+    with pytest.raises(ValueError):
+        measure.phase_errors(reference, [], [reference[3]], period)
+
+
+def bang_bang(start, step, updates, latency=1, offset=0.3e-12):
+    """Phase error of an ideal bang-bang loop, one decision an update, acting `latency` updates late."""
+    errors = [start]
+    for update in range(1, updates):
+        seen = errors[max(update - latency, 0)] + offset
+        errors.append(errors[-1] - step * np.sign(seen))
+    return np.array(errors)
+
+
+def test_step_response_of_a_plain_ramp():
+    found = measure.step_response(bang_bang(-3 * 2.3e-12, 2.3e-12, 6))
+    assert found["slope"] == pytest.approx(2.3e-12)
+    assert found["reversal"] == 3
+    assert found["peak_to_peak"] == pytest.approx(2.3e-12)
+    falling = measure.step_response(bang_bang(3 * 2.3e-12, 2.3e-12, 6))
+    assert falling["slope"] == pytest.approx(-2.3e-12)
+
+
+def test_step_response_needs_a_reversal_and_clean_input():
+    with pytest.raises(ValueError):
+        measure.step_response(bang_bang(-8 * 2.3e-12, 2.3e-12, 6))
+    with pytest.raises(ValueError):
+        measure.step_response(bang_bang(-3 * 2.3e-12, 2.3e-12, 4))
+    with pytest.raises(ValueError):
+        measure.step_response([1e-12, np.nan, 0, 1e-12])
+    with pytest.raises(ValueError):
+        measure.step_response([])
+
+
+def test_agreement_of_a_model_with_itself_and_with_a_small_step_error():
+    transistors = bang_bang(-3 * 2.3e-12, 2.3e-12, 6)
+    assert measure.agreement(bang_bang(-3 * 2.3e-12, 2.3e-12, 12), transistors) == pytest.approx(0)
+    close = bang_bang(-3 * 2.3e-12, 2.4e-12, 12)
+    assert measure.agreement(close, transistors) == pytest.approx(100 * 0.1 / 2.3)
+
+
+def test_one_extra_update_of_latency_fails_the_comparison():
+    transistors = bang_bang(-3 * 2.3e-12, 2.3e-12, 6)
+    late = bang_bang(-3 * 2.3e-12, 2.3e-12, 6, latency=2)
+    assert measure.agreement(late, transistors) == pytest.approx(100 / 3)
+    assert measure.agreement(transistors, late) > 20
+
+
+def test_agreement_catches_a_doubled_step_in_either_order():
+    small = bang_bang(-3 * 2.3e-12, 2.3e-12, 6)
+    large = bang_bang(-3 * 2.3e-12, 4.6e-12, 6, offset=-0.3e-12)
+    assert measure.agreement(large, small) > 20
+    assert measure.agreement(small, large) > 20
+
+
+def test_agreement_fails_on_a_short_or_garbled_model():
+    transistors = bang_bang(-3 * 2.3e-12, 2.3e-12, 6)
+    with pytest.raises(ValueError):
+        measure.agreement(transistors[:5], transistors)
+    with pytest.raises(ValueError):
+        measure.agreement(np.full(6, np.nan), transistors)
