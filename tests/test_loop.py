@@ -7,19 +7,29 @@ PERIOD = 312.5e-12
 VDD = 0.7
 
 
-def square(time, period, offset, edge=10e-12):
+def square(time, period, offset, edge=10e-12, high=None):
+    """A clock rising at offset + k * period and falling `high` later (half a period by default)."""
+    high = period / 2 if high is None else high
     phase = np.mod(time - offset + edge / 2, period)
-    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1))
+    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1))
 
 
-def recorded_run(codes, flags, strobe_delay, current=-1e-3, updates=None):
-    """A made-up loop record: one code and lock flag an update, a strobe at a fixed delay after WCK."""
+UCLK_DELAY = 30e-12
+REF_DELAY = 12e-12
+
+
+def recorded_run(codes, flags, strobe_delay, current=-1e-3, fall_delay=None, errors=None):
+    """A made-up loop record: one code, lock flag and Dm - T an update, a strobe at fixed delays after WCK."""
     updates = len(codes)
+    fall_delay = strobe_delay if fall_delay is None else fall_delay
     time = np.arange(0, (updates * 8 + 4) * PERIOD, 0.5e-12)
+    index = np.clip(((time - PERIOD / 4 - UCLK_DELAY) // (8 * PERIOD)).astype(int), 0, updates - 1)
+    errors = np.zeros(updates) if errors is None else np.asarray(errors)
     table = {"time": time, "wck": square(time, PERIOD, PERIOD / 4),
-             "strobe": square(time, PERIOD, PERIOD / 4 + strobe_delay),
-             "uclk": square(time, 8 * PERIOD, PERIOD / 4), "supply": np.full(time.size, current)}
-    index = np.clip(((time - PERIOD / 4) // (8 * PERIOD)).astype(int), 0, updates - 1)
+             "strobe": square(time, PERIOD, PERIOD / 4 + strobe_delay, high=PERIOD / 2 + fall_delay - strobe_delay),
+             "uclk": square(time, 8 * PERIOD, PERIOD / 4 + UCLK_DELAY), "supply": np.full(time.size, current),
+             "xdll.ref": square(time, PERIOD, PERIOD / 4 + REF_DELAY),
+             "xdll.fb": square(time - errors[index], PERIOD, PERIOD / 4 + REF_DELAY)}
     for bit in range(8):
         table[f"mc{bit}"] = VDD * ((np.array(codes)[index] >> bit) & 1)
     for bit in range(6):
@@ -60,7 +70,8 @@ def test_band_and_code_choice():
     start = loop.choose(dm0, step, PERIOD)
     assert start.band == 2
     assert start.lock_code == round((PERIOD - 202e-12) / 1.1e-12)
-    assert start.preset == start.lock_code - 8
+    assert start.code == start.lock_code - 3
+    assert loop.choose(dm0, step, PERIOD, offset=-8).code == start.lock_code - 8
     with pytest.raises(ValueError):
         loop.choose(dm0, {band: 0.5e-12 for band in dm0}, PERIOD)
 
@@ -72,44 +83,84 @@ def test_too_short_a_record_fails():
 
 
 FIT = loop.Fit(50e-12, {band: 200e-12 for band in range(4)}, {band: 2.3e-12 for band in range(4)})
-IN_LOCK = loop.Start(0, 49, 49)
+START = loop.Start(0, 49, 46)
+RAMP = [46, 47, 48, 49, 48, 49]
 
 
-def test_a_check_run_that_dithers_about_the_lock_code():
-    table = recorded_run([49, 48, 49, 48, 49, 48], [0] * 6, PERIOD / 4 + 1.0e-12)
-    figures, master = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
-    assert list(master[:3]) == [49, 48, 49]
+def phase(codes):
+    return [FIT.master_delay(0, code) - PERIOD for code in codes]
+
+
+def test_a_check_run_that_ramps_to_the_lock_code_and_dithers():
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4 + 1.0e-12, errors=phase([0] + RAMP + [48]))
+    figures, master, errors = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert list(master) == RAMP
     assert figures["check_count_ok"] == 1
     assert figures["check_sign_ok"] == 1
     assert figures["check_held"] == 1
+    assert figures["check_decisions"] == 5
     assert figures["quarter_err_ps"] == pytest.approx(1.0, abs=0.05)
+    assert np.allclose(errors, phase(RAMP), atol=0.05e-12)
 
 
-def test_updates_before_the_preset_load_are_not_judged():
-    table = recorded_run([0, 49, 48, 49, 48, 49], [0] * 6, PERIOD / 4)
-    figures, master = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
-    assert list(master) == [49, 48, 49, 48, 49]
+def test_the_per_update_phase_error_follows_each_code():
+    offsets = [0, -7e-12, -5e-12, 3e-12, -1e-12, 2e-12, 4e-12, 0]
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4, errors=offsets)
+    _, _, errors = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert np.allclose(errors, offsets[1:7], atol=0.05e-12)
+
+
+def test_both_strobe_edges_and_the_worse_of_them():
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4 - 2.5e-12, fall_delay=PERIOD / 4 + 1.4e-12)
+    figures, _, _ = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert figures["quarter_err_rise_ps"] == pytest.approx(-2.5, abs=0.05)
+    assert figures["quarter_err_fall_ps"] == pytest.approx(1.4, abs=0.05)
+    assert figures["quarter_err_ps"] == pytest.approx(-2.5, abs=0.05)
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4 + 1.4e-12, fall_delay=PERIOD / 4 - 2.5e-12)
+    figures, _, _ = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert figures["quarter_err_rise_ps"] == pytest.approx(1.4, abs=0.05)
+    assert figures["quarter_err_ps"] == pytest.approx(-2.5, abs=0.05)
+
+
+def test_updates_before_the_start_codes_are_not_judged():
+    table = recorded_run([0, 0] + RAMP + [48], [0] * 9, PERIOD / 4)
+    figures, master, _ = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert list(master) == RAMP
     assert figures["check_held"] == 1 and figures["check_count_ok"] == 1
     with pytest.raises(ValueError):
-        loop.judge_check(recorded_run([0, 0, 0, 0, 0, 0], [0] * 6, PERIOD / 4), FIT, IN_LOCK, PERIOD, VDD)
+        loop.judge_check(recorded_run([0] * 8, [0] * 8, PERIOD / 4), FIT, START, PERIOD, VDD)
+    with pytest.raises(ValueError):
+        loop.judge_check(recorded_run([0] + RAMP[:4], [0] * 5, PERIOD / 4), FIT, START, PERIOD, VDD)
 
 
 def test_a_correction_of_the_wrong_sign_or_a_drift_is_caught():
-    table = recorded_run([49, 48, 47, 46, 45, 44], [0] * 6, PERIOD / 4)
-    figures, _ = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
+    falling = [46, 45, 44, 43, 42, 41]
+    figures, _, _ = loop.judge_check(recorded_run([0] + falling + [40], [0] * 8, PERIOD / 4), FIT, START,
+                                     PERIOD, VDD)
     assert figures["check_sign_ok"] == 0
     assert figures["check_held"] == 0
-    rising = recorded_run([47, 48, 49, 50, 51, 52], [0] * 6, PERIOD / 4)
-    figures, _ = loop.judge_check(rising, FIT, IN_LOCK, PERIOD, VDD)
+    overshoot = [46, 47, 48, 49, 50, 51]
+    figures, _, _ = loop.judge_check(recorded_run([0] + overshoot + [52], [0] * 8, PERIOD / 4), FIT, START,
+                                     PERIOD, VDD)
     assert figures["check_sign_ok"] == 0
+    assert figures["check_held"] == 0
+    wander = [46, 47, 48, 49, 48, 47, 46]
+    figures, _, _ = loop.judge_check(recorded_run([0] + wander, [0] * 8, PERIOD / 4), FIT, START, PERIOD, VDD)
+    assert figures["check_held"] == 0
 
 
 def test_a_wrong_update_count_is_caught():
-    table = recorded_run([49, 48, 49, 48, 49, 48], [0] * 6, PERIOD / 4)
-    time = table["time"]
-    table["uclk"] = square(time, 7 * PERIOD, PERIOD / 4)
-    figures, _ = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4)
+    table["uclk"] = square(table["time"], 7 * PERIOD, PERIOD / 4 + UCLK_DELAY)
+    figures, _, _ = loop.judge_check(table, FIT, START, PERIOD, VDD)
     assert figures["check_count_ok"] == 0
+
+
+def test_a_missing_feedback_edge_fails():
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4)
+    table["xdll.fb"] = np.where(table["time"] > 40 * PERIOD, 0.0, table["xdll.fb"])
+    with pytest.raises(ValueError):
+        loop.judge_check(table, FIT, START, PERIOD, VDD)
 
 
 def test_fit_parameters_are_in_femtoseconds():

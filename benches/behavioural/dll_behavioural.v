@@ -13,14 +13,14 @@ module dll_behavioural #(
     parameter real T_C2 = 23.9e3,
     parameter real T_C3 = 26.7e3
 ) (
-    input  [12:0] din,
+    input  [13:0] din,
     output [18:0] dout
 );
     wire wck   = din[0];
     wire rst_n = din[1];
 
     reg [2:0]  count;
-    reg        decision, up, fb, strobe;
+    reg        decision, up, fb, strobe, live;
     reg [12:0] s_q;
     real       cell_delay, master_insertion, master_delay, slave_delay;
 
@@ -30,13 +30,19 @@ module dll_behavioural #(
     wire [12:0] s_d;
     wire [7:0]  m_code;
     wire [5:0]  s_code;
-    wire        locked, acq, stby;
+    wire        locked, acq, gates_off, cal_fail;
 
+    // start codes through RESTORE at the first update clock edge after reset release
     dll_ctrl ctrl (
-        .uclk(count[2]), .rst_n(rst_n), .up(up), .preset(din[2]), .preset_m(din[10:3]), .preset_band(din[12:11]),
-        .m_turn(m_turn), .m_en(m_en), .m_w(m_w), .band(band), .s_d(s_d), .locked(locked), .acq(acq), .stby(stby),
-        .m_code(m_code), .s_code(s_code)
+        .uclk(count[2]), .rst_n(rst_n), .up(up), .stby(din[2]), .we(din[3] && !live),
+        .addr({2'b11, din[13:12]}), .wdata(din[11:4]), .rdata(),
+        .m_turn(m_turn), .m_en(m_en), .m_w(m_w), .band(band), .s_d(s_d), .acq(acq), .gates_off(gates_off),
+        .locked(locked), .cal_fail(cal_fail), .m_code(m_code), .s_code(s_code)
     );
+
+    always @(posedge count[2] or negedge rst_n)
+        if (!rst_n) live <= 1'b0;
+        else live <= 1'b1;
 
     function integer ones(input [7:0] bits);
         integer k;
