@@ -6,7 +6,7 @@ CORNER ?= tt_0p70v_25c
 BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup loop loop-direct behavioural bench test pytest signoff plots interp-plot clean
+.PHONY: all setup loop loop-direct bench test pytest signoff plots interp-plot clean
 
 all: setup loop-direct plots
 
@@ -18,13 +18,10 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
 loop-direct: setup
 	signoff sim $(CONFIG) loop_direct --corner $(CORNER) --out build/signoff/loop_direct
-
-behavioural: setup
-	$(PYTHON) -m strobe_dll.loop --behavioural build/behavioural
 
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

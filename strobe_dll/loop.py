@@ -1,24 +1,25 @@
 """The closed loop on transistors: every analog block with the logic cosimulated, from start codes off lock."""
 
+import json
 import resource
 import subprocess
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from strobe_dll import measure, spice
+from strobe_dll import blocks, harness, measure, model, spice
 
 BAND_MARGIN = 20e-12
 START_OFFSET = -3
 DIRECT_OFFSET = -8
 MASTER_TOP = 128
+BANDS = (0, 1, 2, 3)
 HELD_UPDATES = 4
 WINDOW_UPDATES = 4
 DIRECT_UPDATES = 20
-SETTLE_UPDATES = 24
 CHECK_UPDATES = 6
+MODEL_UPDATES = 16
 CHECK_WINDOW = 2
 SAMPLE_CYCLE = 6
 HOLD_CODES = 2
@@ -53,10 +54,9 @@ def choose(dm0, step, period, offset=START_OFFSET):
     raise ValueError("no band reaches the period")
 
 
-def deck(env, start, updates, behavioural=False):
-    """The whole loop from reset release, with the start codes written through the register port in the
-    first update. behavioural=True puts the logic and the bench-side models of benches/behavioural into
-    one cosimulated block, since Icarus runs once a process."""
+def deck(env, start, updates):
+    """The whole loop from reset release, with the start codes written through the register port at the
+    first update clock edge."""
     period = env.period
     stop = (updates * 8 + 4) * period
     constants = dict(stby=0, start=1, **{f"sm{bit}": (start.code >> bit) & 1 for bit in range(8)},
@@ -70,30 +70,15 @@ def deck(env, start, updates, behavioural=False):
         *(f"V{name} {name} 0 {{{value}*vdd}}" for name, value in constants.items()),
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p",
+        bridge("aread", CONTROL_INPUTS, [f"d_{name}" for name in CONTROL_INPUTS], "to_logic"),
+        bridge("alogic", [f"d_{name}" for name in CONTROL_INPUTS], [f"q_{name}" for name in OUTPUTS], "logic"),
+        '.model logic d_cosim simulation="ivlng" sim_args=["dll.vvp"] delay=20e-12',
+        bridge("awrite", [f"q_{name}" for name in OUTPUTS], OUTPUTS, "from_logic"),
+        "xdll wck rst_n " + " ".join(OUTPUTS[:57]) + " acq gates_off up uclk strobe vdd 0 dll_analog",
     ]
-    if behavioural:
-        inputs = ["wck", "rst_n", *constants]
-        outputs = ["uclk", "up", "strobe", "locked"] + MASTER_BITS + SLAVE_BITS + ["wck_echo"]
-        lines += [
-            bridge("aread", inputs, [f"d_{name}" for name in inputs], "to_logic"),
-            bridge("aloop", [f"d_{name}" for name in inputs], [f"q_{name}" for name in outputs], "loop"),
-            '.model loop d_cosim simulation="ivlng" sim_args=["blocks.vvp"] delay=1e-12',
-            bridge("awrite", [f"q_{name}" for name in outputs], outputs, "from_logic"),
-        ]
-        # the behavioural strobe is timed against WCK after the same bridges, so that they cancel
-        probes = [f"v({'wck_echo' if name == 'wck' else name})" for name in PROBES if "." not in name]
-    else:
-        lines += [
-            bridge("aread", CONTROL_INPUTS, [f"d_{name}" for name in CONTROL_INPUTS], "to_logic"),
-            bridge("alogic", [f"d_{name}" for name in CONTROL_INPUTS], [f"q_{name}" for name in OUTPUTS], "logic"),
-            '.model logic d_cosim simulation="ivlng" sim_args=["dll.vvp"] delay=20e-12',
-            bridge("awrite", [f"q_{name}" for name in OUTPUTS], OUTPUTS, "from_logic"),
-            "xdll wck rst_n " + " ".join(OUTPUTS[:57]) + " acq gates_off up uclk strobe vdd 0 dll_analog",
-        ]
-        probes = [f"v({name})" for name in PROBES]
     # uic: a power-up start under reset, because the latches give the operating point no unique solution
     lines += [".option method=trap", f".tran 1p {stop:.6g} 0 1p uic",
-              spice.control(spice.wrdata_line("loop.txt", probes + ["i(vdd)"]))]
+              spice.control(spice.wrdata_line("loop.txt", [f"v({name})" for name in PROBES] + ["i(vdd)"]))]
     return "\n".join(lines)
 
 
@@ -175,50 +160,72 @@ def report(start, master, slave, flag, label):
     print(f"{label}: lock flag    " + "".join(str(int(bit)) for bit in flag), file=sys.stderr)
 
 
-def probe_table(run, behavioural=False):
-    names = [name for name in PROBES if not (behavioural and "." in name)]
-    return run.table("loop.txt", [*names, "supply"])
+def probe_table(run):
+    return run.table("loop.txt", [*PROBES, "supply"])
 
 
 @dataclass
 class Fit:
-    """Line figures at a corner: the slave's insertion, and the master's insertion and fine step by band."""
-    ins_s: float
+    """Master insertion and mean fine step by band, from the measured master delay at codes 0 and 128."""
     dm0: dict
     step: dict
 
     @classmethod
-    def from_line(cls, found):
-        return cls(found["ins_s_ps"] * 1e-12, {band: found[f"dm0_{band}_ps"] * 1e-12 for band in range(4)},
-                   {band: found[f"q{band}_ps"] * 1e-12 for band in range(4)})
+    def from_blocks(cls, measured):
+        return cls({band: table[0] for band, table in measured.master.items()},
+                   {band: (table[-1] - table[0]) / MASTER_TOP for band, table in measured.master.items()})
 
     def master_delay(self, band, code):
         return self.dm0[band] + code * self.step[band]
 
-    def parameters(self):
-        """Overrides of the behavioural model's delays, in its unit of fs."""
-        found = {"INS_S": self.ins_s}
-        for band in range(4):
-            found[f"INS_M{band}"] = self.dm0[band]
-            found[f"T_C{band}"] = 8 * self.step[band]
-        return {name: value * 1e15 for name, value in found.items()}
+
+def reaches(period):
+    """The band search's test in choose(), so that the block measurement stops at the chosen band."""
+    return lambda table: table[-1] - BAND_MARGIN >= period
 
 
-NOMINAL = Fit(50e-12, {band: 200e-12 for band in range(4)}, {band: 18.4e-12 * (1 + 0.15 * band) / 8 for band in range(4)})
+def judge_settling(trace, start, period):
+    """Lock of the model's settling run: the flag rises and stays, and the code holds within one of its
+    median, over every update after the flag."""
+    if not trace:
+        raise ValueError("the settling run recorded no update")
+    if (trace[0]["band"], trace[0]["m"]) != (start.band, start.code):
+        raise ValueError(f"the settling run started at band {trace[0]['band']}, code {trace[0]['m']}")
+    flags = np.array([update["locked"] for update in trace], dtype=bool)
+    if not flags.any():
+        return {"locked": 0.0, "settle_updates": float(flags.size)}
+    rose = int(np.argmax(flags))
+    held = trace[rose:]
+    codes = np.array([update["m"] for update in held])
+    errors = {edge: np.mean([update[f"strobe_{edge}"] for update in held]) - period / 4 for edge in ("rise", "fall")}
+    locked = (flags[rose:].all() and len(held) > HELD_UPDATES and np.abs(codes - np.median(codes)).max() <= 1)
+    return {"locked": float(locked), "settle_updates": float(rose),
+            "quarter_err_ps": measure.worst([errors["rise"], errors["fall"]]) * 1e12}
 
 
-def settling_run(env, fit, start, updates, name="settle"):
-    """The loop from the start codes with the bench-side models fitted to the line at this corner."""
+def settling_run(env, blocks_path, start, name="settle"):
+    """The real logic under cocotb around the loop model of this corner's blocks, from the start codes."""
     folder = env.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    logic = [path for path in sorted((spice.ROOT / "rtl").glob("*.sv")) if path.stem != "dll_cosim"]
-    overrides = [f"-Pdll_behavioural.{key}={value:.6g}" for key, value in fit.parameters().items()]
-    compile_verilog(folder / "blocks.vvp", "dll_behavioural",
-                    [spice.ROOT / "benches/behavioural/dll_behavioural.v", *logic], overrides)
-    run = spice.run(env, name, deck(env, start, updates, behavioural=True))
-    figures, master, slave, flag = analyse(probe_table(run, behavioural=True), env.period, env.vdd)
-    report(start, master, slave, flag, name)
-    return figures
+    harness.simulate("strobe_dll.loop_runs", folder, {"MODEL_BLOCKS": blocks_path, "MODEL_PERIOD": repr(env.period),
+                                                      "MODEL_RESULTS": folder, "LOOP_BAND": start.band,
+                                                      "LOOP_START": start.code})
+    path = folder / "settle.json"
+    if not path.is_file():
+        raise spice.SimulationError("the settling run wrote no trace")
+    trace = json.loads(path.read_text())
+    master = [update["m"] for update in trace]
+    flag = [update["locked"] for update in trace]
+    report(start, master, [update["s"] for update in trace], flag, name)
+    return judge_settling(trace, start, env.period)
+
+
+def agreement(measured, start, period, errors, latency=1):
+    """Model against transistors on the step response from the same start codes, in percent."""
+    predicted = model.tracking_response(measured, start.band, start.code, period, errors.size + MODEL_UPDATES,
+                                        latency=latency)
+    print("model: Dm - T (ps)   " + " ".join(f"{error * 1e12:.2f}" for error in predicted[:errors.size]),
+          file=sys.stderr)
+    return measure.agreement(predicted, errors)
 
 
 def direct_run(env, start, updates, name="loop"):
@@ -287,50 +294,32 @@ def check_run(env, fit, start, name="check"):
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder)
-    run = spice.run(env, name, deck(env, start, CHECK_UPDATES + 1), includes=PARENTS)
+    run = spice.run(env, name, deck(env, start, CHECK_UPDATES), includes=PARENTS)
     figures, master, errors = judge_check(probe_table(run), fit, start, env.period, env.vdd)
     print(f"{name}: master codes " + " ".join(map(str, master)), file=sys.stderr)
     print(f"{name}: Dm - T (ps)   " + " ".join(f"{error * 1e12:.2f}" for error in errors), file=sys.stderr)
     return figures, errors
 
 
-def behavioural_main(folder, updates=24):
-    """The loop with the bench-side models at nominal tt delays and the write clock's top rate."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(".temp 25\n.param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15 fwck=3.2e9\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("* no transistor cells\n")
-    env = spice.Env(header, netlist, folder, "behavioural_tt", 0.7, 25.0,
-                    dict(rscale=1.0, cscale=1.0, cwire=0.15e-15, fwck=3.2e9))
-    start = choose(NOMINAL.dm0, NOMINAL.step, env.period, DIRECT_OFFSET)
-    figures = settling_run(env, NOMINAL, start, updates, name="loop")
-    for name in ("power_uw", "quarter_err_rise_ps", "quarter_err_fall_ps"):
-        figures.pop(name)
-    figures.update(lock_code=float(start.lock_code), start_code=float(start.code))
-    spice.figures(figures)
-
-
 def main(direct=False):
     """Two runs in place of the whole loop, whose transistor deck takes over 30 CPU minutes a corner: the
-    settling run on fitted models, and a transistor run from three codes off lock. direct=True runs the
-    whole transistor loop from eight codes off instead."""
-    from strobe_dll import line
-
+    settling run of the logic around the loop model, and a transistor run from three codes off lock.
+    direct=True runs the whole transistor loop from eight codes off instead."""
     env = spice.Env.from_environment()
-    fit = Fit.from_line(line.measure(env))
+    measured, usage = blocks.measure_blocks(env, BANDS, reaches(env.period))
+    blocks_path = blocks.write(measured, env.folder)
+    fit = Fit.from_blocks(measured)
     start = choose(fit.dm0, fit.step, env.period, DIRECT_OFFSET if direct else START_OFFSET)
-    figures = {"band": float(start.band), "lock_code": float(start.lock_code), "start_code": float(start.code)}
+    figures = {"band": float(start.band), "lock_code": float(start.lock_code), "start_code": float(start.code),
+               "blocks_cpu_s": sum(usage.values())}
     if direct:
-        found = direct_run(env, start, DIRECT_UPDATES)
-        figures.update(found)
+        figures.update(direct_run(env, start, DIRECT_UPDATES))
     else:
-        settled = settling_run(env, fit, start, SETTLE_UPDATES)
-        checked, _ = check_run(env, fit, start)
-        figures.update({f"settle_{key}": value for key, value in settled.items()
-                        if key not in ("power_uw", "quarter_err_rise_ps", "quarter_err_fall_ps")})
+        settled = settling_run(env, blocks_path, start)
+        checked, errors = check_run(env, fit, start)
+        figures.update({f"settle_{key}": value for key, value in settled.items()})
         figures.update(checked)
-        figures["settle_updates"] = settled["settle_updates"]
+        figures["agree_pct"] = agreement(measured, start, env.period, errors)
         figures["locked"] = float(settled["locked"] == 1 and checked["check_count_ok"] == 1
                                   and checked["check_sign_ok"] == 1 and checked["check_held"] == 1)
     figures["deck_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -338,7 +327,4 @@ def main(direct=False):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--behavioural"]:
-        spice.command(behavioural_main, "loop", Path(sys.argv[2]))
-    else:
-        spice.command(main, "loop", sys.argv[1:2] == ["--direct"])
+    spice.command(main, "loop", sys.argv[1:2] == ["--direct"])

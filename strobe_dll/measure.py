@@ -113,9 +113,10 @@ def phase_errors(reference, feedback, marks, period):
     return np.array(errors)
 
 
-def step_response(errors):
+def step_response(errors, after=None):
     """Ramp slope (per update), updates to the first reversal and peak to peak after it, from a phase error
-    sampled once an update from the start codes on."""
+    sampled once an update from the start codes on. after limits the peak to peak to that many updates from
+    the reversal on."""
     errors = _series(errors, "phase errors")
     moves = np.sign(np.diff(errors))
     if moves.size == 0 or moves[0] == 0:
@@ -124,22 +125,21 @@ def step_response(errors):
     if reversed_at.size == 0:
         raise ValueError(f"no reversal in {errors.size} updates")
     first = int(reversed_at[0])
-    if first > errors.size - 2:
-        raise ValueError("too few updates after the first reversal")
+    after = errors.size - first if after is None else after
+    if after < 2 or first + after > errors.size:
+        raise ValueError(f"too few updates after the first reversal at {first}")
     return {
         "slope": (errors[first] - errors[0]) / first,
         "reversal": float(first),
-        "peak_to_peak": peak_to_peak(errors[first:]),
+        "peak_to_peak": peak_to_peak(errors[first:first + after]),
     }
 
 
 def agreement(model, transistors):
     """Worst relative difference, in percent, of the model's step response from the transistors', both
-    sampled once an update from the same start. The model is cut to the transistor run's length."""
-    transistors = _series(transistors, "transistor phase errors")
-    model = _series(model, "model phase errors")
-    if model.size < transistors.size:
-        raise ValueError(f"the model gives {model.size} updates against {transistors.size}")
+    sampled once an update from the same start. The model may run longer, since a slower model reverses
+    later, and its peak to peak spans as many updates after its reversal as the transistors' does."""
     found = step_response(transistors)
-    predicted = step_response(model[:transistors.size])
+    after = len(transistors) - int(found["reversal"])
+    predicted = step_response(model, after)
     return max(100 * abs(predicted[name] - found[name]) / abs(found[name]) for name in found)

@@ -1,7 +1,10 @@
+import shutil
+
 import numpy as np
 import pytest
 
-from strobe_dll import loop
+from strobe_dll import blocks, loop, model, spice
+from strobe_dll.harness_tests import ideal_blocks
 
 PERIOD = 312.5e-12
 VDD = 0.7
@@ -82,7 +85,7 @@ def test_too_short_a_record_fails():
         loop.analyse(table, PERIOD, VDD)
 
 
-FIT = loop.Fit(50e-12, {band: 200e-12 for band in range(4)}, {band: 2.3e-12 for band in range(4)})
+FIT = loop.Fit({band: 200e-12 for band in range(4)}, {band: 2.3e-12 for band in range(4)})
 START = loop.Start(0, 49, 46)
 RAMP = [46, 47, 48, 49, 48, 49]
 
@@ -163,11 +166,69 @@ def test_a_missing_feedback_edge_fails():
         loop.judge_check(table, FIT, START, PERIOD, VDD)
 
 
-def test_fit_parameters_are_in_femtoseconds():
-    found = {"ins_s_ps": 49.2, **{f"dm0_{band}_ps": 199.8 for band in range(4)},
-             **{f"q{band}_ps": 2.3 + 0.3 * band for band in range(4)}}
-    fit = loop.Fit.from_line(found)
-    parameters = fit.parameters()
-    assert parameters["INS_S"] == pytest.approx(49.2e3)
-    assert parameters["T_C3"] == pytest.approx(8 * 3.2e3)
-    assert fit.master_delay(1, 10) == pytest.approx(199.8e-12 + 26e-12)
+def test_fit_from_the_measured_master_tables():
+    measured = ideal_blocks()
+    fit = loop.Fit.from_blocks(measured)
+    assert fit.dm0[1] == pytest.approx(measured.master[1][0])
+    assert fit.step[0] == pytest.approx(2.5e-12)
+    assert fit.master_delay(1, 10) == pytest.approx(measured.master[1][10])
+    assert loop.reaches(PERIOD)(measured.master[0])
+    assert not loop.reaches(600e-12)(measured.master[0])
+
+
+def settle_trace(codes, flags, start_band=0):
+    return [{"band": start_band, "m": code, "s": (code + 2) // 4, "locked": flag,
+             "strobe_rise": PERIOD / 4 + 1.5e-12, "strobe_fall": PERIOD / 4 - 0.5e-12} for code, flag in zip(codes, flags)]
+
+
+SETTLE_START = loop.Start(0, 45, 42)
+
+
+def test_a_settling_run_that_locks_and_holds():
+    codes = [42, 43, 44, 45, 46, 45, 46, 45, 46] + [45, 46] * 9
+    flags = [0] * 8 + [1] * 19
+    figures = loop.judge_settling(settle_trace(codes, flags), SETTLE_START, PERIOD)
+    assert figures["locked"] == 1
+    assert figures["settle_updates"] == 8
+    assert figures["quarter_err_ps"] == pytest.approx(1.5)
+
+
+def test_a_settling_run_that_loses_the_flag_wanders_or_never_locks():
+    codes = [42, 43, 44, 45, 46, 45, 46, 45, 46] + [45, 46] * 9
+    dropped = [0] * 8 + [1] * 10 + [0] + [1] * 8
+    assert loop.judge_settling(settle_trace(codes, dropped), SETTLE_START, PERIOD)["locked"] == 0
+    wander = codes[:20] + [48] + codes[21:]
+    assert loop.judge_settling(settle_trace(wander, [0] * 8 + [1] * 19), SETTLE_START, PERIOD)["locked"] == 0
+    short = loop.judge_settling(settle_trace(codes[:12], [0] * 8 + [1] * 4), SETTLE_START, PERIOD)
+    assert short["locked"] == 0
+    never = loop.judge_settling(settle_trace(codes, [0] * 27), SETTLE_START, PERIOD)
+    assert never["locked"] == 0 and never["settle_updates"] == 27
+
+
+def test_a_settling_run_from_other_codes_or_empty_fails():
+    with pytest.raises(ValueError):
+        loop.judge_settling(settle_trace([41, 42], [0, 0]), SETTLE_START, PERIOD)
+    with pytest.raises(ValueError):
+        loop.judge_settling(settle_trace([42, 43], [0, 0], start_band=1), SETTLE_START, PERIOD)
+    with pytest.raises(ValueError):
+        loop.judge_settling([], SETTLE_START, PERIOD)
+
+
+def test_the_model_agrees_with_itself_and_one_more_update_of_latency_fails():
+    measured = ideal_blocks()
+    start = loop.Start(0, 45, 42)
+    transistors = model.tracking_response(measured, 0, 42, PERIOD, loop.CHECK_UPDATES)
+    assert loop.agreement(measured, start, PERIOD, transistors) == pytest.approx(0)
+    assert loop.agreement(measured, start, PERIOD, transistors, latency=2) > 20
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_the_logic_settles_around_the_model(tmp_path):
+    measured = ideal_blocks()
+    env = spice.Env(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "ideal", 0.7, 25.0,
+                    {"fwck": 1 / PERIOD})
+    path = blocks.write(measured, tmp_path)
+    figures = loop.settling_run(env, path, loop.Start(0, 45, 42))
+    assert figures["locked"] == 1
+    assert figures["settle_updates"] <= 16
+    assert abs(figures["quarter_err_ps"]) < 1.5

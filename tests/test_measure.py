@@ -183,16 +183,16 @@ def test_agreement_of_a_model_with_itself_and_with_a_small_step_error():
 
 def test_one_extra_update_of_latency_fails_the_comparison():
     transistors = bang_bang(-3 * 2.3e-12, 2.3e-12, 6)
-    late = bang_bang(-3 * 2.3e-12, 2.3e-12, 6, latency=2)
-    assert measure.agreement(late, transistors) == pytest.approx(100 / 3)
-    assert measure.agreement(transistors, late) > 20
+    late = bang_bang(-3 * 2.3e-12, 2.3e-12, 12, latency=2)
+    assert measure.agreement(late, transistors) == pytest.approx(100)
+    assert measure.agreement(bang_bang(-3 * 2.3e-12, 2.3e-12, 12), late[:6]) > 20
 
 
 def test_agreement_catches_a_doubled_step_in_either_order():
-    small = bang_bang(-3 * 2.3e-12, 2.3e-12, 6)
-    large = bang_bang(-3 * 2.3e-12, 4.6e-12, 6, offset=-0.3e-12)
-    assert measure.agreement(large, small) > 20
-    assert measure.agreement(small, large) > 20
+    small = bang_bang(-3 * 2.3e-12, 2.3e-12, 12)
+    large = bang_bang(-3 * 2.3e-12, 4.6e-12, 12, offset=-0.3e-12)
+    assert measure.agreement(large, small[:6]) > 20
+    assert measure.agreement(small, large[:6]) > 20
 
 
 def test_agreement_fails_on_a_short_or_garbled_model():
@@ -201,3 +201,13 @@ def test_agreement_fails_on_a_short_or_garbled_model():
         measure.agreement(transistors[:5], transistors)
     with pytest.raises(ValueError):
         measure.agreement(np.full(6, np.nan), transistors)
+
+
+def test_a_late_model_is_judged_on_its_own_reversal():
+    transistors = bang_bang(-3 * 2.3e-12, 2.3e-12, 6, offset=-0.3e-12)
+    late = bang_bang(-3 * 2.3e-12, 2.3e-12, 12, latency=2, offset=-0.3e-12)
+    assert measure.step_response(transistors)["reversal"] == 4
+    assert measure.step_response(late)["reversal"] == 5
+    assert measure.agreement(late, transistors) == pytest.approx(25)
+    with pytest.raises(ValueError):
+        measure.agreement(late[:6], transistors)
