@@ -22,6 +22,8 @@ CHECK_UPDATES = 6
 MODEL_UPDATES = 16
 CHECK_WINDOW = 2
 SAMPLE_CYCLE = 6
+RESET_CYCLES = 2
+MAX_STEP = 1.25e-12
 HOLD_CODES = 2
 
 MASTER_BITS = [f"mc{bit}" for bit in range(8)]
@@ -54,18 +56,18 @@ def choose(dm0, step, period, offset=START_OFFSET):
     raise ValueError("no band reaches the period")
 
 
-def deck(env, start, updates):
-    """The whole loop from reset release, with the start codes written through the register port at the
-    first update clock edge."""
+def deck(env, start, cycles):
+    """The whole loop from reset release over a number of WCK cycles, with the start codes written through
+    the register port at the first update clock edge."""
     period = env.period
-    stop = (updates * 8 + 4) * period
+    stop = cycles * period
     constants = dict(stby=0, start=1, **{f"sm{bit}": (start.code >> bit) & 1 for bit in range(8)},
                      **{f"sb{bit}": (start.band >> bit) & 1 for bit in range(2)})
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vwck wck_source 0 pulse(0 {{vdd}} {period / 4:.4g} 20p 20p {period / 2 - 20e-12:.4g} {period:.6g})",
         "Rwck wck_source wck {200*rscale}",
-        f"Vreset rst_n 0 pwl(0 0 {2 * period:.4g} 0 {2 * period + 20e-12:.4g} {{vdd}})",
+        f"Vreset rst_n 0 pwl(0 0 {RESET_CYCLES * period:.4g} 0 {RESET_CYCLES * period + 20e-12:.4g} {{vdd}})",
         "Cstrobe strobe 0 {20f*cscale}",
         *(f"V{name} {name} 0 {{{value}*vdd}}" for name, value in constants.items()),
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
@@ -76,8 +78,9 @@ def deck(env, start, updates):
         bridge("awrite", [f"q_{name}" for name in OUTPUTS], OUTPUTS, "from_logic"),
         "xdll wck rst_n " + " ".join(OUTPUTS[:57]) + " acq gates_off up uclk strobe vdd 0 dll_analog",
     ]
-    # uic: a power-up start under reset, because the latches give the operating point no unique solution
-    lines += [".option method=trap", f".tran 1p {stop:.6g} 0 1p uic",
+    # uic: a power-up start under reset, because the latches give the operating point no unique solution.
+    # The step ceiling sets the run time. At 1.5 ps it moved Dm - T by 0.45 ps against a 1 ps run at tt.
+    lines += [".option method=trap klu", f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic",
               spice.control(spice.wrdata_line("loop.txt", [f"v({name})" for name in PROBES] + ["i(vdd)"]))]
     return "\n".join(lines)
 
@@ -233,7 +236,7 @@ def direct_run(env, start, updates, name="loop"):
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder)
-    run = spice.run(env, name, deck(env, start, updates), includes=PARENTS)
+    run = spice.run(env, name, deck(env, start, updates * 8 + 4), includes=PARENTS)
     figures, master, slave, flag = analyse(probe_table(run), env.period, env.vdd)
     report(start, master, slave, flag, name)
     return figures
@@ -255,12 +258,21 @@ def update_errors(table, update_starts, period, vdd):
     return measure.phase_errors(ref, fb, marks, period)
 
 
+def check_cycles(updates=CHECK_UPDATES):
+    """Run length in WCK cycles: reset, then the updates from the start codes up to the sampled cycle of the
+    last one. The first update clock edge comes about half a cycle after reset release."""
+    return RESET_CYCLES + 0.5 + 8 * (updates - 1) + SAMPLE_CYCLE + 1
+
+
 def judge_check(table, fit, start, period, vdd, updates=CHECK_UPDATES):
     """Count, sign of every correction, hold and phase error of each update of a transistor run from the
-    start codes, and both quarter errors over its last updates."""
+    start codes, and both quarter errors over whole updates before the last."""
     table = dict(table, vdd=vdd)
     uclk = measure.crossings(table["time"], table["uclk"], vdd / 2, "rise")
-    master = np.array([code_at(table, MASTER_BITS, when) for when in uclk[1:] - period / 2])
+    uclk = uclk[uclk + SAMPLE_CYCLE * period < table["time"][-1]]
+    # a short first update clock period at power-up must not borrow the codes of the next update
+    samples = np.minimum(uclk + SAMPLE_CYCLE * period, np.append(uclk[1:], np.inf) - period / 2)
+    master = np.array([code_at(table, MASTER_BITS, when) for when in samples])
 
     # the logic's outputs stay at 0 until the update that writes the start codes
     loaded = np.nonzero(master == start.code)[0]
@@ -269,13 +281,13 @@ def judge_check(table, fit, start, period, vdd, updates=CHECK_UPDATES):
     master, uclk = master[loaded[0]:], uclk[loaded[0]:]
     if master.size < updates:
         raise ValueError(f"only {master.size} updates from the start code, not {updates}")
-    master, uclk = master[:updates], uclk[:updates + 1]
+    master, uclk = master[:updates], uclk[:updates]
 
     delay = np.array([fit.master_delay(start.band, code) for code in master[:-1]])
     moves = np.sign(np.diff(master))
     expected = np.sign(period - delay)
     judged = np.abs(delay - period) > fit.step[start.band] / 2
-    errors = update_errors(table, uclk[:-1], period, vdd)
+    errors = update_errors(table, uclk, period, vdd)
     turned = np.nonzero(moves == -moves[0])[0]
     dither = master[turned[0]:] if turned.size else master[-1:]
 
@@ -294,7 +306,7 @@ def check_run(env, fit, start, name="check"):
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder)
-    run = spice.run(env, name, deck(env, start, CHECK_UPDATES), includes=PARENTS)
+    run = spice.run(env, name, deck(env, start, check_cycles()), includes=PARENTS)
     figures, master, errors = judge_check(probe_table(run), fit, start, env.period, env.vdd)
     print(f"{name}: master codes " + " ".join(map(str, master)), file=sys.stderr)
     print(f"{name}: Dm - T (ps)   " + " ".join(f"{error * 1e12:.2f}" for error in errors), file=sys.stderr)

@@ -232,3 +232,26 @@ def test_the_logic_settles_around_the_model(tmp_path):
     assert figures["locked"] == 1
     assert figures["settle_updates"] <= 16
     assert abs(figures["quarter_err_ps"]) < 1.5
+
+
+def test_a_record_that_stops_at_the_last_sampled_cycle_is_enough():
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4, errors=phase([0] + RAMP + [48]))
+    update_six = PERIOD / 4 + UCLK_DELAY + 8 * 6 * PERIOD
+    kept = table["time"] < update_six + (loop.SAMPLE_CYCLE + 0.6) * PERIOD
+    figures, master, errors = loop.judge_check({name: wave[kept] for name, wave in table.items()}, FIT, START,
+                                               PERIOD, VDD)
+    assert list(master) == RAMP
+    assert figures["check_count_ok"] == 1 and figures["check_held"] == 1
+    assert np.allclose(errors, phase(RAMP), atol=0.05e-12)
+    kept = table["time"] < update_six + (loop.SAMPLE_CYCLE - 0.5) * PERIOD
+    with pytest.raises(ValueError):
+        loop.judge_check({name: wave[kept] for name, wave in table.items()}, FIT, START, PERIOD, VDD)
+
+
+def test_a_short_update_clock_pulse_at_power_up_is_not_an_update():
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4, errors=phase([0] + RAMP + [48]))
+    glitch = (table["time"] > 5 * PERIOD) & (table["time"] < 5 * PERIOD + 20e-12)
+    table["uclk"] = np.where(glitch, VDD, table["uclk"])
+    figures, master, errors = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert list(master) == RAMP
+    assert figures["check_count_ok"] == 1
