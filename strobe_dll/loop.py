@@ -21,7 +21,9 @@ DIRECT_UPDATES = 20
 CHECK_UPDATES = 6
 MODEL_UPDATES = 16
 CHECK_WINDOW = 2
-SAMPLE_CYCLE = 6
+# Dm - T is read in cycle 3, not at the detector's select in cycle 6, to end the run sooner. Cycle 1 still
+# compares the edge launched before the code change, and cycles 2 to 7 agreed within 3 fs at tt.
+SAMPLE_CYCLE = 3
 RESET_CYCLES = 2
 MAX_STEP = 1.25e-12
 HOLD_CODES = 2
