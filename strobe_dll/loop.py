@@ -46,14 +46,13 @@ class Start:
     code: int
 
 
-def choose(dm0, step, period, offset=START_OFFSET):
+def choose(fit, period, offset=START_OFFSET):
     """Band and lock code as the band search would find them: the fastest band that reaches the period
-    with the margin at its top code, and the code whose delay is nearest the period."""
-    for band in sorted(dm0):
-        if dm0[band] + MASTER_TOP * step[band] - BAND_MARGIN >= period:
-            code = int(round((period - dm0[band]) / step[band]))
-            if not 0 <= code <= MASTER_TOP:
-                raise ValueError(f"band {band} puts the lock code at {code}, outside the line")
+    with the margin at its top code, and the code whose measured delay is nearest the period."""
+    for band in sorted(fit.master):
+        table = fit.master[band]
+        if table[-1] - BAND_MARGIN >= period:
+            code = int(np.argmin(np.abs(table - period)))
             return Start(band, code, min(max(code + offset, 0), MASTER_TOP))
     raise ValueError("no band reaches the period")
 
@@ -171,17 +170,18 @@ def probe_table(run):
 
 @dataclass
 class Fit:
-    """Master insertion and mean fine step by band, from the measured master delay at codes 0 and 128."""
-    dm0: dict
-    step: dict
+    """Master delay of every code by band, from the fb pin less the reference buffer, as the loop sees it."""
+    master: dict
 
     @classmethod
     def from_blocks(cls, measured):
-        return cls({band: table[0] for band, table in measured.master.items()},
-                   {band: (table[-1] - table[0]) / MASTER_TOP for band, table in measured.master.items()})
+        return cls({band: np.asarray(table) for band, table in measured.master.items()})
 
     def master_delay(self, band, code):
-        return self.dm0[band] + code * self.step[band]
+        return float(self.master[band][code])
+
+    def mean_step(self, band):
+        return (self.master[band][-1] - self.master[band][0]) / MASTER_TOP
 
 
 def reaches(period):
@@ -288,7 +288,7 @@ def judge_check(table, fit, start, period, vdd, updates=CHECK_UPDATES):
     delay = np.array([fit.master_delay(start.band, code) for code in master[:-1]])
     moves = np.sign(np.diff(master))
     expected = np.sign(period - delay)
-    judged = np.abs(delay - period) > fit.step[start.band] / 2
+    judged = np.abs(delay - period) > fit.mean_step(start.band) / 2
     errors = update_errors(table, uclk, period, vdd)
     turned = np.nonzero(moves == -moves[0])[0]
     dither = master[turned[0]:] if turned.size else master[-1:]
@@ -323,7 +323,7 @@ def main(direct=False):
     measured, usage = blocks.measure_blocks(env, BANDS, reaches(env.period))
     blocks_path = blocks.write(measured, env.folder)
     fit = Fit.from_blocks(measured)
-    start = choose(fit.dm0, fit.step, env.period, DIRECT_OFFSET if direct else START_OFFSET)
+    start = choose(fit, env.period, DIRECT_OFFSET if direct else START_OFFSET)
     figures = {"band": float(start.band), "lock_code": float(start.lock_code), "start_code": float(start.code),
                "blocks_cpu_s": sum(usage.values())}
     if direct:

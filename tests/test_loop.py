@@ -67,16 +67,27 @@ def test_a_flag_that_drops_or_a_wandering_code_is_no_lock():
     assert figures["locked"] == 0
 
 
+def linear(dm0, step):
+    return loop.Fit({band: dm0[band] + step[band] * np.arange(loop.MASTER_TOP + 1) for band in dm0})
+
+
 def test_band_and_code_choice():
     dm0 = {0: 200e-12, 1: 201e-12, 2: 202e-12, 3: 203e-12}
     step = {0: 0.7e-12, 1: 0.9e-12, 2: 1.1e-12, 3: 1.3e-12}
-    start = loop.choose(dm0, step, PERIOD)
+    start = loop.choose(linear(dm0, step), PERIOD)
     assert start.band == 2
     assert start.lock_code == round((PERIOD - 202e-12) / 1.1e-12)
     assert start.code == start.lock_code - 3
-    assert loop.choose(dm0, step, PERIOD, offset=-8).code == start.lock_code - 8
+    assert loop.choose(linear(dm0, step), PERIOD, offset=-8).code == start.lock_code - 8
     with pytest.raises(ValueError):
-        loop.choose(dm0, {band: 0.5e-12 for band in dm0}, PERIOD)
+        loop.choose(linear(dm0, {band: 0.5e-12 for band in dm0}), PERIOD)
+
+
+def test_the_lock_code_is_the_nearest_measured_code_not_the_straight_line():
+    fit = linear({0: 200e-12}, {0: 2.3e-12})
+    fit.master[0][40:] += 1.5e-12
+    assert loop.choose(fit, PERIOD).lock_code == 48
+    assert loop.choose(linear({0: 200e-12}, {0: 2.3e-12}), PERIOD).lock_code == 49
 
 
 def test_too_short_a_record_fails():
@@ -85,7 +96,7 @@ def test_too_short_a_record_fails():
         loop.analyse(table, PERIOD, VDD)
 
 
-FIT = loop.Fit({band: 200e-12 for band in range(4)}, {band: 2.3e-12 for band in range(4)})
+FIT = linear({band: 200e-12 for band in range(4)}, {band: 2.3e-12 for band in range(4)})
 START = loop.Start(0, 49, 46)
 RAMP = [46, 47, 48, 49, 48, 49]
 
@@ -169,8 +180,8 @@ def test_a_missing_feedback_edge_fails():
 def test_fit_from_the_measured_master_tables():
     measured = ideal_blocks()
     fit = loop.Fit.from_blocks(measured)
-    assert fit.dm0[1] == pytest.approx(measured.master[1][0])
-    assert fit.step[0] == pytest.approx(2.5e-12)
+    assert fit.master_delay(1, 0) == pytest.approx(measured.master[1][0])
+    assert fit.mean_step(0) == pytest.approx(2.5e-12)
     assert fit.master_delay(1, 10) == pytest.approx(measured.master[1][10])
     assert loop.reaches(PERIOD)(measured.master[0])
     assert not loop.reaches(600e-12)(measured.master[0])
