@@ -204,7 +204,7 @@ def judge_settling(trace, start, period):
     codes = np.array([update["m"] for update in held])
     errors = {edge: np.mean([update[f"strobe_{edge}"] for update in held]) - period / 4 for edge in ("rise", "fall")}
     locked = (flags[rose:].all() and len(held) > HELD_UPDATES and np.abs(codes - np.median(codes)).max() <= 1)
-    return {"locked": float(locked), "settle_updates": float(rose),
+    return {"locked": float(locked), "settle_updates": float(rose), "slave_code": float(trace[-1]["s"]),
             "quarter_err_ps": measure.worst([errors["rise"], errors["fall"]]) * 1e12}
 
 
@@ -299,6 +299,7 @@ def judge_check(table, fit, start, period, vdd, updates=CHECK_UPDATES):
         "check_held": float(turned.size > 0 and np.ptp(dither) <= 1
                             and np.abs(dither - start.lock_code).max() <= HOLD_CODES),
         "check_decisions": float(moves.size),
+        "check_slave_code": float(code_at(table, SLAVE_BITS, uclk[-1] - period / 2)),
         **in_lock(table, uclk[-1 - CHECK_WINDOW], uclk[-1], period, vdd),
     }, master, errors
 

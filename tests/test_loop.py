@@ -113,6 +113,7 @@ def test_a_check_run_that_ramps_to_the_lock_code_and_dithers():
     assert figures["check_sign_ok"] == 1
     assert figures["check_held"] == 1
     assert figures["check_decisions"] == 5
+    assert figures["check_slave_code"] == 12
     assert figures["quarter_err_ps"] == pytest.approx(1.0, abs=0.05)
     assert np.allclose(errors, phase(RAMP), atol=0.05e-12)
 
@@ -201,6 +202,7 @@ def test_a_settling_run_that_locks_and_holds():
     figures = loop.judge_settling(settle_trace(codes, flags), SETTLE_START, PERIOD)
     assert figures["locked"] == 1
     assert figures["settle_updates"] == 8
+    assert figures["slave_code"] == 12
     assert figures["quarter_err_ps"] == pytest.approx(1.5)
 
 
