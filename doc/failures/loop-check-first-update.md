@@ -7,3 +7,7 @@ them.
 
 The check now starts at the first update that carries the preset code, and fails if the preset never
 arrives. A unit test covers a record that starts with code 0.
+
+The preset pins have since been replaced by a RESTORE write at the first update clock edge, and the check
+starts at the first update that carries the written start code in the same way. It also ignores a short
+update clock pulse at power-up, which would otherwise take its codes from the update after it.

@@ -9,3 +9,7 @@ devices that the design needs.
 CI runs the `loop` bench in the specification's two-run form: a settling run on bench-side models fitted to
 the line bench at the corner, and a transistor run of five updates started at the lock code (about 15 CPU
 minutes). The whole transistor loop stays a make target, `make loop-direct`, whose results are recorded.
+
+The transistor run later moved to a start three codes below lock, judged over six updates, with the start
+codes written through the register port and a 1.25 ps step ceiling (see the note on the check run's time
+steps). The settling run moved to the loop model under cocotb.

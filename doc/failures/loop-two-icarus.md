@@ -6,3 +6,6 @@ the run never reached its end. Icarus's engine is loaded once a process.
 
 The behavioural loop now has one Verilog top (`benches/behavioural/dll_behavioural.v`) that instantiates
 the logic beside the models, and ngspice only drives WCK, reset and the preset through one d_cosim.
+
+The behavioural loop has since been retired. The settling run of the `loop` bench now drives the logic
+under cocotb around the loop model, with no ngspice in it.
