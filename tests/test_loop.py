@@ -268,3 +268,21 @@ def test_a_short_update_clock_pulse_at_power_up_is_not_an_update():
     figures, master, errors = loop.judge_check(table, FIT, START, PERIOD, VDD)
     assert list(master) == RAMP
     assert figures["check_count_ok"] == 1
+
+
+def test_the_deck_writes_the_start_codes_and_closes_the_gates_through_div8(tmp_path):
+    env = spice.Env(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0,
+                    {"fwck": 1 / PERIOD})
+    text = loop.deck(env, loop.Start(2, 49, 46), loop.check_cycles())
+    lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
+    inputs = lines["alogic"].split("]")[0].split("[")[1].split()
+    outputs = lines["alogic"].split("[")[2].split("]")[0].split()
+    assert len(inputs) == 15 and inputs[0] == "d_sb1" and inputs[-1] == "d_uclk"
+    assert inputs[-5:] == ["d_start", "d_stby", "d_up", "d_rst_n", "d_uclk"]
+    assert len(outputs) == 75 and outputs[0] == "q_cal_fail"
+    assert outputs[15:18] == ["q_gates_off", "q_acq", "q_locked"]
+    assert [lines[f"Vsm{bit}"].split()[3] for bit in range(8)] == ["{0*vdd}", "{1*vdd}", "{1*vdd}", "{1*vdd}",
+                                                                   "{0*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}"]
+    assert lines["Vsb1"].split()[3] == "{1*vdd}" and lines["Vsb0"].split()[3] == "{0*vdd}"
+    assert lines["xdll"].split()[-8:] == ["acq", "gates_off", "up", "uclk", "strobe", "vdd", "0", "dll_analog"]
+    assert f"{loop.check_cycles() * PERIOD:.6g} 0 1.25e-12 uic" in lines[".tran"]
