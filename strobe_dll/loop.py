@@ -11,7 +11,8 @@ import numpy as np
 from strobe_dll import blocks, harness, measure, model, spice
 
 BAND_MARGIN = 20e-12
-START_OFFSET = -3
+# three codes off where the slave code that RESTORE loads is the one held in lock, else nearer
+START_OFFSETS = (-3, 3, -2, 2, -1, 1)
 DIRECT_OFFSET = -8
 MASTER_TOP = 128
 BANDS = (0, 1, 2, 3)
@@ -46,14 +47,36 @@ class Start:
     code: int
 
 
-def choose(fit, period, offset=START_OFFSET):
-    """Band and lock code as the band search would find them: the fastest band that reaches the period
-    with the margin at its top code, and the code whose measured delay is nearest the period."""
+def restored_slave(code):
+    """Slave code that a RESTORE write of master code `code` loads."""
+    return (code + 2) // 4
+
+
+def lock_slave(table, period, code):
+    """Slave code held in lock: a quarter of the fractional master code at which Dm crosses the period,
+    rounded, from the lock code and its neighbour on the far side of the crossing."""
+    other = code + 1 if table[code] < period else code - 1
+    other = min(max(other, 0), MASTER_TOP)
+    crossing = code if other == code else code + (period - table[code]) / (table[other] - table[code]) * (other - code)
+    return int(np.floor(crossing / 4 + 0.5))
+
+
+def choose(fit, period, offsets=START_OFFSETS, match_slave=True):
+    """Band, lock code and start code. The band and lock code are those the band search would find: the
+    fastest band that reaches the period with the margin at its top code, and the code whose measured
+    delay is nearest the period. The start code is the first offset from the lock code whose RESTORE
+    write loads the slave code held in lock, so that the strobe is judged at its own lock code."""
     for band in sorted(fit.master):
         table = fit.master[band]
-        if table[-1] - BAND_MARGIN >= period:
-            code = int(np.argmin(np.abs(table - period)))
-            return Start(band, code, min(max(code + offset, 0), MASTER_TOP))
+        if table[-1] - BAND_MARGIN < period:
+            continue
+        code = int(np.argmin(np.abs(table - period)))
+        slave = lock_slave(table, period, code)
+        for offset in offsets:
+            start = min(max(code + offset, 0), MASTER_TOP)
+            if not match_slave or restored_slave(start) == slave:
+                return Start(band, code, start)
+        raise ValueError(f"no start offset loads slave code {slave} at lock code {code}")
     raise ValueError("no band reaches the period")
 
 
@@ -324,8 +347,9 @@ def main(direct=False):
     measured, usage = blocks.measure_blocks(env, BANDS, reaches(env.period))
     blocks_path = blocks.write(measured, env.folder)
     fit = Fit.from_blocks(measured)
-    start = choose(fit, env.period, DIRECT_OFFSET if direct else START_OFFSET)
+    start = choose(fit, env.period, (DIRECT_OFFSET,), False) if direct else choose(fit, env.period)
     figures = {"band": float(start.band), "lock_code": float(start.lock_code), "start_code": float(start.code),
+               "lock_slave_code": float(lock_slave(fit.master[start.band], env.period, start.lock_code)),
                "blocks_cpu_s": sum(usage.values())}
     if direct:
         figures.update(direct_run(env, start, DIRECT_UPDATES))

@@ -77,10 +77,23 @@ def test_band_and_code_choice():
     start = loop.choose(linear(dm0, step), PERIOD)
     assert start.band == 2
     assert start.lock_code == round((PERIOD - 202e-12) / 1.1e-12)
-    assert start.code == start.lock_code - 3
-    assert loop.choose(linear(dm0, step), PERIOD, offset=-8).code == start.lock_code - 8
+    assert start.code == start.lock_code - 2
+    assert loop.choose(linear(dm0, step), PERIOD, (-8,), match_slave=False).code == start.lock_code - 8
     with pytest.raises(ValueError):
         loop.choose(linear(dm0, {band: 0.5e-12 for band in dm0}), PERIOD)
+
+
+@pytest.mark.parametrize("crossing, lock, slave, start", [
+    (48.7, 49, 12, 46), (49.3, 49, 12, 46), (49.7, 50, 12, 47), (50.2, 50, 13, 53), (51.4, 51, 13, 53),
+    (51.6, 52, 13, 50), (18.6, 19, 5, 21), (73.7, 74, 18, 71)])
+def test_the_start_loads_the_slave_code_held_in_lock(crossing, lock, slave, start):
+    step = 2.3e-12
+    fit = linear({0: PERIOD - crossing * step}, {0: step})
+    chosen = loop.choose(fit, PERIOD)
+    assert (chosen.lock_code, chosen.code) == (lock, start)
+    assert loop.lock_slave(fit.master[0], PERIOD, lock) == slave
+    assert loop.restored_slave(chosen.code) == slave
+    assert abs(chosen.code - lock) in (2, 3)
 
 
 def test_the_lock_code_is_the_nearest_measured_code_not_the_straight_line():
