@@ -9,6 +9,7 @@ figures were not in lock. Three codes off can load the lock slave code for only 
 whichever the direction.
 
 The start code is now the first of three below, three above, two below and two above the lock code whose
-RESTORE write loads the slave code held in lock. At ss this is code 21, two above. The bench prints the
+RESTORE write loads the slave code held in lock. At ss this is code 21, two above, and the run then read
++0.81 ps (rising) and +4.49 ps (falling) with the slave at code 5. The bench prints the
 slave code held in lock (from the measured master table), the slave code of the transistor run and that
 of the settled model. A unit test covers every residue of the lock code.

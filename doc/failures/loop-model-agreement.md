@@ -1,0 +1,29 @@
+# The loop model misses the transistor reversal at ss and ff
+
+The `loop` bench compares the loop model with the transistor run from the same start codes, on Dm − T
+once an update (fb − ref at the detector pins). At tt the two agree within 11.2 %, but at ss and ff the
+model reverses one update away from the transistors, which alone gives 33 % and 50 % against the 20 %
+row. The ramp slope and the limit cycle agree within 4 % at ff.
+
+| corner, start | run | Dm − T by update (ps) | agreement |
+|---|---|---|---|
+| tt, 71 (band 0) | transistors | −4.08 −2.39 −1.09 0.40 −1.09 0.40 | |
+| | model | −4.89 −2.66 −1.38 0.09 −1.38 0.09 | 11.2 % |
+| ss, 16 (band 0) | transistors | −4.97 −3.13 −1.09 1.09 −1.09 1.09 | |
+| | model | −6.43 −4.77 −2.79 −0.68 1.47 −0.68 | 33.3 % |
+| ss, 21 (band 0) | transistors | 5.52 3.27 1.09 −1.09 1.09 −1.09 | |
+| | model | 3.63 1.47 −0.68 1.47 −0.68 1.47 | 33.3 % |
+| ff, 98 (band 1) | transistors | −3.68 −1.65 0.33 −1.65 0.33 −1.65 | |
+| | model | −4.00 −2.07 −0.13 1.80 −0.13 1.80 | 50.0 % |
+
+The model's master delay, taken from the model bench's line measurement at the same corner, sits below
+the transistor loop at every code: by about 0.3 ps at tt, 0.3 to 0.5 ps at ff and 1.8 ps at ss. The
+transistor loop at ff holds Dm − T at +0.33 ps on code 100, so an offset of 0.46 ps moves the model's
+crossing past that code and its reversal one update later. At ss the offset is most of a fine step
+(about 2.1 ps), from either start direction.
+
+Two start codes were tried at ss (16 below and 21 above), and both gave 33.3 %. The offset lies in the
+model's block data, which the loop bench uses as measured, so the row stays open at ss and ff. Note that
+a model offset larger than the distance of the transistor crossing from its nearest code moves the
+reversal count, so the reversal term fails on offsets well below one step as well as on one more update
+of latency.
