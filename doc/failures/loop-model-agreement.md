@@ -1,9 +1,9 @@
-# The loop model misses the transistor reversal at ss and ff
+# The loop model misses the transistor reversal at ss
 
 The `loop` bench compares the loop model with the transistor run from the same start codes, on Dm − T
-once an update (fb − ref at the detector pins). At tt the two agree within 11.2 %, but at ss and ff the
-model reverses one update away from the transistors, which alone gives 33 % and 50 % against the 20 %
-row. The ramp slope and the limit cycle agree within 4 % at ff.
+once an update (fb − ref at the detector pins). At tt the two agreed within 11.2 %, but with the first
+model blocks the model reversed one update away from the transistors at ss and ff, which alone gives
+33 % and 50 % against the 20 % row. The ramp slope and the limit cycle agreed within 4 % at ff.
 
 | corner, start | run | Dm − T by update (ps) | agreement |
 |---|---|---|---|
@@ -15,6 +15,9 @@ row. The ramp slope and the limit cycle agree within 4 % at ff.
 | | model | 3.63 1.47 −0.68 1.47 −0.68 1.47 | 33.3 % |
 | ff, 98 (band 1) | transistors | −3.68 −1.65 0.33 −1.65 0.33 −1.65 | |
 | | model | −4.00 −2.07 −0.13 1.80 −0.13 1.80 | 50.0 % |
+| tt, 71, model blocks with the end-stage load | model | −4.41 −2.13 −0.86 0.61 −0.86 0.61 | 12.1 % |
+| ss, 21, model blocks with the end-stage load | model | 4.11 1.94 −0.21 1.94 −0.21 1.94 | 33.3 % |
+| ff, 98, model blocks with the end-stage load | model | −3.65 −1.73 0.21 −1.73 0.21 −1.73 | 3.7 % |
 
 The model's master delay, taken from the model bench's line measurement at the same corner, sits below
 the transistor loop at every code: by about 0.3 ps at tt, 0.3 to 0.5 ps at ff and 1.8 ps at ss. The
@@ -23,7 +26,10 @@ crossing past that code and its reversal one update later. At ss the offset is m
 (about 2.1 ps), from either start direction.
 
 Two start codes were tried at ss (16 below and 21 above), and both gave 33.3 %. The offset lies in the
-model's block data, which the loop bench uses as measured, so the row stays open at ss and ff. Note that
+model's block data, which the loop bench uses as measured. The model's blocks were then measured with
+each path's end stage loaded as in the loop, which brought the ff model within 0.12 ps of the
+transistors (3.7 %) and the ss model to 1.3 to 1.4 ps below them, still one update early (33.3 %). The
+row stays open at ss. Note that
 a model offset larger than the distance of the transistor crossing from its nearest code moves the
 reversal count, so the reversal term fails on offsets well below one step as well as on one more update
 of latency.
