@@ -1,93 +1,111 @@
-"""The closed loop on transistors: every analog block with the logic cosimulated, from a preset phase error."""
+"""The closed loop on transistors: every analog block with the logic cosimulated, from start codes off lock."""
 
+import json
 import resource
 import subprocess
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from strobe_dll import measure, spice
+from strobe_dll import blocks, harness, measure, model, spice
 
 BAND_MARGIN = 20e-12
-PRESET_OFFSET = -8
+# three codes off where the slave code that RESTORE loads is the one held in lock, else nearer
+START_OFFSETS = (-3, 3, -2, 2, -1, 1)
+DIRECT_OFFSET = -8
 MASTER_TOP = 128
+BANDS = (0, 1, 2, 3)
 HELD_UPDATES = 4
 WINDOW_UPDATES = 4
 DIRECT_UPDATES = 20
-SETTLE_UPDATES = 24
-CHECK_UPDATES = 5
+CHECK_UPDATES = 6
+MODEL_UPDATES = 16
 CHECK_WINDOW = 2
+# Dm - T is read in cycle 3, not at the detector's select in cycle 6, to end the run sooner. Cycle 1 still
+# compares the edge launched before the code change, and cycles 2 to 7 agreed within 3 fs at tt.
+SAMPLE_CYCLE = 3
+RESET_CYCLES = 2
+MAX_STEP = 1.25e-12
+HOLD_CODES = 2
 
-CONTROL_INPUTS = ["uclk", "rst_n", "up", "preset"] + [f"pm{bit}" for bit in range(8)] + ["pb0", "pb1"]
+MASTER_BITS = [f"mc{bit}" for bit in range(8)]
+SLAVE_BITS = [f"sc{bit}" for bit in range(6)]
+CONTROL_INPUTS = (["uclk", "rst_n", "up", "stby", "start"] + [f"sm{bit}" for bit in range(8)]
+                  + ["sb0", "sb1"])
 OUTPUTS = ([f"mt{bit}" for bit in range(17)] + [f"me{bit}" for bit in range(17)] + [f"mw{bit}" for bit in range(8)]
-           + ["b0", "b1"] + [f"sd{bit}" for bit in range(13)] + ["locked", "acq", "stby"]
-           + [f"mc{bit}" for bit in range(8)] + [f"sc{bit}" for bit in range(6)])
+           + ["b0", "b1"] + [f"sd{bit}" for bit in range(13)] + ["locked", "acq", "gates_off"]
+           + MASTER_BITS + SLAVE_BITS + ["cal_fail"])
 PARENTS = ("dll_analog.sp", "master_line.sp", "slave_line.sp")
-PROBES = ["wck", "strobe", "uclk", "locked"] + [f"mc{bit}" for bit in range(8)] + [f"sc{bit}" for bit in range(6)]
+PROBES = ["wck", "strobe", "uclk", "locked", "xdll.fb", "xdll.ref"] + MASTER_BITS + SLAVE_BITS
 
 
 @dataclass
 class Start:
     band: int
     lock_code: int
-    preset: int
+    code: int
 
 
-def choose(dm0, step, period):
-    """Band and lock code as the band search would find them: the fastest band that reaches the period
-    with the margin at its top code, and the code whose delay is nearest the period."""
-    for band in sorted(dm0):
-        if dm0[band] + MASTER_TOP * step[band] - BAND_MARGIN >= period:
-            code = int(round((period - dm0[band]) / step[band]))
-            if not 0 <= code <= MASTER_TOP:
-                raise ValueError(f"band {band} puts the lock code at {code}, outside the line")
-            return Start(band, code, min(max(code + PRESET_OFFSET, 0), MASTER_TOP))
+def restored_slave(code):
+    """Slave code that a RESTORE write of master code `code` loads."""
+    return (code + 2) // 4
+
+
+def lock_slave(table, period, code):
+    """Slave code held in lock: a quarter of the fractional master code at which Dm crosses the period,
+    rounded, from the lock code and its neighbour on the far side of the crossing."""
+    other = code + 1 if table[code] < period else code - 1
+    other = min(max(other, 0), MASTER_TOP)
+    crossing = code if other == code else code + (period - table[code]) / (table[other] - table[code]) * (other - code)
+    return int(np.floor(crossing / 4 + 0.5))
+
+
+def choose(fit, period, offsets=START_OFFSETS, match_slave=True):
+    """Band, lock code and start code. The band and lock code are those the band search would find: the
+    fastest band that reaches the period with the margin at its top code, and the code whose measured
+    delay is nearest the period. The start code is the first offset from the lock code whose RESTORE
+    write loads the slave code held in lock, so that the strobe is judged at its own lock code."""
+    for band in sorted(fit.master):
+        table = fit.master[band]
+        if table[-1] - BAND_MARGIN < period:
+            continue
+        code = int(np.argmin(np.abs(table - period)))
+        slave = lock_slave(table, period, code)
+        for offset in offsets:
+            start = min(max(code + offset, 0), MASTER_TOP)
+            if not match_slave or restored_slave(start) == slave:
+                return Start(band, code, start)
+        raise ValueError(f"no start offset loads slave code {slave} at lock code {code}")
     raise ValueError("no band reaches the period")
 
 
-def deck(env, start, updates, behavioural=False):
-    """The whole loop from reset release with preset codes. behavioural=True puts the logic and the
-    bench-side models of benches/behavioural into one cosimulated block, since Icarus runs once a process."""
+def deck(env, start, cycles):
+    """The whole loop from reset release over a number of WCK cycles, with the start codes written through
+    the register port at the first update clock edge."""
     period = env.period
-    stop = (updates * 8 + 4) * period
-    preset_bits = [(start.preset >> bit) & 1 for bit in range(8)]
-    band_bits = [(start.band >> bit) & 1 for bit in range(2)]
-    constants = dict(preset=1, **{f"pm{bit}": value for bit, value in enumerate(preset_bits)},
-                     **{f"pb{bit}": value for bit, value in enumerate(band_bits)})
+    stop = cycles * period
+    constants = dict(stby=0, start=1, **{f"sm{bit}": (start.code >> bit) & 1 for bit in range(8)},
+                     **{f"sb{bit}": (start.band >> bit) & 1 for bit in range(2)})
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vwck wck_source 0 pulse(0 {{vdd}} {period / 4:.4g} 20p 20p {period / 2 - 20e-12:.4g} {period:.6g})",
         "Rwck wck_source wck {200*rscale}",
-        f"Vreset rst_n 0 pwl(0 0 {2 * period:.4g} 0 {2 * period + 20e-12:.4g} {{vdd}})",
+        f"Vreset rst_n 0 pwl(0 0 {RESET_CYCLES * period:.4g} 0 {RESET_CYCLES * period + 20e-12:.4g} {{vdd}})",
         "Cstrobe strobe 0 {20f*cscale}",
         *(f"V{name} {name} 0 {{{value}*vdd}}" for name, value in constants.items()),
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p",
+        bridge("aread", CONTROL_INPUTS, [f"d_{name}" for name in CONTROL_INPUTS], "to_logic"),
+        bridge("alogic", [f"d_{name}" for name in CONTROL_INPUTS], [f"q_{name}" for name in OUTPUTS], "logic"),
+        '.model logic d_cosim simulation="ivlng" sim_args=["dll.vvp"] delay=20e-12',
+        bridge("awrite", [f"q_{name}" for name in OUTPUTS], OUTPUTS, "from_logic"),
+        "xdll wck rst_n " + " ".join(OUTPUTS[:57]) + " acq gates_off up uclk strobe vdd 0 dll_analog",
     ]
-    if behavioural:
-        inputs = ["wck", "rst_n", *constants]
-        outputs = ["uclk", "up", "strobe", "locked"] + [f"mc{bit}" for bit in range(8)] + [f"sc{bit}" for bit in range(6)] + ["wck_echo"]
-        lines += [
-            bridge("aread", inputs, [f"d_{name}" for name in inputs], "to_logic"),
-            bridge("aloop", [f"d_{name}" for name in inputs], [f"q_{name}" for name in outputs], "loop"),
-            '.model loop d_cosim simulation="ivlng" sim_args=["blocks.vvp"] delay=1e-12',
-            bridge("awrite", [f"q_{name}" for name in outputs], outputs, "from_logic"),
-        ]
-    else:
-        lines += [
-            bridge("aread", CONTROL_INPUTS, [f"d_{name}" for name in CONTROL_INPUTS], "to_logic"),
-            bridge("alogic", [f"d_{name}" for name in CONTROL_INPUTS], [f"q_{name}" for name in OUTPUTS], "logic"),
-            '.model logic d_cosim simulation="ivlng" sim_args=["dll.vvp"] delay=20e-12',
-            bridge("awrite", [f"q_{name}" for name in OUTPUTS], OUTPUTS, "from_logic"),
-            "xdll wck rst_n " + " ".join(OUTPUTS[:57]) + " acq stby up uclk strobe vdd 0 dll_analog",
-        ]
-    # the behavioural strobe is timed against WCK after the same bridges, so that they cancel
-    probes = [f"v({'wck_echo' if behavioural and name == 'wck' else name})" for name in PROBES]
-    # uic: a power-up start under reset, because the latches give the operating point no unique solution
-    lines += [".option method=trap", f".tran 1p {stop:.6g} 0 1p uic",
-              spice.control(spice.wrdata_line("loop.txt", probes + ["i(vdd)"]))]
+    # uic: a power-up start under reset, because the latches give the operating point no unique solution.
+    # The step ceiling sets the run time. At 1.5 ps it moved Dm - T by 0.45 ps against a 1 ps run at tt.
+    lines += [".option method=trap klu", f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic",
+              spice.control(spice.wrdata_line("loop.txt", [f"v({name})" for name in PROBES] + ["i(vdd)"]))]
     return "\n".join(lines)
 
 
@@ -101,14 +119,28 @@ def code_at(table, names, when):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
+def quarter_errors(table, start, stop, period, vdd):
+    """Mean strobe delay less a quarter period for the rising and the falling edge, each against the same
+    edge of WCK, over the WCK edges from start to stop."""
+    found = {}
+    for edge in ("rise", "fall"):
+        wck = measure.crossings(table["time"], table["wck"], vdd / 2, edge)
+        strobe = measure.crossings(table["time"], table["strobe"], vdd / 2, edge)
+        launched = wck[(wck >= start) & (wck < stop)]
+        if launched.size == 0:
+            raise ValueError(f"no WCK {edge} edge between {start * 1e12:.0f} and {stop * 1e12:.0f} ps")
+        found[edge] = (measure.delays(launched, strobe).mean() - period / 4) * 1e12
+    return found
+
+
 def in_lock(table, start, stop, period, vdd):
-    """Mean strobe delay less a quarter period, and supply power, over whole updates from start to stop."""
-    wck = measure.crossings(table["time"], table["wck"], vdd / 2, "rise")
-    strobe = measure.crossings(table["time"], table["strobe"], vdd / 2, "rise")
-    delay = measure.delays(wck[(wck >= start) & (wck < stop)], strobe)
+    """Quarter errors of both strobe edges, the worse of them, and supply power, over whole updates."""
+    errors = quarter_errors(table, start, stop, period, vdd)
     inside = (table["time"] >= start) & (table["time"] <= stop)
     current = -np.trapezoid(table["supply"][inside], table["time"][inside]) / (stop - start)
-    return {"quarter_err_ps": (delay.mean() - period / 4) * 1e12, "power_uw": current * vdd * 1e6}
+    return {"quarter_err_ps": measure.worst([errors["rise"], errors["fall"]]),
+            "quarter_err_rise_ps": errors["rise"], "quarter_err_fall_ps": errors["fall"],
+            "power_uw": current * vdd * 1e6}
 
 
 def analyse(table, period, vdd):
@@ -149,7 +181,7 @@ def build_logic(folder):
 
 
 def report(start, master, slave, flag, label):
-    print(f"{label}: band {start.band}, lock code {start.lock_code}, preset {start.preset}", file=sys.stderr)
+    print(f"{label}: band {start.band}, lock code {start.lock_code}, start code {start.code}", file=sys.stderr)
     print(f"{label}: master codes " + " ".join(map(str, master)), file=sys.stderr)
     print(f"{label}: slave codes  " + " ".join(map(str, slave)), file=sys.stderr)
     print(f"{label}: lock flag    " + "".join(str(int(bit)) for bit in flag), file=sys.stderr)
@@ -161,129 +193,172 @@ def probe_table(run):
 
 @dataclass
 class Fit:
-    """Line figures at a corner: the slave's insertion, and the master's insertion and fine step by band."""
-    ins_s: float
-    dm0: dict
-    step: dict
+    """Master delay of every code by band, from the fb pin less the reference buffer, as the loop sees it."""
+    master: dict
 
     @classmethod
-    def from_line(cls, found):
-        return cls(found["ins_s_ps"] * 1e-12, {band: found[f"dm0_{band}_ps"] * 1e-12 for band in range(4)},
-                   {band: found[f"q{band}_ps"] * 1e-12 for band in range(4)})
+    def from_blocks(cls, measured):
+        return cls({band: np.asarray(table) for band, table in measured.master.items()})
 
     def master_delay(self, band, code):
-        return self.dm0[band] + code * self.step[band]
+        return float(self.master[band][code])
 
-    def parameters(self):
-        """Overrides of the behavioural model's delays, in its unit of fs."""
-        found = {"INS_S": self.ins_s}
-        for band in range(4):
-            found[f"INS_M{band}"] = self.dm0[band]
-            found[f"T_C{band}"] = 8 * self.step[band]
-        return {name: value * 1e15 for name, value in found.items()}
+    def mean_step(self, band):
+        return (self.master[band][-1] - self.master[band][0]) / MASTER_TOP
 
 
-NOMINAL = Fit(50e-12, {band: 200e-12 for band in range(4)}, {band: 18.4e-12 * (1 + 0.15 * band) / 8 for band in range(4)})
+def reaches(period):
+    """The band search's test in choose(), so that the block measurement stops at the chosen band."""
+    return lambda table: table[-1] - BAND_MARGIN >= period
 
 
-def settling_run(env, fit, start, updates, name="settle"):
-    """The loop from the preset phase error with the bench-side models fitted to the line at this corner."""
+def judge_settling(trace, start, period):
+    """Lock of the model's settling run: the flag rises and stays, and the code holds within one of its
+    median, over every update after the flag."""
+    if not trace:
+        raise ValueError("the settling run recorded no update")
+    if (trace[0]["band"], trace[0]["m"]) != (start.band, start.code):
+        raise ValueError(f"the settling run started at band {trace[0]['band']}, code {trace[0]['m']}")
+    flags = np.array([update["locked"] for update in trace], dtype=bool)
+    if not flags.any():
+        return {"locked": 0.0, "settle_updates": float(flags.size)}
+    rose = int(np.argmax(flags))
+    held = trace[rose:]
+    codes = np.array([update["m"] for update in held])
+    errors = {edge: np.mean([update[f"strobe_{edge}"] for update in held]) - period / 4 for edge in ("rise", "fall")}
+    locked = (flags[rose:].all() and len(held) > HELD_UPDATES and np.abs(codes - np.median(codes)).max() <= 1)
+    return {"locked": float(locked), "settle_updates": float(rose), "slave_code": float(trace[-1]["s"]),
+            "quarter_err_ps": measure.worst([errors["rise"], errors["fall"]]) * 1e12}
+
+
+def settling_run(env, blocks_path, start, name="settle"):
+    """The real logic under cocotb around the loop model of this corner's blocks, from the start codes."""
     folder = env.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    logic = [path for path in sorted((spice.ROOT / "rtl").glob("*.sv")) if path.stem != "dll_cosim"]
-    overrides = [f"-Pdll_behavioural.{key}={value:.6g}" for key, value in fit.parameters().items()]
-    compile_verilog(folder / "blocks.vvp", "dll_behavioural",
-                    [spice.ROOT / "benches/behavioural/dll_behavioural.v", *logic], overrides)
-    run = spice.run(env, name, deck(env, start, updates, behavioural=True))
-    figures, master, slave, flag = analyse(probe_table(run), env.period, env.vdd)
-    report(start, master, slave, flag, name)
-    return figures
+    harness.simulate("strobe_dll.loop_runs", folder, {"MODEL_BLOCKS": blocks_path, "MODEL_PERIOD": repr(env.period),
+                                                      "MODEL_RESULTS": folder, "LOOP_BAND": start.band,
+                                                      "LOOP_START": start.code})
+    path = folder / "settle.json"
+    if not path.is_file():
+        raise spice.SimulationError("the settling run wrote no trace")
+    trace = json.loads(path.read_text())
+    master = [update["m"] for update in trace]
+    flag = [update["locked"] for update in trace]
+    report(start, master, [update["s"] for update in trace], flag, name)
+    return judge_settling(trace, start, env.period)
+
+
+def agreement(measured, start, period, errors, latency=1):
+    """Model against transistors on the step response from the same start codes, in percent."""
+    predicted = model.tracking_response(measured, start.band, start.code, period, errors.size + MODEL_UPDATES,
+                                        latency=latency)
+    print("model: Dm - T (ps)   " + " ".join(f"{error * 1e12:.2f}" for error in predicted[:errors.size]),
+          file=sys.stderr)
+    return measure.agreement(predicted, errors)
 
 
 def direct_run(env, start, updates, name="loop"):
-    """Every analog block on transistors with the logic cosimulated, from the preset phase error."""
+    """Every analog block on transistors with the logic cosimulated, from the start codes."""
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder)
-    run = spice.run(env, name, deck(env, start, updates), includes=PARENTS)
+    run = spice.run(env, name, deck(env, start, updates * 8 + 4), includes=PARENTS)
     figures, master, slave, flag = analyse(probe_table(run), env.period, env.vdd)
     report(start, master, slave, flag, name)
     return figures
 
 
-def judge_check(table, fit, start, period, vdd):
-    """Count, sign of every correction and hold of a transistor run started at the lock code."""
+def update_errors(table, update_starts, period, vdd):
+    """Dm - T once an update, from the detector's own inputs at the reference edge of the sampled cycle. The
+    first WCK edge at or before each update clock edge opens cycle 0."""
+    wck = measure.crossings(table["time"], table["wck"], vdd / 2, "rise")
+    opening = []
+    for when in update_starts:
+        before = wck[wck <= when]
+        if before.size == 0:
+            raise ValueError(f"no WCK edge before the update clock edge at {when * 1e12:.0f} ps")
+        opening.append(before[-1])
+    ref = measure.crossings(table["time"], table["xdll.ref"], vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["xdll.fb"], vdd / 2, "rise")
+    marks = np.array(opening) + (SAMPLE_CYCLE - 0.25) * period
+    return measure.phase_errors(ref, fb, marks, period)
+
+
+def check_cycles(updates=CHECK_UPDATES):
+    """Run length in WCK cycles: reset, then the updates from the start codes up to the sampled cycle of the
+    last one. The first update clock edge comes about half a cycle after reset release."""
+    return RESET_CYCLES + 0.5 + 8 * (updates - 1) + SAMPLE_CYCLE + 1
+
+
+def judge_check(table, fit, start, period, vdd, updates=CHECK_UPDATES):
+    """Count, sign of every correction, hold and phase error of each update of a transistor run from the
+    start codes, and both quarter errors over whole updates before the last."""
     table = dict(table, vdd=vdd)
     uclk = measure.crossings(table["time"], table["uclk"], vdd / 2, "rise")
-    if uclk.size < CHECK_UPDATES - 1:
-        raise ValueError(f"only {uclk.size} update clock edges in the check run")
-    master = np.array([code_at(table, [f"mc{bit}" for bit in range(8)], when) for when in uclk[1:] - period / 2])
-    # judge from the first update that carries the preset; the logic's outputs stay at 0 until then
-    loaded = np.nonzero(master == start.preset)[0]
+    uclk = uclk[uclk + SAMPLE_CYCLE * period < table["time"][-1]]
+    # a short first update clock period at power-up must not borrow the codes of the next update
+    samples = np.minimum(uclk + SAMPLE_CYCLE * period, np.append(uclk[1:], np.inf) - period / 2)
+    master = np.array([code_at(table, MASTER_BITS, when) for when in samples])
+
+    # the logic's outputs stay at 0 until the update that writes the start codes
+    loaded = np.nonzero(master == start.code)[0]
     if loaded.size == 0:
-        raise ValueError("the preset code never reached the master line")
+        raise ValueError("the start code never reached the master line")
     master, uclk = master[loaded[0]:], uclk[loaded[0]:]
-    count = np.diff(uclk) / period
+    if master.size < updates:
+        raise ValueError(f"only {master.size} updates from the start code, not {updates}")
+    master, uclk = master[:updates], uclk[:updates]
+
+    delay = np.array([fit.master_delay(start.band, code) for code in master[:-1]])
     moves = np.sign(np.diff(master))
-    expected = np.sign(period - np.array([fit.master_delay(start.band, code) for code in master[:-1]]))
-    judged = np.abs(np.array([fit.master_delay(start.band, code) for code in master[:-1]]) - period) > fit.step[start.band] / 2
+    expected = np.sign(period - delay)
+    judged = np.abs(delay - period) > fit.mean_step(start.band) / 2
+    errors = update_errors(table, uclk, period, vdd)
+    turned = np.nonzero(moves == -moves[0])[0]
+    dither = master[turned[0]:] if turned.size else master[-1:]
 
     return {
-        "check_count_ok": float(np.all(np.abs(count - 8) < 0.05)),
+        "check_count_ok": float(np.all(np.abs(np.diff(uclk) / period - 8) < 0.05)),
         "check_sign_ok": float(np.all(moves[judged] == expected[judged]) and np.all(moves != 0)),
-        "check_held": float(np.abs(master - start.lock_code).max() <= 2),
+        "check_held": float(turned.size > 0 and np.ptp(dither) <= 1
+                            and np.abs(dither - start.lock_code).max() <= HOLD_CODES),
         "check_decisions": float(moves.size),
+        "check_slave_code": float(code_at(table, SLAVE_BITS, uclk[-1] - period / 2)),
         **in_lock(table, uclk[-1 - CHECK_WINDOW], uclk[-1], period, vdd),
-    }, master
+    }, master, errors
 
 
 def check_run(env, fit, start, name="check"):
-    """Every analog block on transistors with the logic acting, started at the lock code for a few updates."""
-    in_lock = Start(start.band, start.lock_code, start.lock_code)
+    """Every analog block on transistors with the logic acting, from the start codes for a few updates."""
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder)
-    run = spice.run(env, name, deck(env, in_lock, CHECK_UPDATES), includes=PARENTS)
-    figures, master = judge_check(probe_table(run), fit, in_lock, env.period, env.vdd)
+    run = spice.run(env, name, deck(env, start, check_cycles()), includes=PARENTS)
+    figures, master, errors = judge_check(probe_table(run), fit, start, env.period, env.vdd)
     print(f"{name}: master codes " + " ".join(map(str, master)), file=sys.stderr)
-    return figures
-
-
-def behavioural_main(folder, updates=24):
-    """The loop with the bench-side models at nominal tt delays and the write clock's top rate."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(".temp 25\n.param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15 fwck=3.2e9\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("* no transistor cells\n")
-    env = spice.Env(header, netlist, folder, "behavioural_tt", 0.7, 25.0,
-                    dict(rscale=1.0, cscale=1.0, cwire=0.15e-15, fwck=3.2e9))
-    start = choose(NOMINAL.dm0, NOMINAL.step, env.period)
-    figures = settling_run(env, NOMINAL, start, updates, name="loop")
-    figures.pop("power_uw")
-    figures.update(lock_code=float(start.lock_code), preset_code=float(start.preset))
-    spice.figures(figures)
+    print(f"{name}: Dm - T (ps)   " + " ".join(f"{error * 1e12:.2f}" for error in errors), file=sys.stderr)
+    return figures, errors
 
 
 def main(direct=False):
     """Two runs in place of the whole loop, whose transistor deck takes over 30 CPU minutes a corner: the
-    settling run on fitted models, and a transistor run started at the lock code. direct=True runs the
-    whole transistor loop from the preset phase error instead."""
-    from strobe_dll import line
-
+    settling run of the logic around the loop model, and a transistor run from three codes off lock.
+    direct=True runs the whole transistor loop from eight codes off instead."""
     env = spice.Env.from_environment()
-    fit = Fit.from_line(line.measure(env))
-    start = choose(fit.dm0, fit.step, env.period)
-    figures = {"band": float(start.band), "lock_code": float(start.lock_code), "preset_code": float(start.preset)}
+    measured, usage = blocks.measure_blocks(env, BANDS, reaches(env.period))
+    blocks_path = blocks.write(measured, env.folder)
+    fit = Fit.from_blocks(measured)
+    start = choose(fit, env.period, (DIRECT_OFFSET,), False) if direct else choose(fit, env.period)
+    figures = {"band": float(start.band), "lock_code": float(start.lock_code), "start_code": float(start.code),
+               "lock_slave_code": float(lock_slave(fit.master[start.band], env.period, start.lock_code)),
+               "blocks_cpu_s": sum(usage.values())}
     if direct:
-        found = direct_run(env, start, DIRECT_UPDATES)
-        figures.update(found)
+        figures.update(direct_run(env, start, DIRECT_UPDATES))
     else:
-        settled = settling_run(env, fit, start, SETTLE_UPDATES)
-        checked = check_run(env, fit, start)
-        figures.update({f"settle_{key}": value for key, value in settled.items() if key != "power_uw"})
+        settled = settling_run(env, blocks_path, start)
+        checked, errors = check_run(env, fit, start)
+        figures.update({f"settle_{key}": value for key, value in settled.items()})
         figures.update(checked)
-        figures["settle_updates"] = settled["settle_updates"]
+        figures["agree_pct"] = agreement(measured, start, env.period, errors)
         figures["locked"] = float(settled["locked"] == 1 and checked["check_count_ok"] == 1
                                   and checked["check_sign_ok"] == 1 and checked["check_held"] == 1)
     figures["deck_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -291,7 +366,4 @@ def main(direct=False):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--behavioural"]:
-        spice.command(behavioural_main, "loop", Path(sys.argv[2]))
-    else:
-        spice.command(main, "loop", sys.argv[1:2] == ["--direct"])
+    spice.command(main, "loop", sys.argv[1:2] == ["--direct"])

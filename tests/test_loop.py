@@ -1,25 +1,38 @@
+import shutil
+
 import numpy as np
 import pytest
 
-from strobe_dll import loop
+from strobe_dll import blocks, loop, model, spice
+from strobe_dll.harness_tests import ideal_blocks
 
 PERIOD = 312.5e-12
 VDD = 0.7
 
 
-def square(time, period, offset, edge=10e-12):
+def square(time, period, offset, edge=10e-12, high=None):
+    """A clock rising at offset + k * period and falling `high` later (half a period by default)."""
+    high = period / 2 if high is None else high
     phase = np.mod(time - offset + edge / 2, period)
-    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1))
+    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1))
 
 
-def recorded_run(codes, flags, strobe_delay, current=-1e-3, updates=None):
-    """A made-up loop record: one code and lock flag an update, a strobe at a fixed delay after WCK."""
+UCLK_DELAY = 30e-12
+REF_DELAY = 12e-12
+
+
+def recorded_run(codes, flags, strobe_delay, current=-1e-3, fall_delay=None, errors=None):
+    """A made-up loop record: one code, lock flag and Dm - T an update, a strobe at fixed delays after WCK."""
     updates = len(codes)
+    fall_delay = strobe_delay if fall_delay is None else fall_delay
     time = np.arange(0, (updates * 8 + 4) * PERIOD, 0.5e-12)
+    index = np.clip(((time - PERIOD / 4 - UCLK_DELAY) // (8 * PERIOD)).astype(int), 0, updates - 1)
+    errors = np.zeros(updates) if errors is None else np.asarray(errors)
     table = {"time": time, "wck": square(time, PERIOD, PERIOD / 4),
-             "strobe": square(time, PERIOD, PERIOD / 4 + strobe_delay),
-             "uclk": square(time, 8 * PERIOD, PERIOD / 4), "supply": np.full(time.size, current)}
-    index = np.clip(((time - PERIOD / 4) // (8 * PERIOD)).astype(int), 0, updates - 1)
+             "strobe": square(time, PERIOD, PERIOD / 4 + strobe_delay, high=PERIOD / 2 + fall_delay - strobe_delay),
+             "uclk": square(time, 8 * PERIOD, PERIOD / 4 + UCLK_DELAY), "supply": np.full(time.size, current),
+             "xdll.ref": square(time, PERIOD, PERIOD / 4 + REF_DELAY),
+             "xdll.fb": square(time - errors[index], PERIOD, PERIOD / 4 + REF_DELAY)}
     for bit in range(8):
         table[f"mc{bit}"] = VDD * ((np.array(codes)[index] >> bit) & 1)
     for bit in range(6):
@@ -54,15 +67,40 @@ def test_a_flag_that_drops_or_a_wandering_code_is_no_lock():
     assert figures["locked"] == 0
 
 
+def linear(dm0, step):
+    return loop.Fit({band: dm0[band] + step[band] * np.arange(loop.MASTER_TOP + 1) for band in dm0})
+
+
 def test_band_and_code_choice():
     dm0 = {0: 200e-12, 1: 201e-12, 2: 202e-12, 3: 203e-12}
     step = {0: 0.7e-12, 1: 0.9e-12, 2: 1.1e-12, 3: 1.3e-12}
-    start = loop.choose(dm0, step, PERIOD)
+    start = loop.choose(linear(dm0, step), PERIOD)
     assert start.band == 2
     assert start.lock_code == round((PERIOD - 202e-12) / 1.1e-12)
-    assert start.preset == start.lock_code - 8
+    assert start.code == start.lock_code - 2
+    assert loop.choose(linear(dm0, step), PERIOD, (-8,), match_slave=False).code == start.lock_code - 8
     with pytest.raises(ValueError):
-        loop.choose(dm0, {band: 0.5e-12 for band in dm0}, PERIOD)
+        loop.choose(linear(dm0, {band: 0.5e-12 for band in dm0}), PERIOD)
+
+
+@pytest.mark.parametrize("crossing, lock, slave, start", [
+    (48.7, 49, 12, 46), (49.3, 49, 12, 46), (49.7, 50, 12, 47), (50.2, 50, 13, 53), (51.4, 51, 13, 53),
+    (51.6, 52, 13, 50), (18.6, 19, 5, 21), (73.7, 74, 18, 71)])
+def test_the_start_loads_the_slave_code_held_in_lock(crossing, lock, slave, start):
+    step = 2.3e-12
+    fit = linear({0: PERIOD - crossing * step}, {0: step})
+    chosen = loop.choose(fit, PERIOD)
+    assert (chosen.lock_code, chosen.code) == (lock, start)
+    assert loop.lock_slave(fit.master[0], PERIOD, lock) == slave
+    assert loop.restored_slave(chosen.code) == slave
+    assert abs(chosen.code - lock) in (2, 3)
+
+
+def test_the_lock_code_is_the_nearest_measured_code_not_the_straight_line():
+    fit = linear({0: 200e-12}, {0: 2.3e-12})
+    fit.master[0][40:] += 1.5e-12
+    assert loop.choose(fit, PERIOD).lock_code == 48
+    assert loop.choose(linear({0: 200e-12}, {0: 2.3e-12}), PERIOD).lock_code == 49
 
 
 def test_too_short_a_record_fails():
@@ -71,52 +109,193 @@ def test_too_short_a_record_fails():
         loop.analyse(table, PERIOD, VDD)
 
 
-FIT = loop.Fit(50e-12, {band: 200e-12 for band in range(4)}, {band: 2.3e-12 for band in range(4)})
-IN_LOCK = loop.Start(0, 49, 49)
+FIT = linear({band: 200e-12 for band in range(4)}, {band: 2.3e-12 for band in range(4)})
+START = loop.Start(0, 49, 46)
+RAMP = [46, 47, 48, 49, 48, 49]
 
 
-def test_a_check_run_that_dithers_about_the_lock_code():
-    table = recorded_run([49, 48, 49, 48, 49, 48], [0] * 6, PERIOD / 4 + 1.0e-12)
-    figures, master = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
-    assert list(master[:3]) == [49, 48, 49]
+def phase(codes):
+    return [FIT.master_delay(0, code) - PERIOD for code in codes]
+
+
+def test_a_check_run_that_ramps_to_the_lock_code_and_dithers():
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4 + 1.0e-12, errors=phase([0] + RAMP + [48]))
+    figures, master, errors = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert list(master) == RAMP
     assert figures["check_count_ok"] == 1
     assert figures["check_sign_ok"] == 1
     assert figures["check_held"] == 1
+    assert figures["check_decisions"] == 5
+    assert figures["check_slave_code"] == 12
     assert figures["quarter_err_ps"] == pytest.approx(1.0, abs=0.05)
+    assert np.allclose(errors, phase(RAMP), atol=0.05e-12)
 
 
-def test_updates_before_the_preset_load_are_not_judged():
-    table = recorded_run([0, 49, 48, 49, 48, 49], [0] * 6, PERIOD / 4)
-    figures, master = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
-    assert list(master) == [49, 48, 49, 48, 49]
+def test_the_per_update_phase_error_follows_each_code():
+    offsets = [0, -7e-12, -5e-12, 3e-12, -1e-12, 2e-12, 4e-12, 0]
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4, errors=offsets)
+    _, _, errors = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert np.allclose(errors, offsets[1:7], atol=0.05e-12)
+
+
+def test_both_strobe_edges_and_the_worse_of_them():
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4 - 2.5e-12, fall_delay=PERIOD / 4 + 1.4e-12)
+    figures, _, _ = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert figures["quarter_err_rise_ps"] == pytest.approx(-2.5, abs=0.05)
+    assert figures["quarter_err_fall_ps"] == pytest.approx(1.4, abs=0.05)
+    assert figures["quarter_err_ps"] == pytest.approx(-2.5, abs=0.05)
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4 + 1.4e-12, fall_delay=PERIOD / 4 - 2.5e-12)
+    figures, _, _ = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert figures["quarter_err_rise_ps"] == pytest.approx(1.4, abs=0.05)
+    assert figures["quarter_err_ps"] == pytest.approx(-2.5, abs=0.05)
+
+
+def test_updates_before_the_start_codes_are_not_judged():
+    table = recorded_run([0, 0] + RAMP + [48], [0] * 9, PERIOD / 4)
+    figures, master, _ = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert list(master) == RAMP
     assert figures["check_held"] == 1 and figures["check_count_ok"] == 1
     with pytest.raises(ValueError):
-        loop.judge_check(recorded_run([0, 0, 0, 0, 0, 0], [0] * 6, PERIOD / 4), FIT, IN_LOCK, PERIOD, VDD)
+        loop.judge_check(recorded_run([0] * 8, [0] * 8, PERIOD / 4), FIT, START, PERIOD, VDD)
+    with pytest.raises(ValueError):
+        loop.judge_check(recorded_run([0] + RAMP[:4], [0] * 5, PERIOD / 4), FIT, START, PERIOD, VDD)
 
 
 def test_a_correction_of_the_wrong_sign_or_a_drift_is_caught():
-    table = recorded_run([49, 48, 47, 46, 45, 44], [0] * 6, PERIOD / 4)
-    figures, _ = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
+    falling = [46, 45, 44, 43, 42, 41]
+    figures, _, _ = loop.judge_check(recorded_run([0] + falling + [40], [0] * 8, PERIOD / 4), FIT, START,
+                                     PERIOD, VDD)
     assert figures["check_sign_ok"] == 0
     assert figures["check_held"] == 0
-    rising = recorded_run([47, 48, 49, 50, 51, 52], [0] * 6, PERIOD / 4)
-    figures, _ = loop.judge_check(rising, FIT, IN_LOCK, PERIOD, VDD)
+    overshoot = [46, 47, 48, 49, 50, 51]
+    figures, _, _ = loop.judge_check(recorded_run([0] + overshoot + [52], [0] * 8, PERIOD / 4), FIT, START,
+                                     PERIOD, VDD)
     assert figures["check_sign_ok"] == 0
+    assert figures["check_held"] == 0
+    wander = [46, 47, 48, 49, 48, 47, 46]
+    figures, _, _ = loop.judge_check(recorded_run([0] + wander, [0] * 8, PERIOD / 4), FIT, START, PERIOD, VDD)
+    assert figures["check_held"] == 0
 
 
 def test_a_wrong_update_count_is_caught():
-    table = recorded_run([49, 48, 49, 48, 49, 48], [0] * 6, PERIOD / 4)
-    time = table["time"]
-    table["uclk"] = square(time, 7 * PERIOD, PERIOD / 4)
-    figures, _ = loop.judge_check(table, FIT, IN_LOCK, PERIOD, VDD)
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4)
+    table["uclk"] = square(table["time"], 7 * PERIOD, PERIOD / 4 + UCLK_DELAY)
+    figures, _, _ = loop.judge_check(table, FIT, START, PERIOD, VDD)
     assert figures["check_count_ok"] == 0
 
 
-def test_fit_parameters_are_in_femtoseconds():
-    found = {"ins_s_ps": 49.2, **{f"dm0_{band}_ps": 199.8 for band in range(4)},
-             **{f"q{band}_ps": 2.3 + 0.3 * band for band in range(4)}}
-    fit = loop.Fit.from_line(found)
-    parameters = fit.parameters()
-    assert parameters["INS_S"] == pytest.approx(49.2e3)
-    assert parameters["T_C3"] == pytest.approx(8 * 3.2e3)
-    assert fit.master_delay(1, 10) == pytest.approx(199.8e-12 + 26e-12)
+def test_a_missing_feedback_edge_fails():
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4)
+    table["xdll.fb"] = np.where(table["time"] > 40 * PERIOD, 0.0, table["xdll.fb"])
+    with pytest.raises(ValueError):
+        loop.judge_check(table, FIT, START, PERIOD, VDD)
+
+
+def test_fit_from_the_measured_master_tables():
+    measured = ideal_blocks()
+    fit = loop.Fit.from_blocks(measured)
+    assert fit.master_delay(1, 0) == pytest.approx(measured.master[1][0])
+    assert fit.mean_step(0) == pytest.approx(2.5e-12)
+    assert fit.master_delay(1, 10) == pytest.approx(measured.master[1][10])
+    assert loop.reaches(PERIOD)(measured.master[0])
+    assert not loop.reaches(600e-12)(measured.master[0])
+
+
+def settle_trace(codes, flags, start_band=0):
+    return [{"band": start_band, "m": code, "s": (code + 2) // 4, "locked": flag,
+             "strobe_rise": PERIOD / 4 + 1.5e-12, "strobe_fall": PERIOD / 4 - 0.5e-12} for code, flag in zip(codes, flags)]
+
+
+SETTLE_START = loop.Start(0, 45, 42)
+
+
+def test_a_settling_run_that_locks_and_holds():
+    codes = [42, 43, 44, 45, 46, 45, 46, 45, 46] + [45, 46] * 9
+    flags = [0] * 8 + [1] * 19
+    figures = loop.judge_settling(settle_trace(codes, flags), SETTLE_START, PERIOD)
+    assert figures["locked"] == 1
+    assert figures["settle_updates"] == 8
+    assert figures["slave_code"] == 12
+    assert figures["quarter_err_ps"] == pytest.approx(1.5)
+
+
+def test_a_settling_run_that_loses_the_flag_wanders_or_never_locks():
+    codes = [42, 43, 44, 45, 46, 45, 46, 45, 46] + [45, 46] * 9
+    dropped = [0] * 8 + [1] * 10 + [0] + [1] * 8
+    assert loop.judge_settling(settle_trace(codes, dropped), SETTLE_START, PERIOD)["locked"] == 0
+    wander = codes[:20] + [48] + codes[21:]
+    assert loop.judge_settling(settle_trace(wander, [0] * 8 + [1] * 19), SETTLE_START, PERIOD)["locked"] == 0
+    short = loop.judge_settling(settle_trace(codes[:12], [0] * 8 + [1] * 4), SETTLE_START, PERIOD)
+    assert short["locked"] == 0
+    never = loop.judge_settling(settle_trace(codes, [0] * 27), SETTLE_START, PERIOD)
+    assert never["locked"] == 0 and never["settle_updates"] == 27
+
+
+def test_a_settling_run_from_other_codes_or_empty_fails():
+    with pytest.raises(ValueError):
+        loop.judge_settling(settle_trace([41, 42], [0, 0]), SETTLE_START, PERIOD)
+    with pytest.raises(ValueError):
+        loop.judge_settling(settle_trace([42, 43], [0, 0], start_band=1), SETTLE_START, PERIOD)
+    with pytest.raises(ValueError):
+        loop.judge_settling([], SETTLE_START, PERIOD)
+
+
+def test_the_model_agrees_with_itself_and_one_more_update_of_latency_fails():
+    measured = ideal_blocks()
+    start = loop.Start(0, 45, 42)
+    transistors = model.tracking_response(measured, 0, 42, PERIOD, loop.CHECK_UPDATES)
+    assert loop.agreement(measured, start, PERIOD, transistors) == pytest.approx(0)
+    assert loop.agreement(measured, start, PERIOD, transistors, latency=2) > 20
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_the_logic_settles_around_the_model(tmp_path):
+    measured = ideal_blocks()
+    env = spice.Env(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "ideal", 0.7, 25.0,
+                    {"fwck": 1 / PERIOD})
+    path = blocks.write(measured, tmp_path)
+    figures = loop.settling_run(env, path, loop.Start(0, 45, 42))
+    assert figures["locked"] == 1
+    assert figures["settle_updates"] <= 16
+    assert abs(figures["quarter_err_ps"]) < 1.5
+
+
+def test_a_record_that_stops_at_the_last_sampled_cycle_is_enough():
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4, errors=phase([0] + RAMP + [48]))
+    update_six = PERIOD / 4 + UCLK_DELAY + 8 * 6 * PERIOD
+    kept = table["time"] < update_six + (loop.SAMPLE_CYCLE + 0.6) * PERIOD
+    figures, master, errors = loop.judge_check({name: wave[kept] for name, wave in table.items()}, FIT, START,
+                                               PERIOD, VDD)
+    assert list(master) == RAMP
+    assert figures["check_count_ok"] == 1 and figures["check_held"] == 1
+    assert np.allclose(errors, phase(RAMP), atol=0.05e-12)
+    kept = table["time"] < update_six + (loop.SAMPLE_CYCLE - 0.5) * PERIOD
+    with pytest.raises(ValueError):
+        loop.judge_check({name: wave[kept] for name, wave in table.items()}, FIT, START, PERIOD, VDD)
+
+
+def test_a_short_update_clock_pulse_at_power_up_is_not_an_update():
+    table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4, errors=phase([0] + RAMP + [48]))
+    glitch = (table["time"] > 5 * PERIOD) & (table["time"] < 5 * PERIOD + 20e-12)
+    table["uclk"] = np.where(glitch, VDD, table["uclk"])
+    figures, master, errors = loop.judge_check(table, FIT, START, PERIOD, VDD)
+    assert list(master) == RAMP
+    assert figures["check_count_ok"] == 1
+
+
+def test_the_deck_writes_the_start_codes_and_closes_the_gates_through_div8(tmp_path):
+    env = spice.Env(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0,
+                    {"fwck": 1 / PERIOD})
+    text = loop.deck(env, loop.Start(2, 49, 46), loop.check_cycles())
+    lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
+    inputs = lines["alogic"].split("]")[0].split("[")[1].split()
+    outputs = lines["alogic"].split("[")[2].split("]")[0].split()
+    assert len(inputs) == 15 and inputs[0] == "d_sb1" and inputs[-1] == "d_uclk"
+    assert inputs[-5:] == ["d_start", "d_stby", "d_up", "d_rst_n", "d_uclk"]
+    assert len(outputs) == 75 and outputs[0] == "q_cal_fail"
+    assert outputs[15:18] == ["q_gates_off", "q_acq", "q_locked"]
+    assert [lines[f"Vsm{bit}"].split()[3] for bit in range(8)] == ["{0*vdd}", "{1*vdd}", "{1*vdd}", "{1*vdd}",
+                                                                   "{0*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}"]
+    assert lines["Vsb1"].split()[3] == "{1*vdd}" and lines["Vsb0"].split()[3] == "{0*vdd}"
+    assert lines["xdll"].split()[-8:] == ["acq", "gates_off", "up", "uclk", "strobe", "vdd", "0", "dll_analog"]
+    assert f"{loop.check_cycles() * PERIOD:.6g} 0 1.25e-12 uic" in lines[".tran"]
