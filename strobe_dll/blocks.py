@@ -13,6 +13,7 @@ from strobe_dll import codes, detector, interp, line, measure, spice
 from strobe_dll.model import Blocks
 
 TEMPLATE = spice.ROOT / "benches" / "model" / "lines.sp"
+ANCHOR_TEMPLATE = spice.ROOT / "benches" / "model" / "anchors.sp"
 MASTER_CELLS = line.MASTER_CELLS
 SLAVE_CELLS = line.SLAVE_CELLS
 MASTER_TOP = codes.top_code(MASTER_CELLS)
@@ -365,10 +366,8 @@ def anchored(table, launched):
 
 
 def anchor_sources(sequence, changes):
-    """Slave code nets stepping through sequence at the change times; the master holds code 0."""
-    bits = line.control_bits("m", 0, 0, MASTER_CELLS, 0.0, enables=False)
-    bottom = codes.steering(0, MASTER_CELLS)
-    bits.update({f"men{cell}": [(0.0, bottom.enable[cell])] for cell in range(MASTER_CELLS)})
+    """Slave code nets stepping through sequence at the change times."""
+    bits = {}
     for cell in range(SLAVE_CELLS):
         bits[f"sturn{cell}"] = [(0.0, codes.steering(sequence[0], SLAVE_CELLS).turn[cell])]
     for unit in range(STEPS):
@@ -400,13 +399,11 @@ def anchor_deck(env, band, sequence, longest):
         "band1": f"{(band >> 1) * env.vdd:.4g}",
         "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"
                            for name, points in anchor_sources(sequence, changes).items()),
-        "master_bits": " ".join([f"mturn{cell}" for cell in range(MASTER_CELLS)]
-                                + [f"men{cell}" for cell in range(MASTER_CELLS)] + [f"mw{unit}" for unit in range(STEPS)]),
         "slave_bits": " ".join([f"sturn{cell}" for cell in range(SLAVE_CELLS)] + [f"sw{unit}" for unit in range(STEPS)]),
         "stop": f"{launches[-1] + exit_time:.6e}",
         "control": spice.control(spice.wrdata_line("strobe.txt", ["v(wck)", "v(strobe)"])),
     }
-    return Template(TEMPLATE.read_text()).substitute(fields), launches, changes + [launches[-1] + exit_time]
+    return Template(ANCHOR_TEMPLATE.read_text()).substitute(fields), launches, changes + [launches[-1] + exit_time]
 
 
 def anchor_sequence(top=SLAVE_TOP):
@@ -427,7 +424,7 @@ def launched_strobe(table, sequence, launches, closes, period, level):
 def measure_anchors(env, band, longest):
     sequence = anchor_sequence()
     body, launches, closes = anchor_deck(env, band, sequence, longest)
-    run = spice.run(env, f"anchors_band{band}", body, includes=("master_line.sp", "slave_line.sp"))
+    run = spice.run(env, f"anchors_band{band}", body, includes=("slave_line.sp",))
     table = run.table("strobe.txt", ["wck", "strobe"])
     return launched_strobe(table, sequence, launches, closes, env.period, env.vdd / 2)
 
