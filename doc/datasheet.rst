@@ -363,6 +363,14 @@ Unused addresses read 0 and ignore writes. A setting written at edge n acts from
 and FORCE act at the next band search. HYST below 24 can step S past round(A/4), and the slave then
 oscillates.
 
+RESTORE must only be given a band and code read back (BANDNOW, MCODE) from a lock at the same WCK rate
+and supply state, give or take the 2 % of a frequency change. The loop tracks from whatever it is given.
+A code whose delay lies near 2T locks on the second period, and a code in a slower band than the band
+search would take locks with a coarser fine step (at tt the rising strobe was then 7.0 ps off in band 3 at
+2.725 GHz, logic bench, model on the tt block data). The lock flag can also rise with the slave one step
+behind round(M/4) after a RESTORE several codes from lock, because the 12-update average still holds the
+approach.
+
 Cosimulation wrapper
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -431,6 +439,13 @@ bit is hardly ever drawn.
 The bench measures bands from band 0 up to the first whose delay at the band-search code (120) is at least
 1.03 T, so it also serves after a 2 % step down. Only that band gets its own interp run, and the bands
 before it take its fractions. Where the interp run fails at the bench's rate, it is repeated at 3.2 GHz.
+In that band the slave is also launched at the end codes of every interpolator pair (0, 7, 8, 15, 16,
+23, 24 and 32) on its own path, with the master's first replica cells, the reference buffer and the
+detector as the other loads on WCK (``benches/model/anchors.sp``). Each pair of both slave tables is moved
+onto those launched delays, the correction running linearly across the pair, so the step from one pair to
+the next is a launched one. The composed tables had overstated the pair-boundary step of the falling edge
+by up to 0.45 ps at ss.
+
 The tables are written to ``blocks.json`` in the run folder, with the band and rate of the fractions.
 
 Model bench
