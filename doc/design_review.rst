@@ -32,24 +32,26 @@ First review
      - One arbiter decides in both modes. In acquisition the entry gate launches one edge and holds the
        line input high, and the sample one period later reads Dm <= T.
      - ``bbpd`` bench prints the threshold in both modes and holds their gap within 1 ps (0.11 ps at
-       most). A run from reset on transistors is pending (the start-up sequencer is not built yet).
+       most). The ``acquisition`` bench launches edges through the real divider, master path and detector
+       at codes either side of T and near 2T at every corner and checks every decision. A run from reset on
+       transistors is still pending.
    * - R3
      - A loop deck started eight steps off makes eight equal decisions before its first reversal, and an
        eight-decision loss-of-lock rule restarted the band search.
      - Blocks lock_typical.
      - Loss of lock is armed only after lock and needs 16 equal decisions.
      - ``loop`` and ``loop_direct`` benches from an eight-step preset (lock flag at update 13 on
-       transistors at every corner). The logic bench case of a large step before lock is pending (loss of
-       lock is not built yet).
+       transistors at every corner, before the sequencer). The ``logic`` bench starts 24 codes off before
+       lock and shows no restart, and a planted patch that unarms the rule is caught by it.
    * - R4
      - A band accepted with 10 ps to spare runs out of range after a 2 % step, and a code stuck at a clamp
        restarted acquisition for ever with no flag.
      - Risks relock_2pct and a stuck state.
-     - Codes clamp at both ends, the band search keeps 20 ps of margin, and an out-of-range code starts one
-       new band search and then asserts cal_fail.
-     - Clamps are checked by the RTL testbench. Band margin is used by the ``loop`` bench when it picks the
-       band. The logic cases of a step at a band top and of a clock outside the range, and the model's relock
-       row at both rates, are pending.
+     - Codes clamp at both ends, the band search tests each band 8 codes below its top (see L5), and an
+       out-of-range code starts one new band search and then asserts cal_fail.
+     - Clamps and both cal_fail causes are checked by the RTL testbench. The ``logic`` bench runs a 2 % step
+       at the top of a band and WCK below and above the range at every corner, and the ``model`` bench holds
+       relock_2pct at both rates.
    * - R5
      - With three steps of hysteresis the slave rests up to 2.9 steps off, and one slave step with DNL
        exceeds the dither row at ss.
@@ -57,7 +59,9 @@ First review
      - The slave follows round(A/4) of the 12-update average and moves only at 2.5 steps, so the rounding
        term stays within 0.625 q. The fine step is held at or below 3.0 ps in every selectable band.
      - The RTL testbench checks the hysteresis bound and the rounding on every update. ``quarter_error`` is
-       measured by the ``loop`` bench. The model's dither row is pending.
+       measured by the ``loop`` bench on both strobe edges. The ``model`` bench's dither run crosses every
+       slave step of the band at both rates, and the ``logic`` bench checks the bound whenever the flag is
+       up.
    * - R6
      - Band 3 at ss left the interpolator's linear range of tap spacing.
      - Risks interp_dnl and interp_monotonic.
@@ -91,7 +95,7 @@ Second review
      - Blocks lock from reset.
      - en_m and hold_m act on the first replica's entry gate, which WCK drives directly. The later entry
        gates are tied open.
-     - Built into ``master_line``. The transistor bench of acquisition decisions at each corner is pending.
+     - Built into ``master_line``. The ``acquisition`` bench checks the launched decisions at every corner.
    * - C2
      - The slave register sampled every strobe fall, so it could catch a code half changed by the logic and
        steer the strobe two steps wrong for a cycle, or lose the edge on input A.
@@ -106,4 +110,59 @@ Second review
      - Hides a dither_jitter miss.
      - The model drifts T up and back far enough to cross every slave step of the band, reports the
        largest, and fails the run if S never changes.
-     - Pending with the model.
+     - The ``model`` bench's dither run, which drifts T from the lock code up to code 125, down to code 3
+       and back.
+
+Review after the first transistor loop
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The loop run recorded neither fb nor ref, so the model could only be compared on code sequences
+       from the same logic, and an RMS measure let one extra update of latency pass at 17.7 %.
+     - model_agreement could not fail.
+     - fb and ref are probed and Dm − T is measured at every update. Agreement is the worst relative
+       difference of ramp slope, updates to the first reversal and limit-cycle peak to peak.
+     - ``loop`` bench at every corner. ``tests/test_measure.py`` holds the known-answer tests of the
+       per-update phase measurement and the agreement, and ``tests/test_loop.py`` shows that a model with one
+       extra update of latency fails the comparison.
+   * - L2
+     - A transistor run four codes off with register writes first would take 29 to 46 CPU minutes, on top
+       of a CI run that already took 31 minutes.
+     - CI misses 30 minutes.
+     - The transistor run starts two or three codes off lock through one RESTORE write in its first update
+       and is judged in six updates, at a 1.25 ps step ceiling with KLU.
+     - The speed levers and their accuracy check are recorded in the failure note on the loop step
+       ceiling. The README gives each bench's CPU and the CI wall time.
+   * - L3
+     - The lock flag ignored the slave and survived standby, so after the searches it rose with the strobe
+       19 steps short, and relock_2pct read 0.
+     - Lock declared with a wrong strobe, relock_2pct could not fail.
+     - The fine search ends by loading the history with M and S = round(M/4). The flag rises only while
+       \|A − 4S\| < 2.5. Standby exit clears the flag, the reversal window and the last decision.
+     - ``tests/rtl/tb_dll_ctrl.sv`` checks every tracking update against a reference of these rules. The
+       ``logic`` bench checks the strobe at the flag from reset and after relock at every corner, and the
+       ``model`` bench holds lock_from_reset, relock_2pct and the project row model_flag_strobe.
+   * - L4
+     - With q = 2.8 ps at ss and DNL 0.40 the largest slave step came to 3.92 ps against a 4 ps row.
+     - Risks dither_jitter at ss.
+     - Band 0 is faster (Cf 0.5 fF) and the band loads sit on transmission gates. The largest measured step
+       of every band the search can take is budgeted at 3.6 ps.
+     - ``interp`` prints the largest step of each band and ``line`` the band taken at 2.4 and 3.2 GHz. The
+       ``model`` bench's dither run gives dither_jitter at both rates.
+   * - L5
+     - A 20 ps band margin is about 9 codes in band 3 but 15 in band 0, and at ff, 2.4 GHz only band 3
+       reaches T.
+     - cal_fail inside the range.
+     - The band search tests every band at code 128 less an 8-code OFFSET register. Band 3 at ff reaches at
+       least 450 ps.
+     - ``line`` bench (Dm_max 457.9 ps at ff). The ``logic`` bench's band-3 case at ff, 2.4 GHz, and the
+       ``model`` bench at ff, 2.4 GHz, which locks in band 3.
