@@ -14,6 +14,7 @@ from strobe_dll.model import Blocks
 
 TEMPLATE = spice.ROOT / "benches" / "model" / "lines.sp"
 ANCHOR_TEMPLATE = spice.ROOT / "benches" / "model" / "anchors.sp"
+MASTER_ANCHOR_TEMPLATE = spice.ROOT / "benches" / "model" / "master_anchors.sp"
 MASTER_CELLS = line.MASTER_CELLS
 SLAVE_CELLS = line.SLAVE_CELLS
 MASTER_TOP = codes.top_code(MASTER_CELLS)
@@ -36,6 +37,10 @@ INTERP_FWCK = 3.2e9
 DRAIN_GROWTH = 1.3
 NEAR_SKEW = 0.5e-12
 EXIT_MARGIN_S = 40e-12
+LOOP_EDGE_S = 20e-12
+FIRST_HOLD = 4
+HOLD = 3
+AVERAGED = 2
 
 WATCHED = ["wck", "out", "fb", "ref", "strobe"]
 MASTER_FORWARD = [f"xmaster.out{cell}" for cell in range(MASTER_CELLS - 1)]
@@ -429,6 +434,97 @@ def measure_anchors(env, band, longest):
     return launched_strobe(table, sequence, launches, closes, env.period, env.vdd / 2)
 
 
+def lock_codes(table, period):
+    """The codes on either side of the table's crossing of one period."""
+    table = np.asarray(table, dtype=float)
+    above = np.flatnonzero(table >= period)
+    if above.size == 0 or above[0] == 0:
+        raise ValueError(f"the master table does not cross {period * 1e12:.1f} ps inside its codes")
+    lock = int(above[0])
+    return [lock - 1, lock]
+
+
+def master_anchor_sources(sequence, changes):
+    """Master code nets stepping through sequence at the change times."""
+    bits = {}
+    for time, code in zip([0.0, *changes], sequence):
+        steering = codes.steering(code, MASTER_CELLS)
+        for cell in range(MASTER_CELLS):
+            bits.setdefault(f"mturn{cell}", []).append((time, steering.turn[cell]))
+            bits.setdefault(f"men{cell}", []).append((time, steering.enable[cell]))
+        for unit in range(STEPS):
+            bits.setdefault(f"mw{unit}", []).append((time, steering.weight[unit]))
+    return bits
+
+
+def master_anchor_deck(env, band, sequence):
+    """WCK runs from the start and every code holds for a few periods, changing a quarter period after a
+    rising edge as the update clock does. The last periods of each hold are the measured ones."""
+    period = env.period
+
+    # the first edge after power-up comes out about 0.7 ps early at ss, so the first hold is one period longer
+    holds = [FIRST_HOLD] + [HOLD] * (len(sequence) - 1)
+    starts = LEAD_S + period * np.concatenate([[0], np.cumsum(holds)])
+    changes = [float(start + period / 4) for start in starts[1:-1]]
+    windows = [(float(end - AVERAGED * period), float(end)) for end in starts[1:]]
+    master = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
+              + [f"mw{unit}" for unit in range(STEPS)])
+    fields = {
+        "wck": f"PULSE(0 {{vdd}} {LEAD_S:.6e} {LOOP_EDGE_S:.3e} {LOOP_EDGE_S:.3e} {period / 2 - LOOP_EDGE_S:.6e} "
+               f"{period:.6e})",
+        "band0": f"{(band & 1) * env.vdd:.4g}",
+        "band1": f"{(band >> 1) * env.vdd:.4g}",
+        "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"
+                           for name, points in master_anchor_sources(sequence, changes).items()),
+        "master_bits": " ".join(master),
+        "stop": f"{starts[-1] + period / 4:.6e}",
+        "control": spice.control(spice.wrdata_line("detector.txt", ["v(wck)", "v(ref)", "v(fb)"])),
+    }
+    return Template(MASTER_ANCHOR_TEMPLATE.read_text()).substitute(fields), windows
+
+
+def running_delays(table, windows, period, level):
+    """Dm in each window: one period plus the mean of fb less the nearest ref, both rising, over the ref
+    edges inside it."""
+    time = table["time"]
+    ref = measure.crossings(time, table["ref"], level, "rise")
+    fb = measure.crossings(time, table["fb"], level, "rise")
+    found = []
+    for start, stop in windows:
+        edges = ref[(ref > start) & (ref < stop)]
+        if edges.size < 2:
+            raise spice.SimulationError(f"{edges.size} ref edges between {start * 1e12:.0f} and {stop * 1e12:.0f} ps")
+        skews = []
+        for edge in edges:
+            near = fb[np.abs(fb - edge) < period / 2]
+            if near.size != 1:
+                raise spice.SimulationError(f"{near.size} fb edges within half a period of ref at {edge * 1e12:.0f} ps")
+            skews.append(near[0] - edge)
+        if np.ptp(skews) > AGREEMENT_S:
+            raise spice.SimulationError(f"fb - ref still moves by {np.ptp(skews) * 1e12:.2f} ps between "
+                                        f"{start * 1e12:.0f} and {stop * 1e12:.0f} ps")
+        found.append(period + float(np.mean(skews)))
+    return found
+
+
+def measure_master_anchor(env, band, table):
+    """{code: Dm} with WCK running, at the codes about the table's lock code."""
+    sequence = lock_codes(table, env.period)
+    body, windows = master_anchor_deck(env, band, sequence)
+    run = spice.run(env, f"master_anchors_band{band}", body, includes=("master_line.sp",))
+    found = running_delays(run.table("detector.txt", ["wck", "ref", "fb"]), windows, env.period, env.vdd / 2)
+    return dict(zip(sequence, found))
+
+
+def shifted(table, running):
+    """The table moved by the mean of the running less the composed delays at the anchor codes."""
+    table = np.asarray(table, dtype=float)
+    if not running:
+        raise ValueError("no running master delay")
+    offset = float(np.mean([delay - table[code] for code, delay in running.items()]))
+    return table + offset, offset
+
+
 def measure_detector(env):
     """Tracking threshold at the detector's pins, and the metastable window from two resolve times.
 
@@ -526,6 +622,16 @@ def measure_blocks(env, bands, enough=None):
         tables[last] = anchored(tables[last], edge)
     checks["anchor_check_ps"] = measure.worst(corrections) * 1e12
     usage["anchors_cpu_s"] = cpu() - started
+
+    # An edge that follows others down the line arrives about 1.2 ps later at ss than an isolated launch,
+    # so the last band's master table is moved onto Dm measured with WCK running at the codes about lock.
+    started = cpu()
+    running = measure_master_anchor(env, last, master[last])
+    master[last], offset = shifted(master[last], running)
+    for code, delay in running.items():
+        print(f"band {last} master code {code}: {delay * 1e12:.2f} ps with WCK running", file=sys.stderr)
+    checks["master_anchor_ps"] = offset * 1e12
+    usage["master_anchor_cpu_s"] = cpu() - started
 
     started = cpu()
     threshold, window = measure_detector(env)

@@ -263,3 +263,74 @@ def test_the_anchor_deck_changes_codes_only_on_an_idle_line():
         assert close - launch >= env.period / 2 + 141 * PS
         assert following - close >= blocks.GLITCH_S
     assert "Vsturn4 sturn4 0" in body and "$" not in body
+
+
+def test_lock_codes_bracket_the_crossing_of_one_period():
+    table = 290 * PS + 2 * PS * np.arange(129)
+    assert blocks.lock_codes(table, 312.5 * PS) == [11, 12]
+    assert blocks.lock_codes(table, 313.5 * PS) == [11, 12]
+    assert blocks.lock_codes(table, table[-1]) == [127, 128]
+    for period in (280 * PS, 600 * PS):
+        with pytest.raises(ValueError):
+            blocks.lock_codes(table, period)
+
+
+def running_table(period, skews, cycles):
+    """ref rising at every WCK edge plus 15 ps, fb arriving skews[index] after it in cycle index."""
+    time = np.arange(0, (cycles + 1) * period, 0.25 * PS)
+    ref = [(index * period + 15 * PS, index * period + 15 * PS + period / 2) for index in range(cycles)]
+    fb = [(start + skews[index], fall + skews[index]) for index, (start, fall) in enumerate(ref)]
+    return {"time": time, "ref": square(time, ref), "fb": square(time, fb)}
+
+
+@pytest.mark.parametrize("skew", [-1.7 * PS, 2.3 * PS])
+def test_running_delays_from_fb_less_ref(skew):
+    period = 312.5 * PS
+    skews = [skew + 3 * PS] * 4 + [skew] * 4 + [-skew] * 4
+    table = running_table(period, skews, 12)
+    windows = [(5 * period, 8 * period), (9 * period, 12 * period)]
+    found = blocks.running_delays(table, windows, period, 0.35)
+    assert found[0] == pytest.approx(period + skew, abs=0.05 * PS)
+    assert found[1] == pytest.approx(period - skew, abs=0.05 * PS)
+
+
+def test_running_delays_fail_on_a_moving_missing_or_doubled_fb():
+    period = 312.5 * PS
+    window = [(5 * period, 8 * period)]
+    moving = running_table(period, [0, 0, 0, 0, 0, 0, 1.5 * PS, 3 * PS, 0, 0], 10)
+    with pytest.raises(spice.SimulationError):
+        blocks.running_delays(moving, window, period, 0.35)
+    table = running_table(period, [0.0] * 10, 10)
+    ref = table["ref"].copy()
+    table["fb"] = np.zeros_like(table["fb"])
+    with pytest.raises(spice.SimulationError):
+        blocks.running_delays(table, window, period, 0.35)
+    table["fb"], table["ref"] = ref, np.zeros_like(ref)
+    with pytest.raises(spice.SimulationError):
+        blocks.running_delays(table, window, period, 0.35)
+
+
+def test_the_master_table_moves_by_the_mean_running_offset():
+    table = 300 * PS + 2 * PS * np.arange(129)
+    moved, offset = blocks.shifted(table, {19: table[19] + 1.0 * PS, 20: table[20] + 1.6 * PS})
+    assert offset == pytest.approx(1.3 * PS)
+    assert moved == pytest.approx(table + 1.3 * PS)
+    moved, offset = blocks.shifted(table, {20: table[20] - 0.4 * PS})
+    assert offset == pytest.approx(-0.4 * PS)
+    with pytest.raises(ValueError):
+        blocks.shifted(table, {})
+
+
+def test_the_master_anchor_deck_holds_each_code_and_loads_wck_as_the_loop():
+    env = spice.Env(None, None, None, "ss", 0.665, 110.0, {"fwck": 3.2e9})
+    body, windows = blocks.master_anchor_deck(env, 0, [19, 20, 21])
+    assert "$" not in body and "div8" in body and "Vmen16 men16 0" in body and "Vmw7 mw7 0" in body
+    assert len(windows) == 3
+    assert windows[0][0] - blocks.LEAD_S >= 2 * env.period
+    changes = [blocks.LEAD_S + (blocks.FIRST_HOLD + index * blocks.HOLD) * env.period + env.period / 4
+               for index in range(2)]
+    for (start, stop), change in zip(windows[1:], changes):
+        assert start - change >= env.period / 2
+    sources = blocks.master_anchor_sources([19, 20, 21], changes)
+    assert [level for _, level in sources["mw3"]] == [0, 1, 1]
+    assert [level for _, level in sources["mw4"]] == [0, 0, 1]
