@@ -33,3 +33,33 @@ row stays open at ss. Note that
 a model offset larger than the distance of the transistor crossing from its nearest code moves the
 reversal count, so the reversal term fails on offsets well below one step as well as on one more update
 of latency.
+
+## Master delay with WCK running
+
+Short decks at ss, 3.2 GHz in band 0 held the master path (with the feedback and reference buffers, the
+detector, div8 and the slave's entry cells on wck) at fixed codes with WCK running, and compared fb − ref
+with the table of an earlier model bench run at the same corner and rate (schematic).
+
+| code | composed table (ps) | running, div8 on wck, 20 ps edges (ps) | running, no div8, 18 ps edges (ps) |
+|---|---|---|---|
+| 19 | 312.29 | 313.46 | 313.36 |
+| 20 | 314.44 | 315.66 | 315.56 |
+| 21 | 316.61 | 317.90 | 317.81 |
+
+The line is 1.1 to 1.2 ps slower with WCK running than the composed table. div8 and the loop's 20 ps edges
+add only 0.1 ps of it. In the running deck the first edge after power-up gave Dm − T = +0.24 ps at code 19,
+and every later edge gave +0.96 ps, settled from the second edge on and through each code change. An edge
+that follows others down the line is therefore about 0.7 ps later than the first one, and the isolated
+launches of the line deck miss this. With the running figure, code 19 sits at +0.96 ps and code 18 at
+about −1.1 ps, close to the ±1.09 ps of the transistor loop.
+
+The model bench now runs one more transient in the last band measured. It holds the two codes on either
+side of the table's crossing of one period, four periods for the first and three for the second, with WCK
+running from the start, and takes Dm from the last two periods of each hold. The band's master table is
+moved by the mean difference, printed as master_anchor_ps. The deck took 111 CPU s at ss, 3.2 GHz
+(two codes, run alone against the earlier block table), which is more
+than the 90 s aimed for.
+
+Note that the shift applies to the whole table. In acquisition the line carries one launched edge, so the
+moved table is about 1 ps late there, which matters only for a band-search or binary-search decision
+within 1 ps of T.
