@@ -28,8 +28,7 @@ crossing past that code and its reversal one update later. At ss the offset is m
 Two start codes were tried at ss (16 below and 21 above), and both gave 33.3 %. The offset lies in the
 model's block data, which the loop bench uses as measured. The model's blocks were then measured with
 each path's end stage loaded as in the loop, which brought the ff model within 0.12 ps of the
-transistors (3.7 %) and the ss model to 1.3 to 1.4 ps below them, still one update early (33.3 %). The
-row stays open at ss. Note that
+transistors (3.7 %) and the ss model to 1.3 to 1.4 ps below them, still one update early (33.3 %). Note that
 a model offset larger than the distance of the transistor crossing from its nearest code moves the
 reversal count, so the reversal term fails on offsets well below one step as well as on one more update
 of latency.
@@ -53,12 +52,24 @@ that follows others down the line is therefore about 0.7 ps later than the first
 launches of the line deck miss this. With the running figure, code 19 sits at +0.96 ps and code 18 at
 about −1.1 ps, close to the ±1.09 ps of the transistor loop.
 
-The model bench now runs one more transient in the last band measured. It holds the two codes on either
+The block measurement of the model and loop benches now runs one more transient in the last band measured. It holds the two codes on either
 side of the table's crossing of one period, four periods for the first and three for the second, with WCK
 running from the start, and takes Dm from the last two periods of each hold. The band's master table is
-moved by the mean difference, printed as master_anchor_ps. The deck took 111 CPU s at ss, 3.2 GHz
-(two codes, run alone against the earlier block table), which is more
-than the 90 s aimed for.
+moved by the mean difference, printed as master_anchor_ps.
+
+| run (schematic) | master_anchor_ps | master anchor CPU (s) | result |
+|---|---|---|---|
+| loop bench, ss, start 21 | 1.20 | not printed | agree_pct 3.3 % (blocks 322 CPU s, transistor deck 965 CPU s) |
+| model bench, ss, 3.2 GHz | 1.20 | 88 | lock_cycles 24, relock_cycles 11, dither_pp_ps 3.74, flag_strobe_err_ps −1.36, cpu_s 309 |
+
+| corner, start | run | Dm − T by update (ps) | agreement |
+|---|---|---|---|
+| ss, 21 (band 0), with the master anchor | transistors | 5.52 3.27 1.09 −1.09 1.09 −1.09 | |
+| | model | 5.30 3.14 0.99 −1.12 0.99 −1.12 | 3.3 % |
+
+The model now reverses at the same update as the transistors at ss, and model_agreement is met there. The
+loop bench was not run again at tt or ff with the master anchor, and the model bench was run only at ss,
+3.2 GHz.
 
 Note that the shift applies to the whole table. In acquisition the line carries one launched edge, so the
 moved table is about 1 ps late there, which matters only for a band-search or binary-search decision
