@@ -36,7 +36,7 @@ of latency.
 ## Master delay with WCK running
 
 Short decks at ss, 3.2 GHz in band 0 held the master path (with the feedback and reference buffers, the
-detector, div8 and the slave's entry cells on wck) at fixed codes with WCK running, and compared fb − ref
+detector, div8 and the slave path at S = 5 on wck) at fixed codes with WCK running, and compared fb − ref
 with the table of an earlier model bench run at the same corner and rate (schematic).
 
 | code | composed table (ps) | running, div8 on wck, 20 ps edges (ps) | running, no div8, 18 ps edges (ps) |
