@@ -350,7 +350,7 @@ def main(direct=False):
     start = choose(fit, env.period, (DIRECT_OFFSET,), False) if direct else choose(fit, env.period)
     figures = {"band": float(start.band), "lock_code": float(start.lock_code), "start_code": float(start.code),
                "lock_slave_code": float(lock_slave(fit.master[start.band], env.period, start.lock_code)),
-               "blocks_cpu_s": sum(usage.values())}
+               "blocks_cpu_s": sum(value for key, value in usage.items() if key.endswith("_cpu_s"))}
     if direct:
         figures.update(direct_run(env, start, DIRECT_UPDATES))
     else:
