@@ -6,7 +6,7 @@ CORNER ?= tt_0p70v_25c
 BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup loop loop-direct bench test pytest signoff plots interp-plot clean
+.PHONY: all setup loop loop-direct bench test pytest signoff plots interp-plot model-plot clean
 
 all: setup loop-direct plots
 
@@ -32,6 +32,10 @@ plots: setup
 interp-plot: setup
 	signoff sim $(CONFIG) interp --corner $(CORNER) --out build/signoff/interp
 	$(PYTHON) -m strobe_dll.plots --interp build/signoff/interp doc/plots
+
+model-plot: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model
+	$(PYTHON) -m strobe_dll.plots --model build/signoff/model doc/plots
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

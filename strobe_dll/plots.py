@@ -66,6 +66,39 @@ def interpolator_transfer(record, target, title):
     plt.close(fig)
 
 
+def model_lock(record, target, title):
+    """Codes, lock flag and phase error per update of the model's lock from reset."""
+    run = json.loads(Path(record).read_text())
+    trace = run["trace"]
+    if not trace:
+        raise SystemExit(f"plots: {record} holds no updates")
+    update = np.array([step["index"] for step in trace])
+    master = np.array([step["m"] for step in trace])
+    slave = np.array([step["s"] for step in trace])
+    flag = np.array([step["locked"] for step in trace], bool)
+    error = np.array([step["error"] for step in trace]) * 1e12
+    strobe = np.array([step["strobe_rise"] - step["period"] / 4 for step in trace]) * 1e12
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.step(update, master, where="post", label="master code M")
+    top.step(update, 4 * slave, where="post", label="4 x slave code S")
+    if flag.any():
+        top.axvspan(update[flag][0], update[-1], color="0.9", label="lock flag")
+    top.set_ylabel("code")
+    top.legend(loc="lower right", fontsize=8)
+    top.set_title(title, fontsize=9)
+    bottom.plot(update, error, ".-", markersize=3, label="Dm - T")
+    bottom.plot(update, strobe, ".-", markersize=3, label="rising strobe - T/4")
+    bottom.axhline(0, color="0.5", linewidth=0.8)
+    bottom.set_ylim(-40, 40)
+    bottom.set_ylabel("ps")
+    bottom.set_xlabel("update")
+    bottom.legend(loc="lower right", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(target, dpi=90)
+    plt.close(fig)
+
+
 def records(run_folder, target_folder, pattern):
     Path(target_folder).mkdir(parents=True, exist_ok=True)
     found = sorted(Path(run_folder).glob(pattern))
@@ -90,8 +123,20 @@ def transfers(run_folder, target_folder):
                               f"interpolator on coarse-line taps, schematic, {corner} (interp bench)")
 
 
+def model_locks(run_folder, target_folder):
+    for record in records(run_folder, target_folder, "spec/model/*/model/results/lock.json"):
+        run = record.parent.parent.parent.name
+        header = spice.header_params((record.parent.parent.parent / "header.spice").read_text())
+        corner = run.split("_fwck")[0]
+        rate = header["fwck"] / 1e9
+        model_lock(record, Path(target_folder) / f"model_lock_{corner}_{rate:.1f}ghz.png",
+                   f"lock from reset, model on blocks measured at {corner}, {rate:.1f} GHz (model bench)")
+
+
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--interp"]:
         transfers(*sys.argv[2:4])
+    elif sys.argv[1:2] == ["--model"]:
+        model_locks(*sys.argv[2:4])
     else:
         main(*sys.argv[1:3])
