@@ -10,7 +10,7 @@ from string import Template
 import numpy as np
 
 from strobe_dll import codes, line, spice
-from strobe_dll.loop import choose
+from strobe_dll.loop import Fit, choose
 
 SIGMA_ONE_FIN = 25e-3
 SEEDS = tuple(range(1, 21))
@@ -245,6 +245,12 @@ def edges(table, launch, period, level, earliest=0.0):
     return feedback[0] - reference[0], strobe[0]
 
 
+def lock_start(dm0, step, period):
+    """The band search's band and lock code on straight lines through the nominal delays at codes 0 and 128."""
+    tables = {band: dm0[band] + step[band] * np.arange(HIGH + 1) for band in dm0}
+    return choose(Fit(tables), period, (0,), False)
+
+
 @dataclass
 class Bench:
     env: object
@@ -284,7 +290,7 @@ class Bench:
             high = self.master(band, HIGH, limit)
             step[band] = (high - dm0[band]) / HIGH
             try:
-                return choose(dm0, step, self.env.period), dm0, step
+                return lock_start(dm0, step, self.env.period), dm0, step
             except ValueError:
                 if band == BANDS[-1]:
                     raise

@@ -247,3 +247,17 @@ def test_a_missing_feedback_edge_fails():
 def test_a_missing_edge_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_table(tmp_path / "edges.txt", mismatch.PROBES)
+
+
+def test_lock_start_takes_the_fastest_band_that_reaches_the_period_with_margin():
+    dm0 = {0: 270e-12, 1: 268e-12}
+    step = {0: 0.3e-12, 1: 2.2e-12}
+    start = mismatch.lock_start(dm0, step, 312.5e-12)
+    assert (start.band, start.lock_code, start.code) == (1, 20, 20)
+    start = mismatch.lock_start({0: 140e-12}, {0: 2.0e-12}, 312.5e-12)
+    assert (start.band, start.lock_code) == (0, 86)
+
+
+def test_lock_start_fails_when_no_band_reaches_the_period():
+    with pytest.raises(ValueError):
+        mismatch.lock_start({0: 140e-12}, {0: 1.0e-12}, 312.5e-12)

@@ -74,3 +74,21 @@ loop bench was not run again at tt or ff with the master anchor, and the model b
 Note that the shift applies to the whole table. In acquisition the line carries one launched edge, so the
 moved table is about 1 ps late there, which matters only for a band-search or binary-search decision
 within 1 ps of T.
+
+## ff with the master anchor
+
+The CI run of the whole configuration (commit 5e98c46, schematic) then gave 12.1 % at tt and 3.3 % at ss, but
+50 % at ff. There the anchor deck measured 310.37 ps at code 99 and 312.41 ps at code 100 with WCK running,
+so the model reads −0.14 ps at code 100 (with the detector offset), while the transistor loop settles at
++0.33 ps on the same code.
+
+| corner, start | run | Dm − T by update (ps) | agreement |
+|---|---|---|---|
+| ff, 98 (band 1), with the master anchor | transistors | −3.68 −1.65 0.33 −1.65 0.33 −1.65 | |
+| | model | −4.00 −2.08 −0.14 1.79 −0.14 1.79 | 50.0 % |
+
+The transistor crossing lies 0.33 ps from code 100 at ff, so any model error over 0.33 ps at that code
+moves the first reversal by one update, which alone is 50 % at this start. The anchor deck and the loop
+differ in the transistor run's 1.25 ps step ceiling (about +0.23 ps on Dm − T at tt, see the note on the
+step ceiling), the code register and the slave's whole path on the clock net, and the divider's sel. This
+is the third recorded attempt, and the row stays open at ff.
