@@ -14,7 +14,12 @@ The coarse line is NAND-steered. Each cell has a forward NAND, a turn NAND and t
 chain A and one for chain B. Chain A turns at even cells and chain B at odd cells, so the line offers two
 taps one coarse step apart. The interpolator mixes them in eight steps. On an even pair the weight on B
 rises with the fine code and on an odd pair it falls, so the tap that moves at a coarse step carries no
-weight at the boundary code. Two switched capacitors on each forward node set four bands of t_c.
+weight at the boundary code. Two capacitors on each forward node, each switched by a transmission gate,
+set four bands of t_c. Band 0 carries only a light fixed load, so its fine step stays near 2.2 ps at ss.
+
+Each replica in the master path drives 17.5 fF where the strobe drives 20 fF and the code register's clock
+pin. A replica's successor is driven by a strobe-buffer edge, which is slower than WCK through its source,
+and the lighter load brings the replicas back to four times the slave's insertion.
 
 The interpolator (dcei) is contention-free on both edges. Each of its eight legs pulls the output through
 its selected input in series with an arming device, and a retention cell (a C-element on both inputs and
@@ -67,11 +72,12 @@ Blocks
      - function
    * - ``dcell``
      - in out rti rto rpi rpo en turn b0 b1 vdd vss
-     - 18
-     - coarse cell: forward, turn, turning return and passing return NANDs, two band loads
+     - 24
+     - coarse cell: forward, turn, turning return and passing return NANDs, two band loads on
+       transmission gates
    * - ``dcell0``
      - wck en_g hold out rti rto rpi rpo en turn b0 b1 vdd vss
-     - 28
+     - 34
      - cell 0 with the entry gate wck·en_g + hold
    * - ``dcei``
      - a b w0 … w7 y vdd vss
@@ -98,7 +104,7 @@ Blocks
      - 256
      - slave code register, falling edge, gated by ld, reset to the code-0 steering
 
-The parents ``master_line`` (838 devices), ``slave_line`` (196) and ``dll_analog`` (1558) wire the cells.
+The parents ``master_line`` (976 devices), ``slave_line`` (226) and ``dll_analog`` (1726) wire the cells.
 In ``master_line`` the divider's ``en_m`` and ``hold_m`` act on the first replica's entry gate, which WCK
 drives directly, and the later entry gates are tied open.
 
