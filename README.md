@@ -7,10 +7,13 @@ at 0.7 V ±5 % from −40 to 110 °C, in hand-written SPICE with the loop logic 
 
 The master path is locked to one WCK period. Its fixed delay is built from three replicas of the slave's
 code-0 path in front of its own coarse line, so the master insertion is four times the slave's and the
-slave, steered by a quarter of the master code, lands on a quarter period at every corner and band.
+slave, steered by a quarter of the master code, lands on a quarter period at every corner and band. After
+reset the logic calibrates itself: a band search picks the fastest of four delay bands that reaches one
+period, binary searches of the coarse tap and the fine weight follow through single launched edges, and
+bang-bang tracking takes over. Standby keeps every code, so the loop relocks from them in a few updates.
 
 ```
- wck ─┬─► master: 3 × slave code-0 replica ─► dcell0 + 16 dcell (band) ═A/B═► dcei ─► strobe_buf (20 fF) ─► ckbuf ─► bbpd.fb
+ wck ─┬─► master: 3 × slave code-0 replica (17.5 fF each) ─► dcell0 + 16 dcell (band) ═A/B═► dcei ─► strobe_buf (20 fF) ─► ckbuf ─► bbpd.fb
       ├─► ckbuf (reference, matched to the fb one) ────────────────────────────────────────────────────────► bbpd.ref
       ├─► div8 ─► uclk (WCK/8), en_m, hold_m, en_s, sel, ld
       └─► slave: dcell0 + 4 dcell (band) ═A/B═► dcei ─► strobe_buf ─► strobe (20 fF)
@@ -20,54 +23,91 @@ slave, steered by a quarter of the master code, lands on a quarter period at eve
 
 ## Results
 
-Every figure is from the schematic (pre-layout, estimated wire loads of 0.15 fF a net). Nothing is drawn
-yet. Each row names the bench that made it; the corners are tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and
-ff (0.735 V, −40 °C) at 3.2 GHz.
+Every figure comes from one run of `make test` on a clean clone (commit aa79a99), in which `signoff run`
+took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at
+3.2 GHz unless a rate is given. Figures marked schematic are simulated on the transistor netlists with
+estimated wire loads of 0.15 fF a net, and nothing is drawn yet. Figures marked model come from the
+sampled loop model, whose blocks the same bench measures on the schematic at that corner.
 
-| figure | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| closed loop on transistors reaches and holds lock | 1 | 1 | 1 | 1 | `loop` (two-run form) |
-| mean quarter-cycle error, in lock, before any trim (ps) | ±5 | −1.52 | −2.46 | +0.09 | `loop`, transistor run |
-| supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 772 | 647 | 1008 | `loop`, transistor run |
-| whole loop on transistors from 8 steps off: lock, updates to the lock flag | | 1, 13 | 1, 13 | 1, 13 | `loop_direct` |
-| shortest and longest master delay (ps) | ≤ 300, ≥ 430 | 197.7, 627.6 | 282.8, 928.0 | 144.1, 439.4 | `line` |
-| least overlap of adjacent bands (ps) | ≥ 20 | 299.6 | 427.9 | 216.3 | `line` |
-| slave insertion ins_s (ps) | | 48.0 | 68.0 | 35.6 | `line` |
-| insertion error ins_s − ins_m/4 (ps) | | −1.44 | −2.74 | −0.54 | `line` |
-| fine step q in band 0 (ps) | | 2.34 | 3.34 | 1.69 | `line` |
-| interpolator monotonic | 1 | 1 | 1 | 1 | `interp` |
-| interpolator DNL (LSB) | ≤ 0.5 | 0.33 | 0.40 | 0.22 | `interp` |
-| interpolator INL (LSB), stretch | ≤ 0.5 | 0.93 | 1.20 | 0.59 | `interp` (missed) |
-| strobe delay shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.29 | | | `ripple` |
-| detector threshold, tracking (ps) | ±3 | −0.62 | −0.67 | −0.33 | `bbpd` |
-| detector threshold, acquisition against tracking (ps) | ≤ 1 | 0.02 | 0.11 | 0.02 | `bbpd` |
-| detector resolve time for 1 ps of skew (ps) | ≤ 156 | 30.1 | 40.5 | 23.2 | `bbpd` |
-| divider correct at 3.2 GHz and at 4 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | `div8` |
-| slave register setup plus hold (ps) | ≤ 15 | 8.0 | 12.0 | 5.0 | `code_reg` |
-| strobe running after reset release, worst bad start (WCK cycles) | ≤ 2 | 0.44 | 0.51 | 0.40 | `slave_reset` |
-| logic outputs unknown after reset | 0 | 0 | | | `logic` (Icarus) |
-| strobe buffer delay into 20 fF (ps) | | 14.4 | | | `strobe_buf` |
+| figure | limit | tt | ss | ff | bench | from |
+|---|---|---|---|---|---|---|
+| shortest master delay (ps) | ≤ 300 | 189.0 | 268.8 | 138.5 | `line` | schematic |
+| longest master delay (ps) | ≥ 430 | 650.6 | 955.8 | 457.9 | `line` | schematic |
+| least overlap of adjacent bands (ps) | ≥ 20 | 210.9 | 276.7 | 166.6 | `line` | schematic |
+| insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.37 | −0.03 | 0.57 | `line` | schematic |
+| interpolator monotonic | 1 | 1 | 1 | 1 | `interp` | schematic |
+| interpolator DNL (LSB) | ≤ 0.5 | 0.33 | 0.39 | 0.23 | `interp` | schematic |
+| interpolator INL (LSB), stretch | ≤ 0.5 | 0.93 | 1.18 | 0.61 | `interp` (missed) | schematic |
+| quarter error under mismatch, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 3.13 | 2.26 | 2.19 | `line_mismatch` | schematic |
+| lock from reset, 2.4 and 3.2 GHz (updates) | ≤ 128 | 26, 24 | 24, 24 | 30, 26 | `model` | model |
+| relock after ±2 % through standby, the worse (updates) | ≤ 32 | 12, 11 | 12, 11 | 11, 12 | `model` | model |
+| dither jitter, largest strobe step, 2.4 and 3.2 GHz (ps) | ≤ 4 | 2.86, 2.56 | 3.80, 3.74 | 3.03, 2.07 | `model` | model |
+| rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | 1.62, 1.34 | −1.68, −1.36 | −3.20, 2.34 | `model` | model |
+| closed loop on transistors reaches and holds lock | 1 | 1 | 1 | 1 | `loop` | schematic and model |
+| quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.02 | 4.49 | 2.90 | `loop`, transistor run | schematic |
+| model against transistors on a phase step (%) | ≤ 20 | 12.1 | 3.3 | 50 | `loop` (missed at ff) | model and schematic |
+| supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 763 |  |  | `loop`, transistor run | schematic |
+| acquisition decisions right, launched through div8 | 1 | 1 | 1 | 1 | `acquisition` | schematic |
+| strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.15 |  |  | `ripple` | schematic |
+| detector threshold, tracking (ps) | ±3 | −0.62 | −0.67 | −0.33 | `bbpd` | schematic |
+| detector threshold, acquisition against tracking (ps) | ≤ 1 | 0.02 | 0.11 | 0.02 | `bbpd` | schematic |
+| detector resolve time for 1 ps of skew (ps) | ≤ 156 | 30.1 | 40.5 | 23.2 | `bbpd` | schematic |
+| divider correct at 3.2 GHz | 1 | 1 | 1 | 1 | `div8` | schematic |
+| divider correct at 4 GHz | 1 | 1 | 1 | 1 | `div8` | schematic |
+| slave register setup plus hold (ps) | ≤ 15 | 8.0 | 12.0 | 5.0 | `code_reg` | schematic |
+| strobe running after reset release, worst bad start (WCK cycles) | ≤ 2 | 0.44 | 0.50 | 0.40 | `slave_reset` | schematic |
+| logic bench failures, of 1594 checks | 0 | 0 |  |  | `logic` (cocotb) | model |
+| logic outputs unknown after reset | 0 | 0 |  |  | `logic` (Icarus) | logic |
 
-The figures come from `make test` (`signoff run signoff/strobe_dll.toml`), except `loop_direct`, which is
-`make loop-direct` at each corner, and `strobe_buf`, which is `make bench BENCH=strobe_buf`. Limits without
-a number in the specification's list are the project's own rows, taken from the plan's budgets.
+Limits without a number in the specification's list are the project's own rows, taken from the plan's
+budgets and the design review. The datasheet (`doc/datasheet.rst`) describes the blocks, ports, registers,
+sequencer and model. Open rows and parts not built yet are listed in `signoff/pending`, which CI prints.
 
-The whole transistor loop of `loop_direct` (1558 devices, 20 updates or 51 ns at a 1 ps step) takes 47 to
-82 CPU minutes a corner (47 at tt for 18 updates on an idle machine, 69 at tt, 69 at ss and 82 at ff for
-20 updates beside other runs), over the 30 minutes a corner that CI allows. CI therefore runs the
-`loop` bench in the two-run form of the specification. Its settling run closes the real logic around
-bench-side models of the lines, detector and divider, fitted to the `line` bench at that corner, from the
-same eight-step phase error. Its transistor run starts every analog block at the lock code with the logic
-acting for five updates, and checks that each update lasts eight WCK cycles, that each correction has the
-sign the `line` bench predicts and that the code holds. The quarter error and the power come from that
-transistor run. The `loop` bench takes 17 to 20 CPU minutes a corner, most of it the transistor run.
+### The closed loop in CI
 
-`doc/plots/` holds the lock transient of the whole transistor loop at tt (`loop_direct`, drawn by
-`make plots`) and the interpolator's transfer on real coarse-line taps at tt (`interp`, drawn by
-`make interp-plot`).
+The whole transistor loop from eight codes off (`loop_direct`, 1558 devices before the band loads gained
+their transmission gates) took 47 to 82 CPU minutes a corner when it was last run, before the sequencer
+existed, so CI runs the `loop` bench in the two-run form of the specification. The bench measures the
+model's blocks at the corner for the band the search takes, picks the lock code from them, and writes a
+start two or three codes off lock through RESTORE in the first update. Its settling run closes the real
+logic under cocotb around the model from that start. Its transistor run holds every analog block and the
+cosimulated logic for six updates from the same start, probes fb and ref, and measures Dm − T at every
+update. The bench checks that every update lasts eight WCK cycles, that every correction has the sign the
+measured tables give and that the code holds, and it compares the model with the transistors on the ramp
+slope, the updates to the first reversal and the limit cycle's peak to peak. The quarter error is the worse
+of the two strobe edges, and it and the power come from the transistor run.
 
-Open rows and parts not built yet are listed in `signoff/pending`, which CI prints. The datasheet
-(`doc/datasheet.rst`) describes the blocks and their ports.
+`doc/plots/` holds the model's lock from reset at tt, 3.2 GHz and at ss, 2.4 GHz (model bench, drawn by
+`make model-plot`), the interpolator's transfer on real coarse-line taps at tt (`make interp-plot`, cells
+before the band repair) and the lock transient of the whole transistor loop at tt (`make plots` after
+`make loop-direct`, drawn from the first loop, before the band repair and the sequencer).
+
+### CI time
+
+The run above took 34.1 minutes on 8 cores and 208.9 CPU minutes in all (`time bash .ci/run` in a clean
+clone with an empty HOME): 0.1 minutes of tests, 29.0 minutes of rows and 4.6 minutes of planted faults.
+That is over the 30 minutes and 200 CPU minutes that CI aims at, and on a machine with two cores the run
+would come near the 120-minute cut, so CI time is listed in `signoff/pending`. The CPU of each run, as its
+bench prints it (the mismatch and loop benches count their ngspice children only):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` | 974 s | 889 s | 1045 s |
+| `model` at 2.4 and 3.2 GHz | 543, 371 s | 401, 343 s | 647, 404 s |
+| `line_mismatch` | 620 s | 561 s | 665 s |
+| `acquisition` | 369 s | 363 s | 796 s |
+| `line` (run length) | 404 s | 513 s | 390 s |
+| `interp` (run length) | 115 s | 137 s | 118 s |
+| `bbpd` | 104 s | 109 s | 90 s |
+| `div8` | 102 s | 91 s | 90 s |
+| `slave_reset` (run length) | 112 s | 111 s | 107 s |
+| `code_reg` | 38 s | 52 s | 46 s |
+| `ripple` (run length) | 64 s | | |
+| `logic` | 21 s | | |
+
+The transistor run of the loop bench is 600 to 750 s of its figure, at a 1.25 ps step ceiling with KLU,
+which the failure note on the loop step ceiling records against a 1 ps run. The acquisition bench reruns a
+deck at a 1 ps step where 2 ps stops short, as it does at ff.
 
 ## Use
 
@@ -76,8 +116,8 @@ Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the proj
 run whose last line reads SIGNOFF PASS is signed off. While open items remain, its verdict is
 SIGNOFF OPEN.
 
-Set up and run the closed loop at typical (about an hour of CPU on one core), with its lock-transient plot
-in `doc/plots/`:
+Set up and run the whole closed loop on transistors at typical (about an hour of CPU on one core), with
+its lock-transient plot in `doc/plots/`:
 
     make
 
@@ -85,10 +125,10 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make test
 
-`make bench BENCH=line CORNER=ss_0p665v_110c` runs one bench at one corner, and `make behavioural` runs
-the loop with bench-side models of every analog block around the real logic, in a few seconds.
-
-Python packages come from PyPI (numpy, pytest, matplotlib) into `build/venv`.
+`make bench BENCH=line CORNER=ss_0p665v_110c` runs one bench at one corner, `make loop CORNER=...` the
+loop bench, and `make model-plot CORNER=...` the model bench with its lock-from-reset plots. `.ci/run`
+installs ngspice, Icarus Verilog and Yosys from Debian's packages where the machine lacks them. Python
+packages come from PyPI (numpy, pytest, matplotlib, cocotb) into `build/venv`.
 
 ## Layout of the repository
 
@@ -96,8 +136,8 @@ Python packages come from PyPI (numpy, pytest, matplotlib) into `build/venv`.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the parents `master_line`, `slave_line` and `dll_analog` |
 | `rtl/` | the loop logic (`dll_ctrl`, `dll_code_map`) and the cosimulation wrapper `dll_cosim` |
-| `strobe_dll/` | bench scripts and the measurement code they share |
-| `benches/` | plain decks, the logic's reset test and the bench-side behavioural models |
+| `strobe_dll/` | bench scripts, the measurement code they share, the loop model and its cocotb harness |
+| `benches/` | deck templates of the command benches, the mismatch and acquisition decks and the logic's reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | unit tests of the measurement code, the logic testbench and test inputs |
+| `tests/` | unit tests of the measurement code and the model, the logic testbenches, planted faults and test inputs |
 | `doc/` | datasheet, design review, design failures and plots |
