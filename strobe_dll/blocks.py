@@ -457,7 +457,7 @@ def master_anchor_sources(sequence, changes):
     return bits
 
 
-def master_anchor_deck(env, band, sequence):
+def master_anchor_deck(env, band, sequence, step=1e-12):
     """WCK runs from the start and every code holds for a few periods, changing a quarter period after a
     rising edge as the update clock does. The last periods of each hold are the measured ones."""
     period = env.period
@@ -478,6 +478,7 @@ def master_anchor_deck(env, band, sequence):
                            for name, points in master_anchor_sources(sequence, changes).items()),
         "master_bits": " ".join(master),
         "stop": f"{starts[-1] + period / 4:.6e}",
+        "step": f"{step:.3g}",
         "control": spice.control(spice.wrdata_line("detector.txt", ["v(wck)", "v(ref)", "v(fb)"])),
     }
     return Template(MASTER_ANCHOR_TEMPLATE.read_text()).substitute(fields), windows
@@ -507,10 +508,10 @@ def running_delays(table, windows, period, level):
     return found
 
 
-def measure_master_anchor(env, band, table):
-    """{code: Dm} with WCK running, at the codes about the table's lock code."""
+def measure_master_anchor(env, band, table, step=1e-12):
+    """{code: Dm} with WCK running, at the codes about the table's lock code, at a step ceiling of step."""
     sequence = lock_codes(table, env.period)
-    body, windows = master_anchor_deck(env, band, sequence)
+    body, windows = master_anchor_deck(env, band, sequence, step)
     run = spice.run(env, f"master_anchors_band{band}", body, includes=("master_line.sp",))
     found = running_delays(run.table("detector.txt", ["wck", "ref", "fb"]), windows, env.period, env.vdd / 2)
     return dict(zip(sequence, found))
@@ -567,7 +568,7 @@ def cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def measure_blocks(env, bands, enough=None):
+def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
     """Blocks for the model at the run's corner, in the order of bands, up to the first band for which
     enough(master table) holds, with the CPU seconds of each block and the worst differences (ps) of the
     build's checks: built less launched delays at the end codes, and tap 1 built from the top code less
@@ -626,7 +627,7 @@ def measure_blocks(env, bands, enough=None):
     # An edge that follows others down the line arrives about 1.2 ps later at ss than an isolated launch,
     # so the last band's master table is moved onto Dm measured with WCK running at the codes about lock.
     started = cpu()
-    running = measure_master_anchor(env, last, master[last])
+    running = measure_master_anchor(env, last, master[last], anchor_step)
     master[last], offset = shifted(master[last], running)
     for code, delay in running.items():
         print(f"band {last} master code {code}: {delay * 1e12:.2f} ps with WCK running", file=sys.stderr)

@@ -28,5 +28,5 @@ Xslave wck gate vss slave_out0 slave_ret_a1 slave_tap_a slave_ret_b1 slave_tap_b
 Xslave1 slave_out0 slave_out1 vdd slave_ret_b1 vss slave_ret_a1 vdd vdd b0 b1 vdd vss dcell
 
 .option method=trap
-.tran 1p $stop 0 1p uic
+.tran 1p $stop 0 $step uic
 $control
