@@ -44,6 +44,8 @@ signoff: setup
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	@echo "CPU of each run (the cpu_s figure that each command bench prints):"
+	@$(PYTHON) -m strobe_dll.cpu_table build/signoff/strobe_dll
 
 test: pytest signoff
 

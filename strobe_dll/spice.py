@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -148,8 +149,15 @@ def control(*lines):
     return "\n".join([".control", "run", *lines, END_OF_RUN, ".endc"])
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def figures(found):
-    """Print figures as signoff reads them."""
+    """Print figures as signoff reads them, with the CPU seconds of the run's simulators unless the bench
+    gives its own."""
+    found = {**found, "cpu_s": found.get("cpu_s", child_cpu())}
     for name, value in found.items():
         if value is None or not np.isfinite(value):
             raise SimulationError(f"figure {name} was not measured")
