@@ -23,5 +23,13 @@ Cup up 0 {1f*cscale}
 
 * slave entry cell, the other load on wck and the load on en_s
 xslave_entry wck en_s 0 slave_out0 vdd slave_ret_a0 vdd slave_ret_b0 vdd vdd b0 b1 vdd 0 dcell0
+* Gate loads of the slave's cell 1 and interpolator on the entry cell's outputs. Left bare, these were the
+* fastest nodes in the deck and the 2 ps step failed just after WCK fell at ff.
+Nout0_p vdd slave_out0 vdd vdd pmos_slvt nfin=10
+Nout0_n 0 slave_out0 0 0 nmos_slvt nfin=17
+Nret_a0_p vdd slave_ret_a0 vdd vdd pmos_slvt nfin=38
+Nret_a0_n 0 slave_ret_a0 0 0 nmos_slvt nfin=38
+Nret_b0_p vdd slave_ret_b0 vdd vdd pmos_slvt nfin=38
+Nret_b0_n 0 slave_ret_b0 0 0 nmos_slvt nfin=38
 
 .option method=trap
