@@ -32,4 +32,8 @@ Nret_a0_n 0 slave_ret_a0 0 0 nmos_slvt nfin=38
 Nret_b0_p vdd slave_ret_b0 vdd vdd pmos_slvt nfin=38
 Nret_b0_n 0 slave_ret_b0 0 0 nmos_slvt nfin=38
 
-.option method=trap
+.option method=trap klu
+* A minbreak longer than the 18 ps source edges keeps the sources from setting breakpoints. After each one
+* ngspice restarted at a tenth of the step in first order, and at ff the 2 ps step then failed on a fast
+* return edge in the line a few ps after a corner. The sources are still exact at every time point.
+.option minbreak=20e-12

@@ -114,8 +114,8 @@ def deck(part, body):
 
 
 def run_stepped(env, name, part, body):
-    """Run a deck at the longest maximum step that gets through. A 2 ps step halves the CPU time against 1 ps
-    but can stop with a time step too small, as it did at ff."""
+    """Run a deck at the longest maximum step that gets through. A 2 ps step halves the CPU time against 1 ps,
+    and the 1 ps run is kept for a deck that still stops with a time step too small."""
     for max_step in MAX_STEPS_S:
         try:
             return spice.run(env, f"{name}_{max_step * 1e12:.0f}ps", deck(part, body(max_step)),
