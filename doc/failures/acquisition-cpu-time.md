@@ -21,3 +21,62 @@ the band 0 range deck (at 1.28 ns) and in the acquisition deck (at 3.69 ns), bot
 bench took 891 s. The budget is missed by a factor of two at tt and ss and of five at ff. Two launches fewer
 would save about 110 s at tt, and starting the divider in acquisition from initial conditions instead of reset
 about 45 s. Neither was taken, because each drops part of what the bench is there to show.
+
+## The 2 ps step at ff
+
+Both ff stops were run again from their stored decks and stopped at the same time. Under `set ngdebug` the
+solution turned to NaN in the first try of a step, and every shorter try started from it, so the step fell to
+2.5e-24 s whatever the tolerances. The band 0 range deck still stopped at 1.477 ns with KLU, looser reltol,
+abstol and vntol, itl4 of 100, gmin of 1e-10, other pivot tolerances, rshunt or cshunt. Two causes were found.
+
+About 5 ps after each WCK fall the slave entry cell's returns fall. The deck left the cell's outputs bare, so
+their 16-fin pull-downs drove only a wire load, and a 2 ps step across that edge failed (node wck, at 0.48,
+0.79, 0.88, 1.10 and 3.69 ns in the runs tried). The outputs now carry the gate loads of the slave's cell 1
+and interpolator as MOS gate capacitance. On the band 0 range deck at tt this moved no edge of wck, ref or fb
+by 1 fs.
+
+Each source corner is a breakpoint, after which ngspice restarts at a tenth of the step in first order and
+doubles it back. In the band 0 range deck the entry gate source's corner at 1.474 ns fell just before a fast
+return edge at the end of the line, and the regrown step failed at 1.477 ns, with the loads in place too. A
+minbreak of 20 ps, longer than the 18 ps source edges, keeps the sources from setting breakpoints. The
+sources are still exact at every time point, and every deck now runs at the 2 ps ceiling throughout, with
+8 % fewer time points than before.
+
+Two other mends were dropped. Gear ran through at 2 ps but moved every skew by +3 ps at tt against the 2 ps
+trap run and by +5 ps at ff against the 1 ps one. A chgtol of 3e-16 C let the truncation-error check shorten
+the step through fast edges. It got the band 0 range deck past 1.477 ns once, but a full run with it stopped
+after WCK falls (band 1 range deck and acquisition deck), and a later one at 1.477 ns again.
+
+## CPU time and accuracy after the mends
+
+The reference is the CI run of commit aa79a99. The new runs are `signoff sim` of this bench on the
+schematic at 3.2 GHz, one corner at a time with the loads, KLU and the minbreak, and none ran a deck again.
+CPU is the bench's own cpu_s figure. Both sets were taken on a shared 8-core machine, the new ones with a load
+average of 5 to 7, so CPU compares only to about 15 %, while the time points compare exactly.
+
+| corner | reference CPU | reference time points | new CPU | new time points |
+|---|---|---|---|---|
+| tt | 369 s | 10407 | 340 s | 9603 |
+| ss | 363 s | 10409 | 390 s | 9605 |
+| ff | 796 s | 23092 | 402 s | 10605 |
+
+The ff reference includes the two stopped runs and the two runs at 1 ps. At the reference run's CPU per
+time point the new runs come to 340 s at tt, 335 s at ss and 366 s at ff. The budget of about 330 s is
+still missed at ff, which needs the range decks of bands 0 and 1, and narrowly at tt and ss.
+
+Every decision was right at every corner, all five were judged and the launched codes were those of the
+reference run.
+
+| figure | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| short margin (ps) | 3.07 | 2.80 | 3.71 | 3.61 | 6.51 | 4.09 |
+| long margin (ps) | 3.41 | 3.77 | 4.48 | 4.61 | 1.45 | 3.94 |
+| fine step (ps) | 1.641 | 1.651 | 2.115 | 2.119 | 1.860 | 1.865 |
+| long launch (T) | 2.0894 | 2.0896 | 3.0642 | 3.0646 | 1.4661 | 1.4750 |
+
+At tt and ss every skew moved by +0.07 to +0.36 ps, all of it from the minbreak. On the band 0 range deck at
+tt it moved fb by +0.003 ps at code 0 and +0.31 ps at code 128 and ref by up to −0.13 ps, while a 1 ps
+ceiling moved fb by −0.94 and −2.07 ps against 2 ps. The ff reference came from the 1 ps runs. A 2 ps run of
+the same deck with chgtol at 3e-16 C read every skew 2.0 ps later, and the minbreak and loads add 0.45 to
+0.8 ps. The margins therefore hold to 0.4 ps at tt and ss. At ff they carry the 2 ps step's bias of about
++2.5 ps against 1 ps, as those of tt and ss already did.
