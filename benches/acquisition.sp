@@ -23,5 +23,17 @@ Cup up 0 {1f*cscale}
 
 * slave entry cell, the other load on wck and the load on en_s
 xslave_entry wck en_s 0 slave_out0 vdd slave_ret_a0 vdd slave_ret_b0 vdd vdd b0 b1 vdd 0 dcell0
+* Gate loads of the slave's cell 1 and interpolator on the entry cell's outputs. Left bare, these were the
+* fastest nodes in the deck and the 2 ps step failed just after WCK fell at ff.
+Nout0_p vdd slave_out0 vdd vdd pmos_slvt nfin=10
+Nout0_n 0 slave_out0 0 0 nmos_slvt nfin=17
+Nret_a0_p vdd slave_ret_a0 vdd vdd pmos_slvt nfin=38
+Nret_a0_n 0 slave_ret_a0 0 0 nmos_slvt nfin=38
+Nret_b0_p vdd slave_ret_b0 vdd vdd pmos_slvt nfin=38
+Nret_b0_n 0 slave_ret_b0 0 0 nmos_slvt nfin=38
 
-.option method=trap
+.option method=trap klu
+* A minbreak longer than the 18 ps source edges keeps the sources from setting breakpoints. After each one
+* ngspice restarted at a tenth of the step in first order, and at ff the 2 ps step then failed on a fast
+* return edge in the line a few ps after a corner. The sources are still exact at every time point.
+.option minbreak=20e-12
