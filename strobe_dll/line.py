@@ -15,6 +15,7 @@ LEAD_S = 300e-12
 SECOND_LAUNCH = 3
 FIRST_LIMIT_S = 0.75e-9
 LONGEST_S = 1.1e-9
+ARRIVED = 0.8
 SEARCH_OFFSET = 8
 RATES_HZ = (2.4e9, 3.2e9)
 
@@ -26,7 +27,8 @@ def schedule(period):
     the delay spans several periods. The code changes once the first edge has left cell 0. The forward
     chain still carries the first pulse, which turns at the new cells and comes out one code-128 delay
     after its launch, so the second launch waits three periods and its window opens one code-0 delay after
-    it. Two periods were not enough at ss in band 3.
+    it. Two periods were not enough at ss in band 3, and at tt they shortened every code-128 delay by
+    0.55 ps.
     """
     first = LEAD_S
     second = LEAD_S + SECOND_LAUNCH * period
@@ -35,6 +37,11 @@ def schedule(period):
     return first, second, change, gate
 
 
+def armed_periods(period, high_below):
+    """Whole periods after the second launch from which a rising output ends the run: none in the first
+    band, and within the band below's code-128 delay otherwise. The first edge's echo has passed by then,
+    and the second edge is still in the line."""
+    return 0 if high_below is None else int(high_below // period)
 
 
 def control_bits(prefix, low, high, cells, change, enables=True):
@@ -56,13 +63,14 @@ def control_bits(prefix, low, high, cells, change, enables=True):
     return bits
 
 
-def deck(env, band, stop, with_slave):
+def deck(env, band, stop, with_slave, armed=None):
     period = env.period
     first, _, change, gate = schedule(period)
 
+    delay, repeat = f"{first:.6e}", f"{period:.6e}"
     lines = ["Vdd vdd 0 PWL(0 0 40p {vdd})", "Vss vss 0 0", ""]
-    lines.append(f"Vwck wck_src 0 PULSE(0 {{vdd}} {first:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
-                 f"{period / 2 - EDGE_S:.6e} {period:.6e})")
+    lines.append(f"Vwck wck_src 0 PULSE(0 {{vdd}} {delay} {EDGE_S:.3e} {EDGE_S:.3e} "
+                 f"{period / 2 - EDGE_S:.6e} {repeat})")
     lines.append("Rwck wck_src wck {200*rscale}")
     lines.append(f"Vgate gate_src 0 {spice.pwl(gate, env.vdd, EDGE_S)}")
     lines.append("Rgate gate_src gate {200*rscale}")
@@ -92,8 +100,15 @@ def deck(env, band, stop, with_slave):
 
     # uic skips the operating point, which does not converge on the full master path. The supply ramps
     # up in the lead time instead.
-    lines += ["", ".option method=trap", f".tran 1p {stop:.6e} 0 1p uic",
-              spice.control(spice.wrdata_line("edges.txt", probes))]
+    lines += ["", ".option method=trap klu", f".tran 1p {stop:.6e} 0 1p uic"]
+    # ngspice puts a timestep breakpoint at the time of a stop condition, and a new one moved code-128
+    # delays by up to 0.05 ps. The condition therefore arms on a WCK rising edge, which is a breakpoint
+    # already, computed from the numbers in the deck to merge with it.
+    before = []
+    if armed is not None:
+        edge = (SECOND_LAUNCH + armed) * float(repeat) + float(delay)
+        before.append(f"stop when time > {edge!r} when v(out) > {ARRIVED * env.vdd:.4g}")
+    lines.append(spice.control(spice.wrdata_line("edges.txt", probes), before=before))
     return "\n".join(lines), probes
 
 
@@ -118,10 +133,12 @@ def launched_delays(time, launch_wave, output_wave, level, windows, period):
     return delays
 
 
-def run_band(env, band, limit, with_slave):
+def run_band(env, band, limit, with_slave, armed=None):
+    """Master (and slave) delays at codes 0 and 128. With armed periods the run stops once the second master
+    edge is out, and otherwise at the limit."""
     first, second, change, _ = schedule(env.period)
     stop = second + limit
-    body, probes = deck(env, band, stop, with_slave)
+    body, probes = deck(env, band, stop, with_slave, armed)
     run = spice.run(env, f"band{band}", body, includes=("master_line.sp", "slave_line.sp"))
     names = [probe[2:-1] for probe in probes]
     table = run.table("edges.txt", names)
@@ -185,19 +202,15 @@ def measure(env, bands=BANDS):
     """
     low, high = {}, {}
     slave = None
-    limit = FIRST_LIMIT_S
     for band in bands:
+        armed = armed_periods(env.period, high.get(band - 1))
+        # a run that stops on the wrong edge is repeated at full length
         try:
-            found = run_band(env, band, limit, slave is None)
+            found = run_band(env, band, LONGEST_S, slave is None, armed)
         except ValueError:
-            if limit == LONGEST_S:
-                raise
             found = run_band(env, band, LONGEST_S, slave is None)
         low[band], high[band] = found["master"]
         slave = slave or found["slave"]
-        # A band is about 10 % slower than the one below at code 128, so its run can stop well short of the
-        # longest delay. A run that stops too early is repeated at full length.
-        limit = min(LONGEST_S, 1.1 * high[band] + 25e-12)
     return summary(low, high, *slave)
 
 

@@ -143,9 +143,10 @@ def run(env, name, body, timeout_s=None, includes=()):
 END_OF_RUN = 'echo "run ended"'
 
 
-def control(*lines):
-    """A .control block that runs the analysis and then marks the end of the run."""
-    return "\n".join([".control", "run", *lines, END_OF_RUN, ".endc"])
+def control(*lines, before=()):
+    """A .control block that runs the analysis and then marks the end of the run; before holds lines such as
+    breakpoints that must come ahead of the run."""
+    return "\n".join([".control", *before, "run", *lines, END_OF_RUN, ".endc"])
 
 
 def figures(found):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from strobe_dll import line
+from strobe_dll import line, spice
 
 PS = 1e-12
 PERIOD = 300 * PS
@@ -112,3 +112,61 @@ def test_a_chosen_band_needs_both_codes():
         line.chosen_band({0: 200 * PS}, {1: 400 * PS}, 300 * PS)
     with pytest.raises(ValueError):
         line.chosen_band({}, {}, 300 * PS)
+
+
+def line_env():
+    return spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 3.2e9})
+
+
+def test_the_stop_arms_on_a_wck_rising_edge_after_the_second_launch():
+    env = line_env()
+    body, _ = line.deck(env, 1, 2.5e-9, False, armed=2)
+    stop = [text for text in body.splitlines() if text.startswith("stop when")]
+    assert len(stop) == 1
+    words = stop[0].split()
+    assert words[2:4] == ["time", ">"] and words[6:8] == ["v(out)", ">"]
+    pulse = next(text for text in body.splitlines() if text.startswith("Vwck")).split()
+    delay, repeat = float(pulse[5]), float(pulse[9].rstrip(")"))
+    assert float(words[4]) == (line.SECOND_LAUNCH + 2) * repeat + delay
+    assert float(words[8]) == pytest.approx(0.8 * 0.7)
+    assert body.index("stop when") < body.index("\nrun\n")
+
+    body, _ = line.deck(env, 1, 2.5e-9, False)
+    assert "stop when" not in body
+    assert ".option method=trap klu" in body
+
+
+def test_the_stop_waits_for_whole_periods_within_the_band_below():
+    period = 312.5 * PS
+    assert line.armed_periods(period, None) == 0
+    for high, periods in ((401.6, 1), (791.1, 2), (955.8, 3), (300.0, 0)):
+        assert line.armed_periods(period, high * PS) == periods
+        assert periods * period <= high * PS < (periods + 1) * period
+
+
+def test_a_run_that_stops_on_the_wrong_edge_is_repeated_in_full(monkeypatch):
+    calls = []
+
+    def run_band(env, band, limit, with_slave, armed=None):
+        calls.append((band, armed))
+        if armed is not None and band == 1:
+            raise ValueError("2 output edges follow the launch")
+        found = {"master": ((190 - band) * PS, (400 + 90 * band) * PS)}
+        if with_slave:
+            found["slave"] = (48 * PS, 101 * PS)
+        return found
+
+    monkeypatch.setattr(line, "run_band", run_band)
+    found = line.measure(line_env(), bands=(0, 1, 2))
+    assert calls == [(0, 0), (1, 1), (1, None), (2, 1)]
+    assert found["dm128_1_ps"] == pytest.approx(490)
+    assert found["ins_s_ps"] == pytest.approx(48)
+
+
+def test_a_full_run_that_fails_again_fails_the_bench(monkeypatch):
+    def run_band(env, band, limit, with_slave, armed=None):
+        raise ValueError("0 output edges follow the launch")
+
+    monkeypatch.setattr(line, "run_band", run_band)
+    with pytest.raises(ValueError):
+        line.measure(line_env(), bands=(0,))

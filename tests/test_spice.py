@@ -62,3 +62,10 @@ def test_tables_must_hold_every_vector(tmp_path):
         spice.read_table(path, ["a", "b"])
     with pytest.raises(spice.SimulationError):
         spice.read_table(tmp_path / "absent.txt", ["a"])
+
+
+def test_control_puts_breakpoints_ahead_of_the_run():
+    text = spice.control("wrdata x.txt v(a)", before=["stop when time > 1e-9 when v(a) > 0.5"]).splitlines()
+    assert text[0] == ".control" and text[-1] == ".endc"
+    assert text.index("stop when time > 1e-9 when v(a) > 0.5") < text.index("run") < text.index("wrdata x.txt v(a)")
+    assert spice.control("wrdata x.txt v(a)").splitlines()[1] == "run"
