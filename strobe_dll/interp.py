@@ -12,6 +12,9 @@ BANDS = range(4)
 STEPS = codes.STEPS
 LEAD_S = 200e-12
 EDGE_S = 18e-12
+# step ceilings of this bench's own runs; the model bench measures the interpolator at 1 ps
+MAX_STEP_S = 1.5e-12
+PROBE_STEP_S = 2e-12
 
 # The odd pair takes the steering of code 8 (a = tap 2, b = tap 1), the even pair that of code 0.
 PAIRS = {"even": codes.steering(0, CELLS), "odd": codes.steering(STEPS, CELLS)}
@@ -35,7 +38,8 @@ def probe_schedule():
 
 
 
-def deck(env, band, cycles, offsets):
+def deck(env, band, cycles, offsets, tail=1.0, max_step=1e-12):
+    """The run ends tail periods after the start of its last cycle."""
     period = env.period
     starts = [LEAD_S + index * period for index in range(len(cycles))]
     changes = [start + offsets[pair] for start, (pair, _, _) in zip(starts, cycles)]
@@ -70,10 +74,10 @@ def deck(env, band, cycles, offsets):
         "Cload out vss {20f*cscale}",
         "",
     ]
-    stop = starts[-1] + period
+    stop = starts[-1] + tail * period
     # uic skips the operating point, which fails at ff -40 C (the models return NaN there); the lead cycle
     # lets every node settle before the first edge.
-    lines.append(f".tran 1p {stop:.6e} 0 1p uic")
+    lines += [".option klu", f".tran 1p {stop:.6e} 0 {max_step:.4g} uic"]
     lines.append(spice.control(spice.wrdata_line("edges.txt", [f"v({name})" for name in NODES])))
     return "\n".join(lines), starts, changes
 
@@ -170,8 +174,9 @@ def largest_steps(curves):
     return {f"step_max_b{band}_ps": value * 1e12 for band, value in sorted(found.items())}
 
 
-def probe(env, band, level):
-    body, starts, _ = deck(env, band, probe_schedule(), {pair: 0.0 for pair in PAIRS})
+def probe(env, band, level, max_step=1e-12):
+    # the offsets need only the first tap edges of the last cycle, which come within half a period
+    body, starts, _ = deck(env, band, probe_schedule(), {pair: 0.0 for pair in PAIRS}, tail=0.5, max_step=max_step)
     run = spice.run(env, f"interp_probe{band}", body)
     return change_offsets(run.table("edges.txt", NODES), starts, level)
 
@@ -192,8 +197,8 @@ def main():
     level = env.vdd / 2
     found = {}
     for band in BANDS:
-        offsets = probe(env, band, level)
-        body, starts, changes = deck(env, band, schedule(), offsets)
+        offsets = probe(env, band, level, PROBE_STEP_S)
+        body, starts, changes = deck(env, band, schedule(), offsets, max_step=MAX_STEP_S)
         run = spice.run(env, f"interp_band{band}", body)
         table = run.table("edges.txt", NODES)
         check_changes(table, changes, level)

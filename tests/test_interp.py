@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from strobe_dll import interp
+from strobe_dll import interp, spice
 
 PS = 1e-12
 
@@ -83,3 +83,15 @@ def test_largest_steps_fail_without_curves_or_on_a_garbled_one():
     curve[2] = np.inf
     with pytest.raises(ValueError):
         interp.largest_steps({(0, "even", "rise"): curve})
+
+
+def test_a_deck_ends_its_tail_after_the_last_start_at_its_step_ceiling():
+    env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    offsets = {pair: -30 * PS for pair in interp.PAIRS}
+    for tail, step in ((1.0, 1e-12), (0.5, interp.PROBE_STEP_S), (1.0, interp.MAX_STEP_S)):
+        body, starts, _ = interp.deck(env, 0, interp.probe_schedule(), offsets, tail=tail, max_step=step)
+        tran = next(text for text in body.splitlines() if text.startswith(".tran")).split()
+        assert float(tran[2]) == pytest.approx(starts[-1] + tail * 312.5 * PS)
+        assert float(tran[4]) == pytest.approx(step)
+        assert ".option klu" in body
+    assert starts[-1] == pytest.approx(interp.LEAD_S + 3 * 312.5 * PS)
