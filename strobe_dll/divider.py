@@ -120,7 +120,7 @@ def deck(env, period, schedule, count):
         "* logic clock pin and its wire",
         "Cuclk uclk 0 {1f*cscale}",
         "",
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran 1p {stop:.6g} 0 1p uic",
         f".meas tran supply avg i(Vdd) from={power_start:.6g} to={min(power_start + CYCLES * period, stop):.6g}",
         spice.control(spice.wrdata_line("divider.txt", [f"v({name})" for name in PROBES])),

@@ -1,6 +1,7 @@
 """Bench interp: interpolator steps on real coarse-line taps, every band, both pairs and both edges."""
 
 import json
+import resource
 import sys
 
 import numpy as np
@@ -216,6 +217,7 @@ def main():
     figures = summary(found)
     figures.update(largest_steps(found))
     figures["delay_ps"] = delay * 1e12
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.figures(figures)
 
 

@@ -1,5 +1,7 @@
 """Bench line: master delay range per band and the slave's fixed delay."""
 
+import resource
+
 from strobe_dll import codes, spice
 from strobe_dll.measure import crossings
 
@@ -216,7 +218,9 @@ def measure(env, bands=BANDS):
 
 def main():
     env = spice.Env.from_environment()
-    spice.figures(measure(env))
+    figures = measure(env)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.figures(figures)
 
 
 if __name__ == "__main__":

@@ -173,7 +173,7 @@ def deck(env, function, plan, shift):
                   f"Nqn{bit} q{bit}_load q{bit} 0 0 nmos_slvt nfin=4"]
     lines += [
         "",
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran 1p {cycles * period:.6g} 0 1p uic",
         spice.control(spice.wrdata_line("register.txt", [f"v({name})" for name in PROBES])),
     ]

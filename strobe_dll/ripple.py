@@ -30,7 +30,7 @@ def deck(env, code=SLAVE_CODE):
     lines += [
         "xslave wck vdd " + " ".join(controls) + " 0 0 strobe vdd 0 slave_line",
         "Cstrobe strobe 0 {20f*cscale}",
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran 1p {stop:.6g} 0 1p uic",
         spice.control(spice.wrdata_line("ripple.txt", ["v(wck)", "v(strobe)"])),
     ]

@@ -1,6 +1,8 @@
 """The slave path from a bad power-up state of its code register: the strobe must run within two cycles of
 reset release."""
 
+import resource
+
 import numpy as np
 
 from strobe_dll import measure, spice
@@ -45,7 +47,7 @@ def deck(env, state):
         "Vdlow d_low 0 0",
         "Cstrobe strobe 0 {20f*cscale}",
         ".ic " + " ".join(conditions),
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran 1p {stop:.6g} 0 1p uic",
         spice.control(spice.wrdata_line("slave.txt", ["v(wck)", "v(strobe)", "v(rst_n)"])),
     ]
@@ -78,6 +80,7 @@ def main():
         figures[f"cycles_{name}"] = cycles if running else NEVER
         worst = max(worst, figures[f"cycles_{name}"])
     figures["strobe_cycles"] = worst
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.figures(figures)
 
 
