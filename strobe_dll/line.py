@@ -69,10 +69,10 @@ def deck(env, band, stop, with_slave, armed=None):
     period = env.period
     first, _, change, gate = schedule(period)
 
-    delay, repeat = f"{first:.6e}", f"{period:.6e}"
+    first_text, period_text = f"{first:.6e}", f"{period:.6e}"
     lines = ["Vdd vdd 0 PWL(0 0 40p {vdd})", "Vss vss 0 0", ""]
-    lines.append(f"Vwck wck_src 0 PULSE(0 {{vdd}} {delay} {EDGE_S:.3e} {EDGE_S:.3e} "
-                 f"{period / 2 - EDGE_S:.6e} {repeat})")
+    lines.append(f"Vwck wck_src 0 PULSE(0 {{vdd}} {first_text} {EDGE_S:.3e} {EDGE_S:.3e} "
+                 f"{period / 2 - EDGE_S:.6e} {period_text})")
     lines.append("Rwck wck_src wck {200*rscale}")
     lines.append(f"Vgate gate_src 0 {spice.pwl(gate, env.vdd, EDGE_S)}")
     lines.append("Rgate gate_src gate {200*rscale}")
@@ -108,7 +108,7 @@ def deck(env, band, stop, with_slave, armed=None):
     # already, computed from the numbers in the deck to merge with it.
     before = []
     if armed is not None:
-        edge = (SECOND_LAUNCH + armed) * float(repeat) + float(delay)
+        edge = (SECOND_LAUNCH + armed) * float(period_text) + float(first_text)
         before.append(f"stop when time > {edge!r} when v(out) > {ARRIVED * env.vdd:.4g}")
     lines.append(spice.control(spice.wrdata_line("edges.txt", probes), before=before))
     return "\n".join(lines), probes

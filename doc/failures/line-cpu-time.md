@@ -1,0 +1,89 @@
+# The line and interpolator benches over their CPU share
+
+The CI run at commit aa79a99 took 404, 513 and 390 CPU seconds for the `line` bench at tt, ss and ff, and
+115, 137 and 118 s for `interp`. Nearly all of a run is device evaluation at a 1 ps step ceiling, so the
+cost follows the simulated time. Every change below was checked against the figures of that CI run
+(schematic, 3.2 GHz) before it was kept.
+
+## Line bench
+
+Each band after the first ran first to 1.1 times the code-128 delay of the band below plus 25 ps. That
+margin dates from bands about 10 % apart. Since the band repair the bands differ by 10 to 26 % at code
+128, so the short run missed the edge and the band ran again at the full 1.1 ns: bands 1 and 3 at tt and
+ff, and bands 1 to 3 at ss. The four bands simulated 12.0, 15.0 and 11.6 ns at tt, ss and ff.
+
+Every band now runs to the full limit, and ngspice ends the run (`stop when`) once `out` passes 0.8 vdd
+after a WCK rising edge that follows the second launch by the whole periods within the band below's
+code-128 delay. The first edge's echo has passed by then. A run that stops on another edge fails its
+window check and is repeated at full length. The bands now simulate 7.1, 8.0 and 6.5 ns. The deck also
+runs on KLU.
+
+A stop condition on time makes ngspice add a timestep breakpoint at that time. With the condition set at
+the second launch plus the band below's delay, the code-128 delays moved by up to +0.048 ps (ff, band 3)
+and −0.017 ps (tt, band 1). The condition is therefore armed on a WCK rising edge, which is a breakpoint
+already, and every delay of the bench then lies within 0.5 fs of the CI run at all three corners (runs
+`line-tt-new3`, `line-ss-new3`, `line-ff-new3`).
+
+Two levers moved the figures and were dropped:
+
+| attempt | result at tt |
+|---|---|
+| second launch two periods after the first instead of three | every code-128 delay −0.55 ps, ds32 −0.10 ps (run `line-tt-new1`) |
+| first launch 200 ps after the supply ramp instead of 300 ps | code-0 delay −0.86 ps (master) and −0.32 ps (slave), band 0 alone |
+
+## Interpolator bench
+
+Each band ran a probe of four cycles plus one period and a main run of 20 cycles plus one period, both at
+1 ps. Three changes were made:
+
+- Every deck runs on KLU.
+- The probe stops half a period after the start of its last cycle, because the offsets need only the
+  first tap edges there. The offsets are unchanged to the bit.
+- The bench's own probe runs at a 2 ps ceiling and its main runs at 1.5 ps. At 2 ps the offsets moved
+  by at most 0.31 ps over every band and corner, which moved the curves by at most 1 fs (ss, band 3).
+
+`interp.deck` and `interp.probe` keep 1 ps as their default, so the model bench measures the
+interpolator as before and gains only KLU and the shorter probe.
+
+Figures of the bench against the CI run (runs `interp-*-new2`, schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| dnl_lsb | +0.0021 | +0.0005 | +0.0017 |
+| inl_lsb | +0.0047 | +0.0015 | +0.0053 |
+| lsb_min_ps, lsb_max_ps | +0.0031, +0.0016 | +0.0026, +0.0027 | +0.0076, +0.0036 |
+| largest step_max_b*_ps change | +0.0099 | +0.0143 | +0.0118 |
+| delay_ps | +0.0135 | −0.0057 | +0.0213 |
+
+At a 1.25 ps ceiling the same figures moved by at most 0.0019 LSB and 0.0092 ps at tt and ss, and the
+bench took 24 % more CPU than at 1.5 ps (ss, side by side). The planted fault `dcei_leg3_weight` still
+reads 1.23 LSB of DNL at tt.
+
+## Divider, code register, slave reset and ripple benches
+
+These decks run on KLU with unchanged figures at every corner (power within 4e-5 µW, runs `*-final` and
+`*-new1`). Matrix factoring and solving take under 5 % of these runs, so KLU saves little. Side by side at
+tt the benches took 109.5 and 111.0 s (`div8`), 122.0 and 112.5 s (`slave_reset`) and 78.2 and 76.7 s
+(`code_reg`) before and after. Larger step ceilings moved the figures too far:
+
+| bench | ceiling | shift |
+|---|---|---|
+| `div8` | 1.5 ps | delays up to +0.12 ps (hold_m), margins −0.09 ps (tt) |
+| `slave_reset` | 1.5 ps | strobe_cycles +0.00018 cycles, 0.057 ps (tt) |
+| `slave_reset` | 1.25 ps | +0.027 ps at tt, +0.032 ps at ss, +0.068 ps at ff |
+
+`code_reg` stays at 1 ps because its setup and hold come from 1 ps sweeps, where a small shift can flip
+a point.
+
+## CPU
+
+CPU on this 8-core machine changed by up to 20 % with the load of other work (the same slave reset deck
+took 44.8 and 58.6 s), so each bench ran before and after the changes side by side at each corner (runs
+`line-*-base4` and `line-*-new4`, `interp-*-base2` and `interp-*-new2`).
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `line` before, after | 353.2, 196.7 s | 515.8, 270.6 s | 368.8, 213.9 s |
+| `interp` before, after | 114.3, 65.3 s | 141.5, 99.6 s | 125.6, 80.4 s |
+
+The load average was 5 to 7 during these runs.
