@@ -25,6 +25,6 @@ Xslave wck gate $slave_bits b0 b1 strobe vdd vss slave_line
 Cstrobe strobe vss {20f*cscale}
 Xregister strobe register_clock vdd vss ckbuf
 
-.option method=trap
+.option method=trap klu
 .tran 1p $stop 0 1p uic
 $control

@@ -24,6 +24,6 @@ Cstrobe strobe vss {20f*cscale}
 Xregister strobe register_clock vdd vss ckbuf
 
 * uic, because the operating point of the whole master path does not converge
-.option method=trap
+.option method=trap klu
 .tran 1p $stop 0 1p uic
 $control

@@ -27,6 +27,6 @@ Xdivider wck rst_n vss vss uclk en_m hold_m en_s sel ld vdd vss div8
 Xslave wck gate vss slave_out0 slave_ret_a1 slave_tap_a slave_ret_b1 slave_tap_b vdd vdd b0 b1 vdd vss dcell0
 Xslave1 slave_out0 slave_out1 vdd slave_ret_b1 vss slave_ret_a1 vdd vdd b0 b1 vdd vss dcell
 
-.option method=trap
+.option method=trap klu
 .tran 1p $stop 0 $step uic
 $control
