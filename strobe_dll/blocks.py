@@ -38,8 +38,8 @@ DRAIN_GROWTH = 1.3
 NEAR_SKEW = 0.5e-12
 EXIT_MARGIN_S = 40e-12
 LOOP_EDGE_S = 20e-12
-FIRST_HOLD = 4
-HOLD = 3
+FIRST_HOLD = 3
+HOLD = 2
 AVERAGED = 2
 
 WATCHED = ["wck", "out", "fb", "ref", "strobe"]
@@ -459,14 +459,16 @@ def master_anchor_sources(sequence, changes):
 
 def master_anchor_deck(env, band, sequence, step=1e-12):
     """WCK runs from the start and every code holds for a few periods, changing a quarter period after a
-    rising edge as the update clock does. The last periods of each hold are the measured ones."""
+    rising edge as the update clock does. The edge in flight at a change already takes the new code, since
+    only the interpolator's weights change and the edge has not reached them. The last launches of each
+    hold are the measured ones, read at the ref edges one period later."""
     period = env.period
 
     # the first edge after power-up comes out about 0.7 ps early at ss, so the first hold is one period longer
     holds = [FIRST_HOLD] + [HOLD] * (len(sequence) - 1)
     starts = LEAD_S + period * np.concatenate([[0], np.cumsum(holds)])
     changes = [float(start + period / 4) for start in starts[1:-1]]
-    windows = [(float(end - AVERAGED * period), float(end)) for end in starts[1:]]
+    windows = [(float(end - (AVERAGED - 1) * period), float(end + period)) for end in starts[1:]]
     master = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
               + [f"mw{unit}" for unit in range(STEPS)])
     fields = {
@@ -477,7 +479,7 @@ def master_anchor_deck(env, band, sequence, step=1e-12):
         "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"
                            for name, points in master_anchor_sources(sequence, changes).items()),
         "master_bits": " ".join(master),
-        "stop": f"{starts[-1] + period / 4:.6e}",
+        "stop": f"{starts[-1] + period / 2:.6e}",
         "step": f"{step:.3g}",
         "control": spice.control(spice.wrdata_line("detector.txt", ["v(wck)", "v(ref)", "v(fb)"])),
     }

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -263,6 +264,29 @@ def test_the_anchor_deck_changes_codes_only_on_an_idle_line():
         assert close - launch >= env.period / 2 + 141 * PS
         assert following - close >= blocks.GLITCH_S
     assert "Vsturn4 sturn4 0" in body and "$" not in body
+
+
+def test_the_master_anchor_windows_read_the_last_launches_of_each_hold():
+    """Every launch takes the code set by a quarter period after it, the first launch after power-up comes
+    out 0.7 ps early, and the deck's stop must leave every measured fb edge in the run."""
+    env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    period = env.period
+    sequence = [73, 74, 75]
+    extra = {73: 1.0 * PS, 74: 3.0 * PS, 75: -2.0 * PS}
+    body, windows = blocks.master_anchor_deck(env, 0, sequence)
+    stop = float(re.search(r"^\.tran 1p (\S+) ", body, re.M)[1])
+    holds = [blocks.FIRST_HOLD] + [blocks.HOLD] * (len(sequence) - 1)
+    changes = blocks.LEAD_S + period * np.cumsum(holds)[:-1] + period / 4
+    launches = blocks.LEAD_S + period * np.arange(sum(holds) + 2)
+    ref = launches + 15 * PS
+    code = [sequence[np.searchsorted(changes, launch + period / 4, side="right")] for launch in launches]
+    fb = ref + period + np.array([extra[value] for value in code])
+    fb[0] -= 0.7 * PS
+    time = np.arange(0, stop, 0.25 * PS)
+    table = {"time": time, "ref": square(time, [(edge, edge + period / 2) for edge in ref]),
+             "fb": square(time, [(edge, edge + period / 2) for edge in fb])}
+    found = blocks.running_delays(table, windows, period, 0.35)
+    assert found == pytest.approx([period + extra[value] for value in sequence], abs=0.02 * PS)
 
 
 def test_lock_codes_bracket_the_crossing_of_one_period():
