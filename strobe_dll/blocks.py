@@ -24,6 +24,8 @@ STEPS = codes.STEPS
 
 # The first launch waits for the power-up settling wave to run well ahead of it down the forward chain.
 LEAD_S = 300e-12
+# The anchor decks do not measure their first launch, so it need not wait for the wave.
+RUNNING_LEAD_S = 100e-12
 DRAIN_S = 0.75e-9
 LONGEST_DRAIN_S = 1.25e-9
 SHORT_DRAIN_S = 0.45e-9
@@ -392,13 +394,14 @@ def anchor_deck(env, band, sequence, longest):
     period = env.period
     exit_time = period / 2 + longest + EXIT_MARGIN_S
     spacing = period * math.ceil((exit_time + GLITCH_S) / period)
-    launches = [LEAD_S + index * spacing for index in range(len(sequence))]
+    launches = [RUNNING_LEAD_S + index * spacing for index in range(len(sequence))]
     changes = [launch + exit_time for launch in launches[:-1]]
     gate = [(0.0, 1)]
     for launch in launches:
         gate += [(launch - 0.3 * period, 1), (launch + 0.7 * period, 0)]
     fields = {
-        "wck": f"PULSE(0 {{vdd}} {LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} {period:.6e})",
+        "wck": f"PULSE(0 {{vdd}} {RUNNING_LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} "
+               f"{period:.6e})",
         "gate": spice.pwl(gate, env.vdd, EDGE_S),
         "band0": f"{(band & 1) * env.vdd:.4g}",
         "band1": f"{(band >> 1) * env.vdd:.4g}",
@@ -466,14 +469,14 @@ def master_anchor_deck(env, band, sequence, step=1e-12):
 
     # the first edge after power-up comes out about 0.7 ps early at ss, so the first hold is one period longer
     holds = [FIRST_HOLD] + [HOLD] * (len(sequence) - 1)
-    starts = LEAD_S + period * np.concatenate([[0], np.cumsum(holds)])
+    starts = RUNNING_LEAD_S + period * np.concatenate([[0], np.cumsum(holds)])
     changes = [float(start + period / 4) for start in starts[1:-1]]
     windows = [(float(end - (AVERAGED - 1) * period), float(end + period)) for end in starts[1:]]
     master = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
               + [f"mw{unit}" for unit in range(STEPS)])
     fields = {
-        "wck": f"PULSE(0 {{vdd}} {LEAD_S:.6e} {LOOP_EDGE_S:.3e} {LOOP_EDGE_S:.3e} {period / 2 - LOOP_EDGE_S:.6e} "
-               f"{period:.6e})",
+        "wck": f"PULSE(0 {{vdd}} {RUNNING_LEAD_S:.6e} {LOOP_EDGE_S:.3e} {LOOP_EDGE_S:.3e} "
+               f"{period / 2 - LOOP_EDGE_S:.6e} {period:.6e})",
         "band0": f"{(band & 1) * env.vdd:.4g}",
         "band1": f"{(band >> 1) * env.vdd:.4g}",
         "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"

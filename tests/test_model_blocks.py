@@ -276,8 +276,8 @@ def test_the_master_anchor_windows_read_the_last_launches_of_each_hold():
     body, windows = blocks.master_anchor_deck(env, 0, sequence)
     stop = float(re.search(r"^\.tran 1p (\S+) ", body, re.M)[1])
     holds = [blocks.FIRST_HOLD] + [blocks.HOLD] * (len(sequence) - 1)
-    changes = blocks.LEAD_S + period * np.cumsum(holds)[:-1] + period / 4
-    launches = blocks.LEAD_S + period * np.arange(sum(holds) + 2)
+    changes = blocks.RUNNING_LEAD_S + period * np.cumsum(holds)[:-1] + period / 4
+    launches = blocks.RUNNING_LEAD_S + period * np.arange(sum(holds) + 2)
     ref = launches + 15 * PS
     code = [sequence[np.searchsorted(changes, launch + period / 4, side="right")] for launch in launches]
     fb = ref + period + np.array([extra[value] for value in code])
@@ -350,8 +350,8 @@ def test_the_master_anchor_deck_holds_each_code_and_loads_wck_as_the_loop():
     body, windows = blocks.master_anchor_deck(env, 0, [19, 20, 21])
     assert "$" not in body and "div8" in body and "Vmen16 men16 0" in body and "Vmw7 mw7 0" in body
     assert len(windows) == 3
-    assert windows[0][0] - blocks.LEAD_S >= 2 * env.period
-    changes = [blocks.LEAD_S + (blocks.FIRST_HOLD + index * blocks.HOLD) * env.period + env.period / 4
+    assert windows[0][0] - blocks.RUNNING_LEAD_S >= 2 * env.period
+    changes = [blocks.RUNNING_LEAD_S + (blocks.FIRST_HOLD + index * blocks.HOLD) * env.period + env.period / 4
                for index in range(2)]
     for (start, stop), change in zip(windows[1:], changes):
         assert start - change >= env.period / 2
