@@ -597,18 +597,11 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
         short = min(SHORT_DRAIN_S, 1.25 * table[0] + 50e-12)
     usage["lines_cpu_s"] = cpu() - started
 
+    # The fractions are taken at the interp bench's own rate at every WCK rate. At 2.4 GHz the interp deck's
+    # pair change can fall inside the last measured cycle's window.
     started = cpu()
     last = list(runs)[-1]
-    interp_rate = env.params["fwck"]
-    try:
-        interpolator = measure_interpolator(env, last, env.vdd / 2)
-    except spice.SimulationError as error:
-        # At 2.4 GHz the interp bench's pair change can fall inside the last measured cycle's window, so
-        # the fractions are taken at the interp bench's own rate instead.
-        print(f"interp at {interp_rate / 1e9:g} GHz: {error}; again at {INTERP_FWCK / 1e9:g} GHz", file=sys.stderr)
-        interp_rate = INTERP_FWCK
-        interpolator = measure_interpolator(replace(env, params={**env.params, "fwck": interp_rate}), last,
-                                            env.vdd / 2)
+    interpolator = measure_interpolator(replace(env, params={**env.params, "fwck": INTERP_FWCK}), last, env.vdd / 2)
     usage["interp_cpu_s"] = cpu() - started
 
     master, rise, fall, checks = {}, {}, {}, {}
@@ -643,7 +636,7 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
     threshold, window = measure_detector(env)
     usage["detector_cpu_s"] = cpu() - started
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
-             "interpolator_band": last, "interpolator_fwck": interp_rate}
+             "interpolator_band": last, "interpolator_fwck": INTERP_FWCK}
     return Blocks(master, rise, fall, threshold, window, about), {**usage, **checks}
 
 
