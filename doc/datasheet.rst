@@ -443,9 +443,8 @@ extrapolated from its resolve times at 2 ps and 0.5 ps of skew. It comes out bel
 bit is hardly ever drawn.
 
 The bench measures bands from band 0 up to the first whose delay at the band-search code (120) is at least
-1.03 T, so it also serves after a 2 % step down. Only that band gets its own interp run, and the bands
-before it take its fractions. Where the interp run fails at the bench's rate, it is repeated at 3.2 GHz.
-In that band the slave is also launched at the end codes of every interpolator pair (0, 7, 8, 15, 16,
+1.03 T, so it also serves after a 2 % step down. Only that band gets its own interp run, at 3.2 GHz at
+either WCK rate, and the bands before it take its fractions. In that band the slave is also launched at the end codes of every interpolator pair (0, 7, 8, 15, 16,
 23, 24 and 32) on its own path, with the master's first replica cells, the reference buffer and the
 detector as the other loads on WCK (``benches/model/anchors.sp``). Each pair of both slave tables is moved
 onto those launched delays, the correction running linearly across the pair, so the step from one pair to
