@@ -96,7 +96,7 @@ def deck(env, mode, skews):
         "* logic input pin and its wire",
         "Cup up 0 {1f*cscale}",
         "",
-        ".option method=trap klu",
+        ".option method=trap",
         f".tran 1p {stop:.6g} 0 1p",
         spice.control(spice.wrdata_line("detector.txt", [f"v({name})" for name in PROBES])),
     ]
