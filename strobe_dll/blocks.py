@@ -462,9 +462,9 @@ def master_anchor_sources(sequence, changes):
 
 def master_anchor_deck(env, band, sequence, step=1e-12):
     """WCK runs from the start and every code holds for a few periods, changing a quarter period after a
-    rising edge as the update clock does. The edge in flight at a change already takes the new code, since
-    only the interpolator's weights change and the edge has not reached them. The last launches of each
-    hold are the measured ones, read at the ref edges one period later."""
+    rising edge as the update clock does. The edge launched just before a change counts with the new code,
+    as in the loop, and its delay was found settled. Dm of a code comes from the last launches of its hold,
+    read at the ref edges one period later."""
     period = env.period
 
     # the first edge after power-up comes out about 0.7 ps early at ss, so the first hold is one period longer

@@ -55,7 +55,8 @@ about −1.1 ps, close to the ±1.09 ps of the transistor loop.
 The block measurement of the model and loop benches now runs one more transient in the last band measured. It holds the two codes on either
 side of the table's crossing of one period, four periods for the first and three for the second, with WCK
 running from the start, and takes Dm from the last two periods of each hold. The band's master table is
-moved by the mean difference, printed as master_anchor_ps.
+moved by the mean difference, printed as master_anchor_ps. The holds were later cut to three and two
+periods (see the note on the model bench's CPU time).
 
 | run (schematic) | master_anchor_ps | master anchor CPU (s) | result |
 |---|---|---|---|

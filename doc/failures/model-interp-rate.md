@@ -7,3 +7,6 @@ longer period, and the glitch of that change falls inside the measured cycle's w
 
 The bench now repeats the interp run at 3.2 GHz, the rate the interp bench itself is judged at, when the
 run at the bench's own rate fails, and blocks.json records the rate the fractions came from.
+
+The fractions are now taken at 3.2 GHz at both rates, which also saves the failed run (see the note on the
+model bench's CPU time).
