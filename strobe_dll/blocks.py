@@ -24,6 +24,8 @@ STEPS = codes.STEPS
 
 # The first launch waits for the power-up settling wave to run well ahead of it down the forward chain.
 LEAD_S = 300e-12
+# The anchor decks do not measure their first launch, so it need not wait for the wave.
+RUNNING_LEAD_S = 100e-12
 DRAIN_S = 0.75e-9
 LONGEST_DRAIN_S = 1.25e-9
 SHORT_DRAIN_S = 0.45e-9
@@ -38,8 +40,8 @@ DRAIN_GROWTH = 1.3
 NEAR_SKEW = 0.5e-12
 EXIT_MARGIN_S = 40e-12
 LOOP_EDGE_S = 20e-12
-FIRST_HOLD = 4
-HOLD = 3
+FIRST_HOLD = 3
+HOLD = 2
 AVERAGED = 2
 
 WATCHED = ["wck", "out", "fb", "ref", "strobe"]
@@ -392,13 +394,14 @@ def anchor_deck(env, band, sequence, longest):
     period = env.period
     exit_time = period / 2 + longest + EXIT_MARGIN_S
     spacing = period * math.ceil((exit_time + GLITCH_S) / period)
-    launches = [LEAD_S + index * spacing for index in range(len(sequence))]
+    launches = [RUNNING_LEAD_S + index * spacing for index in range(len(sequence))]
     changes = [launch + exit_time for launch in launches[:-1]]
     gate = [(0.0, 1)]
     for launch in launches:
         gate += [(launch - 0.3 * period, 1), (launch + 0.7 * period, 0)]
     fields = {
-        "wck": f"PULSE(0 {{vdd}} {LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} {period:.6e})",
+        "wck": f"PULSE(0 {{vdd}} {RUNNING_LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} "
+               f"{period:.6e})",
         "gate": spice.pwl(gate, env.vdd, EDGE_S),
         "band0": f"{(band & 1) * env.vdd:.4g}",
         "band1": f"{(band >> 1) * env.vdd:.4g}",
@@ -459,25 +462,27 @@ def master_anchor_sources(sequence, changes):
 
 def master_anchor_deck(env, band, sequence, step=1e-12):
     """WCK runs from the start and every code holds for a few periods, changing a quarter period after a
-    rising edge as the update clock does. The last periods of each hold are the measured ones."""
+    rising edge as the update clock does. The edge launched just before a change counts with the new code,
+    as in the loop, and its delay was found settled. Dm of a code comes from the last launches of its hold,
+    read at the ref edges one period later."""
     period = env.period
 
     # the first edge after power-up comes out about 0.7 ps early at ss, so the first hold is one period longer
     holds = [FIRST_HOLD] + [HOLD] * (len(sequence) - 1)
-    starts = LEAD_S + period * np.concatenate([[0], np.cumsum(holds)])
+    starts = RUNNING_LEAD_S + period * np.concatenate([[0], np.cumsum(holds)])
     changes = [float(start + period / 4) for start in starts[1:-1]]
-    windows = [(float(end - AVERAGED * period), float(end)) for end in starts[1:]]
+    windows = [(float(end - (AVERAGED - 1) * period), float(end + period)) for end in starts[1:]]
     master = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
               + [f"mw{unit}" for unit in range(STEPS)])
     fields = {
-        "wck": f"PULSE(0 {{vdd}} {LEAD_S:.6e} {LOOP_EDGE_S:.3e} {LOOP_EDGE_S:.3e} {period / 2 - LOOP_EDGE_S:.6e} "
-               f"{period:.6e})",
+        "wck": f"PULSE(0 {{vdd}} {RUNNING_LEAD_S:.6e} {LOOP_EDGE_S:.3e} {LOOP_EDGE_S:.3e} "
+               f"{period / 2 - LOOP_EDGE_S:.6e} {period:.6e})",
         "band0": f"{(band & 1) * env.vdd:.4g}",
         "band1": f"{(band >> 1) * env.vdd:.4g}",
         "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"
                            for name, points in master_anchor_sources(sequence, changes).items()),
         "master_bits": " ".join(master),
-        "stop": f"{starts[-1] + period / 4:.6e}",
+        "stop": f"{starts[-1] + period / 2:.6e}",
         "step": f"{step:.3g}",
         "control": spice.control(spice.wrdata_line("detector.txt", ["v(wck)", "v(ref)", "v(fb)"])),
     }
@@ -592,18 +597,11 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
         short = min(SHORT_DRAIN_S, 1.25 * table[0] + 50e-12)
     usage["lines_cpu_s"] = cpu() - started
 
+    # The fractions are taken at the interp bench's own rate at every WCK rate. At 2.4 GHz the interp deck's
+    # pair change can fall inside the last measured cycle's window.
     started = cpu()
     last = list(runs)[-1]
-    interp_rate = env.params["fwck"]
-    try:
-        interpolator = measure_interpolator(env, last, env.vdd / 2)
-    except spice.SimulationError as error:
-        # At 2.4 GHz the interp bench's pair change can fall inside the last measured cycle's window, so
-        # the fractions are taken at the interp bench's own rate instead.
-        print(f"interp at {interp_rate / 1e9:g} GHz: {error}; again at {INTERP_FWCK / 1e9:g} GHz", file=sys.stderr)
-        interp_rate = INTERP_FWCK
-        interpolator = measure_interpolator(replace(env, params={**env.params, "fwck": interp_rate}), last,
-                                            env.vdd / 2)
+    interpolator = measure_interpolator(replace(env, params={**env.params, "fwck": INTERP_FWCK}), last, env.vdd / 2)
     usage["interp_cpu_s"] = cpu() - started
 
     master, rise, fall, checks = {}, {}, {}, {}
@@ -638,7 +636,7 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
     threshold, window = measure_detector(env)
     usage["detector_cpu_s"] = cpu() - started
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
-             "interpolator_band": last, "interpolator_fwck": interp_rate}
+             "interpolator_band": last, "interpolator_fwck": INTERP_FWCK}
     return Blocks(master, rise, fall, threshold, window, about), {**usage, **checks}
 
 
