@@ -28,4 +28,11 @@ Xregister strobe register_clock vdd vss ckbuf
 * lead time instead.
 .option method=trap klu
 .tran 1p $stop 0 1p uic
-$control
+
+* The run ends once fb is high after the measured edge's window opens, since nothing later is read.
+.control
+stop when v(fb) > $fb_high when time > $window
+run
+wrdata edges.txt $probes
+echo "run ended"
+.endc

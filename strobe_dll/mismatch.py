@@ -31,6 +31,7 @@ SHORT_LIMIT_S = 0.33e-9
 LOCK_MARGIN_S = 25e-12
 SETTLE_PERIODS = 1
 MIN_SPREAD_PS = 0.1
+FB_HIGH = 0.75
 
 
 @dataclass
@@ -190,9 +191,10 @@ def code_sources(master_code, slave_code, vdd):
     return "\n".join(f"V{name} {name} 0 {level * vdd:.4g}" for name, level in levels.items())
 
 
-def deck(env, band, master_code, slave_code, gate, stop, falling_first=False):
+def deck(env, band, master_code, slave_code, gate, stop, window, falling_first=False):
     """The bench deck from its template, with the matched instances still as written. WCK starts low and
-    rises at LEAD_S, or with falling_first starts high and falls there."""
+    rises at LEAD_S, or with falling_first starts high and falls there. The run ends at stop, or earlier
+    once fb is high after window."""
     period = env.period
     master_nets = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
                    + [f"mw{unit}" for unit in range(codes.STEPS)])
@@ -203,7 +205,7 @@ def deck(env, band, master_code, slave_code, gate, stop, falling_first=False):
         gate=spice.pwl(gate, env.vdd, EDGE_S), band0=f"{(band & 1) * env.vdd:.4g}",
         band1=f"{(band >> 1) * env.vdd:.4g}", codes=code_sources(master_code, slave_code, env.vdd),
         master_codes=" ".join(master_nets), slave_codes=" ".join(slave_nets), stop=f"{stop:.6e}",
-        control=spice.control(spice.wrdata_line("edges.txt", [f"v({probe})" for probe in PROBES])))
+        window=f"{window:.6e}", fb_high=f"{FB_HIGH * env.vdd:.4g}", probes=" ".join(f"v({probe})" for probe in PROBES))
 
 
 def expand(text, library, values):
@@ -259,7 +261,7 @@ class Bench:
     devices: int = 0
 
     def run(self, name, band, master_code, slave_code, seed, launch, gate, stop, earliest=0.0, falling_first=False):
-        text = deck(self.env, band, master_code, slave_code, gate, stop, falling_first)
+        text = deck(self.env, band, master_code, slave_code, gate, stop, launch + earliest, falling_first)
         values = offsets(matched_devices(self.library, text), seed)
         self.devices = len(values)
         result = spice.run(self.env, name, expand(text, self.library, values))

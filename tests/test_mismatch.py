@@ -48,10 +48,10 @@ def test_flatten_of_the_product_deck():
     texts = [(CELLS / f"{name}.sp").read_text() for name in
              ("dcell0", "dcell", "dcei", "strobe_buf", "ckbuf", "bbpd", "master_line", "slave_line")]
     library = mismatch.subcircuits(*texts)
-    text = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9)
+    text = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9)
     assert "$" not in text
     assert "PULSE(0 {vdd} 5.000000e-11" in text
-    assert "PULSE({vdd} 0 5.000000e-11" in mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, falling_first=True)
+    assert "PULSE({vdd} 0 5.000000e-11" in mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9, falling_first=True)
 
     lines = mismatch.matched_devices(library, text)
     transistors = [line for line in lines if line.startswith("n.")]
@@ -67,6 +67,16 @@ def test_flatten_of_the_product_deck():
     assert "Xdetector ref fb" in expanded and "Xregister strobe" in expanded
     assert not any(line.lower().startswith(("xmaster", "xslave", "xfeedback", "xreference"))
                    for line in expanded.splitlines())
+
+
+def test_the_deck_stops_once_fb_is_high_after_the_window():
+    env = spice.Env(Path("header.spice"), Path("cells.spice"), Path("."), "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    text = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9)
+    lines = text.splitlines()
+    assert ".tran 1p 5.000000e-10 0 1p uic" in lines
+    stop = lines.index("stop when v(fb) > 0.525 when time > 4.000000e-10")
+    assert lines[stop + 1] == "run"
+    assert lines.index(spice.END_OF_RUN) > lines.index("wrdata edges.txt v(wck) v(ref) v(fb) v(strobe)") > stop
 
 
 @pytest.mark.parametrize("text, reason", [
