@@ -10,7 +10,7 @@ from string import Template
 import numpy as np
 
 from strobe_dll import codes, line, spice
-from strobe_dll.loop import Fit, choose
+from strobe_dll.loop import Fit, choose, reaches
 
 SIGMA_ONE_FIN = 25e-3
 SEEDS = tuple(range(1, 21))
@@ -282,21 +282,21 @@ class Bench:
             return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + line.LONGEST_S)[0]
 
     def lock(self):
-        """Band and lock code as the band search would find them, from the master's nominal delays."""
-        dm0, step = {}, {}
-        limit = None
+        """Band and lock code as the band search would find them, from the master's nominal delays.
+
+        Code 128 is run first. A band whose code 128 misses the period is passed over without its code-0 run,
+        because the search rejects it on its top code alone.
+        """
+        limit = line.FIRST_LIMIT_S
         for band in BANDS:
-            dm0[band] = self.master(band, LOW, SHORT_LIMIT_S)
-            # code 128 in band 0 stays under three times code 0 at every corner, so the run stops there
-            limit = limit or min(line.FIRST_LIMIT_S, 3 * dm0[band] + 25e-12)
             high = self.master(band, HIGH, limit)
-            step[band] = (high - dm0[band]) / HIGH
-            try:
-                return lock_start(dm0, step, self.env.period), dm0, step
-            except ValueError:
-                if band == BANDS[-1]:
-                    raise
             limit = min(line.LONGEST_S, 1.35 * high + 25e-12)
+            if not reaches(self.env.period)([high]):
+                continue
+            dm0 = {band: self.master(band, LOW, SHORT_LIMIT_S)}
+            step = {band: (high - dm0[band]) / HIGH}
+            return lock_start(dm0, step, self.env.period), dm0, step
+        raise ValueError("no band reaches the period")
 
     def quarter(self, band, master_code, seed):
         """Dm, Ds and the quarter error Ds - Dm/4 in tracking, where every WCK edge enters both lines.

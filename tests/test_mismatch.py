@@ -79,6 +79,43 @@ def test_the_deck_stops_once_fb_is_high_after_the_window():
     assert lines.index(spice.END_OF_RUN) > lines.index("wrdata edges.txt v(wck) v(ref) v(fb) v(strobe)") > stop
 
 
+class Recorded(mismatch.Bench):
+    """A bench whose nominal runs return delays from a table and record their order."""
+
+    def __init__(self, delays, period=312.5e-12):
+        env = spice.Env(Path("header.spice"), Path("cells.spice"), Path("."), "tt", 0.7, 25.0,
+                        {"fwck": 1 / period})
+        super().__init__(env, {})
+        self.delays, self.calls = delays, []
+
+    def master(self, band, code, limit):
+        self.calls.append((band, code))
+        return self.delays[band, code]
+
+
+def test_lock_skips_the_code_0_run_of_a_band_that_misses_the_period():
+    bench = Recorded({(0, 0): 110e-12, (0, 128): 320e-12, (1, 0): 140e-12, (1, 128): 361e-12})
+    start, dm0, step = bench.lock()
+    assert bench.calls == [(0, 128), (1, 128), (1, 0)]
+    assert (start.band, start.lock_code) == (1, 100)
+    assert dm0 == {1: 140e-12}
+    assert step[1] == pytest.approx(221e-12 / 128)
+
+
+def test_lock_stays_in_the_first_band_that_reaches_the_period():
+    bench = Recorded({(0, 0): 192.4e-12, (0, 128): 401.2e-12})
+    start, _, _ = bench.lock()
+    assert bench.calls == [(0, 128), (0, 0)]
+    assert (start.band, start.lock_code) == (0, 74)
+
+
+def test_lock_fails_when_no_band_reaches_the_period():
+    bench = Recorded({(band, 128): 300e-12 for band in mismatch.BANDS})
+    with pytest.raises(ValueError, match="no band"):
+        bench.lock()
+    assert bench.calls == [(band, 128) for band in mismatch.BANDS]
+
+
 @pytest.mark.parametrize("text, reason", [
     (".subckt inv a y\nNp y a vdd vdd pmos_slvt nfin=1\n", "no .ends"),
     (".subckt inv a y w=1\nNp y a vdd vdd pmos_slvt nfin=1\n.ends\n", "parameters"),
