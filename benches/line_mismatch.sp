@@ -27,7 +27,7 @@ Xregister strobe register_clock vdd vss ckbuf
 * uic skips the operating point, which does not converge on the master path. The supply ramps up in the
 * lead time instead.
 .option method=trap klu
-.tran 1p $stop 0 1p uic
+.tran 1p $stop 0 $ceiling uic
 
 * The run ends once fb is high after the measured edge's window opens, since nothing later is read.
 .control

@@ -32,6 +32,8 @@ LOCK_MARGIN_S = 25e-12
 SETTLE_PERIODS = 1
 MIN_SPREAD_PS = 0.1
 FB_HIGH = 0.75
+NOMINAL_CEILING_S = 1e-12
+LONGEST_SEED_CEILING_S = 1.5e-12
 
 
 @dataclass
@@ -191,7 +193,7 @@ def code_sources(master_code, slave_code, vdd):
     return "\n".join(f"V{name} {name} 0 {level * vdd:.4g}" for name, level in levels.items())
 
 
-def deck(env, band, master_code, slave_code, gate, stop, window, falling_first=False):
+def deck(env, band, master_code, slave_code, gate, stop, window, ceiling, falling_first=False):
     """The bench deck from its template, with the matched instances still as written. WCK starts low and
     rises at LEAD_S, or with falling_first starts high and falls there. The run ends at stop, or earlier
     once fb is high after window."""
@@ -205,7 +207,8 @@ def deck(env, band, master_code, slave_code, gate, stop, window, falling_first=F
         gate=spice.pwl(gate, env.vdd, EDGE_S), band0=f"{(band & 1) * env.vdd:.4g}",
         band1=f"{(band >> 1) * env.vdd:.4g}", codes=code_sources(master_code, slave_code, env.vdd),
         master_codes=" ".join(master_nets), slave_codes=" ".join(slave_nets), stop=f"{stop:.6e}",
-        window=f"{window:.6e}", fb_high=f"{FB_HIGH * env.vdd:.4g}", probes=" ".join(f"v({probe})" for probe in PROBES))
+        ceiling=f"{ceiling:.3e}", window=f"{window:.6e}", fb_high=f"{FB_HIGH * env.vdd:.4g}",
+        probes=" ".join(f"v({probe})" for probe in PROBES))
 
 
 def expand(text, library, values):
@@ -247,6 +250,19 @@ def edges(table, launch, period, level, earliest=0.0):
     return feedback[0] - reference[0], strobe[0]
 
 
+def seed_ceiling(dm0):
+    """Step ceiling of the seed runs: a 128th of the master's code-0 delay in the lock band, at most 1.5 ps.
+
+    A longer step lengthens Dm and Ds in about the same proportion, so the quarter error hardly moves. What
+    is left grows as the stages get faster, so the ceiling follows the corner's delay. It is held to 1.5 ps,
+    because beyond that the master's sigma shrinks with the step. The nominal runs keep 1 ps because the
+    lock code at tt and ss lies close to the next code's boundary.
+    """
+    if not dm0 > 0:
+        raise ValueError(f"code-0 delay {dm0!r} gives no step ceiling")
+    return min(LONGEST_SEED_CEILING_S, dm0 / HIGH)
+
+
 def lock_start(dm0, step, period):
     """The band search's band and lock code on straight lines through the nominal delays at codes 0 and 128."""
     tables = {band: dm0[band] + step[band] * np.arange(HIGH + 1) for band in dm0}
@@ -260,8 +276,9 @@ class Bench:
     runs: int = 0
     devices: int = 0
 
-    def run(self, name, band, master_code, slave_code, seed, launch, gate, stop, earliest=0.0, falling_first=False):
-        text = deck(self.env, band, master_code, slave_code, gate, stop, launch + earliest, falling_first)
+    def run(self, name, band, master_code, slave_code, seed, launch, gate, stop, ceiling, earliest=0.0,
+            falling_first=False):
+        text = deck(self.env, band, master_code, slave_code, gate, stop, launch + earliest, ceiling, falling_first)
         values = offsets(matched_devices(self.library, text), seed)
         self.devices = len(values)
         result = spice.run(self.env, name, expand(text, self.library, values))
@@ -275,11 +292,12 @@ class Bench:
         gate = [(0.0, 0), (launch - 0.3 * self.env.period, 1), (launch + 0.7 * self.env.period, 0)]
         name = f"band{band}_code{code}"
         try:
-            return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + limit)[0]
+            return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + limit, NOMINAL_CEILING_S)[0]
         except ValueError:
             if limit >= line.LONGEST_S:
                 raise
-            return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + line.LONGEST_S)[0]
+            return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + line.LONGEST_S,
+                            NOMINAL_CEILING_S)[0]
 
     def lock(self):
         """Band and lock code as the band search would find them, from the master's nominal delays.
@@ -298,7 +316,7 @@ class Bench:
             return lock_start(dm0, step, self.env.period), dm0, step
         raise ValueError("no band reaches the period")
 
-    def quarter(self, band, master_code, seed):
+    def quarter(self, band, master_code, seed, ceiling):
         """Dm, Ds and the quarter error Ds - Dm/4 in tracking, where every WCK edge enters both lines.
 
         WCK starts high, so the measured rising edge follows a falling edge by half a period as in tracking,
@@ -309,7 +327,7 @@ class Bench:
         launch = LEAD_S + period / 2
         stop = launch + period + LOCK_MARGIN_S
         master, slave = self.run(f"seed{seed}", band, master_code, codes.slave_code(master_code), seed, launch,
-                                 [(0.0, 1)], stop, earliest=0.75 * period, falling_first=True)
+                                 [(0.0, 1)], stop, ceiling, earliest=0.75 * period, falling_first=True)
         return master, slave, slave - master / 4
 
 
@@ -345,13 +363,15 @@ def measure(env, seeds=SEEDS):
     bench = Bench(env, load_library(env))
     start, dm0, step = bench.lock()
     band, code = start.band, start.lock_code
+    ceiling = seed_ceiling(dm0[band])
     print(f"line_mismatch: band {band}, lock code {code}, slave code {codes.slave_code(code)}, "
-          f"dm0 {dm0[band] * 1e12:.2f} ps, step {step[band] * 1e12:.3f} ps", file=sys.stderr)
+          f"dm0 {dm0[band] * 1e12:.2f} ps, step {step[band] * 1e12:.3f} ps, "
+          f"seed step ceiling {ceiling * 1e12:.3f} ps", file=sys.stderr)
 
-    nominal = bench.quarter(band, code, NOMINAL_SEED)
+    nominal = bench.quarter(band, code, NOMINAL_SEED, ceiling)
     samples = []
     for seed in seeds:
-        samples.append(bench.quarter(band, code, seed))
+        samples.append(bench.quarter(band, code, seed, ceiling))
         master, slave, error = samples[-1]
         print(f"line_mismatch: seed {seed}: Dm {master * 1e12:.2f} ps, Ds {slave * 1e12:.2f} ps, "
               f"error {error * 1e12:+.3f} ps", file=sys.stderr)

@@ -48,10 +48,11 @@ def test_flatten_of_the_product_deck():
     texts = [(CELLS / f"{name}.sp").read_text() for name in
              ("dcell0", "dcell", "dcei", "strobe_buf", "ckbuf", "bbpd", "master_line", "slave_line")]
     library = mismatch.subcircuits(*texts)
-    text = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9)
+    text = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9, 1e-12)
     assert "$" not in text
     assert "PULSE(0 {vdd} 5.000000e-11" in text
-    assert "PULSE({vdd} 0 5.000000e-11" in mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9, falling_first=True)
+    assert "PULSE({vdd} 0 5.000000e-11" in mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9, 1e-12,
+                                                         falling_first=True)
 
     lines = mismatch.matched_devices(library, text)
     transistors = [line for line in lines if line.startswith("n.")]
@@ -71,9 +72,9 @@ def test_flatten_of_the_product_deck():
 
 def test_the_deck_stops_once_fb_is_high_after_the_window():
     env = spice.Env(Path("header.spice"), Path("cells.spice"), Path("."), "tt", 0.7, 25.0, {"fwck": 3.2e9})
-    text = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9)
+    text = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9, 1.5e-12)
     lines = text.splitlines()
-    assert ".tran 1p 5.000000e-10 0 1p uic" in lines
+    assert ".tran 1p 5.000000e-10 0 1.500e-12 uic" in lines
     stop = lines.index("stop when v(fb) > 0.525 when time > 4.000000e-10")
     assert lines[stop + 1] == "run"
     assert lines.index(spice.END_OF_RUN) > lines.index("wrdata edges.txt v(wck) v(ref) v(fb) v(strobe)") > stop
@@ -114,6 +115,29 @@ def test_lock_fails_when_no_band_reaches_the_period():
     with pytest.raises(ValueError, match="no band"):
         bench.lock()
     assert bench.calls == [(band, 128) for band in mismatch.BANDS]
+
+
+def test_nominal_runs_keep_1_ps_and_seed_runs_take_the_ceiling_given(monkeypatch):
+    bench = Recorded({})
+    runs = []
+    monkeypatch.setattr(mismatch.Bench, "run", lambda self, *args, **kwargs: runs.append((args, kwargs)) or
+                        (312e-12, 78e-12))
+    mismatch.Bench.master(bench, 0, 128, 0.75e-9)
+    bench.quarter(0, 74, 3, 1.2e-12)
+    assert runs[0][0][8] == mismatch.NOMINAL_CEILING_S == 1e-12
+    assert runs[1][0][8] == 1.2e-12
+    assert runs[1][1]["earliest"] == pytest.approx(0.75 * 312.5e-12)
+
+
+@pytest.mark.parametrize("dm0, ceiling", [(192.43e-12, 1.5e-12), (272.6e-12, 1.5e-12), (140.1e-12, 1.0945e-12)])
+def test_seed_ceiling_follows_the_code_0_delay_up_to_1p5_ps(dm0, ceiling):
+    assert mismatch.seed_ceiling(dm0) == pytest.approx(ceiling, rel=1e-3)
+
+
+@pytest.mark.parametrize("dm0", [0.0, -1e-12, float("nan")])
+def test_seed_ceiling_of_a_bad_delay_fails(dm0):
+    with pytest.raises(ValueError):
+        mismatch.seed_ceiling(dm0)
 
 
 @pytest.mark.parametrize("text, reason", [
