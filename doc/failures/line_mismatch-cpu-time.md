@@ -25,5 +25,75 @@ change above, the repaired lines take 581 s at tt, 496 s at ss and 641 s at ff (
 the 8-core machine). The ff corner stays over the budget because its lock code is in band 1, which costs
 two more nominal runs.
 
-Not tried yet: a shorter supply ramp and lead (20 ps each would save about 0.5 ns of the 14.4 ns
-simulated at ff), and nominal-run limits taken from the band below.
+## Step ceiling, early stop and band order
+
+In the CI run before the changes below (schematic, 3.2 GHz, load average near 8), the bench took 620 s at
+tt, 561 s at ss and 665 s at ff. A seed run lasted 0.54 ns in 581 time points, and seed 1 at tt took 2213
+Newton iterations.
+
+These changes were made:
+
+- Every deck stops once fb is above three quarters of vdd after the window of the measured edge has opened
+  (ngspice `stop when`). The time points before the stop are those of a full run, and the nominal delays
+  at tt came out equal to the last digit. The tt code-128 run now ends at 0.78 ns instead of 0.96 ns, and a
+  seed run ends about 7 ps sooner.
+- The nominal runs start at code 128. A band whose code 128 misses the period by the band search's margin
+  is passed over without its code-0 run, which saves the band-0 code-0 run at ff.
+- The seed runs take a step ceiling of a 128th of the master's code-0 delay in the lock band, but at most
+  1.5 ps. That gives 1.5 ps at tt and ss and 1.09 ps at ff. The nominal runs keep 1 ps because the lock
+  code at tt and ss lies within 0.2 ps of the next code's boundary.
+
+A longer step lengthens Dm and Ds in about the same proportion, so most of the change cancels in
+Ds - Dm/4. What is left grows as the stages get faster. At 1.5 ps the mean Dm of the 20 seeds grew by
+0.25 ps at ss, 0.69 ps at tt and 0.94 ps at ff, and Ds by 0.08 ps, 0.17 ps and 0.20 ps. The ceiling was
+chosen from the runs below. The iteration counts and the rows at 1.75 ps and 2 ps at tt and at 1.25 ps at
+ff come from the CI decks run again with the early stop and the ceiling changed. The other rows are bench
+runs.
+
+| corner | seed step ceiling | quarter_3sigma_ps | master_sigma_ps | Newton iterations, 21 seed runs |
+|---|---|---|---|---|
+| tt | 1 ps (CI run) | 3.129 | 1.098 | 46473 (21 times seed 1) |
+| tt | 1.5 ps | 3.145 | 1.097 | 33604 |
+| tt | 1.75 ps | 3.129 | 1.070 | 30090 |
+| tt | 2 ps | 3.090 | 1.038 | 27629 |
+| ss | 1 ps (CI run) | 2.264 | 1.290 | |
+| ss | 1.5 ps | 2.245 | 1.289 | |
+| ss | 2 ps | 2.217 | 1.265 | |
+| ff | 1 ps (CI run) | 2.192 | 1.104 | |
+| ff | 1.09 ps | 2.184 | 1.103 | |
+| ff | 1.25 ps | 2.157 | 1.106 | 40398 |
+| ff | 1.5 ps | 2.126 | 1.121 | |
+
+Ceilings beyond 1.5 ps took about 2 % to 5 % off the master's sigma, a trend that would understate the spread,
+and 1.5 ps at ff moved the figure by 0.067 ps. A 1.25 ps ceiling at ff would save about a tenth of the ff
+run for a shift of 0.036 ps, and was not taken.
+
+These trials were not taken either:
+
+- A 20 ps supply ramp with WCK falling at 30 ps or 20 ps, in place of 40 ps and 50 ps, shortened Dm of
+  seed 1 at tt by 0.03 ps and 0.15 ps because the lines had not settled, and moved its quarter error by
+  +0.014 ps and +0.048 ps. A fall at 40 ps saved 2 % of the iterations and moved the error by +0.006 ps.
+- reltol = 2e-3 saved 2 % of the iterations. vntol = 1e-5, abstol = 1e-11 and device bypass saved none,
+  and bypass left every value unchanged, so the OSDI devices are evaluated at every iteration anyway.
+- trtol = 1 with a 2 ps ceiling kept 316 time points and moved the error of seed 1 at ff by -0.19 ps, so
+  the truncation error control does not refine the edges.
+- Splitting a seed run into a master deck and a slave deck was estimated and not run. The slave path holds
+  226 of the 1284 devices, and a slave deck still needs the lead, the falling edge and the master's first
+  replica cells, reference buffer and detector as the load of WCK. The two decks together would simulate
+  more device-picoseconds than the single deck.
+
+The bench with every change was run by signoff sim on the shared 8-core machine. CPU here is the bench's
+deck_cpu_s. The same decks took 334 s and 462 s at tt in two runs at a load average near 6, so each corner
+was also run side by side with the bench as it was before, both at the same time:
+
+| corner | CPU before, CI | CPU before, side by side | CPU after, side by side | ratio | time points before | time points after | quarter_3sigma_ps before | after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 620 s | 622 s | 461 s | 0.74 | 13971 | 9729 | 3.129 | 3.145 |
+| ss | 561 s | 570 s | 416 s | 0.73 | 14124 | 10018 | 2.264 | 2.245 |
+| ff | 665 s | 696 s | 622 s | 0.89 | 15411 | 13020 | 2.192 | 2.184 |
+
+Applied to the CI figures, the ratios give about 460 s at tt, 410 s at ss and 590 s at ff. The lock codes
+(74, 19, 100), the nominal code-0 delays and the steps are unchanged. The mean, sigma, nominal, master
+sigma and slave sigma figures moved by at most 0.023 ps, and the runs figure at ff fell from 25 to 24.
+The ff corner stays well above the other two because its seeds run at 1.09 ps and it keeps three nominal
+runs.
