@@ -19,7 +19,7 @@ BANDS = (0, 1, 2, 3)
 HELD_UPDATES = 4
 WINDOW_UPDATES = 4
 DIRECT_UPDATES = 20
-CHECK_UPDATES = 6
+CHECK_UPDATES = 5
 MODEL_UPDATES = 16
 CHECK_WINDOW = 2
 # Dm - T is read in cycle 3, not at the detector's select in cycle 6, to end the run sooner. Cycle 1 still
@@ -283,15 +283,24 @@ def update_errors(table, update_starts, period, vdd):
     return measure.phase_errors(ref, fb, marks, period)
 
 
-def check_cycles(updates=CHECK_UPDATES):
-    """Run length in WCK cycles: reset, then the updates from the start codes up to the sampled cycle of the
-    last one. The first update clock edge comes about half a cycle after reset release."""
-    return RESET_CYCLES + 0.5 + 8 * (updates - 1) + SAMPLE_CYCLE + 1
+def check_updates(start):
+    """Updates that show the first reversal and one update after it: five from two codes off lock or nearer,
+    and one more for each further code. A loop whose crossing lies past the lock code turns one code beyond
+    it, so from three codes off the reversal can come only in the sixth update."""
+    return CHECK_UPDATES + max(0, abs(start.code - start.lock_code) - 2)
 
 
-def judge_check(table, fit, start, period, vdd, updates=CHECK_UPDATES):
+def check_cycles(updates):
+    """Run length in WCK cycles: reset, then the updates from the start codes up to half a cycle past the
+    sampled cycle of the last one. The first update clock edge comes about half a cycle after reset
+    release, and the sampled reference edge about a quarter cycle into its cycle."""
+    return RESET_CYCLES + 0.5 + 8 * (updates - 1) + SAMPLE_CYCLE + 0.5
+
+
+def judge_check(table, fit, start, period, vdd):
     """Count, sign of every correction, hold and phase error of each update of a transistor run from the
     start codes, and both quarter errors over whole updates before the last."""
+    updates = check_updates(start)
     table = dict(table, vdd=vdd)
     uclk = measure.crossings(table["time"], table["uclk"], vdd / 2, "rise")
     uclk = uclk[uclk + SAMPLE_CYCLE * period < table["time"][-1]]
@@ -332,7 +341,7 @@ def check_run(env, fit, start, name="check"):
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder)
-    run = spice.run(env, name, deck(env, start, check_cycles()), includes=PARENTS)
+    run = spice.run(env, name, deck(env, start, check_cycles(check_updates(start))), includes=PARENTS)
     figures, master, errors = judge_check(probe_table(run), fit, start, env.period, env.vdd)
     print(f"{name}: master codes " + " ".join(map(str, master)), file=sys.stderr)
     print(f"{name}: Dm - T (ps)   " + " ".join(f"{error * 1e12:.2f}" for error in errors), file=sys.stderr)
@@ -344,7 +353,9 @@ def main(direct=False):
     settling run of the logic around the loop model, and a transistor run from three codes off lock.
     direct=True runs the whole transistor loop from eight codes off instead."""
     env = spice.Env.from_environment()
-    measured, usage = blocks.measure_blocks(env, BANDS, reaches(env.period))
+    # The master anchor runs at the check run's step ceiling, which moves Dm - T by about +0.2 ps against
+    # 1 ps, so that the model and the check run it is compared with carry the same numerical offset.
+    measured, usage = blocks.measure_blocks(env, BANDS, reaches(env.period), anchor_step=MAX_STEP)
     blocks_path = blocks.write(measured, env.folder)
     fit = Fit.from_blocks(measured)
     start = choose(fit, env.period, (DIRECT_OFFSET,), False) if direct else choose(fit, env.period)

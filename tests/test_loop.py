@@ -177,6 +177,49 @@ def test_a_correction_of_the_wrong_sign_or_a_drift_is_caught():
     assert figures["check_held"] == 0
 
 
+def test_five_updates_from_two_codes_off_and_six_from_three():
+    assert [loop.check_updates(loop.Start(0, 49, code)) for code in (46, 47, 48, 50, 51, 52)] == [6, 5, 5, 5, 5, 6]
+    assert loop.check_cycles(5) == pytest.approx(38.0)
+    assert loop.check_cycles(6) - loop.check_cycles(5) == pytest.approx(8)
+
+
+TWO_OFF = loop.Start(0, 49, 47)
+
+
+def test_a_run_from_two_codes_off_is_judged_in_five_updates():
+    overshoot = [47, 48, 49, 50, 49]
+    table = recorded_run([0] + overshoot + [50, 49], [0] * 8, PERIOD / 4 + 1.0e-12, errors=phase([0] + overshoot + [50, 49]))
+    figures, master, errors = loop.judge_check(table, FIT, TWO_OFF, PERIOD, VDD)
+    assert list(master) == overshoot
+    assert figures["check_sign_ok"] == 1 and figures["check_held"] == 1 and figures["check_count_ok"] == 1
+    assert figures["check_decisions"] == 4
+    assert np.allclose(errors, phase(overshoot), atol=0.05e-12)
+    assert figures["quarter_err_ps"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_no_reversal_within_five_updates_from_two_codes_off_is_no_hold():
+    climbing = [47, 48, 49, 50, 51]
+    table = recorded_run([0] + climbing + [50, 49], [0] * 8, PERIOD / 4)
+    figures, _, _ = loop.judge_check(table, FIT, TWO_OFF, PERIOD, VDD)
+    assert figures["check_held"] == 0
+    assert figures["check_sign_ok"] == 0
+
+
+def test_a_record_cut_at_the_run_length_is_enough_and_earlier_fails():
+    overshoot = [47, 48, 49, 50, 49]
+    table = recorded_run([0] + overshoot + [50, 49], [0] * 8, PERIOD / 4, errors=phase([0] + overshoot + [50, 49]))
+    # the deck's first update clock edge comes about half a cycle after reset, the record's here
+    start_edge = PERIOD / 4 + UCLK_DELAY + 8 * PERIOD
+    stop = start_edge + (loop.check_cycles(5) - loop.RESET_CYCLES - 0.5) * PERIOD
+    kept = {name: wave[table["time"] < stop] for name, wave in table.items()}
+    _, master, errors = loop.judge_check(kept, FIT, TWO_OFF, PERIOD, VDD)
+    assert list(master) == overshoot
+    assert np.allclose(errors, phase(overshoot), atol=0.05e-12)
+    kept = {name: wave[table["time"] < stop - 0.6 * PERIOD] for name, wave in table.items()}
+    with pytest.raises(ValueError):
+        loop.judge_check(kept, FIT, TWO_OFF, PERIOD, VDD)
+
+
 def test_a_wrong_update_count_is_caught():
     table = recorded_run([0] + RAMP + [48], [0] * 8, PERIOD / 4)
     table["uclk"] = square(table["time"], 7 * PERIOD, PERIOD / 4 + UCLK_DELAY)
@@ -243,7 +286,7 @@ def test_a_settling_run_from_other_codes_or_empty_fails():
 def test_the_model_agrees_with_itself_and_one_more_update_of_latency_fails():
     measured = ideal_blocks()
     start = loop.Start(0, 45, 42)
-    transistors = model.tracking_response(measured, 0, 42, PERIOD, loop.CHECK_UPDATES)
+    transistors = model.tracking_response(measured, 0, 42, PERIOD, loop.check_updates(start))
     assert loop.agreement(measured, start, PERIOD, transistors) == pytest.approx(0)
     assert loop.agreement(measured, start, PERIOD, transistors, latency=2) > 20
 
@@ -286,7 +329,7 @@ def test_a_short_update_clock_pulse_at_power_up_is_not_an_update():
 def test_the_deck_writes_the_start_codes_and_closes_the_gates_through_div8(tmp_path):
     env = spice.Env(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0,
                     {"fwck": 1 / PERIOD})
-    text = loop.deck(env, loop.Start(2, 49, 46), loop.check_cycles())
+    text = loop.deck(env, loop.Start(2, 49, 46), loop.check_cycles(6))
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
     inputs = lines["alogic"].split("]")[0].split("[")[1].split()
     outputs = lines["alogic"].split("[")[2].split("]")[0].split()
@@ -298,4 +341,4 @@ def test_the_deck_writes_the_start_codes_and_closes_the_gates_through_div8(tmp_p
                                                                    "{0*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}"]
     assert lines["Vsb1"].split()[3] == "{1*vdd}" and lines["Vsb0"].split()[3] == "{0*vdd}"
     assert lines["xdll"].split()[-8:] == ["acq", "gates_off", "up", "uclk", "strobe", "vdd", "0", "dll_analog"]
-    assert f"{loop.check_cycles() * PERIOD:.6g} 0 1.25e-12 uic" in lines[".tran"]
+    assert f"{loop.check_cycles(6) * PERIOD:.6g} 0 1.25e-12 uic" in lines[".tran"]
