@@ -80,9 +80,10 @@ def choose(fit, period, offsets=START_OFFSETS, match_slave=True):
     raise ValueError("no band reaches the period")
 
 
-def deck(env, start, cycles):
+def deck(env, start, cycles, pause_cycles=None):
     """The whole loop from reset release over a number of WCK cycles, with the start codes written through
-    the register port at the first update clock edge."""
+    the register port at the first update clock edge. With pause_cycles the run stops there unless the master
+    code is still four codes from the start, as it is when the codes have not turned in five updates."""
     period = env.period
     stop = cycles * period
     constants = dict(stby=0, start=1, **{f"sm{bit}": (start.code >> bit) & 1 for bit in range(8)},
@@ -104,9 +105,22 @@ def deck(env, start, cycles):
     ]
     # uic: a power-up start under reset, because the latches give the operating point no unique solution.
     # The step ceiling sets the run time. At 1.5 ps it moved Dm - T by 0.45 ps against a 1 ps run at tt.
-    lines += [".option method=trap klu", f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic",
-              spice.control(spice.wrdata_line("loop.txt", [f"v({name})" for name in PROBES] + ["i(vdd)"]))]
+    lines += [".option method=trap klu", f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic"]
+    written = spice.wrdata_line("loop.txt", [f"v({name})" for name in PROBES] + ["i(vdd)"])
+    if pause_cycles is None:
+        lines.append(spice.control(written))
+    else:
+        lines.append(paused_control(pause_cycles * period, start.code, env.vdd / 2, written))
     return "\n".join(lines)
+
+
+def paused_control(pause, code, level, written):
+    """A .control block that pauses the run, reads the master code at the pause and resumes only if that
+    code lies four codes from code."""
+    bits = " + ".join(f"{1 << bit} * (v({name})[last] gt {level:.4g})" for bit, name in enumerate(MASTER_BITS))
+    return "\n".join([".control", f"stop when time > {pause:.6g}", "run", "let last = length(time) - 1",
+                      f"let code = {bits}", f"if abs(code - {code}) eq 4", "delete all", "resume", "end",
+                      written, spice.END_OF_RUN, ".endc"])
 
 
 def bridge(name, inputs, outputs, model):
@@ -283,13 +297,6 @@ def update_errors(table, update_starts, period, vdd):
     return measure.phase_errors(ref, fb, marks, period)
 
 
-def check_updates(start):
-    """Updates that show the first reversal and one update after it: five from two codes off lock or nearer,
-    and one more for each further code. A loop whose crossing lies past the lock code turns one code beyond
-    it, so from three codes off the reversal can come only in the sixth update."""
-    return CHECK_UPDATES + max(0, abs(start.code - start.lock_code) - 2)
-
-
 def check_cycles(updates):
     """Run length in WCK cycles: reset, then the updates from the start codes up to half a cycle past the
     sampled cycle of the last one. The first update clock edge comes about half a cycle after reset
@@ -299,8 +306,8 @@ def check_cycles(updates):
 
 def judge_check(table, fit, start, period, vdd):
     """Count, sign of every correction, hold and phase error of each update of a transistor run from the
-    start codes, and both quarter errors over whole updates before the last."""
-    updates = check_updates(start)
+    start codes, five or six updates as the record holds, and both quarter errors over whole updates before
+    the last."""
     table = dict(table, vdd=vdd)
     uclk = measure.crossings(table["time"], table["uclk"], vdd / 2, "rise")
     uclk = uclk[uclk + SAMPLE_CYCLE * period < table["time"][-1]]
@@ -313,9 +320,9 @@ def judge_check(table, fit, start, period, vdd):
     if loaded.size == 0:
         raise ValueError("the start code never reached the master line")
     master, uclk = master[loaded[0]:], uclk[loaded[0]:]
-    if master.size < updates:
-        raise ValueError(f"only {master.size} updates from the start code, not {updates}")
-    master, uclk = master[:updates], uclk[:updates]
+    if master.size < CHECK_UPDATES:
+        raise ValueError(f"only {master.size} updates from the start code, not {CHECK_UPDATES}")
+    master, uclk = master[:CHECK_UPDATES + 1], uclk[:CHECK_UPDATES + 1]
 
     delay = np.array([fit.master_delay(start.band, code) for code in master[:-1]])
     moves = np.sign(np.diff(master))
@@ -341,7 +348,10 @@ def check_run(env, fit, start, name="check"):
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder)
-    run = spice.run(env, name, deck(env, start, check_cycles(check_updates(start))), includes=PARENTS)
+    # The run pauses after five updates and goes on through a sixth only if the codes have not turned. A loop
+    # whose crossing lies past the lock code turns one code beyond it, which from three codes off is update 6.
+    body = deck(env, start, check_cycles(CHECK_UPDATES + 1), check_cycles(CHECK_UPDATES))
+    run = spice.run(env, name, body, includes=PARENTS)
     figures, master, errors = judge_check(probe_table(run), fit, start, env.period, env.vdd)
     print(f"{name}: master codes " + " ".join(map(str, master)), file=sys.stderr)
     print(f"{name}: Dm - T (ps)   " + " ".join(f"{error * 1e12:.2f}" for error in errors), file=sys.stderr)

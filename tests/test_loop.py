@@ -158,7 +158,7 @@ def test_updates_before_the_start_codes_are_not_judged():
     with pytest.raises(ValueError):
         loop.judge_check(recorded_run([0] * 8, [0] * 8, PERIOD / 4), FIT, START, PERIOD, VDD)
     with pytest.raises(ValueError):
-        loop.judge_check(recorded_run([0] + RAMP[:4], [0] * 5, PERIOD / 4), FIT, START, PERIOD, VDD)
+        loop.judge_check(recorded_run([0] + RAMP[:3], [0] * 4, PERIOD / 4), FIT, START, PERIOD, VDD)
 
 
 def test_a_correction_of_the_wrong_sign_or_a_drift_is_caught():
@@ -177,19 +177,21 @@ def test_a_correction_of_the_wrong_sign_or_a_drift_is_caught():
     assert figures["check_held"] == 0
 
 
-def test_five_updates_from_two_codes_off_and_six_from_three():
-    assert [loop.check_updates(loop.Start(0, 49, code)) for code in (46, 47, 48, 50, 51, 52)] == [6, 5, 5, 5, 5, 6]
-    assert loop.check_cycles(5) == pytest.approx(38.0)
-    assert loop.check_cycles(6) - loop.check_cycles(5) == pytest.approx(8)
+def cut(table, updates):
+    """A made-up record ended where the deck ends after a number of updates. The deck's first update clock
+    edge comes about half a cycle after reset, the record's one update after its start."""
+    start_edge = PERIOD / 4 + UCLK_DELAY + 8 * PERIOD
+    stop = start_edge + (loop.check_cycles(updates) - loop.RESET_CYCLES - 0.5) * PERIOD
+    return {name: wave[table["time"] < stop] for name, wave in table.items()}
 
 
 TWO_OFF = loop.Start(0, 49, 47)
 
 
-def test_a_run_from_two_codes_off_is_judged_in_five_updates():
+def test_a_run_that_turns_in_five_updates_is_judged_in_five():
     overshoot = [47, 48, 49, 50, 49]
     table = recorded_run([0] + overshoot + [50, 49], [0] * 8, PERIOD / 4 + 1.0e-12, errors=phase([0] + overshoot + [50, 49]))
-    figures, master, errors = loop.judge_check(table, FIT, TWO_OFF, PERIOD, VDD)
+    figures, master, errors = loop.judge_check(cut(table, 5), FIT, TWO_OFF, PERIOD, VDD)
     assert list(master) == overshoot
     assert figures["check_sign_ok"] == 1 and figures["check_held"] == 1 and figures["check_count_ok"] == 1
     assert figures["check_decisions"] == 4
@@ -197,27 +199,48 @@ def test_a_run_from_two_codes_off_is_judged_in_five_updates():
     assert figures["quarter_err_ps"] == pytest.approx(1.0, abs=0.05)
 
 
-def test_no_reversal_within_five_updates_from_two_codes_off_is_no_hold():
+def test_a_run_cut_before_the_sampled_cycle_of_update_five_fails():
+    overshoot = [47, 48, 49, 50, 49]
+    table = recorded_run([0] + overshoot + [50, 49], [0] * 8, PERIOD / 4, errors=phase([0] + overshoot + [50, 49]))
+    early = cut(table, 5)
+    early = {name: wave[early["time"] < early["time"][-1] - 0.6 * PERIOD] for name, wave in early.items()}
+    with pytest.raises(ValueError):
+        loop.judge_check(early, FIT, TWO_OFF, PERIOD, VDD)
+
+
+def test_codes_that_have_not_turned_in_five_updates_are_no_hold():
     climbing = [47, 48, 49, 50, 51]
     table = recorded_run([0] + climbing + [50, 49], [0] * 8, PERIOD / 4)
-    figures, _, _ = loop.judge_check(table, FIT, TWO_OFF, PERIOD, VDD)
+    figures, _, _ = loop.judge_check(cut(table, 5), FIT, TWO_OFF, PERIOD, VDD)
     assert figures["check_held"] == 0
     assert figures["check_sign_ok"] == 0
 
 
-def test_a_record_cut_at_the_run_length_is_enough_and_earlier_fails():
-    overshoot = [47, 48, 49, 50, 49]
-    table = recorded_run([0] + overshoot + [50, 49], [0] * 8, PERIOD / 4, errors=phase([0] + overshoot + [50, 49]))
-    # the deck's first update clock edge comes about half a cycle after reset, the record's here
-    start_edge = PERIOD / 4 + UCLK_DELAY + 8 * PERIOD
-    stop = start_edge + (loop.check_cycles(5) - loop.RESET_CYCLES - 0.5) * PERIOD
-    kept = {name: wave[table["time"] < stop] for name, wave in table.items()}
-    _, master, errors = loop.judge_check(kept, FIT, TWO_OFF, PERIOD, VDD)
-    assert list(master) == overshoot
-    assert np.allclose(errors, phase(overshoot), atol=0.05e-12)
-    kept = {name: wave[table["time"] < stop - 0.6 * PERIOD] for name, wave in table.items()}
-    with pytest.raises(ValueError):
-        loop.judge_check(kept, FIT, TWO_OFF, PERIOD, VDD)
+def test_a_run_that_goes_on_is_judged_in_six_updates():
+    past = [46, 47, 48, 49, 50, 49]
+    table = recorded_run([0] + past + [50], [0] * 8, PERIOD / 4, errors=phase([0] + past + [50]))
+    figures, master, errors = loop.judge_check(cut(table, 6), FIT, START, PERIOD, VDD)
+    assert list(master) == past
+    assert figures["check_held"] == 1 and figures["check_decisions"] == 5
+    assert np.allclose(errors, phase(past), atol=0.05e-12)
+
+
+def test_the_check_deck_pauses_after_five_updates_and_goes_on_four_codes_from_the_start(tmp_path):
+    env = spice.Env(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, 25.0,
+                    {"fwck": 1 / PERIOD})
+    text = loop.deck(env, loop.Start(2, 49, 46), loop.check_cycles(6), loop.check_cycles(5))
+    lines = text.splitlines()
+    control = lines[lines.index(".control"):]
+    assert loop.check_cycles(5) == pytest.approx(38.0)
+    assert control[1] == f"stop when time > {38.0 * PERIOD:.6g}"
+    assert control[2] == "run"
+    code = next(line for line in control if line.startswith("let code"))
+    assert "128 * (v(mc7)[last] gt 0.35)" in code and "1 * (v(mc0)[last] gt 0.35)" in code
+    resume = control.index("resume")
+    assert control[resume - 2:resume + 2] == ["if abs(code - 46) eq 4", "delete all", "resume", "end"]
+    assert control[resume + 2].startswith("wrdata loop.txt") and control[-2:] == [spice.END_OF_RUN, ".endc"]
+    plain = loop.deck(env, loop.Start(2, 49, 46), loop.check_cycles(6)).splitlines()
+    assert not any(line.startswith("stop") for line in plain) and "run" in plain
 
 
 def test_a_wrong_update_count_is_caught():
@@ -286,7 +309,7 @@ def test_a_settling_run_from_other_codes_or_empty_fails():
 def test_the_model_agrees_with_itself_and_one_more_update_of_latency_fails():
     measured = ideal_blocks()
     start = loop.Start(0, 45, 42)
-    transistors = model.tracking_response(measured, 0, 42, PERIOD, loop.check_updates(start))
+    transistors = model.tracking_response(measured, 0, 42, PERIOD, loop.CHECK_UPDATES + 1)
     assert loop.agreement(measured, start, PERIOD, transistors) == pytest.approx(0)
     assert loop.agreement(measured, start, PERIOD, transistors, latency=2) > 20
 
@@ -313,6 +336,9 @@ def test_a_record_that_stops_at_the_last_sampled_cycle_is_enough():
     assert figures["check_count_ok"] == 1 and figures["check_held"] == 1
     assert np.allclose(errors, phase(RAMP), atol=0.05e-12)
     kept = table["time"] < update_six + (loop.SAMPLE_CYCLE - 0.5) * PERIOD
+    _, master, _ = loop.judge_check({name: wave[kept] for name, wave in table.items()}, FIT, START, PERIOD, VDD)
+    assert list(master) == RAMP[:5]
+    kept = table["time"] < update_six - 8 * PERIOD + (loop.SAMPLE_CYCLE - 0.5) * PERIOD
     with pytest.raises(ValueError):
         loop.judge_check({name: wave[kept] for name, wave in table.items()}, FIT, START, PERIOD, VDD)
 
