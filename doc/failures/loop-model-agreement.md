@@ -92,3 +92,37 @@ moves the first reversal by one update, which alone is 50 % at this start. The a
 differ in the transistor run's 1.25 ps step ceiling (about +0.23 ps on Dm − T at tt, see the note on the
 step ceiling), the code register and the slave's whole path on the clock net, and the divider's sel. This
 is the third recorded attempt, and the row stays open at ff.
+
+## Master anchor at the check run's step ceiling
+
+The fourth attempt measures the loop bench's master anchor at the check run's own 1.25 ps step ceiling, so
+that the model is compared with a run that carries the same numerical error. The model bench keeps its 1 ps
+anchor. The runs were made with `signoff sim` at each corner on commit 7648a08 (schematic, 3.2 GHz).
+
+| corner | anchor codes | Dm at 1 ps, CI run at aa79a99 (ps) | Dm at 1.25 ps, this run (ps) |
+|---|---|---|---|
+| tt | 73, 74 | 311.12, 312.61 | 311.42, 312.90 |
+| ss | 19, 20 | 313.46, 315.66 | 313.59, 315.78 |
+| ff | 99, 100 | 310.37, 312.41 | 310.85, 312.83 |
+
+The 1.25 ps ceiling moves the running master delay by +0.30 ps at tt, +0.12 ps at ss and +0.45 ps at ff.
+
+| corner, start | run | Dm − T by update (ps) | agreement |
+|---|---|---|---|
+| tt, 71 (band 0) | transistors | −4.08 −2.39 −1.09 0.40 −1.09 | |
+| | model | −4.63 −2.35 −1.07 0.39 −1.07 | 12.1 % |
+| ss, 21 (band 0) | transistors | 5.52 3.27 1.09 −1.09 1.09 | |
+| | model | 5.43 3.26 1.11 −0.99 1.11 | 3.3 % |
+| ff, 98 (band 1) | transistors | −3.68 −1.65 0.33 −1.65 0.33 | |
+| | model | −3.55 −1.63 0.31 −1.63 0.31 | 3.7 % |
+
+The model now reverses at the same update as the transistors at every corner, and model_agreement is met at
+ff with 3.7 %. The model is within 0.10 ps of the transistors at every code the check run visits at ss, and
+within 0.13 ps at ff. At tt it is within 0.04 ps from code 72 up but 0.55 ps early at code 71, and the ramp
+slope term this gives still sets 12.1 %. The figures at tt and ss did not change, because a shift of the
+whole table leaves the slope and the peak to peak as they were.
+
+At ss the moved table puts code 18 at −0.99 ps and code 19 at +1.11 ps, so the lock code chosen from it is 18
+instead of 19, and the start (21) is three codes off instead of two. The transistor loop holds 18 and 19 at
+−1.09 and +1.09 ps. At ff the settling run on the model raises its lock flag one update sooner than before
+(settle_settle_updates 6 instead of 7).

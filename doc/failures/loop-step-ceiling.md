@@ -38,3 +38,7 @@ A run with KLU alone at 1.25 ps took 673 s, so KLU saves about 6 %.
 Dm − T was also read at every cycle of each update in both runs. Cycles 2 to 7 agreed within 3 fs, while
 cycle 1 still compares the edge launched before the code change. The bench therefore reads Dm − T in
 cycle 3 and stops the run one cycle after that cycle of the sixth update, at 46.5 WCK cycles.
+
+The run now ends half a cycle after the sampled cycle, and pauses after five updates to go on through a
+sixth only when the codes have not turned (see the note on the loop's CPU time). The master anchor deck of
+the loop bench runs at the same 1.25 ps ceiling, so that the model is compared with a run of the same step.
