@@ -363,8 +363,8 @@ def main(direct=False):
     settling run of the logic around the loop model, and a transistor run from three codes off lock.
     direct=True runs the whole transistor loop from eight codes off instead."""
     env = spice.Env.from_environment()
-    # The master anchor runs at the check run's step ceiling, which moves Dm - T by about +0.2 ps against
-    # 1 ps, so that the model and the check run it is compared with carry the same numerical offset.
+    # The master anchor runs at the check run's step ceiling, which moves Dm by +0.1 to +0.45 ps against 1 ps,
+    # so that the model and the check run it is compared with carry the same numerical offset.
     measured, usage = blocks.measure_blocks(env, BANDS, reaches(env.period), anchor_step=MAX_STEP)
     blocks_path = blocks.write(measured, env.folder)
     fit = Fit.from_blocks(measured)
