@@ -139,7 +139,8 @@ Review after the first transistor loop
        of a CI run that already took 31 minutes.
      - CI misses 30 minutes.
      - The transistor run starts two or three codes off lock through one RESTORE write in its first update
-       and is judged in six updates, at a 1.25 ps step ceiling with KLU.
+       and is judged in five updates, or six where the codes have not turned after five, at a 1.25 ps step
+       ceiling with KLU.
      - The speed levers and their accuracy check are recorded in the failure note on the loop step
        ceiling. The README gives each bench's CPU and the CI wall time.
    * - L3

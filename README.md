@@ -23,7 +23,7 @@ bang-bang tracking takes over. Standby keeps every code, so the loop relocks fro
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit aa79a99), in which `signoff run`
+Every figure comes from one run of `make test` on a clean clone (commit 42bcd3d), in which `signoff run`
 took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at
 3.2 GHz unless a rate is given. Figures marked schematic are simulated on the transistor netlists with
 estimated wire loads of 0.15 fF a net, and nothing is drawn yet. Figures marked model come from the
@@ -37,16 +37,16 @@ sampled loop model, whose blocks the same bench measures on the schematic at tha
 | insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.37 | −0.03 | 0.57 | `line` | schematic |
 | interpolator monotonic | 1 | 1 | 1 | 1 | `interp` | schematic |
 | interpolator DNL (LSB) | ≤ 0.5 | 0.33 | 0.39 | 0.23 | `interp` | schematic |
-| interpolator INL (LSB), stretch | ≤ 0.5 | 0.93 | 1.18 | 0.61 | `interp` (missed) | schematic |
-| quarter error under mismatch, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 3.13 | 2.26 | 2.19 | `line_mismatch` | schematic |
+| interpolator INL (LSB), stretch | ≤ 0.5 | 0.94 | 1.18 | 0.61 | `interp` (missed) | schematic |
+| quarter error under mismatch, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 3.14 | 2.25 | 2.18 | `line_mismatch` | schematic |
 | lock from reset, 2.4 and 3.2 GHz (updates) | ≤ 128 | 26, 24 | 24, 24 | 30, 26 | `model` | model |
 | relock after ±2 % through standby, the worse (updates) | ≤ 32 | 12, 11 | 12, 11 | 11, 12 | `model` | model |
 | dither jitter, largest strobe step, 2.4 and 3.2 GHz (ps) | ≤ 4 | 2.86, 2.56 | 3.80, 3.74 | 3.03, 2.07 | `model` | model |
-| rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | 1.62, 1.34 | −1.68, −1.36 | −3.20, 2.34 | `model` | model |
+| rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | 1.62, 1.34 | −1.71, −1.36 | −3.20, 2.34 | `model` | model |
 | closed loop on transistors reaches and holds lock | 1 | 1 | 1 | 1 | `loop` | schematic and model |
 | quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.02 | 4.49 | 2.90 | `loop`, transistor run | schematic |
-| model against transistors on a phase step (%) | ≤ 20 | 12.1 | 3.3 | 50 | `loop` (missed at ff) | model and schematic |
-| supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 763 |  |  | `loop`, transistor run | schematic |
+| model against transistors on a phase step (%) | ≤ 20 | 12.1 | 3.3 | 3.7 | `loop` | model and schematic |
+| supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 762 |  |  | `loop`, transistor run | schematic |
 | acquisition decisions right, launched through div8 | 1 | 1 | 1 | 1 | `acquisition` | schematic |
 | strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.15 |  |  | `ripple` | schematic |
 | detector threshold, tracking (ps) | ±3 | −0.62 | −0.67 | −0.33 | `bbpd` | schematic |
@@ -71,8 +71,9 @@ existed, so CI runs the `loop` bench in the two-run form of the specification. T
 model's blocks at the corner for the band the search takes, picks the lock code from them, and writes a
 start two or three codes off lock through RESTORE in the first update. Its settling run closes the real
 logic under cocotb around the model from that start. Its transistor run holds every analog block and the
-cosimulated logic for six updates from the same start, probes fb and ref, and measures Dm − T at every
-update. The bench checks that every update lasts eight WCK cycles, that every correction has the sign the
+cosimulated logic for five updates from the same start (a sixth where the codes have not turned by then),
+probes fb and ref, and measures Dm − T at every update. Its model runs on a master table anchored at the
+transistor run's own step ceiling, so that both carry the same numerical error. The bench checks that every update lasts eight WCK cycles, that every correction has the sign the
 measured tables give and that the code holds, and it compares the model with the transistors on the ramp
 slope, the updates to the first reversal and the limit cycle's peak to peak. The quarter error is the worse
 of the two strobe edges, and it and the power come from the transistor run.
@@ -84,30 +85,31 @@ before the band repair) and the lock transient of the whole transistor loop at t
 
 ### CI time
 
-The run above took 34.1 minutes on 8 cores and 208.9 CPU minutes in all (`time bash .ci/run` in a clean
-clone with an empty HOME): 0.1 minutes of tests, 29.0 minutes of rows and 4.6 minutes of planted faults.
-That is over the 30 minutes and 200 CPU minutes that CI aims at, and on a machine with two cores the run
-would come near the 120-minute cut, so CI time is listed in `signoff/pending`. The CPU of each run, as its
-bench prints it (the mismatch and loop benches count their ngspice children only):
+The run above took 26.5 minutes on 8 cores and 158.9 CPU minutes in all (`time bash .ci/run` in a clean
+clone with an empty HOME): 0.1 minutes of tests, 22.9 minutes of rows and 3.2 minutes of planted faults.
+CI aims at 30 minutes and 200 CPU minutes, so that a machine with two cores stays inside the 120-minute
+cut. `make signoff` ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
+(`strobe_dll/cpu_table.py`). In the run above:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 974 s | 889 s | 1045 s |
-| `model` at 2.4 and 3.2 GHz | 543, 371 s | 401, 343 s | 647, 404 s |
-| `line_mismatch` | 620 s | 561 s | 665 s |
-| `acquisition` | 369 s | 363 s | 796 s |
-| `line` (run length) | 404 s | 513 s | 390 s |
-| `interp` (run length) | 115 s | 137 s | 118 s |
-| `bbpd` | 104 s | 109 s | 90 s |
-| `div8` | 102 s | 91 s | 90 s |
-| `slave_reset` (run length) | 112 s | 111 s | 107 s |
-| `code_reg` | 38 s | 52 s | 46 s |
-| `ripple` (run length) | 64 s | | |
-| `logic` | 21 s | | |
+| `loop` | 813 s | 761 s | 882 s |
+| `model` at 2.4 and 3.2 GHz | 401, 261 s | 336, 277 s | 524, 352 s |
+| `line_mismatch` | 358 s | 351 s | 528 s |
+| `acquisition` | 302 s | 280 s | 373 s |
+| `line` | 199 s | 209 s | 188 s |
+| `div8` | 145 s | 147 s | 141 s |
+| `bbpd` | 115 s | 123 s | 131 s |
+| `interp` | 88 s | 96 s | 92 s |
+| `slave_reset` | 93 s | 86 s | 83 s |
+| `code_reg` | 65 s | 61 s | 58 s |
+| `ripple` | 47 s | | |
+| `logic` | 31 s | | |
 
-The transistor run of the loop bench is 600 to 750 s of its figure, at a 1.25 ps step ceiling with KLU,
-which the failure note on the loop step ceiling records against a 1 ps run. The acquisition bench reruns a
-deck at a 1 ps step where 2 ps stops short, as it does at ff.
+The rows took 149.9 CPU minutes over 35 runs. A run's CPU moves by up to a fifth with the machine's load,
+so the small benches read higher here than in quieter runs. The speed levers and their accuracy checks are
+recorded in the CPU notes under `doc/failures/` (KLU, step ceilings, run lengths and the loop's five-update
+check run).
 
 ## Use
 

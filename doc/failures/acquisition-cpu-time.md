@@ -80,3 +80,5 @@ ceiling moved fb by −0.94 and −2.07 ps against 2 ps. The ff reference came f
 the same deck with chgtol at 3e-16 C read every skew 2.0 ps later, and the minbreak and loads add 0.45 to
 0.8 ps. The margins therefore hold to 0.4 ps at tt and ss. At ff they carry the 2 ps step's bias of about
 +2.5 ps against 1 ps, as those of tt and ss already did.
+
+In the CI run at 42bcd3d (clean clone, 8 cores, schematic) no deck ran again at 1 ps, and the bench took 302 CPU s at tt, 280 s at ss and 373 s at ff, still over the plan's 3 minutes.

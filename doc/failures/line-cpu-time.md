@@ -87,3 +87,5 @@ took 44.8 and 58.6 s), so each bench ran before and after the changes side by si
 | `interp` before, after | 114.3, 65.3 s | 141.5, 99.6 s | 125.6, 80.4 s |
 
 The load average was 5 to 7 during these runs.
+
+In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the line bench took 199 CPU s at tt, 209 s at ss and 188 s at ff, still over the plan's 3 minutes, and the interp bench 88, 96 and 92 s, inside its 2 minutes.

@@ -97,3 +97,5 @@ Applied to the CI figures, the ratios give about 460 s at tt, 410 s at ss and 59
 sigma and slave sigma figures moved by at most 0.023 ps, and the runs figure at ff fell from 25 to 24.
 The ff corner stays well above the other two because its seeds run at 1.09 ps and it keeps three nominal
 runs.
+
+In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the bench took 358 CPU s at tt, 351 s at ss and 528 s at ff, inside the plan's 10 minutes at every corner.

@@ -78,3 +78,5 @@ work (241 s at ff in an earlier run of the same blocks), so the side-by-side pai
 saving. The check run's time points fall by 18 % and its CPU by 15 to 17 %, about 100 CPU seconds a
 corner. The master anchor deck now runs at the check run's 1.25 ps step ceiling (see the note on model
 agreement), which cuts its time points by 19 % at ff (2672 to 2161) and its CPU by about as much.
+
+In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the bench took 813 CPU s at tt, 761 s at ss and 882 s at ff, inside the plan's 25 minutes a corner.

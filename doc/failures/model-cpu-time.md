@@ -89,3 +89,5 @@ The saving is about a tenth a run, most of it in the master anchor deck. The run
 (tt and ff at 2.4 GHz, ff at 3.2 GHz) stay over the budget, because every band before the chosen one still
 costs a whole line run. The block measurement at 3.2 GHz, which the loop bench also runs, took 336 to
 359 s in these runs, against about 250 s wanted there.
+
+In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the bench took 401 and 261 CPU s at tt, 336 and 277 s at ss, and 524 and 352 s at ff (2.4 and 3.2 GHz), over the plan's 6 minutes at tt and ff, 2.4 GHz.
