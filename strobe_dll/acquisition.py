@@ -1,7 +1,6 @@
 """Acquisition decisions on transistors: the divider launches one WCK edge an update into the master path and
 the detector samples it one period later."""
 
-import resource
 import sys
 from dataclasses import dataclass
 
@@ -298,7 +297,7 @@ def report(launches, found, step):
 def main():
     env = spice.Env.from_environment()
     launches = plan(*nominal(env))
-    nominal_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    nominal_cpu = spice.child_cpu()
     table = simulate(env, launches)
     found = decisions(table, env.vdd, quiet_starts(env.period, len(launches)), RESET_CYCLES * env.period,
                       env.period)
@@ -309,7 +308,6 @@ def main():
     figures["step_ps"] = step * 1e12
     figures["long_ratio"] = 1 + found[-1].skew / env.period
     figures["nominal_cpu_s"] = nominal_cpu
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.figures(figures)
 
 

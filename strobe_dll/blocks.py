@@ -1,7 +1,6 @@
 """Block measurement for the loop model at the run's corner."""
 
 import math
-import resource
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -569,10 +568,6 @@ def metastable_window(far, near, available):
     return 2 * NEAR_SKEW * math.exp(-(available - near) / tau)
 
 
-def cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
     """Blocks for the model at the run's corner, in the order of bands, up to the first band for which
     enough(master table) holds, with the CPU seconds of each block and the worst differences (ps) of the
@@ -586,7 +581,7 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
     """
     runs = {}
     usage = {}
-    started = cpu()
+    started = spice.child_cpu()
     drain, short = DRAIN_S, SHORT_DRAIN_S
     for band in bands:
         runs[band] = measure_lines(env, band, drain, short)
@@ -595,14 +590,14 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
             break
         drain = min(LONGEST_DRAIN_S, DRAIN_GROWTH * table[-1] + 30e-12)
         short = min(SHORT_DRAIN_S, 1.25 * table[0] + 50e-12)
-    usage["lines_cpu_s"] = cpu() - started
+    usage["lines_cpu_s"] = spice.child_cpu() - started
 
     # The fractions are taken at the interp bench's own rate at every WCK rate. At 2.4 GHz the interp deck's
     # pair change can fall inside the last measured cycle's window.
-    started = cpu()
+    started = spice.child_cpu()
     last = list(runs)[-1]
     interpolator = measure_interpolator(replace(env, params={**env.params, "fwck": INTERP_FWCK}), last, env.vdd / 2)
-    usage["interp_cpu_s"] = cpu() - started
+    usage["interp_cpu_s"] = spice.child_cpu() - started
 
     master, rise, fall, checks = {}, {}, {}, {}
     for band, run in runs.items():
@@ -611,7 +606,7 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
             checks[name] = measure.worst([value, checks.get(name, 0.0)])
 
     # slave anchors
-    started = cpu()
+    started = spice.child_cpu()
     longest = max(runs[last].far["strobe"])
     launched = measure_anchors(env, last, longest)
     corrections = []
@@ -620,21 +615,21 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
         corrections += [edge[code] - tables[last][code] for code in edge]
         tables[last] = anchored(tables[last], edge)
     checks["anchor_check_ps"] = measure.worst(corrections) * 1e12
-    usage["anchors_cpu_s"] = cpu() - started
+    usage["anchors_cpu_s"] = spice.child_cpu() - started
 
     # An edge that follows others down the line arrives about 1.2 ps later at ss than an isolated launch,
     # so the last band's master table is moved onto Dm measured with WCK running at the codes about lock.
-    started = cpu()
+    started = spice.child_cpu()
     running = measure_master_anchor(env, last, master[last], anchor_step)
     master[last], offset = shifted(master[last], running)
     for code, delay in running.items():
         print(f"band {last} master code {code}: {delay * 1e12:.2f} ps with WCK running", file=sys.stderr)
     checks["master_anchor_ps"] = offset * 1e12
-    usage["master_anchor_cpu_s"] = cpu() - started
+    usage["master_anchor_cpu_s"] = spice.child_cpu() - started
 
-    started = cpu()
+    started = spice.child_cpu()
     threshold, window = measure_detector(env)
-    usage["detector_cpu_s"] = cpu() - started
+    usage["detector_cpu_s"] = spice.child_cpu() - started
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
              "interpolator_band": last, "interpolator_fwck": INTERP_FWCK}
     return Blocks(master, rise, fall, threshold, window, about), {**usage, **checks}

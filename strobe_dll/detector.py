@@ -1,7 +1,5 @@
 """Bang-bang detector bench: decision threshold in tracking and in acquisition, and the time to resolve."""
 
-import resource
-
 import numpy as np
 
 from strobe_dll import measure, spice
@@ -212,7 +210,6 @@ def main():
     figures["mode_gap_ps"] = abs(acquired - tracking) * 1e12
     figures["pin_offset_ps"] = pins * 1e12
     figures["buffer_mismatch_ps"] = (pins - tracking) * 1e12
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.figures(figures)
 
 

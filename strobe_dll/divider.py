@@ -1,6 +1,5 @@
 """Divider bench: every div8 output against its cycle timing in tracking, acquisition and standby."""
 
-import resource
 import sys
 
 import numpy as np
@@ -215,7 +214,6 @@ def main():
     figures["margin_4ghz_ps"] = fast_margin * 1e12
     for name in OUTPUTS:
         figures[f"{name}_delay_ps"] = max(delays[name]) * 1e12
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.figures(figures)
 
 

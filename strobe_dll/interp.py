@@ -1,7 +1,6 @@
 """Bench interp: interpolator steps on real coarse-line taps, every band, both pairs and both edges."""
 
 import json
-import resource
 import sys
 
 import numpy as np
@@ -217,7 +216,6 @@ def main():
     figures = summary(found)
     figures.update(largest_steps(found))
     figures["delay_ps"] = delay * 1e12
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.figures(figures)
 
 

@@ -1,7 +1,5 @@
 """Bench line: master delay range per band and the slave's fixed delay."""
 
-import resource
-
 from strobe_dll import codes, spice
 from strobe_dll.measure import crossings
 
@@ -219,7 +217,6 @@ def measure(env, bands=BANDS):
 def main():
     env = spice.Env.from_environment()
     figures = measure(env)
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.figures(figures)
 
 

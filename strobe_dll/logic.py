@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import tempfile
@@ -92,7 +91,7 @@ def measure_blocks():
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
              "interpolator_band": "each band its own"}
     blocks.write(Blocks(tables["master"], tables["rise"], tables["fall"], threshold, window, about), env.folder)
-    spice.figures({"bands_measured": 4.0, **checks, "cpu_s": blocks.cpu()})
+    spice.figures({"bands_measured": 4.0, **checks, "cpu_s": spice.child_cpu()})
 
 
 def main():
@@ -112,7 +111,7 @@ def main():
     checks, failures = tally(folder)
     print(f"checks = {checks}")
     print(f"failures = {failures}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_s = {spice.child_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """The closed loop on transistors: every analog block with the logic cosimulated, from start codes off lock."""
 
 import json
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -382,7 +381,7 @@ def main(direct=False):
         figures["agree_pct"] = agreement(measured, start, env.period, errors)
         figures["locked"] = float(settled["locked"] == 1 and checked["check_count_ok"] == 1
                                   and checked["check_sign_ok"] == 1 and checked["check_held"] == 1)
-    figures["deck_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures["deck_cpu_s"] = spice.child_cpu()
     spice.figures(figures)
 
 

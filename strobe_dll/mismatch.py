@@ -2,7 +2,6 @@
 
 import hashlib
 import re
-import resource
 import sys
 from dataclasses import dataclass, field
 from string import Template
@@ -385,8 +384,7 @@ def measure(env, seeds=SEEDS):
 def main():
     env = spice.Env.from_environment()
     found = measure(env)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["deck_cpu_s"] = usage.ru_utime + usage.ru_stime
+    found["deck_cpu_s"] = spice.child_cpu()
     spice.figures(found)
 
 

@@ -90,14 +90,13 @@ def main():
     measured, usage = block_bench.measure_blocks(env, BANDS, band_is_enough(env.period))
     path = block_bench.write(measured, env.folder)
 
-    started = block_bench.cpu()
+    started = spice.child_cpu()
     results = run_model(path, env.period, env.folder / "model")
-    usage["model_cpu_s"] = block_bench.cpu() - started
+    usage["model_cpu_s"] = spice.child_cpu() - started
 
     figures, missing = summary(results, measured)
     figures.update(offset_ps=measured.threshold / model.PS, window_ps=measured.window / model.PS,
                    bands_measured=float(len(measured.bands)), **usage)
-    figures["cpu_s"] = block_bench.cpu()
     spice.figures(figures)
     if missing:
         raise spice.SimulationError(f"not judged: {', '.join(sorted(set(missing)))}")

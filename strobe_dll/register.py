@@ -1,7 +1,5 @@
 """Slave code register bench: reset state, load gating, and setup and hold of d against the falling strobe."""
 
-import resource
-
 import numpy as np
 
 from strobe_dll import measure, spice
@@ -291,7 +289,6 @@ def main():
     figures["hold_ps"] = hold * 1e12
     figures["setup_hold_ps"] = (setup + hold) * 1e12
     figures["clk_to_q_ps"] = max(nominal.values()) * 1e12
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.figures(figures)
 
 

@@ -1,8 +1,6 @@
 """The slave path from a bad power-up state of its code register: the strobe must run within two cycles of
 reset release."""
 
-import resource
-
 import numpy as np
 
 from strobe_dll import measure, spice
@@ -80,7 +78,6 @@ def main():
         figures[f"cycles_{name}"] = cycles if running else NEVER
         worst = max(worst, figures[f"cycles_{name}"])
     figures["strobe_cycles"] = worst
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.figures(figures)
 
 
