@@ -451,12 +451,14 @@ onto those launched delays, the correction running linearly across the pair, so 
 the next is a launched one. The composed tables had overstated the pair-boundary step of the falling edge
 by up to 0.45 ps at ss.
 
-An edge that follows others down the line arrives up to 1.2 ps later than an isolated launch (ss), so the
+An edge that follows others down the line arrives up to 1.2 ps later than an isolated launch (short decks at
+ss, 3.2 GHz, schematic, recorded in the failure note on loop model agreement), so the
 chosen band's master table is moved onto Dm measured with WCK running (``benches/model/master_anchors.sp``).
 The deck holds the two codes about the table's crossing of one period for three and two periods, with the
 divider on WCK, and reads the last two launches of each hold. The model bench runs it at the 1 ps step of
 every block deck. The loop bench runs it at its transistor run's 1.25 ps ceiling, because the comparison
-needs both to carry the same numerical error (+0.12 to +0.45 ps on Dm against 1 ps).
+needs both to carry the same numerical error (+0.12 to +0.45 ps on Dm against 1 ps, loop bench runs at every
+corner, schematic).
 
 The tables are written to ``blocks.json`` in the run folder, with the band and rate of the fractions.
 

@@ -23,7 +23,7 @@ bang-bang tracking takes over. Standby keeps every code, so the loop relocks fro
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit 42bcd3d), in which `signoff run`
+Every figure comes from one run of `make test` on a clean clone (commit 0e446c3), in which `signoff run`
 took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at
 3.2 GHz unless a rate is given. Figures marked schematic are simulated on the transistor netlists with
 estimated wire loads of 0.15 fF a net, and nothing is drawn yet. Figures marked model come from the
@@ -85,31 +85,31 @@ before the band repair) and the lock transient of the whole transistor loop at t
 
 ### CI time
 
-The run above took 26.5 minutes on 8 cores and 158.9 CPU minutes in all (`time bash .ci/run` in a clean
-clone with an empty HOME): 0.1 minutes of tests, 22.9 minutes of rows and 3.2 minutes of planted faults.
+The run above took 20.2 minutes on 8 cores and 122.0 CPU minutes in all (`time bash .ci/run` in a clean
+clone with an empty HOME): 0.1 minutes of tests, 17.5 minutes of rows and 2.3 minutes of planted faults.
 CI aims at 30 minutes and 200 CPU minutes, so that a machine with two cores stays inside the 120-minute
 cut. `make signoff` ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
 (`strobe_dll/cpu_table.py`). In the run above:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 813 s | 761 s | 882 s |
-| `model` at 2.4 and 3.2 GHz | 401, 261 s | 336, 277 s | 524, 352 s |
-| `line_mismatch` | 358 s | 351 s | 528 s |
-| `acquisition` | 302 s | 280 s | 373 s |
-| `line` | 199 s | 209 s | 188 s |
-| `div8` | 145 s | 147 s | 141 s |
-| `bbpd` | 115 s | 123 s | 131 s |
-| `interp` | 88 s | 96 s | 92 s |
-| `slave_reset` | 93 s | 86 s | 83 s |
-| `code_reg` | 65 s | 61 s | 58 s |
-| `ripple` | 47 s | | |
-| `logic` | 31 s | | |
+| `loop` | 607 s | 562 s | 672 s |
+| `model` at 2.4 and 3.2 GHz | 299, 190 s | 249, 192 s | 401, 265 s |
+| `line_mismatch` | 318 s | 294 s | 396 s |
+| `acquisition` | 221 s | 219 s | 247 s |
+| `line` | 178 s | 194 s | 178 s |
+| `interp` | 99 s | 101 s | 99 s |
+| `div8` | 91 s | 90 s | 95 s |
+| `bbpd` | 76 s | 75 s | 81 s |
+| `slave_reset` | 75 s | 65 s | 61 s |
+| `code_reg` | 43 s | 41 s | 42 s |
+| `ripple` | 46 s | | |
+| `logic` | 27 s | | |
 
-The rows took 149.9 CPU minutes over 35 runs. A run's CPU moves by up to a fifth with the machine's load,
-so the small benches read higher here than in quieter runs. The speed levers and their accuracy checks are
-recorded in the CPU notes under `doc/failures/` (KLU, step ceilings, run lengths and the loop's five-update
-check run).
+The rows took 114.8 CPU minutes over 35 runs. A run's CPU moves by up to a third with the machine's load:
+the same benches at commit 42bcd3d, with the same figures, took 26.5 minutes and 158.9 CPU minutes. The
+speed levers and their accuracy checks are recorded in the CPU notes under `doc/failures/` (KLU, step
+ceilings, run lengths and the loop's five-update check run).
 
 ## Use
 
