@@ -4,7 +4,7 @@
 
 Vdd vdd 0 PWL(0 0 40p {vdd})
 Rwck wck_source wck {200*rscale}
-Cwck wck 0 {cwire}
+Cwck wck 0 {wire_factor*cwire}
 
 * master path and its feedback buffer
 xmaster wck en_m hold_m

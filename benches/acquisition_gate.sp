@@ -7,4 +7,4 @@ Ven_s en_s 0 {vdd}
 Vsel sel 0 0
 Np_divider_clock divider_clock wck vdd vdd pmos_lvt nfin=3
 Nn_divider_clock divider_clock wck 0 0 nmos_lvt nfin=3
-Cdivider_clock divider_clock 0 {cwire}
+Cdivider_clock divider_clock 0 {wire_factor*cwire}

@@ -6,7 +6,7 @@ Rs src in0 {200*rscale}
 * interpolator output stage stand-in
 Np1 in in0 vdd vdd pmos_slvt nfin=4
 Nn1 in in0 0 0 nmos_slvt nfin=4
-Cw1 in 0 {cwire}
+Cw1 in 0 {wire_factor*cwire}
 
 xbuf in out vdd 0 strobe_buf
 Cl out 0 {20f*cscale}

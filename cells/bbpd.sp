@@ -87,38 +87,38 @@ Nn34 slave wck slave_n vss nmos_lvt nfin=1
 Nn35 slave_n up vss vss nmos_lvt nfin=1
 
 * wire load
-Cw1 grant_ref vss {cwire}
-Cw2 grant_fb vss {cwire}
-Cw3 stack_ref vss {cwire}
-Cw4 stack_fb vss {cwire}
-Cw5 won_ref vss {cwire}
-Cw6 won_fb vss {cwire}
-Cw7 ref_b vss {cwire}
-Cw8 fb_dummy vss {cwire}
-Cw9 ref_early vss {cwire}
-Cw10 delay1 vss {cwire}
-Cw11 delay2 vss {cwire}
-Cw12 delay3 vss {cwire}
-Cw13 ref_late_b vss {cwire}
-Cw14 set_b vss {cwire}
-Cw15 set_x vss {cwire}
-Cw16 set_y vss {cwire}
-Cw17 reset_b vss {cwire}
-Cw18 reset_x vss {cwire}
-Cw19 reset_y vss {cwire}
-Cw20 hold vss {cwire}
-Cw21 hold_b vss {cwire}
-Cw22 hold_x vss {cwire}
-Cw23 hold_bx vss {cwire}
-Cw24 sel_b vss {cwire}
-Cw25 next vss {cwire}
-Cw26 up vss {cwire}
-Cw27 wck_b vss {cwire}
-Cw28 master vss {cwire}
-Cw29 master_b vss {cwire}
-Cw30 master_p vss {cwire}
-Cw31 master_n vss {cwire}
-Cw32 slave vss {cwire}
-Cw33 slave_p vss {cwire}
-Cw34 slave_n vss {cwire}
+Cw1 grant_ref vss {wire_factor*cwire}
+Cw2 grant_fb vss {wire_factor*cwire}
+Cw3 stack_ref vss {wire_factor*cwire}
+Cw4 stack_fb vss {wire_factor*cwire}
+Cw5 won_ref vss {wire_factor*cwire}
+Cw6 won_fb vss {wire_factor*cwire}
+Cw7 ref_b vss {wire_factor*cwire}
+Cw8 fb_dummy vss {wire_factor*cwire}
+Cw9 ref_early vss {wire_factor*cwire}
+Cw10 delay1 vss {wire_factor*cwire}
+Cw11 delay2 vss {wire_factor*cwire}
+Cw12 delay3 vss {wire_factor*cwire}
+Cw13 ref_late_b vss {wire_factor*cwire}
+Cw14 set_b vss {wire_factor*cwire}
+Cw15 set_x vss {wire_factor*cwire}
+Cw16 set_y vss {wire_factor*cwire}
+Cw17 reset_b vss {wire_factor*cwire}
+Cw18 reset_x vss {wire_factor*cwire}
+Cw19 reset_y vss {wire_factor*cwire}
+Cw20 hold vss {wire_factor*cwire}
+Cw21 hold_b vss {wire_factor*cwire}
+Cw22 hold_x vss {wire_factor*cwire}
+Cw23 hold_bx vss {wire_factor*cwire}
+Cw24 sel_b vss {wire_factor*cwire}
+Cw25 next vss {wire_factor*cwire}
+Cw26 up vss {wire_factor*cwire}
+Cw27 wck_b vss {wire_factor*cwire}
+Cw28 master vss {wire_factor*cwire}
+Cw29 master_b vss {wire_factor*cwire}
+Cw30 master_p vss {wire_factor*cwire}
+Cw31 master_n vss {wire_factor*cwire}
+Cw32 slave vss {wire_factor*cwire}
+Cw33 slave_p vss {wire_factor*cwire}
+Cw34 slave_n vss {wire_factor*cwire}
 .ends

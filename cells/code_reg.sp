@@ -46,16 +46,16 @@ Xbit10 d10 gated gated_b rst q10 vdd vss code_reg_clear
 Xbit11 d11 gated gated_b rst q11 vdd vss code_reg_clear
 Xbit12 d12 gated gated_b rst q12 vdd vss code_reg_clear
 
-Cw1 rst vss {cwire}
-Cw2 clk_b vss {cwire}
-Cw3 load_in vss {cwire}
-Cw4 load_b vss {cwire}
-Cw5 load_x vss {cwire}
-Cw6 load vss {cwire}
-Cw7 gated vss {cwire}
-Cw8 gated_x vss {cwire}
-Cw9 gated_b vss {cwire}
-Cw10 gated_y vss {cwire}
+Cw1 rst vss {wire_factor*cwire}
+Cw2 clk_b vss {wire_factor*cwire}
+Cw3 load_in vss {wire_factor*cwire}
+Cw4 load_b vss {wire_factor*cwire}
+Cw5 load_x vss {wire_factor*cwire}
+Cw6 load vss {wire_factor*cwire}
+Cw7 gated vss {wire_factor*cwire}
+Cw8 gated_x vss {wire_factor*cwire}
+Cw9 gated_b vss {wire_factor*cwire}
+Cw10 gated_y vss {wire_factor*cwire}
 .ends
 
 .subckt code_reg_set d gated gated_b rst_n q vdd vss
@@ -82,13 +82,13 @@ Nn8 q_b q vss vss nmos_lvt nfin=1
 Nn9 slave gated q_b vss nmos_lvt nfin=1
 Np9 slave gated_b q_b vdd pmos_lvt nfin=1
 
-Cw1 master vss {cwire}
-Cw2 master_b vss {cwire}
-Cw3 master_f vss {cwire}
-Cw4 slave vss {cwire}
-Cw5 q vss {cwire}
-Cw6 q_x vss {cwire}
-Cw7 q_b vss {cwire}
+Cw1 master vss {wire_factor*cwire}
+Cw2 master_b vss {wire_factor*cwire}
+Cw3 master_f vss {wire_factor*cwire}
+Cw4 slave vss {wire_factor*cwire}
+Cw5 q vss {wire_factor*cwire}
+Cw6 q_x vss {wire_factor*cwire}
+Cw7 q_b vss {wire_factor*cwire}
 .ends
 
 .subckt code_reg_clear d gated gated_b rst q vdd vss
@@ -115,11 +115,11 @@ Nn8 q_b q vss vss nmos_lvt nfin=1
 Nn9 slave gated q_b vss nmos_lvt nfin=1
 Np9 slave gated_b q_b vdd pmos_lvt nfin=1
 
-Cw1 master vss {cwire}
-Cw2 master_b vss {cwire}
-Cw3 master_f vss {cwire}
-Cw4 slave vss {cwire}
-Cw5 q vss {cwire}
-Cw6 q_x vss {cwire}
-Cw7 q_b vss {cwire}
+Cw1 master vss {wire_factor*cwire}
+Cw2 master_b vss {wire_factor*cwire}
+Cw3 master_f vss {wire_factor*cwire}
+Cw4 slave vss {wire_factor*cwire}
+Cw5 q vss {wire_factor*cwire}
+Cw6 q_x vss {wire_factor*cwire}
+Cw7 q_b vss {wire_factor*cwire}
 .ends

@@ -16,11 +16,11 @@ Nja pa a ptail vdd pmos_slvt nfin=4 $ matching
 Nqb y wb pb vdd pmos_slvt nfin=4 $ matching
 Njb pb b ptail vdd pmos_slvt nfin=4 $ matching
 
-Cw1 wb vss {cwire}
-Cw2 na vss {cwire}
-Cw3 nb vss {cwire}
-Cw4 pa vss {cwire}
-Cw5 pb vss {cwire}
+Cw1 wb vss {wire_factor*cwire}
+Cw2 na vss {wire_factor*cwire}
+Cw3 nb vss {wire_factor*cwire}
+Cw4 pa vss {wire_factor*cwire}
+Cw5 pb vss {wire_factor*cwire}
 .ends
 
 .subckt dcei a b w0 w1 w2 w3 w4 w5 w6 w7 y vdd vss
@@ -59,15 +59,15 @@ Nen3 rb yb e3 vss nmos_slvt nfin=4 $ drives both tails
 Nen2 e3 b e4 vss nmos_slvt nfin=4 $ drives both tails
 Nen1 e4 a vss vss nmos_slvt nfin=4 $ drives both tails
 
-Cw1 y vss {cwire}
-Cw2 ntail vss {cwire}
-Cw3 ptail vss {cwire}
-Cw4 cp vss {cwire}
-Cw5 cn vss {cwire}
-Cw6 yb vss {cwire}
-Cw7 rb vss {cwire}
-Cw9 e1 vss {cwire}
-Cw10 e2 vss {cwire}
-Cw11 e3 vss {cwire}
-Cw12 e4 vss {cwire}
+Cw1 y vss {wire_factor*cwire}
+Cw2 ntail vss {wire_factor*cwire}
+Cw3 ptail vss {wire_factor*cwire}
+Cw4 cp vss {wire_factor*cwire}
+Cw5 cn vss {wire_factor*cwire}
+Cw6 yb vss {wire_factor*cwire}
+Cw7 rb vss {wire_factor*cwire}
+Cw9 e1 vss {wire_factor*cwire}
+Cw10 e2 vss {wire_factor*cwire}
+Cw11 e3 vss {wire_factor*cwire}
+Cw12 e4 vss {wire_factor*cwire}
 .ends

@@ -40,16 +40,16 @@ Ns1 out b1 l1 vss nmos_slvt nfin=4 $ on-resistance well below the load's time co
 Nt1 out b1_b l1 vdd pmos_slvt nfin=4 $ on-resistance well below the load's time constant
 Cl1 l1 vss {3.5f*cscale} $ band 3 must reach 450 ps at ff
 
-Cw1 out vss {cwire}
-Cw2 fx vss {cwire}
-Cw3 t vss {cwire}
-Cw4 tx vss {cwire}
-Cw5 rto vss {cwire}
-Cw6 rx vss {cwire}
-Cw7 rpo vss {cwire}
-Cw8 px vss {cwire}
-Cw9 l0 vss {cwire}
-Cw10 l1 vss {cwire}
-Cw11 b0_b vss {cwire}
-Cw12 b1_b vss {cwire}
+Cw1 out vss {wire_factor*cwire}
+Cw2 fx vss {wire_factor*cwire}
+Cw3 t vss {wire_factor*cwire}
+Cw4 tx vss {wire_factor*cwire}
+Cw5 rto vss {wire_factor*cwire}
+Cw6 rx vss {wire_factor*cwire}
+Cw7 rpo vss {wire_factor*cwire}
+Cw8 px vss {wire_factor*cwire}
+Cw9 l0 vss {wire_factor*cwire}
+Cw10 l1 vss {wire_factor*cwire}
+Cw11 b0_b vss {wire_factor*cwire}
+Cw12 b1_b vss {wire_factor*cwire}
 .ends

@@ -52,21 +52,21 @@ Ns1 out b1 l1 vss nmos_slvt nfin=4 $ as in dcell
 Nt1 out b1_b l1 vdd pmos_slvt nfin=4 $ as in dcell
 Cl1 l1 vss {3.5f*cscale}
 
-Cw1 out vss {cwire}
-Cw2 fx vss {cwire}
-Cw3 t vss {cwire}
-Cw4 tx vss {cwire}
-Cw5 rto vss {cwire}
-Cw6 rx vss {cwire}
-Cw7 rpo vss {cwire}
-Cw8 px vss {cwire}
-Cw9 l0 vss {cwire}
-Cw10 l1 vss {cwire}
-Cw11 hold_b vss {cwire}
-Cw12 x vss {cwire}
-Cw13 ex vss {cwire}
-Cw14 in vss {cwire}
-Cw15 gx vss {cwire}
-Cw16 b0_b vss {cwire}
-Cw17 b1_b vss {cwire}
+Cw1 out vss {wire_factor*cwire}
+Cw2 fx vss {wire_factor*cwire}
+Cw3 t vss {wire_factor*cwire}
+Cw4 tx vss {wire_factor*cwire}
+Cw5 rto vss {wire_factor*cwire}
+Cw6 rx vss {wire_factor*cwire}
+Cw7 rpo vss {wire_factor*cwire}
+Cw8 px vss {wire_factor*cwire}
+Cw9 l0 vss {wire_factor*cwire}
+Cw10 l1 vss {wire_factor*cwire}
+Cw11 hold_b vss {wire_factor*cwire}
+Cw12 x vss {wire_factor*cwire}
+Cw13 ex vss {wire_factor*cwire}
+Cw14 in vss {wire_factor*cwire}
+Cw15 gx vss {wire_factor*cwire}
+Cw16 b0_b vss {wire_factor*cwire}
+Cw17 b1_b vss {wire_factor*cwire}
 .ends

@@ -88,54 +88,54 @@ Nn29 ld q0 vss vss nmos_lvt nfin=1
 Np30 uclk q0_b vdd vdd pmos_lvt nfin=2
 Nn30 uclk q0_b vss vss nmos_lvt nfin=2
 
-Cw1 ck_b vss {cwire}
-Cw2 ck vss {cwire}
-Cw3 rst vss {cwire}
-Cw4 q0 vss {cwire}
-Cw5 q0_b vss {cwire}
-Cw6 q1 vss {cwire}
-Cw7 q1_b vss {cwire}
-Cw8 q2 vss {cwire}
-Cw9 q2_b vss {cwire}
-Cw10 q3 vss {cwire}
-Cw11 q3_b vss {cwire}
-Cw12 acq_r vss {cwire}
-Cw13 acq_r_b vss {cwire}
-Cw14 stby_r vss {cwire}
-Cw15 stby_r_b vss {cwire}
-Cw16 acq_x vss {cwire}
-Cw17 acq_on vss {cwire}
-Cw18 track_x vss {cwire}
-Cw19 track_on vss {cwire}
-Cw20 cycle0_b vss {cwire}
-Cw21 cycle0_x vss {cwire}
-Cw22 open_m vss {cwire}
-Cw23 open_x vss {cwire}
-Cw24 en_m_d_b vss {cwire}
-Cw25 en_m_x vss {cwire}
-Cw26 en_m vss {cwire}
-Cw27 en_m_b vss {cwire}
-Cw28 en_s vss {cwire}
-Cw29 en_s_b vss {cwire}
-Cw30 cycle4_b vss {cwire}
-Cw31 cycle4_x vss {cwire}
-Cw32 hold_d_b vss {cwire}
-Cw33 hold_x vss {cwire}
-Cw34 hold_on vss {cwire}
-Cw35 hold_on_b vss {cwire}
-Cw36 hold_y vss {cwire}
-Cw37 hold_m vss {cwire}
-Cw38 sel6_b vss {cwire}
-Cw39 sel6_x vss {cwire}
-Cw40 sel6_y vss {cwire}
-Cw41 sel2_b vss {cwire}
-Cw42 sel2_x vss {cwire}
-Cw43 sel2_y vss {cwire}
-Cw44 sel vss {cwire}
-Cw45 sel_x vss {cwire}
-Cw46 ld_x vss {cwire}
-Cw47 ld vss {cwire}
-Cw48 uclk vss {cwire}
+Cw1 ck_b vss {wire_factor*cwire}
+Cw2 ck vss {wire_factor*cwire}
+Cw3 rst vss {wire_factor*cwire}
+Cw4 q0 vss {wire_factor*cwire}
+Cw5 q0_b vss {wire_factor*cwire}
+Cw6 q1 vss {wire_factor*cwire}
+Cw7 q1_b vss {wire_factor*cwire}
+Cw8 q2 vss {wire_factor*cwire}
+Cw9 q2_b vss {wire_factor*cwire}
+Cw10 q3 vss {wire_factor*cwire}
+Cw11 q3_b vss {wire_factor*cwire}
+Cw12 acq_r vss {wire_factor*cwire}
+Cw13 acq_r_b vss {wire_factor*cwire}
+Cw14 stby_r vss {wire_factor*cwire}
+Cw15 stby_r_b vss {wire_factor*cwire}
+Cw16 acq_x vss {wire_factor*cwire}
+Cw17 acq_on vss {wire_factor*cwire}
+Cw18 track_x vss {wire_factor*cwire}
+Cw19 track_on vss {wire_factor*cwire}
+Cw20 cycle0_b vss {wire_factor*cwire}
+Cw21 cycle0_x vss {wire_factor*cwire}
+Cw22 open_m vss {wire_factor*cwire}
+Cw23 open_x vss {wire_factor*cwire}
+Cw24 en_m_d_b vss {wire_factor*cwire}
+Cw25 en_m_x vss {wire_factor*cwire}
+Cw26 en_m vss {wire_factor*cwire}
+Cw27 en_m_b vss {wire_factor*cwire}
+Cw28 en_s vss {wire_factor*cwire}
+Cw29 en_s_b vss {wire_factor*cwire}
+Cw30 cycle4_b vss {wire_factor*cwire}
+Cw31 cycle4_x vss {wire_factor*cwire}
+Cw32 hold_d_b vss {wire_factor*cwire}
+Cw33 hold_x vss {wire_factor*cwire}
+Cw34 hold_on vss {wire_factor*cwire}
+Cw35 hold_on_b vss {wire_factor*cwire}
+Cw36 hold_y vss {wire_factor*cwire}
+Cw37 hold_m vss {wire_factor*cwire}
+Cw38 sel6_b vss {wire_factor*cwire}
+Cw39 sel6_x vss {wire_factor*cwire}
+Cw40 sel6_y vss {wire_factor*cwire}
+Cw41 sel2_b vss {wire_factor*cwire}
+Cw42 sel2_x vss {wire_factor*cwire}
+Cw43 sel2_y vss {wire_factor*cwire}
+Cw44 sel vss {wire_factor*cwire}
+Cw45 sel_x vss {wire_factor*cwire}
+Cw46 ld_x vss {wire_factor*cwire}
+Cw47 ld vss {wire_factor*cwire}
+Cw48 uclk vss {wire_factor*cwire}
 .ends
 
 .subckt div8_flop d ck ck_b rst_n rst q q_b vdd vss
@@ -164,14 +164,14 @@ Nn9 q_b q vss vss nmos_lvt nfin=1
 Nn10 slave ck_b q_b vss nmos_lvt nfin=1
 Np10 slave ck q_b vdd pmos_lvt nfin=1
 
-Cw1 master vss {cwire}
-Cw2 master_b vss {cwire}
-Cw3 master_x vss {cwire}
-Cw4 master_f vss {cwire}
-Cw5 slave vss {cwire}
-Cw6 slave_x vss {cwire}
-Cw7 q vss {cwire}
-Cw8 q_b vss {cwire}
+Cw1 master vss {wire_factor*cwire}
+Cw2 master_b vss {wire_factor*cwire}
+Cw3 master_x vss {wire_factor*cwire}
+Cw4 master_f vss {wire_factor*cwire}
+Cw5 slave vss {wire_factor*cwire}
+Cw6 slave_x vss {wire_factor*cwire}
+Cw7 q vss {wire_factor*cwire}
+Cw8 q_b vss {wire_factor*cwire}
 .ends
 
 .subckt div8_latch_set d_b ck ck_b rst_n q q_b vdd vss
@@ -188,10 +188,10 @@ Nn4 q_b q vss vss nmos_lvt nfin=1
 Nn5 hold ck q_b vss nmos_lvt nfin=1
 Np5 hold ck_b q_b vdd pmos_lvt nfin=1
 
-Cw1 hold vss {cwire}
-Cw2 q vss {cwire}
-Cw3 q_x vss {cwire}
-Cw4 q_b vss {cwire}
+Cw1 hold vss {wire_factor*cwire}
+Cw2 q vss {wire_factor*cwire}
+Cw3 q_x vss {wire_factor*cwire}
+Cw4 q_b vss {wire_factor*cwire}
 .ends
 
 .subckt div8_latch_clear d_b ck ck_b rst q q_b vdd vss
@@ -208,8 +208,8 @@ Nn4 q_b q vss vss nmos_lvt nfin=1
 Nn5 hold ck q_b vss nmos_lvt nfin=1
 Np5 hold ck_b q_b vdd pmos_lvt nfin=1
 
-Cw1 hold vss {cwire}
-Cw2 q vss {cwire}
-Cw3 q_x vss {cwire}
-Cw4 q_b vss {cwire}
+Cw1 hold vss {wire_factor*cwire}
+Cw2 q vss {wire_factor*cwire}
+Cw3 q_x vss {wire_factor*cwire}
+Cw4 q_b vss {wire_factor*cwire}
 .ends
