@@ -99,11 +99,14 @@ def change_offsets(table, starts, level):
         start = starts[index]
         opens = max(edges[(edges > start - starts[1] + starts[0]) & (edges < start)].max() for edges in late)
         closes = min(edges[edges > start].min() for edges in early)
+        # check_changes wants no edge within `before` ahead of a change or `after` behind it: the change
+        # goes where the spare time of the gap is split evenly on both sides
         before, after = CHANGE_CLEAR_S
-        if closes - opens < 2 * (before + after):
+        spare = closes - opens - before - after
+        if spare < 0:
             raise spice.SimulationError(f"the {pair} pair leaves only {(closes - opens) * 1e12:.1f} ps "
                                         "between edges for a weight change")
-        offsets[pair] = (opens + closes) / 2 - start
+        offsets[pair] = opens + before + spare / 2 - start
     return offsets
 
 

@@ -32,6 +32,11 @@ SETTLE_PERIODS = 1
 MIN_SPREAD_PS = 0.1
 FB_HIGH = 0.75
 NOMINAL_CEILING_S = 1e-12
+# The pulse that power-up sends through the master line can still hold fb high at a nominal run's launch
+# (at ss with doubled wire loads it does), and the stop condition would fire on it. The nominal runs
+# therefore arm the stop and take fb's edge from this long after the launch, which is below the shortest
+# master delay of any corner (about 140 ps, band 0 code 0 at ff).
+NOMINAL_EARLIEST_S = 100e-12
 LONGEST_SEED_CEILING_S = 1.5e-12
 
 
@@ -291,12 +296,13 @@ class Bench:
         gate = [(0.0, 0), (launch - 0.3 * self.env.period, 1), (launch + 0.7 * self.env.period, 0)]
         name = f"band{band}_code{code}"
         try:
-            return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + limit, NOMINAL_CEILING_S)[0]
+            return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + limit, NOMINAL_CEILING_S,
+                            NOMINAL_EARLIEST_S)[0]
         except ValueError:
             if limit >= line.LONGEST_S:
                 raise
             return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + line.LONGEST_S,
-                            NOMINAL_CEILING_S)[0]
+                            NOMINAL_CEILING_S, NOMINAL_EARLIEST_S)[0]
 
     def lock(self):
         """Band and lock code as the band search would find them, from the master's nominal delays.

@@ -95,3 +95,35 @@ def test_a_deck_ends_its_tail_after_the_last_start_at_its_step_ceiling():
         assert float(tran[4]) == pytest.approx(step)
         assert ".option klu" in body
     assert starts[-1] == pytest.approx(interp.LEAD_S + 3 * 312.5 * PS)
+
+
+# placement of the weight changes from a probe run
+
+def probe_table(gap_ps, period_ps=312.5):
+    """Square waves in each cycle: the taps fall 30 ps before the cycle starts and the inverting y rises
+    20 ps after them; the taps rise gap_ps after y's rise and y falls 10 ps after them."""
+    starts = [interp.LEAD_S + index * period_ps * PS for index in range(len(interp.probe_schedule()))]
+    time = np.arange(0, starts[-1] + period_ps * PS, 0.1 * PS)
+    phase = ((time - interp.LEAD_S) / PS + period_ps / 2) % period_ps - period_ps / 2
+    table = {"time": time}
+    low = (phase >= -30.0) & (phase < gap_ps - 10.0)
+    table["tap_a"] = table["tap_b"] = np.where(low, 0.0, 0.7)
+    table["y"] = np.where((phase >= -10.0) & (phase < gap_ps), 0.7, 0.0)
+    return table, starts
+
+
+def test_a_weight_change_sits_after_the_last_late_edge_and_before_the_first_early_edge():
+    table, starts = probe_table(gap_ps=80.0)
+    offsets = interp.change_offsets(table, starts, 0.35)
+    before, after = interp.CHANGE_CLEAR_S
+    spare = 80e-12 - before - after
+    assert spare > 0
+    for pair in interp.PAIRS:
+        # y's rise is the last late edge, 10 ps before the cycle starts
+        assert offsets[pair] == pytest.approx(-10e-12 + before + spare / 2, abs=0.2e-12)
+
+
+def test_a_gap_shorter_than_both_clearances_fails():
+    table, starts = probe_table(gap_ps=40.0)
+    with pytest.raises(spice.SimulationError):
+        interp.change_offsets(table, starts, 0.35)
