@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from strobe_dll import loop, measure, spice  # noqa: E402
+from strobe_dll import loop, measure, model, spice  # noqa: E402
 
 
 def lock_transient(record, target, period, vdd, title):
@@ -133,10 +133,89 @@ def model_locks(run_folder, target_folder):
                    f"lock from reset, model on blocks measured at {corner}, {rate:.1f} GHz (model bench)")
 
 
+CORNER_ORDER = ("tt", "ss", "ff")
+LOAD_STYLE = {1.0: ("--", "0.15 fF"), 2.0: ("-", "0.30 fF")}
+
+
+def wire_factor(run):
+    """Wire factor of a run folder named CORNER_wire_factor_F."""
+    corner, marker, factor = run.rpartition("_wire_factor_")
+    if not marker:
+        raise ValueError(f"run {run} names no wire factor")
+    return corner, float(factor)
+
+
+def tuning_curves(records, target, title):
+    """Master delay against code, every band, a panel a corner, both wire loads."""
+    runs = {}
+    for record in records:
+        corner, factor = wire_factor(record.parent.name)
+        runs[corner, factor] = model.Blocks.from_json(record.read_text())
+    corners = sorted({corner for corner, _ in runs}, key=lambda name: CORNER_ORDER.index(name[:2]))
+    fig, axes = plt.subplots(1, len(corners), figsize=(6.4, 3.0), sharey=True, squeeze=False)
+    for axis, corner in zip(axes[0], corners):
+        for (name, factor), blocks in sorted(runs.items()):
+            if name != corner:
+                continue
+            style, load = LOAD_STYLE[factor]
+            for band in blocks.bands:
+                delays = blocks.master[band] / model.PS
+                axis.plot(np.arange(delays.size), delays, style, color=f"C{band}", linewidth=1,
+                          label=f"band {band}, {load}" if axis is axes[0][0] else None)
+        axis.set_title(corner, fontsize=8)
+        axis.set_xlabel("master code M")
+    axes[0][0].set_ylabel("Dm (ps)")
+    axes[0][0].legend(fontsize=5, ncol=2)
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(target, dpi=90)
+    plt.close(fig)
+
+
+def interpolator_steps(records, target, title):
+    """Every fine step in ps, each band, both edges and pairs, at both wire loads."""
+    fig, axes = plt.subplots(1, 4, figsize=(6.4, 2.8), sharey=True)
+    for record in records:
+        _, factor = wire_factor(record.parent.name)
+        style, load = LOAD_STYLE[factor]
+        for name, delays in sorted(json.loads(record.read_text()).items()):
+            band, pair, edge = name.split()
+            axis = axes[int(band.removeprefix("band"))]
+            steps = measure.steps(np.array(delays) * 1e-12)
+            axis.plot(np.arange(1, 9), np.abs(steps["step"]) * 1e12, style, marker=".", markersize=3, linewidth=0.8,
+                      color="C0" if pair == "even" else "C1", alpha=1.0 if edge == "rise" else 0.5,
+                      label=f"{pair} {edge}, {load}" if band == "band0" else None)
+    for band, axis in enumerate(axes):
+        axis.set_title(f"band {band}", fontsize=8)
+        axis.set_xlabel("step")
+    axes[0].set_ylabel("step (ps)")
+    axes[0].legend(fontsize=4)
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(target, dpi=90)
+    plt.close(fig)
+
+
+def tunings(run_folder, target_folder):
+    found = records(run_folder, target_folder, "spec/logic_blocks/*/blocks.json")
+    tuning_curves(found, Path(target_folder) / "tuning_curves.png",
+                  "master line, schematic, dashed 0.15 fF and solid 0.30 fF wire loads (logic_blocks bench)")
+
+
+def steps_at_ss(run_folder, target_folder):
+    found = records(run_folder, target_folder, "spec/interp/ss_*_wire_factor_*/curves.json")
+    interpolator_steps(found, Path(target_folder) / "interp_steps_ss.png",
+                       "interpolator steps at ss, schematic, dashed 0.15 fF and solid 0.30 fF (interp bench)")
+
+
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--interp"]:
         transfers(*sys.argv[2:4])
     elif sys.argv[1:2] == ["--model"]:
         model_locks(*sys.argv[2:4])
+    elif sys.argv[1:2] == ["--tuning"]:
+        tunings(*sys.argv[2:4])
+    elif sys.argv[1:2] == ["--interp-steps"]:
+        steps_at_ss(*sys.argv[2:4])
     else:
         main(*sys.argv[1:3])
