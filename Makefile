@@ -6,7 +6,8 @@ CORNER ?= tt_0p70v_25c
 BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup loop loop-direct bench test pytest signoff plots interp-plot model-plot clean
+.PHONY: all setup loop loop-direct bench test pytest signoff plots interp-plot model-plot wire-loads tuning-curves \
+	crossings clean
 
 all: setup loop-direct plots
 
@@ -36,6 +37,40 @@ interp-plot: setup
 model-plot: setup
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model
 	$(PYTHON) -m strobe_dll.plots --model build/signoff/model doc/plots
+
+# every row's bench at every corner with the estimated wire loads alone and with the doubled ones
+ROW_BENCHES := acquisition loop model line_mismatch line interp bbpd div8 code_reg slave_reset ripple
+WIRE_RUN := build/signoff/wire-loads
+REVISION = $(shell git describe --always --dirty)
+
+wire-loads: setup
+	signoff sim $(CONFIG) $(ROW_BENCHES) --at wire_factor=1,2 --out $(WIRE_RUN) | tee $(WIRE_RUN).log
+	$(PYTHON) -m strobe_dll.wire_table $(CONFIG) $(WIRE_RUN)/spec/values.csv \
+	  "make wire-loads at $(REVISION) (signoff sim of every row's bench, --at wire_factor=1,2)" > $(WIRE_RUN).rst
+	mv $(WIRE_RUN).rst doc/wire_loads.rst
+	$(PYTHON) -m strobe_dll.plots --interp-steps $(WIRE_RUN) doc/plots
+
+tuning-curves: setup
+	signoff sim $(CONFIG) logic_blocks --corner tt_0p70v_25c,ss_0p665v_110c,ff_0p735v_m40c \
+	  --at wire_factor=1,2 --out build/signoff/tuning
+	$(PYTHON) -m strobe_dll.plots --tuning build/signoff/tuning doc/plots
+
+# each block's shortest bench at the crossings of the ranges, outside CI; the strobe buffer runs inside line and interp
+CROSSING_BENCHES := line interp bbpd div8 code_reg
+CROSSINGS := slow_cold fast_hot_low_supply slow_light_passives fast_heavy_passives
+CROSSING_slow_cold := --corner ss_0p665v_110c --at temp=-40
+CROSSING_fast_hot_low_supply := --corner ff_0p735v_m40c --at vdd=0.665 --at temp=110
+CROSSING_slow_light_passives := --corner ss_0p665v_110c --at cscale=0.8
+CROSSING_fast_heavy_passives := --corner ff_0p735v_m40c --at cscale=1.2
+
+crossings: setup
+	$(foreach name,$(CROSSINGS),signoff sim $(CONFIG) $(CROSSING_BENCHES) $(CROSSING_$(name)) \
+	  --out build/signoff/crossings/$(name) > build/signoff/crossings-$(name).log 2>&1; \
+	  mv build/signoff/crossings-$(name).log build/signoff/crossings/$(name)/sim.log;)
+	$(PYTHON) -m strobe_dll.crossing_table $(CONFIG) \
+	  "make crossings at $(REVISION) (signoff sim of $(CROSSING_BENCHES))" \
+	  $(foreach name,$(CROSSINGS),$(name)=build/signoff/crossings/$(name)) > build/signoff/crossings.rst
+	mv build/signoff/crossings.rst doc/crossings.rst
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -45,30 +45,37 @@ def margin(value, row):
     return min(found) if found else None
 
 
-def read_values(path):
-    """{(row, where without the wire factor): {factor: value}}, keeping the file's order."""
-    found = {}
+def read_rows(path):
+    """(row, where, value) for every line of a values.csv; a row with no value gives None."""
+    found = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ValueError(f"{path} has no row, where and value columns")
         for line in reader:
-            factor = _FACTOR.search(line["where"])
-            if factor is None:
-                raise ValueError(f"{line['row']} at {line['where']!r} names no wire_factor")
-            key = f"{float(factor.group(1)):.1f}"
-            if key not in FACTORS:
-                raise ValueError(f"{line['row']} at {line['where']!r}: wire_factor {key} is neither 1 nor 2")
-            where = _FACTOR.sub("", line["where"]).strip()
             try:
                 value = float(line["value"]) if line["value"] != "" else None
             except ValueError:
                 raise ValueError(f"{line['row']} at {line['where']!r}: value {line['value']!r} is not a number")
             if value is not None and not math.isfinite(value):
                 raise ValueError(f"{line['row']} at {line['where']!r}: value {line['value']!r} is not finite")
-            found.setdefault((line["row"], where), {})[key] = value
+            found.append((line["row"], line["where"], value))
     if not found:
         raise ValueError(f"{path} holds no figures")
+    return found
+
+
+def read_values(path):
+    """{(row, where without the wire factor): {factor: value}}, keeping the file's order."""
+    found = {}
+    for name, where, value in read_rows(path):
+        factor = _FACTOR.search(where)
+        if factor is None:
+            raise ValueError(f"{name} at {where!r} names no wire_factor")
+        key = f"{float(factor.group(1)):.1f}"
+        if key not in FACTORS:
+            raise ValueError(f"{name} at {where!r}: wire_factor {key} is neither 1 nor 2")
+        found.setdefault((name, _FACTOR.sub("", where).strip()), {})[key] = value
     return found
 
 
