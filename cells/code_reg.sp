@@ -3,8 +3,8 @@
 * reset and clock
 Np1 rst rst_n vdd vdd pmos_lvt nfin=3 $ drives the reset gates of eleven bits
 Nn1 rst rst_n vss vss nmos_lvt nfin=3
-Np2 clk_b clk vdd vdd pmos_lvt nfin=2
-Nn2 clk_b clk vss vss nmos_lvt nfin=2
+Np2 clk_b clk vdd vdd pmos_lvt nfin=3 $ two fins taken from Np10 to hold the clk pin load
+Nn2 clk_b clk vss vss nmos_lvt nfin=3
 
 * load gate, open while clk is high
 Nn3 load_in clk ld vss nmos_lvt nfin=1
@@ -21,11 +21,11 @@ Np7 load_in clk load vdd pmos_lvt nfin=1
 * gated clock, falls with clk only while loading
 Np8 gated clk_b vdd vdd pmos_lvt nfin=4 $ drives 52 transmission gate fins
 Np9 gated load vdd vdd pmos_lvt nfin=4
-Nn8 gated clk_b gated_x vss nmos_lvt nfin=4
-Nn9 gated_x load vss vss nmos_lvt nfin=4
+Nn8 gated clk_b gated_x vss nmos_lvt nfin=6 $ speeds the fall of gated, which closes the master's nmos
+Nn9 gated_x load vss vss nmos_lvt nfin=6
 * gated_b is taken from clk in one gate, not from gated, so the master's two gates close together
-Np10 gated_y clk vdd vdd pmos_lvt nfin=6 $ series pair matched to the nand with its clk_b inverter
-Np11 gated_b load_b gated_y vdd pmos_lvt nfin=6
+Np10 gated_y clk vdd vdd pmos_lvt nfin=4 $ narrow to delay gated_b toward the fall of gated
+Np11 gated_b load_b gated_y vdd pmos_lvt nfin=8 $ load_b is static while loading, so this width adds no clk load
 Nn10 gated_b clk vss vss nmos_lvt nfin=3
 Nn11 gated_b load_b vss vss nmos_lvt nfin=3
 
