@@ -1,10 +1,10 @@
 .subckt div8 wck rst_n stby acq uclk en_m hold_m en_s sel ld vdd vss
 
 * local clock and reset
-Np1 ck_b wck vdd vdd pmos_lvt nfin=3 $ drives 22 transmission gates and the ck inverter
-Nn1 ck_b wck vss vss nmos_lvt nfin=3
-Np2 ck ck_b vdd vdd pmos_lvt nfin=3 $ drives 22 transmission gates
-Nn2 ck ck_b vss vss nmos_lvt nfin=3
+Np1 ck_b wck vdd vdd pmos_lvt nfin=4 $ drives 22 transmission gates, seven of them at two fins, and the ck inverter
+Nn1 ck_b wck vss vss nmos_lvt nfin=4
+Np2 ck ck_b vdd vdd pmos_lvt nfin=4 $ drives 22 transmission gates, seven of them at two fins
+Nn2 ck ck_b vss vss nmos_lvt nfin=4
 Np3 rst rst_n vdd vdd pmos_lvt nfin=1
 Nn3 rst rst_n vss vss nmos_lvt nfin=1
 
@@ -28,18 +28,18 @@ Nn6 track_on acq_r vss vss nmos_lvt nfin=1
 Nn7 track_on stby_r vss vss nmos_lvt nfin=1
 
 * master gate, open in cycle 0 when acquiring
-Np8 cycle0_b q0 vdd vdd pmos_lvt nfin=1
-Np9 cycle0_b q1_b vdd vdd pmos_lvt nfin=1
-Nn8 cycle0_b q0 cycle0_x vss nmos_lvt nfin=1
-Nn9 cycle0_x q1_b vss vss nmos_lvt nfin=1
-Np10 open_m acq_r vdd vdd pmos_lvt nfin=1
-Np11 open_m cycle0_b vdd vdd pmos_lvt nfin=1
-Nn10 open_m acq_r open_x vss nmos_lvt nfin=1
-Nn11 open_x cycle0_b vss vss nmos_lvt nfin=1
-Np12 en_m_d_b stby_r_b vdd vdd pmos_lvt nfin=1
-Np13 en_m_d_b open_m vdd vdd pmos_lvt nfin=1
-Nn12 en_m_d_b stby_r_b en_m_x vss nmos_lvt nfin=1
-Nn13 en_m_x open_m vss vss nmos_lvt nfin=1
+Np8 cycle0_b q0 vdd vdd pmos_lvt nfin=2 $ two fins in the decode against the doubled wire load
+Np9 cycle0_b q1_b vdd vdd pmos_lvt nfin=2
+Nn8 cycle0_b q0 cycle0_x vss nmos_lvt nfin=2
+Nn9 cycle0_x q1_b vss vss nmos_lvt nfin=2
+Np10 open_m acq_r vdd vdd pmos_lvt nfin=2
+Np11 open_m cycle0_b vdd vdd pmos_lvt nfin=2
+Nn10 open_m acq_r open_x vss nmos_lvt nfin=2
+Nn11 open_x cycle0_b vss vss nmos_lvt nfin=2
+Np12 en_m_d_b stby_r_b vdd vdd pmos_lvt nfin=2 $ a mode change in cycle 4 must reach en_m in the same low half
+Np13 en_m_d_b open_m vdd vdd pmos_lvt nfin=2
+Nn12 en_m_d_b stby_r_b en_m_x vss nmos_lvt nfin=2
+Nn13 en_m_x open_m vss vss nmos_lvt nfin=2
 Xen_m en_m_d_b ck ck_b rst_n en_m en_m_b vdd vss div8_latch_set
 
 * slave gate
@@ -48,45 +48,45 @@ Xen_s stby_r ck ck_b rst_n en_s en_s_b vdd vss div8_latch_set
 * master hold, cycles 1 to 4 when acquiring
 Np14 cycle4_b q1 vdd vdd pmos_lvt nfin=1
 Np15 cycle4_b q0_b vdd vdd pmos_lvt nfin=1
-Nn14 cycle4_b q1 cycle4_x vss nmos_lvt nfin=1
-Nn15 cycle4_x q0_b vss vss nmos_lvt nfin=1
+Nn14 cycle4_b q0_b cycle4_x vss nmos_lvt nfin=2 $ the input that starts the cycle is next to the output
+Nn15 cycle4_x q1 vss vss nmos_lvt nfin=2
 Np16 hold_d_b acq_on vdd vdd pmos_lvt nfin=1
 Np17 hold_d_b cycle4_b vdd vdd pmos_lvt nfin=1
 Nn16 hold_d_b acq_on hold_x vss nmos_lvt nfin=1
 Nn17 hold_x cycle4_b vss vss nmos_lvt nfin=1
 Xhold hold_d_b ck ck_b rst hold_on hold_on_b vdd vss div8_latch_clear
-Np18 hold_y q1_b vdd vdd pmos_lvt nfin=2
-Np19 hold_m hold_on_b hold_y vdd pmos_lvt nfin=2
-Nn18 hold_m q1_b vss vss nmos_lvt nfin=1
-Nn19 hold_m hold_on_b vss vss nmos_lvt nfin=1
+Np18 hold_y hold_on_b vdd vdd pmos_lvt nfin=2
+Np19 hold_m q1_b hold_y vdd pmos_lvt nfin=2 $ q1_b arrives last and sits next to the output
+Nn18 hold_m q1_b vss vss nmos_lvt nfin=2
+Nn19 hold_m hold_on_b vss vss nmos_lvt nfin=2 $ hold_m falls through this device in the low half of cycle 4
 
 * detector select, cycle 6 tracking or cycle 2 acquiring
 Np20 sel6_b track_on vdd vdd pmos_lvt nfin=1
-Np21 sel6_b q3 vdd vdd pmos_lvt nfin=1
-Np22 sel6_b q2_b vdd vdd pmos_lvt nfin=1
-Nn20 sel6_b track_on sel6_x vss nmos_lvt nfin=1
-Nn21 sel6_x q3 sel6_y vss nmos_lvt nfin=1
-Nn22 sel6_y q2_b vss vss nmos_lvt nfin=1
+Np21 sel6_b q3 vdd vdd pmos_lvt nfin=2
+Np22 sel6_b q2_b vdd vdd pmos_lvt nfin=2
+Nn20 sel6_b q2_b sel6_x vss nmos_lvt nfin=2 $ the input that starts the cycle is next to the output
+Nn21 sel6_x q3 sel6_y vss nmos_lvt nfin=2
+Nn22 sel6_y track_on vss vss nmos_lvt nfin=2
 Np23 sel2_b acq_on vdd vdd pmos_lvt nfin=1
-Np24 sel2_b q2 vdd vdd pmos_lvt nfin=1
-Np25 sel2_b q3_b vdd vdd pmos_lvt nfin=1
-Nn23 sel2_b acq_on sel2_x vss nmos_lvt nfin=1
-Nn24 sel2_x q2 sel2_y vss nmos_lvt nfin=1
-Nn25 sel2_y q3_b vss vss nmos_lvt nfin=1
-Np26 sel sel6_b vdd vdd pmos_lvt nfin=1
-Np27 sel sel2_b vdd vdd pmos_lvt nfin=1
-Nn26 sel sel6_b sel_x vss nmos_lvt nfin=1
-Nn27 sel_x sel2_b vss vss nmos_lvt nfin=1
+Np24 sel2_b q2 vdd vdd pmos_lvt nfin=2
+Np25 sel2_b q3_b vdd vdd pmos_lvt nfin=2
+Nn23 sel2_b q2 sel2_x vss nmos_lvt nfin=2 $ the input that starts the cycle is next to the output
+Nn24 sel2_x q3_b sel2_y vss nmos_lvt nfin=2
+Nn25 sel2_y acq_on vss vss nmos_lvt nfin=2
+Np26 sel sel6_b vdd vdd pmos_lvt nfin=2 $ sel must reach the detector's retiming flop well before wck falls
+Np27 sel sel2_b vdd vdd pmos_lvt nfin=2
+Nn26 sel sel6_b sel_x vss nmos_lvt nfin=2
+Nn27 sel_x sel2_b vss vss nmos_lvt nfin=2
 
 * register load, cycle 4
 Np28 ld_x q1_b vdd vdd pmos_lvt nfin=2
 Np29 ld q0 ld_x vdd pmos_lvt nfin=2
-Nn28 ld q1_b vss vss nmos_lvt nfin=1
-Nn29 ld q0 vss vss nmos_lvt nfin=1
+Nn28 ld q1_b vss vss nmos_lvt nfin=2 $ ld falls through one device, so it gets two fins
+Nn29 ld q0 vss vss nmos_lvt nfin=2
 
 * update clock
-Np30 uclk q0_b vdd vdd pmos_lvt nfin=2
-Nn30 uclk q0_b vss vss nmos_lvt nfin=2
+Np30 uclk q0_b vdd vdd pmos_lvt nfin=3 $ drives the logic clock pin and its wire
+Nn30 uclk q0_b vss vss nmos_lvt nfin=3
 
 Cw1 ck_b vss {wire_factor*cwire}
 Cw2 ck vss {wire_factor*cwire}
@@ -153,14 +153,14 @@ Nn5 master ck master_f vss nmos_lvt nfin=1
 Np5 master ck_b master_f vdd pmos_lvt nfin=1
 
 * slave, open while ck is high
-Nn6 slave ck master_b vss nmos_lvt nfin=1
-Np6 slave ck_b master_b vdd pmos_lvt nfin=1
-Np7 slave_x rst vdd vdd pmos_lvt nfin=1
-Np8 q slave slave_x vdd pmos_lvt nfin=1
-Nn7 q slave vss vss nmos_lvt nfin=1
+Nn6 slave ck master_b vss nmos_lvt nfin=2 $ sets the clock-to-q delay that every output starts from
+Np6 slave ck_b master_b vdd pmos_lvt nfin=2
+Np7 slave_x rst vdd vdd pmos_lvt nfin=2 $ q drives the next flop, the decode and q_b
+Np8 q slave slave_x vdd pmos_lvt nfin=2
+Nn7 q slave vss vss nmos_lvt nfin=2
 Nn8 q rst vss vss nmos_lvt nfin=1
-Np9 q_b q vdd vdd pmos_lvt nfin=1
-Nn9 q_b q vss vss nmos_lvt nfin=1
+Np9 q_b q vdd vdd pmos_lvt nfin=2 $ q_b drives the decode and the uclk inverter
+Nn9 q_b q vss vss nmos_lvt nfin=2
 Nn10 slave ck_b q_b vss nmos_lvt nfin=1
 Np10 slave ck q_b vdd pmos_lvt nfin=1
 
@@ -177,14 +177,14 @@ Cw8 q_b vss {wire_factor*cwire}
 .subckt div8_latch_set d_b ck ck_b rst_n q q_b vdd vss
 
 * open while ck is low
-Nn1 hold ck_b d_b vss nmos_lvt nfin=1
-Np1 hold ck d_b vdd pmos_lvt nfin=1
+Nn1 hold ck_b d_b vss nmos_lvt nfin=2 $ two fins set the output delay after ck falls
+Np1 hold ck d_b vdd pmos_lvt nfin=2
 Np2 q hold vdd vdd pmos_lvt nfin=2 $ drives an entry gate input
 Np3 q rst_n vdd vdd pmos_lvt nfin=2
 Nn2 q hold q_x vss nmos_lvt nfin=2
 Nn3 q_x rst_n vss vss nmos_lvt nfin=2
-Np4 q_b q vdd vdd pmos_lvt nfin=1
-Nn4 q_b q vss vss nmos_lvt nfin=1
+Np4 q_b q vdd vdd pmos_lvt nfin=2 $ the mode latches' q_b drives the mode decode
+Nn4 q_b q vss vss nmos_lvt nfin=2
 Nn5 hold ck q_b vss nmos_lvt nfin=1
 Np5 hold ck_b q_b vdd pmos_lvt nfin=1
 
@@ -197,14 +197,14 @@ Cw4 q_b vss {wire_factor*cwire}
 .subckt div8_latch_clear d_b ck ck_b rst q q_b vdd vss
 
 * open while ck is low
-Nn1 hold ck_b d_b vss nmos_lvt nfin=1
-Np1 hold ck d_b vdd pmos_lvt nfin=1
+Nn1 hold ck_b d_b vss nmos_lvt nfin=2 $ two fins set the hold_m delay after ck falls
+Np1 hold ck d_b vdd pmos_lvt nfin=2
 Np2 q_x rst vdd vdd pmos_lvt nfin=1
 Np3 q hold q_x vdd pmos_lvt nfin=1
 Nn2 q hold vss vss nmos_lvt nfin=1
 Nn3 q rst vss vss nmos_lvt nfin=1
-Np4 q_b q vdd vdd pmos_lvt nfin=1
-Nn4 q_b q vss vss nmos_lvt nfin=1
+Np4 q_b q vdd vdd pmos_lvt nfin=2 $ drives the hold_m gate
+Nn4 q_b q vss vss nmos_lvt nfin=2
 Nn5 hold ck q_b vss nmos_lvt nfin=1
 Np5 hold ck_b q_b vdd pmos_lvt nfin=1
 
