@@ -1,7 +1,7 @@
 .subckt div8 wck rst_n stby acq uclk en_m hold_m en_s sel ld vdd vss
 
 * local clock and reset
-Np1 ck_b wck vdd vdd pmos_lvt nfin=4 $ drives 22 transmission gates, seven of them at two fins, and the ck inverter
+Np1 ck_b wck vdd vdd pmos_lvt nfin=4 $ drives 22 transmission gates, seven of them at two fins, and ck
 Nn1 ck_b wck vss vss nmos_lvt nfin=4
 Np2 ck ck_b vdd vdd pmos_lvt nfin=4 $ drives 22 transmission gates, seven of them at two fins
 Nn2 ck ck_b vss vss nmos_lvt nfin=4

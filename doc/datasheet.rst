@@ -134,6 +134,11 @@ Cycle k = 0 to 7 of an update starts at a WCK rising edge, and uclk rises at the
 
 In standby en_m and en_s are low and sel stays low. acq and stby from the logic are taken in cycle 4.
 
+The detector's retiming flop takes sel at the WCK falling edge of the same cycle, so sel and the detector's
+load mux must settle within half a WCK period. In a run of the acquisition deck at ss with doubled wire
+loads (schematic, 3.2 GHz, commit c7ee435, with those nets probed), sel rises 80 ps after WCK and the flop's
+master node settles 51 ps before WCK falls.
+
 Logic
 -----
 
