@@ -33,17 +33,22 @@ X4 a b w4 y ntail ptail vdd vss dcei_leg
 X5 a b w5 y ntail ptail vdd vss dcei_leg
 X6 a b w6 y ntail ptail vdd vss dcei_leg
 X7 a b w7 y ntail ptail vdd vss dcei_leg
-Cy y vss {4f*cscale} $ interpolation time constant, linear to about 30 ps spacing at tt
+Cy y vss {4.4f*cscale} $ interpolation time constant, raised from 4 fF so that band 3 bows no more than with a stack on a and b
 
 * leg arming
 Nrn ntail rb vss vss nmos_slvt nfin=32 $ shared by eight legs, wide so the tail drop does not depend on the weight
 Nrp ptail rb vdd vdd pmos_slvt nfin=32 $ shared by eight legs, wide so the tail drop does not depend on the weight
 
-* common stacks
-Ncp1 y a cp vdd pmos_slvt nfin=2 $ holds y between edges, small so the pair spans one tap spacing
-Ncp2 cp b vdd vdd pmos_slvt nfin=2 $ holds y between edges
-Ncn1 y a cn vss nmos_slvt nfin=2 $ holds y between edges, small so the pair spans one tap spacing
-Ncn2 cn b vss vss nmos_slvt nfin=2 $ holds y between edges
+* keeper
+* The keeper conducts only after yb has followed y, so it holds y between edges and adds nothing to an
+* edge. A stack on a and b alone acted from the later input, which at a pair boundary is the idle one,
+* and made the falling step from S = 7 to 8 about 1.5 ps larger than the others at ss.
+Ncp1 y yb cp vdd pmos_slvt nfin=4 $ next to y, so the inputs never share charge with y in an edge
+Ncp2 cp a cq vdd pmos_slvt nfin=4 $ with two fins y was still 40 mV low 0.4 ns after power-up at ss
+Ncp3 cq b vdd vdd pmos_slvt nfin=4
+Ncn1 y yb cn vss nmos_slvt nfin=4 $ next to y, so the inputs never share charge with y in an edge
+Ncn2 cn a cm vss nmos_slvt nfin=4 $ with two fins y was still 40 mV low 0.4 ns after power-up at ss
+Ncn3 cm b vss vss nmos_slvt nfin=4
 
 * retention cell
 * y joins a and b here, so rb flips only once y has finished its edge. With a and b alone, rb could
@@ -70,4 +75,6 @@ Cw9 e1 vss {wire_factor*cwire}
 Cw10 e2 vss {wire_factor*cwire}
 Cw11 e3 vss {wire_factor*cwire}
 Cw12 e4 vss {wire_factor*cwire}
+Cw13 cq vss {wire_factor*cwire}
+Cw14 cm vss {wire_factor*cwire}
 .ends
