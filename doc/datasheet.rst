@@ -24,7 +24,10 @@ and the lighter load brings the replicas back to four times the slave's insertio
 The interpolator (dcei) is contention-free on both edges. Each of its eight legs pulls the output through
 its selected input in series with an arming device, and a retention cell (a C-element on both inputs and
 the output) arms the pull-down legs before a rising window and the pull-up legs before a falling one. In a
-window only the early input's legs drive, and no leg fights them, so no reset phase is needed.
+window only the early input's legs drive, and no leg fights them, so no reset phase is needed. Between
+edges a keeper holds the output. It is a stack of the inverted output, a and b on each side, with the
+inverted output next to the output, so it conducts only once the output has switched. At the first code
+of a pair the idle input is the later one, and it does not reach the output through the keeper.
 
 One arbiter in the detector (bbpd) decides in acquisition and in tracking, so both modes share one
 threshold. Its decision is held and then retimed on a WCK falling edge once an update, chosen by `sel`
@@ -81,7 +84,7 @@ Blocks
      - cell 0 with the entry gate wck·en_g + hold
    * - ``dcei``
      - a b w0 … w7 y vdd vss
-     - 94
+     - 96
      - contention-free interpolator, inverting, thermometer weight on b
    * - ``strobe_buf``
      - in out vdd vss
@@ -104,7 +107,7 @@ Blocks
      - 256
      - slave code register, falling edge, gated by ld, reset to the code-0 steering
 
-The parents ``master_line`` (976 devices), ``slave_line`` (226) and ``dll_analog`` (1726) wire the cells.
+The parents ``master_line`` (984 devices), ``slave_line`` (228) and ``dll_analog`` (1736) wire the cells.
 In ``master_line`` the divider's ``en_m`` and ``hold_m`` act on the first replica's entry gate, which WCK
 drives directly, and the later entry gates are tied open.
 
