@@ -496,3 +496,63 @@ Model bench
 A lock that has not come after 1000 updates prints 1001. The bench also prints the band, the lock code,
 the updates of each sequencer state, the largest fine step of the band and of the slave, the threshold,
 the window and the CPU time of each block.
+
+Wire loads
+----------
+
+Nothing analog is drawn on ASAP7, so the layout step of strobe_dll doubles the wire loads. Every local net
+of every cell, and every bench net that stands for a net of the IP, carries wire_factor·cwire to ground,
+0.15 fF with the estimated loads and 0.30 fF at the layout step. Every corner of the sign-off sets
+wire_factor = 2. The loads that stand for real pins (the 20 fF strobe load and the replica loads) do not
+scale. ``make wire-loads`` runs every row's bench at every corner with wire_factor = 1 and 2 and writes the
+table below.
+
+The doubled loads slowed the blocks built of one-fin devices most, and three were resized for them. Each
+change has a failure note with its runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - with the doubled loads on the earlier cells
+     - change
+   * - ``div8``
+     - outputs 30 to 45 % later at ss and ``div8_at_4ghz`` missed. sel reached the detector 10 ps before
+       its retiming edge, so every acquisition decision came a cycle late, and the loop bench's transistor
+       run at ss did not turn within its six updates
+     - wider clock buffers, two-fin counter, decode and output stages, and the late input of each stack
+       next to the output
+   * - ``code_reg``
+     - setup plus hold 15.95 ps at ss, because the master's nmos closed well after its pmos
+     - faster fall of gated, and a narrower clk pmos in the gated_b NOR, which holds the clock pin's load
+   * - ``dcei``, ``strobe_buf``
+     - the falling step at the first code of a pair reached 4.07 ps at ss (``dither_jitter`` missed),
+       because the common stacks waited for the idle input
+     - a keeper gated by the inverted output in place of the stacks, 4.4 fF on y, and one more nmos fin in
+       the strobe buffer to keep the falling edge's delay
+
+The faster strobe path costs delay. The slave's code-0 path (ins_s) is 74 ps at ss, over the plan's 68 ps,
+and the master's shortest delay at ss is 293 ps against the 300 ps row.
+
+Margins
+~~~~~~~
+
+.. include:: wire_loads.rst
+
+.. image:: plots/tuning_curves.png
+
+.. image:: plots/interp_steps_ss.png
+
+The layout slip planted in CI routes the third replica's output without the load that stands for the strobe
+and the code register's clock pin. The replica path then runs faster than the slave's code-0 path, and
+``insertion_match`` fails at every corner.
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs each block's shortest bench once with the doubled loads at the crossings of the
+specification's ranges: ss at −40 °C, ff at 0.665 V and 110 °C, ss with the passives 20 % light (cscale 0.8)
+and ff with them 20 % heavy (cscale 1.2). The strobe buffer runs inside the line and interp benches. These
+runs are outside CI.
+
+.. include:: crossings.rst
