@@ -46,7 +46,7 @@ REVISION = $(shell git describe --always --dirty)
 wire-loads: setup
 	signoff sim $(CONFIG) $(ROW_BENCHES) --at wire_factor=1,2 --out $(WIRE_RUN) | tee $(WIRE_RUN).log
 	$(PYTHON) -m strobe_dll.wire_table $(CONFIG) $(WIRE_RUN)/spec/values.csv \
-	  "make wire-loads at $(REVISION) (signoff sim of every row's bench, --at wire_factor=1,2)" > $(WIRE_RUN).rst
+	  "make wire-loads at $(REVISION) (signoff sim of every row's bench, --at wire_factor=1,2)" $(ROW_BENCHES) > $(WIRE_RUN).rst
 	mv $(WIRE_RUN).rst doc/wire_loads.rst
 	$(PYTHON) -m strobe_dll.plots --interp-steps $(WIRE_RUN) doc/plots
 

@@ -10,6 +10,7 @@ import numpy as np
 from strobe_dll import blocks, harness, measure, model, spice
 
 BAND_MARGIN = 20e-12
+SEARCH_CODE = 120
 # three codes off where the slave code that RESTORE loads is the one held in lock, else nearer
 START_OFFSETS = (-3, 3, -2, 2, -1, 1)
 DIRECT_OFFSET = -8
@@ -60,14 +61,15 @@ def lock_slave(table, period, code):
     return int(np.floor(crossing / 4 + 0.5))
 
 
-def choose(fit, period, offsets=START_OFFSETS, match_slave=True):
-    """Band, lock code and start code. The band and lock code are those the band search would find: the
-    fastest band that reaches the period with the margin at its top code, and the code whose measured
-    delay is nearest the period. The start code is the first offset from the lock code whose RESTORE
-    write loads the slave code held in lock, so that the strobe is judged at its own lock code."""
+def choose(fit, period, offsets=START_OFFSETS, match_slave=True, test=None):
+    """Band, lock code and start code. The band is the fastest that passes test (by default reaches(), a
+    margin at the top code) and the lock code the one whose measured delay is nearest the period. The start
+    code is the first offset from the lock code whose RESTORE write loads the slave code held in lock, so
+    that the strobe is judged at its own lock code."""
+    test = reaches(period) if test is None else test
     for band in sorted(fit.master):
         table = fit.master[band]
-        if table[-1] - BAND_MARGIN < period:
+        if not test(table):
             continue
         code = int(np.argmin(np.abs(table - period)))
         slave = lock_slave(table, period, code)
@@ -221,8 +223,18 @@ class Fit:
 
 
 def reaches(period):
-    """The band search's test in choose(), so that the block measurement stops at the chosen band."""
+    """A band test on a line's top code alone, with a margin for the band search's offset."""
     return lambda table: table[-1] - BAND_MARGIN >= period
+
+
+def searched(period):
+    """The logic's band search: the band's delay at code 120 reaches the period.
+
+    The loop bench applies it to the launched tables, where the block measurement stops, and again to the
+    tables moved onto Dm with WCK running, where the band is chosen. A margin at the top code alone gave
+    different answers on the two at ff with doubled wire loads, where band 0 tops out 20 ps over the period.
+    """
+    return lambda table: table[SEARCH_CODE] >= period
 
 
 def judge_settling(trace, start, period):
@@ -364,10 +376,12 @@ def main(direct=False):
     env = spice.Env.from_environment()
     # The master anchor runs at the check run's step ceiling, which moves Dm by +0.1 to +0.45 ps against 1 ps,
     # so that the model and the check run it is compared with carry the same numerical offset.
-    measured, usage = blocks.measure_blocks(env, BANDS, reaches(env.period), anchor_step=MAX_STEP)
+    measured, usage = blocks.measure_blocks(env, BANDS, searched(env.period), anchor_step=MAX_STEP)
     blocks_path = blocks.write(measured, env.folder)
     fit = Fit.from_blocks(measured)
-    start = choose(fit, env.period, (DIRECT_OFFSET,), False) if direct else choose(fit, env.period)
+    test = searched(env.period)
+    start = (choose(fit, env.period, (DIRECT_OFFSET,), False, test) if direct
+             else choose(fit, env.period, test=test))
     figures = {"band": float(start.band), "lock_code": float(start.lock_code), "start_code": float(start.code),
                "lock_slave_code": float(lock_slave(fit.master[start.band], env.period, start.lock_code)),
                "blocks_cpu_s": sum(value for key, value in usage.items() if key.endswith("_cpu_s"))}

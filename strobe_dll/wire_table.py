@@ -3,7 +3,10 @@
 Reads the values.csv that `signoff sim ... --at wire_factor=1,2` leaves and the limits of the
 configuration, and writes a reStructuredText table for the datasheet:
 
-    python -m strobe_dll.wire_table CONFIG VALUES_CSV RUN_NAME > doc/wire_loads.rst
+    python -m strobe_dll.wire_table CONFIG VALUES_CSV RUN_NAME BENCH ... > doc/wire_loads.rst
+
+signoff leaves a row out of values.csv when one of its runs failed, so every row of the benches named
+must be there, or the table fails.
 
 The margin of a row is its distance to the nearer limit, positive when the row is met. The movement is
 the doubled loads' figure less the estimated loads' one.
@@ -160,17 +163,26 @@ def rst(found, run):
     return "\n".join(lines) + "\n"
 
 
+def absent(rows, values, benches):
+    """Rows of the benches run that have no figure at all."""
+    present = {name for name, _ in values}
+    return [name for name, row in rows.items() if row["figure"].split(".")[0] in benches and name not in present]
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python -m strobe_dll.wire_table CONFIG VALUES_CSV RUN_NAME", file=sys.stderr)
+    if len(argv) < 4:
+        print("usage: python -m strobe_dll.wire_table CONFIG VALUES_CSV RUN_NAME BENCH ...", file=sys.stderr)
         return 2
     try:
-        found = entries(read_values(argv[1]), limits(argv[0]))
+        rows = limits(argv[0])
+        values = read_values(argv[1])
+        found = entries(values, rows)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"wire_table: {error}", file=sys.stderr)
         return 1
     missing = [f"{entry['row']} at {entry['where']}" for entry in found
                if entry["estimated"] is None or entry["doubled"] is None]
+    missing += [f"{name} at every corner" for name in absent(rows, values, argv[3:])]
     sys.stdout.write(rst(found, argv[2]))
     if missing:
         print("wire_table: not measured at one of the loads: " + "; ".join(missing), file=sys.stderr)

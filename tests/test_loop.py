@@ -368,3 +368,24 @@ def test_the_deck_writes_the_start_codes_and_closes_the_gates_through_div8(tmp_p
     assert lines["Vsb1"].split()[3] == "{1*vdd}" and lines["Vsb0"].split()[3] == "{0*vdd}"
     assert lines["xdll"].split()[-8:] == ["acq", "gates_off", "up", "uclk", "strobe", "vdd", "0", "dll_analog"]
     assert f"{loop.check_cycles(6) * PERIOD:.6g} 0 1.25e-12 uic" in lines[".tran"]
+
+
+def test_the_band_search_test_reads_code_120():
+    table = np.linspace(150e-12, 330e-12, loop.MASTER_TOP + 1)
+    assert table[120] == pytest.approx(318.75e-12)
+    assert loop.searched(312.5e-12)(table)
+    assert not loop.searched(320e-12)(table)
+    # the top-code margin rejects the same band
+    assert not loop.reaches(312.5e-12)(table)
+
+
+def test_choose_takes_the_band_search_test_when_given():
+    dm0 = {0: 150e-12, 1: 151e-12}
+    step = {0: 180e-12 / 128, 1: 2.0e-12}
+    fit = linear(dm0, step)
+    assert loop.choose(fit, 312.5e-12).band == 1
+    chosen = loop.choose(fit, 312.5e-12, test=loop.searched(312.5e-12))
+    assert chosen.band == 0
+    assert chosen.lock_code == int(np.argmin(np.abs(fit.master[0] - 312.5e-12)))
+    with pytest.raises(ValueError, match="no band"):
+        loop.choose(linear({0: 150e-12}, {0: 1e-12}), 312.5e-12, test=loop.searched(312.5e-12))

@@ -76,7 +76,7 @@ def test_a_model_row_is_marked_model_and_a_stretch_miss_says_so(tmp_path):
 
 def test_a_figure_missing_at_one_load_fails_main(tmp_path, capsys):
     config, values = write(tmp_path, "low,ss wire_factor=1.0,270,ps,schematic\n")
-    assert wire_table.main([str(config), str(values), "a run"]) == 1
+    assert wire_table.main([str(config), str(values), "a run", "line"]) == 1
     assert "not measured" in capsys.readouterr().err
 
 
@@ -89,13 +89,22 @@ def test_a_figure_missing_at_one_load_fails_main(tmp_path, capsys):
 ])
 def test_garbled_inputs_fail(tmp_path, values):
     config, path = write(tmp_path, values)
-    assert wire_table.main([str(config), str(path), "a run"]) == 1
+    assert wire_table.main([str(config), str(path), "a run", "line"]) == 1
 
 
 def test_a_file_without_the_columns_or_figures_fails(tmp_path):
     (tmp_path / "limits.toml").write_text(CONFIG)
     (tmp_path / "values.csv").write_text("a,b\n1,2\n")
-    assert wire_table.main([str(tmp_path / "limits.toml"), str(tmp_path / "values.csv"), "x"]) == 1
+    assert wire_table.main([str(tmp_path / "limits.toml"), str(tmp_path / "values.csv"), "x", "line"]) == 1
     (tmp_path / "values.csv").write_text(HEADER)
-    assert wire_table.main([str(tmp_path / "limits.toml"), str(tmp_path / "values.csv"), "x"]) == 1
-    assert wire_table.main([str(tmp_path / "limits.toml"), str(tmp_path / "missing.csv"), "x"]) == 1
+    assert wire_table.main([str(tmp_path / "limits.toml"), str(tmp_path / "values.csv"), "x", "line"]) == 1
+    assert wire_table.main([str(tmp_path / "limits.toml"), str(tmp_path / "missing.csv"), "x", "line"]) == 1
+
+
+def test_a_row_of_a_bench_run_that_has_no_figure_fails_main(tmp_path, capsys):
+    config, values = write(tmp_path, "low,ss wire_factor=1.0,270,ps,schematic\n"
+                                     "low,ss wire_factor=2.0,290,ps,schematic\n")
+    assert wire_table.main([str(config), str(values), "a run", "line"]) == 1
+    assert "band at every corner" in capsys.readouterr().err
+    assert wire_table.main([str(config), str(values), "a run", "other"]) == 0
+    assert wire_table.main([str(config), str(values), "a run"]) == 2
