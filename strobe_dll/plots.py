@@ -152,7 +152,7 @@ def tuning_curves(records, target, title):
         corner, factor = wire_factor(record.parent.name)
         runs[corner, factor] = model.Blocks.from_json(record.read_text())
     corners = sorted({corner for corner, _ in runs}, key=lambda name: CORNER_ORDER.index(name[:2]))
-    fig, axes = plt.subplots(1, len(corners), figsize=(6.4, 3.0), sharey=True, squeeze=False)
+    fig, axes = plt.subplots(1, len(corners), figsize=(6.4, 3.3), sharey=True, squeeze=False)
     for axis, corner in zip(axes[0], corners):
         for (name, factor), blocks in sorted(runs.items()):
             if name != corner:
@@ -162,6 +162,8 @@ def tuning_curves(records, target, title):
                 delays = blocks.master[band] / model.PS
                 axis.plot(np.arange(delays.size), delays, style, color=f"C{band}", linewidth=1,
                           label=f"band {band}, {load}" if axis is axes[0][0] else None)
+        for period in (312.5, 416.7):
+            axis.axhline(period, color="0.6", linestyle=":", linewidth=0.8)
         axis.set_title(corner, fontsize=8)
         axis.set_xlabel("master code M")
     axes[0][0].set_ylabel("Dm (ps)")
@@ -174,7 +176,7 @@ def tuning_curves(records, target, title):
 
 def interpolator_steps(records, target, title):
     """Every fine step in ps, each band, both edges and pairs, at both wire loads."""
-    fig, axes = plt.subplots(1, 4, figsize=(6.4, 2.8), sharey=True)
+    fig, axes = plt.subplots(1, 4, figsize=(6.4, 3.2), sharey=True)
     for record in records:
         _, factor = wire_factor(record.parent.name)
         style, load = LOAD_STYLE[factor]
@@ -199,13 +201,14 @@ def interpolator_steps(records, target, title):
 def tunings(run_folder, target_folder):
     found = records(run_folder, target_folder, "spec/logic_blocks/*/blocks.json")
     tuning_curves(found, Path(target_folder) / "tuning_curves.png",
-                  "master line, schematic, dashed 0.15 fF and solid 0.30 fF wire loads (logic_blocks bench)")
+                  "master line, schematic (logic_blocks bench)\n"
+                  "dashed 0.15 fF, solid 0.30 fF wire loads, dotted T at 3.2 and 2.4 GHz")
 
 
 def steps_at_ss(run_folder, target_folder):
     found = records(run_folder, target_folder, "spec/interp/ss_*_wire_factor_*/curves.json")
     interpolator_steps(found, Path(target_folder) / "interp_steps_ss.png",
-                       "interpolator steps at ss, schematic, dashed 0.15 fF and solid 0.30 fF (interp bench)")
+                       "interpolator steps at ss, schematic (interp bench)\ndashed 0.15 fF, solid 0.30 fF wire loads")
 
 
 if __name__ == "__main__":

@@ -128,7 +128,11 @@ Run the tests and the whole sign-off (this is what CI runs):
     make test
 
 `make bench BENCH=line CORNER=ss_0p665v_110c` runs one bench at one corner, `make loop CORNER=...` the
-loop bench, and `make model-plot CORNER=...` the model bench with its lock-from-reset plots. `.ci/run`
+loop bench, and `make model-plot CORNER=...` the model bench with its lock-from-reset plots. Three targets
+run outside CI and write what the datasheet includes: `make wire-loads` runs every row's bench at every
+corner with the estimated and the doubled wire loads (`doc/wire_loads.rst` and the interpolator's steps at
+ss), `make tuning-curves` draws the master line's delay against code for every band, and `make crossings`
+runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`). `.ci/run`
 installs ngspice, Icarus Verilog and Yosys from Debian's packages where the machine lacks them. Python
 packages come from PyPI (numpy, pytest, matplotlib, cocotb) into `build/venv`.
 
