@@ -15,7 +15,7 @@ chain A and one for chain B. Chain A turns at even cells and chain B at odd cell
 taps one coarse step apart. The interpolator mixes them in eight steps. On an even pair the weight on B
 rises with the fine code and on an odd pair it falls, so the tap that moves at a coarse step carries no
 weight at the boundary code. Two capacitors on each forward node, each switched by a transmission gate,
-set four bands of t_c. Band 0 carries only a light fixed load, so its fine step stays near 2.2 ps at ss.
+set four bands of t_c. Band 0 carries only a light fixed load, so its fine step stays near 2.4 ps at ss.
 
 Each replica in the master path drives 17.5 fF where the strobe drives 20 fF and the code register's clock
 pin. A replica's successor is driven by a strobe-buffer edge, which is slower than WCK through its source,
@@ -556,3 +556,7 @@ and ff with them 20 % heavy (cscale 1.2). The strobe buffer runs inside the line
 runs are outside CI.
 
 .. include:: crossings.rst
+
+Every row holds at every crossing except the interpolator's INL, a stretch row that is missed at the sign-off
+corners too. The smallest margins are the insertion match at ff with heavy passives (0.50 ps against
+±1 ps) and the detector's threshold at ss and −40 °C (−2.10 ps against ±3 ps).
