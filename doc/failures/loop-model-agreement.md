@@ -127,3 +127,21 @@ At ss the moved table puts code 18 at −0.99 ps and code 19 at +1.11 ps, so the
 instead of 19, and the start (21) is three codes off instead of two. The transistor loop holds 18 and 19 at
 −1.09 and +1.09 ps. At ff the settling run on the model raises its lock flag one update sooner than before
 (settle_settle_updates 6 instead of 7).
+
+## ff with the estimated loads, after the wire-load repairs
+
+With the cells resized for the doubled wire loads (div8, code_reg, dcei and strobe_buf), the loop bench at ff
+with wire_factor = 1 gave 33.3 % in the run of `make wire-loads` at 59e22cf (band 1, lock code 98, start
+101). The check run went 101, 100, 99, 98, 99, and the model went to 97 from 98:
+
+| code | 101 | 100 | 99 | 98 |
+|---|---|---|---|---|
+| transistors, Dm − T (ps) | 6.17 | 4.08 | 2.02 | −0.08 |
+| model, Dm − T (ps) | 6.01 | 3.98 | 1.94 | −0.06 |
+
+The two agree within 0.16 ps at every code. At code 98 Dm lies 0.08 ps short of the period, and the
+detector's threshold measured at this corner is −0.33 ps, so the model reads fb as late and steps down while
+the detector in the loop stepped up. Its threshold in the loop therefore lies within about 0.1 ps of zero
+rather than at −0.33 ps. The updates to the first reversal then differ by one, which the comparison counts
+as a third. The row is judged at the doubled loads, where the same corner gave 3.97 % (band 0, lock code
+114). The threshold's difference between the detector bench and the loop was not traced further.
