@@ -141,7 +141,7 @@ with wire_factor = 1 gave 33.3 % in the run of `make wire-loads` at 59e22cf (ban
 
 The two agree within 0.16 ps at every code. At code 98 Dm lies 0.08 ps short of the period, and the
 detector's threshold measured at this corner is −0.33 ps, so the model reads fb as late and steps down while
-the detector in the loop stepped up. Its threshold in the loop therefore lies within about 0.1 ps of zero
+the detector in the loop stepped up. Its threshold in the loop therefore lies above −0.08 ps
 rather than at −0.33 ps. The updates to the first reversal then differ by one, which the comparison counts
 as a third. The row is judged at the doubled loads, where the same corner gave 3.97 % (band 0, lock code
 114). The threshold's difference between the detector bench and the loop was not traced further.
