@@ -539,8 +539,8 @@ Margins
 
 .. include:: wire_loads.rst
 
-Every row is met at every corner with the doubled loads, apart from the stretch INL row at tt and ss. The
-smallest margins there are the quarter error at ff (4.51 ps against ±5 ps, band 0 at code 114 where the
+Every row of the table is met at every corner with the doubled loads, apart from the stretch INL row at tt
+and ss. The smallest margins there are the quarter error at ff (4.51 ps against ±5 ps, band 0 at code 114 where the
 estimated loads locked in band 1) and the insertion match at ff (0.63 ps against ±1 ps). With the estimated
 loads the same cells miss the model agreement at ff (33 %), because the transistor run's fourth update sits
 0.08 ps from the period, inside the detector's offset, and the model and the detector decide that update
