@@ -23,39 +23,41 @@ bang-bang tracking takes over. Standby keeps every code, so the loop relocks fro
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit 0e446c3), in which `signoff run`
+Every figure comes from one run of `make test` on a clean clone (commit 2245030), in which `signoff run`
 took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at
-3.2 GHz unless a rate is given. Figures marked schematic are simulated on the transistor netlists with
-estimated wire loads of 0.15 fF a net, and nothing is drawn yet. Figures marked model come from the
-sampled loop model, whose blocks the same bench measures on the schematic at that corner.
+3.2 GHz unless a rate is given. Figures marked schematic are simulated on the transistor netlists at the
+layout step of this kit: nothing analog is drawn on ASAP7, so every local net carries the doubled wire load,
+0.30 fF (wire_factor = 2 at every corner). The datasheet's margin table gives every row with the estimated
+0.15 fF as well, from `make wire-loads`, whose figures at 0.30 fF are the same as these. Figures marked model
+come from the sampled loop model, whose blocks the same bench measures on the schematic at that corner.
 
 | figure | limit | tt | ss | ff | bench | from |
 |---|---|---|---|---|---|---|
-| shortest master delay (ps) | ≤ 300 | 189.0 | 268.8 | 138.5 | `line` | schematic |
-| longest master delay (ps) | ≥ 430 | 650.6 | 955.8 | 457.9 | `line` | schematic |
-| least overlap of adjacent bands (ps) | ≥ 20 | 210.9 | 276.7 | 166.6 | `line` | schematic |
-| insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.37 | −0.03 | 0.57 | `line` | schematic |
+| shortest master delay (ps) | ≤ 300 | 206.0 | 293.3 | 150.6 | `line` | schematic |
+| longest master delay (ps) | ≥ 430 | 701.4 | 1029.0 | 493.4 | `line` | schematic |
+| least overlap of adjacent bands (ps) | ≥ 20 | 232.3 | 307.6 | 181.7 | `line` | schematic |
+| insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.30 | −0.24 | 0.63 | `line` | schematic |
 | interpolator monotonic | 1 | 1 | 1 | 1 | `interp` | schematic |
-| interpolator DNL (LSB) | ≤ 0.5 | 0.33 | 0.39 | 0.23 | `interp` | schematic |
-| interpolator INL (LSB), stretch | ≤ 0.5 | 0.94 | 1.18 | 0.61 | `interp` (missed) | schematic |
-| quarter error under mismatch, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 3.14 | 2.25 | 2.18 | `line_mismatch` | schematic |
-| lock from reset, 2.4 and 3.2 GHz (updates) | ≤ 128 | 26, 24 | 24, 24 | 30, 26 | `model` | model |
-| relock after ±2 % through standby, the worse (updates) | ≤ 32 | 12, 11 | 12, 11 | 11, 12 | `model` | model |
-| dither jitter, largest strobe step, 2.4 and 3.2 GHz (ps) | ≤ 4 | 2.86, 2.56 | 3.80, 3.74 | 3.03, 2.07 | `model` | model |
-| rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | 1.62, 1.34 | −1.71, −1.36 | −3.20, 2.34 | `model` | model |
+| interpolator DNL (LSB) | ≤ 0.5 | 0.27 | 0.33 | 0.22 | `interp` | schematic |
+| interpolator INL (LSB), stretch | ≤ 0.5 | 0.74 | 0.90 | 0.46 | `interp` (missed at tt, ss) | schematic |
+| quarter error under mismatch, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 2.73 | 2.86 | 3.75 | `line_mismatch` | schematic |
+| lock from reset, 2.4 and 3.2 GHz (updates) | ≤ 128 | 24, 24 | 24, 24 | 30, 24 | `model` | model |
+| relock after ±2 % through standby, the worse (updates) | ≤ 32 | 13, 11 | 11, 10 | 11, 13 | `model` | model |
+| dither jitter, largest strobe step, 2.4 and 3.2 GHz (ps) | ≤ 4 | 2.31, 2.00 | 2.87, 2.75 | 3.43, 1.68 | `model` | model |
+| rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | −1.33, 2.16 | 1.16, −1.45 | −2.13, 2.49 | `model` | model |
 | closed loop on transistors reaches and holds lock | 1 | 1 | 1 | 1 | `loop` | schematic and model |
-| quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.02 | 4.49 | 2.90 | `loop`, transistor run | schematic |
-| model against transistors on a phase step (%) | ≤ 20 | 12.1 | 3.3 | 3.7 | `loop` | model and schematic |
-| supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 762 |  |  | `loop`, transistor run | schematic |
+| quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.62 | 3.28 | 4.51 | `loop`, transistor run | schematic |
+| model against transistors on a phase step (%) | ≤ 20 | 7.6 | 3.6 | 4.0 | `loop` | model and schematic |
+| supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 800 |  |  | `loop`, transistor run | schematic |
 | acquisition decisions right, launched through div8 | 1 | 1 | 1 | 1 | `acquisition` | schematic |
-| strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.15 |  |  | `ripple` | schematic |
-| detector threshold, tracking (ps) | ±3 | −0.62 | −0.67 | −0.33 | `bbpd` | schematic |
-| detector threshold, acquisition against tracking (ps) | ≤ 1 | 0.02 | 0.11 | 0.02 | `bbpd` | schematic |
-| detector resolve time for 1 ps of skew (ps) | ≤ 156 | 30.1 | 40.5 | 23.2 | `bbpd` | schematic |
+| strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.26 |  |  | `ripple` | schematic |
+| detector threshold, tracking (ps) | ±3 | −0.85 | −1.33 | −0.33 | `bbpd` | schematic |
+| detector threshold, acquisition against tracking (ps) | ≤ 1 | 0.03 | 0.14 | 0.02 | `bbpd` | schematic |
+| detector resolve time for 1 ps of skew (ps) | ≤ 156 | 40.8 | 56.6 | 30.6 | `bbpd` | schematic |
 | divider correct at 3.2 GHz | 1 | 1 | 1 | 1 | `div8` | schematic |
 | divider correct at 4 GHz | 1 | 1 | 1 | 1 | `div8` | schematic |
-| slave register setup plus hold (ps) | ≤ 15 | 8.0 | 12.0 | 5.0 | `code_reg` | schematic |
-| strobe running after reset release, worst bad start (WCK cycles) | ≤ 2 | 0.44 | 0.50 | 0.40 | `slave_reset` | schematic |
+| slave register setup plus hold (ps) | ≤ 15 | 5.0 | 8.0 | 3.0 | `code_reg` | schematic |
+| strobe running after reset release, worst bad start (WCK cycles) | ≤ 2 | 0.45 | 0.52 | 0.41 | `slave_reset` | schematic |
 | logic bench failures, of 1594 checks | 0 | 0 |  |  | `logic` (cocotb) | model |
 | logic outputs unknown after reset | 0 | 0 |  |  | `logic` (Icarus) | logic |
 
@@ -81,35 +83,40 @@ of the two strobe edges, and it and the power come from the transistor run.
 `doc/plots/` holds the model's lock from reset at tt, 3.2 GHz and at ss, 2.4 GHz (model bench, drawn by
 `make model-plot`), the interpolator's transfer on real coarse-line taps at tt (`make interp-plot`, cells
 before the band repair) and the lock transient of the whole transistor loop at tt (`make plots` after
-`make loop-direct`, drawn from the first loop, before the band repair and the sequencer).
+`make loop-direct`, drawn from the first loop, before the band repair and the sequencer). The tuning curves
+of every band and the interpolator's steps at ss, both at the estimated and the doubled wire loads, come from
+`make tuning-curves` and `make wire-loads`.
 
 ### CI time
 
-The run above took 20.2 minutes on 8 cores and 122.0 CPU minutes in all (`time bash .ci/run` in a clean
-clone with an empty HOME): 0.1 minutes of tests, 17.5 minutes of rows and 2.3 minutes of planted faults.
-CI aims at 30 minutes and 200 CPU minutes, so that a machine with two cores stays inside the 120-minute
-cut. `make signoff` ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
-(`strobe_dll/cpu_table.py`). In the run above:
+The run above took 34.0 minutes on 8 cores and 190.4 CPU minutes in all (`time bash .ci/run` in a clean
+clone with an empty HOME): 0.1 minutes of tests, 25.0 minutes of rows and 8.7 minutes of planted faults.
+CI aims at 30 minutes and 200 CPU minutes, so that a machine with two cores stays inside the 120-minute cut,
+and the wall time is over that aim (an open item in `signoff/pending`). `make signoff` ends with the CPU of
+each run, from the `cpu_s` figure that every command bench prints (`strobe_dll/cpu_table.py`). In the run
+above:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 607 s | 562 s | 672 s |
-| `model` at 2.4 and 3.2 GHz | 299, 190 s | 249, 192 s | 401, 265 s |
-| `line_mismatch` | 318 s | 294 s | 396 s |
-| `acquisition` | 221 s | 219 s | 247 s |
-| `line` | 178 s | 194 s | 178 s |
-| `interp` | 99 s | 101 s | 99 s |
-| `div8` | 91 s | 90 s | 95 s |
-| `bbpd` | 76 s | 75 s | 81 s |
-| `slave_reset` | 75 s | 65 s | 61 s |
-| `code_reg` | 43 s | 41 s | 42 s |
-| `ripple` | 46 s | | |
-| `logic` | 27 s | | |
+| `loop` | 914 s | 828 s | 955 s |
+| `model` at 2.4 and 3.2 GHz | 470, 323 s | 392, 319 s | 636, 342 s |
+| `line_mismatch` | 422 s | 408 s | 551 s |
+| `acquisition` | 389 s | 380 s | 391 s |
+| `line` | 207 s | 250 s | 203 s |
+| `bbpd` | 151 s | 137 s | 131 s |
+| `div8` | 127 s | 127 s | 117 s |
+| `slave_reset` | 107 s | 115 s | 116 s |
+| `interp` | 68 s | 63 s | 73 s |
+| `code_reg` | 51 s | 58 s | 46 s |
+| `ripple` | 56 s | | |
+| `logic` | 33 s | | |
 
-The rows took 114.8 CPU minutes over 35 runs. A run's CPU moves by up to a third with the machine's load:
-the same benches at commit 42bcd3d, with the same figures, took 26.5 minutes and 158.9 CPU minutes. The
-speed levers and their accuracy checks are recorded in the CPU notes under `doc/failures/` (KLU, step
-ceilings, run lengths and the loop's five-update check run).
+The rows took 166.0 CPU minutes over 35 runs, against 114.8 in the CI run at 0e446c3 with the estimated
+loads. Part of the rise is the machine's speed: the detector bench, whose circuit changed only in its wire
+loads, took 131 to 151 s a run against 75 to 81 s then. The faults took 8.7 minutes against 2.3 then,
+because the planted layout slip reruns the whole line bench at every corner. The speed levers and their accuracy checks are
+recorded in the CPU notes under `doc/failures/` (KLU, step ceilings, run lengths and the loop's five-update
+check run).
 
 ## Use
 
