@@ -552,7 +552,8 @@ differently. The failure note on loop model agreement has the run.
 
 The layout slip planted in CI routes the third replica's output without the load that stands for the strobe
 and the code register's clock pin. The replica path then runs faster than the slave's code-0 path, and
-``insertion_match`` fails at every corner.
+``insertion_match`` fails at every corner (+4.13, +6.20 and +2.78 ps at tt, ss and ff in the fault runs of
+the CI run at 2245030).
 
 Crossings
 ~~~~~~~~~
