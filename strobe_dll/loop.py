@@ -7,14 +7,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from strobe_dll import blocks, harness, measure, model, spice
+from strobe_dll import blocks, harness, line, measure, model, spice
 
 BAND_MARGIN = 20e-12
-SEARCH_CODE = 120
 # three codes off where the slave code that RESTORE loads is the one held in lock, else nearer
 START_OFFSETS = (-3, 3, -2, 2, -1, 1)
 DIRECT_OFFSET = -8
 MASTER_TOP = 128
+SEARCH_CODE = MASTER_TOP - line.SEARCH_OFFSET
 BANDS = (0, 1, 2, 3)
 HELD_UPDATES = 4
 WINDOW_UPDATES = 4
@@ -376,10 +376,10 @@ def main(direct=False):
     env = spice.Env.from_environment()
     # The master anchor runs at the check run's step ceiling, which moves Dm by +0.1 to +0.45 ps against 1 ps,
     # so that the model and the check run it is compared with carry the same numerical offset.
-    measured, usage = blocks.measure_blocks(env, BANDS, searched(env.period), anchor_step=MAX_STEP)
+    test = searched(env.period)
+    measured, usage = blocks.measure_blocks(env, BANDS, test, anchor_step=MAX_STEP)
     blocks_path = blocks.write(measured, env.folder)
     fit = Fit.from_blocks(measured)
-    test = searched(env.period)
     start = (choose(fit, env.period, (DIRECT_OFFSET,), False, test) if direct
              else choose(fit, env.period, test=test))
     figures = {"band": float(start.band), "lock_code": float(start.lock_code), "start_code": float(start.code),
