@@ -20,7 +20,6 @@ import tomllib
 from pathlib import Path
 
 FACTORS = ("1.0", "2.0")
-CORNERS = ("tt", "ss", "ff")
 _FACTOR = re.compile(r"\s*\bwire_factor=([-+0-9.eE]+)")
 # figures from the model bench are the loop model's, built on block figures from the schematic
 MODEL_BENCHES = ("model",)
