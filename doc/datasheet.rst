@@ -15,7 +15,8 @@ chain A and one for chain B. Chain A turns at even cells and chain B at odd cell
 taps one coarse step apart. The interpolator mixes them in eight steps. On an even pair the weight on B
 rises with the fine code and on an odd pair it falls, so the tap that moves at a coarse step carries no
 weight at the boundary code. Two capacitors on each forward node, each switched by a transmission gate,
-set four bands of t_c. Band 0 carries only a light fixed load, so its fine step stays near 2.4 ps at ss.
+set four bands of t_c. Band 0 carries only a light fixed load, so its fine step stays near 2.4 ps at ss
+(line bench, CI run at 2245030).
 
 Each replica in the master path drives 17.5 fF where the strobe drives 20 fF and the code register's clock
 pin. A replica's successor is driven by a strobe-buffer edge, which is slower than WCK through its source,
@@ -531,15 +532,15 @@ change has a failure note with its runs.
      - a keeper gated by the inverted output in place of the stacks, 4.4 fF on y, and one more nmos fin in
        the strobe buffer to keep the falling edge's delay
 
-The faster strobe path costs delay. The slave's code-0 path (ins_s) is 74 ps at ss, over the plan's 68 ps,
-and the master's shortest delay at ss is 293 ps against the 300 ps row.
+The faster strobe path costs delay. In the CI run at 2245030 the slave's code-0 path (ins_s) is 74 ps at ss,
+over the plan's 68 ps, and the master's shortest delay at ss is 293 ps against the 300 ps row.
 
 Margins
 ~~~~~~~
 
 .. include:: wire_loads.rst
 
-Every row of the table is met at every corner with the doubled loads, apart from the stretch INL row at tt
+In that run every row of the table is met at every corner with the doubled loads, apart from the stretch INL row at tt
 and ss. The smallest margins there are the quarter error at ff (4.51 ps against ±5 ps, band 0 at code 114 where the
 estimated loads locked in band 1) and the insertion match at ff (0.63 ps against ±1 ps). With the estimated
 loads the same cells miss the model agreement at ff (33 %), because the transistor run's fourth update sits

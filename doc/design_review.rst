@@ -23,16 +23,16 @@ First review
        buffer), so 4 ins_s exceeded 300 ps and even T at the slow corner.
      - Blocks line_cover_low and lock at ss.
      - Entry gate folded into cell 0, one slvt strobe stage, interpolator kept short.
-     - ``line`` bench prints ``ins_s_ps`` at every corner (48.0 ps at tt, 68.0 ps at ss) and holds
-       line_cover_low (282.8 ps at ss).
+     - ``line`` bench prints ``ins_s_ps`` at every corner (52.6 ps at tt, 74.1 ps at ss) and holds
+       line_cover_low (293.3 ps at ss), in the CI run at 2245030 with doubled wire loads.
    * - R2
      - Separate acquisition and tracking flops switch about ten fine steps apart, so the searches end long
        and tracking restarts the search for ever.
      - Blocks lock_from_reset.
      - One arbiter decides in both modes. In acquisition the entry gate launches one edge and holds the
        line input high, and the sample one period later reads Dm <= T.
-     - ``bbpd`` bench prints the threshold in both modes and holds their gap within 1 ps (0.11 ps at
-       most). The ``acquisition`` bench launches edges through the real divider, master path and detector
+     - ``bbpd`` bench prints the threshold in both modes and holds their gap within 1 ps (0.14 ps at
+       most in the CI run at 2245030). The ``acquisition`` bench launches edges through the real divider, master path and detector
        at codes either side of T and near 2T at every corner and checks every decision. A run from reset on
        transistors is still pending.
    * - R3
@@ -165,5 +165,6 @@ Review after the first transistor loop
      - cal_fail inside the range.
      - The band search tests every band at code 128 less an 8-code OFFSET register. Band 3 at ff reaches at
        least 450 ps.
-     - ``line`` bench (Dm_max 457.9 ps at ff). The ``logic`` bench's band-3 case at ff, 2.4 GHz, and the
-       ``model`` bench at ff, 2.4 GHz, which locks in band 3.
+     - ``line`` bench (Dm_max 493.4 ps at ff in the CI run at 2245030). The ``logic`` bench's band-3 case at
+       ff, 2.4 GHz, and the ``model`` bench at ff, 2.4 GHz, which locks in band 3. The ``loop`` bench picks
+       its band with the same test at code 120.
