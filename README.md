@@ -89,34 +89,35 @@ of every band and the interpolator's steps at ss, both at the estimated and the 
 
 ### CI time
 
-The run above took 34.0 minutes on 8 cores and 190.4 CPU minutes in all (`time bash .ci/run` in a clean
-clone with an empty HOME): 0.1 minutes of tests, 25.0 minutes of rows and 8.7 minutes of planted faults.
-CI aims at 30 minutes and 200 CPU minutes, so that a machine with two cores stays inside the 120-minute cut,
-and the wall time is over that aim (an open item in `signoff/pending`). `make signoff` ends with the CPU of
-each run, from the `cpu_s` figure that every command bench prints (`strobe_dll/cpu_table.py`). In the run
-above:
+The last CI run, at commit da7a781 (`time bash .ci/run` in a clean clone with an empty HOME), gave the same
+values.csv as the run above and took 30.9 minutes on 8 cores and 181.8 CPU minutes in all: 0.1 minutes of
+tests, 24.1 minutes of rows and 6.4 minutes of planted faults. The run at 2245030 took 34.0 minutes and
+190.4 CPU minutes. CI aims at 30 minutes and 200 CPU minutes, so that a machine with two cores stays inside
+the 120-minute cut, and the wall time is over that aim (an open item in `signoff/pending`). `make signoff`
+ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
+(`strobe_dll/cpu_table.py`). In the run at da7a781:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 914 s | 828 s | 955 s |
-| `model` at 2.4 and 3.2 GHz | 470, 323 s | 392, 319 s | 636, 342 s |
-| `line_mismatch` | 422 s | 408 s | 551 s |
-| `acquisition` | 389 s | 380 s | 391 s |
-| `line` | 207 s | 250 s | 203 s |
-| `bbpd` | 151 s | 137 s | 131 s |
-| `div8` | 127 s | 127 s | 117 s |
-| `slave_reset` | 107 s | 115 s | 116 s |
-| `interp` | 68 s | 63 s | 73 s |
-| `code_reg` | 51 s | 58 s | 46 s |
-| `ripple` | 56 s | | |
-| `logic` | 33 s | | |
+| `loop` | 874 s | 778 s | 903 s |
+| `model` at 2.4 and 3.2 GHz | 434, 310 s | 353, 285 s | 596, 299 s |
+| `line_mismatch` | 425 s | 401 s | 488 s |
+| `acquisition` | 384 s | 394 s | 392 s |
+| `line` | 238 s | 259 s | 212 s |
+| `div8` | 145 s | 147 s | 143 s |
+| `bbpd` | 130 s | 145 s | 141 s |
+| `slave_reset` | 95 s | 100 s | 83 s |
+| `interp` | 82 s | 90 s | 88 s |
+| `code_reg` | 73 s | 76 s | 66 s |
+| `ripple` | 62 s | | |
+| `logic` | 28 s | | |
 
-The rows took 166.0 CPU minutes over 35 runs, against 114.8 in the CI run at 0e446c3 with the estimated
+The rows took 162.0 CPU minutes over 35 runs, against 114.8 in the CI run at 0e446c3 with the estimated
 loads. Part of the rise is the machine's speed: the detector bench, whose circuit changed only in its wire
-loads, took 131 to 151 s a run against 75 to 81 s then. The faults took 8.7 minutes against 2.3 then,
-because the planted layout slip reruns the whole line bench at every corner. The speed levers and their accuracy checks are
-recorded in the CPU notes under `doc/failures/` (KLU, step ceilings, run lengths and the loop's five-update
-check run).
+loads, took 130 to 145 s a run against 75 to 81 s then. The faults took 6.4 minutes against 2.3 then,
+because the planted layout slip reruns the whole line bench at every corner. The speed levers and their
+accuracy checks are recorded in the CPU notes under `doc/failures/` (KLU, step ceilings, run lengths and the
+loop's five-update check run).
 
 ## Use
 
