@@ -64,10 +64,18 @@ def control_bits(prefix, low, high, cells, change, enables=True):
 
 
 def deck(env, band, stop, with_slave, armed=None):
-    period = env.period
-    first, _, change, gate = schedule(period)
+    _, _, change, gate = schedule(env.period)
+    bits = control_bits("m", LOW, HIGH, MASTER_CELLS, change)
+    if with_slave:
+        bits.update(control_bits("s", LOW, SLAVE_HIGH, SLAVE_CELLS, change, enables=False))
+    return paths_deck(env, band, gate, bits, with_slave, stop, None if armed is None else SECOND_LAUNCH + armed)
 
-    first_text, period_text = f"{first:.6e}", f"{period:.6e}"
+
+def paths_deck(env, band, gate, bits, with_slave, stop, stop_after=None):
+    """The master path and, with_slave, the slave path, launched from LEAD_S. With stop_after the run stops at
+    the first rising master output that many periods after the first launch."""
+    period = env.period
+    first_text, period_text = f"{LEAD_S:.6e}", f"{period:.6e}"
     lines = ["Vdd vdd 0 PWL(0 0 40p {vdd})", "Vss vss 0 0", ""]
     lines.append(f"Vwck wck_src 0 PULSE(0 {{vdd}} {first_text} {EDGE_S:.3e} {EDGE_S:.3e} "
                  f"{period / 2 - EDGE_S:.6e} {period_text})")
@@ -78,9 +86,6 @@ def deck(env, band, stop, with_slave, armed=None):
     lines.append(f"Vband1 b1 0 {(band >> 1) * env.vdd:.4g}")
 
     # The code nets are ideal because they are still while an edge is in the line.
-    bits = control_bits("m", LOW, HIGH, MASTER_CELLS, change)
-    if with_slave:
-        bits.update(control_bits("s", LOW, SLAVE_HIGH, SLAVE_CELLS, change, enables=False))
     for name, points in bits.items():
         lines.append(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}")
 
@@ -105,11 +110,20 @@ def deck(env, band, stop, with_slave, armed=None):
     # delays by up to 0.05 ps. The condition therefore arms on a WCK rising edge, which is a breakpoint
     # already, computed from the numbers in the deck to merge with it.
     before = []
-    if armed is not None:
-        edge = (SECOND_LAUNCH + armed) * float(period_text) + float(first_text)
+    if stop_after is not None:
+        edge = stop_after * float(period_text) + float(first_text)
         before.append(f"stop when time > {edge!r} when v(out) > {ARRIVED * env.vdd:.4g}")
     lines.append(spice.control(spice.wrdata_line("edges.txt", probes), before=before))
     return "\n".join(lines), probes
+
+
+def path_waves(env, name, body, probes):
+    """Run a paths deck; {"master": wave, "slave": wave} for the outputs probed, each wave as the
+    (time, WCK, output, level) that launched_delays takes."""
+    run = spice.run(env, name, body, includes=("master_line.sp", "slave_line.sp"))
+    table = run.table("edges.txt", [probe[2:-1] for probe in probes])
+    return {path: (table["time"], table["wck"], table[output], env.vdd / 2)
+            for path, output in (("master", "out"), ("slave", "strobe")) if output in table}
 
 
 def launched_delays(time, launch_wave, output_wave, level, windows, period):
@@ -138,19 +152,11 @@ def run_band(env, band, limit, with_slave, armed=None):
     edge is out, and otherwise at the limit."""
     first, second, change, _ = schedule(env.period)
     stop = second + limit
-    body, probes = deck(env, band, stop, with_slave, armed)
-    run = spice.run(env, f"band{band}", body, includes=("master_line.sp", "slave_line.sp"))
-    names = [probe[2:-1] for probe in probes]
-    table = run.table("edges.txt", names)
-    level = env.vdd / 2
     found = {}
-    for name, probe in (("master", "out"), ("slave", "strobe")):
-        if probe not in table:
-            continue
-        wave = table["time"], table["wck"], table[probe], level
+    for path, wave in path_waves(env, f"band{band}", *deck(env, band, stop, with_slave, armed)).items():
         low = launched_delays(*wave, [(first, 0.0, change)], env.period)[0]
         high = launched_delays(*wave, [(second, low, stop)], env.period)[0]
-        found[name] = (low, high)
+        found[path] = (low, high)
     return found
 
 
@@ -183,9 +189,7 @@ def summary(low_by_band, high_by_band, ins_s, slave_high):
     }
     if len(bands) > 1:
         figures["overlap_ps"] = min(high_by_band[band] - low_by_band[band + 1] for band in bands[:-1]) * 1e12
-    ins_m = low_by_band[bands[0]]
-    figures.update(ins_s_ps=ins_s * 1e12, ins_m_ps=ins_m * 1e12, insertion_error_ps=(ins_s - ins_m / 4) * 1e12,
-                   ds32_ps=slave_high * 1e12)
+    figures.update(ins_s_ps=ins_s * 1e12, ds32_ps=slave_high * 1e12)
     for band in bands:
         figures[f"q{band}_ps"] = (high_by_band[band] - low_by_band[band]) / HIGH * 1e12
         figures[f"dm0_{band}_ps"] = low_by_band[band] * 1e12
@@ -196,10 +200,8 @@ def summary(low_by_band, high_by_band, ins_s, slave_high):
 
 
 def measure(env, bands=BANDS):
-    """Master delay at codes 0 and 128 for each band, and the slave at codes 0 and 32, as figures in ps.
-
-    ins_m_ps and ins_s_ps come from the first band given.
-    """
+    """Master delay at codes 0 and 128 for each band, and the slave at codes 0 and 32 in the first band given,
+    as figures in ps."""
     low, high = {}, {}
     slave = None
     for band in bands:

@@ -61,8 +61,9 @@ def test_summary_known_answer():
     assert found["overlap_ps"] == pytest.approx(456 - 199)
     assert found["q0_ps"] == pytest.approx(2.0)
     assert found["q1_ps"] == pytest.approx(321 / 128)
-    assert found["ins_m_ps"] == pytest.approx(200)
-    assert found["insertion_error_ps"] == pytest.approx(0.5)
+    assert found["ins_s_ps"] == pytest.approx(50.5)
+    assert found["ds32_ps"] == pytest.approx(110)
+    assert "insertion_error_ps" not in found
 
 
 @pytest.mark.parametrize("tops, expected", [([400, 480, 560], 199), ([500, 380, 560], 178)])

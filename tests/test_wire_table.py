@@ -11,7 +11,7 @@ unit = "ps"
 
 [[spec]]
 name = "band"
-figure = "line.insertion_error_ps"
+figure = "insertion.error_ps"
 min = -1
 max = 1
 unit = "ps"
@@ -104,7 +104,8 @@ def test_a_file_without_the_columns_or_figures_fails(tmp_path):
 def test_a_row_of_a_bench_run_that_has_no_figure_fails_main(tmp_path, capsys):
     config, values = write(tmp_path, "low,ss wire_factor=1.0,270,ps,schematic\n"
                                      "low,ss wire_factor=2.0,290,ps,schematic\n")
-    assert wire_table.main([str(config), str(values), "a run", "line"]) == 1
+    assert wire_table.main([str(config), str(values), "a run", "line", "insertion"]) == 1
     assert "band at every corner" in capsys.readouterr().err
+    assert wire_table.main([str(config), str(values), "a run", "line"]) == 0
     assert wire_table.main([str(config), str(values), "a run", "other"]) == 0
     assert wire_table.main([str(config), str(values), "a run"]) == 2
