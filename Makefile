@@ -39,7 +39,7 @@ model-plot: setup
 	$(PYTHON) -m strobe_dll.plots --model build/signoff/model doc/plots
 
 # every row's bench at every corner with the estimated wire loads alone and with the doubled ones
-ROW_BENCHES := acquisition loop model line_mismatch line interp bbpd div8 code_reg slave_reset ripple
+ROW_BENCHES := acquisition loop model line_mismatch line interp bbpd div8 code_reg slave_reset ripple insertion
 WIRE_RUN := build/signoff/wire-loads
 REVISION = $(shell git describe --always --dirty)
 
@@ -56,7 +56,7 @@ tuning-curves: setup
 	$(PYTHON) -m strobe_dll.plots --tuning build/signoff/tuning doc/plots
 
 # each block's shortest bench at the crossings of the ranges, outside CI; the strobe buffer runs inside line and interp
-CROSSING_BENCHES := line interp bbpd div8 code_reg
+CROSSING_BENCHES := line interp bbpd div8 code_reg insertion
 CROSSINGS := slow_cold fast_hot_low_supply slow_light_passives fast_heavy_passives
 CROSSING_slow_cold := --corner ss_0p665v_110c --at temp=-40
 CROSSING_fast_hot_low_supply := --corner ff_0p735v_m40c --at vdd=0.665 --at temp=110

@@ -22,6 +22,13 @@ Each replica in the master path drives 17.5 fF where the strobe drives 20 fF and
 pin. A replica's successor is driven by a strobe-buffer edge, which is slower than WCK through its source,
 and the lighter load brings the replicas back to four times the slave's insertion.
 
+The insertion bench holds that match to ±1 ps (row ``insertion_match``). It launches one WCK edge into
+both paths at code 0 in band 0, 300 ps after the supply ramp as the line bench does, and stops once the
+master's edge is out. It prints ins_m, ins_s and the error ins_s − ins_m/4. In runs of
+``signoff sim signoff/strobe_dll.toml insertion`` at commit 8122dd9 (schematic, doubled wire loads) the
+error is 0.31, −0.24 and 0.63 ps at tt, ss and ff, and each run took 25 to 31 CPU s. The same cells gave
+0.30, −0.24 and 0.63 ps from the line bench's code-0 delays (``make wire-loads`` at 59e22cf), within 0.003 ps.
+
 The interpolator (dcei) is contention-free on both edges. Each of its eight legs pulls the output through
 its selected input in series with an arming device, and a retention cell (a C-element on both inputs and
 the output) arms the pull-down legs before a rising window and the pull-up legs before a falling one. In a
@@ -551,11 +558,6 @@ differently. The failure note on loop model agreement has the run.
 
 .. image:: plots/interp_steps_ss.png
 
-The layout slip planted in CI routes the third replica's output without the load that stands for the strobe
-and the code register's clock pin. The replica path then runs faster than the slave's code-0 path, and
-``insertion_match`` fails at every corner (+4.13, +6.20 and +2.78 ps at tt, ss and ff in the fault runs of
-the CI run at 2245030).
-
 Crossings
 ~~~~~~~~~
 
@@ -569,3 +571,50 @@ runs are outside CI.
 Every row holds at every crossing except the interpolator's INL, a stretch row that is missed at the sign-off
 corners too. The smallest margins are the insertion match at ff with heavy passives (0.50 ps against
 ±1 ps) and the detector's threshold at ss and −40 °C (−2.10 ps against ±3 ps).
+
+The insertion match in that table comes from the line bench. The insertion bench, which now holds the row,
+gives 0.503 ps at ff with heavy passives (``signoff sim signoff/strobe_dll.toml insertion --corner
+ff_0p735v_m40c --at cscale=1.2`` at commit 8122dd9, schematic, 24 CPU s).
+
+Planted faults
+--------------
+
+CI plants four slips, each by a patch in ``tests/faults`` applied to a copy of the project, and each must
+fail its row. A fault reruns only its row's bench at the row's corners, after the rows, so each fault is
+aimed at a row with short runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - slip
+     - row
+     - runs
+   * - ``code_reg_bit1_clear``
+     - bit 1 of the slave code register takes the clearing reset, so chain B has no turn bit after reset
+     - ``code_reg_reset``
+     - ``code_reg`` at every corner
+   * - ``dcei_leg3_weight``
+     - unit leg 3 of the interpolator takes weight bit w4, so the fine step from weight 4 to 5 doubles
+     - ``dither_jitter_ss``
+     - ``model`` at ss, 3.2 GHz
+   * - ``logic_loss_of_lock_unarmed``
+     - loss of lock is not gated by the armed flag
+     - ``logic_bench``
+     - ``logic`` once
+   * - ``master_line_replica_unloaded``
+     - the third replica's output is routed without the load that stands for the strobe and the code
+       register's clock pin
+     - ``insertion_match``
+     - ``insertion`` at every corner
+
+``dither_jitter_ss`` is the dither row at ss and 3.2 GHz alone, the shortest model run at the slow corner,
+so the interpolator slip reruns one model run. In the dither run T drifts across the whole band, and the
+slave passes codes 1 to 31, so it crosses the doubled step of every pair. With the slip the model bench at
+ss, 3.2 GHz gave a dither of 5.39 ps against 4 ps (largest slave step 5.39 ps, 473 CPU s, a patched copy of
+commit bd0b727).
+
+With the layout slip the replica path runs faster than the slave's code-0 path, and the insertion bench
+gives +4.13, +6.20 and +2.78 ps at tt, ss and ff (27, 30 and 25 CPU s, a patched copy of commit 8122dd9). The
+line bench gave the same figures for this slip in the fault runs of the CI run at da7a781, at about 250 CPU s
+a corner.
