@@ -28,6 +28,9 @@ SAMPLE_CYCLE = 3
 RESET_CYCLES = 2
 MAX_STEP = 1.25e-12
 HOLD_CODES = 2
+# The model's tables lay within 0.16 ps of the transistor loop at every code that the check run visited at ss
+# and ff, so a decision on a code nearer the threshold than this can go either way in the two.
+TABLE_ACCURACY = 0.2e-12
 
 MASTER_BITS = [f"mc{bit}" for bit in range(8)]
 SLAVE_BITS = [f"sc{bit}" for bit in range(6)]
@@ -278,7 +281,7 @@ def agreement(measured, start, period, errors, latency=1):
                                         latency=latency)
     print("model: Dm - T (ps)   " + " ".join(f"{error * 1e12:.2f}" for error in predicted[:errors.size]),
           file=sys.stderr)
-    return measure.agreement(predicted, errors)
+    return measure.agreement(predicted, errors, measured.threshold, TABLE_ACCURACY)
 
 
 def direct_run(env, start, updates, name="loop"):

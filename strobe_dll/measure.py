@@ -113,10 +113,34 @@ def phase_errors(reference, feedback, marks, period):
     return np.array(errors)
 
 
-def step_response(errors, after=None):
-    """Ramp slope (per update), updates to the first reversal and peak to peak after it, from a phase error
-    sampled once an update from the start codes on. after limits the peak to peak to that many updates from
-    the reversal on."""
+def threshold_crossing(ramp, threshold):
+    """Fractional update at which a ramp of Dm - T reaches the detector threshold, interpolated between the
+    two updates either side of it. A ramp that turns short of the threshold, as a loop whose detector decides
+    a hair away from the bench's threshold does, is extended from its last update at its mean slope."""
+    ramp = _series(ramp, "ramp")
+    if ramp.size < 2:
+        raise ValueError("a ramp needs two updates or more")
+    direction = np.sign(ramp[-1] - ramp[0])
+    if direction == 0 or np.any(np.diff(ramp) * direction < 0):
+        raise ValueError("the ramp does not move one way")
+    beyond = (ramp - threshold) * direction
+    if beyond[0] >= 0:
+        raise ValueError(f"the ramp starts at {ramp[0] * 1e12:.2f} ps, past the threshold it moves towards")
+    reached = np.nonzero(beyond >= 0)[0]
+    if reached.size == 0:
+        last = ramp.size - 1
+        return last + (threshold - ramp[last]) / ((ramp[last] - ramp[0]) / last)
+    last = int(reached[0])
+    return last - 1 + (threshold - ramp[last - 1]) / (ramp[last] - ramp[last - 1])
+
+
+def step_response(errors, threshold, accuracy, after=None):
+    """Ramp slope (per update), the update of the turn and peak to peak from the first reversal on, from a
+    phase error sampled once an update from the start codes on. The turn is the ramp's threshold crossing,
+    plus one for every update that lay past the threshold by more than the tables' accuracy and still did
+    not turn the loop, so that one more update of latency adds one while a decision within the accuracy of
+    the threshold adds only its fraction. after limits the peak to peak to that many updates from the
+    reversal on."""
     errors = _series(errors, "phase errors")
     moves = np.sign(np.diff(errors))
     if moves.size == 0 or moves[0] == 0:
@@ -128,18 +152,23 @@ def step_response(errors, after=None):
     after = errors.size - first if after is None else after
     if after < 2 or first + after > errors.size:
         raise ValueError(f"too few updates after the first reversal at {first}")
+    crossing = threshold_crossing(errors[:first + 1], threshold)
+    late = int(np.sum((errors[:first] - threshold) * moves[0] > accuracy))
     return {
         "slope": (errors[first] - errors[0]) / first,
-        "reversal": float(first),
+        "turn": crossing + late,
         "peak_to_peak": peak_to_peak(errors[first:first + after]),
+        "reversal": first,
     }
 
 
-def agreement(model, transistors):
+def agreement(model, transistors, threshold, accuracy):
     """Worst relative difference, in percent, of the model's step response from the transistors', both
-    sampled once an update from the same start. The model may run longer, since a slower model reverses
-    later, and its peak to peak spans as many updates after its reversal as the transistors' does."""
-    found = step_response(transistors)
-    after = len(transistors) - int(found["reversal"])
-    predicted = step_response(model, after)
-    return max(100 * abs(predicted[name] - found[name]) / abs(found[name]) for name in found)
+    sampled once an update from the same start: ramp slope, turn and limit-cycle peak to peak. The model may
+    run longer, since a slower model reverses later, and its peak to peak spans as many updates after its
+    reversal as the transistors' does."""
+    found = step_response(transistors, threshold, accuracy)
+    after = len(transistors) - found["reversal"]
+    predicted = step_response(model, threshold, accuracy, after)
+    return max(100 * abs(predicted[name] - found[name]) / abs(found[name])
+               for name in ("slope", "turn", "peak_to_peak"))

@@ -154,60 +154,99 @@ def bang_bang(start, step, updates, latency=1, offset=0.3e-12):
     return np.array(errors)
 
 
+# bang_bang decides on error + offset, so its threshold in Dm - T is -offset
+THRESHOLD = -0.3e-12
+ACCURACY = 0.2e-12
+
+
 def test_step_response_of_a_plain_ramp():
-    found = measure.step_response(bang_bang(-3 * 2.3e-12, 2.3e-12, 6))
+    found = measure.step_response(bang_bang(-3 * 2.3e-12, 2.3e-12, 6), THRESHOLD, ACCURACY)
     assert found["slope"] == pytest.approx(2.3e-12)
     assert found["reversal"] == 3
+    assert found["turn"] == pytest.approx(2 + 2.0 / 2.3)
     assert found["peak_to_peak"] == pytest.approx(2.3e-12)
-    falling = measure.step_response(bang_bang(3 * 2.3e-12, 2.3e-12, 6))
+    falling = measure.step_response(bang_bang(3 * 2.3e-12, 2.3e-12, 6), THRESHOLD, ACCURACY)
     assert falling["slope"] == pytest.approx(-2.3e-12)
+    assert falling["turn"] == pytest.approx(2 + 2.6 / 2.3)
 
 
 def test_step_response_needs_a_reversal_and_clean_input():
     with pytest.raises(ValueError):
-        measure.step_response(bang_bang(-8 * 2.3e-12, 2.3e-12, 6))
+        measure.step_response(bang_bang(-8 * 2.3e-12, 2.3e-12, 6), THRESHOLD, ACCURACY)
     with pytest.raises(ValueError):
-        measure.step_response(bang_bang(-3 * 2.3e-12, 2.3e-12, 4))
+        measure.step_response(bang_bang(-3 * 2.3e-12, 2.3e-12, 4), THRESHOLD, ACCURACY)
     with pytest.raises(ValueError):
-        measure.step_response([1e-12, np.nan, 0, 1e-12])
+        measure.step_response([1e-12, np.nan, 0, 1e-12], THRESHOLD, ACCURACY)
     with pytest.raises(ValueError):
-        measure.step_response([])
+        measure.step_response([], THRESHOLD, ACCURACY)
+
+
+def test_threshold_crossing_interpolates_in_either_direction():
+    assert measure.threshold_crossing([-4e-12, -2e-12, 0.0, 2e-12], -1e-12) == pytest.approx(1.5)
+    assert measure.threshold_crossing([4e-12, 2e-12, 0.0, -2e-12], -1e-12) == pytest.approx(2.5)
+    assert measure.threshold_crossing([-4e-12, -3e-12, -2e-12, 2e-12], 1e-12) == pytest.approx(2.75)
+
+
+def test_a_ramp_that_turns_short_of_the_threshold_is_extended_at_its_mean_slope():
+    assert measure.threshold_crossing([6e-12, 4e-12, 2e-12, 0.0], -0.5e-12) == pytest.approx(3.25)
+    assert measure.threshold_crossing([-6e-12, -4e-12, -2e-12, 0.0], 0.5e-12) == pytest.approx(3.25)
+
+
+def test_threshold_crossing_fails_on_a_ramp_that_starts_past_it_or_wanders():
+    with pytest.raises(ValueError):
+        measure.threshold_crossing([-4e-12, -2e-12, 0.0], -5e-12)
+    with pytest.raises(ValueError):
+        measure.threshold_crossing([-4e-12, -2e-12, -3e-12, 0.0], -1e-12)
+    with pytest.raises(ValueError):
+        measure.threshold_crossing([-4e-12, -4e-12], -1e-12)
+    with pytest.raises(ValueError):
+        measure.threshold_crossing([-4e-12], -1e-12)
 
 
 def test_agreement_of_a_model_with_itself_and_with_a_small_step_error():
     transistors = bang_bang(-3 * 2.3e-12, 2.3e-12, 6)
-    assert measure.agreement(bang_bang(-3 * 2.3e-12, 2.3e-12, 12), transistors) == pytest.approx(0)
+    assert measure.agreement(bang_bang(-3 * 2.3e-12, 2.3e-12, 12), transistors, THRESHOLD, ACCURACY) == pytest.approx(0)
     close = bang_bang(-3 * 2.3e-12, 2.4e-12, 12)
-    assert measure.agreement(close, transistors) == pytest.approx(100 * 0.1 / 2.3)
+    assert measure.agreement(close, transistors, THRESHOLD, ACCURACY) == pytest.approx(100 * 0.1 / 2.3)
 
 
 def test_one_extra_update_of_latency_fails_the_comparison():
     transistors = bang_bang(-3 * 2.3e-12, 2.3e-12, 6)
     late = bang_bang(-3 * 2.3e-12, 2.3e-12, 12, latency=2)
-    assert measure.agreement(late, transistors) == pytest.approx(100)
-    assert measure.agreement(bang_bang(-3 * 2.3e-12, 2.3e-12, 12), late[:6]) > 20
+    assert measure.agreement(late, transistors, THRESHOLD, ACCURACY) == pytest.approx(100)
+    assert measure.agreement(bang_bang(-3 * 2.3e-12, 2.3e-12, 12), late[:6], THRESHOLD, ACCURACY) > 20
 
 
 def test_agreement_catches_a_doubled_step_in_either_order():
     small = bang_bang(-3 * 2.3e-12, 2.3e-12, 12)
     large = bang_bang(-3 * 2.3e-12, 4.6e-12, 12, offset=-0.3e-12)
-    assert measure.agreement(large, small[:6]) > 20
-    assert measure.agreement(small, large[:6]) > 20
+    assert measure.agreement(large, small[:6], THRESHOLD, ACCURACY) > 20
+    assert measure.agreement(small, large[:6], THRESHOLD, ACCURACY) > 20
 
 
 def test_agreement_fails_on_a_short_or_garbled_model():
     transistors = bang_bang(-3 * 2.3e-12, 2.3e-12, 6)
     with pytest.raises(ValueError):
-        measure.agreement(transistors[:5], transistors)
+        measure.agreement(transistors[:5], transistors, THRESHOLD, ACCURACY)
     with pytest.raises(ValueError):
-        measure.agreement(np.full(6, np.nan), transistors)
+        measure.agreement(np.full(6, np.nan), transistors, THRESHOLD, ACCURACY)
+
+
+def test_ramps_that_straddle_the_threshold_agree_though_they_reverse_an_update_apart():
+    threshold = -0.075e-12
+    transistors = np.array([-6.69, -4.49, -2.29, -0.09, 2.11, -0.09]) * 1e-12
+    model = np.array([-6.66, -4.46, -2.26, -0.06, -2.26, -0.06, -2.26, -0.06]) * 1e-12
+    assert measure.step_response(transistors, threshold, ACCURACY)["reversal"] == 4
+    assert measure.step_response(model, threshold, ACCURACY)["reversal"] == 3
+    assert measure.agreement(model, transistors, threshold, ACCURACY) < 2
+    assert measure.agreement(transistors, model[:5], threshold, ACCURACY) < 2
 
 
 def test_a_late_model_is_judged_on_its_own_reversal():
     transistors = bang_bang(-3 * 2.3e-12, 2.3e-12, 6, offset=-0.3e-12)
     late = bang_bang(-3 * 2.3e-12, 2.3e-12, 12, latency=2, offset=-0.3e-12)
-    assert measure.step_response(transistors)["reversal"] == 4
-    assert measure.step_response(late)["reversal"] == 5
-    assert measure.agreement(late, transistors) == pytest.approx(25)
+    assert measure.step_response(transistors, -THRESHOLD, ACCURACY)["reversal"] == 4
+    assert measure.step_response(late, -THRESHOLD, ACCURACY)["reversal"] == 5
+    assert measure.agreement(late, transistors, -THRESHOLD, ACCURACY) == pytest.approx(100 / (3 + 0.3 / 2.3))
     with pytest.raises(ValueError):
-        measure.agreement(late[:6], transistors)
+        measure.agreement(late[:6], transistors, -THRESHOLD, ACCURACY)
