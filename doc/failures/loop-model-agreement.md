@@ -145,3 +145,33 @@ the detector in the loop stepped up. Its threshold in the loop therefore lies ab
 rather than at −0.33 ps. The updates to the first reversal then differ by one, which the comparison counts
 as a third. The row is judged at the doubled loads, where the same corner gave 3.97 % (band 0, lock code
 114). The threshold's difference between the detector bench and the loop was not traced further.
+
+## A decision at the threshold counted as a whole update
+
+With the estimated loads at ff, and in a loop run at a rate inside the range that is not one of the
+project's benches, the model and the transistors reached the lock code within 0.03 ps of each other and on
+either side of the detector's threshold. One decided down and the other up, the updates to the first
+reversal differed by one, and the figure read 33 % while the ramps agreed within 0.6 ps at every update and
+the limit cycles within 3 %. The cause is the reversal count. It turns a difference of a few femtoseconds at
+one code into a whole update whenever that code lies within the tables' accuracy of the threshold.
+
+The reversal term is now the turn. Each ramp is interpolated to the detector's threshold, or extended at its
+mean slope where it turns just short of it, and one update is added for every update that lay more than
+0.2 ps past the threshold and still did not turn the loop. The model's tables lay within 0.16 ps of the
+transistor loop at every code the check run visited at ss and ff. A model with one more update of latency
+still fails, by its turn and its limit cycle (`tests/test_measure.py`, `tests/test_loop.py`), and two ramps
+that straddle the threshold by 0.03 ps agree within 0.5 %. Ramp slope and limit-cycle peak to peak are kept
+as they were.
+
+The loop bench at ff with the estimated loads (`signoff sim signoff/strobe_dll.toml loop --corner
+ff_0p735v_m40c --at wire_factor=1` at 5710e12, schematic, 1357 CPU s) started at code 101 in band 1 with the
+detector's threshold at −0.09 ps:
+
+| run | master codes | Dm − T by update (ps) |
+|---|---|---|
+| transistors | 101 100 99 98 99 | 6.17 4.08 2.02 −0.08 2.02 |
+| model | 101 100 99 98 97 | 6.01 3.98 1.94 −0.06 −2.11 |
+
+Code 98 sits 0.01 ps (transistors) and 0.03 ps (model) above the threshold. The detector in the loop stepped
+up there, so its threshold in the loop lies a few tens of femtoseconds above the bench's. The turn is update
+3.01 in both, and model_agreement is 2.4 % (ramp slope), where the reversal count gave 33 %.
