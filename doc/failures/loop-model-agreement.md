@@ -148,12 +148,12 @@ as a third. The row is judged at the doubled loads, where the same corner gave 3
 
 ## A decision at the threshold counted as a whole update
 
-With the estimated loads at ff, and in a loop run at a rate inside the range that is not one of the
-project's benches, the model and the transistors reached the lock code within 0.03 ps of each other and on
-either side of the detector's threshold. One decided down and the other up, the updates to the first
-reversal differed by one, and the figure read 33 % while the ramps agreed within 0.6 ps at every update and
-the limit cycles within 3 %. The cause is the reversal count. It turns a difference of a few femtoseconds at
-one code into a whole update whenever that code lies within the tables' accuracy of the threshold.
+The ff run with the estimated loads above scored 33 % while the ramps agreed within 0.16 ps at every update.
+Its fourth update sits on a code whose Dm − T lies within a few hundredths of a picosecond of the
+detector's threshold, so the model and the detector in the loop decide that update differently, and the
+updates to the first reversal differ by one. The cause is the reversal count. It turns a difference of a
+few femtoseconds at one code into a whole update whenever that code lies within the tables' accuracy of the
+threshold, and a loop at any rate can land there.
 
 The reversal term is now the turn. Each ramp is interpolated to the detector's threshold, or extended at its
 mean slope where it turns just short of it, and one update is added for every update that lay more than
@@ -172,6 +172,9 @@ detector's threshold at −0.09 ps:
 | transistors | 101 100 99 98 99 | 6.17 4.08 2.02 −0.08 2.02 |
 | model | 101 100 99 98 97 | 6.01 3.98 1.94 −0.06 −2.11 |
 
-Code 98 sits 0.01 ps (transistors) and 0.03 ps (model) above the threshold. The detector in the loop stepped
-up there, so its threshold in the loop lies a few tens of femtoseconds above the bench's. The turn is update
-3.01 in both, and model_agreement is 2.4 % (ramp slope), where the reversal count gave 33 %.
+Code 98 sits 0.01 ps (transistors) and 0.03 ps (model) above the threshold that the blocks measured in this
+run. The detector in the loop stepped up there, so its threshold in the loop lies a few hundredths of a
+picosecond above the bench's. The −0.33 ps quoted in the section above is the detector bench's offset,
+referred to the common clock source ahead of the two ckbufs, and not the threshold at the detector's pins
+that the model uses. The turn is update 3.01 in both, and model_agreement is 2.4 % (ramp slope), where the
+reversal count gave 33 %.
