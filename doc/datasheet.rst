@@ -542,10 +542,12 @@ Margins
 
 In that run every row of the table is met at every corner with the doubled loads, apart from the stretch INL row at tt
 and ss. The smallest margins there are the quarter error at ff (4.51 ps against ±5 ps, band 0 at code 114 where the
-estimated loads locked in band 1) and the insertion match at ff (0.63 ps against ±1 ps). With the estimated
-loads the same cells miss the model agreement at ff (33 %), because the transistor run's fourth update sits
-0.08 ps from the period, inside the detector's offset, and the model and the detector decide that update
-differently. The failure note on loop model agreement has the run.
+estimated loads locked in band 1) and the insertion match at ff (0.63 ps against ±1 ps). The table's 33 % for
+the model agreement at ff with the estimated loads counted the updates to the first reversal. There the
+transistor run's fourth update sits 0.01 ps from the detector's threshold, and the model and the detector
+decide that update differently. The agreement now takes each ramp's turn at its interpolated threshold
+crossing, and the same case gives 2.4 % (loop bench at ff with wire_factor = 1 at 5710e12, schematic). The
+failure note on loop model agreement has both runs.
 
 .. image:: plots/tuning_curves.png
 
