@@ -7,7 +7,7 @@ BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all setup loop loop-direct bench test pytest signoff plots interp-plot model-plot wire-loads tuning-curves \
-	crossings clean
+	crossings logic-cases clean
 
 all: setup loop-direct plots
 
@@ -54,6 +54,15 @@ tuning-curves: setup
 	signoff sim $(CONFIG) logic_blocks --corner tt_0p70v_25c,ss_0p665v_110c,ff_0p735v_m40c \
 	  --at wire_factor=1,2 --out build/signoff/tuning
 	$(PYTHON) -m strobe_dll.plots --tuning build/signoff/tuning doc/plots
+
+# block data of every band at the three corners for the logic bench, with the hash of the cells they came from
+LOGIC_CORNERS := tt_0p70v_25c,ss_0p665v_110c,ff_0p735v_m40c
+LOGIC_RUN := build/signoff/logic-blocks
+
+logic-cases: setup
+	mkdir -p build/signoff; set -o pipefail; signoff sim $(CONFIG) logic_blocks --corner $(LOGIC_CORNERS) -j 3 --out $(LOGIC_RUN) \
+	  | tee $(LOGIC_RUN).log
+	$(PYTHON) tests/gen_logic_cases.py $(LOGIC_RUN) "make logic-cases at $(REVISION)"
 
 # each block's shortest bench at the crossings of the ranges, outside CI; the strobe buffer runs inside line and interp
 CROSSING_BENCHES := line interp bbpd div8 code_reg

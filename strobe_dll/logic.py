@@ -1,5 +1,6 @@
 """The logic bench: the reset test in Icarus, then the self-checking cocotb bench around the loop model."""
 
+import hashlib
 import os
 import re
 import subprocess
@@ -8,11 +9,26 @@ import tempfile
 from pathlib import Path
 
 from strobe_dll import spice
+from strobe_dll.logic_checks import SWEEP_CORNERS, SWEEP_FILE, load_flags, sweep_figures
 
 BENCH = spice.ROOT / "benches" / "logic" / "tb_reset.sv"
-TESTS = ("lock_from_reset_cases", "relock_cases", "standby_cases", "loss_of_lock_cases", "band_three_case",
+CELLS = spice.ROOT / "cells"
+TESTS = ("sweep_cases", "standby_cases", "loss_of_lock_cases", "band_three_case",
          "calibration_failure_cases", "clamp_cases", "hysteresis_case", "register_cases", "random_sequences")
 TIMEOUT_S = 600
+
+
+def cells_hash(folder=CELLS):
+    """sha256 over the name and bytes of every cell netlist in the folder, in name order."""
+    paths = sorted(Path(folder).glob("*.sp"))
+    if not paths:
+        raise ValueError(f"{folder} holds no cell netlist")
+    digest = hashlib.sha256()
+    for path in paths:
+        content = path.read_bytes()
+        digest.update(f"{path.name}\0{len(content)}\0".encode())
+        digest.update(content)
+    return digest.hexdigest()
 
 
 def synthesisable_sources():
@@ -66,6 +82,19 @@ def tally(folder):
     return len(results), sum(not result.passed for _, result in results)
 
 
+def print_sweep(flags):
+    """The sweep's figures over every corner with where each came from, then each corner's own."""
+    def line(name, value):
+        return f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}"
+
+    for name, (value, flag) in sweep_figures(flags).items():
+        print(line(name, value))
+        print(f"{name} at {flag.where}")
+    for corner in SWEEP_CORNERS:
+        for name, (value, _) in sweep_figures([flag for flag in flags if flag.corner == corner]).items():
+            print(line(f"{name}_{corner}", value))
+
+
 def measure_blocks():
     """Block data of every band at the run's corner for tests/cases. The model bench stops at the first
     band that holds the period and shares one interpolator run among its bands, while the logic bench
@@ -74,6 +103,7 @@ def measure_blocks():
     from strobe_dll.model import Blocks
 
     env = spice.Env.from_environment()
+    cells = cells_hash()
     tables = {"master": {}, "rise": {}, "fall": {}}
     checks = {}
     drain, short = blocks.DRAIN_S, blocks.SHORT_DRAIN_S
@@ -89,7 +119,8 @@ def measure_blocks():
         short = min(blocks.SHORT_DRAIN_S, 1.25 * built[0][0] + 50e-12)
     threshold, window = blocks.measure_detector(env)
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
-             "interpolator_band": "each band its own"}
+             "wire_factor": env.params.get("wire_factor"), "interpolator_band": "each band its own",
+             "cells_sha256": cells}
     blocks.write(Blocks(tables["master"], tables["rise"], tables["fall"], threshold, window, about), env.folder)
     spice.figures({"bands_measured": 4.0, **checks, "cpu_s": spice.child_cpu()})
 
@@ -98,8 +129,8 @@ def main():
     print(f"reset_unknown_outputs = {reset_test()}", flush=True)
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()) / "logic_bench"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "checks.jsonl").unlink(missing_ok=True)
-    (folder / "results.xml").unlink(missing_ok=True)
+    for name in ("checks.jsonl", SWEEP_FILE, "results.xml"):
+        (folder / name).unlink(missing_ok=True)
     try:
         ran = subprocess.run([sys.executable, "-m", "strobe_dll.logic", "--simulate", str(folder)],
                              capture_output=True, text=True, timeout=TIMEOUT_S)
@@ -111,6 +142,7 @@ def main():
     checks, failures = tally(folder)
     print(f"checks = {checks}")
     print(f"failures = {failures}")
+    print_sweep(load_flags(folder / SWEEP_FILE))
     print(f"cpu_s = {spice.child_cpu():.1f}")
 
 

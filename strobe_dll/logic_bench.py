@@ -11,11 +11,12 @@ from strobe_dll.logic_checks import Checks, Update
 from strobe_dll.model import Blocks, Outputs
 
 PS = 1e-12
-CORNERS = ("tt", "ss", "ff")
-RATES = (2.4e9, 3.2e9)
-LOW_RATE, HIGH_RATE = RATES
+CORNERS = checks.SWEEP_CORNERS
+LOW_RATE, HIGH_RATE = 2.4e9, 3.2e9
 STEP = 0.02
 STANDBY_LATENCY = 4
+STANDBY_UPDATES = 8
+HELD_UPDATES = 16
 SEQUENCES = 200
 BAND_TEST_CODE = 128 - 8
 
@@ -58,6 +59,7 @@ class Rig(harness.Harness):
         self.results = results
         self.updates = []
         self.unknown = ()
+        self.released = None
         self.steps = {band: max(blocks.fine_steps(band)) for band in blocks.bands}
 
     def check(self, name, passed, detail=""):
@@ -124,6 +126,7 @@ class Rig(harness.Harness):
         await self.run(updates)
         if period is not None:
             self.set_period(period)
+        self.released = len(self.updates)
         if by_register:
             await self.write(ADDR_CTRL, 0x00)
         else:
@@ -161,6 +164,10 @@ def results_path():
     return path
 
 
+def sweep_path():
+    return os.path.join(os.path.dirname(results_path()), checks.SWEEP_FILE)
+
+
 class Case:
     """One cocotb test's checks, written out when it ends so that a crash loses none that were made."""
 
@@ -186,54 +193,68 @@ async def lock_from_reset(rig, limit=checks.LOCK_UPDATES):
     return position
 
 
+def flag_at(rig, position, start):
+    """Updates from trace position start to a flag at position, and both strobe edges less T/4 there."""
+    if position is None:
+        return {}
+    update = rig.updates[position]
+    return {"updates": position - start + 1, "rise": update.quarter_error, "fall": update.fall_error}
+
+
+async def hold(rig, position, name):
+    await rig.run(HELD_UPDATES)
+    if position is not None:
+        rig.check(f"{name}: flag held for {HELD_UPDATES} updates",
+                  all(update.locked for update in rig.updates[position:]))
+
+
+async def relock_after_standby(rig, period, event):
+    """Standby through the stby pin with a new period set inside it, then updates to the relock flag,
+    counted from the pin's release as the model bench counts them."""
+    entry, exit = await rig.standby_for(STANDBY_UPDATES, period=period)
+    rig.check(f"{event}: standby entered and left", entry is not None and exit is not None)
+    if entry is None or exit is None:
+        return {}
+    kept = rig.updates[entry]
+    relock = await rig.run_until("locked", checks.RELOCK_UPDATES - (exit - rig.released + 1))
+    found = flag_at(rig, relock, rig.released)
+    rig.check(f"{event}: relock within 32 updates of the standby release",
+              found and found["updates"] <= checks.RELOCK_UPDATES,
+              f"flag at update {found['updates']} after the release" if found else "no flag")
+    rig.lock_at(relock, event)
+    after = rig.updates[exit:]
+    rig.check(f"{event}: tracks from the kept codes", not any(update.acq for update in after)
+              and after[0].band == kept.band and abs(after[0].m - kept.m) <= 1,
+              f"kept M = {kept.m} band {kept.band}, after exit M = {after[0].m} band {after[0].band}")
+    await hold(rig, relock, event)
+    return found
+
+
 @cocotb.test()
-async def lock_from_reset_cases(dut):
-    case = Case("lock_from_reset_cases")
-    for number, (corner, rate) in enumerate((corner, rate) for corner in CORNERS for rate in RATES):
-        rig = case.rig(dut, corner, rate, 100 + number, f"lock from reset, {corner}, {rate / 1e9:.1f} GHz")
+async def sweep_cases(dut):
+    """Lock from reset at every rate of the sweep, then relock through standby after +2 %, after the
+    return to the rate and after -2 %. A second lock from reset would repeat the first exactly, because
+    the detector's window is far below a picosecond, so the loop returns to the rate through standby."""
+    case = Case("sweep_cases")
+    flags = []
+    points = [(corner, rate) for corner in checks.SWEEP_CORNERS for rate in checks.SWEEP_RATES]
+    for number, (corner, rate) in enumerate(points):
+        rig = case.rig(dut, corner, rate * 1e9, 100 + number, f"sweep, {corner}, {rate:.1f} GHz")
+        period = rig.period
         position = await lock_from_reset(rig)
-        expected = search_band(rig.blocks, rig.period)
-        update = rig.updates[-1]
-        rig.check("band as the band search rule gives", update.band == expected,
-                  f"band {update.band}, expected {expected}")
+        flags.append(checks.Flag(corner, rate, "lock", **flag_at(rig, position, 0)))
+        expected = search_band(rig.blocks, period)
+        band = rig.updates[position].band if position is not None else None
+        rig.check("band as the band search rule gives", band == expected, f"band {band}, expected {expected}")
+        await hold(rig, position, "lock")
+
+        for factor, event in zip((1 + STEP, 1, 1 - STEP), checks.SWEEP_EVENTS[1:]):
+            found = await relock_after_standby(rig, period / factor, event)
+            flags.append(checks.Flag(corner, rate, event, **found))
         rig.check("no cal_fail", not any(update.cal_fail for update in rig.updates))
-        await rig.run(64)
-        if position is not None:
-            held = all(update.locked for update in rig.updates[position:])
-            rig.check("lock held for 64 updates", held)
         rig.finish()
     case.save()
-
-
-@cocotb.test()
-async def relock_cases(dut):
-    case = Case("relock_cases")
-    number = 0
-    for corner in CORNERS:
-        for rate in RATES:
-            for sign in (1, -1):
-                number += 1
-                rig = case.rig(dut, corner, rate, 200 + number,
-                               f"relock, {corner}, {rate / 1e9:.1f} GHz, {sign * STEP:+.0%}")
-                await lock_from_reset(rig)
-                await rig.run(32)
-                entry, exit = await rig.standby_for(8, period=1 / (rate * (1 + sign * STEP)))
-                rig.check("standby entered and left", entry is not None and exit is not None)
-                if entry is None or exit is None:
-                    rig.finish()
-                    continue
-                kept = rig.updates[entry]
-                relock = await rig.run_until("locked", checks.RELOCK_UPDATES)
-                rig.check("relock within 32 updates of standby exit", relock is not None,
-                          f"flag {relock - exit} updates after exit" if relock is not None else "no flag")
-                rig.lock_at(relock, "relock")
-                after = rig.updates[exit:]
-                rig.check("tracks from the kept codes", not any(update.acq for update in after)
-                          and after[0].band == kept.band and abs(after[0].m - kept.m) <= 1,
-                          f"kept M = {kept.m} band {kept.band}, after exit M = {after[0].m} band {after[0].band}")
-                await rig.run(32)
-                rig.finish()
-    case.save()
+    checks.save_flags(sweep_path(), flags)
 
 
 @cocotb.test()

@@ -1,6 +1,7 @@
 """Checks of the logic's behaviour on a trace of updates, one record per uclk edge."""
 
 import json
+import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -16,6 +17,10 @@ RELOCK_UPDATES = 32
 SETTLE_UPDATES = 256
 LOSS_DECISIONS = 16
 DECISION_LATENCY = 2
+SWEEP_FILE = "sweep.jsonl"
+SWEEP_CORNERS = ("tt", "ss", "ff")
+SWEEP_RATES = tuple(round(2.4 + 0.1 * step, 1) for step in range(9))
+SWEEP_EVENTS = ("lock", "relock after +2 %", "relock after the return", "relock after -2 %")
 
 
 @dataclass
@@ -195,3 +200,79 @@ def summary(found, limit=3):
         return ""
     text = "; ".join(f"update {index}: {reason}" for index, reason in found[:limit])
     return text + (f" and {len(found) - limit} more" if len(found) > limit else "")
+
+
+@dataclass
+class Flag:
+    """Where a lock flag of the sweep rose: updates to it and both strobe edges less T/4 there, or no
+    flag (updates None)."""
+    corner: str
+    rate: float
+    event: str
+    updates: int = None
+    rise: float = None
+    fall: float = None
+
+    @property
+    def where(self):
+        return f"{self.corner}, {self.rate:.1f} GHz, {self.event}"
+
+
+def save_flags(path, flags):
+    with Path(path).open("a") as file:
+        for flag in flags:
+            file.write(json.dumps(asdict(flag)) + "\n")
+
+
+def valid(flag):
+    def number(value):
+        return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+    if flag.updates is None:
+        return flag.rise is None and flag.fall is None
+    return isinstance(flag.updates, int) and not isinstance(flag.updates, bool) and number(flag.rise) \
+        and number(flag.fall)
+
+
+def load_flags(path):
+    """The sweep's flags from a file; a garbled line, a flag missing or given twice, or a sweep with no
+    flag at all fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} was not written")
+    flags = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            flag = Flag(**json.loads(line))
+        except (json.JSONDecodeError, TypeError) as error:
+            raise ValueError(f"{path} line {number} is garbled: {error!r}") from None
+        if not valid(flag):
+            raise ValueError(f"{path} line {number} has a count or strobe error that is not a number")
+        key = (flag.corner, flag.rate, flag.event)
+        if key in flags:
+            raise ValueError(f"{path} line {number} repeats {flag.where}")
+        flags[key] = flag
+    expected = {(corner, rate, event) for corner in SWEEP_CORNERS for rate in SWEEP_RATES for event in SWEEP_EVENTS}
+    if set(flags) != expected:
+        missing = sorted(expected - set(flags))
+        raise ValueError(f"{path} misses {len(missing)} and has {len(set(flags) - expected)} unknown sweep points"
+                         + (f", first missing {missing[0]}" if missing else ""))
+    if not any(flag.updates is not None for flag in flags.values()):
+        raise ValueError(f"{path} holds no lock flag")
+    return list(flags.values())
+
+
+def sweep_figures(flags):
+    """The largest lock and relock counts, a missing flag counting as one past its limit, and the worst
+    rising and falling strobe errors at a flag with their sign, each with where it came from."""
+    def count(flag):
+        limit = LOCK_UPDATES if flag.event == "lock" else RELOCK_UPDATES
+        return limit + 1 if flag.updates is None else flag.updates
+
+    raised = [flag for flag in flags if flag.updates is not None]
+    lock = max((flag for flag in flags if flag.event == "lock"), key=count)
+    relock = max((flag for flag in flags if flag.event != "lock"), key=count)
+    rise = max(raised, key=lambda flag: abs(flag.rise))
+    fall = max(raised, key=lambda flag: abs(flag.fall))
+    return {"sweep_lock_updates": (count(lock), lock), "sweep_relock_updates": (count(relock), relock),
+            "sweep_rise_err_ps": (rise.rise / PS, rise), "sweep_fall_err_ps": (fall.fall / PS, fall)}

@@ -217,3 +217,105 @@ def test_the_run_at_a_clamp_counts_outward_decisions_there_only():
     assert decision_run(recorded, 19, 0) == 0
     recorded.updates[10].up = 0
     assert decision_run(recorded, 19, checks.MASTER_TOP) == 9
+
+
+def sweep_flags(**changes):
+    """A flag for every point of the sweep, 20 updates to lock, 10 to relock and 1 ps on either edge,
+    with the changes given as {(corner, rate, event): fields}."""
+    flags = []
+    for corner in checks.SWEEP_CORNERS:
+        for rate in checks.SWEEP_RATES:
+            for event in checks.SWEEP_EVENTS:
+                fields = {"updates": 20 if event == "lock" else 10, "rise": 1 * PS, "fall": 1 * PS}
+                fields.update(changes.get("points", {}).get((corner, rate, event), {}))
+                flags.append(checks.Flag(corner, rate, event, **fields))
+    return flags
+
+
+def test_the_sweep_figures_pick_the_largest_counts_and_the_worst_errors():
+    points = {("ss", 2.4, "lock"): {"updates": 31, "rise": -4.2 * PS, "fall": 2 * PS},
+              ("ff", 3.1, "relock after -2 %"): {"updates": 14, "rise": 3.9 * PS, "fall": -5.6 * PS},
+              ("tt", 2.8, "relock after +2 %"): {"updates": 12, "rise": 4.1 * PS, "fall": 5.5 * PS}}
+    figures = checks.sweep_figures(sweep_flags(points=points))
+    assert figures["sweep_lock_updates"][0] == 31
+    assert figures["sweep_relock_updates"][0] == 14
+    assert figures["sweep_rise_err_ps"][0] == pytest.approx(-4.2)
+    assert figures["sweep_fall_err_ps"][0] == pytest.approx(-5.6)
+    assert figures["sweep_fall_err_ps"][1].where == "ff, 3.1 GHz, relock after -2 %"
+    assert figures["sweep_rise_err_ps"][1].where == "ss, 2.4 GHz, lock"
+
+
+@pytest.mark.parametrize("first, second", [(-3 * PS, 2.5 * PS), (2.5 * PS, -3 * PS), (3 * PS, -2.5 * PS)])
+def test_the_worst_strobe_error_keeps_its_sign_in_either_order(first, second):
+    points = {("tt", 2.4, "lock"): {"rise": first, "fall": second},
+              ("ff", 3.2, "relock after the return"): {"rise": second, "fall": first}}
+    figures = checks.sweep_figures(sweep_flags(points=points))
+    worst = max(first, second, key=abs) / PS
+    assert figures["sweep_rise_err_ps"][0] == pytest.approx(worst)
+    assert figures["sweep_fall_err_ps"][0] == pytest.approx(worst)
+
+
+def test_a_missing_flag_counts_one_past_its_limit():
+    points = {("tt", 2.4, "lock"): {"updates": None, "rise": None, "fall": None},
+              ("ss", 3.0, "relock after -2 %"): {"updates": None, "rise": None, "fall": None}}
+    figures = checks.sweep_figures(sweep_flags(points=points))
+    assert figures["sweep_lock_updates"][0] == checks.LOCK_UPDATES + 1
+    assert figures["sweep_relock_updates"][0] == checks.RELOCK_UPDATES + 1
+    assert figures["sweep_relock_updates"][1].where == "ss, 3.0 GHz, relock after -2 %"
+
+
+def test_the_sweep_file_round_trip(tmp_path):
+    path = tmp_path / checks.SWEEP_FILE
+    flags = sweep_flags(points={("tt", 2.5, "lock"): {"updates": None, "rise": None, "fall": None}})
+    checks.save_flags(path, flags)
+    assert checks.load_flags(path) == flags
+
+
+def garble(lines, kind):
+    if kind == "missing point":
+        return lines[:-1]
+    if kind == "repeated point":
+        return lines + lines[-1:]
+    if kind == "not json":
+        return lines[:-1] + ["{"]
+    if kind == "unknown field":
+        return lines[:-1] + [lines[-1].replace('"fall"', '"edge"')]
+    if kind == "count as text":
+        return lines[:-1] + [lines[-1].replace('"updates": 10', '"updates": "10"')]
+    if kind == "flag without error":
+        return lines[:-1] + [lines[-1].replace('"rise": 1e-12', '"rise": null')]
+    raise ValueError(kind)
+
+
+@pytest.mark.parametrize("kind", ["missing point", "repeated point", "not json", "unknown field", "count as text",
+                                  "flag without error"])
+def test_a_garbled_or_short_sweep_file_fails(tmp_path, kind):
+    path = tmp_path / checks.SWEEP_FILE
+    checks.save_flags(path, sweep_flags())
+    path.write_text("\n".join(garble(path.read_text().splitlines(), kind)) + "\n")
+    with pytest.raises(ValueError):
+        checks.load_flags(path)
+
+
+def test_a_sweep_without_any_flag_or_file_fails(tmp_path):
+    path = tmp_path / checks.SWEEP_FILE
+    with pytest.raises(ValueError):
+        checks.load_flags(path)
+    none = {(corner, rate, event): {"updates": None, "rise": None, "fall": None} for corner in checks.SWEEP_CORNERS
+            for rate in checks.SWEEP_RATES for event in checks.SWEEP_EVENTS}
+    checks.save_flags(path, sweep_flags(points=none))
+    with pytest.raises(ValueError):
+        checks.load_flags(path)
+
+
+def test_the_sweep_prints_every_figure_and_each_corner(capsys):
+    points = {("ff", 2.4, "lock"): {"updates": 30, "rise": -2.5 * PS, "fall": 4.25 * PS}}
+    logic.print_sweep(sweep_flags(points=points))
+    lines = capsys.readouterr().out.splitlines()
+    assert "sweep_lock_updates = 30" in lines
+    assert "sweep_lock_updates at ff, 2.4 GHz, lock" in lines
+    assert "sweep_fall_err_ps = 4.25" in lines
+    assert "sweep_rise_err_ps_ff = -2.50" in lines
+    assert "sweep_lock_updates_tt = 20" in lines
+    assert "sweep_relock_updates_ss = 10" in lines
+    assert len(lines) == 8 + 4 * len(checks.SWEEP_CORNERS)
