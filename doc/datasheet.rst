@@ -382,9 +382,9 @@ RESTORE must only be given a band and code read back (BANDNOW, MCODE) from a loc
 and supply state, give or take the 2 % of a frequency change. The loop tracks from whatever it is given.
 A code whose delay lies near 2T locks on the second period, and a code in a slower band than the band
 search would take locks with a coarser fine step (at tt the rising strobe was then 7.0 ps off in band 3 at
-2.725 GHz, logic bench, model on the tt block data). The lock flag can also rise with the slave one step
-behind round(M/4) after a RESTORE several codes from lock, because the 12-update average still holds the
-approach.
+2.725 GHz, logic bench, model on the tt block data of the cells at 2d38a5b). The lock flag can also rise
+with the slave one step behind round(M/4) after a RESTORE several codes from lock, because the 12-update
+average still holds the approach.
 
 Cosimulation wrapper
 ~~~~~~~~~~~~~~~~~~~~
@@ -497,6 +497,109 @@ Model bench
 A lock that has not come after 1000 updates prints 1001. The bench also prints the band, the lock code,
 the updates of each sequencer state, the largest fine step of the band and of the slave, the threshold,
 the window and the CPU time of each block.
+
+Logic bench
+~~~~~~~~~~~
+
+The logic bench first runs the reset test of ``dll_ctrl`` in Icarus, which counts the outputs that are
+unknown while reset is held and after release. It then closes ``dll_ctrl`` under cocotb around the loop
+model, with the block data of every band at each corner from ``tests/cases/blocks_tt.json``,
+``blocks_ss.json`` and ``blocks_ff.json``. Every case records its checks. The bench fails on a failed
+check, on a cocotb test that stops with an error or records no check, and on a sweep that misses a point.
+
+The sweep covers every 100 MHz from 2.4 to 3.2 GHz at each corner. At each rate the loop locks from reset
+and holds the flag for 16 updates. It then passes through standby three times, eight updates each through
+the ``stby`` pin, with WCK stepped inside it by +2 %, back to the rate and by −2 %, and each relock is held
+for 16 updates. The return to the rate stands in for a second lock from reset, which would repeat the
+first exactly. The checks are as follows:
+
+- the lock comes within 128 updates of reset release, in the band that the band search rule gives (the
+  fastest band whose Dm − T at code 120 is at or above the detector's threshold)
+- every relock comes within 32 updates of the pin's release, counted as the model bench counts them, and
+  tracks from the kept codes without a band search
+- cal_fail never rises, including at the steps just outside the range
+- the rising strobe lies within ±5 ps of T/4 at every flag
+
+The falling edge's error at the flag is printed without a limit (``sweep_fall_err_ps``), because the
+master locks rising edges only. The bench prints each figure over the whole sweep with the point where it
+occurred, and then for each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - checks
+   * - ``standby_cases``
+     - standby through the pin and CTRL bit 1 is entered and left within four updates, keeps the codes,
+       clears the flag at exit and resumes tracking, and standby before lock restarts acquisition
+   * - ``loss_of_lock_cases``
+     - a step from 2.4 to 2.8 GHz in lock restarts the band search at the 16th equal decision, and a start
+       24 codes off lock before any lock tracks in without a restart
+   * - ``band_three_case``
+     - lock in band 3 at ff, 2.4 GHz, the only band that reaches T there
+   * - ``calibration_failure_cases``
+     - WCK outside the line's range on either side at each corner asserts cal_fail within 128 updates and
+       never the flag
+   * - ``clamp_cases``
+     - clamp runs at codes 128 and 0 restart the band search or assert cal_fail at the 16th outward
+       decision, and a lock forgets the first clamp run
+   * - ``hysteresis_case``
+     - the slave follows a slow drift in lock and the flag holds
+   * - ``register_cases``
+     - reset values, writes and reads, read-only registers, RESTORE, restart and a forced band
+   * - ``random_sequences``
+     - 200 seeded sequences of standby, restart, RESTORE and 2 % steps end locked within 256 updates,
+       with no cal_fail
+
+Every case also checks its whole trace for unknown outputs, codes out of range, \|A − 4S\| of 2.5 or
+more while locked, and a flag raised while Dm − T lies more than three of the band's largest fine steps
+from the threshold or the rising strobe more than 5 ps from T/4.
+
+``make logic-cases`` runs the ``logic_blocks`` bench at the three corners at once and writes the case files
+with ``tests/gen_logic_cases.py``. The bench measures every band with its own line run and interpolator
+run at 3.2 GHz, and the detector at the corner. Each case file records its run, the revision and the
+sha256 of the cell netlists (``cells/*.sp``, names and contents). The generator refuses a run made on
+other cells, and ``tests/test_logic_cases.py`` fails once ``cells/`` no longer matches the hash, so every
+change of a cell must be followed by ``make logic-cases``. The present data come from ``make logic-cases``
+at 6a860f7 (cells c286a389ab03, doubled wire loads), whose runs took 1081, 1128 and 866 CPU s at tt, ss and
+ff.
+
+At tt and ss the band search takes band 0 at every rate of the sweep. At ff it takes bands 3, 2, 2, 1, 1,
+1, 1, 1 and 0 from 2.4 to 3.2 GHz, and at 3.1 GHz band 0 reads short by only 0.33 ps at code 120. The
+table gives the sweep's figures from ``signoff sim signoff/strobe_dll.toml logic --corner tt_0p70v_25c``
+at commit 6da0e3e (model, on the block data above), which made 2068 checks with no failure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - largest lock count (updates)
+     - ≤ 128
+     - 24
+     - 24
+     - 30
+   * - largest relock count (updates)
+     - ≤ 32
+     - 13
+     - 11
+     - 12
+   * - worst rising strobe − T/4 at a flag (ps)
+     - ±5
+     - 1.77
+     - −2.84
+     - 2.61
+   * - worst falling strobe − T/4 at a flag (ps)
+     - none
+     - 4.86
+     - 6.45
+     - 4.47
+
+The largest lock count at ff comes at 2.4 GHz, where the search runs through all four bands. At ss the
+falling edge is more than 5 ps late at seven of the 36 flags, the worst at 2.6 GHz after the +2 % step.
 
 Wire loads
 ----------
