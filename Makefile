@@ -6,7 +6,7 @@ CORNER ?= tt_0p70v_25c
 BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup loop loop-direct bench test pytest signoff plots interp-plot model-plot wire-loads tuning-curves \
+.PHONY: all setup loop loop-direct flow bench test pytest signoff plots interp-plot model-plot wire-loads tuning-curves \
 	crossings clean
 
 all: setup loop-direct plots
@@ -23,6 +23,9 @@ loop: setup
 
 loop-direct: setup
 	signoff sim $(CONFIG) loop_direct --corner $(CORNER) --out build/signoff/loop_direct
+
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt_0p70v_25c --out build/signoff/flow
 
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -47,10 +47,7 @@ module dll_ctrl (
     FAIL    = 3'd7
   } state_t;
 
-  state_t                  state, state_next;
-  logic [7:0]              m_next;
-  logic [1:0]              band_next;
-  logic [5:0]              s_next;
+  state_t                  state;
 
   // control registers
   logic                    standby_request;
@@ -72,56 +69,57 @@ module dll_ctrl (
   logic                    standby_wanted;
 
   // searches
-  logic                    settled, settled_next;
-  logic [6:0]              probe, probe_next;
+  logic                    settled;
+  logic [6:0]              probe;
   logic [7:0]              band_code;
-  logic [7:0]              search_m;
   logic [1:0]              first_band;
   logic [7:0]              first_m;
   state_t                  first_state;
 
   // slave history: oldest master code, the eleven steps since, and 12*A - 48*S
-  logic [7:0]              oldest, oldest_next;
-  logic [HISTORY-2:0][1:0] steps, steps_next;
-  logic signed [9:0]       slave_error, slave_error_next;
-  logic                    load;
-  logic [7:0]              load_m;
-  logic [5:0]              load_s;
-  logic signed [9:0]       load_error;
+  logic [7:0]              oldest;
+  logic [HISTORY-2:0][1:0] steps;
+  logic signed [9:0]       slave_error;
+  logic [7:0]              shifted_oldest;
+  logic signed [10:0]      threshold;
 
   // tracking decisions
-  logic                    last_up, last_up_next;
-  logic                    decided, decided_next;
-  logic [WINDOW-1:0]       reversals, reversals_next;
-  logic [4:0]              reversal_count, reversal_count_next;
-  logic [4:0]              run, run_next;
-  logic [4:0]              clamp, clamp_next;
+  logic                    last_up;
+  logic                    decided;
+  logic [WINDOW-1:0]       reversals;
+  logic [4:0]              reversal_count;
+  logic [4:0]              run;
+  logic [4:0]              clamp;
 
   // flags
-  logic                    locked_next;
-  logic                    cal_fail_next;
-  logic                    armed, armed_next;
-  logic                    resume, resume_next;
-  logic                    out_once, out_once_next;
+  logic                    armed;
+  logic                    resume;
+  logic                    out_once;
 
-  logic [7:0]              step_m;
-  logic [1:0]              step_delta;
-  logic [HISTORY-2:0][1:0] shifted_steps;
-  logic [7:0]              shifted_oldest;
-  logic signed [10:0]      step_error;
-  logic signed [10:0]      threshold;
-  logic [5:0]              step_s;
-  logic signed [9:0]       settled_error;
-  logic                    reversal;
-  logic [WINDOW-1:0]       shifted_reversals;
-  logic [4:0]              step_count;
-  logic                    same;
-  logic                    pushed_out;
-  logic [4:0]              step_run;
-  logic [4:0]              step_clamp;
-  logic                    out_of_range;
-  logic                    lost;
-  logic                    lock_seen;
+  typedef struct packed {
+    state_t                  state;
+    logic [7:0]              m_code;
+    logic [1:0]              band;
+    logic [5:0]              s_code;
+    logic                    settled;
+    logic [6:0]              probe;
+    logic [7:0]              oldest;
+    logic [HISTORY-2:0][1:0] steps;
+    logic signed [9:0]       slave_error;
+    logic                    last_up;
+    logic                    decided;
+    logic [WINDOW-1:0]       reversals;
+    logic [4:0]              reversal_count;
+    logic [4:0]              run;
+    logic [4:0]              clamp;
+    logic                    locked;
+    logic                    cal_fail;
+    logic                    armed;
+    logic                    resume;
+    logic                    out_once;
+  } next_t;
+
+  next_t                   next;
 
   logic [4:0]              s_turn;
   logic [7:0]              s_w;
@@ -181,235 +179,290 @@ module dll_ctrl (
 
   assign standby_wanted = stby_sync || standby_request;
 
-  // search codes
+  // search codes and history
   // With the force bit set the band search is skipped and acquisition starts at the code-0 check.
-  assign band_code   = (band_offset > M_TOP) ? 8'd0 : 8'(M_TOP - band_offset);
-  assign search_m    = (up ? m_code : m_code & ~{1'b0, probe}) | {2'b0, probe[6:1]};
-  assign first_band  = force_band ? forced_band : 2'd0;
-  assign first_m     = force_band ? 8'd0 : band_code;
-  assign first_state = state_t'(force_band ? ZERO : BAND);
-
-  // history load
-  // 12*M - 48*round(M/4) is 12 times M[1:0] read as a signed number.
-  assign load_m     = restore ? restore_m : search_m;
-  assign load_s     = 6'((9'(load_m) + 9'd2) >> 2);
-  assign load_error = 10'(12 * $signed(load_m[1:0]));
-
-  // bang-bang step
-  always_comb begin
-    if (up) begin
-      step_m     = (m_code == M_TOP) ? m_code : m_code + 8'd1;
-      step_delta = (m_code == M_TOP) ? 2'b00 : 2'b01;
-    end else begin
-      step_m     = (m_code == 0) ? m_code : m_code - 8'd1;
-      step_delta = (m_code == 0) ? 2'b00 : 2'b11;
-    end
-  end
-
-  // history shift
-  assign shifted_steps  = {steps[HISTORY-3:0], step_delta};
+  assign band_code      = (band_offset > M_TOP) ? 8'd0 : 8'(M_TOP - band_offset);
+  assign first_band     = force_band ? forced_band : 2'd0;
+  assign first_m        = force_band ? 8'd0 : band_code;
+  assign first_state    = state_t'(force_band ? ZERO : BAND);
   assign shifted_oldest = oldest + {{6{steps[HISTORY-2][1]}}, steps[HISTORY-2]};
+  assign threshold      = $signed({3'b0, hysteresis});
 
-  // slave hysteresis
-  // The error moves by at most 12 an update, so one slave step lands on round(A/4) whenever the
-  // threshold is 24 or more.
-  assign step_error = 11'(slave_error) + $signed({3'b0, step_m}) - $signed({3'b0, oldest});
-  assign threshold  = $signed({3'b0, hysteresis});
+  // next state for either decision
+  // up settles about 0.4 ns before the uclk edge, well short of the tracking arithmetic, so the next
+  // state is built for both decisions and up only selects between them in front of the registers.
+  for (genvar decision = 0; decision < 2; decision++) begin : branch
+    localparam logic UP = 1'(decision);
 
-  always_comb begin
-    step_s        = s_code;
-    settled_error = 10'(step_error);
-    if (step_error >= threshold && s_code < S_TOP) begin
-      step_s        = s_code + 6'd1;
-      settled_error = 10'(step_error - 11'sd48);
-    end else if (step_error <= -threshold && s_code > 0) begin
-      step_s        = s_code - 6'd1;
-      settled_error = 10'(step_error + 11'sd48);
+    logic [7:0]              search_m;
+    logic                    load;
+    logic [7:0]              load_m;
+    logic [5:0]              load_s;
+    logic signed [9:0]       load_error;
+    logic [7:0]              step_m;
+    logic [1:0]              step_delta;
+    logic [HISTORY-2:0][1:0] shifted_steps;
+    logic signed [10:0]      step_error;
+    logic [5:0]              step_s;
+    logic signed [9:0]       settled_error;
+    logic                    reversal;
+    logic [WINDOW-1:0]       shifted_reversals;
+    logic [4:0]              step_count;
+    logic                    same;
+    logic                    pushed_out;
+    logic [4:0]              step_run;
+    logic [4:0]              step_clamp;
+    logic                    out_of_range;
+    logic                    lost;
+    logic                    lock_seen;
+    state_t                  state_next;
+    logic [7:0]              m_next;
+    logic [1:0]              band_next;
+    logic [5:0]              s_next;
+    logic                    settled_next;
+    logic [6:0]              probe_next;
+    logic [7:0]              oldest_next;
+    logic [HISTORY-2:0][1:0] steps_next;
+    logic signed [9:0]       slave_error_next;
+    logic                    last_up_next;
+    logic                    decided_next;
+    logic [WINDOW-1:0]       reversals_next;
+    logic [4:0]              reversal_count_next;
+    logic [4:0]              run_next;
+    logic [4:0]              clamp_next;
+    logic                    locked_next;
+    logic                    cal_fail_next;
+    logic                    armed_next;
+    logic                    resume_next;
+    logic                    out_once_next;
+    next_t                   next;
+
+    assign search_m = (UP ? m_code : m_code & ~{1'b0, probe}) | {2'b0, probe[6:1]};
+
+    // history load
+    // 12*M - 48*round(M/4) is 12 times M[1:0] read as a signed number.
+    assign load_m     = restore ? restore_m : search_m;
+    assign load_s     = 6'((9'(load_m) + 9'd2) >> 2);
+    assign load_error = 10'(12 * $signed(load_m[1:0]));
+
+    // bang-bang step
+    always_comb begin
+      if (UP) begin
+        step_m     = (m_code == M_TOP) ? m_code : m_code + 8'd1;
+        step_delta = (m_code == M_TOP) ? 2'b00 : 2'b01;
+      end else begin
+        step_m     = (m_code == 0) ? m_code : m_code - 8'd1;
+        step_delta = (m_code == 0) ? 2'b00 : 2'b11;
+      end
     end
-  end
 
-  // reversal window and runs
-  assign reversal          = decided && (up != last_up);
-  assign shifted_reversals = {reversals[WINDOW-2:0], reversal};
-  assign step_count        = reversal_count + 5'(reversal) - 5'(reversals[WINDOW-1]);
-  assign same              = decided && (up == last_up);
-  assign step_run          = !same ? 5'd1 : (run == RUN_LIMIT) ? run : run + 5'd1;
-  assign pushed_out        = up ? (m_code == M_TOP) : (m_code == 0);
-  assign step_clamp        = !pushed_out ? 5'd0 : (clamp == RUN_LIMIT) ? clamp : clamp + 5'd1;
-  assign out_of_range      = step_clamp == RUN_LIMIT;
-  assign lost              = armed && step_run == RUN_LIMIT;
-  assign lock_seen         = step_count >= 5'(lock_reversals)
-                             && settled_error < 10'(threshold) && settled_error > -10'(threshold);
+    assign shifted_steps = {steps[HISTORY-3:0], step_delta};
 
-  // next state
-  always_comb begin
-    state_next          = state;
-    m_next              = m_code;
-    band_next           = band;
-    s_next              = s_code;
-    settled_next        = 1'b1;
-    probe_next          = probe;
-    oldest_next         = oldest;
-    steps_next          = steps;
-    slave_error_next    = slave_error;
-    last_up_next        = last_up;
-    decided_next        = decided;
-    reversals_next      = reversals;
-    reversal_count_next = reversal_count;
-    run_next            = run;
-    clamp_next          = clamp;
-    locked_next         = locked;
-    cal_fail_next       = cal_fail;
-    armed_next          = armed;
-    resume_next         = resume;
-    out_once_next       = out_once;
-    load                = 1'b0;
+    // slave hysteresis
+    // The error moves by at most 12 an update, so one slave step lands on round(A/4) whenever the
+    // threshold is 24 or more.
+    assign step_error = 11'(slave_error) + $signed({3'b0, step_m}) - $signed({3'b0, oldest});
 
-    if (restore) begin
-      state_next    = state_t'(standby_wanted ? STANDBY : TRACK);
-      m_next        = restore_m;
-      band_next     = restore_band;
-      load          = 1'b1;
-      locked_next   = 1'b0;
-      cal_fail_next = 1'b0;
-      armed_next    = 1'b0;
-      resume_next   = 1'b1;
-      out_once_next = 1'b0;
-    end else if (restart) begin
-      state_next    = state_t'(standby_wanted ? STANDBY : START);
-      locked_next   = 1'b0;
-      cal_fail_next = 1'b0;
-      armed_next    = 1'b0;
-      resume_next   = 1'b0;
-      out_once_next = 1'b0;
-    end else if (standby_wanted && state != STANDBY) begin
-      state_next = STANDBY;
-    end else begin
-      case (state)
-        START: begin
-          state_next   = first_state;
-          band_next    = first_band;
-          m_next       = first_m;
-          settled_next = 1'b0;
-        end
+    always_comb begin
+      step_s        = s_code;
+      settled_error = 10'(step_error);
+      if (step_error >= threshold && s_code < S_TOP) begin
+        step_s        = s_code + 6'd1;
+        settled_error = 10'(step_error - 11'sd48);
+      end else if (step_error <= -threshold && s_code > 0) begin
+        step_s        = s_code - 6'd1;
+        settled_error = 10'(step_error + 11'sd48);
+      end
+    end
 
-        // Every trial code is held for two updates, and only the decision of the second one is used,
-        // because the launch of the first follows the code change by one WCK cycle.
-        BAND: begin
-          if (settled) begin
+    // reversal window and runs
+    assign reversal          = decided && (UP != last_up);
+    assign shifted_reversals = {reversals[WINDOW-2:0], reversal};
+    assign step_count        = reversal_count + 5'(reversal) - 5'(reversals[WINDOW-1]);
+    assign same              = decided && (UP == last_up);
+    assign step_run          = !same ? 5'd1 : (run == RUN_LIMIT) ? run : run + 5'd1;
+    assign pushed_out        = UP ? (m_code == M_TOP) : (m_code == 0);
+    assign step_clamp        = !pushed_out ? 5'd0 : (clamp == RUN_LIMIT) ? clamp : clamp + 5'd1;
+    assign out_of_range      = step_clamp == RUN_LIMIT;
+    assign lost              = armed && step_run == RUN_LIMIT;
+    assign lock_seen         = step_count >= 5'(lock_reversals)
+                               && settled_error < 10'(threshold) && settled_error > -10'(threshold);
+
+    always_comb begin
+      state_next          = state;
+      m_next              = m_code;
+      band_next           = band;
+      s_next              = s_code;
+      settled_next        = 1'b1;
+      probe_next          = probe;
+      oldest_next         = oldest;
+      steps_next          = steps;
+      slave_error_next    = slave_error;
+      last_up_next        = last_up;
+      decided_next        = decided;
+      reversals_next      = reversals;
+      reversal_count_next = reversal_count;
+      run_next            = run;
+      clamp_next          = clamp;
+      locked_next         = locked;
+      cal_fail_next       = cal_fail;
+      armed_next          = armed;
+      resume_next         = resume;
+      out_once_next       = out_once;
+      load                = 1'b0;
+
+      if (restore) begin
+        state_next    = state_t'(standby_wanted ? STANDBY : TRACK);
+        m_next        = restore_m;
+        band_next     = restore_band;
+        load          = 1'b1;
+        locked_next   = 1'b0;
+        cal_fail_next = 1'b0;
+        armed_next    = 1'b0;
+        resume_next   = 1'b1;
+        out_once_next = 1'b0;
+      end else if (restart) begin
+        state_next    = state_t'(standby_wanted ? STANDBY : START);
+        locked_next   = 1'b0;
+        cal_fail_next = 1'b0;
+        armed_next    = 1'b0;
+        resume_next   = 1'b0;
+        out_once_next = 1'b0;
+      end else if (standby_wanted && state != STANDBY) begin
+        state_next = STANDBY;
+      end else begin
+        case (state)
+          START: begin
+            state_next   = first_state;
+            band_next    = first_band;
+            m_next       = first_m;
             settled_next = 1'b0;
-            if (!up) begin
-              state_next = ZERO;
-              m_next     = 8'd0;
-            end else if (band == 2'd3) begin
-              state_next    = FAIL;
-              cal_fail_next = 1'b1;
-            end else begin
-              band_next = band + 2'd1;
-            end
           end
-        end
 
-        ZERO: begin
-          if (settled) begin
-            settled_next = 1'b0;
-            if (!up) begin
-              state_next    = FAIL;
-              cal_fail_next = 1'b1;
-            end else begin
-              state_next = COARSE;
-              m_next     = 8'd64;
-              probe_next = 7'd64;
-            end
-          end
-        end
-
-        COARSE, FINE: begin
-          if (settled) begin
-            settled_next = 1'b0;
-            m_next       = search_m;
-            probe_next   = probe >> 1;
-            if (probe == 7'd8)
-              state_next = FINE;
-            if (probe == 7'd1) begin
-              state_next = TRACK;
-              load       = 1'b1;
-            end
-          end
-        end
-
-        TRACK: begin
-          m_next              = step_m;
-          s_next              = step_s;
-          oldest_next         = shifted_oldest;
-          steps_next          = shifted_steps;
-          slave_error_next    = settled_error;
-          last_up_next        = up;
-          decided_next        = 1'b1;
-          reversals_next      = shifted_reversals;
-          reversal_count_next = step_count;
-          run_next            = step_run;
-          clamp_next          = step_clamp;
-
-          if (out_of_range && out_once) begin
-            state_next    = FAIL;
-            cal_fail_next = 1'b1;
-            locked_next   = 1'b0;
-            armed_next    = 1'b0;
-          end else if (out_of_range || lost) begin
-            state_next    = first_state;
-            band_next     = first_band;
-            m_next        = first_m;
-            settled_next  = 1'b0;
-            locked_next   = 1'b0;
-            armed_next    = 1'b0;
-            resume_next   = 1'b0;
-            out_once_next = out_once || out_of_range;
-          end else if (lock_seen) begin
-            locked_next   = 1'b1;
-            armed_next    = 1'b1;
-            resume_next   = 1'b1;
-            out_once_next = 1'b0;
-          end
-        end
-
-        STANDBY: begin
-          if (!standby_wanted) begin
-            locked_next = 1'b0;
-            if (cal_fail) begin
-              state_next = FAIL;
-            end else if (resume) begin
-              state_next = TRACK;
-            end else begin
-              state_next   = first_state;
-              band_next    = first_band;
-              m_next       = first_m;
+          // Every trial code is held for two updates, and only the decision of the second one is used,
+          // because the launch of the first follows the code change by one WCK cycle.
+          BAND: begin
+            if (settled) begin
               settled_next = 1'b0;
+              if (!UP) begin
+                state_next = ZERO;
+                m_next     = 8'd0;
+              end else if (band == 2'd3) begin
+                state_next    = FAIL;
+                cal_fail_next = 1'b1;
+              end else begin
+                band_next = band + 2'd1;
+              end
             end
           end
-        end
 
-        default: ;
-      endcase
+          ZERO: begin
+            if (settled) begin
+              settled_next = 1'b0;
+              if (!UP) begin
+                state_next    = FAIL;
+                cal_fail_next = 1'b1;
+              end else begin
+                state_next = COARSE;
+                m_next     = 8'd64;
+                probe_next = 7'd64;
+              end
+            end
+          end
+
+          COARSE, FINE: begin
+            if (settled) begin
+              settled_next = 1'b0;
+              m_next       = search_m;
+              probe_next   = probe >> 1;
+              if (probe == 7'd8)
+                state_next = FINE;
+              if (probe == 7'd1) begin
+                state_next = TRACK;
+                load       = 1'b1;
+              end
+            end
+          end
+
+          TRACK: begin
+            m_next              = step_m;
+            s_next              = step_s;
+            oldest_next         = shifted_oldest;
+            steps_next          = shifted_steps;
+            slave_error_next    = settled_error;
+            last_up_next        = UP;
+            decided_next        = 1'b1;
+            reversals_next      = shifted_reversals;
+            reversal_count_next = step_count;
+            run_next            = step_run;
+            clamp_next          = step_clamp;
+
+            if (out_of_range && out_once) begin
+              state_next    = FAIL;
+              cal_fail_next = 1'b1;
+              locked_next   = 1'b0;
+              armed_next    = 1'b0;
+            end else if (out_of_range || lost) begin
+              state_next    = first_state;
+              band_next     = first_band;
+              m_next        = first_m;
+              settled_next  = 1'b0;
+              locked_next   = 1'b0;
+              armed_next    = 1'b0;
+              resume_next   = 1'b0;
+              out_once_next = out_once || out_of_range;
+            end else if (lock_seen) begin
+              locked_next   = 1'b1;
+              armed_next    = 1'b1;
+              resume_next   = 1'b1;
+              out_once_next = 1'b0;
+            end
+          end
+
+          STANDBY: begin
+            if (!standby_wanted) begin
+              locked_next = 1'b0;
+              if (cal_fail) begin
+                state_next = FAIL;
+              end else if (resume) begin
+                state_next = TRACK;
+              end else begin
+                state_next   = first_state;
+                band_next    = first_band;
+                m_next       = first_m;
+                settled_next = 1'b0;
+              end
+            end
+          end
+
+          default: ;
+        endcase
+      end
+
+      // history load at RESTORE and at the end of the fine search
+      if (load) begin
+        s_next           = load_s;
+        oldest_next      = load_m;
+        steps_next       = '0;
+        slave_error_next = load_error;
+      end
+
+      // fresh decisions whenever tracking starts
+      if (restore || (state_next == TRACK && state != TRACK)) begin
+        decided_next        = 1'b0;
+        reversals_next      = '0;
+        reversal_count_next = '0;
+        run_next            = '0;
+        clamp_next          = '0;
+      end
     end
 
-    // history load at RESTORE and at the end of the fine search
-    if (load) begin
-      s_next           = load_s;
-      oldest_next      = load_m;
-      steps_next       = '0;
-      slave_error_next = load_error;
-    end
-
-    // fresh decisions whenever tracking starts
-    if (restore || (state_next == TRACK && state != TRACK)) begin
-      decided_next        = 1'b0;
-      reversals_next      = '0;
-      reversal_count_next = '0;
-      run_next            = '0;
-      clamp_next          = '0;
-    end
+    assign next = {state_next, m_next, band_next, s_next, settled_next, probe_next, oldest_next, steps_next,
+                   slave_error_next, last_up_next, decided_next, reversals_next, reversal_count_next, run_next,
+                   clamp_next, locked_next, cal_fail_next, armed_next, resume_next, out_once_next};
   end
+
+  assign next = up ? branch[1].next : branch[0].next;
 
   // registers
   always_ff @(posedge uclk or negedge rst_n) begin
@@ -435,26 +488,26 @@ module dll_ctrl (
       resume         <= 1'b0;
       out_once       <= 1'b0;
     end else begin
-      state          <= state_next;
-      m_code         <= m_next;
-      band           <= band_next;
-      s_code         <= s_next;
-      settled        <= settled_next;
-      probe          <= probe_next;
-      oldest         <= oldest_next;
-      steps          <= steps_next;
-      slave_error    <= slave_error_next;
-      last_up        <= last_up_next;
-      decided        <= decided_next;
-      reversals      <= reversals_next;
-      reversal_count <= reversal_count_next;
-      run            <= run_next;
-      clamp          <= clamp_next;
-      locked         <= locked_next;
-      cal_fail       <= cal_fail_next;
-      armed          <= armed_next;
-      resume         <= resume_next;
-      out_once       <= out_once_next;
+      state          <= next.state;
+      m_code         <= next.m_code;
+      band           <= next.band;
+      s_code         <= next.s_code;
+      settled        <= next.settled;
+      probe          <= next.probe;
+      oldest         <= next.oldest;
+      steps          <= next.steps;
+      slave_error    <= next.slave_error;
+      last_up        <= next.last_up;
+      decided        <= next.decided;
+      reversals      <= next.reversals;
+      reversal_count <= next.reversal_count;
+      run            <= next.run;
+      clamp          <= next.clamp;
+      locked         <= next.locked;
+      cal_fail       <= next.cal_fail;
+      armed          <= next.armed;
+      resume         <= next.resume;
+      out_once       <= next.out_once;
     end
   end
 

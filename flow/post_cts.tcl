@@ -1,0 +1,7 @@
+set ::clock_tree_built 1
+source $::env(DLL_CTRL_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
