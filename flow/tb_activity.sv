@@ -44,27 +44,7 @@ module tb_activity;
   logic [31:0] trace = '0;
   string       vcd;
 
-  dll_ctrl dut (
-    .uclk      (uclk),
-    .rst_n     (rst_n),
-    .up        (up),
-    .stby      (stby),
-    .we        (we),
-    .addr      (addr),
-    .wdata     (wdata),
-    .rdata     (rdata),
-    .m_turn    (m_turn),
-    .m_en      (m_en),
-    .m_w       (m_w),
-    .band      (band),
-    .s_d       (s_d),
-    .acq       (acq),
-    .gates_off (gates_off),
-    .locked    (locked),
-    .cal_fail  (cal_fail),
-    .m_code    (m_code),
-    .s_code    (s_code)
-  );
+  dll_ctrl dut (.*);
 
   always #(PERIOD / 2) uclk = ~uclk;
 
