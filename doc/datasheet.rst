@@ -410,6 +410,109 @@ detector and divider timing above, in which a launch one cycle after a code chan
 checks every tracking update against a reference of the rules above, and the searches' band, code and
 update count at 26 periods from 300 to 441 ps.
 
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+``dll_ctrl`` and ``dll_code_map`` are taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts
+under ``$FLOW_HOME``) by ``flow/run.sh``, which the ``flow`` bench runs (``make flow``). Synthesis maps to
+the slow library (CORNER = WC). Placement, tree and routing repair at the slow and the fast library together
+(CORNERS = slow fast) with margins of 10 ps for setup and 20 ps for hold. The stock repair after the clock
+tree is skipped, and ``flow/post_cts.tcl`` reads the SDC again with the tree built, repairs and legalises, so
+that the port budgets are timed against the real tree. Every result, log and report of a run stays in its
+run folder.
+
+The constraints (``flow/dll_ctrl.sdc``, ps and fF) hold uclk at 400 MHz and apply a 5 % derate, early and
+late. uclk leaves ``div8`` 46 to 82 ps after the WCK edge that starts an update (div8 bench, uclk_delay_ps
+at ff and ss, schematic, commit bd0b727). Budgets that count from WCK at 3.2 GHz are therefore moved by
+46 ps, and the 36 ps spread is setup uncertainty. Hold checks compare edges of the same ``div8`` output and
+carry no uncertainty. Inputs are driven by BUFx2_ASAP7_75t_R (uclk by BUFx4_ASAP7_75t_R), and every output
+carries 4 fF, an estimate for the steering gates and their wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ports
+     - constraint
+     - origin
+   * - up
+     - input delay 2027 ps, 699 ps early
+     - the detector's retiming flop changes up 42 ps after the WCK fall of cycle 6 in tracking (probed
+       acquisition run at ss in the divider's failure note, commit c7ee435). The early change is the fall
+       of cycle 2 in acquisition with uclk at its latest.
+   * - m_turn, m_en, m_w, band, s_d, acq, gates_off, locked, cal_fail, m_code, s_code
+     - output delay 1311 ps
+     - settled four WCK cycles after uclk less the 15 ps setup of ``code_reg`` (1235 ps after WCK)
+   * - we, addr, wdata, rdata
+     - 1000 ps on each side, from the mean clock arrival at the registers
+     - 40 % of the period to the PHY's own uclk flops
+   * - rst_n
+     - input delay 2297 ps
+     - released at the WCK fall before the rise that starts uclk
+   * - stby
+     - at most 500 ps to the first synchroniser flop, no hold check
+     - asynchronous
+
+up settles about 0.4 ns before the uclk edge, which is far less than the tracking arithmetic takes at the
+slow library. The next state is therefore built for both decisions (``branch[0]`` and ``branch[1]``), and
+up only selects one of them in front of the registers. Yosys (equiv_make, equiv_simple and equiv_induct)
+proved the split logic equivalent to the single next-state logic of commit bd0b727.
+
+The figures below come from ``signoff sim signoff/strobe_dll.toml flow --corner tt_0p70v_25c`` at commit
+a665718, on the routed layout. Timing is reported on the final database with the parasitics that the flow
+extracted, one library loaded at a time, with the derate. Cells and area leave out fillers and taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - worst setup slack, slow library (SS, 0.63 V, 100 °C)
+     - 69.9 ps (rdata, from addr)
+     - ≥ 0
+   * - worst setup slack, fast library (FF, 0.77 V, 25 °C)
+     - 151.2 ps (reset recovery)
+     - ≥ 0
+   * - worst hold slack, slow library
+     - 43.8 ps (band_offset, from wdata)
+     - ≥ 0
+   * - worst hold slack, fast library
+     - 17.4 ps (band_offset, from wdata)
+     - ≥ 0
+   * - setup slack from up, slow library
+     - 84.0 ps
+     -
+   * - setup slack of the code outputs, slow library
+     - 386.0 ps
+     -
+   * - violations left by the detailed router
+     - 0
+     - 0
+   * - power in tracking, typical library (TT, 0.70 V), 400 MHz
+     - 244.7 µW
+     - ≤ 2000
+   * - cells
+     - 1941 (1723 after synthesis)
+     - plan 1500
+   * - cell area
+     - 224.0 µm²
+     -
+   * - CPU of the bench
+     - 1181 s
+     - plan 600 s
+
+The power comes from switching activity measured in simulation. ``flow/tb_activity.sv`` writes RESTORE
+(band 1, code 70) and closes the logic around an ideal master line (180 ps plus 1.9 ps a code) and an ideal
+detector that sets up 2027 ps after each edge. The WCK period grows by one master step every 32 updates for
+eight steps and shrinks back, so the master code spans 9 codes and the slave moves 4 times. After 64 updates the routed
+netlist (``6_final.v`` with the kit's cell models, zero delay) is dumped for 512 updates, and OpenSTA reads
+the VCD onto every pin (6765 pins). Glitches are not counted. The same testbench on the RTL must leave the
+same codes at every update, or the bench fails. The waveforms stay in the run folder.
+
+Of the cells, 133 are tie cells for the unused set or reset pin of each flop, about 100 buffer the ports and
+32 form the clock tree. Detailed routing took 610 of the 1181 CPU seconds. The plan's figures for cells and
+CPU are missed, and both are listed in ``signoff/pending``.
+
 Loop model
 ----------
 

@@ -122,9 +122,9 @@ loop's five-update check run).
 ## Use
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with OSDI,
-Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a
-run whose last line reads SIGNOFF PASS is signed off. While open items remain, its verdict is
-SIGNOFF OPEN.
+Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with OpenROAD under
+`$FLOW_HOME`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed
+off. While open items remain, its verdict is SIGNOFF OPEN.
 
 Set up and run the whole closed loop on transistors at typical (about an hour of CPU on one core), with
 its lock-transient plot in `doc/plots/`:
@@ -135,14 +135,14 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make test
 
-`make bench BENCH=line CORNER=ss_0p665v_110c` runs one bench at one corner, `make loop CORNER=...` the
-loop bench, and `make model-plot CORNER=...` the model bench with its lock-from-reset plots. Three targets
-run outside CI and write what the datasheet includes: `make wire-loads` runs every row's bench at every
-corner with the estimated and the doubled wire loads (`doc/wire_loads.rst` and the interpolator's steps at
-ss), `make tuning-curves` draws the master line's delay against code for every band, and `make crossings`
-runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`). `.ci/run`
-installs ngspice, Icarus Verilog and Yosys from Debian's packages where the machine lacks them. Python
-packages come from PyPI (numpy, pytest, matplotlib, cocotb) into `build/venv`.
+`make bench BENCH=line CORNER=ss_0p665v_110c` runs one bench at one corner, `make flow` the logic through the
+flow, `make loop CORNER=...` the loop bench, and `make model-plot CORNER=...` the model bench with its
+lock-from-reset plots. Three targets run outside CI and write what the datasheet includes: `make wire-loads`
+runs every row's bench at every corner with the estimated and the doubled wire loads (`doc/wire_loads.rst` and
+the interpolator's steps at ss), `make tuning-curves` draws the master line's delay against code for every
+band, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
+(`doc/crossings.rst`). `.ci/run` installs ngspice, Icarus Verilog and Yosys from Debian's packages where the
+machine lacks them. Python packages come from PyPI (numpy, pytest, matplotlib, cocotb) into `build/venv`.
 
 ## Layout of the repository
 
@@ -150,6 +150,7 @@ packages come from PyPI (numpy, pytest, matplotlib, cocotb) into `build/venv`.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the parents `master_line`, `slave_line` and `dll_analog` |
 | `rtl/` | the loop logic (`dll_ctrl`, `dll_code_map`) and the cosimulation wrapper `dll_cosim` |
+| `flow/` | the flow configuration, SDC and script that take the logic through OpenROAD, and its activity testbench |
 | `strobe_dll/` | bench scripts, the measurement code they share, the loop model and its cocotb harness |
 | `benches/` | deck templates of the command benches, the mismatch and acquisition decks and the logic's reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
