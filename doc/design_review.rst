@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before design work, each time by reviewers who saw only the requirements and
-the plan and worked concrete cases through it. Nothing was simulated in either review. Each finding below
+the plan and worked concrete cases through it, and again after the first transistor loop and after the
+doubled wire loads. Nothing was simulated in any review. Each finding below
 names the test or run that covers it. A run that does not exist yet is marked pending and stands in
 ``signoff/pending``.
 
@@ -102,8 +103,9 @@ Second review
      - Risks dither_jitter and a lost strobe edge.
      - ``code_reg`` loads only while ``ld`` from the divider is high, one WCK cycle an update, four cycles
        after the logic changes the codes.
-     - ``code_reg`` bench checks the gated load. The flow constraint that holds the code outputs settled
-       before ``ld`` is pending with the flow.
+     - ``code_reg`` bench checks the gated load. The ``flow`` bench's SDC gives every code output an output
+       delay of 1311 ps, so the routed logic holds them settled 1235 ps after WCK (386 ps of setup slack at
+       the slow library, flow bench at a665718).
    * - C3
      - A drift of one fine step moves the master average by one step, which never moves the slave, so the
        dither row would read 0 ps whatever the slave step.
@@ -130,7 +132,9 @@ Review after the first transistor loop
        from the same logic, and an RMS measure let one extra update of latency pass at 17.7 %.
      - model_agreement could not fail.
      - fb and ref are probed and Dm − T is measured at every update. Agreement is the worst relative
-       difference of ramp slope, updates to the first reversal and limit-cycle peak to peak.
+       difference of ramp slope, updates to the first reversal and limit-cycle peak to peak. The reversal
+       count later became the interpolated turn, which a decision at the threshold moves by a fraction of
+       an update (failure note on loop model agreement).
      - ``loop`` bench at every corner. ``tests/test_measure.py`` holds the known-answer tests of the
        per-update phase measurement and the agreement, and ``tests/test_loop.py`` shows that a model with one
        extra update of latency fails the comparison.
@@ -168,3 +172,45 @@ Review after the first transistor loop
      - ``line`` bench (Dm_max 493.4 ps at ff in the CI run at 2245030). The ``logic`` bench's band-3 case at
        ff, 2.4 GHz, and the ``model`` bench at ff, 2.4 GHz, which locks in band 3. The ``loop`` bench picks
        its band with the same test at code 120.
+
+Review after the doubled wire loads
+-----------------------------------
+
+One reviewer read the requirements, the plan with its closing steps and the
+landed project with the figures of its CI run, and worked the closing steps through by hand. The findings
+covered here are those on the logic bench's block data and on the planted faults. The others (both strobe
+edges under mismatch, the random jitter estimate and the runs from reset on transistors) belong to parts
+still listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - One model run that measures its tables once and sweeps 2.4 to 3.2 GHz gives only the last band
+       measured its own fractions and anchors, and at ss band 0's tables move by 0.3 to 0.4 ps between the
+       two rates. The logic bench's block data were also measured on cells that no longer existed.
+     - dither_jitter and model_flag_strobe would no longer come from bench step sizes, and the logic bench
+       would judge a line that is gone.
+     - The model rows keep their two rates. The logic bench sweeps lock from reset and relock after ±2 % at
+       every 100 MHz of the range at each corner, on block data of every band measured on the present
+       cells and stamped with the hash of ``cells/``.
+     - ``logic`` bench sweep (2068 checks, no failure, largest lock count 30 and relock count 13 updates,
+       model, commit 6da0e3e). ``tests/test_logic_cases.py`` fails once ``cells/`` no longer matches the
+       block data, which ``make logic-cases`` regenerates.
+   * - F3
+     - A fault on a model row reruns the model bench at three corners, and faults run one after another
+       after the rows, so the fault phase would grow from 6.4 to about 19 minutes and CI past 200 CPU
+       minutes. The layout slip reran the whole line bench at three corners.
+     - CI time, and the two-core machine's 120-minute cut.
+     - The interpolator slip is declared on ``dither_jitter_ss``, the dither row at ss and 3.2 GHz alone, so
+       it reruns one model run. ``insertion_match`` moves to the short ``insertion`` bench of the two code-0
+       paths, with the line bench's 300 ps lead, and the layout slip reruns that.
+     - Fault entries in ``signoff/strobe_dll.toml``. The slip gives a dither of 5.39 ps at ss (model bench
+       on a patched copy of bd0b727), and the layout slip +4.13, +6.20 and +2.78 ps at tt, ss and ff
+       (insertion bench on a patched copy of 8122dd9). CI phase times are in the README.
