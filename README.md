@@ -23,20 +23,21 @@ bang-bang tracking takes over. Standby keeps every code, so the loop relocks fro
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit 2245030), in which `signoff run`
+Every figure comes from one run of `make test` on a clean clone (commit 4f11863), in which `signoff run`
 took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at
 3.2 GHz unless a rate is given. Figures marked schematic are simulated on the transistor netlists at the
 layout step of this kit: nothing analog is drawn on ASAP7, so every local net carries the doubled wire load,
 0.30 fF (wire_factor = 2 at every corner). The datasheet's margin table gives every row with the estimated
 0.15 fF as well, from `make wire-loads`, whose figures at 0.30 fF are the same as these. Figures marked model
-come from the sampled loop model, whose blocks the same bench measures on the schematic at that corner.
+come from the sampled loop model, whose blocks the same bench measures on the schematic at that corner. The
+flow's figures come from the routed logic with the kit's slow, fast and typical libraries.
 
 | figure | limit | tt | ss | ff | bench | from |
 |---|---|---|---|---|---|---|
 | shortest master delay (ps) | ≤ 300 | 206.0 | 293.3 | 150.6 | `line` | schematic |
 | longest master delay (ps) | ≥ 430 | 701.4 | 1029.0 | 493.4 | `line` | schematic |
 | least overlap of adjacent bands (ps) | ≥ 20 | 232.3 | 307.6 | 181.7 | `line` | schematic |
-| insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.30 | −0.24 | 0.63 | `line` | schematic |
+| insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.31 | −0.24 | 0.63 | `insertion` | schematic |
 | interpolator monotonic | 1 | 1 | 1 | 1 | `interp` | schematic |
 | interpolator DNL (LSB) | ≤ 0.5 | 0.27 | 0.33 | 0.22 | `interp` | schematic |
 | interpolator INL (LSB), stretch | ≤ 0.5 | 0.74 | 0.90 | 0.46 | `interp` (missed at tt, ss) | schematic |
@@ -44,11 +45,17 @@ come from the sampled loop model, whose blocks the same bench measures on the sc
 | lock from reset, 2.4 and 3.2 GHz (updates) | ≤ 128 | 24, 24 | 24, 24 | 30, 24 | `model` | model |
 | relock after ±2 % through standby, the worse (updates) | ≤ 32 | 13, 11 | 11, 10 | 11, 13 | `model` | model |
 | dither jitter, largest strobe step, 2.4 and 3.2 GHz (ps) | ≤ 4 | 2.31, 2.00 | 2.87, 2.75 | 3.43, 1.68 | `model` | model |
+| dither jitter at ss, 3.2 GHz alone, the planted slip's row (ps) | ≤ 4 | | 2.75 | | `model` | model |
 | rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | −1.33, 2.16 | 1.16, −1.45 | −2.13, 2.49 | `model` | model |
 | closed loop on transistors reaches and holds lock | 1 | 1 | 1 | 1 | `loop` | schematic and model |
 | quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.62 | 3.28 | 4.51 | `loop`, transistor run | schematic |
 | model against transistors on a phase step (%) | ≤ 20 | 7.6 | 3.6 | 4.0 | `loop` | model and schematic |
 | supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 800 |  |  | `loop`, transistor run | schematic |
+| power of the routed logic in tracking, 400 MHz (µW) | ≤ 2000 | 245 |  |  | `flow` | typical library |
+| power of the analog blocks and the logic (µW) | ≤ 2000 | 1045 |  |  | goal | schematic and typical library |
+| worst setup slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 69.9 |  |  | `flow` | routed logic |
+| worst hold slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 17.4 |  |  | `flow` | routed logic |
+| violations left by the detailed router | 0 | 0 |  |  | `flow` | routed logic |
 | acquisition decisions right, launched through div8 | 1 | 1 | 1 | 1 | `acquisition` | schematic |
 | strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.26 |  |  | `ripple` | schematic |
 | detector threshold, tracking (ps) | ±3 | −0.85 | −1.33 | −0.33 | `bbpd` | schematic |
@@ -58,7 +65,7 @@ come from the sampled loop model, whose blocks the same bench measures on the sc
 | divider correct at 4 GHz | 1 | 1 | 1 | 1 | `div8` | schematic |
 | slave register setup plus hold (ps) | ≤ 15 | 5.0 | 8.0 | 3.0 | `code_reg` | schematic |
 | strobe running after reset release, worst bad start (WCK cycles) | ≤ 2 | 0.45 | 0.52 | 0.41 | `slave_reset` | schematic |
-| logic bench failures, of 1594 checks | 0 | 0 |  |  | `logic` (cocotb) | model |
+| logic bench failures, of 2068 checks | 0 | 0 |  |  | `logic` (cocotb) | model |
 | logic outputs unknown after reset | 0 | 0 |  |  | `logic` (Icarus) | logic |
 
 Limits without a number in the specification's list are the project's own rows, taken from the plan's
@@ -77,7 +84,8 @@ cosimulated logic for five updates from the same start (a sixth where the codes 
 probes fb and ref, and measures Dm − T at every update. Its model runs on a master table anchored at the
 transistor run's own step ceiling, so that both carry the same numerical error. The bench checks that every update lasts eight WCK cycles, that every correction has the sign the
 measured tables give and that the code holds, and it compares the model with the transistors on the ramp
-slope, the updates to the first reversal and the limit cycle's peak to peak. The quarter error is the worse
+slope, the turn (each ramp's crossing of the detector's threshold, interpolated, plus any update that lay
+more than 0.2 ps past it without turning the loop) and the limit cycle's peak to peak. The quarter error is the worse
 of the two strobe edges, and it and the power come from the transistor run.
 
 `doc/plots/` holds the model's lock from reset at tt, 3.2 GHz and at ss, 2.4 GHz (model bench, drawn by
@@ -89,42 +97,49 @@ of every band and the interpolator's steps at ss, both at the estimated and the 
 
 ### CI time
 
-The last CI run, at commit da7a781 (`time bash .ci/run` in a clean clone with an empty HOME), gave the same
-values.csv as the run above and took 30.9 minutes on 8 cores and 181.8 CPU minutes in all: 0.1 minutes of
-tests, 24.1 minutes of rows and 6.4 minutes of planted faults. The run at 2245030 took 34.0 minutes and
-190.4 CPU minutes. CI aims at 30 minutes and 200 CPU minutes, so that a machine with two cores stays inside
-the 120-minute cut, and the wall time is over that aim (an open item in `signoff/pending`). `make signoff`
+The last CI run, at commit 4f11863 (`time bash .ci/run` in a clean clone with an empty HOME), took 35.3
+minutes on 8 cores and 229.6 CPU minutes in all: 0.2 minutes of tests, 30.1 minutes of rows and 4.5 minutes of
+planted faults. CI must stay within 200 CPU minutes, so that a machine with two cores stays inside the
+120-minute cut, and aims at 30 minutes. Both are missed, and the miss stands in `signoff/pending`. `make signoff`
 ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
-(`strobe_dll/cpu_table.py`). In the run at da7a781:
+(`strobe_dll/cpu_table.py`). In the run at 4f11863:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 874 s | 778 s | 903 s |
-| `model` at 2.4 and 3.2 GHz | 434, 310 s | 353, 285 s | 596, 299 s |
-| `line_mismatch` | 425 s | 401 s | 488 s |
-| `acquisition` | 384 s | 394 s | 392 s |
-| `line` | 238 s | 259 s | 212 s |
-| `div8` | 145 s | 147 s | 143 s |
-| `bbpd` | 130 s | 145 s | 141 s |
-| `slave_reset` | 95 s | 100 s | 83 s |
-| `interp` | 82 s | 90 s | 88 s |
-| `code_reg` | 73 s | 76 s | 66 s |
-| `ripple` | 62 s | | |
-| `logic` | 28 s | | |
+| `loop` | 1041 s | 960 s | 1045 s |
+| `model` at 2.4 and 3.2 GHz | 574, 429 s | 506, 392 s | 769, 365 s |
+| `line_mismatch` | 544 s | 539 s | 649 s |
+| `acquisition` | 450 s | 454 s | 465 s |
+| `flow` | 1077 s | | |
+| `line` | 299 s | 335 s | 276 s |
+| `bbpd` | 181 s | 139 s | 123 s |
+| `slave_reset` | 140 s | 135 s | 146 s |
+| `interp` | 124 s | 118 s | 133 s |
+| `div8` | 121 s | 124 s | 116 s |
+| `code_reg` | 61 s | 59 s | 59 s |
+| `ripple` | 86 s | | |
+| `insertion` | 18 s | 29 s | 22 s |
+| `logic` | 53 s | | |
 
-The rows took 162.0 CPU minutes over 35 runs, against 114.8 in the CI run at 0e446c3 with the estimated
-loads. Part of the rise is the machine's speed: the detector bench, whose circuit changed only in its wire
-loads, took 130 to 145 s a run against 75 to 81 s then. The faults took 6.4 minutes against 2.3 then,
-because the planted layout slip reruns the whole line bench at every corner. The speed levers and their
-accuracy checks are recorded in the CPU notes under `doc/failures/` (KLU, step ceilings, run lengths and the
-loop's five-update check run).
+The rows took 219.3 CPU minutes over 39 runs. The flow adds 18 of them, and the rest comes from the
+machine's speed. The CI run at da7a781 took 162.0 CPU minutes over 35 runs, and the benches that have not
+changed since then took 26 to 76 % more CPU here (`interp`, `slave_reset`, `line`), while `div8` and
+`code_reg` took less. A run of the `interp` bench alone on the idle machine took 133 CPU s, as in CI, so
+the rise is not contention between the runs. The new `dither_jitter_ss` row shares the model run at ss,
+3.2 GHz. The faults now rerun one model run and three `insertion` runs in place of three `interp` and three
+`line` runs, and took 4.5 minutes against 6.4. The loop runs start after the mismatch and model runs, in row
+order, and end the rows phase about 18 minutes later. The speed levers and their accuracy checks are recorded
+in the CPU notes under `doc/failures/` (KLU, step ceilings, run lengths and the loop's five-update check run).
 
 ## Use
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with OSDI,
 Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with OpenROAD under
 `$FLOW_HOME`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed
-off. While open items remain, its verdict is SIGNOFF OPEN.
+off. In the CI run at 4f11863 every row that it judges was met and its verdict was SIGNOFF PASS, with the
+stretch row random_jitter not measured. The project's own open items in `signoff/pending` remain (the run
+from reset on transistors, the random jitter estimate, plan budgets and CI's time), and signoff does not
+judge them.
 
 Set up and run the whole closed loop on transistors at typical (about an hour of CPU on one core), with
 its lock-transient plot in `doc/plots/`:
