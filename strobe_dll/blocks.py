@@ -568,7 +568,7 @@ def metastable_window(far, near, available):
     return 2 * NEAR_SKEW * math.exp(-(available - near) / tau)
 
 
-def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
+def measure_blocks(env, bands, enough=None, anchor_step=1e-12, slave_anchors=True):
     """Blocks for the model at the run's corner, in the order of bands, up to the first band for which
     enough(master table) holds, with the CPU seconds of each block and the worst differences (ps) of the
     build's checks: built less launched delays at the end codes, and tap 1 built from the top code less
@@ -577,7 +577,8 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
     Only the last band gets its own interp run, and the bands before it, which the band search can only
     reject at its code, take the same fractions. Their tables are exact at the end codes and within about
     0.2 ps at the band-search code. The last band's slave tables are also moved onto launched delays at
-    the end codes of every interpolator pair, so the step from one pair to the next is a launched one.
+    the end codes of every interpolator pair, so the step from one pair to the next is a launched one,
+    unless slave_anchors is false, for a caller that reads no strobe delay.
     """
     runs = {}
     usage = {}
@@ -606,16 +607,17 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
             checks[name] = measure.worst([value, checks.get(name, 0.0)])
 
     # slave anchors
-    started = spice.child_cpu()
-    longest = max(runs[last].far["strobe"])
-    launched = measure_anchors(env, last, longest)
-    corrections = []
-    for index, tables in enumerate((rise, fall)):
-        edge = {code: pair[index] for code, pair in launched.items()}
-        corrections += [edge[code] - tables[last][code] for code in edge]
-        tables[last] = anchored(tables[last], edge)
-    checks["anchor_check_ps"] = measure.worst(corrections) * 1e12
-    usage["anchors_cpu_s"] = spice.child_cpu() - started
+    if slave_anchors:
+        started = spice.child_cpu()
+        longest = max(runs[last].far["strobe"])
+        launched = measure_anchors(env, last, longest)
+        corrections = []
+        for index, tables in enumerate((rise, fall)):
+            edge = {code: pair[index] for code, pair in launched.items()}
+            corrections += [edge[code] - tables[last][code] for code in edge]
+            tables[last] = anchored(tables[last], edge)
+        checks["anchor_check_ps"] = measure.worst(corrections) * 1e12
+        usage["anchors_cpu_s"] = spice.child_cpu() - started
 
     # An edge that follows others down the line arrives about 1.2 ps later at ss than an isolated launch,
     # so the last band's master table is moved onto Dm measured with WCK running at the codes about lock.
@@ -631,7 +633,7 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
     threshold, window = measure_detector(env)
     usage["detector_cpu_s"] = spice.child_cpu() - started
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
-             "interpolator_band": last, "interpolator_fwck": INTERP_FWCK}
+             "interpolator_band": last, "interpolator_fwck": INTERP_FWCK, "slave_anchored": slave_anchors}
     return Blocks(master, rise, fall, threshold, window, about), {**usage, **checks}
 
 

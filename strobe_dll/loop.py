@@ -242,7 +242,8 @@ def searched(period):
 
 def judge_settling(trace, start, period):
     """Lock of the model's settling run: the flag rises and stays, and the code holds within one of its
-    median, over every update after the flag."""
+    median, over every update after the flag. The strobe is judged on the check run, so the settling run's
+    slave tables are not anchored and its strobe is not read."""
     if not trace:
         raise ValueError("the settling run recorded no update")
     if (trace[0]["band"], trace[0]["m"]) != (start.band, start.code):
@@ -253,10 +254,8 @@ def judge_settling(trace, start, period):
     rose = int(np.argmax(flags))
     held = trace[rose:]
     codes = np.array([update["m"] for update in held])
-    errors = {edge: np.mean([update[f"strobe_{edge}"] for update in held]) - period / 4 for edge in ("rise", "fall")}
     locked = (flags[rose:].all() and len(held) > HELD_UPDATES and np.abs(codes - np.median(codes)).max() <= 1)
-    return {"locked": float(locked), "settle_updates": float(rose), "slave_code": float(trace[-1]["s"]),
-            "quarter_err_ps": measure.worst([errors["rise"], errors["fall"]]) * 1e12}
+    return {"locked": float(locked), "settle_updates": float(rose), "slave_code": float(trace[-1]["s"])}
 
 
 def settling_run(env, blocks_path, start, name="settle"):
@@ -380,7 +379,7 @@ def main(direct=False):
     # The master anchor runs at the check run's step ceiling, which moves Dm by +0.1 to +0.45 ps against 1 ps,
     # so that the model and the check run it is compared with carry the same numerical offset.
     test = searched(env.period)
-    measured, usage = blocks.measure_blocks(env, BANDS, test, anchor_step=MAX_STEP)
+    measured, usage = blocks.measure_blocks(env, BANDS, test, anchor_step=MAX_STEP, slave_anchors=False)
     blocks_path = blocks.write(measured, env.folder)
     fit = Fit.from_blocks(measured)
     start = (choose(fit, env.period, (DIRECT_OFFSET,), False, test) if direct

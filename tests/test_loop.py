@@ -268,8 +268,7 @@ def test_fit_from_the_measured_master_tables():
 
 
 def settle_trace(codes, flags, start_band=0):
-    return [{"band": start_band, "m": code, "s": (code + 2) // 4, "locked": flag,
-             "strobe_rise": PERIOD / 4 + 1.5e-12, "strobe_fall": PERIOD / 4 - 0.5e-12} for code, flag in zip(codes, flags)]
+    return [{"band": start_band, "m": code, "s": (code + 2) // 4, "locked": flag} for code, flag in zip(codes, flags)]
 
 
 SETTLE_START = loop.Start(0, 45, 42)
@@ -282,7 +281,7 @@ def test_a_settling_run_that_locks_and_holds():
     assert figures["locked"] == 1
     assert figures["settle_updates"] == 8
     assert figures["slave_code"] == 12
-    assert figures["quarter_err_ps"] == pytest.approx(1.5)
+    assert "quarter_err_ps" not in figures
 
 
 def test_a_settling_run_that_loses_the_flag_wanders_or_never_locks():
@@ -323,7 +322,6 @@ def test_the_logic_settles_around_the_model(tmp_path):
     figures = loop.settling_run(env, path, loop.Start(0, 45, 42))
     assert figures["locked"] == 1
     assert figures["settle_updates"] <= 16
-    assert abs(figures["quarter_err_ps"]) < 1.5
 
 
 def test_a_record_that_stops_at_the_last_sampled_cycle_is_enough():

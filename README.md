@@ -82,7 +82,7 @@ start two or three codes off lock through RESTORE in the first update. Its settl
 logic under cocotb around the model from that start. Its transistor run holds every analog block and the
 cosimulated logic for five updates from the same start (a sixth where the codes have not turned by then),
 probes fb and ref, and measures Dm − T at every update. Its model runs on a master table anchored at the
-transistor run's own step ceiling, so that both carry the same numerical error. The bench checks that every update lasts eight WCK cycles, that every correction has the sign the
+transistor run's own step ceiling, so that both carry the same numerical error. The settling run reads no strobe delay, so the bench skips the slave anchors that the model bench measures. The bench checks that every update lasts eight WCK cycles, that every correction has the sign the
 measured tables give and that the code holds, and it compares the model with the transistors on the ramp
 slope, the turn (each ramp's crossing of the detector's threshold, interpolated, plus any update that lay
 more than 0.2 ps past it without turning the loop) and the limit cycle's peak to peak. The quarter error is the worse
