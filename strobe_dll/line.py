@@ -1,4 +1,4 @@
-"""Bench line: master delay range per band and the slave's fixed delay."""
+"""Bench line: master delay range per band."""
 
 from strobe_dll import codes, spice
 from strobe_dll.measure import crossings
@@ -7,7 +7,6 @@ MASTER_CELLS = 17
 SLAVE_CELLS = 5
 BANDS = (0, 1, 2, 3)
 LOW, HIGH = 0, codes.top_code(MASTER_CELLS)
-SLAVE_HIGH = codes.top_code(SLAVE_CELLS)
 EDGE_S = 18e-12
 # The first launch waits for the power-up wave to leave the line. At 100 ps after the supply ramp the
 # code-0 delays read 3.8 ps short on the master and 1.4 ps on the slave (tt).
@@ -63,12 +62,10 @@ def control_bits(prefix, low, high, cells, change, enables=True):
     return bits
 
 
-def deck(env, band, stop, with_slave, armed=None):
+def deck(env, band, stop, armed=None):
     _, _, change, gate = schedule(env.period)
     bits = control_bits("m", LOW, HIGH, MASTER_CELLS, change)
-    if with_slave:
-        bits.update(control_bits("s", LOW, SLAVE_HIGH, SLAVE_CELLS, change, enables=False))
-    return paths_deck(env, band, gate, bits, with_slave, stop, None if armed is None else SECOND_LAUNCH + armed)
+    return paths_deck(env, band, gate, bits, False, stop, None if armed is None else SECOND_LAUNCH + armed)
 
 
 def paths_deck(env, band, gate, bits, with_slave, stop, stop_after=None):
@@ -147,17 +144,15 @@ def launched_delays(time, launch_wave, output_wave, level, windows, period):
     return delays
 
 
-def run_band(env, band, limit, with_slave, armed=None):
-    """Master (and slave) delays at codes 0 and 128. With armed periods the run stops once the second master
-    edge is out, and otherwise at the limit."""
+def run_band(env, band, limit, armed=None):
+    """Master delays at codes 0 and 128. With armed periods the run stops once the second edge is out, and
+    otherwise at the limit."""
     first, second, change, _ = schedule(env.period)
     stop = second + limit
-    found = {}
-    for path, wave in path_waves(env, f"band{band}", *deck(env, band, stop, with_slave, armed)).items():
-        low = launched_delays(*wave, [(first, 0.0, change)], env.period)[0]
-        high = launched_delays(*wave, [(second, low, stop)], env.period)[0]
-        found[path] = (low, high)
-    return found
+    wave = path_waves(env, f"band{band}", *deck(env, band, stop, armed))["master"]
+    low = launched_delays(*wave, [(first, 0.0, change)], env.period)[0]
+    high = launched_delays(*wave, [(second, low, stop)], env.period)[0]
+    return low, high
 
 
 def chosen_band(low_by_band, high_by_band, period):
@@ -175,7 +170,7 @@ def chosen_band(low_by_band, high_by_band, period):
     return -1
 
 
-def summary(low_by_band, high_by_band, ins_s, slave_high):
+def summary(low_by_band, high_by_band):
     """Figures in ps from delays in seconds, keyed by band, at codes 0 and 128."""
     bands = sorted(low_by_band)
     if not bands or sorted(high_by_band) != bands:
@@ -189,7 +184,6 @@ def summary(low_by_band, high_by_band, ins_s, slave_high):
     }
     if len(bands) > 1:
         figures["overlap_ps"] = min(high_by_band[band] - low_by_band[band + 1] for band in bands[:-1]) * 1e12
-    figures.update(ins_s_ps=ins_s * 1e12, ds32_ps=slave_high * 1e12)
     for band in bands:
         figures[f"q{band}_ps"] = (high_by_band[band] - low_by_band[band]) / HIGH * 1e12
         figures[f"dm0_{band}_ps"] = low_by_band[band] * 1e12
@@ -200,20 +194,16 @@ def summary(low_by_band, high_by_band, ins_s, slave_high):
 
 
 def measure(env, bands=BANDS):
-    """Master delay at codes 0 and 128 for each band, and the slave at codes 0 and 32 in the first band given,
-    as figures in ps."""
+    """Master delay at codes 0 and 128 for each band, as figures in ps."""
     low, high = {}, {}
-    slave = None
     for band in bands:
         armed = armed_periods(env.period, high.get(band - 1))
         # a run that stops on the wrong edge is repeated at full length
         try:
-            found = run_band(env, band, LONGEST_S, slave is None, armed)
+            low[band], high[band] = run_band(env, band, LONGEST_S, armed)
         except ValueError:
-            found = run_band(env, band, LONGEST_S, slave is None)
-        low[band], high[band] = found["master"]
-        slave = slave or found["slave"]
-    return summary(low, high, *slave)
+            low[band], high[band] = run_band(env, band, LONGEST_S)
+    return summary(low, high)
 
 
 def main():

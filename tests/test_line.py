@@ -55,15 +55,14 @@ def test_a_launch_off_the_clock_fails():
 def test_summary_known_answer():
     low = {0: 200 * PS, 1: 199 * PS}
     high = {0: 456 * PS, 1: 520 * PS}
-    found = line.summary(low, high, 50.5 * PS, 110 * PS)
+    found = line.summary(low, high)
     assert found["dmin_ps"] == pytest.approx(199)
     assert found["dmax_ps"] == pytest.approx(520)
     assert found["overlap_ps"] == pytest.approx(456 - 199)
     assert found["q0_ps"] == pytest.approx(2.0)
     assert found["q1_ps"] == pytest.approx(321 / 128)
-    assert found["ins_s_ps"] == pytest.approx(50.5)
-    assert found["ds32_ps"] == pytest.approx(110)
     assert "insertion_error_ps" not in found
+    assert "ins_s_ps" not in found and "ds32_ps" not in found
 
 
 @pytest.mark.parametrize("tops, expected", [([400, 480, 560], 199), ([500, 380, 560], 178)])
@@ -71,15 +70,15 @@ def test_least_overlap_wins_in_either_order(tops, expected):
     bottoms = [200, 201, 202]
     low = {band: bottoms[band] * PS for band in range(3)}
     high = {band: tops[band] * PS for band in range(3)}
-    found = line.summary(low, high, 50 * PS, 100 * PS)
+    found = line.summary(low, high)
     assert found["overlap_ps"] == pytest.approx(expected)
 
 
 def test_mismatched_bands_fail():
     with pytest.raises(ValueError):
-        line.summary({0: 200 * PS}, {1: 400 * PS}, 50 * PS, 100 * PS)
+        line.summary({0: 200 * PS}, {1: 400 * PS})
     with pytest.raises(ValueError):
-        line.summary({0: 200 * PS, 2: 201 * PS}, {0: 400 * PS, 2: 500 * PS}, 50 * PS, 100 * PS)
+        line.summary({0: 200 * PS, 2: 201 * PS}, {0: 400 * PS, 2: 500 * PS})
 
 
 def test_the_fastest_band_that_reaches_the_period_at_code_120():
@@ -101,11 +100,11 @@ def test_the_chosen_band_does_not_depend_on_the_order_of_the_bands():
 def test_summary_reports_the_chosen_band_at_both_rates():
     low = {band: 200 * PS for band in range(4)}
     high = {0: 310 * PS, 1: 440 * PS, 2: 480 * PS, 3: 640 * PS}
-    found = line.summary(low, high, 50 * PS, 100 * PS)
+    found = line.summary(low, high)
     assert found["band_3200mhz"] == 1
     assert found["band_2400mhz"] == 1
     high[1] = 420 * PS
-    assert line.summary(low, high, 50 * PS, 100 * PS)["band_2400mhz"] == 2
+    assert line.summary(low, high)["band_2400mhz"] == 2
 
 
 def test_a_chosen_band_needs_both_codes():
@@ -121,7 +120,7 @@ def line_env():
 
 def test_the_stop_arms_on_a_wck_rising_edge_after_the_second_launch():
     env = line_env()
-    body, _ = line.deck(env, 1, 2.5e-9, False, armed=2)
+    body, _ = line.deck(env, 1, 2.5e-9, armed=2)
     stop = [text for text in body.splitlines() if text.startswith("stop when")]
     assert len(stop) == 1
     words = stop[0].split()
@@ -132,9 +131,16 @@ def test_the_stop_arms_on_a_wck_rising_edge_after_the_second_launch():
     assert float(words[8]) == pytest.approx(0.8 * 0.7)
     assert body.index("stop when") < body.index("\nrun\n")
 
-    body, _ = line.deck(env, 1, 2.5e-9, False)
+    body, _ = line.deck(env, 1, 2.5e-9)
     assert "stop when" not in body
     assert ".option method=trap klu" in body
+
+
+def test_a_band_deck_carries_the_master_path_alone():
+    body, probes = line.deck(line_env(), 2, 2.5e-9, armed=1)
+    assert probes == ["v(wck)", "v(out)"]
+    assert "Xmaster " in body and "Xslave" not in body
+    assert "Vband0 b0 0 0\n" in body and "Vband1 b1 0 0.7\n" in body
 
 
 def test_the_stop_waits_for_whole_periods_within_the_band_below():
@@ -148,24 +154,21 @@ def test_the_stop_waits_for_whole_periods_within_the_band_below():
 def test_a_run_that_stops_on_the_wrong_edge_is_repeated_in_full(monkeypatch):
     calls = []
 
-    def run_band(env, band, limit, with_slave, armed=None):
+    def run_band(env, band, limit, armed=None):
         calls.append((band, armed))
         if armed is not None and band == 1:
             raise ValueError("2 output edges follow the launch")
-        found = {"master": ((190 - band) * PS, (400 + 90 * band) * PS)}
-        if with_slave:
-            found["slave"] = (48 * PS, 101 * PS)
-        return found
+        return (190 - band) * PS, (400 + 90 * band) * PS
 
     monkeypatch.setattr(line, "run_band", run_band)
     found = line.measure(line_env(), bands=(0, 1, 2))
     assert calls == [(0, 0), (1, 1), (1, None), (2, 1)]
     assert found["dm128_1_ps"] == pytest.approx(490)
-    assert found["ins_s_ps"] == pytest.approx(48)
+    assert found["dm0_2_ps"] == pytest.approx(188)
 
 
 def test_a_full_run_that_fails_again_fails_the_bench(monkeypatch):
-    def run_band(env, band, limit, with_slave, armed=None):
+    def run_band(env, band, limit, armed=None):
         raise ValueError("0 output edges follow the launch")
 
     monkeypatch.setattr(line, "run_band", run_band)
