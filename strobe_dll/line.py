@@ -9,7 +9,8 @@ BANDS = (0, 1, 2, 3)
 LOW, HIGH = 0, codes.top_code(MASTER_CELLS)
 EDGE_S = 18e-12
 # The first launch waits for the power-up wave to leave the line. At 100 ps after the supply ramp the
-# code-0 delays read 3.8 ps short on the master and 1.4 ps on the slave (tt).
+# code-0 delays read 3.8 ps short on the master and 1.4 ps on the slave (tt). They keep drifting after
+# 300 ps, so the lead is part of what they mean. A launch at 400 ps read 0.38 ps longer (tt, band 3).
 LEAD_S = 300e-12
 SECOND_LAUNCH = 3
 FIRST_LIMIT_S = 0.75e-9
@@ -27,7 +28,7 @@ def schedule(period):
     chain still carries the first pulse, which turns at the new cells and comes out one code-128 delay
     after its launch, so the second launch waits three periods and its window opens one code-0 delay after
     it. Two periods were not enough at ss in band 3, and at tt they shortened every code-128 delay by
-    0.55 ps.
+    0.55 ps. Four lengthened the code-128 delay of band 3 by 0.41 ps at tt.
     """
     first = LEAD_S
     second = LEAD_S + SECOND_LAUNCH * period

@@ -89,3 +89,34 @@ took 44.8 and 58.6 s), so each bench ran before and after the changes side by si
 The load average was 5 to 7 during these runs.
 
 In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the line bench took 199 CPU s at tt, 209 s at ss and 188 s at ff, still over the plan's 3 minutes, and the interp bench 88, 96 and 92 s, inside its 2 minutes.
+
+## Slave path and launch timing
+
+In the CI run at 4f11863 the line bench took 299, 335 and 276 CPU s at tt, ss and ff. Band 0's deck still
+carried the slave path for ins_s and the slave's code-32 delay. No row reads either figure, and the insertion
+bench prints ins_s from its own launch, so the band decks now carry the master path alone. Band 0's
+delays moved by at most 0.01 ps (ff), and no other band's delay moved. Band 0's deck takes 20 % fewer
+device evaluations (5550 Newton iterations on 708 devices against 5628 on 870, tt), about 5 % of the bench.
+
+Sharing one lead between bands, or a shorter gap between launches, cannot keep the figures. The delays
+drift with the time since the last edge through the line, so the lead and the gap are part of what the
+code-0 and code-128 figures mean (band 3 decks of 04327af with one constant changed, run by hand at tt):
+
+| change | code-0 delay | code-128 delay |
+|---|---|---|
+| first launch 400 ps after the supply ramp instead of 300 ps | +0.376 ps | +0.0003 ps |
+| second launch four periods after the first instead of three | 0.000 ps | +0.408 ps |
+
+A deck that measured several bands after one lead would launch every later band's code-0 edge a
+nanosecond or more after the ramp. The code-128 edge needs the code-0 pulse three periods ahead of it,
+so the code-0 measurement costs nothing beyond the lead. Each band therefore still simulates its lead,
+three periods and its code-128 delay, which the `stop when` condition already ends at the code-128 edge.
+
+CPU varied by up to 40 % between identical runs on this machine (348 and 250 s for the bench at 04327af,
+tt). The bench at 3cbd7f2 and at 04327af were therefore run one after the other at each corner:
+
+| corner | 04327af | 3cbd7f2 |
+|---|---|---|
+| tt | 250 s | 239 s |
+| ss | 339 s | 290 s |
+| ff | 307 s | 283 s |
