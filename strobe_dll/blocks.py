@@ -545,12 +545,11 @@ def measure_detector(env):
     found = detector.refine(env, "tracking", found, shift)
     at_inputs, at_pins = detector.split(found)
 
-    # the latch flips in updates 1 (up) and 2 (down)
+    # the latch flips up at the far skew and down at the near one
     centre = at_inputs + shift
-    table = detector.simulate(env, "bbpd_resolve", "tracking", [centre + detector.GUARD, centre - FAR_SKEW,
-                                                                centre + NEAR_SKEW])
-    far = detector.resolve_time(table, env.period, env.vdd, [1])
-    near = detector.resolve_time(table, env.period, env.vdd, [2])
+    table = detector.resolve(env, "bbpd_resolve", centre + detector.GUARD, centre - FAR_SKEW, centre + NEAR_SKEW)
+    far = detector.resolve_time(table, env.period, env.vdd, [detector.FLIPS[0]])
+    near = detector.resolve_time(table, env.period, env.vdd, [detector.FLIPS[1]])
     buffer = reference_buffer(table, env.vdd / 2)
     return at_pins, metastable_window(far, near, env.period / 2 - buffer)
 

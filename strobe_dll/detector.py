@@ -4,19 +4,29 @@ import numpy as np
 
 from strobe_dll import measure, spice
 
-CYCLES = 8
 EDGE = 17e-12
 SELECT_DELAY = 20e-12
-TRACKING_CYCLE = 6
-ACQUISITION_CYCLE = 2
-HIGH_CYCLES = 3.5
+# An update here is two cycles, not the logic's eight. The decision depends only on the cycle ahead of the
+# select, which repeats the skew in tracking and leaves fb low in acquisition.
+CYCLES = 2
+SELECT_CYCLE = 1
+# the launched fb stays high past the sample window and the retiming edge, and falls before the next update
+HIGH_CYCLES = 0.75
 COARSE = np.arange(-12, 12.5, 4) * 1e-12
 # the stand-in strobe driver delays fb by about 27 ps at tt, and more at ss, so one update at this lead
 # measures the offset from the fb source to the buffer input before the sweep is placed
 DRIVER_LEAD = -27e-12
-FINE_STEP = 0.25e-12
+# the threshold is bracketed to 0.04 ps, so it and the resolve skews placed on it hold to 0.02 ps
+FINE_STEP = 0.04e-12
+NEARBY_STEP = 0.15e-12
 GUARD = 6e-12
 RESOLVE_SKEW = 1e-12
+# The guard update sets the latch, and the next two flip it in their first cycle. The select must have
+# ended a cycle before a flip, because the mux load slows the flip by about 5 ps. The second flip follows a
+# whole eight-cycle update in the other state, because the latch flips about 0.2 ps sooner after a shorter
+# one.
+RESOLVE_CYCLES = (3, 8, 2)
+FLIPS = (3, 11)
 PROBES = ["wck", "fb_line", "ref", "fb", "up", "xdetector.hold"]
 
 
@@ -41,7 +51,8 @@ def edge_times(period, cycles):
 
 
 def pwl(name, plus, minus, points):
-    body = " ".join(f"{time:.6g} {level}" for time, level in points)
+    # at six digits the source times of a 20 ns deck fall on a 0.1 ps grid
+    body = " ".join(f"{time:.9g} {level}" for time, level in points)
     return f"{name} {plus} {minus} pwl({body})"
 
 
@@ -50,28 +61,29 @@ def pulse(start, stop, low, high):
     return [(start - EDGE / 2, low), (start + EDGE / 2, high), (stop - EDGE / 2, high), (stop + EDGE / 2, low)]
 
 
-def deck(env, mode, skews):
-    """One update of eight WCK cycles for every skew. The fb source is inverted by the stand-in strobe driver."""
+def deck(env, mode, skews, lengths=None):
+    """One update for every skew, of CYCLES WCK cycles unless lengths gives each its own. The fb source is
+    inverted by the stand-in strobe driver."""
     period = env.period
-    cycles = CYCLES * len(skews)
-    edges = edge_times(period, cycles)
-    chosen = TRACKING_CYCLE if mode == "tracking" else ACQUISITION_CYCLE
+    if lengths is None:
+        lengths = [CYCLES] * len(skews)
+    starts = np.concatenate([[0], np.cumsum(lengths)]).astype(int)
+    edges = edge_times(period, starts[-1])
 
     vdd = env.vdd
     fb_points = [(0, vdd)]
     sel_points = [(0, 0)]
-    for update, skew in enumerate(skews):
-        first = update * CYCLES
+    for skew, first, end in zip(skews, starts, starts[1:]):
+        chosen = first + SELECT_CYCLE
         if mode == "tracking":
-            for cycle in range(first, first + CYCLES):
+            for cycle in range(first, end):
                 fb_points += pulse(edges[cycle] + skew, edges[cycle] + skew + period / 2, vdd, 0)
         else:
-            rise = edges[first + ACQUISITION_CYCLE] + skew
+            rise = edges[chosen] + skew
             fb_points += pulse(rise, rise + HIGH_CYCLES * period, vdd, 0)
-        sel_points += pulse(edges[first + chosen] + SELECT_DELAY,
-                            edges[first + chosen + 1] + SELECT_DELAY, 0, vdd)
+        sel_points += pulse(edges[chosen] + SELECT_DELAY, edges[chosen + 1] + SELECT_DELAY, 0, vdd)
 
-    stop = edges[cycles] - EDGE
+    stop = edges[starts[-1]] - EDGE
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vwck wck_source 0 pulse(0 {{vdd}} {period / 4:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} "
@@ -101,8 +113,8 @@ def deck(env, mode, skews):
     return "\n".join(lines)
 
 
-def simulate(env, name, mode, skews):
-    run = spice.run(env, name, deck(env, mode, skews))
+def simulate(env, name, mode, skews, lengths=None):
+    run = spice.run(env, name, deck(env, mode, skews, lengths))
     table = run.table("detector.txt", [f"v({name})" for name in PROBES])
     return {name.removeprefix("v(").removesuffix(")"): values for name, values in table.items()}
 
@@ -122,18 +134,17 @@ def decisions(table, mode, count, period, vdd):
     fb = measure.crossings(time, table["fb"], level, "rise")
     up_edges = np.sort(np.concatenate([measure.crossings(time, table["up"], level, edge)
                                        for edge in ("rise", "fall")]))
-    chosen = TRACKING_CYCLE if mode == "tracking" else ACQUISITION_CYCLE
     if wck.size < count * CYCLES:
         raise spice.SimulationError(f"{mode}: {wck.size} WCK edges for {count} updates")
 
     found = []
     for update in range(count):
-        edge = wck[update * CYCLES + chosen]
+        edge = wck[update * CYCLES + SELECT_CYCLE]
         sampled = edge + period / 2
         moves = [change for change in up_edges if edge < change < edge + period * CYCLES - period / 2]
         if any(not sampled < change < sampled + period / 4 for change in moves):
             raise spice.SimulationError(f"{mode}: up moved outside its retiming edge in update {update}")
-        end = edge + (CYCLES - chosen) * period - period / 4
+        end = edge + (CYCLES - SELECT_CYCLE) * period - period / 4
         decision = int(np.interp(end, time, table["up"]) > level)
         input_skew = nearest(fb_line, edge) - edge
         reference_pin = nearest(ref, edge)
@@ -141,19 +152,25 @@ def decisions(table, mode, count, period, vdd):
     return found
 
 
-def resolve_time(table, period, vdd, updates):
-    """Reference pin rising to the hold latch output crossing midway, for updates that flip the latch."""
+def resolve(env, name, guard, first, second):
+    """The resolve deck's table: the latch set at the guard skew, then flipped at the other two."""
+    return simulate(env, name, "tracking", [guard, first, second], RESOLVE_CYCLES)
+
+
+def resolve_time(table, period, vdd, cycles):
+    """Reference pin rising to the hold latch output crossing midway, the slowest of the listed cycles, each
+    of which must flip the latch."""
     time = table["time"]
     level = vdd / 2
     ref = measure.crossings(time, table["ref"], level, "rise")
     hold = np.sort(np.concatenate([measure.crossings(time, table["xdetector.hold"], level, edge)
                                    for edge in ("rise", "fall")]))
     times = []
-    for update in updates:
-        start = ref[ref > period * (update * CYCLES)][0]
+    for cycle in cycles:
+        start = ref[ref > period * cycle][0]
         after = hold[(hold > start) & (hold < start + period)]
         if after.size == 0:
-            raise spice.SimulationError(f"the hold latch did not flip in update {update}")
+            raise spice.SimulationError(f"the hold latch did not flip in cycle {cycle}")
         times.append(after[0] - start)
     return max(times)
 
@@ -178,7 +195,7 @@ def refine(env, mode, found, shift):
         inside = early + (late - early) * np.arange(1, 4) / 4
         found += sweep(env, f"{mode}_{rounds}", mode, list(inside + shift))
         rounds += 1
-        if rounds > 4:
+        if rounds > 6:
             raise spice.SimulationError(f"{mode}: the bracket did not close")
     return found
 
@@ -198,12 +215,16 @@ def main():
     tracking, pins = split(refine(env, "tracking", coarse, shift))
 
     centre = tracking + shift
-    table = simulate(env, "resolve", "tracking", [centre + GUARD, centre - RESOLVE_SKEW, centre + RESOLVE_SKEW])
-    figures["resolve_ps"] = resolve_time(table, env.period, env.vdd, [1, 2]) * 1e12
+    table = resolve(env, "resolve", centre + GUARD, centre - RESOLVE_SKEW, centre + RESOLVE_SKEW)
+    figures["resolve_ps"] = resolve_time(table, env.period, env.vdd, FLIPS) * 1e12
 
-    nearby = FINE_STEP * (np.arange(-4, 4) + 0.5)
+    nearby = NEARBY_STEP * (np.arange(-3, 3) + 0.5)
     acquisition = sweep(env, "acquisition", "acquisition", [centre - GUARD, centre + GUARD] + list(centre + nearby))
-    acquired, _ = split(refine(env, "acquisition", acquisition, shift))
+
+    # A launch after a cycle with fb low leaves the driver up to 0.16 ps slower than in tracking (ss), so the
+    # refine takes its offset from the first update, which carries the lowest skew.
+    launch_shift = centre - GUARD - acquisition[0][0]
+    acquired, _ = split(refine(env, "acquisition", acquisition, launch_shift))
 
     figures["offset_ps"] = tracking * 1e12
     figures["acq_threshold_ps"] = acquired * 1e12
