@@ -53,6 +53,7 @@ line deck keeps its schedule. The detector's threshold is the midpoint of a 0.25
 refine decks whose skews follow the measured ones, so a change of 0.01 ps in a measured skew can end the
 refinement one round earlier and move offset_ps by more than 0.05 ps. The detector decks are therefore
 unchanged, and so is the bbpd bench.
+The note on the bbpd bench's CPU time later shortened them with a finer bracket.
 
 In the master anchor deck the code changes a quarter period after a rising edge, while that edge is still
 in the line. As in the loop, that edge takes the new code, and the running decks of the note on loop model
