@@ -28,8 +28,8 @@ bench's own deck builder):
 | ff | acquisition | −0.3920 to −0.3902 | −0.3920 to −0.3902 |
 
 The tracking threshold moves by less than 0.002 ps, and the acquisition threshold not at all at this
-resolution. Acquisition updates of three cycles (fb high for 1.5 periods) also matched at tt and ss, and of four
-cycles at tt.
+resolution. Acquisition updates of three cycles (fb high for 1.5 periods) also matched at tt and ss, and
+updates of four cycles at tt.
 
 ## The resolve deck
 
@@ -46,18 +46,18 @@ The source times were written to six significant digits, so in the 17 ns coarse 
 acquisition deck a skew fell on a 0.1 ps grid, up to 0.05 ps from where it was placed. The refine decks
 place their skews from the measured ones, so a deck of another length reaches other skews. With the 0.25 ps
 bracket the threshold is its midpoint, anywhere up to 0.125 ps from the true value, and the note on the
-model bench's CPU budget saw it move by 0.068 ps for this reason. Two-cycle updates with that bracket gave −1.126 ps
-at ss against −1.327 ps in the CI run, while the bisected threshold is −1.236 ps. Both brackets held it, at
-opposite ends.
+model bench's CPU budget saw it move by 0.068 ps for this reason. Two-cycle updates with that bracket gave
+−1.126 ps at ss against −1.327 ps in the CI run, while the bisected threshold is −1.236 ps. Both brackets
+held it, at opposite ends.
 
 The source times now have nine digits, and the threshold is bracketed to 0.04 ps, four refine rounds from
 the coarse sweep instead of two. The acquisition sweep's nearby skews are 0.15 ps apart, so one round
 closes its bracket.
 
 At ss the driver delays a launch that follows a cycle with fb low by 44.13 ps, and an edge in tracking by
-43.97 ps. The acquisition refine placed its skews with the tracking offset, all of them landed past the
-bracket, and the refinement did not close. It now takes its offset from the first update of the acquisition
-sweep.
+43.97 ps. An acquisition refine that placed its skews with the tracking offset put all of them past the
+bracket, and the refinement did not close. The refine now takes its offset from the first update of the
+acquisition sweep.
 
 ## Figures and CPU time
 
@@ -87,8 +87,9 @@ The bisected values are those of the eight-cycle updates above, and the pins are
 
 Every figure is within 0.02 ps of its bisected value. Where a figure moved by more than 0.05 ps from the CI
 run (offset and pin offset at ss and ff, the acquisition threshold at ss and ff, the mode gap at ss), the
-CI figure was 0.035 to 0.14 ps from the bisected value and the new one 0.001 to 0.018 ps. The resolve time moved with the threshold on which
-its skews are placed. The old resolve deck placed on the new threshold gives 56.297 ps at ss.
+CI figure was 0.035 to 0.14 ps from the bisected value and the new one 0.001 to 0.018 ps. The resolve time
+moved with the threshold on which its skews are placed. The old resolve deck placed on the new threshold
+gives 56.297 ps at ss.
 
 The model bench at ss and 3.2 GHz (`signoff sim signoff/strobe_dll.toml model --corner ss_0p665v_110c --at
 fwck=3.2e9`, code of 1add52c) gave offset_ps −0.1592 ps against −0.0447 ps in the CI run (bisected
