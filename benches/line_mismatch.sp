@@ -12,8 +12,10 @@ $codes
 
 * master path and detector
 * The bench flattens Xmaster, Xfeedback, Xreference and Xslave and gives each of their transistors its own
-* threshold offset. The detector's retiming clock is held low. That moved Dm by less than 0.01 ps at tt,
-* and clocking it cost a third of the run time.
+* threshold offset. In the quarter runs it leaves out the master cells beyond the farthest tap, which are
+* disabled and hold their levels, and ties the farthest tap's rti and rpi as the last cell's are.
+* The detector's retiming clock is held low. That moved Dm by less than 0.01 ps at tt, and clocking it
+* cost a third of the run time.
 Xmaster wck gate vss $master_codes b0 b1 out vdd vss master_line
 Xfeedback out fb vdd vss ckbuf
 Xreference wck ref vdd vss ckbuf

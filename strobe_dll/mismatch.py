@@ -132,6 +132,44 @@ def flatten(library, instance, path=""):
     return lines
 
 
+def idle_cells(code):
+    """Master cells beyond the farthest tap at a code. They are disabled and never turn, so they hold their
+    levels while an edge is in the line."""
+    steering = codes.steering(code, MASTER_CELLS)
+    farthest = max(cell for cell, bit in enumerate(steering.turn) if bit)
+    return list(range(farthest + 1, MASTER_CELLS))
+
+
+def without_cells(library, idle):
+    """The library with the master line's idle cells left out.
+
+    An idle cell returns its rti level inverted on rto and its rpi level inverted on rpo, so the idle chain
+    hands the cell before it the rti and rpi levels that the line's end ties to its last cell. That cell
+    therefore takes the last cell's rti and rpi nets (vdd and vss) in place of the chain.
+    """
+    if not idle:
+        return library
+    if list(idle) != list(range(idle[0], MASTER_CELLS)) or idle[0] < 1:
+        raise ValueError(f"cells {list(idle)} are not the end of the master line")
+    definition = library["master_line"]
+    cells = {element.split()[0]: element.split() for element in definition.elements}
+    names = [f"xcell{cell}" for cell in range(MASTER_CELLS)]
+    missing = [name for name in names if name not in cells]
+    if missing:
+        raise ValueError(f"master_line has no {', '.join(missing)}")
+
+    def port(words, name):
+        return library[words[-1]].ports.index(name) + 1
+
+    boundary, last = cells[names[idle[0] - 1]], cells[names[-1]]
+    for name in ("rti", "rpi"):
+        boundary[port(boundary, name)] = last[port(last, name)]
+    dropped = {names[cell] for cell in idle}
+    elements = [" ".join(cells[element.split()[0]]) for element in definition.elements
+                if element.split()[0] not in dropped]
+    return {**library, "master_line": Subcircuit(definition.ports, elements)}
+
+
 def fins(device):
     found = re.search(r"\bnfin\s*=\s*(\S+)", device)
     if not found:
@@ -215,14 +253,15 @@ def deck(env, band, master_code, slave_code, gate, stop, window, ceiling, fallin
         probes=" ".join(f"v({probe})" for probe in PROBES))
 
 
-def expand(text, library, values):
+def expand(text, library, values, idle=()):
     """The deck with every matched instance replaced by its flattened devices and their offsets."""
     out = []
     for line_text in text.splitlines():
         words = line_text.split()
         if words and words[0].lower() in MATCHED:
             devices = with_offsets(flatten(library, line_text), values)
-            out += [f"* {line_text}, flattened", *devices]
+            left_out = f" less idle cells {idle[0]} to {idle[-1]}" if idle and words[0].lower() == "xmaster" else ""
+            out += [f"* {line_text}, flattened{left_out}", *devices]
         else:
             out.append(line_text)
     return "\n".join(out)
@@ -281,11 +320,12 @@ class Bench:
     devices: int = 0
 
     def run(self, name, band, master_code, slave_code, seed, launch, gate, stop, ceiling, earliest=0.0,
-            falling_first=False):
+            falling_first=False, idle=()):
         text = deck(self.env, band, master_code, slave_code, gate, stop, launch + earliest, ceiling, falling_first)
-        values = offsets(matched_devices(self.library, text), seed)
+        library = without_cells(self.library, idle)
+        values = offsets(matched_devices(library, text), seed)
         self.devices = len(values)
-        result = spice.run(self.env, name, expand(text, self.library, values))
+        result = spice.run(self.env, name, expand(text, library, values, idle))
         self.runs += 1
         table = result.table("edges.txt", PROBES)
         return edges(table, launch, self.env.period, self.env.vdd / 2, earliest)
@@ -327,12 +367,17 @@ class Bench:
         WCK starts high, so the measured rising edge follows a falling edge by half a period as in tracking,
         and the lines have settled from power-up by then. The master's power-up edge reaches fb before
         three quarters of a period after the launch, where the window for the measured edge opens.
+
+        The master's idle cells are left out here but not in the nominal runs. Leaving them out moved the
+        code-0 delay at ff by 0.02 ps of solver noise, and the lock code at ff lies closer than that to the
+        next code's boundary.
         """
         period = self.env.period
         launch = LEAD_S + period / 2
         stop = launch + period + LOCK_MARGIN_S
         master, slave = self.run(f"seed{seed}", band, master_code, codes.slave_code(master_code), seed, launch,
-                                 [(0.0, 1)], stop, ceiling, earliest=0.75 * period, falling_first=True)
+                                 [(0.0, 1)], stop, ceiling, earliest=0.75 * period, falling_first=True,
+                                 idle=idle_cells(master_code))
         return master, slave, slave - master / 4
 
 

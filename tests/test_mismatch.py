@@ -129,6 +129,17 @@ def test_nominal_runs_keep_1_ps_and_seed_runs_take_the_ceiling_given(monkeypatch
     assert runs[1][1]["earliest"] == pytest.approx(0.75 * 312.5e-12)
 
 
+def test_only_the_quarter_runs_leave_idle_cells_out(monkeypatch):
+    bench = Recorded({})
+    runs = []
+    monkeypatch.setattr(mismatch.Bench, "run", lambda self, *args, **kwargs: runs.append(kwargs) or
+                        (312e-12, 78e-12))
+    mismatch.Bench.master(bench, 0, 0, 0.33e-9)
+    bench.quarter(0, 57, 3, 1.5e-12)
+    assert runs[0].get("idle", ()) == ()
+    assert runs[1]["idle"] == list(range(9, 17))
+
+
 @pytest.mark.parametrize("dm0, ceiling", [(192.43e-12, 1.5e-12), (272.6e-12, 1.5e-12), (140.1e-12, 1.0945e-12)])
 def test_seed_ceiling_follows_the_code_0_delay_up_to_1p5_ps(dm0, ceiling):
     assert mismatch.seed_ceiling(dm0) == pytest.approx(ceiling, rel=1e-3)
@@ -167,6 +178,81 @@ def test_a_cell_defined_twice_differently_fails():
     assert mismatch.subcircuits(LIBRARY, LIBRARY)
     with pytest.raises(ValueError, match="twice"):
         mismatch.subcircuits(LIBRARY, other)
+
+
+# idle cells
+
+@pytest.mark.parametrize("code, first", [(0, 2), (6, 2), (7, 2), (8, 3), (57, 9), (114, 16), (127, 17), (128, 17)])
+def test_idle_cells_start_beyond_the_farthest_tap(code, first):
+    assert mismatch.idle_cells(code) == list(range(first, 17))
+
+
+def product_library():
+    texts = [(CELLS / f"{name}.sp").read_text() for name in
+             ("dcell0", "dcell", "dcei", "strobe_buf", "ckbuf", "bbpd", "master_line", "slave_line")]
+    return mismatch.subcircuits(*texts)
+
+
+MASTER = ("Xmaster wck gate vss " + " ".join(f"mturn{cell}" for cell in range(17))
+          + " " + " ".join(f"men{cell}" for cell in range(17)) + " "
+          + " ".join(f"mw{unit}" for unit in range(8)) + " b0 b1 out vdd vss master_line")
+
+
+def test_idle_cells_are_left_out_and_the_farthest_tap_sees_the_line_end():
+    library = product_library()
+    full = mismatch.flatten(library, MASTER)
+    pruned = mismatch.flatten(mismatch.without_cells(library, list(range(9, 17))), MASTER)
+
+    kept = [line for line in full if not any(f".xcell{cell}." in line.split()[0] for cell in range(9, 17))]
+    assert len(full) - len(pruned) == 8 * (24 + 15)
+    changed = [(before, after) for before, after in zip(kept, pruned) if before != after]
+    assert [line.split()[0] for line, _ in changed] == ["n.xmaster.xcell8.nrp2", "n.xmaster.xcell8.nrn2",
+                                                         "n.xmaster.xcell8.npp2", "n.xmaster.xcell8.npn2"]
+    assert [after.split()[2] for _, after in changed] == ["vdd", "vdd", "vss", "vss"]
+    assert [before.split()[2] for before, _ in changed] == ["xmaster.ret_a9"] * 2 + ["xmaster.ret_b9"] * 2
+
+
+def test_the_idle_chain_returns_the_line_end_levels():
+    # walk the disabled cells from the end: each inverts rti onto rto and rpi onto rpo
+    definition = product_library()["master_line"]
+    cells = {element.split()[0]: element.split() for element in definition.elements}
+    level = {"vdd": 1, "vss": 0}
+    for cell in range(16, 8, -1):
+        _, _, _, rti, rto, rpi, rpo, *_ = cells[f"xcell{cell}"]
+        level[rto], level[rpo] = 1 - level[rti], 1 - level[rpi]
+    boundary = cells["xcell8"]
+    assert (level[boundary[3]], level[boundary[5]]) == (level["vdd"], level["vss"])
+
+
+def test_no_idle_cells_leaves_the_library_alone():
+    library = product_library()
+    assert mismatch.without_cells(library, []) is library
+
+
+@pytest.mark.parametrize("idle", [[9, 10], [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16], [16, 15]])
+def test_idle_cells_must_end_the_line_after_cell_0(idle):
+    with pytest.raises(ValueError, match="end of the master line"):
+        mismatch.without_cells(product_library(), idle)
+
+
+def test_a_master_line_short_of_a_cell_fails():
+    library = product_library()
+    definition = library["master_line"]
+    library["master_line"] = mismatch.Subcircuit(definition.ports,
+                                                 [line for line in definition.elements if not line.startswith("xcell3 ")])
+    with pytest.raises(ValueError, match="xcell3"):
+        mismatch.without_cells(library, [16])
+
+
+def test_the_deck_says_which_cells_are_left_out():
+    env = spice.Env(Path("header.spice"), Path("cells.spice"), Path("."), "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    library = mismatch.without_cells(product_library(), list(range(9, 17)))
+    text = mismatch.deck(env, 0, 57, 14, [(0.0, 1)], 0.5e-9, 0.4e-9, 1.5e-12, falling_first=True)
+    values = mismatch.offsets(mismatch.matched_devices(library, text), 3)
+    expanded = mismatch.expand(text, library, values, list(range(9, 17)))
+    assert "master_line, flattened less idle cells 9 to 16" in expanded
+    assert "xcell9." not in expanded and "xmaster.xcell8.nrp2" in expanded
+    assert len(values) == 1220 - 8 * 24
 
 
 # threshold offsets
