@@ -24,6 +24,12 @@ Cg mid 0 1f
 """
 
 
+def product_library():
+    texts = [(CELLS / f"{name}.sp").read_text() for name in
+             ("dcell0", "dcell", "dcei", "strobe_buf", "ckbuf", "bbpd", "master_line", "slave_line")]
+    return mismatch.subcircuits(*texts)
+
+
 def devices(count, fins):
     return [f"n.x.d{index} d g s b nmos_slvt nfin={fins}" for index in range(count)]
 
@@ -45,9 +51,7 @@ def test_flatten_maps_ports_and_names_inner_nets_by_path():
 
 def test_flatten_of_the_product_deck():
     env = spice.Env(Path("header.spice"), Path("cells.spice"), Path("."), "tt", 0.7, 25.0, {"fwck": 3.2e9})
-    texts = [(CELLS / f"{name}.sp").read_text() for name in
-             ("dcell0", "dcell", "dcei", "strobe_buf", "ckbuf", "bbpd", "master_line", "slave_line")]
-    library = mismatch.subcircuits(*texts)
+    library = product_library()
     text = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9, 1e-12)
     assert "$" not in text
     assert "PULSE(0 {vdd} 5.000000e-11" in text
@@ -187,12 +191,6 @@ def test_idle_cells_start_beyond_the_farthest_tap(code, first):
     assert mismatch.idle_cells(code) == list(range(first, 17))
 
 
-def product_library():
-    texts = [(CELLS / f"{name}.sp").read_text() for name in
-             ("dcell0", "dcell", "dcei", "strobe_buf", "ckbuf", "bbpd", "master_line", "slave_line")]
-    return mismatch.subcircuits(*texts)
-
-
 MASTER = ("Xmaster wck gate vss " + " ".join(f"mturn{cell}" for cell in range(17))
           + " " + " ".join(f"men{cell}" for cell in range(17)) + " "
           + " ".join(f"mw{unit}" for unit in range(8)) + " b0 b1 out vdd vss master_line")
@@ -238,8 +236,8 @@ def test_idle_cells_must_end_the_line_after_cell_0(idle):
 def test_a_master_line_short_of_a_cell_fails():
     library = product_library()
     definition = library["master_line"]
-    library["master_line"] = mismatch.Subcircuit(definition.ports,
-                                                 [line for line in definition.elements if not line.startswith("xcell3 ")])
+    kept = [line for line in definition.elements if not line.startswith("xcell3 ")]
+    library["master_line"] = mismatch.Subcircuit(definition.ports, kept)
     with pytest.raises(ValueError, match="xcell3"):
         mismatch.without_cells(library, [16])
 

@@ -99,3 +99,47 @@ The ff corner stays well above the other two because its seeds run at 1.09 ps an
 runs.
 
 In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the bench took 358 CPU s at tt, 351 s at ss and 528 s at ff, inside the plan's 10 minutes at every corner.
+
+## Idle cells in the quarter runs
+
+In the CI run at 4f11863 the bench took 544 s at tt, 539 s at ss and 649 s at ff. At the lock code the master
+cells beyond the farthest tap are disabled and never turn, so they only hold their levels. Each of them returns
+its rti level inverted on rto and its rpi level inverted on rpo, and the chain hands the farthest tap the same
+levels as the vdd and vss that the last cell is tied to. The nominal quarter run and the 20 seed runs now leave
+these cells out and tie the farthest tap's rti and rpi to vdd and vss. That takes 192 of the 1220 matched
+transistors out at tt (code 57), 360 at ss (code 6) and 24 at ff (code 114).
+
+The bench at 04327af and with the change (7c1b439) was run by `signoff sim` on the shared machine, one corner at
+a time (schematic, 3.2 GHz):
+
+| corner | CPU before | CPU after | largest change of a seed's quarter error | quarter_3sigma_ps before | after |
+|---|---|---|---|---|---|
+| tt | 570 s | 473 s | 0.001 ps | 2.730 | 2.730 |
+| ss | 539 s (CI) | 425 s | 0.013 ps | 2.858 | 2.863 |
+| ff | 675 s | 672 s | 0.001 ps | 3.748 | 3.747 |
+
+Band, lock code and slave code are unchanged at every corner. The runs figure stays at 23, and the devices
+figure now counts the transistors of a seed run (1028, 860 and 1196).
+
+These trials were not taken:
+
+- Leaving the idle cells out of the nominal run at code 0 moved the code-0 delay at ff from 153.285 ps to
+  153.308 ps, and the lock code from 114 to 113. The period crosses the straight line at code 113.502 at ff,
+  0.002 codes from the boundary, and every change of a deck tried here moved a delay by 0.01 to 0.02 ps.
+  The nominal runs therefore stay as they were. For the same reason a shorter lead and a deck without the
+  slave were not tried for them.
+- Keeping the first idle cell as the driver of the tap's rti and rpi gave the same Dm at ss (seed 8, 0.0123 ps
+  below the full deck against 0.0122 ps with every idle cell left out), so the shift is solver noise and not
+  the tie.
+- A seed run restarted at the launch from the nominal run's node voltages (held as `.ic` through the
+  operating point) took 39 % fewer Newton iterations, but the quarter error moved by up to 0.07 ps at tt
+  (seed 13, mostly Ds), because the falling edge ahead of the measured one had passed with nominal devices.
+  Restarted at 50 ps, after the supply ramp, it saved about 10 % and moved the error by up to 0.016 ps
+  (seed 20 at ss), too close to the 0.02 ps that a seed may move.
+- A separate slave deck was estimated and not run. The slave's edge is out about 80 ps after the launch and
+  the master's about 320 ps after it, but the slave deck still needs the lead, the falling edge and the
+  master's load on WCK, so the two decks would save about 4 %, and nothing once the slave has to run on to
+  its falling strobe edge.
+
+The ff corner stays above 600 s. Its seed runs take a 1.2 ps step ceiling over 0.54 ns with all but 24 of the
+matched transistors active, and its nominal runs cannot change.
