@@ -136,6 +136,11 @@ These trials were not taken:
   (seed 13, mostly Ds), because the falling edge ahead of the measured one had passed with nominal devices.
   Restarted at 50 ps, after the supply ramp, it saved about 10 % and moved the error by up to 0.016 ps
   (seed 20 at ss), too close to the 0.02 ps that a seed may move.
+- A seed run split into a run up to the launch at a 3 ps ceiling and a restart from its own node voltages
+  took about 15 % fewer iterations. The restart alone, after a run at the seed ceiling, gave seed 13 at tt
+  within 0.001 ps but moved seed 8 at ff by 0.028 ps. `.ic` cannot reach the transistors' internal nodes
+  (`#di`, `#t`), so the operating point sets them at their DC values, and at -40 C these differ from the
+  values they hold in the run.
 - A separate slave deck was estimated and not run. The slave's edge is out about 80 ps after the launch and
   the master's about 320 ps after it, but the slave deck still needs the lead, the falling edge and the
   master's load on WCK, so the two decks would save about 4 %, and nothing once the slave has to run on to
