@@ -115,7 +115,7 @@ a time (schematic, 3.2 GHz):
 | corner | CPU before | CPU after | largest change of a seed's quarter error | quarter_3sigma_ps before | after |
 |---|---|---|---|---|---|
 | tt | 570 s | 473 s | 0.001 ps | 2.730 | 2.730 |
-| ss | 539 s (CI) | 425 s | 0.013 ps | 2.858 | 2.863 |
+| ss | 539 s (CI) | 425 s, 466 s in a second run | 0.013 ps | 2.858 | 2.863 |
 | ff | 675 s | 672 s | 0.001 ps | 3.748 | 3.747 |
 
 Band, lock code and slave code are unchanged at every corner. The runs figure stays at 23, and the devices
