@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from strobe_dll import ripple
+from strobe_dll import ripple, spice
 
 PERIOD = 312.5e-12
+BUFFER = 10e-12
 
 
 def edges_to_wave(time, edges, width):
@@ -13,19 +14,55 @@ def edges_to_wave(time, edges, width):
     return wave
 
 
-def test_a_known_sinusoidal_delay_shift():
-    time = np.arange(0, 11e-9, 0.25e-12)
-    wck_edges = np.arange(PERIOD / 4, 10.8e-9, PERIOD)
-    delay = 80e-12 + 2e-12 * np.sin(2 * np.pi * 100e6 * wck_edges)
-    table = {"time": time, "wck": edges_to_wave(time, wck_edges, PERIOD / 2),
-             "strobe": edges_to_wave(time, wck_edges + delay, PERIOD / 2)}
-    shift, mean = ripple.delay_shift(table, 0.7, 1e-9)
-    assert shift == pytest.approx(4e-12, abs=0.1e-12)
-    assert mean == pytest.approx(80e-12, abs=0.3e-12)
+def window_table(delays, first):
+    """WCK at the slave's input and the strobe, with the given delay for each edge from `first` on."""
+    time = np.arange(0, (first + len(delays) + 1) * PERIOD, 0.25e-12)
+    wck_edges = PERIOD / 4 + BUFFER + PERIOD * np.arange(first + len(delays))
+    strobe_edges = wck_edges[first:] + np.array(delays)
+    return {"time": time, "wck": edges_to_wave(time, wck_edges, PERIOD / 2),
+            "strobe": edges_to_wave(time, strobe_edges, PERIOD / 2)}
+
+
+def test_windows_sit_on_the_supply_peak_and_trough():
+    for extreme in (0.25, 0.75):
+        skipped, first, count = ripple.window(PERIOD, extreme)
+        assert (first, count) == (3, 3)
+        centre = PERIOD / 4 + (skipped + first + count // 2) * PERIOD
+        assert abs(centre - (ripple.SETTLE + extreme / ripple.RIPPLE_HZ)) < PERIOD / 2
+        assert PERIOD / 4 + first * PERIOD >= ripple.SETTLE
+
+
+def test_the_supply_takes_the_ripple_phase_at_the_window_start():
+    assert ripple.supply(7, PERIOD) == "sin({vdd} 0.007 1e+08 0 0 42.75)"
+    assert ripple.supply(23, PERIOD) == "sin({vdd} 0.007 1e+08 0 0 222.75)"
+    assert ripple.supply(0, PERIOD) == "sin({vdd} 0.007 1e+08 1e-09 0 0)"
+
+
+def test_known_delays_in_both_windows():
+    peak = ripple.window_delays(window_table([80.5e-12, 80.0e-12, 80.3e-12], 3), 0.7, PERIOD, 3, 3)
+    trough = ripple.window_delays(window_table([83.6e-12, 84.0e-12, 83.9e-12], 3), 0.7, PERIOD, 3, 3)
+    assert peak == pytest.approx([80.5e-12, 80.0e-12, 80.3e-12], abs=0.3e-12)
+    shift, mean = ripple.delay_shift([peak, trough])
+    assert shift == pytest.approx(4.0e-12, abs=0.3e-12)
+    assert mean == pytest.approx(np.mean([80.5, 80.0, 80.3, 83.6, 84.0, 83.9]) * 1e-12, abs=0.3e-12)
+
+
+def test_an_extreme_at_the_window_end_fails():
+    with pytest.raises(spice.SimulationError):
+        ripple.window_delays(window_table([80.0e-12, 81.0e-12, 82.0e-12], 3), 0.7, PERIOD, 3, 3)
+    with pytest.raises(spice.SimulationError):
+        ripple.window_delays(window_table([82.0e-12, 81.0e-12, 80.0e-12], 3), 0.7, PERIOD, 3, 3)
 
 
 def test_no_strobe_fails():
-    time = np.arange(0, 3e-9, 0.5e-12)
-    table = {"time": time, "wck": edges_to_wave(time, [0.5e-9, 1.5e-9], PERIOD / 2), "strobe": np.zeros_like(time)}
-    with pytest.raises(ValueError):
-        ripple.delay_shift(table, 0.7, 0)
+    table = window_table([80e-12, 80e-12, 80e-12], 3)
+    table["strobe"] = np.zeros_like(table["time"])
+    with pytest.raises(spice.SimulationError):
+        ripple.window_delays(table, 0.7, PERIOD, 3, 3)
+
+
+def test_a_missing_wck_edge_fails():
+    table = window_table([80e-12, 80e-12, 80e-12], 3)
+    table["wck"][table["time"] > 4 * PERIOD] = 0.0
+    with pytest.raises(spice.SimulationError):
+        ripple.window_delays(table, 0.7, PERIOD, 3, 3)
