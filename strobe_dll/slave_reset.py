@@ -11,6 +11,10 @@ HOLD_BEFORE_RESET = 3
 RESET_CYCLES = 2
 AFTER_RESET = 5
 NEVER = AFTER_RESET + 1  # printed when the strobe does not run within the cycles simulated
+RUNNING_EDGES = AFTER_RESET - 2
+# the short run stops at the strobe's first rise after the WCK rising edge this many periods after the release
+ARMED = RUNNING_EDGES - 1
+ARRIVED = 0.8
 
 
 def starts():
@@ -20,10 +24,12 @@ def starts():
     return {"opposite": opposite, "clear": [0] * BITS}
 
 
-def deck(env, state):
+def deck(env, state, short=False):
+    """With short, the run stops once the strobe rises after the WCK edge ARMED periods after the release."""
     period = env.period
     release = (HOLD_BEFORE_RESET + RESET_CYCLES) * period
     stop = release + AFTER_RESET * period
+    first_text, period_text = f"{period / 4:.4g}", f"{period:.6g}"
     conditions = []
     for bit, value in enumerate(state):
         # q is the inverse of the slave latch node in both kinds of bit
@@ -31,7 +37,7 @@ def deck(env, state):
         conditions.append(f"v(q{bit})={{{value}*vdd}}")
     lines = [
         "Vdd vdd 0 {vdd}",
-        f"Vwck wck_source 0 pulse(0 {{vdd}} {period / 4:.4g} 20p 20p {period / 2 - 20e-12:.4g} {period:.6g})",
+        f"Vwck wck_source 0 pulse(0 {{vdd}} {first_text} 20p 20p {period / 2 - 20e-12:.4g} {period_text})",
         "Rwck wck_source wck {200*rscale}",
         f"Vreset rst_n 0 pwl(0 {{vdd}} {HOLD_BEFORE_RESET * period:.4g} {{vdd}} "
         f"{HOLD_BEFORE_RESET * period + 20e-12:.4g} 0 {release:.4g} 0 {release + 20e-12:.4g} {{vdd}})",
@@ -47,8 +53,15 @@ def deck(env, state):
         ".ic " + " ".join(conditions),
         ".option method=trap klu",
         f".tran 1p {stop:.6g} 0 1p uic",
-        spice.control(spice.wrdata_line("slave.txt", ["v(wck)", "v(strobe)", "v(rst_n)"])),
     ]
+    # ngspice puts a timestep breakpoint at the time of a stop condition, so it arms on a WCK rising edge,
+    # which is a breakpoint already
+    before = []
+    if short:
+        edges = HOLD_BEFORE_RESET + RESET_CYCLES + ARMED
+        armed = edges * float(period_text) + float(first_text)
+        before.append(f"stop when time > {armed!r} when v(strobe) > {ARRIVED * env.vdd:.4g}")
+    lines.append(spice.control(spice.wrdata_line("slave.txt", ["v(wck)", "v(strobe)", "v(rst_n)"]), before=before))
     return "\n".join(lines), release
 
 
@@ -59,8 +72,23 @@ def cycles_to_strobe(table, release, period, vdd):
     if after.size == 0:
         return NEVER, False
     steady = np.diff(after)
-    running = after.size >= AFTER_RESET - 2 and bool(np.all(np.abs(steady - period) < 0.1 * period))
+    running = after.size >= RUNNING_EDGES and bool(np.all(np.abs(steady - period) < 0.1 * period))
     return (after[0] - release) / period, running
+
+
+def simulate(env, name, state, short):
+    body, release = deck(env, state, short)
+    run = spice.run(env, f"slave_{name}", body, includes=("slave_line.sp",))
+    table = run.table("slave.txt", ["wck", "strobe", "rst_n"])
+    return table, release, cycles_to_strobe(table, release, env.period, env.vdd)
+
+
+def start_from(env, name, state):
+    """The short run, and the whole AFTER_RESET again when the strobe does not run by the short run's end."""
+    found = simulate(env, name, state, short=True)
+    if not found[2][1]:
+        found = simulate(env, name, state, short=False)
+    return found
 
 
 def main():
@@ -68,10 +96,7 @@ def main():
     figures = {}
     worst = 0.0
     for name, state in starts().items():
-        body, release = deck(env, state)
-        run = spice.run(env, f"slave_{name}", body, includes=("slave_line.sp",))
-        table = run.table("slave.txt", ["wck", "strobe", "rst_n"])
-        cycles, running = cycles_to_strobe(table, release, env.period, env.vdd)
+        table, release, (cycles, running) = start_from(env, name, state)
         strobe = measure.crossings(table["time"], table["strobe"], env.vdd / 2, "rise")
         before = strobe[(strobe > env.period) & (strobe < HOLD_BEFORE_RESET * env.period)]
         figures[f"edges_before_reset_{name}"] = float(before.size)
