@@ -71,7 +71,8 @@ def deck(env, period, schedule, count):
     first_rise = period / 4 + EDGE / 2
     release = first_rise + (RESET_CYCLES - 0.25) * period
     cycle0 = first_rise + RESET_CYCLES * period
-    stop = cycle0 + (count + 0.75) * period
+    # the last cycle ends at the WCK rising edge after it
+    stop = cycle0 + count * period + EDGE
 
     inputs = {}
     for name in ("acq", "stby"):

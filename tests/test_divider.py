@@ -75,3 +75,24 @@ def test_check_fails_without_reset_release():
     table["rst_n"] = np.zeros_like(table["time"])
     with pytest.raises(Exception):
         divider.check(table, [], 8, VDD)
+
+
+def test_the_check_reads_nothing_past_the_last_rising_edge():
+    count = 16
+    table = synthetic(["acq", "stby"], count)
+    last = PERIOD + count * PERIOD
+    cut = {name: wave[table["time"] <= last + EDGE] for name, wave in table.items()}
+    failures, _, _ = divider.check(cut, ["acq", "stby"], count, VDD)
+    assert failures == []
+    short = {name: wave[table["time"] <= last - EDGE] for name, wave in table.items()}
+    with pytest.raises(divider.spice.SimulationError):
+        divider.check(short, ["acq", "stby"], count, VDD)
+
+
+def test_the_deck_stops_just_after_the_last_rising_edge():
+    from pathlib import Path
+    env = divider.spice.Env(Path("header"), Path("netlist"), Path("."), "tt", VDD, 25.0, {"fwck": 3.2e9})
+    body = divider.deck(env, PERIOD, ["acq"], 8)
+    stop = float(next(line for line in body.splitlines() if line.startswith(".tran")).split()[2])
+    last = PERIOD / 4 + divider.EDGE / 2 + (divider.RESET_CYCLES + 8) * PERIOD
+    assert last < stop <= last + divider.EDGE
