@@ -9,7 +9,10 @@ from strobe_dll import codes, measure, spice
 
 RIPPLE_PP = 14e-3
 RIPPLE_HZ = 100e6
+# the ripple starts here on the WCK time base
 SETTLE = 1e-9
+# each window deck reads its first edge this long after power-up
+LEAD = 0.3e-9
 SLAVE_CELLS = 5
 # slave code in lock at tt and 3.2 GHz (loop bench)
 SLAVE_CODE = 12
@@ -23,11 +26,11 @@ def window(period, extreme):
 
     The delay follows the supply within a WCK period, so the extreme delays lie at the edges nearest the
     supply's peak and trough. Each window deck therefore starts `skipped` whole periods into the ripple
-    with the supply at its phase there, settles for SETTLE, and reads `count` edges from its own edge
+    with the supply at its phase there, settles for LEAD, and reads `count` edges from its own edge
     `first` on.
     """
     centre = round((SETTLE + extreme / RIPPLE_HZ - period / 4) / period)
-    first = math.ceil((SETTLE - period / 4) / period)
+    first = math.ceil((LEAD - period / 4) / period)
     return centre - SIDE_EDGES - first, first, 2 * SIDE_EDGES + 1
 
 

@@ -26,15 +26,15 @@ def window_table(delays, first):
 def test_windows_sit_on_the_supply_peak_and_trough():
     for extreme in (0.25, 0.75):
         skipped, first, count = ripple.window(PERIOD, extreme)
-        assert (first, count) == (3, 3)
+        assert (first, count) == (1, 3)
         centre = PERIOD / 4 + (skipped + first + count // 2) * PERIOD
         assert abs(centre - (ripple.SETTLE + extreme / ripple.RIPPLE_HZ)) < PERIOD / 2
-        assert PERIOD / 4 + first * PERIOD >= ripple.SETTLE
+        assert ripple.LEAD <= PERIOD / 4 + first * PERIOD < ripple.LEAD + PERIOD
 
 
 def test_the_supply_takes_the_ripple_phase_at_the_window_start():
-    assert ripple.supply(7, PERIOD) == "sin({vdd} 0.007 1e+08 0 0 42.75)"
-    assert ripple.supply(23, PERIOD) == "sin({vdd} 0.007 1e+08 0 0 222.75)"
+    assert ripple.supply(9, PERIOD) == "sin({vdd} 0.007 1e+08 0 0 65.25)"
+    assert ripple.supply(25, PERIOD) == "sin({vdd} 0.007 1e+08 0 0 245.25)"
     assert ripple.supply(0, PERIOD) == "sin({vdd} 0.007 1e+08 1e-09 0 0)"
 
 
