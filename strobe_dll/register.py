@@ -57,13 +57,13 @@ def captured(time, q, start, stop, rising, nominal, vdd):
     return bool(np.all(np.abs(q[after] - target) < SETTLED * vdd))
 
 
-def test_plan(setup_offsets, hold_offsets, references=True):
-    """Cycles of the timing run: references for the nominal delays (or, without references, a cycle that
-    clears the reset code), then each test after a cycle that loads the opposite level. Each entry is
-    (kind, level loaded, offsets)."""
-    start = [("reference", 0, None), ("reference", 1, None), ("reference", 0, None)] if references \
-        else [("preset", 0, None)]
-    return start + [
+def test_plan(setup_offsets, hold_offsets):
+    """Cycles of the timing run: references for the nominal delays, then each test after a cycle that
+    loads the opposite level. Each entry is (kind, level loaded, offsets)."""
+    return [
+        ("reference", 0, None),
+        ("reference", 1, None),
+        ("reference", 0, None),
         ("setup_rise", 1, setup_offsets["setup_rise"]),
         ("preset", 1, None),
         ("setup_fall", 0, setup_offsets["setup_fall"]),
@@ -215,13 +215,12 @@ def function_checks(table, period, vdd):
     return bool(reset_ok), bool(gated_ok)
 
 
-def timing(table, plan, first_cycle, period, vdd, nominal=None):
-    """Measured offsets and pass or fail of every bit in every test of the plan, and the nominal delays of
-    its references, or those given for a plan without references."""
+def timing(table, plan, first_cycle, period, vdd):
+    """Measured offsets and pass or fail of every bit in every test of the plan."""
     time = table["time"]
     level = vdd / 2
     falls = measure.crossings(time, table["clk"], level, "fall")
-    nominal = {} if nominal is None else dict(nominal)
+    nominal = {}
     results = {}
     for index, (kind, loaded, offsets) in enumerate(plan):
         if kind == "preset":
@@ -273,10 +272,9 @@ def main():
         shifts.append(np.mean(np.array(offsets) - programmed[kind]) * (1 if kind.startswith("hold") else -1))
     shift = SHIFT_GUESS - np.mean(shifts)
     fine_offsets = {kind: centres[kind] + FINE_STEP * np.arange(-(BITS // 2), BITS // 2 + 1) for kind in TESTS}
-    # the fine run takes the coarse run's nominal delays, which its own references repeated to a few fs
-    fine_plan = test_plan(fine_offsets, fine_offsets, references=False)
+    fine_plan = test_plan(fine_offsets, fine_offsets)
     table, _ = simulate(env, "fine", [], fine_plan, shift)
-    fine, _ = timing(table, fine_plan, 0, period, env.vdd, nominal)
+    fine, _ = timing(table, fine_plan, 0, period, env.vdd)
 
     # the two runs can disagree by a picosecond near the boundary, so the fine run decides when it brackets it
     found = {}

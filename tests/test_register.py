@@ -49,56 +49,50 @@ def test_not_captured_when_late_reversed_or_glitching():
     assert not register.captured(time, q, 100e-12, 290e-12, True, 28e-12, VDD)
 
 
-def test_a_plan_without_references_opens_with_a_clearing_preset():
-    offsets = {kind: np.zeros(register.BITS) for kind in register.TESTS}
-    full = register.test_plan(offsets, offsets)
-    short = register.test_plan(offsets, offsets, references=False)
-    assert [kind for kind, _, _ in full[:3]] == ["reference"] * 3
-    assert short[0] == ("preset", 0, None)
-    assert "reference" not in [kind for kind, _, _ in short]
-    assert short[1:] == full[3:]
+def short_run(offset, delay=45e-12, late=0.0, period=312.5e-12):
+    """A rising and a falling reference, a setup_rise test whose d rises `offset` before the strobe falls,
+    and a closing preset cut half a period in, as the bench's deck ends. q follows each strobe fall after
+    `delay`, and `late` more in the test, on every bit."""
+    time = np.arange(0, 3.5 * period, 0.5e-12)
 
+    def ramp(at):
+        return VDD * np.clip((time - at) / 10e-12 + 0.5, 0, 1)
 
-def setup_rise_table(offset, delay=45e-12, period=312.5e-12):
-    """A preset cycle, then a setup_rise cycle whose d rises `offset` before the strobe falls and whose q
-    follows `delay` after it, on every bit."""
-    time = np.arange(0, 2.5 * period, 0.5e-12)
-    fall = 1.75 * period
-
-    def ramp(at, rising=True):
-        edge = np.clip((time - at) / 10e-12 + 0.5, 0, 1)
-        return VDD * (edge if rising else 1 - edge)
-
-    table = {"time": time, "clk": ramp(0.25 * period) - ramp(0.75 * period) + ramp(1.25 * period)
-             - ramp(fall) + ramp(2.25 * period), "rst_n": np.full(time.size, VDD)}
+    clk = sum(ramp((cycle + 0.25) * period) - ramp((cycle + 0.75) * period) for cycle in range(3)) + ramp(3.25 * period)
+    table = {"time": time, "clk": clk, "rst_n": np.full(time.size, VDD)}
     for bit in range(register.BITS):
-        table[f"d{bit}"] = ramp(fall - offset)
-        table[f"q{bit}"] = ramp(fall + delay)
-    return table
+        table[f"d{bit}"] = ramp(0.1 * period) - ramp(1.1 * period) + ramp(2.75 * period - offset)
+        table[f"q{bit}"] = ramp(0.75 * period + delay) - ramp(1.75 * period + delay) + ramp(2.75 * period + delay + late)
+    plan = [("reference", 1, None), ("reference", 0, None), ("setup_rise", 1, None), ("preset", 1, None)]
+    return table, plan
 
 
-def test_timing_takes_given_nominal_delays_for_a_plan_without_references():
-    offsets = {kind: np.full(register.BITS, 20e-12) for kind in register.TESTS}
-    plan = register.test_plan(offsets, offsets, references=False)[:2]
-    nominal = {(bit, level): 45e-12 for bit in range(register.BITS) for level in (0, 1)}
-    results, found = register.timing(setup_rise_table(20e-12), plan, 0, 312.5e-12, VDD, nominal)
-    assert found == nominal
+def test_timing_reads_a_run_that_ends_inside_its_closing_preset():
+    table, plan = short_run(20e-12)
+    results, nominal = register.timing(table, plan, 0, 312.5e-12, VDD)
+    assert len(nominal) == 2 * register.BITS
+    assert list(nominal.values()) == pytest.approx([45e-12] * len(nominal), abs=0.2e-12)
     measured, passed = zip(*results["setup_rise"])
     assert measured == pytest.approx([20e-12] * register.BITS, abs=0.5e-12)
     assert set(passed) == {1}
-    late, _ = register.timing(setup_rise_table(20e-12, delay=60e-12), plan, 0, 312.5e-12, VDD, nominal)
-    assert {ok for _, ok in late["setup_rise"]} == {0}
+    table, plan = short_run(-20e-12, late=10e-12)
+    failed, _ = register.timing(table, plan, 0, 312.5e-12, VDD)
+    assert {ok for _, ok in failed["setup_rise"]} == {0}
+
+
+def test_a_test_cycle_without_its_strobe_fall_fails():
+    table, plan = short_run(20e-12)
+    cut = {name: wave[table["time"] < 2.7 * 312.5e-12] for name, wave in table.items()}
     with pytest.raises(register.spice.SimulationError):
-        register.timing(setup_rise_table(20e-12), plan, 0, 312.5e-12, VDD)
+        register.timing(cut, plan, 0, 312.5e-12, VDD)
 
 
 def test_the_deck_ends_where_the_last_test_window_closes():
     from pathlib import Path
     env = register.spice.Env(Path("header"), Path("netlist"), Path("."), "tt", VDD, 25.0, {"fwck": 3.2e9})
     offsets = {kind: np.zeros(register.BITS) for kind in register.TESTS}
-    plan = register.test_plan(offsets, offsets, references=False)
+    plan = register.test_plan(offsets, offsets)
     body, cycles = register.deck(env, [], plan, register.SHIFT_GUESS)
     stop = float(next(line for line in body.splitlines() if line.startswith(".tran")).split()[2])
-    last_test = len(plan) - 2
-    assert plan[-1][0] == "preset"
-    assert stop == pytest.approx((last_test + 1.5) * 312.5e-12, abs=1e-15)
+    assert plan[-1][0] == "preset" and cycles == len(plan)
+    assert stop == pytest.approx((len(plan) - 2 + 1.5) * 312.5e-12, abs=1e-15)
