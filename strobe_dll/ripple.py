@@ -9,8 +9,8 @@ from strobe_dll import codes, measure, spice
 
 RIPPLE_PP = 14e-3
 RIPPLE_HZ = 100e6
-# the ripple starts here on the WCK time base
-SETTLE = 1e-9
+# the ripple's phase counts from here on the WCK time base
+RIPPLE_START = 1e-9
 # each window deck reads its first edge this long after power-up
 LEAD = 0.3e-9
 SLAVE_CELLS = 5
@@ -22,23 +22,23 @@ SIDE_EDGES = 1
 
 
 def window(period, extreme):
-    """(skipped, first, count) for the WCK edges about a supply extreme of a ripple that starts at SETTLE.
+    """(skipped, first, count) for the WCK edges about a supply extreme.
 
     The delay follows the supply within a WCK period, so the extreme delays lie at the edges nearest the
     supply's peak and trough. Each window deck therefore starts `skipped` whole periods into the ripple
     with the supply at its phase there, settles for LEAD, and reads `count` edges from its own edge
     `first` on.
     """
-    centre = round((SETTLE + extreme / RIPPLE_HZ - period / 4) / period)
+    centre = round((RIPPLE_START + extreme / RIPPLE_HZ - period / 4) / period)
     first = math.ceil((LEAD - period / 4) / period)
     return centre - SIDE_EDGES - first, first, 2 * SIDE_EDGES + 1
 
 
 def supply(skipped, period):
-    """The rippled supply of a deck that starts `skipped` periods into a ripple starting at SETTLE."""
+    """The rippled supply of a deck that starts `skipped` periods into a ripple starting at RIPPLE_START."""
     start = skipped * period
-    delay = max(SETTLE - start, 0.0)
-    phase = 360 * RIPPLE_HZ * max(start - SETTLE, 0.0)
+    delay = max(RIPPLE_START - start, 0.0)
+    phase = 360 * RIPPLE_HZ * max(start - RIPPLE_START, 0.0)
     return f"sin({{vdd}} {RIPPLE_PP / 2:.4g} {RIPPLE_HZ:.4g} {delay:.6g} 0 {phase:.6g})"
 
 

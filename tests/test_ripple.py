@@ -28,7 +28,7 @@ def test_windows_sit_on_the_supply_peak_and_trough():
         skipped, first, count = ripple.window(PERIOD, extreme)
         assert (first, count) == (1, 3)
         centre = PERIOD / 4 + (skipped + first + count // 2) * PERIOD
-        assert abs(centre - (ripple.SETTLE + extreme / ripple.RIPPLE_HZ)) < PERIOD / 2
+        assert abs(centre - (ripple.RIPPLE_START + extreme / ripple.RIPPLE_HZ)) < PERIOD / 2
         assert ripple.LEAD <= PERIOD / 4 + first * PERIOD < ripple.LEAD + PERIOD
 
 
