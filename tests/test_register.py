@@ -62,7 +62,8 @@ def short_run(offset, delay=45e-12, late=0.0, period=312.5e-12):
     table = {"time": time, "clk": clk, "rst_n": np.full(time.size, VDD)}
     for bit in range(register.BITS):
         table[f"d{bit}"] = ramp(0.1 * period) - ramp(1.1 * period) + ramp(2.75 * period - offset)
-        table[f"q{bit}"] = ramp(0.75 * period + delay) - ramp(1.75 * period + delay) + ramp(2.75 * period + delay + late)
+        table[f"q{bit}"] = (ramp(0.75 * period + delay) - ramp(1.75 * period + delay)
+                            + ramp(2.75 * period + delay + late))
     plan = [("reference", 1, None), ("reference", 0, None), ("setup_rise", 1, None), ("preset", 1, None)]
     return table, plan
 

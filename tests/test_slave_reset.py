@@ -52,20 +52,17 @@ def test_the_short_run_arms_its_stop_on_a_wck_rising_edge_after_the_release():
     assert "stop when" not in full
 
 
-def test_a_strobe_not_running_by_the_short_end_runs_again_in_full(monkeypatch):
+@pytest.mark.parametrize("running_when_short, runs", [(False, [True, False]), (True, [True])])
+def test_a_strobe_not_running_by_the_short_end_runs_again_in_full(monkeypatch, running_when_short, runs):
     calls = []
 
     def simulate(env, name, state, short):
         calls.append(short)
-        return None, 0.0, (0.4, not short)
+        return None, 0.0, (0.4, running_when_short or not short)
 
     monkeypatch.setattr(slave_reset, "simulate", simulate)
     assert slave_reset.start_from(fake_env(), "clear", [0] * 13)[2] == (0.4, True)
-    assert calls == [True, False]
-    calls.clear()
-    monkeypatch.setattr(slave_reset, "simulate", lambda env, name, state, short: calls.append(short) or (None, 0.0, (0.4, True)))
-    slave_reset.start_from(fake_env(), "clear", [0] * 13)
-    assert calls == [True]
+    assert calls == runs
 
 
 def test_two_edges_after_the_release_are_not_a_running_strobe():
