@@ -47,3 +47,19 @@ references and the coarse run stays.
 `div8` reads every half cycle of both runs, and cycles 24 to 28 at 3.2 GHz hold the tracking update that
 `power_uw` averages. The three periods of `slave_reset` before reset are read by `edges_before_reset_*`,
 and its two periods of reset are the reset sequence.
+
+## CPU
+
+CPU on this machine varied by up to 60 % with the load of other work (the unchanged `code_reg` took 62 and
+99 s at tt within an hour), so each bench ran before and after the changes side by side at each corner
+(runs `*-pair-tt` and `*-pair2-*`, unchanged bench at 04327af, load average 2.5 to 6). The time points
+that ngspice took follow the simulated time and do not depend on the load.
+
+| bench | time points before, after | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|---|
+| `div8` | 16 951, 16 550 | 181.3, 182.2 | 202.2, 184.3 | 192.0, 179.5 |
+| `slave_reset` | 6 528, 4 864 to 4 962 | 151.7, 92.0 | 145.8, 109.2 | 160.7, 130.9 |
+| `code_reg` | 10 611, 10 287 | 99.1, 92.4 | 108.2, 98.4 | 93.7, 96.8 |
+| `ripple` | 11 414, 2 454 | 62.5, 16.9 | | |
+
+Scaled by the time points, the four benches' 1047 CPU s of the CI run at 4f11863 become about 860 s.
