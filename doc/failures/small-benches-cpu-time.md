@@ -51,7 +51,7 @@ and its two periods of reset are the reset sequence.
 ## CPU
 
 CPU on this machine varied by up to 60 % with the load of other work (the unchanged `code_reg` took 62 and
-99 s at tt within an hour), so each bench ran before and after the changes side by side at each corner
+99 s at tt two hours apart), so each bench ran before and after the changes side by side at each corner
 (runs `*-pair-tt` and `*-pair2-*`, unchanged bench at 04327af, load average 2.5 to 6). The time points
 that ngspice took follow the simulated time and do not depend on the load.
 
