@@ -172,7 +172,8 @@ def deck(env, function, plan, shift):
     lines += [
         "",
         ".option method=trap klu",
-        f".tran 1p {cycles * period:.6g} 0 1p uic",
+        # the last test's window closes half a period into the closing preset cycle
+        f".tran 1p {(cycles - 0.5) * period:.6g} 0 1p uic",
         spice.control(spice.wrdata_line("register.txt", [f"v({name})" for name in PROBES])),
     ]
     return "\n".join(lines), cycles
@@ -222,6 +223,8 @@ def timing(table, plan, first_cycle, period, vdd):
     nominal = {}
     results = {}
     for index, (kind, loaded, offsets) in enumerate(plan):
+        if kind == "preset":
+            continue
         cycle = first_cycle + index
         start = cycle * period + 0.5 * period
         stop = start + period
@@ -236,7 +239,7 @@ def timing(table, plan, first_cycle, period, vdd):
                 after = edges[(edges > fall) & (edges < stop)]
                 if after.size == 1:
                     nominal[(bit, loaded)] = after[0] - fall
-            elif kind != "preset":
+            else:
                 d = table[f"d{bit}"]
                 edge = "rise" if (loaded if kind.startswith("setup") else not loaded) else "fall"
                 d_edges = measure.crossings(time, d, level, edge)
