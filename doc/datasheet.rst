@@ -561,9 +561,19 @@ skew range in which the latch has not resolved half a period less the reference 
 extrapolated from its resolve times at 2 ps and 0.5 ps of skew. It comes out below 0.001 ps, so the random
 bit is hardly ever drawn.
 
-The bench measures bands from band 0 up to the first whose delay at the band-search code (120) is at least
-1.03 T, so it also serves after a 2 % step down. Only that band gets its own interp run, at 3.2 GHz at
-either WCK rate, and the bands before it take its fractions. In that band the slave is also launched at the end codes of every interpolator pair (0, 7, 8, 15, 16,
+The bench measures bands from band 0 up to the first whose delay at the band-search code (120) reaches T,
+which is the band the search stops in. A band the search passes over is measured only where the search
+reads it. Every line run but band 3's pauses once the top-code launch has reached fb, and ends there if fb
+at code 120 (fb at code 128 less the spacing of taps 16 and 15) comes more than 2 ps ahead of the next ref
+edge. Code 120 is then built from the top-code launch as in a whole run and must come out at least 1 ps
+short of T, or the band is measured in full. The pause on a node voltage leaves the time steps as they were,
+so a run that goes on matches one without the check. The slave's code 0, where reset leaves it during the
+search, is launched once on its own path (``benches/model/anchors.sp``). A later band is measured only when
+a model run reaches a code that the block data lacks. That band is then measured in full with its own
+interp run, and the model runs again.
+
+Only the band the search stops in gets its own interp run, at 3.2 GHz at either WCK rate, and the bands
+before it take its fractions. In that band the slave is also launched at the end codes of every interpolator pair (0, 7, 8, 15, 16,
 23, 24 and 32) on its own path, with the master's first replica cells, the reference buffer and the
 detector as the other loads on WCK (``benches/model/anchors.sp``). Each pair of both slave tables is moved
 onto those launched delays, the correction running linearly across the pair, so the step from one pair to

@@ -18,6 +18,7 @@ MASTER_CELLS = line.MASTER_CELLS
 SLAVE_CELLS = line.SLAVE_CELLS
 MASTER_TOP = codes.top_code(MASTER_CELLS)
 SLAVE_TOP = codes.top_code(SLAVE_CELLS)
+SEARCH_CODE = MASTER_TOP - line.SEARCH_OFFSET
 EDGE_S = line.EDGE_S
 STEPS = codes.STEPS
 
@@ -39,6 +40,10 @@ DRAIN_GROWTH = 1.3
 NEAR_SKEW = 0.5e-12
 EXIT_MARGIN_S = 40e-12
 LOOP_EDGE_S = 20e-12
+# A lines run with the band-search check ends early when fb at the search code comes this far ahead of the
+# next ref edge. The deck reads crossings to the step ceiling, so the bench then asks for half of it on the
+# composed delay, and a band inside that margin is measured in full.
+SEARCH_MARGIN_S = 2e-12
 FIRST_HOLD = 3
 HOLD = 2
 AVERAGED = 2
@@ -53,6 +58,9 @@ SLAVE_CHAINS = {"a": [f"xslave.ret_a{cell}" for cell in range(SLAVE_CELLS)],
 NODES = WATCHED + MASTER_FORWARD + MASTER_CHAINS["a"] + MASTER_CHAINS["b"] + SLAVE_FORWARD + SLAVE_CHAINS["a"] \
     + SLAVE_CHAINS["b"]
 NEAR_NODES = ["xmaster.ret_a0", "xmaster.ret_b0", "out", "fb", "xslave.ret_a0", "xslave.ret_b0", "strobe"]
+# at the top code, taps 16 and 15 arrive at the ends of chains A and B
+LAST_TAPS = (MASTER_CHAINS["a"][0], MASTER_CHAINS["b"][0])
+SEARCH_NODES = [*LAST_TAPS, "out", "fb", SLAVE_CHAINS["a"][0], "strobe"]
 
 
 @dataclass(frozen=True)
@@ -90,7 +98,7 @@ def code_sources(change):
     return bits
 
 
-def deck(env, band, schedule):
+def deck(env, band, schedule, search=False):
     period = env.period
     bits = code_sources(schedule.change)
     master = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
@@ -106,9 +114,45 @@ def deck(env, band, schedule):
         "master_bits": " ".join(master),
         "slave_bits": " ".join(slave),
         "stop": f"{schedule.stop:.6e}",
-        "control": spice.control(spice.wrdata_line("nodes.txt", [f"v({name})" for name in NODES])),
     }
+    write = spice.wrdata_line("nodes.txt", [f"v({name})" for name in NODES])
+    fields["control"] = search_control(env, schedule, write) if search else spice.control(write)
     return Template(TEMPLATE.read_text()).substitute(fields)
+
+
+def search_control(env, schedule, write):
+    """Control lines that end the run once the top-code launch has reached fb, if fb at the search code came
+    clearly ahead of the next ref edge so that the band search passes over the band; otherwise the run goes on
+    to its end. fb at the search code is fb at the top code less the spacing of taps 16 and 15.
+
+    The first pause falls on the launch, a corner of the WCK source, and a pause on a node voltage leaves the
+    time steps alone, so a run that goes on is the same as one without the check.
+    """
+    level = f"{env.vdd / 2:.4g}"
+    launch = f"{schedule.first:.6e}"
+
+    def arrival(node):
+        return f"vecmin(time + 1 - launched * (v({node}) gt {level}))"
+
+    lines = [
+        "delete all",
+        f"stop when v(fb) > {level}",
+        "resume",
+        "delete all",
+        f"let launched = time gt {launch}",
+        f"let fb_top = {arrival('fb')}",
+        f"let tap_top = {arrival(LAST_TAPS[0])}",
+        f"let tap_next = {arrival(LAST_TAPS[1])}",
+        f"let ref_edge = {arrival('ref')}",
+        "let found = (tap_next lt tap_top) * (tap_top lt fb_top) * (fb_top lt 1)",
+        f"let ahead = ref_edge + {env.period:.6e} - (fb_top - tap_top + tap_next)",
+        f"let ended = time[length(time) - 1] gt {schedule.stop - 1e-12:.6e}",
+        f"if (1 - found * (ahead gt {SEARCH_MARGIN_S:.3g})) * (1 - ended)",
+        "resume",
+        "end",
+        write,
+    ]
+    return spice.control(*lines, before=[f"stop when time > {launch}"])
 
 
 def launch_edges(table, name, start, stop, period, level):
@@ -287,15 +331,54 @@ class LineRun:
         return built - self.near[nodes[0]][0]
 
 
-def run_lines(env, band, drain, short=SHORT_DRAIN_S):
+def run_lines(env, band, drain, short=SHORT_DRAIN_S, search=False):
+    """A LineRun, or with search a SearchRun if the deck ended at the band-search check."""
     schedule = Schedule.make(env.period, drain, short)
-    run = spice.run(env, f"lines_band{band}", deck(env, band, schedule), includes=("master_line.sp", "slave_line.sp"))
-    return analyse_lines(read_nodes(run.folder / "nodes.txt"), schedule, env.vdd / 2)
+    run = spice.run(env, f"lines_band{band}", deck(env, band, schedule, search),
+                    includes=("master_line.sp", "slave_line.sp"))
+    table = read_nodes(run.folder / "nodes.txt")
+    if search and table["time"][-1] < schedule.stop - 1e-12:
+        return analyse_search(table, schedule, env.vdd / 2)
+    return analyse_lines(table, schedule, env.vdd / 2)
 
 
 def read_nodes(path):
     table = spice.read_table(path, [f"v({name})" for name in NODES])
     return {name.removeprefix("v(").removesuffix(")"): values for name, values in table.items()}
+
+
+@dataclass(frozen=True)
+class SearchRun:
+    """A lines run that ended at the band-search check: the arrival of the top-code launch's rising edge at
+    SEARCH_NODES against the WCK edge, and the reference buffer."""
+    far: dict
+    reference: float
+
+    def master(self, interpolator):
+        """Dm at the codes of the master's last interpolator pair (120 to 128), built as LineRun.master builds
+        them; the codes below need the code-0 launch and are NaN."""
+        taps = np.full(MASTER_CELLS, np.nan)
+        taps[-1], taps[-2] = self.far[LAST_TAPS[0]], self.far[LAST_TAPS[1]]
+        end = {"even": np.nan, "odd": self.far["strobe"] - self.far[SLAVE_CHAINS["a"][0]]}
+        feedback = self.far["fb"] - self.far["out"]
+        return interpolator.code_delays(taps, MASTER_TOP, "rise", end) + feedback - self.reference
+
+
+def analyse_search(table, schedule, level):
+    """The last rising crossing of each search node after the launch. The run ended just after fb rose, so the
+    settling wave is long past and every node upstream of fb has taken the launched edge."""
+    launch = wck_edges(table, schedule.first, level)[0]
+    far = {}
+    for name in SEARCH_NODES:
+        rises = measure.crossings(table["time"], table[name], level, "rise")
+        rises = rises[rises > schedule.first - WINDOW_AHEAD_S]
+        if rises.size == 0:
+            raise spice.SimulationError(f"{name}: no rising edge after the launch in a run ended at the band search")
+        far[name] = float(rises[-1] - launch)
+    order = [far[name] for name in (LAST_TAPS[1], LAST_TAPS[0], "out", "fb")]
+    if not np.all(np.diff(order) > 0):
+        raise spice.SimulationError("taps 15 and 16, out and fb do not arrive in turn in a run ended at the band search")
+    return SearchRun(far, reference_buffer(table, level))
 
 
 def analyse_lines(table, schedule, level):
@@ -322,12 +405,38 @@ def cross_check(run, interpolator):
     return differences
 
 
-def measure_lines(env, band, drain, short):
+def measure_lines(env, band, drain, short, search=False):
     try:
-        return run_lines(env, band, drain, short)
+        return run_lines(env, band, drain, short, search)
     except spice.SimulationError as error:
         print(f"band {band}: {error}; again with longer drains", file=sys.stderr)
         return run_lines(env, band, LONGEST_DRAIN_S, SHORT_DRAIN_S)
+
+
+def measure_search_slave(env, band, longest):
+    """Strobe delays (rise, fall) at slave code 0, where reset leaves the slave while the band search runs, from
+    one launch that waits for the power-up settling wave as the lines run's first launch does."""
+    body, launches, closes = anchor_deck(env, band, [0], longest, lead=LEAD_S)
+    run = spice.run(env, f"search_slave_band{band}", body, includes=("slave_line.sp",))
+    table = run.table("strobe.txt", ["wck", "strobe"])
+    return window_times(table, ["strobe"], launches[0], closes[0], env.period, env.vdd / 2)["strobe"]
+
+
+def passed_over_tables(run, strobe, interpolator):
+    """Tables of a band the band search passes over, holding only what the search reads there: Dm at the search
+    code, and the strobe at slave code 0. Every other code is NaN."""
+    master = np.full(MASTER_TOP + 1, np.nan)
+    master[SEARCH_CODE] = run.master(interpolator)[SEARCH_CODE]
+    rise, fall = np.full(SLAVE_TOP + 1, np.nan), np.full(SLAVE_TOP + 1, np.nan)
+    rise[0], fall[0] = strobe
+    return master, rise, fall
+
+
+def measure_band(env, band):
+    """Every code of one band with its own interp run, for a band that a model run reached unmeasured."""
+    run = measure_lines(env, band, LONGEST_DRAIN_S, SHORT_DRAIN_S)
+    interpolator = measure_interpolator(replace(env, params={**env.params, "fwck": INTERP_FWCK}), band, env.vdd / 2)
+    return build_band(band, run, interpolator)
 
 
 def build_band(band, run, interpolator):
@@ -387,20 +496,19 @@ def anchor_sources(sequence, changes):
     return bits
 
 
-def anchor_deck(env, band, sequence, longest):
+def anchor_deck(env, band, sequence, longest, lead=RUNNING_LEAD_S):
     """One launch per code of sequence, the code changing once the falling edge has left the line and the
     glitch of the change clearing before the next launch."""
     period = env.period
     exit_time = period / 2 + longest + EXIT_MARGIN_S
     spacing = period * math.ceil((exit_time + GLITCH_S) / period)
-    launches = [RUNNING_LEAD_S + index * spacing for index in range(len(sequence))]
+    launches = [lead + index * spacing for index in range(len(sequence))]
     changes = [launch + exit_time for launch in launches[:-1]]
     gate = [(0.0, 1)]
     for launch in launches:
         gate += [(launch - 0.3 * period, 1), (launch + 0.7 * period, 0)]
     fields = {
-        "wck": f"PULSE(0 {{vdd}} {RUNNING_LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} "
-               f"{period:.6e})",
+        "wck": f"PULSE(0 {{vdd}} {lead:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} {period:.6e})",
         "gate": spice.pwl(gate, env.vdd, EDGE_S),
         "band0": f"{(band & 1) * env.vdd:.4g}",
         "band1": f"{(band >> 1) * env.vdd:.4g}",
@@ -568,7 +676,7 @@ def metastable_window(far, near, available):
     return 2 * NEAR_SKEW * math.exp(-(available - near) / tau)
 
 
-def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
+def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False):
     """Blocks for the model at the run's corner, in the order of bands, up to the first band for which
     enough(master table) holds, with the CPU seconds of each block and the worst differences (ps) of the
     build's checks: built less launched delays at the end codes, and tap 1 built from the top code less
@@ -578,18 +686,30 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
     reject at its code, take the same fractions. Their tables are exact at the end codes and within about
     0.2 ps at the band-search code. The last band's slave tables are also moved onto launched delays at
     the end codes of every interpolator pair, so the step from one pair to the next is a launched one.
+
+    With search, the lines run of every band but the last in bands ends at the band-search check when the
+    band search passes over the band, and such a band keeps only the codes the search reads there.
     """
-    runs = {}
+    runs, passed = {}, {}
     usage = {}
     started = spice.child_cpu()
     drain, short = DRAIN_S, SHORT_DRAIN_S
     for band in bands:
-        runs[band] = measure_lines(env, band, drain, short)
-        table = runs[band].master(LINEAR)
-        if enough is not None and enough(table):
-            break
+        run = measure_lines(env, band, drain, short, search and band != bands[-1])
+        table = run.master(LINEAR)
+        if isinstance(run, SearchRun) and table[SEARCH_CODE] > env.period - SEARCH_MARGIN_S / 2:
+            print(f"band {band}: {table[SEARCH_CODE] * 1e12:.2f} ps at the search code is too near the period "
+                  "to pass over, so it is measured in full", file=sys.stderr)
+            run = measure_lines(env, band, drain, short)
+            table = run.master(LINEAR)
+        if isinstance(run, SearchRun):
+            passed[band] = (run, measure_search_slave(env, band, run.far["strobe"]))
+        else:
+            runs[band] = run
+            if enough is not None and enough(table):
+                break
+            short = min(SHORT_DRAIN_S, 1.25 * table[0] + 50e-12)
         drain = min(LONGEST_DRAIN_S, DRAIN_GROWTH * table[-1] + 30e-12)
-        short = min(SHORT_DRAIN_S, 1.25 * table[0] + 50e-12)
     usage["lines_cpu_s"] = spice.child_cpu() - started
 
     # The fractions are taken at the interp bench's own rate at every WCK rate. At 2.4 GHz the interp deck's
@@ -604,6 +724,8 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
         (master[band], rise[band], fall[band]), found = build_band(band, run, interpolator)
         for name, value in found.items():
             checks[name] = measure.worst([value, checks.get(name, 0.0)])
+    for band, (run, strobe) in passed.items():
+        master[band], rise[band], fall[band] = passed_over_tables(run, strobe, interpolator)
 
     # slave anchors
     started = spice.child_cpu()
@@ -632,7 +754,7 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12):
     usage["detector_cpu_s"] = spice.child_cpu() - started
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
              "interpolator_band": last, "interpolator_fwck": INTERP_FWCK}
-    return Blocks(master, rise, fall, threshold, window, about), {**usage, **checks}
+    return Blocks(master, rise, fall, threshold, window, about, frozenset(passed)), {**usage, **checks}
 
 
 def write(blocks, folder):

@@ -2,6 +2,7 @@
 divider's update timing, one update at a time."""
 
 import json
+import math
 import random
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,7 +22,8 @@ class Blocks:
     master[band][M] runs from the common WCK point to the detector's data pin, less the reference buffer
     to its clock pin. slave_rise and slave_fall hold the strobe delay of either edge against S. The
     detector decides up (fb early) when fb minus ref at its pins is below threshold, and at random inside
-    the metastable window centred on it.
+    the metastable window centred on it. A band in passed_over was measured only at the codes the band
+    search reads while it passes over the band, and holds NaN at every other code.
     """
     master: dict
     slave_rise: dict
@@ -29,12 +31,15 @@ class Blocks:
     threshold: float
     window: float
     about: dict
+    passed_over: frozenset = frozenset()
 
     def __post_init__(self):
         if not self.master:
             raise ValueError("no band was measured")
         if set(self.master) != set(self.slave_rise) or set(self.master) != set(self.slave_fall):
             raise ValueError("master and slave tables cover different bands")
+        if not set(self.passed_over) <= set(self.master):
+            raise ValueError(f"passed-over bands {sorted(self.passed_over)} are not all in the block data")
         for band in self.master:
             if band not in range(4):
                 raise ValueError(f"band {band!r} is not 0 to 3")
@@ -43,7 +48,8 @@ class Blocks:
                 values = table[band]
                 if values.shape != (size,):
                     raise ValueError(f"{name} table of band {band} has {values.size} codes, not {size}")
-                if not np.all(np.isfinite(values)) or np.any(values <= 0):
+                measured = values[~np.isnan(values)] if band in self.passed_over else values
+                if measured.size == 0 or not np.all(np.isfinite(measured)) or np.any(measured <= 0):
                     raise ValueError(f"{name} table of band {band} holds a delay that is not a positive number")
         for name in ("threshold", "window"):
             if not np.isfinite(getattr(self, name)):
@@ -56,16 +62,22 @@ class Blocks:
         return sorted(self.master)
 
     def master_delay(self, band, code):
-        return float(self._table(self.master, band)[code])
+        return self._read(self.master, "master", band, code)
 
     def strobe_delay(self, band, code, edge="rise"):
         table = self.slave_rise if edge == "rise" else self.slave_fall
-        return float(self._table(table, band)[code])
+        return self._read(table, f"slave {edge}", band, code)
 
     @staticmethod
-    def _table(tables, band):
-        if band not in tables:
-            raise ValueError(f"band {band} was not measured")
+    def _read(tables, name, band, code):
+        value = float(tables[band][code]) if band in tables else math.nan
+        if math.isnan(value):
+            raise Unmeasured(name, band, code)
+        return value
+
+    def _table(self, tables, band):
+        if band not in tables or band in self.passed_over:
+            raise ValueError(f"band {band} was not measured at every code")
         return tables[band]
 
     def fine_steps(self, band):
@@ -79,10 +91,12 @@ class Blocks:
         record = {
             "about": self.about,
             "detector": {"threshold_ps": self.threshold / PS, "window_ps": self.window / PS},
-            "bands": {str(band): {"master_ps": list(self.master[band] / PS),
-                                  "slave_rise_ps": list(self.slave_rise[band] / PS),
-                                  "slave_fall_ps": list(self.slave_fall[band] / PS)} for band in self.bands},
+            "bands": {str(band): {"master_ps": _listed(self.master[band]),
+                                  "slave_rise_ps": _listed(self.slave_rise[band]),
+                                  "slave_fall_ps": _listed(self.slave_fall[band])} for band in self.bands},
         }
+        for band in self.passed_over:
+            record["bands"][str(band)]["passed_over"] = True
         return json.dumps(record, indent=1)
 
     @classmethod
@@ -95,7 +109,8 @@ class Blocks:
                        {band: _array(tables["slave_fall_ps"]) for band, tables in bands.items()},
                        float(record["detector"]["threshold_ps"]) * PS,
                        float(record["detector"]["window_ps"]) * PS,
-                       dict(record.get("about", {})))
+                       dict(record.get("about", {})),
+                       frozenset(band for band, tables in bands.items() if tables.get("passed_over") is True))
         except (KeyError, TypeError, AttributeError, json.JSONDecodeError) as error:
             raise ValueError(f"garbled block data: {error!r}") from None
 
@@ -107,11 +122,26 @@ class Blocks:
         return cls.from_json(path.read_text())
 
 
+def _listed(table):
+    """Delays in ps, an unmeasured code as null."""
+    return [None if math.isnan(value) else value for value in (table / PS).tolist()]
+
+
 def _array(values):
     array = np.asarray(values, dtype=float) * PS
     if array.ndim != 1:
         raise ValueError("a delay table is not a list")
     return array
+
+
+class Unmeasured(ValueError):
+    """A run read a code that the block data does not hold."""
+
+    def __init__(self, table, band, code):
+        super().__init__(f"{table} code {code} of band {band} was not measured")
+        self.table = table
+        self.band = band
+        self.code = code
 
 
 class Detector:

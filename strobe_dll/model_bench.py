@@ -2,6 +2,7 @@
 
 import json
 import sys
+from dataclasses import replace
 
 import numpy as np
 
@@ -10,15 +11,14 @@ from strobe_dll import harness, measure, model, model_runs, spice
 
 BANDS = (0, 1, 2, 3)
 BAND_SEARCH_CODE = 128 - 8
-# A band whose delay at the band-search code is past this many periods also holds after a 2 % step down,
-# so no later band can be needed.
-ENOUGH_PERIODS = 1.03
 STATES = {1: "band_search", 2: "zero_check", 3: "coarse", 4: "fine", 5: "tracking"}
 RUNS = ("lock", "relock_up", "relock_down", "dither")
 
 
-def band_is_enough(period):
-    return lambda table: table[BAND_SEARCH_CODE] >= ENOUGH_PERIODS * period
+def band_is_found(period):
+    """The band search stops in the first band whose delay at its code reaches the period. A later band is
+    measured only once a model run reaches it."""
+    return lambda table: table[BAND_SEARCH_CODE] >= period
 
 
 def run_model(blocks_path, period, folder):
@@ -32,6 +32,18 @@ def run_model(blocks_path, period, folder):
             raise spice.SimulationError(f"the model run {name} wrote no result")
         found[name] = json.loads(path.read_text())
     return found
+
+
+def unmeasured(results):
+    """Bands in which a model run read a code that the block data does not hold."""
+    return sorted({record["unmeasured"]["band"] for record in results.values() if "unmeasured" in record})
+
+
+def with_band(blocks, band, tables):
+    """blocks with every code of band taken from tables (master, slave rise, slave fall)."""
+    master, rise, fall = ({**old, band: new} for old, new in zip((blocks.master, blocks.slave_rise, blocks.slave_fall),
+                                                                  tables))
+    return replace(blocks, master=master, slave_rise=rise, slave_fall=fall, passed_over=blocks.passed_over - {band})
 
 
 def phases(trace):
@@ -87,16 +99,35 @@ def summary(results, blocks):
 
 def main():
     env = spice.Env.from_environment()
-    measured, usage = block_bench.measure_blocks(env, BANDS, band_is_enough(env.period))
-    path = block_bench.write(measured, env.folder)
+    measured, usage = block_bench.measure_blocks(env, BANDS, band_is_found(env.period), search=True)
 
     started = spice.child_cpu()
-    results = run_model(path, env.period, env.folder / "model")
+    results = run_model(block_bench.write(measured, env.folder), env.period, env.folder / "model")
     usage["model_cpu_s"] = spice.child_cpu() - started
+
+    # a run that reached codes left unmeasured gets their band in full, and the model runs again
+    added = []
+    while wanted := unmeasured(results):
+        for band in wanted:
+            if band in added:
+                raise spice.SimulationError(f"band {band} was measured in full and a model run still lacks a code")
+            print(f"model: a run reached unmeasured codes of band {band}, which is now measured in full",
+                  file=sys.stderr)
+            started = spice.child_cpu()
+            tables, checks = block_bench.measure_band(env, band)
+            measured = with_band(measured, band, tables)
+            added.append(band)
+            usage["added_bands_cpu_s"] = usage.get("added_bands_cpu_s", 0.0) + spice.child_cpu() - started
+            for name, value in checks.items():
+                usage[name] = measure.worst([value, usage.get(name, 0.0)])
+        started = spice.child_cpu()
+        results = run_model(block_bench.write(measured, env.folder), env.period, env.folder / f"model_{len(added)}")
+        usage["model_cpu_s"] += spice.child_cpu() - started
 
     figures, missing = summary(results, measured)
     figures.update(offset_ps=measured.threshold / model.PS, window_ps=measured.window / model.PS,
-                   bands_measured=float(len(measured.bands)), **usage)
+                   bands_measured=float(len(measured.bands) - len(measured.passed_over)),
+                   bands_passed_over=float(len(measured.passed_over)), **usage)
     spice.figures(figures)
     if missing:
         raise spice.SimulationError(f"not judged: {', '.join(sorted(set(missing)))}")

@@ -1,5 +1,6 @@
 """The model bench's runs, as cocotb tests on dll_ctrl."""
 
+import functools
 import json
 import os
 from dataclasses import asdict
@@ -31,6 +32,20 @@ def save(name, record, trace):
     (folder / f"{name}.json").write_text(json.dumps(record))
 
 
+def reporting(name):
+    """A run that reads a code missing from the block data saves which one in place of its record, so that the
+    bench can measure it and run the model again."""
+    def wrap(run):
+        @functools.wraps(run)
+        async def test(dut):
+            try:
+                await run(dut)
+            except model.Unmeasured as missing:
+                save(name, {"unmeasured": {"table": missing.table, "band": missing.band, "code": missing.code}}, [])
+        return test
+    return wrap
+
+
 def strobe_errors(update):
     return {"strobe_error": update.strobe_rise - update.period / 4,
             "strobe_fall_error": update.strobe_fall - update.period / 4}
@@ -46,6 +61,7 @@ async def lock(bench):
 
 
 @cocotb.test()
+@reporting("lock")
 async def lock_from_reset(dut):
     blocks, period, _ = settings()
     bench = harness.Harness(dut, blocks, period, seed=SEED)
@@ -89,11 +105,13 @@ async def relock(dut, direction):
 
 
 @cocotb.test()
+@reporting("relock_up")
 async def relock_up(dut):
     await relock(dut, "up")
 
 
 @cocotb.test()
+@reporting("relock_down")
 async def relock_down(dut):
     await relock(dut, "down")
 
@@ -111,6 +129,7 @@ def drift(blocks, band, period, rate):
 
 
 @cocotb.test()
+@reporting("dither")
 async def dither(dut):
     blocks, period, _ = settings()
     bench = harness.Harness(dut, blocks, period, seed=SEED)

@@ -168,3 +168,55 @@ def test_missing_block_data_fails(tmp_path):
 def test_an_unmeasured_band_fails():
     with pytest.raises(ValueError):
         line_blocks().master_delay(2, 10)
+
+
+def passed_over_blocks():
+    """Band 0 passed over by the band search, measured only at code 120 and slave code 0, and band 1 in full."""
+    full = line_blocks()
+    master = np.full(model.MASTER_CODES, np.nan)
+    master[120] = 290 * PS
+    slave = np.full(model.SLAVE_CODES, np.nan)
+    slave[0] = 50 * PS
+    return Blocks({0: master, 1: full.master[1]}, {0: slave, 1: full.slave_rise[1]},
+                  {0: slave + PS, 1: full.slave_fall[1]}, 0.0, 0.0, {}, frozenset({0}))
+
+
+def test_a_passed_over_band_reads_its_measured_codes_and_no_other():
+    blocks = passed_over_blocks()
+    assert blocks.master_delay(0, 120) == pytest.approx(290 * PS)
+    assert blocks.strobe_delay(0, 0, "fall") == pytest.approx(51 * PS)
+    with pytest.raises(model.Unmeasured) as missing:
+        blocks.master_delay(0, 0)
+    assert (missing.value.table, missing.value.band, missing.value.code) == ("master", 0, 0)
+    with pytest.raises(model.Unmeasured) as missing:
+        blocks.strobe_delay(0, 5, "rise")
+    assert (missing.value.table, missing.value.band, missing.value.code) == ("slave rise", 0, 5)
+    with pytest.raises(model.Unmeasured) as missing:
+        blocks.master_delay(3, 120)
+    assert missing.value.band == 3
+    with pytest.raises(ValueError):
+        blocks.fine_steps(0)
+    assert blocks.fine_steps(1) == pytest.approx(np.full(128, STEP))
+
+
+def test_a_passed_over_band_round_trips_through_json():
+    blocks = passed_over_blocks()
+    text = blocks.to_json()
+    assert "NaN" not in text
+    again = Blocks.from_json(text)
+    assert again.passed_over == frozenset({0}) and again.bands == [0, 1]
+    assert again.master_delay(0, 120) == pytest.approx(290 * PS)
+    assert np.isnan(again.master[0][119])
+    record = json.loads(text)
+    record["bands"]["0"].pop("passed_over")
+    with pytest.raises(ValueError):
+        Blocks.from_json(json.dumps(record))
+
+
+def test_a_passed_over_band_needs_a_measured_code():
+    blocks = passed_over_blocks()
+    with pytest.raises(ValueError):
+        Blocks({0: np.full(model.MASTER_CODES, np.nan)}, {0: blocks.slave_rise[0]}, {0: blocks.slave_fall[0]},
+               0.0, 0.0, {}, frozenset({0}))
+    with pytest.raises(ValueError):
+        Blocks(blocks.master, blocks.slave_rise, blocks.slave_fall, 0.0, 0.0, {}, frozenset({2}))

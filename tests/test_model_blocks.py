@@ -358,3 +358,152 @@ def test_the_master_anchor_deck_holds_each_code_and_loads_wck_as_the_loop():
     sources = blocks.master_anchor_sources([19, 20, 21], changes)
     assert [level for _, level in sources["mw3"]] == [0, 1, 1]
     assert [level for _, level in sources["mw4"]] == [0, 0, 1]
+
+
+def search_run(reference=14 * PS):
+    far = line_run().far
+    return blocks.SearchRun({name: far[name][0] for name in blocks.SEARCH_NODES}, reference)
+
+
+def test_a_run_ended_at_the_band_search_builds_the_last_pair_as_the_full_run():
+    full = line_run().master(LINEAR)
+    found = search_run().master(LINEAR)
+    assert np.array_equal(found[blocks.SEARCH_CODE:], full[blocks.SEARCH_CODE:])
+    assert np.all(np.isnan(found[:blocks.SEARCH_CODE]))
+    assert search_run(15 * PS).master(LINEAR)[blocks.SEARCH_CODE] == pytest.approx(full[blocks.SEARCH_CODE] - PS)
+
+
+def search_table(arrivals, stop=800 * PS, launch=300 * PS):
+    """A lines run ended just after fb rose: WCK and ref pulses, and every search node settling high and low
+    before the launch, then rising at its arrival and falling half a period later."""
+    time = np.arange(0, stop, 0.5 * PS)
+    table = {"time": time, "wck": square(time, [(launch, launch + PERIOD / 2)]),
+             "ref": square(time, [(launch + 14 * PS, launch + PERIOD / 2 + 14 * PS)])}
+    for name in blocks.SEARCH_NODES:
+        table[name] = square(time, [(40 * PS, 60 * PS), (launch + arrivals[name], launch + arrivals[name] + PERIOD / 2)])
+    return table
+
+
+ARRIVALS = {blocks.LAST_TAPS[1]: 290 * PS, blocks.LAST_TAPS[0]: 305 * PS, "out": 330 * PS, "fb": 342 * PS,
+            blocks.SLAVE_CHAINS["a"][0]: 60 * PS, "strobe": 90 * PS}
+
+
+def test_the_search_arrivals_are_the_launched_rising_edges():
+    schedule = blocks.Schedule.make(PERIOD, 0.75e-9)
+    run = blocks.analyse_search(search_table(ARRIVALS, stop=300 * PS + 345 * PS), schedule, 0.35)
+    for name, arrival in ARRIVALS.items():
+        assert run.far[name] == pytest.approx(arrival, abs=0.3 * PS)
+    assert run.reference == pytest.approx(14 * PS, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("change", [{"fb": 900 * PS}, {blocks.LAST_TAPS[0]: 280 * PS}, {"out": 350 * PS}])
+def test_search_arrivals_missing_or_out_of_turn_fail(change):
+    schedule = blocks.Schedule.make(PERIOD, 0.75e-9)
+    with pytest.raises(spice.SimulationError):
+        blocks.analyse_search(search_table({**ARRIVALS, **change}, stop=300 * PS + 345 * PS), schedule, 0.35)
+
+
+def test_a_passed_over_band_holds_only_what_the_band_search_reads():
+    master, rise, fall = blocks.passed_over_tables(search_run(), (40 * PS, 43 * PS), LINEAR)
+    assert np.flatnonzero(np.isfinite(master)).tolist() == [blocks.SEARCH_CODE]
+    assert master[blocks.SEARCH_CODE] == line_run().master(LINEAR)[blocks.SEARCH_CODE]
+    assert np.flatnonzero(np.isfinite(rise)).tolist() == [0] and rise[0] == 40 * PS
+    assert np.flatnonzero(np.isfinite(fall)).tolist() == [0] and fall[0] == 43 * PS
+    assert master.size == blocks.MASTER_TOP + 1 and rise.size == fall.size == blocks.SLAVE_TOP + 1
+
+
+def test_the_band_search_check_pauses_on_the_launch_and_then_on_fb():
+    env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 2.4e9})
+    schedule = blocks.Schedule.make(env.period, 0.75e-9)
+    body = blocks.deck(env, 1, schedule, search=True)
+    lines = body.splitlines()
+    stops = [text for text in lines if text.startswith("stop when")]
+    assert stops == [f"stop when time > {schedule.first:.6e}", "stop when v(fb) > 0.35"]
+    pulse = next(text for text in lines if text.startswith("Vwck")).split()
+    assert float(pulse[5]) == float(stops[0].split()[-1])
+    assert lines.index(stops[0]) < lines.index("run") < lines.index(stops[1])
+    assert lines.index("if (1 - found * (ahead gt 2e-12)) * (1 - ended)") < lines.index("resume", lines.index(stops[1]) + 2)
+    assert lines.index("end") < next(index for index, text in enumerate(lines) if text.startswith("wrdata"))
+    plain = blocks.deck(env, 1, schedule)
+    assert "stop when" not in plain and "resume" not in plain
+    assert [text for text in plain.splitlines() if text.startswith("wrdata")] == \
+        [text for text in lines if text.startswith("wrdata")]
+
+
+def test_the_slave_search_deck_launches_once_after_the_settling_lead():
+    env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 2.4e9})
+    body, launches, closes = blocks.anchor_deck(env, 2, [0], 120 * PS, lead=blocks.LEAD_S)
+    assert launches == [blocks.LEAD_S]
+    assert closes[0] == pytest.approx(blocks.LEAD_S + env.period / 2 + 120 * PS + blocks.EXIT_MARGIN_S)
+    pulse = next(text for text in body.splitlines() if text.startswith("Vwck")).split()
+    assert float(pulse[5]) == blocks.LEAD_S
+    assert "Vband0 b0 0 0\n" in body and "Vband1 b1 0 0.7\n" in body
+
+
+# near the delay of line_run() at the search code
+SEARCH_PERIOD = 530 * PS
+
+
+def fake_blocks_bench(monkeypatch, answers):
+    """measure_blocks around fake runs: answers[(band, search)] holds the kind of run measure_lines returns and
+    its delay at the search code less the period."""
+    from dataclasses import replace
+
+    calls, slaves = [], []
+    composed = line_run().master(LINEAR)[blocks.SEARCH_CODE]
+
+    def measure_lines(env, band, drain, short, search=False):
+        calls.append((band, search))
+        kind, offset = answers[band, search]
+        reference = composed + 14 * PS - SEARCH_PERIOD - offset
+        return search_run(reference) if kind == "search" else replace(line_run(), reference=reference)
+
+    def measure_search_slave(env, band, longest):
+        slaves.append(band)
+        return 40 * PS, 43 * PS
+
+    def measure_anchors(env, band, longest):
+        tables = [line_run().slave(LINEAR, edge) for edge in ("rise", "fall")]
+        return {code: (tables[0][code], tables[1][code]) for code in blocks.anchor_codes()}
+
+    monkeypatch.setattr(blocks, "measure_lines", measure_lines)
+    monkeypatch.setattr(blocks, "measure_search_slave", measure_search_slave)
+    monkeypatch.setattr(blocks, "measure_interpolator", lambda env, band, level: LINEAR)
+    monkeypatch.setattr(blocks, "measure_anchors", measure_anchors)
+    monkeypatch.setattr(blocks, "measure_master_anchor",
+                        lambda env, band, table, step: {blocks.SEARCH_CODE: table[blocks.SEARCH_CODE]})
+    monkeypatch.setattr(blocks, "measure_detector", lambda env: (0.0, 0.0))
+    return calls, slaves
+
+
+def band_env():
+    return spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 1 / SEARCH_PERIOD})
+
+
+def test_the_band_loop_passes_over_bands_and_measures_the_rest_in_full(monkeypatch):
+    answers = {(0, True): ("search", -5 * PS), (1, True): ("search", -0.4 * PS), (1, False): ("full", -0.4 * PS),
+               (2, True): ("full", 10 * PS)}
+    calls, slaves = fake_blocks_bench(monkeypatch, answers)
+    found, usage = blocks.measure_blocks(band_env(), (0, 1, 2, 3), lambda table: table[120] >= SEARCH_PERIOD, search=True)
+    assert calls == [(0, True), (1, True), (1, False), (2, True)]
+    assert slaves == [0]
+    assert found.passed_over == frozenset({0}) and found.bands == [0, 1, 2]
+    assert np.flatnonzero(np.isfinite(found.master[0])).tolist() == [blocks.SEARCH_CODE]
+    assert found.master[0][blocks.SEARCH_CODE] == pytest.approx(SEARCH_PERIOD - 5 * PS, abs=1e-18)
+    assert found.strobe_delay(0, 0) == 40 * PS
+    assert np.all(np.isfinite(found.master[1])) and found.about["interpolator_band"] == 2
+    assert "lines_cpu_s" in usage
+
+
+def test_the_last_band_and_the_loop_bench_skip_the_band_search_check(monkeypatch):
+    answers = {(0, True): ("search", -5 * PS), (1, False): ("full", -3 * PS)}
+    calls, slaves = fake_blocks_bench(monkeypatch, answers)
+    found, _ = blocks.measure_blocks(band_env(), (0, 1), lambda table: table[120] >= SEARCH_PERIOD, search=True)
+    assert calls == [(0, True), (1, False)] and slaves == [0]
+    assert found.passed_over == frozenset({0}) and found.about["interpolator_band"] == 1
+
+    answers = {(0, False): ("full", -5 * PS), (1, False): ("full", -3 * PS), (2, False): ("full", 2 * PS)}
+    calls, slaves = fake_blocks_bench(monkeypatch, answers)
+    found, _ = blocks.measure_blocks(band_env(), (0, 1, 2, 3), lambda table: table[120] >= SEARCH_PERIOD)
+    assert calls == [(0, False), (1, False), (2, False)] and slaves == []
+    assert found.passed_over == frozenset() and found.bands == [0, 1, 2]

@@ -1,8 +1,11 @@
+import asyncio
 import shutil
+from dataclasses import replace
 
+import numpy as np
 import pytest
 
-from strobe_dll import harness, model_bench, model_runs, spice
+from strobe_dll import harness, model, model_bench, model_runs, spice
 from strobe_dll.harness_tests import ideal_blocks
 
 
@@ -63,11 +66,53 @@ def test_a_slave_that_never_moved_is_not_judged():
     assert "dither_pp_ps" not in figures and missing == ["dither_pp_ps"]
 
 
-def test_the_band_search_code_decides_whether_a_band_is_enough():
+def test_the_band_search_code_decides_whether_a_band_is_found():
     period = 312.5e-12
-    enough = model_bench.band_is_enough(period)
+    found = model_bench.band_is_found(period)
     table = [0.0] * 129
-    table[120] = 1.04 * period
-    assert enough(table)
-    table[120] = 1.01 * period
-    assert not enough(table)
+    table[120] = period
+    assert found(table)
+    table[120] = 0.99 * period
+    table[128] = 1.1 * period
+    assert not found(table)
+
+
+def test_the_bands_a_run_read_unmeasured():
+    found = results()
+    assert model_bench.unmeasured(found) == []
+    found["relock_down"] = {"unmeasured": {"table": "master", "band": 2, "code": 120}}
+    found["dither"] = {"unmeasured": {"table": "slave rise", "band": 1, "code": 12}}
+    assert model_bench.unmeasured(found) == [1, 2]
+
+
+def test_a_band_measured_in_full_leaves_the_passed_over_bands():
+    passed = ideal_blocks()
+    partial = np.full(129, np.nan)
+    partial[120] = 300e-12
+    slave = np.full(33, np.nan)
+    slave[0] = 50e-12
+    passed = replace(passed, master={**passed.master, 1: partial}, slave_rise={**passed.slave_rise, 1: slave},
+                     slave_fall={**passed.slave_fall, 1: slave}, passed_over=frozenset({1}))
+    full = ideal_blocks()
+    tables = (full.master[0] + 40e-12, full.slave_rise[0], full.slave_fall[0])
+    added = model_bench.with_band(passed, 1, tables)
+    assert added.passed_over == frozenset()
+    assert added.master_delay(1, 3) == pytest.approx(full.master_delay(0, 3) + 40e-12)
+    assert added.master[0] is passed.master[0]
+
+
+def test_a_run_that_reads_an_unmeasured_code_saves_which_one(monkeypatch):
+    saved = {}
+    monkeypatch.setattr(model_runs, "save", lambda name, record, trace: saved.update({name: record}))
+
+    async def run(dut):
+        raise model.Unmeasured("slave fall", 2, 0)
+
+    asyncio.run(model_runs.reporting("relock_up")(run)(None))
+    assert saved == {"relock_up": {"unmeasured": {"table": "slave fall", "band": 2, "code": 0}}}
+
+    async def failing(dut):
+        raise ValueError("master delay 2000.0 ps is past the acquisition range of 5 periods")
+
+    with pytest.raises(ValueError):
+        asyncio.run(model_runs.reporting("lock")(failing)(None))
