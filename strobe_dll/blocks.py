@@ -126,7 +126,8 @@ def search_control(env, schedule, write):
     to its end. fb at the search code is fb at the top code less the spacing of taps 16 and 15.
 
     The first pause falls on the launch, a corner of the WCK source, and a pause on a node voltage leaves the
-    time steps alone, so a run that goes on is the same as one without the check.
+    time steps alone, so a run that goes on is the same as one without the check. resume after the end of
+    the run would start the whole analysis again, so a run that fb never paused is not resumed.
     """
     level = f"{env.vdd / 2:.4g}"
     launch = f"{schedule.first:.6e}"
