@@ -616,7 +616,7 @@ Model bench
 
 A lock that has not come after 1000 updates prints 1001. The bench also prints the band, the lock code,
 the updates of each sequencer state, the largest fine step of the band and of the slave, the threshold,
-the window and the CPU time of each block.
+the window, the bands measured in full and passed over, and the CPU time of each block.
 
 Logic bench
 ~~~~~~~~~~~
