@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from strobe_dll import harness, model, model_bench, model_runs, spice
-from strobe_dll.harness_tests import ideal_blocks
+from strobe_dll.harness_tests import PERIOD, ideal_blocks
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
@@ -116,3 +116,22 @@ def test_a_run_that_reads_an_unmeasured_code_saves_which_one(monkeypatch):
 
     with pytest.raises(ValueError):
         asyncio.run(model_runs.reporting("lock")(failing)(None))
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_every_run_names_the_code_it_lacks(tmp_path):
+    """Band 0 holds only what the band search reads while passing over it, but the search stops there, so
+    every run reads code 0 of its master at the zero check."""
+    full = ideal_blocks()
+    master = np.full(129, np.nan)
+    master[120] = full.master[0][120]
+    slave = np.full(33, np.nan)
+    slave[0] = full.slave_rise[0][0]
+    blocks = replace(full, master={**full.master, 0: master}, slave_rise={**full.slave_rise, 0: slave},
+                     slave_fall={**full.slave_fall, 0: slave}, passed_over=frozenset({0}))
+    path = tmp_path / "blocks.json"
+    path.write_text(blocks.to_json())
+    found = model_bench.run_model(path, PERIOD, tmp_path / "model")
+    assert found["lock"]["unmeasured"] == {"table": "master", "band": 0, "code": 0}
+    assert all("unmeasured" in record for record in found.values())
+    assert model_bench.unmeasured(found) == [0]
