@@ -558,8 +558,8 @@ must agree with the launched delays of the same run within 1 ps, or the bench fa
 
 The detector's threshold is found at its pins with the detector bench's sweep. The metastable window is the
 skew range in which the latch has not resolved half a period less the reference buffer after ref rises,
-extrapolated from its resolve times at 2 ps and 0.5 ps of skew. It comes out below 0.001 ps, so the random
-bit is hardly ever drawn.
+extrapolated from its resolve times at 2 ps and 0.5 ps of skew. It comes out at 0.005 ps or less
+(0.0047 ps at ss, 3.2 GHz, model bench at 82457a7), so the random bit is hardly ever drawn.
 
 The bench measures bands from band 0 up to the first whose delay at the band-search code (120) reaches T,
 which is the band the search stops in. A band the search passes over is measured only where the search
