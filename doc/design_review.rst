@@ -24,8 +24,9 @@ First review
        buffer), so 4 ins_s exceeded 300 ps and even T at the slow corner.
      - Blocks line_cover_low and lock at ss.
      - Entry gate folded into cell 0, one slvt strobe stage, interpolator kept short.
-     - ``line`` bench prints ``ins_s_ps`` at every corner (52.6 ps at tt, 74.1 ps at ss) and holds
-       line_cover_low (293.3 ps at ss), in the CI run at 2245030 with doubled wire loads.
+     - ``insertion`` bench prints ``ins_s_ps`` at every corner (52.6 ps at tt, 74.1 ps at ss, CI run at
+       4f11863), and the ``line`` bench holds line_cover_low (293.3 ps at ss, same run), both with doubled
+       wire loads.
    * - R2
      - Separate acquisition and tracking flops switch about ten fine steps apart, so the searches end long
        and tracking restarts the search for ever.
