@@ -14,9 +14,7 @@ CYCLES = 8
 EDGE_S = 18e-12
 RESET_CYCLES = 1
 CHANGE_CYCLE = 6.25
-SPAN = 8
 GUARD = 1.5
-SPAN_GUARD_S = 50e-12
 LONG_TARGET = 2.0
 SETTLED = 0.1
 STILL_CYCLES = 1
@@ -59,14 +57,19 @@ def long_launch(band, dm0, dm_top, period):
 
 
 def plan(band, centre, last):
-    """Launches in the band at the two nearest codes on each side of the period that clear its estimate by
-    GUARD, ordered so that the expected decisions alternate, then the long launch."""
+    """The codes set before the first launch, and launches in the band at the nearest code on each side of the
+    period that clears its estimate by GUARD, short first, then the long launch.
+
+    A skew moves by up to 0.35 ps with the codes set before its launch, because weight legs and taps settle
+    for nanoseconds after a change and a leg that is off from power-up keeps its start-up charge far longer
+    at -40 C. The line therefore powers up at the code below the short launch and takes the code above the
+    long launch during reset, so that each launch follows a code on the other side of the period.
+    """
     short = int(np.floor(centre - GUARD))
     long = int(np.ceil(centre + GUARD))
-    near = [short - 1, long + 1, short, long]
-    if min(near) < 0 or max(near) > TOP:
+    if short < 1 or long + 1 > TOP:
         raise ValueError(f"band {band} reaches the period at code {centre:.1f}, too near the end of the line")
-    return [Launch(band, code) for code in near] + [last]
+    return [Launch(band, short - 1), Launch(band, long + 1)], [Launch(band, short), Launch(band, long), last]
 
 
 def quiet_starts(period, count):
@@ -74,8 +77,9 @@ def quiet_starts(period, count):
     return [update_start(period, update - 1) + CHANGE_CYCLE * period for update in range(1, count + 1)]
 
 
-def vectors(env, launches, max_step):
-    """Code and band sources for launches in updates 1, 2 and on, the transient and the probes.
+def vectors(env, lead, launches, max_step):
+    """Code and band sources for the two lead codes, set at power-up and half a period later, and launches in
+    updates 1, 2 and on, the transient and the probes. Nothing is measured before update 1.
 
     The enables of the longest code are held from the start, since turning a cell on at an idle line sends an
     edge down the forward chain that comes back out like a launch. Turn, weight and band bits change in the
@@ -83,12 +87,13 @@ def vectors(env, launches, max_step):
     must be over a cycle before the launch.
     """
     period = env.period
-    times = [0.0, *quiet_starts(period, len(launches))[1:]]
+    times = [0.0, period / 2, *quiet_starts(period, len(launches))]
+    settings = [*lead, *launches]
 
-    bits = {f"b{bit}": [(time, (launch.band >> bit) & 1) for time, launch in zip(times, launches)]
+    bits = {f"b{bit}": [(time, (setting.band >> bit) & 1) for time, setting in zip(times, settings)]
             for bit in range(2)}
-    enable = codes.steering(max(launch.code for launch in launches), MASTER_CELLS).enable
-    steering = [codes.steering(launch.code, MASTER_CELLS) for launch in launches]
+    enable = codes.steering(max(setting.code for setting in settings), MASTER_CELLS).enable
+    steering = [codes.steering(setting.code, MASTER_CELLS) for setting in settings]
     for cell in range(MASTER_CELLS):
         bits[f"mturn{cell}"] = [(time, steer.turn[cell]) for time, steer in zip(times, steering)]
         bits[f"men{cell}"] = [(0.0, enable[cell])]
@@ -126,8 +131,11 @@ def run_stepped(env, name, part, body):
             print(f"{name}: stopped short at a {max_step * 1e12:.0f} ps step, run again shorter", file=sys.stderr)
 
 
-def simulate(env, launches):
-    run = run_stepped(env, "acquisition", "acquisition_divider.sp", lambda step: vectors(env, launches, step))
+def simulate(env, lead, launches):
+    def body(max_step):
+        return vectors(env, lead, launches, max_step)
+
+    run = run_stepped(env, "acquisition", "acquisition_divider.sp", body)
     table = run.table("acquisition.txt", [f"v({probe})" for probe in PROBES])
     return {key.removeprefix("v(").removesuffix(")"): values for key, values in table.items()}
 
@@ -232,9 +240,13 @@ def launch_skews(table, vdd, windows, period):
     return skews
 
 
-def gated_skews(env, name, band, low, high, limit, enable_code):
+def gated_skews(env, name, band, low, high, limit, enable_code, armed=False):
     """Skew at the detector pins in a band at two codes, with the entry gate opened for one edge a code as in
-    the line bench and the enables of enable_code, as in the acquisition run."""
+    the line bench and the enables of enable_code, as in the acquisition run.
+
+    When armed, the run ends at the first fb rise past line.ARRIVED from a quarter period after the second
+    launch's reference edge. The first edge and its echo have left the line by then.
+    """
     period = env.period
     first, second, change, gate = line.schedule(period)
     stop = second + limit
@@ -245,9 +257,14 @@ def gated_skews(env, name, band, low, high, limit, enable_code):
     bits.update({f"men{cell}": [(0.0, enable[cell])] for cell in range(MASTER_CELLS)})
     lines += [f"V{net} {net} 0 {spice.pwl(points, env.vdd, EDGE_S)}" for net, points in bits.items()]
 
+    before = []
+    if armed:
+        before.append(f"stop when v(fb) > {line.ARRIVED * env.vdd:.4g} when time > {second + 1.25 * period:.6e}")
+
     def body(max_step):
+        probes = spice.wrdata_line("gated.txt", ["v(wck)", "v(ref)", "v(fb)"])
         return "\n".join(lines + ["", f".tran 1p {stop:.6e} 0 {max_step:.3e} uic",
-                                   spice.control(spice.wrdata_line("gated.txt", ["v(wck)", "v(ref)", "v(fb)"]))])
+                                   spice.control(probes, before=before)])
 
     run = run_stepped(env, name, "acquisition_gate.sp", body)
     table = run.table("gated.txt", ["wck", "ref", "fb"])
@@ -257,16 +274,20 @@ def gated_skews(env, name, band, low, high, limit, enable_code):
 
 
 def band_range(env, band):
+    """Skews at codes 0 and TOP; a run that stops on the wrong edge is repeated at full length."""
     try:
-        return gated_skews(env, f"gated_band{band}", band, 0, TOP, line.FIRST_LIMIT_S, TOP)
+        return gated_skews(env, f"gated_band{band}", band, 0, TOP, line.FIRST_LIMIT_S, TOP, armed=True)
     except ValueError:
         return gated_skews(env, f"gated_band{band}", band, 0, TOP, line.LONGEST_S, TOP)
 
 
 def nominal(env):
     """The band that the band search takes, the code at which it reaches the period and the long launch. Each
-    band from the fastest is run over its whole range until one is taken, then that band over one coarse span
-    that the first run places to within a few codes."""
+    band from the fastest is run over its whole range until one is taken.
+
+    The code comes from a straight line through codes 0 and TOP. The acquisition run measures the skew of
+    every launch itself, so the estimate only has to place the launches GUARD clear of the period.
+    """
     period = env.period
     for band in line.BANDS:
         skew0, skew_top = band_range(env, band)
@@ -275,14 +296,8 @@ def nominal(env):
     else:
         raise ValueError("no band reaches the period")
     last = long_launch(band, skew0 + period, skew_top + period, period)
-    rough = crossing(0, TOP, skew0, skew_top, 0.0)
-    low = min(max(int(round(rough)) - SPAN // 2, 0), TOP - SPAN)
-    limit = period + SPAN * (skew_top - skew0) / TOP + SPAN_GUARD_S
-    enable_code = max(last.code, low + SPAN)
-    skew_low, skew_high = gated_skews(env, "gated_span", band, low, low + SPAN, limit, enable_code)
-    centre = crossing(low, low + SPAN, skew_low, skew_high, 0.0)
-    print(f"nominal: band {band} reaches the period at code {rough:.2f} over its range and {centre:.2f} over "
-          f"codes {low} to {low + SPAN}", file=sys.stderr)
+    centre = crossing(0, TOP, skew0, skew_top, 0.0)
+    print(f"nominal: band {band} reaches the period at code {centre:.2f} over its range", file=sys.stderr)
     return band, centre, last
 
 
@@ -296,9 +311,9 @@ def report(launches, found, step):
 
 def main():
     env = spice.Env.from_environment()
-    launches = plan(*nominal(env))
+    lead, launches = plan(*nominal(env))
     nominal_cpu = spice.child_cpu()
-    table = simulate(env, launches)
+    table = simulate(env, lead, launches)
     found = decisions(table, env.vdd, quiet_starts(env.period, len(launches)), RESET_CYCLES * env.period,
                       env.period)
     step = local_step([launch.code for launch in launches[:-1]], [decision.skew for decision in found[:-1]])

@@ -1,7 +1,10 @@
+import re
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from strobe_dll import acquisition, spice
+from strobe_dll import acquisition, line, spice
 from strobe_dll.acquisition import Launch
 
 PS = 1e-12
@@ -170,10 +173,11 @@ def test_crossing_rejects_a_delay_that_does_not_lengthen(delays):
         acquisition.crossing(40, 48, *delays, PERIOD)
 
 
-@pytest.mark.parametrize("centre, near", [(45.0, [42, 48, 43, 47]), (45.3, [42, 48, 43, 47]),
-                                          (44.4, [41, 47, 42, 46])])
-def test_plan_clears_the_estimate_on_both_sides_with_alternating_decisions(centre, near):
-    launches = acquisition.plan(1, centre, Launch(3, 128))
+@pytest.mark.parametrize("centre, near", [(45.0, [43, 47]), (45.3, [43, 47]), (44.4, [42, 46]), (2.5, [1, 4]),
+                                          (125.5, [124, 127])])
+def test_plan_clears_the_estimate_on_both_sides_short_first(centre, near):
+    lead, launches = acquisition.plan(1, centre, Launch(3, 128))
+    assert lead == [Launch(1, near[0] - 1), Launch(1, near[1] + 1)]
     assert launches == [Launch(1, code) for code in near] + [Launch(3, 128)]
 
 
@@ -186,7 +190,7 @@ def test_long_launch_takes_the_top_of_band_3_when_the_band_is_short():
     assert acquisition.long_launch(0, 200 * PS, 456 * PS, PERIOD) == Launch(3, 128)
 
 
-@pytest.mark.parametrize("centre", [1.0, 126.5])
+@pytest.mark.parametrize("centre", [2.4, 125.6])
 def test_plan_rejects_a_period_at_the_end_of_the_line(centre):
     with pytest.raises(ValueError):
         acquisition.plan(0, centre, Launch(3, 128))
@@ -196,6 +200,32 @@ def test_codes_change_only_in_the_quiet_stretch_before_each_launch():
     quiet = acquisition.quiet_starts(PERIOD, 3)
     for update, start in enumerate(quiet, 1):
         assert launch_time(update - 1) + 4 * PERIOD < start < launch_time(update) - PERIOD
+
+
+def source_steps(deck, name):
+    """(time, level) of each step of a PWL bit source in a deck, with the level at time 0 first."""
+    points = re.search(rf"^V{name} {name} 0 PWL\((.*)\)$", deck, re.M)[1].split()
+    values = [float(value) for value in points]
+    steps = [(0.0, round(values[1] / VDD))]
+    for index in range(2, len(values), 4):
+        steps.append((values[index], round(values[index + 3] / VDD)))
+    return steps
+
+
+def test_lead_codes_and_launches_are_set_in_turn():
+    lead = [Launch(0, 53), Launch(0, 59)]
+    launches = [Launch(0, 54), Launch(0, 58), Launch(3, 128)]
+    deck = acquisition.vectors(SimpleNamespace(period=PERIOD, vdd=VDD), lead, launches, 2e-12)
+    quiet = acquisition.quiet_starts(PERIOD, 3)
+
+    # weight unit 5 is off at 53, 59 and 128 and on at 54 and 58, and only 128 is in band 3
+    assert source_steps(deck, "mw5") == [(0.0, 0), (pytest.approx(quiet[0]), 1), (pytest.approx(quiet[2]), 0)]
+    assert source_steps(deck, "b1") == [(0.0, 0), (pytest.approx(quiet[2]), 1)]
+    changes = [PERIOD / 2, quiet[0], quiet[1]]
+    assert source_steps(deck, "mturn6") == [(0.0, 1)] + [(pytest.approx(time), level)
+                                                         for time, level in zip(changes, [0, 1, 0])]
+    stop = float(re.search(r"^\.tran 1p (\S+) ", deck, re.M)[1])
+    assert acquisition.update_start(PERIOD, 4) < stop < acquisition.update_start(PERIOD, 4) + PERIOD
 
 
 def gated_table(arrivals):
@@ -221,6 +251,35 @@ def test_a_gated_launch_without_an_arrival_fails():
     first = 100 * PS
     with pytest.raises(ValueError):
         acquisition.launch_skews(gated_table([]), VDD, [(first, 0.0, first + 1.1 * PERIOD)], PERIOD)
+
+
+class Captured(Exception):
+    pass
+
+
+def gated_control(monkeypatch, armed):
+    """The control block of a gated deck at tt, 3.2 GHz."""
+    def capture(env, name, part, body):
+        raise Captured(body(2e-12))
+
+    monkeypatch.setattr(acquisition, "run_stepped", capture)
+    env = SimpleNamespace(period=PERIOD, vdd=VDD)
+    with pytest.raises(Captured) as deck:
+        acquisition.gated_skews(env, "gated", 0, 0, 128, 0.75e-9, 128, armed=armed)
+    return str(deck.value).split(".control")[1]
+
+
+def test_an_armed_range_run_stops_at_fb_after_the_second_reference_edge(monkeypatch):
+    second = line.schedule(PERIOD)[1]
+    stops = re.findall(r"^stop when v\(fb\) > (\S+) when time > (\S+)$", gated_control(monkeypatch, True), re.M)
+    assert len(stops) == 1
+    level, armed = map(float, stops[0])
+    assert level == pytest.approx(line.ARRIVED * VDD, abs=1e-3)
+    assert second + PERIOD + BUFFER < armed < second + 1.5 * PERIOD
+
+
+def test_an_unarmed_range_run_has_no_stop(monkeypatch):
+    assert "stop" not in gated_control(monkeypatch, False)
 
 
 class FakeRuns:
