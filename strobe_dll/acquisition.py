@@ -60,10 +60,10 @@ def plan(band, centre, last):
     """The codes set before the first launch, and launches in the band at the nearest code on each side of the
     period that clears its estimate by GUARD, short first, then the long launch.
 
-    A skew moves by up to 0.35 ps with the codes set before its launch, because weight legs and taps settle
-    for nanoseconds after a change and a leg that is off from power-up keeps its start-up charge far longer
-    at -40 C. The line therefore powers up at the code below the short launch and takes the code above the
-    long launch during reset, so that each launch follows a code on the other side of the period.
+    A skew moved by up to 0.35 ps with the codes set before its launch, most at ff with the code held at
+    power-up and at ss with the code just before. The line therefore powers up at the code below the short
+    launch and takes the code above the long launch during reset, so that each launch follows a code on the
+    other side of the period.
     """
     short = int(np.floor(centre - GUARD))
     long = int(np.ceil(centre + GUARD))

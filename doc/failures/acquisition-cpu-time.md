@@ -82,3 +82,48 @@ the same deck with chgtol at 3e-16 C read every skew 2.0 ps later, and the minbr
 +2.5 ps against 1 ps, as those of tt and ss already did.
 
 In the CI run at 42bcd3d (clean clone, 8 cores, schematic) no deck ran again at 1 ps, and the bench took 302 CPU s at tt, 280 s at ss and 373 s at ff, still over the plan's 3 minutes.
+
+## Three launches and one range deck
+
+In the CI run at 4f11863 the bench took 450, 454 and 465 CPU s at tt, ss and ff, of which the nominal decks
+took 76, 74 and 79 s. It simulated 9604 time points at tt (range deck 1002, span deck 816, acquisition deck
+7786), and every time point of the acquisition deck but the first nine and the last sat at the 2 ps
+ceiling.
+
+The quiet stretch of an update cannot run at a longer step than the launch. ngspice holds one step ceiling
+for a run and reads it again from the analysis on every resume. A ceiling of 3 ps or 5 ps for the whole
+five-launch deck, with the loads and the minbreak in place, stopped with "timestep too small" at 4.14 ns
+(node xdetector.set_y) and 0.27 ns (node wck) at tt.
+
+Three changes were made instead:
+
+- The acquisition run launches the nearest code on each side of the period and the long launch, which is
+  the least that the row names. The run ends at 33.8 periods instead of 49.8.
+- The span deck is dropped. A straight line through codes 0 and 128 of the range deck gives codes 56.17,
+  5.64 and 111.29 at tt, ss and ff against 56.05, 5.60 and 111.27 from the span deck, and places the same
+  codes, because the launches stand 1.5 codes clear of the estimate and the acquisition run measures each
+  launch itself.
+- The range deck ends at the first fb rise past 0.8 vdd from a quarter period after the second launch's
+  reference edge (`stop when`). Its time points up to the stop are those of the full run, value for value.
+
+With the codes set before the first launch chosen as in the note on code history, every code and decision is
+that of the CI run at 4f11863, and every skew lies within 0.03 ps of it (runs `final-*`, `signoff sim` at
+each corner, schematic, 3.2 GHz, commit b812451).
+
+| corner | time points | CPU | of which nominal decks |
+|---|---|---|---|
+| tt | 6143 | 328 s | 29 s |
+| ss | 6226 | 344 s | 46 s |
+| ff | 6108 | 359 s | 40 s |
+
+The machine was shared with other runs and its speed changed by about 30 % within the hour, so the CPU
+column compares only roughly with CI. Run side by side at tt, the bench at 04327af took 551 CPU s and the new
+one 358 s, a ratio of 0.65. At the CI run's CPU per time point (42 ms in the nominal decks, 48 ms in the
+acquisition deck) the new bench comes to about 290 s at tt.
+
+That misses the aim of 250 s. Reset and update 0 take 9.3 of the 33.8 periods, because div8 takes acq only
+in cycle 4 after reset, and starting the divider in acquisition from initial conditions would save about
+60 s a corner. It was not taken, because it drops the divider's entry into acquisition and changes the
+start-up on which the skews depend. The fine step (`step_ps`) now comes from two codes instead of four and
+read 1.754, 2.426 and 1.143 ps against 1.792, 2.443 and 1.277 ps. It only sets the half step inside which a
+decision is not judged, and every skew lies more than 2.2 ps from the period.

@@ -31,3 +31,6 @@ search would take, by the line bench's own rule.
 
 At ff the search takes band 1. The nominal decks put the period at code 98.67 and the acquisition run at about
 99.3, so the gap changes sign between corners, and the nearest short code read −4.55 ps.
+
+The span deck was later dropped to save CPU time (see the note on the bench's CPU time). The range deck's
+straight line places the same codes at every corner, now that it measures the skew at the detector pins.
