@@ -33,8 +33,8 @@ First review
      - Blocks lock_from_reset.
      - One arbiter decides in both modes. In acquisition the entry gate launches one edge and holds the
        line input high, and the sample one period later reads Dm <= T.
-     - ``bbpd`` bench prints the threshold in both modes and holds their gap within 1 ps (0.14 ps at
-       most in the CI run at 2245030). The ``acquisition`` bench launches edges through the real divider, master path and detector
+     - ``bbpd`` bench prints the threshold in both modes and holds their gap within 1 ps (0.02 ps at
+       most in the CI run at 28cebd1). The ``acquisition`` bench launches edges through the real divider, master path and detector
        at codes either side of T and near 2T at every corner and checks every decision. A run from reset on
        transistors is still pending.
    * - R3

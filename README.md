@@ -23,13 +23,15 @@ bang-bang tracking takes over. Standby keeps every code, so the loop relocks fro
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit 4f11863), in which `signoff run`
+Every figure comes from one run of `make test` on a clean clone (commit 28cebd1), in which `signoff run`
 took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at
 3.2 GHz unless a rate is given. Figures marked schematic are simulated on the transistor netlists at the
 layout step of this kit: nothing analog is drawn on ASAP7, so every local net carries the doubled wire load,
 0.30 fF (wire_factor = 2 at every corner). The datasheet's margin table gives every row with the estimated
-0.15 fF as well, from `make wire-loads`, whose figures at 0.30 fF are the same as these. Figures marked model
-come from the sampled loop model, whose blocks the same bench measures on the schematic at that corner. The
+0.15 fF as well, from `make wire-loads` at 59e22cf. Its figures at 0.30 fF are the same as these except in
+the detector rows, whose bench now brackets the threshold to 0.04 ps, and in the model's rows at tt,
+2.4 GHz, whose table corrections now go to the band that the loop locks in (see CI time below). Figures
+marked model come from the sampled loop model, whose blocks the same bench measures on the schematic at that corner. The
 flow's figures come from the routed logic with the kit's slow, fast and typical libraries.
 
 | figure | limit | tt | ss | ff | bench | from |
@@ -43,10 +45,10 @@ flow's figures come from the routed logic with the kit's slow, fast and typical 
 | interpolator INL (LSB), stretch | ≤ 0.5 | 0.74 | 0.90 | 0.46 | `interp` (missed at tt, ss) | schematic |
 | quarter error under mismatch, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 2.73 | 2.86 | 3.75 | `line_mismatch` | schematic |
 | lock from reset, 2.4 and 3.2 GHz (updates) | ≤ 128 | 24, 24 | 24, 24 | 30, 24 | `model` | model |
-| relock after ±2 % through standby, the worse (updates) | ≤ 32 | 13, 11 | 11, 10 | 11, 13 | `model` | model |
-| dither jitter, largest strobe step, 2.4 and 3.2 GHz (ps) | ≤ 4 | 2.31, 2.00 | 2.87, 2.75 | 3.43, 1.68 | `model` | model |
+| relock after ±2 % through standby, the worse (updates) | ≤ 32 | 12, 11 | 11, 10 | 11, 13 | `model` | model |
+| dither jitter, largest strobe step, 2.4 and 3.2 GHz (ps) | ≤ 4 | 2.00, 2.00 | 2.87, 2.75 | 3.43, 1.68 | `model` | model |
 | dither jitter at ss, 3.2 GHz alone, the planted slip's row (ps) | ≤ 4 | | 2.75 | | `model` | model |
-| rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | −1.33, 2.16 | 1.16, −1.45 | −2.13, 2.49 | `model` | model |
+| rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | 1.64, 2.16 | 1.16, −1.45 | −2.13, 2.49 | `model` | model |
 | closed loop on transistors reaches and holds lock | 1 | 1 | 1 | 1 | `loop` | schematic and model |
 | quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.62 | 3.28 | 4.51 | `loop`, transistor run | schematic |
 | model against transistors on a phase step (%) | ≤ 20 | 7.6 | 3.6 | 4.0 | `loop` | model and schematic |
@@ -58,9 +60,9 @@ flow's figures come from the routed logic with the kit's slow, fast and typical 
 | violations left by the detailed router | 0 | 0 |  |  | `flow` | routed logic |
 | acquisition decisions right, launched through div8 | 1 | 1 | 1 | 1 | `acquisition` | schematic |
 | strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.26 |  |  | `ripple` | schematic |
-| detector threshold, tracking (ps) | ±3 | −0.85 | −1.33 | −0.33 | `bbpd` | schematic |
-| detector threshold, acquisition against tracking (ps) | ≤ 1 | 0.03 | 0.14 | 0.02 | `bbpd` | schematic |
-| detector resolve time for 1 ps of skew (ps) | ≤ 156 | 40.8 | 56.6 | 30.6 | `bbpd` | schematic |
+| detector threshold, tracking (ps) | ±3 | −0.84 | −1.24 | −0.39 | `bbpd` | schematic |
+| detector threshold, acquisition against tracking (ps) | ≤ 1 | 0.02 | 0.01 | 0.02 | `bbpd` | schematic |
+| detector resolve time for 1 ps of skew (ps) | ≤ 156 | 40.8 | 56.3 | 30.6 | `bbpd` | schematic |
 | divider correct at 3.2 GHz | 1 | 1 | 1 | 1 | `div8` | schematic |
 | divider correct at 4 GHz | 1 | 1 | 1 | 1 | `div8` | schematic |
 | slave register setup plus hold (ps) | ≤ 15 | 5.0 | 8.0 | 3.0 | `code_reg` | schematic |
@@ -97,46 +99,49 @@ of every band and the interpolator's steps at ss, both at the estimated and the 
 
 ### CI time
 
-The last CI run, at commit 4f11863 (`time bash .ci/run` in a clean clone with an empty HOME), took 35.3
-minutes on 8 cores and 229.6 CPU minutes in all: 0.2 minutes of tests, 30.1 minutes of rows and 4.5 minutes of
-planted faults. CI must stay within 200 CPU minutes, so that a machine with two cores stays inside the
-120-minute cut, and aims at 30 minutes. Both are missed, and the miss stands in `signoff/pending`. `make signoff`
-ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
-(`strobe_dll/cpu_table.py`). In the run at 4f11863:
+The last CI run, at commit 28cebd1 (`time bash .ci/run` in a clean clone with an empty HOME), took
+30.9 minutes on 8 cores and 193.6 CPU minutes in all: 0.3 minutes of tests, 26.0 minutes of rows
+(184.5 CPU minutes over 39 runs) and 3.7 minutes of planted faults. CI must stay within 200 CPU minutes, so
+that a machine with two cores stays inside the 120-minute cut, and aims at 30 minutes. The CPU limit is met
+with 6.4 minutes to spare, and the 30-minute aim is missed by 0.9 minutes, which stands in `signoff/pending`.
+`make signoff` ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
+(`strobe_dll/cpu_table.py`). In the run at 28cebd1:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 1041 s | 960 s | 1045 s |
-| `model` at 2.4 and 3.2 GHz | 574, 429 s | 506, 392 s | 769, 365 s |
-| `line_mismatch` | 544 s | 539 s | 649 s |
-| `acquisition` | 450 s | 454 s | 465 s |
-| `flow` | 1077 s | | |
-| `line` | 299 s | 335 s | 276 s |
-| `bbpd` | 181 s | 139 s | 123 s |
-| `slave_reset` | 140 s | 135 s | 146 s |
-| `interp` | 124 s | 118 s | 133 s |
-| `div8` | 121 s | 124 s | 116 s |
-| `code_reg` | 61 s | 59 s | 59 s |
-| `ripple` | 86 s | | |
-| `insertion` | 18 s | 29 s | 22 s |
-| `logic` | 53 s | | |
+| `loop` | 837 s | 728 s | 814 s |
+| `model` at 2.4 and 3.2 GHz | 522, 454 s | 499, 443 s | 597, 404 s |
+| `line_mismatch` | 559 s | 470 s | 726 s |
+| `flow` | 863 s | | |
+| `line` | 323 s | 371 s | 302 s |
+| `acquisition` | 234 s | 234 s | 232 s |
+| `interp` | 164 s | 160 s | 166 s |
+| `div8` | 117 s | 117 s | 112 s |
+| `slave_reset` | 67 s | 68 s | 65 s |
+| `code_reg` | 59 s | 52 s | 48 s |
+| `bbpd` | 45 s | 44 s | 41 s |
+| `logic` | 62 s | | |
+| `ripple` | 23 s | | |
+| `insertion` | 14 s | 19 s | 16 s |
 
-The rows took 219.3 CPU minutes over 39 runs. The flow adds 18 of them, and the rest comes from the
-machine's speed. The CI run at da7a781 took 162.0 CPU minutes over 35 runs, and the benches that have not
-changed since then took 26 to 76 % more CPU here (`interp`, `slave_reset`, `line`), while `div8` and
-`code_reg` took less. A run of the `interp` bench alone on the idle machine took 133 CPU s, as in CI, so
-the rise is not contention between the runs. The new `dither_jitter_ss` row shares the model run at ss,
-3.2 GHz. The faults now rerun one model run and three `insertion` runs in place of three `interp` and three
-`line` runs, and took 4.5 minutes against 6.4. The loop runs start after the mismatch and model runs, in row
-order, and end the rows phase about 18 minutes later. The speed levers and their accuracy checks are recorded
-in the CPU notes under `doc/failures/` (KLU, step ceilings, run lengths and the loop's five-update check run).
+The run at 4f11863 took 229.6 CPU minutes. Since then the benches simulate less for the same rows. The
+detector decks use two-cycle updates and a finer bracket, a band that the band search passes over is
+measured only where the search reads it, the loop's settling run skips the slave anchors, whose strobe it
+never reads, and the acquisition bench judges three launches. The mismatch runs leave out the idle master
+cells, the line bench's band decks carry the master path alone, the ripple bench reads two short windows,
+and the divider, register and slave reset decks end at the last edge that a figure reads. Every figure stayed within 0.05 ps of the run at 4f11863 except the detector's thresholds, which
+the finer bracket moved by up to 0.13 ps towards a bisection to 0.002 ps, and the model's rows at tt,
+2.4 GHz, whose anchors had been measured in band 1, which no run enters. The changes and their runs are
+recorded in the CPU notes under `doc/failures/`. The machine's speed varies with its load. Of the benches
+that did not change, `interp`, which starts early among eight runs, took 160 to 166 CPU s against 118 to
+133 s at 4f11863, and `insertion`, which starts near the end, took 14 to 19 s against 18 to 29 s.
 
 ## Use
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with OSDI,
 Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with OpenROAD under
 `$FLOW_HOME`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed
-off. In the CI run at 4f11863 every row that it judges was met and its verdict was SIGNOFF PASS, with the
+off. In the CI run at 28cebd1 every row that it judges was met and its verdict was SIGNOFF PASS, with the
 stretch row random_jitter not measured. The project's own open items in `signoff/pending` remain (the run
 from reset on transistors, the random jitter estimate, plan budgets and CI's time), and signoff does not
 judge them.
