@@ -63,6 +63,12 @@ LAST_TAPS = (MASTER_CHAINS["a"][0], MASTER_CHAINS["b"][0])
 SEARCH_NODES = [*LAST_TAPS, "out", "fb", SLAVE_CHAINS["a"][0], "strobe"]
 
 
+def searched(period):
+    """The logic's band search: it stops in the first band whose delay at the search code reaches the
+    period."""
+    return lambda table: table[SEARCH_CODE] >= period
+
+
 @dataclass(frozen=True)
 class Schedule:
     """Launch A at the top codes, then launch B at code 0 once the line has drained."""

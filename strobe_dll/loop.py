@@ -14,7 +14,6 @@ BAND_MARGIN = 20e-12
 START_OFFSETS = (-3, 3, -2, 2, -1, 1)
 DIRECT_OFFSET = -8
 MASTER_TOP = 128
-SEARCH_CODE = MASTER_TOP - line.SEARCH_OFFSET
 BANDS = (0, 1, 2, 3)
 HELD_UPDATES = 4
 WINDOW_UPDATES = 4
@@ -230,15 +229,6 @@ def reaches(period):
     return lambda table: table[-1] - BAND_MARGIN >= period
 
 
-def searched(period):
-    """The logic's band search: the band's delay at code 120 reaches the period.
-
-    The loop bench applies it to the launched tables, where the block measurement stops, and again to the
-    tables moved onto Dm with WCK running, where the band is chosen. A margin at the top code alone gave
-    different answers on the two at ff with doubled wire loads, where band 0 tops out 20 ps over the period.
-    """
-    return lambda table: table[SEARCH_CODE] >= period
-
 
 def judge_settling(trace, start, period):
     """Lock of the model's settling run: the flag rises and stays, and the code holds within one of its
@@ -378,7 +368,10 @@ def main(direct=False):
     env = spice.Env.from_environment()
     # The master anchor runs at the check run's step ceiling, which moves Dm by +0.1 to +0.45 ps against 1 ps,
     # so that the model and the check run it is compared with carry the same numerical offset.
-    test = searched(env.period)
+    # The band test applies to the launched tables, where the block measurement stops, and again to the
+    # tables moved onto Dm with WCK running, where the band is chosen. A margin at the top code alone gave
+    # different answers on the two at ff with doubled wire loads, where band 0 tops out 20 ps over the period.
+    test = blocks.searched(env.period)
     measured, usage = blocks.measure_blocks(env, BANDS, test, anchor_step=MAX_STEP, slave_anchors=False)
     blocks_path = blocks.write(measured, env.folder)
     fit = Fit.from_blocks(measured)

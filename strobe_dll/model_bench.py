@@ -10,15 +10,8 @@ from strobe_dll import blocks as block_bench
 from strobe_dll import harness, measure, model, model_runs, spice
 
 BANDS = (0, 1, 2, 3)
-BAND_SEARCH_CODE = 128 - 8
 STATES = {1: "band_search", 2: "zero_check", 3: "coarse", 4: "fine", 5: "tracking"}
 RUNS = ("lock", "relock_up", "relock_down", "dither")
-
-
-def band_is_found(period):
-    """The band search stops in the first band whose delay at its code reaches the period. A later band is
-    measured only once a model run reaches it."""
-    return lambda table: table[BAND_SEARCH_CODE] >= period
 
 
 def run_model(blocks_path, period, folder):
@@ -99,7 +92,8 @@ def summary(results, blocks):
 
 def main():
     env = spice.Env.from_environment()
-    measured, usage = block_bench.measure_blocks(env, BANDS, band_is_found(env.period), search=True)
+    # a later band than the one the search stops in is measured only once a model run reaches it
+    measured, usage = block_bench.measure_blocks(env, BANDS, block_bench.searched(env.period), search=True)
 
     started = spice.child_cpu()
     results = run_model(block_bench.write(measured, env.folder), env.period, env.folder / "model")

@@ -371,8 +371,8 @@ def test_the_deck_writes_the_start_codes_and_closes_the_gates_through_div8(tmp_p
 def test_the_band_search_test_reads_code_120():
     table = np.linspace(150e-12, 330e-12, loop.MASTER_TOP + 1)
     assert table[120] == pytest.approx(318.75e-12)
-    assert loop.searched(312.5e-12)(table)
-    assert not loop.searched(320e-12)(table)
+    assert blocks.searched(312.5e-12)(table)
+    assert not blocks.searched(320e-12)(table)
     # the top-code margin rejects the same band
     assert not loop.reaches(312.5e-12)(table)
 
@@ -382,8 +382,8 @@ def test_choose_takes_the_band_search_test_when_given():
     step = {0: 180e-12 / 128, 1: 2.0e-12}
     fit = linear(dm0, step)
     assert loop.choose(fit, 312.5e-12).band == 1
-    chosen = loop.choose(fit, 312.5e-12, test=loop.searched(312.5e-12))
+    chosen = loop.choose(fit, 312.5e-12, test=blocks.searched(312.5e-12))
     assert chosen.band == 0
     assert chosen.lock_code == int(np.argmin(np.abs(fit.master[0] - 312.5e-12)))
     with pytest.raises(ValueError, match="no band"):
-        loop.choose(linear({0: 150e-12}, {0: 1e-12}), 312.5e-12, test=loop.searched(312.5e-12))
+        loop.choose(linear({0: 150e-12}, {0: 1e-12}), 312.5e-12, test=blocks.searched(312.5e-12))

@@ -5,7 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from strobe_dll import harness, model, model_bench, model_runs, spice
+from strobe_dll import blocks, harness, model, model_bench, model_runs, spice
 from strobe_dll.harness_tests import PERIOD, ideal_blocks
 
 
@@ -68,7 +68,7 @@ def test_a_slave_that_never_moved_is_not_judged():
 
 def test_the_band_search_code_decides_whether_a_band_is_found():
     period = 312.5e-12
-    found = model_bench.band_is_found(period)
+    found = blocks.searched(period)
     table = [0.0] * 129
     table[120] = period
     assert found(table)
