@@ -772,8 +772,8 @@ decide that update differently. The agreement now takes each ramp's turn at its 
 crossing, and the same case gives 2.4 % (loop bench at ff with wire_factor = 1 at 5710e12, schematic). The
 failure note on loop model agreement has both runs.
 
-The detector bench and the model bench changed after that run, and the CI run at 28cebd1 (schematic,
-doubled loads) differs from the table's 0.30 fF column in their rows alone. The detector bench now brackets
+The detector bench and the model bench changed after that run, and the CI runs at 28cebd1 and d32c07c
+(schematic, doubled loads, the same figures in both) differ from the table's 0.30 fF column in their rows alone. The detector bench now brackets
 its threshold to 0.04 ps, which gives −0.84, −1.24 and −0.39 ps in tracking at tt, ss and ff and a mode gap
 of 0.02 ps at most. The model at tt, 2.4 GHz now anchors band 0, where its runs lock, and gives a relock of
 12 updates, a dither of 2.00 ps and a rising strobe error of +1.64 ps at the flag.
