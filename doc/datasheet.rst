@@ -92,7 +92,7 @@ Blocks
      - cell 0 with the entry gate wck·en_g + hold
    * - ``dcei``
      - a b w0 … w7 y vdd vss
-     - 96
+     - 106
      - contention-free interpolator, inverting, thermometer weight on b
    * - ``strobe_buf``
      - in out vdd vss
@@ -115,7 +115,7 @@ Blocks
      - 256
      - slave code register, falling edge, gated by ld, reset to the code-0 steering
 
-The parents ``master_line`` (984 devices), ``slave_line`` (228) and ``dll_analog`` (1736) wire the cells.
+The parents ``master_line`` (1024 devices), ``slave_line`` (238) and ``dll_analog`` (1786) wire the cells.
 In ``master_line`` the divider's ``en_m`` and ``hold_m`` act on the first replica's entry gate, which WCK
 drives directly, and the later entry gates are tied open.
 

@@ -1,7 +1,10 @@
-"""Bench interp: interpolator steps on real coarse-line taps, every band, both pairs and both edges."""
+"""Bench interp: the interpolator as the master line uses it, on a coarse line stepped code by code across
+pair boundaries, every band and both strobe edges; and the pair runs from which the model takes its
+fractions."""
 
 import json
 import sys
+from string import Template
 
 import numpy as np
 
@@ -22,6 +25,217 @@ PAIRS = {"even": codes.steering(0, CELLS), "odd": codes.steering(STEPS, CELLS)}
 NODES = ["wck", "tap_a", "tap_b", "y", "out"]
 CHANGE_CLEAR_S = (15e-12, 30e-12)
 
+# The row's sequence: codes 0 to 24 on five cells, three pairs and the first code of the fourth. Its steps
+# cross an even-to-odd boundary at 8 and 24 and an odd-to-even one at 16, where the idle input moves to
+# the later tap.
+TEMPLATE = spice.ROOT / "benches" / "interp.sp"
+LINE_CELLS = 5
+SEQUENCE = tuple(range(3 * STEPS + 1))
+BOUNDARIES = tuple(code for code in SEQUENCE[1:] if code % STEPS == 0)
+# the first code of each pair, where the probe run reads the gap before a change
+PROBE_CODES = (0,) + BOUNDARIES
+
+
+def sequence_schedule():
+    """(code, measured) for each WCK cycle of the sequence run, after one settling cycle at code 0."""
+    return [(SEQUENCE[0], False)] + [(code, True) for code in SEQUENCE]
+
+
+def sequence_probe_schedule():
+    """A settling and a read cycle at the first code of each pair."""
+    return [(code, measured) for code in PROBE_CODES for measured in (False, True)]
+
+
+def first_code(code):
+    """The probe code whose taps a code uses: the first code of its pair."""
+    return min(code, SEQUENCE[-1]) // STEPS * STEPS
+
+
+def sequence_deck(env, band, cycles, offsets, tail=1.5, max_step=1e-12):
+    """The template filled for a run of cycles [(code, measured)]; offsets[i] places the steering change
+    into cycle i from that cycle's start (the first cycle's steering holds from time 0). The run ends tail
+    periods after the start of its last cycle: the falling strobe of code 24 comes up to 205 ps after WCK's
+    fall (ss, band 3), past the end of a one-period tail."""
+    period = env.period
+    starts = [LEAD_S + index * period for index in range(len(cycles))]
+    changes = [0.0] + [start + offset for start, offset in zip(starts[1:], offsets[1:])]
+    steering = [codes.steering(code, LINE_CELLS) for code, _ in cycles]
+
+    bits = {}
+    for cell in range(LINE_CELLS):
+        bits[f"t{cell}"] = [(time, state.turn[cell]) for time, state in zip(changes, steering)]
+        bits[f"e{cell}"] = [(time, state.enable[cell]) for time, state in zip(changes, steering)]
+    for unit in range(STEPS):
+        bits[f"w{unit}"] = [(time, state.weight[unit]) for time, state in zip(changes, steering)]
+    lines = []
+    for name, points in bits.items():
+        lines.append(f"V{name} {name}_src 0 {spice.pwl(points, env.vdd)}")
+        lines.append(f"R{name} {name}_src {name} {{200*rscale}}")
+    fields = {
+        "wck": f"PULSE(0 {{vdd}} {LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} {period:.6e})",
+        "band0": f"{(band & 1) * env.vdd:.4g}",
+        "band1": f"{(band >> 1) * env.vdd:.4g}",
+        "codes": "\n".join(lines),
+        "stop": f"{starts[-1] + tail * period:.6e}",
+        "step": f"{max_step:.4g}",
+        "control": spice.control(spice.wrdata_line("edges.txt", [f"v({name})" for name in NODES])),
+    }
+    return Template(TEMPLATE.read_text()).substitute(fields), starts, changes
+
+
+def first_after(edges, time, what):
+    later = edges[edges > time]
+    if later.size == 0:
+        raise spice.SimulationError(f"no {what} after {time * 1e12:.1f} ps")
+    return float(later[0])
+
+
+def sequence_gaps(table, starts, level):
+    """{probe code: (late, early)} from a probe run: the last falling tap edge or rising y edge that follows
+    WCK's fall, from the next cycle's start, and the first rising tap edge, from the cycle's own start."""
+    time = table["time"]
+    period = starts[1] - starts[0]
+    edges = {(name, edge): measure.crossings(time, table[name], level, edge)
+             for name in ("tap_a", "tap_b", "y") for edge in ("rise", "fall")}
+    gaps = {}
+    for start, (code, measured) in zip(starts, sequence_probe_schedule()):
+        if not measured:
+            continue
+        fall = start + period / 2
+        late = max(first_after(edges["tap_a", "fall"], fall, "falling edge of tap a"),
+                   first_after(edges["tap_b", "fall"], fall, "falling edge of tap b"),
+                   first_after(edges["y", "rise"], fall, "rising edge of y"))
+        early = min(first_after(edges["tap_a", "rise"], start, "rising edge of tap a"),
+                    first_after(edges["tap_b", "rise"], start, "rising edge of tap b"))
+        gaps[code] = (late - start - period, early - start)
+    return gaps
+
+
+def sequence_offsets(gaps):
+    """Offset of each cycle's steering change from its start: the middle of the quiet gap between the last
+    edge of the code before and the first edge of the code after, less the clearances that
+    check_sequence_changes wants on either side."""
+    before, after = CHANGE_CLEAR_S
+    cycles = sequence_schedule()
+    offsets = [0.0]
+    for (previous, _), (code, _) in zip(cycles, cycles[1:]):
+        opens, closes = gaps[first_code(previous)][0], gaps[first_code(code)][1]
+        spare = closes - opens - before - after
+        if spare < 0:
+            raise spice.SimulationError(f"code {code} leaves only {(closes - opens) * 1e12:.1f} ps between "
+                                        "edges for its change")
+        offsets.append(opens + before + spare / 2)
+    return offsets
+
+
+def weighted_taps(code):
+    on_b = codes.steering(code, LINE_CELLS).weight_count
+    return [name for name, used in (("tap_a", on_b < STEPS), ("tap_b", on_b > 0)) if used]
+
+
+def check_sequence_changes(table, changes, level):
+    """Fail if a steering change falls on an edge of y, on an edge just before it of a tap that carries
+    weight in the code it leaves, or on an edge about it of a tap that carries weight in the code it enters.
+    The input that carries no weight may move at a change, as it does in the master line."""
+    before, after = CHANGE_CLEAR_S
+    time = table["time"]
+
+    def edges(name):
+        return np.concatenate([measure.crossings(time, table[name], level, edge) for edge in ("rise", "fall")])
+
+    found = {name: edges(name) for name in ("tap_a", "tap_b", "y")}
+    cycles = sequence_schedule()
+    for change, (previous, _), (code, _) in zip(changes[1:], cycles, cycles[1:]):
+        windows = [("y", change + after)]
+        windows += [(name, change) for name in weighted_taps(previous)]
+        windows += [(name, change + after) for name in weighted_taps(code)]
+        for name, end in windows:
+            near = found[name][(found[name] > change - before) & (found[name] < end)]
+            if near.size:
+                raise spice.SimulationError(f"the change to code {code} at {change * 1e12:.1f} ps lands on an "
+                                            f"edge of {name} at {near[0] * 1e12:.1f} ps")
+
+
+def sequence_curves(table, starts, level):
+    """{edge: delays from WCK to the strobe over SEQUENCE} from a sequence run."""
+    period = starts[1] - starts[0]
+    found = {}
+    for edge in ("rise", "fall"):
+        reference = measure.crossings(table["time"], table["wck"], level, edge)
+        reference = reference[(reference > LEAD_S / 2) & (reference < starts[-1] + period)]
+        output = measure.crossings(table["time"], table["out"], level, edge)
+        if reference.size != len(starts):
+            raise spice.SimulationError(f"{reference.size} WCK {edge} edges for {len(starts)} cycles")
+        delay = {}
+        for index, (code, measured) in enumerate(sequence_schedule()):
+            if not measured:
+                continue
+            following = output[(output > reference[index]) & (output < reference[index] + period)]
+            if following.size != 1:
+                raise spice.SimulationError(f"{following.size} strobe {edge} edges in the cycle of code {code}")
+            delay[code] = following[0] - reference[index]
+        found[edge] = delay
+    return found
+
+
+def sequence_steps(delay_by_code):
+    """Steps of one edge over SEQUENCE: the measure.steps figures, DNL of every step against the mean step
+    and INL from the end-point line, with the DNL of the steps into each pair boundary code."""
+    missing = sorted(set(SEQUENCE) - set(delay_by_code))
+    extra = sorted(set(delay_by_code) - set(SEQUENCE))
+    if missing or extra:
+        raise ValueError(f"the sequence lacks codes {missing} or holds codes {extra} outside it")
+    curve = [delay_by_code[code] for code in SEQUENCE]
+    result = measure.steps(curve)
+    result["boundary_dnl"] = measure.boundary_dnl(curve, STEPS)
+    return result
+
+
+def sequence_summary(curves):
+    """Row figures over every band and edge; curves are {(band, edge): {code: delay}}."""
+    if not curves:
+        raise ValueError("no curves")
+    found = {key: sequence_steps(curve) for key, curve in curves.items()}
+    figures = summary({key: np.array([curve[code] for code in SEQUENCE]) for key, curve in curves.items()})
+    figures["boundary_dnl_lsb"] = max(abs(value) for result in found.values()
+                                      for value in result["boundary_dnl"].values())
+    inner = [abs(value) for result in found.values()
+             for code, value in enumerate(result["dnl"], start=1) if code not in BOUNDARIES]
+    figures["inner_dnl_lsb"] = max(inner)
+    return figures
+
+
+def boundary_table(curves):
+    """Lines that give each boundary step in ps and LSB, by band and edge."""
+    lines = []
+    for (band, edge), curve in sorted(curves.items()):
+        result = sequence_steps(curve)
+        steps = ", ".join(f"{code - 1}->{code} {result['step'][code - 1] * 1e12:+.2f} ps "
+                          f"({result['boundary_dnl'][code]:+.2f})" for code in BOUNDARIES)
+        lines.append(f"band {band} {edge}: mean step {result['lsb'] * 1e12:.2f} ps, boundaries {steps}")
+    return lines
+
+
+def sequence_probe(env, band, level, max_step=PROBE_STEP_S):
+    body, starts, _ = sequence_deck(env, band, sequence_probe_schedule(), [0.0] * len(sequence_probe_schedule()),
+                                    max_step=max_step)
+    run = spice.run(env, f"interp_probe{band}", body)
+    return sequence_offsets(sequence_gaps(run.table("edges.txt", NODES), starts, level))
+
+
+def code0_tap_delay(table, starts, level):
+    """Tap a to strobe, rising edges, in the cycle of code 0."""
+    index = sequence_schedule().index((0, True))
+    tap = measure.crossings(table["time"], table["tap_a"], level, "rise")
+    out = measure.crossings(table["time"], table["out"], level, "rise")
+    tap = tap[(tap > starts[index]) & (tap < starts[index + 1])]
+    if tap.size != 1:
+        raise spice.SimulationError(f"{tap.size} rising edges of tap a in the code-0 cycle")
+    return float(measure.delays(tap, out)[0])
+
+
+# pair runs: each pair alone on fixed taps of a three-cell line, from which the model takes the fraction of
+# the tap spacing at each weight
 
 def schedule():
     """(pair, weight, measured) for each WCK cycle of a run; one settling cycle starts each pair."""
@@ -167,9 +381,9 @@ def summary(curves_by_band):
 
 
 def largest_steps(curves):
-    """Largest fine step of each band in ps, over both pairs and both edges; keys are (band, pair, edge)."""
+    """Largest fine step of each band in ps, over every curve of the band; keys start with the band."""
     found = {}
-    for (band, _, _), curve in curves.items():
+    for (band, *_), curve in curves.items():
         step = float(np.max(np.abs(measure.steps(curve)["step"])))
         found[band] = max(found.get(band, 0.0), step)
     if not found:
@@ -184,40 +398,27 @@ def probe(env, band, level, max_step=1e-12):
     return change_offsets(run.table("edges.txt", NODES), starts, level)
 
 
-def code0_delay(table, starts, level):
-    """Tap a to strobe, rising edges, in the first measured cycle of the even pair (weight 0)."""
-    index = schedule().index(("even", 0, True))
-    tap = measure.crossings(table["time"], table["tap_a"], level, "rise")
-    out = measure.crossings(table["time"], table["out"], level, "rise")
-    tap = tap[(tap > starts[index]) & (tap < starts[index + 1])]
-    if tap.size != 1:
-        raise spice.SimulationError(f"{tap.size} rising edges of tap a in the code-0 cycle")
-    return float(measure.delays(tap, out)[0])
-
-
 def main():
     env = spice.Env.from_environment()
     level = env.vdd / 2
     found = {}
     for band in BANDS:
-        offsets = probe(env, band, level, PROBE_STEP_S)
-        body, starts, changes = deck(env, band, schedule(), offsets, max_step=MAX_STEP_S)
+        offsets = sequence_probe(env, band, level)
+        body, starts, changes = sequence_deck(env, band, sequence_schedule(), offsets, max_step=MAX_STEP_S)
         run = spice.run(env, f"interp_band{band}", body)
         table = run.table("edges.txt", NODES)
-        check_changes(table, changes, level)
-        for (pair, edge), curve in curves(table, starts, level).items():
-            found[band, pair, edge] = curve
-            result = measure.steps(curve)
-            print(f"band {band} {pair} {edge}: lsb {result['lsb'] * 1e12:.2f} ps, "
-                  f"dnl {np.max(np.abs(result['dnl'])):.3f}, inl {np.max(np.abs(result['inl'])):.3f}",
-                  file=sys.stderr)
+        check_sequence_changes(table, changes, level)
+        for edge, curve in sequence_curves(table, starts, level).items():
+            found[band, edge] = curve
         if band == 0:
-            delay = code0_delay(table, starts, level)
+            delay = code0_tap_delay(table, starts, level)
+    for text in boundary_table(found):
+        print(text, file=sys.stderr)
 
-    record = {f"band{band} {pair} {edge}": [value * 1e12 for value in curve] for (band, pair, edge), curve in found.items()}
+    record = {f"band{band} {edge}": [curve[code] * 1e12 for code in SEQUENCE] for (band, edge), curve in found.items()}
     (env.folder / "curves.json").write_text(json.dumps(record, indent=1))
-    figures = summary(found)
-    figures.update(largest_steps(found))
+    figures = sequence_summary(found)
+    figures.update(largest_steps({key: np.array([curve[code] for code in SEQUENCE]) for key, curve in found.items()}))
     figures["delay_ps"] = delay * 1e12
     spice.figures(figures)
 

@@ -62,6 +62,16 @@ def steps(delay_by_code):
     }
 
 
+def boundary_dnl(delay_by_code, pair_steps):
+    """DNL against the mean step of the steps into each code that starts an interpolator pair (every
+    pair_steps codes after code 0), as {code: dnl}; the table holds codes 0, 1, 2 ... in order."""
+    result = steps(delay_by_code)
+    count = result["step"].size
+    if count % pair_steps:
+        raise ValueError(f"{count} steps are not whole pairs of {pair_steps}")
+    return {code: float(result["dnl"][code - 1]) for code in range(pair_steps, count + 1, pair_steps)}
+
+
 def peak_to_peak(values):
     values = _series(values, "values")
     return float(values.max() - values.min())

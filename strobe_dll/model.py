@@ -80,6 +80,11 @@ class Blocks:
             raise ValueError(f"band {band} was not measured at every code")
         return tables[band]
 
+    def band_tables(self, band):
+        """The master, slave rising and slave falling tables of a band measured at every code."""
+        return {"master": self._table(self.master, band), "slave rise": self._table(self.slave_rise, band),
+                "slave fall": self._table(self.slave_fall, band)}
+
     def fine_steps(self, band):
         return np.diff(self._table(self.master, band))
 

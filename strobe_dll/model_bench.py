@@ -7,7 +7,7 @@ from dataclasses import replace
 import numpy as np
 
 from strobe_dll import blocks as block_bench
-from strobe_dll import harness, measure, model, model_runs, spice
+from strobe_dll import codes, harness, measure, model, model_runs, spice
 
 BANDS = (0, 1, 2, 3)
 STATES = {1: "band_search", 2: "zero_check", 3: "coarse", 4: "fine", 5: "tracking"}
@@ -87,7 +87,25 @@ def summary(results, blocks):
 
     figures["fine_step_max_ps"] = float(np.abs(blocks.fine_steps(band)).max()) / model.PS
     figures["slave_step_max_ps"] = float(np.abs(blocks.slave_steps(band)).max()) / model.PS
+    boundaries = boundary_steps(blocks, band)
+    for text in boundary_lines(boundaries, band):
+        print(text, file=sys.stderr)
+    figures["master_boundary_dnl_lsb"] = max(abs(value) for value in boundaries["master"].values())
+    figures["slave_boundary_dnl_lsb"] = max(abs(value) for name in ("slave rise", "slave fall")
+                                            for value in boundaries[name].values())
     return figures, missing
+
+
+def boundary_steps(blocks, band):
+    """DNL of the step into every first code of an interpolator pair in the band's tables, against each table's
+    mean step, by table ('master', 'slave rise', 'slave fall'), for comparison with the interp bench."""
+    return {name: measure.boundary_dnl(table, codes.STEPS) for name, table in blocks.band_tables(band).items()}
+
+
+def boundary_lines(boundaries, band):
+    return [f"band {band} {name} table: pair boundaries " + ", ".join(f"{code - 1}->{code} {value:+.2f}"
+                                                                      for code, value in found.items())
+            for name, found in boundaries.items()]
 
 
 def main():

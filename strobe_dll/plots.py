@@ -44,22 +44,38 @@ def lock_transient(record, target, period, vdd, title):
     return figures
 
 
+def curve_name(name):
+    """(band, edge) of a curve name 'bandB EDGE' in the interp bench's curves.json."""
+    band, edge = name.split()
+    return int(band.removeprefix("band")), edge
+
+
 def interpolator_transfer(record, target, title):
-    """Output delay against the fine weight, from the interp bench's curves, every band and pair."""
+    """Delay against code over the interp bench's sequence, every band, and the DNL of each step, with the
+    pair boundaries marked."""
     curves = json.loads(Path(record).read_text())
-    fig, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), sharey=True)
-    for axis, edge in zip(axes, ("rise", "fall")):
+    fig, axes = plt.subplots(2, 2, figsize=(6.4, 4.8), sharex=True, sharey="row")
+    for column, edge in enumerate(("rise", "fall")):
         for name, delays in sorted(curves.items()):
-            band, pair, curve_edge = name.split()
+            band, curve_edge = curve_name(name)
             if curve_edge != edge:
                 continue
             delays = np.array(delays)
-            style = "-" if pair == "even" else "--"
-            axis.plot(np.arange(delays.size), delays - delays[0], style, marker=".", label=f"{band} {pair}")
-        axis.set_xlabel("weight on input b")
-        axis.set_title(f"{edge} edges", fontsize=9)
-    axes[0].set_ylabel("delay from weight 0 (ps)")
-    axes[1].legend(fontsize=6, ncol=2)
+            found = measure.steps(delays)
+            codes = np.arange(delays.size)
+            axes[0][column].plot(codes, delays - delays[0], marker=".", markersize=3, linewidth=0.8,
+                                 color=f"C{band}", label=f"band {band}")
+            axes[1][column].plot(codes[1:], found["dnl"], marker=".", markersize=3, linewidth=0.8, color=f"C{band}")
+        for row in axes:
+            for boundary in range(8, len(codes), 8):
+                row[column].axvline(boundary, color="0.8", linewidth=0.8, zorder=0)
+        for limit in (-0.5, 0.5):
+            axes[1][column].axhline(limit, color="0.5", linestyle=":", linewidth=0.8)
+        axes[0][column].set_title(f"{edge} edges", fontsize=9)
+        axes[1][column].set_xlabel("code (step into it for DNL)")
+    axes[0][0].set_ylabel("delay from code 0 (ps)")
+    axes[1][0].set_ylabel("DNL (LSB)")
+    axes[0][1].legend(fontsize=6)
     fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(target, dpi=90)
@@ -120,7 +136,8 @@ def transfers(run_folder, target_folder):
     for record in records(run_folder, target_folder, "spec/interp/*/curves.json"):
         corner = record.parent.name
         interpolator_transfer(record, Path(target_folder) / f"interp_transfer_{corner}.png",
-                              f"interpolator on coarse-line taps, schematic, {corner} (interp bench)")
+                              f"interpolator on a coarse line stepped as the master line, codes 0 to 24, "
+                              f"schematic, {corner} (interp bench)")
 
 
 def model_locks(run_folder, target_folder):
@@ -175,22 +192,23 @@ def tuning_curves(records, target, title):
 
 
 def interpolator_steps(records, target, title):
-    """Every fine step in ps, each band, both edges and pairs, at both wire loads."""
+    """Every step of the interp bench's sequence in ps, each band, both edges, at both wire loads."""
     fig, axes = plt.subplots(1, 4, figsize=(6.4, 3.2), sharey=True)
     for record in records:
         _, factor = wire_factor(record.parent.name)
         style, load = LOAD_STYLE[factor]
         for name, delays in sorted(json.loads(record.read_text()).items()):
-            band, pair, edge = name.split()
-            axis = axes[int(band.removeprefix("band"))]
-            steps = measure.steps(np.array(delays) * 1e-12)
-            axis.plot(np.arange(1, 9), np.abs(steps["step"]) * 1e12, style, marker=".", markersize=3, linewidth=0.8,
-                      color="C0" if pair == "even" else "C1", alpha=1.0 if edge == "rise" else 0.5,
-                      label=f"{pair} {edge}, {load}" if band == "band0" else None)
+            band, edge = curve_name(name)
+            steps = measure.steps(np.array(delays) * 1e-12)["step"]
+            axes[band].plot(np.arange(1, steps.size + 1), np.abs(steps) * 1e12, style, marker=".", markersize=2,
+                            linewidth=0.7, color="C0" if edge == "rise" else "C1",
+                            label=f"{edge}, {load}" if band == 0 else None)
     for band, axis in enumerate(axes):
+        for boundary in (8, 16, 24):
+            axis.axvline(boundary, color="0.85", linewidth=0.8, zorder=0)
         axis.set_title(f"band {band}", fontsize=8)
-        axis.set_xlabel("step")
-    axes[0].set_ylabel("step (ps)")
+        axis.set_xlabel("code")
+    axes[0].set_ylabel("step into code (ps)")
     axes[0].legend(fontsize=4)
     fig.suptitle(title, fontsize=9)
     fig.tight_layout()

@@ -127,3 +127,134 @@ def test_a_gap_shorter_than_both_clearances_fails():
     table, starts = probe_table(gap_ps=40.0)
     with pytest.raises(spice.SimulationError):
         interp.change_offsets(table, starts, 0.35)
+
+
+# the row's sequence across pair boundaries
+
+def sequence_table(steps_ps):
+    """{code: delay} over the sequence for the given steps in ps, starting at 50 ps."""
+    delays = 50.0 + np.concatenate([[0.0], np.cumsum(steps_ps)])
+    return {code: value * PS for code, value in zip(interp.SEQUENCE, delays)}
+
+
+def test_the_sequence_crosses_three_pairs_and_both_kinds_of_boundary():
+    assert interp.SEQUENCE == tuple(range(25))
+    assert interp.BOUNDARIES == (8, 16, 24)
+    turns = [interp.codes.steering(code, interp.LINE_CELLS) for code in interp.SEQUENCE]
+    # at every boundary the input that carries no weight in the new pair moves two taps later
+    for code in interp.BOUNDARIES:
+        assert turns[code].turn != turns[code - 1].turn
+    assert [code for code, measured in interp.sequence_schedule() if measured] == list(interp.SEQUENCE)
+    assert interp.sequence_schedule()[0] == (0, False)
+
+
+def test_the_enables_follow_the_farthest_tap_as_in_the_master_line():
+    for code in interp.SEQUENCE:
+        steering = interp.codes.steering(code, interp.LINE_CELLS)
+        master = interp.codes.steering(code, 17)
+        assert steering.turn == master.turn[:interp.LINE_CELLS]
+        assert steering.enable == master.enable[:interp.LINE_CELLS]
+        assert steering.weight == master.weight
+
+
+def test_one_compressed_boundary_step_gives_its_dnl():
+    steps = [2.0] * 24
+    steps[15] = 0.5  # code 15 to 16, odd to even
+    found = interp.sequence_steps(sequence_table(steps))
+    lsb = 46.5 / 24
+    assert found["lsb"] == pytest.approx(lsb * PS)
+    assert found["boundary_dnl"][16] == pytest.approx(0.5 / lsb - 1)
+    assert found["boundary_dnl"][8] == pytest.approx(2.0 / lsb - 1)
+    summary = interp.sequence_summary({(0, "rise"): sequence_table(steps)})
+    assert summary["dnl_lsb"] == pytest.approx(1 - 0.5 / lsb)
+    assert summary["boundary_dnl_lsb"] == pytest.approx(1 - 0.5 / lsb)
+    assert summary["inner_dnl_lsb"] == pytest.approx(2.0 / lsb - 1)
+    # INL from the end-point line: code 15 stands 15 * (2 - lsb) ps above it
+    assert summary["inl_lsb"] == pytest.approx(15 * (2.0 - lsb) / lsb)
+
+
+def test_the_same_pairs_in_the_other_order_give_the_same_figure():
+    inner = {"even": [2.2, 2.0, 1.9, 1.8, 1.9, 2.0, 2.1], "odd": [1.8, 2.0, 2.1, 2.0, 2.1, 2.0, 1.9]}
+    forward = inner["even"] + [0.4] + inner["odd"] + [2.0] + inner["even"] + [2.0]
+    reverse = inner["odd"] + [2.0] + inner["even"] + [0.4] + inner["odd"] + [2.0]
+    one = interp.sequence_summary({(1, "fall"): sequence_table(forward)})
+    other = interp.sequence_summary({(1, "fall"): sequence_table(reverse)})
+    assert one["dnl_lsb"] == pytest.approx(other["dnl_lsb"])
+    assert one["boundary_dnl_lsb"] == pytest.approx(other["boundary_dnl_lsb"])
+    assert one["dnl_lsb"] == pytest.approx(1 - 0.4 * 24 / sum(forward))
+    # the worst of two curves wins whichever comes first
+    good = sequence_table([2.0] * 24)
+    for order in ({(0, "rise"): good, (0, "fall"): sequence_table(forward)},
+                  {(0, "fall"): sequence_table(forward), (0, "rise"): good}):
+        assert interp.sequence_summary(order)["dnl_lsb"] == pytest.approx(one["dnl_lsb"])
+
+
+def test_a_falling_sequence_keeps_the_sign_of_its_dnl():
+    steps = [-2.0] * 24
+    steps[7] = -3.0  # code 7 to 8, a long step
+    found = interp.sequence_steps(sequence_table(steps))
+    assert found["boundary_dnl"][8] == pytest.approx(3.0 / (49.0 / 24) - 1)
+    assert found["monotonic"]
+
+
+def test_a_sequence_with_a_missing_or_extra_or_garbled_code_fails():
+    table = sequence_table([2.0] * 24)
+    del table[13]
+    with pytest.raises(ValueError):
+        interp.sequence_steps(table)
+    table = sequence_table([2.0] * 24)
+    table[25] = 100 * PS
+    with pytest.raises(ValueError):
+        interp.sequence_steps(table)
+    table = sequence_table([2.0] * 24)
+    table[4] = np.nan
+    with pytest.raises(ValueError):
+        interp.sequence_summary({(0, "rise"): table})
+    with pytest.raises(ValueError):
+        interp.sequence_summary({})
+
+
+def test_each_change_sits_in_the_middle_of_the_gap_between_the_codes_it_joins():
+    # late edges 20 ps after the next start at the first two pairs, 60 ps at the third and the top code;
+    # first rising edges 150 ps after the start at every pair but the second (100 ps)
+    gaps = {0: (20 * PS, 150 * PS), 8: (20 * PS, 100 * PS), 16: (60 * PS, 150 * PS), 24: (60 * PS, 150 * PS)}
+    offsets = interp.sequence_offsets(gaps)
+    before, after = interp.CHANGE_CLEAR_S
+    assert len(offsets) == len(interp.sequence_schedule())
+
+    def middle(opens, closes):
+        return opens + before + (closes - opens - before - after) / 2
+
+    assert offsets[1] == pytest.approx(middle(20 * PS, 150 * PS))     # into code 0, from code 0
+    assert offsets[9] == pytest.approx(middle(20 * PS, 100 * PS))     # into code 8, from code 7
+    assert offsets[17] == pytest.approx(middle(20 * PS, 150 * PS))    # into code 16, from code 15 (pair 8)
+    assert offsets[18] == pytest.approx(middle(60 * PS, 150 * PS))    # into code 17, from code 16
+    assert offsets[25] == pytest.approx(middle(60 * PS, 150 * PS))    # into code 24
+
+
+def test_a_gap_too_short_for_a_change_fails():
+    gaps = {code: (20 * PS, 150 * PS) for code in interp.PROBE_CODES}
+    gaps[16] = (20 * PS, 60 * PS)
+    with pytest.raises(spice.SimulationError):
+        interp.sequence_offsets(gaps)
+
+
+def test_a_change_on_a_weighted_tap_edge_fails_and_on_the_idle_one_does_not():
+    cycles = interp.sequence_schedule()
+    starts = [interp.LEAD_S + index * 312.5 * PS for index in range(len(cycles))]
+    changes = [0.0] + [start - 60 * PS for start in starts[1:]]
+    time = np.arange(0, starts[-1] + 312.5 * PS, 0.5 * PS)
+    quiet = {"time": time, "tap_a": np.zeros_like(time), "tap_b": np.zeros_like(time), "y": np.zeros_like(time)}
+    interp.check_sequence_changes(quiet, changes, 0.35)
+    index = interp.sequence_schedule().index((8, True))
+    # code 8 leaves tap a idle: a pulse on it 10 ps after the change is allowed, one on tap b is not
+    pulse = (time > changes[index] + 10 * PS) & (time < changes[index] + 20 * PS)
+    interp.check_sequence_changes({**quiet, "tap_a": np.where(pulse, 0.7, 0.0)}, changes, 0.35)
+    with pytest.raises(spice.SimulationError):
+        interp.check_sequence_changes({**quiet, "tap_b": np.where(pulse, 0.7, 0.0)}, changes, 0.35)
+    with pytest.raises(spice.SimulationError):
+        interp.check_sequence_changes({**quiet, "y": np.where(pulse, 0.7, 0.0)}, changes, 0.35)
+    # tap a carried weight at code 7, so an edge of it just before the change fails
+    early = (time > changes[index] - 10 * PS) & (time < changes[index] + 20 * PS)
+    with pytest.raises(spice.SimulationError):
+        interp.check_sequence_changes({**quiet, "tap_a": np.where(early, 0.7, 0.0)}, changes, 0.35)

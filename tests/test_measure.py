@@ -250,3 +250,26 @@ def test_a_late_model_is_judged_on_its_own_reversal():
     assert measure.agreement(late, transistors, -THRESHOLD, ACCURACY) == pytest.approx(100 / (3 + 0.3 / 2.3))
     with pytest.raises(ValueError):
         measure.agreement(late[:6], transistors, -THRESHOLD, ACCURACY)
+
+
+def test_boundary_dnl_reads_the_step_into_each_first_code_of_a_pair():
+    steps = np.full(32, 2.0)
+    steps[15] = 1.0  # 15 to 16
+    steps[23] = 3.0  # 23 to 24
+    curve = np.concatenate([[0.0], np.cumsum(steps)])
+    found = measure.boundary_dnl(curve, 8)
+    assert list(found) == [8, 16, 24, 32]
+    assert found[16] == pytest.approx(1.0 / 2.0 - 1)
+    assert found[24] == pytest.approx(3.0 / 2.0 - 1)
+    assert found[8] == pytest.approx(0.0)
+    # a falling table gives the same figures
+    assert measure.boundary_dnl(-curve, 8) == pytest.approx(found)
+
+
+def test_boundary_dnl_fails_on_part_of_a_pair_or_a_garbled_table():
+    with pytest.raises(ValueError):
+        measure.boundary_dnl(np.arange(30.0), 8)
+    curve = np.arange(33.0)
+    curve[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.boundary_dnl(curve, 8)

@@ -250,7 +250,7 @@ def test_the_deck_says_which_cells_are_left_out():
     expanded = mismatch.expand(text, library, values, list(range(9, 17)))
     assert "master_line, flattened less idle cells 9 to 16" in expanded
     assert "xcell9." not in expanded and "xmaster.xcell8.nrp2" in expanded
-    assert len(values) == 1220 - 8 * 24
+    assert len(values) == 1270 - 8 * 24
 
 
 # threshold offsets

@@ -1,0 +1,37 @@
+* interpolator on a five-cell coarse line stepped as the master line steps it
+* One WCK cycle a code from 0 to 24 after one settling cycle at code 0: three pairs and the first code of
+* the fourth, so the steps cross both kinds of pair boundary (7 to 8 and 23 to 24 from an even pair to an
+* odd one, 15 to 16 from odd to even). The turn, enable and weight bits follow codes.steering, so the
+* enables follow the farthest tap as in the master line, and each change falls in the quiet gap before its
+* cycle that strobe_dll.interp finds in a probe run of the same deck.
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+Vwck wck_src 0 $wck
+Rwck wck_src wck {200*rscale}
+Vband0 band0_src 0 $band0
+Rband0 band0_src band0 {200*rscale}
+Vband1 band1_src 0 $band1
+Rband1 band1_src band1 {200*rscale}
+
+* turn, enable and weight bits, each through 200 ohm
+$codes
+
+* coarse line wired as the master line's first five cells; its fifth cell turns at code 24 only, and the
+* static return levels it sees from above are those of the master line's idle cells
+X0 wck vdd vss f0 ca1 tap_a cb1 tap_b e0 t0 band0 band1 vdd vss dcell0
+X1 f0 f1 cb2 cb1 ca2 ca1 e1 t1 band0 band1 vdd vss dcell
+X2 f1 f2 ca3 ca2 cb3 cb2 e2 t2 band0 band1 vdd vss dcell
+X3 f2 f3 cb4 cb3 ca4 ca3 e3 t3 band0 band1 vdd vss dcell
+X4 f3 f4 vdd ca4 vss cb4 e4 t4 band0 band1 vdd vss dcell
+
+* interpolator and strobe buffer with the strobe load
+Xi tap_a tap_b w0 w1 w2 w3 w4 w5 w6 w7 y vdd vss dcei
+Xb y out vdd vss strobe_buf
+Cload out vss {20f*cscale}
+
+* uic skips the operating point, which fails at ff -40 C (the models return NaN there); the settling
+* cycle lets every node settle before the first measured edge.
+.option klu
+.tran 1p $stop 0 $step uic
+$control
