@@ -1,14 +1,18 @@
 * interpolator on a five-cell coarse line stepped as the master line steps it
-* One WCK cycle a code from 0 to 24 after one settling cycle at code 0: three pairs and the first code of
-* the fourth, so the steps cross both kinds of pair boundary (7 to 8 and 23 to 24 from an even pair to an
-* odd one, 15 to 16 from odd to even). The turn, enable and weight bits follow codes.steering, so the
-* enables follow the farthest tap as in the master line, and each change falls in the quiet gap before its
-* cycle that strobe_dll.interp finds in a probe run of the same deck.
+* Codes 0 to 24, one WCK cycle a code after a settling cycle at code 0, cross three pairs and both kinds of
+* pair boundary (7 to 8 and 23 to 24 from an even pair to an odd one, 15 to 16 from odd to even). The turn,
+* enable and weight bits follow codes.steering, so the enables follow the farthest tap as in the master
+* line. The first code of each pair is held one more cycle and read in the second. Each change falls in
+* the quiet gap that strobe_dll.interp finds in a probe run of the same deck.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
+* WCK reaches cell 0 through a strobe buffer and its 17.5 fF, as the last replica's output does in the
+* master line, so cell 0 sees the edge it sees there; the bench times every edge from wck, cell 0's input
 Vwck wck_src 0 $wck
-Rwck wck_src wck {200*rscale}
+Rwck wck_src wck_in {200*rscale}
+Xdrive wck_in wck vdd vss strobe_buf
+Cdrive wck vss {17.5f*cscale}
 Vband0 band0_src 0 $band0
 Rband0 band0_src band0 {200*rscale}
 Vband1 band1_src 0 $band1

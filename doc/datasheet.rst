@@ -30,12 +30,15 @@ error is 0.31, −0.24 and 0.63 ps at tt, ss and ff, and each run took 25 to 31 
 0.30, −0.24 and 0.63 ps from the line bench's code-0 delays (``make wire-loads`` at 59e22cf), within 0.003 ps.
 
 The interpolator (dcei) is contention-free on both edges. Each of its eight legs pulls the output through
-its selected input in series with an arming device, and a retention cell (a C-element on both inputs and
-the output) arms the pull-down legs before a rising window and the pull-up legs before a falling one. In a
-window only the early input's legs drive, and no leg fights them, so no reset phase is needed. Between
-edges a keeper holds the output. It is a stack of the inverted output, a and b on each side, with the
-inverted output next to the output, so it conducts only once the output has switched. At the first code
-of a pair the idle input is the later one, and it does not reach the output through the keeper.
+its selected input in series with an arming tail, and a retention cell (a C-element on both inputs and the
+output) arms the pull-down tails before a rising window and the pull-up tails before a falling one. In a
+window only the early input's legs drive, and no leg fights them, so no reset phase is needed. Each input
+has its own tail on each side, and a 2-fin device joins the two. With one tail for all legs, the disarmed
+tail floated and reached the output through the legs of the input that had not switched yet, which slowed
+every code but the first of a pair, whose idle input carries no legs. With the tails apart, the first
+code's eight legs loaded one tail and came out late. Between edges a keeper holds the output: two stacks
+of the inverted output, a and b, with a and b in both orders and the inverted output next to the output,
+so it conducts only once the output has switched and treats the two inputs alike.
 
 One arbiter in the detector (bbpd) decides in acquisition and in tracking, so both modes share one
 threshold. Its decision is held and then retimed on a WCK falling edge once an update, chosen by `sel`
@@ -70,6 +73,86 @@ has 17 cells (M = 0 to 128) and the slave line 5 cells (S = 0 to 32).
      - 16
      - 15
      - 0
+
+Interpolator
+------------
+
+The ``interp`` bench measures the interpolator as the master line uses it (``benches/interp.sp``). A
+five-cell line, wired and enabled as the master line's first five cells, with the interpolator, the strobe
+buffer and the 20 fF strobe load behind it, is stepped through codes 0 to 24, one WCK cycle a code, after
+a settling cycle at code 0. The sequence crosses three pairs and both kinds of boundary: 7→8 and 23→24
+from an even pair to an odd one, where tap A moves, and 15→16 from odd to even, where tap B moves. At each
+boundary the input that moves carries no weight and lands on the later tap. A probe run of the same deck
+at codes 0, 8, 16 and 24 finds the quiet gap before each change. The bench then checks that no change
+falls on an edge of y, or on an edge of a tap that carries weight in either code. Each code is read in
+the first cycle after its change, on both edges and in every band, at 3.2 GHz. DNL is each of the 24 steps
+against the mean step of the same sequence, and INL is taken from the end-point line of the same
+sequence. The bench prints every boundary step in ps and in LSB. The plot below (``make interp-plot``)
+draws the transfer and the DNL at tt.
+
+.. image:: plots/interp_transfer_tt_0p70v_25c.png
+
+Figures below come from ``signoff sim signoff/strobe_dll.toml interp`` at each corner, run from the
+working tree of this bench before its commit, on the cells of 5794100 (schematic, doubled wire loads).
+Each run took 296 to 301 CPU s beside other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - DNL, worst of every step, band and edge (LSB)
+     - ≤ 0.5
+     - 0.341
+     - 0.362
+     - 0.328
+   * - DNL of the steps into and out of a pair's first code (LSB)
+     -
+     - −0.28 to +0.34
+     - −0.30 to +0.32
+     - −0.31 to +0.33
+   * - INL over the sequence (LSB), stretch
+     - ≤ 0.5
+     - 1.09
+     - 1.47
+     - 0.67
+   * - mean step, bands 0 / 1 / 2 / 3 (ps)
+     -
+     - 1.78 / 2.48 / 2.92 / 3.72
+     - 2.37 / 3.48 / 4.18 / 5.39
+     - 1.39 / 1.84 / 2.10 / 2.60
+   * - largest step, bands 0 / 1 / 2 / 3 (ps)
+     -
+     - 2.30 / 3.24 / 3.90 / 4.68
+     - 3.14 / 4.47 / 5.57 / 7.30
+     - 1.75 / 2.40 / 2.75 / 3.16
+
+On the cells before the split tails, an earlier form of this bench, which read each code in the first
+cycle after its change, gave DNL 0.605 LSB at tt in every band. Scratch copies of it gave 0.510 at ss and
+0.817 at ff in bands 0 and 3. The worst step was always a step into a pair's first code. The failure note on the pair-boundary step gives the
+cause and every attempt. INL misses the stretch row. Each pair bows, most of all in band 3 at ss, where
+the tap spacing is about 45 ps. There the first pair also spans only 38.5 ps on the rising edge, against
+45.9 and 44.1 ps for the next two: cell 0's extra forward load puts tap 0 on the line of the other taps in
+band 0 alone. One attempt on INL
+raised Cy from 4.4 to 6 fF. It gave 1.41 LSB at ss in band 3 (scratch copy of the bench, that band alone),
+but it made the interpolator 2.1 ps slower on the rising edge and 2.8 ps on the falling edge at ss. The
+master's insertion holds four interpolators, so the shortest master delay at ss would have reached about
+298 ps against the 300 ps row. That attempt was not kept.
+
+The model composes its tables from the launched tap arrivals and the fractions of a pair run, so it
+prints its band tables' boundary steps in the same form as the interp bench. In the model bench at
+3.2 GHz on the cells of 5794100, band 0's master table steps into the first code of an odd pair (8, 24, ... 120) with
+DNL between +0.37 and +0.55 LSB at tt, +0.65 and +0.79 at ss and +0.34 and +0.54 at ff. It steps into the
+first code of an even pair with DNL between −0.13 and −0.22, −0.03 and −0.11, and −0.29 and −0.41 (16, 32, ... 112). Both
+grow along the line. The interp bench's transistor sequence shows no such alternation in band 0 (−0.22 to
++0.31 LSB at every boundary and corner). The master table is moved onto Dm measured with WCK running at
+the two codes about its crossing of T, so the lock code comes from launched delays. The slave's tables
+are moved onto launched delays at every pair's end codes. Their boundary steps are −0.39 to +0.25 LSB,
+apart from the step into the top code 32 (+0.42 to +0.55), which none of these runs reaches (their slave
+codes are 29 or less).
 
 Blocks
 ------
@@ -681,7 +764,7 @@ run at 3.2 GHz, and the detector at the corner. Each case file records its run, 
 sha256 of the cell netlists (``cells/*.sp``, names and contents). The generator refuses a run made on
 other cells, and ``tests/test_logic_cases.py`` fails once ``cells/`` no longer matches the hash, so every
 change of a cell must be followed by ``make logic-cases``. The present data come from ``make logic-cases``
-at 6a860f7 (cells c286a389ab03, doubled wire loads), whose runs took 1081, 1128 and 866 CPU s at tt, ss and
+at 5794100 (cells 13cd7b8d8776, doubled wire loads), whose runs took 997, 1196 and 979 CPU s at tt, ss and
 ff.
 
 At tt and ss the band search takes band 0 at every rate of the sweep. At ff it takes bands 3, 2, 2, 1, 1,

@@ -215,3 +215,33 @@ still listed in ``signoff/pending``.
      - Fault entries in ``signoff/strobe_dll.toml``. The slip gives a dither of 5.39 ps at ss (model bench
        on a patched copy of bd0b727), and the layout slip +4.13, +6.20 and +2.78 ps at tt, ss and ff
        (insertion bench on a patched copy of 8122dd9). CI phase times are in the README.
+
+Closing the specification
+-------------------------
+
+The plan's closing steps listed one more item, found in the loop bench's own master tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The interp bench measured each pair alone on fixed taps, so interp_dnl never held a step across a
+       pair boundary. In the loop bench's master tables (band 0, 3.2 GHz, CI run at bd0b727) the step from
+       111 to 112 had DNL −0.59, −0.30 and −0.94 LSB at tt, ss and ff.
+     - interp_dnl judged less than the interpolator as the line uses it, and it is missed once the
+       boundaries count (0.605 LSB at tt on those cells; 0.510 at ss and 0.817 at ff in scratch runs of
+       bands 0 and 3).
+     - The interp bench steps a five-cell line, wired and enabled as the master line, through codes 0 to
+       24 on both edges in every band. The interpolator has a tail for each input on each side, joined by
+       a 2-fin device, and a keeper that takes a and b in both orders.
+     - ``interp`` bench at every corner (DNL 0.341, 0.362 and 0.328 LSB at tt, ss and ff on the cells of
+       5794100) and its known-answer tests in ``tests/test_interp.py``. The failure note on the
+       pair-boundary step holds the attempts. The five-cell sequence reaches code 24; the master table's
+       boundaries further along the line come from the model's composition, which the datasheet's
+       interpolator section compares with the bench.

@@ -24,6 +24,8 @@ PAIRS = {"even": codes.steering(0, CELLS), "odd": codes.steering(STEPS, CELLS)}
 
 NODES = ["wck", "tap_a", "tap_b", "y", "out"]
 CHANGE_CLEAR_S = (15e-12, 30e-12)
+# a strobe edge read later than this fraction of a period after its WCK edge could be the previous cycle's
+LATEST_DELAY = 0.9
 
 # The row's sequence: codes 0 to 24 on five cells, three pairs and the first code of the fourth. Its steps
 # cross an even-to-odd boundary at 8 and 24 and an odd-to-even one at 16, where the idle input moves to
@@ -37,8 +39,16 @@ PROBE_CODES = (0,) + BOUNDARIES
 
 
 def sequence_schedule():
-    """(code, measured) for each WCK cycle of the sequence run, after one settling cycle at code 0."""
-    return [(SEQUENCE[0], False)] + [(code, True) for code in SEQUENCE]
+    """(code, measured) for each WCK cycle of the sequence run, after one settling cycle at code 0. A code
+    that starts a pair is held for a settling cycle first: its change moves the idle input to a new tap,
+    and where the line's delay passes half a period (ss, band 3) the old tap still passes the edge that
+    WCK has already launched, so the first cycle after the change is not the settled one."""
+    cycles = [(SEQUENCE[0], False)]
+    for code in SEQUENCE:
+        if code in BOUNDARIES:
+            cycles.append((code, False))
+        cycles.append((code, True))
+    return cycles
 
 
 def sequence_probe_schedule():
@@ -47,8 +57,10 @@ def sequence_probe_schedule():
 
 
 def first_code(code):
-    """The probe code whose taps a code uses: the first code of its pair."""
-    return min(code, SEQUENCE[-1]) // STEPS * STEPS
+    """The probe code whose taps a code uses: the first code of its pair, or the last code itself."""
+    if code not in SEQUENCE:
+        raise ValueError(f"code {code} is outside the sequence")
+    return code // STEPS * STEPS
 
 
 def sequence_deck(env, band, cycles, offsets, tail=1.5, max_step=1e-12):
@@ -72,7 +84,8 @@ def sequence_deck(env, band, cycles, offsets, tail=1.5, max_step=1e-12):
         lines.append(f"V{name} {name}_src 0 {spice.pwl(points, env.vdd)}")
         lines.append(f"R{name} {name}_src {name} {{200*rscale}}")
     fields = {
-        "wck": f"PULSE(0 {{vdd}} {LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} {period:.6e})",
+        # inverted, because the strobe buffer in front of cell 0 inverts it back
+        "wck": f"PULSE({{vdd}} 0 {LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} {period:.6e})",
         "band0": f"{(band & 1) * env.vdd:.4g}",
         "band1": f"{(band >> 1) * env.vdd:.4g}",
         "codes": "\n".join(lines),
@@ -91,8 +104,11 @@ def first_after(edges, time, what):
 
 
 def sequence_gaps(table, starts, level):
-    """{probe code: (late, early)} from a probe run: the last falling tap edge or rising y edge that follows
-    WCK's fall, from the next cycle's start, and the first rising tap edge, from the cycle's own start."""
+    """{probe code: (late, early)} from a probe run at the first code of each pair, where every leg sits on
+    one tap and the other tap is idle and later. late, from the next cycle's start, is the latest edge that
+    any code of the pair can leave after WCK's fall: the idle tap's fall, or y's rise moved by the spacing
+    from the weighted tap to the idle one, as y follows the idle tap once it carries the legs. early, from
+    the cycle's own start, is the first rising tap edge."""
     time = table["time"]
     period = starts[1] - starts[0]
     edges = {(name, edge): measure.crossings(time, table[name], level, edge)
@@ -101,10 +117,12 @@ def sequence_gaps(table, starts, level):
     for start, (code, measured) in zip(starts, sequence_probe_schedule()):
         if not measured:
             continue
+        weighted, idle = ("tap_b", "tap_a") if weighted_taps(code) == ["tap_b"] else ("tap_a", "tap_b")
         fall = start + period / 2
-        late = max(first_after(edges["tap_a", "fall"], fall, "falling edge of tap a"),
-                   first_after(edges["tap_b", "fall"], fall, "falling edge of tap b"),
-                   first_after(edges["y", "rise"], fall, "rising edge of y"))
+        weighted_fall = first_after(edges[weighted, "fall"], fall, f"falling edge of {weighted}")
+        idle_fall = first_after(edges[idle, "fall"], fall, f"falling edge of {idle}")
+        y_rise = first_after(edges["y", "rise"], fall, "rising edge of y")
+        late = max(idle_fall, y_rise + idle_fall - weighted_fall)
         early = min(first_after(edges["tap_a", "rise"], start, "rising edge of tap a"),
                     first_after(edges["tap_b", "rise"], start, "rising edge of tap b"))
         gaps[code] = (late - start - period, early - start)
@@ -146,6 +164,8 @@ def check_sequence_changes(table, changes, level):
     found = {name: edges(name) for name in ("tap_a", "tap_b", "y")}
     cycles = sequence_schedule()
     for change, (previous, _), (code, _) in zip(changes[1:], cycles, cycles[1:]):
+        if code == previous:
+            continue
         windows = [("y", change + after)]
         windows += [(name, change) for name in weighted_taps(previous)]
         windows += [(name, change + after) for name in weighted_taps(code)]
@@ -173,6 +193,10 @@ def sequence_curves(table, starts, level):
             following = output[(output > reference[index]) & (output < reference[index] + period)]
             if following.size != 1:
                 raise spice.SimulationError(f"{following.size} strobe {edge} edges in the cycle of code {code}")
+            # an edge later than this could be the previous cycle's strobe
+            if following[0] - reference[index] > LATEST_DELAY * period:
+                raise spice.SimulationError(f"the strobe {edge} edge of code {code} comes "
+                                            f"{(following[0] - reference[index]) * 1e12:.1f} ps after WCK")
             delay[code] = following[0] - reference[index]
         found[edge] = delay
     return found
@@ -188,6 +212,8 @@ def sequence_steps(delay_by_code):
     curve = [delay_by_code[code] for code in SEQUENCE]
     result = measure.steps(curve)
     result["boundary_dnl"] = measure.boundary_dnl(curve, STEPS)
+    # the step out of a pair's first code moves by as much as the step into it, the other way
+    result["after_boundary_dnl"] = {code: float(result["dnl"][code]) for code in BOUNDARIES if code < SEQUENCE[-1]}
     return result
 
 
@@ -197,11 +223,11 @@ def sequence_summary(curves):
         raise ValueError("no curves")
     found = {key: sequence_steps(curve) for key, curve in curves.items()}
     figures = summary({key: np.array([curve[code] for code in SEQUENCE]) for key, curve in curves.items()})
+    about = {code for code in BOUNDARIES} | {code + 1 for code in BOUNDARIES}
     figures["boundary_dnl_lsb"] = max(abs(value) for result in found.values()
-                                      for value in result["boundary_dnl"].values())
-    inner = [abs(value) for result in found.values()
-             for code, value in enumerate(result["dnl"], start=1) if code not in BOUNDARIES]
-    figures["inner_dnl_lsb"] = max(inner)
+                                      for code, value in enumerate(result["dnl"], start=1) if code in about)
+    figures["inner_dnl_lsb"] = max(abs(value) for result in found.values()
+                                   for code, value in enumerate(result["dnl"], start=1) if code not in about)
     return figures
 
 
@@ -210,15 +236,19 @@ def boundary_table(curves):
     lines = []
     for (band, edge), curve in sorted(curves.items()):
         result = sequence_steps(curve)
-        steps = ", ".join(f"{code - 1}->{code} {result['step'][code - 1] * 1e12:+.2f} ps "
-                          f"({result['boundary_dnl'][code]:+.2f})" for code in BOUNDARIES)
-        lines.append(f"band {band} {edge}: mean step {result['lsb'] * 1e12:.2f} ps, boundaries {steps}")
+        steps = [f"{code - 1}->{code} {result['step'][code - 1] * 1e12:+.2f} ps ({result['boundary_dnl'][code]:+.2f})"
+                 for code in BOUNDARIES]
+        steps += [f"{code}->{code + 1} {result['step'][code] * 1e12:+.2f} ps ({value:+.2f})"
+                  for code, value in result["after_boundary_dnl"].items()]
+        lines.append(f"band {band} {edge}: mean step {result['lsb'] * 1e12:.2f} ps, steps into and out of the "
+                     f"first codes of pairs {', '.join(steps)}")
     return lines
 
 
 def sequence_probe(env, band, level, max_step=PROBE_STEP_S):
-    body, starts, _ = sequence_deck(env, band, sequence_probe_schedule(), [0.0] * len(sequence_probe_schedule()),
-                                    max_step=max_step)
+    # each code changes at WCK's fall in its settling cycle, after the read cycle before it has left the line
+    body, starts, _ = sequence_deck(env, band, sequence_probe_schedule(),
+                                    [env.period / 2] * len(sequence_probe_schedule()), max_step=max_step)
     run = spice.run(env, f"interp_probe{band}", body)
     return sequence_offsets(sequence_gaps(run.table("edges.txt", NODES), starts, level))
 

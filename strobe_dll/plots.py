@@ -136,8 +136,7 @@ def transfers(run_folder, target_folder):
     for record in records(run_folder, target_folder, "spec/interp/*/curves.json"):
         corner = record.parent.name
         interpolator_transfer(record, Path(target_folder) / f"interp_transfer_{corner}.png",
-                              f"interpolator on a coarse line stepped as the master line, codes 0 to 24, "
-                              f"schematic, {corner} (interp bench)")
+                              f"interpolator on a line stepped as the master line\n{corner}, schematic (interp bench)")
 
 
 def model_locks(run_folder, target_folder):

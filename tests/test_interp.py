@@ -219,17 +219,29 @@ def test_each_change_sits_in_the_middle_of_the_gap_between_the_codes_it_joins():
     # first rising edges 150 ps after the start at every pair but the second (100 ps)
     gaps = {0: (20 * PS, 150 * PS), 8: (20 * PS, 100 * PS), 16: (60 * PS, 150 * PS), 24: (60 * PS, 150 * PS)}
     offsets = interp.sequence_offsets(gaps)
+    cycles = interp.sequence_schedule()
     before, after = interp.CHANGE_CLEAR_S
-    assert len(offsets) == len(interp.sequence_schedule())
+    assert len(offsets) == len(cycles)
 
     def middle(opens, closes):
         return opens + before + (closes - opens - before - after) / 2
 
-    assert offsets[1] == pytest.approx(middle(20 * PS, 150 * PS))     # into code 0, from code 0
-    assert offsets[9] == pytest.approx(middle(20 * PS, 100 * PS))     # into code 8, from code 7
-    assert offsets[17] == pytest.approx(middle(20 * PS, 150 * PS))    # into code 16, from code 15 (pair 8)
-    assert offsets[18] == pytest.approx(middle(60 * PS, 150 * PS))    # into code 17, from code 16
-    assert offsets[25] == pytest.approx(middle(60 * PS, 150 * PS))    # into code 24
+    assert offsets[cycles.index((0, True))] == pytest.approx(middle(20 * PS, 150 * PS))
+    assert offsets[cycles.index((8, False))] == pytest.approx(middle(20 * PS, 100 * PS))   # from code 7
+    assert offsets[cycles.index((16, False))] == pytest.approx(middle(20 * PS, 150 * PS))  # from 15, pair 8
+    assert offsets[cycles.index((17, True))] == pytest.approx(middle(60 * PS, 150 * PS))   # from 16
+    assert offsets[cycles.index((24, False))] == pytest.approx(middle(60 * PS, 150 * PS))  # from 23, pair 16
+
+
+def test_the_first_code_of_each_pair_is_held_a_cycle_and_read_in_the_second():
+    cycles = interp.sequence_schedule()
+    for code in interp.BOUNDARIES:
+        index = cycles.index((code, False))
+        assert cycles[index + 1] == (code, True)
+        assert cycles[index - 1] == (code - 1, True)
+    assert len(cycles) == 1 + len(interp.SEQUENCE) + len(interp.BOUNDARIES)
+    with pytest.raises(ValueError):
+        interp.first_code(25)
 
 
 def test_a_gap_too_short_for_a_change_fails():
@@ -239,14 +251,19 @@ def test_a_gap_too_short_for_a_change_fails():
         interp.sequence_offsets(gaps)
 
 
-def test_a_change_on_a_weighted_tap_edge_fails_and_on_the_idle_one_does_not():
+def quiet_run():
     cycles = interp.sequence_schedule()
     starts = [interp.LEAD_S + index * 312.5 * PS for index in range(len(cycles))]
     changes = [0.0] + [start - 60 * PS for start in starts[1:]]
     time = np.arange(0, starts[-1] + 312.5 * PS, 0.5 * PS)
     quiet = {"time": time, "tap_a": np.zeros_like(time), "tap_b": np.zeros_like(time), "y": np.zeros_like(time)}
+    return cycles, changes, time, quiet
+
+
+def test_a_change_on_a_weighted_tap_edge_fails_and_on_the_idle_one_does_not():
+    cycles, changes, time, quiet = quiet_run()
     interp.check_sequence_changes(quiet, changes, 0.35)
-    index = interp.sequence_schedule().index((8, True))
+    index = cycles.index((8, False))
     # code 8 leaves tap a idle: a pulse on it 10 ps after the change is allowed, one on tap b is not
     pulse = (time > changes[index] + 10 * PS) & (time < changes[index] + 20 * PS)
     interp.check_sequence_changes({**quiet, "tap_a": np.where(pulse, 0.7, 0.0)}, changes, 0.35)
@@ -258,3 +275,119 @@ def test_a_change_on_a_weighted_tap_edge_fails_and_on_the_idle_one_does_not():
     early = (time > changes[index] - 10 * PS) & (time < changes[index] + 20 * PS)
     with pytest.raises(spice.SimulationError):
         interp.check_sequence_changes({**quiet, "tap_a": np.where(early, 0.7, 0.0)}, changes, 0.35)
+    # the held cycle of code 8 changes nothing, so an edge of y at its nominal change time passes
+    held = cycles.index((8, True))
+    pulse = (time > changes[held] + 10 * PS) & (time < changes[held] + 20 * PS)
+    interp.check_sequence_changes({**quiet, "y": np.where(pulse, 0.7, 0.0)}, changes, 0.35)
+
+
+# synthetic waveforms with a known answer
+
+PERIOD_PS = 312.5
+
+
+def square(time, starts, rises, falls, high=0.7):
+    """High from start + rise to start + T/2 + fall in each cycle, times in ps."""
+    wave = np.zeros_like(time)
+    for start, rise, fall in zip(starts, rises, falls):
+        wave[(time >= start + rise * PS) & (time < start + (PERIOD_PS / 2 + fall) * PS)] = high
+    return wave
+
+
+def test_the_deck_holds_each_change_at_its_time_and_runs_past_the_last_falling_strobe():
+    env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    cycles = interp.sequence_schedule()
+    offsets = [-40 * PS] * len(cycles)
+    body, starts, changes = interp.sequence_deck(env, 2, cycles, offsets, max_step=interp.MAX_STEP_S)
+    tran = next(text for text in body.splitlines() if text.startswith(".tran")).split()
+    assert float(tran[2]) == pytest.approx(starts[-1] + 1.5 * PERIOD_PS * PS)
+    assert float(tran[4]) == pytest.approx(interp.MAX_STEP_S)
+    assert changes[1:] == pytest.approx([start - 40 * PS for start in starts[1:]])
+    # turn 2 rises at the change into code 8 and falls at the change into code 24
+    turn2 = next(text for text in body.splitlines() if text.startswith("Vt2 "))
+    times = [float(value) for value in turn2.split("(")[1].rstrip(")").split()[2::2]]
+    assert times[0] == pytest.approx(changes[cycles.index((8, False))])
+    assert times[2] == pytest.approx(changes[cycles.index((24, False))])
+    assert "Vband0 band0_src 0 0" in body and "Vband1 band1_src 0 0.7" in body
+    assert "PULSE({vdd} 0" in body and "Xdrive wck_in wck vdd vss strobe_buf" in body
+
+
+def synthetic_run(rise_ps, fall_ps, drop=None):
+    """wck and a strobe whose rising and falling delays depend on the code of each cycle."""
+    cycles = interp.sequence_schedule()
+    starts = [interp.LEAD_S + index * PERIOD_PS * PS for index in range(len(cycles))]
+    time = np.arange(0, starts[-1] + 1.5 * PERIOD_PS * PS, 0.25 * PS)
+    table = {"time": time, "wck": square(time, starts, [0.0] * len(cycles), [0.0] * len(cycles))}
+    rises = [rise_ps(code) for code, _ in cycles]
+    falls = [fall_ps(code) for code, _ in cycles]
+    table["out"] = square(time, starts, rises, falls)
+    if drop is not None:
+        table["out"][(time > starts[drop]) & (time < starts[drop] + PERIOD_PS * PS)] = 0.0
+    return table, starts
+
+
+def test_sequence_curves_pair_each_strobe_edge_with_its_own_wck_edge():
+    # rising strobe 60 ps + 1.5 ps a code, falling 150 ps + 2 ps a code: from code 4 on the falling
+    # edge comes after the next WCK rise
+    table, starts = synthetic_run(lambda code: 60 + 1.5 * code, lambda code: 150 + 2 * code)
+    found = interp.sequence_curves(table, starts, 0.35)
+    assert set(found) == {"rise", "fall"}
+    for code in (0, 8, 24):
+        assert found["rise"][code] == pytest.approx((60 + 1.5 * code) * PS, abs=0.3 * PS)
+        assert found["fall"][code] == pytest.approx((150 + 2 * code) * PS, abs=0.3 * PS)
+    assert interp.sequence_steps(found["fall"])["lsb"] == pytest.approx(2 * PS, rel=1e-3)
+    assert interp.sequence_steps(found["rise"])["lsb"] == pytest.approx(1.5 * PS, rel=1e-3)
+
+
+def test_sequence_curves_fail_on_a_missing_strobe_or_one_too_late_to_pair():
+    _, starts = synthetic_run(lambda code: 60, lambda code: 60)
+    index = interp.sequence_schedule().index((9, True))
+    table, starts = synthetic_run(lambda code: 60, lambda code: 60, drop=index)
+    with pytest.raises(spice.SimulationError):
+        interp.sequence_curves(table, starts, 0.35)
+    table, starts = synthetic_run(lambda code: 60 if code < 20 else 290, lambda code: 60)
+    with pytest.raises(spice.SimulationError):
+        interp.sequence_curves(table, starts, 0.35)
+
+
+def probe_run(weighted_fall, idle_fall, y_rise, first_rise):
+    """A probe run's taps and y: at each probe code the weighted tap falls weighted_fall ps after WCK's
+    fall and the idle one idle_fall ps, y rises y_rise ps after it, and the taps rise first_rise and
+    first_rise + 30 ps after the cycle's start."""
+    cycles = interp.sequence_probe_schedule()
+    starts = [interp.LEAD_S + index * PERIOD_PS * PS for index in range(len(cycles))]
+    time = np.arange(0, starts[-1] + 1.5 * PERIOD_PS * PS, 0.25 * PS)
+    b_weighted = [interp.weighted_taps(code) == ["tap_b"] for code, _ in cycles]
+    a_falls = [idle_fall if b else weighted_fall for b in b_weighted]
+    b_falls = [weighted_fall if b else idle_fall for b in b_weighted]
+    table = {"time": time,
+             "tap_a": square(time, starts, [first_rise + 30 * b for b in b_weighted], a_falls),
+             "tap_b": square(time, starts, [first_rise + 30 * (not b) for b in b_weighted], b_falls),
+             "y": 0.7 - square(time, starts, [first_rise + 10] * len(cycles), [y_rise] * len(cycles))}
+    return table, starts
+
+
+def test_the_probe_takes_the_idle_tap_and_y_moved_by_the_spacing_as_the_late_edge():
+    # weighted tap falls 40 ps after WCK's fall, the idle one 75 ps, y 52 ps: y can come as late as
+    # 52 + 35 ps once the idle tap carries the legs
+    table, starts = probe_run(40, 75, 52, 25)
+    gaps = interp.sequence_gaps(table, starts, 0.35)
+    assert set(gaps) == set(interp.PROBE_CODES)
+    for code, (late, early) in gaps.items():
+        assert late == pytest.approx((PERIOD_PS / 2 + 87 - PERIOD_PS) * PS, abs=0.3 * PS)
+        assert early == pytest.approx(25 * PS, abs=0.3 * PS)
+    # with y well behind the idle tap, the idle tap's own fall no longer decides
+    table, starts = probe_run(40, 140, 10, 25)
+    for late, _ in interp.sequence_gaps(table, starts, 0.35).values():
+        assert late == pytest.approx((PERIOD_PS / 2 + 140 - PERIOD_PS) * PS, abs=0.3 * PS)
+
+
+def test_code0_tap_delay_reads_tap_a_not_tap_b():
+    cycles = interp.sequence_schedule()
+    starts = [interp.LEAD_S + index * PERIOD_PS * PS for index in range(len(cycles))]
+    time = np.arange(0, starts[-1] + PERIOD_PS * PS, 0.25 * PS)
+    ones = [0.0] * len(cycles)
+    table = {"time": time, "tap_a": square(time, starts, [20.0] * len(cycles), ones),
+             "tap_b": square(time, starts, [35.0] * len(cycles), ones),
+             "out": square(time, starts, [50.0] * len(cycles), ones)}
+    assert interp.code0_tap_delay(table, starts, 0.35) == pytest.approx(30 * PS, abs=0.3 * PS)

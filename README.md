@@ -91,8 +91,8 @@ more than 0.2 ps past it without turning the loop) and the limit cycle's peak to
 of the two strobe edges, and it and the power come from the transistor run.
 
 `doc/plots/` holds the model's lock from reset at tt, 3.2 GHz and at ss, 2.4 GHz (model bench, drawn by
-`make model-plot`), the interpolator's transfer on real coarse-line taps at tt (`make interp-plot`, cells
-before the band repair) and the lock transient of the whole transistor loop at tt (`make plots` after
+`make model-plot`), the interpolator's transfer and DNL over codes 0 to 24 on a line stepped as the master
+line at tt (`make interp-plot`) and the lock transient of the whole transistor loop at tt (`make plots` after
 `make loop-direct`, drawn from the first loop, before the band repair and the sequencer). The tuning curves
 of every band and the interpolator's steps at ss, both at the estimated and the doubled wire loads, come from
 `make tuning-curves` and `make wire-loads`.

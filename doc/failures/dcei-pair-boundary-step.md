@@ -1,9 +1,8 @@
-# dcei: the step into the first code of a pair was 0.2 to 0.4 of the others
+# dcei: the step into the first code of a pair was as short as 0.4 of the others
 
 The interp bench used to measure each pair alone on fixed taps. It gave DNL 0.27, 0.33 and 0.22 LSB at tt,
-ss and ff. The loop bench's own master tables (band 0, 3.2 GHz) showed something else at the odd-to-even
-boundary 111 to 112: DNL −0.59, −0.30 and −0.94 LSB at tt, ss and ff. A transistor loop run at ff that
-crossed code 112 showed the same step, 0.46 ps against about 2.2 ps.
+ss and ff. The loop bench's own master tables (band 0, 3.2 GHz, CI run at bd0b727) showed something else at the
+odd-to-even boundary 111 to 112: DNL −0.59, −0.30 and −0.94 LSB at tt, ss and ff.
 
 The bench now steps a five-cell line, wired and enabled as the master line's first cells, through codes
 0 to 24, one WCK cycle a code. Its first run on the cells of 65b5167 (tt, schematic, doubled wire loads)
@@ -14,6 +13,16 @@ first code itself came out early.
 The first version of the bench ended one period after its last cycle started. At ss in band 3, the
 falling strobe of code 24 comes 205 ps after WCK falls, which is past that end, so the run found no
 falling strobe edge. The run now goes on for 1.5 periods.
+
+That version also read each code in the first cycle after its change. Where the line's delay passes half a
+period (ss, band 3), the change into the first code of a pair comes after WCK's rising edge has entered
+the line. The old turn then still passes that edge to the idle input, early. The bench now holds the
+first code of each pair for one more cycle and reads the second. Its probe run changes code at WCK's
+fall in each settling cycle, after the read cycle before it has left the line. It takes the latest edge
+of a pair as y's edge moved by the tap spacing, because y follows the later tap once that tap carries
+the legs. WCK now reaches cell 0 through a strobe buffer and 17.5 fF, as the last replica's output does
+in the master line. On the fixed cells these changes moved DNL from 0.339, 0.361 and 0.327 LSB to 0.341,
+0.362 and 0.328 at tt, ss and ff.
 
 ## Cause
 
@@ -30,7 +39,8 @@ moved to the earlier tap 1 and probed the interpolator:
 
 The idle input's rising edge coupled through its 32 input fins into the common pull-up tail. That tail
 floats while disarmed, and it reached y through the legs of the input that had not yet switched. y rose
-54 mV above vdd before its own edge and crossed 2 ps later. So wherever the second input carries legs, y
+to 0.79 V, against 0.72 V with the idle input late (vdd 0.70 V), before its own edge and crossed 2 ps
+later. So wherever the second input carries legs, y
 carries the disarmed tail. At a pair's first code the second input is idle and carries no legs, so nothing
 slows y there.
 
@@ -47,7 +57,7 @@ These are band 0 rising-edge DNL figures in LSB.
 
 ## Attempts
 
-All figures are worst |DNL| in LSB over both edges. They come from scratch copies of the interp bench's
+All figures are worst |DNL| in LSB over both edges. They come from scratch copies of the first version's
 probe and sequence runs on copies of the cells (schematic, doubled wire loads, 3.2 GHz), at the bands
 given. The code-0 delay is WCK to the strobe at code 0, band 0, rising edge, at ss.
 
@@ -96,4 +106,9 @@ floating tail's charge predicts.
 
 The fix is attempt 7. Each input has its own 48-fin arming tail on each side, and a 2-fin device joins
 them. The keeper has two branches, one for each order of a and b. The retention cell is stronger. The
-interp bench's figures on these cells are in the datasheet and the README.
+interp bench gives DNL 0.341, 0.362 and 0.328 LSB on these cells at tt, ss and ff; the datasheet and the
+README give its figures with their runs.
+
+The balance holds at 3.2 GHz, where the interp bench runs, and the model bench's runs at 2.4 GHz on these
+cells met their rows (dither 3.17 ps at ss and 3.16 ps at ff). The 2-fin device under mismatch was not
+simulated: the mismatch bench judges the quarter error, not the interpolator's steps.
