@@ -84,17 +84,21 @@ a settling cycle at code 0. The sequence crosses three pairs and both kinds of b
 from an even pair to an odd one, where tap A moves, and 15→16 from odd to even, where tap B moves. At each
 boundary the input that moves carries no weight and lands on the later tap. A probe run of the same deck
 at codes 0, 8, 16 and 24 finds the quiet gap before each change. The bench then checks that no change
-falls on an edge of y, or on an edge of a tap that carries weight in either code. Each code is read in
-the first cycle after its change, on both edges and in every band, at 3.2 GHz. DNL is each of the 24 steps
-against the mean step of the same sequence, and INL is taken from the end-point line of the same
-sequence. The bench prints every boundary step in ps and in LSB. The plot below (``make interp-plot``)
-draws the transfer and the DNL at tt.
+falls on an edge of y, just after an edge of a tap weighted in the code it leaves, or about an edge of a
+tap weighted in the code it enters. Each code is read in the first cycle after its change, except the
+first code of each pair, which is held one more cycle and read in the second: where the line's delay
+passes half a period, the old turn still passes the edge that WCK has launched before the change. Both
+edges are read in every band, at 3.2 GHz, and WCK reaches cell 0 through a strobe buffer and 17.5 fF, as
+the last replica's output does in the master line. DNL is each of the 24 steps against the mean step of
+the same sequence, and INL is taken from the end-point line of the same sequence. The bench prints the
+steps into and out of each pair's first code in ps and in LSB. The plot below, drawn by the plot step of
+``make interp-plot`` from the tt run of the table, gives the transfer and the DNL at tt.
 
 .. image:: plots/interp_transfer_tt_0p70v_25c.png
 
 Figures below come from ``signoff sim signoff/strobe_dll.toml interp`` at each corner, run from the
-working tree of this bench before its commit, on the cells of 5794100 (schematic, doubled wire loads).
-Each run took 296 to 301 CPU s beside other runs.
+working tree of 59460b2 before its commit, on the cells of 5794100 (schematic, doubled wire loads). Each
+run took 296 to 301 CPU s beside other runs.
 
 .. list-table::
    :header-rows: 1
@@ -130,29 +134,30 @@ Each run took 296 to 301 CPU s beside other runs.
      - 3.14 / 4.47 / 5.57 / 7.30
      - 1.75 / 2.40 / 2.75 / 3.16
 
-On the cells before the split tails, an earlier form of this bench, which read each code in the first
-cycle after its change, gave DNL 0.605 LSB at tt in every band. Scratch copies of it gave 0.510 at ss and
-0.817 at ff in bands 0 and 3. The worst step was always a step into a pair's first code. The failure note on the pair-boundary step gives the
-cause and every attempt. INL misses the stretch row. Each pair bows, most of all in band 3 at ss, where
-the tap spacing is about 45 ps. There the first pair also spans only 38.5 ps on the rising edge, against
-45.9 and 44.1 ps for the next two: cell 0's extra forward load puts tap 0 on the line of the other taps in
-band 0 alone. One attempt on INL
-raised Cy from 4.4 to 6 fF. It gave 1.41 LSB at ss in band 3 (scratch copy of the bench, that band alone),
-but it made the interpolator 2.1 ps slower on the rising edge and 2.8 ps on the falling edge at ss. The
-master's insertion holds four interpolators, so the shortest master delay at ss would have reached about
+On the cells before the split tails, an earlier form of this bench, which read each code in the first cycle
+after its change, gave DNL 0.605 LSB at tt in every band. Scratch copies of it gave 0.510 at ss and 0.817 at
+ff in bands 0 and 3. The worst step was always a step into a pair's first code. The failure note on the
+pair-boundary step gives the cause and every attempt.
+
+INL misses the stretch row. Each pair bows, most of all in band 3 at ss, where the tap spacing is about 45
+ps. There the first pair also spans only 38.5 ps on the rising edge, against 45.9 and 44.1 ps for the next
+two: cell 0's extra forward load puts tap 0 on the line of the other taps in band 0 alone. One attempt on
+INL raised Cy from 4.4 to 6 fF. It gave 1.41 LSB at ss in band 3 (scratch copy of the bench, that band
+alone), but it made the interpolator 2.1 ps slower on the rising edge and 2.8 ps on the falling edge at ss.
+The master's insertion holds four interpolators, so the shortest master delay at ss would have reached about
 298 ps against the 300 ps row. That attempt was not kept.
 
-The model composes its tables from the launched tap arrivals and the fractions of a pair run, so it
-prints its band tables' boundary steps in the same form as the interp bench. In the model bench at
-3.2 GHz on the cells of 5794100, band 0's master table steps into the first code of an odd pair (8, 24, ... 120) with
-DNL between +0.37 and +0.55 LSB at tt, +0.65 and +0.79 at ss and +0.34 and +0.54 at ff. It steps into the
-first code of an even pair with DNL between −0.13 and −0.22, −0.03 and −0.11, and −0.29 and −0.41 (16, 32, ... 112). Both
-grow along the line. The interp bench's transistor sequence shows no such alternation in band 0 (−0.22 to
-+0.31 LSB at every boundary and corner). The master table is moved onto Dm measured with WCK running at
-the two codes about its crossing of T, so the lock code comes from launched delays. The slave's tables
-are moved onto launched delays at every pair's end codes. Their boundary steps are −0.39 to +0.25 LSB,
-apart from the step into the top code 32 (+0.42 to +0.55), which none of these runs reaches (their slave
-codes are 29 or less).
+The model composes its tables from the launched tap arrivals and the fractions of a pair run, so it prints
+its band tables' boundary steps in the same form as the interp bench. In the model bench at 3.2 GHz on the
+cells of 5794100, band 0's master table steps into the first code of an odd pair (8, 24, ... 120) with DNL
+between +0.37 and +0.55 LSB at tt, +0.65 and +0.79 at ss and +0.34 and +0.54 at ff. It steps into the first
+code of an even pair (16, 32, ... 112) with DNL between −0.13 and −0.22, −0.03 and −0.11, and −0.29 and
+−0.41. Both grow along the line. The interp bench's transistor sequence shows no such alternation in band 0
+(−0.25 to +0.32 LSB at every step into or out of a pair's first code, at every corner). The master table is
+moved onto Dm measured with WCK running at the two codes about its crossing of T, so the lock code comes
+from launched delays. The slave's tables are moved onto launched delays at every pair's end codes. Their
+boundary steps are −0.39 to +0.25 LSB, apart from the step into the top code 32 (+0.42 to +0.55), which none
+of these runs reaches (their slave codes are 29 or less).
 
 Blocks
 ------
@@ -876,12 +881,9 @@ runs are outside CI.
 .. include:: crossings.rst
 
 Every row holds at every crossing except the interpolator's INL, a stretch row that is missed at the sign-off
-corners too. The smallest margins are the insertion match at ff with heavy passives (0.50 ps against
-±1 ps) and the detector's threshold at ss and −40 °C (−2.10 ps against ±3 ps).
-
-The insertion match in that table comes from the line bench. The insertion bench, which now holds the row,
-gives 0.503 ps at ff with heavy passives (``signoff sim signoff/strobe_dll.toml insertion --corner
-ff_0p735v_m40c --at cscale=1.2`` at commit 8122dd9, schematic, 24 CPU s).
+corners too. The smallest margins are the insertion match at ff with heavy passives (0.54 ps against
+±1 ps) and the detector's threshold at ss and −40 °C (−2.01 ps against ±3 ps). The table's runs used three
+cores beside other runs, which changes no figure.
 
 Planted faults
 --------------

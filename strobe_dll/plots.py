@@ -67,7 +67,7 @@ def interpolator_transfer(record, target, title):
                                  color=f"C{band}", label=f"band {band}")
             axes[1][column].plot(codes[1:], found["dnl"], marker=".", markersize=3, linewidth=0.8, color=f"C{band}")
         for row in axes:
-            for boundary in range(8, len(codes), 8):
+            for boundary in range(8, max(len(delays) for delays in curves.values()), 8):
                 row[column].axvline(boundary, color="0.8", linewidth=0.8, zorder=0)
         for limit in (-0.5, 0.5):
             axes[1][column].axhline(limit, color="0.5", linestyle=":", linewidth=0.8)
