@@ -22,12 +22,11 @@ Each replica in the master path drives 17.5 fF where the strobe drives 20 fF and
 pin. A replica's successor is driven by a strobe-buffer edge, which is slower than WCK through its source,
 and the lighter load brings the replicas back to four times the slave's insertion.
 
-The insertion bench holds that match to ±1 ps (row ``insertion_match``). It launches one WCK edge into
-both paths at code 0 in band 0, 300 ps after the supply ramp as the line bench does, and stops once the
-master's edge is out. It prints ins_m, ins_s and the error ins_s − ins_m/4. In runs of
-``signoff sim signoff/strobe_dll.toml insertion`` at commit 8122dd9 (schematic, doubled wire loads) the
-error is 0.31, −0.24 and 0.63 ps at tt, ss and ff, and each run took 25 to 31 CPU s. The same cells gave
-0.30, −0.24 and 0.63 ps from the line bench's code-0 delays (``make wire-loads`` at 59e22cf), within 0.003 ps.
+The insertion bench holds that match to ±1 ps (row ``insertion_match``). It launches one WCK edge into both
+paths at code 0 in band 0, 300 ps after the supply ramp as the line bench does, and stops once the master's
+edge is out. It prints ins_m, ins_s and the error ins_s − ins_m/4. In ``make wire-loads`` at 5794100
+(schematic, doubled wire loads) the error is 0.38, −0.11 and 0.65 ps at tt, ss and ff, and each run took 24
+to 29 CPU s. Before the interpolator's split tails it was 0.31, −0.24 and 0.63 ps.
 
 The interpolator (dcei) is contention-free on both edges. Each of its eight legs pulls the output through
 its selected input in series with an arming tail, and a retention cell (a C-element on both inputs and the
@@ -704,7 +703,9 @@ Model bench
 
 A lock that has not come after 1000 updates prints 1001. The bench also prints the band, the lock code,
 the updates of each sequencer state, the largest fine step of the band and of the slave, the threshold,
-the window, the bands measured in full and passed over, and the CPU time of each block.
+the window, the bands measured in full and passed over, and the CPU time of each block. It prints the DNL
+of every step into a pair's first code in the band's master and slave tables, in the interp bench's form,
+with the worst of each as ``master_boundary_dnl_lsb`` and ``slave_boundary_dnl_lsb``.
 
 Logic bench
 ~~~~~~~~~~~
@@ -773,9 +774,9 @@ at 5794100 (cells 13cd7b8d8776, doubled wire loads), whose runs took 997, 1196 a
 ff.
 
 At tt and ss the band search takes band 0 at every rate of the sweep. At ff it takes bands 3, 2, 2, 1, 1,
-1, 1, 1 and 0 from 2.4 to 3.2 GHz, and at 3.1 GHz band 0 reads short by only 0.33 ps at code 120. The
-table gives the sweep's figures from ``signoff sim signoff/strobe_dll.toml logic --corner tt_0p70v_25c``
-at commit 6da0e3e (model, on the block data above), which made 2068 checks with no failure.
+1, 1, 1 and 0 from 2.4 to 3.2 GHz, and at 3.1 GHz band 0's block data read 3.93 ps short of T at code 120.
+The table gives the sweep's figures from the ``logic`` bench in the CI run at 9135359 (model, on the block
+data above), which made 2068 checks with no failure.
 
 .. list-table::
    :header-rows: 1
@@ -792,22 +793,24 @@ at commit 6da0e3e (model, on the block data above), which made 2068 checks with 
      - 30
    * - largest relock count (updates)
      - ≤ 32
-     - 13
-     - 11
+     - 14
+     - 12
      - 12
    * - worst rising strobe − T/4 at a flag (ps)
      - ±5
-     - 1.77
-     - −2.84
-     - 2.61
+     - −2.01
+     - −3.97
+     - −3.33
    * - worst falling strobe − T/4 at a flag (ps)
      - none
-     - 4.86
-     - 6.45
-     - 4.47
+     - 4.38
+     - 5.40
+     - 3.72
 
 The largest lock count at ff comes at 2.4 GHz, where the search runs through all four bands. At ss the
-falling edge is more than 5 ps late at seven of the 36 flags, the worst at 2.6 GHz after the +2 % step.
+falling edge is more than 5 ps late at one of the 36 flags, at 2.6 GHz after the +2 % step; on the block
+data before the interpolator's split tails it was late at seven, by up to 6.45 ps. The rising edge moved
+the other way, to −3.97 ps at 2.8 GHz after the return to the rate.
 
 Wire loads
 ----------
@@ -851,20 +854,27 @@ Margins
 
 .. include:: wire_loads.rst
 
-In that run every row of the table is met at every corner with the doubled loads, apart from the stretch INL row at tt
-and ss. The smallest margins there are the quarter error at ff (4.51 ps against ±5 ps, band 0 at code 114 where the
-estimated loads locked in band 1) and the insertion match at ff (0.63 ps against ±1 ps). The table's 33 % for
-the model agreement at ff with the estimated loads counted the updates to the first reversal. There the
-transistor run's fourth update sits 0.01 ps from the detector's threshold, and the model and the detector
-decide that update differently. The agreement now takes each ramp's turn at its interpolated threshold
-crossing, and the same case gives 2.4 % (loop bench at ff with wire_factor = 1 at 5710e12, schematic). The
-failure note on loop model agreement has both runs.
+In that run every row of the table is met at every corner with the doubled loads, apart from the stretch INL
+row. The smallest margins there are the rising strobe at the lock flag at ss, 2.4 GHz (−3.99 ps against ±5
+ps), the insertion match at ff (0.65 ps against ±1 ps) and the model agreement at ss (16.0 % against 20 %).
+Before the interpolator's split tails the falling strobe set the quarter error at ff (4.51 ps); it is now
+2.44 ps there, and the rising strobe at the flag, which the row judges, moved from +1.16 to −3.99 ps at ss,
+2.4 GHz, while the falling one moved from +5.71 to +3.42 ps.
 
-The detector bench and the model bench changed after that run, and the CI runs at 28cebd1 and d32c07c
-(schematic, doubled loads, the same figures in both) differ from the table's 0.30 fF column in their rows alone. The detector bench now brackets
-its threshold to 0.04 ps, which gives −0.84, −1.24 and −0.39 ps in tracking at tt, ss and ff and a mode gap
-of 0.02 ps at most. The model at tt, 2.4 GHz now anchors band 0, where its runs lock, and gives a relock of
-12 updates, a dither of 2.00 ps and a rising strobe error of +1.64 ps at the flag.
+The model agreement is where the model's composed master table shows most. The loop bench's transistor run
+ramps the master code across the first code of a pair: at ss with the doubled loads from 6 to 9, where the
+transistors step 2.60 ps from 7 to 8 and the model's table 3.90 ps (16.0 %), and at tt with the estimated
+loads from 70 to 73, where they step 1.20 ps from 71 to 72 and the table 2.60 ps. That case reads 27.2 %,
+the one entry of the table over 20 %. With the doubled loads tt gives 1.2 %. The interpolator section
+compares the model's boundary steps with the interp bench's.
+
+The model bench's tables at tt, 2.4 GHz anchor band 0, where its runs lock, and the detector bench brackets
+its threshold to 0.04 ps, so the table's 0.30 fF column is also the CI run's.
+
+The tuning curves below were drawn by ``make tuning-curves`` at 162401d, on the interpolator before its
+split tails. The line bench puts the master's delays 1.3 to 5.2 ps shorter on the present cells (shortest
+and longest delay at each corner). The interpolator's steps at ss come from the interp rows of the table's
+run.
 
 .. image:: plots/tuning_curves.png
 

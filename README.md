@@ -23,43 +23,42 @@ bang-bang tracking takes over. Standby keeps every code, so the loop relocks fro
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit d32c07c), in which `signoff run`
-took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at
-3.2 GHz unless a rate is given. Figures marked schematic are simulated on the transistor netlists at the
-layout step of this kit: nothing analog is drawn on ASAP7, so every local net carries the doubled wire load,
-0.30 fF (wire_factor = 2 at every corner). The datasheet's margin table gives every row with the estimated
-0.15 fF as well, from `make wire-loads` at 59e22cf. Its figures at 0.30 fF are the same as these except in
-the detector rows, whose bench now brackets the threshold to 0.04 ps, and in the model's rows at tt,
-2.4 GHz, whose table corrections now go to the band that the loop locks in (see CI time below). Figures
-marked model come from the sampled loop model, whose blocks the same bench measures on the schematic at that corner. The
-flow's figures come from the routed logic with the kit's slow, fast and typical libraries.
+Every figure comes from one run of `make test` on a clean clone (commit 9135359), in which `signoff run`
+took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at 3.2 GHz
+unless a rate is given. Figures marked schematic are simulated on the transistor netlists at the layout step
+of this kit: nothing analog is drawn on ASAP7, so every local net carries the doubled wire load, 0.30 fF
+(wire_factor = 2 at every corner). The datasheet's margin table gives every row with the estimated 0.15 fF
+as well, from `make wire-loads` at 5794100 with the interp rows from the interp bench at 59460b2; its 91
+figures at 0.30 fF are the same as these. Figures marked model come from the sampled loop model, whose
+blocks the same bench measures on the schematic at that corner. The flow's figures come from the routed
+logic with the kit's slow, fast and typical libraries.
 
 | figure | limit | tt | ss | ff | bench | from |
 |---|---|---|---|---|---|---|
-| shortest master delay (ps) | ≤ 300 | 206.0 | 293.3 | 150.6 | `line` | schematic |
-| longest master delay (ps) | ≥ 430 | 701.4 | 1029.0 | 493.4 | `line` | schematic |
-| least overlap of adjacent bands (ps) | ≥ 20 | 232.3 | 307.6 | 181.7 | `line` | schematic |
-| insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.31 | −0.24 | 0.63 | `insertion` | schematic |
+| shortest master delay (ps) | ≤ 300 | 204.1 | 290.0 | 149.3 | `line` | schematic |
+| longest master delay (ps) | ≥ 430 | 698.4 | 1023.8 | 491.5 | `line` | schematic |
+| least overlap of adjacent bands (ps) | ≥ 20 | 230.5 | 305.1 | 180.3 | `line` | schematic |
+| insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.38 | −0.11 | 0.65 | `insertion` | schematic |
 | interpolator monotonic | 1 | 1 | 1 | 1 | `interp` | schematic |
-| interpolator DNL (LSB) | ≤ 0.5 | 0.27 | 0.33 | 0.22 | `interp` | schematic |
-| interpolator INL (LSB), stretch | ≤ 0.5 | 0.74 | 0.90 | 0.46 | `interp` (missed at tt, ss) | schematic |
-| quarter error under mismatch, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 2.73 | 2.86 | 3.75 | `line_mismatch` | schematic |
+| interpolator DNL over codes 0 to 24, across pair boundaries (LSB) | ≤ 0.5 | 0.34 | 0.36 | 0.33 | `interp` | schematic |
+| interpolator INL over codes 0 to 24 (LSB), stretch | ≤ 0.5 | 1.09 | 1.47 | 0.67 | `interp` (missed) | schematic |
+| quarter error under mismatch, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 2.67 | 3.57 | 2.64 | `line_mismatch` | schematic |
 | lock from reset, 2.4 and 3.2 GHz (updates) | ≤ 128 | 24, 24 | 24, 24 | 30, 24 | `model` | model |
-| relock after ±2 % through standby, the worse (updates) | ≤ 32 | 12, 11 | 11, 10 | 11, 13 | `model` | model |
-| dither jitter, largest strobe step, 2.4 and 3.2 GHz (ps) | ≤ 4 | 2.00, 2.00 | 2.87, 2.75 | 3.43, 1.68 | `model` | model |
-| dither jitter at ss, 3.2 GHz alone, the planted slip's row (ps) | ≤ 4 | | 2.75 | | `model` | model |
-| rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | 1.64, 2.16 | 1.16, −1.45 | −2.13, 2.49 | `model` | model |
+| relock after ±2 % through standby, the worse (updates) | ≤ 32 | 13, 12 | 12, 11 | 11, 12 | `model` | model |
+| dither jitter, largest strobe step, 2.4 and 3.2 GHz (ps) | ≤ 4 | 2.30, 2.30 | 3.17, 3.15 | 3.16, 1.76 | `model` | model |
+| dither jitter at ss, 3.2 GHz alone, the planted slip's row (ps) | ≤ 4 | | 3.15 | | `model` | model |
+| rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | −1.43, 1.91 | −3.99, −1.55 | −3.13, 1.75 | `model` | model |
 | closed loop on transistors reaches and holds lock | 1 | 1 | 1 | 1 | `loop` | schematic and model |
-| quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.62 | 3.28 | 4.51 | `loop`, transistor run | schematic |
-| model against transistors on a phase step (%) | ≤ 20 | 7.6 | 3.6 | 4.0 | `loop` | model and schematic |
-| supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 800 |  |  | `loop`, transistor run | schematic |
+| quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.03 | 2.37 | 2.44 | `loop`, transistor run | schematic |
+| model against transistors on a phase step (%) | ≤ 20 | 1.2 | 16.0 | 9.6 | `loop` | model and schematic |
+| supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 863 |  |  | `loop`, transistor run | schematic |
 | power of the routed logic in tracking, 400 MHz (µW) | ≤ 2000 | 245 |  |  | `flow` | typical library |
-| power of the analog blocks and the logic (µW) | ≤ 2000 | 1045 |  |  | goal | schematic and typical library |
+| power of the analog blocks and the logic (µW) | ≤ 2000 | 1108 |  |  | goal | schematic and typical library |
 | worst setup slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 69.9 |  |  | `flow` | routed logic |
 | worst hold slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 17.4 |  |  | `flow` | routed logic |
 | violations left by the detailed router | 0 | 0 |  |  | `flow` | routed logic |
 | acquisition decisions right, launched through div8 | 1 | 1 | 1 | 1 | `acquisition` | schematic |
-| strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.26 |  |  | `ripple` | schematic |
+| strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.23 |  |  | `ripple` | schematic |
 | detector threshold, tracking (ps) | ±3 | −0.84 | −1.24 | −0.39 | `bbpd` | schematic |
 | detector threshold, acquisition against tracking (ps) | ≤ 1 | 0.02 | 0.01 | 0.02 | `bbpd` | schematic |
 | detector resolve time for 1 ps of skew (ps) | ≤ 156 | 40.8 | 56.3 | 30.6 | `bbpd` | schematic |
@@ -99,54 +98,50 @@ of every band and the interpolator's steps at ss, both at the estimated and the 
 
 ### CI time
 
-The last CI run, at commit d32c07c (`time bash .ci/run` in a clean clone with an empty HOME and nothing
-beside it), took 23.3 minutes on 8 cores and 139.3 CPU minutes in all: 0.2 minutes of tests, 18.6 minutes of
-rows (130.2 CPU minutes over 39 runs) and 4.2 minutes of planted faults. CI must stay within 200 CPU minutes,
-so that a machine with two cores stays inside the 120-minute cut, and aims at 30 minutes. Both are met. The
-run before it, at 28cebd1, gave the same 98 figures on a slower machine state and took 30.9 minutes and
-193.6 CPU minutes (26.0 minutes of rows, 184.5 CPU minutes, and 3.7 minutes of faults), so the CPU limit
-holds with little to spare when the machine is slow. `make signoff` ends with the CPU of each run, from the
-`cpu_s` figure that every command bench prints (`strobe_dll/cpu_table.py`). In the two runs:
+The last CI run, at commit 9135359 (`time bash .ci/run` in a clean clone with an empty HOME and nothing
+beside it), passed with SIGNOFF PASS, 508 tests and 4 of 4 planted faults caught. It took 36.4 minutes on
+8 cores and 208.8 CPU minutes in all: 0.2 minutes of tests, 28.9 minutes of rows (193.7 CPU minutes over 39
+runs) and 6.8 minutes of planted faults. CI must stay within 200 CPU minutes, so that a machine with two
+cores stays inside the 120-minute cut, and aims at 30 minutes. **Both are missed in this run**, and
+`signoff/pending` holds the miss with its phase times. On two cores its 208.8 CPU minutes take at least
+104 minutes of wall time, inside the 120-minute cut only while both cores stay busy.
 
-| bench | tt | ss | ff | at 28cebd1 (tt, ss, ff) |
+The machine was slow that day. The `flow` bench, which nothing here changed, took 1110 CPU s against 775 s
+at d32c07c and 863 s at 28cebd1. The `loop`, `model`, `line_mismatch` and `acquisition` benches took 1.33
+to 1.55 times their CPU at d32c07c. At d32c07c's speed the run would come to about 146 CPU minutes. The
+`interp` bench now steps a five-cell line through 29 WCK cycles in every band where it measured 20 cycles on
+three cells. At this speed that costs about 130 CPU s a corner more than the old bench would have (80 to
+84 s at d32c07c, about 1.43 times that here). `make signoff` ends with the CPU of each run, from the `cpu_s`
+figure that every command bench prints (`strobe_dll/cpu_table.py`):
+
+| bench | tt | ss | ff | at d32c07c (tt, ss, ff) |
 |---|---|---|---|---|
-| `loop` | 687 s | 619 s | 715 s | 837, 728, 814 s |
-| `model` at 2.4 and 3.2 GHz | 280, 242 s | 289, 240 s | 379, 262 s | 522/454, 499/443, 597/404 s |
-| `line_mismatch` | 325 s | 271 s | 449 s | 559, 470, 726 s |
-| `flow` | 775 s | | | 863 s |
-| `acquisition` | 201 s | 195 s | 197 s | 234, 234, 232 s |
-| `line` | 190 s | 215 s | 179 s | 323, 371, 302 s |
-| `div8` | 99 s | 104 s | 100 s | 117, 117, 112 s |
-| `interp` | 80 s | 84 s | 84 s | 164, 160, 166 s |
-| `slave_reset` | 67 s | 67 s | 64 s | 67, 68, 65 s |
-| `code_reg` | 47 s | 50 s | 46 s | 59, 52, 48 s |
-| `bbpd` | 37 s | 36 s | 38 s | 45, 44, 41 s |
-| `logic` | 37 s | | | 62 s |
-| `insertion` | 15 s | 17 s | 14 s | 14, 19, 16 s |
-| `ripple` | 12 s | | | 23 s |
+| `loop` | 960 s | 862 s | 1037 s | 687, 619, 715 s |
+| `model` at 2.4 and 3.2 GHz | 400, 376 s | 401, 361 s | 547, 349 s | 280/242, 289/240, 379/262 s |
+| `line_mismatch` | 476 s | 395 s | 621 s | 325, 271, 449 s |
+| `flow` | 1110 s | | | 775 s |
+| `acquisition` | 292 s | 280 s | 284 s | 201, 195, 197 s |
+| `line` | 273 s | 316 s | 243 s | 190, 215, 179 s |
+| `interp` | 252 s | 253 s | 247 s | 80, 84, 84 s (pairs alone) |
+| `div8` | 139 s | 144 s | 140 s | 99, 104, 100 s |
+| `slave_reset` | 107 s | 107 s | 107 s | 67, 67, 64 s |
+| `code_reg` | 76 s | 88 s | 78 s | 47, 50, 46 s |
+| `bbpd` | 55 s | 55 s | 50 s | 37, 36, 38 s |
+| `logic` | 51 s | | | 37 s |
+| `insertion` | 23 s | 28 s | 20 s | 15, 17, 14 s |
+| `ripple` | 18 s | | | 12 s |
 
-The run at 4f11863 took 229.6 CPU minutes. Since then the benches simulate less for the same rows. The
-detector decks use two-cycle updates and a finer bracket, a band that the band search passes over is
-measured only where the search reads it, the loop's settling run skips the slave anchors, whose strobe it
-never reads, and the acquisition bench judges three launches. The mismatch runs leave out the idle master
-cells, the line bench's band decks carry the master path alone, the ripple bench reads two short windows,
-and the divider, register and slave reset decks end at the last edge that a figure reads. Every figure stayed within 0.05 ps of the run at 4f11863 except the detector's thresholds, which
-the finer bracket moved by up to 0.13 ps towards a bisection to 0.002 ps, and the model's rows at tt,
-2.4 GHz, whose anchors had been measured in band 1, which no run enters. The changes and their runs are
-recorded in the CPU notes under `doc/failures/`. The machine's speed varies by up to a factor of two. The
-`interp` bench, unchanged since da7a781, took 80 to 84 CPU s at d32c07c, 160 to 166 s at 28cebd1 and 118 to
-133 s at 4f11863.
+The earlier runs and their CPU cuts are recorded in the CPU notes under `doc/failures/`.
 
 ## Use
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with OSDI,
 Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with OpenROAD under
 `$FLOW_HOME`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed
-off. In the CI run at d32c07c every row that it judges was met and its verdict was SIGNOFF PASS, with the
+off. In the CI run at 9135359 every row that it judges was met and its verdict was SIGNOFF PASS, with the
 stretch row random_jitter not measured. The project's own open items in `signoff/pending` remain (the run
-from reset on transistors, the interpolator's steps across pair boundaries, the falling strobe edge under
-mismatch, the random jitter estimate and plan budgets), and signoff does not
-judge them.
+from reset on transistors, the falling strobe edge under mismatch, the random jitter estimate, plan
+budgets and CI's CPU in that run), and signoff does not judge them.
 
 Set up and run the whole closed loop on transistors at typical (about an hour of CPU on one core), with
 its lock-transient plot in `doc/plots/`:
