@@ -23,7 +23,8 @@ bang-bang tracking takes over. Standby keeps every code, so the loop relocks fro
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit 9135359), in which `signoff run`
+Every figure comes from one run of `make test` on a clean clone (commit 9135359; the run at e69987a gave
+the same figures), in which `signoff run`
 took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at 3.2 GHz
 unless a rate is given. Figures marked schematic are simulated on the transistor netlists at the layout step
 of this kit: nothing analog is drawn on ASAP7, so every local net carries the doubled wire load, 0.30 fF
@@ -98,21 +99,24 @@ of every band and the interpolator's steps at ss, both at the estimated and the 
 
 ### CI time
 
-The last CI run, at commit 9135359 (`time bash .ci/run` in a clean clone with an empty HOME and nothing
-beside it), passed with SIGNOFF PASS, 508 tests and 4 of 4 planted faults caught. It took 36.4 minutes on
-8 cores and 208.8 CPU minutes in all: 0.2 minutes of tests, 28.9 minutes of rows (193.7 CPU minutes over 39
-runs) and 6.8 minutes of planted faults. CI must stay within 200 CPU minutes, so that a machine with two
-cores stays inside the 120-minute cut, and aims at 30 minutes. **Both are missed in this run**, and
-`signoff/pending` holds the miss with its phase times. On two cores its 208.8 CPU minutes take at least
-104 minutes of wall time, inside the 120-minute cut only while both cores stay busy.
+The last CI run, at commit e69987a (`time bash .ci/run` in a clean clone with an empty HOME and nothing
+beside it), passed with SIGNOFF PASS, 508 tests and 4 of 4 planted faults caught, and gave the same 98
+figures as the run at 9135359 before it. It took 38.9 minutes on 8 cores and 224.1 CPU minutes in all: 0.3
+minutes of tests, 31.9 minutes of rows (210.0 CPU minutes over 39 runs) and 6.2 minutes of planted faults.
+The run at 9135359 took 36.4 minutes and 208.8 CPU minutes (28.9 minutes of rows, 193.7 CPU minutes, and
+6.8 minutes of faults). CI must stay within 200 CPU minutes, so that a machine with two cores stays inside
+the 120-minute cut, and aims at 30 minutes. **Both are missed in these runs**, and `signoff/pending` holds
+the miss with its phase times. On two cores 224.1 CPU minutes take at least 112 minutes of wall time,
+inside the 120-minute cut only while both cores stay busy.
 
-The machine was slow that day. The `flow` bench, which nothing here changed, took 1110 CPU s against 775 s
-at d32c07c and 863 s at 28cebd1. The `loop`, `model`, `line_mismatch` and `acquisition` benches took 1.33
-to 1.55 times their CPU at d32c07c. At d32c07c's speed the run would come to about 146 CPU minutes. The
-`interp` bench now steps a five-cell line through 29 WCK cycles in every band where it measured 20 cycles on
-three cells. At this speed that costs about 130 CPU s a corner more than the old bench would have (80 to
-84 s at d32c07c, about 1.43 times that here). `make signoff` ends with the CPU of each run, from the `cpu_s`
-figure that every command bench prints (`strobe_dll/cpu_table.py`):
+The machine was slow that day. The `flow` bench, which nothing here changed, took 1110 and 1175 CPU s in the
+two runs against 775 s at d32c07c and 863 s at 28cebd1. The `loop`, `model`, `line_mismatch` and
+`acquisition` benches took 1.33 to 1.55 times their CPU at d32c07c in the run at 9135359. At d32c07c's speed
+that run would come to about 146 CPU minutes. The `interp` bench now steps a five-cell line through 29 WCK
+cycles in every band where it measured 20 cycles on three cells. At this speed that costs about 130 CPU s a
+corner more than the old bench would have (80 to 84 s at d32c07c, about 1.43 times that here). `make
+signoff` ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
+(`strobe_dll/cpu_table.py`). In the run at 9135359:
 
 | bench | tt | ss | ff | at d32c07c (tt, ss, ff) |
 |---|---|---|---|---|
