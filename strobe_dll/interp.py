@@ -176,30 +176,34 @@ def check_sequence_changes(table, changes, level):
                                             f"edge of {name} at {near[0] * 1e12:.1f} ps")
 
 
-def sequence_curves(table, starts, level):
-    """{edge: delays from WCK to the strobe over SEQUENCE} from a sequence run."""
+def strobe_delays(table, starts, level, edge, cycles):
+    """Delay from WCK to the strobe on one edge in each of the cycles (indices into starts), one strobe edge
+    a cycle. The reference edges are WCK's within the run's cycles, one a cycle."""
     period = starts[1] - starts[0]
-    found = {}
-    for edge in ("rise", "fall"):
-        reference = measure.crossings(table["time"], table["wck"], level, edge)
-        reference = reference[(reference > LEAD_S / 2) & (reference < starts[-1] + period)]
-        output = measure.crossings(table["time"], table["out"], level, edge)
-        if reference.size != len(starts):
-            raise spice.SimulationError(f"{reference.size} WCK {edge} edges for {len(starts)} cycles")
-        delay = {}
-        for index, (code, measured) in enumerate(sequence_schedule()):
-            if not measured:
-                continue
-            following = output[(output > reference[index]) & (output < reference[index] + period)]
-            if following.size != 1:
-                raise spice.SimulationError(f"{following.size} strobe {edge} edges in the cycle of code {code}")
-            # an edge later than this could be the previous cycle's strobe
-            if following[0] - reference[index] > LATEST_DELAY * period:
-                raise spice.SimulationError(f"the strobe {edge} edge of code {code} comes "
-                                            f"{(following[0] - reference[index]) * 1e12:.1f} ps after WCK")
-            delay[code] = following[0] - reference[index]
-        found[edge] = delay
-    return found
+    reference = measure.crossings(table["time"], table["wck"], level, edge)
+    reference = reference[(reference > LEAD_S / 2) & (reference < starts[-1] + period)]
+    output = measure.crossings(table["time"], table["out"], level, edge)
+    if reference.size != len(starts):
+        raise spice.SimulationError(f"{reference.size} WCK {edge} edges for {len(starts)} cycles")
+    delays = []
+    for index in cycles:
+        following = output[(output > reference[index]) & (output < reference[index] + period)]
+        if following.size != 1:
+            raise spice.SimulationError(f"{following.size} strobe {edge} edges in cycle {index}")
+        # an edge later than this could be the previous cycle's strobe
+        if following[0] - reference[index] > LATEST_DELAY * period:
+            raise spice.SimulationError(f"the strobe {edge} edge of cycle {index} comes "
+                                        f"{(following[0] - reference[index]) * 1e12:.1f} ps after WCK")
+        delays.append(following[0] - reference[index])
+    return delays
+
+
+def sequence_curves(table, starts, level):
+    """{edge: {code: delay from WCK to the strobe}} over SEQUENCE from a sequence run."""
+    measured = [(index, code) for index, (code, read) in enumerate(sequence_schedule()) if read]
+    return {edge: dict(zip([code for _, code in measured],
+                           strobe_delays(table, starts, level, edge, [index for index, _ in measured])))
+            for edge in ("rise", "fall")}
 
 
 def sequence_steps(delay_by_code):
@@ -371,24 +375,11 @@ def check_changes(table, changes, level):
 
 def curves(table, starts, level):
     """Delay from WCK to the strobe, by pair and edge, for each weight of the measured cycles."""
-    period = starts[1] - starts[0]
     found = {}
-    for edge in ("rise", "fall"):
-        reference = measure.crossings(table["time"], table["wck"], level, edge)
-        reference = reference[reference > LEAD_S / 2]
-        output = measure.crossings(table["time"], table["out"], level, edge)
-        if reference.size != len(starts):
-            raise spice.SimulationError(f"{reference.size} WCK {edge} edges for {len(starts)} cycles")
-        delay = {}
-        for index, (pair, weight, measured) in enumerate(schedule()):
-            if not measured:
-                continue
-            following = output[(output > reference[index]) & (output < reference[index] + period)]
-            if following.size != 1:
-                raise spice.SimulationError(f"{following.size} strobe {edge} edges in cycle {index}")
-            delay.setdefault(pair, []).append(following[0] - reference[index])
-        for pair, values in delay.items():
-            found[pair, edge] = np.array(values)
+    for pair in PAIRS:
+        cycles = [index for index, (name, _, measured) in enumerate(schedule()) if name == pair and measured]
+        for edge in ("rise", "fall"):
+            found[pair, edge] = np.array(strobe_delays(table, starts, level, edge, cycles))
     return found
 
 
