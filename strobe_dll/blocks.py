@@ -36,6 +36,7 @@ WINDOW_CLEAR_S = 20e-12
 FAR_SKEW = 2e-12
 NEAR_SWEEP = np.array([-4e-12, 0.0, 4e-12])
 INTERP_FWCK = 3.2e9
+INTERP_STEP_S = 1e-12
 DRAIN_GROWTH = 1.3
 NEAR_SKEW = 0.5e-12
 EXIT_MARGIN_S = 40e-12
@@ -44,8 +45,10 @@ LOOP_EDGE_S = 20e-12
 # next ref edge. The deck reads crossings to the step ceiling, so the bench then asks for half of it on the
 # composed delay, and a band inside that margin is measured in full.
 SEARCH_MARGIN_S = 2e-12
+# The master anchor reads two launches of its first code and one of every later code: two launches a code
+# moved no step by more than 0.012 ps at ss.
 FIRST_HOLD = 3
-HOLD = 2
+HOLD = 1
 AVERAGED = 2
 
 WATCHED = ["wck", "out", "fb", "ref", "strobe"]
@@ -236,62 +239,72 @@ def tap_times(far, near, forward, chains, cells, edge):
     return taps
 
 
+# Pair 0 starts on cell 0's own turn, and pair 2 is the first even pair whose taps both come back down
+# the return chains, as in every later even pair.
+KIND_PAIRS = {"first": 0, "odd": 1, "even": 2}
+
+
+def pair_kind(coarse):
+    if coarse == 0:
+        return "first"
+    return "odd" if coarse % 2 else "even"
+
+
 @dataclass(frozen=True)
 class Interpolator:
-    """The fraction of the tap spacing that the interpolator's output moves at each weight, by pair ('even',
-    'odd') and edge ('rise', 'fall'), from the interp bench's circuit."""
+    """The interpolator as the line steps it, by kind of pair ('first', 'odd', 'even') and edge ('rise',
+    'fall'), from the interp bench's master-style sequence. fraction holds the delay of fine codes 0 to 7
+    above the pair's first code as a fraction of the spacing from the pair's first tap to the next pair's.
+    end holds the delay from the first tap to the output at the pair's first code, where every leg sits on
+    that tap and the idle input is the later tap, less the same delay at code 0."""
     fraction: dict
+    end: dict
 
     def code_delays(self, taps, top, edge, end):
-        """Delay of every code 0..top from the tap arrivals; end[pair] is the delay from tap a at weight 0."""
+        """Delay of every code 0..top from the tap arrivals. end holds the path's own delay from tap to
+        output at code 0 ('base') and at the top code ('top'), where the idle input is the earlier tap."""
         cells = len(taps)
         delays = []
         for code in range(top + 1):
             coarse, fine = divmod(code, STEPS)
             if coarse == cells - 1:
-                a, b, weight, pair = coarse, coarse - 1, 0, "odd"
-            elif coarse % 2 == 0:
-                a, b, weight, pair = coarse, coarse + 1, fine, "even"
-            else:
-                a, b, weight, pair = coarse + 1, coarse, STEPS - fine, "odd"
-            delays.append(taps[a] + end[pair] + self.fraction[pair, edge][weight] * (taps[b] - taps[a]))
+                delays.append(taps[coarse] + end["top"])
+                continue
+            kind = pair_kind(coarse)
+            spacing = taps[coarse + 1] - taps[coarse]
+            delays.append(taps[coarse] + end["base"] + self.end[kind, edge] + self.fraction[kind, edge][fine] * spacing)
         return np.array(delays)
 
 
-def interpolator_from_table(table, starts, level):
-    """Fractions from one interp run: tap and strobe edges in every measured cycle."""
-    period = starts[1] - starts[0]
-    delays = interp.curves(table, starts, level)
-    fraction = {}
+def interpolator_from_sequence(table, starts, level):
+    """Fractions and end stages from one sequence run of the interp bench's deck. The taps are timed in
+    the cycles of the pairs' first codes, where every leg sits on the earlier tap and the later one is idle,
+    as in the line runs' launches."""
+    delays = interp.sequence_curves(table, starts, level)
+    fraction, end = {}, {}
     for edge in ("rise", "fall"):
-        reference = measure.crossings(table["time"], table["wck"], level, edge)
-        reference = reference[reference > interp.LEAD_S / 2]
-        arrivals = {}
-        for index, (pair, _, measured) in enumerate(interp.schedule()):
-            if not measured:
-                continue
-            for name in ("tap_a", "tap_b"):
-                crossings = measure.crossings(table["time"], table[name], level, edge)
-                # the next cycle's steering change can glitch a tap late in this one, so the first edge counts
-                inside = crossings[(crossings > reference[index]) & (crossings < reference[index] + period / 2)]
-                if inside.size == 0:
-                    raise spice.SimulationError(f"no {edge} edge of {name} in cycle {index}")
-                arrivals.setdefault((pair, name), []).append(inside[0] - reference[index])
-        for pair in interp.PAIRS:
-            a = float(np.mean(arrivals[pair, "tap_a"]))
-            b = float(np.mean(arrivals[pair, "tap_b"]))
-            curve = delays[pair, edge]
-            fraction[pair, edge] = (curve - curve[0]) / (b - a)
-    return Interpolator(fraction)
+        arrivals = interp.tap_arrivals(table, starts, level, edge)
+
+        def first_tap(pair):
+            code = pair * STEPS
+            return arrivals[code]["tap_b" if pair % 2 else "tap_a"]
+
+        base = delays[edge][0] - first_tap(0)
+        for kind, pair in KIND_PAIRS.items():
+            first = pair * STEPS
+            spacing = first_tap(pair + 1) - first_tap(pair)
+            if spacing <= 0:
+                raise spice.SimulationError(f"pair {pair}: the next pair's tap comes {-spacing * 1e12:.1f} ps "
+                                            f"before this one's on the {edge} edge")
+            fraction[kind, edge] = np.array([(delays[edge][first + fine] - delays[edge][first]) / spacing
+                                             for fine in range(STEPS)])
+            end[kind, edge] = delays[edge][first] - first_tap(pair) - base
+    return Interpolator(fraction, end)
 
 
 def measure_interpolator(env, band, level):
-    offsets = interp.probe(env, band, level)
-    body, starts, changes = interp.deck(env, band, interp.schedule(), offsets)
-    run = spice.run(env, f"interp_band{band}", body)
-    table = run.table("edges.txt", interp.NODES)
-    interp.check_changes(table, changes, level)
-    return interpolator_from_table(table, starts, level)
+    table, starts = interp.sequence_run(env, band, level, max_step=INTERP_STEP_S)
+    return interpolator_from_sequence(table, starts, level)
 
 
 @dataclass(frozen=True)
@@ -301,11 +314,12 @@ class LineRun:
     reference: float
 
     def end_stage(self, path):
-        """Interpolator and strobe buffer from tap a at weight 0 on path, by pair, for the rising and the
-        falling edge. Both paths drive 20 fF and one ckbuf, while the interp bench's output has no ckbuf."""
+        """Interpolator and strobe buffer from tap a at weight 0 on path, at code 0 ('base') and at the top
+        code ('top'), for the rising and the falling edge. Both paths drive 20 fF and one ckbuf, while the
+        interp bench's output has no ckbuf."""
         output, chain = ("out", MASTER_CHAINS["a"][0]) if path == "master" else ("strobe", SLAVE_CHAINS["a"][0])
-        return [{"even": self.near[output][index] - self.near[chain][index],
-                 "odd": self.far[output][index] - self.far[chain][index]} for index in (0, 1)]
+        return [{"base": self.near[output][index] - self.near[chain][index],
+                 "top": self.far[output][index] - self.far[chain][index]} for index in (0, 1)]
 
     def master_output(self, interpolator):
         """WCK to the master line's output for codes 0..128, with the slave's end stage, so that the master's
@@ -361,12 +375,14 @@ class SearchRun:
     far: dict
     reference: float
 
-    def master(self, interpolator):
+    def master(self, interpolator, top_less_base):
         """Dm at the codes of the master's last interpolator pair (120 to 128), built as LineRun.master builds
-        them; the codes below need the code-0 launch and are NaN."""
+        them; the codes below need the code-0 launch and are NaN. The end stage at code 0 is that at the
+        top code less top_less_base, taken from a band measured in full."""
         taps = np.full(MASTER_CELLS, np.nan)
         taps[-1], taps[-2] = self.far[LAST_TAPS[0]], self.far[LAST_TAPS[1]]
-        end = {"even": np.nan, "odd": self.far["strobe"] - self.far[SLAVE_CHAINS["a"][0]]}
+        top = self.far["strobe"] - self.far[SLAVE_CHAINS["a"][0]]
+        end = {"base": top - top_less_base, "top": top}
         feedback = self.far["fb"] - self.far["out"]
         return interpolator.code_delays(taps, MASTER_TOP, "rise", end) + feedback - self.reference
 
@@ -429,11 +445,11 @@ def measure_search_slave(env, band, longest):
     return window_times(table, ["strobe"], launches[0], closes[0], env.period, env.vdd / 2)["strobe"]
 
 
-def passed_over_tables(run, strobe, interpolator):
+def passed_over_tables(run, strobe, interpolator, top_less_base):
     """Tables of a band the band search passes over, holding only what the search reads there: Dm at the search
     code, and the strobe at slave code 0. Every other code is NaN."""
     master = np.full(MASTER_TOP + 1, np.nan)
-    master[SEARCH_CODE] = run.master(interpolator)[SEARCH_CODE]
+    master[SEARCH_CODE] = run.master(interpolator, top_less_base)[SEARCH_CODE]
     rise, fall = np.full(SLAVE_TOP + 1, np.nan), np.full(SLAVE_TOP + 1, np.nan)
     rise[0], fall[0] = strobe
     return master, rise, fall
@@ -458,8 +474,8 @@ def build_band(band, run, interpolator):
     return tables, checks
 
 
-LINEAR = Interpolator({(pair, edge): np.arange(STEPS + 1) / STEPS for pair in interp.PAIRS
-                       for edge in ("rise", "fall")})
+LINEAR = Interpolator({(kind, edge): np.arange(STEPS) / STEPS for kind in KIND_PAIRS for edge in ("rise", "fall")},
+                      {(kind, edge): 0.0 for kind in KIND_PAIRS for edge in ("rise", "fall")})
 
 
 def pair_ends(top=SLAVE_TOP):
@@ -574,18 +590,22 @@ def master_anchor_sources(sequence, changes):
     return bits
 
 
-def master_anchor_deck(env, band, sequence, step=1e-12):
+def master_anchor_deck(env, band, sequence, step=1e-12, holds=None):
     """WCK runs from the start and every code holds for a few periods, changing a quarter period after a
     rising edge as the update clock does. The edge launched just before a change counts with the new code,
     as in the loop, and its delay was found settled. Dm of a code comes from the last launches of its hold,
-    read at the ref edges one period later."""
+    read at the ref edges one period later. holds gives each code's periods; by default the first code holds
+    FIRST_HOLD and the rest HOLD."""
     period = env.period
 
     # the first edge after power-up comes out about 0.7 ps early at ss, so the first hold is one period longer
-    holds = [FIRST_HOLD] + [HOLD] * (len(sequence) - 1)
+    holds = [FIRST_HOLD] + [HOLD] * (len(sequence) - 1) if holds is None else list(holds)
+    if len(holds) != len(sequence) or min(holds) < 1:
+        raise ValueError(f"holds {holds} do not fit {len(sequence)} codes")
     starts = RUNNING_LEAD_S + period * np.concatenate([[0], np.cumsum(holds)])
     changes = [float(start + period / 4) for start in starts[1:-1]]
-    windows = [(float(end - (AVERAGED - 1) * period), float(end + period)) for end in starts[1:]]
+    windows = [(float(end - (min(hold, AVERAGED) - 1) * period), float(end + period), min(hold, AVERAGED))
+               for end, hold in zip(starts[1:], holds)]
     master = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
               + [f"mw{unit}" for unit in range(STEPS)])
     fields = {
@@ -604,16 +624,17 @@ def master_anchor_deck(env, band, sequence, step=1e-12):
 
 
 def running_delays(table, windows, period, level):
-    """Dm in each window: one period plus the mean of fb less the nearest ref, both rising, over the ref
-    edges inside it."""
+    """Dm in each window (start, stop, launches): one period plus the mean of fb less the nearest ref, both
+    rising, over the ref edges inside it."""
     time = table["time"]
     ref = measure.crossings(time, table["ref"], level, "rise")
     fb = measure.crossings(time, table["fb"], level, "rise")
     found = []
-    for start, stop in windows:
+    for start, stop, count in windows:
         edges = ref[(ref > start) & (ref < stop)]
-        if edges.size < 2:
-            raise spice.SimulationError(f"{edges.size} ref edges between {start * 1e12:.0f} and {stop * 1e12:.0f} ps")
+        if edges.size != count:
+            raise spice.SimulationError(f"{edges.size} ref edges between {start * 1e12:.0f} and {stop * 1e12:.0f} ps, "
+                                        f"not {count}")
         skews = []
         for edge in edges:
             near = fb[np.abs(fb - edge) < period / 2]
@@ -627,13 +648,41 @@ def running_delays(table, windows, period, level):
     return found
 
 
-def measure_master_anchor(env, band, table, step=1e-12):
-    """{code: Dm} with WCK running, at the codes about the table's lock code, at a step ceiling of step."""
-    sequence = lock_codes(table, env.period)
-    body, windows = master_anchor_deck(env, band, sequence, step)
+def boundary_codes(lock, top=MASTER_TOP):
+    """The first code of the odd pair and that of the even pair nearest the lock code. The steps into them
+    cross both kinds of pair boundary, even to odd and odd to even."""
+    found = []
+    for kind in (1, 0):
+        firsts = [code for code in range(STEPS, top, STEPS) if code // STEPS % 2 == kind]
+        found.append(min(firsts, key=lambda code: (abs(code - lock), code)))
+    return found
+
+
+def master_anchor_codes(table, period):
+    """The lock codes about the table's crossing of one period, and the two boundary codes nearest them with
+    the code below each, in ascending order."""
+    lock = lock_codes(table, period)
+    boundaries = boundary_codes(lock[1])
+    return lock, boundaries, sorted({*lock, *(code - 1 for code in boundaries), *boundaries})
+
+
+def measure_master_anchor(env, band, sequence, step=1e-12, holds=None):
+    """{code: Dm} with WCK running at the codes of sequence, at a step ceiling of step."""
+    body, windows = master_anchor_deck(env, band, sequence, step, holds)
     run = spice.run(env, f"master_anchors_band{band}", body, includes=("master_line.sp",))
     found = running_delays(run.table("detector.txt", ["wck", "ref", "fb"]), windows, env.period, env.vdd / 2)
     return dict(zip(sequence, found))
+
+
+def boundary_errors(table, running, boundaries):
+    """{code: table step less launched step} for the step into each boundary code."""
+    table = np.asarray(table, dtype=float)
+    errors = {}
+    for code in boundaries:
+        if code - 1 not in running or code not in running:
+            raise ValueError(f"no running master delay at codes {code - 1} and {code}")
+        errors[code] = float((table[code] - table[code - 1]) - (running[code] - running[code - 1]))
+    return errors
 
 
 def shifted(table, running):
@@ -682,6 +731,13 @@ def metastable_window(far, near, available):
     return 2 * NEAR_SKEW * math.exp(-(available - near) / tau)
 
 
+def linear_table(run):
+    """Dm with a linear interpolator, as the band loop reads it before the interp run. A run ended at the
+    band search takes the end stage of its top code for code 0's, which is the longer of the two at every
+    corner, so a band near the period is measured in full rather than passed over."""
+    return run.master(LINEAR, 0.0) if isinstance(run, SearchRun) else run.master(LINEAR)
+
+
 def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, slave_anchors=True):
     """Blocks for the model at the run's corner, in the order of bands, up to the first band for which
     enough(master table) holds, with the CPU seconds of each block and the worst differences (ps) of the
@@ -703,12 +759,12 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
     drain, short = DRAIN_S, SHORT_DRAIN_S
     for band in bands:
         run = measure_lines(env, band, drain, short, search and band != bands[-1])
-        table = run.master(LINEAR)
+        table = linear_table(run)
         if isinstance(run, SearchRun) and table[SEARCH_CODE] > env.period - SEARCH_MARGIN_S / 2:
             print(f"band {band}: {table[SEARCH_CODE] * 1e12:.2f} ps at the search code is too near the period "
                   "to pass over, so it is measured in full", file=sys.stderr)
             run = measure_lines(env, band, drain, short)
-            table = run.master(LINEAR)
+            table = linear_table(run)
         if isinstance(run, SearchRun):
             passed[band] = (run, measure_search_slave(env, band, run.far["strobe"]))
         else:
@@ -719,8 +775,8 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
         drain = min(LONGEST_DRAIN_S, DRAIN_GROWTH * table[-1] + 30e-12)
     usage["lines_cpu_s"] = spice.child_cpu() - started
 
-    # The fractions are taken at the interp bench's own rate at every WCK rate. At 2.4 GHz the interp deck's
-    # pair change can fall inside the last measured cycle's window.
+    # The sequence runs at the interp bench's own rate at every WCK rate, where its probe finds a quiet gap
+    # for every change.
     started = spice.child_cpu()
     last = list(runs)[-1]
     interpolator = measure_interpolator(replace(env, params={**env.params, "fwck": INTERP_FWCK}), last, env.vdd / 2)
@@ -731,8 +787,10 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
         (master[band], rise[band], fall[band]), found = build_band(band, run, interpolator)
         for name, value in found.items():
             checks[name] = measure.worst([value, checks.get(name, 0.0)])
+    slave_end = runs[last].end_stage("slave")[0]
     for band, (run, strobe) in passed.items():
-        master[band], rise[band], fall[band] = passed_over_tables(run, strobe, interpolator)
+        master[band], rise[band], fall[band] = passed_over_tables(run, strobe, interpolator,
+                                                                  slave_end["top"] - slave_end["base"])
 
     # slave anchors
     if slave_anchors:
@@ -749,12 +807,20 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
 
     # An edge that follows others down the line arrives about 1.2 ps later at ss than an isolated launch,
     # so the last band's master table is moved onto Dm measured with WCK running at the codes about lock.
+    # The same run launches the steps into the nearest boundary of each kind, and the table's steps there
+    # must match them. Steps are compared because the offset of launched delays cancels in them.
     started = spice.child_cpu()
-    running = measure_master_anchor(env, last, master[last], anchor_step)
-    master[last], offset = shifted(master[last], running)
+    lock, boundaries, sequence = master_anchor_codes(master[last], env.period)
+    running = measure_master_anchor(env, last, sequence, anchor_step)
     for code, delay in running.items():
         print(f"band {last} master code {code}: {delay * 1e12:.2f} ps with WCK running", file=sys.stderr)
+    errors = boundary_errors(master[last], running, boundaries)
+    for code, error in errors.items():
+        print(f"band {last} master step {code - 1}->{code}: table {(master[last][code] - master[last][code - 1]) * 1e12:.2f} "
+              f"ps, launched {(running[code] - running[code - 1]) * 1e12:.2f} ps", file=sys.stderr)
+    master[last], offset = shifted(master[last], {code: running[code] for code in lock})
     checks["master_anchor_ps"] = offset * 1e12
+    checks["boundary_step_err_ps"] = measure.worst(list(errors.values())) * 1e12
     usage["master_anchor_cpu_s"] = spice.child_cpu() - started
 
     started = spice.child_cpu()

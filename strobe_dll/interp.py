@@ -1,6 +1,5 @@
 """Bench interp: the interpolator as the master line uses it, on a coarse line stepped code by code across
-pair boundaries, every band and both strobe edges; and the pair runs from which the model takes its
-fractions."""
+pair boundaries, every band and both strobe edges. The model takes its fractions from the same run."""
 
 import json
 import sys
@@ -10,7 +9,6 @@ import numpy as np
 
 from strobe_dll import codes, measure, spice
 
-CELLS = 3
 BANDS = range(4)
 STEPS = codes.STEPS
 LEAD_S = 200e-12
@@ -18,9 +16,6 @@ EDGE_S = 18e-12
 # step ceilings of this bench's own runs; the model bench measures the interpolator at 1 ps
 MAX_STEP_S = 1.5e-12
 PROBE_STEP_S = 2e-12
-
-# The odd pair takes the steering of code 8 (a = tap 2, b = tap 1), the even pair that of code 0.
-PAIRS = {"even": codes.steering(0, CELLS), "odd": codes.steering(STEPS, CELLS)}
 
 NODES = ["wck", "tap_a", "tap_b", "y", "out"]
 CHANGE_CLEAR_S = (15e-12, 30e-12)
@@ -257,6 +252,39 @@ def sequence_probe(env, band, level, max_step=PROBE_STEP_S):
     return sequence_offsets(sequence_gaps(run.table("edges.txt", NODES), starts, level))
 
 
+def sequence_run(env, band, level, max_step=MAX_STEP_S):
+    """The probe run and the sequence run of one band, checked for changes on an edge: the sequence run's
+    table and the start of each of its cycles."""
+    offsets = sequence_probe(env, band, level)
+    body, starts, changes = sequence_deck(env, band, sequence_schedule(), offsets, max_step=max_step)
+    run = spice.run(env, f"interp_band{band}", body)
+    table = run.table("edges.txt", NODES)
+    check_sequence_changes(table, changes, level)
+    return table, starts
+
+
+def tap_arrivals(table, starts, level, edge):
+    """{code: {"tap_a": delay, "tap_b": delay}} from WCK to the first edge of each tap in the cycle that reads
+    the code. The next cycle's steering change can glitch a tap late in this one, so the first edge counts."""
+    period = starts[1] - starts[0]
+    reference = measure.crossings(table["time"], table["wck"], level, edge)
+    reference = reference[(reference > LEAD_S / 2) & (reference < starts[-1] + period)]
+    if reference.size != len(starts):
+        raise spice.SimulationError(f"{reference.size} WCK {edge} edges for {len(starts)} cycles")
+    edges = {name: measure.crossings(table["time"], table[name], level, edge) for name in ("tap_a", "tap_b")}
+    found = {}
+    for index, (code, measured) in enumerate(sequence_schedule()):
+        if not measured:
+            continue
+        found[code] = {}
+        for name, crossings in edges.items():
+            inside = crossings[(crossings > reference[index]) & (crossings < reference[index] + period / 2)]
+            if inside.size == 0:
+                raise spice.SimulationError(f"no {edge} edge of {name} in the cycle of code {code}")
+            found[code][name] = float(inside[0] - reference[index])
+    return found
+
+
 def code0_tap_delay(table, starts, level):
     """Tap a to strobe, rising edges, in the cycle of code 0."""
     index = sequence_schedule().index((0, True))
@@ -266,121 +294,6 @@ def code0_tap_delay(table, starts, level):
     if tap.size != 1:
         raise spice.SimulationError(f"{tap.size} rising edges of tap a in the code-0 cycle")
     return float(measure.delays(tap, out)[0])
-
-
-# pair runs: each pair alone on fixed taps of a three-cell line, from which the model takes the fraction of
-# the tap spacing at each weight
-
-def schedule():
-    """(pair, weight, measured) for each WCK cycle of a run; one settling cycle starts each pair."""
-    cycles = []
-    for pair in PAIRS:
-        cycles.append((pair, 0, False))
-        cycles += [(pair, weight, True) for weight in range(STEPS + 1)]
-    return cycles
-
-
-def probe_schedule():
-    return [(pair, 0, measured) for pair in PAIRS for measured in (False, True)]
-
-
-
-
-def deck(env, band, cycles, offsets, tail=1.0, max_step=1e-12):
-    """The run ends tail periods after the start of its last cycle."""
-    period = env.period
-    starts = [LEAD_S + index * period for index in range(len(cycles))]
-    changes = [start + offsets[pair] for start, (pair, _, _) in zip(starts, cycles)]
-
-    bits = {}
-    for index in range(STEPS):
-        bits[f"w{index}"] = [(time, int(index < weight)) for time, (_, weight, _) in zip(changes, cycles)]
-    for cell in range(CELLS):
-        bits[f"t{cell}"] = [(time, PAIRS[pair].turn[cell]) for time, (pair, _, _) in zip(changes, cycles)]
-        bits[f"e{cell}"] = [(time, PAIRS[pair].enable[cell]) for time, (pair, _, _) in zip(changes, cycles)]
-    bits["band0"] = [(0.0, band & 1)]
-    bits["band1"] = [(0.0, band >> 1)]
-
-    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
-    lines.append(f"Vwck wck_src 0 PULSE(0 {{vdd}} {LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
-                 f"{period / 2 - EDGE_S:.6e} {period:.6e})")
-    lines.append("Rwck wck_src wck {200*rscale}")
-    for name, points in bits.items():
-        lines.append(f"V{name} {name}_src 0 {spice.pwl(points, env.vdd)}")
-        lines.append(f"R{name} {name}_src {name} {{200*rscale}}")
-
-    lines += [
-        "",
-        "* coarse line, tap a from chain A and tap b from chain B",
-        "X0 wck vdd vss f0 ca1 tap_a cb1 tap_b e0 t0 band0 band1 vdd vss dcell0",
-        "X1 f0 f1 cb2 cb1 ca2 ca1 e1 t1 band0 band1 vdd vss dcell",
-        "X2 f1 f2 vdd ca2 vss cb2 e2 t2 band0 band1 vdd vss dcell",
-        "",
-        "* interpolator and strobe buffer with the strobe load",
-        "Xi tap_a tap_b w0 w1 w2 w3 w4 w5 w6 w7 y vdd vss dcei",
-        "Xb y out vdd vss strobe_buf",
-        "Cload out vss {20f*cscale}",
-        "",
-    ]
-    stop = starts[-1] + tail * period
-    # uic skips the operating point, which fails at ff -40 C (the models return NaN there); the lead cycle
-    # lets every node settle before the first edge.
-    lines += [".option klu", f".tran 1p {stop:.6e} 0 {max_step:.4g} uic"]
-    lines.append(spice.control(spice.wrdata_line("edges.txt", [f"v({name})" for name in NODES])))
-    return "\n".join(lines), starts, changes
-
-
-def change_offsets(table, starts, level):
-    """Middle of the quiet gap before each pair's rising window, from WCK, found in a probe run.
-
-    A weight change is hitless only while both taps are static and y has settled, and where that gap sits
-    depends on the band, the pair and the corner.
-    """
-    time = table["time"]
-    late = [measure.crossings(time, table[name], level, edge)
-            for name, edge in (("tap_a", "fall"), ("tap_b", "fall"), ("y", "rise"))]
-    early = [measure.crossings(time, table[name], level, "rise") for name in ("tap_a", "tap_b")]
-    offsets = {}
-    for index, (pair, _, measured) in enumerate(probe_schedule()):
-        if not measured:
-            continue
-        start = starts[index]
-        opens = max(edges[(edges > start - starts[1] + starts[0]) & (edges < start)].max() for edges in late)
-        closes = min(edges[edges > start].min() for edges in early)
-        # check_changes wants no edge within `before` ahead of a change or `after` behind it: the change
-        # goes where the spare time of the gap is split evenly on both sides
-        before, after = CHANGE_CLEAR_S
-        spare = closes - opens - before - after
-        if spare < 0:
-            raise spice.SimulationError(f"the {pair} pair leaves only {(closes - opens) * 1e12:.1f} ps "
-                                        "between edges for a weight change")
-        offsets[pair] = opens + before + spare / 2 - start
-    return offsets
-
-
-def check_changes(table, changes, level):
-    """Fail if a weight change before a measured cycle falls on an edge of the taps or of y."""
-    edges = []
-    for name in ("tap_a", "tap_b", "y"):
-        for edge in ("rise", "fall"):
-            edges.append(measure.crossings(table["time"], table[name], level, edge))
-    edges = np.sort(np.concatenate(edges))
-    before, after = CHANGE_CLEAR_S
-    for change, (_, _, measured) in zip(changes, schedule()):
-        near = edges[(edges > change - before) & (edges < change + after)]
-        if measured and near.size:
-            raise spice.SimulationError(f"a weight change at {change * 1e12:.1f} ps lands on an edge at "
-                                        f"{near[0] * 1e12:.1f} ps")
-
-
-def curves(table, starts, level):
-    """Delay from WCK to the strobe, by pair and edge, for each weight of the measured cycles."""
-    found = {}
-    for pair in PAIRS:
-        cycles = [index for index, (name, _, measured) in enumerate(schedule()) if name == pair and measured]
-        for edge in ("rise", "fall"):
-            found[pair, edge] = np.array(strobe_delays(table, starts, level, edge, cycles))
-    return found
 
 
 def summary(curves_by_band):
@@ -412,23 +325,12 @@ def largest_steps(curves):
     return {f"step_max_b{band}_ps": value * 1e12 for band, value in sorted(found.items())}
 
 
-def probe(env, band, level, max_step=1e-12):
-    # the offsets need only the first tap edges of the last cycle, which come within half a period
-    body, starts, _ = deck(env, band, probe_schedule(), {pair: 0.0 for pair in PAIRS}, tail=0.5, max_step=max_step)
-    run = spice.run(env, f"interp_probe{band}", body)
-    return change_offsets(run.table("edges.txt", NODES), starts, level)
-
-
 def main():
     env = spice.Env.from_environment()
     level = env.vdd / 2
     found = {}
     for band in BANDS:
-        offsets = sequence_probe(env, band, level)
-        body, starts, changes = sequence_deck(env, band, sequence_schedule(), offsets, max_step=MAX_STEP_S)
-        run = spice.run(env, f"interp_band{band}", body)
-        table = run.table("edges.txt", NODES)
-        check_sequence_changes(table, changes, level)
+        table, starts = sequence_run(env, band, level)
         for edge, curve in sequence_curves(table, starts, level).items():
             found[band, edge] = curve
         if band == 0:

@@ -52,14 +52,6 @@ def test_missing_or_garbled_curves_fail():
         interp.summary({"a": curve})
 
 
-def test_each_pair_steps_every_weight_after_one_settling_cycle():
-    cycles = interp.schedule()
-    for pair in interp.PAIRS:
-        mine = [cycle for cycle in cycles if cycle[0] == pair]
-        assert mine[0][2] is False
-        assert [weight for _, weight, measured in mine if measured] == list(range(9))
-
-
 def test_largest_step_per_band_over_pairs_and_edges():
     long_step = np.array([0, 1, 2, 3, 4, 6, 7, 8, 9]) * PS
     curves = {(0, "even", "rise"): ramp(2.0), (0, "odd", "fall"): -long_step,
@@ -83,50 +75,6 @@ def test_largest_steps_fail_without_curves_or_on_a_garbled_one():
     curve[2] = np.inf
     with pytest.raises(ValueError):
         interp.largest_steps({(0, "even", "rise"): curve})
-
-
-def test_a_deck_ends_its_tail_after_the_last_start_at_its_step_ceiling():
-    env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 3.2e9})
-    offsets = {pair: -30 * PS for pair in interp.PAIRS}
-    for tail, step in ((1.0, 1e-12), (0.5, interp.PROBE_STEP_S), (1.0, interp.MAX_STEP_S)):
-        body, starts, _ = interp.deck(env, 0, interp.probe_schedule(), offsets, tail=tail, max_step=step)
-        tran = next(text for text in body.splitlines() if text.startswith(".tran")).split()
-        assert float(tran[2]) == pytest.approx(starts[-1] + tail * 312.5 * PS)
-        assert float(tran[4]) == pytest.approx(step)
-        assert ".option klu" in body
-    assert starts[-1] == pytest.approx(interp.LEAD_S + 3 * 312.5 * PS)
-
-
-# placement of the weight changes from a probe run
-
-def probe_table(gap_ps, period_ps=312.5):
-    """Square waves in each cycle: the taps fall 30 ps before the cycle starts and the inverting y rises
-    20 ps after them; the taps rise gap_ps after y's rise and y falls 10 ps after them."""
-    starts = [interp.LEAD_S + index * period_ps * PS for index in range(len(interp.probe_schedule()))]
-    time = np.arange(0, starts[-1] + period_ps * PS, 0.1 * PS)
-    phase = ((time - interp.LEAD_S) / PS + period_ps / 2) % period_ps - period_ps / 2
-    table = {"time": time}
-    low = (phase >= -30.0) & (phase < gap_ps - 10.0)
-    table["tap_a"] = table["tap_b"] = np.where(low, 0.0, 0.7)
-    table["y"] = np.where((phase >= -10.0) & (phase < gap_ps), 0.7, 0.0)
-    return table, starts
-
-
-def test_a_weight_change_sits_after_the_last_late_edge_and_before_the_first_early_edge():
-    table, starts = probe_table(gap_ps=80.0)
-    offsets = interp.change_offsets(table, starts, 0.35)
-    before, after = interp.CHANGE_CLEAR_S
-    spare = 80e-12 - before - after
-    assert spare > 0
-    for pair in interp.PAIRS:
-        # y's rise is the last late edge, 10 ps before the cycle starts
-        assert offsets[pair] == pytest.approx(-10e-12 + before + spare / 2, abs=0.2e-12)
-
-
-def test_a_gap_shorter_than_both_clearances_fails():
-    table, starts = probe_table(gap_ps=40.0)
-    with pytest.raises(spice.SimulationError):
-        interp.change_offsets(table, starts, 0.35)
 
 
 # the row's sequence across pair boundaries
@@ -391,3 +339,39 @@ def test_code0_tap_delay_reads_tap_a_not_tap_b():
              "tap_b": square(time, starts, [35.0] * len(cycles), ones),
              "out": square(time, starts, [50.0] * len(cycles), ones)}
     assert interp.code0_tap_delay(table, starts, 0.35) == pytest.approx(30 * PS, abs=0.3 * PS)
+
+
+def tap_run(tap_a_ps, tap_b_ps, drop=None):
+    """wck and the two taps, each a code-dependent delay behind WCK on both edges; drop empties tap b in
+    one cycle."""
+    cycles = interp.sequence_schedule()
+    starts = [interp.LEAD_S + index * PERIOD_PS * PS for index in range(len(cycles))]
+    time = np.arange(0, starts[-1] + 1.5 * PERIOD_PS * PS, 0.25 * PS)
+    zeros = [0.0] * len(cycles)
+    table = {"time": time, "wck": square(time, starts, zeros, zeros),
+             "tap_a": square(time, starts, *[[tap_a_ps(code) for code, _ in cycles]] * 2),
+             "tap_b": square(time, starts, *[[tap_b_ps(code) for code, _ in cycles]] * 2)}
+    if drop is not None:
+        table["tap_b"][(time > starts[drop]) & (time < starts[drop] + PERIOD_PS * PS)] = 0.0
+    return table, starts
+
+
+def test_tap_arrivals_by_code_on_both_edges():
+    table, starts = tap_run(lambda code: 20 + code, lambda code: 45 - code / 2)
+    for edge in ("rise", "fall"):
+        found = interp.tap_arrivals(table, starts, 0.35, edge)
+        assert sorted(found) == list(interp.SEQUENCE)
+        for code in (0, 8, 17, 24):
+            assert found[code]["tap_a"] == pytest.approx((20 + code) * PS, abs=0.3 * PS)
+            assert found[code]["tap_b"] == pytest.approx((45 - code / 2) * PS, abs=0.3 * PS)
+
+
+def test_tap_arrivals_fail_on_a_missing_tap_edge_or_wck_edge():
+    index = interp.sequence_schedule().index((16, True))
+    table, starts = tap_run(lambda code: 20, lambda code: 45, drop=index)
+    with pytest.raises(spice.SimulationError):
+        interp.tap_arrivals(table, starts, 0.35, "rise")
+    table, starts = tap_run(lambda code: 20, lambda code: 45)
+    table["wck"] = np.zeros_like(table["wck"])
+    with pytest.raises(spice.SimulationError):
+        interp.tap_arrivals(table, starts, 0.35, "rise")

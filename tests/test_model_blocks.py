@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from strobe_dll import blocks, interp, spice
+from strobe_dll import blocks, codes, interp, spice
 from strobe_dll.blocks import Interpolator, LineRun
 
 PS = 1e-12
@@ -69,29 +69,43 @@ def test_a_slower_forward_stage_moves_only_the_taps_beyond_it():
     assert np.allclose(shift[6:], 3 * PS, rtol=0, atol=1e-16)
 
 
-LINEAR = Interpolator({(pair, edge): np.arange(9) / 8 for pair in ("even", "odd") for edge in ("rise", "fall")})
-END = {"even": 30 * PS, "odd": 30 * PS}
+LINEAR = blocks.LINEAR
+KINDS = ("first", "odd", "even")
 
 
 def test_a_linear_interpolator_splits_every_pair_into_eight_steps():
     taps = 100 * PS + 18 * PS * np.arange(17)
-    delays = LINEAR.code_delays(taps, 128, "rise", END)
+    delays = LINEAR.code_delays(taps, 128, "rise", {"base": 30 * PS, "top": 30 * PS})
     assert delays.size == 129
     assert np.allclose(delays, 130 * PS + 18 * PS / 8 * np.arange(129), rtol=0, atol=1e-16)
 
 
-def test_the_odd_pair_runs_from_its_lower_tap():
-    fraction = dict(LINEAR.fraction)
-    bowed = np.arange(9) / 8
+def odd_pair_build(taps):
+    """A five-cell line whose odd pairs bow at fine code 4 and whose odd first codes come 0.9 ps early, with
+    the top code's end stage 1 ps longer than code 0's, as measured at ss."""
+    fraction, end = dict(LINEAR.fraction), dict(LINEAR.end)
+    bowed = np.arange(8) / 8
     bowed[4] += 0.25
     fraction["odd", "rise"] = bowed
-    taps = 100 * PS + 16 * PS * np.arange(5)
-    delays = Interpolator(fraction).code_delays(taps, 32, "rise", END)
-    straight = 130 * PS + 2 * PS * np.arange(33)
-    moved = np.nonzero(~np.isclose(delays, straight, rtol=0, atol=1e-16))[0]
-    # weight 4 on b of an odd pair is fine code 4 of pairs 1 and 3
-    assert list(moved) == [12, 28]
-    assert delays[12] - straight[12] == pytest.approx(-0.25 * 16 * PS)
+    end["odd", "rise"] = -0.9 * PS
+    return Interpolator(fraction, end).code_delays(taps, 32, "rise", {"base": 30 * PS, "top": 31 * PS})
+
+
+@pytest.mark.parametrize("spacings", [(20, 17, 20, 17), (-20, -17, -20, -17)])
+def test_an_odd_pair_runs_from_its_first_tap_with_its_own_end_stage(spacings):
+    taps = 100 * PS + PS * np.concatenate([[0], np.cumsum(spacings)])
+    delays = odd_pair_build(taps)
+    for pair in (1, 3):
+        bowed = np.arange(8) / 8
+        bowed[4] += 0.25
+        expected = taps[pair] + 30 * PS - 0.9 * PS + bowed * (taps[pair + 1] - taps[pair])
+        assert delays[8 * pair:8 * pair + 8] == pytest.approx(expected, abs=1e-18)
+    for pair in (0, 2):
+        expected = taps[pair] + 30 * PS + np.arange(8) / 8 * (taps[pair + 1] - taps[pair])
+        assert delays[8 * pair:8 * pair + 8] == pytest.approx(expected, abs=1e-18)
+    assert delays[32] == pytest.approx(taps[4] + 31 * PS, abs=1e-18)
+    # the step into an odd pair's first code carries its end stage, and the step out of it the bow
+    assert delays[8] - delays[7] == pytest.approx((taps[1] - taps[0]) / 8 - 0.9 * PS, abs=1e-18)
 
 
 def square(time, pulses, edge=4 * PS):
@@ -101,22 +115,78 @@ def square(time, pulses, edge=4 * PS):
     return 0.7 * wave
 
 
-def test_interpolator_from_a_known_interp_run():
-    cycles = interp.schedule()
+# a known sequence run: taps by cell and edge, and each kind's bow and end stage
+SEQUENCE_TAPS = {"rise": [20.0, 39.0, 57.5, 77.0, 95.0], "fall": [22.0, 41.5, 60.0, 80.0, 98.5]}
+BOWS = {"first": 0.0, "odd": 0.06, "even": -0.04}
+ENDS = {"first": 0.0, "odd": -0.75, "even": 0.3}
+
+
+def known_fraction(kind):
+    return np.arange(8) / 8 + BOWS[kind] * np.sin(np.pi * np.arange(8) / 8)
+
+
+def sequence_output(code, edge, taps=SEQUENCE_TAPS):
+    """Strobe delay of a code in ps: the pair's first tap, 28 ps (31 ps falling) of end stage, the kind's
+    end stage and its fraction of the spacing to the next pair's first tap."""
+    taps = taps[edge]
+    pair, fine = divmod(code, 8)
+    base = 28.0 if edge == "rise" else 31.0
+    if code not in interp.SEQUENCE:
+        raise ValueError(f"code {code} is outside the sequence")
+    if pair == 3:
+        return taps[3] + base + ENDS["odd"]
+    kind = blocks.pair_kind(pair)
+    return taps[pair] + base + ENDS[kind] + known_fraction(kind)[fine] * (taps[pair + 1] - taps[pair])
+
+
+def sequence_table(drop=None, taps=SEQUENCE_TAPS):
+    """wck, both taps and the strobe of a sequence run; a tap that carries no leg still arrives on time.
+    drop leaves the strobe out of one cycle."""
+    cycles = interp.sequence_schedule()
     starts = [interp.LEAD_S + index * PERIOD for index in range(len(cycles))]
-    time = np.arange(0, starts[-1] + PERIOD, 0.25 * PS)
-    taps = {"even": (20 * PS, 38 * PS), "odd": (56 * PS, 38 * PS)}
+    time = np.arange(0, starts[-1] + 1.5 * PERIOD, 0.25 * PS)
     pulses = {name: [] for name in interp.NODES}
-    for start, (pair, weight, _) in zip(starts, cycles):
-        a, b = taps[pair]
-        out = a + 28 * PS + (b - a) * weight / 8
-        for name, delay in (("wck", 0.0), ("tap_a", a), ("tap_b", b), ("y", out - 10 * PS), ("out", out)):
-            pulses[name].append((start + delay, start + delay + PERIOD / 2))
-    table = {"time": time, **{name: square(time, times) for name, times in pulses.items()}}
-    found = blocks.interpolator_from_table(table, starts, 0.35)
-    for pair in ("even", "odd"):
+    for index, (start, (code, _)) in enumerate(zip(starts, cycles)):
+        steering = codes.steering(code, interp.LINE_CELLS)
+        cells = [cell for cell, turn in enumerate(steering.turn) if turn]
+        a = next(cell for cell in cells if cell % 2 == 0)
+        b = next(cell for cell in cells if cell % 2 == 1)
+        pulses["wck"].append((start, start + PERIOD / 2))
+        for name, cell in (("tap_a", a), ("tap_b", b)):
+            pulses[name].append((start + taps["rise"][cell] * PS, start + PERIOD / 2 + taps["fall"][cell] * PS))
+        if index != drop:
+            pulses["out"].append((start + sequence_output(code, "rise", taps) * PS,
+                                  start + PERIOD / 2 + sequence_output(code, "fall", taps) * PS))
+    pulses["y"] = pulses["out"]
+    return {"time": time, **{name: square(time, times) for name, times in pulses.items()}}, starts
+
+
+def test_interpolator_from_a_known_sequence_run():
+    table, starts = sequence_table()
+    found = blocks.interpolator_from_sequence(table, starts, 0.35)
+    for kind in KINDS:
         for edge in ("rise", "fall"):
-            assert np.allclose(found.fraction[pair, edge], np.arange(9) / 8, atol=0.005)
+            assert found.fraction[kind, edge] == pytest.approx(known_fraction(kind), abs=0.003)
+            assert found.end[kind, edge] == pytest.approx(ENDS[kind] * PS, abs=0.05 * PS)
+
+    # built back on the same taps, every code of the sequence comes out where it was launched
+    for edge in ("rise", "fall"):
+        taps = np.array(SEQUENCE_TAPS[edge]) * PS
+        base = (28.0 if edge == "rise" else 31.0) * PS
+        built = found.code_delays(taps, 32, edge, {"base": base, "top": base - 0.75 * PS})
+        expected = [sequence_output(code, edge) * PS for code in interp.SEQUENCE]
+        assert built[:len(expected)] == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_a_sequence_run_with_a_missing_strobe_or_taps_out_of_turn_fails():
+    index = interp.sequence_schedule().index((12, True))
+    table, starts = sequence_table(drop=index)
+    with pytest.raises(spice.SimulationError):
+        blocks.interpolator_from_sequence(table, starts, 0.35)
+    # tap 2 ahead of tap 1 on the falling edge
+    table, starts = sequence_table(taps={"rise": SEQUENCE_TAPS["rise"], "fall": [22.0, 41.5, 40.0, 80.0, 98.5]})
+    with pytest.raises(spice.SimulationError):
+        blocks.interpolator_from_sequence(table, starts, 0.35)
 
 
 def node_table(pulses, stop=1000 * PS):
@@ -160,6 +230,10 @@ def test_resolve_times_that_do_not_grow_fail():
         blocks.metastable_window(0.0, 29 * PS, 141 * PS)
 
 
+# the top code's end stage is longer than code 0's, as at every corner
+TOP_LONGER = 1 * PS
+
+
 def line_run(near_out_shift=0.0):
     far, near = line_nodes(blocks.MASTER_FORWARD, blocks.MASTER_CHAINS, blocks.MASTER_CELLS)
     slave_far, slave_near = line_nodes(blocks.SLAVE_FORWARD, blocks.SLAVE_CHAINS, blocks.SLAVE_CELLS)
@@ -168,8 +242,9 @@ def line_run(near_out_shift=0.0):
     master = expected_taps(blocks.MASTER_CELLS)
     slave = expected_taps(blocks.SLAVE_CELLS)
     end = 30 * PS
-    far.update(out=(master[16] + end, master[16] + end + FALL_LATER), fb=(master[16] + end + 12 * PS, 0.0),
-               strobe=(slave[4] + end, slave[4] + end + FALL_LATER))
+    top = end + TOP_LONGER
+    far.update(out=(master[16] + top, master[16] + top + FALL_LATER), fb=(master[16] + top + 12 * PS, 0.0),
+               strobe=(slave[4] + top, slave[4] + top + FALL_LATER))
     near.update(out=(master[0] + end + near_out_shift, master[0] + end + FALL_LATER),
                 fb=(master[0] + end + 12 * PS, 0.0),
                 strobe=(slave[0] + end, slave[0] + end + FALL_LATER))
@@ -180,7 +255,7 @@ def test_the_master_table_runs_to_the_detector_pins():
     table = line_run().master(LINEAR)
     taps = expected_taps(blocks.MASTER_CELLS)
     assert table[0] == pytest.approx(taps[0] + 30 * PS + 12 * PS - 14 * PS)
-    assert table[128] == pytest.approx(taps[16] + 30 * PS - 2 * PS)
+    assert table[128] == pytest.approx(taps[16] + 30 * PS + TOP_LONGER - 2 * PS)
 
 
 def test_the_cross_check_passes_a_consistent_run_and_fails_past_one_ps():
@@ -312,15 +387,18 @@ def test_running_delays_from_fb_less_ref(skew):
     period = 312.5 * PS
     skews = [skew + 3 * PS] * 4 + [skew] * 4 + [-skew] * 4
     table = running_table(period, skews, 12)
-    windows = [(5 * period, 8 * period), (9 * period, 12 * period)]
+    windows = [(5 * period, 8 * period, 3), (9 * period, 12 * period, 3), (11 * period, 12 * period, 1)]
     found = blocks.running_delays(table, windows, period, 0.35)
     assert found[0] == pytest.approx(period + skew, abs=0.05 * PS)
     assert found[1] == pytest.approx(period - skew, abs=0.05 * PS)
+    assert found[2] == pytest.approx(period - skew, abs=0.05 * PS)
 
 
 def test_running_delays_fail_on_a_moving_missing_or_doubled_fb():
     period = 312.5 * PS
-    window = [(5 * period, 8 * period)]
+    window = [(5 * period, 8 * period, 3)]
+    with pytest.raises(spice.SimulationError):
+        blocks.running_delays(running_table(period, [0.0] * 10, 10), [(5 * period, 8 * period, 2)], period, 0.35)
     moving = running_table(period, [0, 0, 0, 0, 0, 0, 1.5 * PS, 3 * PS, 0, 0], 10)
     with pytest.raises(spice.SimulationError):
         blocks.running_delays(moving, window, period, 0.35)
@@ -353,8 +431,8 @@ def test_the_master_anchor_deck_holds_each_code_and_loads_wck_as_the_loop():
     assert windows[0][0] - blocks.RUNNING_LEAD_S >= 2 * env.period
     changes = [blocks.RUNNING_LEAD_S + (blocks.FIRST_HOLD + index * blocks.HOLD) * env.period + env.period / 4
                for index in range(2)]
-    for (start, stop), change in zip(windows[1:], changes):
-        assert start - change >= env.period / 2
+    for (start, stop, count), change in zip(windows[1:], changes):
+        assert start - change >= env.period / 2 and count == min(blocks.HOLD, blocks.AVERAGED)
     sources = blocks.master_anchor_sources([19, 20, 21], changes)
     assert [level for _, level in sources["mw3"]] == [0, 1, 1]
     assert [level for _, level in sources["mw4"]] == [0, 0, 1]
@@ -367,10 +445,13 @@ def search_run(reference=14 * PS):
 
 def test_a_run_ended_at_the_band_search_builds_the_last_pair_as_the_full_run():
     full = line_run().master(LINEAR)
-    found = search_run().master(LINEAR)
-    assert np.array_equal(found[blocks.SEARCH_CODE:], full[blocks.SEARCH_CODE:])
+    found = search_run().master(LINEAR, TOP_LONGER)
+    assert found[blocks.SEARCH_CODE:] == pytest.approx(full[blocks.SEARCH_CODE:], abs=1e-18)
     assert np.all(np.isnan(found[:blocks.SEARCH_CODE]))
-    assert search_run(15 * PS).master(LINEAR)[blocks.SEARCH_CODE] == pytest.approx(full[blocks.SEARCH_CODE] - PS)
+    assert search_run(15 * PS).master(LINEAR, TOP_LONGER)[blocks.SEARCH_CODE] == pytest.approx(
+        full[blocks.SEARCH_CODE] - PS)
+    # before the interp run the band loop takes code 0's end stage as long as the top code's
+    assert blocks.linear_table(search_run())[blocks.SEARCH_CODE] == pytest.approx(full[blocks.SEARCH_CODE] + TOP_LONGER)
 
 
 def search_table(arrivals, stop=800 * PS, launch=300 * PS):
@@ -404,7 +485,7 @@ def test_search_arrivals_missing_or_out_of_turn_fail(change):
 
 
 def test_a_passed_over_band_holds_only_what_the_band_search_reads():
-    master, rise, fall = blocks.passed_over_tables(search_run(), (40 * PS, 43 * PS), LINEAR)
+    master, rise, fall = blocks.passed_over_tables(search_run(), (40 * PS, 43 * PS), LINEAR, TOP_LONGER)
     assert np.flatnonzero(np.isfinite(master)).tolist() == [blocks.SEARCH_CODE]
     assert master[blocks.SEARCH_CODE] == line_run().master(LINEAR)[blocks.SEARCH_CODE]
     assert np.flatnonzero(np.isfinite(rise)).tolist() == [0] and rise[0] == 40 * PS
@@ -450,12 +531,13 @@ def fake_blocks_bench(monkeypatch, answers):
     from dataclasses import replace
 
     calls, slaves = [], []
-    composed = line_run().master(LINEAR)[blocks.SEARCH_CODE]
+    composed = {"search": blocks.linear_table(search_run())[blocks.SEARCH_CODE],
+                "full": blocks.linear_table(line_run())[blocks.SEARCH_CODE]}
 
     def measure_lines(env, band, drain, short, search=False):
         calls.append((band, search))
         kind, offset = answers[band, search]
-        reference = composed + 14 * PS - SEARCH_PERIOD - offset
+        reference = composed[kind] + 14 * PS - SEARCH_PERIOD - offset
         return search_run(reference) if kind == "search" else replace(line_run(), reference=reference)
 
     def measure_search_slave(env, band, longest):
@@ -470,8 +552,8 @@ def fake_blocks_bench(monkeypatch, answers):
     monkeypatch.setattr(blocks, "measure_search_slave", measure_search_slave)
     monkeypatch.setattr(blocks, "measure_interpolator", lambda env, band, level: LINEAR)
     monkeypatch.setattr(blocks, "measure_anchors", measure_anchors)
-    monkeypatch.setattr(blocks, "measure_master_anchor",
-                        lambda env, band, table, step: {blocks.SEARCH_CODE: table[blocks.SEARCH_CODE]})
+    monkeypatch.setattr(blocks, "measure_master_anchor", lambda env, band, sequence, step, holds=None:
+                        {code: line_run().master(LINEAR)[code] for code in sequence})
     monkeypatch.setattr(blocks, "measure_detector", lambda env: (0.0, 0.0))
     return calls, slaves
 
@@ -489,7 +571,8 @@ def test_the_band_loop_passes_over_bands_and_measures_the_rest_in_full(monkeypat
     assert slaves == [0]
     assert found.passed_over == frozenset({0}) and found.bands == [0, 1, 2]
     assert np.flatnonzero(np.isfinite(found.master[0])).tolist() == [blocks.SEARCH_CODE]
-    assert found.master[0][blocks.SEARCH_CODE] == pytest.approx(SEARCH_PERIOD - 5 * PS, abs=1e-18)
+    # the table takes code 0's end stage from the band measured in full, shorter than the top code's
+    assert found.master[0][blocks.SEARCH_CODE] == pytest.approx(SEARCH_PERIOD - 5 * PS - TOP_LONGER, abs=1e-18)
     assert found.strobe_delay(0, 0) == 40 * PS
     assert np.all(np.isfinite(found.master[1])) and found.about["interpolator_band"] == 2
     assert "lines_cpu_s" in usage
@@ -507,3 +590,41 @@ def test_the_last_band_and_the_loop_bench_skip_the_band_search_check(monkeypatch
     found, _ = blocks.measure_blocks(band_env(), (0, 1, 2, 3), lambda table: table[120] >= SEARCH_PERIOD)
     assert calls == [(0, False), (1, False), (2, False)] and slaves == []
     assert found.passed_over == frozenset() and found.bands == [0, 1, 2]
+
+
+@pytest.mark.parametrize("lock, expected", [(9, [8, 16]), (61, [56, 64]), (117, [120, 112]), (4, [8, 16]),
+                                            (12, [8, 16]), (13, [8, 16]), (125, [120, 112])])
+def test_the_nearest_boundary_of_each_kind(lock, expected):
+    # even to odd first, then odd to even; a tie goes to the lower code
+    assert blocks.boundary_codes(lock) == expected
+
+
+def test_the_master_anchor_codes_join_the_lock_codes_and_the_boundary_steps():
+    table = 290 * PS + 2.5 * PS * np.arange(129)
+    lock, boundaries, sequence = blocks.master_anchor_codes(table, 312.5 * PS)
+    assert lock == [8, 9] and boundaries == [8, 16]
+    assert sequence == [7, 8, 9, 15, 16]
+    table = 100 * PS + 1.8 * PS * np.arange(129)
+    assert blocks.master_anchor_codes(table, 312.5 * PS)[2] == [111, 112, 118, 119, 120]
+
+
+def test_boundary_errors_are_table_steps_less_launched_steps():
+    table = 300 * PS + 2 * PS * np.arange(129)
+    table[8:] += 1.3 * PS
+    table[16:] -= 0.8 * PS
+    running = {7: 310.0 * PS, 8: 312.6 * PS, 15: 328.0 * PS, 16: 331.0 * PS}
+    errors = blocks.boundary_errors(table, running, [8, 16])
+    assert errors[8] == pytest.approx((3.3 - 2.6) * PS, abs=1e-18)
+    assert errors[16] == pytest.approx((1.2 - 3.0) * PS, abs=1e-18)
+    assert list(blocks.boundary_errors(table, running, [16, 8])) == [16, 8]
+    with pytest.raises(ValueError):
+        blocks.boundary_errors(table, {8: 312.6 * PS, 15: 328.0 * PS, 16: 331.0 * PS}, [8, 16])
+
+
+def test_master_anchor_holds_must_fit_the_codes():
+    env = spice.Env(None, None, None, "ss", 0.665, 110.0, {"fwck": 3.2e9})
+    body, windows = blocks.master_anchor_deck(env, 0, [19, 20, 21], holds=[3, 1, 2])
+    assert [count for _, _, count in windows] == [2, 1, 2]
+    for holds in ([3, 1], [3, 0, 2]):
+        with pytest.raises(ValueError):
+            blocks.master_anchor_deck(env, 0, [19, 20, 21], holds=holds)
