@@ -58,7 +58,8 @@ tuning-curves: setup
 	  --at wire_factor=1,2 --out build/signoff/tuning
 	$(PYTHON) -m strobe_dll.plots --tuning build/signoff/tuning doc/plots
 
-# block data of every band at the three corners for the logic bench, with the hash of the cells they came from
+# block data of every band at the three corners for the logic bench, stamped with the hash of the cells,
+# decks, table builder and code map they came from
 LOGIC_CORNERS := tt_0p70v_25c,ss_0p665v_110c,ff_0p735v_m40c
 LOGIC_RUN := build/signoff/logic-blocks
 

@@ -12,21 +12,39 @@ from strobe_dll import spice
 from strobe_dll.logic_checks import SWEEP_CORNERS, SWEEP_FILE, load_flags, sweep_figures
 
 BENCH = spice.ROOT / "benches" / "logic" / "tb_reset.sv"
-CELLS = spice.ROOT / "cells"
 TESTS = ("sweep_cases", "standby_cases", "loss_of_lock_cases", "band_three_case",
          "calibration_failure_cases", "clamp_cases", "hysteresis_case", "register_cases", "random_sequences")
 TIMEOUT_S = 600
+BLOCK_DATA_SOURCES = ("cells/*.sp", "benches/model/*.sp", "strobe_dll/blocks.py", "strobe_dll/interp.py",
+                      "strobe_dll/detector.py", "strobe_dll/line.py", "strobe_dll/codes.py")
 
 
-def cells_hash(folder=CELLS):
-    """sha256 over the name and bytes of every cell netlist in the folder, in name order."""
-    paths = sorted(Path(folder).glob("*.sp"))
-    if not paths:
-        raise ValueError(f"{folder} holds no cell netlist")
+def block_data_sources(root=spice.ROOT):
+    """The files under root that the block data come from, ordered by their paths relative to root.
+
+    These are the cell netlists, the deck templates of the model benches, the table builder (blocks.py,
+    with the pair runs and fractions of interp.py, the detector deck of detector.py and the code nets of
+    line.py) and the code map in codes.py. The logic bench reads the model by code, and the RTL map and its
+    .mem tables are checked against codes.py by the RTL testbench, so they are left out. A pattern that
+    matches no file raises.
+    """
+    root = Path(root)
+    paths = set()
+    for pattern in BLOCK_DATA_SOURCES:
+        found = [path for path in root.glob(pattern) if path.is_file()]
+        if not found:
+            raise ValueError(f"{root} holds no {pattern}")
+        paths.update(found)
+    return sorted(paths, key=lambda path: path.relative_to(root).as_posix())
+
+
+def block_data_hash(root=spice.ROOT):
+    """sha256 over the path relative to root, the length and the bytes of every block data source."""
+    root = Path(root)
     digest = hashlib.sha256()
-    for path in paths:
+    for path in block_data_sources(root):
         content = path.read_bytes()
-        digest.update(f"{path.name}\0{len(content)}\0".encode())
+        digest.update(f"{path.relative_to(root).as_posix()}\0{len(content)}\0".encode())
         digest.update(content)
     return digest.hexdigest()
 
@@ -103,7 +121,7 @@ def measure_blocks():
     from strobe_dll.model import Blocks
 
     env = spice.Env.from_environment()
-    cells = cells_hash()
+    sources = block_data_hash()
     tables = {"master": {}, "rise": {}, "fall": {}}
     checks = {}
     drain, short = blocks.DRAIN_S, blocks.SHORT_DRAIN_S
@@ -120,7 +138,7 @@ def measure_blocks():
     threshold, window = blocks.measure_detector(env)
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
              "wire_factor": env.params.get("wire_factor"), "interpolator_band": "each band its own",
-             "cells_sha256": cells}
+             "sources_sha256": sources}
     blocks.write(Blocks(tables["master"], tables["rise"], tables["fall"], threshold, window, about), env.folder)
     spice.figures({"bands_measured": 4.0, **checks, "cpu_s": spice.child_cpu()})
 
