@@ -766,12 +766,14 @@ from the threshold or the rising strobe more than 5 ps from T/4.
 
 ``make logic-cases`` runs the ``logic_blocks`` bench at the three corners at once and writes the case files
 with ``tests/gen_logic_cases.py``. The bench measures every band with its own line run and interpolator
-run at 3.2 GHz, and the detector at the corner. Each case file records its run, the revision and the
-sha256 of the cell netlists (``cells/*.sp``, names and contents). The generator refuses a run made on
-other cells, and ``tests/test_logic_cases.py`` fails once ``cells/`` no longer matches the hash, so every
-change of a cell must be followed by ``make logic-cases``. The present data come from ``make logic-cases``
-at 5794100 (cells 13cd7b8d8776, doubled wire loads), whose runs took 997, 1196 and 979 CPU s at tt, ss and
-ff.
+run at 3.2 GHz, and the detector at the corner. Each case file records its run, the revision and a sha256
+over the path, length and contents of every file the data are made from (the cells in ``cells/*.sp``, the
+decks in ``benches/model/*.sp``, the table builder in ``strobe_dll/blocks.py``, ``interp.py``,
+``detector.py`` and ``line.py``, and the code map in ``strobe_dll/codes.py``). The generator refuses a run
+made on other sources, and ``tests/test_logic_cases.py`` fails once any of these files changes, so every
+such change must be followed by ``make logic-cases``. The present data come from ``make logic-cases`` at
+5794100 (cells hash 13cd7b8d8776, doubled wire loads), whose runs took 997, 1196 and 979 CPU s at tt, ss
+and ff.
 
 At tt and ss the band search takes band 0 at every rate of the sweep. At ff it takes bands 3, 2, 2, 1, 1,
 1, 1, 1 and 0 from 2.4 to 3.2 GHz, and at 3.1 GHz band 0's block data read 3.93 ps short of T at code 120.

@@ -200,10 +200,10 @@ still listed in ``signoff/pending``.
        would judge a line that is gone.
      - The model rows keep their two rates. The logic bench sweeps lock from reset and relock after ±2 % at
        every 100 MHz of the range at each corner, on block data of every band measured on the present
-       cells and stamped with the hash of ``cells/``.
+       cells and stamped with the hash of the cells, decks, table builder and code map they come from.
      - ``logic`` bench sweep (2068 checks, no failure, largest lock count 30 and relock count 14 updates,
-       model, CI run at 9135359). ``tests/test_logic_cases.py`` fails once ``cells/`` no longer matches the
-       block data, which ``make logic-cases`` regenerates.
+       model, CI run at 9135359). ``tests/test_logic_cases.py`` fails once these sources no longer match
+       the block data, which ``make logic-cases`` regenerates.
    * - F3
      - A fault on a model row reruns the model bench at three corners, and faults run one after another
        after the rows, so the fault phase would grow from 6.4 to about 19 minutes and CI past 200 CPU
