@@ -15,16 +15,16 @@ BENCH = spice.ROOT / "benches" / "logic" / "tb_reset.sv"
 TESTS = ("sweep_cases", "standby_cases", "loss_of_lock_cases", "band_three_case",
          "calibration_failure_cases", "clamp_cases", "hysteresis_case", "register_cases", "random_sequences")
 TIMEOUT_S = 600
-BLOCK_DATA_SOURCES = ("cells/*.sp", "benches/model/*.sp", "strobe_dll/blocks.py", "strobe_dll/interp.py",
-                      "strobe_dll/detector.py", "strobe_dll/line.py", "strobe_dll/codes.py")
+BLOCK_DATA_SOURCES = ("cells/*.sp", "benches/model/*.sp", "benches/interp.sp", "strobe_dll/blocks.py",
+                      "strobe_dll/interp.py", "strobe_dll/detector.py", "strobe_dll/line.py", "strobe_dll/codes.py")
 
 
 def block_data_sources(root=spice.ROOT):
     """The files under root that the block data come from, ordered by their paths relative to root.
 
-    These are the cell netlists, the deck templates of the model benches, the table builder (blocks.py,
-    with the pair runs and fractions of interp.py, the detector deck of detector.py and the code nets of
-    line.py) and the code map in codes.py. The logic bench reads the model by code, and the RTL map and its
+    These are the cell netlists, the deck templates of the model benches and of the interp bench's sequence,
+    the table builder (blocks.py, with the sequence run of interp.py, the detector deck of detector.py and
+    the code nets of line.py) and the code map in codes.py. The logic bench reads the model by code, and the RTL map and its
     .mem tables are checked against codes.py by the RTL testbench, so they are left out. A pattern that
     matches no file raises.
     """

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from strobe_dll import blocks, logic, spice
+from strobe_dll import blocks, interp, logic, spice
 
 CASES = spice.ROOT / "tests" / "cases"
 sys.path.insert(0, str(spice.ROOT / "tests"))
@@ -14,18 +14,19 @@ import gen_logic_cases  # noqa: E402
 
 # a small tree with every kind of covered file, in the order of their paths
 COVERED = {
+    "benches/interp.sp": "* sequence run\n",
     "benches/model/lines.sp": "* lines\n",
     "cells/a.sp": "* a\n",
     "cells/b.sp": "* b\n",
     "strobe_dll/blocks.py": "builder\n",
     "strobe_dll/codes.py": "code map\n",
     "strobe_dll/detector.py": "detector deck\n",
-    "strobe_dll/interp.py": "pair runs\n",
+    "strobe_dll/interp.py": "sequence run\n",
     "strobe_dll/line.py": "code nets\n",
 }
 UNCOVERED = {
     "cells/notes.txt": "x",
-    "benches/interp.sp": "* sequence run\n",
+    "benches/strobe_buf.sp": "* strobe buffer\n",
     "benches/model/notes.txt": "x",
     "strobe_dll/logic.py": "bench\n",
     "rtl/dll_code_map.sv": "module dll_code_map;\n",
@@ -111,7 +112,7 @@ def test_a_folder_without_cells_fails(tree):
 
 def test_the_hash_of_the_project_covers_the_builder_and_its_templates():
     covered = set(logic.block_data_sources())
-    assert {blocks.TEMPLATE, blocks.ANCHOR_TEMPLATE, blocks.MASTER_ANCHOR_TEMPLATE} <= covered
+    assert {blocks.TEMPLATE, blocks.ANCHOR_TEMPLATE, blocks.MASTER_ANCHOR_TEMPLATE, interp.TEMPLATE} <= covered
     assert set((spice.ROOT / "cells").glob("*.sp")) <= covered
     assert {spice.ROOT / "strobe_dll" / name for name in ("blocks.py", "interp.py", "codes.py")} <= covered
 
