@@ -36,7 +36,8 @@ WINDOW_CLEAR_S = 20e-12
 FAR_SKEW = 2e-12
 NEAR_SWEEP = np.array([-4e-12, 0.0, 4e-12])
 INTERP_FWCK = 3.2e9
-INTERP_STEP_S = 1e-12
+# the interp bench's own ceiling: the boundary steps near lock came within 0.03 ps of a 1 ps run at every corner
+INTERP_STEP_S = interp.MAX_STEP_S
 DRAIN_GROWTH = 1.3
 NEAR_SKEW = 0.5e-12
 EXIT_MARGIN_S = 40e-12
