@@ -108,16 +108,15 @@ def boundary_lines(boundaries, band):
             for name, found in boundaries.items()]
 
 
-def main():
-    env = spice.Env.from_environment()
-    # a later band than the one the search stops in is measured only once a model run reaches it
-    measured, usage = block_bench.measure_blocks(env, BANDS, block_bench.searched(env.period), search=True)
-
+def model_rows(env, measured, usage):
+    """Figures of the model runs on measured blocks, the figures that could not be judged, the blocks as last
+    run and usage with the model's CPU and the checks of any band added. A run that reaches codes left
+    unmeasured gets their band in full, and the model runs again."""
+    usage = dict(usage)
     started = spice.child_cpu()
     results = run_model(block_bench.write(measured, env.folder), env.period, env.folder / "model")
     usage["model_cpu_s"] = spice.child_cpu() - started
 
-    # a run that reached codes left unmeasured gets their band in full, and the model runs again
     added = []
     while wanted := unmeasured(results):
         for band in wanted:
@@ -137,6 +136,14 @@ def main():
         usage["model_cpu_s"] += spice.child_cpu() - started
 
     figures, missing = summary(results, measured)
+    return figures, missing, measured, usage
+
+
+def main():
+    env = spice.Env.from_environment()
+    # a later band than the one the search stops in is measured only once a model run reaches it
+    measured, usage = block_bench.measure_blocks(env, BANDS, block_bench.searched(env.period), search=True)
+    figures, missing, measured, usage = model_rows(env, measured, usage)
     figures.update(offset_ps=measured.threshold / model.PS, window_ps=measured.window / model.PS,
                    bands_measured=float(len(measured.bands) - len(measured.passed_over)),
                    bands_passed_over=float(len(measured.passed_over)), **usage)

@@ -135,3 +135,93 @@ def test_every_run_names_the_code_it_lacks(tmp_path):
     assert found["lock"]["unmeasured"] == {"table": "master", "band": 0, "code": 0}
     assert all("unmeasured" in record for record in found.values())
     assert model_bench.unmeasured(found) == [0]
+
+
+def partial_bands(full, *bands):
+    """full with each of bands holding only what the band search reads while passing over it."""
+    master, rise, fall = dict(full.master), dict(full.slave_rise), dict(full.slave_fall)
+    for band in bands:
+        master[band] = np.full(129, np.nan)
+        master[band][120] = full.master[band][120]
+        rise[band], fall[band] = np.full(33, np.nan), np.full(33, np.nan)
+        rise[band][0], fall[band][0] = full.slave_rise[band][0], full.slave_fall[band][0]
+    return replace(full, master=master, slave_rise=rise, slave_fall=fall, passed_over=frozenset(bands))
+
+
+def fake_rows(monkeypatch, answers, checks):
+    """model_rows around fake runs: run_model gives answers in turn and records the block data it was given,
+    and measure_band gives the ideal tables of a band with checks."""
+    given, measured = [], []
+
+    def run_model(path, period, folder):
+        given.append((folder.name, model.Blocks.load(path)))
+        return answers[len(given) - 1]
+
+    def measure_band(env, band):
+        measured.append(band)
+        full = ideal_blocks()
+        return (full.master[band], full.slave_rise[band], full.slave_fall[band]), checks
+
+    monkeypatch.setattr(model_bench, "run_model", run_model)
+    monkeypatch.setattr(blocks, "measure_band", measure_band)
+    return given, measured
+
+
+def row_env(folder):
+    return spice.Env(None, None, folder, "tt", 0.7, 25.0, {"fwck": 1 / PERIOD})
+
+
+def reached(band):
+    found = results()
+    found["dither"] = {"unmeasured": {"table": "slave rise", "band": band, "code": 3}}
+    return found
+
+
+def test_the_model_rows_on_blocks_that_hold_every_code_a_run_reads(monkeypatch, tmp_path):
+    given, measured = fake_rows(monkeypatch, [results()], {})
+    usage = {"lines_cpu_s": 12.0, "end_code_check_ps": 0.3}
+    figures, missing, found, after = model_bench.model_rows(row_env(tmp_path), ideal_blocks(), usage)
+    assert measured == [] and [name for name, _ in given] == ["model"]
+    assert figures["lock_cycles"] == 30 and figures["relock_cycles"] == 14 and not missing
+    assert after["end_code_check_ps"] == 0.3 and after["lines_cpu_s"] == 12.0 and "model_cpu_s" in after
+    assert "added_bands_cpu_s" not in after and "model_cpu_s" not in usage
+    assert (tmp_path / "blocks.json").is_file()
+
+
+@pytest.mark.parametrize("before, added, worst", [(0.4, -0.7, -0.7), (-0.7, 0.4, -0.7)])
+def test_a_run_that_reaches_unmeasured_codes_adds_their_band(monkeypatch, tmp_path, before, added, worst):
+    given, measured = fake_rows(monkeypatch, [reached(1), results(up=9, down=10)],
+                                {"end_code_check_ps": added, "tap1_check_ps": 0.2})
+    usage = {"lines_cpu_s": 12.0, "end_code_check_ps": before, "tap1_check_ps": -0.1}
+    figures, missing, found, after = model_bench.model_rows(row_env(tmp_path), partial_bands(ideal_blocks(), 1), usage)
+    assert measured == [1]
+    assert [name for name, _ in given] == ["model", "model_1"]
+    assert given[0][1].passed_over == frozenset({1}) and given[1][1].passed_over == frozenset()
+    assert found.passed_over == frozenset() and found.master_delay(1, 3) == pytest.approx(ideal_blocks().master[1][3])
+    assert figures["relock_cycles"] == 10 and not missing
+    assert after["end_code_check_ps"] == worst and after["tap1_check_ps"] == 0.2
+    assert "added_bands_cpu_s" in after
+
+
+def test_two_bands_reached_in_one_pass_are_both_added(monkeypatch, tmp_path):
+    both = reached(1)
+    both["relock_up"] = {"unmeasured": {"table": "master", "band": 2, "code": 60}}
+    given, measured = fake_rows(monkeypatch, [both, results()], {})
+    _, _, found, _ = model_bench.model_rows(row_env(tmp_path), partial_bands(ideal_blocks(), 1, 2), {})
+    assert measured == [1, 2] and [name for name, _ in given] == ["model", "model_2"]
+    assert found.passed_over == frozenset()
+
+
+def test_a_second_miss_in_a_band_measured_in_full_fails(monkeypatch, tmp_path):
+    given, measured = fake_rows(monkeypatch, [reached(1), reached(1)], {})
+    with pytest.raises(spice.SimulationError):
+        model_bench.model_rows(row_env(tmp_path), partial_bands(ideal_blocks(), 1), {})
+    assert measured == [1] and len(given) == 2
+
+
+def test_a_garbled_model_result_fails(monkeypatch, tmp_path):
+    garbled = results()
+    del garbled["lock"]["updates"]
+    fake_rows(monkeypatch, [garbled], {})
+    with pytest.raises(KeyError):
+        model_bench.model_rows(row_env(tmp_path), ideal_blocks(), {})
