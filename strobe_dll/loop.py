@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from strobe_dll import blocks, harness, line, measure, model, spice
+from strobe_dll import blocks, harness, line, measure, model, model_bench, spice
 
 BAND_MARGIN = 20e-12
 # three codes off where the slave code that RESTORE loads is the one held in lock, else nearer
@@ -71,7 +71,8 @@ def choose(fit, period, offsets=START_OFFSETS, match_slave=True, test=None):
     test = reaches(period) if test is None else test
     for band in sorted(fit.master):
         table = fit.master[band]
-        if not test(table):
+        # a band the band search passed over holds NaN but at the codes the search reads
+        if not np.all(np.isfinite(table)) or not test(table):
             continue
         code = int(np.argmin(np.abs(table - period)))
         slave = lock_slave(table, period, code)
@@ -361,10 +362,21 @@ def check_run(env, fit, start, name="check"):
     return figures, errors
 
 
+def bench_figures(own, usage, rows):
+    """The bench's own figures with every entry of the block measurement's usage, their CPU summed as
+    blocks_cpu_s but for the model's own, and the model rows' figures, one whose name is already taken
+    getting a model_ prefix."""
+    figures = {**usage, **own, "blocks_cpu_s": sum(value for name, value in usage.items()
+                                                   if name.endswith("_cpu_s") and name != "model_cpu_s")}
+    figures.update({(f"model_{name}" if name in figures else name): value for name, value in rows.items()})
+    return figures
+
+
 def main(direct=False):
     """Two runs in place of the whole loop, whose transistor deck takes over 30 CPU minutes a corner: the
-    settling run of the logic around the loop model, and a transistor run from three codes off lock.
-    direct=True runs the whole transistor loop from eight codes off instead."""
+    settling run of the logic around the loop model, and a transistor run from three codes off lock. The
+    model rows run first on the same block data. direct=True runs the whole transistor loop from eight codes
+    off instead."""
     env = spice.Env.from_environment()
     # The master anchor runs at the check run's step ceiling, which moves Dm by +0.1 to +0.45 ps against 1 ps,
     # so that the model and the check run it is compared with carry the same numerical offset.
@@ -372,14 +384,22 @@ def main(direct=False):
     # tables moved onto Dm with WCK running, where the band is chosen. A margin at the top code alone gave
     # different answers on the two at ff with doubled wire loads, where band 0 tops out 20 ps over the period.
     test = blocks.searched(env.period)
-    measured, usage = blocks.measure_blocks(env, BANDS, test, anchor_step=MAX_STEP, slave_anchors=False)
+    if direct:
+        measured, usage = blocks.measure_blocks(env, BANDS, test, anchor_step=MAX_STEP, slave_anchors=False)
+    else:
+        measured, usage = blocks.measure_blocks(env, BANDS, test, anchor_step=MAX_STEP, search=True)
     blocks_path = blocks.write(measured, env.folder)
+
+    # model rows
+    rows, missing = {}, []
+    if not direct:
+        rows, missing, _, usage = model_bench.model_rows(env, measured, usage)
+
     fit = Fit.from_blocks(measured)
     start = (choose(fit, env.period, (DIRECT_OFFSET,), False, test) if direct
              else choose(fit, env.period, test=test))
     figures = {"band": float(start.band), "lock_code": float(start.lock_code), "start_code": float(start.code),
-               "lock_slave_code": float(lock_slave(fit.master[start.band], env.period, start.lock_code)),
-               "blocks_cpu_s": sum(value for key, value in usage.items() if key.endswith("_cpu_s"))}
+               "lock_slave_code": float(lock_slave(fit.master[start.band], env.period, start.lock_code))}
     if direct:
         figures.update(direct_run(env, start, DIRECT_UPDATES))
     else:
@@ -391,7 +411,9 @@ def main(direct=False):
         figures["locked"] = float(settled["locked"] == 1 and checked["check_count_ok"] == 1
                                   and checked["check_sign_ok"] == 1 and checked["check_held"] == 1)
     figures["deck_cpu_s"] = spice.child_cpu()
-    spice.figures(figures)
+    spice.figures(bench_figures(figures, usage, rows))
+    if missing:
+        raise spice.SimulationError(f"not judged: {', '.join(sorted(set(missing)))}")
 
 
 if __name__ == "__main__":

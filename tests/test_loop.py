@@ -1,4 +1,5 @@
 import shutil
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -101,6 +102,62 @@ def test_the_lock_code_is_the_nearest_measured_code_not_the_straight_line():
     fit.master[0][40:] += 1.5e-12
     assert loop.choose(fit, PERIOD).lock_code == 48
     assert loop.choose(linear({0: 200e-12}, {0: 2.3e-12}), PERIOD).lock_code == 49
+
+
+def test_a_band_the_search_passed_over_is_skipped():
+    full = linear({0: 200e-12, 1: 205e-12}, {0: 0.7e-12, 1: 1.1e-12})
+    passed = np.full(loop.MASTER_TOP + 1, np.nan)
+    passed[blocks.SEARCH_CODE] = full.master[0][blocks.SEARCH_CODE]
+    fit = loop.Fit({0: passed, 1: full.master[1]})
+    for test in (blocks.searched(PERIOD), None, lambda table: True):
+        start = loop.choose(fit, PERIOD, test=test)
+        assert (start.band, start.lock_code) == (1, 98)
+    with pytest.raises(ValueError):
+        loop.choose(loop.Fit({0: passed}), PERIOD, test=blocks.searched(PERIOD))
+
+
+def test_the_fit_of_blocks_with_a_passed_over_band_chooses_the_band_the_search_stops_in():
+    measured = ideal_blocks()
+    passed = np.full(loop.MASTER_TOP + 1, np.nan)
+    passed[blocks.SEARCH_CODE] = PERIOD - 5e-12
+    slave = np.full(model.SLAVE_CODES, np.nan)
+    slave[0] = measured.slave_rise[0][0]
+    measured = replace(measured, master={0: passed, 1: measured.master[1]},
+                       slave_rise={0: slave, 1: measured.slave_rise[1]}, slave_fall={0: slave, 1: measured.slave_fall[1]},
+                       passed_over=frozenset({0}))
+    start = loop.choose(loop.Fit.from_blocks(measured), PERIOD, test=blocks.searched(PERIOD))
+    assert start.band == 1
+    assert start.lock_code == int(np.argmin(np.abs(measured.master[1] - PERIOD)))
+
+
+ROWS = {"lock_cycles": 24.0, "band": 0.0, "lock_code": 44.0, "relock_cycles": 12.0, "flag_strobe_err_ps": 1.9,
+        "flag_strobe_fall_err_ps": -2.2, "dither_pp_ps": 1.8, "fine_step_max_ps": 2.5}
+OWN = {"band": 1.0, "lock_code": 45.0, "start_code": 42.0, "locked": 1.0, "quarter_err_ps": 3.0}
+USAGE = {"lines_cpu_s": 40.0, "interp_cpu_s": 20.0, "anchors_cpu_s": 10.0, "model_cpu_s": 90.0,
+         "end_code_check_ps": -0.4, "boundary_step_err_ps": 0.3, "master_anchor_ps": 0.2}
+
+
+def test_a_model_figure_that_the_bench_already_prints_is_prefixed():
+    figures = loop.bench_figures(OWN, USAGE, ROWS)
+    assert figures["band"] == 1 and figures["model_band"] == 0
+    assert figures["lock_code"] == 45 and figures["model_lock_code"] == 44
+    for name in ("lock_cycles", "relock_cycles", "dither_pp_ps", "flag_strobe_err_ps", "flag_strobe_fall_err_ps"):
+        assert figures[name] == ROWS[name] and f"model_{name}" not in figures
+    assert figures["fine_step_max_ps"] == 2.5 and figures["locked"] == 1
+
+
+def test_the_block_checks_and_cpu_pass_through():
+    figures = loop.bench_figures(OWN, USAGE, ROWS)
+    for name, value in USAGE.items():
+        assert figures[name] == value
+    assert figures["blocks_cpu_s"] == 70
+    assert loop.bench_figures(OWN, {"lines_cpu_s": 40.0}, {})["blocks_cpu_s"] == 40
+    assert loop.bench_figures(OWN, {"model_cpu_s": 90.0}, {})["blocks_cpu_s"] == 0
+
+
+def test_a_block_figure_does_not_take_the_place_of_the_bench_own():
+    figures = loop.bench_figures(OWN, {"locked": 0.0}, {"locked": 0.0})
+    assert figures["locked"] == 1 and figures["model_locked"] == 0
 
 
 def test_too_short_a_record_fails():

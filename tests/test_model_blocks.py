@@ -495,7 +495,7 @@ def test_the_band_loop_passes_over_bands_and_measures_the_rest_in_full(monkeypat
     assert "lines_cpu_s" in usage
 
 
-def test_the_last_band_and_the_loop_bench_skip_the_band_search_check(monkeypatch):
+def test_the_last_band_and_a_measurement_without_search_skip_the_band_search_check(monkeypatch):
     answers = {(0, True): ("search", -5 * PS), (1, False): ("full", -3 * PS)}
     calls, slaves = fake_blocks_bench(monkeypatch, answers)
     found, _ = blocks.measure_blocks(band_env(), (0, 1), lambda table: table[120] >= SEARCH_PERIOD, search=True)
