@@ -648,16 +648,16 @@ skew range in which the latch has not resolved half a period less the reference 
 extrapolated from its resolve times at 2 ps and 0.5 ps of skew. It comes out at 0.005 ps or less
 (0.0047 ps at ss, 3.2 GHz, model bench at 82457a7), so the random bit is hardly ever drawn.
 
-The bench measures bands from band 0 up to the first whose delay at the band-search code (120) reaches T,
+Bands are measured from band 0 up to the first whose delay at the band-search code (120) reaches T,
 which is the band the search stops in. A band the search passes over is measured only where the search
 reads it. Every line run but band 3's pauses once the top-code launch has reached fb, and ends there if fb
 at code 120 (fb at code 128 less the spacing of taps 16 and 15) comes more than 2 ps ahead of the next ref
 edge. Code 120 is then built from the top-code launch as in a whole run and must come out at least 1 ps
 short of T, or the band is measured in full. The pause on a node voltage leaves the time steps as they were,
 so a run that goes on matches one without the check. The slave's code 0, where reset leaves it during the
-search, is launched once on its own path (``benches/model/anchors.sp``). A later band is measured only when
-a model run reaches a code that the block data lacks. That band is then measured in full with its own
-interp run, and the model runs again.
+search, is launched once on its own path (``benches/model/anchors.sp``). A later band, and every code of a
+passed-over band that the search does not read, is measured only when a model run reaches it. That band is
+then measured in full with its own interp run, and the model runs again.
 
 Only the band the search stops in gets its own interp run, at 3.2 GHz at either WCK rate, and the bands
 before it take its fractions. In that band the slave is also launched at the end codes of every interpolator pair (0, 7, 8, 15, 16,
@@ -674,12 +674,22 @@ The deck holds the two codes about the table's crossing of one period for three 
 divider on WCK, and reads the last two launches of each hold. The model bench runs it at the 1 ps step of
 every block deck. The loop bench runs it at its transistor run's 1.25 ps ceiling, because the comparison
 needs both to carry the same numerical error (+0.12 to +0.45 ps on Dm against 1 ps, loop bench runs at every
-corner, schematic).
+corner, schematic). The loop bench's model runs read the same table.
 
-The tables are written to ``blocks.json`` in the run folder, with the band and rate of the fractions.
+The tables are written to ``blocks.json`` in the run folder, with the band and rate of the fractions. The
+model and loop benches each measure the blocks once a run in this way, with the band-search check and the
+slave anchors. The ``loop_direct`` bench reads no strobe delay from the tables and measures every band up to
+the one the search stops in without either.
 
 Model bench
 ~~~~~~~~~~~
+
+The model bench measures the blocks at the corner and runs the loop model around the logic at 2.4 GHz, the
+one rate at which the sign-off runs it. The same runs at 3.2 GHz, the corners' own rate, are made by the
+loop bench on its block measurement before its settling and transistor runs, and the rows at that rate
+(``lock_from_reset_fast``, ``relock_2pct_fast``, ``dither_jitter_fast`` and ``loop_flag_strobe``) take the
+loop bench's figures. Both benches make the runs and add the bands they reach in the same way, and print
+the figures below under the same names.
 
 .. list-table::
    :header-rows: 1
@@ -706,6 +716,12 @@ the updates of each sequencer state, the largest fine step of the band and of th
 the window, the bands measured in full and passed over, and the CPU time of each block. It prints the DNL
 of every step into a pair's first code in the band's master and slave tables, in the interp bench's form,
 with the worst of each as ``master_boundary_dnl_lsb`` and ``slave_boundary_dnl_lsb``.
+
+The loop bench prints the same model figures, the block checks and the CPU of each block. A model figure
+whose name the loop bench already gives its own figure takes a ``model_`` prefix there, so the model's band
+and lock code are ``model_band`` and ``model_lock_code``. The CPU of the model runs is ``model_cpu_s`` and
+that of the blocks ``blocks_cpu_s``. A model run that cannot be judged fails either bench once it has
+printed its figures, and the loop bench makes its settling and transistor runs first.
 
 Logic bench
 ~~~~~~~~~~~
@@ -916,7 +932,7 @@ aimed at a row with short runs.
    * - ``dcei_leg3_weight``
      - unit leg 3 of the interpolator takes weight bit w4, so the fine step from weight 4 to 5 doubles
      - ``dither_jitter_ss``
-     - ``model`` at ss, 3.2 GHz
+     - ``model`` at ss, 2.4 GHz
    * - ``logic_loss_of_lock_unarmed``
      - loss of lock is not gated by the armed flag
      - ``logic_bench``
@@ -927,11 +943,10 @@ aimed at a row with short runs.
      - ``insertion_match``
      - ``insertion`` at every corner
 
-``dither_jitter_ss`` is the dither row at ss and 3.2 GHz alone, the shortest model run at the slow corner,
-so the interpolator slip reruns one model run. In the dither run T drifts across the whole band, and the
-slave passes codes 1 to 31, so it crosses the doubled step of every pair. With the slip the model bench at
-ss, 3.2 GHz gave a dither of 5.39 ps against 4 ps (largest slave step 5.39 ps, 473 CPU s, a patched copy of
-commit bd0b727).
+``dither_jitter_ss`` is the dither row at ss and 2.4 GHz alone, so the interpolator slip reruns one model run.
+In the dither run T drifts across the whole band, and the slave passes codes 1 to 31, so it crosses the
+doubled step of every pair. With the slip the model bench at ss, 3.2 GHz gave a dither of 5.39 ps against 4 ps
+(largest slave step 5.39 ps, 473 CPU s, a patched copy of commit bd0b727).
 
 With the layout slip the replica path runs faster than the slave's code-0 path, and the insertion bench
 gives +4.13, +6.20 and +2.78 ps at tt, ss and ff (27, 30 and 25 CPU s, a patched copy of commit 8122dd9). The

@@ -76,19 +76,22 @@ sequencer and model. Open rows and parts not built yet are listed in `signoff/pe
 
 ### The closed loop in CI
 
-The whole transistor loop from eight codes off (`loop_direct`, 1558 devices before the band loads gained
-their transmission gates) took 47 to 82 CPU minutes a corner when it was last run, before the sequencer
-existed, so CI runs the `loop` bench in the two-run form of the specification. The bench measures the
-model's blocks at the corner for the band the search takes, picks the lock code from them, and writes a
-start two or three codes off lock through RESTORE in the first update. Its settling run closes the real
-logic under cocotb around the model from that start. Its transistor run holds every analog block and the
-cosimulated logic for five updates from the same start (a sixth where the codes have not turned by then),
-probes fb and ref, and measures Dm − T at every update. Its model runs on a master table anchored at the
-transistor run's own step ceiling, so that both carry the same numerical error. The settling run reads no strobe delay, so the bench skips the slave anchors that the model bench measures. The bench checks that every update lasts eight WCK cycles, that every correction has the sign the
-measured tables give and that the code holds, and it compares the model with the transistors on the ramp
-slope, the turn (each ramp's crossing of the detector's threshold, interpolated, plus any update that lay
-more than 0.2 ps past it without turning the loop) and the limit cycle's peak to peak. The quarter error is the worse
-of the two strobe edges, and it and the power come from the transistor run.
+The whole transistor loop from eight codes off (`loop_direct`, 1558 devices before the band loads gained their
+transmission gates) took 47 to 82 CPU minutes a corner when it was last run, before the sequencer existed, so
+CI runs the `loop` bench in the two-run form of the specification. The bench measures the model's blocks once
+at the corner, with the band-search check and the slave anchors as the model bench measures them, and first
+runs the model's lock from reset, relock after ±2 % through standby and dither on them at 3.2 GHz. The rows at
+3.2 GHz take those figures, and the `model` bench runs at 2.4 GHz alone. The loop bench then picks the lock
+code from the same tables and writes a start two or three codes off lock through RESTORE in the first update.
+Its settling run closes the real logic under cocotb around the model from that start. Its transistor run holds
+every analog block and the cosimulated logic for five updates from the same start (a sixth where the codes
+have not turned by then), probes fb and ref, and measures Dm − T at every update. The master table of the
+model is anchored at the transistor run's own step ceiling, so that both carry the same numerical error. The
+bench checks that every update lasts eight WCK cycles, that every correction has the sign the measured tables
+give and that the code holds, and it compares the model with the transistors on the ramp slope, the turn (each
+ramp's crossing of the detector's threshold, interpolated, plus any update that lay more than 0.2 ps past it
+without turning the loop) and the limit cycle's peak to peak. The quarter error is the worse of the two strobe
+edges, and it and the power come from the transistor run.
 
 `doc/plots/` holds the model's lock from reset at tt, 3.2 GHz and at ss, 2.4 GHz (model bench, drawn by
 `make model-plot`), the interpolator's transfer and DNL over codes 0 to 24 on a line stepped as the master
