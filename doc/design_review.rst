@@ -52,8 +52,8 @@ First review
      - Codes clamp at both ends, the band search tests each band 8 codes below its top (see L5), and an
        out-of-range code starts one new band search and then asserts cal_fail.
      - Clamps and both cal_fail causes are checked by the RTL testbench. The ``logic`` bench runs a 2 % step
-       at the top of a band and WCK below and above the range at every corner, and the ``model`` bench holds
-       relock_2pct at both rates.
+       at the top of a band and WCK below and above the range at every corner. The ``model`` bench holds
+       relock_2pct at 2.4 GHz, and the ``loop`` bench's model runs hold relock_2pct_fast at 3.2 GHz.
    * - R5
      - With three steps of hysteresis the slave rests up to 2.9 steps off, and one slave step with DNL
        exceeds the dither row at ss.
@@ -61,9 +61,9 @@ First review
      - The slave follows round(A/4) of the 12-update average and moves only at 2.5 steps, so the rounding
        term stays within 0.625 q. The fine step is held at or below 3.0 ps in every selectable band.
      - The RTL testbench checks the hysteresis bound and the rounding on every update. ``quarter_error`` is
-       measured by the ``loop`` bench on both strobe edges. The ``model`` bench's dither run crosses every
-       slave step of the band at both rates, and the ``logic`` bench checks the bound whenever the flag is
-       up.
+       measured by the ``loop`` bench on both strobe edges. The dither runs of the ``model`` bench at 2.4 GHz
+       and of the ``loop`` bench at 3.2 GHz cross every slave step of the band, and the ``logic`` bench
+       checks the bound whenever the flag is up.
    * - R6
      - Band 3 at ss left the interpolator's linear range of tap spacing.
      - Risks interp_dnl and interp_monotonic.
