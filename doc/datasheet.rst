@@ -945,8 +945,9 @@ aimed at a row with short runs.
 
 ``dither_jitter_ss`` is the dither row at ss and 2.4 GHz alone, so the interpolator slip reruns one model run.
 In the dither run T drifts across the whole band, and the slave passes codes 1 to 31, so it crosses the
-doubled step of every pair. With the slip the model bench at ss, 3.2 GHz gave a dither of 5.39 ps against 4 ps
-(largest slave step 5.39 ps, 473 CPU s, a patched copy of commit bd0b727).
+doubled step of every pair. With the slip the model bench at ss, 2.4 GHz gave a dither of 4.82 ps against 4 ps
+(largest slave step 4.82 ps, slave codes 1 to 31, 527 CPU s, a patched copy of commit 9813fbb). At 3.2 GHz it
+had given 5.39 ps (473 CPU s, a patched copy of commit bd0b727).
 
 With the layout slip the replica path runs faster than the slave's code-0 path, and the insertion bench
 gives +4.13, +6.20 and +2.78 ps at tt, ss and ff (27, 30 and 25 CPU s, a patched copy of commit 8122dd9). The
