@@ -146,17 +146,19 @@ alone), but it made the interpolator 2.1 ps slower on the rising edge and 2.8 ps
 The master's insertion holds four interpolators, so the shortest master delay at ss would have reached about
 298 ps against the 300 ps row. That attempt was not kept.
 
-The model composes its tables from the launched tap arrivals and the fractions of a pair run, so it prints
-its band tables' boundary steps in the same form as the interp bench. In the model bench at 3.2 GHz on the
-cells of 5794100, band 0's master table steps into the first code of an odd pair (8, 24, ... 120) with DNL
-between +0.37 and +0.55 LSB at tt, +0.65 and +0.79 at ss and +0.34 and +0.54 at ff. It steps into the first
-code of an even pair (16, 32, ... 112) with DNL between −0.13 and −0.22, −0.03 and −0.11, and −0.29 and
-−0.41. Both grow along the line. The interp bench's transistor sequence shows no such alternation in band 0
-(−0.25 to +0.32 LSB at every step into or out of a pair's first code, at every corner). The master table is
-moved onto Dm measured with WCK running at the two codes about its crossing of T, so the lock code comes
-from launched delays. The slave's tables are moved onto launched delays at every pair's end codes. Their
-boundary steps are −0.39 to +0.25 LSB, apart from the step into the top code 32 (+0.42 to +0.55), which none
-of these runs reaches (their slave codes are 29 or less).
+The model builds its tables from the launched tap arrivals and this bench's own sequence (see Block
+measurement), and prints its band tables' boundary steps in the same form. In model bench runs at 3.2 GHz
+at 6260c42 (outside CI, schematic), band 0's master table steps into the first code of an odd pair (8, 24,
+... 120) with DNL between −0.17 and −0.09 LSB at tt, −0.04 and +0.06 at ss and −0.27 and −0.19 at ff. It
+steps into the first code of an even pair (16, 32, ... 112) with DNL between −0.01 and +0.03, +0.22 and
++0.26, and −0.16 and −0.11. Its steps into the nearest boundary of each kind came within 0.15 ps of the
+launched steps (``boundary_step_err_ps``). Before that repair the table put +0.65 to +0.79 LSB on every step
+into an odd pair's first code at ss, because it built the odd pairs from the top code's end stage (failure
+note on the master table's boundary steps). The step into the master's top code 128 has DNL +0.45 to +0.51
+LSB at every corner. The top code's idle input is the earlier tap, and this bench's sequence does not reach
+it. The slave's tables are moved onto launched delays at every pair's end codes. Their boundary steps are
+−0.39 to +0.25 LSB, apart from the step into the top code 32 (+0.43 to +0.60), which the slave reaches in
+tracking whenever the master average is 126 or more.
 
 Blocks
 ------
@@ -638,10 +640,16 @@ Block measurement
 detector as their load. A pulse is launched at the top codes (128 and 32) and timed at every forward node
 and both return chains, and a second pulse is launched at code 0 once the line has drained. A tap between
 the ends arrives when the top tap of its chain does, less the forward cells and return cells it skips.
-Every code is then built from its pair of taps, the delay from tap a through the interpolator and strobe
-buffer (taken from the other path, which carries the same load) and the fraction of the tap spacing at each
-weight from the interp bench's circuit. The built delays at codes 0 and 128 (master) and 0 and 32 (slave)
-must agree with the launched delays of the same run within 1 ps, or the bench fails.
+Every code is then built from the first tap of its pair, the delay from that tap through the interpolator
+and strobe buffer at the pair's first code, and the fraction of the spacing to the next pair's first tap.
+Code 0 and the top code take their own launched delay from tap to output (from the other path, which
+carries the same load). The other end stages and the fractions come from a sequence run of the interp
+bench's own deck (``benches/interp.sp``, codes 0 to 24 on a five-cell line stepped as the master line, at
+3.2 GHz and a 1.5 ps step ceiling), as differences from code 0. Pair 0 runs from cell 0's own turn, every
+odd pair takes pair 1's figures, and every later even pair takes pair 2's, whose taps both come back down
+the return chains. At the first code of a pair every leg sits on its earlier tap and the later tap is idle,
+and both taps are timed there. The built delays at codes 0 and 128 (master) and 0 and 32 (slave) must agree
+with the launched delays of the same run within 1 ps, or the bench fails.
 
 The detector's threshold is found at its pins with the detector bench's sweep. The metastable window is the
 skew range in which the latch has not resolved half a period less the reference buffer after ref rises,
@@ -657,9 +665,9 @@ short of T, or the band is measured in full. The pause on a node voltage leaves 
 so a run that goes on matches one without the check. The slave's code 0, where reset leaves it during the
 search, is launched once on its own path (``benches/model/anchors.sp``). A later band, and every code of a
 passed-over band that the search does not read, is measured only when a model run reaches it. That band is
-then measured in full with its own interp run, and the model runs again.
+then measured in full with its own sequence run, and the model runs again.
 
-Only the band the search stops in gets its own interp run, at 3.2 GHz at either WCK rate, and the bands
+Only the band the search stops in gets its own sequence run, at 3.2 GHz at either WCK rate, and the bands
 before it take its fractions. In that band the slave is also launched at the end codes of every interpolator pair (0, 7, 8, 15, 16,
 23, 24 and 32) on its own path, with the master's first replica cells, the reference buffer and the
 detector as the other loads on WCK (``benches/model/anchors.sp``). Each pair of both slave tables is moved
@@ -669,9 +677,14 @@ by up to 0.45 ps at ss.
 
 An edge that follows others down the line arrives up to 1.2 ps later than an isolated launch (short decks at
 ss, 3.2 GHz, schematic, recorded in the failure note on loop model agreement), so the
-chosen band's master table is moved onto Dm measured with WCK running (``benches/model/master_anchors.sp``).
-The deck holds the two codes about the table's crossing of one period for three and two periods, with the
-divider on WCK, and reads the last two launches of each hold. The model bench runs it at the 1 ps step of
+chosen band's master table is moved onto Dm measured with WCK running (``benches/model/master_anchors.sp``),
+at the two codes about the table's crossing of one period. The same deck holds the first code of the odd
+pair and of the even pair nearest the lock code, each with the code below it, and the bench prints the
+worse difference between the table's step into them and the launched step as ``boundary_step_err_ps``. A
+project row holds it within ±0.3 ps in the model and loop benches, and a wrong table fails that row
+without ending the bench. Steps are compared, because the offset that an isolated launch carries cancels
+in them. The codes run in ascending order with the divider on WCK, the first held three periods and read
+in its last two, every later one held one period and read once. The model bench runs it at the 1 ps step of
 every block deck. The loop bench runs it at its transistor run's 1.25 ps ceiling, because the comparison
 needs both to carry the same numerical error (+0.12 to +0.45 ps on Dm against 1 ps, loop bench runs at every
 corner, schematic). The loop bench's model runs read the same table.

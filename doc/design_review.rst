@@ -245,3 +245,70 @@ The plan's closing steps listed one more item, found in the loop bench's own mas
        pair-boundary step holds the attempts. The five-cell sequence reaches code 24; the master table's
        boundaries further along the line come from the model's composition, which the datasheet's
        interpolator section compares with the bench.
+
+Review at the interpolator's boundary repair
+--------------------------------------------
+
+The first findings below come from the tables and logs of a clean-clone CI run at e03ddca and from loop
+bench runs at rates inside the range. One reviewer then read the plan's repairs with that run's logs. The
+findings on the slave's top code, CI's CPU budget and the mismatch bench's band belong to parts still
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - The model's master table built every odd pair from its later tap with the top code's end stage, where
+       the idle input comes first. At ss, 3.2 GHz it stepped 3.90 ps from code 7 to 8 where the transistor
+       loop stepped 2.60 ps, and every step into an odd pair's first code read +0.65 to +0.79 LSB.
+     - model_agreement at 16.0 % at ss against 20. Lock, relock and the band search ran on wrong master
+       steps.
+     - Every pair is built from its first tap, with end stages and fractions taken from a sequence run of
+       the interp bench's master-style deck in the band the bench locks in.
+     - The failure note on the master table's boundary steps gives the launched steps, the tables before
+       and after, and the agreement at every corner. ``tests/test_model_blocks.py`` builds an odd pair with
+       a known end stage and bow in both orders of its taps, and recovers known fractions and end stages
+       from a synthetic sequence run.
+   * - K3
+     - The model bench at 3.2 GHz and the loop bench measured the same blocks at every corner in separate
+       runs.
+     - CPU budget.
+     - The loop bench measures the blocks once, with the slave anchors and the band-search check, and runs
+       the model's lock, relock and dither at 3.2 GHz before its settling and transistor runs. The locked
+       rows at 3.2 GHz take the loop bench's figures, and the model bench runs at 2.4 GHz alone.
+     - ``loop`` bench at every corner (``lock_from_reset_fast``, ``relock_2pct_fast``,
+       ``dither_jitter_fast``). ``tests/test_model_harness.py`` covers the shared model-rows function and
+       ``tests/test_loop.py`` the loop bench's figure names. CI phase times are in the README.
+   * - G1
+     - The split left model_flag_strobe at both rates and dither_jitter_ss, the planted slip's row, at
+       3.2 GHz on the model bench, so its 3.2 GHz runs would have stayed.
+     - CPU budget and the model-row fault.
+     - model_flag_strobe and dither_jitter_ss move to 2.4 GHz on the model bench, where the dither drift
+       still takes the slave over S = 1 to 31 at ss. The loop bench's project row ``loop_flag_strobe`` holds
+       the rising flag figure at 3.2 GHz and prints the falling one beside it.
+     - The planted interpolator slip fails ``dither_jitter_ss`` at ss, 2.4 GHz in CI (the fault entry).
+   * - G2
+     - A check of the composed master table against one launched delay at 0.3 ps could not pass, because an
+       isolated launch arrives early, and a failed check would have ended the bench and lost every loop
+       figure at that corner.
+     - Every loop row at a corner lost while the table is right.
+     - The master anchor, with WCK running and the same step ceiling, adds the nearest boundary of each kind
+       to the lock codes. The bench compares steps, not delays, and prints the worse difference as
+       ``boundary_step_err_ps`` without ending the run.
+     - Project rows ``model_boundary_steps`` and ``loop_boundary_steps`` (±0.3 ps) at every corner.
+       ``tests/test_model_blocks.py`` checks the boundary codes, the step errors in both orders and a
+       missing code.
+   * - G4
+     - The hash guarding the logic bench's block data covered ``cells/*.sp`` alone, so a repair of the table
+       builder left ``tests/cases`` on tables with the 3.9 ps step.
+     - Range coverage of lock and relock behind logic_bench.
+     - The hash covers the cells, the block benches' decks, the interp bench's deck, the table builder and
+       the code map. The case files were regenerated with ``make logic-cases`` after the repair.
+     - ``tests/test_logic_cases.py`` on the wider hash, with a known digest and a change to each kind of
+       covered file.
