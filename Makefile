@@ -37,8 +37,9 @@ interp-plot: setup
 	signoff sim $(CONFIG) interp --corner $(CORNER) --out build/signoff/interp
 	$(PYTHON) -m strobe_dll.plots --interp build/signoff/interp doc/plots
 
+# the model's lock from reset at 2.4 GHz (model bench) and at 3.2 GHz (the loop bench's model runs)
 model-plot: setup
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model
+	signoff sim $(CONFIG) model loop --corner $(CORNER) --out build/signoff/model
 	$(PYTHON) -m strobe_dll.plots --model build/signoff/model doc/plots
 
 # every row's bench at every corner with the estimated wire loads alone and with the doubled ones

@@ -140,13 +140,16 @@ def transfers(run_folder, target_folder):
 
 
 def model_locks(run_folder, target_folder):
-    for record in records(run_folder, target_folder, "spec/model/*/model/results/lock.json"):
-        run = record.parent.parent.parent.name
-        header = spice.header_params((record.parent.parent.parent / "header.spice").read_text())
-        corner = run.split("_fwck")[0]
+    """Lock from reset of every model run under the folder: the model bench's at 2.4 GHz and the loop
+    bench's at 3.2 GHz."""
+    for record in records(run_folder, target_folder, "spec/*/*/model/results/lock.json"):
+        run_path = record.parent.parent.parent
+        bench = run_path.parent.name
+        header = spice.header_params((run_path / "header.spice").read_text())
+        corner = run_path.name.split("_fwck")[0]
         rate = header["fwck"] / 1e9
         model_lock(record, Path(target_folder) / f"model_lock_{corner}_{rate:.1f}ghz.png",
-                   f"lock from reset, model on blocks measured at {corner}, {rate:.1f} GHz (model bench)")
+                   f"lock from reset, model on blocks measured at {corner}, {rate:.1f} GHz ({bench} bench)")
 
 
 CORNER_ORDER = ("tt", "ss", "ff")
