@@ -2,7 +2,7 @@
 
 import math
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
@@ -35,7 +35,6 @@ WINDOW_AHEAD_S = 2e-12
 WINDOW_CLEAR_S = 20e-12
 FAR_SKEW = 2e-12
 NEAR_SWEEP = np.array([-4e-12, 0.0, 4e-12])
-INTERP_FWCK = 3.2e9
 # the interp bench's own ceiling: the boundary steps near lock came within 0.03 ps of a 1 ps run at every corner
 INTERP_STEP_S = interp.MAX_STEP_S
 DRAIN_GROWTH = 1.3
@@ -459,7 +458,7 @@ def passed_over_tables(run, strobe, interpolator, top_less_base):
 def measure_band(env, band):
     """Every code of one band with its own interp run, for a band that a model run reached unmeasured."""
     run = measure_lines(env, band, LONGEST_DRAIN_S, SHORT_DRAIN_S)
-    interpolator = measure_interpolator(replace(env, params={**env.params, "fwck": INTERP_FWCK}), band, env.vdd / 2)
+    interpolator = measure_interpolator(env, band, env.vdd / 2)
     return build_band(band, run, interpolator)
 
 
@@ -776,11 +775,11 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
         drain = min(LONGEST_DRAIN_S, DRAIN_GROWTH * table[-1] + 30e-12)
     usage["lines_cpu_s"] = spice.child_cpu() - started
 
-    # The sequence runs at the interp bench's own rate at every WCK rate, where its probe finds a quiet gap
-    # for every change.
+    # The sequence runs at the run's own rate: at ss its steps into the first codes of pairs came out 0.2 to
+    # 0.3 ps shorter at 2.4 GHz than at 3.2 GHz.
     started = spice.child_cpu()
     last = list(runs)[-1]
-    interpolator = measure_interpolator(replace(env, params={**env.params, "fwck": INTERP_FWCK}), last, env.vdd / 2)
+    interpolator = measure_interpolator(env, last, env.vdd / 2)
     usage["interp_cpu_s"] = spice.child_cpu() - started
 
     master, rise, fall, checks = {}, {}, {}, {}
@@ -828,7 +827,7 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
     threshold, window = measure_detector(env)
     usage["detector_cpu_s"] = spice.child_cpu() - started
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
-             "interpolator_band": last, "interpolator_fwck": INTERP_FWCK, "slave_anchored": slave_anchors}
+             "interpolator_band": last, "interpolator_fwck": env.params["fwck"], "slave_anchored": slave_anchors}
     return Blocks(master, rise, fall, threshold, window, about, frozenset(passed)), {**usage, **checks}
 
 

@@ -264,8 +264,9 @@ def sequence_run(env, band, level, max_step=MAX_STEP_S):
 
 
 def tap_arrivals(table, starts, level, edge):
-    """{code: {"tap_a": delay, "tap_b": delay}} from WCK to the first edge of each tap in the cycle that reads
-    the code. The next cycle's steering change can glitch a tap late in this one, so the first edge counts."""
+    """{code: {"tap_a": delay, "tap_b": delay}} from WCK to the first edge of each tap within a period in the
+    cycle that reads the code. The next cycle's steering change can glitch a tap late in this one, so the
+    first edge counts. Tap 4 comes about 210 ps after WCK at ss in band 3, past half a period."""
     period = starts[1] - starts[0]
     reference = measure.crossings(table["time"], table["wck"], level, edge)
     reference = reference[(reference > LEAD_S / 2) & (reference < starts[-1] + period)]
@@ -278,7 +279,7 @@ def tap_arrivals(table, starts, level, edge):
             continue
         found[code] = {}
         for name, crossings in edges.items():
-            inside = crossings[(crossings > reference[index]) & (crossings < reference[index] + period / 2)]
+            inside = crossings[(crossings > reference[index]) & (crossings < reference[index] + period)]
             if inside.size == 0:
                 raise spice.SimulationError(f"no {edge} edge of {name} in the cycle of code {code}")
             found[code][name] = float(inside[0] - reference[index])

@@ -357,12 +357,15 @@ def tap_run(tap_a_ps, tap_b_ps, drop=None):
 
 
 def test_tap_arrivals_by_code_on_both_edges():
-    table, starts = tap_run(lambda code: 20 + code, lambda code: 45 - code / 2)
+    # tap a of code 24 comes past half a period, as tap 4 does at ss in band 3
+    table, starts = tap_run(lambda code: 20 + code if code < 24 else 215, lambda code: 45 - code / 2)
     for edge in ("rise", "fall"):
         found = interp.tap_arrivals(table, starts, 0.35, edge)
         assert sorted(found) == list(interp.SEQUENCE)
-        for code in (0, 8, 17, 24):
+        for code in (0, 8, 17):
             assert found[code]["tap_a"] == pytest.approx((20 + code) * PS, abs=0.3 * PS)
+        assert found[24]["tap_a"] == pytest.approx(215 * PS, abs=0.3 * PS)
+        for code in (0, 8, 17, 24):
             assert found[code]["tap_b"] == pytest.approx((45 - code / 2) * PS, abs=0.3 * PS)
 
 
