@@ -645,7 +645,7 @@ and strobe buffer at the pair's first code, and the fraction of the spacing to t
 Code 0 and the top code take their own launched delay from tap to output (from the other path, which
 carries the same load). The other end stages and the fractions come from a sequence run of the interp
 bench's own deck (``benches/interp.sp``, codes 0 to 24 on a five-cell line stepped as the master line, at
-3.2 GHz and a 1.5 ps step ceiling), as differences from code 0. Pair 0 runs from cell 0's own turn, every
+the run's WCK rate and a 1.5 ps step ceiling), as differences from code 0. Pair 0 runs from cell 0's own turn, every
 odd pair takes pair 1's figures, and every later even pair takes pair 2's, whose taps both come back down
 the return chains. At the first code of a pair every leg sits on its earlier tap and the later tap is idle,
 and both taps are timed there. The built delays at codes 0 and 128 (master) and 0 and 32 (slave) must agree
@@ -667,8 +667,9 @@ search, is launched once on its own path (``benches/model/anchors.sp``). A later
 passed-over band that the search does not read, is measured only when a model run reaches it. That band is
 then measured in full with its own sequence run, and the model runs again.
 
-Only the band the search stops in gets its own sequence run, at 3.2 GHz at either WCK rate, and the bands
-before it take its fractions. In that band the slave is also launched at the end codes of every interpolator pair (0, 7, 8, 15, 16,
+Only the band the search stops in gets its own sequence run, and the bands before it take its fractions.
+The run is made at the bench's own WCK rate, because at ss the steps into the first codes of pairs came out
+0.2 to 0.3 ps shorter at 2.4 GHz than at 3.2 GHz. In that band the slave is also launched at the end codes of every interpolator pair (0, 7, 8, 15, 16,
 23, 24 and 32) on its own path, with the master's first replica cells, the reference buffer and the
 detector as the other loads on WCK (``benches/model/anchors.sp``). Each pair of both slave tables is moved
 onto those launched delays, the correction running linearly across the pair, so the step from one pair to

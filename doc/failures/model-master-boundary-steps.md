@@ -31,7 +31,7 @@ so the fractions came out about 4 % short (19.82 against 19.11 ps for the even p
 
 The model now takes its interpolator from the interp bench's own sequence run (`benches/interp.sp`, a
 five-cell line stepped through codes 0 to 24 as the master line steps it) in the band the bench locks in,
-at 3.2 GHz and the bench's 1.5 ps step ceiling. Every code is built from the first tap of its pair, the end
+at the run's own WCK rate and the interp bench's 1.5 ps step ceiling. Every code is built from the first tap of its pair, the end
 stage at that pair's first code and the fraction of the spacing from that tap to the next pair's first
 tap. Both taps are timed in the cycles of the pairs' first codes, where each leads or is idle. Pair 0 runs
 from cell 0's own turn, odd pairs take pair 1's figures, and later even pairs take pair 2's, whose taps
@@ -62,6 +62,14 @@ periods (schematic, doubled wire loads, cells of e03ddca). "Before" is the model
 | ff | 119→120 | 1.09 | 2.15 | 1.14 |
 
 The model bench at 6260c42 gave `boundary_step_err_ps` +0.14, −0.07 and +0.15 ps at tt, ss and ff.
+
+The first form of the repair ran the sequence at 3.2 GHz at either rate, as the pair runs had been. At ss,
+2.4 GHz the table's steps into codes 48 and 56 then came out 0.32 and 0.21 ps longer than the launched ones,
+which misses the row, while the same build at 3.2 GHz was within 0.08 ps. Run at 2.4 GHz, the sequence
+brought them to +0.15 and +0.09 ps (model bench runs at ss, 2.4 GHz, at 1de92b9 and on the working tree of
+c0ce1f0 before its commit). The
+line's boundary steps depend on the rate, so every model and loop run now measures the sequence at its
+own rate.
 
 The sequence run costs more than the pair runs. At 6260c42 it took 114 to 116 CPU s at 1 ps against 33 to
 55 s for the pair runs, and the master anchor with the boundary codes took 153 to 208 s against 97 to 128 s.
