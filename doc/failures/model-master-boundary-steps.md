@@ -66,10 +66,9 @@ The model bench at 6260c42 gave `boundary_step_err_ps` +0.14, −0.07 and +0.15 
 The first form of the repair ran the sequence at 3.2 GHz at either rate, as the pair runs had been. At ss,
 2.4 GHz the table's steps into codes 48 and 56 then came out 0.32 and 0.21 ps longer than the launched ones,
 which misses the row, while the same build at 3.2 GHz was within 0.08 ps. Run at 2.4 GHz, the sequence
-brought them to +0.15 and +0.09 ps (model bench runs at ss, 2.4 GHz, at 1de92b9 and on the working tree of
-c0ce1f0 before its commit). The
-line's boundary steps depend on the rate, so every model and loop run now measures the sequence at its
-own rate.
+brought them to +0.15 and +0.09 ps (model bench runs at ss, 2.4 GHz, at 1de92b9 and on the working tree
+of c0ce1f0 before its commit). The line's boundary steps depend on the rate, so every model and loop run
+now measures the sequence at its own rate.
 
 The sequence run costs more than the pair runs. At 6260c42 it took 114 to 116 CPU s at 1 ps against 33 to
 55 s for the pair runs, and the master anchor with the boundary codes took 153 to 208 s against 97 to 128 s.
