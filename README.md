@@ -23,14 +23,14 @@ bang-bang tracking takes over. Standby keeps every code, so the loop relocks fro
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit 9135359; the run at e69987a gave
-the same figures), in which `signoff run`
+Every figure comes from one run of `make test` on a clean clone (commit f8588ea), in which `signoff run`
 took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at 3.2 GHz
 unless a rate is given. Figures marked schematic are simulated on the transistor netlists at the layout step
 of this kit: nothing analog is drawn on ASAP7, so every local net carries the doubled wire load, 0.30 fF
 (wire_factor = 2 at every corner). The datasheet's margin table gives every row with the estimated 0.15 fF
-as well, from `make wire-loads` at 5794100 with the interp rows from the interp bench at 59460b2; its 91
-figures at 0.30 fF are the same as these. Figures marked model come from the sampled loop model, whose
+as well, from `make wire-loads` at 5794100 with the interp rows from the interp bench at 59460b2, before
+the model's tables were repaired at the pair boundaries, so its model and loop figures are those of that
+run. Figures marked model come from the sampled loop model, whose
 blocks the same bench measures on the schematic at that corner. The flow's figures come from the routed
 logic with the kit's slow, fast and typical libraries.
 
@@ -44,14 +44,20 @@ logic with the kit's slow, fast and typical libraries.
 | interpolator DNL over codes 0 to 24, across pair boundaries (LSB) | ≤ 0.5 | 0.34 | 0.36 | 0.33 | `interp` | schematic |
 | interpolator INL over codes 0 to 24 (LSB), stretch | ≤ 0.5 | 1.09 | 1.47 | 0.67 | `interp` (missed) | schematic |
 | quarter error under mismatch, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 2.67 | 3.57 | 2.64 | `line_mismatch` | schematic |
-| lock from reset, 2.4 and 3.2 GHz (updates) | ≤ 128 | 24, 24 | 24, 24 | 30, 24 | `model` | model |
-| relock after ±2 % through standby, the worse (updates) | ≤ 32 | 13, 12 | 12, 11 | 11, 12 | `model` | model |
-| dither jitter, largest strobe step, 2.4 and 3.2 GHz (ps) | ≤ 4 | 2.30, 2.30 | 3.17, 3.15 | 3.16, 1.76 | `model` | model |
-| dither jitter at ss, 3.2 GHz alone, the planted slip's row (ps) | ≤ 4 | | 3.15 | | `model` | model |
-| rising strobe − T/4 at the lock flag, 2.4 and 3.2 GHz (ps) | ±5 | −1.43, 1.91 | −3.99, −1.55 | −3.13, 1.75 | `model` | model |
+| lock from reset at 2.4 GHz (updates) | ≤ 128 | 24 | 24 | 30 | `model` | model |
+| lock from reset at 3.2 GHz (updates) | ≤ 128 | 24 | 24 | 24 | `loop`, model runs | model |
+| relock after ±2 % through standby, the worse, at 2.4 GHz (updates) | ≤ 32 | 12 | 11 | 11 | `model` | model |
+| relock after ±2 % through standby, the worse, at 3.2 GHz (updates) | ≤ 32 | 12 | 10 | 12 | `loop`, model runs | model |
+| dither jitter, largest strobe step, at 2.4 GHz (ps) | ≤ 4 | 2.33 | 3.21 | 3.17 | `model` | model |
+| dither jitter, largest strobe step, at 3.2 GHz (ps) | ≤ 4 | 2.33 | 3.16 | 1.78 | `loop`, model runs | model |
+| dither jitter at ss, 2.4 GHz alone, the planted slip's row (ps) | ≤ 4 | | 3.21 | | `model` | model |
+| rising strobe − T/4 at the lock flag, 2.4 GHz (falling edge beside it) (ps) | ±5 | −1.47 (3.19) | −2.00 (3.36) | −3.10 (−2.26) | `model` | model |
+| rising strobe − T/4 at the lock flag, 3.2 GHz (falling edge beside it) (ps) | ±5 | 1.91 (4.20) | −3.22 (3.28) | 0.35 (2.34) | `loop`, model runs | model |
+| master table's step less the launched step at the nearest boundaries, 2.4 GHz (ps) | ±0.3 | 0.18 | 0.15 | 0.06 | `model` | model and schematic |
+| the same at 3.2 GHz (ps) | ±0.3 | 0.13 | −0.08 | 0.19 | `loop` | model and schematic |
 | closed loop on transistors reaches and holds lock | 1 | 1 | 1 | 1 | `loop` | schematic and model |
 | quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.03 | 2.37 | 2.44 | `loop`, transistor run | schematic |
-| model against transistors on a phase step (%) | ≤ 20 | 1.2 | 16.0 | 9.6 | `loop` | model and schematic |
+| model against transistors on a phase step (%) | ≤ 20 | 2.0 | 4.5 | 6.1 | `loop` | model and schematic |
 | supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 863 |  |  | `loop`, transistor run | schematic |
 | power of the routed logic in tracking, 400 MHz (µW) | ≤ 2000 | 245 |  |  | `flow` | typical library |
 | power of the analog blocks and the logic (µW) | ≤ 2000 | 1108 |  |  | goal | schematic and typical library |
@@ -93,8 +99,9 @@ ramp's crossing of the detector's threshold, interpolated, plus any update that 
 without turning the loop) and the limit cycle's peak to peak. The quarter error is the worse of the two strobe
 edges, and it and the power come from the transistor run.
 
-`doc/plots/` holds the model's lock from reset at tt, 3.2 GHz and at ss, 2.4 GHz (model bench, drawn by
-`make model-plot`), the interpolator's transfer and DNL over codes 0 to 24 on a line stepped as the master
+`doc/plots/` holds the model's lock from reset at tt, 3.2 GHz (the loop bench's model runs) and at ss,
+2.4 GHz (model bench), drawn by the plot step of `make model-plot` from the CI run at f8588ea, the
+interpolator's transfer and DNL over codes 0 to 24 on a line stepped as the master
 line at tt (`make interp-plot`) and the lock transient of the whole transistor loop at tt (`make plots` after
 `make loop-direct`, drawn from the first loop, before the band repair and the sequencer). The tuning curves
 of every band and the interpolator's steps at ss, both at the estimated and the doubled wire loads, come from
@@ -102,41 +109,39 @@ of every band and the interpolator's steps at ss, both at the estimated and the 
 
 ### CI time
 
-The last CI run, at commit e69987a (`time bash .ci/run` in a clean clone with an empty HOME and nothing
-beside it), passed with SIGNOFF PASS, 508 tests and 4 of 4 planted faults caught, and gave the same 98
-figures as the run at 9135359 before it. It took 38.9 minutes on 8 cores and 224.1 CPU minutes in all: 0.3
-minutes of tests, 31.9 minutes of rows (210.0 CPU minutes over 39 runs) and 6.2 minutes of planted faults.
-The run at 9135359 took 36.4 minutes and 208.8 CPU minutes (28.9 minutes of rows, 193.7 CPU minutes, and
-6.8 minutes of faults). CI must stay within 200 CPU minutes, so that a machine with two cores stays inside
-the 120-minute cut, and aims at 30 minutes. **Both are missed in these runs**, and `signoff/pending` holds
-the miss with its phase times. On two cores 224.1 CPU minutes take at least 112 minutes of wall time,
-inside the 120-minute cut only while both cores stay busy.
+The last CI run, at commit f8588ea (`time bash .ci/run` in a clean clone with an empty HOME and nothing
+beside it), passed with SIGNOFF PASS, 553 tests and 4 of 4 planted faults caught. It took 40.1 minutes on 8
+cores and 227.4 CPU minutes in all: 0.9 minutes of setup and tests, 30.8 minutes of rows (210.7 CPU minutes
+over 36 runs) and 8.4 minutes of planted faults. CI must stay within 200 CPU minutes, so that a machine with
+two cores stays inside the 120-minute cut, and is budgeted at 155 CPU minutes on a machine as fast as the
+one of the run at e03ddca (173.8 CPU minutes, `flow` bench 775 CPU s). **This run missed the 200 CPU
+minutes and the 30-minute aim**, and `signoff/pending` holds the miss with its phase times.
 
-The machine was slow that day. The `flow` bench, which nothing here changed, took 1110 and 1175 CPU s in the
-two runs against 775 s at d32c07c and 863 s at 28cebd1. The `loop`, `model`, `line_mismatch` and
-`acquisition` benches took 1.33 to 1.55 times their CPU at d32c07c in the run at 9135359. At d32c07c's speed
-that run would come to about 146 CPU minutes. The `interp` bench now steps a five-cell line through 29 WCK
-cycles in every band where it measured 20 cycles on three cells. At this speed that costs about 130 CPU s a
-corner more than the old bench would have (80 to 84 s at d32c07c, about 1.43 times that here). `make
-signoff` ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
-(`strobe_dll/cpu_table.py`). In the run at 9135359:
+The `flow` bench, which nothing here changed, took 1281 CPU s against 775 s at e03ddca, so the machine ran
+about 1.65 times slower, and the unchanged `line`, `acquisition`, `div8` and `code_reg` benches took 1.4 to
+2.0 times their CPU at d32c07c. At e03ddca's speed the run would come to about 138 CPU minutes by the flow
+bench's ratio. The model runs at 3.2 GHz moved into the `loop` bench, which removed three `model` runs. The
+model and loop benches' block measurement now adds a sequence run of the interpolator (60 to 97 CPU s) in
+place of the pair runs and three more codes in the master anchor (120 to 230 CPU s in all). `make signoff`
+ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
+(`strobe_dll/cpu_table.py`). In the run at f8588ea:
 
-| bench | tt | ss | ff | at d32c07c (tt, ss, ff) |
-|---|---|---|---|---|
-| `loop` | 960 s | 862 s | 1037 s | 687, 619, 715 s |
-| `model` at 2.4 and 3.2 GHz | 400, 376 s | 401, 361 s | 547, 349 s | 280/242, 289/240, 379/262 s |
-| `line_mismatch` | 476 s | 395 s | 621 s | 325, 271, 449 s |
-| `flow` | 1110 s | | | 775 s |
-| `acquisition` | 292 s | 280 s | 284 s | 201, 195, 197 s |
-| `line` | 273 s | 316 s | 243 s | 190, 215, 179 s |
-| `interp` | 252 s | 253 s | 247 s | 80, 84, 84 s (pairs alone) |
-| `div8` | 139 s | 144 s | 140 s | 99, 104, 100 s |
-| `slave_reset` | 107 s | 107 s | 107 s | 67, 67, 64 s |
-| `code_reg` | 76 s | 88 s | 78 s | 47, 50, 46 s |
-| `bbpd` | 55 s | 55 s | 50 s | 37, 36, 38 s |
-| `logic` | 51 s | | | 37 s |
-| `insertion` | 23 s | 28 s | 20 s | 15, 17, 14 s |
-| `ripple` | 18 s | | | 12 s |
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` (with the model runs at 3.2 GHz) | 1242 s | 1120 s | 1303 s |
+| `model` at 2.4 GHz | 543 s | 553 s | 695 s |
+| `line_mismatch` | 476 s | 451 s | 702 s |
+| `flow` | 1281 s | | |
+| `acquisition` | 331 s | 318 s | 337 s |
+| `interp` | 276 s | 272 s | 349 s |
+| `line` | 293 s | 335 s | 245 s |
+| `div8` | 186 s | 190 s | 177 s |
+| `slave_reset` | 119 s | 116 s | 122 s |
+| `code_reg` | 92 s | 95 s | 91 s |
+| `bbpd` | 58 s | 58 s | 69 s |
+| `logic` | 48 s | | |
+| `insertion` | 26 s | 32 s | 25 s |
+| `ripple` | 14 s | | |
 
 The earlier runs and their CPU cuts are recorded in the CPU notes under `doc/failures/`.
 
@@ -145,9 +150,10 @@ The earlier runs and their CPU cuts are recorded in the CPU notes under `doc/fai
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with OSDI,
 Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with OpenROAD under
 `$FLOW_HOME`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed
-off. In the CI run at 9135359 every row that it judges was met and its verdict was SIGNOFF PASS, with the
-stretch row random_jitter not measured. The project's own open items in `signoff/pending` remain (the run
-from reset on transistors, the falling strobe edge under mismatch, the random jitter estimate, plan
+off. In the CI run at f8588ea every row that it judges was met and its verdict was SIGNOFF PASS, with the
+stretch row random_jitter not measured and the stretch row interp_inl missed. The project's own open items
+in `signoff/pending` remain (the run from reset on transistors, the falling strobe edge under mismatch and
+the mismatch bench's band, the interpolator's top code in the DNL row, the random jitter estimate, plan
 budgets and CI's CPU in that run), and signoff does not judge them.
 
 Set up and run the whole closed loop on transistors at typical (about an hour of CPU on one core), with
@@ -160,8 +166,10 @@ Run the tests and the whole sign-off (this is what CI runs):
     make test
 
 `make bench BENCH=line CORNER=ss_0p665v_110c` runs one bench at one corner, `make flow` the logic through the
-flow, `make loop CORNER=...` the loop bench, and `make model-plot CORNER=...` the model bench with its
-lock-from-reset plots. Three targets run outside CI and write what the datasheet includes: `make wire-loads`
+flow, `make loop CORNER=...` the loop bench, and `make model-plot CORNER=...` the model and loop benches with
+the model's lock-from-reset plots at 2.4 and 3.2 GHz. `make logic-cases` measures every band at the three
+corners and writes the logic bench's block data in `tests/cases`, stamped with a hash of the cells, decks,
+table builder and code map they came from. Three targets run outside CI and write what the datasheet includes: `make wire-loads`
 runs every row's bench at every corner with the estimated and the doubled wire loads (`doc/wire_loads.rst` and
 the interpolator's steps at ss), `make tuning-curves` draws the master line's delay against code for every
 band, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
