@@ -893,12 +893,14 @@ Before the interpolator's split tails the falling strobe set the quarter error a
 2.44 ps there, and the rising strobe at the flag, which the row judges, moved from +1.16 to −3.99 ps at ss,
 2.4 GHz, while the falling one moved from +5.71 to +3.42 ps.
 
-The model agreement is where the model's composed master table shows most. The loop bench's transistor run
-ramps the master code across the first code of a pair: at ss with the doubled loads from 6 to 9, where the
-transistors step 2.60 ps from 7 to 8 and the model's table 3.90 ps (16.0 %), and at tt with the estimated
-loads from 70 to 73, where they step 1.20 ps from 71 to 72 and the table 2.60 ps. That case reads 27.2 %,
-the one entry of the table over 20 %. With the doubled loads tt gives 1.2 %. The interpolator section
-compares the model's boundary steps with the interp bench's.
+The model agreement is where the model's master table showed most. In that run the loop bench's transistor
+run ramps the master code across the first code of a pair: at ss with the doubled loads from 6 to 9, where
+the transistors step 2.60 ps from 7 to 8 and the model's table stepped 3.90 ps (16.0 %), and at tt with the
+estimated loads from 70 to 73, where they step 1.20 ps from 71 to 72 and the table 2.60 ps. That case reads
+27.2 %, the one entry of the table over 20 %. The table has since been built from each pair's first tap
+(failure note on the master table's boundary steps). In the CI run at f8588ea the table steps 2.52 ps from 7
+to 8 at ss, and the agreement is 2.0, 4.5 and 6.1 % at tt, ss and ff with the doubled loads. The estimated
+loads have not been run on the repaired tables.
 
 The model bench's tables at tt, 2.4 GHz anchor band 0, where its runs lock, and the detector bench brackets
 its threshold to 0.04 ps, so the table's 0.30 fF column is also the CI run's.
@@ -961,9 +963,10 @@ aimed at a row with short runs.
 
 ``dither_jitter_ss`` is the dither row at ss and 2.4 GHz alone, so the interpolator slip reruns one model run.
 In the dither run T drifts across the whole band, and the slave passes codes 1 to 31, so it crosses the
-doubled step of every pair. With the slip the model bench at ss, 2.4 GHz gave a dither of 4.82 ps against 4 ps
-(largest slave step 4.82 ps, slave codes 1 to 31, 527 CPU s, a patched copy of commit 9813fbb). At 3.2 GHz it
-had given 5.39 ps (473 CPU s, a patched copy of commit bd0b727).
+doubled step of every pair. With the slip the model bench at ss, 2.4 GHz gave a dither of 4.70 ps against 4 ps
+in the fault run of the CI run at f8588ea, against 3.21 ps without it. Before the master table's repair at the
+pair boundaries it gave 4.82 ps (slave codes 1 to 31, 527 CPU s, a patched copy of commit 9813fbb), and at
+3.2 GHz 5.39 ps (473 CPU s, a patched copy of commit bd0b727).
 
 With the layout slip the replica path runs faster than the slave's code-0 path, and the insertion bench
 gives +4.13, +6.20 and +2.78 ps at tt, ss and ff (27, 30 and 25 CPU s, a patched copy of commit 8122dd9). The

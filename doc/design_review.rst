@@ -271,10 +271,11 @@ listed in ``signoff/pending``.
        steps.
      - Every pair is built from its first tap, with end stages and fractions taken from a sequence run of
        the interp bench's master-style deck in the band the bench locks in.
-     - The failure note on the master table's boundary steps gives the launched steps, the tables before
-       and after, and the agreement at every corner. ``tests/test_model_blocks.py`` builds an odd pair with
-       a known end stage and bow in both orders of its taps, and recovers known fractions and end stages
-       from a synthetic sequence run.
+     - ``loop`` bench at every corner: model_agreement 2.0, 4.5 and 6.1 % at tt, ss and ff in the CI run at
+       f8588ea, against 1.2, 16.0 and 9.6 % at e03ddca, and the table steps 2.52 ps from 7 to 8 at ss. The
+       failure note on the master table's boundary steps gives the launched steps and the tables before and
+       after. ``tests/test_model_blocks.py`` builds an odd pair with a known end stage and bow in both orders
+       of its taps, and recovers known fractions and end stages from a synthetic sequence run.
    * - K3
      - The model bench at 3.2 GHz and the loop bench measured the same blocks at every corner in separate
        runs.
@@ -283,8 +284,9 @@ listed in ``signoff/pending``.
        the model's lock, relock and dither at 3.2 GHz before its settling and transistor runs. The locked
        rows at 3.2 GHz take the loop bench's figures, and the model bench runs at 2.4 GHz alone.
      - ``loop`` bench at every corner (``lock_from_reset_fast``, ``relock_2pct_fast``,
-       ``dither_jitter_fast``). ``tests/test_model_harness.py`` covers the shared model-rows function and
-       ``tests/test_loop.py`` the loop bench's figure names. CI phase times are in the README.
+       ``dither_jitter_fast``), and the ``model`` bench at 2.4 GHz alone, in the CI run at f8588ea.
+       ``tests/test_model_harness.py`` covers the shared model-rows function and ``tests/test_loop.py`` the
+       loop bench's figure names. CI phase times are in the README.
    * - G1
      - The split left model_flag_strobe at both rates and dither_jitter_ss, the planted slip's row, at
        3.2 GHz on the model bench, so its 3.2 GHz runs would have stayed.
@@ -292,7 +294,8 @@ listed in ``signoff/pending``.
      - model_flag_strobe and dither_jitter_ss move to 2.4 GHz on the model bench, where the dither drift
        still takes the slave over S = 1 to 31 at ss. The loop bench's project row ``loop_flag_strobe`` holds
        the rising flag figure at 3.2 GHz and prints the falling one beside it.
-     - The planted interpolator slip fails ``dither_jitter_ss`` at ss, 2.4 GHz in CI (the fault entry).
+     - The planted interpolator slip fails ``dither_jitter_ss`` at ss, 2.4 GHz with 4.70 ps against 4 ps, and
+       ``loop_flag_strobe`` reads 1.91, −3.22 and 0.35 ps (CI run at f8588ea).
    * - G2
      - A check of the composed master table against one launched delay at 0.3 ps could not pass, because an
        isolated launch arrives early, and a failed check would have ended the bench and lost every loop
@@ -301,7 +304,8 @@ listed in ``signoff/pending``.
      - The master anchor, with WCK running and the same step ceiling, adds the nearest boundary of each kind
        to the lock codes. The bench compares steps, not delays, and prints the worse difference as
        ``boundary_step_err_ps`` without ending the run.
-     - Project rows ``model_boundary_steps`` and ``loop_boundary_steps`` (±0.3 ps) at every corner.
+     - Project rows ``model_boundary_steps`` (+0.18, +0.15 and +0.06 ps at tt, ss and ff, 2.4 GHz) and
+       ``loop_boundary_steps`` (+0.13, −0.08 and +0.19 ps at 3.2 GHz) against ±0.3 ps, CI run at f8588ea.
        ``tests/test_model_blocks.py`` checks the boundary codes, the step errors in both orders and a
        missing code.
    * - G4
@@ -311,4 +315,5 @@ listed in ``signoff/pending``.
      - The hash covers the cells, the block benches' decks, the interp bench's deck, the table builder and
        the code map. The case files were regenerated with ``make logic-cases`` after the repair.
      - ``tests/test_logic_cases.py`` on the wider hash, with a known digest and a change to each kind of
-       covered file.
+       covered file. The case files come from ``make logic-cases`` at c0ce1f0, and the ``logic`` bench ran
+       2068 checks with no failure on them (CI run at f8588ea).

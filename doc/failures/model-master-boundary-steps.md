@@ -72,3 +72,23 @@ now measures the sequence at its own rate.
 
 The sequence run costs more than the pair runs. At 6260c42 it took 114 to 116 CPU s at 1 ps against 33 to
 55 s for the pair runs, and the master anchor with the boundary codes took 153 to 208 s against 97 to 128 s.
+
+## Agreement and rows in CI
+
+| figure (loop bench at 3.2 GHz unless a rate is given) | tt | ss | ff |
+|---|---|---|---|
+| model_agreement, CI run at e03ddca, before (%) | 1.2 | 16.0 | 9.6 |
+| model_agreement, CI run at f8588ea, after (%) | 2.0 | 4.5 | 6.1 |
+| boundary_step_err_ps, loop bench, f8588ea (ps) | +0.13 | −0.08 | +0.19 |
+| boundary_step_err_ps, model bench at 2.4 GHz, f8588ea (ps) | +0.18 | +0.15 | +0.06 |
+
+At ss the transistor run's Dm − T by update was −7.31, −4.62, −2.02, −0.01 and −2.02 ps in both runs.
+The model gave −8.52, −5.88, −1.98, −0.05 and −1.98 ps before and −7.25, −4.49, −1.98, −0.06 and −1.98 ps
+after (loop bench at ss outside CI, at e03ddca and at 6260c42). At tt the agreement moved from 1.2 to 2.0 %,
+within the row.
+
+The steps into the first code of an even pair on cells 6 to 14 come out 0.06 to 0.19 ps long against the
+launched ones, at every corner and rate, while the steps into odd pairs agree within 0.09 ps. Pair 2 of the
+sequence sits on cells 2 and 3, and the one even-pair boundary checked near it, 15→16 at ss, 3.2 GHz, came
+out 0.08 ps short. The later even pairs therefore differ a little from pair 2, which is the next thing to
+measure if the row's margin shrinks.
