@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before design work, each time by reviewers who saw only the requirements and
-the plan and worked concrete cases through it, and again after the first transistor loop and after the
-doubled wire loads. Nothing was simulated in any review. Each finding below
-names the test or run that covers it. A run that does not exist yet is marked pending and stands in
+the plan and worked concrete cases through it, and again after the first transistor loop, after the
+doubled wire loads and at the interpolator's boundary repair. Nothing was simulated in any review. Each
+finding below names the test or run that covers it. A run that does not exist yet is marked pending and stands in
 ``signoff/pending``.
 
 First review
