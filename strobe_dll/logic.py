@@ -24,9 +24,9 @@ def block_data_sources(root=spice.ROOT):
 
     These are the cell netlists, the deck templates of the model benches and of the interp bench's sequence,
     the table builder (blocks.py, with the sequence run of interp.py, the detector deck of detector.py and
-    the code nets of line.py) and the code map in codes.py. The logic bench reads the model by code, and the RTL map and its
-    .mem tables are checked against codes.py by the RTL testbench, so they are left out. A pattern that
-    matches no file raises.
+    the code nets of line.py) and the code map in codes.py. The logic bench reads the model by code, and the
+    RTL map and its .mem tables are checked against codes.py by the RTL testbench, so they are left out. A
+    pattern that matches no file raises.
     """
     root = Path(root)
     paths = set()
