@@ -393,7 +393,7 @@ def main(direct=False):
     # model rows
     rows, missing = {}, []
     if not direct:
-        rows, missing, _, usage = model_bench.model_rows(env, measured, usage)
+        rows, missing, measured, usage = model_bench.model_rows(env, measured, usage)
 
     fit = Fit.from_blocks(measured)
     start = (choose(fit, env.period, (DIRECT_OFFSET,), False, test) if direct
