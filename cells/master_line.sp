@@ -49,7 +49,21 @@ xcell12 out11 out12 ret_a13 ret_a12 ret_b13 ret_b12 en12 turn12 b0 b1 vdd vss dc
 xcell13 out12 out13 ret_b14 ret_b13 ret_a14 ret_a13 en13 turn13 b0 b1 vdd vss dcell
 xcell14 out13 out14 ret_a15 ret_a14 ret_b15 ret_b14 en14 turn14 b0 b1 vdd vss dcell
 xcell15 out14 out15 ret_b16 ret_b15 ret_a16 ret_a15 en15 turn15 b0 b1 vdd vss dcell
-xcell16 out15 out16 vdd ret_a16 vss ret_b16 en16 turn16 b0 b1 vdd vss dcell
+xcell16 out15 out16 ret_a_dummy ret_a16 ret_b_dummy ret_b16 en16 turn16 b0 b1 vdd vss dcell
+
+* dummy cell beyond the line
+* The top code turns cell 16 alone, and the dummy then hands b the later idle edge that every pair's
+* first code has. At every other code its turn is low, so it returns the static levels of a line's end.
+Ntop1 last_b turn16 vdd vdd pmos_rvt nfin=1 $ static
+Ntop2 last_b turn16 vss vss nmos_rvt nfin=1 $ static
+Ntop3 top_x turn15 vdd vdd pmos_rvt nfin=2 $ drives the dummy's 16 turn fins within a quiet gap
+Ntop4 top last_b top_x vdd pmos_rvt nfin=2 $ drives the dummy's 16 turn fins within a quiet gap
+Ntop5 top last_b vss vss nmos_rvt nfin=1 $ static
+Ntop6 top turn15 vss vss nmos_rvt nfin=1 $ static
+xdummy out16 out_dummy vdd ret_b_dummy vss ret_a_dummy vss top b0 b1 vdd vss dcell
+Cw1 last_b vss {wire_factor*cwire}
+Cw2 top_x vss {wire_factor*cwire}
+Cw3 top vss {wire_factor*cwire}
 
 * interpolator and buffer
 xinterp ret_a0 ret_b0 w0 w1 w2 w3 w4 w5 w6 w7 y vdd vss dcei

@@ -23,11 +23,12 @@ module dll_code_map #(
   assign fine   = code[2:0];
 
   // tap pair and weight on b
-  // Codes past the top steer as the top code, so a wrong code never leaves the line without a turn.
+  // Codes past the top steer as the top code, so a wrong code never leaves the line without a turn. The
+  // top code's idle tap is the dummy cell beyond the line, which the line turns from turn[LAST] alone.
   always_comb begin
     if (coarse >= LAST) begin
       tap_a  = LAST;
-      tap_b  = LAST - 1;
+      tap_b  = LAST + 1;
       weight = 0;
     end else if (!odd) begin
       tap_a  = coarse;

@@ -24,7 +24,10 @@ def steering(code, cells):
     """Turn, enable and thermometer weight bits for a code on a line of `cells` cells.
 
     Chain A turns at even cells and chain B at odd cells. On an even pair the weight on B rises with the
-    fine code; on an odd pair it falls, so a coarse step only moves the input that carries no weight.
+    fine code; on an odd pair it falls, so a coarse step only moves the input that carries no weight. The
+    top code turns the last cell alone and enables every cell. Its idle input comes from a dummy cell
+    beyond the line, which the line turns itself, so that input is the later tap as at every pair's first
+    code.
     """
     if cells < 3 or cells % 2 == 0:
         raise ValueError(f"a line needs an odd number of cells, at least 3, not {cells}")
@@ -33,7 +36,7 @@ def steering(code, cells):
 
     coarse, fine = divmod(code, STEPS)
     if coarse == cells - 1:
-        tap_a, tap_b, on_b = coarse, coarse - 1, 0
+        tap_a, tap_b, on_b = coarse, cells, 0
     elif coarse % 2 == 0:
         tap_a, tap_b, on_b = coarse, coarse + 1, fine
     else:

@@ -1,8 +1,9 @@
-"""Bench interp: the interpolator as the master line uses it, on a coarse line stepped code by code across
-pair boundaries, every band and both strobe edges. The model takes its fractions from the same run."""
+"""Bench interp: the interpolator as each line uses it, stepped code by code up to the top code on a
+five-cell line, in every band and on both strobe edges. The model takes its fractions from the same run."""
 
 import json
 import sys
+from dataclasses import dataclass
 from string import Template
 
 import numpy as np
@@ -21,44 +22,75 @@ NODES = ["wck", "tap_a", "tap_b", "y", "out"]
 CHANGE_CLEAR_S = (15e-12, 30e-12)
 # a strobe edge read later than this fraction of a period after its WCK edge could be the previous cycle's
 LATEST_DELAY = 0.9
-
-# The row's sequence: codes 0 to 24 on five cells, three pairs and the first code of the fourth. Its steps
-# cross an even-to-odd boundary at 8 and 24 and an odd-to-even one at 16, where the idle input moves to
-# the later tap.
-TEMPLATE = spice.ROOT / "benches" / "interp.sp"
 LINE_CELLS = 5
-SEQUENCE = tuple(range(3 * STEPS + 1))
-BOUNDARIES = tuple(code for code in SEQUENCE[1:] if code % STEPS == 0)
-# the first code of each pair, where the probe run reads the gap before a change
-PROBE_CODES = (0,) + BOUNDARIES
 
 
-def sequence_schedule():
+@dataclass(frozen=True)
+class Sequence:
+    """A run of codes on one line deck. The master-style deck drives the enables, which follow the farthest
+    tap as in the master line; the slave line keeps every cell enabled."""
+    name: str
+    template: str
+    codes: tuple
+    probes: tuple
+    includes: tuple = ()
+    enables: bool = True
+
+    @property
+    def settling(self):
+        """Codes whose turn bits differ from the code's before them: the first codes of pairs."""
+        turns = [codes.steering(code, LINE_CELLS).turn for code in self.codes]
+        return tuple(code for code, turn, before in zip(self.codes[1:], turns[1:], turns) if turn != before)
+
+    @property
+    def boundaries(self):
+        return tuple(code for code in self.codes[1:] if code % STEPS == 0)
+
+    @property
+    def probe_codes(self):
+        return tuple(sorted({first_code(code) for code in self.codes}))
+
+
+MASTER_PROBES = ("v(wck)", "v(tap_a)", "v(tap_b)", "v(y)", "v(out)")
+SLAVE_PROBES = ("v(wck)", "v(xslave.ret_a0)", "v(xslave.ret_b0)", "v(xslave.y)", "v(out)")
+TOP = codes.top_code(LINE_CELLS)
+
+# The model's sequence: codes 0 to 24, three pairs and the first code of the fourth. Its steps cross an
+# even-to-odd boundary at 8 and 24 and an odd-to-even one at 16, where the idle input moves to the later tap.
+PAIRS = Sequence("master", "interp.sp", tuple(range(3 * STEPS + 1)), MASTER_PROBES)
+# The row's sequences run on to the top code, whose idle input is the earlier tap. On the master-style deck
+# the last cell stands for the master line's cell 16.
+MASTER = Sequence("master", "interp.sp", tuple(range(TOP + 1)), MASTER_PROBES)
+SLAVE = Sequence("slave", "interp_slave.sp", tuple(range(TOP + 1)), SLAVE_PROBES,
+                 includes=("slave_line.sp",), enables=False)
+ROW_SEQUENCES = (MASTER, SLAVE)
+
+def sequence_schedule(sequence=PAIRS):
     """(code, measured) for each WCK cycle of the sequence run, after one settling cycle at code 0. A code
     that starts a pair is held for a settling cycle first: its change moves the idle input to a new tap,
     and where the line's delay passes half a period (ss, band 3) the old tap still passes the edge that
     WCK has already launched, so the first cycle after the change is not the settled one."""
-    cycles = [(SEQUENCE[0], False)]
-    for code in SEQUENCE:
-        if code in BOUNDARIES:
+    cycles = [(sequence.codes[0], False)]
+    for code in sequence.codes:
+        if code in sequence.settling:
             cycles.append((code, False))
         cycles.append((code, True))
     return cycles
 
 
-def sequence_probe_schedule():
-    """A settling and a read cycle at the first code of each pair."""
-    return [(code, measured) for code in PROBE_CODES for measured in (False, True)]
+def sequence_probe_schedule(sequence=PAIRS):
+    """A settling and a read cycle at the first code of each pair and at the top code."""
+    return [(code, measured) for code in sequence.probe_codes for measured in (False, True)]
 
 
 def first_code(code):
-    """The probe code whose taps a code uses: the first code of its pair, or the last code itself."""
-    if code not in SEQUENCE:
-        raise ValueError(f"code {code} is outside the sequence")
+    """The probe code whose taps a code uses: the first code of its pair, or the top code itself."""
+    if not isinstance(code, int) or not 0 <= code <= TOP:
+        raise ValueError(f"code {code!r} is outside 0..{TOP}")
     return code // STEPS * STEPS
 
 
-def sequence_deck(env, band, cycles, offsets, tail=1.5, max_step=1e-12):
+def sequence_deck(env, band, cycles, offsets, tail=1.5, max_step=1e-12, sequence=PAIRS):
     """The template filled for a run of cycles [(code, measured)]; offsets[i] places the steering change
     into cycle i from that cycle's start (the first cycle's steering holds from time 0). The run ends tail
     periods after the start of its last cycle: the falling strobe of code 24 comes up to 205 ps after WCK's
@@ -71,24 +103,27 @@ def sequence_deck(env, band, cycles, offsets, tail=1.5, max_step=1e-12):
     bits = {}
     for cell in range(LINE_CELLS):
         bits[f"t{cell}"] = [(time, state.turn[cell]) for time, state in zip(changes, steering)]
-        bits[f"e{cell}"] = [(time, state.enable[cell]) for time, state in zip(changes, steering)]
+        if sequence.enables:
+            bits[f"e{cell}"] = [(time, state.enable[cell]) for time, state in zip(changes, steering)]
     for unit in range(STEPS):
         bits[f"w{unit}"] = [(time, state.weight[unit]) for time, state in zip(changes, steering)]
     lines = []
     for name, points in bits.items():
         lines.append(f"V{name} {name}_src 0 {spice.pwl(points, env.vdd)}")
         lines.append(f"R{name} {name}_src {name} {{200*rscale}}")
+    # the master-style deck inverts WCK back in the strobe buffer in front of cell 0
+    low, high = ("{vdd}", "0") if sequence.enables else ("0", "{vdd}")
     fields = {
-        # inverted, because the strobe buffer in front of cell 0 inverts it back
-        "wck": f"PULSE({{vdd}} 0 {LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} {period:.6e})",
+        "wck": f"PULSE({low} {high} {LEAD_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} {period / 2 - EDGE_S:.6e} {period:.6e})",
         "band0": f"{(band & 1) * env.vdd:.4g}",
         "band1": f"{(band >> 1) * env.vdd:.4g}",
         "codes": "\n".join(lines),
         "stop": f"{starts[-1] + tail * period:.6e}",
         "step": f"{max_step:.4g}",
-        "control": spice.control(spice.wrdata_line("edges.txt", [f"v({name})" for name in NODES])),
+        "control": spice.control(spice.wrdata_line("edges.txt", list(sequence.probes))),
     }
-    return Template(TEMPLATE.read_text()).substitute(fields), starts, changes
+    template = spice.ROOT / "benches" / sequence.template
+    return Template(template.read_text()).substitute(fields), starts, changes
 
 
 def first_after(edges, time, what):
@@ -98,18 +133,19 @@ def first_after(edges, time, what):
     return float(later[0])
 
 
-def sequence_gaps(table, starts, level):
+def sequence_gaps(table, starts, level, sequence=PAIRS):
     """{probe code: (late, early)} from a probe run at the first code of each pair, where every leg sits on
-    one tap and the other tap is idle and later. late, from the next cycle's start, is the latest edge that
-    any code of the pair can leave after WCK's fall: the idle tap's fall, or y's rise moved by the spacing
-    from the weighted tap to the idle one, as y follows the idle tap once it carries the legs. early, from
-    the cycle's own start, is the first rising tap edge."""
+    one tap and the other tap is idle and later, and at the top code, whose idle tap is the earlier one.
+    late, from the next cycle's start, is the latest edge that any code of the pair can leave after WCK's
+    fall: the idle tap's fall, y's rise, or y's rise moved by the spacing from the weighted tap to a later
+    idle one, as y follows the idle tap once it carries the legs. early, from the cycle's own start, is the
+    first rising tap edge."""
     time = table["time"]
     period = starts[1] - starts[0]
     edges = {(name, edge): measure.crossings(time, table[name], level, edge)
              for name in ("tap_a", "tap_b", "y") for edge in ("rise", "fall")}
     gaps = {}
-    for start, (code, measured) in zip(starts, sequence_probe_schedule()):
+    for start, (code, measured) in zip(starts, sequence_probe_schedule(sequence)):
         if not measured:
             continue
         weighted, idle = ("tap_b", "tap_a") if weighted_taps(code) == ["tap_b"] else ("tap_a", "tap_b")
@@ -117,19 +153,19 @@ def sequence_gaps(table, starts, level):
         weighted_fall = first_after(edges[weighted, "fall"], fall, f"falling edge of {weighted}")
         idle_fall = first_after(edges[idle, "fall"], fall, f"falling edge of {idle}")
         y_rise = first_after(edges["y", "rise"], fall, "rising edge of y")
-        late = max(idle_fall, y_rise + idle_fall - weighted_fall)
+        late = max(idle_fall, y_rise, y_rise + idle_fall - weighted_fall)
         early = min(first_after(edges["tap_a", "rise"], start, "rising edge of tap a"),
                     first_after(edges["tap_b", "rise"], start, "rising edge of tap b"))
         gaps[code] = (late - start - period, early - start)
     return gaps
 
 
-def sequence_offsets(gaps):
+def sequence_offsets(gaps, sequence=PAIRS):
     """Offset of each cycle's steering change from its start: the middle of the quiet gap between the last
     edge of the code before and the first edge of the code after, less the clearances that
     check_sequence_changes wants on either side."""
     before, after = CHANGE_CLEAR_S
-    cycles = sequence_schedule()
+    cycles = sequence_schedule(sequence)
     offsets = [0.0]
     for (previous, _), (code, _) in zip(cycles, cycles[1:]):
         opens, closes = gaps[first_code(previous)][0], gaps[first_code(code)][1]
@@ -146,7 +182,7 @@ def weighted_taps(code):
     return [name for name, used in (("tap_a", on_b < STEPS), ("tap_b", on_b > 0)) if used]
 
 
-def check_sequence_changes(table, changes, level):
+def check_sequence_changes(table, changes, level, sequence=PAIRS):
     """Fail if a steering change falls on an edge of y, on an edge just before it of a tap that carries
     weight in the code it leaves, or on an edge about it of a tap that carries weight in the code it enters.
     The input that carries no weight may move at a change, as it does in the master line."""
@@ -157,7 +193,7 @@ def check_sequence_changes(table, changes, level):
         return np.concatenate([measure.crossings(time, table[name], level, edge) for edge in ("rise", "fall")])
 
     found = {name: edges(name) for name in ("tap_a", "tap_b", "y")}
-    cycles = sequence_schedule()
+    cycles = sequence_schedule(sequence)
     for change, (previous, _), (code, _) in zip(changes[1:], cycles, cycles[1:]):
         if code == previous:
             continue
@@ -193,77 +229,108 @@ def strobe_delays(table, starts, level, edge, cycles):
     return delays
 
 
-def sequence_curves(table, starts, level):
-    """{edge: {code: delay from WCK to the strobe}} over SEQUENCE from a sequence run."""
-    measured = [(index, code) for index, (code, read) in enumerate(sequence_schedule()) if read]
+def sequence_curves(table, starts, level, sequence=PAIRS):
+    """{edge: {code: delay from WCK to the strobe}} over the sequence's codes from its run."""
+    measured = [(index, code) for index, (code, read) in enumerate(sequence_schedule(sequence)) if read]
     return {edge: dict(zip([code for _, code in measured],
                            strobe_delays(table, starts, level, edge, [index for index, _ in measured])))
             for edge in ("rise", "fall")}
 
 
-def sequence_steps(delay_by_code):
-    """Steps of one edge over SEQUENCE: the measure.steps figures, DNL of every step against the mean step
-    and INL from the end-point line, with the DNL of the steps into each pair boundary code."""
-    missing = sorted(set(SEQUENCE) - set(delay_by_code))
-    extra = sorted(set(delay_by_code) - set(SEQUENCE))
+def sequence_steps(delay_by_code, sequence=PAIRS):
+    """Steps of one edge over the sequence: the measure.steps figures, DNL of every step against the mean
+    step and INL from the end-point line, with the DNL of the steps into each pair boundary code and into
+    the top code."""
+    missing = sorted(set(sequence.codes) - set(delay_by_code))
+    extra = sorted(set(delay_by_code) - set(sequence.codes))
     if missing or extra:
         raise ValueError(f"the sequence lacks codes {missing} or holds codes {extra} outside it")
-    curve = [delay_by_code[code] for code in SEQUENCE]
+    curve = [delay_by_code[code] for code in sequence.codes]
     result = measure.steps(curve)
     result["boundary_dnl"] = measure.boundary_dnl(curve, STEPS)
     # the step out of a pair's first code moves by as much as the step into it, the other way
-    result["after_boundary_dnl"] = {code: float(result["dnl"][code]) for code in BOUNDARIES if code < SEQUENCE[-1]}
+    result["after_boundary_dnl"] = {code: float(result["dnl"][code]) for code in sequence.boundaries
+                                    if code < sequence.codes[-1]}
     return result
 
 
-def sequence_summary(curves):
+def sequence_summary(curves, sequence=PAIRS):
     """Row figures over every band and edge; curves are {(band, edge): {code: delay}}."""
     if not curves:
         raise ValueError("no curves")
-    found = {key: sequence_steps(curve) for key, curve in curves.items()}
-    figures = summary({key: np.array([curve[code] for code in SEQUENCE]) for key, curve in curves.items()})
-    about = {code for code in BOUNDARIES} | {code + 1 for code in BOUNDARIES}
+    found = {key: sequence_steps(curve, sequence) for key, curve in curves.items()}
+    figures = summary({key: np.array([curve[code] for code in sequence.codes]) for key, curve in curves.items()})
+    about = set(sequence.boundaries) | {code + 1 for code in sequence.boundaries}
     figures["boundary_dnl_lsb"] = max(abs(value) for result in found.values()
                                       for code, value in enumerate(result["dnl"], start=1) if code in about)
     figures["inner_dnl_lsb"] = max(abs(value) for result in found.values()
                                    for code, value in enumerate(result["dnl"], start=1) if code not in about)
+    if sequence.codes[-1] == TOP:
+        figures["top_dnl_lsb"] = measure.worst([result["boundary_dnl"][TOP] for result in found.values()])
     return figures
 
 
-def boundary_table(curves):
-    """Lines that give each boundary step in ps and LSB, by band and edge."""
+def row_summary(curves):
+    """Row figures over both sequences, the worse of the two, and each sequence's own under its name;
+    curves are {sequence name: {(band, edge): {code: delay}}}."""
+    by_name = {sequence.name: sequence for sequence in ROW_SEQUENCES}
+    if set(curves) != set(by_name):
+        raise ValueError(f"curves for {sorted(curves)}, not {sorted(by_name)}")
+    own = {name: sequence_summary(found, by_name[name]) for name, found in curves.items()}
+    figures = {
+        "monotonic": float(all(found["monotonic"] == 1 for found in own.values())),
+        "dnl_lsb": max(found["dnl_lsb"] for found in own.values()),
+        "inl_lsb": max(found["inl_lsb"] for found in own.values()),
+        "lsb_min_ps": min(found["lsb_min_ps"] for found in own.values()),
+        "lsb_max_ps": max(found["lsb_max_ps"] for found in own.values()),
+        "boundary_dnl_lsb": max(found["boundary_dnl_lsb"] for found in own.values()),
+        "inner_dnl_lsb": max(found["inner_dnl_lsb"] for found in own.values()),
+    }
+    for name, found in own.items():
+        figures.update({f"{name}_{key}": value for key, value in found.items() if key != "monotonic"})
+    return figures
+
+
+def boundary_table(curves, sequence=PAIRS):
+    """Lines that give each boundary step in ps and LSB, by band and edge, the step into the top code last."""
     lines = []
     for (band, edge), curve in sorted(curves.items()):
-        result = sequence_steps(curve)
+        result = sequence_steps(curve, sequence)
         steps = [f"{code - 1}->{code} {result['step'][code - 1] * 1e12:+.2f} ps ({result['boundary_dnl'][code]:+.2f})"
-                 for code in BOUNDARIES]
+                 for code in sequence.boundaries]
         steps += [f"{code}->{code + 1} {result['step'][code] * 1e12:+.2f} ps ({value:+.2f})"
                   for code, value in result["after_boundary_dnl"].items()]
-        lines.append(f"band {band} {edge}: mean step {result['lsb'] * 1e12:.2f} ps, steps into and out of the "
-                     f"first codes of pairs {', '.join(steps)}")
+        lines.append(f"{sequence.name} band {band} {edge}: mean step {result['lsb'] * 1e12:.2f} ps, steps into and "
+                     f"out of the first codes of pairs {', '.join(steps)}")
     return lines
 
 
-def sequence_probe(env, band, level, max_step=PROBE_STEP_S):
+def sequence_probe(env, band, level, max_step=PROBE_STEP_S, sequence=PAIRS):
     # each code changes at WCK's fall in its settling cycle, after the read cycle before it has left the line
-    body, starts, _ = sequence_deck(env, band, sequence_probe_schedule(),
-                                    [env.period / 2] * len(sequence_probe_schedule()), max_step=max_step)
-    run = spice.run(env, f"interp_probe{band}", body)
-    return sequence_offsets(sequence_gaps(run.table("edges.txt", NODES), starts, level))
+    schedule = sequence_probe_schedule(sequence)
+    body, starts, _ = sequence_deck(env, band, schedule, [env.period / 2] * len(schedule), max_step=max_step,
+                                    sequence=sequence)
+    run = spice.run(env, f"{run_name(sequence)}_probe{band}", body, includes=sequence.includes)
+    return sequence_offsets(sequence_gaps(run.table("edges.txt", NODES), starts, level, sequence), sequence)
 
 
-def sequence_run(env, band, level, max_step=MAX_STEP_S):
+def run_name(sequence):
+    return "interp" if sequence.name == "master" else f"interp_{sequence.name}"
+
+
+def sequence_run(env, band, level, max_step=MAX_STEP_S, sequence=PAIRS):
     """The probe run and the sequence run of one band, checked for changes on an edge: the sequence run's
     table and the start of each of its cycles."""
-    offsets = sequence_probe(env, band, level)
-    body, starts, changes = sequence_deck(env, band, sequence_schedule(), offsets, max_step=max_step)
-    run = spice.run(env, f"interp_band{band}", body)
+    offsets = sequence_probe(env, band, level, sequence=sequence)
+    body, starts, changes = sequence_deck(env, band, sequence_schedule(sequence), offsets, max_step=max_step,
+                                          sequence=sequence)
+    run = spice.run(env, f"{run_name(sequence)}_band{band}", body, includes=sequence.includes)
     table = run.table("edges.txt", NODES)
-    check_sequence_changes(table, changes, level)
+    check_sequence_changes(table, changes, level, sequence)
     return table, starts
 
 
-def tap_arrivals(table, starts, level, edge):
+def tap_arrivals(table, starts, level, edge, sequence=PAIRS):
     """{code: {"tap_a": delay, "tap_b": delay}} from WCK to the first edge of each tap within a period in the
     cycle that reads the code. The next cycle's steering change can glitch a tap late in this one, so the
     first edge counts. Tap 4 comes about 210 ps after WCK at ss in band 3, past half a period."""
@@ -274,7 +341,7 @@ def tap_arrivals(table, starts, level, edge):
         raise spice.SimulationError(f"{reference.size} WCK {edge} edges for {len(starts)} cycles")
     edges = {name: measure.crossings(table["time"], table[name], level, edge) for name in ("tap_a", "tap_b")}
     found = {}
-    for index, (code, measured) in enumerate(sequence_schedule()):
+    for index, (code, measured) in enumerate(sequence_schedule(sequence)):
         if not measured:
             continue
         found[code] = {}
@@ -286,9 +353,9 @@ def tap_arrivals(table, starts, level, edge):
     return found
 
 
-def code0_tap_delay(table, starts, level):
+def code0_tap_delay(table, starts, level, sequence=PAIRS):
     """Tap a to strobe, rising edges, in the cycle of code 0."""
-    index = sequence_schedule().index((0, True))
+    index = sequence_schedule(sequence).index((0, True))
     tap = measure.crossings(table["time"], table["tap_a"], level, "rise")
     out = measure.crossings(table["time"], table["out"], level, "rise")
     tap = tap[(tap > starts[index]) & (tap < starts[index + 1])]
@@ -298,7 +365,7 @@ def code0_tap_delay(table, starts, level):
 
 
 def summary(curves_by_band):
-    """Figures over every band, pair and edge; curves are delays against weight 0..8."""
+    """Figures over every curve of delay against code."""
     monotonic, dnl, inl, lsb = [], [], [], []
     for curve in curves_by_band.values():
         result = measure.steps(curve)
@@ -329,20 +396,23 @@ def largest_steps(curves):
 def main():
     env = spice.Env.from_environment()
     level = env.vdd / 2
-    found = {}
-    for band in BANDS:
-        table, starts = sequence_run(env, band, level)
-        for edge, curve in sequence_curves(table, starts, level).items():
-            found[band, edge] = curve
-        if band == 0:
-            delay = code0_tap_delay(table, starts, level)
-    for text in boundary_table(found):
-        print(text, file=sys.stderr)
+    found = {sequence.name: {} for sequence in ROW_SEQUENCES}
+    for sequence in ROW_SEQUENCES:
+        for band in BANDS:
+            table, starts = sequence_run(env, band, level, sequence=sequence)
+            for edge, curve in sequence_curves(table, starts, level, sequence).items():
+                found[sequence.name][band, edge] = curve
+            if sequence is MASTER and band == 0:
+                delay = code0_tap_delay(table, starts, level, sequence)
+        for text in boundary_table(found[sequence.name], sequence):
+            print(text, file=sys.stderr)
 
-    record = {f"band{band} {edge}": [curve[code] * 1e12 for code in SEQUENCE] for (band, edge), curve in found.items()}
+    record = {f"{name} band{band} {edge}": [curve[code] * 1e12 for code in sorted(curve)]
+              for name, curves in found.items() for (band, edge), curve in curves.items()}
     (env.folder / "curves.json").write_text(json.dumps(record, indent=1))
-    figures = sequence_summary(found)
-    figures.update(largest_steps({key: np.array([curve[code] for code in SEQUENCE]) for key, curve in found.items()}))
+    figures = row_summary(found)
+    figures.update(largest_steps({(band, name, edge): np.array([curve[code] for code in sorted(curve)])
+                                  for name, curves in found.items() for (band, edge), curve in curves.items()}))
     figures["delay_ps"] = delay * 1e12
     spice.figures(figures)
 

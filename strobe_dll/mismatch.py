@@ -19,6 +19,7 @@ PARENTS = ("master_line.sp", "slave_line.sp")
 MATCHED = ("xmaster", "xfeedback", "xreference", "xslave")
 TERMINALS = {"n": 4, "c": 2, "r": 2}
 PROBES = ["wck", "ref", "fb", "strobe"]
+DUMMY = "xdummy"
 
 MASTER_CELLS = line.MASTER_CELLS
 SLAVE_CELLS = line.SLAVE_CELLS
@@ -141,11 +142,11 @@ def idle_cells(code):
 
 
 def without_cells(library, idle):
-    """The library with the master line's idle cells left out.
+    """The library with the master line's idle cells left out, the dummy cell beyond the line with them.
 
-    An idle cell returns its rti level inverted on rto and its rpi level inverted on rpo, so the idle chain
-    hands the cell before it the rti and rpi levels that the line's end ties to its last cell. That cell
-    therefore takes the last cell's rti and rpi nets (vdd and vss) in place of the chain.
+    An idle cell returns its rti level inverted on rto and its rpi level inverted on rpo, and the dummy
+    does the same while its turn is low. The idle chain therefore hands the cell before it the levels of the
+    dummy's own rti and rpi nets (vdd and vss), which that cell takes in place of the chain.
     """
     if not idle:
         return library
@@ -161,10 +162,12 @@ def without_cells(library, idle):
     def port(words, name):
         return library[words[-1]].ports.index(name) + 1
 
-    boundary, last = cells[names[idle[0] - 1]], cells[names[-1]]
+    if DUMMY not in cells:
+        raise ValueError(f"master_line has no {DUMMY}")
+    boundary, end = cells[names[idle[0] - 1]], cells[DUMMY]
     for name in ("rti", "rpi"):
-        boundary[port(boundary, name)] = last[port(last, name)]
-    dropped = {names[cell] for cell in idle}
+        boundary[port(boundary, name)] = end[port(end, name)]
+    dropped = {names[cell] for cell in idle} | {DUMMY}
     elements = [" ".join(cells[element.split()[0]]) for element in definition.elements
                 if element.split()[0] not in dropped]
     return {**library, "master_line": Subcircuit(definition.ports, elements)}

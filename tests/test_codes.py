@@ -8,7 +8,8 @@ def delay_in_steps(code, cells):
     bits = codes.steering(code, cells)
     taps = [cell for cell, on in enumerate(bits.turn) if on]
     tap_a = next(cell for cell in taps if cell % 2 == 0)
-    tap_b = next(cell for cell in taps if cell % 2 == 1)
+    # the top code's idle tap is the dummy cell beyond the line
+    tap_b = next((cell for cell in taps if cell % 2 == 1), cells)
     on_b = bits.weight_count
     return codes.STEPS * (tap_a * (codes.STEPS - on_b) + tap_b * on_b) / codes.STEPS
 
@@ -35,6 +36,16 @@ def test_enable_reaches_the_farther_tap_only():
     bits = codes.steering(8, 17)
     assert bits.turn[1] and bits.turn[2]
     assert bits.enable[:2] == (1, 1) and not any(bits.enable[2:])
+
+
+@pytest.mark.parametrize("cells", [5, 17])
+def test_the_top_code_turns_the_last_cell_alone_with_every_cell_enabled(cells):
+    top = codes.steering(codes.top_code(cells), cells)
+    assert top.turn == (0,) * (cells - 1) + (1,)
+    assert top.enable == (1,) * cells
+    assert top.weight_count == 0
+    below = codes.steering(codes.top_code(cells) - 1, cells)
+    assert below.turn[-2:] == (1, 1) and below.enable[-1] == 0
 
 
 @pytest.mark.parametrize("bad", [-1, 129, 4.0])

@@ -79,25 +79,41 @@ def test_largest_steps_fail_without_curves_or_on_a_garbled_one():
 
 # the row's sequence across pair boundaries
 
-def sequence_table(steps_ps):
+def sequence_table(steps_ps, sequence=interp.PAIRS):
     """{code: delay} over the sequence for the given steps in ps, starting at 50 ps."""
     delays = 50.0 + np.concatenate([[0.0], np.cumsum(steps_ps)])
-    return {code: value * PS for code, value in zip(interp.SEQUENCE, delays)}
+    if len(delays) != len(sequence.codes):
+        raise ValueError("steps for another sequence")
+    return {code: value * PS for code, value in zip(sequence.codes, delays)}
 
 
 def test_the_sequence_crosses_three_pairs_and_both_kinds_of_boundary():
-    assert interp.SEQUENCE == tuple(range(25))
-    assert interp.BOUNDARIES == (8, 16, 24)
-    turns = [interp.codes.steering(code, interp.LINE_CELLS) for code in interp.SEQUENCE]
+    assert interp.PAIRS.codes == tuple(range(25))
+    assert interp.PAIRS.boundaries == interp.PAIRS.settling == (8, 16, 24)
+    turns = [interp.codes.steering(code, interp.LINE_CELLS) for code in interp.PAIRS.codes]
     # at every boundary the input that carries no weight in the new pair moves two taps later
-    for code in interp.BOUNDARIES:
+    for code in interp.PAIRS.boundaries:
         assert turns[code].turn != turns[code - 1].turn
-    assert [code for code, measured in interp.sequence_schedule() if measured] == list(interp.SEQUENCE)
+    assert [code for code, measured in interp.sequence_schedule() if measured] == list(interp.PAIRS.codes)
     assert interp.sequence_schedule()[0] == (0, False)
 
 
+def test_the_row_sequences_run_both_lines_to_the_top_code():
+    for sequence in interp.ROW_SEQUENCES:
+        assert sequence.codes == tuple(range(33))
+        # the top code moves the idle input to the dummy cell, so it is held a cycle as a pair's first code
+        assert sequence.settling == (8, 16, 24, 32)
+        assert sequence.probe_codes == (0, 8, 16, 24, 32)
+        cycles = interp.sequence_schedule(sequence)
+        assert cycles.index((32, True)) == cycles.index((32, False)) + 1
+        assert len(cycles) == 1 + 33 + 4
+    assert {sequence.name for sequence in interp.ROW_SEQUENCES} == {"master", "slave"}
+    assert interp.MASTER.enables and not interp.SLAVE.enables
+    assert interp.SLAVE.includes == ("slave_line.sp",)
+
+
 def test_the_enables_follow_the_farthest_tap_as_in_the_master_line():
-    for code in interp.SEQUENCE:
+    for code in interp.MASTER.codes:
         steering = interp.codes.steering(code, interp.LINE_CELLS)
         master = interp.codes.steering(code, 17)
         assert steering.turn == master.turn[:interp.LINE_CELLS]
@@ -183,17 +199,18 @@ def test_each_change_sits_in_the_middle_of_the_gap_between_the_codes_it_joins():
 
 def test_the_first_code_of_each_pair_is_held_a_cycle_and_read_in_the_second():
     cycles = interp.sequence_schedule()
-    for code in interp.BOUNDARIES:
+    for code in interp.PAIRS.settling:
         index = cycles.index((code, False))
         assert cycles[index + 1] == (code, True)
         assert cycles[index - 1] == (code - 1, True)
-    assert len(cycles) == 1 + len(interp.SEQUENCE) + len(interp.BOUNDARIES)
+    assert len(cycles) == 1 + len(interp.PAIRS.codes) + len(interp.PAIRS.settling)
+    assert interp.first_code(31) == 24 and interp.first_code(32) == 32
     with pytest.raises(ValueError):
-        interp.first_code(25)
+        interp.first_code(33)
 
 
 def test_a_gap_too_short_for_a_change_fails():
-    gaps = {code: (20 * PS, 150 * PS) for code in interp.PROBE_CODES}
+    gaps = {code: (20 * PS, 150 * PS) for code in interp.PAIRS.probe_codes}
     gaps[16] = (20 * PS, 60 * PS)
     with pytest.raises(spice.SimulationError):
         interp.sequence_offsets(gaps)
@@ -320,7 +337,7 @@ def test_the_probe_takes_the_idle_tap_and_y_moved_by_the_spacing_as_the_late_edg
     # 52 + 35 ps once the idle tap carries the legs
     table, starts = probe_run(40, 75, 52, 25)
     gaps = interp.sequence_gaps(table, starts, 0.35)
-    assert set(gaps) == set(interp.PROBE_CODES)
+    assert set(gaps) == set(interp.PAIRS.probe_codes)
     for code, (late, early) in gaps.items():
         assert late == pytest.approx((PERIOD_PS / 2 + 87 - PERIOD_PS) * PS, abs=0.3 * PS)
         assert early == pytest.approx(25 * PS, abs=0.3 * PS)
@@ -328,6 +345,13 @@ def test_the_probe_takes_the_idle_tap_and_y_moved_by_the_spacing_as_the_late_edg
     table, starts = probe_run(40, 140, 10, 25)
     for late, _ in interp.sequence_gaps(table, starts, 0.35).values():
         assert late == pytest.approx((PERIOD_PS / 2 + 140 - PERIOD_PS) * PS, abs=0.3 * PS)
+
+
+def test_an_earlier_idle_tap_leaves_y_as_the_late_edge():
+    # the top code's idle tap falls before the weighted one, so y's own rise is the latest edge
+    table, starts = probe_run(40, 20, 52, 25)
+    for late, _ in interp.sequence_gaps(table, starts, 0.35).values():
+        assert late == pytest.approx((PERIOD_PS / 2 + 52 - PERIOD_PS) * PS, abs=0.3 * PS)
 
 
 def test_code0_tap_delay_reads_tap_a_not_tap_b():
@@ -361,7 +385,7 @@ def test_tap_arrivals_by_code_on_both_edges():
     table, starts = tap_run(lambda code: 20 + code if code < 24 else 215, lambda code: 45 - code / 2)
     for edge in ("rise", "fall"):
         found = interp.tap_arrivals(table, starts, 0.35, edge)
-        assert sorted(found) == list(interp.SEQUENCE)
+        assert sorted(found) == list(interp.PAIRS.codes)
         for code in (0, 8, 17):
             assert found[code]["tap_a"] == pytest.approx((20 + code) * PS, abs=0.3 * PS)
         assert found[24]["tap_a"] == pytest.approx(215 * PS, abs=0.3 * PS)
@@ -378,3 +402,58 @@ def test_tap_arrivals_fail_on_a_missing_tap_edge_or_wck_edge():
     table["wck"] = np.zeros_like(table["wck"])
     with pytest.raises(spice.SimulationError):
         interp.tap_arrivals(table, starts, 0.35, "rise")
+
+
+def test_the_slave_deck_drives_turn_and_weight_bits_and_an_upright_wck():
+    env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    cycles = interp.sequence_schedule(interp.SLAVE)
+    body, starts, changes = interp.sequence_deck(env, 1, cycles, [-40 * PS] * len(cycles), sequence=interp.SLAVE)
+    assert "PULSE(0 {vdd}" in body and "slave_line" in body
+    assert "Vt4 " in body and "Vw7 " in body and "Ve0 " not in body
+    assert "wrdata edges.txt v(wck) v(xslave.ret_a0) v(xslave.ret_b0) v(xslave.y) v(out)" in body
+    # turn 3 falls at the change into the top code, which turns cell 4 alone
+    turn3 = next(text for text in body.splitlines() if text.startswith("Vt3 "))
+    times = [float(value) for value in turn3.split("(")[1].rstrip(")").split()[2::2]]
+    assert times[-2] == pytest.approx(changes[cycles.index((32, False))])
+
+
+def top_table(top_step_ps, sequence):
+    steps = [2.0] * 32
+    steps[31] = top_step_ps
+    return sequence_table(steps, sequence)
+
+
+def test_the_step_into_the_top_code_counts_in_the_row():
+    found = interp.sequence_summary({(0, "fall"): top_table(3.5, interp.SLAVE)}, interp.SLAVE)
+    lsb = (31 * 2.0 + 3.5) / 32
+    assert found["top_dnl_lsb"] == pytest.approx(3.5 / lsb - 1)
+    assert found["dnl_lsb"] == pytest.approx(3.5 / lsb - 1)
+    assert found["boundary_dnl_lsb"] == pytest.approx(3.5 / lsb - 1)
+    # a short top step keeps its sign
+    found = interp.sequence_summary({(0, "fall"): top_table(1.0, interp.SLAVE)}, interp.SLAVE)
+    assert found["top_dnl_lsb"] == pytest.approx(1.0 / ((31 * 2.0 + 1.0) / 32) - 1)
+    assert "top_dnl_lsb" not in interp.sequence_summary({(0, "rise"): sequence_table([2.0] * 24)})
+
+
+def test_the_row_takes_the_worse_line_in_either_order():
+    good = {(0, "rise"): top_table(2.0, interp.MASTER)}
+    bad = {(0, "rise"): top_table(3.5, interp.SLAVE)}
+    worst = 3.5 / ((31 * 2.0 + 3.5) / 32) - 1
+    for curves in ({"master": good, "slave": bad},
+                   {"master": {(0, "rise"): top_table(3.5, interp.MASTER)},
+                    "slave": {(0, "rise"): top_table(2.0, interp.SLAVE)}}):
+        found = interp.row_summary(curves)
+        assert found["dnl_lsb"] == pytest.approx(worst)
+        assert found["inl_lsb"] == pytest.approx(max(found["master_inl_lsb"], found["slave_inl_lsb"]))
+    found = interp.row_summary({"master": good, "slave": bad})
+    assert found["slave_top_dnl_lsb"] == pytest.approx(worst)
+    assert found["master_top_dnl_lsb"] == pytest.approx(0.0, abs=1e-12)
+    assert found["monotonic"] == 1
+
+
+def test_the_row_fails_without_both_lines_or_on_a_backward_step():
+    with pytest.raises(ValueError):
+        interp.row_summary({"master": {(0, "rise"): top_table(2.0, interp.MASTER)}})
+    backward = {(0, "rise"): top_table(-0.5, interp.SLAVE)}
+    found = interp.row_summary({"master": {(0, "rise"): top_table(2.0, interp.MASTER)}, "slave": backward})
+    assert found["monotonic"] == 0

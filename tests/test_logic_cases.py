@@ -112,7 +112,9 @@ def test_a_folder_without_cells_fails(tree):
 
 def test_the_hash_of_the_project_covers_the_builder_and_its_templates():
     covered = set(logic.block_data_sources())
-    assert {blocks.TEMPLATE, blocks.ANCHOR_TEMPLATE, blocks.MASTER_ANCHOR_TEMPLATE, interp.TEMPLATE} <= covered
+    templates = {blocks.TEMPLATE, blocks.ANCHOR_TEMPLATE, blocks.MASTER_ANCHOR_TEMPLATE,
+                 spice.ROOT / "benches" / interp.PAIRS.template}
+    assert templates <= covered
     assert set((spice.ROOT / "cells").glob("*.sp")) <= covered
     assert {spice.ROOT / "strobe_dll" / name for name in ("blocks.py", "interp.py", "codes.py")} <= covered
 

@@ -201,8 +201,10 @@ def test_idle_cells_are_left_out_and_the_farthest_tap_sees_the_line_end():
     full = mismatch.flatten(library, MASTER)
     pruned = mismatch.flatten(mismatch.without_cells(library, list(range(9, 17))), MASTER)
 
-    kept = [line for line in full if not any(f".xcell{cell}." in line.split()[0] for cell in range(9, 17))]
-    assert len(full) - len(pruned) == 8 * (24 + 15)
+    dropped = [f".xcell{cell}." for cell in range(9, 17)] + [".xdummy."]
+    kept = [line for line in full if not any(name in line.split()[0] for name in dropped)]
+    # the eight idle cells and the dummy beyond the line
+    assert len(full) - len(pruned) == 9 * (24 + 15)
     changed = [(before, after) for before, after in zip(kept, pruned) if before != after]
     assert [line.split()[0] for line, _ in changed] == ["n.xmaster.xcell8.nrp2", "n.xmaster.xcell8.nrn2",
                                                          "n.xmaster.xcell8.npp2", "n.xmaster.xcell8.npn2"]
@@ -211,12 +213,12 @@ def test_idle_cells_are_left_out_and_the_farthest_tap_sees_the_line_end():
 
 
 def test_the_idle_chain_returns_the_line_end_levels():
-    # walk the disabled cells from the end: each inverts rti onto rto and rpi onto rpo
+    # walk the disabled cells from the dummy: each inverts rti onto rto and rpi onto rpo
     definition = product_library()["master_line"]
     cells = {element.split()[0]: element.split() for element in definition.elements}
     level = {"vdd": 1, "vss": 0}
-    for cell in range(16, 8, -1):
-        _, _, _, rti, rto, rpi, rpo, *_ = cells[f"xcell{cell}"]
+    for name in ["xdummy"] + [f"xcell{cell}" for cell in range(16, 8, -1)]:
+        _, _, _, rti, rto, rpi, rpo, *_ = cells[name]
         level[rto], level[rpo] = 1 - level[rti], 1 - level[rpi]
     boundary = cells["xcell8"]
     assert (level[boundary[3]], level[boundary[5]]) == (level["vdd"], level["vss"])
@@ -233,12 +235,13 @@ def test_idle_cells_must_end_the_line_after_cell_0(idle):
         mismatch.without_cells(product_library(), idle)
 
 
-def test_a_master_line_short_of_a_cell_fails():
+@pytest.mark.parametrize("missing", ["xcell3", "xdummy"])
+def test_a_master_line_short_of_a_cell_fails(missing):
     library = product_library()
     definition = library["master_line"]
-    kept = [line for line in definition.elements if not line.startswith("xcell3 ")]
+    kept = [line for line in definition.elements if not line.startswith(f"{missing} ")]
     library["master_line"] = mismatch.Subcircuit(definition.ports, kept)
-    with pytest.raises(ValueError, match="xcell3"):
+    with pytest.raises(ValueError, match=missing):
         mismatch.without_cells(library, [16])
 
 
@@ -250,7 +253,8 @@ def test_the_deck_says_which_cells_are_left_out():
     expanded = mismatch.expand(text, library, values, list(range(9, 17)))
     assert "master_line, flattened less idle cells 9 to 16" in expanded
     assert "xcell9." not in expanded and "xmaster.xcell8.nrp2" in expanded
-    assert len(values) == 1270 - 8 * 24
+    # the dummy cell and its turn gate in each line, less the idle cells and the master's dummy
+    assert len(values) == 1270 + 2 * (24 + 6) - 9 * 24
 
 
 # threshold offsets

@@ -131,7 +131,7 @@ def sequence_output(code, edge, taps=SEQUENCE_TAPS):
     taps = taps[edge]
     pair, fine = divmod(code, 8)
     base = 28.0 if edge == "rise" else 31.0
-    if code not in interp.SEQUENCE:
+    if code not in interp.PAIRS.codes:
         raise ValueError(f"code {code} is outside the sequence")
     if pair == 3:
         return taps[3] + base + ENDS["odd"]
@@ -174,7 +174,7 @@ def test_interpolator_from_a_known_sequence_run():
         taps = np.array(SEQUENCE_TAPS[edge]) * PS
         base = (28.0 if edge == "rise" else 31.0) * PS
         built = found.code_delays(taps, 32, edge, {"base": base, "top": base - 0.75 * PS})
-        expected = [sequence_output(code, edge) * PS for code in interp.SEQUENCE]
+        expected = [sequence_output(code, edge) * PS for code in interp.PAIRS.codes]
         assert built[:len(expected)] == pytest.approx(expected, abs=0.05 * PS)
 
 
