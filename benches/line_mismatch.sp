@@ -31,9 +31,10 @@ Xregister strobe register_clock vdd vss ckbuf
 .option method=trap klu
 .tran 1p $stop 0 $ceiling uic
 
-* The run ends once fb is high after the measured edge's window opens, since nothing later is read.
+* The run ends once fb has made its last measured edge after that edge's window opens, since nothing later
+* is read.
 .control
-stop when v(fb) > $fb_high when time > $window
+stop when v(fb) $sense $fb_level when time > $window
 run
 wrdata edges.txt $probes
 echo "run ended"

@@ -1,4 +1,5 @@
-"""Bench line_mismatch: the slave's quarter against the master at the lock code, under threshold mismatch."""
+"""Bench line_mismatch: the slave's quarter against the master at the lock code on both strobe edges, under
+threshold mismatch."""
 
 import hashlib
 import re
@@ -8,8 +9,8 @@ from string import Template
 
 import numpy as np
 
-from strobe_dll import codes, line, spice
-from strobe_dll.loop import Fit, choose, reaches
+from strobe_dll import blocks, codes, line, spice
+from strobe_dll.loop import Fit, choose
 
 SIGMA_ONE_FIN = 25e-3
 SEEDS = tuple(range(1, 21))
@@ -24,13 +25,20 @@ MASTER_CELLS = line.MASTER_CELLS
 SLAVE_CELLS = line.SLAVE_CELLS
 LOW, HIGH = line.LOW, line.HIGH
 BANDS = line.BANDS
+SEARCH_CODE = blocks.SEARCH_CODE
+EDGES = ("rise", "fall")
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 LEAD_S = 50e-12
 EDGE_S = line.EDGE_S
 SHORT_LIMIT_S = 0.33e-9
-LOCK_MARGIN_S = 25e-12
+# A seed run ends once fb falls, or this long after a period past the falling edge. The master's falling
+# delay came out 6.3 ps above its rising delay in the nominal run at ff, and with 25 ps a seed ran out
+# before its fb fell.
+LOCK_MARGIN_S = 75e-12
 SETTLE_PERIODS = 1
 MIN_SPREAD_PS = 0.1
 FB_HIGH = 0.75
+FB_LOW = 0.25
 NOMINAL_CEILING_S = 1e-12
 # The pulse that power-up sends through the master line can still hold fb high at a nominal run's launch
 # (at ss with doubled wire loads it does), and the stop condition would fire on it. The nominal runs
@@ -235,10 +243,12 @@ def code_sources(master_code, slave_code, vdd):
     return "\n".join(f"V{name} {name} 0 {level * vdd:.4g}" for name, level in levels.items())
 
 
-def deck(env, band, master_code, slave_code, gate, stop, window, ceiling, falling_first=False):
+def deck(env, band, master_code, slave_code, gate, stop, window, ceiling, falling_first=False, last="rise"):
     """The bench deck from its template, with the matched instances still as written. WCK starts low and
     rises at LEAD_S, or with falling_first starts high and falls there. The run ends at stop, or earlier
-    once fb is high after window."""
+    once fb has made its last edge after window (high for a rising last edge, low for a falling one)."""
+    if last not in EDGES:
+        raise ValueError(f"the last edge must be rise or fall, not {last!r}")
     period = env.period
     master_nets = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
                    + [f"mw{unit}" for unit in range(codes.STEPS)])
@@ -249,7 +259,8 @@ def deck(env, band, master_code, slave_code, gate, stop, window, ceiling, fallin
         gate=spice.pwl(gate, env.vdd, EDGE_S), band0=f"{(band & 1) * env.vdd:.4g}",
         band1=f"{(band >> 1) * env.vdd:.4g}", codes=code_sources(master_code, slave_code, env.vdd),
         master_codes=" ".join(master_nets), slave_codes=" ".join(slave_nets), stop=f"{stop:.6e}",
-        ceiling=f"{ceiling:.3e}", window=f"{window:.6e}", fb_high=f"{FB_HIGH * env.vdd:.4g}",
+        ceiling=f"{ceiling:.3e}", window=f"{window:.6e}", sense=">" if last == "rise" else "<",
+        fb_level=f"{(FB_HIGH if last == 'rise' else FB_LOW) * env.vdd:.4g}",
         probes=" ".join(f"v({probe})" for probe in PROBES))
 
 
@@ -280,17 +291,28 @@ def matched_devices(library, text):
     return lines
 
 
-def edges(table, launch, period, level, earliest=0.0):
-    """Master delay Dm as the detector sees it (fb less ref) and slave delay Ds of the WCK edge at launch.
+def edges(table, launch, period, level, earliest=0.0, edge="rise"):
+    """Master delay Dm as the detector sees it (fb less ref) and slave delay Ds of the WCK edge at launch,
+    every crossing taken in the direction of that edge.
 
     The feedback edge is taken after earliest, so an edge still in the master line from an earlier launch
     is not paired with this one.
     """
-    time, wck, stop = table["time"], table["wck"], table["time"][-1]
-    reference = line.launched_delays(time, wck, table["ref"], level, [(launch, 0.0, launch + period / 2)], period)
-    feedback = line.launched_delays(time, wck, table["fb"], level, [(launch, earliest, stop)], period)
-    strobe = line.launched_delays(time, wck, table["strobe"], level, [(launch, 0.0, launch + period / 2)], period)
-    return feedback[0] - reference[0], strobe[0]
+    if edge not in EDGES:
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    # falling crossings are read as the rising crossings of the negated waves
+    sign = 1.0 if edge == "rise" else -1.0
+    time, stop = table["time"], table["time"][-1]
+    wck = sign * np.asarray(table["wck"])
+
+    def delay(probe, earliest, close):
+        wave = sign * np.asarray(table[probe])
+        return line.launched_delays(time, wck, wave, sign * level, [(launch, earliest, close)], period)[0]
+
+    reference = delay("ref", 0.0, launch + period / 2)
+    feedback = delay("fb", earliest, stop)
+    strobe = delay("strobe", 0.0, launch + period / 2)
+    return feedback - reference, strobe
 
 
 def seed_ceiling(dm0):
@@ -306,10 +328,11 @@ def seed_ceiling(dm0):
     return min(LONGEST_SEED_CEILING_S, dm0 / HIGH)
 
 
-def lock_start(dm0, step, period):
-    """The band search's band and lock code on straight lines through the nominal delays at codes 0 and 128."""
-    tables = {band: dm0[band] + step[band] * np.arange(HIGH + 1) for band in dm0}
-    return choose(Fit(tables), period, (0,), False)
+def lock_start(band, dm0, step, period):
+    """Lock code in the band that the band search took, on the straight line through the nominal delays at
+    codes 0 and 128."""
+    table = dm0 + step * np.arange(HIGH + 1)
+    return choose(Fit({band: table}), period, (0,), False, test=lambda _: True)
 
 
 @dataclass
@@ -319,66 +342,87 @@ class Bench:
     runs: int = 0
     devices: int = 0
 
-    def run(self, name, band, master_code, slave_code, seed, launch, gate, stop, ceiling, earliest=0.0,
-            falling_first=False, idle=()):
-        text = deck(self.env, band, master_code, slave_code, gate, stop, launch + earliest, ceiling, falling_first)
+    def run(self, name, band, master_code, slave_code, seed, gate, stop, ceiling, window, falling_first=False,
+            idle=(), last="rise"):
+        """One deck's probe table."""
+        text = deck(self.env, band, master_code, slave_code, gate, stop, window, ceiling, falling_first, last)
         library = without_cells(self.library, idle)
         values = offsets(matched_devices(library, text), seed)
         self.devices = len(values)
         result = spice.run(self.env, name, expand(text, library, values, idle))
         self.runs += 1
-        table = result.table("edges.txt", PROBES)
-        return edges(table, launch, self.env.period, self.env.vdd / 2, earliest)
+        return result.table("edges.txt", PROBES)
 
     def master(self, band, code, limit):
         """Nominal master delay of one WCK edge through a line that has settled since power-up."""
-        launch = LEAD_S + SETTLE_PERIODS * self.env.period
-        gate = [(0.0, 0), (launch - 0.3 * self.env.period, 1), (launch + 0.7 * self.env.period, 0)]
+        period, level = self.env.period, self.env.vdd / 2
+        launch = LEAD_S + SETTLE_PERIODS * period
+        gate = [(0.0, 0), (launch - 0.3 * period, 1), (launch + 0.7 * period, 0)]
         name = f"band{band}_code{code}"
+
+        def delay(limit):
+            table = self.run(name, band, code, 0, NOMINAL_SEED, gate, launch + limit, NOMINAL_CEILING_S,
+                             launch + NOMINAL_EARLIEST_S)
+            return edges(table, launch, period, level, NOMINAL_EARLIEST_S)[0]
+
         try:
-            return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + limit, NOMINAL_CEILING_S,
-                            NOMINAL_EARLIEST_S)[0]
+            return delay(limit)
         except ValueError:
             if limit >= line.LONGEST_S:
                 raise
-            return self.run(name, band, code, 0, NOMINAL_SEED, launch, gate, launch + line.LONGEST_S,
-                            NOMINAL_CEILING_S, NOMINAL_EARLIEST_S)[0]
+            return delay(line.LONGEST_S)
 
     def lock(self):
         """Band and lock code as the band search would find them, from the master's nominal delays.
 
-        Code 128 is run first. A band whose code 128 misses the period is passed over without its code-0 run,
-        because the search rejects it on its top code alone.
+        Every band is run at the search code first, and one that the search passes over costs that run
+        alone. The band taken is then run at codes 128 and 0 for the lock code.
         """
+        period = self.env.period
+        test = blocks.searched(period)
         limit = line.FIRST_LIMIT_S
+        searched = {}
         for band in BANDS:
-            high = self.master(band, HIGH, limit)
-            limit = min(line.LONGEST_S, 1.35 * high + 25e-12)
-            if not reaches(self.env.period)([high]):
+            table = np.full(HIGH + 1, np.nan)
+            table[SEARCH_CODE] = searched[band] = self.master(band, SEARCH_CODE, limit)
+            limit = min(line.LONGEST_S, 1.35 * searched[band] + 25e-12)
+            if not test(table):
                 continue
+            high = self.master(band, HIGH, limit)
             dm0 = {band: self.master(band, LOW, SHORT_LIMIT_S)}
             step = {band: (high - dm0[band]) / HIGH}
-            return lock_start(dm0, step, self.env.period), dm0, step
-        raise ValueError("no band reaches the period")
+            return lock_start(band, dm0[band], step[band], period), dm0, step, searched
+        raise ValueError("no band reaches the period at the search code")
 
     def quarter(self, band, master_code, seed, ceiling):
-        """Dm, Ds and the quarter error Ds - Dm/4 in tracking, where every WCK edge enters both lines.
+        """Dm, Ds and the quarter error Ds - Dm/4 by edge, of a rising WCK edge and the falling edge after it,
+        in tracking, where every WCK edge enters both lines.
 
         WCK starts high, so the measured rising edge follows a falling edge by half a period as in tracking,
         and the lines have settled from power-up by then. The master's power-up edge reaches fb before
-        three quarters of a period after the launch, where the window for the measured edge opens.
+        three quarters of a period after the launch, where the window for the measured edge opens. The
+        falling edge's window opens as long after its own launch, past the fb fall of the first WCK edge,
+        which comes out just after that launch.
 
         The master's idle cells are left out here but not in the nominal runs. Leaving them out moved the
         code-0 delay at ff by 0.02 ps of solver noise, and the lock code at ff lies closer than that to the
         next code's boundary.
         """
-        period = self.env.period
+        period, level = self.env.period, self.env.vdd / 2
         launch = LEAD_S + period / 2
-        stop = launch + period + LOCK_MARGIN_S
-        master, slave = self.run(f"seed{seed}", band, master_code, codes.slave_code(master_code), seed, launch,
-                                 [(0.0, 1)], stop, ceiling, earliest=0.75 * period, falling_first=True,
-                                 idle=idle_cells(master_code))
-        return master, slave, slave - master / 4
+        fall = launch + period / 2
+        earliest = 0.75 * period
+        # The falling edge half a period after the launch is measured, so the run goes on until its fb falls,
+        # about half a period past the rising fb edge. The falling edge before the launch would cost nothing,
+        # but it is the first edge after power-up, which comes out short.
+        stop = fall + period + LOCK_MARGIN_S
+        table = self.run(f"seed{seed}", band, master_code, codes.slave_code(master_code), seed, [(0.0, 1)], stop,
+                         ceiling, fall + earliest, falling_first=True, idle=idle_cells(master_code), last="fall")
+        found = {}
+        for edge, at in (("rise", launch), ("fall", fall)):
+            master, slave = edges(table, at, period, level, earliest, edge)
+            found[edge] = (master, slave, slave - master / 4)
+        return found
 
 
 def load_library(env):
@@ -386,47 +430,79 @@ def load_library(env):
     return subcircuits(*texts)
 
 
+def per_edge(sample):
+    if not isinstance(sample, dict) or sorted(sample) != sorted(EDGES):
+        raise ValueError(f"a run gives edges {sorted(sample) if isinstance(sample, dict) else sample!r}, "
+                         f"not {list(EDGES)}")
+    return sample
+
+
 def summary(nominal, samples):
-    """Figures in ps from the nominal run and each seed's Dm, Ds and quarter error in seconds.
+    """Figures in ps from the nominal run and each seed's Dm, Ds and quarter error in seconds, by strobe
+    edge. quarter_3sigma_ps is the worse edge's.
 
     A model that ignored delvtrand would give every seed the nominal delays and a figure of the mean alone,
     so a master delay that does not spread over the seeds fails.
     """
     if len(samples) < 2:
         raise ValueError(f"{len(samples)} seeds are too few for a sigma")
-    masters, slaves, errors = (np.array(column, dtype=float) * 1e12 for column in zip(*samples))
-    mean, sigma, worst = statistics(errors)
-    if masters.std(ddof=1) < MIN_SPREAD_PS:
-        raise ValueError(f"the master delay spreads by {masters.std(ddof=1):.3g} ps over the seeds")
-    return {
-        "quarter_3sigma_ps": worst,
-        "quarter_mean_ps": mean,
-        "quarter_sigma_ps": sigma,
-        "quarter_nominal_ps": nominal[2] * 1e12,
-        "master_sigma_ps": float(masters.std(ddof=1)),
-        "slave_sigma_ps": float(slaves.std(ddof=1)),
-        "seeds": float(len(samples)),
-    }
+    nominal = per_edge(nominal)
+    samples = [per_edge(sample) for sample in samples]
+    by_edge = {}
+    for edge in EDGES:
+        masters, slaves, errors = (np.array(column, dtype=float) * 1e12
+                                   for column in zip(*(sample[edge] for sample in samples)))
+        mean, sigma, worst = statistics(errors)
+        if masters.std(ddof=1) < MIN_SPREAD_PS:
+            raise ValueError(f"the master delay of the {EDGE_WORDS[edge]} edge spreads by {masters.std(ddof=1):.3g} ps "
+                             "over the seeds")
+        by_edge[edge] = {
+            "quarter_3sigma": worst,
+            "quarter_mean": mean,
+            "quarter_sigma": sigma,
+            "quarter_nominal": nominal[edge][2] * 1e12,
+            "master_sigma": float(masters.std(ddof=1)),
+            "slave_sigma": float(slaves.std(ddof=1)),
+        }
+    worse = max(EDGES, key=lambda edge: by_edge[edge]["quarter_3sigma"])
+    found = {"quarter_3sigma_ps": by_edge[worse]["quarter_3sigma"], "worse_edge": float(EDGES.index(worse))}
+    for edge in EDGES:
+        found.update({f"{name}_{edge}_ps": value for name, value in by_edge[edge].items()})
+    found["seeds"] = float(len(samples))
+    return found
 
 
 def measure(env, seeds=SEEDS):
     bench = Bench(env, load_library(env))
-    start, dm0, step = bench.lock()
+    start, dm0, step, searched = bench.lock()
     band, code = start.band, start.lock_code
     ceiling = seed_ceiling(dm0[band])
+    for tried, delay in searched.items():
+        print(f"line_mismatch: band {tried} at the search code {SEARCH_CODE}: {delay * 1e12:.2f} ps against "
+              f"the period {env.period * 1e12:.2f} ps", file=sys.stderr)
     print(f"line_mismatch: band {band}, lock code {code}, slave code {codes.slave_code(code)}, "
           f"dm0 {dm0[band] * 1e12:.2f} ps, step {step[band] * 1e12:.3f} ps, "
           f"seed step ceiling {ceiling * 1e12:.3f} ps", file=sys.stderr)
 
+    def report(label, found):
+        text = "; ".join(f"{edge} Dm {master * 1e12:.2f} ps, Ds {slave * 1e12:.2f} ps, error {error * 1e12:+.3f} ps"
+                         for edge, (master, slave, error) in found.items())
+        print(f"line_mismatch: {label}: {text}", file=sys.stderr)
+
     nominal = bench.quarter(band, code, NOMINAL_SEED, ceiling)
+    report("nominal", nominal)
     samples = []
     for seed in seeds:
         samples.append(bench.quarter(band, code, seed, ceiling))
-        master, slave, error = samples[-1]
-        print(f"line_mismatch: seed {seed}: Dm {master * 1e12:.2f} ps, Ds {slave * 1e12:.2f} ps, "
-              f"error {error * 1e12:+.3f} ps", file=sys.stderr)
+        report(f"seed {seed}", samples[-1])
 
     found = summary(nominal, samples)
+    for edge in EDGES:
+        print(f"line_mismatch: {EDGE_WORDS[edge]} strobe edge: mean {found[f'quarter_mean_{edge}_ps']:+.3f} ps, "
+              f"sigma {found[f'quarter_sigma_{edge}_ps']:.3f} ps, "
+              f"|mean +- 3 sigma| {found[f'quarter_3sigma_{edge}_ps']:.3f} ps", file=sys.stderr)
+    print(f"line_mismatch: quarter_3sigma_ps {found['quarter_3sigma_ps']:.3f} ps, from the "
+          f"{EDGE_WORDS[EDGES[int(found['worse_edge'])]]} edge", file=sys.stderr)
     found.update(band=float(band), lock_code=float(code), slave_code=float(codes.slave_code(code)),
                  devices=float(bench.devices), sigma_one_fin_mv=SIGMA_ONE_FIN * 1e3, runs=float(bench.runs))
     return found

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from strobe_dll import mismatch, spice
+from strobe_dll import blocks, loop, mismatch, spice
 
 PS = 1e-12
 CELLS = Path(__file__).resolve().parent.parent / "cells"
@@ -98,50 +98,164 @@ class Recorded(mismatch.Bench):
         return self.delays[band, code]
 
 
-def test_lock_skips_the_code_0_run_of_a_band_that_misses_the_period():
-    bench = Recorded({(0, 0): 110e-12, (0, 128): 320e-12, (1, 0): 140e-12, (1, 128): 361e-12})
-    start, dm0, step = bench.lock()
-    assert bench.calls == [(0, 128), (1, 128), (1, 0)]
-    assert (start.band, start.lock_code) == (1, 100)
-    assert dm0 == {1: 140e-12}
-    assert step[1] == pytest.approx(221e-12 / 128)
+# band choice
+
+def test_the_search_code_is_120():
+    assert mismatch.SEARCH_CODE == blocks.SEARCH_CODE == 120
 
 
-def test_lock_stays_in_the_first_band_that_reaches_the_period():
-    bench = Recorded({(0, 0): 192.4e-12, (0, 128): 401.2e-12})
-    start, _, _ = bench.lock()
-    assert bench.calls == [(0, 128), (0, 0)]
-    assert (start.band, start.lock_code) == (0, 74)
+def test_a_band_the_top_code_rule_rejects_is_taken_when_the_search_code_reaches_the_period():
+    # ff: band 0 reads 313 ps at code 120, but 330 ps less 20 ps at code 128 misses 312.5 ps
+    delays = {(0, 120): 313e-12, (0, 128): 330e-12, (0, 0): 140e-12}
+    assert not loop.reaches(312.5e-12)(np.array([330e-12]))
+    bench = Recorded(delays)
+    start, dm0, step, searched = bench.lock()
+    assert bench.calls == [(0, 120), (0, 128), (0, 0)]
+    assert (start.band, start.lock_code, start.code) == (0, 116, 116)
+    assert dm0 == {0: 140e-12}
+    assert step[0] == pytest.approx(190e-12 / 128)
+    assert searched == {0: 313e-12}
+
+
+def test_a_band_the_top_code_rule_takes_is_passed_over_when_the_search_code_misses_the_period():
+    # band 0 reaches 340 ps at code 128 but only 310 ps at code 120, so the search goes on to band 1
+    delays = {(0, 120): 310e-12, (0, 128): 340e-12, (1, 120): 330e-12, (1, 128): 345e-12, (1, 0): 150e-12}
+    assert loop.reaches(312.5e-12)(np.array([340e-12]))
+    bench = Recorded(delays)
+    start, dm0, step, searched = bench.lock()
+    assert bench.calls == [(0, 120), (1, 120), (1, 128), (1, 0)]
+    assert (start.band, start.lock_code) == (1, 107)
+    assert dm0 == {1: 150e-12}
+    assert searched == {0: 310e-12, 1: 330e-12}
+
+
+@pytest.mark.parametrize("delay, band", [(312.5e-12, 0), (312.49e-12, 1)])
+def test_the_search_code_delay_must_reach_the_period(delay, band):
+    delays = {(0, 120): delay, (0, 128): 330e-12, (0, 0): 140e-12,
+              (1, 120): 400e-12, (1, 128): 420e-12, (1, 0): 180e-12}
+    start = Recorded(delays).lock()[0]
+    assert start.band == band
+
+
+@pytest.mark.parametrize("search_delays", [(313e-12, 330e-12, 360e-12, 400e-12), (250e-12, 312e-12, 312.6e-12, 400e-12),
+                                           (250e-12, 290e-12, 311e-12, 312.5e-12)])
+def test_the_band_follows_the_band_search_of_the_logic(search_delays):
+    period = 312.5e-12
+    tables = {band: np.linspace(0.45, 1.1, 129) * delay for band, delay in enumerate(search_delays)}
+    for band, delay in enumerate(search_delays):
+        tables[band][120] = delay
+    expected = next(band for band in mismatch.BANDS if blocks.searched(period)(tables[band]))
+    bench = Recorded({(band, code): tables[band][code] for band in tables for code in (0, 120, 128)}, period)
+    assert bench.lock()[0].band == expected
+    assert [call for call in bench.calls if call[1] == 120] == [(band, 120) for band in range(expected + 1)]
 
 
 def test_lock_fails_when_no_band_reaches_the_period():
-    bench = Recorded({(band, 128): 300e-12 for band in mismatch.BANDS})
+    bench = Recorded({(band, 120): 300e-12 for band in mismatch.BANDS})
     with pytest.raises(ValueError, match="no band"):
         bench.lock()
-    assert bench.calls == [(band, 128) for band in mismatch.BANDS]
+    assert bench.calls == [(band, 120) for band in mismatch.BANDS]
+
+
+def test_lock_start_takes_the_code_nearest_the_period_on_the_line():
+    start = mismatch.lock_start(1, 268e-12, 2.2e-12, 312.5e-12)
+    assert (start.band, start.lock_code, start.code) == (1, 20, 20)
+    assert mismatch.lock_start(0, 140e-12, 2.0e-12, 312.5e-12).lock_code == 86
+
+
+# the runs of the bench
+
+def levels(time, toggles, start=0.0):
+    """A wave that starts at start and changes level at each toggle."""
+    flips = np.searchsorted(np.sort(toggles), time, side="right")
+    return np.where(flips % 2 == 0, start, 1.0 - start)
+
+
+def nominal_table(launch=350.5 * PS):
+    time = np.arange(0, 800) * PS
+    return {"time": time, "wck": levels(time, [launch, launch + 150 * PS]),
+            "ref": levels(time, [launch + 10 * PS, launch + 160 * PS]),
+            "fb": levels(time, [launch + 312 * PS, launch + 460 * PS]),
+            "strobe": levels(time, [launch + 80 * PS, launch + 230 * PS])}
+
+
+def quarter_table():
+    """A seed run at a 300 ps period: WCK starts high, falls at 50 ps, rises at the launch (200 ps) and falls
+    again at 350 ps. The fb fall at 360.5 ps belongs to the edge that fell at 50 ps and must not be paired with
+    the fall at 350 ps. Rising edge: Dm 292 ps, Ds 80 ps. Falling edge: Dm 286 ps, Ds 74 ps."""
+    time = np.arange(0, 700) * PS
+    wck = [50.5, 200.5, 350.5, 500.5, 650.5]
+    return {"time": time, "wck": levels(time, np.array(wck) * PS, 1.0),
+            "ref": levels(time, (np.array(wck) + 10) * PS, 1.0),
+            "fb": levels(time, np.array([120.5, 360.5, 502.5, 646.5]) * PS),
+            "strobe": levels(time, np.array([30.5, 124.5, 280.5, 424.5, 580.5]) * PS)}
+
+
+def recorded_runs(monkeypatch, tables):
+    runs = []
+
+    def run(self, *args, **kwargs):
+        runs.append((args, kwargs))
+        return tables[len(runs) - 1]
+
+    monkeypatch.setattr(mismatch.Bench, "run", run)
+    return runs
+
+
+def test_the_quarter_run_reads_both_edges_of_the_right_launches(monkeypatch):
+    bench = Recorded({}, period=300 * PS)
+    runs = recorded_runs(monkeypatch, [quarter_table()])
+    found = bench.quarter(0, 57, 3, 1.5e-12)
+    assert list(found) == ["rise", "fall"]
+    for edge, (master, slave, error) in (("rise", (292.0, 80.0, 7.0)), ("fall", (286.0, 74.0, 2.5))):
+        assert np.array(found[edge]) / PS == pytest.approx([master, slave, error], abs=0.01)
+
+    args, kwargs = runs[0]
+    assert kwargs["last"] == "fall" and kwargs["falling_first"]
+    assert args[6] == pytest.approx(725 * PS)
+    assert args[8] == pytest.approx(575 * PS)
+
+
+@pytest.mark.parametrize("probe, toggles", [("fb", [120.5, 360.5, 502.5]), ("strobe", [30.5, 124.5, 280.5]),
+                                            ("ref", [60.5, 210.5])])
+def test_a_quarter_run_without_the_falling_crossing_fails(monkeypatch, probe, toggles):
+    found = quarter_table()
+    found[probe] = levels(found["time"], np.array(toggles) * PS, found[probe][0])
+    recorded_runs(monkeypatch, [found])
+    with pytest.raises(ValueError):
+        Recorded({}, period=300 * PS).quarter(0, 57, 3, 1.5e-12)
+
+
+def test_the_fb_fall_of_the_first_edge_is_not_paired_with_the_measured_fall():
+    found = quarter_table()
+    found["fb"] = levels(found["time"], np.array([120.5, 360.5, 502.5, 690.5]) * PS)
+    assert mismatch.edges(found, 350.5 * PS, 300 * PS, 0.5, 225 * PS, "fall")[0] / PS == pytest.approx(330.0)
+    with pytest.raises(ValueError):
+        mismatch.edges(found, 350.5 * PS, 300 * PS, 0.5, 0.0, "fall")
+
+
+def test_edges_of_an_unknown_direction_fail():
+    with pytest.raises(ValueError, match="rise or fall"):
+        mismatch.edges(quarter_table(), 350.5 * PS, 300 * PS, 0.5, 225 * PS, "both")
 
 
 def test_nominal_runs_keep_1_ps_and_seed_runs_take_the_ceiling_given(monkeypatch):
-    bench = Recorded({})
-    runs = []
-    monkeypatch.setattr(mismatch.Bench, "run", lambda self, *args, **kwargs: runs.append((args, kwargs)) or
-                        (312e-12, 78e-12))
-    mismatch.Bench.master(bench, 0, 128, 0.75e-9)
+    bench = Recorded({}, period=300 * PS)
+    runs = recorded_runs(monkeypatch, [nominal_table(), quarter_table()])
+    assert mismatch.Bench.master(bench, 0, 128, 0.75e-9) / PS == pytest.approx(302.0, abs=0.01)
     bench.quarter(0, 74, 3, 1.2e-12)
-    assert runs[0][0][8] == mismatch.NOMINAL_CEILING_S == 1e-12
-    assert runs[1][0][8] == 1.2e-12
-    assert runs[1][1]["earliest"] == pytest.approx(0.75 * 312.5e-12)
+    assert runs[0][0][7] == mismatch.NOMINAL_CEILING_S == 1e-12
+    assert runs[0][1].get("last", "rise") == "rise"
+    assert runs[1][0][7] == 1.2e-12
 
 
 def test_only_the_quarter_runs_leave_idle_cells_out(monkeypatch):
-    bench = Recorded({})
-    runs = []
-    monkeypatch.setattr(mismatch.Bench, "run", lambda self, *args, **kwargs: runs.append(kwargs) or
-                        (312e-12, 78e-12))
+    bench = Recorded({}, period=300 * PS)
+    runs = recorded_runs(monkeypatch, [nominal_table(), quarter_table()])
     mismatch.Bench.master(bench, 0, 0, 0.33e-9)
     bench.quarter(0, 57, 3, 1.5e-12)
-    assert runs[0].get("idle", ()) == ()
-    assert runs[1]["idle"] == list(range(9, 17))
+    assert runs[0][1].get("idle", ()) == ()
+    assert runs[1][1]["idle"] == list(range(9, 17))
 
 
 @pytest.mark.parametrize("dm0, ceiling", [(192.43e-12, 1.5e-12), (272.6e-12, 1.5e-12), (140.1e-12, 1.0945e-12)])
@@ -334,25 +448,77 @@ def test_statistics_of_bad_samples_fail(samples):
         mismatch.statistics(samples)
 
 
-def test_summary_known_answer():
-    samples = [(312e-12 + index * 1e-12, 78e-12, (index - 2) * 1e-12) for index in range(5)]
-    found = mismatch.summary((312e-12, 77e-12, -1.5e-12), samples)
-    assert found["quarter_mean_ps"] == pytest.approx(0.0, abs=1e-9)
-    assert found["quarter_3sigma_ps"] == pytest.approx(3 * np.sqrt(2.5))
-    assert found["quarter_nominal_ps"] == pytest.approx(-1.5)
-    assert found["master_sigma_ps"] == pytest.approx(np.sqrt(2.5))
+def sample(rise, fall):
+    return {"rise": rise, "fall": fall}
+
+
+def spread(master, slave, errors):
+    """Seed samples in seconds whose master delay steps by 1 ps a seed, with the quarter errors given in ps."""
+    return [((master + index) * PS, slave * PS, error * PS) for index, error in enumerate(errors)]
+
+
+RISE_ERRORS = [-2.0, -1.0, 0.0, 1.0, 2.0]
+FALL_ERRORS = [-1.5, 0.5, 2.5, 4.5, 6.5]
+
+
+def samples_of(rise_errors, fall_errors):
+    return [sample(rise, fall) for rise, fall in zip(spread(312, 78, rise_errors), spread(306, 77, fall_errors))]
+
+
+def test_summary_takes_the_falling_edge_when_it_is_worse():
+    # rising: mean 0, sigma sqrt 2.5; falling: mean 2.5, sigma 2 sqrt 2.5
+    nominal = sample((312 * PS, 77 * PS, -1.5 * PS), (306 * PS, 78 * PS, 1.25 * PS))
+    found = mismatch.summary(nominal, samples_of(RISE_ERRORS, FALL_ERRORS))
+    assert found["quarter_3sigma_rise_ps"] == pytest.approx(3 * np.sqrt(2.5))
+    assert found["quarter_3sigma_fall_ps"] == pytest.approx(2.5 + 6 * np.sqrt(2.5))
+    assert found["quarter_3sigma_ps"] == pytest.approx(2.5 + 6 * np.sqrt(2.5))
+    assert found["worse_edge"] == 1
+    assert found["quarter_mean_rise_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert found["quarter_mean_fall_ps"] == pytest.approx(2.5)
+    assert found["quarter_sigma_rise_ps"] == pytest.approx(np.sqrt(2.5))
+    assert found["quarter_sigma_fall_ps"] == pytest.approx(2 * np.sqrt(2.5))
+    assert found["quarter_nominal_rise_ps"] == pytest.approx(-1.5)
+    assert found["quarter_nominal_fall_ps"] == pytest.approx(1.25)
+    assert found["master_sigma_rise_ps"] == pytest.approx(np.sqrt(2.5))
+    assert found["slave_sigma_fall_ps"] == pytest.approx(0.0, abs=1e-9)
     assert found["seeds"] == 5
 
 
-def test_seeds_that_do_not_move_the_master_fail():
-    samples = [(312e-12, 78e-12, index * 1e-12) for index in range(5)]
-    with pytest.raises(ValueError, match="spreads"):
-        mismatch.summary((312e-12, 78e-12, 0.0), samples)
+def test_summary_takes_the_rising_edge_when_it_is_worse():
+    # the same errors on the other edges, the rising ones negated: mean -2.5, sigma 2 sqrt 2.5
+    nominal = sample((312 * PS, 77 * PS, 0.0), (306 * PS, 78 * PS, 0.0))
+    found = mismatch.summary(nominal, samples_of([-error for error in FALL_ERRORS], RISE_ERRORS))
+    assert found["quarter_3sigma_rise_ps"] == pytest.approx(2.5 + 6 * np.sqrt(2.5))
+    assert found["quarter_3sigma_fall_ps"] == pytest.approx(3 * np.sqrt(2.5))
+    assert found["quarter_3sigma_ps"] == pytest.approx(2.5 + 6 * np.sqrt(2.5))
+    assert found["worse_edge"] == 0
+    assert found["quarter_mean_rise_ps"] == pytest.approx(-2.5)
+
+
+@pytest.mark.parametrize("edge, word", [("rise", "rising"), ("fall", "falling")])
+def test_seeds_that_do_not_move_the_master_fail(edge, word):
+    samples = samples_of(RISE_ERRORS, FALL_ERRORS)
+    for index, found in enumerate(samples):
+        found[edge] = (312 * PS, 78 * PS, index * PS)
+    with pytest.raises(ValueError, match=f"{word} edge spreads"):
+        mismatch.summary(sample((312 * PS, 78 * PS, 0.0), (306 * PS, 78 * PS, 0.0)), samples)
 
 
 def test_a_single_seed_fails():
+    found = sample((312 * PS, 78 * PS, 0.0), (306 * PS, 78 * PS, 0.0))
     with pytest.raises(ValueError):
-        mismatch.summary((312e-12, 78e-12, 0.0), [(312e-12, 78e-12, 0.0)])
+        mismatch.summary(found, [found])
+
+
+@pytest.mark.parametrize("garbled", [{"rise": (312 * PS, 78 * PS, 0.0)}, (312 * PS, 78 * PS, 0.0),
+                                     {"rise": (312 * PS, 78 * PS, 0.0), "fall": (306 * PS, 78 * PS, 0.0),
+                                      "both": (0.0, 0.0, 0.0)}])
+def test_a_sample_without_exactly_both_edges_fails(garbled):
+    samples = samples_of(RISE_ERRORS, FALL_ERRORS)
+    with pytest.raises(ValueError, match="edges"):
+        mismatch.summary(samples[0], samples[:2] + [garbled] + samples[3:])
+    with pytest.raises(ValueError, match="edges"):
+        mismatch.summary(garbled, samples)
 
 
 # edges
@@ -402,17 +568,3 @@ def test_a_missing_feedback_edge_fails():
 def test_a_missing_edge_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_table(tmp_path / "edges.txt", mismatch.PROBES)
-
-
-def test_lock_start_takes_the_fastest_band_that_reaches_the_period_with_margin():
-    dm0 = {0: 270e-12, 1: 268e-12}
-    step = {0: 0.3e-12, 1: 2.2e-12}
-    start = mismatch.lock_start(dm0, step, 312.5e-12)
-    assert (start.band, start.lock_code, start.code) == (1, 20, 20)
-    start = mismatch.lock_start({0: 140e-12}, {0: 2.0e-12}, 312.5e-12)
-    assert (start.band, start.lock_code) == (0, 86)
-
-
-def test_lock_start_fails_when_no_band_reaches_the_period():
-    with pytest.raises(ValueError):
-        mismatch.lock_start({0: 140e-12}, {0: 1.0e-12}, 312.5e-12)
