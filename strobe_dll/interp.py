@@ -14,12 +14,9 @@ BANDS = range(4)
 STEPS = codes.STEPS
 LEAD_S = 200e-12
 EDGE_S = 18e-12
-# step ceilings of the model's sequence run and of its probe
+# step ceilings of this bench's own runs; the model bench measures the interpolator at 1 ps
 MAX_STEP_S = 1.5e-12
 PROBE_STEP_S = 2e-12
-# The row's runs take 2 ps: at ss in bands 0 and 3 it moved no DNL of either line by more than 0.01 LSB
-# against 1.5 ps, and it saves about a seventh of their CPU.
-ROW_STEP_S = 2e-12
 
 NODES = ["wck", "tap_a", "tap_b", "y", "out"]
 CHANGE_CLEAR_S = (15e-12, 30e-12)
@@ -402,7 +399,7 @@ def main():
     found = {sequence.name: {} for sequence in ROW_SEQUENCES}
     for sequence in ROW_SEQUENCES:
         for band in BANDS:
-            table, starts = sequence_run(env, band, level, ROW_STEP_S, sequence)
+            table, starts = sequence_run(env, band, level, sequence=sequence)
             for edge, curve in sequence_curves(table, starts, level, sequence).items():
                 found[sequence.name][band, edge] = curve
             if sequence is MASTER and band == 0:
