@@ -7,7 +7,7 @@ BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all setup loop loop-direct flow bench test pytest signoff plots interp-plot model-plot wire-loads tuning-curves \
-	crossings logic-cases clean
+	crossings logic-cases margins clean
 
 all: setup loop-direct plots
 
@@ -88,6 +88,12 @@ crossings: setup
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+# every row's figure and margin from the last signoff run, for the datasheet; the noise bench is not built yet
+margins: setup
+	$(PYTHON) -m strobe_dll.margin_table $(CONFIG) build/signoff/strobe_dll/spec/values.csv \
+	  "signoff run at $(REVISION) (make signoff in the CI run)" --absent random_jitter > build/signoff/margins.rst
+	mv build/signoff/margins.rst doc/margins.rst
 
 signoff: setup
 	signoff run $(CONFIG)
