@@ -398,8 +398,10 @@ class Bench:
         raise ValueError("no band reaches the period at the search code")
 
     def quarter(self, band, master_code, seed, ceiling):
-        """Dm, Ds and the quarter error Ds - Dm/4 by edge, of a rising WCK edge and the falling edge after it,
-        in tracking, where every WCK edge enters both lines.
+        """Dm, Ds and the quarter error by edge, of a rising WCK edge and the falling edge after it, in
+        tracking, where every WCK edge enters both lines. Each edge's error is its Ds less a quarter of the
+        rising Dm, which the loop holds at the period, so the falling error carries the master's own
+        difference between its edges.
 
         WCK starts high, so the measured rising edge follows a falling edge by half a period as in tracking,
         and the lines have settled from power-up by then. The master's power-up edge reaches fb before
@@ -421,11 +423,11 @@ class Bench:
         stop = fall + period + LOCK_MARGIN_S
         table = self.run(f"seed{seed}", band, master_code, codes.slave_code(master_code), seed, [(0.0, 1)], stop,
                          ceiling, fall + earliest, falling_first=True, idle=idle_cells(master_code), last="fall")
-        found = {}
-        for edge, at in (("rise", launch), ("fall", fall)):
-            master, slave = edges(table, at, period, level, earliest, edge)
-            found[edge] = (master, slave, slave - master / 4)
-        return found
+        # the loop locks the master's rising delay to the period, so both strobe edges are judged against it
+        launches = {"rise": launch, "fall": fall}
+        found = {edge: edges(table, at, period, level, earliest, edge) for edge, at in launches.items()}
+        locked = found["rise"][0]
+        return {edge: (master, slave, slave - locked / 4) for edge, (master, slave) in found.items()}
 
 
 def load_library(env):

@@ -207,7 +207,8 @@ def test_the_quarter_run_reads_both_edges_of_the_right_launches(monkeypatch):
     runs = recorded_runs(monkeypatch, [quarter_table()])
     found = bench.quarter(0, 57, 3, 1.5e-12)
     assert list(found) == ["rise", "fall"]
-    for edge, (master, slave, error) in (("rise", (292.0, 80.0, 7.0)), ("fall", (286.0, 74.0, 2.5))):
+    # both errors against the rising Dm that the loop locks: 74 - 292 / 4, not 74 - 286 / 4
+    for edge, (master, slave, error) in (("rise", (292.0, 80.0, 7.0)), ("fall", (286.0, 74.0, 1.0))):
         assert np.array(found[edge]) / PS == pytest.approx([master, slave, error], abs=0.01)
 
     args, kwargs = runs[0]

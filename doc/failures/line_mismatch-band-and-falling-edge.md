@@ -49,6 +49,13 @@ with the launch at 372.0 ps (ref falls at 379.6 ps, Dm 318.75 ps), and the strob
 (Ds 80.35 ps). The rising crossings are those of the rising edge alone: seed 5's deck at ff, run with the
 old stop, gave the same Dm and Ds to the last digit.
 
+The first form of the change took each edge's error against the master delay of the same edge. The loop
+locks the master's rising delay to the period, though, and the falling strobe edge lands against that. In
+the nominal runs the master's falling delay is 6.3 ps longer than its rising one at ff, so the falling
+strobe came out 2.22 ps after T/4 at ff and 2.80 ps at tt where the first form counted +0.66 and +0.15 ps.
+Both edges' errors are now Ds less a quarter of the rising Dm of the same run. The figures below are from
+the first form; the CI run gives those of the present one.
+
 ## Figures
 
 The bench before the change (3ffcb4d) and after it (ce894ed) was run by `signoff sim` on the schematic at
