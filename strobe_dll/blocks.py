@@ -61,7 +61,7 @@ SLAVE_CHAINS = {"a": [f"xslave.ret_a{cell}" for cell in range(SLAVE_CELLS)],
 NODES = WATCHED + MASTER_FORWARD + MASTER_CHAINS["a"] + MASTER_CHAINS["b"] + SLAVE_FORWARD + SLAVE_CHAINS["a"] \
     + SLAVE_CHAINS["b"]
 NEAR_NODES = ["xmaster.ret_a0", "xmaster.ret_b0", "out", "fb", "xslave.ret_a0", "xslave.ret_b0", "strobe"]
-# at the top code, taps 16 and 15 arrive at the ends of chains A and B
+# in launch A, taps 16 and 15 arrive at the ends of chains A and B
 LAST_TAPS = (MASTER_CHAINS["a"][0], MASTER_CHAINS["b"][0])
 SEARCH_NODES = [*LAST_TAPS, "out", "fb", SLAVE_CHAINS["a"][0], "strobe"]
 
@@ -74,7 +74,8 @@ def searched(period):
 
 @dataclass(frozen=True)
 class Schedule:
-    """Launch A at the top codes, then launch B at code 0 once the line has drained."""
+    """Launch A with the last two cells of each line turned, then launch B at code 0 once the line has
+    drained."""
     first: float
     change: float
     second: float
@@ -83,7 +84,7 @@ class Schedule:
 
     @classmethod
     def make(cls, period, drain, short=SHORT_DRAIN_S):
-        """drain must cover the top-code pulse and short the code-0 pulse, each from its falling edge."""
+        """drain must cover launch A's pulse and short the code-0 pulse, each from its falling edge."""
         first = LEAD_S
         change = first + period / 2 + drain
         # the code change sends a glitch down the return chains of the idle line; it must clear first
@@ -97,13 +98,26 @@ class Schedule:
                 (self.second + 0.7 * period, 0)]
 
 
+def launch_steering(cells):
+    """Launch A's bits: the last two cells turned with no weight on b, and every cell but the last enabled.
+    The dummy beyond the line stays off, so chain B turns at the last odd cell and every tap's arrival can be
+    read off the two chains. The top code itself turns the last cell alone; the table builds it as the first
+    code of an even pair."""
+    return codes.Steering(turn=tuple(int(cell >= cells - 2) for cell in range(cells)),
+                          enable=tuple(int(cell < cells - 1) for cell in range(cells)), weight=(0,) * STEPS)
+
+
 def code_sources(change):
-    """Master and slave code nets from the top codes to code 0. Every master enable of the top code holds
-    from the start, so no enable changes while an edge runs."""
-    bits = line.control_bits("m", MASTER_TOP, 0, MASTER_CELLS, change, enables=False)
-    top = codes.steering(MASTER_TOP, MASTER_CELLS)
-    bits.update({f"men{cell}": [(0.0, top.enable[cell])] for cell in range(MASTER_CELLS)})
-    bits.update(line.control_bits("s", SLAVE_TOP, 0, SLAVE_CELLS, change, enables=False))
+    """Master and slave code nets from launch A to code 0. Every master enable of launch A holds from the
+    start, so no enable changes while an edge runs."""
+    bits = {}
+    for prefix, cells in (("m", MASTER_CELLS), ("s", SLAVE_CELLS)):
+        before, after = launch_steering(cells), codes.steering(0, cells)
+        for cell in range(cells):
+            bits[f"{prefix}turn{cell}"] = [(0.0, before.turn[cell]), (change, after.turn[cell])]
+        for unit in range(STEPS):
+            bits[f"{prefix}w{unit}"] = [(0.0, before.weight[unit]), (change, after.weight[unit])]
+    bits.update({f"men{cell}": [(0.0, bit)] for cell, bit in enumerate(launch_steering(MASTER_CELLS).enable)})
     return bits
 
 
@@ -130,9 +144,9 @@ def deck(env, band, schedule, search=False):
 
 
 def search_control(env, schedule, write):
-    """Control lines that end the run once the top-code launch has reached fb, if fb at the search code came
-    clearly ahead of the next ref edge so that the band search passes over the band; otherwise the run goes on
-    to its end. fb at the search code is fb at the top code less the spacing of taps 16 and 15.
+    """Control lines that end the run once launch A has reached fb, if fb at the search code came clearly
+    ahead of the next ref edge so that the band search passes over the band; otherwise the run goes on to its
+    end. fb at the search code is fb of launch A less the spacing of taps 16 and 15.
 
     The first pause falls on the launch, a corner of the WCK source, and a pause on a node voltage leaves the
     time steps alone, so a run that goes on is the same as one without the check. resume after the end of
@@ -220,8 +234,8 @@ def reference_buffer(table, level):
 def tap_times(far, near, forward, chains, cells, edge):
     """Arrival of every tap's edge at the line's first cell, one edge (0 rise, 1 fall) of the pulse.
 
-    far holds the node times of the launch at the top code, whose taps are the last two cells, and near
-    those at code 0, whose taps are cells 0 and 1. A tap c in between arrives when the top tap of its chain
+    far holds the node times of launch A, whose taps are the last two cells, and near those at code 0,
+    whose taps are cells 0 and 1. A tap c in between arrives when the top tap of its chain
     does, less the forward cells it does not pass and the return cells it skips.
     """
     top = {cells - 1: "a" if (cells - 1) % 2 == 0 else "b", cells - 2: "a" if (cells - 2) % 2 == 0 else "b"}
@@ -262,13 +276,14 @@ class Interpolator:
 
     def code_delays(self, taps, top, edge, end):
         """Delay of every code 0..top from the tap arrivals. end holds the path's own delay from tap to
-        output at code 0 ('base') and at the top code ('top'), where the idle input is the earlier tap."""
+        output at code 0 ('base'). The top code's idle input comes from the dummy cell beyond the last tap,
+        so it is built as the first code of an even pair."""
         cells = len(taps)
         delays = []
         for code in range(top + 1):
             coarse, fine = divmod(code, STEPS)
             if coarse == cells - 1:
-                delays.append(taps[coarse] + end["top"])
+                delays.append(taps[coarse] + end["base"] + self.end[pair_kind(coarse), edge])
                 continue
             kind = pair_kind(coarse)
             spacing = taps[coarse + 1] - taps[coarse]
@@ -314,9 +329,9 @@ class LineRun:
     reference: float
 
     def end_stage(self, path):
-        """Interpolator and strobe buffer from tap a at weight 0 on path, at code 0 ('base') and at the top
-        code ('top'), for the rising and the falling edge. Both paths drive 20 fF and one ckbuf, while the
-        interp bench's output has no ckbuf."""
+        """Interpolator and strobe buffer from tap a at weight 0 on path, at code 0 ('base') and in launch A
+        ('top'), whose idle input is the earlier tap, for the rising and the falling edge. Both paths drive
+        20 fF and one ckbuf, while the interp bench's output has no ckbuf."""
         output, chain = ("out", MASTER_CHAINS["a"][0]) if path == "master" else ("strobe", SLAVE_CHAINS["a"][0])
         return [{"base": self.near[output][index] - self.near[chain][index],
                  "top": self.far[output][index] - self.far[chain][index]} for index in (0, 1)]
@@ -338,13 +353,13 @@ class LineRun:
         return interpolator.code_delays(taps, SLAVE_TOP, edge, self.end_stage("master")[index])
 
     def direct(self):
-        """Launched delays to the master output (rise) and the strobe (both edges), at the top code and 0."""
+        """Launched delays to the master output (rise) and the strobe (both edges), at code 0 and in launch A."""
         return {"master": (self.near["out"][0], self.far["out"][0]),
                 "slave rise": (self.near["strobe"][0], self.far["strobe"][0]),
                 "slave fall": (self.near["strobe"][1], self.far["strobe"][1])}
 
     def composed_tap1(self):
-        """Tap 1 of the master built from the top-code launch, less its own arrival at code 0."""
+        """Tap 1 of the master built from launch A, less its own arrival at code 0."""
         turn = MASTER_CELLS - 2
         far, nodes = self.far, MASTER_CHAINS["b"]
         built = (far[nodes[0]][0] - (far[nodes[1]][0] - far[nodes[turn]][0])
@@ -370,15 +385,15 @@ def read_nodes(path):
 
 @dataclass(frozen=True)
 class SearchRun:
-    """A lines run that ended at the band-search check: the arrival of the top-code launch's rising edge at
-    SEARCH_NODES against the WCK edge, and the reference buffer."""
+    """A lines run that ended at the band-search check: the arrival of launch A's rising edge at SEARCH_NODES
+    against the WCK edge, and the reference buffer."""
     far: dict
     reference: float
 
     def master(self, interpolator, top_less_base):
         """Dm at the codes of the master's last interpolator pair (120 to 128), built as LineRun.master builds
-        them; the codes below need the code-0 launch and are NaN. The end stage at code 0 is that at the
-        top code less top_less_base, taken from a band measured in full."""
+        them; the codes below need the code-0 launch and are NaN. The end stage at code 0 is that of launch A
+        less top_less_base, taken from a band measured in full."""
         taps = np.full(MASTER_CELLS, np.nan)
         taps[-1], taps[-2] = self.far[LAST_TAPS[0]], self.far[LAST_TAPS[1]]
         top = self.far["strobe"] - self.far[SLAVE_CHAINS["a"][0]]
@@ -412,12 +427,14 @@ def analyse_lines(table, schedule, level):
 
 
 def cross_check(run, interpolator):
-    """Composed against launched delays at the end codes of each path; more than 1 ps apart fails."""
+    """Composed against launched delays at code 0 and in launch A of each path, each built with the other
+    path's end stage; more than 1 ps apart fails."""
     master_out = run.master_output(interpolator)
-    composed = {"master": (master_out[0], master_out[-1])}
-    for edge in ("rise", "fall"):
+    slave_end, master_end = run.end_stage("slave"), run.end_stage("master")
+    composed = {"master": (master_out[0], run.far[MASTER_CHAINS["a"][0]][0] + slave_end[0]["top"])}
+    for index, edge in enumerate(("rise", "fall")):
         slave = run.slave(interpolator, edge)
-        composed[f"slave {edge}"] = (slave[0], slave[-1])
+        composed[f"slave {edge}"] = (slave[0], run.far[SLAVE_CHAINS["a"][0]][index] + master_end[index]["top"])
     differences = {}
     for name, (low, high) in run.direct().items():
         differences[name] = (composed[name][0] - low, composed[name][1] - high)
@@ -733,7 +750,7 @@ def metastable_window(far, near, available):
 
 def linear_table(run):
     """Dm with a linear interpolator, as the band loop reads it before the interp run. A run ended at the
-    band search takes the end stage of its top code for code 0's, which is the longer of the two at every
+    band search takes the end stage of launch A for code 0's, which is the longer of the two at every
     corner, so a band near the period is measured in full rather than passed over."""
     return run.master(LINEAR, 0.0) if isinstance(run, SearchRun) else run.master(LINEAR)
 
@@ -741,7 +758,7 @@ def linear_table(run):
 def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, slave_anchors=True):
     """Blocks for the model at the run's corner, in the order of bands, up to the first band for which
     enough(master table) holds, with the CPU seconds of each block and the worst differences (ps) of the
-    build's checks: built less launched delays at the end codes, and tap 1 built from the top code less
+    build's checks: built less launched delays at code 0 and in launch A, and tap 1 built from launch A less
     its launched arrival.
 
     Only the last band gets its own interp run, and the bands before it, which the band search can only

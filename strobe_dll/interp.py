@@ -38,7 +38,8 @@ class Sequence:
 
     @property
     def settling(self):
-        """Codes whose turn bits differ from the code's before them: the first codes of pairs."""
+        """Codes whose turn bits differ from the code's before them: the first codes of pairs and the top
+        code."""
         turns = [codes.steering(code, LINE_CELLS).turn for code in self.codes]
         return tuple(code for code, turn, before in zip(self.codes[1:], turns[1:], turns) if turn != before)
 
@@ -58,8 +59,8 @@ TOP = codes.top_code(LINE_CELLS)
 # The model's sequence: codes 0 to 24, three pairs and the first code of the fourth. Its steps cross an
 # even-to-odd boundary at 8 and 24 and an odd-to-even one at 16, where the idle input moves to the later tap.
 PAIRS = Sequence("master", "interp.sp", tuple(range(3 * STEPS + 1)), MASTER_PROBES)
-# The row's sequences run on to the top code, whose idle input is the earlier tap. On the master-style deck
-# the last cell stands for the master line's cell 16.
+# The row's sequences run on to the top code, whose idle input comes from the dummy cell beyond the line. On
+# the master-style deck the last cell stands for the master line's cell 16.
 MASTER = Sequence("master", "interp.sp", tuple(range(TOP + 1)), MASTER_PROBES)
 SLAVE = Sequence("slave", "interp_slave.sp", tuple(range(TOP + 1)), SLAVE_PROBES,
                  includes=("slave_line.sp",), enables=False)
@@ -135,7 +136,7 @@ def first_after(edges, time, what):
 
 def sequence_gaps(table, starts, level, sequence=PAIRS):
     """{probe code: (late, early)} from a probe run at the first code of each pair, where every leg sits on
-    one tap and the other tap is idle and later, and at the top code, whose idle tap is the earlier one.
+    one tap and the other tap is idle and later, and at the top code, whose idle tap is the dummy's.
     late, from the next cycle's start, is the latest edge that any code of the pair can leave after WCK's
     fall: the idle tap's fall, y's rise, or y's rise moved by the spacing from the weighted tap to a later
     idle one, as y follows the idle tap once it carries the legs. early, from the cycle's own start, is the

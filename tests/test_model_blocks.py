@@ -81,13 +81,15 @@ def test_a_linear_interpolator_splits_every_pair_into_eight_steps():
 
 
 def odd_pair_build(taps):
-    """A five-cell line whose odd pairs bow at fine code 4 and whose odd first codes come 0.9 ps early, with
-    the top code's end stage 1 ps longer than code 0's, as measured at ss."""
+    """A five-cell line whose odd pairs bow at fine code 4 and whose odd first codes come 0.9 ps early, whose
+    even first codes come 0.4 ps late, and whose launch A has an end stage 1 ps longer than code 0's, as
+    measured at ss."""
     fraction, end = dict(LINEAR.fraction), dict(LINEAR.end)
     bowed = np.arange(8) / 8
     bowed[4] += 0.25
     fraction["odd", "rise"] = bowed
     end["odd", "rise"] = -0.9 * PS
+    end["even", "rise"] = 0.4 * PS
     return Interpolator(fraction, end).code_delays(taps, 32, "rise", {"base": 30 * PS, "top": 31 * PS})
 
 
@@ -100,10 +102,11 @@ def test_an_odd_pair_runs_from_its_first_tap_with_its_own_end_stage(spacings):
         bowed[4] += 0.25
         expected = taps[pair] + 30 * PS - 0.9 * PS + bowed * (taps[pair + 1] - taps[pair])
         assert delays[8 * pair:8 * pair + 8] == pytest.approx(expected, abs=1e-18)
-    for pair in (0, 2):
-        expected = taps[pair] + 30 * PS + np.arange(8) / 8 * (taps[pair + 1] - taps[pair])
+    for pair, late in ((0, 0.0), (2, 0.4)):
+        expected = taps[pair] + (30 + late) * PS + np.arange(8) / 8 * (taps[pair + 1] - taps[pair])
         assert delays[8 * pair:8 * pair + 8] == pytest.approx(expected, abs=1e-18)
-    assert delays[32] == pytest.approx(taps[4] + 31 * PS, abs=1e-18)
+    # the top code's idle input is the dummy's later tap, as at an even pair's first code, not launch A's
+    assert delays[32] == pytest.approx(taps[4] + 30.4 * PS, abs=1e-18)
     # the step into an odd pair's first code carries its end stage, and the step out of it the bow
     assert delays[8] - delays[7] == pytest.approx((taps[1] - taps[0]) / 8 - 0.9 * PS, abs=1e-18)
 
@@ -254,8 +257,9 @@ def line_run(near_out_shift=0.0):
 def test_the_master_table_runs_to_the_detector_pins():
     table = line_run().master(LINEAR)
     taps = expected_taps(blocks.MASTER_CELLS)
-    assert table[0] == pytest.approx(taps[0] + 30 * PS + 12 * PS - 14 * PS)
-    assert table[128] == pytest.approx(taps[16] + 30 * PS + TOP_LONGER - 2 * PS)
+    assert table[0] == pytest.approx(taps[0] + 30 * PS + 12 * PS - 14 * PS, abs=1e-18)
+    # the top code is built as an even pair's first code, without launch A's longer end stage
+    assert table[128] == pytest.approx(taps[16] + 30 * PS + 12 * PS - 14 * PS, abs=1e-18)
 
 
 def test_the_cross_check_passes_a_consistent_run_and_fails_past_one_ps():
@@ -264,6 +268,11 @@ def test_the_cross_check_passes_a_consistent_run_and_fails_past_one_ps():
     with pytest.raises(spice.SimulationError):
         blocks.cross_check(line_run(near_out_shift=1.2 * PS), LINEAR)
     blocks.cross_check(line_run(near_out_shift=0.8 * PS), LINEAR)
+    # launch A is checked with the slave's end stage of the same launch
+    run = line_run()
+    far = dict(run.far, out=(run.far["out"][0] + 1.2 * PS, run.far["out"][1]))
+    with pytest.raises(spice.SimulationError):
+        blocks.cross_check(LineRun(far, run.near, run.reference), LINEAR)
 
 
 def test_the_schedule_drains_before_the_code_change():
@@ -628,3 +637,21 @@ def test_master_anchor_holds_must_fit_the_codes():
     for holds in ([3, 1], [3, 0, 2]):
         with pytest.raises(ValueError):
             blocks.master_anchor_deck(env, 0, [19, 20, 21], holds=holds)
+
+
+@pytest.mark.parametrize("cells", [5, 17])
+def test_launch_a_turns_the_last_two_cells_and_leaves_the_dummy_off(cells):
+    bits = blocks.launch_steering(cells)
+    assert bits.turn == (0,) * (cells - 2) + (1, 1)
+    assert bits.enable == (1,) * (cells - 1) + (0,)
+    assert bits.weight_count == 0
+    # the top code itself turns the last cell alone, which the line decodes into the dummy's turn
+    assert codes.steering(codes.top_code(cells), cells).turn[-2:] == (0, 1)
+
+
+def test_the_line_decks_step_from_launch_a_to_code_0():
+    bits = blocks.code_sources(1e-9)
+    assert bits["mturn15"] == [(0.0, 1), (1e-9, 0)] and bits["mturn16"] == [(0.0, 1), (1e-9, 0)]
+    assert bits["sturn3"] == [(0.0, 1), (1e-9, 0)] and bits["sturn0"] == [(0.0, 0), (1e-9, 1)]
+    assert bits["men16"] == [(0.0, 0)] and bits["men15"] == [(0.0, 1)]
+    assert all(points[0][1] == 0 for name, points in bits.items() if name.startswith(("mw", "sw")))
