@@ -44,28 +44,38 @@ def lock_transient(record, target, period, vdd, title):
     return figures
 
 
+LINE_STYLE = {"master": "-", "slave": "--"}
+
+
 def curve_name(name):
-    """(band, edge) of a curve name 'bandB EDGE' in the interp bench's curves.json."""
-    band, edge = name.split()
-    return int(band.removeprefix("band")), edge
+    """(line, band, edge) of a curve name 'LINE bandB EDGE' in the interp bench's curves.json; a record from
+    before the slave sequence names 'bandB EDGE' alone, on the master-style line."""
+    words = name.split()
+    if len(words) == 2:
+        words = ["master", *words]
+    if len(words) != 3 or words[0] not in LINE_STYLE or not words[1].startswith("band"):
+        raise ValueError(f"{name!r} is not a curve name of the interp bench")
+    return words[0], int(words[1].removeprefix("band")), words[2]
 
 
 def interpolator_transfer(record, target, title):
-    """Delay against code over the interp bench's sequence, every band, and the DNL of each step, with the
-    pair boundaries marked."""
+    """Delay against code over the interp bench's sequences, every band, and the DNL of each step, with the
+    pair boundaries marked: the master-style line solid, the slave line dashed."""
     curves = json.loads(Path(record).read_text())
     fig, axes = plt.subplots(2, 2, figsize=(6.4, 4.8), sharex=True, sharey="row")
     for column, edge in enumerate(("rise", "fall")):
         for name, delays in sorted(curves.items()):
-            band, curve_edge = curve_name(name)
+            line, band, curve_edge = curve_name(name)
             if curve_edge != edge:
                 continue
             delays = np.array(delays)
             found = measure.steps(delays)
             codes = np.arange(delays.size)
-            axes[0][column].plot(codes, delays - delays[0], marker=".", markersize=3, linewidth=0.8,
-                                 color=f"C{band}", label=f"band {band}")
-            axes[1][column].plot(codes[1:], found["dnl"], marker=".", markersize=3, linewidth=0.8, color=f"C{band}")
+            style = LINE_STYLE[line]
+            axes[0][column].plot(codes, delays - delays[0], style, marker=".", markersize=3, linewidth=0.8,
+                                 color=f"C{band}", label=f"band {band}" if line == "master" else None)
+            axes[1][column].plot(codes[1:], found["dnl"], style, marker=".", markersize=3, linewidth=0.8,
+                                 color=f"C{band}")
         for row in axes:
             for boundary in range(8, max(len(delays) for delays in curves.values()), 8):
                 row[column].axvline(boundary, color="0.8", linewidth=0.8, zorder=0)
@@ -136,7 +146,8 @@ def transfers(run_folder, target_folder):
     for record in records(run_folder, target_folder, "spec/interp/*/curves.json"):
         corner = record.parent.name
         interpolator_transfer(record, Path(target_folder) / f"interp_transfer_{corner}.png",
-                              f"interpolator on a line stepped as the master line\n{corner}, schematic (interp bench)")
+                              f"interpolator, master-style line solid, slave line dashed\n{corner}, schematic "
+                              "(interp bench)")
 
 
 def model_locks(run_folder, target_folder):
@@ -200,7 +211,9 @@ def interpolator_steps(records, target, title):
         _, factor = wire_factor(record.parent.name)
         style, load = LOAD_STYLE[factor]
         for name, delays in sorted(json.loads(record.read_text()).items()):
-            band, edge = curve_name(name)
+            line, band, edge = curve_name(name)
+            if line != "master":
+                continue
             steps = measure.steps(np.array(delays) * 1e-12)["step"]
             axes[band].plot(np.arange(1, steps.size + 1), np.abs(steps) * 1e12, style, marker=".", markersize=2,
                             linewidth=0.7, color="C0" if edge == "rise" else "C1",
