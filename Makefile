@@ -92,7 +92,7 @@ pytest: setup
 # every row's figure and margin from the last signoff run, for the datasheet; the noise bench is not built yet
 margins: setup
 	$(PYTHON) -m strobe_dll.margin_table $(CONFIG) build/signoff/strobe_dll/spec/values.csv \
-	  "signoff run at $(REVISION) (make signoff in the CI run)" --absent random_jitter > build/signoff/margins.rst
+	  "signoff run in the CI run at $(REVISION) (make test)" --absent random_jitter > build/signoff/margins.rst
 	mv build/signoff/margins.rst doc/margins.rst
 
 signoff: setup

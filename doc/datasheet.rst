@@ -68,36 +68,43 @@ has 17 cells (M = 0 to 128) and the slave line 5 cells (S = 0 to 32).
      - c + 1
      - c
      - 8 − f
-   * - last (M = 128)
-     - 16
-     - 15
+   * - top (M = 128, S = 32)
+     - last cell (16, 4)
+     - dummy cell
      - 0
+
+Each line ends in a dummy cell. The top code turns the last cell alone and enables every cell, and a gate in
+the line turns the dummy when the last cell's turn is high and the one before it low. The dummy then hands
+tap B the later idle edge, as at the first code of every even pair. At every other code the dummy's turn is
+low, and it returns the static levels of the line's end.
 
 Interpolator
 ------------
 
-The ``interp`` bench measures the interpolator as the master line uses it (``benches/interp.sp``). A
-five-cell line, wired and enabled as the master line's first five cells, with the interpolator, the strobe
-buffer and the 20 fF strobe load behind it, is stepped through codes 0 to 24, one WCK cycle a code, after
-a settling cycle at code 0. The sequence crosses three pairs and both kinds of boundary: 7→8 and 23→24
-from an even pair to an odd one, where tap A moves, and 15→16 from odd to even, where tap B moves. At each
-boundary the input that moves carries no weight and lands on the later tap. A probe run of the same deck
-at codes 0, 8, 16 and 24 finds the quiet gap before each change. The bench then checks that no change
-falls on an edge of y, just after an edge of a tap weighted in the code it leaves, or about an edge of a
-tap weighted in the code it enters. Each code is read in the first cycle after its change, except the
-first code of each pair, which is held one more cycle and read in the second: where the line's delay
-passes half a period, the old turn still passes the edge that WCK has launched before the change. Both
-edges are read in every band, at 3.2 GHz, and WCK reaches cell 0 through a strobe buffer and 17.5 fF, as
-the last replica's output does in the master line. DNL is each of the 24 steps against the mean step of
-the same sequence, and INL is taken from the end-point line of the same sequence. The bench prints the
-steps into and out of each pair's first code in ps and in LSB. The plot below, drawn by the plot step of
-``make interp-plot`` from the tt run of the table, gives the transfer and the DNL at tt.
+The ``interp`` bench measures the interpolator as each line uses it. A five-cell line, wired and enabled as
+the master line's first five cells and ended by a dummy cell (``benches/interp.sp``), with the
+interpolator, the strobe buffer and the 20 fF strobe load behind it, is stepped through codes 0 to 32, one
+WCK cycle a code, after a settling cycle at code 0. Its last cell stands for the master line's cell 16, so
+the step into code 32 is the master's step into 128. The slave line itself (``benches/interp_slave.sp``),
+with every cell enabled, is stepped the same way from code 0 to its top code 32. Each sequence crosses four
+pairs and both kinds of boundary: 7→8 and 23→24 from an even pair to an odd one, where tap A moves, and
+15→16 from odd to even, where tap B moves. At each boundary and at the top code the input that moves carries
+no weight and lands on the later tap. A probe run of the same deck at codes 0, 8, 16, 24 and 32 finds the
+quiet gap before each change. The bench then checks that no change falls on an edge of y, just after an
+edge of a tap weighted in the code it leaves, or about an edge of a tap weighted in the code it enters.
+Each code is read in the first cycle after its change, except the first code of each pair and the top
+code, which are held one more cycle and read in the second: where the line's delay passes half a period,
+the old turn still passes the edge that WCK has launched before the change. Both edges are read in every
+band, at 3.2 GHz. In the master-style deck WCK reaches cell 0 through a strobe buffer and 17.5 fF, as the
+last replica's output does in the master line. DNL is each of the 32 steps against the mean step of the
+same sequence, INL is taken from the end-point line of the same sequence, and the row takes the worse
+line. The bench prints the steps into and out of each pair's first code and into the top code in ps and in
+LSB. The plot below, drawn by the plot step of ``make interp-plot`` from an earlier tt run over codes 0 to
+24, gives the transfer and the DNL at tt.
 
 .. image:: plots/interp_transfer_tt_0p70v_25c.png
 
-Figures below come from ``signoff sim signoff/strobe_dll.toml interp`` at each corner, run from the
-working tree of 59460b2 before its commit, on the cells of 5794100 (schematic, doubled wire loads). Each
-run took 296 to 301 CPU s beside other runs.
+Figures below come from the ``interp`` bench in the CI run at 5cc7fee (schematic, doubled wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -107,31 +114,46 @@ run took 296 to 301 CPU s beside other runs.
      - tt
      - ss
      - ff
-   * - DNL, worst of every step, band and edge (LSB)
+   * - DNL, worst of every step, band, edge and line (LSB)
      - ≤ 0.5
-     - 0.341
-     - 0.362
-     - 0.328
+     - 0.336
+     - 0.348
+     - 0.347
+   * - the same, master-style line / slave line (LSB)
+     -
+     - 0.336 / 0.333
+     - 0.339 / 0.348
+     - 0.325 / 0.347
+   * - DNL of the step into the top code, master-style / slave (LSB)
+     -
+     - −0.17 to +0.02 / −0.16 to +0.01
+     - −0.05 to +0.26 / −0.05 to +0.21
+     - −0.26 to −0.12 / −0.26 to −0.12
    * - DNL of the steps into and out of a pair's first code (LSB)
      -
      - −0.28 to +0.34
-     - −0.30 to +0.32
      - −0.31 to +0.33
-   * - INL over the sequence (LSB), stretch
+     - −0.35 to +0.32
+   * - INL over the sequence, worse line (LSB), stretch
      - ≤ 0.5
-     - 1.09
-     - 1.47
-     - 0.67
+     - 1.14
+     - 1.63
+     - 0.81
    * - mean step, bands 0 / 1 / 2 / 3 (ps)
      -
-     - 1.78 / 2.48 / 2.92 / 3.72
-     - 2.37 / 3.48 / 4.18 / 5.39
-     - 1.39 / 1.84 / 2.10 / 2.60
+     - 1.79 / 2.50 / 2.94 / 3.76
+     - 2.37 / 3.50 / 4.23 / 5.46
+     - 1.40 / 1.85 / 2.11 / 2.62
    * - largest step, bands 0 / 1 / 2 / 3 (ps)
      -
-     - 2.30 / 3.24 / 3.90 / 4.68
-     - 3.14 / 4.47 / 5.57 / 7.30
-     - 1.75 / 2.40 / 2.75 / 3.16
+     - 2.31 / 3.28 / 3.93 / 4.70
+     - 3.16 / 4.51 / 5.62 / 7.33
+     - 1.77 / 2.46 / 2.77 / 3.16
+
+The interp bench took 837, 824 and 762 CPU s at tt, ss and ff in that run, against 276, 272 and 349 s
+for the master-style sequence to code 24 alone at f8588ea. Before the dummy cells, the step into the top
+code had DNL +0.55 on the slave and +0.54 on the master-style line at ss (failure note on the top code's
+idle tap).
 
 On the cells before the split tails, an earlier form of this bench, which read each code in the first cycle
 after its change, gave DNL 0.605 LSB at tt in every band. Scratch copies of it gave 0.510 at ss and 0.817 at
@@ -147,18 +169,67 @@ The master's insertion holds four interpolators, so the shortest master delay at
 298 ps against the 300 ps row. That attempt was not kept.
 
 The model builds its tables from the launched tap arrivals and this bench's own sequence (see Block
-measurement), and prints its band tables' boundary steps in the same form. In model bench runs at 3.2 GHz
-at 6260c42 (outside CI, schematic), band 0's master table steps into the first code of an odd pair (8, 24,
-... 120) with DNL between −0.17 and −0.09 LSB at tt, −0.04 and +0.06 at ss and −0.27 and −0.19 at ff. It
-steps into the first code of an even pair (16, 32, ... 112) with DNL between −0.01 and +0.03, +0.22 and
-+0.26, and −0.16 and −0.11. Its steps into the nearest boundary of each kind came within 0.15 ps of the
-launched steps (``boundary_step_err_ps``). Before that repair the table put +0.65 to +0.79 LSB on every step
-into an odd pair's first code at ss, because it built the odd pairs from the top code's end stage (failure
-note on the master table's boundary steps). The step into the master's top code 128 has DNL +0.45 to +0.51
-LSB at every corner. The top code's idle input is the earlier tap, and this bench's sequence does not reach
-it. The slave's tables are moved onto launched delays at every pair's end codes. Their boundary steps are
-−0.39 to +0.25 LSB, apart from the step into the top code 32 (+0.43 to +0.60), which the slave reaches in
-tracking whenever the master average is 126 or more.
+measurement), and prints its band tables' boundary steps in the same form. In the loop bench's tables of the
+CI run at 5cc7fee (3.2 GHz, schematic), band 0's master table steps into the first code of an odd pair (8,
+24, ... 120) with DNL between −0.16 and −0.08 LSB at tt, −0.04 and +0.06 at ss and −0.27 and −0.19 at ff.
+It steps into the first code of an even pair (16, 32, ... 112) and into the top code 128 with DNL between
+−0.01 and +0.03, +0.22 and +0.26, and −0.16 and −0.11. Its steps into the nearest boundary of each kind came
+within 0.19 ps of the launched steps (``boundary_step_err_ps``). Before that repair the table put +0.65 to
++0.79 LSB on every step into an odd pair's first code at ss, because it built the odd pairs from the top
+code's end stage (failure note on the master table's boundary steps). The slave's tables are moved onto
+launched delays at every pair's end codes. Their boundary steps are −0.37 to +0.27 LSB, the step into the
+top code 32 included (−0.13 to +0.26). Before the dummy cells that step read +0.43 to +0.60 LSB, and the
+master's step into 128 +0.45 to +0.51.
+
+Matching
+--------
+
+The slave follows a quarter of the master code, so threshold mismatch between the two paths moves the strobe
+off T/4. The ``line_mismatch`` bench flattens the master path, both detector buffers and the slave path and
+gives each transistor its own threshold offset, 25 mV/√fins, over 20 fixed seeds. It takes the band as the
+band search does (the first band whose delay at code 120 reaches T) and the lock code on the line through
+codes 0 and 128 of that band. Each seed run launches a rising WCK edge in tracking and runs on through the
+falling edge half a period later. Both strobe edges are judged against a quarter of the rising master delay,
+which the loop locks to T, so the falling edge carries the master's own difference between its edges. The
+row takes the worse edge's |mean ± 3σ|. Figures are from the CI run at 5cc7fee (schematic, 3.2 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - band, lock code (slave code)
+     -
+     - 0, 60 (15)
+     - 0, 9 (2)
+     - 0, 116 (29)
+   * - rising edge: mean, σ (ps)
+     -
+     - +0.62, 0.68
+     - −1.37, 0.74
+     - +0.26, 0.51
+   * - falling edge: mean, σ (ps)
+     -
+     - +2.87, 0.59
+     - +1.75, 0.64
+     - +2.33, 0.56
+   * - |mean ± 3σ|, rising / falling (ps)
+     -
+     - 2.67 / 4.64
+     - 3.57 / 3.67
+     - 1.78 / 4.02
+   * - quarter_mismatch, worse edge (ps)
+     - ≤ 8
+     - 4.64
+     - 3.67
+     - 4.02
+
+The falling edge's mean follows the master: in the nominal runs its falling delay is 11.2, 17.3 and 6.3 ps
+longer than its rising delay at tt, ss and ff, a quarter of which lands on the falling strobe. The bench took
+731, 619 and 905 CPU s.
 
 Blocks
 ------
@@ -204,7 +275,7 @@ Blocks
      - 256
      - slave code register, falling edge, gated by ld, reset to the code-0 steering
 
-The parents ``master_line`` (1024 devices), ``slave_line`` (238) and ``dll_analog`` (1786) wire the cells.
+The parents ``master_line`` (1054 devices), ``slave_line`` (268) and ``dll_analog`` (1846) wire the cells.
 In ``master_line`` the divider's ``en_m`` and ``hold_m`` act on the first replica's entry gate, which WCK
 drives directly, and the later entry gates are tied open.
 
@@ -637,19 +708,21 @@ Block measurement
 
 ``strobe_dll/blocks.py`` measures the tables at the run's corner and WCK rate. One transient per band
 (``benches/model/lines.sp``) holds the master and slave paths, the feedback and reference ckbufs and the
-detector as their load. A pulse is launched at the top codes (128 and 32) and timed at every forward node
-and both return chains, and a second pulse is launched at code 0 once the line has drained. A tap between
-the ends arrives when the top tap of its chain does, less the forward cells and return cells it skips.
+detector as their load. The first pulse (launch A) is launched with the last two cells of each line turned
+(16 and 15, 4 and 3) and no weight on B, so the dummy cells stay off, and it is timed at every forward node
+and both return chains. A second pulse is launched at code 0 once the line has drained. A tap between the
+ends arrives when the last tap of its chain does, less the forward cells and return cells it skips.
 Every code is then built from the first tap of its pair, the delay from that tap through the interpolator
 and strobe buffer at the pair's first code, and the fraction of the spacing to the next pair's first tap.
-Code 0 and the top code take their own launched delay from tap to output (from the other path, which
-carries the same load). The other end stages and the fractions come from a sequence run of the interp
+Code 0 takes its own launched delay from tap to output (from the other path, which carries the same load).
+The top code, whose idle input comes from the dummy cell, is built as the first code of an even pair. The
+other end stages and the fractions come from a sequence run of the interp
 bench's own deck (``benches/interp.sp``, codes 0 to 24 on a five-cell line stepped as the master line, at
 the run's WCK rate and a 1.5 ps step ceiling), as differences from code 0. Pair 0 runs from cell 0's own turn, every
 odd pair takes pair 1's figures, and every later even pair takes pair 2's, whose taps both come back down
 the return chains. At the first code of a pair every leg sits on its earlier tap and the later tap is idle,
-and both taps are timed there. The built delays at codes 0 and 128 (master) and 0 and 32 (slave) must agree
-with the launched delays of the same run within 1 ps, or the bench fails.
+and both taps are timed there. The built delays at code 0 and in launch A, each with the other path's end
+stage, must agree with the launched delays of the same run within 1 ps, or the bench fails.
 
 The detector's threshold is found at its pins with the detector bench's sweep. The metastable window is the
 skew range in which the latch has not resolved half a period less the reference buffer after ref rises,
@@ -658,9 +731,9 @@ extrapolated from its resolve times at 2 ps and 0.5 ps of skew. It comes out at 
 
 Bands are measured from band 0 up to the first whose delay at the band-search code (120) reaches T,
 which is the band the search stops in. A band the search passes over is measured only where the search
-reads it. Every line run but band 3's pauses once the top-code launch has reached fb, and ends there if fb
-at code 120 (fb at code 128 less the spacing of taps 16 and 15) comes more than 2 ps ahead of the next ref
-edge. Code 120 is then built from the top-code launch as in a whole run and must come out at least 1 ps
+reads it. Every line run but band 3's pauses once launch A has reached fb, and ends there if fb at code
+120 (fb of launch A less the spacing of taps 16 and 15) comes more than 2 ps ahead of the next ref edge.
+Code 120 is then built from launch A as in a whole run and must come out at least 1 ps
 short of T, or the band is measured in full. The pause on a node voltage leaves the time steps as they were,
 so a run that goes on matches one without the check. The slave's code 0, where reset leaves it during the
 search, is launched once on its own path (``benches/model/anchors.sp``). A later band, and every code of a
@@ -852,7 +925,7 @@ of every cell, and every bench net that stands for a net of the IP, carries wire
 0.15 fF with the estimated loads and 0.30 fF at the layout step. Every corner of the sign-off sets
 wire_factor = 2. The loads that stand for real pins (the 20 fF strobe load and the replica loads) do not
 scale. ``make wire-loads`` runs every row's bench at every corner with wire_factor = 1 and 2 and writes the
-table below.
+table under Both wire loads below.
 
 The doubled loads slowed the blocks built of one-fin devices most, and three were resized for them. Each
 change has a failure note with its runs.
@@ -883,6 +956,22 @@ over the plan's 68 ps, and the master's shortest delay at ss is 293 ps against t
 
 Margins
 ~~~~~~~
+
+Every row at every corner of the CI run at 5cc7fee, with the doubled loads of the sign-off:
+
+.. include:: margins.rst
+
+Every row is met apart from the stretch INL row, and the random jitter estimate is not built yet. The
+smallest margins are the shortest master delay at ss (290.0 ps against 300 ps), the dither at ss
+(3.21 ps at 2.4 GHz and 3.16 ps at 3.2 GHz against 4 ps), the interpolator's DNL (0.348 LSB at ss against
+0.5), the insertion match at ff (0.64 ps against ±1 ps) and the rising strobe at the lock flag at ss,
+3.2 GHz (−3.22 ps against ±5 ps).
+
+Both wire loads
+~~~~~~~~~~~~~~~
+
+The table below is the older run at both wire loads, before the model's tables were repaired at the pair
+boundaries and before the dummy cells.
 
 .. include:: wire_loads.rst
 

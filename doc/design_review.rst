@@ -179,9 +179,9 @@ Review after the doubled wire loads
 
 One reviewer read the requirements, the plan with its closing steps and the
 landed project with the figures of its CI run, and worked the closing steps through by hand. The findings
-covered here are those on the logic bench's block data and on the planted faults. The others (both strobe
-edges under mismatch, the random jitter estimate and the runs from reset on transistors) belong to parts
-still listed in ``signoff/pending``.
+covered here are those on the logic bench's block data, on both strobe edges under mismatch and on the
+planted faults. The others (the random jitter estimate and the runs from reset on transistors) belong to
+parts still listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -204,6 +204,18 @@ still listed in ``signoff/pending``.
      - ``logic`` bench sweep (2068 checks, no failure, largest lock count 30 and relock count 14 updates,
        model, CI run at 9135359). ``tests/test_logic_cases.py`` fails once these sources no longer match
        the block data, which ``make logic-cases`` regenerates.
+   * - F2
+     - The mismatch bench measured the rising strobe edge alone under its 20 seeds, while quarter_mismatch
+       judges the worse edge.
+     - quarter_mismatch could pass on the better edge.
+     - Each seed run goes on past the falling WCK edge half a period after the rising one, until fb has
+       fallen. The falling edge's Dm is fb less ref on falling crossings, each edge's figures are printed,
+       and ``quarter_3sigma_ps`` is the worse edge's |mean ± 3σ|.
+     - ``line_mismatch`` bench at every corner in the CI run at 5cc7fee: the falling edge is the worse one at tt,
+       ss and ff (4.64, 3.67 and 4.02 ps against 2.67, 3.57 and 1.78 ps on the rising edge), both against the
+       rising Dm that the loop locks. ``tests/test_mismatch.py`` picks the worse edge
+       from unequal figures in both orders, and fails on a run without a falling crossing. The failure note
+       on the mismatch bench's band and falling edge reads one seed's crossings.
    * - F3
      - A fault on a model row reruns the model bench at three corners, and faults run one after another
        after the rows, so the fault phase would grow from 6.4 to about 19 minutes and CI past 200 CPU
@@ -250,9 +262,7 @@ Review at the interpolator's boundary repair
 --------------------------------------------
 
 The first findings below come from the tables and logs of a clean-clone CI run at e03ddca and from loop
-bench runs at rates inside the range. One reviewer then read the plan's repairs with that run's logs. The
-findings on the slave's top code, CI's CPU budget and the mismatch bench's band belong to parts still
-listed in ``signoff/pending``.
+bench runs at rates inside the range. One reviewer then read the plan's repairs with that run's logs.
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +286,20 @@ listed in ``signoff/pending``.
        failure note on the master table's boundary steps gives the launched steps and the tables before and
        after. ``tests/test_model_blocks.py`` builds an odd pair with a known end stage and bow in both orders
        of its taps, and recovers known fractions and end stages from a synthetic sequence run.
+   * - K2
+     - The slave's launched tables stepped from code 31 to its top code 32 by +0.54, +0.55 and +0.50 LSB on
+       the falling edge, and the master's from 127 to 128 by +0.45 to +0.51 LSB. The top code's idle input
+       was the earlier tap, and the interp bench stopped at code 24.
+     - interp_dnl was met only because its bench never reached the code.
+     - The interp bench steps the master-style line and the slave line from code 0 to 32, both edges, every
+       band, and interp_dnl and interp_inl take the worse line. Each line gets a dummy cell beyond its last
+       cell: the top code turns the last cell alone, and a gate in the line turns the dummy, so the idle
+       input is the later tap as at every pair's first code.
+     - ``interp`` bench at every corner in the CI run at 5cc7fee: interp_dnl 0.336, 0.348 and 0.347 LSB at tt,
+       ss and ff over both lines, with the step into the top code at −0.26 to +0.26 LSB. The failure note on the top code's idle tap gives the
+       steps before and after. ``tests/test_interp.py`` covers both sequences, the top step's DNL and the
+       worse line in either order, ``tests/test_codes.py`` the top code's map, and the RTL testbench the
+       regenerated code map tables.
    * - K3
      - The model bench at 3.2 GHz and the loop bench measured the same blocks at every corner in separate
        runs.
@@ -308,6 +332,17 @@ listed in ``signoff/pending``.
        ``loop_boundary_steps`` (+0.13, −0.08 and +0.19 ps at 3.2 GHz) against ±0.3 ps, CI run at f8588ea.
        ``tests/test_model_blocks.py`` checks the boundary codes, the step errors in both orders and a
        missing code.
+   * - G3
+     - With the noise bench, the boundary anchors and the slave's top code, CI comes to about 190 CPU
+       minutes at e03ddca's machine state and up to 248 at a slower one.
+     - 200 CPU minutes and the two-core machine's 120-minute cut.
+     - CI is budgeted at 155 CPU minutes at e03ddca's speed, and each CI run records the flow bench's CPU as
+       the speed reference. The cuts named and measured before the noise bench are in the CPU note on CI's
+       budget.
+     - CI phase times in the README. The clean-clone CI run at 5cc7fee took 281.8 CPU minutes, about 135 to
+       170 at e03ddca's speed by the unchanged div8, code_reg and bbpd benches (130 by the flow bench, whose
+       code map changed). The 200 CPU minutes are missed on this machine, and the miss stands in
+       ``signoff/pending``.
    * - G4
      - The hash guarding the logic bench's block data covered ``cells/*.sp`` alone, so a repair of the table
        builder left ``tests/cases`` on tables with the 3.9 ps step.
@@ -317,3 +352,12 @@ listed in ``signoff/pending``.
      - ``tests/test_logic_cases.py`` on the wider hash, with a known digest and a change to each kind of
        covered file. The case files come from ``make logic-cases`` at c0ce1f0, and the ``logic`` bench ran
        2068 checks with no failure on them (CI run at f8588ea).
+   * - G5
+     - line_mismatch chose its band with the top code less 20 ps, so at ff it locked in band 1 at code 87
+       (slave 22) while the band search, the loop and the model lock in band 0 at code 116 (slave 29).
+     - quarter_mismatch at ff was judged away from the operating point.
+     - The mismatch bench runs each band at the search code and takes the first band that the band search
+       takes (``blocks.searched``), then its lock code as before.
+     - ``line_mismatch`` bench at ff in band 0 at code 116 (slave 29) in the CI run at 5cc7fee, where
+       quarter_mismatch reads 4.02 ps. ``tests/test_mismatch.py`` gives the
+       two rules different bands on a synthetic table, in both orders.

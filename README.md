@@ -13,56 +13,55 @@ period, binary searches of the coarse tap and the fine weight follow through sin
 bang-bang tracking takes over. Standby keeps every code, so the loop relocks from them in a few updates.
 
 ```
- wck ─┬─► master: 3 × slave code-0 replica (17.5 fF each) ─► dcell0 + 16 dcell (band) ═A/B═► dcei ─► strobe_buf (20 fF) ─► ckbuf ─► bbpd.fb
-      ├─► ckbuf (reference, matched to the fb one) ────────────────────────────────────────────────────────► bbpd.ref
+ wck ─┬─► master: 3 × slave code-0 replica (17.5 fF each) ─► dcell0 + 16 dcell + dummy (band) ═A/B═► dcei ─► strobe_buf (20 fF) ─► ckbuf ─► bbpd.fb
+      ├─► ckbuf (reference, matched to the fb one) ────────────────────────────────────────────────────────────────► bbpd.ref
       ├─► div8 ─► uclk (WCK/8), en_m, hold_m, en_s, sel, ld
-      └─► slave: dcell0 + 4 dcell (band) ═A/B═► dcei ─► strobe_buf ─► strobe (20 fF)
+      └─► slave: dcell0 + 4 dcell + dummy (band) ═A/B═► dcei ─► strobe_buf ─► strobe (20 fF)
  bbpd.up ─► logic at uclk ─► master codes ─► master line
                           └─► slave codes ─► code_reg (strobe falling edge, loads while ld) ─► slave line
 ```
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit f8588ea), in which `signoff run`
+Every figure comes from one run of `make test` on a clean clone (commit 5cc7fee), in which `signoff run`
 took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at 3.2 GHz
 unless a rate is given. Figures marked schematic are simulated on the transistor netlists at the layout step
 of this kit: nothing analog is drawn on ASAP7, so every local net carries the doubled wire load, 0.30 fF
-(wire_factor = 2 at every corner). The datasheet's margin table gives every row with the estimated 0.15 fF
-as well, from `make wire-loads` at 5794100 with the interp rows from the interp bench at 59460b2, before
-the model's tables were repaired at the pair boundaries, so its model and loop figures are those of that
-run. Figures marked model come from the sampled loop model, whose
-blocks the same bench measures on the schematic at that corner. The flow's figures come from the routed
+(wire_factor = 2 at every corner). The datasheet's margin table gives every row of the same run with its
+margin (`make margins`), and an older table gives the rows with the estimated 0.15 fF as well, from
+`make wire-loads` at 5794100. Figures marked model come from the sampled loop model, whose blocks the same
+bench measures on the schematic at that corner. The flow's figures come from the routed
 logic with the kit's slow, fast and typical libraries.
 
 | figure | limit | tt | ss | ff | bench | from |
 |---|---|---|---|---|---|---|
 | shortest master delay (ps) | ≤ 300 | 204.1 | 290.0 | 149.3 | `line` | schematic |
-| longest master delay (ps) | ≥ 430 | 698.4 | 1023.8 | 491.5 | `line` | schematic |
-| least overlap of adjacent bands (ps) | ≥ 20 | 230.5 | 305.1 | 180.3 | `line` | schematic |
-| insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.38 | −0.11 | 0.65 | `insertion` | schematic |
+| longest master delay (ps) | ≥ 430 | 696.9 | 1022.3 | 490.2 | `line` | schematic |
+| least overlap of adjacent bands (ps) | ≥ 20 | 229.6 | 304.2 | 179.5 | `line` | schematic |
+| insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.38 | −0.11 | 0.64 | `insertion` | schematic |
 | interpolator monotonic | 1 | 1 | 1 | 1 | `interp` | schematic |
-| interpolator DNL over codes 0 to 24, across pair boundaries (LSB) | ≤ 0.5 | 0.34 | 0.36 | 0.33 | `interp` | schematic |
-| interpolator INL over codes 0 to 24 (LSB), stretch | ≤ 0.5 | 1.09 | 1.47 | 0.67 | `interp` (missed) | schematic |
-| quarter error under mismatch, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 2.67 | 3.57 | 2.64 | `line_mismatch` | schematic |
+| interpolator DNL over both lines' codes 0 to 32, across pair boundaries and into the top code (LSB) | ≤ 0.5 | 0.34 | 0.35 | 0.35 | `interp` | schematic |
+| interpolator INL over the same sequences (LSB), stretch | ≤ 0.5 | 1.14 | 1.63 | 0.81 | `interp` (missed) | schematic |
+| quarter error under mismatch, worse strobe edge, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 4.64 | 3.67 | 4.02 | `line_mismatch` | schematic |
 | lock from reset at 2.4 GHz (updates) | ≤ 128 | 24 | 24 | 30 | `model` | model |
 | lock from reset at 3.2 GHz (updates) | ≤ 128 | 24 | 24 | 24 | `loop`, model runs | model |
 | relock after ±2 % through standby, the worse, at 2.4 GHz (updates) | ≤ 32 | 12 | 11 | 11 | `model` | model |
 | relock after ±2 % through standby, the worse, at 3.2 GHz (updates) | ≤ 32 | 12 | 10 | 12 | `loop`, model runs | model |
-| dither jitter, largest strobe step, at 2.4 GHz (ps) | ≤ 4 | 2.33 | 3.21 | 3.17 | `model` | model |
-| dither jitter, largest strobe step, at 3.2 GHz (ps) | ≤ 4 | 2.33 | 3.16 | 1.78 | `loop`, model runs | model |
+| dither jitter, largest strobe step, at 2.4 GHz (ps) | ≤ 4 | 2.31 | 3.21 | 3.17 | `model` | model |
+| dither jitter, largest strobe step, at 3.2 GHz (ps) | ≤ 4 | 2.31 | 3.16 | 1.77 | `loop`, model runs | model |
 | dither jitter at ss, 2.4 GHz alone, the planted slip's row (ps) | ≤ 4 | | 3.21 | | `model` | model |
-| rising strobe − T/4 at the lock flag, 2.4 GHz (falling edge beside it) (ps) | ±5 | −1.47 (3.19) | −2.00 (3.36) | −3.10 (−2.26) | `model` | model |
-| rising strobe − T/4 at the lock flag, 3.2 GHz (falling edge beside it) (ps) | ±5 | 1.91 (4.20) | −3.22 (3.28) | 0.35 (2.34) | `loop`, model runs | model |
+| rising strobe − T/4 at the lock flag, 2.4 GHz (falling edge beside it) (ps) | ±5 | −1.59 (3.03) | −1.99 (3.36) | −3.14 (−2.31) | `model` | model |
+| rising strobe − T/4 at the lock flag, 3.2 GHz (falling edge beside it) (ps) | ±5 | 1.91 (4.20) | −3.22 (3.28) | 0.32 (2.30) | `loop`, model runs | model |
 | master table's step less the launched step at the nearest boundaries, 2.4 GHz (ps) | ±0.3 | 0.18 | 0.15 | 0.06 | `model` | model and schematic |
 | the same at 3.2 GHz (ps) | ±0.3 | 0.13 | −0.08 | 0.19 | `loop` | model and schematic |
 | closed loop on transistors reaches and holds lock | 1 | 1 | 1 | 1 | `loop` | schematic and model |
-| quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.03 | 2.37 | 2.44 | `loop`, transistor run | schematic |
+| quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.03 | 2.37 | 2.42 | `loop`, transistor run | schematic |
 | model against transistors on a phase step (%) | ≤ 20 | 2.0 | 4.5 | 6.1 | `loop` | model and schematic |
-| supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 863 |  |  | `loop`, transistor run | schematic |
-| power of the routed logic in tracking, 400 MHz (µW) | ≤ 2000 | 245 |  |  | `flow` | typical library |
-| power of the analog blocks and the logic (µW) | ≤ 2000 | 1108 |  |  | goal | schematic and typical library |
-| worst setup slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 69.9 |  |  | `flow` | routed logic |
-| worst hold slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 17.4 |  |  | `flow` | routed logic |
+| supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 865 |  |  | `loop`, transistor run | schematic |
+| power of the routed logic in tracking, 400 MHz (µW) | ≤ 2000 | 242 |  |  | `flow` | typical library |
+| power of the analog blocks and the logic (µW) | ≤ 2000 | 1107 |  |  | goal | schematic and typical library |
+| worst setup slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 65.7 |  |  | `flow` | routed logic |
+| worst hold slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 20.0 |  |  | `flow` | routed logic |
 | violations left by the detailed router | 0 | 0 |  |  | `flow` | routed logic |
 | acquisition decisions right, launched through div8 | 1 | 1 | 1 | 1 | `acquisition` | schematic |
 | strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.23 |  |  | `ripple` | schematic |
@@ -101,47 +100,48 @@ edges, and it and the power come from the transistor run.
 
 `doc/plots/` holds the model's lock from reset at tt, 3.2 GHz (the loop bench's model runs) and at ss,
 2.4 GHz (model bench), drawn by the plot step of `make model-plot` from the CI run at f8588ea, the
-interpolator's transfer and DNL over codes 0 to 24 on a line stepped as the master
-line at tt (`make interp-plot`) and the lock transient of the whole transistor loop at tt (`make plots` after
+interpolator's transfer and DNL over codes 0 to 32 on both lines at tt, drawn by the plot step of
+`make interp-plot` from the CI run at 5cc7fee, and the lock transient of the whole transistor loop at tt (`make plots` after
 `make loop-direct`, drawn from the first loop, before the band repair and the sequencer). The tuning curves
 of every band and the interpolator's steps at ss, both at the estimated and the doubled wire loads, come from
 `make tuning-curves` and `make wire-loads`.
 
 ### CI time
 
-The last CI run, at commit f8588ea (`time bash .ci/run` in a clean clone with an empty HOME and nothing
-beside it), passed with SIGNOFF PASS, 553 tests and 4 of 4 planted faults caught. It took 40.1 minutes on 8
-cores and 227.4 CPU minutes in all: 0.9 minutes of setup and tests, 30.8 minutes of rows (210.7 CPU minutes
-over 36 runs) and 8.4 minutes of planted faults. CI must stay within 200 CPU minutes, so that a machine with
-two cores stays inside the 120-minute cut, and is budgeted at 155 CPU minutes on a machine as fast as the
-one of the run at e03ddca (173.8 CPU minutes, `flow` bench 775 CPU s). **This run missed the 200 CPU
-minutes and the 30-minute aim**, and `signoff/pending` holds the miss with its phase times.
+The last CI run, at commit 5cc7fee (`time bash .ci/run` in a clean clone with an empty HOME and nothing
+beside it), passed with SIGNOFF PASS, 591 tests, 41 of 41 rows and 4 of 4 planted faults caught. It took 51.0
+minutes on 8 cores and 281.8 CPU minutes in all: 0.8 minutes of setup and tests, 38.9 minutes of rows (261.4
+CPU minutes over 36 runs) and 11.3 minutes of planted faults. CI must stay within 200 CPU minutes, so that a
+machine with two cores stays inside the 120-minute cut, and is budgeted at 155 CPU minutes on a machine as
+fast as the one of the run at e03ddca (173.8 CPU minutes, `flow` bench 775 CPU s). **This run missed the 200
+CPU minutes and the 30-minute aim**, and `signoff/pending` holds the miss with its phase times.
 
-The `flow` bench, which nothing here changed, took 1281 CPU s against 775 s at e03ddca, so the machine ran
-about 1.65 times slower, and the unchanged `line`, `acquisition`, `div8` and `code_reg` benches took 1.4 to
-2.0 times their CPU at d32c07c. At e03ddca's speed the run would come to about 138 CPU minutes by the flow
-bench's ratio. The model runs at 3.2 GHz moved into the `loop` bench, which removed three `model` runs. The
-model and loop benches' block measurement now adds a sequence run of the interpolator (60 to 97 CPU s) in
-place of the pair runs and three more codes in the master anchor (120 to 230 CPU s in all). `make signoff`
-ends with the CPU of each run, from the `cpu_s` figure that every command bench prints
-(`strobe_dll/cpu_table.py`). In the run at f8588ea:
+The `flow` bench took 1678 CPU s against 1281 s at f8588ea and 775 s at e03ddca, but the code map of the
+logic changed in this run, so the flow is not the same one. The unchanged `div8`, `code_reg` and `bbpd`
+benches took 1.66 to 2.08 times their CPU at d32c07c, when the flow bench also took 775 s. By those ratios
+the run comes to about 135 to 170 CPU minutes at e03ddca's speed, and to 130 by the flow bench's. The
+`interp` bench now steps both lines to the top code (1526 CPU s more than at f8588ea), and the
+`line_mismatch` bench runs every seed on through the falling edge and measures ff in band 0 (626 s more).
+The cuts that were measured, taken or not, are in the CPU note on CI's budget. `make signoff` ends with the
+CPU of each run, from the `cpu_s` figure that every command bench prints (`strobe_dll/cpu_table.py`). In the
+run at 5cc7fee:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` (with the model runs at 3.2 GHz) | 1242 s | 1120 s | 1303 s |
-| `model` at 2.4 GHz | 543 s | 553 s | 695 s |
-| `line_mismatch` | 476 s | 451 s | 702 s |
-| `flow` | 1281 s | | |
-| `acquisition` | 331 s | 318 s | 337 s |
-| `interp` | 276 s | 272 s | 349 s |
-| `line` | 293 s | 335 s | 245 s |
-| `div8` | 186 s | 190 s | 177 s |
-| `slave_reset` | 119 s | 116 s | 122 s |
-| `code_reg` | 92 s | 95 s | 91 s |
-| `bbpd` | 58 s | 58 s | 69 s |
-| `logic` | 48 s | | |
-| `insertion` | 26 s | 32 s | 25 s |
-| `ripple` | 14 s | | |
+| `loop` (with the model runs at 3.2 GHz) | 1306 s | 1195 s | 1413 s |
+| `interp` (both lines to the top code) | 837 s | 824 s | 762 s |
+| `line_mismatch` (both strobe edges) | 731 s | 619 s | 905 s |
+| `model` at 2.4 GHz | 559 s | 567 s | 750 s |
+| `flow` | 1678 s | | |
+| `acquisition` | 323 s | 327 s | 359 s |
+| `line` | 295 s | 326 s | 283 s |
+| `div8` | 192 s | 198 s | 192 s |
+| `slave_reset` | 137 s | 129 s | 128 s |
+| `code_reg` | 94 s | 104 s | 95 s |
+| `bbpd` | 62 s | 62 s | 63 s |
+| `logic` | 58 s | | |
+| `insertion` | 28 s | 35 s | 23 s |
+| `ripple` | 25 s | | |
 
 The earlier runs and their CPU cuts are recorded in the CPU notes under `doc/failures/`.
 

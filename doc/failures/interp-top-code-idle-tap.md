@@ -58,3 +58,18 @@ at the end of each pair now decide it. This was the first attempt, and it met th
 In the product the master's entry cells, the reference buffer and the detector also hang on wck. A run of
 the slave sequence at ss in band 0 without them moved no step by more than 0.01 ps and took 107 CPU s
 against 145 s, so the slave deck leaves them out.
+
+## In CI
+
+The model's tables needed one more change. Their first launch had been at the top code, where both last
+cells turned and chain B came back from cell 15 (master) or 3 (slave), and every tap was timed from it.
+With the new map chain B comes back from the dummy, so that launch (launch A) now keeps the old bits, with
+the dummy off, and the table builds the top code as the first code of an even pair. Before that change a
+logic_blocks run built tap 1 from launch A 41.9 to 92.2 ps off its launched arrival; after it, −0.98 to −1.05
+ps, as before the dummy cells.
+
+In the CI run at 5cc7fee (schematic, doubled wire loads) the interp bench gave interp_dnl 0.336, 0.348 and
+0.347 LSB at tt, ss and ff over both lines. The step into the top code read −0.17 to +0.02 LSB at tt,
+−0.05 to +0.26 at ss and −0.26 to −0.12 at ff, on both lines, every band and both edges. The loop bench's
+band 0 tables at 3.2 GHz step from 127 to 128 by −0.01, +0.22 and −0.16 LSB (master) and from 31 to 32 by
+−0.13 to +0.26 LSB (slave, both edges).

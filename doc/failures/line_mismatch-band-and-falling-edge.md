@@ -89,3 +89,18 @@ growth at ff comes with the band. At code 116 one master cell is idle against fi
 run holds 1246 matched transistors against 1150. At tt the code-120 run adds about 45 s and the falling
 edge the rest. A second run of the changed bench at ff took 1023 s with the same figures. The bench is
 now above 10 CPU minutes at tt and ff.
+
+## In CI
+
+The CI run at 5cc7fee ran the present form on the cells with the dummy beyond each line (schematic, 3.2 GHz):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock code (slave code) | 0, 60 (15) | 0, 9 (2) | 0, 116 (29) |
+| rising edge: mean, sigma, \|mean ± 3σ\| (ps) | +0.62, 0.68, 2.67 | −1.37, 0.74, 3.57 | +0.26, 0.51, 1.78 |
+| falling edge: mean, sigma, \|mean ± 3σ\| (ps) | +2.87, 0.59, 4.64 | +1.75, 0.64, 3.67 | +2.33, 0.56, 4.02 |
+| quarter_3sigma_ps | 4.64 | 3.67 | 4.02 |
+| cpu_s | 731 | 619 | 905 |
+
+The falling edge is the worse one at every corner, by about a quarter of the master's difference between
+its edges (11.2, 17.3 and 6.3 ps in the nominal runs).

@@ -1,0 +1,43 @@
+# CI's CPU budget
+
+CI must stay within 200 CPU minutes, so that a machine with two cores stays inside the 120-minute cut. The
+machine's speed has varied by up to 1.65 times between runs, measured on the `flow` bench, which no change
+here touches. CI is therefore budgeted at 155 CPU minutes on a machine as fast as the one of the run at
+e03ddca (173.8 CPU minutes, `flow` bench 775 CPU s), and every CI run in the README gives the flow bench's
+CPU beside its total.
+
+## Where the CPU goes
+
+The CI run at 5cc7fee took 281.8 CPU minutes: 261.4 for the simulators of the rows over 36 runs, and about
+20 for the planted faults, setup, tests and the benches' own scripts. The `loop` bench took 65 of them (its settling and transistor runs 770
+to 950 CPU s a corner and its block measurement 430 to 470 s), the `interp` bench 40, the `line_mismatch`
+bench 38, the `model` bench 31 and the `flow` bench 28.
+
+Against the run at f8588ea (227.4 CPU minutes), the interp bench grew by 1526 CPU s over its three corners.
+It now steps the master-style line and the slave line from code 0 to 32 in every band, 38 WCK cycles a run
+where the master-style sequence to code 24 took 29, and adds a probe run for each. The mismatch bench grew by
+626 s, because each seed run goes on through the falling edge (a third more a run) and ff is now run in band
+0 at code 116, as the band search takes it. The rest moved with the machine: the unchanged div8, code_reg
+and bbpd benches took 1.66 to 2.08 times their CPU at d32c07c. The flow bench, the usual speed reference,
+took 1678 CPU s, but its logic's code map changed in this run.
+
+## Cuts
+
+These were measured while the interpolator's top code and the mismatch bench's falling edge were added,
+before the noise bench. Each keeps every code, band, edge and corner that its row names.
+
+| cut | measured | taken |
+|---|---|---|
+| The loop bench measures the blocks once and runs the model's lock, relock and dither at 3.2 GHz, in place of three model bench runs at 3.2 GHz | three model bench runs of 281 to 309 CPU s each at e03ddca, of which the model runs themselves took 6 to 8 s | yes |
+| The slave deck of the interp bench leaves out the master's entry cells, the reference buffer and the detector on wck | 107 against 145 CPU s for the slave sequence at ss in band 0, no step moved by more than 0.01 ps | yes |
+| The mismatch bench reads the falling strobe edge from the seed run of the rising one, run on by half a period, in place of a second run a seed | a seed run at ff took 43.4 against 32.5 CPU s, where a second run would have doubled it | yes |
+| A 2 ps step ceiling for the interp bench's row runs, against 1.5 ps | 294 against 343 CPU s for four sequence runs at ss (bands 0 and 3, both lines), DNL moved by 0.01 LSB at most, but the master-style run in band 2 at ff stopped with "timestep too small" at wck_in | no |
+| A 3 ps step ceiling for the interp bench's probe runs, against 2 ps | 63 against 77 CPU s for the same four probes at ss, about 3 % of the bench | no, because a longer step already stopped at ff |
+| The master-style sequence stopped at code 24, leaving the top code to the slave line | 9 of the 76 cycles a band, about a tenth of the bench | no, because the master's step into 128 then goes unmeasured |
+
+## Against the budget
+
+At e03ddca's speed the run comes to about 135 to 170 CPU minutes by the ratios of the unchanged small
+benches, and to 130 by the flow bench's, against the budget of 155. On this machine it missed 200. The
+noise bench is still to come, at up to 2 CPU minutes a corner. The miss stays in `signoff/pending` with each
+phase's time.
