@@ -99,8 +99,8 @@ band, at 3.2 GHz. In the master-style deck WCK reaches cell 0 through a strobe b
 last replica's output does in the master line. DNL is each of the 32 steps against the mean step of the
 same sequence, INL is taken from the end-point line of the same sequence, and the row takes the worse
 line. The bench prints the steps into and out of each pair's first code and into the top code in ps and in
-LSB. The plot below, drawn by the plot step of ``make interp-plot`` from an earlier tt run over codes 0 to
-24, gives the transfer and the DNL at tt.
+LSB. The plot below, drawn by the plot step of ``make interp-plot`` from the tt run of the CI run at
+5cc7fee, gives the transfer and the DNL of both lines at tt (master-style solid, slave dashed).
 
 .. image:: plots/interp_transfer_tt_0p70v_25c.png
 
