@@ -10,7 +10,7 @@ lists as not measured.
 import sys
 import tomllib
 
-from strobe_dll.wire_table import limit_text, limits, margin, number, read_rows
+from strobe_dll.wire_table import limit_text, limits, list_table, margin, number, read_rows
 
 # rows whose figures come from the loop model, built on block figures measured on the schematic
 MODEL_FIGURES = {"model.lock_cycles", "loop.lock_cycles", "model.relock_cycles", "loop.relock_cycles",
@@ -65,24 +65,12 @@ def rst(found, run):
         "",
         f"Run: {run}. Margin is the distance to the nearer limit (negative: missed).",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - row",
-        "     - where",
-        "     - limit",
-        "     - figure",
-        "     - margin",
-        "     - source",
-        "     - status",
     ]
-    for entry in found:
-        cells = [f"``{entry['row']}``", entry["where"], entry["limit"], number(entry["value"]),
-                 "" if entry["value"] is None else number(entry["margin"], True), entry["source"],
-                 entry["status"]]
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    return "\n".join(lines) + "\n"
+    header = ["row", "where", "limit", "figure", "margin", "source", "status"]
+    rows = [[f"``{entry['row']}``", entry["where"], entry["limit"], number(entry["value"]),
+             "" if entry["value"] is None else number(entry["margin"], True), entry["source"], entry["status"]]
+            for entry in found]
+    return "\n".join(lines + list_table(header, rows)) + "\n"
 
 
 def main(argv):

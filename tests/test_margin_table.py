@@ -1,35 +1,7 @@
 import pytest
+from test_wire_table import write
 
 from strobe_dll import margin_table
-
-CONFIG = """
-[[spec]]
-name = "low"
-figure = "line.dmin_ps"
-max = 300
-unit = "ps"
-
-[[spec]]
-name = "band"
-figure = "insertion.error_ps"
-min = -1
-max = 1
-unit = "ps"
-
-[[spec]]
-name = "dither"
-figure = "loop.dither_pp_ps"
-max = 4
-stretch = true
-"""
-
-HEADER = "row,where,value,unit,netlist\n"
-
-
-def write(tmp_path, values, config=CONFIG):
-    (tmp_path / "limits.toml").write_text(config)
-    (tmp_path / "values.csv").write_text(HEADER + values)
-    return tmp_path / "limits.toml", tmp_path / "values.csv"
 
 
 def table(config, values, absent=()):
