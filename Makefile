@@ -6,10 +6,10 @@ CORNER ?= tt_0p70v_25c
 BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup loop loop-direct flow bench test pytest signoff plots interp-plot model-plot wire-loads tuning-curves \
+.PHONY: all setup whole-lock relock loop loop-direct flow bench test pytest signoff plots interp-plot model-plot wire-loads tuning-curves \
 	crossings logic-cases margins clean
 
-all: setup loop-direct plots
+all: setup whole-lock
 
 setup: $(VENV)/.installed
 
@@ -20,6 +20,16 @@ $(VENV)/.installed: requirements.txt
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+
+# the whole loop on transistors at tt and 3.2 GHz from reset to the lock flag, and through standby and a
+# 2 % WCK step to relock, each with its plot
+whole-lock: setup
+	signoff sim $(CONFIG) whole_lock --corner tt_0p70v_25c --out build/signoff/whole_lock
+	$(PYTHON) -m strobe_dll.plots --whole build/signoff/whole_lock doc/plots
+
+relock: setup
+	signoff sim $(CONFIG) whole_relock --corner tt_0p70v_25c --out build/signoff/whole_relock
+	$(PYTHON) -m strobe_dll.plots --whole build/signoff/whole_relock doc/plots
 
 loop-direct: setup
 	signoff sim $(CONFIG) loop_direct --corner $(CORNER) --out build/signoff/loop_direct
@@ -94,6 +104,12 @@ margins: setup
 	$(PYTHON) -m strobe_dll.margin_table $(CONFIG) build/signoff/strobe_dll/spec/values.csv \
 	  "signoff run in the CI run at $(REVISION) (make test)" --absent random_jitter > build/signoff/margins.rst
 	mv build/signoff/margins.rst doc/margins.rst
+	$(PYTHON) -m strobe_dll.characteristics $(CONFIG) build/signoff/strobe_dll/spec \
+	  "signoff run in the CI run at $(REVISION) (make test)" > build/signoff/characteristics.rst
+	mv build/signoff/characteristics.rst doc/characteristics.rst
+	$(PYTHON) -m strobe_dll.sweep_table build/signoff/strobe_dll/spec/logic/tt_0p70v_25c/logic_bench/sweep.jsonl \
+	  "logic bench in the CI run at $(REVISION) (make test)" > build/signoff/sweep_edges.rst
+	mv build/signoff/sweep_edges.rst doc/sweep_edges.rst
 
 signoff: setup
 	signoff run $(CONFIG)

@@ -1,6 +1,26 @@
 strobe_dll datasheet
 ====================
 
+strobe_dll places each channel's write strobe a quarter of the forwarded write clock WCK late, at 2.4 to
+3.2 GHz and without trim. A master delay line is locked to one WCK period by a bang-bang loop, and each
+channel's slave line follows a quarter of the master code. After reset the macro calibrates itself with a
+band search and two binary searches, and after standby it relocks from its retained codes. It is designed on
+the ASAP7 predictive FinFET kit at 0.7 V ±5 % from −40 to 110 °C.
+
+Characteristics
+---------------
+
+The table gives every row of the sign-off with its limit and its worst, typical and best figure over the
+corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at 3.2 GHz unless a rate is
+named. Schematic figures are simulated on the transistor netlists with the doubled wire loads, which are the
+layout step of this kit. Model figures come from the loop model around the real logic, on blocks measured on
+the schematic at the same corner and rate. The random jitter is an estimate from device noise and simulated
+edge sensitivities, not a measured spread.
+
+.. include:: characteristics.rst
+
+$WHOLE_LOOP_TABLE
+
 Operation
 ---------
 
@@ -230,6 +250,51 @@ row takes the worse edge's |mean ± 3σ|. Figures are from the CI run at 5cc7fee
 The falling edge's mean follows the master: in the nominal runs its falling delay is 11.2, 17.3 and 6.3 ps
 longer than its rising delay at tt, ss and ff, a quarter of which lands on the falling strobe. The bench took
 731, 619 and 905 CPU s.
+
+Strobe edges over the range
+---------------------------
+
+The loop locks the master's rising edges alone, so only the rising strobe is placed by the loop. The falling
+strobe carries a quarter of the master's own difference between its edges, because the slave is a quarter
+of the same path, and the slave path's own difference at its code. Both grow with the code, since every
+cell the edge passes adds its own small difference. The falling strobe is therefore late at every corner
+and rate. ``quarter_error`` (transistors in lock) and ``quarter_mismatch`` judge the worse edge and are met.
+The rows at the lock flag (``model_flag_strobe``, ``loop_flag_strobe``) judge the rising edge, and the
+falling figure is printed beside them with no limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - strobe − T/4 (ps), rising / falling
+     - tt
+     - ss
+     - ff
+     - run
+   * - at the lock flag, 2.4 GHz (model)
+     - −1.59 / +3.03
+     - −1.99 / +3.36
+     - −3.14 / −2.31
+     - ``model`` bench, CI run at 5cc7fee
+   * - at the lock flag, 3.2 GHz (model)
+     - +1.91 / +4.20
+     - −3.22 / +3.28
+     - +0.32 / +2.30
+     - ``loop`` bench's model runs, CI run at 5cc7fee
+   * - in lock on transistors, 3.2 GHz (schematic)
+     - +0.78 / +3.03
+     - −0.56 / +2.37
+     - +0.58 / +2.42
+     - ``loop`` bench's transistor run, CI run at 5cc7fee
+
+The logic bench's sweep gives both edges at every lock flag from 2.4 to 3.2 GHz in steps of 100 MHz at each
+corner, on the block data of every band (model). **The falling edge exceeds 5 ps at one point: at ss,
+2.6 GHz, after the +2 % step, it was +5.40 ps in the sweep of the CI run at 9135359, and +5.23 ps in the
+CI run at 5cc7fee on the block data regenerated after the top-code repair.** No row limits the falling edge
+at a flag, and the rising edge stays within ±5 ps everywhere. Balancing the rise and fall delays of the
+slave path is the first margin work after this specification, and a strobe duty-cycle corrector the first
+mode beyond it.
+
+.. include:: sweep_edges.rst
 
 Blocks
 ------

@@ -84,13 +84,14 @@ def choose(fit, period, offsets=START_OFFSETS, match_slave=True, test=None):
     raise ValueError("no band reaches the period")
 
 
-def deck(env, start, cycles, pause_cycles=None):
+def deck(env, start, cycles, pause_cycles=None, control=None, restore=True):
     """The whole loop from reset release over a number of WCK cycles, with the start codes written through
-    the register port at the first update clock edge. With pause_cycles the run stops there unless the master
-    code is still four codes from the start, as it is when the codes have not turned in five updates."""
+    the register port at the first update clock edge unless restore is False. With pause_cycles the run stops
+    there unless the master code is still four codes from the start, as it is when the codes have not turned
+    in five updates. control replaces the .control block."""
     period = env.period
     stop = cycles * period
-    constants = dict(stby=0, start=1, **{f"sm{bit}": (start.code >> bit) & 1 for bit in range(8)},
+    constants = dict(stby=0, start=int(restore), **{f"sm{bit}": (start.code >> bit) & 1 for bit in range(8)},
                      **{f"sb{bit}": (start.band >> bit) & 1 for bit in range(2)})
     lines = [
         "Vdd vdd 0 {vdd}",
@@ -111,7 +112,9 @@ def deck(env, start, cycles, pause_cycles=None):
     # The step ceiling sets the run time. At 1.5 ps it moved Dm - T by 0.45 ps against a 1 ps run at tt.
     lines += [".option method=trap klu", f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic"]
     written = spice.wrdata_line("loop.txt", [f"v({name})" for name in PROBES] + ["i(vdd)"])
-    if pause_cycles is None:
+    if control is not None:
+        lines.append(control)
+    elif pause_cycles is None:
         lines.append(spice.control(written))
     else:
         lines.append(paused_control(pause_cycles * period, start.code, env.vdd / 2, written))

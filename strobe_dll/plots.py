@@ -163,6 +163,74 @@ def model_locks(run_folder, target_folder):
                    f"lock from reset, model on blocks measured at {corner}, {rate:.1f} GHz ({bench} bench)")
 
 
+def whole_loop(record, target, title, from_reset):
+    """Codes, lock flag, standby and both strobe edges' quarter errors per update of a whole-loop transistor
+    run, with the model's codes and strobe beside them from reset."""
+    run = json.loads(Path(record).read_text())
+    updates = run["updates"]
+    if not updates:
+        raise SystemExit(f"plots: {record} holds no updates")
+    time = np.array([update["time_ns"] for update in updates])
+    master = np.array([update["m"] for update in updates])
+    slave = np.array([update["s"] for update in updates])
+    flag = np.array([update["locked"] for update in updates], bool)
+    standby = np.array([update["stby"] for update in updates], bool)
+    rise = np.array([update["rise_ps"] for update in updates], float)
+    fall = np.array([update["fall_ps"] for update in updates], float)
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.step(time, master, where="post", label="master code M")
+    top.step(time, 4 * slave, where="post", label="4 x slave code S")
+    for mask, shade, label in ((flag, "0.88", "lock flag"), (standby, "#f3d9a4", "stby")):
+        for start, stop in spans(mask):
+            top.axvspan(time[start], time[stop] if stop < time.size else time[-1], color=shade,
+                        label=label if start == spans(mask)[0][0] else None)
+    model_trace = run.get("model") if from_reset else None
+    if model_trace:
+        count = min(len(model_trace), time.size)
+        top.step(time[:count], [update["m"] for update in model_trace[:count]], where="post", color="k",
+                 linewidth=0.8, linestyle=":", label="model M")
+    top.set_ylabel("code")
+    top.legend(loc="lower right", fontsize=7)
+    top.set_title(title, fontsize=9)
+    bottom.plot(time, rise, ".-", markersize=3, label="rising strobe - T/4")
+    bottom.plot(time, fall, ".-", markersize=3, label="falling strobe - T/4")
+    bottom.axhline(0, color="0.5", linewidth=0.8)
+    bottom.set_ylim(-40, 40)
+    bottom.set_ylabel("ps")
+    bottom.set_xlabel("time from power-up (ns)")
+    bottom.legend(loc="lower right", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(target, dpi=90)
+    plt.close(fig)
+
+
+def spans(mask):
+    """(first, past-last) index pairs of every run of True."""
+    found, start = [], None
+    for index, value in enumerate(mask):
+        if value and start is None:
+            start = index
+        elif not value and start is not None:
+            found.append((start, index))
+            start = None
+    if start is not None:
+        found.append((start, len(mask)))
+    return found
+
+
+def whole_loops(run_folder, target_folder):
+    for record in records(run_folder, target_folder, "spec/*/*/*/updates.json"):
+        kind, run_path = record.parent.name, record.parent.parent
+        corner = run_path.name.split("_fwck")[0]
+        header = spice.header_params((run_path / "header.spice").read_text())
+        rate = header["fwck"] / 1e9
+        what = ("from reset to the lock flag" if kind == "lock"
+                else "RESTORE, standby, +2 % WCK and relock")
+        whole_loop(record, Path(target_folder) / f"{kind}_transient_{corner}.png",
+                   f"whole loop on transistors, schematic, {corner}, {rate:.1f} GHz: {what}", kind == "lock")
+
+
 CORNER_ORDER = ("tt", "ss", "ff")
 LOAD_STYLE = {1.0: ("--", "0.15 fF"), 2.0: ("-", "0.30 fF")}
 
@@ -251,6 +319,8 @@ if __name__ == "__main__":
         model_locks(*sys.argv[2:4])
     elif sys.argv[1:2] == ["--tuning"]:
         tunings(*sys.argv[2:4])
+    elif sys.argv[1:2] == ["--whole"]:
+        whole_loops(*sys.argv[2:4])
     elif sys.argv[1:2] == ["--interp-steps"]:
         steps_at_ss(*sys.argv[2:4])
     else:
