@@ -12,7 +12,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from strobe_dll.margin_table import source
+from strobe_dll.margin_table import source, split_absent
 from strobe_dll.wire_table import limit_text, limits, list_table, margin, read_rows
 
 TYPICAL = "tt_0p70v_25c"
@@ -201,12 +201,8 @@ def rst(table, run):
 
 
 def main(argv):
-    absent = []
-    while "--absent" in argv:
-        index = argv.index("--absent")
-        absent.append(argv[index + 1] if index + 1 < len(argv) else "")
-        argv = argv[:index] + argv[index + 2:]
-    if len(argv) != 3:
+    argv, absent = split_absent(argv)
+    if len(argv) != 3 or "" in absent:
         raise SystemExit(__doc__)
     config, spec, run = argv
     sys.stdout.write(rst(lines(config, spec, absent), run))

@@ -73,12 +73,18 @@ def rst(found, run):
     return "\n".join(lines + list_table(header, rows)) + "\n"
 
 
-def main(argv):
+def split_absent(argv):
+    """The arguments without every --absent ROW pair, and the rows named; a --absent with no row gives ''."""
     absent = []
     while "--absent" in argv:
         index = argv.index("--absent")
         absent.append(argv[index + 1] if index + 1 < len(argv) else "")
         argv = argv[:index] + argv[index + 2:]
+    return argv, absent
+
+
+def main(argv):
+    argv, absent = split_absent(argv)
     if len(argv) != 3 or "" in absent:
         print("usage: python -m strobe_dll.margin_table CONFIG VALUES_CSV RUN_NAME [--absent ROW ...]",
               file=sys.stderr)

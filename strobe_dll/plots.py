@@ -92,34 +92,47 @@ def interpolator_transfer(record, target, title):
     plt.close(fig)
 
 
+def columns(record, key, names):
+    """A JSON record and {name: array} over the list under key, which must hold at least one entry."""
+    run = json.loads(Path(record).read_text())
+    entries = run.get(key)
+    if not entries:
+        raise SystemExit(f"plots: {record} holds no updates")
+    return run, {name: np.array([entry[name] for entry in entries], float) for name in names}
+
+
 def model_lock(record, target, title):
     """Codes, lock flag and phase error per update of the model's lock from reset."""
-    run = json.loads(Path(record).read_text())
-    trace = run["trace"]
-    if not trace:
-        raise SystemExit(f"plots: {record} holds no updates")
-    update = np.array([step["index"] for step in trace])
-    master = np.array([step["m"] for step in trace])
-    slave = np.array([step["s"] for step in trace])
-    flag = np.array([step["locked"] for step in trace], bool)
-    error = np.array([step["error"] for step in trace]) * 1e12
-    strobe = np.array([step["strobe_rise"] - step["period"] / 4 for step in trace]) * 1e12
+    _, found = columns(record, "trace", ("index", "m", "s", "locked", "error", "strobe_rise", "period"))
+    update, master, slave = found["index"], found["m"], found["s"]
+    flag = found["locked"].astype(bool)
+    error = found["error"] * 1e12
+    strobe = (found["strobe_rise"] - found["period"] / 4) * 1e12
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.step(update, master, where="post", label="master code M")
-    top.step(update, 4 * slave, where="post", label="4 x slave code S")
+    codes(top, update, master, slave)
     if flag.any():
         top.axvspan(update[flag][0], update[-1], color="0.9", label="lock flag")
-    top.set_ylabel("code")
-    top.legend(loc="lower right", fontsize=8)
-    top.set_title(title, fontsize=9)
     bottom.plot(update, error, ".-", markersize=3, label="Dm - T")
     bottom.plot(update, strobe, ".-", markersize=3, label="rising strobe - T/4")
+    finish(fig, top, bottom, target, title, "update")
+
+
+def codes(top, x, master, slave):
+    top.step(x, master, where="post", label="master code M")
+    top.step(x, 4 * slave, where="post", label="4 x slave code S")
+    top.set_ylabel("code")
+
+
+def finish(fig, top, bottom, target, title, xlabel):
+    """Legends, title, the zero line and the ±40 ps scale of the error panel, and the file."""
+    top.legend(loc="lower right", fontsize=7)
+    top.set_title(title, fontsize=9)
     bottom.axhline(0, color="0.5", linewidth=0.8)
     bottom.set_ylim(-40, 40)
     bottom.set_ylabel("ps")
-    bottom.set_xlabel("update")
-    bottom.legend(loc="lower right", fontsize=8)
+    bottom.set_xlabel(xlabel)
+    bottom.legend(loc="lower right", fontsize=7)
     fig.tight_layout()
     fig.savefig(target, dpi=90)
     plt.close(fig)
@@ -166,21 +179,12 @@ def model_locks(run_folder, target_folder):
 def whole_loop(record, target, title, from_reset):
     """Codes, lock flag, standby and both strobe edges' quarter errors per update of a whole-loop transistor
     run, with the model's codes and strobe beside them from reset."""
-    run = json.loads(Path(record).read_text())
-    updates = run["updates"]
-    if not updates:
-        raise SystemExit(f"plots: {record} holds no updates")
-    time = np.array([update["time_ns"] for update in updates])
-    master = np.array([update["m"] for update in updates])
-    slave = np.array([update["s"] for update in updates])
-    flag = np.array([update["locked"] for update in updates], bool)
-    standby = np.array([update["stby"] for update in updates], bool)
-    rise = np.array([update["rise_ps"] for update in updates], float)
-    fall = np.array([update["fall_ps"] for update in updates], float)
+    run, found = columns(record, "updates", ("time_ns", "m", "s", "locked", "stby", "rise_ps", "fall_ps"))
+    time, master, slave, rise, fall = (found[name] for name in ("time_ns", "m", "s", "rise_ps", "fall_ps"))
+    flag, standby = found["locked"].astype(bool), found["stby"].astype(bool)
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.step(time, master, where="post", label="master code M")
-    top.step(time, 4 * slave, where="post", label="4 x slave code S")
+    codes(top, time, master, slave)
     for mask, shade, label in ((flag, "0.88", "lock flag"), (standby, "#f3d9a4", "stby")):
         for start, stop in spans(mask):
             top.axvspan(time[start], time[stop] if stop < time.size else time[-1], color=shade,
@@ -190,19 +194,9 @@ def whole_loop(record, target, title, from_reset):
         count = min(len(model_trace), time.size)
         top.step(time[:count], [update["m"] for update in model_trace[:count]], where="post", color="k",
                  linewidth=0.8, linestyle=":", label="model M")
-    top.set_ylabel("code")
-    top.legend(loc="lower right", fontsize=7)
-    top.set_title(title, fontsize=9)
     bottom.plot(time, rise, ".-", markersize=3, label="rising strobe - T/4")
     bottom.plot(time, fall, ".-", markersize=3, label="falling strobe - T/4")
-    bottom.axhline(0, color="0.5", linewidth=0.8)
-    bottom.set_ylim(-40, 40)
-    bottom.set_ylabel("ps")
-    bottom.set_xlabel("time from power-up (ns)")
-    bottom.legend(loc="lower right", fontsize=7)
-    fig.tight_layout()
-    fig.savefig(target, dpi=90)
-    plt.close(fig)
+    finish(fig, top, bottom, target, title, "time from power-up (ns)")
 
 
 def spans(mask):

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from strobe_dll import plots
@@ -13,3 +15,17 @@ def test_curve_names_of_both_lines_and_of_older_records():
 def test_a_garbled_curve_name_fails(name):
     with pytest.raises(ValueError):
         plots.curve_name(name)
+
+
+def test_a_whole_loop_record_draws_and_an_empty_one_fails(tmp_path):
+    updates = [{"index": index, "time_ns": 2.5 * index, "m": 60 + index % 2, "s": 15, "band": 0,
+                "locked": int(index > 3), "acq": 0, "gates_off": 0, "stby": int(index == 5), "period_ps": 312.5,
+                "rise_ps": 0.5, "fall_ps": float("nan") if index == 5 else 3.0} for index in range(1, 9)]
+    record = tmp_path / "updates.json"
+    record.write_text(json.dumps({"updates": updates, "model": [{"m": 61}] * 8}))
+    target = tmp_path / "lock.png"
+    plots.whole_loop(record, target, "test", True)
+    assert target.stat().st_size > 1000
+    record.write_text(json.dumps({"updates": [], "model": []}))
+    with pytest.raises(SystemExit):
+        plots.whole_loop(record, target, "test", True)
