@@ -219,10 +219,9 @@ def whole_loops(run_folder, target_folder):
         corner = run_path.name.split("_fwck")[0]
         header = spice.header_params((run_path / "header.spice").read_text())
         rate = header["fwck"] / 1e9
-        what = ("from reset to the lock flag" if kind == "lock"
-                else "RESTORE, standby, +2 % WCK and relock")
+        what = "from reset to the lock flag" if kind == "lock" else "RESTORE, standby, +2 % WCK, relock"
         whole_loop(record, Path(target_folder) / f"{kind}_transient_{corner}.png",
-                   f"whole loop on transistors, schematic, {corner}, {rate:.1f} GHz: {what}", kind == "lock")
+                   f"whole loop on transistors (schematic), {corner}, {rate:.1f} GHz:\n{what}", kind == "lock")
 
 
 CORNER_ORDER = ("tt", "ss", "ff")

@@ -5,6 +5,7 @@ import json
 import math
 import sys
 from dataclasses import asdict, dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -146,11 +147,13 @@ def judge_reset(records):
             **after_flag(records, flag)}
 
 
-def after_flag(records, flag, prefix=""):
-    """Codes at the flag and both quarter errors over the updates after it."""
-    beyond = records[flag + 1:] or records[flag:]
+def after_flag(records, flag, prefix="", stop=None):
+    """Codes at the flag, both quarter errors in the update that raised it, and their means over the updates
+    after it up to stop (the standby request, where the strobe is soon gated off)."""
+    beyond = records[flag + 1:stop] or records[flag:flag + 1]
     return {f"{prefix}band": float(records[flag].band), f"{prefix}master_code": float(records[flag].m),
-            f"{prefix}slave_code": float(records[flag].s),
+            f"{prefix}slave_code": float(records[flag].s), f"{prefix}flag_rise_ps": records[flag].rise_ps,
+            f"{prefix}flag_fall_ps": records[flag].fall_ps,
             f"{prefix}quarter_err_rise_ps": float(np.mean([update.rise_ps for update in beyond])),
             f"{prefix}quarter_err_fall_ps": float(np.mean([update.fall_ps for update in beyond]))}
 
@@ -161,8 +164,8 @@ def judge_relock(records):
     flag = first(records, lambda update: update.locked)
     if flag is None:
         return {"locked": 0.0, "restore_updates": float(len(records))}
-    figures = {"restore_updates": float(records[flag].index), **after_flag(records, flag, "restore_")}
     entry = first(records, lambda update: update.stby, flag)
+    figures = {"restore_updates": float(records[flag].index), **after_flag(records, flag, "restore_", entry)}
     gates = first(records, lambda update: update.gates_off, flag)
     if entry is None or gates is None:
         return {**figures, "locked": 0.0, "standby_gates_off": 0.0}
@@ -181,13 +184,38 @@ def judge_relock(records):
             "relock_ns": count * CYCLES * records[relocked].period_ps * 1e-3, **after_flag(records, relocked)}
 
 
-def model_record(env, name):
+def model_record(folder, name):
     """A model run's record from the last model folder, which a band measured late adds."""
-    folders = sorted(env.folder.glob("model*/results"), key=lambda path: len(path.parent.name))
+    folders = sorted(Path(folder).glob("model*/results"), key=lambda path: len(path.parent.name))
     path = folders[-1] / f"{name}.json" if folders else None
     if path is None or not path.is_file():
         raise spice.SimulationError(f"the model run {name} left no record")
     return json.loads(path.read_text())
+
+
+def model_figures(folder):
+    """The model's lock from reset and relock after +2 % on the same blocks, for the record beside the
+    transistor run."""
+    lock, relock = model_record(folder, "lock"), model_record(folder, "relock_up")
+    if not lock["locked"] or not relock["locked"]:
+        raise spice.SimulationError("the model did not lock or relock")
+    return {"model_lock_updates": float(lock["updates"]), "model_relock_updates": float(relock["updates"]),
+            "model_band": float(lock["band"]), "model_master_code": float(lock["code"]),
+            "model_flag_rise_ps": lock["strobe_error"] * 1e12, "model_flag_fall_ps": lock["strobe_fall_error"] * 1e12,
+            "model_relock_code": float(relock["code"]), "model_relock_flag_rise_ps": relock["strobe_error"] * 1e12,
+            "model_relock_flag_fall_ps": relock["strobe_fall_error"] * 1e12}
+
+
+def judged(folder):
+    """The figures of a finished run read again from its folder: the model's records and the transistor
+    run's updates."""
+    folder = Path(folder)
+    relock = (folder / "relock" / "updates.json").is_file()
+    path = folder / ("relock" if relock else "lock") / "updates.json"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is missing")
+    records = [Update(**update) for update in json.loads(path.read_text())["updates"]]
+    return {**model_figures(folder), **(judge_relock(records) if relock else judge_reset(records))}
 
 
 def print_codes(label, codes):
@@ -201,12 +229,9 @@ def main(relock=False):
     rows, missing, measured, usage = model_bench.model_rows(env, measured, usage)
     if missing:
         raise spice.SimulationError(f"the model runs did not give {', '.join(sorted(set(missing)))}")
-    model_lock = model_record(env, "lock")
-    model_relock = model_record(env, "relock_up")
-    figures = {"model_lock_updates": rows["lock_cycles"], "model_relock_updates": model_relock["updates"],
-               "model_band": float(model_lock["band"]), "model_master_code": float(model_lock["code"]),
-               "model_flag_rise_ps": model_lock["strobe_error"] * 1e12,
-               "model_flag_fall_ps": model_lock["strobe_fall_error"] * 1e12}
+    model_lock = model_record(env.folder, "lock")
+    model_relock = model_record(env.folder, "relock_up")
+    figures = model_figures(env.folder)
     print_codes("model lock: master codes", [update["m"] for update in model_lock["trace"]])
 
     name = "relock" if relock else "lock"
@@ -238,5 +263,13 @@ def main(relock=False):
     spice.figures(figures)
 
 
+def judge_again(folder):
+    for name, value in judged(folder).items():
+        print(f"{name} = {value:.6g}")
+
+
 if __name__ == "__main__":
-    spice.command(main, "whole_loop", sys.argv[1:2] == ["--relock"])
+    if sys.argv[1:2] == ["--judge"] and len(sys.argv) == 3:
+        spice.command(judge_again, "whole_loop", sys.argv[2])
+    else:
+        spice.command(main, "whole_loop", sys.argv[1:2] == ["--relock"])

@@ -64,14 +64,18 @@ def test_a_flag_that_falls_again_or_never_rises_is_no_lock():
 
 
 def relock_records(relock_at=30):
+    """RESTORE flag at 12, stby from 16 to 23, the strobe gated from 19 to 25, relock flag at relock_at."""
     records = []
     for index in range(1, relock_at + 5):
         stby = int(16 <= index < 24)
         gates = int(18 <= index < 26)
         locked = int(12 <= index < 27 or index >= relock_at)
         period = 312.5 if index < 24 else 306.4
+        gated = 19 <= index < 26
+        rise = math.nan if gated else (0.5 if index < 24 else 2.0)
+        fall = math.nan if gated else (3.0 if index < 24 else 4.5)
         records.append(record(index, locked=locked, stby=stby, gates_off=gates, m=60 if index < 24 else 59,
-                              period=period))
+                              period=period, rise=rise, fall=fall))
     return records
 
 
@@ -84,6 +88,16 @@ def test_relock_counts_from_the_standby_exit_at_the_pin():
     assert found["relock_ns"] == pytest.approx(7 * 8 * 0.3064)
     assert found["retained_code"] == 60
     assert found["locked"] == 1
+
+
+def test_relock_strobe_figures_skip_the_gated_updates():
+    found = whole_loop.judge_relock(relock_records())
+    # the restore window ends at the standby request, before the strobe is gated off
+    assert found["restore_quarter_err_rise_ps"] == pytest.approx(0.5)
+    assert found["restore_quarter_err_fall_ps"] == pytest.approx(3.0)
+    assert found["flag_rise_ps"] == pytest.approx(2.0)
+    assert found["quarter_err_fall_ps"] == pytest.approx(4.5)
+    assert all(math.isfinite(value) for value in found.values())
 
 
 def test_a_relock_that_never_comes_is_no_lock():
@@ -105,3 +119,24 @@ def test_too_few_update_clock_edges_fail():
     table = {"time": time, **{name: np.zeros_like(time) for name in whole_loop.PROBES}, "supply": time * 0}
     with pytest.raises(ValueError):
         whole_loop.updates(table, PERIOD, VDD)
+
+
+def test_a_finished_run_is_judged_again_from_its_folder(tmp_path):
+    import json
+    from dataclasses import asdict
+
+    results = tmp_path / "model" / "results"
+    results.mkdir(parents=True)
+    lock = {"locked": True, "updates": 24, "band": 0, "code": 61, "strobe_error": 0.4e-12,
+            "strobe_fall_error": 2.7e-12}
+    (results / "lock.json").write_text(json.dumps(lock))
+    (results / "relock_up.json").write_text(json.dumps({**lock, "updates": 12, "code": 56}))
+    (tmp_path / "relock").mkdir()
+    (tmp_path / "relock" / "updates.json").write_text(
+        json.dumps({"updates": [asdict(update) for update in relock_records()]}))
+    found = whole_loop.judged(tmp_path)
+    assert found["model_relock_updates"] == 12 and found["relock_updates"] == 7
+    assert found["model_flag_fall_ps"] == pytest.approx(2.7)
+    (results / "relock_up.json").unlink()
+    with pytest.raises(whole_loop.spice.SimulationError):
+        whole_loop.judged(tmp_path)
