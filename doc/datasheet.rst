@@ -19,7 +19,33 @@ edge sensitivities, not a measured spread.
 
 .. include:: characteristics.rst
 
-$WHOLE_LOOP_TABLE
+The whole loop on transistors was also run from reset and through standby outside CI (tt, 3.2 GHz,
+schematic), beside the model on the same corner's blocks. The section on lock and relock on transistors
+gives the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - whole loop on transistors
+     - transistors
+     - model
+     - run
+   * - lock from reset
+     - 25 updates, 62.5 ns
+     - 24 updates, 60.0 ns
+     - ``whole_lock`` at 2741696 (``make``)
+   * - relock after +2 % through standby
+     - 11 updates, 27.0 ns
+     - 12 updates, 29.4 ns
+     - ``whole_relock`` at 51bba24 (``make relock``)
+   * - strobe − T/4 at the lock flag, rising / falling
+     - +0.78 / +3.03 ps
+     - +0.38 / +2.67 ps
+     - ``whole_lock``
+   * - strobe − T/4 at the relock flag, rising / falling
+     - +2.31 / +4.56 ps
+     - +1.91 / +4.20 ps
+     - ``whole_relock``
 
 Operation
 ---------
@@ -981,6 +1007,82 @@ The largest lock count at ff comes at 2.4 GHz, where the search runs through all
 falling edge is more than 5 ps late at one of the 36 flags, at 2.6 GHz after the +2 % step; on the block
 data before the interpolator's split tails it was late at seven, by up to 6.45 ps. The rising edge moved
 the other way, to −3.97 ps at 2.8 GHz after the return to the rate.
+
+Lock and relock on transistors
+------------------------------
+
+Two benches outside CI run the whole macro on transistors at tt and 3.2 GHz: ``dll_analog`` (1846 devices,
+every analog block) with the logic cosimulated in Icarus through ``d_cosim``, as in the loop bench's
+transistor run (``strobe_dll/whole_loop.py``). ``make`` runs ``whole_lock`` from reset release with nothing
+written, through the band search, the zero check, the coarse and fine searches and tracking, to the lock
+flag and four updates beyond. ``make relock`` runs ``whole_relock``. It writes the model's lock codes
+through RESTORE at the first update and runs to the lock flag, holds it for two updates and then asserts
+``stby`` for eight. In the WCK low phase in which ``stby`` is released, the WCK source steps by +2 %, and
+the run goes on to the new flag and four updates beyond. The source is replaced a quarter period before
+its next rising edge, with its delay set to that edge, so no WCK pulse is cut short.
+
+Each bench first measures the blocks at the corner and rate as the loop bench does and runs the model's
+lock from reset and relock after +2 % on them, so the transistor run is recorded beside the model's counts.
+Updates are counted as the model counts them: from the first uclk edge after reset release to the one that
+raises the flag, and for the relock from the first uclk edge after the ``stby`` pin falls. The quarter
+error of each edge is the mean strobe delay less T/4 over the updates after the flag.
+
+The figures below come from ``whole_lock`` at 2741696 and ``whole_relock`` at 51bba24, both schematic, tt,
+3.2 GHz, doubled wire loads. The relock bench's first run, on the code of 2741696, stopped after its
+transistor run because its strobe figure before standby took in the gated updates. Its figures were read
+again from the same run's record with ``python -m strobe_dll.whole_loop --judge`` after the fix, and the
+run at 51bba24 repeated it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - transistors
+     - model
+   * - updates from reset release to the lock flag
+     - 25
+     - 24
+   * - lock time from reset (ns)
+     - 62.5
+     - 60.0
+   * - band, master and slave code at the flag
+     - 0, 61, 15
+     - 0, 61, 15
+   * - rising / falling strobe − T/4 at the flag (ps)
+     - +0.78 / +3.03
+     - +0.38 / +2.67
+   * - updates from the RESTORE write to the flag
+     - 6
+     -
+   * - updates from the ``stby`` release to the new flag, after +2 %
+     - 11
+     - 12
+   * - relock time (ns)
+     - 27.0
+     - 29.4
+   * - master and slave code at the new flag
+     - 56, 15
+     - 56, 15
+   * - rising / falling strobe − T/4 at the new flag (ps)
+     - +2.31 / +4.56
+     - +1.91 / +4.20
+   * - CPU of the transistor run, and of the bench with its block measurement and model runs
+     - 4122 s and 4695 s (lock), $RELOCK_CPU
+     - 16 s (model runs)
+
+The sequence from reset matches the model's through the band search (code 120 in band 0), the zero check
+and the coarse search (64, 32, 48, 56). At code 60 the fine search went down on transistors and up in the
+model, so the transistor loop ended its search at 59 and reached the model's 60/61 dither one update later.
+In tracking the transistor loop's Dm − T at the detector's pins agrees with the model's table within
+0.03 ps (−0.70 and +1.04 ps against −0.72 and +1.06 ps), and within 0.13 ps after the 2 % step. In
+acquisition a single launched edge arrives 0.6 to 2.0 ps later than the table, which the model does not
+hold yet (failure note on the model's acquisition launch; the item stands in ``signoff/pending``). After
+the relock flag the slave code moved from 15 to 14, as the hysteresis allows at the new period, and the
+rising strobe came to +0.09 ps and the falling one to +2.28 ps.
+
+.. image:: plots/lock_transient_tt_0p70v_25c.png
+
+.. image:: plots/relock_transient_tt_0p70v_25c.png
 
 Wire loads
 ----------

@@ -180,8 +180,8 @@ Review after the doubled wire loads
 One reviewer read the requirements, the plan with its closing steps and the
 landed project with the figures of its CI run, and worked the closing steps through by hand. The findings
 covered here are those on the logic bench's block data, on both strobe edges under mismatch and on the
-planted faults. The others (the random jitter estimate and the runs from reset on transistors) belong to
-parts still listed in ``signoff/pending``.
+planted faults, and then on the random jitter estimate and the runs from reset on transistors (F4 and F5),
+which were built last.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,28 @@ parts still listed in ``signoff/pending``.
      - Fault entries in ``signoff/strobe_dll.toml``. The slip gives a dither of 5.39 ps at ss (model bench
        on a patched copy of bd0b727), and the layout slip +4.13, +6.20 and +2.78 ps at tt, ss and ff
        (insertion bench on a patched copy of 8122dd9). CI phase times are in the README.
+   * - F4
+     - Thermal noise from ``.noise`` at a DC bias, cut at fWCK/2, holds only 3 to 6 % of a 4 to 10 ps node's
+       kT/C, and one kick per node and edge gives no sensitivity across the transition.
+     - random_jitter and the jitter budget understated four to six times.
+     - Each node's Γ(τ) comes from a transient with ten charge kicks across its transition ahead of each
+       strobe edge, against a kick-free run with the same breakpoints. Each device's drain current noise
+       S(τ) comes from ``.noise`` with its terminals held at the biases along the edge, and
+       σ² = Σ∫Γ²S/2 dτ with no frequency cut. Flicker is the edge's shift for a slow current times the 1/f
+       density from 1 MHz to fWCK/2. The kicks cover $NOISE_COVERAGE
+     - $NOISE_RUN
+   * - F5
+     - A transistor run from reset through lock, standby, a 2 % step and relock needs at least 40 updates at
+       about 175 CPU s each, past the 120-minute limit of the only whole-loop bench.
+     - The recorded run would be cut off.
+     - ``make`` runs the ``whole_lock`` bench from reset to the lock flag and four updates beyond, and
+       ``make relock`` the ``whole_relock`` bench from a RESTORE write through standby, a +2 % step and
+       relock. Each has its own bench entry (240 and 300 minutes), runs outside CI and measures the blocks
+       and runs the model first.
+     - ``whole_lock`` at 2741696: lock in 25 updates (model 24), 4122 CPU s for the transistor run.
+       ``whole_relock`` at 51bba24: relock in 11 updates after +2 % (model 12). Both at tt, 3.2 GHz,
+       schematic, and recorded in the datasheet's section on lock and relock on transistors.
+       ``tests/test_whole_loop.py`` holds the counting, the strobe figures and the judge of a finished run.
 
 Closing the specification
 -------------------------

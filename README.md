@@ -98,13 +98,26 @@ ramp's crossing of the detector's threshold, interpolated, plus any update that 
 without turning the loop) and the limit cycle's peak to peak. The quarter error is the worse of the two strobe
 edges, and it and the power come from the transistor run.
 
-`doc/plots/` holds the model's lock from reset at tt, 3.2 GHz (the loop bench's model runs) and at ss,
-2.4 GHz (model bench), drawn by the plot step of `make model-plot` from the CI run at f8588ea, the
-interpolator's transfer and DNL over codes 0 to 32 on both lines at tt, drawn by the plot step of
-`make interp-plot` from the CI run at 5cc7fee, and the lock transient of the whole transistor loop at tt (`make plots` after
-`make loop-direct`, drawn from the first loop, before the band repair and the sequencer). The tuning curves
-of every band and the interpolator's steps at ss, both at the estimated and the doubled wire loads, come from
-`make tuning-curves` and `make wire-loads`.
+### The whole loop on transistors
+
+Two benches outside CI run every analog block on transistors (1846 devices) with the logic cosimulated at
+tt and 3.2 GHz, each after the same block measurement and model runs as the loop bench. `make` runs
+`whole_lock` from reset release through the band search, the binary searches and tracking to the lock flag.
+At 2741696 it locked in 25 updates (62.5 ns) where the model locked in 24, in band 0 at the model's codes
+61 and 15, with the rising strobe at +0.78 ps and the falling one at +3.03 ps from T/4. Its transistor run
+took 4122 CPU s. `make relock` runs `whole_relock`, which writes the model's lock codes through RESTORE,
+locks, enters standby, steps WCK by +2 % and leaves standby. At 51bba24 it relocked in 11 updates (27.0 ns)
+where the model took 12. In acquisition a single launched edge reached the detector 0.6 to 2.0 ps later
+than the model's table, which moved the end of the fine search by two codes; in tracking the two agree
+within 0.03 ps. The datasheet gives both runs, and the acquisition offset stands in `signoff/pending`.
+
+`doc/plots/` holds the lock transient of the whole loop from reset and its relock (drawn by `make` and
+`make relock` from the runs above), the model's lock from reset at tt, 3.2 GHz (the loop bench's model
+runs) and at ss, 2.4 GHz (model bench), drawn by the plot step of `make model-plot` from the CI run at
+f8588ea, the interpolator's transfer and DNL over codes 0 to 32 on both lines at tt, drawn by the plot step
+of `make interp-plot` from the CI run at 5cc7fee, and the random jitter estimate by source at tt
+(`make noise-plot`, $NOISE_PLOT_RUN). The tuning curves of every band and the interpolator's steps at ss,
+both at the estimated and the doubled wire loads, come from `make tuning-curves` and `make wire-loads`.
 
 ### CI time
 
@@ -150,14 +163,14 @@ The earlier runs and their CPU cuts are recorded in the CPU notes under `doc/fai
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with OSDI,
 Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with OpenROAD under
 `$FLOW_HOME`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed
-off. In the CI run at f8588ea every row that it judges was met and its verdict was SIGNOFF PASS, with the
-stretch row random_jitter not measured and the stretch row interp_inl missed. The project's own open items
-in `signoff/pending` remain (the run from reset on transistors, the falling strobe edge under mismatch and
-the mismatch bench's band, the interpolator's top code in the DNL row, the random jitter estimate, plan
-budgets and CI's CPU in that run), and signoff does not judge them.
+off. In the CI run at $CI_COMMIT every row that it judges was met and its verdict was SIGNOFF PASS, with the
+stretch row random_jitter met and the stretch row interp_inl missed. The project's own open items stand in
+`signoff/pending`, which CI prints and signoff does not judge: the stretch INL row (out of reach after three
+recorded attempts), the model's acquisition launch offset, and the plan budgets for CPU and cell count,
+which gate nothing.
 
-Set up and run the whole closed loop on transistors at typical (about an hour of CPU on one core), with
-its lock-transient plot in `doc/plots/`:
+Set up and run the whole loop on transistors at tt, 3.2 GHz, from reset to the lock flag (about 80 CPU
+minutes on one core), with its lock-transient plot in `doc/plots/`:
 
     make
 
@@ -165,9 +178,12 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make test
 
-`make bench BENCH=line CORNER=ss_0p665v_110c` runs one bench at one corner, `make flow` the logic through the
-flow, `make loop CORNER=...` the loop bench, and `make model-plot CORNER=...` the model and loop benches with
-the model's lock-from-reset plots at 2.4 and 3.2 GHz. `make logic-cases` measures every band at the three
+`make relock` runs the whole loop on transistors from a RESTORE write through standby and a 2 % WCK step to
+the new lock flag (about 100 CPU minutes), with its plot. `make bench BENCH=line CORNER=ss_0p665v_110c` runs
+one bench at one corner, `make flow` the logic through the flow, `make loop CORNER=...` the loop bench, and `make model-plot CORNER=...` the model and loop benches with
+the model's lock-from-reset plots at 2.4 and 3.2 GHz, and `make noise-plot` the noise bench at tt with its
+plot of the jitter by source. After `make test`, `make margins` writes the datasheet's characteristics, margin
+and strobe-edge tables from that run. `make logic-cases` measures every band at the three
 corners and writes the logic bench's block data in `tests/cases`, stamped with a hash of the cells, decks,
 table builder and code map they came from. Three targets run outside CI and write what the datasheet includes: `make wire-loads`
 runs every row's bench at every corner with the estimated and the doubled wire loads (`doc/wire_loads.rst` and
