@@ -6,7 +6,7 @@ CORNER ?= tt_0p70v_25c
 BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup loop loop-direct flow bench test pytest signoff plots interp-plot model-plot wire-loads tuning-curves \
+.PHONY: all setup loop loop-direct flow bench test pytest signoff plots interp-plot noise-plot model-plot wire-loads tuning-curves \
 	crossings logic-cases margins clean
 
 all: setup loop-direct plots
@@ -36,6 +36,10 @@ plots: setup
 interp-plot: setup
 	signoff sim $(CONFIG) interp --corner $(CORNER) --out build/signoff/interp
 	$(PYTHON) -m strobe_dll.plots --interp build/signoff/interp doc/plots
+
+noise-plot: setup
+	signoff sim $(CONFIG) noise --corner tt_0p70v_25c --out build/signoff/noise
+	$(PYTHON) -m strobe_dll.plots --noise build/signoff/noise doc/plots
 
 # the model's lock from reset at 2.4 GHz (model bench) and at 3.2 GHz (the loop bench's model runs)
 model-plot: setup

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from strobe_dll import loop, measure, model, spice  # noqa: E402
+from strobe_dll import loop, measure, model, noise, spice  # noqa: E402
 
 
 def lock_transient(record, target, period, vdd, title):
@@ -244,6 +244,40 @@ def steps_at_ss(run_folder, target_folder):
                        "interpolator steps at ss, schematic (interp bench)\ndashed 0.15 fF, solid 0.30 fF wire loads")
 
 
+NOISE_SOURCES_SHOWN = 12
+
+
+def source_label(name):
+    """A source's name without the element prefix and the slave line's instance."""
+    return name.split(".", 1)[1].removeprefix("xslave.") if "." in name else name
+
+
+def noise_sources(table, target, title):
+    rows = noise.read_source_table(table)[:NOISE_SOURCES_SHOWN]
+    labels = [source_label(row["source"]) for row in rows][::-1]
+    place = np.arange(len(rows))
+    fig, axes = plt.subplots(1, 2, figsize=(6.4, 3.6), sharey=True)
+    for axis, part in zip(axes, ("thermal", "flicker")):
+        for offset, edge, color in ((-0.2, "rise", "tab:blue"), (0.2, "fall", "tab:orange")):
+            values = [row[f"{part}_{edge}"] for row in rows][::-1]
+            axis.barh(place + offset, values, height=0.4, color=color, label=f"{edge} edge")
+        axis.set_xlabel(f"{part}, ps rms")
+    axes[0].set_yticks(place, labels, fontsize=7)
+    axes[1].legend(loc="lower right", fontsize=7)
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(target, dpi=80)
+    plt.close(fig)
+
+
+def noise_plots(run_folder, target_folder):
+    for table in records(run_folder, target_folder, "spec/noise/*/noise_sources.csv"):
+        corner = table.parent.name
+        noise_sources(table, Path(target_folder) / f"noise_sources_{corner.split('_')[0]}.png",
+                      f"random jitter estimate by source, largest {NOISE_SOURCES_SHOWN}, {corner}, schematic "
+                      "(noise bench)")
+
+
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--interp"]:
         transfers(*sys.argv[2:4])
@@ -253,5 +287,7 @@ if __name__ == "__main__":
         tunings(*sys.argv[2:4])
     elif sys.argv[1:2] == ["--interp-steps"]:
         steps_at_ss(*sys.argv[2:4])
+    elif sys.argv[1:2] == ["--noise"]:
+        noise_plots(*sys.argv[2:4])
     else:
         main(*sys.argv[1:3])

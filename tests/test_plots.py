@@ -13,3 +13,8 @@ def test_curve_names_of_both_lines_and_of_older_records():
 def test_a_garbled_curve_name_fails(name):
     with pytest.raises(ValueError):
         plots.curve_name(name)
+
+
+def test_noise_source_labels():
+    assert plots.source_label("n.xslave.xcell2.ntp1") == "xcell2.ntp1"
+    assert plots.source_label("n.xregister.np1") == "xregister.np1"

@@ -1,0 +1,31 @@
+* slave line at its lock code with charge kicks on one node
+* The bench fills in WCK, the band and code levels, the kicks and the run's end. To run it by hand, put
+* in a lock code's bits (strobe_dll.codes.steering) and one kick, for example
+*   Ikick 0 xslave.y PWL(0 0 1.3n 0 1.301n 50u 1.302n 0)
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* The WCK source and its 200 ohm are the PHY's, so their noise is not added strobe jitter and the noise
+* decks leave them out.
+Vwck wck_src 0 PULSE(0 {vdd} $first 18p 18p $width $period)
+Rwck wck_src wck {200*rscale}
+Cw1 wck vss {wire_factor*cwire}
+
+* slave line in its band at the lock code, with its strobe load and a ckbuf for the code register's clock pin
+Xslave wck vdd $controls $band strobe vdd vss slave_line
+Cstrobe strobe vss {20f*cscale}
+Xregister strobe register_clock vdd vss ckbuf
+Cw2 register_clock vss {wire_factor*cwire}
+
+* charge kicks
+$kicks
+
+* uic skips the operating point, which fails at ff -40 C; the first cycle settles the line. Steps longer
+* than 3 ps stopped at the uic start.
+.option method=trap klu
+.tran 1p $stop 0 3p uic
+.control
+run
+wrdata waves.txt $probes
+echo "run ended"
+.endc
