@@ -3,8 +3,13 @@
 Each chosen node of the slave path is kicked with small charges at staggered times, one kick ahead of each
 strobe edge in a cycle, which gives the node's sensitivity Gamma(tau) in s/C for both edges. Every device
 on those nodes then gets its drain current noise S(tau) from .noise with its terminals held at the biases
-of the kick-free run. The thermal part is the integral of Gamma^2 S / 2 over tau, the flicker part the
-square of the integral of Gamma sqrt(S_1/f) times the 1/f power in the band.
+of a kick-free run. The thermal part is the integral of Gamma^2 S / 2 over tau (S one-sided, no frequency
+cut, since every edge samples the whole band). The flicker part is the square of the integral of
+Gamma sqrt(S_f) over tau, the edge's shift for a slow current, times the 1/f power from 1 MHz to fWCK/2.
+
+The WCK source and its 200 ohm belong to the PHY, so their noise is not counted. OSDI BSIM-CMG in ngspice
+45 gives both thermal and flicker drain noise (the kit's cards leave the noise parameters at their
+defaults).
 """
 
 import csv
@@ -41,9 +46,9 @@ EDGE_S = 18e-12
 SETTLE_CYCLES = 1
 KICKS_PER_EDGE = 10
 KICK_BASE_S = 2e-12
-# A kick moves its edge by roughly 0.2 to 0.5 ps at these charges, well above the 0.01 ps that the
-# solver's step pattern leaves between runs and still linear.
-CHARGE_C = {"y": 60e-18, "strobe": 200e-18, "ret": 40e-18, "turn": 25e-18, "tail": 60e-18}
+# A kick at the peak of Gamma moves its edge by about 0.1 ps at these charges. Twice the charge on the
+# turn node at tt moved the node's jitter by 1 %.
+CHARGE_C = {"y": 60e-18, "ret": 40e-18, "turn": 25e-18}
 # the window around a node's transition: where its slope passes this fraction of the peak, then widened
 WINDOW_SLOPE = 0.05
 WINDOW_PAD = 0.25
@@ -328,10 +333,10 @@ def candidates(elements, kicked):
     return [elements[index] for index in picked]
 
 
-def reached_nodes(elements, kicked):
+def reached_nodes(elements, kicked, stack):
     """For each element, the kicked nodes whose Gamma reaches its channel through stack nodes."""
     neighbours = neighbours_of(elements)
-    stack = set(stack_nodes(neighbours, kicked))
+    stack = set(stack)
 
     def reach(node, seen):
         if node in kicked:
@@ -347,7 +352,7 @@ def reached_nodes(elements, kicked):
     return found
 
 
-def node_weights(elements, kicked, conductance, rounds=16):
+def node_weights(elements, kicked, conductance, stack, rounds=16):
     """Gamma of every node as weights on the kicked nodes' Gamma, {node: {kicked node: weights}}, each an
     array over the sample times.
 
@@ -358,7 +363,6 @@ def node_weights(elements, kicked, conductance, rounds=16):
     """
     neighbours = neighbours_of(elements)
     weights = {node: {node: 1.0} for node in kicked}
-    stack = stack_nodes(neighbours, kicked)
     for _ in range(rounds):
         for node in stack:
             (first, far_first), (second, far_second) = neighbours[node]
@@ -481,10 +485,11 @@ def estimate(elements, sensitivities, bias, noise, band):
     bias(times) gives {node: voltages} at reference times, and noise(rows) the densities of
     [(element line, voltages)] rows. Every element is sampled at the kick times of all nodes for an edge.
     """
+    stack = stack_nodes(neighbours_of(elements), sensitivities)
     elements = candidates(elements, sensitivities)
     if not elements:
         raise ValueError("no element sits on a kicked node")
-    reached = reached_nodes(elements, sensitivities)
+    reached = reached_nodes(elements, sensitivities, stack)
     by_source = {line.split()[0]: {f"{part}_{edge}": 0.0 for part in ("thermal", "flicker") for edge in EDGES}
                  for line in elements}
     for edge in EDGES:
@@ -508,7 +513,7 @@ def estimate(elements, sensitivities, bias, noise, band):
         found_thermal, found_flicker = split_density(noise(rows))
         for (index, sample), white, pink in zip(places, found_thermal, found_flicker):
             thermal[index, sample], flicker[index, sample] = white, pink
-        weights = node_weights(elements, sensitivities, thermal)
+        weights = node_weights(elements, sensitivities, thermal, stack)
         for index, line in enumerate(elements):
             gamma = channel_gamma(line, weights, gammas)
             entry = by_source[line.split()[0]]

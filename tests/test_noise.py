@@ -165,7 +165,7 @@ def test_worse_edge_in_both_orders():
 def test_stack_node_takes_gamma_by_conductance():
     elements = ["n.x.top y g mid vss nmos_slvt nfin=4", "n.x.bottom mid g vss vss nmos_slvt nfin=4"]
     conductance = np.array([[3.0, 1.0], [1.0, 0.0]])
-    weights = noise.node_weights(elements, {"y": None}, conductance)
+    weights = noise.node_weights(elements, {"y": None}, conductance, ["mid"])
     assert weights["mid"]["y"] == pytest.approx([0.75, 1.0])
     gammas = {"y": np.array([2e3, 2e3])}
     assert noise.channel_gamma(elements[0], weights, gammas) == pytest.approx([500.0, 0.0])
@@ -176,7 +176,7 @@ def test_candidates_reach_through_stacks_only():
     elements = ["n.x.top y g mid vss nmos_slvt nfin=4", "n.x.bottom mid g vss vss nmos_slvt nfin=4",
                 "n.x.other z g vss vss nmos_slvt nfin=4"]
     assert noise.candidates(elements, {"y": None}) == elements[:2]
-    assert noise.reached_nodes(elements[:2], {"y": None}) == [{"y"}, {"y"}]
+    assert noise.reached_nodes(elements[:2], {"y": None}, ["mid"]) == [{"y"}, {"y"}]
 
 
 # noise decks
