@@ -64,6 +64,7 @@ NOISE_FREQUENCIES = tuple(10.0 ** exponent for exponent in range(5, 12))
 THERMAL_HZ = 1e11
 FLICKER_HZ = 1e6
 FLICKER_LOW_HZ = 1e6
+FLICKER_SLOPE_TOLERANCE = 0.2
 NOISE_BATCH = 10
 VOLTAGE_GRID = 1e-4
 
@@ -320,17 +321,9 @@ def stack_nodes(neighbours, kicked):
 
 
 def candidates(elements, kicked):
-    """Elements with a channel end on a kicked node or on a stack node next to one."""
-    neighbours = neighbours_of(elements)
-    reached = set(kicked)
-    stack = stack_nodes(neighbours, kicked)
-    for _ in range(len(stack) + 1):
-        grown = reached | {node for node in stack if any(far in reached for _, far in neighbours[node])}
-        if grown == reached:
-            break
-        reached = grown
-    picked = sorted({index for node in reached for index, _ in neighbours.get(node, [])})
-    return [elements[index] for index in picked]
+    """Elements whose channel reaches a kicked node, directly or through stack nodes."""
+    reached = reached_nodes(elements, kicked, stack_nodes(neighbours_of(elements), kicked))
+    return [line for line, found in zip(elements, reached) if found]
 
 
 def reached_nodes(elements, kicked, stack):
@@ -404,6 +397,8 @@ _NOISE_LINE = re.compile(r"^\"?noise_(\d+) ([^\"\n]*)\"?\s*$", re.M)
 
 
 def noise_deck(instances):
+    """Every instance with a .noise run of its own. KLU breaks .noise, so these decks keep the default
+    solver, and a batch stays small because each run solves the whole deck."""
     lines = ["Vin in 0 dc 0 ac 1", "Rin in 0 1k"]
     for index, (line, voltages) in enumerate(instances):
         lines += noise_instance(index, line, voltages)
@@ -435,10 +430,21 @@ def read_noise(log, count):
 
 
 def split_density(densities):
-    """Thermal density (the top frequency) and flicker density at FLICKER_HZ, both A^2/Hz."""
+    """Thermal density (the top frequency) and flicker density at FLICKER_HZ, both A^2/Hz.
+
+    The flicker band's power is taken for a 1/f density, so a row whose flicker part stands clear of the
+    thermal part must fall by a decade from a tenth of FLICKER_HZ, within FLICKER_SLOPE_TOLERANCE.
+    """
     densities = np.atleast_2d(densities)
     thermal = densities[:, NOISE_FREQUENCIES.index(THERMAL_HZ)]
     flicker = np.clip(densities[:, NOISE_FREQUENCIES.index(FLICKER_HZ)] - thermal, 0.0, None)
+    below = densities[:, NOISE_FREQUENCIES.index(FLICKER_HZ / 10)] - thermal
+    clear = flicker > thermal
+    if np.any(clear):
+        slopes = np.log10(below[clear] / flicker[clear])
+        if np.any(np.abs(slopes - 1) > FLICKER_SLOPE_TOLERANCE):
+            raise spice.SimulationError(f"flicker noise falls by {slopes.min():.2f} to {slopes.max():.2f} decades "
+                                        "a decade, not as 1/f")
     return thermal, flicker
 
 
@@ -486,27 +492,26 @@ def estimate(elements, sensitivities, bias, noise, band):
     [(element line, voltages)] rows. Every element is sampled at the kick times of all nodes for an edge.
     """
     stack = stack_nodes(neighbours_of(elements), sensitivities)
-    elements = candidates(elements, sensitivities)
-    if not elements:
-        raise ValueError("no element sits on a kicked node")
     reached = reached_nodes(elements, sensitivities, stack)
-    by_source = {line.split()[0]: {f"{part}_{edge}": 0.0 for part in ("thermal", "flicker") for edge in EDGES}
-                 for line in elements}
+    picked = [index for index, found in enumerate(reached) if found]
+    if not picked:
+        raise ValueError("no element sits on a kicked node")
+    by_source = {elements[index].split()[0]: {f"{part}_{edge}": 0.0 for part in ("thermal", "flicker")
+                                               for edge in EDGES} for index in picked}
     for edge in EDGES:
         times = np.unique(np.concatenate([found.times[edge] for found in sensitivities.values()]))
         widths = grid_weights(times, [found.windows[edge] for found in sensitivities.values()])
         gammas = {node: found.at(edge, times) for node, found in sensitivities.items()}
         voltages = bias(times)
-        needed = [reached[index] for index in range(len(elements))]
         rows, places = [], []
-        for index, line in enumerate(elements):
-            terminals = device_terminals(line)[2]
+        for index in picked:
+            terminals = device_terminals(elements[index])[2]
             live = np.zeros(times.size, dtype=bool)
-            for node in needed[index]:
+            for node in reached[index]:
                 start, end = sensitivities[node].windows[edge]
                 live |= (times >= start) & (times <= end)
             for sample in np.nonzero(live)[0]:
-                rows.append((line, [voltages[terminal][sample] for terminal in terminals]))
+                rows.append((elements[index], [voltages[terminal][sample] for terminal in terminals]))
                 places.append((index, sample))
         thermal = np.zeros((len(elements), times.size))
         flicker = np.zeros((len(elements), times.size))
@@ -514,9 +519,9 @@ def estimate(elements, sensitivities, bias, noise, band):
         for (index, sample), white, pink in zip(places, found_thermal, found_flicker):
             thermal[index, sample], flicker[index, sample] = white, pink
         weights = node_weights(elements, sensitivities, thermal, stack)
-        for index, line in enumerate(elements):
-            gamma = channel_gamma(line, weights, gammas)
-            entry = by_source[line.split()[0]]
+        for index in picked:
+            gamma = channel_gamma(elements[index], weights, gammas)
+            entry = by_source[elements[index].split()[0]]
             entry[f"thermal_{edge}"] += thermal_variance(gamma, thermal[index], widths)
             entry[f"flicker_{edge}"] += flicker_variance(gamma, flicker[index], widths, band)
     by_source = {name: entry for name, entry in by_source.items() if any(value > 0 for value in entry.values())}
@@ -557,6 +562,8 @@ class Runner:
         self.env, self.prefix, self.runs = env, prefix, 0
 
     def densities(self, rows):
+        if not rows:
+            raise ValueError("no element needs a noise density")
         unique, index = dedupe(rows)
         found = []
         for first in range(0, len(unique), NOISE_BATCH):

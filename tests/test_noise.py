@@ -179,6 +179,48 @@ def test_candidates_reach_through_stacks_only():
     assert noise.reached_nodes(elements[:2], {"y": None}, ["mid"]) == [{"y"}, {"y"}]
 
 
+def flat_sensitivity(node, rise, fall, windows):
+    found = noise.Sensitivity(node, windows=windows)
+    for edge, value in (("rise", rise), ("fall", fall)):
+        start, end = windows[edge]
+        found.times[edge] = start + (np.arange(4) + 0.5) * (end - start) / 4
+        found.gamma[edge] = np.full(4, value)
+    return found
+
+
+def test_estimate_of_a_resistor_on_a_kicked_node_by_edge():
+    windows = {"rise": (100e-12, 120e-12), "fall": (250e-12, 260e-12)}
+    sensitivities = {"n": flat_sensitivity("n", 2e3, 4e3, windows)}
+    density = 4e-24
+
+    def bias(times):
+        return {"src": np.full(len(times), 0.7), "n": np.full(len(times), 0.3), "0": np.zeros(len(times))}
+
+    def densities(rows):
+        assert all(voltages == [0.7, 0.3] for _, voltages in rows)
+        return np.full((len(rows), len(noise.NOISE_FREQUENCIES)), density)
+
+    found = noise.estimate(["r.x.r1 src n 10k"], sensitivities, bias, densities, (1e6, 1.6e9))
+    assert found.sigma["rise"] == pytest.approx(math.sqrt(2e3 ** 2 * density / 2 * 20e-12))
+    assert found.sigma["fall"] == pytest.approx(math.sqrt(4e3 ** 2 * density / 2 * 10e-12))
+    assert found.sigma["flicker_rise"] == 0.0
+    assert noise.worse_edge(found.sigma) == "fall"
+
+
+def test_estimate_without_an_element_on_a_kicked_node_fails():
+    windows = {"rise": (100e-12, 120e-12), "fall": (250e-12, 260e-12)}
+    with pytest.raises(ValueError):
+        noise.estimate(["r.x.r1 src m 10k"], {"n": flat_sensitivity("n", 1.0, 1.0, windows)}, None, None,
+                       (1e6, 1e9))
+
+
+def test_equal_biases_share_one_noise_run():
+    line = "n.x.a d g s vss nmos_slvt nfin=4"
+    unique, index = noise.dedupe([(line, [0.1, 0.2, 0.0, 0.0]), (line, [0.3, 0.2, 0.0, 0.0]),
+                                  ("n.y.b d g s vss nmos_slvt nfin=4", [0.10001, 0.2, 0.0, 0.0])])
+    assert len(unique) == 2 and index == [0, 1, 0]
+
+
 # noise decks
 
 def test_noise_lines_are_read_and_squared():
@@ -188,6 +230,14 @@ def test_noise_lines_are_read_and_squared():
     thermal, flicker = noise.split_density(densities)
     assert thermal == pytest.approx([1e-24, 4e-24])
     assert flicker == pytest.approx([3e-24, 0.0])
+
+
+def test_flicker_that_is_not_one_over_f_fails():
+    pink = np.array([[1e-21 + 1e-24, 1e-22 + 1e-24] + [1e-24] * 5])
+    thermal, flicker = noise.split_density(pink)
+    assert flicker == pytest.approx([1e-22])
+    with pytest.raises(spice.SimulationError):
+        noise.split_density(np.array([[1e-20 + 1e-24, 1e-22 + 1e-24] + [1e-24] * 5]))
 
 
 def test_a_missing_or_garbled_noise_line_fails():
