@@ -1,7 +1,9 @@
-* slave line at its lock code with charge kicks on one node
-* The bench fills in WCK, the band and code levels, the kicks and the run's end. To run it by hand, put
-* in a lock code's bits (strobe_dll.codes.steering) and one kick, for example
-*   Ikick 0 xslave.y PWL(0 0 1.3n 0 1.301n 50u 1.302n 0)
+* slave line at its lock code with charge kicks on its chosen nodes
+* The bench fills in WCK, the band and code levels, the kicks and the run's end. Every run of the bench
+* carries the kick sources of all chosen nodes, at zero charge except on the kicked node, so that the runs
+* share their breakpoints. To run it by hand, put in a lock code's bits (strobe_dll.codes.steering) and
+* one kick, for example
+*   Ikick0 0 xslave.y PWL(0 0 1.3n 0 1.301n 60u 1.302n 0)
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 

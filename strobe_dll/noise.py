@@ -27,6 +27,7 @@ from strobe_dll.mismatch import flatten, subcircuits
 
 BOLTZMANN = 1.380649e-23
 EDGES = ("rise", "fall")
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 TEMPLATE = spice.ROOT / "benches" / "noise.sp"
 SLAVE_CELLS = 5
 SLAVE_LINE = ("Xslave wck vdd turn0 turn1 turn2 turn3 turn4 w0 w1 w2 w3 w4 w5 w6 w7 b0 b1 strobe vdd vss "
@@ -732,8 +733,8 @@ def main():
         total = max(math.hypot(row[f"thermal_{edge}"], row[f"flicker_{edge}"]) for edge in EDGES)
         print(f"noise: source {rank}: {row['source']}, {total:.4f} ps rms on its worse edge", file=sys.stderr)
         result[f"top{rank}_ps"] = total
-    print(f"noise: random jitter estimate {result['rj_rms_ps']:.4f} ps rms on the {EDGES[int(result['worse_edge'])]} "
-          "edge", file=sys.stderr)
+    print(f"noise: random jitter estimate {result['rj_rms_ps']:.4f} ps rms, on the "
+          f"{EDGE_WORDS[EDGES[int(result['worse_edge'])]]} strobe edge", file=sys.stderr)
     result.update(band=float(band), slave_code=float(code), nodes=float(len(sensitivities)), runs=float(runs),
                   sources=float(len(rows)))
     result["cpu_s"] = spice.child_cpu() + clock.process_time() - started
