@@ -22,10 +22,10 @@ Cw2 register_clock vss {wire_factor*cwire}
 * charge kicks
 $kicks
 
-* uic skips the operating point, which fails at ff -40 C; the first cycle settles the line. Steps longer
-* than 3 ps stopped at the uic start.
+* uic skips the operating point, which fails at ff -40 C; the first cycle settles the line. A 6 ps step
+* ceiling stopped at the uic start, and 3 ps stopped a kick-free run at ff with its kick breakpoints.
 .option method=trap klu
-.tran 1p $stop 0 3p uic
+.tran 1p $stop 0 2.5p uic
 .control
 run
 wrdata waves.txt $probes

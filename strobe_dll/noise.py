@@ -7,6 +7,10 @@ of a kick-free run. The thermal part is the integral of Gamma^2 S / 2 over tau (
 cut, since every edge samples the whole band). The flicker part is the square of the integral of
 Gamma sqrt(S_f) over tau, the edge's shift for a slow current, times the 1/f power from 1 MHz to fWCK/2.
 
+A device counts through the Gamma of its channel's ends, drain less source. The middle node of a stack
+takes its far ends' Gamma weighted by the channels' conductance, and any other node that is not kicked
+counts as zero, so the estimate covers the devices on the kicked nodes and their stacks alone.
+
 The WCK source and its 200 ohm belong to the PHY, so their noise is not counted. OSDI BSIM-CMG in ngspice
 45 gives both thermal and flicker drain noise (the kit's cards leave the noise parameters at their
 defaults).
