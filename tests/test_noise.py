@@ -316,19 +316,16 @@ def rc_sigma(tmp_path, capacitance):
                                    kicks=noise.kick_sources(kicks), stop=f"{stop:.6e}",
                                    probes=" ".join(f"v({probe})" for probe in probes))
 
+    # Gamma reaches back from the crossing as exp(-(t_c - tau) / RC), so six time constants hold it all
     def windows(table, node, reference, period, level):
         return {edge: (reference[edge] - 6 * tau, reference[edge] - 0.2e-12) for edge in noise.EDGES}
 
     kicked = noise.Kicked(env, text, "n", VDD / 2)
-    found, sensitivities, _ = noise.kick_estimate(kicked, {"n": 5e-17}, ["r.x.r1 src n 10k"], first + 1.5 * period,
-                                            count=20, windows=windows)
+    found, _, _ = noise.kick_estimate(kicked, {"n": 5e-17}, ["r.x.r1 src n 10k"], first + 1.5 * period, count=20,
+                                      windows=windows)
     slope = VDD / 2 / tau
-    expected = math.sqrt(BOLTZMANN_T(TEMP) / capacitance) / slope
+    expected = math.sqrt(noise.BOLTZMANN * (TEMP + 273.15) / capacitance) / slope
     return found, expected
-
-
-def BOLTZMANN_T(temp):
-    return noise.BOLTZMANN * (temp + 273.15)
 
 
 @pytest.mark.parametrize("scale", [1, 2])
