@@ -35,10 +35,14 @@ The nodes ahead of the tap's turn node (the forward path from WCK through the en
 nands), the return nodes between the tap and the interpolator input (for example ret_a2 and ret_a1 at tt,
 ret_a4 to ret_a1 at ff), the interpolator's tails and the strobe buffer output are not kicked. A device
 counts only if its channel ends on a kicked node or on a stack node next to one, so their noise is
-missing. These stages are gates of the same kind as the kicked ones, so the jitter of the whole path is
-larger than the estimate.
+missing. A run by hand at tt with four more kicked nodes (ret_a1, ret_a2, the forward output out1 of cell
+1 and the strobe) gave 0.118 ps on the worse edge against the bench's 0.058 ps, and took 266 CPU s. Its
+largest sources were spread over every kicked stage (0.03 to 0.06 ps each), and the forward path ahead of
+out1 was still left out, so the jitter of the whole path is more than twice the bench's estimate.
 
 ## Gamma's accuracy
 
 On the turn node of cell 2 at tt, 25 aC and 50 aC kicks gave a peak Gamma of 4249 and 4339 s/C on the
-falling edge and a node jitter of 0.0300 and 0.0303 ps (3 ps step ceiling, one node).
+falling edge and a node jitter of 0.0300 and 0.0303 ps (3 ps step ceiling, one node), so the kicks are
+linear. The breakpoints of the other nodes' kick sources still move Gamma: the same node's peak came out at
+4225 and 4524 s/C (rise, fall) in the bench and at 3819 and 4489 s/C in the seven-node run.
