@@ -20,7 +20,9 @@ import csv
 import math
 import re
 import sys
+import threading
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from string import Template
 
@@ -52,8 +54,9 @@ SETTLE_CYCLES = 1
 KICKS_PER_EDGE = 10
 KICK_BASE_S = 2e-12
 # A kick at the peak of Gamma moves its edge by about 0.1 ps at these charges. Twice the charge on the
-# turn node at tt moved the node's jitter by 1 %.
-CHARGE_C = {"y": 60e-18, "ret": 40e-18, "turn": 25e-18}
+# turn node at tt moved the node's jitter by 1 %. The strobe carries 20 fF, so it takes more.
+CHARGE_C = {"entry": 25e-18, "forward": 25e-18, "turn": 25e-18, "ret": 40e-18, "y": 60e-18, "tail": 60e-18,
+            "strobe": 100e-18}
 # the window around a node's transition: where its slope passes this fraction of the peak, then widened
 WINDOW_SLOPE = 0.05
 WINDOW_PAD = 0.25
@@ -63,6 +66,8 @@ EDGE_CLEARANCE_S = 0.5e-12
 # a kick's shift on an edge it was not placed for, against the node's largest shift
 LINGER_LIMIT = 0.25
 PERIODIC_TOLERANCE_S = 0.05e-12
+# ngspice runs of a bench at one time, as the machine is shared
+PARALLEL_RUNS = 2
 
 NOISE_SWEEP = "dec 1 1e5 1e11"
 NOISE_FREQUENCIES = tuple(10.0 ** exponent for exponent in range(5, 12))
@@ -120,18 +125,31 @@ def slave_instance(code, band):
     return " ".join("vdd" if levels.get(word) else "vss" if word in levels else word for word in words)
 
 
-def dominant_nodes(code):
-    """Kicked nodes by role at a slave code: the turn node of the tap whose input carries the larger weight,
-    that input at the interpolator and the interpolator output.
+def path_nodes(code):
+    """Kicked nodes by role at a slave code, in the order the edge meets them: cell 0's entry, the forward
+    outputs up to the farthest tap that carries weight, each such tap's turn node and its return chain down
+    to the interpolator input, then y and the strobe.
 
-    In a run at tt on four nodes, with the light tap's turn node as the fourth, these three gave 0.027 to
-    0.044 ps each and the light tap 0.0035 ps. A fourth node does not fit the CPU budget.
+    The interpolator's tails, yb and rb are left out. In a run at tt that kicked them, each gave less than
+    1 % of the variance (doc/failures/noise-cpu-time.md).
     """
     bits = codes.steering(code, SLAVE_CELLS)
-    taps = [cell for cell, turned in enumerate(bits.turn) if turned]
-    on_b = 2 * bits.weight_count > codes.STEPS
-    tap = next(cell for cell in taps if (cell % 2 == 1) == on_b)
-    return {f"xslave.xcell{tap}.t": "turn", "xslave.ret_b0" if on_b else "xslave.ret_a0": "ret", "xslave.y": "y"}
+    on_b = bits.weight_count
+    taps = []
+    for cell, turned in enumerate(bits.turn):
+        weight = on_b if cell % 2 == 1 else codes.STEPS - on_b
+        if turned and weight:
+            taps.append(cell)
+    if not taps:
+        raise ValueError(f"code {code} turns no tap that carries weight")
+    nodes = {"xslave.xcell0.x": "entry", "xslave.xcell0.in": "entry"}
+    nodes.update({f"xslave.out{cell}": "forward" for cell in range(max(taps))})
+    nodes.update({f"xslave.xcell{tap}.t": "turn" for tap in taps})
+    for tap in taps:
+        chain = "b" if tap % 2 else "a"
+        nodes.update({f"xslave.ret_{chain}{cell}": "ret" for cell in range(tap, -1, -1)})
+    nodes.update({"xslave.y": "y", "strobe": "strobe"})
+    return nodes
 
 
 def pwl(kicks):
@@ -237,21 +255,23 @@ def edge_windows(table, node, reference, period, level):
     return windows
 
 
-def schedule(node, windows, charge, period, count=KICKS_PER_EDGE):
+def schedule(node, windows, charge, period, count=KICKS_PER_EDGE, linger=True):
     """Kicks on one node, at the reference cycle's window times moved on by whole periods.
 
-    The first cycle holds one kick alone, at the centre of the rising edge's window, so its falling edge
-    shows what a kick leaves on the next edge. Each of the next count cycles holds one kick in each window,
-    at staggered points. The rising edge after the last kick shows what the last falling kick leaves.
+    With linger, the first cycle holds one kick alone, at the centre of the rising edge's window, so its
+    falling edge shows what a kick leaves on the next edge. Each of the next count cycles holds one kick in
+    each window, at staggered points. The rising edge after the last kick shows what the last falling kick
+    leaves.
     """
     windows = dict(windows)
     if windows["fall"][0] < windows["rise"][0]:
         windows["fall"] = tuple(time + period for time in windows["fall"])
-    kicks = [Kick(node, sum(windows["rise"]) / 2, charge, "rise", sample=False)]
+    kicks = [Kick(node, sum(windows["rise"]) / 2, charge, "rise", sample=False)] if linger else []
+    first = len(kicks)
     for index in range(count):
         for edge in EDGES:
             start, end = windows[edge]
-            kicks.append(Kick(node, start + (index + 0.5) * (end - start) / count + (index + 1) * period,
+            kicks.append(Kick(node, start + (index + 0.5) * (end - start) / count + (index + first) * period,
                               charge, edge))
     return kicks
 
@@ -479,9 +499,20 @@ def grid_weights(times, windows):
         raise ValueError("a sample time lies outside every window")
     bounds = np.concatenate([[start], (times[1:] + times[:-1]) / 2, [end]])
     widths = np.zeros(times.size)
-    for low, high in windows:
+    for low, high in union(windows):
         widths += np.clip(np.minimum(bounds[1:], high) - np.maximum(bounds[:-1], low), 0.0, None)
     return widths
+
+
+def union(windows):
+    """Overlapping windows merged, so that no time counts twice."""
+    merged = []
+    for low, high in sorted(windows):
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return [tuple(window) for window in merged]
 
 
 @dataclass
@@ -546,13 +577,18 @@ def worse_edge(sigma):
     return "fall" if sigma["fall"] > sigma["rise"] else "rise"
 
 
+def row_key(line, voltages):
+    """A device's model, size and biases on VOLTAGE_GRID: rows with equal keys have equal noise."""
+    _, _, _, rest = device_terminals(line)
+    model = line.split()[0].split(".")[0][0] + " " + " ".join(rest)
+    return model, tuple(round(volts / VOLTAGE_GRID) for volts in voltages)
+
+
 def dedupe(rows):
     """Rows with voltages rounded to VOLTAGE_GRID, kept once each, and the index of each row's copy."""
     keys, unique, index = {}, [], []
     for line, voltages in rows:
-        _, _, _, rest = device_terminals(line)
-        model = line.split()[0].split(".")[0][0] + " " + " ".join(rest)
-        key = (model, tuple(round(volts / VOLTAGE_GRID) for volts in voltages))
+        key = row_key(line, voltages)
         if key not in keys:
             keys[key] = len(unique)
             unique.append((line, [step * VOLTAGE_GRID for step in key[1]]))
@@ -561,22 +597,29 @@ def dedupe(rows):
 
 
 class Runner:
-    """Runs the noise decks of a bench in batches and keeps count of its ngspice runs."""
+    """Runs the noise decks of a bench in batches, two at a time, and keeps every density it has found, so
+    that a second estimate over the same devices and times needs no new run."""
 
     def __init__(self, env, prefix="noise"):
-        self.env, self.prefix, self.runs = env, prefix, 0
+        self.env, self.prefix, self.runs, self.known = env, prefix, 0, {}
 
     def densities(self, rows):
         if not rows:
             raise ValueError("no element needs a noise density")
         unique, index = dedupe(rows)
-        found = []
-        for first in range(0, len(unique), NOISE_BATCH):
-            batch = unique[first:first + NOISE_BATCH]
-            run = spice.run(self.env, f"{self.prefix}_{self.runs}", noise_deck(batch))
-            self.runs += 1
-            found.append(read_noise(run.log, len(batch)))
-        return np.concatenate(found)[index]
+        keys = [row_key(*row) for row in unique]
+        missing = [row for row, key in zip(unique, keys) if key not in self.known]
+        batches = [missing[first:first + NOISE_BATCH] for first in range(0, len(missing), NOISE_BATCH)]
+        names = [f"{self.prefix}_{self.runs + number}" for number in range(len(batches))]
+        self.runs += len(batches)
+
+        def run(name, batch):
+            return read_noise(spice.run(self.env, name, noise_deck(batch)).log, len(batch))
+
+        with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+            for batch, found in zip(batches, pool.map(run, names, batches)):
+                self.known.update(zip((row_key(*row) for row in batch), found))
+        return np.array([self.known[key] for key in keys])[index]
 
 
 def bias_reader(table, period, vdd):
@@ -648,24 +691,32 @@ class Kicked:
     level: float
     includes: tuple = ()
     runs: int = 0
+    count_lock: object = field(default_factory=threading.Lock)
 
     def transient(self, name, kicks, stop, probes):
         run = spice.run(self.env, name, self.text(kicks, stop, probes), includes=self.includes)
-        self.runs += 1
+        with self.count_lock:
+            self.runs += 1
         return run.table("waves.txt", probes)
 
     def edges(self, table):
         return crossings(table["time"], table[self.output], self.level)
 
 
-def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, windows=edge_windows):
+def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, windows=edge_windows, linger=None):
     """The estimate from kick runs on nodes ({node: charge}) of a kicked deck, with each node's windows
-    from windows(table, node, reference edges, period, level).
+    from windows(table, node, reference edges, period, level), and the Gamma of each node.
 
-    A short probe run gives each node's windows in the cycle from cycle_start on and every bias. The
-    kick-free run and each node's kicked run then carry every node's kick sources, at zero charge but
-    the kicked node's, so all of them share one set of breakpoints. Against a run without those
-    breakpoints the solver's step pattern alone moved the strobe edges by up to 0.2 ps.
+    A short probe run gives each node's windows in the cycle from cycle_start on and every bias. Each node
+    then has a kicked run and a kick-free run of its own, and the kick-free run carries the same kick
+    source at zero charge, so both share one set of breakpoints. Against a run without those breakpoints
+    the solver's step pattern alone moved the strobe edges by up to 0.2 ps. The other nodes' kick sources
+    are left out because every breakpoint costs time steps: with the sources of all nodes in every run,
+    a run cost three to four times as much as one without kicks.
+
+    Only the linger node (the first node unless given) gets the single kick ahead of its kicks, which
+    shows what a rising-edge kick leaves on the falling edge. Every node still shows what its last falling
+    kick leaves on the next rising edge.
     """
     env, period = kicked.env, kicked.env.period
     nearby = candidates(elements, nodes)
@@ -673,21 +724,28 @@ def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, wi
     table = kicked.transient("probe", [], cycle_start + 2 * period + 5e-12, probes)
     reference = reference_edges(kicked.edges(table), period, cycle_start)
 
+    linger = linger or next(iter(nodes))
     placed = {node: windows(table, node, reference, period, kicked.level) for node in nodes}
-    schedules = {node: schedule(node, placed[node], charge, period, count) for node, charge in nodes.items()}
-    last = max(kick.time for kicks in schedules.values() for kick in kicks)
-    stop = reference["rise"] + math.ceil((last - reference["rise"]) / period) * period + 5e-12
+    schedules = {node: schedule(node, placed[node], charge, period, count, linger=node == linger)
+                 for node, charge in nodes.items()}
 
-    def run(name, charged):
-        kicks = [kick if node == charged else Kick(kick.node, kick.time, 0.0, kick.edge, kick.sample)
-                 for node, found in schedules.items() for kick in found]
+    def run(name, kicks):
+        last = max(kick.time for kick in kicks)
+        stop = reference["rise"] + math.ceil((last - reference["rise"]) / period) * period + 5e-12
         return kicked.edges(kicked.transient(name, kicks, stop, [kicked.output]))
 
-    free = run("free", None)
+    jobs = []
+    for index, (node, kicks) in enumerate(schedules.items()):
+        silent = [Kick(kick.node, kick.time, 0.0, kick.edge, kick.sample) for kick in kicks]
+        jobs += [(f"free{index}", silent), (f"kick{index}", kicks)]
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        found = list(pool.map(lambda job: run(*job), jobs))
+
     sensitivities = {}
     for index, node in enumerate(nodes):
-        found = run(f"kick{index}", node)
-        sensitivities[node] = node_sensitivity(node, found, free, reference, schedules[node], placed[node], period)
+        free, kicked_edges = found[2 * index], found[2 * index + 1]
+        sensitivities[node] = node_sensitivity(node, kicked_edges, free, reference, schedules[node], placed[node],
+                                               period)
         print(f"noise: {node}: windows " + ", ".join(f"{edge} {placed[node][edge][0] * 1e12:.1f} to "
                                                        f"{placed[node][edge][1] * 1e12:.1f} ps" for edge in EDGES)
               + ", peak Gamma " + ", ".join(f"{edge} {np.max(np.abs(sensitivities[node].gamma[edge])):.4g} s/C"
@@ -695,13 +753,30 @@ def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, wi
               + f", kick left on the next edge {100 * sensitivities[node].linger:.1f} %", file=sys.stderr)
 
     runner = Runner(env)
-    found = estimate(elements, sensitivities, bias_reader(table, period, env.vdd), runner.densities,
-                     (FLICKER_LOW_HZ, env.params["fwck"] / 2))
-    return found, sensitivities, kicked.runs + runner.runs
+    bias = bias_reader(table, period, env.vdd)
+    band = (FLICKER_LOW_HZ, env.params["fwck"] / 2)
+    result = estimate(elements, sensitivities, bias, runner.densities, band)
+    shares = node_shares(elements, sensitivities, bias, runner.densities, band, result)
+    return result, sensitivities, shares, kicked.runs + runner.runs
+
+
+def node_shares(elements, sensitivities, bias, noise, band, total):
+    """Each node's share of the worse edge's variance: the part of it that goes when the node is no longer
+    kicked. Every density is one the full estimate has already found."""
+    edge = worse_edge(total.sigma)
+    shares = {}
+    for node in sensitivities:
+        others = {other: found for other, found in sensitivities.items() if other != node}
+        if not others:
+            shares[node] = 1.0
+            continue
+        without = estimate(elements, others, bias, noise, band)
+        shares[node] = 1 - (without.sigma[edge] / total.sigma[edge]) ** 2
+    return shares
 
 
 def measure_corner(env, band, code, nodes=None, count=KICKS_PER_EDGE, scale=1.0):
-    roles = nodes or dominant_nodes(code)
+    roles = nodes or path_nodes(code)
     charges = {node: CHARGE_C[role] * scale for node, role in roles.items()}
 
     def text(kicks, stop, probes):
@@ -709,7 +784,52 @@ def measure_corner(env, band, code, nodes=None, count=KICKS_PER_EDGE, scale=1.0)
 
     kicked = Kicked(env, text, "strobe", env.vdd / 2, includes=("slave_line.sp",))
     cycle_start = FIRST_EDGE_S + SETTLE_CYCLES * env.period
-    return kick_estimate(kicked, charges, slave_elements(env, code, band), cycle_start, count)
+    linger = "xslave.y" if "xslave.y" in charges else None
+    return kick_estimate(kicked, charges, slave_elements(env, code, band), cycle_start, count, linger=linger)
+
+
+STAGES = ("entry", "forward", "turn", "return", "interpolator", "strobe buffer", "other")
+_CELL_DEVICE = re.compile(r"\.xcell\d+\.(n[a-z]+)")
+
+
+def stage_of(name):
+    """The stage of the slave path that a source belongs to, from its flattened name."""
+    if ".xinterp." in name:
+        return "interpolator"
+    if ".xbuffer." in name:
+        return "strobe buffer"
+    found = _CELL_DEVICE.search(name)
+    if not found:
+        return "other"
+    device = found[1]
+    if device in ("nep", "nen", "ngp", "ngn", "nhp", "nhn"):
+        return "entry"
+    if device in ("ntp", "ntn"):
+        return "turn"
+    if device in ("nrp", "nrn", "npp", "npn"):
+        return "return"
+    return "forward"
+
+
+def stage_shares(found, edge):
+    """Each stage's share of an edge's variance, thermal and flicker together."""
+    total = {stage: 0.0 for stage in STAGES}
+    for name, entry in found.by_source.items():
+        total[stage_of(name)] += entry[f"thermal_{edge}"] + entry[f"flicker_{edge}"]
+    whole = sum(total.values())
+    if not whole > 0:
+        raise ValueError(f"no variance on the {edge} edge")
+    return {stage: value / whole for stage, value in total.items()}
+
+
+def node_table(sensitivities, shares, path):
+    """Each kicked node's peak Gamma by edge, what its kicks leave on the next edge and its share."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["node", "gamma_rise", "gamma_fall", "linger", "share"])
+        for node, found in sensitivities.items():
+            writer.writerow([node, *(f"{np.max(np.abs(found.gamma[edge])):.6g}" for edge in EDGES),
+                             f"{found.linger:.4g}", f"{shares[node]:.4g}"])
 
 
 def figures_of(found):
@@ -730,13 +850,23 @@ def main():
         raise spice.SimulationError(f"no lock code for corner {env.corner}")
     band, master, code = LOCK[env.corner]
     print(f"noise: estimate at {env.corner}, band {band}, master code {master}, slave code {code}", file=sys.stderr)
-    found, sensitivities, runs = measure_corner(env, band, code)
+    found, sensitivities, shares, runs = measure_corner(env, band, code)
     rows = source_table(found, env.folder / "noise_sources.csv")
     result = figures_of(found)
     for rank, row in enumerate(rows[:3], 1):
         total = max(math.hypot(row[f"thermal_{edge}"], row[f"flicker_{edge}"]) for edge in EDGES)
         print(f"noise: source {rank}: {row['source']}, {total:.4f} ps rms on its worse edge", file=sys.stderr)
         result[f"top{rank}_ps"] = total
+
+    worse = EDGES[int(result["worse_edge"])]
+    node_table(sensitivities, shares, env.folder / "noise_nodes.csv")
+    for node, share in shares.items():
+        print(f"noise: node {node}: {100 * share:.1f} % of the {worse} edge's variance goes without its kicks",
+              file=sys.stderr)
+    result["least_node_pct"] = 100 * min(shares.values())
+    for stage, share in stage_shares(found, worse).items():
+        print(f"noise: stage {stage}: {100 * share:.1f} % of the {worse} edge's variance", file=sys.stderr)
+        result[f"stage_{stage.replace(' ', '_')}_pct"] = 100 * share
     print(f"noise: random jitter estimate {result['rj_rms_ps']:.4f} ps rms, on the "
           f"{EDGE_WORDS[EDGES[int(result['worse_edge'])]]} strobe edge", file=sys.stderr)
     result.update(band=float(band), slave_code=float(code), nodes=float(len(sensitivities)), runs=float(runs),

@@ -108,6 +108,16 @@ def test_a_kick_that_lingers_fails():
         noise.node_sensitivity("x", found, free, reference, kicks, windows, PERIOD)
 
 
+def test_only_the_linger_node_gets_the_lone_kick():
+    windows = {"rise": (60e-12 + PERIOD, 99e-12 + PERIOD), "fall": (200e-12 + PERIOD, 249e-12 + PERIOD)}
+    with_linger = noise.schedule("x", windows, 1e-17, PERIOD, count=3)
+    without = noise.schedule("x", windows, 1e-17, PERIOD, count=3, linger=False)
+    assert len(with_linger) == 7 and not with_linger[0].sample
+    assert len(without) == 6 and all(kick.sample for kick in without)
+    assert [kick.time + PERIOD for kick in without] == pytest.approx([kick.time for kick in with_linger[1:]])
+    assert windows["rise"][0] < without[0].time < windows["rise"][1]
+
+
 def test_kicks_that_overlap_fail():
     kicks = [noise.Kick("x", 100e-12, 1e-17, "rise"), noise.Kick("x", 101e-12, 1e-17, "rise")]
     with pytest.raises(ValueError):
@@ -137,6 +147,12 @@ def test_grid_weights_cut_to_the_windows():
     assert widths == pytest.approx([1.0, 1.0, 1.0, 1.0, 1.0])
     with pytest.raises(ValueError):
         noise.grid_weights([2.0, 1.0], [(0.0, 3.0)])
+
+
+def test_overlapping_windows_count_once():
+    widths = noise.grid_weights([1.0, 2.0, 3.0], [(0.5, 2.5), (1.5, 3.5), (0.5, 2.5)])
+    assert widths == pytest.approx([1.0, 1.0, 1.0])
+    assert noise.union([(3.0, 4.0), (0.0, 1.0), (0.5, 2.0)]) == [(0.0, 2.0), (3.0, 4.0)]
 
 
 def test_thermal_variance_is_gamma_squared_times_half_the_density():
@@ -205,6 +221,42 @@ def test_estimate_of_a_resistor_on_a_kicked_node_by_edge():
     assert found.sigma["fall"] == pytest.approx(math.sqrt(4e3 ** 2 * density / 2 * 10e-12))
     assert found.sigma["flicker_rise"] == 0.0
     assert noise.worse_edge(found.sigma) == "fall"
+
+
+def test_node_shares_of_two_independent_nodes():
+    windows = {"rise": (100e-12, 120e-12), "fall": (250e-12, 260e-12)}
+    sensitivities = {"n": flat_sensitivity("n", 2e3, 2e3, windows), "m": flat_sensitivity("m", 1e3, 1e3, windows)}
+
+    def bias(times):
+        return {name: np.full(len(times), 0.3) for name in ("a", "b", "n", "m", "0")}
+
+    def densities(rows):
+        return np.full((len(rows), len(noise.NOISE_FREQUENCIES)), 4e-24)
+
+    elements = ["r.x.r1 a n 10k", "r.x.r2 b m 10k"]
+    total = noise.estimate(elements, sensitivities, bias, densities, (1e6, 1.6e9))
+    shares = noise.node_shares(elements, sensitivities, bias, densities, (1e6, 1.6e9), total)
+    assert shares == pytest.approx({"n": 0.8, "m": 0.2})
+
+
+def test_runner_reuses_densities(monkeypatch, tmp_path):
+    decks = []
+
+    def run(env, name, body, **options):
+        count = body.count(".noise") + body.count("noise v(")
+        decks.append(count)
+        log = "\n".join(f'"noise_{index} ' + " ".join(["1E-12"] * len(noise.NOISE_FREQUENCIES)) + '"'
+                        for index in range(count))
+        return spice.Run(tmp_path, log, {})
+
+    monkeypatch.setattr(noise.spice, "run", run)
+    runner = noise.Runner(None)
+    line = "n.x.a d g s vss nmos_slvt nfin=4"
+    rows = [(line, [0.1 * step, 0.2, 0.0, 0.0]) for step in range(12)]
+    assert runner.densities(rows).shape == (12, len(noise.NOISE_FREQUENCIES))
+    assert sorted(decks) == [2, 10] and runner.runs == 2
+    assert runner.densities(rows[3:5] + rows[:1]).shape == (3, len(noise.NOISE_FREQUENCIES))
+    assert runner.runs == 2 and len(decks) == 2
 
 
 def test_estimate_without_an_element_on_a_kicked_node_fails():
@@ -278,12 +330,37 @@ def test_source_table_round_trip_and_garbled_rows(tmp_path):
 
 # the slave path
 
-def test_lock_codes_and_nodes():
+def test_lock_codes_and_path_nodes():
     assert noise.LOCK["tt_0p70v_25c"] == (0, 60, 15)
-    assert noise.dominant_nodes(15) == {"xslave.xcell2.t": "turn", "xslave.ret_a0": "ret", "xslave.y": "y"}
-    assert list(noise.dominant_nodes(2)) == ["xslave.xcell0.t", "xslave.ret_a0", "xslave.y"]
-    assert list(noise.dominant_nodes(6)) == ["xslave.xcell1.t", "xslave.ret_b0", "xslave.y"]
-    assert list(noise.dominant_nodes(32)) == ["xslave.xcell4.t", "xslave.ret_a0", "xslave.y"]
+    assert list(noise.path_nodes(15)) == [
+        "xslave.xcell0.x", "xslave.xcell0.in", "xslave.out0", "xslave.out1", "xslave.xcell1.t", "xslave.xcell2.t",
+        "xslave.ret_b1", "xslave.ret_b0", "xslave.ret_a2", "xslave.ret_a1", "xslave.ret_a0", "xslave.y", "strobe"]
+    assert list(noise.path_nodes(29)) == [
+        "xslave.xcell0.x", "xslave.xcell0.in", "xslave.out0", "xslave.out1", "xslave.out2", "xslave.out3",
+        "xslave.xcell3.t", "xslave.xcell4.t", "xslave.ret_b3", "xslave.ret_b2", "xslave.ret_b1", "xslave.ret_b0",
+        "xslave.ret_a4", "xslave.ret_a3", "xslave.ret_a2", "xslave.ret_a1", "xslave.ret_a0", "xslave.y", "strobe"]
+    assert list(noise.path_nodes(2)) == [
+        "xslave.xcell0.x", "xslave.xcell0.in", "xslave.out0", "xslave.xcell0.t", "xslave.xcell1.t",
+        "xslave.ret_a0", "xslave.ret_b1", "xslave.ret_b0", "xslave.y", "strobe"]
+    assert noise.path_nodes(2)["xslave.out0"] == "forward" and noise.path_nodes(2)["strobe"] == "strobe"
+
+
+def test_a_tap_without_weight_is_not_on_the_path():
+    assert list(noise.path_nodes(0)) == ["xslave.xcell0.x", "xslave.xcell0.in", "xslave.xcell0.t", "xslave.ret_a0",
+                                         "xslave.y", "strobe"]
+    assert "xslave.xcell1.t" not in noise.path_nodes(32)
+    assert "xslave.xcell2.t" not in noise.path_nodes(8) and "xslave.out1" not in noise.path_nodes(8)
+    assert all(role in noise.CHARGE_C for code in range(33) for role in noise.path_nodes(code).values())
+
+
+def test_stage_of_a_source():
+    assert [noise.stage_of(name) for name in ("n.xslave.xcell0.nep1", "n.xslave.xcell0.ngn2", "n.xslave.xcell1.nfn2",
+                                              "n.xslave.xcell2.nt0", "n.xslave.xcell2.nb1p", "n.xslave.xcell2.ntp1",
+                                              "n.xslave.xcell0.nrn1", "n.xslave.xcell1.npp2",
+                                              "n.xslave.xinterp.x3.nia", "n.xslave.xbuffer.np",
+                                              "n.xregister.nn1")] == [
+        "entry", "entry", "forward", "forward", "forward", "turn", "return", "return", "interpolator",
+        "strobe buffer", "other"]
 
 
 def test_slave_instance_ties_the_code_bits():
@@ -321,7 +398,7 @@ def rc_sigma(tmp_path, capacitance):
         return {edge: (reference[edge] - 6 * tau, reference[edge] - 0.2e-12) for edge in noise.EDGES}
 
     kicked = noise.Kicked(env, text, "n", VDD / 2)
-    found, _, _ = noise.kick_estimate(kicked, {"n": 5e-17}, ["r.x.r1 src n 10k"], first + 1.5 * period, count=20,
+    found, _, _, _ = noise.kick_estimate(kicked, {"n": 5e-17}, ["r.x.r1 src n 10k"], first + 1.5 * period, count=20,
                                       windows=windows)
     slope = VDD / 2 / tau
     expected = math.sqrt(noise.BOLTZMANN * (TEMP + 273.15) / capacitance) / slope
