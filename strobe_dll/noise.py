@@ -66,6 +66,8 @@ EDGE_CLEARANCE_S = 0.5e-12
 # a kick's shift on an edge it was not placed for, against the node's largest shift
 LINGER_LIMIT = 0.25
 PERIODIC_TOLERANCE_S = 0.05e-12
+# a tap whose input carries this many units of eight or fewer is not kicked
+LIGHT_WEIGHT = 1
 # ngspice runs of a bench at one time, as the machine is shared
 PARALLEL_RUNS = 2
 
@@ -127,29 +129,38 @@ def slave_instance(code, band):
 
 def path_nodes(code):
     """Kicked nodes by role at a slave code, in the order the edge meets them: cell 0's entry, the forward
-    outputs up to the farthest tap that carries weight, each such tap's turn node and its return chain down
-    to the interpolator input, then y and the strobe.
+    outputs up to the farthest tap, each tap's turn node and its return chain down to the interpolator
+    input, that input's two tails, then y and the strobe.
 
-    The interpolator's tails, yb and rb are left out. In a run at tt that kicked them, each gave less than
-    1 % of the variance (doc/failures/noise-cpu-time.md).
+    A tap whose input carries one unit of eight is left out with its tails. In a run at tt (code 15) that
+    kicked them, its turn node, its two return nodes and its tails each moved the worse edge's variance by
+    less than 0.3 %, and so did yb and rb, which are never kicked (doc/failures/noise-cpu-time.md).
     """
     bits = codes.steering(code, SLAVE_CELLS)
     on_b = bits.weight_count
     taps = []
     for cell, turned in enumerate(bits.turn):
         weight = on_b if cell % 2 == 1 else codes.STEPS - on_b
-        if turned and weight:
+        if turned and weight > LIGHT_WEIGHT:
             taps.append(cell)
-    if not taps:
-        raise ValueError(f"code {code} turns no tap that carries weight")
     nodes = {"xslave.xcell0.x": "entry", "xslave.xcell0.in": "entry"}
     nodes.update({f"xslave.out{cell}": "forward" for cell in range(max(taps))})
     nodes.update({f"xslave.xcell{tap}.t": "turn" for tap in taps})
     for tap in taps:
         chain = "b" if tap % 2 else "a"
         nodes.update({f"xslave.ret_{chain}{cell}": "ret" for cell in range(tap, -1, -1)})
+    for tap in taps:
+        chain = "b" if tap % 2 else "a"
+        nodes.update({f"xslave.xinterp.{side}tail_{chain}": "tail" for side in "np"})
     nodes.update({"xslave.y": "y", "strobe": "strobe"})
     return nodes
+
+
+def path_windows(table, node, reference, period, level):
+    """A node's kick windows. A tail moves by a few millivolts and only while its legs carry current, so
+    it takes the windows of y."""
+    source = "xslave.y" if ".xinterp." in node and "tail_" in node else node
+    return edge_windows(table, source, reference, period, level)
 
 
 def pwl(kicks):
@@ -719,6 +730,7 @@ def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, wi
     kick leaves on the next rising edge.
     """
     env, period = kicked.env, kicked.env.period
+    spent = [spice.child_cpu()]
     nearby = candidates(elements, nodes)
     probes = list(dict.fromkeys([kicked.output, *nodes, *terminal_nodes(nearby)]))
     table = kicked.transient("probe", [], cycle_start + 2 * period + 5e-12, probes)
@@ -740,6 +752,7 @@ def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, wi
         jobs += [(f"free{index}", silent), (f"kick{index}", kicks)]
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         found = list(pool.map(lambda job: run(*job), jobs))
+    spent.append(spice.child_cpu())
 
     sensitivities = {}
     for index, node in enumerate(nodes):
@@ -756,22 +769,24 @@ def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, wi
     bias = bias_reader(table, period, env.vdd)
     band = (FLICKER_LOW_HZ, env.params["fwck"] / 2)
     result = estimate(elements, sensitivities, bias, runner.densities, band)
+    spent.append(spice.child_cpu())
     shares = node_shares(elements, sensitivities, bias, runner.densities, band, result)
+    print(f"noise: ngspice CPU {spent[1] - spent[0]:.1f} s in {len(jobs) + 1} transients, {spent[2] - spent[1]:.1f} s in "
+          f"{runner.runs} noise decks", file=sys.stderr)
     return result, sensitivities, shares, kicked.runs + runner.runs
 
 
 def node_shares(elements, sensitivities, bias, noise, band, total):
-    """Each node's share of the worse edge's variance: the part of it that goes when the node is no longer
-    kicked. Every density is one the full estimate has already found."""
-    edge = worse_edge(total.sigma)
+    """Each node's share of an edge's variance, {node: {edge: share}}: the part of it that goes when the
+    node is no longer kicked. Every density is one the full estimate has already found."""
     shares = {}
     for node in sensitivities:
         others = {other: found for other, found in sensitivities.items() if other != node}
         if not others:
-            shares[node] = 1.0
+            shares[node] = {edge: 1.0 for edge in EDGES}
             continue
         without = estimate(elements, others, bias, noise, band)
-        shares[node] = 1 - (without.sigma[edge] / total.sigma[edge]) ** 2
+        shares[node] = {edge: 1 - (without.sigma[edge] / total.sigma[edge]) ** 2 for edge in EDGES}
     return shares
 
 
@@ -785,7 +800,8 @@ def measure_corner(env, band, code, nodes=None, count=KICKS_PER_EDGE, scale=1.0)
     kicked = Kicked(env, text, "strobe", env.vdd / 2, includes=("slave_line.sp",))
     cycle_start = FIRST_EDGE_S + SETTLE_CYCLES * env.period
     linger = "xslave.y" if "xslave.y" in charges else None
-    return kick_estimate(kicked, charges, slave_elements(env, code, band), cycle_start, count, linger=linger)
+    return kick_estimate(kicked, charges, slave_elements(env, code, band), cycle_start, count,
+                         windows=path_windows, linger=linger)
 
 
 STAGES = ("entry", "forward", "turn", "return", "interpolator", "strobe buffer", "other")
@@ -826,10 +842,10 @@ def node_table(sensitivities, shares, path):
     """Each kicked node's peak Gamma by edge, what its kicks leave on the next edge and its share."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["node", "gamma_rise", "gamma_fall", "linger", "share"])
+        writer.writerow(["node", "gamma_rise", "gamma_fall", "linger", "share_rise", "share_fall"])
         for node, found in sensitivities.items():
             writer.writerow([node, *(f"{np.max(np.abs(found.gamma[edge])):.6g}" for edge in EDGES),
-                             f"{found.linger:.4g}", f"{shares[node]:.4g}"])
+                             f"{found.linger:.4g}", *(f"{shares[node][edge]:.4g}" for edge in EDGES)])
 
 
 def figures_of(found):
@@ -861,9 +877,9 @@ def main():
     worse = EDGES[int(result["worse_edge"])]
     node_table(sensitivities, shares, env.folder / "noise_nodes.csv")
     for node, share in shares.items():
-        print(f"noise: node {node}: {100 * share:.1f} % of the {worse} edge's variance goes without its kicks",
-              file=sys.stderr)
-    result["least_node_pct"] = 100 * min(shares.values())
+        print(f"noise: node {node}: without its kicks the variance falls by " +
+              ", ".join(f"{100 * share[edge]:.2f} % on the {edge} edge" for edge in EDGES), file=sys.stderr)
+    result["least_node_pct"] = 100 * min(max(share.values()) for share in shares.values())
     for stage, share in stage_shares(found, worse).items():
         print(f"noise: stage {stage}: {100 * share:.1f} % of the {worse} edge's variance", file=sys.stderr)
         result[f"stage_{stage.replace(' ', '_')}_pct"] = 100 * share

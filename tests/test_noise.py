@@ -236,7 +236,8 @@ def test_node_shares_of_two_independent_nodes():
     elements = ["r.x.r1 a n 10k", "r.x.r2 b m 10k"]
     total = noise.estimate(elements, sensitivities, bias, densities, (1e6, 1.6e9))
     shares = noise.node_shares(elements, sensitivities, bias, densities, (1e6, 1.6e9), total)
-    assert shares == pytest.approx({"n": 0.8, "m": 0.2})
+    assert shares["n"] == pytest.approx({"rise": 0.8, "fall": 0.8})
+    assert shares["m"] == pytest.approx({"rise": 0.2, "fall": 0.2})
 
 
 def test_runner_reuses_densities(monkeypatch, tmp_path):
@@ -333,24 +334,37 @@ def test_source_table_round_trip_and_garbled_rows(tmp_path):
 def test_lock_codes_and_path_nodes():
     assert noise.LOCK["tt_0p70v_25c"] == (0, 60, 15)
     assert list(noise.path_nodes(15)) == [
-        "xslave.xcell0.x", "xslave.xcell0.in", "xslave.out0", "xslave.out1", "xslave.xcell1.t", "xslave.xcell2.t",
-        "xslave.ret_b1", "xslave.ret_b0", "xslave.ret_a2", "xslave.ret_a1", "xslave.ret_a0", "xslave.y", "strobe"]
+        "xslave.xcell0.x", "xslave.xcell0.in", "xslave.out0", "xslave.out1", "xslave.xcell2.t", "xslave.ret_a2",
+        "xslave.ret_a1", "xslave.ret_a0", "xslave.xinterp.ntail_a", "xslave.xinterp.ptail_a", "xslave.y", "strobe"]
     assert list(noise.path_nodes(29)) == [
         "xslave.xcell0.x", "xslave.xcell0.in", "xslave.out0", "xslave.out1", "xslave.out2", "xslave.out3",
         "xslave.xcell3.t", "xslave.xcell4.t", "xslave.ret_b3", "xslave.ret_b2", "xslave.ret_b1", "xslave.ret_b0",
-        "xslave.ret_a4", "xslave.ret_a3", "xslave.ret_a2", "xslave.ret_a1", "xslave.ret_a0", "xslave.y", "strobe"]
+        "xslave.ret_a4", "xslave.ret_a3", "xslave.ret_a2", "xslave.ret_a1", "xslave.ret_a0",
+        "xslave.xinterp.ntail_b", "xslave.xinterp.ptail_b", "xslave.xinterp.ntail_a", "xslave.xinterp.ptail_a",
+        "xslave.y", "strobe"]
     assert list(noise.path_nodes(2)) == [
         "xslave.xcell0.x", "xslave.xcell0.in", "xslave.out0", "xslave.xcell0.t", "xslave.xcell1.t",
-        "xslave.ret_a0", "xslave.ret_b1", "xslave.ret_b0", "xslave.y", "strobe"]
+        "xslave.ret_a0", "xslave.ret_b1", "xslave.ret_b0", "xslave.xinterp.ntail_a", "xslave.xinterp.ptail_a",
+        "xslave.xinterp.ntail_b", "xslave.xinterp.ptail_b", "xslave.y", "strobe"]
     assert noise.path_nodes(2)["xslave.out0"] == "forward" and noise.path_nodes(2)["strobe"] == "strobe"
 
 
-def test_a_tap_without_weight_is_not_on_the_path():
+def test_a_tap_with_one_unit_or_none_is_left_out():
     assert list(noise.path_nodes(0)) == ["xslave.xcell0.x", "xslave.xcell0.in", "xslave.xcell0.t", "xslave.ret_a0",
-                                         "xslave.y", "strobe"]
+                                         "xslave.xinterp.ntail_a", "xslave.xinterp.ptail_a", "xslave.y", "strobe"]
     assert "xslave.xcell1.t" not in noise.path_nodes(32)
     assert "xslave.xcell2.t" not in noise.path_nodes(8) and "xslave.out1" not in noise.path_nodes(8)
+    assert "xslave.xcell1.t" not in noise.path_nodes(15) and "xslave.ret_b0" not in noise.path_nodes(15)
+    assert "xslave.xcell1.t" in noise.path_nodes(14)
     assert all(role in noise.CHARGE_C for code in range(33) for role in noise.path_nodes(code).values())
+
+
+def test_tails_take_the_windows_of_y():
+    time, wave = square(PERIOD, 100e-12, 250e-12, 3)
+    table = {"time": time, "xslave.y": wave, "xslave.xinterp.ntail_a": np.full_like(time, 1e-3)}
+    reference = {"rise": 110e-12 + PERIOD, "fall": 260e-12 + PERIOD}
+    found = noise.path_windows(table, "xslave.xinterp.ntail_a", reference, PERIOD, VDD / 2)
+    assert found == noise.edge_windows(table, "xslave.y", reference, PERIOD, VDD / 2)
 
 
 def test_stage_of_a_source():
