@@ -1,7 +1,8 @@
 """Bench noise: an estimate of the strobe's added random jitter, from the slave path at the lock code.
 
-Each chosen node of the slave path is kicked with small charges at staggered times, one kick ahead of each
-strobe edge in a cycle, which gives the node's sensitivity Gamma(tau) in s/C for both edges. Every device
+Every node of the active slave path at the lock code (path_nodes) is kicked with small charges at
+staggered times, one kick ahead of each strobe edge in a cycle, which gives the node's sensitivity
+Gamma(tau) in s/C for both edges. Every device
 on those nodes then gets its drain current noise S(tau) from .noise with its terminals held at the biases
 of a kick-free run. The thermal part is the integral of Gamma^2 S / 2 over tau (S one-sided, no frequency
 cut, since every edge samples the whole band). The flicker part is the square of the integral of
@@ -158,9 +159,19 @@ def path_nodes(code):
 
 def path_windows(table, node, reference, period, level):
     """A node's kick windows. A tail moves by a few millivolts and only while its legs carry current, so
-    it takes the windows of y."""
-    source = "xslave.y" if ".xinterp." in node and "tail_" in node else node
-    return edge_windows(table, source, reference, period, level)
+    it takes the windows of y.
+
+    The strobe's own search starts where y's window starts. From the other edge on, the tail of the
+    strobe's previous edge can be steeper than its next edge half a picosecond ahead of the crossing, and
+    at ss the window of the rising edge fell on that tail.
+    """
+    if ".xinterp." in node and "tail_" in node:
+        return edge_windows(table, "xslave.y", reference, period, level)
+    if node != "strobe":
+        return edge_windows(table, node, reference, period, level)
+    driver = edge_windows(table, "xslave.y", reference, period, level)
+    return {edge: transition_window(table["time"], table[node], driver[edge][0], reference[edge] - EDGE_CLEARANCE_S,
+                                    level) for edge in EDGES}
 
 
 def pwl(kicks):

@@ -331,6 +331,20 @@ def test_source_table_round_trip_and_garbled_rows(tmp_path):
 
 # the slave path
 
+def test_the_strobe_window_starts_with_y():
+    time, y = square(PERIOD, 100e-12, 250e-12, 3, edge=4e-12)
+    phase = time % PERIOD
+    up = np.clip((phase - 112e-12) / 30e-12 + 0.5, 0, 1)
+    down = np.clip((phase - 262e-12) / 2e-12 + 0.5, 0, 1)
+    table = {"time": time, "xslave.y": y, "strobe": VDD * (up - down)}
+    reference = {"rise": 112e-12 + PERIOD, "fall": 262e-12 + PERIOD}
+    plain = noise.edge_windows(table, "strobe", reference, PERIOD, VDD / 2)
+    assert plain["rise"][1] < 280e-12
+    found = noise.path_windows(table, "strobe", reference, PERIOD, VDD / 2)
+    assert 90e-12 + PERIOD < found["rise"][0] < found["rise"][1] < reference["rise"]
+    assert found["fall"] == pytest.approx(plain["fall"])
+
+
 def test_lock_codes_and_path_nodes():
     assert noise.LOCK["tt_0p70v_25c"] == (0, 60, 15)
     assert list(noise.path_nodes(15)) == [

@@ -1,48 +1,125 @@
-# Noise bench: kicked nodes and kicks against the CPU budget
+# Noise bench: kicked nodes and CPU time
 
-The bench must take at most 2 CPU minutes a corner. A slave-line transient costs about 1.8 to 2.2 CPU s a
-WCK cycle at the bench's 2.5 ps step ceiling, and each of the bench's long runs (the kick-free run and one
-run a kicked node) lasts about 12.5 cycles: one to settle, one with a single kick for the check on what a
-kick leaves on the next edge, ten with kicks, and half a cycle to the last edge. The probe run, the noise
-decks and the bench's own Python add about 15 s.
+The noise bench estimates the strobe's added random jitter from the whole active slave path at each
+corner's lock code. Every node that carries the edge is kicked, and a device counts when its channel ends
+on a kicked node or on a stack node next to one. The figure is an estimate: Gamma comes from 10 kicks a
+node ahead of each edge, and the noise of each device from .noise at its biases in a kick-free run.
 
-These choices fit the budget:
+## Kicked nodes
 
-- Each cycle carries two kicks, one in the window ahead of each strobe edge, so 20 kicks a node take ten
-  cycles instead of twenty. A kick leaves at most 0.5 % of the node's largest shift on the next edge at
-  any corner, and the bench fails above 25 %.
-- Each node's kicks are placed in its own windows, from a little before its transition to a little after it
-  passes vdd/2. In a run with wider windows, kicks on the turn node at tt 10 ps or more after its
-  steepest point moved the edge by 0.1 % of the peak Gamma or less.
-- Three nodes are kicked: the turn node of the tap whose interpolator input carries the larger weight,
-  that input at the interpolator (ret_a0 or ret_b0) and the interpolator output y. In a four-node run at
-  tt these gave 0.027 to 0.044 ps each, and the turn node of the light tap gave 0.0035 ps.
-- The noise decks run ten devices each. Every .noise run solves the whole deck, so 60 devices a deck cost
-  0.63 CPU s against 0.17 s for the same 60 in decks of 15.
+`strobe_dll.noise.path_nodes` derives the list from the code's steering bits (`codes.steering`) and the
+nets of `cells/slave_line.sp`. In the order the edge meets them, the list holds:
 
-| run | step ceiling | CPU at tt | CPU at ss | CPU at ff |
+- the entry gate of cell 0 (`xcell0.x` and `xcell0.in`),
+- the forward outputs `out0` up to the cell ahead of the farthest tap,
+- the turn node `t` of each tap,
+- the return chain of each tap, from the tap's `ret_a` or `ret_b` node down to the interpolator input,
+- both tails (`ntail`, `ptail`) of each interpolator input that is kicked,
+- the interpolator output `y` and the strobe.
+
+A tap whose input carries one unit of eight is left out, with its turn node, return chain and tails. The
+stack nodes (`ex`, `gx`, `fx`, `tx`, `rx`, `px`, the legs' `na` to `pb`, the keeper's `cp` to `cm2` and
+the retention stack's `e1` to `e4`) take the Gamma of their ends and are never kicked.
+
+| corner | slave code | tap weights (a, b) | nodes | list |
 |---|---|---|---|---|
-| four nodes (both tap turn nodes, ret_a0, y) | 3 ps | 143 s | | |
-| three nodes | 3 ps | 77 s, 91 s | 97 s | stopped |
-| three nodes (the bench) | 2.5 ps | 108 s | 111 s | 92 s |
+| tt_0p70v_25c | 15 | 7, 1 | 12 | x, in, out0, out1, xcell2.t, ret_a2, ret_a1, ret_a0, ntail_a, ptail_a, y, strobe |
+| ss_0p665v_110c | 2 | 6, 2 | 14 | x, in, out0, xcell0.t, xcell1.t, ret_a0, ret_b1, ret_b0, ntail_a, ptail_a, ntail_b, ptail_b, y, strobe |
+| ff_0p735v_m40c | 29 | 5, 3 | 23 | x, in, out0 to out3, xcell3.t, xcell4.t, ret_b3 to ret_b0, ret_a4 to ret_a0, ntail_b, ptail_b, ntail_a, ptail_a, y, strobe |
 
-The margin to 120 s is small at tt and ss, and the CPU of the same run moved by 18 % with the load on the
-machine.
+Each node's kicks are placed in its own windows, from a little before its transition to a little after it
+passes vdd/2. A tail moves by a few millivolts and only while the legs carry current, so the tails take
+the windows of `y`. The charges are 25 aC on the entry, forward and turn nodes, 40 aC on the return
+nodes, 60 aC on `y` and the tails and 100 aC on the strobe, which carries 20 fF.
 
-## What the estimate leaves out
+## Nodes left out by measurement
 
-The nodes ahead of the tap's turn node (the forward path from WCK through the entry gate and the forward
-nands), the return nodes between the tap and the interpolator input (for example ret_a2 and ret_a1 at tt,
-ret_a4 to ret_a1 at ff), the interpolator's tails and the strobe buffer output are not kicked. A device
-counts only if its channel ends on a kicked node or on a stack node next to one, so their noise is
-missing. A run by hand at tt with four more kicked nodes (ret_a1, ret_a2, the forward output out1 of cell
-1 and the strobe) gave 0.118 ps on the worse edge against the bench's 0.058 ps, and took 266 CPU s. Its
-largest sources were spread over every kicked stage (0.03 to 0.06 ps each), and the forward path ahead of
-out1 was still left out, so the jitter of the whole path is more than twice the bench's estimate.
+A run at tt that kicked 19 nodes (the list above, the light tap's turn node `xcell1.t`, its returns
+`ret_b1` and `ret_b0`, all four tails, `yb` and `rb`) gave 0.100 ps on the rising edge, the worse one,
+and took 787 CPU s. In that run the tails still had their own windows. Removing one node's kicks from the
+estimate moved the rising edge's variance as follows.
+
+| node | share of the variance |
+|---|---|
+| xcell1.t (light tap) | 0.28 % |
+| ret_b1 (light tap) | 0.02 % |
+| ret_b0 (light tap) | 0.09 % |
+| ntail_b | 0.00 % |
+| ptail_b | -0.29 % |
+| yb | 0.10 % |
+| rb | 0.00 % |
+
+These nodes are not kicked. The shares were taken on the worse edge only, but the peak Gamma of these
+nodes on the falling edge was within a factor of 1.4 of the rising edge's (and at most 544 s/C, against
+2000 to 7000 s/C on the path nodes). A share can be negative, because a kicked node replaces the zero
+Gamma that its devices' far ends had before.
+
+The tails of a weighted input are kept. In the bench at tt, `ntail_a` moved the falling edge's variance
+by -5.1 % and `ptail_a` the rising edge's by -2.0 %.
+
+## Results
+
+| corner | rj_rms | rise | fall | thermal (worse edge) | flicker (worse edge) | CPU |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 0.096 ps | 0.096 ps | 0.094 ps | 0.096 ps | 0.0031 ps | 442 s |
+| ss_0p665v_110c | SS_RJ | SS_RISE | SS_FALL | SS_TH | SS_FL | SS_CPU |
+| ff_0p735v_m40c | FF_RJ | FF_RISE | FF_FALL | FF_TH | FF_FL | FF_CPU |
+
+Each node's share and Gamma are written to `noise_nodes.csv` in the run's folder, and each source's part
+to `noise_sources.csv`.
+
+The sources are spread over the whole path. The share of each stage in the worse edge's variance:
+
+| stage | tt | ss | ff |
+|---|---|---|---|
+| entry gate of cell 0 | 26.7 % | SS_ENTRY | FF_ENTRY |
+| forward nands and band loads | 35.3 % | SS_FORWARD | FF_FORWARD |
+| turn nands | 7.4 % | SS_TURN | FF_TURN |
+| returns | 16.8 % | SS_RETURN | FF_RETURN |
+| interpolator | 5.5 % | SS_INTERP | FF_INTERP |
+| strobe buffer | 8.2 % | SS_BUFFER | FF_BUFFER |
+
+## CPU time
+
+The plan's budget of 2 CPU minutes a corner is not met. The transients take 96 % of the CPU at tt (423 of
+442 s), the 375 noise decks 13 s and the bench's own Python the rest. Each node costs a kicked run and a
+kick-free run of 11.5 WCK cycles, about 17 CPU s each, so the CPU grows with the node count.
+
+Every PWL corner of a kick source is a breakpoint, and the solver cuts its step after each one. The
+kick-free run of the earlier bench (12.5 cycles at tt) took 12 CPU s without kick sources, 27 s with the
+zero-charge sources of three nodes and 54 s with those of 14 nodes. The bench therefore gives every node
+a kick-free run of its own that carries only that node's zero-charge source. Both runs of a node still
+share one set of breakpoints, which is what the solver's step pattern requires
+(noise-solver-step-pattern.md). For 14 nodes this costs about 34 CPU s a node, against about 58 s a node
+with one shared kick-free run.
+
+The single kick that shows what a rising-edge kick leaves on the falling edge is placed on `y` alone,
+which saves one cycle in every other run. Every node still shows what its last falling-edge kick leaves
+on the next rising edge, and the bench fails above 25 %. The largest at tt was 1.1 % (`ntail_a`).
+
+The bench runs two ngspice processes at a time, so a corner takes about half its CPU time on the clock.
+The bench's time limit is 20 minutes.
+
+## Cut measured and not taken
+
+The earlier bench kicked three nodes a corner: the heavier tap's turn node, that input at the
+interpolator and `y`.
+
+| corner | rj_rms | CPU |
+|---|---|---|
+| tt_0p70v_25c | 0.058 ps | 108 s |
+| ss_0p665v_110c | 0.109 ps | 111 s |
+| ff_0p735v_m40c | 0.043 ps | 92 s |
+
+It met the budget but left out the forward path, the entry gate, most of the return chain and the strobe
+buffer, which carry about three quarters of the variance at tt. It understated the jitter by 1.7 times at
+tt, so it was not taken. Its grid weights also counted a time twice where two nodes' windows overlapped,
+which the bench no longer does, so its figures and the seven-node run by hand (0.118 ps at tt) are not
+comparable to the present ones at the few-percent level.
 
 ## Gamma's accuracy
 
 On the turn node of cell 2 at tt, 25 aC and 50 aC kicks gave a peak Gamma of 4249 and 4339 s/C on the
 falling edge and a node jitter of 0.0300 and 0.0303 ps (3 ps step ceiling, one node), so the kicks are
-linear. The breakpoints of the other nodes' kick sources still move Gamma: the same node's peak came out at
-4225 and 4524 s/C (rise, fall) in the bench and at 3819 and 4489 s/C in the seven-node run.
+linear. With a kick-free run for each node, the same node's peak came out at 4255 and 4698 s/C (rise,
+fall) at tt, against 4225 and 4524 s/C in the three-node bench.
