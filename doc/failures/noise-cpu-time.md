@@ -62,36 +62,57 @@ by -5.1 % and `ptail_a` the rising edge's by -2.0 %.
 | corner | rj_rms | rise | fall | thermal (worse edge) | flicker (worse edge) | CPU |
 |---|---|---|---|---|---|---|
 | tt_0p70v_25c | 0.096 ps | 0.096 ps | 0.094 ps | 0.096 ps | 0.0031 ps | 442 s |
-| ss_0p665v_110c | SS_RJ | SS_RISE | SS_FALL | SS_TH | SS_FL | SS_CPU |
-| ff_0p735v_m40c | FF_RJ | FF_RISE | FF_FALL | FF_TH | FF_FL | FF_CPU |
+| ss_0p665v_110c | 0.105 ps | 0.100 ps | 0.105 ps | 0.105 ps | 0.0033 ps | 314 s |
+| ff_0p735v_m40c | 0.072 ps | 0.070 ps | 0.072 ps | 0.072 ps | 0.0027 ps | 580 s |
+
+The largest single sources are the pmos of cell 0's and cell 1's forward nands at tt (0.040 and 0.039 ps
+on their worse edge), the strobe buffer's nmos and pmos at ss (0.045 and 0.043 ps) and the forward nands'
+pmos of cells 0 to 2 at ff (0.026 ps each).
 
 Each node's share and Gamma are written to `noise_nodes.csv` in the run's folder, and each source's part
 to `noise_sources.csv`.
 
-The sources are spread over the whole path. The share of each stage in the worse edge's variance:
+The sources are spread over the whole path. The share of each stage in the worse edge's variance (rising
+at tt, falling at ss and ff):
 
 | stage | tt | ss | ff |
 |---|---|---|---|
-| entry gate of cell 0 | 26.7 % | SS_ENTRY | FF_ENTRY |
-| forward nands and band loads | 35.3 % | SS_FORWARD | FF_FORWARD |
-| turn nands | 7.4 % | SS_TURN | FF_TURN |
-| returns | 16.8 % | SS_RETURN | FF_RETURN |
-| interpolator | 5.5 % | SS_INTERP | FF_INTERP |
-| strobe buffer | 8.2 % | SS_BUFFER | FF_BUFFER |
+| entry gate of cell 0 | 26.7 % | 34.9 % | 17.8 % |
+| forward nands and band loads | 35.3 % | 5.9 % | 53.2 % |
+| turn nands | 7.4 % | 10.6 % | 4.2 % |
+| returns | 16.8 % | 7.4 % | 13.8 % |
+| interpolator | 5.5 % | 17.6 % | 4.9 % |
+| strobe buffer | 8.2 % | 23.6 % | 6.1 % |
+
+At ss the lock code is 2, so the edge passes one forward nand and the strobe buffer weighs more. At ff
+(code 29) it passes four.
+
+At ff the light tap carries three units of eight. Its turn node and its four return nodes each moved an
+edge's variance by 0.4 to 1.0 %, and 4 % together, so they stay in the list.
 
 ## CPU time
 
-The plan's budget of 2 CPU minutes a corner is not met. The transients take 96 % of the CPU at tt (423 of
-442 s), the 375 noise decks 13 s and the bench's own Python the rest. Each node costs a kicked run and a
-kick-free run of 11.5 WCK cycles, about 17 CPU s each, so the CPU grows with the node count.
+The plan's budget of 2 CPU minutes a corner is not met. The transients dominate, and each node costs a
+kicked run and a kick-free run of 11.5 WCK cycles, so the CPU grows with the node count.
+
+| corner | nodes | transients | noise decks | Python | total |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 12 | 423 s (25 runs) | 13 s (375 decks) | 6 s | 442 s |
+| ss_0p665v_110c | 14 | 288 s (29 runs) | 19 s (694 decks) | 8 s | 314 s |
+| ff_0p735v_m40c | 23 | 517 s (47 runs) | 43 s (1250 decks) | 20 s | 580 s |
+
+The tt and ff runs shared the machine with two long transistor runs, and the ss run did not. An earlier
+ss run with the same nodes, under that load, took 470 s. Its rising edge came out low, because the
+strobe's window for that edge had fallen on the tail of its previous edge, and the bench now starts that
+search with the window of `y`.
 
 Every PWL corner of a kick source is a breakpoint, and the solver cuts its step after each one. The
 kick-free run of the earlier bench (12.5 cycles at tt) took 12 CPU s without kick sources, 27 s with the
 zero-charge sources of three nodes and 54 s with those of 14 nodes. The bench therefore gives every node
 a kick-free run of its own that carries only that node's zero-charge source. Both runs of a node still
 share one set of breakpoints, which is what the solver's step pattern requires
-(noise-solver-step-pattern.md). For 14 nodes this costs about 34 CPU s a node, against about 58 s a node
-with one shared kick-free run.
+(noise-solver-step-pattern.md). At tt this costs about 35 CPU s a node, against about 58 s a node for 14
+nodes with one shared kick-free run.
 
 The single kick that shows what a rising-edge kick leaves on the falling edge is placed on `y` alone,
 which saves one cycle in every other run. Every node still shows what its last falling-edge kick leaves
@@ -111,11 +132,18 @@ interpolator and `y`.
 | ss_0p665v_110c | 0.109 ps | 111 s |
 | ff_0p735v_m40c | 0.043 ps | 92 s |
 
-It met the budget but left out the forward path, the entry gate, most of the return chain and the strobe
-buffer, which carry about three quarters of the variance at tt. It understated the jitter by 1.7 times at
-tt, so it was not taken. Its grid weights also counted a time twice where two nodes' windows overlapped,
-which the bench no longer does, so its figures and the seven-node run by hand (0.118 ps at tt) are not
-comparable to the present ones at the few-percent level.
+It met the budget but left out the entry gate, the forward path, most of the return chain and the strobe
+buffer. In the present run at tt, leaving out the kicks on any one of its three nodes lowers the rising
+edge's variance by 2 to 8 %, and leaving out one of the entry and forward nodes it did not kick lowers it
+by up to 21 %. The whole path gives 1.65 times its figure at tt and 1.68 times at ff, so it was not
+taken.
+
+Its grid weights added a sample's width once for every window that held it, so where the windows of
+several nodes overlapped, the same time counted two or three times. The bench now merges the windows
+first. How much that raised the earlier figures was not measured. At ss the windows of the three nodes
+overlap over most of their length, and the earlier 0.109 ps there lies above the present 0.105 ps from 14
+nodes. The overlap is the likely cause, but no run has checked it. The seven-node run by hand (0.118 ps at
+tt) had the same fault.
 
 ## Gamma's accuracy
 
