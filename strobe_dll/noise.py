@@ -2,11 +2,11 @@
 
 Every node of the active slave path at the lock code (path_nodes) is kicked with small charges at
 staggered times, one kick ahead of each strobe edge in a cycle, which gives the node's sensitivity
-Gamma(tau) in s/C for both edges. Every device
-on those nodes then gets its drain current noise S(tau) from .noise with its terminals held at the biases
-of a kick-free run. The thermal part is the integral of Gamma^2 S / 2 over tau (S one-sided, no frequency
-cut, since every edge samples the whole band). The flicker part is the square of the integral of
-Gamma sqrt(S_f) over tau, the edge's shift for a slow current, times the 1/f power from 1 MHz to fWCK/2.
+Gamma(tau) in s/C for both edges. Every device on those nodes then gets its drain current noise S(tau)
+from .noise with its terminals held at the biases of a kick-free run. The thermal part is the integral of
+Gamma^2 S / 2 over tau (S one-sided, no frequency cut, since every edge samples the whole band). The
+flicker part is the square of the integral of Gamma sqrt(S_f) over tau, the edge's shift for a slow
+current, times the 1/f power from 1 MHz to fWCK/2.
 
 A device counts through the Gamma of its channel's ends, drain less source. The middle node of a stack
 takes its far ends' Gamma weighted by the channels' conductance, and any other node that is not kicked
@@ -735,8 +735,8 @@ def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, wi
     then has a kicked run and a kick-free run of its own, and the kick-free run carries the same kick
     source at zero charge, so both share one set of breakpoints. Against a run without those breakpoints
     the solver's step pattern alone moved the strobe edges by up to 0.2 ps. The other nodes' kick sources
-    are left out because every breakpoint costs time steps: with the sources of all nodes in every run,
-    a run cost three to four times as much as one without kicks.
+    are left out because every breakpoint costs time steps. With the zero-charge sources of 14 nodes, a
+    run cost 4.5 times as much as one without kick sources.
 
     Only the linger node (the first node unless given) gets the single kick ahead of its kicks, which
     shows what a rising-edge kick leaves on the falling edge. Every node still shows what its last falling
@@ -784,8 +784,8 @@ def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, wi
     result = estimate(elements, sensitivities, bias, runner.densities, band)
     spent.append(spice.child_cpu())
     shares = node_shares(elements, sensitivities, bias, runner.densities, band, result)
-    print(f"noise: ngspice CPU {spent[1] - spent[0]:.1f} s in {len(jobs) + 1} transients, {spent[2] - spent[1]:.1f} s in "
-          f"{runner.runs} noise decks", file=sys.stderr)
+    print(f"noise: ngspice CPU {spent[1] - spent[0]:.1f} s in {len(jobs) + 1} transients, "
+          f"{spent[2] - spent[1]:.1f} s in {runner.runs} noise decks", file=sys.stderr)
     return result, sensitivities, shares, kicked.runs + runner.runs
 
 

@@ -14,16 +14,16 @@ nets of `cells/slave_line.sp`. In the order the edge meets them, the list holds:
 - the forward outputs `out0` up to the cell ahead of the farthest tap,
 - the turn node `t` of each tap,
 - the return chain of each tap, from the tap's `ret_a` or `ret_b` node down to the interpolator input,
-- both tails (`ntail`, `ptail`) of each interpolator input that is kicked,
+- both tails (`ntail`, `ptail`) of each interpolator input that carries weight,
 - the interpolator output `y` and the strobe.
 
-A tap whose input carries one unit of eight is left out, with its turn node, return chain and tails. The
+A tap whose input carries one unit of eight is left out, with its turn node and return chain. The
 stack nodes (`ex`, `gx`, `fx`, `tx`, `rx`, `px`, the legs' `na` to `pb`, the keeper's `cp` to `cm2` and
 the retention stack's `e1` to `e4`) take the Gamma of their ends and are never kicked.
 
 | corner | slave code | tap weights (a, b) | nodes | list |
 |---|---|---|---|---|
-| tt_0p70v_25c | 15 | 7, 1 | 12 | x, in, out0, out1, xcell2.t, ret_a2, ret_a1, ret_a0, ntail_a, ptail_a, y, strobe |
+| tt_0p70v_25c | 15 | 7, 1 | 14 | x, in, out0, out1, xcell2.t, ret_a2, ret_a1, ret_a0, ntail_b, ptail_b, ntail_a, ptail_a, y, strobe |
 | ss_0p665v_110c | 2 | 6, 2 | 14 | x, in, out0, xcell0.t, xcell1.t, ret_a0, ret_b1, ret_b0, ntail_a, ptail_a, ntail_b, ptail_b, y, strobe |
 | ff_0p735v_m40c | 29 | 5, 3 | 23 | x, in, out0 to out3, xcell3.t, xcell4.t, ret_b3 to ret_b0, ret_a4 to ret_a0, ntail_b, ptail_b, ntail_a, ptail_a, y, strobe |
 
@@ -41,21 +41,23 @@ estimate moved the rising edge's variance as follows.
 
 | node | share of the variance |
 |---|---|
+| node | share of the variance |
+|---|---|
 | xcell1.t (light tap) | 0.28 % |
 | ret_b1 (light tap) | 0.02 % |
 | ret_b0 (light tap) | 0.09 % |
-| ntail_b | 0.00 % |
-| ptail_b | -0.29 % |
 | yb | 0.10 % |
 | rb | 0.00 % |
 
-These nodes are not kicked. The shares were taken on the worse edge only, but the peak Gamma of these
-nodes on the falling edge was within a factor of 1.4 of the rising edge's (and at most 544 s/C, against
-2000 to 7000 s/C on the path nodes). A share can be negative, because a kicked node replaces the zero
-Gamma that its devices' far ends had before.
+These nodes are not kicked. The shares were taken on the worse edge only, but each node's peak Gamma on
+the falling edge was within a factor of 1.4 of its rising edge's, or below 40 s/C, and at most 544 s/C
+against 1380 to 6900 s/C on the other path nodes.
 
-The tails of a weighted input are kept. In the bench at tt, `ntail_a` moved the falling edge's variance
-by -5.1 % and `ptail_a` the rising edge's by -2.0 %.
+A share can be negative, because a kicked node replaces the zero Gamma that its devices' far ends had
+before. The tails are kept for every input that carries weight, the light one's too. In that run
+`ntail_b` and `ptail_b` moved the rising edge's variance by 0.00 % and -0.29 %, but `ntail_b` had a
+peak Gamma of 1344 s/C on the falling edge, whose share was not measured, and `ntail_a` moved the
+falling edge's variance by -5.1 % in the bench at tt.
 
 ## Results
 
@@ -146,6 +148,11 @@ nodes. The overlap is the likely cause, but no run has checked it. The seven-nod
 tt) had the same fault.
 
 ## Gamma's accuracy
+
+The bench at tt with its 12 nodes of the time (without the light input's tails) was run again with
+twice the charge on every node. The jitter came out at 0.0954 and 0.0939 ps (rise, fall) against 0.0956
+and 0.0939 ps, every node's peak Gamma within 4 % and every node's share within 0.4 points, so the kicks
+are linear at the bench's charges.
 
 On the turn node of cell 2 at tt, 25 aC and 50 aC kicks gave a peak Gamma of 4249 and 4339 s/C on the
 falling edge and a node jitter of 0.0300 and 0.0303 ps (3 ps step ceiling, one node), so the kicks are
