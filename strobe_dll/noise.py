@@ -130,30 +130,29 @@ def slave_instance(code, band):
 
 def path_nodes(code):
     """Kicked nodes by role at a slave code, in the order the edge meets them: cell 0's entry, the forward
-    outputs up to the farthest tap, each tap's turn node and its return chain down to the interpolator
-    input, the two tails of each input that carries weight, then y and the strobe.
+    outputs up to the farthest tap, each tap's turn node, its return chain down to the interpolator input
+    and that input's two tails, then y and the strobe.
 
-    A tap whose input carries one unit of eight is left out, but its input's tails are not. In a run at
-    tt (code 15) that kicked them, that tap's turn node and its two return nodes each moved the worse
-    edge's variance by less than 0.3 %, and so did yb and rb, which are never kicked
-    (doc/failures/noise-cpu-time.md).
+    A tap whose input carries one unit of eight is left out with its tails. At tt (code 15), in runs that
+    kicked them, that tap's turn node and its two return nodes each moved the worse edge's variance by
+    less than 0.3 %, its tails moved either edge's by less than 1 %, and yb and rb, which are never
+    kicked, moved the worse edge's by less than 0.3 % (doc/failures/noise-cpu-time.md).
     """
     bits = codes.steering(code, SLAVE_CELLS)
     on_b = bits.weight_count
-    weighted = {}
+    taps = []
     for cell, turned in enumerate(bits.turn):
         weight = on_b if cell % 2 == 1 else codes.STEPS - on_b
-        if turned and weight:
-            weighted[cell] = weight
-    taps = [cell for cell, weight in weighted.items() if weight > LIGHT_WEIGHT]
+        if turned and weight > LIGHT_WEIGHT:
+            taps.append(cell)
     nodes = {"xslave.xcell0.x": "entry", "xslave.xcell0.in": "entry"}
     nodes.update({f"xslave.out{cell}": "forward" for cell in range(max(taps))})
     nodes.update({f"xslave.xcell{tap}.t": "turn" for tap in taps})
     for tap in taps:
         chain = "b" if tap % 2 else "a"
         nodes.update({f"xslave.ret_{chain}{cell}": "ret" for cell in range(tap, -1, -1)})
-    for cell in weighted:
-        chain = "b" if cell % 2 else "a"
+    for tap in taps:
+        chain = "b" if tap % 2 else "a"
         nodes.update({f"xslave.xinterp.{side}tail_{chain}": "tail" for side in "np"})
     nodes.update({"xslave.y": "y", "strobe": "strobe"})
     return nodes

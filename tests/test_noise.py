@@ -349,8 +349,7 @@ def test_lock_codes_and_path_nodes():
     assert noise.LOCK["tt_0p70v_25c"] == (0, 60, 15)
     assert list(noise.path_nodes(15)) == [
         "xslave.xcell0.x", "xslave.xcell0.in", "xslave.out0", "xslave.out1", "xslave.xcell2.t", "xslave.ret_a2",
-        "xslave.ret_a1", "xslave.ret_a0", "xslave.xinterp.ntail_b", "xslave.xinterp.ptail_b",
-        "xslave.xinterp.ntail_a", "xslave.xinterp.ptail_a", "xslave.y", "strobe"]
+        "xslave.ret_a1", "xslave.ret_a0", "xslave.xinterp.ntail_a", "xslave.xinterp.ptail_a", "xslave.y", "strobe"]
     assert list(noise.path_nodes(29)) == [
         "xslave.xcell0.x", "xslave.xcell0.in", "xslave.out0", "xslave.out1", "xslave.out2", "xslave.out3",
         "xslave.xcell3.t", "xslave.xcell4.t", "xslave.ret_b3", "xslave.ret_b2", "xslave.ret_b1", "xslave.ret_b0",
@@ -364,13 +363,13 @@ def test_lock_codes_and_path_nodes():
     assert noise.path_nodes(2)["xslave.out0"] == "forward" and noise.path_nodes(2)["strobe"] == "strobe"
 
 
-def test_a_tap_with_one_unit_or_none_is_left_out_but_not_its_tails():
+def test_a_tap_with_one_unit_or_none_is_left_out_with_its_tails():
     assert list(noise.path_nodes(0)) == ["xslave.xcell0.x", "xslave.xcell0.in", "xslave.xcell0.t", "xslave.ret_a0",
                                          "xslave.xinterp.ntail_a", "xslave.xinterp.ptail_a", "xslave.y", "strobe"]
     assert "xslave.xcell1.t" not in noise.path_nodes(32)
     assert "xslave.xcell2.t" not in noise.path_nodes(8) and "xslave.out1" not in noise.path_nodes(8)
     assert "xslave.xcell1.t" not in noise.path_nodes(15) and "xslave.ret_b0" not in noise.path_nodes(15)
-    assert "xslave.xinterp.ntail_b" in noise.path_nodes(15)
+    assert "xslave.xinterp.ntail_b" not in noise.path_nodes(15) and "xslave.xinterp.ptail_b" in noise.path_nodes(14)
     assert "xslave.xinterp.ntail_b" not in noise.path_nodes(0) and "xslave.xinterp.ptail_a" not in noise.path_nodes(8)
     assert "xslave.xcell1.t" in noise.path_nodes(14)
     assert all(role in noise.CHARGE_C for code in range(33) for role in noise.path_nodes(code).values())
