@@ -14,16 +14,16 @@ nets of `cells/slave_line.sp`. In the order the edge meets them, the list holds:
 - the forward outputs `out0` up to the cell ahead of the farthest tap,
 - the turn node `t` of each tap,
 - the return chain of each tap, from the tap's `ret_a` or `ret_b` node down to the interpolator input,
-- both tails (`ntail`, `ptail`) of each interpolator input that carries weight,
+- both tails (`ntail`, `ptail`) of each kicked tap's interpolator input,
 - the interpolator output `y` and the strobe.
 
-A tap whose input carries one unit of eight is left out, with its turn node and return chain. The
+A tap whose input carries one unit of eight is left out, with its turn node, return chain and tails. The
 stack nodes (`ex`, `gx`, `fx`, `tx`, `rx`, `px`, the legs' `na` to `pb`, the keeper's `cp` to `cm2` and
 the retention stack's `e1` to `e4`) take the Gamma of their ends and are never kicked.
 
 | corner | slave code | tap weights (a, b) | nodes | list |
 |---|---|---|---|---|
-| tt_0p70v_25c | 15 | 7, 1 | 14 | x, in, out0, out1, xcell2.t, ret_a2, ret_a1, ret_a0, ntail_b, ptail_b, ntail_a, ptail_a, y, strobe |
+| tt_0p70v_25c | 15 | 7, 1 | 12 | x, in, out0, out1, xcell2.t, ret_a2, ret_a1, ret_a0, ntail_a, ptail_a, y, strobe |
 | ss_0p665v_110c | 2 | 6, 2 | 14 | x, in, out0, xcell0.t, xcell1.t, ret_a0, ret_b1, ret_b0, ntail_a, ptail_a, ntail_b, ptail_b, y, strobe |
 | ff_0p735v_m40c | 29 | 5, 3 | 23 | x, in, out0 to out3, xcell3.t, xcell4.t, ret_b3 to ret_b0, ret_a4 to ret_a0, ntail_b, ptail_b, ntail_a, ptail_a, y, strobe |
 
@@ -41,8 +41,6 @@ estimate moved the rising edge's variance as follows.
 
 | node | share of the variance |
 |---|---|
-| node | share of the variance |
-|---|---|
 | xcell1.t (light tap) | 0.28 % |
 | ret_b1 (light tap) | 0.02 % |
 | ret_b0 (light tap) | 0.09 % |
@@ -51,21 +49,28 @@ estimate moved the rising edge's variance as follows.
 
 These nodes are not kicked. The shares were taken on the worse edge only, but each node's peak Gamma on
 the falling edge was within a factor of 1.4 of its rising edge's, or below 40 s/C, and at most 544 s/C
-against 1380 to 6900 s/C on the other path nodes.
+against 1380 to 6900 s/C on the other path nodes. A share can be negative, because a kicked node
+replaces the zero Gamma that its devices' far ends had before.
 
-A share can be negative, because a kicked node replaces the zero Gamma that its devices' far ends had
-before. The tails are kept for every input that carries weight, the light one's too. In that run
-`ntail_b` and `ptail_b` moved the rising edge's variance by 0.00 % and -0.29 %, but `ntail_b` had a
-peak Gamma of 1344 s/C on the falling edge, whose share was not measured, and `ntail_a` moved the
-falling edge's variance by -5.1 % in the bench at tt.
+The light input's tails had their own windows in that run, and `ntail_b` reached 1344 s/C on the falling
+edge, so a second run at tt kicked them in the windows of `y` along with the bench's other nodes. It gave
+0.0954 ps and took 359 CPU s. The tails moved the variance as follows, so they are not kicked either.
+
+| node | rising edge | falling edge |
+|---|---|---|
+| ntail_b | -0.05 % | -0.91 % |
+| ptail_b | -0.42 % | -0.04 % |
+
+The tails of a kicked tap's input do matter. In the bench at tt, `ntail_a` moved the falling edge's
+variance by -5.1 % and `ptail_a` the rising edge's by -2.0 %.
 
 ## Results
 
 | corner | rj_rms | rise | fall | thermal (worse edge) | flicker (worse edge) | CPU |
 |---|---|---|---|---|---|---|
-| tt_0p70v_25c | 0.096 ps | 0.096 ps | 0.094 ps | 0.096 ps | 0.0031 ps | 442 s |
+| tt_0p70v_25c | 0.096 ps | 0.096 ps | 0.094 ps | 0.096 ps | 0.0031 ps | 297 s |
 | ss_0p665v_110c | 0.105 ps | 0.100 ps | 0.105 ps | 0.105 ps | 0.0033 ps | 314 s |
-| ff_0p735v_m40c | 0.072 ps | 0.070 ps | 0.072 ps | 0.072 ps | 0.0027 ps | 580 s |
+| ff_0p735v_m40c | 0.072 ps | 0.070 ps | 0.072 ps | 0.072 ps | 0.0027 ps | 608 s |
 
 The largest single sources are the pmos of cell 0's and cell 1's forward nands at tt (0.040 and 0.039 ps
 on their worse edge), the strobe buffer's nmos and pmos at ss (0.045 and 0.043 ps) and the forward nands'
@@ -99,22 +104,23 @@ kicked run and a kick-free run of 11.5 WCK cycles, so the CPU grows with the nod
 
 | corner | nodes | transients | noise decks | Python | total |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | 12 | 423 s (25 runs) | 13 s (375 decks) | 6 s | 442 s |
+| tt_0p70v_25c | 12 | 278 s (25 runs) | 13 s (375 decks) | 7 s | 297 s |
 | ss_0p665v_110c | 14 | 288 s (29 runs) | 19 s (694 decks) | 8 s | 314 s |
-| ff_0p735v_m40c | 23 | 517 s (47 runs) | 43 s (1250 decks) | 20 s | 580 s |
+| ff_0p735v_m40c | 23 | 550 s (47 runs) | 39 s (1250 decks) | 19 s | 608 s |
 
-The tt and ff runs shared the machine with two long transistor runs, and the ss run did not. An earlier
-ss run with the same nodes, under that load, took 470 s. Its rising edge came out low, because the
-strobe's window for that edge had fallen on the tail of its previous edge, and the bench now starts that
-search with the window of `y`.
+The CPU time moves with the load on the machine. The tt and ss runs had the machine nearly to
+themselves, and the ff run shared it with other transistor runs (load about 2.5). Under similar load, an
+earlier tt run of the same nodes took 442 s and an earlier ff run 580 s, with the same figures. An
+earlier ss run with the same nodes took 470 s under load. Its rising edge came out low, because the strobe's window for that edge had fallen on the tail of
+its previous edge, and the bench now starts that search with the window of `y`.
 
 Every PWL corner of a kick source is a breakpoint, and the solver cuts its step after each one. The
 kick-free run of the earlier bench (12.5 cycles at tt) took 12 CPU s without kick sources, 27 s with the
 zero-charge sources of three nodes and 54 s with those of 14 nodes. The bench therefore gives every node
 a kick-free run of its own that carries only that node's zero-charge source. Both runs of a node still
 share one set of breakpoints, which is what the solver's step pattern requires
-(noise-solver-step-pattern.md). At tt this costs about 35 CPU s a node, against about 58 s a node for 14
-nodes with one shared kick-free run.
+(noise-solver-step-pattern.md). Under the same load, a node's two runs took about 35 CPU s at tt,
+against about 58 s a node for 14 nodes with one shared kick-free run.
 
 The single kick that shows what a rising-edge kick leaves on the falling edge is placed on `y` alone,
 which saves one cycle in every other run. Every node still shows what its last falling-edge kick leaves
@@ -149,8 +155,7 @@ tt) had the same fault.
 
 ## Gamma's accuracy
 
-The bench at tt with its 12 nodes of the time (without the light input's tails) was run again with
-twice the charge on every node. The jitter came out at 0.0954 and 0.0939 ps (rise, fall) against 0.0956
+The bench at tt was run again with twice the charge on every node. The jitter came out at 0.0954 and 0.0939 ps (rise, fall) against 0.0956
 and 0.0939 ps, every node's peak Gamma within 4 % and every node's share within 0.4 points, so the kicks
 are linear at the bench's charges.
 
