@@ -6,8 +6,8 @@ CORNER ?= tt_0p70v_25c
 BENCH ?= line
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup whole-lock relock loop loop-direct flow bench test pytest signoff plots interp-plot model-plot wire-loads tuning-curves \
-	crossings logic-cases margins clean
+.PHONY: all setup whole-lock relock loop loop-direct flow bench test pytest signoff plots interp-plot noise-plot model-plot wire-loads \
+	tuning-curves crossings logic-cases margins clean
 
 all: setup whole-lock
 
@@ -46,6 +46,10 @@ plots: setup
 interp-plot: setup
 	signoff sim $(CONFIG) interp --corner $(CORNER) --out build/signoff/interp
 	$(PYTHON) -m strobe_dll.plots --interp build/signoff/interp doc/plots
+
+noise-plot: setup
+	signoff sim $(CONFIG) noise --corner tt_0p70v_25c --out build/signoff/noise
+	$(PYTHON) -m strobe_dll.plots --noise build/signoff/noise doc/plots
 
 # the model's lock from reset at 2.4 GHz (model bench) and at 3.2 GHz (the loop bench's model runs)
 model-plot: setup
@@ -99,10 +103,11 @@ crossings: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# every row's figure and margin from the last signoff run, for the datasheet; the noise bench is not built yet
+# every row's figure and margin, the characteristics and both strobe edges over the sweep from the last
+# signoff run, for the datasheet
 margins: setup
 	$(PYTHON) -m strobe_dll.margin_table $(CONFIG) build/signoff/strobe_dll/spec/values.csv \
-	  "signoff run in the CI run at $(REVISION) (make test)" --absent random_jitter > build/signoff/margins.rst
+	  "signoff run in the CI run at $(REVISION) (make test)" > build/signoff/margins.rst
 	mv build/signoff/margins.rst doc/margins.rst
 	$(PYTHON) -m strobe_dll.characteristics $(CONFIG) build/signoff/strobe_dll/spec \
 	  "signoff run in the CI run at $(REVISION) (make test)" > build/signoff/characteristics.rst
