@@ -322,6 +322,84 @@ mode beyond it.
 
 .. include:: sweep_edges.rst
 
+Jitter
+------
+
+The strobe carries three kinds of jitter. Dither is the slave step that lands on the strobe when the slave
+code moves in lock. It is bounded and deterministic, and its row takes the largest strobe step of either
+edge while WCK drifts across the band (model, on the bench's measured steps). Supply ripple moves the strobe
+with the supply, in proportion to the ripple (ripple bench, 14 mV peak to peak at 100 MHz, tt). Random
+jitter comes from the device noise of the slave path. The master's noise reaches the strobe only through its
+code, behind the bang-bang loop and the slave's hysteresis, so it is not counted. The threshold mismatch
+between the paths is a fixed offset of each part, not jitter, and ``quarter_mismatch`` holds it.
+
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are
+silent in a transient. The ``noise`` bench (``strobe_dll/noise.py``) runs the slave line at each corner's lock
+code and kicks every node of the active path (the entry gate, the forward nands up to the turned taps, their
+turn and return nodes, the interpolator's inputs, armed tails and output, and the strobe) with small charges
+at ten times across its transition ahead of each strobe edge. The strobe edges' shifts against a kick-free
+run give each node's sensitivity Γ(τ). ``.noise`` of every device with its terminals held at the biases of
+the kick-free run gives its drain current noise S(τ). The thermal variance is Σ∫Γ²S/2 dτ with no frequency
+cut, because every edge samples the whole noise band. The flicker part is the edge's shift for a slow
+current times the 1/f density from 1 MHz to fWCK/2. The noise of the WCK source belongs to the PHY and is
+left out. On an RC node with a known kT/C crossing jitter, the same code gives 0.1825 ps against 0.1833 ps
+in closed form, and 0.2577 ps against 0.2592 ps with the capacitance doubled (``tests/test_noise.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - strobe jitter
+     - kind
+     - tt
+     - ss
+     - ff
+     - run
+   * - dither, largest strobe step, 2.4 GHz (pp)
+     - deterministic, bounded
+     - 2.31
+     - 3.21
+     - 3.17
+     - ``model`` bench, model, CI run at 5cc7fee
+   * - dither, largest strobe step, 3.2 GHz (pp)
+     - deterministic, bounded
+     - 2.30
+     - 3.16
+     - 1.77
+     - ``loop`` bench's model runs, CI run at 5cc7fee
+   * - supply ripple, 14 mV pp at 100 MHz (pp)
+     - deterministic
+     - 1.23
+     -
+     -
+     - ``ripple`` bench, schematic, CI run at 5cc7fee
+   * - random, rising / falling edge (rms, estimate)
+     - random
+     - 0.096 / 0.094
+     - 0.100 / 0.105
+     - 0.070 / 0.072
+     - ``noise`` bench at 26056c1, schematic
+   * - of which flicker, worse edge (rms, estimate)
+     - random
+     - 0.003
+     - 0.003
+     - 0.003
+     - ``noise`` bench at 26056c1
+   * - total at a bit error rate of 10⁻¹² (pp)
+     -
+     - 4.89
+     - 5.91
+     - 5.41
+     - dither + ripple + 14.07 × random
+
+All figures are in ps. The deterministic parts add peak to peak, because nothing keeps them apart in
+time. The random part is Gaussian and adds as 2Q times its rms (Q = 7.03 at 10⁻¹²), as in the dual-Dirac
+model. The total takes the worse rate's dither, the tt ripple at every corner, and the worse edge's random
+jitter. Thermal noise carries almost all of the random part. The entry gate and the forward nands carry
+most of it at tt and ff (62 % and 71 %), and at ss, where the lock code 2 leaves a short forward path, the
+entry gate and the strobe buffer carry 59 %.
+
+.. image:: plots/noise_sources_tt.png
+
 Blocks
 ------
 
