@@ -337,8 +337,9 @@ The random jitter is an estimate, because ngspice has no periodic noise analysis
 silent in a transient. The ``noise`` bench (``strobe_dll/noise.py``) runs the slave line at each corner's lock
 code and kicks every node of the active path (the entry gate, the forward nands up to the turned taps, their
 turn and return nodes, the interpolator's inputs, armed tails and output, and the strobe) with small charges
-at ten times across its transition ahead of each strobe edge. The strobe edges' shifts against a kick-free
-run give each node's sensitivity Γ(τ). ``.noise`` of every device with its terminals held at the biases of
+at ten times across its transition ahead of each strobe edge. A tap that carries one unit of eight is left
+out, because its nodes moved the variance by 0.3 % or less at tt. The strobe edges' shifts against a
+kick-free run give each node's sensitivity Γ(τ). ``.noise`` of every device with its terminals held at the biases of
 the kick-free run gives its drain current noise S(τ). The thermal variance is Σ∫Γ²S/2 dτ with no frequency
 cut, because every edge samples the whole noise band. The flicker part is the edge's shift for a slow
 current times the 1/f density from 1 MHz to fWCK/2. The noise of the WCK source belongs to the PHY and is
@@ -377,13 +378,13 @@ in closed form, and 0.2577 ps against 0.2592 ps with the capacitance doubled (``
      - 0.096 / 0.094
      - 0.100 / 0.105
      - 0.070 / 0.072
-     - ``noise`` bench at 26056c1, schematic
+     - ``noise`` bench, schematic, CI run at 82d81fa
    * - of which flicker, worse edge (rms, estimate)
      - random
      - 0.003
      - 0.003
      - 0.003
-     - ``noise`` bench at 26056c1
+     - ``noise`` bench, CI run at 82d81fa
    * - total at a bit error rate of 10⁻¹² (pp)
      -
      - 4.89
@@ -1202,11 +1203,12 @@ over the plan's 68 ps, and the master's shortest delay at ss is 293 ps against t
 Margins
 ~~~~~~~
 
-Every row at every corner of the CI run at 5cc7fee, with the doubled loads of the sign-off:
+Every row at every corner of the CI run at 82d81fa, with the doubled loads of the sign-off:
 
 .. include:: margins.rst
 
-Every row is met apart from the stretch INL row, and the random jitter estimate is not built yet. The
+Every row is met apart from the stretch INL row. The random jitter estimate is 0.105 ps at most (ss),
+against 0.5 ps. The
 smallest margins are the shortest master delay at ss (290.0 ps against 300 ps), the dither at ss
 (3.21 ps at 2.4 GHz and 3.16 ps at 3.2 GHz against 4 ps), the interpolator's DNL (0.348 LSB at ss against
 0.5), the insertion match at ff (0.64 ps against ±1 ps) and the rising strobe at the lock flag at ss,

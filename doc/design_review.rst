@@ -237,7 +237,7 @@ which were built last.
        σ² = Σ∫Γ²S/2 dτ with no frequency cut. Flicker is the edge's shift for a slow current times the 1/f
        density from 1 MHz to fWCK/2. The kicks cover every node of the active slave path at the lock code,
        because a first bench on three nodes gave 0.058 ps at tt where the whole path gives 0.096 ps.
-     - ``noise`` bench at 26056c1: 0.096, 0.105 and 0.072 ps rms on the worse edge at tt, ss and ff
+     - ``noise`` bench in the CI run at 82d81fa: 0.096, 0.105 and 0.072 ps rms on the worse edge at tt, ss and ff
        (estimate, schematic), with the RC known-answer test in ``tests/test_noise.py`` (0.1825 ps against
        0.1833 ps in closed form, 0.2577 against 0.2592 ps at twice the capacitance). The CPU note on the
        noise bench gives the node lists and the cuts.

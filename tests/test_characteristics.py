@@ -43,7 +43,7 @@ def test_worst_and_best_by_margin_in_either_order(tmp_path, first, second):
     assert row[1] == "``quarter_error``"
     assert row[3:6] == ["4.20", f"{first:.2f}", "-1.25"]
     rising, falling = table[1], table[2]
-    assert rising[0].strip() == "rising edge" and rising[3] == "-1.50" and rising[5] == "0.50"
+    assert rising[0].strip() == "rising edge" and rising[3] == "-1.50" and rising[5] == "0.500"
     assert falling[3] == "4.20"
 
 
@@ -64,3 +64,10 @@ def test_a_missing_row_or_log_fails(tmp_path):
     (spec / "values.csv").write_text("row,where,value,unit,netlist\nquarter_error,tt_0p70v_25c,1.0,ps,schematic\n")
     with pytest.raises(ValueError):
         characteristics.lines(config, spec)
+
+
+def test_small_figures_keep_three_decimals():
+    assert characteristics.text(0.0956) == "0.096"
+    assert characteristics.text(0.78) == "0.780"
+    assert characteristics.text(-3.22) == "-3.22"
+    assert characteristics.text(290.0) == "290"

@@ -23,7 +23,7 @@ bang-bang tracking takes over. Standby keeps every code, so the loop relocks fro
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit 5cc7fee), in which `signoff run`
+Every figure comes from one run of `make test` on a clean clone (commit 82d81fa), in which `signoff run`
 took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at 3.2 GHz
 unless a rate is given. Figures marked schematic are simulated on the transistor netlists at the layout step
 of this kit: nothing analog is drawn on ASAP7, so every local net carries the doubled wire load, 0.30 fF
@@ -74,8 +74,10 @@ logic with the kit's slow, fast and typical libraries.
 | strobe running after reset release, worst bad start (WCK cycles) | ≤ 2 | 0.45 | 0.52 | 0.41 | `slave_reset` | schematic |
 | logic bench failures, of 2068 checks | 0 | 0 |  |  | `logic` (cocotb) | model |
 | logic outputs unknown after reset | 0 | 0 |  |  | `logic` (Icarus) | logic |
+| added strobe random jitter, worse edge, rms (ps), stretch | ≤ 0.5 | 0.096 | 0.105 | 0.072 | `noise` | schematic, estimate |
 
-Limits without a number in the specification's list are the project's own rows, taken from the plan's
+The random jitter is an estimate from device noise and simulated edge sensitivities (`noise` bench), not a
+measured spread. Limits without a number in the specification's list are the project's own rows, taken from the plan's
 budgets and the design review. The datasheet (`doc/datasheet.rst`) describes the blocks, ports, registers,
 sequencer and model. Open rows and parts not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -116,45 +118,48 @@ within 0.03 ps. The datasheet gives both runs, and the acquisition offset stands
 runs) and at ss, 2.4 GHz (model bench), drawn by the plot step of `make model-plot` from the CI run at
 f8588ea, the interpolator's transfer and DNL over codes 0 to 32 on both lines at tt, drawn by the plot step
 of `make interp-plot` from the CI run at 5cc7fee, and the random jitter estimate by source at tt
-(`make noise-plot`, $NOISE_PLOT_RUN). The tuning curves of every band and the interpolator's steps at ss,
+(`make noise-plot`, from the noise bench at 26056c1). The tuning curves of every band and the interpolator's steps at ss,
 both at the estimated and the doubled wire loads, come from `make tuning-curves` and `make wire-loads`.
 
 ### CI time
 
-The last CI run, at commit 5cc7fee (`time bash .ci/run` in a clean clone with an empty HOME and nothing
-beside it), passed with SIGNOFF PASS, 591 tests, 41 of 41 rows and 4 of 4 planted faults caught. It took 51.0
-minutes on 8 cores and 281.8 CPU minutes in all: 0.8 minutes of setup and tests, 38.9 minutes of rows (261.4
-CPU minutes over 36 runs) and 11.3 minutes of planted faults. CI must stay within 200 CPU minutes, so that a
+The last CI run, at commit 82d81fa (`time bash .ci/run` in a clean clone with an empty HOME and nothing
+beside it), passed with SIGNOFF PASS, 648 tests, 41 of 41 rows and 4 of 4 planted faults caught. It took 38.6
+minutes on 8 cores and 224.3 CPU minutes in all: 0.7 minutes of setup and tests, 31.6 minutes of rows (212.1
+CPU minutes over 39 runs) and 6.4 minutes of planted faults. CI must stay within 200 CPU minutes, so that a
 machine with two cores stays inside the 120-minute cut, and is budgeted at 155 CPU minutes on a machine as
 fast as the one of the run at e03ddca (173.8 CPU minutes, `flow` bench 775 CPU s). **This run missed the 200
 CPU minutes and the 30-minute aim**, and `signoff/pending` holds the miss with its phase times.
 
-The `flow` bench took 1678 CPU s against 1281 s at f8588ea and 775 s at e03ddca, but the code map of the
-logic changed in this run, so the flow is not the same one. The unchanged `div8`, `code_reg` and `bbpd`
-benches took 1.66 to 2.08 times their CPU at d32c07c, when the flow bench also took 775 s. By those ratios
-the run comes to about 135 to 170 CPU minutes at e03ddca's speed, and to 130 by the flow bench's. The
-`interp` bench now steps both lines to the top code (1526 CPU s more than at f8588ea), and the
-`line_mismatch` bench runs every seed on through the falling edge and measures ff in band 0 (626 s more).
-The cuts that were measured, taken or not, are in the CPU note on CI's budget. `make signoff` ends with the
-CPU of each run, from the `cpu_s` figure that every command bench prints (`strobe_dll/cpu_table.py`). In the
-run at 5cc7fee:
+The `flow` bench, the speed reference, took 1176 CPU s against 1678 s at 5cc7fee and 775 s at e03ddca, but its
+logic's code map changed at 5cc7fee. The unchanged `div8`, `code_reg` and `bbpd` benches took 1.31 times their
+CPU at d32c07c, when the flow bench took 775 s. By that ratio the run comes to about 171 CPU minutes at
+e03ddca's speed, and to 148 by the flow bench's. The `noise` bench, new in this run, kicks every node of the
+active slave path and took 22.6 CPU minutes, against the plan's 2 minutes a corner. The cuts that were
+measured, taken or not, are in the CPU notes on CI's budget and on the noise bench. `make signoff` ends with
+the CPU of each run, from the `cpu_s` figure that every command bench prints (`strobe_dll/cpu_table.py`). In
+the run at 82d81fa:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` (with the model runs at 3.2 GHz) | 1306 s | 1195 s | 1413 s |
-| `interp` (both lines to the top code) | 837 s | 824 s | 762 s |
-| `line_mismatch` (both strobe edges) | 731 s | 619 s | 905 s |
-| `model` at 2.4 GHz | 559 s | 567 s | 750 s |
-| `flow` | 1678 s | | |
-| `acquisition` | 323 s | 327 s | 359 s |
-| `line` | 295 s | 326 s | 283 s |
-| `div8` | 192 s | 198 s | 192 s |
-| `slave_reset` | 137 s | 129 s | 128 s |
-| `code_reg` | 94 s | 104 s | 95 s |
-| `bbpd` | 62 s | 62 s | 63 s |
-| `logic` | 58 s | | |
-| `insertion` | 28 s | 35 s | 23 s |
-| `ripple` | 25 s | | |
+| `loop` (with the model runs at 3.2 GHz) | 975 s | 860 s | 996 s |
+| `interp` (both lines to the top code) | 580 s | 563 s | 601 s |
+| `line_mismatch` (both strobe edges) | 522 s | 470 s | 711 s |
+| `model` at 2.4 GHz | 420 s | 423 s | 536 s |
+| `noise` (random jitter estimate) | 324 s | 361 s | 671 s |
+| `flow` | 1176 s | | |
+| `acquisition` | 259 s | 265 s | 244 s |
+| `line` | 217 s | 248 s | 203 s |
+| `div8` | 124 s | 142 s | 129 s |
+| `slave_reset` | 88 s | 93 s | 83 s |
+| `code_reg` | 73 s | 70 s | 60 s |
+| `bbpd` | 43 s | 46 s | 42 s |
+| `logic` | 37 s | | |
+| `insertion` | 19 s | 20 s | 17 s |
+| `ripple` | 14 s | | |
+
+Outside CI, `whole_lock` took 4695 CPU s at tt (4122 s of it the
+transistor run), and `whole_relock` $RELOCK_README.
 
 The earlier runs and their CPU cuts are recorded in the CPU notes under `doc/failures/`.
 
@@ -163,7 +168,7 @@ The earlier runs and their CPU cuts are recorded in the CPU notes under `doc/fai
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with OSDI,
 Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with OpenROAD under
 `$FLOW_HOME`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed
-off. In the CI run at $CI_COMMIT every row that it judges was met and its verdict was SIGNOFF PASS, with the
+off. In the CI run at 82d81fa every row that it judges was met and its verdict was SIGNOFF PASS, with the
 stretch row random_jitter met and the stretch row interp_inl missed. The project's own open items stand in
 `signoff/pending`, which CI prints and signoff does not judge: the stretch INL row (out of reach after three
 recorded attempts), the model's acquisition launch offset, and the plan budgets for CPU and cell count,

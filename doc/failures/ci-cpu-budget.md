@@ -35,9 +35,22 @@ before the noise bench. Each keeps every code, band, edge and corner that its ro
 | A 3 ps step ceiling for the interp bench's probe runs, against 2 ps | 63 against 77 CPU s for the same four probes at ss, about 3 % of the bench | no, because a longer step already stopped at ff |
 | The master-style sequence stopped at code 24, leaving the top code to the slave line | 9 of the 76 cycles a band, about a tenth of the bench | no, because the master's step into 128 then goes unmeasured |
 
+## The run at 82d81fa
+
+The CI run at 82d81fa took 224.3 CPU minutes and 38.6 minutes on 8 cores: 212.1 CPU minutes for the rows
+over 39 runs, with the noise bench's 22.6 minutes among them, and the planted faults in 6.4 minutes of wall
+time. The benches it shares with the run at 5cc7fee gave the same figures in 19 to 44 % less CPU (the loop
+bench 975 against 1306 s at tt, the flow bench 1176 against 1678 s), so the machine was faster. The
+unchanged div8, code_reg and bbpd benches took 1.31 times their CPU at d32c07c, which puts the run at about
+171 CPU minutes at e03ddca's speed, and the flow bench's ratio at 148, against the budget of 155.
+
+The noise bench took 324, 361 and 671 CPU s at tt, ss and ff, over its plan of 2 minutes a corner, because
+it kicks every node of the active slave path. A bench on three nodes met the 2 minutes but gave about 60 %
+of the whole path's estimate (CPU note on the noise bench).
+
 ## Against the budget
 
-At e03ddca's speed the run comes to about 135 to 170 CPU minutes by the ratios of the unchanged small
-benches, and to 130 by the flow bench's, against the budget of 155. On this machine it missed 200. The
-noise bench is still to come, at up to 2 CPU minutes a corner. The miss stays in `signoff/pending` with each
-phase's time.
+At e03ddca's speed the run at 5cc7fee came to about 135 to 170 CPU minutes by the ratios of the unchanged
+small benches, and to 130 by the flow bench's, and the run at 82d81fa, with the noise bench, to about 171 and
+148, against the budget of 155. On this machine both missed 200. The miss stays in `signoff/pending` with
+each phase's time.
