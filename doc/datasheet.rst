@@ -1109,8 +1109,8 @@ error of each edge is the mean strobe delay less T/4 over the updates after the 
 The figures below come from ``whole_lock`` at 2741696 and ``whole_relock`` at 51bba24, both schematic, tt,
 3.2 GHz, doubled wire loads. The relock bench's first run, on the code of 2741696, stopped after its
 transistor run because its strobe figure before standby took in the gated updates. Its figures were read
-again from the same run's record with ``python -m strobe_dll.whole_loop --judge`` after the fix, and the
-run at 51bba24 repeated it.
+again from the same run's record with ``python -m strobe_dll.whole_loop --judge`` after the fix. The bench
+at 51bba24 ran through and repeated every figure and code exactly.
 
 .. list-table::
    :header-rows: 1
@@ -1146,8 +1146,8 @@ run at 51bba24 repeated it.
      - +2.31 / +4.56
      - +1.91 / +4.20
    * - CPU of the transistor run, and of the bench with its block measurement and model runs
-     - 4122 s and 4695 s (lock), $RELOCK_CPU
-     - 16 s (model runs)
+     - 4122 s and 4695 s (lock), 3452 s and 3770 s (relock)
+     - 16 s and 8 s (model runs)
 
 The sequence from reset matches the model's through the band search (code 120 in band 0), the zero check
 and the coarse search (64, 32, 48, 56). At code 60 the fine search went down on transistors and up in the

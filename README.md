@@ -159,7 +159,7 @@ the run at 82d81fa:
 | `ripple` | 14 s | | |
 
 Outside CI, `whole_lock` took 4695 CPU s at tt (4122 s of it the
-transistor run), and `whole_relock` $RELOCK_README.
+transistor run), and `whole_relock` 3770 CPU s (3452 s of it the transistor run).
 
 The earlier runs and their CPU cuts are recorded in the CPU notes under `doc/failures/`.
 
@@ -184,7 +184,7 @@ Run the tests and the whole sign-off (this is what CI runs):
     make test
 
 `make relock` runs the whole loop on transistors from a RESTORE write through standby and a 2 % WCK step to
-the new lock flag (about 100 CPU minutes), with its plot. `make bench BENCH=line CORNER=ss_0p665v_110c` runs
+the new lock flag (about 65 CPU minutes), with its plot. `make bench BENCH=line CORNER=ss_0p665v_110c` runs
 one bench at one corner, `make flow` the logic through the flow, `make loop CORNER=...` the loop bench, and `make model-plot CORNER=...` the model and loop benches with
 the model's lock-from-reset plots at 2.4 and 3.2 GHz, and `make noise-plot` the noise bench at tt with its
 plot of the jitter by source. After `make test`, `make margins` writes the datasheet's characteristics, margin
