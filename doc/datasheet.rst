@@ -283,8 +283,9 @@ Strobe edges over the range
 The loop locks the master's rising edges alone, so only the rising strobe is placed by the loop. The falling
 strobe carries a quarter of the master's own difference between its edges, because the slave is a quarter
 of the same path, and the slave path's own difference at its code. Both grow with the code, since every
-cell the edge passes adds its own small difference. The falling strobe is therefore late at every corner
-and rate. ``quarter_error`` (transistors in lock) and ``quarter_mismatch`` judge the worse edge and are met.
+cell the edge passes adds its own small difference. In the logic bench's sweep the falling strobe lies 0.8 to
+4.4 ps later than the rising one at every flag, and it comes out early only where the rising strobe is
+itself early (ff at 2.4 GHz in band 3, down to −2.45 ps after the −2 % step). ``quarter_error`` (transistors in lock) and ``quarter_mismatch`` judge the worse edge and are met.
 The rows at the lock flag (``model_flag_strobe``, ``loop_flag_strobe``) judge the rising edge, and the
 falling figure is printed beside them with no limit.
 
@@ -1103,8 +1104,9 @@ its next rising edge, with its delay set to that edge, so no WCK pulse is cut sh
 Each bench first measures the blocks at the corner and rate as the loop bench does and runs the model's
 lock from reset and relock after +2 % on them, so the transistor run is recorded beside the model's counts.
 Updates are counted as the model counts them: from the first uclk edge after reset release to the one that
-raises the flag, and for the relock from the first uclk edge after the ``stby`` pin falls. The quarter
-error of each edge is the mean strobe delay less T/4 over the updates after the flag.
+raises the flag, and for the relock from the first uclk edge after the ``stby`` pin falls. Each edge's
+strobe delay less T/4 is printed for the update that raised the flag, as the model gives it, and as a mean
+over the updates after the flag. The table gives the former.
 
 The figures below come from ``whole_lock`` at 2741696 and ``whole_relock`` at 51bba24, both schematic, tt,
 3.2 GHz, doubled wire loads. The relock bench's first run, on the code of 2741696, stopped after its
