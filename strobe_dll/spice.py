@@ -5,6 +5,8 @@ import re
 import resource
 import subprocess
 import sys
+import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -120,25 +122,94 @@ def check(log, where):
         raise SimulationError(f"{where}: the run did not reach its end")
 
 
-def run(env, name, body, timeout_s=None, includes=()):
-    """Write and run one deck in its own folder under the bench's folder."""
+def run(env, name, body, timeout_s=None, includes=(), watch=None):
+    """Write and run one deck in its own folder under the bench's folder, with watch (see watched_run) told
+    of its progress while it runs."""
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"* {name} at {env.corner}", f'.include "{env.header}"', f'.include "{env.netlist}"']
     lines += [f'.include "{CELLS / include}"' for include in includes]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran out of time") from None
-    log = done.stdout + done.stderr
+    if watch is not None:
+        log, code = watched_run(deck, timeout_s, watch)
+    else:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                  timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck} ran out of time") from None
+        log, code = done.stdout + done.stderr, done.returncode
     (folder / f"{name}.log").write_text(log)
     check(log, deck)
-    if done.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exit code {done.returncode}")
+    if code != 0:
+        raise SimulationError(f"{deck}: ngspice exit code {code}")
     return Run(folder, log, values(log))
+
+
+REFERENCE = re.compile(rf"Reference value\s*:\s*({_NUMBER})\s*$")
+TAIL_BYTES = 4096
+
+
+def reference_time(text):
+    """The last simulated time that ngspice's progress lines give in text, or None. Only lines ended by a
+    carriage return or a newline count, because the last one may still be half written, and a line that
+    names a reference value without a number is passed over."""
+    found = None
+    for line in re.split(r"[\r\n]", text)[:-1]:
+        if "Reference value" not in line:
+            continue
+        match = REFERENCE.search(line)
+        if match:
+            found = float(match[1])
+    return found
+
+
+def progress_startup(folder):
+    """A copy of the run's ngspice start-up file without norefvalue, so that ngspice prints the simulated
+    time four times a CPU second."""
+    source = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not source.is_file():
+        raise SimulationError(f"{source} is missing")
+    kept = [line for line in source.read_text().splitlines() if line.split()[:2] != ["set", "norefvalue"]]
+    startup = folder / "startup"
+    startup.mkdir(exist_ok=True)
+    (startup / ".spiceinit").write_text("\n".join(kept) + "\n")
+    return startup
+
+
+def watched_run(deck, timeout_s, watch):
+    """ngspice with its output going straight to the log, which a thread reads every watch.interval_s and
+    hands to watch(seconds, simulated time). The progress lines are dropped from the log kept."""
+    folder = deck.parent
+    path = folder / f"{deck.stem}.log"
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(progress_startup(folder))}
+    done = threading.Event()
+    started = time.monotonic()
+
+    def follow():
+        while not done.wait(watch.interval_s):
+            with open(path, "rb") as stream:
+                stream.seek(max(stream.seek(0, os.SEEK_END) - TAIL_BYTES, 0))
+                tail = stream.read().decode(errors="replace")
+            watch(time.monotonic() - started, reference_time(tail))
+
+    with open(path, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        thread = threading.Thread(target=follow, daemon=True)
+        thread.start()
+        try:
+            code = process.wait(timeout_s)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            raise SimulationError(f"{deck} ran out of time") from None
+        finally:
+            done.set()
+            thread.join()
+    log = re.sub(r" ?Reference value\s*:[^\r\n]*\r", "", path.read_bytes().decode(errors="replace"))
+    return log, code
 
 
 END_OF_RUN = 'echo "run ended"'

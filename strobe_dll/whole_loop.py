@@ -20,6 +20,7 @@ SLACK_UPDATES = 12
 RESTORE_UPDATES = 16
 CYCLES = 8
 PROBES = loop.PROBES + ["b0", "b1", "acq", "gates_off", "stby"]
+PROGRESS_S = 180.0
 
 
 @dataclass
@@ -38,6 +39,42 @@ class Update:
     period_ps: float
     rise_ps: float
     fall_ps: float
+
+
+def phase(text):
+    print(text, flush=True)
+
+
+def updates_done(simulated, period):
+    """Whole updates from reset release up to a simulated time."""
+    return max(int((simulated - loop.RESET_CYCLES * period) // (CYCLES * period)), 0)
+
+
+def progress_line(label, simulated, stop, period, seconds):
+    """One line of the transistor run's progress; simulated None (no progress line from ngspice yet) says so."""
+    minutes = seconds / 60
+    if simulated is None:
+        return f"{label}: transistor run, {minutes:.1f} min, no simulated time reported yet"
+    if not 0 <= simulated <= stop * 1.001:
+        raise ValueError(f"simulated time {simulated:.4g} s lies outside the run of {stop:.4g} s")
+    total = updates_done(stop, period)
+    return (f"{label}: transistor run at {simulated * 1e9:.2f} of {stop * 1e9:.2f} ns, "
+            f"{updates_done(simulated, period)} of {total} updates, {minutes:.1f} min")
+
+
+@dataclass
+class Progress:
+    """Prints the transistor run's progress every interval_s from ngspice's own progress lines."""
+    label: str
+    stop: float
+    period: float
+    interval_s: float = PROGRESS_S
+
+    def __call__(self, seconds, simulated):
+        try:
+            phase(progress_line(self.label, simulated, self.stop, self.period, seconds))
+        except ValueError as error:
+            phase(f"{self.label}: progress not read ({error})")
 
 
 def stage(condition, then=(), last="tstop"):
@@ -224,8 +261,11 @@ def print_codes(label, codes):
 
 def main(relock=False):
     env = spice.Env.from_environment()
+    name = "relock" if relock else "lock"
     test = blocks.searched(env.period)
+    phase(f"{name}: block measurement at {env.corner}, {env.params['fwck'] * 1e-9:.2f} GHz")
     measured, usage = blocks.measure_blocks(env, loop.BANDS, test, anchor_step=loop.MAX_STEP, search=True)
+    phase(f"{name}: model runs")
     rows, missing, measured, usage = model_bench.model_rows(env, measured, usage)
     if missing:
         raise spice.SimulationError(f"the model runs did not give {', '.join(sorted(set(missing)))}")
@@ -234,7 +274,6 @@ def main(relock=False):
     figures = model_figures(env.folder)
     print_codes("model lock: master codes", [update["m"] for update in model_lock["trace"]])
 
-    name = "relock" if relock else "lock"
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     loop.build_logic(folder)
@@ -248,7 +287,12 @@ def main(relock=False):
         total = int(rows["lock_cycles"]) + SLACK_UPDATES + BEYOND_UPDATES
     cycles = loop.RESET_CYCLES + 1 + CYCLES * total
     started = spice.child_cpu()
-    run = spice.run(env, name, deck(env, start, cycles, relock), includes=loop.PARENTS)
+    stop = cycles * env.period
+    phase(f"{name}: transistor run over {stop * 1e9:.2f} ns, {updates_done(stop, env.period)} updates, "
+          f"a progress line every {PROGRESS_S / 60:.0f} min")
+    run = spice.run(env, name, deck(env, start, cycles, relock), includes=loop.PARENTS,
+                    watch=Progress(name, stop, env.period))
+    phase(f"{name}: transistor run ended after {(spice.child_cpu() - started) / 60:.1f} CPU min")
     figures["deck_cpu_s"] = spice.child_cpu() - started
     records = updates(run.table("loop.txt", [*PROBES, "supply"]), env.period, env.vdd)
     (folder / "updates.json").write_text(json.dumps({"updates": [asdict(update) for update in records],

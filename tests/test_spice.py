@@ -69,3 +69,40 @@ def test_control_puts_breakpoints_ahead_of_the_run():
     assert text[0] == ".control" and text[-1] == ".endc"
     assert text.index("stop when time > 1e-9 when v(a) > 0.5") < text.index("run") < text.index("wrdata x.txt v(a)")
     assert spice.control("wrdata x.txt v(a)").splitlines()[1] == "run"
+
+
+def test_progress_reads_the_last_whole_reference_value():
+    text = " Reference value :  1.25000e-09\r Reference value :  2.50000e-09\r Reference value :  3.7"
+    assert spice.reference_time(text) == pytest.approx(2.5e-9)
+    assert spice.reference_time("Circuit: * loop\nDoing analysis at TEMP = 25\n") is None
+
+
+def test_a_garbled_progress_line_is_passed_over():
+    text = " Reference value :  1.25000e-09\r Reference value :  nan?x\r Reference value : \r"
+    assert spice.reference_time(text) == pytest.approx(1.25e-9)
+
+
+def test_a_watched_run_reports_progress_and_keeps_a_clean_log(tmp_path, monkeypatch):
+    startup = tmp_path / "init"
+    startup.mkdir()
+    (startup / ".spiceinit").write_text("set num_threads=1\nset norefvalue\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(startup))
+    env = spice.Env(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, "tt", 0.7, 25.0)
+    for path in (env.header, env.netlist):
+        path.write_text("* empty\n")
+    seen = []
+
+    class Watch:
+        interval_s = 0.2
+
+        def __call__(self, seconds, simulated):
+            seen.append((seconds, simulated))
+
+    body = "\n".join(["V1 a 0 pulse(0 1 0 10p 10p 100p 200p)", "R1 a b 1k", "C1 b 0 1p", ".tran 1p 400n",
+                      spice.control()])
+    run = spice.run(env, "watched", body, watch=Watch())
+    assert "set norefvalue" not in (tmp_path / "watched" / "startup" / ".spiceinit").read_text()
+    assert "Reference value" not in run.log
+    times = [simulated for _, simulated in seen if simulated is not None]
+    assert times and all(0 < value <= 400e-9 for value in times)
+    assert times == sorted(times)

@@ -140,3 +140,19 @@ def test_a_finished_run_is_judged_again_from_its_folder(tmp_path):
     (results / "relock_up.json").unlink()
     with pytest.raises(whole_loop.spice.SimulationError):
         whole_loop.judged(tmp_path)
+
+
+def test_progress_counts_updates_from_reset_release():
+    stop = (2 + 1 + 8 * 40) * PERIOD
+    simulated = (2 + 8 * 5 + 3) * PERIOD
+    line = whole_loop.progress_line("lock", simulated, stop, PERIOD, 600)
+    assert line == "lock: transistor run at 14.06 of 100.94 ns, 5 of 40 updates, 10.0 min"
+    assert whole_loop.updates_done(PERIOD, PERIOD) == 0
+
+
+def test_progress_without_a_time_says_so_and_a_time_past_the_end_fails():
+    assert "no simulated time" in whole_loop.progress_line("lock", None, 1e-7, PERIOD, 60)
+    with pytest.raises(ValueError):
+        whole_loop.progress_line("lock", 2e-7, 1e-7, PERIOD, 60)
+    with pytest.raises(ValueError):
+        whole_loop.progress_line("lock", -1e-9, 1e-7, PERIOD, 60)
