@@ -182,3 +182,27 @@ def agreement(model, transistors, threshold, accuracy):
     predicted = step_response(model, threshold, accuracy, after)
     return max(100 * abs(predicted[name] - found[name]) / abs(found[name])
                for name in ("slope", "turn", "peak_to_peak"))
+
+
+def quarter_crossing(codes, delays, quarter):
+    """Fractional code at which a delay that rises with its code reaches a quarter period, interpolated
+    between the two neighbouring codes either side of it. The codes must be consecutive, and the quarter must
+    lie within their delays."""
+    codes, delays = _series(codes, "codes"), _series(delays, "delays")
+    if codes.size != delays.size or codes.size < 2:
+        raise ValueError(f"{codes.size} codes against {delays.size} delays")
+    order = np.argsort(codes)
+    codes, delays = codes[order], delays[order]
+    if np.any(np.diff(codes) != 1) or np.any(codes != np.round(codes)):
+        raise ValueError(f"codes {codes.tolist()} are not consecutive")
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("the delay does not rise with the code")
+    if not delays[0] <= quarter <= delays[-1]:
+        raise ValueError(f"the quarter, {quarter * 1e12:.2f} ps, lies outside the delays of codes {int(codes[0])} to "
+                         f"{int(codes[-1])} ({delays[0] * 1e12:.2f} to {delays[-1] * 1e12:.2f} ps)")
+    return float(np.interp(quarter, delays, codes))
+
+
+def nearest_quarter_code(codes, delays, quarter):
+    """The code whose delay lies nearest a quarter period, by the interpolated crossing."""
+    return int(np.floor(quarter_crossing(codes, delays, quarter) + 0.5))

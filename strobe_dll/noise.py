@@ -1,8 +1,8 @@
 """Bench noise: an estimate of the strobe's added random jitter, from the slave path at the lock code.
 
-Every node of the active slave path at the lock code (path_nodes) is kicked with small charges at
-staggered times, one kick ahead of each strobe edge in a cycle, which gives the node's sensitivity
-Gamma(tau) in s/C for both edges. Every device on those nodes then gets its drain current noise S(tau)
+Every node of the active slave path at the lock code (path_nodes) is kicked with small charges in one
+run, one node at a time in consecutive cycles, with one kick ahead of each strobe edge in a cycle, which
+gives the node's sensitivity Gamma(tau) in s/C for both edges. Every device on those nodes then gets its drain current noise S(tau)
 from .noise with its terminals held at the biases of a kick-free run. The thermal part is the integral of
 Gamma^2 S / 2 over tau (S one-sided, no frequency cut, since every edge samples the whole band). The
 flicker part is the square of the integral of Gamma sqrt(S_f) over tau, the edge's shift for a slow
@@ -42,17 +42,17 @@ SLAVE_LINE = ("Xslave wck vdd turn0 turn1 turn2 turn3 turn4 w0 w1 w2 w3 w4 w5 w6
 BUFFER = "Xregister strobe register_clock vdd vss ckbuf"
 RAILS = {"0", "vdd", "vss", "gnd"}
 
-# band, master code and slave code in lock at 3.2 GHz (loop bench in the CI run at 5cc7fee)
+# band and slave code in lock at 3.2 GHz, checked against the slave's own quarter crossing in every run
 LOCK = {
-    "tt_0p70v_25c": (0, 60, 15),
-    "ss_0p665v_110c": (0, 9, 2),
-    "ff_0p735v_m40c": (0, 116, 29),
+    "tt_0p70v_25c": (0, 15),
+    "ss_0p665v_110c": (0, 2),
+    "ff_0p735v_m40c": (0, 28),
 }
 
 FIRST_EDGE_S = 50e-12
 EDGE_S = 18e-12
 SETTLE_CYCLES = 1
-KICKS_PER_EDGE = 10
+KICKS_PER_EDGE = 5
 KICK_BASE_S = 2e-12
 # A kick at the peak of Gamma moves its edge by about 0.1 ps at these charges. Twice the charge on the
 # turn node at tt moved the node's jitter by 1 %. The strobe carries 20 fF, so it takes more.
@@ -278,31 +278,42 @@ def edge_windows(table, node, reference, period, level):
     return windows
 
 
-def schedule(node, windows, charge, period, count=KICKS_PER_EDGE, linger=True):
-    """Kicks on one node, at the reference cycle's window times moved on by whole periods.
+def schedule(node, windows, charge, period, count=KICKS_PER_EDGE, linger=True, start=0):
+    """Kicks on one node, at the reference cycle's window times moved on by start and more whole periods.
 
     With linger, the first cycle holds one kick alone, at the centre of the rising edge's window, so its
     falling edge shows what a kick leaves on the next edge. Each of the next count cycles holds one kick in
-    each window, at staggered points. The rising edge after the last kick shows what the last falling kick
-    leaves.
+    each window, at staggered points.
     """
     windows = dict(windows)
     if windows["fall"][0] < windows["rise"][0]:
         windows["fall"] = tuple(time + period for time in windows["fall"])
-    kicks = [Kick(node, sum(windows["rise"]) / 2, charge, "rise", sample=False)] if linger else []
-    first = len(kicks)
+    kicks = [Kick(node, sum(windows["rise"]) / 2 + start * period, charge, "rise", sample=False)] if linger else []
+    first = start + len(kicks)
     for index in range(count):
         for edge in EDGES:
-            start, end = windows[edge]
-            kicks.append(Kick(node, start + (index + 0.5) * (end - start) / count + (index + first) * period,
+            low, high = windows[edge]
+            kicks.append(Kick(node, low + (index + 0.5) * (high - low) / count + (index + first) * period,
                               charge, edge))
     return kicks
 
 
-def node_sensitivity(node, found, free, reference, kicks, windows, period):
+def staggered(windows, charges, period, count=KICKS_PER_EDGE, linger=None):
+    """Every node's kicks in one run, node after node in consecutive cycles, with the lone kick on the
+    linger node alone. The rising edge after the run's last kick carries no kick, so it shows what the last
+    node's falling kick leaves."""
+    schedules, start = {}, 0
+    for node, charge in charges.items():
+        schedules[node] = schedule(node, windows[node], charge, period, count, linger=node == linger, start=start)
+        start += count + (node == linger)
+    return schedules
+
+
+def node_sensitivity(node, found, free, reference, kicks, windows, period, trailing=True):
     """Gamma of each sampled kick, from the kicked run's edges against the kick-free run's, with the kick
     times moved into the reference cycle. Also the largest shift a kick leaves on an edge it was not placed
-    for, as a fraction of the node's largest shift."""
+    for, as a fraction of the node's largest shift: after the lone kick, and with trailing after the last
+    falling kick, where the next rising edge must carry no other kick. NaN when neither was measured."""
     result = Sensitivity(node, windows=windows)
     sampled = [kick for kick in kicks if kick.sample]
     for edge in EDGES:
@@ -321,9 +332,10 @@ def node_sensitivity(node, found, free, reference, kicks, windows, period):
     for kick in (kick for kick in kicks if not kick.sample):
         other = "fall" if kick.edge == "rise" else "rise"
         lingers.append(abs(shift_after(found, free, other, kick.time, period)) / kick.charge)
-    last = max((kick for kick in sampled if kick.edge == "fall"), key=lambda kick: kick.time)
-    lingers.append(abs(shift_after(found, free, "rise", last.time, period)) / last.charge)
-    result.linger = max(lingers) / largest
+    if trailing:
+        last = max((kick for kick in sampled if kick.edge == "fall"), key=lambda kick: kick.time)
+        lingers.append(abs(shift_after(found, free, "rise", last.time, period)) / last.charge)
+    result.linger = max(lingers) / largest if lingers else math.nan
     if result.linger > LINGER_LIMIT:
         raise spice.SimulationError(f"a kick on {node} still moves the next edge by {100 * result.linger:.0f} % "
                                     "of the largest shift")
@@ -730,15 +742,14 @@ def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, wi
     """The estimate from kick runs on nodes ({node: charge}) of a kicked deck, with each node's windows
     from windows(table, node, reference edges, period, level), and the Gamma of each node.
 
-    A short probe run gives each node's windows in the cycle from cycle_start on and every bias. Each node
-    then has a kicked run and a kick-free run of its own, and the kick-free run carries the same kick
-    source at zero charge, so both share one set of breakpoints. Against a run without those breakpoints
-    the solver's step pattern alone moved the strobe edges by up to 0.2 ps. The other nodes' kick sources
-    are left out because every breakpoint costs time steps. With the zero-charge sources of 14 nodes, a
-    run cost 4.5 times as much as one without kick sources.
+    A short probe run gives each node's windows in the cycle from cycle_start on and every bias. One run
+    then kicks every node in turn (staggered), and one kick-free run carries the same kick sources at zero
+    charge, so that both share one set of breakpoints. Against a run without those breakpoints the
+    solver's step pattern alone moved the strobe edges by up to 0.2 ps. A cycle holds the kicks of one
+    node, so each breakpoint is paid for once.
 
     Only the linger node (the first node unless given) gets the single kick ahead of its kicks, which
-    shows what a rising-edge kick leaves on the falling edge. Every node still shows what its last falling
+    shows what a rising-edge kick leaves on the falling edge. The last node shows what its last falling
     kick leaves on the next rising edge.
     """
     env, period = kicked.env, kicked.env.period
@@ -750,32 +761,30 @@ def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, wi
 
     linger = linger or next(iter(nodes))
     placed = {node: windows(table, node, reference, period, kicked.level) for node in nodes}
-    schedules = {node: schedule(node, placed[node], charge, period, count, linger=node == linger)
-                 for node, charge in nodes.items()}
+    schedules = staggered(placed, nodes, period, count, linger)
+    kicks = [kick for found in schedules.values() for kick in found]
+    silent = [Kick(kick.node, kick.time, 0.0, kick.edge, kick.sample) for kick in kicks]
+    last = max(kick.time for kick in kicks)
+    stop = reference["rise"] + math.ceil((last - reference["rise"]) / period) * period + 5e-12
 
-    def run(name, kicks):
-        last = max(kick.time for kick in kicks)
-        stop = reference["rise"] + math.ceil((last - reference["rise"]) / period) * period + 5e-12
-        return kicked.edges(kicked.transient(name, kicks, stop, [kicked.output]))
+    def run(name, found):
+        return kicked.edges(kicked.transient(name, found, stop, [kicked.output]))
 
-    jobs = []
-    for index, (node, kicks) in enumerate(schedules.items()):
-        silent = [Kick(kick.node, kick.time, 0.0, kick.edge, kick.sample) for kick in kicks]
-        jobs += [(f"free{index}", silent), (f"kick{index}", kicks)]
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        found = list(pool.map(lambda job: run(*job), jobs))
+        free, kicked_edges = pool.map(run, ("free", "kicked"), (silent, kicks))
     spent.append(spice.child_cpu())
 
     sensitivities = {}
-    for index, node in enumerate(nodes):
-        free, kicked_edges = found[2 * index], found[2 * index + 1]
+    final = list(nodes)[-1]
+    for node in nodes:
         sensitivities[node] = node_sensitivity(node, kicked_edges, free, reference, schedules[node], placed[node],
-                                               period)
+                                               period, trailing=node == final)
+        left = sensitivities[node].linger
         print(f"noise: {node}: windows " + ", ".join(f"{edge} {placed[node][edge][0] * 1e12:.1f} to "
                                                        f"{placed[node][edge][1] * 1e12:.1f} ps" for edge in EDGES)
               + ", peak Gamma " + ", ".join(f"{edge} {np.max(np.abs(sensitivities[node].gamma[edge])):.4g} s/C"
                                             for edge in EDGES)
-              + f", kick left on the next edge {100 * sensitivities[node].linger:.1f} %", file=sys.stderr)
+              + ("" if math.isnan(left) else f", kick left on the next edge {100 * left:.1f} %"), file=sys.stderr)
 
     runner = Runner(env)
     bias = bias_reader(table, period, env.vdd)
@@ -783,8 +792,8 @@ def kick_estimate(kicked, nodes, elements, cycle_start, count=KICKS_PER_EDGE, wi
     result = estimate(elements, sensitivities, bias, runner.densities, band)
     spent.append(spice.child_cpu())
     shares = node_shares(elements, sensitivities, bias, runner.densities, band, result)
-    print(f"noise: ngspice CPU {spent[1] - spent[0]:.1f} s in {len(jobs) + 1} transients, "
-          f"{spent[2] - spent[1]:.1f} s in {runner.runs} noise decks", file=sys.stderr)
+    print(f"noise: ngspice CPU {spent[1] - spent[0]:.1f} s in 3 transients of {round(stop / period)} cycles at "
+          f"most, {spent[2] - spent[1]:.1f} s in {runner.runs} noise decks", file=sys.stderr)
     return result, sensitivities, shares, kicked.runs + runner.runs
 
 
@@ -814,6 +823,65 @@ def measure_corner(env, band, code, nodes=None, count=KICKS_PER_EDGE, scale=1.0)
     linger = "xslave.y" if "xslave.y" in charges else None
     return kick_estimate(kicked, charges, slave_elements(env, code, band), cycle_start, count,
                          windows=path_windows, linger=linger)
+
+
+LOCK_NEIGHBOURS = (-1, 0, 1)
+
+
+def lock_code(env):
+    if env.corner not in LOCK:
+        raise spice.SimulationError(f"no lock code for corner {env.corner}")
+    return LOCK[env.corner]
+
+
+def rising_delay(table, period, cycle_start, level):
+    """Delay from the rising WCK edge at the slave's input to the next rising strobe edge, in the cycle from
+    cycle_start on, checked against the next cycle's."""
+    wck = measure.crossings(table["time"], table["wck"], level, "rise")
+    launched = wck[(wck >= cycle_start) & (wck < cycle_start + 2 * period)]
+    if launched.size != 2:
+        raise spice.SimulationError(f"{launched.size} rising WCK edges in the two cycles from "
+                                    f"{cycle_start * 1e12:.1f} ps, not 2")
+    delays = measure.delays(launched, measure.crossings(table["time"], table["strobe"], level, "rise"))
+    if delays.size != 2 or abs(delays[1] - delays[0]) > PERIODIC_TOLERANCE_S:
+        raise spice.SimulationError("the strobe delay is not periodic in the kick-free run")
+    return float(delays[0])
+
+
+def quarter_crossing(env, band, code, bench="noise"):
+    """The slave's fractional code at a rising strobe delay of a quarter period, from kick-free runs at the
+    code and its neighbours."""
+    period = env.period
+    cycle_start = FIRST_EDGE_S + SETTLE_CYCLES * period
+    near = [code + step for step in LOCK_NEIGHBOURS if 0 <= code + step <= codes.top_code(SLAVE_CELLS)]
+
+    def run(neighbour):
+        text = deck(env, neighbour, band, [], cycle_start + 2 * period + 5e-12, ["wck", "strobe"])
+        table = spice.run(env, f"code{neighbour}", text, includes=("slave_line.sp",)).table("waves.txt",
+                                                                                              ["wck", "strobe"])
+        return rising_delay(table, period, cycle_start, env.vdd / 2)
+
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        delays = list(pool.map(run, near))
+    for neighbour, delay in zip(near, delays):
+        print(f"{bench}: slave code {neighbour}: rising strobe delay {delay * 1e12:.2f} ps against a quarter of "
+              f"{period / 4 * 1e12:.2f} ps", file=sys.stderr)
+    return measure.quarter_crossing(near, delays, period / 4)
+
+
+def check_lock_code(env, band, code, bench):
+    """The quarter crossing at the held code. The bench fails when the loop, with its master average at four
+    times the crossing, would move the slave off that code."""
+    try:
+        crossing = quarter_crossing(env, band, code, bench)
+    except ValueError as error:
+        raise spice.SimulationError(f"slave code {code} is not the lock code at {env.corner}: {error}") from None
+    print(f"{bench}: the quarter crossing lies at slave code {crossing:.2f}", file=sys.stderr)
+    if not codes.holds_slave(code, 4 * crossing):
+        raise spice.SimulationError(f"slave code {code} is not the lock code at {env.corner}: the quarter crossing "
+                                    f"lies at {crossing:.2f}, and the loop steps the slave once |A - 4S| reaches "
+                                    f"{codes.SLAVE_HYSTERESIS}")
+    return crossing
 
 
 STAGES = ("entry", "forward", "turn", "return", "interpolator", "strobe buffer", "other")
@@ -874,10 +942,9 @@ def figures_of(found):
 def main():
     started = clock.process_time()
     env = spice.Env.from_environment()
-    if env.corner not in LOCK:
-        raise spice.SimulationError(f"no lock code for corner {env.corner}")
-    band, master, code = LOCK[env.corner]
-    print(f"noise: estimate at {env.corner}, band {band}, master code {master}, slave code {code}", file=sys.stderr)
+    band, code = lock_code(env)
+    print(f"noise: estimate at {env.corner}, band {band}, slave code {code}", file=sys.stderr)
+    crossing = check_lock_code(env, band, code, "noise")
     found, sensitivities, shares, runs = measure_corner(env, band, code)
     rows = source_table(found, env.folder / "noise_sources.csv")
     result = figures_of(found)
@@ -897,8 +964,8 @@ def main():
         result[f"stage_{stage.replace(' ', '_')}_pct"] = 100 * share
     print(f"noise: random jitter estimate {result['rj_rms_ps']:.4f} ps rms, on the "
           f"{EDGE_WORDS[EDGES[int(result['worse_edge'])]]} strobe edge", file=sys.stderr)
-    result.update(band=float(band), slave_code=float(code), nodes=float(len(sensitivities)), runs=float(runs),
-                  sources=float(len(rows)))
+    result.update(band=float(band), slave_code=float(code), quarter_crossing=crossing, nodes=float(len(sensitivities)),
+                  runs=float(runs + len(LOCK_NEIGHBOURS)), sources=float(len(rows)))
     result["cpu_s"] = spice.child_cpu() + clock.process_time() - started
     spice.figures(result)
 

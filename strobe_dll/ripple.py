@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from strobe_dll import codes, measure, spice
+from strobe_dll import codes, measure, noise, spice
 
 RIPPLE_PP = 14e-3
 RIPPLE_HZ = 100e6
@@ -14,8 +14,6 @@ RIPPLE_START = 1e-9
 # each window deck reads its first edge this long after power-up
 LEAD = 0.3e-9
 SLAVE_CELLS = 5
-# slave code in lock at tt and 3.2 GHz (loop bench)
-SLAVE_CODE = 12
 # supply peak and trough, as fractions of the ripple period
 EXTREMES = {"peak": 0.25, "trough": 0.75}
 SIDE_EDGES = 1
@@ -42,7 +40,7 @@ def supply(skipped, period):
     return f"sin({{vdd}} {RIPPLE_PP / 2:.4g} {RIPPLE_HZ:.4g} {delay:.6g} 0 {phase:.6g})"
 
 
-def deck(env, skipped, stop, code=SLAVE_CODE):
+def deck(env, skipped, stop, code, band):
     period = env.period
     bits = codes.steering(code, SLAVE_CELLS)
     lines = [
@@ -54,9 +52,9 @@ def deck(env, skipped, stop, code=SLAVE_CODE):
         "xclock wck_in wck clean 0 ckbuf",
     ]
     # static codes tied to the rippled supply, as the code register's outputs would be
-    controls = ["vdd" if level else "0" for level in (*bits.turn, *bits.weight)]
+    controls = ["vdd" if level else "0" for level in (*bits.turn, *bits.weight, band & 1, band >> 1)]
     lines += [
-        "xslave wck vdd " + " ".join(controls) + " 0 0 strobe vdd 0 slave_line",
+        "xslave wck vdd " + " ".join(controls) + " strobe vdd 0 slave_line",
         "Cstrobe strobe 0 {20f*cscale}",
         ".option method=trap klu",
         f".tran 1p {stop:.6g} 0 1p uic",
@@ -98,15 +96,18 @@ def delay_shift(delays):
 def main():
     env = spice.Env.from_environment()
     period = env.period
+    band, code = noise.lock_code(env)
+    crossing = noise.check_lock_code(env, band, code, "ripple")
     found = []
     for name, extreme in EXTREMES.items():
         skipped, first, count = window(period, extreme)
         stop = period / 4 + (first + count - 1) * period + period / 2
-        run = spice.run(env, f"ripple_{name}", deck(env, skipped, stop), includes=("slave_line.sp",))
+        run = spice.run(env, f"ripple_{name}", deck(env, skipped, stop, code, band), includes=("slave_line.sp",))
         found.append(window_delays(run.table("ripple.txt", ["wck", "strobe"]), env.vdd, period, first, count))
     shift, mean = delay_shift(found)
     spice.figures({"shift_pp_ps": shift * 1e12, "delay_ps": mean * 1e12,
-                   "sensitivity_ps_per_mv": shift * 1e12 / (RIPPLE_PP * 1e3)})
+                   "sensitivity_ps_per_mv": shift * 1e12 / (RIPPLE_PP * 1e3), "band": float(band),
+                   "slave_code": float(code), "quarter_crossing": crossing})
 
 
 if __name__ == "__main__":

@@ -273,3 +273,27 @@ def test_boundary_dnl_fails_on_part_of_a_pair_or_a_garbled_table():
     curve[5] = np.nan
     with pytest.raises(ValueError):
         measure.boundary_dnl(curve, 8)
+
+
+def test_quarter_crossing_interpolates_between_neighbours_in_either_order():
+    quarter = 78.125e-12
+    delays = [75.0e-12, 77.5e-12, 80.0e-12]
+    assert measure.quarter_crossing([14, 15, 16], delays, quarter) == pytest.approx(15.25)
+    assert measure.quarter_crossing([16, 15, 14], delays[::-1], quarter) == pytest.approx(15.25)
+    assert measure.nearest_quarter_code([14, 15, 16], delays, quarter) == 15
+    assert measure.quarter_crossing([27, 28, 29], [76.0e-12, 77.625e-12, 80.125e-12], quarter) == pytest.approx(28.2)
+    assert measure.nearest_quarter_code([1, 2, 3], [70e-12, 76e-12, 79e-12], quarter) == 3
+
+
+@pytest.mark.parametrize("codes, delays", [
+    ([14, 15, 16], [79e-12, 80e-12, 81e-12]),
+    ([14, 15, 16], [70e-12, 71e-12, 72e-12]),
+    ([14, 15, 16], [80e-12, 77e-12, 75e-12]),
+    ([14, 16, 17], [75e-12, 77e-12, 80e-12]),
+    ([14, 15, 16], [75e-12, float("nan"), 80e-12]),
+    ([14, 15], [75e-12, 77e-12, 80e-12]),
+    ([15], [78e-12]),
+])
+def test_quarter_crossing_fails_off_its_codes_or_on_garbled_delays(codes, delays):
+    with pytest.raises(ValueError):
+        measure.quarter_crossing(codes, delays, 78.125e-12)

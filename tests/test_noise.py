@@ -118,6 +118,40 @@ def test_only_the_linger_node_gets_the_lone_kick():
     assert windows["rise"][0] < without[0].time < windows["rise"][1]
 
 
+def test_staggered_kicks_take_one_node_a_cycle():
+    windows = {"rise": (60e-12 + PERIOD, 99e-12 + PERIOD), "fall": (200e-12 + PERIOD, 249e-12 + PERIOD)}
+    charges = {"x": 1e-17, "y": 2e-17, "z": 3e-17}
+    found = noise.staggered({node: windows for node in charges}, charges, PERIOD, count=3, linger="y")
+    cycles = {node: sorted({math.floor((kick.time - PERIOD) / PERIOD) for kick in kicks})
+              for node, kicks in found.items()}
+    assert cycles == {"x": [0, 1, 2], "y": [3, 4, 5, 6], "z": [7, 8, 9]}
+    assert [kick.sample for kick in found["y"]].count(False) == 1 and not found["y"][0].sample
+    assert all(kick.charge == charges[node] for node, kicks in found.items() for kick in kicks)
+    alone = noise.schedule("z", windows, 3e-17, PERIOD, count=3, linger=False)
+    assert [kick.time for kick in found["z"]] == pytest.approx([kick.time + 7 * PERIOD for kick in alone])
+    noise.pwl([kick for kicks in found.values() for kick in kicks])
+
+
+def test_a_node_inside_the_staggered_run_reads_no_linger_from_the_next_node():
+    reference = {"rise": 100e-12 + PERIOD, "fall": 250e-12 + PERIOD}
+    windows = {"rise": (60e-12 + PERIOD, 99e-12 + PERIOD), "fall": (200e-12 + PERIOD, 249e-12 + PERIOD)}
+    charges = {"x": 1e-16, "z": 1e-16}
+    schedules = noise.staggered({node: windows for node in charges}, charges, PERIOD, count=2, linger="x")
+    kicks = [kick for found in schedules.values() for kick in found]
+    found, free = kick_runs(reference, kicks, [2e-13, 3e-13, 4e-13, 5e-13], [-1e-13, -2e-13, -3e-13, -4e-13],
+                            cycles=7)
+    first = noise.node_sensitivity("x", found, free, reference, schedules["x"], windows, PERIOD, trailing=False)
+    assert first.gamma["rise"] == pytest.approx([2e3, 3e3], rel=1e-6)
+    assert first.linger == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(spice.SimulationError):
+        noise.node_sensitivity("x", found, free, reference, schedules["x"], windows, PERIOD, trailing=True)
+    last = noise.node_sensitivity("z", found, free, reference, schedules["z"], windows, PERIOD, trailing=True)
+    assert last.gamma["fall"] == pytest.approx([-3e3, -4e3], rel=1e-6)
+    assert last.linger == pytest.approx(0.0, abs=1e-9)
+    inside = noise.node_sensitivity("z", found, free, reference, schedules["z"], windows, PERIOD, trailing=False)
+    assert math.isnan(inside.linger)
+
+
 def test_kicks_that_overlap_fail():
     kicks = [noise.Kick("x", 100e-12, 1e-17, "rise"), noise.Kick("x", 101e-12, 1e-17, "rise")]
     with pytest.raises(ValueError):
@@ -346,7 +380,7 @@ def test_the_strobe_window_starts_with_y():
 
 
 def test_lock_codes_and_path_nodes():
-    assert noise.LOCK["tt_0p70v_25c"] == (0, 60, 15)
+    assert noise.LOCK["tt_0p70v_25c"] == (0, 15)
     assert list(noise.path_nodes(15)) == [
         "xslave.xcell0.x", "xslave.xcell0.in", "xslave.out0", "xslave.out1", "xslave.xcell2.t", "xslave.ret_a2",
         "xslave.ret_a1", "xslave.ret_a0", "xslave.xinterp.ntail_a", "xslave.xinterp.ptail_a", "xslave.y", "strobe"]
@@ -443,3 +477,19 @@ def test_rc_node_gives_kt_over_c_at_its_crossing(tmp_path, scale):
         assert found.sigma[f"flicker_{edge}"] == pytest.approx(0.0, abs=1e-6 * expected)
     print(f"C x {scale}: closed form {expected * 1e12:.4f} ps, estimate rise {found.sigma['rise'] * 1e12:.4f} ps, "
           f"fall {found.sigma['fall'] * 1e12:.4f} ps")
+
+
+# lock code
+
+def test_rising_delay_reads_the_strobe_after_wck():
+    time, wck = square(PERIOD, 20e-12, 20e-12 + PERIOD / 2, 4)
+    _, strobe = square(PERIOD, 98.5e-12, 110e-12 + PERIOD / 2, 4)
+    table = {"time": time, "wck": wck, "strobe": strobe}
+    assert noise.rising_delay(table, PERIOD, PERIOD, VDD / 2) == pytest.approx(78.5e-12, abs=0.05e-12)
+    late = {"time": time, "wck": strobe, "strobe": wck}
+    assert noise.rising_delay(late, PERIOD, PERIOD, VDD / 2) == pytest.approx(PERIOD - 78.5e-12, abs=0.05e-12)
+    with pytest.raises(spice.SimulationError):
+        noise.rising_delay(table, PERIOD, 2.5 * PERIOD, VDD / 2)
+    drifting = dict(table, strobe=np.where(time > 2 * PERIOD, np.roll(strobe, 20), strobe))
+    with pytest.raises(spice.SimulationError):
+        noise.rising_delay(drifting, PERIOD, PERIOD, VDD / 2)

@@ -66,3 +66,11 @@ def test_a_missing_wck_edge_fails():
     table["wck"][table["time"] > 4 * PERIOD] = 0.0
     with pytest.raises(spice.SimulationError):
         ripple.window_delays(table, 0.7, PERIOD, 3, 3)
+
+
+def test_the_deck_ties_the_code_and_band_pins():
+    env = spice.Env(None, None, None, "tt_0p70v_25c", 0.7, 25.0, {"fwck": 1 / PERIOD})
+    line = next(line for line in ripple.deck(env, 0, 1e-9, 15, 0).splitlines() if line.startswith("xslave"))
+    assert line.split()[3:18] == ["0", "vdd", "vdd", "0", "0", "vdd"] + ["0"] * 7 + ["0", "0"]
+    line = next(line for line in ripple.deck(env, 0, 1e-9, 15, 1).splitlines() if line.startswith("xslave"))
+    assert line.split()[16:19] == ["vdd", "0", "strobe"]
