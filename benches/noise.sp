@@ -1,6 +1,6 @@
-* slave line at its lock code with charge kicks on one node of its path
-* The bench fills in WCK, the band and code levels, the kicks and the run's end. A node's kicked run and
-* its kick-free run carry the same kick source, at zero charge in the kick-free run, so that the two share
+* slave line at its lock code with charge kicks on the nodes of its path
+* The bench fills in WCK, the band and code levels, the kicks and the run's end. The kicked run and the
+* kick-free run carry the same kick sources, at zero charge in the kick-free run, so that the two share
 * their breakpoints. To run it by hand, put in a lock code's bits (strobe_dll.codes.steering) and one
 * kick, for example
 *   Ikick0 0 xslave.y PWL(0 0 1.3n 0 1.301n 60u 1.302n 0)

@@ -52,13 +52,3 @@ def steering(code, cells):
 def slave_code(average):
     """The slave's code for a master average: a quarter, rounded half away from zero."""
     return int(average / 4 + 0.5)
-
-
-# dll_ctrl's reset threshold, 30 over its 12-update history
-SLAVE_HYSTERESIS = 2.5
-
-
-def holds_slave(code, average):
-    """Whether tracking keeps the slave code at a master average: it steps only once |A - 4S| reaches the
-    hysteresis."""
-    return abs(average - 4 * code) < SLAVE_HYSTERESIS

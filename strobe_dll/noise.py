@@ -826,6 +826,8 @@ def measure_corner(env, band, code, nodes=None, count=KICKS_PER_EDGE, scale=1.0)
 
 
 LOCK_NEIGHBOURS = (-1, 0, 1)
+# dll_ctrl's reset threshold, 30 over its 12-update history
+SLAVE_HYSTERESIS = 2.5
 
 
 def lock_code(env):
@@ -869,6 +871,12 @@ def quarter_crossing(env, band, code, bench="noise"):
     return measure.quarter_crossing(near, delays, period / 4)
 
 
+def holds_slave(code, average):
+    """Whether tracking keeps the slave code at a master average: it steps only once |A - 4S| reaches the
+    hysteresis."""
+    return abs(average - 4 * code) < SLAVE_HYSTERESIS
+
+
 def check_lock_code(env, band, code, bench):
     """The quarter crossing at the held code. The bench fails when the loop, with its master average at four
     times the crossing, would move the slave off that code."""
@@ -877,10 +885,10 @@ def check_lock_code(env, band, code, bench):
     except ValueError as error:
         raise spice.SimulationError(f"slave code {code} is not the lock code at {env.corner}: {error}") from None
     print(f"{bench}: the quarter crossing lies at slave code {crossing:.2f}", file=sys.stderr)
-    if not codes.holds_slave(code, 4 * crossing):
+    if not holds_slave(code, 4 * crossing):
         raise spice.SimulationError(f"slave code {code} is not the lock code at {env.corner}: the quarter crossing "
                                     f"lies at {crossing:.2f}, and the loop steps the slave once |A - 4S| reaches "
-                                    f"{codes.SLAVE_HYSTERESIS}")
+                                    f"{SLAVE_HYSTERESIS}")
     return crossing
 
 

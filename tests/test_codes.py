@@ -58,11 +58,3 @@ def test_slave_code_rounds_a_quarter():
     assert codes.slave_code(41) == 10
     assert codes.slave_code(42) == 11
     assert codes.slave_code(128) == 32
-
-
-def test_the_slave_holds_inside_the_hysteresis():
-    assert codes.holds_slave(2, 4 * 2.54)
-    assert codes.holds_slave(28, 4 * 28.20)
-    assert not codes.holds_slave(29, 4 * 28.20)
-    assert not codes.holds_slave(15, 4 * 15.625)
-    assert not codes.holds_slave(15, 4 * 14.375)

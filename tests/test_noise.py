@@ -493,3 +493,26 @@ def test_rising_delay_reads_the_strobe_after_wck():
     drifting = dict(table, strobe=np.where(time > 2 * PERIOD, np.roll(strobe, 20), strobe))
     with pytest.raises(spice.SimulationError):
         noise.rising_delay(drifting, PERIOD, PERIOD, VDD / 2)
+
+
+def test_the_slave_holds_inside_the_hysteresis():
+    assert noise.holds_slave(2, 4 * 2.54)
+    assert noise.holds_slave(28, 4 * 28.21)
+    assert not noise.holds_slave(29, 4 * 28.21)
+    assert not noise.holds_slave(15, 4 * 15.625)
+    assert not noise.holds_slave(15, 4 * 14.375)
+
+
+def test_a_held_code_off_the_crossing_fails_the_bench(monkeypatch):
+    env = spice.Env(None, None, None, "ff_0p735v_m40c", VDD, TEMP, {"fwck": 1 / PERIOD})
+    monkeypatch.setattr(noise, "quarter_crossing", lambda env, band, code, bench: 28.21)
+    assert noise.check_lock_code(env, 0, 28, "noise") == pytest.approx(28.21)
+    with pytest.raises(spice.SimulationError):
+        noise.check_lock_code(env, 0, 29, "noise")
+
+    def outside(env, band, code, bench):
+        raise ValueError("the quarter lies outside the delays")
+
+    monkeypatch.setattr(noise, "quarter_crossing", outside)
+    with pytest.raises(spice.SimulationError):
+        noise.check_lock_code(env, 0, 28, "noise")

@@ -18,3 +18,9 @@ is compared with the same edge of the kick-free run. On the same node the peak G
 4339 s/C for 25 and 50 aC, and the node's jitter at 0.0300 and 0.0303 ps, so Gamma is now linear in the
 charge to about 2 %. The known-answer test (an RC node) was not affected, because a linear deck at a 0.5 ps
 step ceiling has no such spread, so it could not have caught this.
+
+The bench now kicks every node in one run, one node a cycle, against one kick-free run with the same
+breakpoints. The step pattern also carries the run's history. A kick-free run at tt with the same cycles in
+a shuffled order moved the strobe edges by 0.026 ps rms and up to 0.17 ps against the ordered run, so a
+kicked cycle is only ever compared with the same cycle of a run with the same breakpoints from the start
+(noise-cpu-time.md).

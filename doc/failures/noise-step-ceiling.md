@@ -8,3 +8,6 @@ finished. No kick breakpoint lay within 15 ps of that time.
 
 The same run finished at 2.5 ps and at 2 ps, in 29 and 25 CPU s (two runs side by side). The bench now
 runs every transient at 2.5 ps at every corner, so that the three corners' runs are alike.
+
+The staggered bench's runs (117 cycles at ff, one kicked and one kick-free run) finished at 2.5 ps at every
+corner.
