@@ -25,7 +25,7 @@ table now holds 28. Both codes turn taps 3 and 4 (five and three units of eight 
 so the kicked node list is the same 23 nodes. The ripple bench takes its band and code from the same table
 and runs the same check.
 
-The three check runs cost about 9 CPU s at tt (ripple bench 14.9 CPU s at code 12 without the check, 23.7 s
-at code 15 with it). At code 15 the ripple shift is 1.335 ps against 1.227 ps at code 12 (schematic, tt, run
-by hand at 1b74dac and at deec7b5). The mean delay from WCK at the slave's input is 76.68 ps against
+The three check runs cost about 9 to 12 CPU s at tt (ripple bench 14.9 CPU s at code 12 without the check,
+23.7 and 27.1 s in two runs at code 15 with it). At code 15 the ripple shift is 1.335 ps against 1.227 ps at
+code 12 (schematic, tt, run by hand at 5182005 and at deec7b5). The mean delay from WCK at the slave's input is 76.68 ps against
 70.64 ps.
