@@ -136,7 +136,7 @@ settling cycle, one cycle a kick (N nodes times 5), the lone kick's cycle and th
 Both columns were run by hand on a shared machine at about the same load, one ngspice process at a time
 for the earlier bench and two for the kicked and kick-free runs of the present one. The earlier bench took
 297, 314 and 608 CPU s on a quieter machine. A later run of the present bench at tt (5182005, the same
-figures) took 184 CPU s at a load of about 8. Scaled by the same ratio, the present bench would take
+figures) took 184 CPU s at a load of about 10. Scaled by the same ratio, the present bench would take
 about 160, 150 and 300 CPU s there. The lock-code check and the probe run cost about 12 CPU s a corner at
 this load.
 
