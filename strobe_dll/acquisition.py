@@ -18,6 +18,8 @@ GUARD = 1.5
 LONG_TARGET = 2.0
 SETTLED = 0.1
 STILL_CYCLES = 1
+# the last decision is read this many periods after its launch, half a period after the retiming edge
+LAST_READ = 2
 MAX_STEPS_S = (2e-12, 1e-12)
 BENCHES = spice.ROOT / "benches"
 PROBES = ["wck", "ref", "fb", "up", "uclk"]
@@ -57,19 +59,20 @@ def long_launch(band, dm0, dm_top, period):
 
 
 def plan(band, centre, last):
-    """The codes set before the first launch, and launches in the band at the nearest code on each side of the
-    period that clears its estimate by GUARD, short first, then the long launch.
+    """The codes set before the first launch, and the long launch, then launches in the band at the nearest
+    code on each side of the period that clears its estimate by GUARD, short first. The long launch goes
+    first, so the run can end soon after the last decision, which comes a period after its launch.
 
     A skew moved by up to 0.35 ps with the codes set before its launch, most at ff with the code held at
     power-up and at ss with the code just before. The line therefore powers up at the code below the short
-    launch and takes the code above the long launch during reset, so that each launch follows a code on the
-    other side of the period.
+    launch and takes the code above the long launch during reset, so that each launch near the period
+    follows a code on the other side of it.
     """
     short = int(np.floor(centre - GUARD))
     long = int(np.ceil(centre + GUARD))
     if short < 1 or long + 1 > TOP:
         raise ValueError(f"band {band} reaches the period at code {centre:.1f}, too near the end of the line")
-    return [Launch(band, short - 1), Launch(band, long + 1)], [Launch(band, short), Launch(band, long), last]
+    return [Launch(band, short - 1), Launch(band, long + 1)], [last, Launch(band, short), Launch(band, long)]
 
 
 def quiet_starts(period, count):
@@ -100,7 +103,7 @@ def vectors(env, lead, launches, max_step):
     for unit in range(codes.STEPS):
         bits[f"mw{unit}"] = [(time, steer.weight[unit]) for time, steer in zip(times, steering)]
 
-    stop = update_start(period, len(launches) + 1) + period / 2
+    stop = update_start(period, len(launches)) + (1 + LAST_READ + 0.25) * period
     lines = ["", wck_source(period, period / 4), "", "* master codes and band"]
     lines += [f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}" for name, points in bits.items()]
     lines += ["", f".tran 1p {stop:.6e} 0 {max_step:.3e} uic",
@@ -120,15 +123,8 @@ def deck(part, body):
 def run_stepped(env, name, part, body):
     """Run a deck at the longest maximum step that gets through. A 2 ps step halves the CPU time against 1 ps,
     and the 1 ps run is kept for a deck that still stops with a time step too small."""
-    for max_step in MAX_STEPS_S:
-        try:
-            return spice.run(env, f"{name}_{max_step * 1e12:.0f}ps", deck(part, body(max_step)),
+    return spice.run_stepped(env, name, lambda max_step: deck(part, body(max_step)), MAX_STEPS_S,
                              includes=("master_line.sp",))
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS_S[-1]:
-                raise
-            # signoff voids a run whose output carries ngspice's own words for this, so they are not echoed
-            print(f"{name}: stopped short at a {max_step * 1e12:.0f} ps step, run again shorter", file=sys.stderr)
 
 
 def simulate(env, lead, launches):
@@ -159,14 +155,16 @@ def decisions(table, vdd, quiet, release, period):
     Update 0 starts at the first uclk rise after reset release and the launches are in updates 1 and on. The
     launch is the first WCK rising edge after uclk rises, which starts cycle 1. Its arrival is the only fb
     rising edge from the launch to the next quiet start. fb must be low and still for STILL_CYCLES before the
-    launch, and the edges that a code change sends out earlier in the quiet stretch are counted.
+    launch, and the edges that a code change sends out earlier in the quiet stretch are counted. up is read
+    at the next uclk rise, as the logic takes it, and after the last launch, where the run ends sooner, at
+    LAST_READ periods from the launch, which also closes that launch's window.
     """
     wck, ref, fb, uclk = (rises(table, name, vdd) for name in ("wck", "ref", "fb", "uclk"))
     fb_edges = np.sort(np.concatenate([fb, measure.crossings(table["time"], table["fb"], vdd / 2, "fall")]))
     uclk = uclk[uclk > release]
     count = len(quiet)
-    if uclk.size < count + 2:
-        raise ValueError(f"uclk rose {uclk.size} times after reset, {count + 2} needed")
+    if uclk.size < count + 1:
+        raise ValueError(f"uclk rose {uclk.size} times after reset, {count + 1} needed")
 
     found = []
     for index in range(count):
@@ -180,14 +178,19 @@ def decisions(table, vdd, quiet, release, period):
             raise ValueError(f"fb moved in the cycle before the launch of update {update}")
         settled = int(np.sum((fb_edges > quiet[index]) & (fb_edges <= still)))
 
-        close = quiet[index + 1] if index + 1 < count else uclk[update + 1]
+        if index + 1 < count:
+            close, read = quiet[index + 1], uclk[update + 1]
+        else:
+            close = read = launch + LAST_READ * period
+            if table["time"][-1] < read:
+                raise ValueError(f"the run ends before the decision of update {update} is read")
         arrivals = fb[(fb > launch) & (fb < close)]
         if arrivals.size != 1:
             raise ValueError(f"{arrivals.size} fb rising edges follow the launch of update {update}")
         reference = ref[ref > sample]
         if reference.size == 0:
             raise ValueError(f"no reference edge after the launch of update {update}")
-        up = level(table, "up", uclk[update + 1], vdd)
+        up = level(table, "up", read, vdd)
         found.append(Decision(launch, arrivals[0] - reference[0], up, settled))
     return found
 
@@ -316,12 +319,12 @@ def main():
     table = simulate(env, lead, launches)
     found = decisions(table, env.vdd, quiet_starts(env.period, len(launches)), RESET_CYCLES * env.period,
                       env.period)
-    step = local_step([launch.code for launch in launches[:-1]], [decision.skew for decision in found[:-1]])
+    step = local_step([launch.code for launch in launches[1:]], [decision.skew for decision in found[1:]])
     report(launches, found, step)
 
     figures = judge([decision.skew for decision in found], [decision.up for decision in found], step)
     figures["step_ps"] = step * 1e12
-    figures["long_ratio"] = 1 + found[-1].skew / env.period
+    figures["long_ratio"] = 1 + found[0].skew / env.period
     figures["nominal_cpu_s"] = nominal_cpu
     spice.figures(figures)
 

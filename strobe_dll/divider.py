@@ -22,6 +22,7 @@ OUTPUTS = ["uclk", "en_m", "hold_m", "en_s", "sel", "ld"]
 PROBES = ["wck", "rst_n"] + OUTPUTS
 RESET_STATE = {"uclk": 0, "en_m": 1, "hold_m": 0, "en_s": 1, "sel": 0, "ld": 0}
 RISING_HALF = {"uclk", "sel", "ld"}
+MAX_STEPS_S = (2e-12, 1e-12)
 
 
 def modes_by_cycle(schedule, count):
@@ -65,7 +66,7 @@ def source(name, points):
     return f"V{name} {name}_source 0 pwl({body})"
 
 
-def deck(env, period, schedule, count):
+def deck(env, period, schedule, count, max_step=1e-12):
     """Reset, then one mode an update; acq and stby move shortly after each uclk rising edge. The run
     starts from zero with rst_n low (uic), since the operating point does not converge at ff -40 C."""
     first_rise = period / 4 + EDGE / 2
@@ -121,7 +122,7 @@ def deck(env, period, schedule, count):
         "Cuclk uclk 0 {1f*cscale}",
         "",
         ".option method=trap klu",
-        f".tran 1p {stop:.6g} 0 1p uic",
+        f".tran 1p {stop:.6g} 0 {max_step:.3g} uic",
         f".meas tran supply avg i(Vdd) from={power_start:.6g} to={min(power_start + CYCLES * period, stop):.6g}",
         spice.control(spice.wrdata_line("divider.txt", [f"v({name})" for name in PROBES])),
     ]
@@ -191,7 +192,7 @@ def check(table, schedule, count, vdd):
 
 
 def simulate(env, name, period, schedule, count):
-    run = spice.run(env, name, deck(env, period, schedule, count))
+    run = spice.run_stepped(env, name, lambda max_step: deck(env, period, schedule, count, max_step), MAX_STEPS_S)
     table = run.table("divider.txt", [f"v({probe})" for probe in PROBES])
     table = {key.removeprefix("v(").removesuffix(")"): values for key, values in table.items()}
     failures, margin, delays = check(table, schedule, count, env.vdd)

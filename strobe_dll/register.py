@@ -14,6 +14,7 @@ SETUP_COARSE = np.linspace(-64e-12, 32e-12, BITS)
 HOLD_COARSE = np.linspace(-32e-12, 64e-12, BITS)
 FINE_STEP = 1e-12
 SHIFT_GUESS = 23e-12
+MAX_STEPS_S = (3e-12, 2e-12, 1e-12)
 PROBES = ["clk", "rst_n"] + [f"d{bit}" for bit in range(BITS)] + [f"q{bit}" for bit in range(BITS)]
 
 # function run, a cycle each: ld, d of every bit, and rst_n held low or pulsed
@@ -137,7 +138,7 @@ def sources(period, function, plan, shift):
     return ld, rst_n, data, cycle
 
 
-def deck(env, function, plan, shift):
+def deck(env, function, plan, shift, max_step=1e-12):
     """The run starts from zero with rst_n low (uic), since the operating point does not converge at
     ff -40 C."""
     period = env.period
@@ -173,15 +174,15 @@ def deck(env, function, plan, shift):
         "",
         ".option method=trap klu",
         # the last test's window closes half a period into the closing preset cycle
-        f".tran 1p {(cycles - 0.5) * period:.6g} 0 1p uic",
+        f".tran 1p {(cycles - 0.5) * period:.6g} 0 {max_step:.3g} uic",
         spice.control(spice.wrdata_line("register.txt", [f"v({name})" for name in PROBES])),
     ]
     return "\n".join(lines), cycles
 
 
 def simulate(env, name, function, plan, shift):
-    body, cycles = deck(env, function, plan, shift)
-    run = spice.run(env, name, body)
+    cycles = deck(env, function, plan, shift)[1]
+    run = spice.run_stepped(env, name, lambda max_step: deck(env, function, plan, shift, max_step)[0], MAX_STEPS_S)
     table = run.table("register.txt", [f"v({probe})" for probe in PROBES])
     return {key.removeprefix("v(").removesuffix(")"): values for key, values in table.items()}, cycles
 

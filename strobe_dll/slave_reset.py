@@ -15,6 +15,7 @@ RUNNING_EDGES = AFTER_RESET - 2
 # the short run stops at the strobe's first rise after the WCK rising edge this many periods after the release
 ARMED = RUNNING_EDGES - 1
 ARRIVED = 0.8
+MAX_STEPS_S = (3e-12, 2e-12, 1e-12)
 
 
 def starts():
@@ -24,7 +25,7 @@ def starts():
     return {"opposite": opposite, "clear": [0] * BITS}
 
 
-def deck(env, state, short=False):
+def deck(env, state, short=False, max_step=1e-12):
     """With short, the run stops once the strobe rises after the WCK edge ARMED periods after the release."""
     period = env.period
     release = (HOLD_BEFORE_RESET + RESET_CYCLES) * period
@@ -52,7 +53,7 @@ def deck(env, state, short=False):
         "Cstrobe strobe 0 {20f*cscale}",
         ".ic " + " ".join(conditions),
         ".option method=trap klu",
-        f".tran 1p {stop:.6g} 0 1p uic",
+        f".tran 1p {stop:.6g} 0 {max_step:.3g} uic",
     ]
     # ngspice puts a timestep breakpoint at the time of a stop condition, so it arms on a WCK rising edge,
     # which is a breakpoint already
@@ -77,8 +78,9 @@ def cycles_to_strobe(table, release, period, vdd):
 
 
 def simulate(env, name, state, short):
-    body, release = deck(env, state, short)
-    run = spice.run(env, f"slave_{name}", body, includes=("slave_line.sp",))
+    release = deck(env, state, short)[1]
+    run = spice.run_stepped(env, f"slave_{name}", lambda max_step: deck(env, state, short, max_step)[0], MAX_STEPS_S,
+                            includes=("slave_line.sp",))
     table = run.table("slave.txt", ["wck", "strobe", "rst_n"])
     return table, release, cycles_to_strobe(table, release, env.period, env.vdd)
 

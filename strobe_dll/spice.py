@@ -147,6 +147,19 @@ def run(env, name, body, timeout_s=None, includes=(), watch=None):
     return Run(folder, log, values(log))
 
 
+def run_stepped(env, name, body, ceilings, includes=()):
+    """Run a deck at the first of its step ceilings that gets through, body(max_step) giving the deck, each
+    try in a folder named for its ceiling. Only a stop with a time step too small moves on to the next."""
+    for max_step in ceilings:
+        try:
+            return run(env, f"{name}_{max_step * 1e12:g}ps", body(max_step), includes=includes)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step == ceilings[-1]:
+                raise
+            # signoff voids a run whose output carries ngspice's own words for this, so they are not echoed
+            print(f"{name}: stopped short at a {max_step * 1e12:g} ps step, run again shorter", file=sys.stderr)
+
+
 REFERENCE = re.compile(rf"Reference value\s*:\s*({_NUMBER})\s*$")
 TAIL_BYTES = 4096
 

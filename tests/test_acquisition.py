@@ -66,10 +66,10 @@ def decide(waves, count):
 
 
 def test_each_launch_is_paired_with_its_arrival_and_the_next_update():
-    skews = [-3 * PS, 4 * PS, -0.5 * PS, 2 * PERIOD / 2]
-    found = decide(table(skews, [1, 0, 1, 0]), 4)
-    assert [decision.skew / PS for decision in found] == pytest.approx([-3, 4, -0.5, PERIOD / PS], abs=0.01)
-    assert [decision.up for decision in found] == [1, 0, 1, 0]
+    skews = [2 * PERIOD / 2, -3 * PS, 4 * PS, -0.5 * PS]
+    found = decide(table(skews, [0, 1, 0, 1]), 4)
+    assert [decision.skew / PS for decision in found] == pytest.approx([PERIOD / PS, -3, 4, -0.5], abs=0.01)
+    assert [decision.up for decision in found] == [0, 1, 0, 1]
     assert [decision.launch for decision in found] == pytest.approx(
         [launch_time(update) for update in range(1, 5)], abs=0.01 * PS)
 
@@ -85,9 +85,31 @@ def test_a_missing_arrival_fails():
 
 
 def test_a_second_arrival_fails():
-    late = launch_time(2) + 4.5 * PERIOD
+    late = launch_time(1) + 4.5 * PERIOD
     with pytest.raises(ValueError, match="2 fb rising"):
         decide(table([-3 * PS, 4 * PS], [1, 0], extra_fb=[(late, late + 40 * PS)]), 2)
+
+
+def test_a_second_arrival_before_the_last_decision_is_read_fails():
+    launch = launch_time(2)
+    pair = [(launch + 1.05 * PERIOD, launch + 1.2 * PERIOD), (launch + 1.6 * PERIOD, launch + 1.8 * PERIOD)]
+    with pytest.raises(ValueError, match="2 fb rising"):
+        decide(table([-3 * PS, 4 * PS], [1, 0], drop=1, extra_fb=pair), 2)
+
+
+def test_the_last_decision_is_read_before_the_next_update():
+    waves = table([-3 * PS, 4 * PS], [1, 0])
+    early = waves["time"] < acquisition.update_start(PERIOD, 2) + (1 + acquisition.LAST_READ + 0.25) * PERIOD
+    found = decide({name: values[early] for name, values in waves.items()}, 2)
+    assert [decision.up for decision in found] == [1, 0]
+    assert found[1].skew / PS == pytest.approx(4, abs=0.01)
+
+
+def test_a_run_that_ends_before_the_last_decision_is_read_fails():
+    waves = table([-3 * PS, 4 * PS], [1, 0])
+    early = waves["time"] < launch_time(2) + (acquisition.LAST_READ - 0.1) * PERIOD
+    with pytest.raises(ValueError, match="ends before"):
+        decide({name: values[early] for name, values in waves.items()}, 2)
 
 
 def test_a_pulse_just_after_a_code_change_is_counted():
@@ -175,10 +197,10 @@ def test_crossing_rejects_a_delay_that_does_not_lengthen(delays):
 
 @pytest.mark.parametrize("centre, near", [(45.0, [43, 47]), (45.3, [43, 47]), (44.4, [42, 46]), (2.5, [1, 4]),
                                           (125.5, [124, 127])])
-def test_plan_clears_the_estimate_on_both_sides_short_first(centre, near):
+def test_plan_clears_the_estimate_on_both_sides_after_the_long_launch(centre, near):
     lead, launches = acquisition.plan(1, centre, Launch(3, 128))
     assert lead == [Launch(1, near[0] - 1), Launch(1, near[1] + 1)]
-    assert launches == [Launch(1, code) for code in near] + [Launch(3, 128)]
+    assert launches == [Launch(3, 128)] + [Launch(1, code) for code in near]
 
 
 def test_long_launch_reaches_two_periods_in_its_band_when_it_can():
@@ -214,18 +236,19 @@ def source_steps(deck, name):
 
 def test_lead_codes_and_launches_are_set_in_turn():
     lead = [Launch(0, 53), Launch(0, 59)]
-    launches = [Launch(0, 54), Launch(0, 58), Launch(3, 128)]
+    launches = [Launch(3, 128), Launch(0, 54), Launch(0, 58)]
     deck = acquisition.vectors(SimpleNamespace(period=PERIOD, vdd=VDD), lead, launches, 2e-12)
     quiet = acquisition.quiet_starts(PERIOD, 3)
 
     # weight unit 5 is off at 53, 59 and 128 and on at 54 and 58, and only 128 is in band 3
-    assert source_steps(deck, "mw5") == [(0.0, 0), (pytest.approx(quiet[0]), 1), (pytest.approx(quiet[2]), 0)]
-    assert source_steps(deck, "b1") == [(0.0, 0), (pytest.approx(quiet[2]), 1)]
-    changes = [PERIOD / 2, quiet[0], quiet[1]]
+    assert source_steps(deck, "mw5") == [(0.0, 0), (pytest.approx(quiet[1]), 1)]
+    assert source_steps(deck, "b1") == [(0.0, 0), (pytest.approx(quiet[0]), 1), (pytest.approx(quiet[1]), 0)]
+    changes = [PERIOD / 2, quiet[1], quiet[2]]
     assert source_steps(deck, "mturn6") == [(0.0, 1)] + [(pytest.approx(time), level)
                                                          for time, level in zip(changes, [0, 1, 0])]
     stop = float(re.search(r"^\.tran 1p (\S+) ", deck, re.M)[1])
-    assert acquisition.update_start(PERIOD, 4) < stop < acquisition.update_start(PERIOD, 4) + PERIOD
+    last_launch = launch_time(3)
+    assert last_launch + acquisition.LAST_READ * PERIOD < stop < last_launch + (acquisition.LAST_READ + 0.5) * PERIOD
 
 
 def gated_table(arrivals):

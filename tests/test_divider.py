@@ -96,3 +96,11 @@ def test_the_deck_stops_just_after_the_last_rising_edge():
     stop = float(next(line for line in body.splitlines() if line.startswith(".tran")).split()[2])
     last = PERIOD / 4 + divider.EDGE / 2 + (divider.RESET_CYCLES + 8) * PERIOD
     assert last < stop <= last + divider.EDGE
+
+
+def test_the_deck_takes_its_step_ceiling():
+    from pathlib import Path
+    env = divider.spice.Env(Path("header"), Path("netlist"), Path("."), "tt", VDD, 25.0, {"fwck": 3.2e9})
+    tran = next(line for line in divider.deck(env, PERIOD, ["acq"], 8, 2e-12).splitlines() if line.startswith(".tran"))
+    assert float(tran.split()[4]) == pytest.approx(2e-12)
+    assert divider.MAX_STEPS_S[-1] == pytest.approx(1e-12)

@@ -97,3 +97,13 @@ def test_the_deck_ends_where_the_last_test_window_closes():
     stop = float(next(line for line in body.splitlines() if line.startswith(".tran")).split()[2])
     assert plan[-1][0] == "preset" and cycles == len(plan)
     assert stop == pytest.approx((len(plan) - 2 + 1.5) * 312.5e-12, abs=1e-15)
+
+
+def test_the_deck_takes_its_step_ceiling():
+    from pathlib import Path
+    env = register.spice.Env(Path("header"), Path("netlist"), Path("."), "tt", VDD, 25.0, {"fwck": 3.2e9})
+    offsets = {kind: np.zeros(register.BITS) for kind in register.TESTS}
+    body, _ = register.deck(env, [], register.test_plan(offsets, offsets), register.SHIFT_GUESS, 3e-12)
+    tran = next(line for line in body.splitlines() if line.startswith(".tran"))
+    assert float(tran.split()[4]) == pytest.approx(3e-12)
+    assert register.MAX_STEPS_S[-1] == pytest.approx(1e-12)

@@ -70,3 +70,10 @@ def test_two_edges_after_the_release_are_not_a_running_strobe():
     table = table_with_strobe(release + 0.5 * PERIOD, cycles=4)
     cycles, running = slave_reset.cycles_to_strobe(table, release, PERIOD, 0.7)
     assert cycles == pytest.approx(0.5, abs=0.01) and not running
+
+
+def test_the_deck_takes_its_step_ceiling():
+    body, _ = slave_reset.deck(fake_env(), slave_reset.starts()["clear"], short=True, max_step=3e-12)
+    tran = next(line for line in body.splitlines() if line.startswith(".tran"))
+    assert float(tran.split()[4]) == pytest.approx(3e-12)
+    assert slave_reset.MAX_STEPS_S[-1] == pytest.approx(1e-12)

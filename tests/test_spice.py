@@ -106,3 +106,34 @@ def test_a_watched_run_reports_progress_and_keeps_a_clean_log(tmp_path, monkeypa
     times = [simulated for _, simulated in seen if simulated is not None]
     assert times and all(0 < value <= 400e-9 for value in times)
     assert times == sorted(times)
+
+
+class StepRuns:
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.names = []
+
+    def __call__(self, env, name, body, includes=()):
+        self.names.append((name, body))
+        error = self.errors.pop(0)
+        if error:
+            raise spice.SimulationError(error)
+        return name
+
+
+def test_a_stepped_run_moves_down_its_ceilings_only_on_a_step_too_small(monkeypatch):
+    runs = StepRuns(["deck.sp: doAnalyses: TRAN:  Timestep too small; time = 1e-9", None])
+    monkeypatch.setattr(spice, "run", runs)
+    found = spice.run_stepped(None, "deck", lambda step: f"max {step:g}", (3e-12, 2e-12, 1e-12))
+    assert found == "deck_2ps"
+    assert runs.names == [("deck_3ps", "max 3e-12"), ("deck_2ps", "max 2e-12")]
+
+
+@pytest.mark.parametrize("errors", [["deck.sp: measure delay failed"],
+                                    ["Timestep too small; time = 1e-9"] * 3])
+def test_a_stepped_run_fails_on_other_errors_and_at_its_last_ceiling(monkeypatch, errors):
+    runs = StepRuns(errors)
+    monkeypatch.setattr(spice, "run", runs)
+    with pytest.raises(spice.SimulationError):
+        spice.run_stepped(None, "deck", lambda step: "", (3e-12, 2e-12, 1e-12))
+    assert len(runs.names) == len(errors)
