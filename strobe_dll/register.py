@@ -14,7 +14,7 @@ SETUP_COARSE = np.linspace(-64e-12, 32e-12, BITS)
 HOLD_COARSE = np.linspace(-32e-12, 64e-12, BITS)
 FINE_STEP = 1e-12
 SHIFT_GUESS = 23e-12
-MAX_STEPS_S = (3e-12, 2e-12, 1e-12)
+MAX_STEPS_S = (2e-12, 1e-12)
 PROBES = ["clk", "rst_n"] + [f"d{bit}" for bit in range(BITS)] + [f"q{bit}" for bit in range(BITS)]
 
 # function run, a cycle each: ld, d of every bit, and rst_n held low or pulsed

@@ -103,7 +103,7 @@ def test_the_deck_takes_its_step_ceiling():
     from pathlib import Path
     env = register.spice.Env(Path("header"), Path("netlist"), Path("."), "tt", VDD, 25.0, {"fwck": 3.2e9})
     offsets = {kind: np.zeros(register.BITS) for kind in register.TESTS}
-    body, _ = register.deck(env, [], register.test_plan(offsets, offsets), register.SHIFT_GUESS, 3e-12)
+    body, _ = register.deck(env, [], register.test_plan(offsets, offsets), register.SHIFT_GUESS, 2e-12)
     tran = next(line for line in body.splitlines() if line.startswith(".tran"))
-    assert float(tran.split()[4]) == pytest.approx(3e-12)
+    assert float(tran.split()[4]) == pytest.approx(2e-12)
     assert register.MAX_STEPS_S[-1] == pytest.approx(1e-12)
