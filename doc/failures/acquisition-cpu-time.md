@@ -127,3 +127,45 @@ in cycle 4 after reset, and starting the divider in acquisition from initial con
 start-up on which the skews depend. The fine step (`step_ps`) now comes from two codes instead of four and
 read 1.754, 2.426 and 1.143 ps against 1.792, 2.443 and 1.277 ps. It only sets the half step inside which a
 decision is not judged, and every skew lies more than 2.2 ps from the period.
+
+## The long launch first
+
+In the run at deec7b5 the acquisition deck simulated 33.75 periods, and the last 5.25 of them only waited
+for the uclk rise at which the logic takes the third decision. The long launch now goes first, in update 1,
+and the nearest codes below and above the period follow in updates 2 and 3. The last launch arrives about a
+period after it leaves, so its decision is read two periods after the launch, half a period after the
+detector's retiming edge, and the run ends a quarter period later, at 28.5 periods. The first two decisions
+are still read at the next uclk rise. Each arrival must still be the only fb rising edge in its window,
+which for the last launch closes where its decision is read. The launched codes, the bands and the corners
+are those of the run before.
+
+The short launch now follows the long launch's code (band 3, code 128 at every corner) instead of the code
+above the long launch in its own band. The band change leaves one fb pulse in update 2, which comes more than
+a cycle before the launch and is counted in the `settled` column. Runs are `signoff sim` of this bench at
+each corner (schematic, 3.2 GHz), `before-*` at deec7b5 and `after-*` at ebef3cf.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| correct | 1 | 1 | 1 | 1 | 1 | 1 |
+| short margin (ps) | 2.991 | 3.035 | 6.282 | 6.173 | 2.748 | 2.815 |
+| long margin (ps) | 3.905 | 3.912 | 2.997 | 3.017 | 3.849 | 3.851 |
+| fine step (ps) | 1.724 | 1.737 | 2.320 | 2.297 | 1.649 | 1.666 |
+| long launch (T) | 2.2392 | 2.2393 | 3.2787 | 3.2788 | 1.5777 | 1.5777 |
+
+The short launch moved by up to 0.11 ps (ss), inside the 0.35 ps that the note on code history gives for the
+code set before a launch, and every other skew by 0.03 ps or less.
+
+| corner | time points before | time points after | CPU before | CPU after | nominal decks before | nominal decks after |
+|---|---|---|---|---|---|---|
+| tt | 6141 | 5321 | 206.8 s | 238.6 s | 23.8 s | 39.3 s |
+| ss | 6222 | 5402 | 279.1 s | 224.4 s | 34.7 s | 42.5 s |
+| ff | 6108 | 5288 | 269.3 s | 229.1 s | 30.3 s | 39.2 s |
+
+The acquisition deck itself went from 5287 to 4467 time points at every corner, 15.5 % fewer. The nominal
+decks are the same in both runs, so their CPU shows how far the machine's load moved between the two sets (the
+load average was 11 to 15 during the after runs). At the before runs' CPU per time point the bench comes to
+about 178 s at tt, 241 s at ss and 232 s at ff, 14 % less. Run side by side at tt, both at once on the same
+machine, the bench at deec7b5 took 271.2 CPU s and the bench at 331feb9 230.2 s, 15 % less (runs
+`pairb-acquisition-tt` and `paira-acquisition-tt`), with the figures of the table above.
+
+A 3 ps or 5 ps ceiling was not tried again, since both stopped at tt before (section above).

@@ -63,3 +63,74 @@ that ngspice took follow the simulated time and do not depend on the load.
 | `ripple` | 11 414, 2 454 | 62.5, 16.9 | | |
 
 Scaled by the time points, the four benches' 1047 CPU s of the CI run at 4f11863 become about 860 s.
+
+## Step ceilings
+
+Most time points of the `div8`, `code_reg` and `slave_reset` decks sat at the 1 ps ceiling, where the
+circuit is idle between clock edges. Each bench now runs its decks at a longer ceiling and runs a deck again
+at the next shorter one when it stops with a time step too small, down to 1 ps (`spice.run_stepped`, which
+the acquisition bench also uses). The tries were runs of the bench, or of its stored decks by hand, at every
+corner.
+
+| bench | ceiling | result |
+|---|---|---|
+| `div8` | 5 ps, 3 ps | both stopped at 1.68 ns at ff (node wck), and 3 ps with a minbreak of 20 ps at 2.6 ps |
+| `div8` | 2.5 ps | the 4 GHz run got through at ff, the 3.2 GHz run stopped at 4.34 ns (node wck) |
+| `div8` | 2 ps | runs at every corner, taken |
+| `slave_reset` | 5 ps, 4 ps | stopped at 11 ps and 132 ps at ff (node wck) |
+| `slave_reset` | 3 ps | runs at every corner, taken |
+| `code_reg` | 3 ps | ran at tt and ss, stopped in both runs at ff (node clk_gate), so every ff run would pay for a stopped try |
+| `code_reg` | 2.5 ps | the coarse run got through at ff with 16 % fewer time points, not tried further |
+| `code_reg` | 2 ps | runs at every corner, taken |
+
+The rows' figures before (runs `before-*`, deec7b5) and after (runs `after-*` at ebef3cf, `code_reg` runs
+`after2-*` at 331feb9), all `signoff sim` on the schematic at 3.2 GHz:
+
+| figure | limit | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| `div8.ok_fwck` | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `div8.ok_4ghz` | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `slave_reset.strobe_cycles` | ≤ 2 | 0.45045 | 0.45175 | 0.51860 | 0.51986 | 0.40678 | 0.40826 |
+| `code_reg.reset_ok` | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `code_reg.gated_ok` | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `code_reg.setup_hold_ps` | ≤ 15 | 4.9839 | 4.9826 | 7.9713 | 7.9677 | 3.0160 | 3.0160 |
+
+The largest move is 0.0015 cycles on a limit of 2 cycles and 0.004 ps on a limit of 15 ps. Of the figures that
+no row holds, the divider's margins moved by up to 0.29 ps, its output delays by up to 0.29 ps
+(`uclk_delay_ps` 60.74, 81.86 and 46.18 ps against 60.64, 81.78 and 46.01 ps at tt, ss and ff) and its power
+by 0.3 %. The code register's setup and hold each moved by 0.02 ps at most and its clock-to-q delay by
+0.08 ps, and `edges_before_reset_*` kept their counts. With the planted `code_reg_bit1_clear` patch applied to a
+copy, the bench at 331feb9 still gave `reset_ok` = 0 at tt (run `fault-code_reg-tt`).
+
+| bench | time points before (tt, ss, ff) | after | CPU before (tt, ss, ff) | after |
+|---|---|---|---|---|
+| `div8` | 16 550, 16 548, 16 548 | 8624, 8624, 8624 | 163.8, 173.5, 143.6 s | 74.0, 82.6, 62.6 s |
+| `slave_reset` | 4900, 4964, 4864 | 1790, 1821, 1778 | 116.4, 103.9, 93.8 s | 40.6, 51.6, 32.9 s |
+| `code_reg` | 10 287, 10 288, 10 310 | 5950, 5950, 5975 | 67.8, 81.2, 60.9 s | 42.4, 39.6, 34.2 s |
+
+The after runs took place with a load average of 11 to 15 on the 8 cores, so the CPU columns are rough and
+the time points are the firmer measure. Each bench was therefore also run before and after side by side at
+tt, both at once on the same machine (runs `pairb-*` from deec7b5 and `paira-*` from 331feb9):
+
+| bench | CPU before | CPU after | change |
+|---|---|---|---|
+| `div8` | 138.3 s | 76.4 s | −45 % |
+| `slave_reset` | 100.5 s | 40.3 s | −60 % |
+| `code_reg` | 77.0 s | 48.5 s | −37 % |
+| `acquisition` | 271.2 s | 230.2 s | −15 % |
+
+With `bbpd` and `insertion` unchanged (57.8 and 24.2 s at tt), the six benches come to 477 against 669 CPU s
+at tt, 29 % less. Scaled by the time points of each deck at every corner, the six benches come to about
+1380 against 2001 CPU s of the before runs, 31 % less. The `code_reg` fault run gains as its bench does. The
+aim of a third is missed by a few percent, and what remains is mostly the acquisition bench (note on its CPU
+time), the detector bench and the insertion bench.
+
+## Tries that gave nothing
+
+- Fewer saved vectors. The `slave_reset` deck of the opposite start at tt, run by hand at 1 ps, took 51.2 CPU
+  s with every vector kept and 52.2 s with `.save` of the three probes, with the same 2450 time points. Only
+  its memory fell (65 to 21 MB), because device evaluation sets the cost. The decks keep every vector.
+- `bbpd` and `insertion`. Both run at 1 ps, and their rows allow little movement (0.05 ps for the mode gap
+  and for the insertion match). Their decks also come from `detector.py` and `line.py`, which are block data
+  sources of the logic bench's cases, so any change there would call for new block data at every corner.
+  Neither bench was changed.
