@@ -4,7 +4,8 @@
 * step into the top code. The model's run stops at code 24. The turn, enable and weight bits follow
 * codes.steering, so the enables follow the farthest tap as in the master line. The first code of each
 * pair and the top code are held one more cycle and read in the second. Each change falls in the quiet
-* gap that strobe_dll.interp finds in a probe run of the same deck.
+* gap that strobe_dll.interp finds in a probe run of the same deck at code 0 and at the last pair's first
+* code, drawn on a straight line for the pairs between them.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 

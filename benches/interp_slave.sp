@@ -1,7 +1,8 @@
 * slave line stepped code by code from code 0 to its top code 32
 * Every cell stays enabled, as in the slave line. The first code of each pair and the top code, whose idle
-* input moves to the dummy cell, are held one more cycle and read in the second. Each change falls in the
-* quiet gap that strobe_dll.interp finds in a probe run of the same deck.
+* input moves to the dummy cell, are held one more cycle and read in the second. The deck has no probe
+* run of its own. Each change falls in the quiet gap of the master-style deck's probe in the same band,
+* moved earlier by the strobe buffer that the master-style deck has in front of cell 0.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 

@@ -48,8 +48,14 @@ class Sequence:
         return tuple(code for code in self.codes[1:] if code % STEPS == 0)
 
     @property
-    def probe_codes(self):
+    def first_codes(self):
         return tuple(sorted({first_code(code) for code in self.codes}))
+
+    @property
+    def probe_codes(self):
+        """The first and the last of the first codes. The gaps of the pairs between them follow the taps,
+        which come later by nearly the same time at each pair, so they are interpolated."""
+        return self.first_codes[0], self.first_codes[-1]
 
 
 MASTER_PROBES = ("v(wck)", "v(tap_a)", "v(tap_b)", "v(y)", "v(out)")
@@ -80,7 +86,7 @@ def sequence_schedule(sequence=PAIRS):
 
 
 def sequence_probe_schedule(sequence=PAIRS):
-    """A settling and a read cycle at the first code of each pair and at the top code."""
+    """A settling and a read cycle at each probe code."""
     return [(code, measured) for code in sequence.probe_codes for measured in (False, True)]
 
 
@@ -135,8 +141,9 @@ def first_after(edges, time, what):
 
 
 def sequence_gaps(table, starts, level, sequence=PAIRS):
-    """{probe code: (late, early)} from a probe run at the first code of each pair, where every leg sits on
-    one tap and the other tap is idle and later, and at the top code, whose idle tap is the dummy's.
+    """{probe code: (late, early)} from a probe run at code 0, where every leg sits on one tap and the other
+    tap is idle and later, and at the first code of the last pair or the top code, whose idle tap is the
+    dummy's.
     late, from the next cycle's start, is the latest edge that any code of the pair can leave after WCK's
     fall: the idle tap's fall, y's rise, or y's rise moved by the spacing from the weighted tap to a later
     idle one, as y follows the idle tap once it carries the legs. early, from the cycle's own start, is the
@@ -159,6 +166,39 @@ def sequence_gaps(table, starts, level, sequence=PAIRS):
                     first_after(edges["tap_b", "rise"], start, "rising edge of tap b"))
         gaps[code] = (late - start - period, early - start)
     return gaps
+
+
+def pair_gaps(gaps, sequence=PAIRS):
+    """{first code: (late, early)} for every pair of the sequence, on the straight line through the gaps
+    at the two probe codes."""
+    first, last = sequence.probe_codes
+    missing = sorted({first, last} - set(gaps))
+    if missing:
+        raise ValueError(f"no gaps at probe codes {missing}")
+    found = {}
+    for code in sequence.first_codes:
+        share = (code - first) / (last - first)
+        found[code] = tuple(start + share * (end - start) for start, end in zip(gaps[first], gaps[last]))
+    return found
+
+
+def wck_arrival(table, starts, level):
+    """Time from the start of a probe run's second cycle, which reads code 0, to WCK's rise at cell 0, and
+    from the middle of that cycle to WCK's fall."""
+    start, period = starts[1], starts[1] - starts[0]
+    rise = first_after(measure.crossings(table["time"], table["wck"], level, "rise"), start, "rise of wck")
+    fall = first_after(measure.crossings(table["time"], table["wck"], level, "fall"), start + period / 2,
+                       "fall of wck")
+    return rise - start, fall - start - period / 2
+
+
+def slave_gaps(gaps, arrival):
+    """The master-style probe's gaps moved to the slave deck. Both lines have the same cells, but the
+    slave's wck is the source itself, which crosses half way through its edge, while the master-style deck
+    passes it through a strobe buffer. The early edges move by the difference in WCK's rise and the late
+    ones by that in its fall."""
+    rise, fall = arrival
+    return {code: (late - fall + EDGE_S / 2, early - rise + EDGE_S / 2) for code, (late, early) in gaps.items()}
 
 
 def sequence_offsets(gaps, sequence=PAIRS):
@@ -307,22 +347,26 @@ def boundary_table(curves, sequence=PAIRS):
 
 
 def sequence_probe(env, band, level, max_step=PROBE_STEP_S, sequence=PAIRS):
+    """Gaps of every pair of the sequence from a probe run of its deck, and WCK's arrival at cell 0."""
     # each code changes at WCK's fall in its settling cycle, after the read cycle before it has left the line
     schedule = sequence_probe_schedule(sequence)
     body, starts, _ = sequence_deck(env, band, schedule, [env.period / 2] * len(schedule), max_step=max_step,
                                     sequence=sequence)
     run = spice.run(env, f"{run_name(sequence)}_probe{band}", body, includes=sequence.includes)
-    return sequence_offsets(sequence_gaps(run.table("edges.txt", NODES), starts, level, sequence), sequence)
+    table = run.table("edges.txt", NODES)
+    return pair_gaps(sequence_gaps(table, starts, level, sequence), sequence), wck_arrival(table, starts, level)
 
 
 def run_name(sequence):
     return "interp" if sequence.name == "master" else f"interp_{sequence.name}"
 
 
-def sequence_run(env, band, level, max_step=MAX_STEP_S, sequence=PAIRS):
-    """The probe run and the sequence run of one band, checked for changes on an edge: the sequence run's
-    table and the start of each of its cycles."""
-    offsets = sequence_probe(env, band, level, sequence=sequence)
+def sequence_run(env, band, level, max_step=MAX_STEP_S, sequence=PAIRS, gaps=None):
+    """The sequence run of one band, checked for changes on an edge: the sequence run's table and the start
+    of each of its cycles. The changes go in gaps, or in those of a probe run of the same deck."""
+    if gaps is None:
+        gaps, _ = sequence_probe(env, band, level, sequence=sequence)
+    offsets = sequence_offsets(gaps, sequence)
     body, starts, changes = sequence_deck(env, band, sequence_schedule(sequence), offsets, max_step=max_step,
                                           sequence=sequence)
     run = spice.run(env, f"{run_name(sequence)}_band{band}", body, includes=sequence.includes)
@@ -398,13 +442,17 @@ def main():
     env = spice.Env.from_environment()
     level = env.vdd / 2
     found = {sequence.name: {} for sequence in ROW_SEQUENCES}
-    for sequence in ROW_SEQUENCES:
-        for band in BANDS:
-            table, starts = sequence_run(env, band, level, sequence=sequence)
+    for band in BANDS:
+        # the slave deck takes its gaps from the master-style probe, which saves a probe run a band
+        gaps, arrival = sequence_probe(env, band, level, sequence=MASTER)
+        for sequence in ROW_SEQUENCES:
+            moved = gaps if sequence is MASTER else slave_gaps(gaps, arrival)
+            table, starts = sequence_run(env, band, level, sequence=sequence, gaps=moved)
             for edge, curve in sequence_curves(table, starts, level, sequence).items():
                 found[sequence.name][band, edge] = curve
             if sequence is MASTER and band == 0:
                 delay = code0_tap_delay(table, starts, level, sequence)
+    for sequence in ROW_SEQUENCES:
         for text in boundary_table(found[sequence.name], sequence):
             print(text, file=sys.stderr)
 

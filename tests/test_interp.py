@@ -103,7 +103,8 @@ def test_the_row_sequences_run_both_lines_to_the_top_code():
         assert sequence.codes == tuple(range(33))
         # the top code moves the idle input to the dummy cell, so it is held a cycle as a pair's first code
         assert sequence.settling == (8, 16, 24, 32)
-        assert sequence.probe_codes == (0, 8, 16, 24, 32)
+        assert sequence.first_codes == (0, 8, 16, 24, 32)
+        assert sequence.probe_codes == (0, 32)
         cycles = interp.sequence_schedule(sequence)
         assert cycles.index((32, True)) == cycles.index((32, False)) + 1
         assert len(cycles) == 1 + 33 + 4
@@ -210,7 +211,7 @@ def test_the_first_code_of_each_pair_is_held_a_cycle_and_read_in_the_second():
 
 
 def test_a_gap_too_short_for_a_change_fails():
-    gaps = {code: (20 * PS, 150 * PS) for code in interp.PAIRS.probe_codes}
+    gaps = {code: (20 * PS, 150 * PS) for code in interp.PAIRS.first_codes}
     gaps[16] = (20 * PS, 60 * PS)
     with pytest.raises(spice.SimulationError):
         interp.sequence_offsets(gaps)
@@ -352,6 +353,49 @@ def test_an_earlier_idle_tap_leaves_y_as_the_late_edge():
     table, starts = probe_run(40, 20, 52, 25)
     for late, _ in interp.sequence_gaps(table, starts, 0.35).values():
         assert late == pytest.approx((PERIOD_PS / 2 + 52 - PERIOD_PS) * PS, abs=0.3 * PS)
+
+
+def test_the_row_probe_reads_code_0_and_the_top_code_only():
+    assert interp.sequence_probe_schedule(interp.MASTER) == [(0, False), (0, True), (32, False), (32, True)]
+    assert interp.PAIRS.probe_codes == (0, 24)
+
+
+def test_the_pairs_between_the_probe_codes_take_gaps_on_the_line_through_them():
+    gaps = {0: (-80 * PS, 40 * PS), 32: (40 * PS, 160 * PS)}
+    found = interp.pair_gaps(gaps, interp.MASTER)
+    assert set(found) == {0, 8, 16, 24, 32}
+    for code, (late, early) in {8: (-50, 70), 16: (-20, 100), 24: (10, 130)}.items():
+        assert found[code][0] == pytest.approx(late * PS)
+        assert found[code][1] == pytest.approx(early * PS)
+    assert interp.pair_gaps({0: gaps[0], 24: gaps[32]})[16][0] == pytest.approx(0)
+
+
+def test_pair_gaps_fail_without_both_probe_codes():
+    with pytest.raises(ValueError):
+        interp.pair_gaps({0: (-80 * PS, 40 * PS), 24: (40 * PS, 160 * PS)}, interp.MASTER)
+    with pytest.raises(ValueError):
+        interp.pair_gaps({32: (40 * PS, 160 * PS)}, interp.MASTER)
+
+
+def test_wck_arrival_times_each_edge_from_its_own_half_of_the_cycle():
+    starts = [interp.LEAD_S + index * PERIOD_PS * PS for index in range(4)]
+    time = np.arange(0, starts[-1] + PERIOD_PS * PS, 0.25 * PS)
+    table = {"time": time, "wck": square(time, starts, [23.5] * 4, [21.0] * 4)}
+    rise, fall = interp.wck_arrival(table, starts, 0.35)
+    assert rise == pytest.approx(23.5 * PS, abs=0.3 * PS)
+    assert fall == pytest.approx(21.0 * PS, abs=0.3 * PS)
+    table["wck"] = np.zeros_like(time)
+    with pytest.raises(spice.SimulationError):
+        interp.wck_arrival(table, starts, 0.35)
+
+
+def test_the_slave_gaps_move_by_the_master_decks_later_wck():
+    # wck crosses 23.5 ps after the rise and 21 ps after the fall on the master-style deck, and half way
+    # through the source's own edge on the slave deck
+    moved = interp.slave_gaps({8: (-50 * PS, 70 * PS)}, (23.5 * PS, 21.0 * PS))
+    half = interp.EDGE_S / 2
+    assert moved[8][0] == pytest.approx(-50 * PS - 21.0 * PS + half)
+    assert moved[8][1] == pytest.approx(70 * PS - 23.5 * PS + half)
 
 
 def test_code0_tap_delay_reads_tap_a_not_tap_b():
