@@ -34,6 +34,7 @@ Xregister strobe register_clock vdd vss ckbuf
 * The run ends once fb has made its last measured edge after that edge's window opens, since nothing later
 * is read.
 .control
+save $probes
 stop when v(fb) $sense $fb_level when time > $window
 run
 wrdata edges.txt $probes

@@ -40,13 +40,17 @@ SETTLE_PERIODS = 1
 MIN_SPREAD_PS = 0.1
 FB_HIGH = 0.75
 FB_LOW = 0.25
+# The nominal runs keep 1 ps, because the lock code can lie within a few hundredths of a code of the next
+# code's boundary (116.48 at ff) and a longer step lengthens Dm.
 NOMINAL_CEILING_S = 1e-12
 # The pulse that power-up sends through the master line can still hold fb high at a nominal run's launch
 # (at ss with doubled wire loads it does), and the stop condition would fire on it. The nominal runs
 # therefore arm the stop and take fb's edge from this long after the launch, which is below the shortest
 # master delay of any corner (about 140 ps, band 0 code 0 at ff).
 NOMINAL_EARLIEST_S = 100e-12
-LONGEST_SEED_CEILING_S = 1.5e-12
+# A longer step lengthens Dm and Ds in about the same proportion, so the quarter error hardly moves. Beyond
+# 1.5 ps the master's sigma shrinks with the step, which would understate the spread.
+SEED_CEILING_S = 1.5e-12
 
 
 @dataclass
@@ -318,19 +322,6 @@ def edges(table, launch, period, level, earliest=0.0, edge="rise"):
     return feedback - reference, strobe
 
 
-def seed_ceiling(dm0):
-    """Step ceiling of the seed runs: a 128th of the master's code-0 delay in the lock band, at most 1.5 ps.
-
-    A longer step lengthens Dm and Ds in about the same proportion, so the quarter error hardly moves. What
-    is left grows as the stages get faster, so the ceiling follows the corner's delay. It is held to 1.5 ps,
-    because beyond that the master's sigma shrinks with the step. The nominal runs keep 1 ps because the
-    lock code at tt and ss lies close to the next code's boundary.
-    """
-    if not dm0 > 0:
-        raise ValueError(f"code-0 delay {dm0!r} gives no step ceiling")
-    return min(LONGEST_SEED_CEILING_S, dm0 / HIGH)
-
-
 def lock_start(band, dm0, step, period):
     """Lock code in the band that the band search took, on the straight line through the nominal delays at
     codes 0 and 128."""
@@ -481,24 +472,23 @@ def measure(env, seeds=SEEDS):
     bench = Bench(env, load_library(env))
     start, dm0, step, searched = bench.lock()
     band, code = start.band, start.lock_code
-    ceiling = seed_ceiling(dm0[band])
     for tried, delay in searched.items():
         print(f"line_mismatch: band {tried} at the search code {SEARCH_CODE}: {delay * 1e12:.2f} ps against "
               f"the period {env.period * 1e12:.2f} ps", file=sys.stderr)
     print(f"line_mismatch: band {band}, lock code {code}, slave code {codes.slave_code(code)}, "
           f"dm0 {dm0[band] * 1e12:.2f} ps, step {step[band] * 1e12:.3f} ps, "
-          f"seed step ceiling {ceiling * 1e12:.3f} ps", file=sys.stderr)
+          f"seed step ceiling {SEED_CEILING_S * 1e12:.3f} ps", file=sys.stderr)
 
     def report(label, found):
         text = "; ".join(f"{edge} Dm {master * 1e12:.2f} ps, Ds {slave * 1e12:.2f} ps, error {error * 1e12:+.3f} ps"
                          for edge, (master, slave, error) in found.items())
         print(f"line_mismatch: {label}: {text}", file=sys.stderr)
 
-    nominal = bench.quarter(band, code, NOMINAL_SEED, ceiling)
+    nominal = bench.quarter(band, code, NOMINAL_SEED, SEED_CEILING_S)
     report("nominal", nominal)
     samples = []
     for seed in seeds:
-        samples.append(bench.quarter(band, code, seed, ceiling))
+        samples.append(bench.quarter(band, code, seed, SEED_CEILING_S))
         report(f"seed {seed}", samples[-1])
 
     found = summary(nominal, samples)

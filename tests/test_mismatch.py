@@ -84,6 +84,14 @@ def test_the_deck_stops_once_fb_is_high_after_the_window():
     assert lines.index(spice.END_OF_RUN) > lines.index("wrdata edges.txt v(wck) v(ref) v(fb) v(strobe)") > stop
 
 
+def test_the_deck_saves_the_probes_alone():
+    env = spice.Env(Path("header.spice"), Path("cells.spice"), Path("."), "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    lines = mismatch.deck(env, 0, 49, 12, [(0.0, 1)], 0.5e-9, 0.4e-9, 1.5e-12).splitlines()
+    saves = [line for line in lines if line.split()[:1] in (["save"], [".save"])]
+    assert saves == ["save v(wck) v(ref) v(fb) v(strobe)"]
+    assert lines.index(saves[0]) < lines.index("run")
+
+
 class Recorded(mismatch.Bench):
     """A bench whose nominal runs return delays from a table and record their order."""
 
@@ -257,17 +265,6 @@ def test_only_the_quarter_runs_leave_idle_cells_out(monkeypatch):
     bench.quarter(0, 57, 3, 1.5e-12)
     assert runs[0][1].get("idle", ()) == ()
     assert runs[1][1]["idle"] == list(range(9, 17))
-
-
-@pytest.mark.parametrize("dm0, ceiling", [(192.43e-12, 1.5e-12), (272.6e-12, 1.5e-12), (140.1e-12, 1.0945e-12)])
-def test_seed_ceiling_follows_the_code_0_delay_up_to_1p5_ps(dm0, ceiling):
-    assert mismatch.seed_ceiling(dm0) == pytest.approx(ceiling, rel=1e-3)
-
-
-@pytest.mark.parametrize("dm0", [0.0, -1e-12, float("nan")])
-def test_seed_ceiling_of_a_bad_delay_fails(dm0):
-    with pytest.raises(ValueError):
-        mismatch.seed_ceiling(dm0)
 
 
 @pytest.mark.parametrize("text, reason", [
