@@ -148,3 +148,64 @@ These trials were not taken:
 
 The ff corner stays above 600 s. Its seed runs take a 1.2 ps step ceiling over 0.54 ns with all but 24 of the
 matched transistors active, and its nominal runs cannot change.
+
+## Saved probes and one seed ceiling
+
+In the CI run at 82d81fa the bench took 522, 470 and 711 CPU s at tt, ss and ff. Two changes were made:
+
+- Every deck saves the four probes that the measurement reads (`save` ahead of `run`) in place of every
+  node.
+- The seed runs take a 1.5 ps step ceiling at every corner. The ceiling of a 128th of the code-0 delay gave
+  1.5 ps at tt and ss already, but 1.17 ps at ff (code-0 delay 150.13 ps).
+
+The nominal runs keep 1 ps and the master's idle cells. At ff the period crosses the straight line between
+codes 0 and 128 at code 116.48, within 0.02 codes of the boundary.
+
+Saving the probes alone gave the same tables as saving every node, to the last digit, in all 24 decks at tt
+and at ss and in the nominal runs at ff. It saved no CPU that could be told from the machine's load. Seed 1's
+deck at ff, run by hand, took the same 2549 Newton iterations in 641 time points either way, in 42.1 against
+39.4 CPU s, and in the bench runs the tt and ss corners took 551 s against 556 s and 478 s against 512 s.
+Nearly all of a run is device evaluation (42.3 of 46.2 s for that deck), which the saved vectors do not touch.
+
+At ff, 1.5 ps took seed 1 from 2549 to 2144 Newton iterations and from 641 to 511 time points. The seed runs
+of the bench went from 13448 to 10724 time points. The figures of the bench at ff, before (deec7b5) and after
+(5664c5f), run by `signoff sim` on the schematic at 3.2 GHz (runs `mm-ff-base` and `mm-ff-after`):
+
+| figure at ff | before | after |
+|---|---|---|
+| quarter_3sigma_ps (falling edge) | 4.0185 | 4.0236 |
+| rising edge: mean, sigma, \|mean ± 3σ\| (ps) | +0.260, 0.508, 1.783 | +0.247, 0.511, 1.781 |
+| falling edge: mean, sigma, \|mean ± 3σ\| (ps) | +2.328, 0.563, 4.019 | +2.328, 0.565, 4.024 |
+| master sigma, rising and falling (ps) | 0.963, 1.366 | 0.962, 1.375 |
+| nominal error, rising and falling (ps) | +0.206, +2.215 | +0.225, +2.266 |
+| band, lock code (slave code) | 0, 116 (29) | 0, 116 (29) |
+| time points, nominal runs and seed runs | 2082, 13448 | 2082, 10724 |
+| deck_cpu_s | 809.8 | 671.3 |
+
+The row moved by 0.005 ps against the 0.4 ps that a twentieth of its limit allows. Over the 20 seeds the
+longer step lengthened Dm by 0.64 ps and Ds by 0.15 ps on average, and moved a seed's quarter error by at
+most 0.057 ps on the rising edge and 0.073 ps on the falling edge. The master's sigma did not shrink.
+
+The load average was 6 to 9 during the run before and 11 to 13 during the run after, so the CPU seconds
+above understate the saving. The two versions were therefore also run side by side at ff:
+
+| run at ff, side by side | before | after | ratio |
+|---|---|---|---|
+| deck_cpu_s (runs `mm-ff-base2`, `mm-ff-after2`) | 725.9 | 595.7 | 0.82 |
+| time points of the bench | 15530 | 12806 | 0.82 |
+
+Both repeats gave every table of the first runs to the last digit. At tt and ss the bench gives the same
+figures as before (quarter_3sigma_ps 4.6395 and 3.6661, runs `mm-tt-*` and `mm-ss-*`), and its CPU does not
+change. With these changes the bench stays above 5 CPU minutes at every corner, because device evaluation
+over about 470 time points of 1.5 ps in each of 21 seed runs is most of it, and the nominal runs cannot move.
+
+The lead-in of the seed runs was tried again on seed 1's deck at ff, at 1.5 ps with the probes saved. None
+was taken, because each saves under 5 % of a seed run, and the seed runs would then start unlike the
+nominal runs, whose lead cannot change.
+
+| supply ramp, WCK fall | Newton iterations | time points | change of the rising and falling quarter error |
+|---|---|---|---|
+| 40 ps, 50 ps (as before) | 2144 | 511 | |
+| 40 ps, 40 ps | 2092 | 501 | −0.005 ps, 0.000 ps |
+| 20 ps, 30 ps | 2087 | 498 | −0.003 ps, 0.000 ps |
+| 20 ps, 20 ps | 2061 | 488 | +0.006 ps, +0.014 ps |
