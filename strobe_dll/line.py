@@ -16,6 +16,9 @@ SECOND_LAUNCH = 3
 FIRST_LIMIT_S = 0.75e-9
 LONGEST_S = 1.1e-9
 ARRIVED = 0.8
+# The band decks take a 1.5 ps step ceiling, which lengthens the code-128 delays by under 1 ps. The
+# insertion bench keeps 1 ps on the same deck.
+CEILING_S = 1.5e-12
 SEARCH_OFFSET = 8
 RATES_HZ = (2.4e9, 3.2e9)
 
@@ -66,10 +69,11 @@ def control_bits(prefix, low, high, cells, change, enables=True):
 def deck(env, band, stop, armed=None):
     _, _, change, gate = schedule(env.period)
     bits = control_bits("m", LOW, HIGH, MASTER_CELLS, change)
-    return paths_deck(env, band, gate, bits, False, stop, None if armed is None else SECOND_LAUNCH + armed)
+    return paths_deck(env, band, gate, bits, False, stop, None if armed is None else SECOND_LAUNCH + armed,
+                      CEILING_S)
 
 
-def paths_deck(env, band, gate, bits, with_slave, stop, stop_after=None):
+def paths_deck(env, band, gate, bits, with_slave, stop, stop_after=None, ceiling=1e-12):
     """The master path and, with_slave, the slave path, launched from LEAD_S. With stop_after the run stops at
     the first rising master output that many periods after the first launch."""
     period = env.period
@@ -103,11 +107,11 @@ def paths_deck(env, band, gate, bits, with_slave, stop, stop_after=None):
 
     # uic skips the operating point, which does not converge on the full master path. The supply ramps
     # up in the lead time instead.
-    lines += ["", ".option method=trap klu", f".tran 1p {stop:.6e} 0 1p uic"]
+    lines += ["", ".option method=trap klu", f".tran 1p {stop:.6e} 0 {ceiling:.3e} uic"]
     # ngspice puts a timestep breakpoint at the time of a stop condition, and a new one moved code-128
     # delays by up to 0.05 ps. The condition therefore arms on a WCK rising edge, which is a breakpoint
     # already, computed from the numbers in the deck to merge with it.
-    before = []
+    before = ["save " + " ".join(probes)]
     if stop_after is not None:
         edge = stop_after * float(period_text) + float(first_text)
         before.append(f"stop when time > {edge!r} when v(out) > {ARRIVED * env.vdd:.4g}")

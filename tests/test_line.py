@@ -143,6 +143,18 @@ def test_a_band_deck_carries_the_master_path_alone():
     assert "Vband0 b0 0 0\n" in body and "Vband1 b1 0 0.7\n" in body
 
 
+def test_band_decks_take_the_longer_ceiling_and_save_their_probes_alone():
+    body, probes = line.deck(line_env(), 0, 2.5e-9, armed=0)
+    lines = body.splitlines()
+    assert ".tran 1p 2.500000e-09 0 1.500e-12 uic" in lines
+    assert [text for text in lines if text.split()[:1] == ["save"]] == ["save v(wck) v(out)"]
+    assert lines.index("save v(wck) v(out)") < lines.index("run")
+
+    body, probes = line.paths_deck(line_env(), 0, [(0.0, 1)], {}, True, 2.5e-9)
+    assert ".tran 1p 2.500000e-09 0 1.000e-12 uic" in body.splitlines()
+    assert "save v(wck) v(out) v(strobe)" in body.splitlines()
+
+
 def test_the_stop_waits_for_whole_periods_within_the_band_below():
     period = 312.5 * PS
     assert line.armed_periods(period, None) == 0

@@ -120,3 +120,31 @@ tt). The bench at 3cbd7f2 and at 04327af were therefore run one after the other 
 | tt | 250 s | 239 s |
 | ss | 339 s | 290 s |
 | ff | 307 s | 283 s |
+
+## Step ceiling of the band decks
+
+In the CI run at 82d81fa the line bench took 217, 248 and 203 CPU s at tt, ss and ff. The band decks now take
+a 1.5 ps step ceiling in place of 1 ps, and every deck built by `paths_deck` saves its probes alone. The
+insertion bench shares that deck and keeps 1 ps, so only the saved vectors change there.
+
+Saving the probes alone gave the same output as saving every node, to the last digit of the written table
+(band 3 at tt by hand, and the insertion bench's tables at all three corners). The step ceiling lengthens
+every delay a little, so it moves the rows. Band 3's deck at tt, run by hand, took 4852 Newton iterations in
+1407 time points at 1.5 ps against 6656 in 2057 at 1 ps, and its code-0 and code-128 delays grew by 0.36 ps
+and 0.72 ps.
+
+The bench at deec7b5 (before) and with this change (after) was run by `signoff sim` on the schematic at 3.2 GHz
+(runs `line-*-base` and `line-*-after`). Each ran beside one other run of this work, at a load average of 8
+to 13 on the 8-core machine.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after | row limit |
+|---|---|---|---|---|---|---|---|
+| dmin_ps | 204.13 | 204.49 | 290.00 | 290.24 | 149.34 | 149.88 | at most 300 |
+| dmax_ps | 696.90 | 697.62 | 1022.30 | 1022.80 | 490.18 | 491.17 | at least 430 |
+| overlap_ps | 229.64 | 230.10 | 304.22 | 304.58 | 179.53 | 180.00 | at least 20 |
+| time points, four bands | 7662 | 5241 | 8690 | 5937 | 7010 | 4800 | |
+| cpu_s | 238.3 | 176.3 | 274.7 | 195.5 | 226.1 | 157.2 | |
+
+The largest shift of a row is 0.47 ps on overlap_ps at ff, against the 1 ps that a twentieth of its limit
+allows. The q figures moved by at most 0.004 ps and the bands chosen at 2.4 and 3.2 GHz are unchanged. The
+insertion bench gave the same figures before and after at every corner (runs `ins-*-base` and `ins-*-after`).
