@@ -168,8 +168,8 @@ deck at ff, run by hand, took the same 2549 Newton iterations in 641 time points
 Nearly all of a run is device evaluation (42.3 of 46.2 s for that deck), which the saved vectors do not touch.
 
 At ff, 1.5 ps took seed 1 from 2549 to 2144 Newton iterations and from 641 to 511 time points. The seed runs
-of the bench went from 13448 to 10724 time points. The figures of the bench at ff, before (deec7b5) and after
-(5664c5f), run by `signoff sim` on the schematic at 3.2 GHz (runs `mm-ff-base` and `mm-ff-after`):
+of the bench went from 13448 to 10724 time points. The bench was run at ff by `signoff sim` on the schematic at
+3.2 GHz, before (deec7b5) and after (5664c5f) the change (runs `mm-ff-base` and `mm-ff-after`):
 
 | figure at ff | before | after |
 |---|---|---|
