@@ -138,12 +138,13 @@ def deck(env, band, schedule, search=False):
         "slave_bits": " ".join(slave),
         "stop": f"{schedule.stop:.6e}",
     }
-    write = spice.wrdata_line("nodes.txt", [f"v({name})" for name in NODES])
-    fields["control"] = search_control(env, schedule, write) if search else spice.control(write)
+    vectors = [f"v({name})" for name in NODES]
+    write, saved = spice.wrdata_line("nodes.txt", vectors), "save " + " ".join(vectors)
+    fields["control"] = search_control(env, schedule, write, saved) if search else spice.control(write, before=[saved])
     return Template(TEMPLATE.read_text()).substitute(fields)
 
 
-def search_control(env, schedule, write):
+def search_control(env, schedule, write, saved):
     """Control lines that end the run once launch A has reached fb, if fb at the search code came clearly
     ahead of the next ref edge so that the band search passes over the band; otherwise the run goes on to its
     end. fb at the search code is fb of launch A less the spacing of taps 16 and 15.
@@ -176,7 +177,7 @@ def search_control(env, schedule, write):
         "end",
         write,
     ]
-    return spice.control(*lines, before=[f"stop when time > {launch}"])
+    return spice.control(*lines, before=[saved, f"stop when time > {launch}"])
 
 
 def launch_edges(table, name, start, stop, period, level):
@@ -556,7 +557,8 @@ def anchor_deck(env, band, sequence, longest, lead=RUNNING_LEAD_S):
                            for name, points in anchor_sources(sequence, changes).items()),
         "slave_bits": " ".join([f"sturn{cell}" for cell in range(SLAVE_CELLS)] + [f"sw{unit}" for unit in range(STEPS)]),
         "stop": f"{launches[-1] + exit_time:.6e}",
-        "control": spice.control(spice.wrdata_line("strobe.txt", ["v(wck)", "v(strobe)"])),
+        "control": spice.control(spice.wrdata_line("strobe.txt", ["v(wck)", "v(strobe)"]),
+                                 before=["save v(wck) v(strobe)"]),
     }
     return Template(ANCHOR_TEMPLATE.read_text()).substitute(fields), launches, changes + [launches[-1] + exit_time]
 

@@ -111,21 +111,24 @@ def deck(env, start, cycles, pause_cycles=None, control=None, restore=True):
     # uic: a power-up start under reset, because the latches give the operating point no unique solution.
     # The step ceiling sets the run time. At 1.5 ps it moved Dm - T by 0.45 ps against a 1 ps run at tt.
     lines += [".option method=trap klu", f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic"]
-    written = spice.wrdata_line("loop.txt", [f"v({name})" for name in PROBES] + ["i(vdd)"])
+    vectors = [f"v({name})" for name in PROBES] + ["i(vdd)"]
+    written = spice.wrdata_line("loop.txt", vectors)
+    # ngspice otherwise keeps every node of the whole loop at every time point
+    saved = "save " + " ".join(vectors)
     if control is not None:
         lines.append(control)
     elif pause_cycles is None:
-        lines.append(spice.control(written))
+        lines.append(spice.control(written, before=[saved]))
     else:
-        lines.append(paused_control(pause_cycles * period, start.code, env.vdd / 2, written))
+        lines.append(paused_control(pause_cycles * period, start.code, env.vdd / 2, written, saved))
     return "\n".join(lines)
 
 
-def paused_control(pause, code, level, written):
+def paused_control(pause, code, level, written, saved):
     """A .control block that pauses the run, reads the master code at the pause and resumes only if that
     code lies four codes from code."""
     bits = " + ".join(f"{1 << bit} * (v({name})[last] gt {level:.4g})" for bit, name in enumerate(MASTER_BITS))
-    return "\n".join([".control", f"stop when time > {pause:.6g}", "run", "let last = length(time) - 1",
+    return "\n".join([".control", saved, f"stop when time > {pause:.6g}", "run", "let last = length(time) - 1",
                       f"let code = {bits}", f"if abs(code - {code}) eq 4", "delete all", "resume", "end",
                       written, spice.END_OF_RUN, ".endc"])
 

@@ -289,15 +289,21 @@ def test_the_check_deck_pauses_after_five_updates_and_goes_on_four_codes_from_th
     lines = text.splitlines()
     control = lines[lines.index(".control"):]
     assert loop.check_cycles(5) == pytest.approx(38.0)
-    assert control[1] == f"stop when time > {38.0 * PERIOD:.6g}"
-    assert control[2] == "run"
+    assert control[2] == f"stop when time > {38.0 * PERIOD:.6g}"
+    assert control[3] == "run"
     code = next(line for line in control if line.startswith("let code"))
     assert "128 * (v(mc7)[last] gt 0.35)" in code and "1 * (v(mc0)[last] gt 0.35)" in code
     resume = control.index("resume")
     assert control[resume - 2:resume + 2] == ["if abs(code - 46) eq 4", "delete all", "resume", "end"]
     assert control[resume + 2].startswith("wrdata loop.txt") and control[-2:] == [spice.END_OF_RUN, ".endc"]
+    saved = control[1].split()
+    assert saved[0] == "save" and set(saved[1:]) == set(control[resume + 2].split()[2:])
+    assert {f"v(mc{bit})" for bit in range(8)} <= set(saved)
     plain = loop.deck(env, loop.Start(2, 49, 46), loop.check_cycles(6)).splitlines()
     assert not any(line.startswith("stop") for line in plain) and "run" in plain
+    control = plain[plain.index(".control"):]
+    written = next(line for line in control if line.startswith("wrdata")).split()[2:]
+    assert control[1] == "save " + " ".join(written) and control[2] == "run" and "i(vdd)" in written
 
 
 def test_a_wrong_update_count_is_caught():

@@ -518,6 +518,11 @@ def test_the_band_search_check_pauses_on_the_launch_and_then_on_fb():
     assert "stop when" not in plain and "resume" not in plain
     assert [text for text in plain.splitlines() if text.startswith("wrdata")] == \
         [text for text in lines if text.startswith("wrdata")]
+    for text in (lines, plain.splitlines()):
+        control = text[text.index(".control"):]
+        written = next(line for line in control if line.startswith("wrdata")).split()[2:]
+        assert control[1] == "save " + " ".join(written)
+        assert len(written) == len(blocks.NODES) and {"v(fb)", "v(ref)", f"v({blocks.LAST_TAPS[1]})"} <= set(written)
 
 
 def test_the_slave_search_deck_launches_once_after_the_settling_lead():
@@ -528,6 +533,7 @@ def test_the_slave_search_deck_launches_once_after_the_settling_lead():
     pulse = next(text for text in body.splitlines() if text.startswith("Vwck")).split()
     assert float(pulse[5]) == blocks.LEAD_S
     assert "Vband0 b0 0 0\n" in body and "Vband1 b1 0 0.7\n" in body
+    assert ".control\nsave v(wck) v(strobe)\nrun\nwrdata strobe.txt v(wck) v(strobe)\n" in body
 
 
 # near the delay of line_run() at the search code
