@@ -80,3 +80,66 @@ corner. The master anchor deck now runs at the check run's 1.25 ps step ceiling 
 agreement), which cuts its time points by 19 % at ff (2672 to 2161) and its CPU by about as much.
 
 In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the bench took 813 CPU s at tt, 761 s at ss and 882 s at ff, inside the plan's 25 minutes a corner.
+
+
+## Where the check run's CPU goes, and saved vectors
+
+The settling run is a cocotb test of the logic around the loop model, and at tt it took 1.2 s of wall time
+with its build, so the transistor check run carries nearly all of the 405 CPU seconds of the two runs.
+A 2 ns piece of the tt check deck from power-up was run with ngspice's `rusage all`.
+
+| item | value |
+|---|---|
+| time points | 1706, against 1600 at the 1.25 ps ceiling |
+| Newton iterations | 6308, 3.7 a time point |
+| matrix load (device evaluation) | 91 % of the analysis time |
+| factorisation, solve, truncation error | 3.4 %, 0.9 %, 2.3 % |
+
+The load time covers the BSIM-CMG devices, the bridges and the cosimulated logic together, and ngspice does
+not split it, so the share of the cosimulation was not measured on its own. The tt record of the before run below
+holds 9992 time points for 38 WCK cycles, against 9500 at the ceiling. Of its 807
+steps shorter than the ceiling, about 760 follow the four corners of the WCK pulse in each cycle, where
+ngspice restarts the step at a tenth of its size. The lead before the first update is 2.5 of the 38 cycles
+(reset for two cycles, then half a cycle to the update clock edge that writes the start code). In the tt
+record fb − ref holds to 1 fs from the second reference edge after that write, so the first sampled cycle
+is settled. A reset one cycle shorter would save 2.6 % of the run, but it moves the power-up against the
+first update and was not run.
+
+ngspice keeps every node voltage and branch current at every time point unless the deck names the vectors
+to keep, which for the check deck (4786 unknowns) is about 48 million values. The check deck, the line
+decks and the slave anchor decks (with the search-slave deck) now save only the vectors they write. The
+simulation is the same, so the outputs did not change. In the runs below every deck output file of the
+block measurement and of the check run (81 files over the loop and model benches at three corners) was
+identical to the byte before and after, and so was every figure.
+
+Each bench was run with `signoff sim` at every corner, before on commit deec7b5 and after on commit
+9f538d2 (schematic, 3.2 GHz). The before and after runs at ss and ff ran side by side with each other
+and with other benches, at a load average of 9 to 13 on 8 cores.
+
+| corner | locked | quarter_err_ps | agree_pct | power_uw | boundary_step_err_ps | deck_cpu_s, before and after | check run CPU (s), before and after |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 3.029 | 2.015 | 864.95 | 0.134 | 1041, 992 | 681, 620 |
+| ss | 1 | 2.370 | 4.482 | 703.30 | −0.076 | 963, 853 | 613, 562 |
+| ff | 1 | 2.422 | 6.121 | 1160.3 | 0.190 | 1069, 814 | 677, 531 |
+
+The check run's CPU is deck_cpu_s less the block measurement and the model runs. The model rows of the
+bench (lock 24, 24, 24 updates, relock 12, 10, 12, dither 2.305, 3.157, 1.767 ps and flag 1.910, −3.220,
+0.317 ps at tt, ss and ff) did not move either. The blocks that were not changed (interp, master anchor,
+detector) moved by −30 % to +25 % between the same runs, so these CPU differences are mostly load. The
+saving itself was measured on a deck that does little but store, an RC ladder of 4800 nodes over 10070
+time points, run twice each way in turn: 28.7 and 21.8 s with every vector kept against 15.5 and
+13.6 s with two. The check deck stores about as many values, so the cut is worth about 10 CPU s a check
+run (1.5 to 2 %), and 1 to 2 s a line or anchor deck. It also cuts the memory of a check run from about
+400 MB to under 50 MB (a 2 ns piece went from 105 to 41 MB). The cut is taken.
+
+A behavioural WCK source with the same linear edges, which sets no breakpoints, was tried on the check deck
+(with the saved vectors) at tt and ff against the records of the before runs, judged with the bench's own
+code on the same block data. It cut the time points by 4.6 % (9992 to 9532 at tt, 9997 to 9535 at ff), but
+the tt run stopped with "timestep too small" at the pause after five updates, and at ff agree_pct moved
+from 6.12 to 7.96 %, more than 0.05 of its limit, because Dm − T moved by up to 0.15 ps. The master anchor
+deck, whose offset the model carries, keeps the pulse source. The cut is not taken.
+
+The target for the loop bench (about 600 CPU s a corner at the speed of 0ddc0b1) is not met by these cuts.
+The check run costs its 9500 time points at the ceiling times 3.7 iterations of 1558 devices, and each
+lever that would change one of these factors is either refused above (the step ceiling, fewer updates) or
+moves the agreement figure.

@@ -92,3 +92,23 @@ costs a whole line run. The block measurement at 3.2 GHz, which the loop bench a
 359 s in these runs, against about 250 s wanted there.
 
 In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the bench took 401 and 261 CPU s at tt, 336 and 277 s at ss, and 524 and 352 s at ff (2.4 and 3.2 GHz), over the plan's 6 minutes at tt and ff, 2.4 GHz.
+
+
+## Saved vectors
+
+The line decks, the search-slave deck and the slave anchor deck now save only the vectors they write (see
+the note on the loop's CPU time for the measure of what storing every node costs). The outputs of every
+deck were identical to the byte, and so were the figures. The bench was run at 2.4 GHz at every corner,
+before on commit deec7b5 and after on commit 9f538d2 (schematic), beside other benches at a load average
+of 9 to 13.
+
+| corner | lock_cycles | relock_cycles | dither_pp_ps | flag_strobe_err_ps | boundary_step_err_ps | cpu_s, before and after | lines and anchors CPU (s), before and after |
+|---|---|---|---|---|---|---|---|
+| tt | 24 | 12 | 2.309 | −1.591 | 0.178 | 454, 503 | 186, 199 |
+| ss | 24 | 11 | 3.207 | −1.994 | 0.147 | 458, 352 | 177, 132 |
+| ff | 30 | 11 | 3.171 | −3.140 | 0.056 | 486, 499 | 248, 241 |
+
+The unchanged interp, master anchor and detector decks moved by −36 % to +19 % between the same runs, so
+the bench's CPU here follows the load. By the storage measure the cut saves 1 to 2 s a deck, a few seconds
+a bench, well short of the 60 s a corner wanted. The line deck's step ceiling, lead and schedule stay as
+the accuracy check above left them.
