@@ -45,11 +45,17 @@ LOOP_EDGE_S = 20e-12
 # next ref edge. The deck reads crossings to the step ceiling, so the bench then asks for half of it on the
 # composed delay, and a band inside that margin is measured in full.
 SEARCH_MARGIN_S = 2e-12
-# The master anchor reads two launches of its first code and one of every later code: two launches a code
-# moved no step by more than 0.012 ps at ss.
-FIRST_HOLD = 3
+# The master anchor reads the second launch of its first code and one launch of every later code: two
+# launches a code moved no step by more than 0.012 ps at ss.
+FIRST_HOLD = 2
 HOLD = 1
 AVERAGED = 2
+# en_m crosses half supply this long after WCK does when it opens and closes in an acquisition update
+# (div8 at tt, 3.2 GHz)
+GATE_OPEN_S = 32e-12
+GATE_CLOSE_S = 37e-12
+GATE_EDGE_S = 20e-12
+GATED_SPACING = 8
 
 WATCHED = ["wck", "out", "fb", "ref", "strobe"]
 MASTER_FORWARD = [f"xmaster.out{cell}" for cell in range(MASTER_CELLS - 1)]
@@ -607,37 +613,63 @@ def master_anchor_sources(sequence, changes):
     return bits
 
 
-def master_anchor_deck(env, band, sequence, step=1e-12, holds=None):
+def master_anchor_deck(env, band, sequence, step=1e-12, holds=None, gated=(), reach=0.0):
     """WCK runs from the start and every code holds for a few periods, changing a quarter period after a
     rising edge as the update clock does. The edge launched just before a change counts with the new code,
     as in the loop, and its delay was found settled. Dm of a code comes from the last launches of its hold,
-    read at the ref edges one period later. holds gives each code's periods; by default the first code holds
-    FIRST_HOLD and the rest HOLD."""
+    read at the ref edges one period later, and the first launch of the first hold is not read. holds gives
+    each code's periods; by default the first code holds FIRST_HOLD and the rest HOLD.
+
+    After the holds the gate lets a single edge through at each code of gated, GATED_SPACING periods apart
+    as in acquisition, opening and closing as div8's en_m does. The first gated code is set a quarter period
+    after the last running launch and each later one three quarters of a period before its launch. reach is
+    Dm expected at the last
+    gated code. Returns the deck, the read windows
+    and the WCK launch times of the gated edges.
+    """
     period = env.period
 
     # the first edge after power-up comes out about 0.7 ps early at ss, so the first hold is one period longer
     holds = [FIRST_HOLD] + [HOLD] * (len(sequence) - 1) if holds is None else list(holds)
-    if len(holds) != len(sequence) or min(holds) < 1:
+    if len(holds) != len(sequence) or min(holds) < 1 or holds[0] < 2:
         raise ValueError(f"holds {holds} do not fit {len(sequence)} codes")
     starts = RUNNING_LEAD_S + period * np.concatenate([[0], np.cumsum(holds)])
     changes = [float(start + period / 4) for start in starts[1:-1]]
-    windows = [(float(end - (min(hold, AVERAGED) - 1) * period), float(end + period), min(hold, AVERAGED))
-               for end, hold in zip(starts[1:], holds)]
+    reads = [min(holds[0] - 1, AVERAGED)] + [min(hold, AVERAGED) for hold in holds[1:]]
+    windows = [(float(end - (count - 1) * period), float(end + period), count) for end, count in zip(starts[1:], reads)]
+
+    # gated launches
+    # A gated edge comes later the longer the line has idled, by 1.6 ps over running edges after eight
+    # periods and 0.4 ps after two at tt, so each launch idles as long as in an acquisition update. The
+    # change into the band-search code on an idle line ran a glitch onto fb that lasted past the launch, so
+    # that code comes first and is set while the last running edge is still in the line.
+    end = float(starts[-1])
+    launches = [end - period + GATED_SPACING * (index + 1) * period for index in range(len(gated))]
+    changes += ([end + period / 4] + [launch - 0.75 * period for launch in launches[1:]]) if gated else []
+    gate = [(0.0, 1)]
+    for launch in [end - period, *launches]:
+        fall = launch + period / 2 + LOOP_EDGE_S / 2
+        if launch > end:
+            gate.append((fall - period + GATE_OPEN_S - GATE_EDGE_S / 2, 1))
+        gate.append((fall + GATE_CLOSE_S - GATE_EDGE_S / 2, 0))
+    stop = launches[-1] + reach + period / 4 if gated else end + period / 2
+
     master = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
               + [f"mw{unit}" for unit in range(STEPS)])
     fields = {
         "wck": f"PULSE(0 {{vdd}} {RUNNING_LEAD_S:.6e} {LOOP_EDGE_S:.3e} {LOOP_EDGE_S:.3e} "
                f"{period / 2 - LOOP_EDGE_S:.6e} {period:.6e})",
+        "gate": spice.pwl(gate, env.vdd, GATE_EDGE_S) if gated else "{vdd}",
         "band0": f"{(band & 1) * env.vdd:.4g}",
         "band1": f"{(band >> 1) * env.vdd:.4g}",
         "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"
-                           for name, points in master_anchor_sources(sequence, changes).items()),
+                           for name, points in master_anchor_sources([*sequence, *gated], changes).items()),
         "master_bits": " ".join(master),
-        "stop": f"{starts[-1] + period / 2:.6e}",
+        "stop": f"{stop:.6e}",
         "step": f"{step:.3g}",
         "control": spice.control(spice.wrdata_line("detector.txt", ["v(wck)", "v(ref)", "v(fb)"])),
     }
-    return Template(MASTER_ANCHOR_TEMPLATE.read_text()).substitute(fields), windows
+    return Template(MASTER_ANCHOR_TEMPLATE.read_text()).substitute(fields), windows, launches
 
 
 def running_delays(table, windows, period, level):
@@ -683,12 +715,55 @@ def master_anchor_codes(table, period):
     return lock, boundaries, sorted({*lock, *(code - 1 for code in boundaries), *boundaries})
 
 
-def measure_master_anchor(env, band, sequence, step=1e-12, holds=None):
-    """{code: Dm} with WCK running at the codes of sequence, at a step ceiling of step."""
-    body, windows = master_anchor_deck(env, band, sequence, step, holds)
+def gated_delays(table, launches, period, level):
+    """Dm of each gated launch: fb's rising edge less the WCK edge that launched it and the reference buffer.
+    fb must rise exactly once from half a period before one launch to the next launch, and after the first."""
+    time = table["time"]
+    wck = measure.crossings(time, table["wck"], level, "rise")
+    fb = measure.crossings(time, table["fb"], level, "rise")
+    buffer = reference_buffer(table, level)
+    found = []
+    for launch, following in zip(launches, [*launches[1:], time[-1]]):
+        edge = wck[np.abs(wck - launch) < LOOP_EDGE_S + WINDOW_AHEAD_S]
+        if edge.size != 1:
+            raise spice.SimulationError(f"no single WCK edge at the gated launch at {launch * 1e12:.0f} ps")
+        # a glitch from the code change would rise in the half period before the launch
+        arrived = fb[(fb > launch - period / 2) & (fb < following)]
+        if arrived.size != 1 or arrived[0] < edge[0]:
+            raise spice.SimulationError(f"{arrived.size} fb edges about the gated launch at {launch * 1e12:.0f} ps, "
+                                        "not 1 after it")
+        if not 0.5 * period < arrived[0] - edge[0] < 2 * period:
+            raise spice.SimulationError(f"fb came {(arrived[0] - edge[0]) * 1e12:.1f} ps after the gated launch at "
+                                        f"{launch * 1e12:.0f} ps")
+        found.append(float(arrived[0] - edge[0] - buffer))
+    return found
+
+
+def measure_master_anchor(env, band, sequence, step=1e-12, holds=None, gated=(), reach=0.0):
+    """{code: Dm} with WCK running at the codes of sequence and {code: Dm} of single gated launches at the
+    codes of gated, at a step ceiling of step."""
+    body, windows, launches = master_anchor_deck(env, band, sequence, step, holds, gated, reach)
     run = spice.run(env, f"master_anchors_band{band}", body, includes=("master_line.sp",))
-    found = running_delays(run.table("detector.txt", ["wck", "ref", "fb"]), windows, env.period, env.vdd / 2)
-    return dict(zip(sequence, found))
+    table = run.table("detector.txt", ["wck", "ref", "fb"])
+    found = running_delays(table, windows, env.period, env.vdd / 2)
+    launched = gated_delays(table, launches, env.period, env.vdd / 2) if gated else []
+    return dict(zip(sequence, found)), dict(zip(gated, launched))
+
+
+def gated_codes(lock):
+    """The band-search code and then the lock codes, each once."""
+    return [SEARCH_CODE, *(code for code in lock if code != SEARCH_CODE)]
+
+
+def launch_offset(table, launched):
+    """Mean of the gated launches' Dm less the table at their codes."""
+    table = np.asarray(table, dtype=float)
+    if not launched:
+        raise ValueError("no gated launch")
+    offsets = [delay - table[code] for code, delay in launched.items()]
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("a gated launch or its table entry is not a number")
+    return float(np.mean(offsets))
 
 
 def boundary_errors(table, running, boundaries):
@@ -826,9 +901,13 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
     # so the last band's master table is moved onto Dm measured with WCK running at the codes about lock.
     # The same run launches the steps into the nearest boundary of each kind, and the table's steps there
     # must match them. Steps are compared because the offset of launched delays cancels in them.
+    # The same deck then launches single gated edges as an acquisition update does. They come later than the
+    # running edges, and the model adds the mean offset to Dm in acquisition decisions.
     started = spice.child_cpu()
     lock, boundaries, sequence = master_anchor_codes(master[last], env.period)
-    running = measure_master_anchor(env, last, sequence, anchor_step)
+    gated = gated_codes(lock)
+    running, launched = measure_master_anchor(env, last, sequence, anchor_step, gated=gated,
+                                              reach=master[last][gated[-1]])
     for code, delay in running.items():
         print(f"band {last} master code {code}: {delay * 1e12:.2f} ps with WCK running", file=sys.stderr)
     errors = boundary_errors(master[last], running, boundaries)
@@ -836,7 +915,12 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
         print(f"band {last} master step {code - 1}->{code}: table {(master[last][code] - master[last][code - 1]) * 1e12:.2f} "
               f"ps, launched {(running[code] - running[code - 1]) * 1e12:.2f} ps", file=sys.stderr)
     master[last], offset = shifted(master[last], {code: running[code] for code in lock})
+    for code, delay in launched.items():
+        print(f"band {last} master code {code}: {delay * 1e12:.2f} ps gated, table {master[last][code] * 1e12:.2f} ps",
+              file=sys.stderr)
+    gated_offset = launch_offset(master[last], launched)
     checks["master_anchor_ps"] = offset * 1e12
+    checks["launch_offset_ps"] = gated_offset * 1e12
     checks["boundary_step_err_ps"] = measure.worst(list(errors.values())) * 1e12
     usage["master_anchor_cpu_s"] = spice.child_cpu() - started
 
@@ -845,7 +929,7 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
     usage["detector_cpu_s"] = spice.child_cpu() - started
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
              "interpolator_band": last, "interpolator_fwck": env.params["fwck"], "slave_anchored": slave_anchors}
-    return Blocks(master, rise, fall, threshold, window, about, frozenset(passed)), {**usage, **checks}
+    return Blocks(master, rise, fall, threshold, window, gated_offset, about, frozenset(passed)), {**usage, **checks}
 
 
 def write(blocks, folder):

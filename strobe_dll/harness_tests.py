@@ -18,7 +18,7 @@ def ideal_blocks(threshold=0.0):
     slave = INSERTION / 4 + STEP * np.arange(model.SLAVE_CODES)
     bands = {band: master + 40 * PS * band for band in range(4)}
     return model.Blocks(bands, {band: slave for band in range(4)}, {band: slave + 1 * PS for band in range(4)},
-                        threshold, 0.0, {"case": "ideal"})
+                        threshold, 0.0, 0.0, {"case": "ideal"})
 
 
 @cocotb.test()

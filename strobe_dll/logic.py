@@ -136,10 +136,21 @@ def measure_blocks():
         drain = min(blocks.LONGEST_DRAIN_S, 1.15 * built[0][-1] + 30e-12)
         short = min(blocks.SHORT_DRAIN_S, 1.25 * built[0][0] + 50e-12)
     threshold, window = blocks.measure_detector(env)
+
+    # gated launches in the band that the band search takes at the run's rate
+    band = next((band for band in range(4) if blocks.searched(env.period)(tables["master"][band])), 3)
+    lock = blocks.lock_codes(tables["master"][band], env.period)
+    gated = blocks.gated_codes(lock)
+    _, launched = blocks.measure_master_anchor(env, band, lock, gated=gated,
+                                               reach=tables["master"][band][gated[-1]])
+    offset = blocks.launch_offset(tables["master"][band], launched)
+    checks["launch_offset_ps"] = offset * 1e12
+
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
              "wire_factor": env.params.get("wire_factor"), "interpolator_band": "each band its own",
-             "sources_sha256": sources}
-    blocks.write(Blocks(tables["master"], tables["rise"], tables["fall"], threshold, window, about), env.folder)
+             "launch_band": band, "sources_sha256": sources}
+    blocks.write(Blocks(tables["master"], tables["rise"], tables["fall"], threshold, window, offset, about),
+                 env.folder)
     spice.figures({"bands_measured": 4.0, **checks, "cpu_s": spice.child_cpu()})
 
 

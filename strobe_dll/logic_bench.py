@@ -37,10 +37,10 @@ def slave_code(master):
 
 def search_band(blocks, period):
     """The band that the band search should take: the fastest whose delay at its test code reads long,
-    with Dm - T at or above the detector's threshold. The threshold is kept in because band 0 at ff,
+    with the single launched edge's Dm - T at or above the detector's threshold. The threshold is kept in because band 0 at ff,
     3.1 GHz falls only 0.33 ps short of T."""
     for band in blocks.bands:
-        if blocks.master_delay(band, BAND_TEST_CODE) - period >= blocks.threshold:
+        if blocks.acquisition_delay(band, BAND_TEST_CODE) - period >= blocks.threshold:
             return band
     return None
 

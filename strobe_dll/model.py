@@ -13,6 +13,7 @@ PS = 1e-12
 MASTER_CODES = 129
 SLAVE_CODES = 33
 ACQUISITION_RANGE = 5
+LAUNCH_OFFSET_LIMIT = 20 * PS
 
 
 @dataclass(frozen=True)
@@ -22,7 +23,8 @@ class Blocks:
     master[band][M] runs from the common WCK point to the detector's data pin, less the reference buffer
     to its clock pin. slave_rise and slave_fall hold the strobe delay of either edge against S. The
     detector decides up (fb early) when fb minus ref at its pins is below threshold, and at random inside
-    the metastable window centred on it. A band in passed_over was measured only at the codes the band
+    the metastable window centred on it. A single edge let through the gate after the line has idled, as in
+    an acquisition update, comes launch_offset later than the master table. A band in passed_over was measured only at the codes the band
     search reads while it passes over the band, and holds NaN at every other code.
     """
     master: dict
@@ -30,6 +32,7 @@ class Blocks:
     slave_fall: dict
     threshold: float
     window: float
+    launch_offset: float
     about: dict
     passed_over: frozenset = frozenset()
 
@@ -56,6 +59,9 @@ class Blocks:
                 raise ValueError(f"detector {name} is not a number")
         if self.window < 0:
             raise ValueError("the metastable window is negative")
+        if not abs(self.launch_offset) <= LAUNCH_OFFSET_LIMIT:
+            raise ValueError(f"launch offset {self.launch_offset / PS} ps is not a number within "
+                             f"{LAUNCH_OFFSET_LIMIT / PS:.0f} ps")
 
     @property
     def bands(self):
@@ -63,6 +69,10 @@ class Blocks:
 
     def master_delay(self, band, code):
         return self._read(self.master, "master", band, code)
+
+    def acquisition_delay(self, band, code):
+        """Dm of the single edge that an acquisition update launches."""
+        return self.master_delay(band, code) + self.launch_offset
 
     def strobe_delay(self, band, code, edge="rise"):
         table = self.slave_rise if edge == "rise" else self.slave_fall
@@ -96,6 +106,7 @@ class Blocks:
         record = {
             "about": self.about,
             "detector": {"threshold_ps": self.threshold / PS, "window_ps": self.window / PS},
+            "launch_offset_ps": self.launch_offset / PS,
             "bands": {str(band): {"master_ps": _listed(self.master[band]),
                                   "slave_rise_ps": _listed(self.slave_rise[band]),
                                   "slave_fall_ps": _listed(self.slave_fall[band])} for band in self.bands},
@@ -114,6 +125,7 @@ class Blocks:
                        {band: _array(tables["slave_fall_ps"]) for band, tables in bands.items()},
                        float(record["detector"]["threshold_ps"]) * PS,
                        float(record["detector"]["window_ps"]) * PS,
+                       float(record["launch_offset_ps"]) * PS,
                        dict(record.get("about", {})),
                        frozenset(band for band, tables in bands.items() if tables.get("passed_over") is True))
         except (KeyError, TypeError, AttributeError, json.JSONDecodeError) as error:
@@ -193,7 +205,8 @@ class Loop:
     div8 takes acq and gates_off in cycle 4, so cycles 0 to 3 of update n still run in the mode set at edge
     n - 1. An acquisition update launches in cycle 1 and selects in cycle 2, a tracking update selects in
     cycle 6, and up keeps its value through an update with no select. latency 1 is the hardware: the
-    decision comes from the code set at the edge before it.
+    decision comes from the code set at the edge before it. An acquisition decision takes the single
+    launched edge's delay, the table plus launch_offset, and tracking the table alone.
     """
 
     def __init__(self, blocks, period, latency=1, seed=1, before=None):
@@ -213,7 +226,7 @@ class Loop:
         source = self.history[max(len(self.history) - self.latency, 0)]
         delay = self.blocks.master_delay(source.band, source.m)
         if early.acq and not early.gates_off:
-            self.up = self.detector.acquisition(delay, self.period)
+            self.up = self.detector.acquisition(delay + self.blocks.launch_offset, self.period)
         if not late.acq and not late.gates_off:
             self.up = self.detector.tracking(delay, self.period)
         return self.up

@@ -11,11 +11,11 @@ PERIOD = 312.5 * PS
 STEP = 2.5 * PS
 
 
-def line_blocks(insertion=200 * PS, step=STEP, threshold=0.0, window=0.0, slave_step=STEP):
+def line_blocks(insertion=200 * PS, step=STEP, threshold=0.0, window=0.0, slave_step=STEP, launch_offset=0.0):
     master = insertion + step * np.arange(model.MASTER_CODES)
     slave = 50 * PS + slave_step * np.arange(model.SLAVE_CODES)
     return Blocks({0: master, 1: master + 40 * PS}, {0: slave, 1: slave}, {0: slave + PS, 1: slave + PS},
-                  threshold, window, {"case": "test"})
+                  threshold, window, launch_offset, {"case": "test"})
 
 
 def test_a_known_line_locks_at_its_code_from_either_side():
@@ -115,6 +115,19 @@ def test_an_update_without_a_select_keeps_the_decision():
     assert loop.after_edge(outputs(m=10, gates_off=1)) == 0
 
 
+@pytest.mark.parametrize("offset, code, acquired, tracked", [(3 * PS, 44, 0, 1), (-3 * PS, 46, 1, 0)])
+def test_the_launch_offset_moves_acquisition_decisions_and_not_tracking(offset, code, acquired, tracked):
+    # Dm - T is -2.5 ps at code 44 and +2.5 ps at code 46
+    blocks = line_blocks(launch_offset=offset)
+    assert Loop(blocks, PERIOD, before=outputs(m=code, acq=1)).after_edge(outputs(m=code, acq=1)) == acquired
+    assert Loop(blocks, PERIOD, before=outputs(m=code)).after_edge(outputs(m=code)) == tracked
+    plain = line_blocks()
+    assert Loop(plain, PERIOD, before=outputs(m=code, acq=1)).after_edge(outputs(m=code, acq=1)) == tracked
+    assert blocks.acquisition_delay(0, code) == pytest.approx(plain.master_delay(0, code) + offset)
+    assert np.array_equal(model.tracking_response(blocks, 0, code, PERIOD, 12),
+                          model.tracking_response(plain, 0, code, PERIOD, 12))
+
+
 def test_the_largest_strobe_step_takes_either_edge_in_either_order():
     rise = [100.0, 102.0, 102.0, 104.5]
     fall = [101.0, 104.0, 104.0, 104.1]
@@ -137,6 +150,11 @@ def test_blocks_round_trip_through_json():
     assert again.threshold == pytest.approx(-0.6 * PS)
 
 
+@pytest.mark.parametrize("offset", [1.59 * PS, -19.9 * PS, 19.9 * PS])
+def test_the_launch_offset_round_trips_through_json(offset):
+    assert Blocks.from_json(line_blocks(launch_offset=offset).to_json()).launch_offset == pytest.approx(offset)
+
+
 def garbled(change):
     record = json.loads(line_blocks().to_json())
     change(record)
@@ -154,6 +172,12 @@ def garbled(change):
     garbled(lambda record: record["detector"].__setitem__("window_ps", -1.0)),
     garbled(lambda record: record["bands"].__setitem__("7", record["bands"]["0"])),
     garbled(lambda record: record.__setitem__("bands", {})),
+    garbled(lambda record: record.pop("launch_offset_ps")),
+    garbled(lambda record: record.__setitem__("launch_offset_ps", "late")),
+    garbled(lambda record: record.__setitem__("launch_offset_ps", None)),
+    garbled(lambda record: record.__setitem__("launch_offset_ps", float("nan"))),
+    garbled(lambda record: record.__setitem__("launch_offset_ps", 20.5)),
+    garbled(lambda record: record.__setitem__("launch_offset_ps", -20.5)),
 ])
 def test_garbled_block_data_fails(text):
     with pytest.raises(ValueError):
@@ -178,7 +202,7 @@ def passed_over_blocks():
     slave = np.full(model.SLAVE_CODES, np.nan)
     slave[0] = 50 * PS
     return Blocks({0: master, 1: full.master[1]}, {0: slave, 1: full.slave_rise[1]},
-                  {0: slave + PS, 1: full.slave_fall[1]}, 0.0, 0.0, {}, frozenset({0}))
+                  {0: slave + PS, 1: full.slave_fall[1]}, 0.0, 0.0, 0.0, {}, frozenset({0}))
 
 
 def test_a_passed_over_band_reads_its_measured_codes_and_no_other():
@@ -217,6 +241,6 @@ def test_a_passed_over_band_needs_a_measured_code():
     blocks = passed_over_blocks()
     with pytest.raises(ValueError):
         Blocks({0: np.full(model.MASTER_CODES, np.nan)}, {0: blocks.slave_rise[0]}, {0: blocks.slave_fall[0]},
-               0.0, 0.0, {}, frozenset({0}))
+               0.0, 0.0, 0.0, {}, frozenset({0}))
     with pytest.raises(ValueError):
-        Blocks(blocks.master, blocks.slave_rise, blocks.slave_fall, 0.0, 0.0, {}, frozenset({2}))
+        Blocks(blocks.master, blocks.slave_rise, blocks.slave_fall, 0.0, 0.0, 0.0, {}, frozenset({2}))

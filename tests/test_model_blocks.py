@@ -357,7 +357,7 @@ def test_the_master_anchor_windows_read_the_last_launches_of_each_hold():
     period = env.period
     sequence = [73, 74, 75]
     extra = {73: 1.0 * PS, 74: 3.0 * PS, 75: -2.0 * PS}
-    body, windows = blocks.master_anchor_deck(env, 0, sequence)
+    body, windows, _ = blocks.master_anchor_deck(env, 0, sequence)
     stop = float(re.search(r"^\.tran 1p (\S+) ", body, re.M)[1])
     holds = [blocks.FIRST_HOLD] + [blocks.HOLD] * (len(sequence) - 1)
     changes = blocks.RUNNING_LEAD_S + period * np.cumsum(holds)[:-1] + period / 4
@@ -434,7 +434,8 @@ def test_the_master_table_moves_by_the_mean_running_offset():
 
 def test_the_master_anchor_deck_holds_each_code_and_loads_wck_as_the_loop():
     env = spice.Env(None, None, None, "ss", 0.665, 110.0, {"fwck": 3.2e9})
-    body, windows = blocks.master_anchor_deck(env, 0, [19, 20, 21])
+    body, windows, launches = blocks.master_anchor_deck(env, 0, [19, 20, 21])
+    assert launches == [] and "Vgate_m gate_m_src 0 {vdd}" in body
     assert "$" not in body and "div8" in body and "Vmen16 men16 0" in body and "Vmw7 mw7 0" in body
     assert len(windows) == 3
     assert windows[0][0] - blocks.RUNNING_LEAD_S >= 2 * env.period
@@ -532,6 +533,7 @@ def test_the_slave_search_deck_launches_once_after_the_settling_lead():
 
 # near the delay of line_run() at the search code
 SEARCH_PERIOD = 530 * PS
+LAUNCH_LATE = 1.7 * PS
 
 
 def fake_blocks_bench(monkeypatch, answers):
@@ -561,8 +563,9 @@ def fake_blocks_bench(monkeypatch, answers):
     monkeypatch.setattr(blocks, "measure_search_slave", measure_search_slave)
     monkeypatch.setattr(blocks, "measure_interpolator", lambda env, band, level: LINEAR)
     monkeypatch.setattr(blocks, "measure_anchors", measure_anchors)
-    monkeypatch.setattr(blocks, "measure_master_anchor", lambda env, band, sequence, step, holds=None:
-                        {code: line_run().master(LINEAR)[code] for code in sequence})
+    monkeypatch.setattr(blocks, "measure_master_anchor", lambda env, band, sequence, step, holds=None, gated=(), reach=0.0:
+                        ({code: line_run().master(LINEAR)[code] for code in sequence},
+                         {code: line_run().master(LINEAR)[code] + LAUNCH_LATE for code in gated}))
     monkeypatch.setattr(blocks, "measure_detector", lambda env: (0.0, 0.0))
     return calls, slaves
 
@@ -583,6 +586,7 @@ def test_the_band_loop_passes_over_bands_and_measures_the_rest_in_full(monkeypat
     # the table takes code 0's end stage from the band measured in full, shorter than the top code's
     assert found.master[0][blocks.SEARCH_CODE] == pytest.approx(SEARCH_PERIOD - 5 * PS - TOP_LONGER, abs=1e-18)
     assert found.strobe_delay(0, 0) == 40 * PS
+    assert found.launch_offset == pytest.approx(LAUNCH_LATE, abs=1e-18) and usage["launch_offset_ps"] == pytest.approx(1.7)
     assert np.all(np.isfinite(found.master[1])) and found.about["interpolator_band"] == 2
     assert "lines_cpu_s" in usage
 
@@ -630,11 +634,109 @@ def test_boundary_errors_are_table_steps_less_launched_steps():
         blocks.boundary_errors(table, {8: 312.6 * PS, 15: 328.0 * PS, 16: 331.0 * PS}, [8, 16])
 
 
+def pwl_level(text, when):
+    values = [float(value) for value in re.search(r"PWL\(([^)]*)\)", text)[1].split()]
+    return float(np.interp(when, values[0::2], values[1::2]))
+
+
+def test_the_gated_launches_pass_one_edge_each_after_an_idle_as_in_acquisition():
+    env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    period = env.period
+    sequence, gated = [59, 60, 61], [120, 60, 61]
+    body, windows, launches = blocks.master_anchor_deck(env, 0, sequence, gated=gated, reach=315 * PS)
+    end = blocks.RUNNING_LEAD_S + period * (blocks.FIRST_HOLD + 2 * blocks.HOLD)
+    assert launches == pytest.approx([end + 7 * period, end + 15 * period, end + 23 * period])
+    gate = re.search(r"^Vgate_m gate_m_src 0 (.*)$", body, re.M)[1]
+    stop = float(re.search(r"^\.tran 1p (\S+) ", body, re.M)[1])
+    assert stop >= launches[-1] + 315 * PS + 20 * PS
+
+    # open at every running edge and at each gated launch, shut at every other edge after the holds
+    edges = blocks.RUNNING_LEAD_S + period * np.arange(int(stop / period) + 1)
+    for edge in edges[edges < stop]:
+        opened = edge < end or np.any(np.isclose(edge, launches, rtol=0, atol=1e-15))
+        assert pwl_level(gate, edge + 0.1 * period) == pytest.approx(0.7 if opened else 0.0)
+    for launch in launches:
+        assert pwl_level(gate, launch - period / 2 + 60 * PS) == pytest.approx(0.7)
+        assert pwl_level(gate, launch - period / 2 + 5 * PS) == pytest.approx(0.0)
+
+    # the band-search code follows the last running code at once, and each lock code is set on a shut gate
+    turn = [float(value) for value in re.search(r"^Vmturn15 mturn15 0 PWL\(([^)]*)\)", body, re.M)[1].split()]
+    assert turn[2] == pytest.approx(end + period / 4, abs=1e-15) and turn[5] == pytest.approx(0.7)
+    assert turn[-2] == pytest.approx(launches[1] - 0.75 * period + blocks.EDGE_S, abs=1e-15)
+    before, after = codes.steering(60, 17).weight, codes.steering(61, 17).weight
+    unit = next(unit for unit in range(codes.STEPS) if before[unit] != after[unit])
+    weight = re.search(rf"^Vmw{unit} mw{unit} 0 (.*)$", body, re.M)[1]
+    assert pwl_level(weight, launches[2] - 0.75 * period - 1 * PS) == pytest.approx(0.7 * before[unit])
+    assert pwl_level(weight, launches[2] - 0.75 * period + blocks.EDGE_S) == pytest.approx(0.7 * after[unit])
+    assert pwl_level(gate, launches[2] - 0.75 * period) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("lock, expected", [([60, 61], [120, 60, 61]), ([119, 120], [120, 119]),
+                                            ([120, 121], [120, 121])])
+def test_the_gated_codes_start_on_the_band_search_code(lock, expected):
+    assert blocks.gated_codes(lock) == expected
+
+
+def gated_table(period, launches, delays, glitch=None, buffer=15 * PS):
+    """WCK running from 100 ps, ref buffer after each edge and fb delays after each launch's edge, with the
+    running edges before the first launch arriving a period after theirs."""
+    stop = launches[-1] + max(delays) + period
+    time = np.arange(0, stop, 0.25 * PS)
+    wck = blocks.RUNNING_LEAD_S + 10 * PS + period * np.arange(int(stop / period) + 1)
+    wck = wck[wck < stop - period / 2]
+    fb = [edge + buffer + period for edge in wck if edge + period < launches[0] - period]
+    fb += [launch + 10 * PS + buffer + delay for launch, delay in zip(launches, delays)]
+    if glitch is not None:
+        fb.append(glitch)
+    fb = sorted(fb)
+    return {"time": time, "wck": square(time, [(edge, edge + period / 2) for edge in wck]),
+            "ref": square(time, [(edge + buffer, edge + buffer + period / 2) for edge in wck]),
+            "fb": square(time, [(edge, edge + 0.4 * period) for edge in fb])}
+
+
+def test_gated_delays_read_fb_less_the_launch_and_the_reference_buffer():
+    period = 312.5 * PS
+    launches = list(blocks.RUNNING_LEAD_S + period * np.array([8, 10, 13]))
+    for delays in ([313.2 * PS, 314.7 * PS, 421.9 * PS], [421.9 * PS, 310.1 * PS, 316.3 * PS]):
+        found = blocks.gated_delays(gated_table(period, launches, delays), launches, period, 0.35)
+        assert found == pytest.approx(delays, abs=0.05 * PS)
+
+
+def test_gated_delays_fail_on_a_missing_doubled_or_early_fb():
+    period = 312.5 * PS
+    launches = list(blocks.RUNNING_LEAD_S + period * np.array([8, 10, 13]))
+    delays = [313.2 * PS, 314.7 * PS, 421.9 * PS]
+    glitch = launches[2] - 0.4 * period
+    for table in (gated_table(period, launches, delays, glitch=glitch),
+                  gated_table(period, launches, delays, glitch=launches[0] + 150 * PS)):
+        with pytest.raises(spice.SimulationError):
+            blocks.gated_delays(table, launches, period, 0.35)
+    table = gated_table(period, launches, delays)
+    table["fb"] = np.zeros_like(table["fb"])
+    with pytest.raises(spice.SimulationError):
+        blocks.gated_delays(table, launches, period, 0.35)
+    table = gated_table(period, launches, delays)
+    with pytest.raises(spice.SimulationError):
+        blocks.gated_delays(table, [launch + period / 2 for launch in launches], period, 0.35)
+
+
+def test_the_launch_offset_is_the_mean_of_gated_less_table():
+    table = 250 * PS + 2.5 * PS * np.arange(129)
+    launched = {60: table[60] + 1.4 * PS, 61: table[61] + 1.2 * PS, 120: table[120] + 2.2 * PS}
+    assert blocks.launch_offset(table, launched) == pytest.approx(1.6 * PS, abs=1e-18)
+    assert blocks.launch_offset(table, dict(reversed(launched.items()))) == pytest.approx(1.6 * PS, abs=1e-18)
+    assert blocks.launch_offset(table, {60: table[60] - 0.66 * PS}) == pytest.approx(-0.66 * PS, abs=1e-18)
+    with pytest.raises(ValueError):
+        blocks.launch_offset(table, {})
+    with pytest.raises(ValueError):
+        blocks.launch_offset(table, {60: math.nan})
+
+
 def test_master_anchor_holds_must_fit_the_codes():
     env = spice.Env(None, None, None, "ss", 0.665, 110.0, {"fwck": 3.2e9})
-    body, windows = blocks.master_anchor_deck(env, 0, [19, 20, 21], holds=[3, 1, 2])
+    body, windows, _ = blocks.master_anchor_deck(env, 0, [19, 20, 21], holds=[3, 1, 2])
     assert [count for _, _, count in windows] == [2, 1, 2]
-    for holds in ([3, 1], [3, 0, 2]):
+    for holds in ([3, 1], [3, 0, 2], [1, 1, 1]):
         with pytest.raises(ValueError):
             blocks.master_anchor_deck(env, 0, [19, 20, 21], holds=holds)
 
