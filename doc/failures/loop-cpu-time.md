@@ -80,3 +80,11 @@ corner. The master anchor deck now runs at the check run's 1.25 ps step ceiling 
 agreement), which cuts its time points by 19 % at ff (2672 to 2161) and its CPU by about as much.
 
 In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the bench took 813 CPU s at tt, 761 s at ss and 882 s at ff, inside the plan's 25 minutes a corner.
+
+## Master anchor deck
+
+The master anchor's first hold is now two periods, read at its second launch. At 3.2 GHz with the loop bench's
+1.25 ps ceiling the deck took 110.4 against 117.5 CPU s at tt, 87.3 against 99.3 s at ss and 110.4 against
+133.7 s at ff, with running Dm moved by at most 0.005 ps (table in the note on the model bench's CPU time). The
+deck then launches single gated edges for the model's acquisition decisions, which adds 7.4 ns of simulated
+time at 3.2 GHz.

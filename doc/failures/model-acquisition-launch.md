@@ -44,6 +44,53 @@ agrees, and no row's figure comes from an acquisition decision this close to T.
 
 ## Fix
 
-Not made. The fix is a launched-edge offset measured on the gated entry in the block measurement (the
-master anchor deck already runs the divider on WCK) and added to Dm in the model's acquisition decisions.
-It changes the block benches, so the logic bench's block data must be regenerated with it.
+The master anchor deck (``benches/model/master_anchors.sp``) now ends with single gated launches. After the
+running holds the master's entry gate is driven from its own source, which shuts after the last running launch
+and opens for one WCK edge at a time, crossing half supply 32 ps after WCK falls to open and 37 ps to close.
+These are the times of div8's en_m in an acquisition update at tt, 3.2 GHz. The deck launches once at code 120
+and once at each lock code, eight periods apart. Code 120 is set a quarter period after the last running
+launch, and each lock code three quarters of a period before its launch with the gate shut. The launch offset
+is the mean of the three gated Dm less the anchored master table at the same codes. It is stored in the block
+data as ``launch_offset_ps``, which is required and must be a number within ±20 ps. The model adds it to Dm in
+acquisition decisions only, and tracking still reads the table. The logic bench's expected band takes it too,
+and its block measurement (``logic_blocks``) runs the same deck in the band that the band search takes.
+
+## Checks of the gated launch
+
+All runs below are schematic, at tt and 3.2 GHz in band 0, with a 1 ps step ceiling.
+
+A reference deck was built from the master anchor deck with the master's entry gate and hold on div8's own
+en_m and hold_m, div8 released from reset at the second WCK edge and acq raised in update 0. It launched at
+the codes below in updates 1 to 3, as the loop does in acquisition. The deck ran twice, with the codes in two
+orders (about 400 CPU s each).
+
+| code | through div8 (ps) | running edges (ps) |
+|---|---|---|
+| 60 | 313.171 and 313.196 | 311.604 |
+| 61 | 314.749 | 313.293 |
+| 120 | 421.818 | |
+
+Gated launches at code 60 from the deck's own gate source show that the delay depends on how long the line
+has idled since its last edge, and not on the hold pulse.
+
+| launch | Dm (ps) |
+|---|---|
+| two periods after the previous edge | 312.037 |
+| three periods | 312.527 |
+| five periods | 312.968 |
+| eight periods | 313.219 |
+| eight periods, with a hold pulse timed as div8's hold_m | 313.223 |
+| the next launch, 4.5 periods after that hold ended | 312.946 |
+
+Eight periods come within 0.05 ps of the launches through div8. The form first tried, with launches two periods
+apart right after the holds, came 1.13, 0.95 and 0.39 ps earlier than div8 at codes 60, 61 and 120 and was not
+kept. The first reference run also showed that changing the code from 61 to 120 on the idle line drove fb high
+90 ps later and held it past the launch, so code 120 is launched first and set while the last running edge is
+still in the line.
+
+## CPU
+
+The gated launches add 23.75 periods to the deck (7.4 ns at 3.2 GHz and 9.9 ns at 2.4 GHz), which costs well
+over the 30 CPU s wanted for them. Because the offset grows with the idle time up to about eight periods, a
+shorter spacing gives a smaller offset than the loop sees, and no spacing that held the 0.1 ps agreement with
+div8 was found. The cost in the bench runs is given in the note on the model bench's CPU time.

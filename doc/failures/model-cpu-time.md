@@ -92,3 +92,24 @@ costs a whole line run. The block measurement at 3.2 GHz, which the loop bench a
 359 s in these runs, against about 250 s wanted there.
 
 In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the bench took 401 and 261 CPU s at tt, 336 and 277 s at ss, and 524 and 352 s at ff (2.4 and 3.2 GHz), over the plan's 6 minutes at tt and ff, 2.4 GHz.
+
+## First hold of two periods
+
+The master anchor's first hold now lasts two periods and reads its second launch alone, where it read the
+second and third. Each corner and rate was run twice side by side at one load, with the deck at commit 9280424
+(schematic, no gated launches, load average 11 to 13 on 8 cores), with the first hold of three and of two
+periods. The codes are those that the block data of the logic bench give at the rate, the step ceiling 1.25 ps
+at 3.2 GHz as in the loop bench and 1 ps at 2.4 GHz as in the model bench.
+
+| corner, rate, band | codes | deck CPU, three and two periods (s) | largest move of running Dm (ps) |
+|---|---|---|---|
+| tt, 3.2 GHz, 0 | 55 56 60 61 63 64 | 117.5, 110.4 | 0.0005 |
+| ss, 3.2 GHz, 0 | 7 8 9 15 16 | 99.3, 87.3 | 0.0048 (code 7), 0.0008 elsewhere |
+| ff, 3.2 GHz, 0 | 111 112 116 117 119 120 | 133.7, 110.4 | 0.0008 |
+| tt, 2.4 GHz, 0 | 111 112 118 119 120 | 165.8, 141.9 | 0.0005 |
+| ss, 2.4 GHz, 0 | 47 48 52 53 55 56 | 149.5, 130.3 | 0.0006 |
+| ff, 2.4 GHz, 3 | 95 96 100 101 103 104 | 173.1, 177.3 | 0.0006 |
+
+master_anchor_ps, which takes the lock codes, moves by at most 0.001 ps, and the boundary steps by at most
+0.0056 ps (ss, 3.2 GHz, 7 to 8). The cut was kept. The ff run at 2.4 GHz took longer with the cut, which is the
+load. The other five saved 7 to 24 CPU s.
