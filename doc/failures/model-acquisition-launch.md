@@ -93,4 +93,26 @@ still in the line.
 The gated launches add 23.75 periods to the deck (7.4 ns at 3.2 GHz and 9.9 ns at 2.4 GHz), which costs well
 over the 30 CPU s wanted for them. Because the offset grows with the idle time up to about eight periods, a
 shorter spacing gives a smaller offset than the loop sees, and no spacing that held the 0.1 ps agreement with
-div8 was found. The cost in the bench runs is given in the note on the model bench's CPU time.
+div8 was found.
+
+## Bench runs
+
+The model bench at tt, 2.4 GHz (commit 9280424, schematic, load average about 13 on 8 cores) gave
+launch_offset_ps = +2.47 in band 0 (gated 422.29, 418.59 and 420.74 ps at codes 120, 118 and 119 against
+the table's 419.89, 416.02 and 418.29 ps). The loop bench's block measurement at tt, 3.2 GHz on the same commit,
+at its 1.25 ps ceiling, gave gated 422.62, 313.66 and 315.25 ps at codes 120, 60 and 61 against 420.27, 311.78
+and 313.56 ps, a mean of +1.97 ps.
+
+| model bench, tt, 2.4 GHz | 0ddc0b1 | 9280424 |
+|---|---|---|
+| lock_cycles | 24 | 25 |
+| relock_cycles | 12 | 12 |
+| dither_pp_ps | 2.309 | 2.309 |
+| flag_strobe_err_ps | −1.591 | −1.591 |
+| boundary_step_err_ps | 0.178 | 0.178 |
+| master_anchor_cpu_s | 98.8 | 520.7 |
+| cpu_s | 308 | 807.7 |
+
+The lock took one update more, since acquisition now follows the gated launch as the transistor loop does.
+Tracking, relock and the dither did not move. The master anchor deck took 520.7 CPU s, about 420 s more than
+before at this load, which CI cannot afford, so the fix is not fit to merge in this form.
