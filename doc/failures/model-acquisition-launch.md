@@ -113,6 +113,10 @@ and 313.56 ps, a mean of +1.97 ps.
 | master_anchor_cpu_s | 98.8 | 520.7 |
 | cpu_s | 308 | 807.7 |
 
+The loop bench at tt (3.2 GHz, same commit and load) locked in 25 updates against 24 at 0ddc0b1, with relock
+12, dither 2.305 ps, flag 1.910 ps, quarter_err 3.029 ps, agree_pct 2.015 % and 864.95 µW, all as before.
+Its master anchor deck took 331.5 CPU s against 65.9 s.
+
 The lock took one update more, since acquisition now follows the gated launch as the transistor loop does.
 Tracking, relock and the dither did not move. The master anchor deck took 520.7 CPU s, about 420 s more than
 before at this load, which CI cannot afford, so the fix is not fit to merge in this form.
