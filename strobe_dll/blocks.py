@@ -14,6 +14,7 @@ from strobe_dll.model import Blocks
 TEMPLATE = spice.ROOT / "benches" / "model" / "lines.sp"
 ANCHOR_TEMPLATE = spice.ROOT / "benches" / "model" / "anchors.sp"
 MASTER_ANCHOR_TEMPLATE = spice.ROOT / "benches" / "model" / "master_anchors.sp"
+LAUNCH_TEMPLATE = spice.ROOT / "benches" / "model" / "launch.sp"
 MASTER_CELLS = line.MASTER_CELLS
 SLAVE_CELLS = line.SLAVE_CELLS
 MASTER_TOP = codes.top_code(MASTER_CELLS)
@@ -55,9 +56,16 @@ AVERAGED = 2
 GATE_OPEN_S = 32e-12
 GATE_CLOSE_S = 37e-12
 GATE_EDGE_S = 20e-12
+# The gated launch's delay grows with the line's idle time for about eight periods, and an acquisition
+# update launches once in eight WCK cycles.
 GATED_SPACING = 8
+# the first running edge after power-up comes early, so the launch deck reads the second
+LAUNCH_RUNNING = 2
+LAUNCH_STEP_S = 1e-12
 
 WATCHED = ["wck", "out", "fb", "ref", "strobe"]
+MASTER_BITS = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
+               + [f"mw{unit}" for unit in range(STEPS)])
 MASTER_FORWARD = [f"xmaster.out{cell}" for cell in range(MASTER_CELLS - 1)]
 MASTER_CHAINS = {"a": [f"xmaster.ret_a{cell}" for cell in range(MASTER_CELLS)],
                  "b": [f"xmaster.ret_b{cell}" for cell in range(MASTER_CELLS - 1)]}
@@ -613,23 +621,15 @@ def master_anchor_sources(sequence, changes):
     return bits
 
 
-def master_anchor_deck(env, band, sequence, step=1e-12, holds=None, gated=(), reach=0.0):
+def master_anchor_deck(env, band, sequence, step=1e-12, holds=None):
     """WCK runs from the start and every code holds for a few periods, changing a quarter period after a
     rising edge as the update clock does. The edge launched just before a change counts with the new code,
     as in the loop, and its delay was found settled. Dm of a code comes from the last launches of its hold,
     read at the ref edges one period later, and the first launch of the first hold is not read. holds gives
-    each code's periods; by default the first code holds FIRST_HOLD and the rest HOLD.
-
-    After the holds the gate lets a single edge through at each code of gated, GATED_SPACING periods apart
-    as in acquisition, opening and closing as div8's en_m does. The first gated code is set a quarter period
-    after the last running launch and each later one three quarters of a period before its launch. reach is
-    Dm expected at the last
-    gated code. Returns the deck, the read windows
-    and the WCK launch times of the gated edges.
-    """
+    each code's periods; by default the first code holds FIRST_HOLD and the rest HOLD."""
     period = env.period
 
-    # the first edge after power-up comes out about 0.7 ps early at ss, so the first hold is one period longer
+    # the first edge after power-up comes out about 0.7 ps early at ss, so it is never read
     holds = [FIRST_HOLD] + [HOLD] * (len(sequence) - 1) if holds is None else list(holds)
     if len(holds) != len(sequence) or min(holds) < 1 or holds[0] < 2:
         raise ValueError(f"holds {holds} do not fit {len(sequence)} codes")
@@ -637,39 +637,23 @@ def master_anchor_deck(env, band, sequence, step=1e-12, holds=None, gated=(), re
     changes = [float(start + period / 4) for start in starts[1:-1]]
     reads = [min(holds[0] - 1, AVERAGED)] + [min(hold, AVERAGED) for hold in holds[1:]]
     windows = [(float(end - (count - 1) * period), float(end + period), count) for end, count in zip(starts[1:], reads)]
-
-    # gated launches
-    # A gated edge comes later the longer the line has idled, by 1.6 ps over running edges after eight
-    # periods and 0.4 ps after two at tt, so each launch idles as long as in an acquisition update. The
-    # change into the band-search code on an idle line ran a glitch onto fb that lasted past the launch, so
-    # that code comes first and is set while the last running edge is still in the line.
-    end = float(starts[-1])
-    launches = [end - period + GATED_SPACING * (index + 1) * period for index in range(len(gated))]
-    changes += ([end + period / 4] + [launch - 0.75 * period for launch in launches[1:]]) if gated else []
-    gate = [(0.0, 1)]
-    for launch in [end - period, *launches]:
-        fall = launch + period / 2 + LOOP_EDGE_S / 2
-        if launch > end:
-            gate.append((fall - period + GATE_OPEN_S - GATE_EDGE_S / 2, 1))
-        gate.append((fall + GATE_CLOSE_S - GATE_EDGE_S / 2, 0))
-    stop = launches[-1] + reach + period / 4 if gated else end + period / 2
-
-    master = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
-              + [f"mw{unit}" for unit in range(STEPS)])
     fields = {
-        "wck": f"PULSE(0 {{vdd}} {RUNNING_LEAD_S:.6e} {LOOP_EDGE_S:.3e} {LOOP_EDGE_S:.3e} "
-               f"{period / 2 - LOOP_EDGE_S:.6e} {period:.6e})",
-        "gate": spice.pwl(gate, env.vdd, GATE_EDGE_S) if gated else "{vdd}",
+        "wck": wck_pulse(period),
         "band0": f"{(band & 1) * env.vdd:.4g}",
         "band1": f"{(band >> 1) * env.vdd:.4g}",
         "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"
-                           for name, points in master_anchor_sources([*sequence, *gated], changes).items()),
-        "master_bits": " ".join(master),
-        "stop": f"{stop:.6e}",
+                           for name, points in master_anchor_sources(sequence, changes).items()),
+        "master_bits": " ".join(MASTER_BITS),
+        "stop": f"{starts[-1] + period / 2:.6e}",
         "step": f"{step:.3g}",
         "control": spice.control(spice.wrdata_line("detector.txt", ["v(wck)", "v(ref)", "v(fb)"])),
     }
-    return Template(MASTER_ANCHOR_TEMPLATE.read_text()).substitute(fields), windows, launches
+    return Template(MASTER_ANCHOR_TEMPLATE.read_text()).substitute(fields), windows
+
+
+def wck_pulse(period):
+    return (f"PULSE(0 {{vdd}} {RUNNING_LEAD_S:.6e} {LOOP_EDGE_S:.3e} {LOOP_EDGE_S:.3e} "
+            f"{period / 2 - LOOP_EDGE_S:.6e} {period:.6e})")
 
 
 def running_delays(table, windows, period, level):
@@ -715,55 +699,86 @@ def master_anchor_codes(table, period):
     return lock, boundaries, sorted({*lock, *(code - 1 for code in boundaries), *boundaries})
 
 
-def gated_delays(table, launches, period, level):
-    """Dm of each gated launch: fb's rising edge less the WCK edge that launched it and the reference buffer.
-    fb must rise exactly once from half a period before one launch to the next launch, and after the first."""
+def measure_master_anchor(env, band, sequence, step=1e-12, holds=None):
+    """{code: Dm} with WCK running at the codes of sequence, at a step ceiling of step."""
+    body, windows = master_anchor_deck(env, band, sequence, step, holds)
+    run = spice.run(env, f"master_anchors_band{band}", body, includes=("master_line.sp",))
+    found = running_delays(run.table("detector.txt", ["wck", "ref", "fb"]), windows, env.period, env.vdd / 2)
+    return dict(zip(sequence, found))
+
+
+def launch_deck(env, band, code, before, step=LAUNCH_STEP_S):
+    """WCK runs through the open gate at code for LAUNCH_RUNNING periods. The gate then shuts and opens for
+    a single edge GATED_SPACING periods after the last running one, crossing half supply as div8's en_m
+    does. The line idles at the code before and takes code three quarters of a period ahead of the launch,
+    as the update clock sets it. Returns the deck and the WCK times of the last running edge and of the
+    gated launch."""
+    period = env.period
+    running = RUNNING_LEAD_S + (LAUNCH_RUNNING - 1) * period
+    launch = running + GATED_SPACING * period
+    gate = [(0.0, 1)]
+    for edge in (running, launch):
+        fall = edge + period / 2 + LOOP_EDGE_S / 2
+        if edge == launch:
+            gate.append((fall - period + GATE_OPEN_S - GATE_EDGE_S / 2, 1))
+        gate.append((fall + GATE_CLOSE_S - GATE_EDGE_S / 2, 0))
+    changes = [running + 1.25 * period, launch - 0.75 * period]
+    fields = {
+        "wck": wck_pulse(period),
+        "gate": spice.pwl(gate, env.vdd, GATE_EDGE_S),
+        "band0": f"{(band & 1) * env.vdd:.4g}",
+        "band1": f"{(band >> 1) * env.vdd:.4g}",
+        "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"
+                           for name, points in master_anchor_sources([code, before, code], changes).items()),
+        "master_bits": " ".join(MASTER_BITS),
+        "stop": f"{launch + 1.25 * period:.6e}",
+        "step": f"{step:.3g}",
+        "control": spice.control(spice.wrdata_line("launch.txt", ["v(wck)", "v(fb)"])),
+    }
+    return Template(LAUNCH_TEMPLATE.read_text()).substitute(fields), running, launch
+
+
+def launch_delays(table, running, launch, period, level):
+    """WCK to fb, both rising, of the last running edge and of the gated launch. Each fb edge must come
+    alone between half a period and 1.25 periods after its WCK edge, and fb must stay still in the idle
+    between them."""
     time = table["time"]
     wck = measure.crossings(time, table["wck"], level, "rise")
     fb = measure.crossings(time, table["fb"], level, "rise")
-    buffer = reference_buffer(table, level)
     found = []
-    for launch, following in zip(launches, [*launches[1:], time[-1]]):
-        edge = wck[np.abs(wck - launch) < LOOP_EDGE_S + WINDOW_AHEAD_S]
+    for nominal in (running, launch):
+        edge = wck[np.abs(wck - nominal) < LOOP_EDGE_S + WINDOW_AHEAD_S]
         if edge.size != 1:
-            raise spice.SimulationError(f"no single WCK edge at the gated launch at {launch * 1e12:.0f} ps")
-        # a glitch from the code change would rise in the half period before the launch
-        arrived = fb[(fb > launch - period / 2) & (fb < following)]
-        if arrived.size != 1 or arrived[0] < edge[0]:
-            raise spice.SimulationError(f"{arrived.size} fb edges about the gated launch at {launch * 1e12:.0f} ps, "
-                                        "not 1 after it")
-        if not 0.5 * period < arrived[0] - edge[0] < 2 * period:
-            raise spice.SimulationError(f"fb came {(arrived[0] - edge[0]) * 1e12:.1f} ps after the gated launch at "
-                                        f"{launch * 1e12:.0f} ps")
-        found.append(float(arrived[0] - edge[0] - buffer))
-    return found
+            raise spice.SimulationError(f"no single WCK edge at {nominal * 1e12:.0f} ps")
+        arrived = fb[(fb > edge[0] + period / 2) & (fb < edge[0] + 1.25 * period)]
+        if arrived.size != 1:
+            raise spice.SimulationError(f"{arrived.size} fb edges after the WCK edge at {nominal * 1e12:.0f} ps, not 1")
+        found.append(float(arrived[0] - edge[0]))
+    idle = fb[(fb > running + 1.25 * period) & (fb < launch + period / 2)]
+    if idle.size:
+        raise spice.SimulationError(f"fb rose at {idle[0] * 1e12:.0f} ps while the gate was shut")
+    return found[0], found[1]
 
 
-def measure_master_anchor(env, band, sequence, step=1e-12, holds=None, gated=(), reach=0.0):
-    """{code: Dm} with WCK running at the codes of sequence and {code: Dm} of single gated launches at the
-    codes of gated, at a step ceiling of step."""
-    body, windows, launches = master_anchor_deck(env, band, sequence, step, holds, gated, reach)
-    run = spice.run(env, f"master_anchors_band{band}", body, includes=("master_line.sp",))
-    table = run.table("detector.txt", ["wck", "ref", "fb"])
-    found = running_delays(table, windows, env.period, env.vdd / 2)
-    launched = gated_delays(table, launches, env.period, env.vdd / 2) if gated else []
-    return dict(zip(sequence, found)), dict(zip(gated, launched))
+def measure_launch_offset(env, band, lock, step=LAUNCH_STEP_S):
+    """{code: gated less running delay} at the lock code below the period, set after the one above it.
+    Only that code is launched, because its acquisition decision is the one that an offset of a step or
+    less can turn."""
+    code, before = lock
+    body, running, launch = launch_deck(env, band, code, before, step)
+    run = spice.run(env, f"launch_band{band}_code{code}", body, includes=("master_line.sp",))
+    early, gated = launch_delays(run.table("launch.txt", ["wck", "fb"]), running, launch, env.period, env.vdd / 2)
+    return {code: gated - early}
 
 
-def gated_codes(lock):
-    """The band-search code and then the lock codes, each once."""
-    return [SEARCH_CODE, *(code for code in lock if code != SEARCH_CODE)]
-
-
-def launch_offset(table, launched):
-    """Mean of the gated launches' Dm less the table at their codes."""
-    table = np.asarray(table, dtype=float)
-    if not launched:
-        raise ValueError("no gated launch")
-    offsets = [delay - table[code] for code, delay in launched.items()]
-    if not np.all(np.isfinite(offsets)):
-        raise ValueError("a gated launch or its table entry is not a number")
-    return float(np.mean(offsets))
+def launch_offset(offsets):
+    """Mean of the offsets measured at the lock codes."""
+    values = list(offsets.values())
+    if not values:
+        raise ValueError("no launch offset was measured")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a launch offset is not a number")
+    return float(np.mean(values))
 
 
 def boundary_errors(table, running, boundaries):
@@ -901,13 +916,9 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
     # so the last band's master table is moved onto Dm measured with WCK running at the codes about lock.
     # The same run launches the steps into the nearest boundary of each kind, and the table's steps there
     # must match them. Steps are compared because the offset of launched delays cancels in them.
-    # The same deck then launches single gated edges as an acquisition update does. They come later than the
-    # running edges, and the model adds the mean offset to Dm in acquisition decisions.
     started = spice.child_cpu()
     lock, boundaries, sequence = master_anchor_codes(master[last], env.period)
-    gated = gated_codes(lock)
-    running, launched = measure_master_anchor(env, last, sequence, anchor_step, gated=gated,
-                                              reach=master[last][gated[-1]])
+    running = measure_master_anchor(env, last, sequence, anchor_step)
     for code, delay in running.items():
         print(f"band {last} master code {code}: {delay * 1e12:.2f} ps with WCK running", file=sys.stderr)
     errors = boundary_errors(master[last], running, boundaries)
@@ -915,14 +926,19 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
         print(f"band {last} master step {code - 1}->{code}: table {(master[last][code] - master[last][code - 1]) * 1e12:.2f} "
               f"ps, launched {(running[code] - running[code - 1]) * 1e12:.2f} ps", file=sys.stderr)
     master[last], offset = shifted(master[last], {code: running[code] for code in lock})
-    for code, delay in launched.items():
-        print(f"band {last} master code {code}: {delay * 1e12:.2f} ps gated, table {master[last][code] * 1e12:.2f} ps",
-              file=sys.stderr)
-    gated_offset = launch_offset(master[last], launched)
     checks["master_anchor_ps"] = offset * 1e12
-    checks["launch_offset_ps"] = gated_offset * 1e12
     checks["boundary_step_err_ps"] = measure.worst(list(errors.values())) * 1e12
     usage["master_anchor_cpu_s"] = spice.child_cpu() - started
+
+    # A single edge let through the gate after an acquisition update's idle comes later than running edges,
+    # and the model adds the mean at the lock codes to Dm in acquisition decisions.
+    started = spice.child_cpu()
+    offsets = measure_launch_offset(env, last, lock)
+    for code, late in offsets.items():
+        print(f"band {last} master code {code}: gated launch {late * 1e12:+.3f} ps on running edges", file=sys.stderr)
+    gated_offset = launch_offset(offsets)
+    checks["launch_offset_ps"] = gated_offset * 1e12
+    usage["launch_cpu_s"] = spice.child_cpu() - started
 
     started = spice.child_cpu()
     threshold, window = measure_detector(env)

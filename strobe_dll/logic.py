@@ -140,10 +140,7 @@ def measure_blocks():
     # gated launches in the band that the band search takes at the run's rate
     band = next((band for band in range(4) if blocks.searched(env.period)(tables["master"][band])), 3)
     lock = blocks.lock_codes(tables["master"][band], env.period)
-    gated = blocks.gated_codes(lock)
-    _, launched = blocks.measure_master_anchor(env, band, lock, gated=gated,
-                                               reach=tables["master"][band][gated[-1]])
-    offset = blocks.launch_offset(tables["master"][band], launched)
+    offset = blocks.launch_offset(blocks.measure_launch_offset(env, band, lock))
     checks["launch_offset_ps"] = offset * 1e12
 
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,

@@ -228,6 +228,12 @@ class Fit:
         return (self.master[band][-1] - self.master[band][0]) / MASTER_TOP
 
 
+def band_search(measured, period):
+    """The band search as the logic runs it: the single launched edge at the search code, the table plus
+    the launch offset, reads at or above the detector's threshold past the period."""
+    return lambda table: table[blocks.SEARCH_CODE] + measured.launch_offset - period >= measured.threshold
+
+
 def reaches(period):
     """A band test on a line's top code alone, with a margin for the band search's offset."""
     return lambda table: table[-1] - BAND_MARGIN >= period
@@ -398,9 +404,15 @@ def main(direct=False):
     if not direct:
         rows, missing, measured, usage = model_bench.model_rows(env, measured, usage)
 
+    # The blocks stop at the first band whose launched table reaches the period, before the launch offset is
+    # known. A band passed over there that the offset would have the logic take leaves no table to lock on.
+    chosen = band_search(measured, env.period)
+    wrong = [band for band in sorted(measured.passed_over) if chosen(measured.master[band])]
+    if wrong:
+        raise spice.SimulationError(f"the band search would stop in band {wrong[0]}, which was passed over")
     fit = Fit.from_blocks(measured)
-    start = (choose(fit, env.period, (DIRECT_OFFSET,), False, test) if direct
-             else choose(fit, env.period, test=test))
+    start = (choose(fit, env.period, (DIRECT_OFFSET,), False, chosen) if direct
+             else choose(fit, env.period, test=chosen))
     figures = {"band": float(start.band), "lock_code": float(start.lock_code), "start_code": float(start.code),
                "lock_slave_code": float(lock_slave(fit.master[start.band], env.period, start.lock_code))}
     if direct:

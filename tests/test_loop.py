@@ -444,3 +444,14 @@ def test_choose_takes_the_band_search_test_when_given():
     assert chosen.lock_code == int(np.argmin(np.abs(fit.master[0] - 312.5e-12)))
     with pytest.raises(ValueError, match="no band"):
         loop.choose(linear({0: 150e-12}, {0: 1e-12}), 312.5e-12, test=blocks.searched(312.5e-12))
+
+
+@pytest.mark.parametrize("offset, threshold, taken", [(1.5e-12, 0.0, True), (-1.5e-12, 0.0, False),
+                                                      (1.5e-12, 1.0e-12, False), (1.5e-12, -1.0e-12, True)])
+def test_the_band_search_reads_the_launched_edge_against_the_threshold(offset, threshold, taken):
+    # the search code reads 1 ps short of the period on the table alone
+    measured = replace(ideal_blocks(), launch_offset=offset, threshold=threshold)
+    table = np.full(loop.MASTER_TOP + 1, PERIOD - 1e-12)
+    assert bool(loop.band_search(measured, PERIOD)(table)) == taken
+    table[blocks.SEARCH_CODE] = PERIOD + 3e-12
+    assert loop.band_search(measured, PERIOD)(table)

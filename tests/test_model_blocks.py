@@ -357,7 +357,7 @@ def test_the_master_anchor_windows_read_the_last_launches_of_each_hold():
     period = env.period
     sequence = [73, 74, 75]
     extra = {73: 1.0 * PS, 74: 3.0 * PS, 75: -2.0 * PS}
-    body, windows, _ = blocks.master_anchor_deck(env, 0, sequence)
+    body, windows = blocks.master_anchor_deck(env, 0, sequence)
     stop = float(re.search(r"^\.tran 1p (\S+) ", body, re.M)[1])
     holds = [blocks.FIRST_HOLD] + [blocks.HOLD] * (len(sequence) - 1)
     changes = blocks.RUNNING_LEAD_S + period * np.cumsum(holds)[:-1] + period / 4
@@ -434,8 +434,7 @@ def test_the_master_table_moves_by_the_mean_running_offset():
 
 def test_the_master_anchor_deck_holds_each_code_and_loads_wck_as_the_loop():
     env = spice.Env(None, None, None, "ss", 0.665, 110.0, {"fwck": 3.2e9})
-    body, windows, launches = blocks.master_anchor_deck(env, 0, [19, 20, 21])
-    assert launches == [] and "Vgate_m gate_m_src 0 {vdd}" in body
+    body, windows = blocks.master_anchor_deck(env, 0, [19, 20, 21])
     assert "$" not in body and "div8" in body and "Vmen16 men16 0" in body and "Vmw7 mw7 0" in body
     assert len(windows) == 3
     assert windows[0][0] - blocks.RUNNING_LEAD_S >= 2 * env.period
@@ -563,9 +562,10 @@ def fake_blocks_bench(monkeypatch, answers):
     monkeypatch.setattr(blocks, "measure_search_slave", measure_search_slave)
     monkeypatch.setattr(blocks, "measure_interpolator", lambda env, band, level: LINEAR)
     monkeypatch.setattr(blocks, "measure_anchors", measure_anchors)
-    monkeypatch.setattr(blocks, "measure_master_anchor", lambda env, band, sequence, step, holds=None, gated=(), reach=0.0:
-                        ({code: line_run().master(LINEAR)[code] for code in sequence},
-                         {code: line_run().master(LINEAR)[code] + LAUNCH_LATE for code in gated}))
+    monkeypatch.setattr(blocks, "measure_master_anchor", lambda env, band, sequence, step, holds=None:
+                        {code: line_run().master(LINEAR)[code] for code in sequence})
+    monkeypatch.setattr(blocks, "measure_launch_offset", lambda env, band, lock:
+                        {lock[0]: LAUNCH_LATE + 0.1 * PS})
     monkeypatch.setattr(blocks, "measure_detector", lambda env: (0.0, 0.0))
     return calls, slaves
 
@@ -586,7 +586,8 @@ def test_the_band_loop_passes_over_bands_and_measures_the_rest_in_full(monkeypat
     # the table takes code 0's end stage from the band measured in full, shorter than the top code's
     assert found.master[0][blocks.SEARCH_CODE] == pytest.approx(SEARCH_PERIOD - 5 * PS - TOP_LONGER, abs=1e-18)
     assert found.strobe_delay(0, 0) == 40 * PS
-    assert found.launch_offset == pytest.approx(LAUNCH_LATE, abs=1e-18) and usage["launch_offset_ps"] == pytest.approx(1.7)
+    assert found.launch_offset == pytest.approx(LAUNCH_LATE + 0.1 * PS, abs=1e-18)
+    assert usage["launch_offset_ps"] == pytest.approx(1.8) and "launch_cpu_s" in usage
     assert np.all(np.isfinite(found.master[1])) and found.about["interpolator_band"] == 2
     assert "lines_cpu_s" in usage
 
@@ -639,102 +640,98 @@ def pwl_level(text, when):
     return float(np.interp(when, values[0::2], values[1::2]))
 
 
-def test_the_gated_launches_pass_one_edge_each_after_an_idle_as_in_acquisition():
+def test_the_launch_deck_runs_then_passes_one_edge_after_an_acquisition_idle():
     env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 3.2e9})
     period = env.period
-    sequence, gated = [59, 60, 61], [120, 60, 61]
-    body, windows, launches = blocks.master_anchor_deck(env, 0, sequence, gated=gated, reach=315 * PS)
-    end = blocks.RUNNING_LEAD_S + period * (blocks.FIRST_HOLD + 2 * blocks.HOLD)
-    assert launches == pytest.approx([end + 7 * period, end + 15 * period, end + 23 * period])
-    gate = re.search(r"^Vgate_m gate_m_src 0 (.*)$", body, re.M)[1]
+    body, running, launch = blocks.launch_deck(env, 0, 60, 61)
+    assert "$" not in body and "master_line" in body and "div8" not in body
+    assert running == pytest.approx(blocks.RUNNING_LEAD_S + period, abs=1e-18)
+    assert launch - running == pytest.approx(8 * period, abs=1e-18)
     stop = float(re.search(r"^\.tran 1p (\S+) ", body, re.M)[1])
-    assert stop >= launches[-1] + 315 * PS + 20 * PS
+    assert launch + period < stop < launch + 1.5 * period
 
-    # open at every running edge and at each gated launch, shut at every other edge after the holds
-    edges = blocks.RUNNING_LEAD_S + period * np.arange(int(stop / period) + 1)
-    for edge in edges[edges < stop]:
-        opened = edge < end or np.any(np.isclose(edge, launches, rtol=0, atol=1e-15))
-        assert pwl_level(gate, edge + 0.1 * period) == pytest.approx(0.7 if opened else 0.0)
-    for launch in launches:
-        assert pwl_level(gate, launch - period / 2 + 60 * PS) == pytest.approx(0.7)
-        assert pwl_level(gate, launch - period / 2 + 5 * PS) == pytest.approx(0.0)
+    # open at both running edges and at the launch, shut at every edge between
+    gate = re.search(r"^Vgate gate_src 0 (.*)$", body, re.M)[1]
+    edges = blocks.RUNNING_LEAD_S + period * np.arange(10)
+    for index, edge in enumerate(edges):
+        assert pwl_level(gate, edge + 0.1 * period) == pytest.approx(0.7 if index in (0, 1, 9) else 0.0)
+    # en_m opens 32 ps and shuts 37 ps after WCK falls
+    fall = launch + period / 2 + blocks.LOOP_EDGE_S / 2
+    assert pwl_level(gate, fall - period + 32 * PS) == pytest.approx(0.35)
+    assert pwl_level(gate, fall + 37 * PS) == pytest.approx(0.35)
 
-    # the band-search code follows the last running code at once, and each lock code is set on a shut gate
-    turn = [float(value) for value in re.search(r"^Vmturn15 mturn15 0 PWL\(([^)]*)\)", body, re.M)[1].split()]
-    assert turn[2] == pytest.approx(end + period / 4, abs=1e-15) and turn[5] == pytest.approx(0.7)
-    assert turn[-2] == pytest.approx(launches[1] - 0.75 * period + blocks.EDGE_S, abs=1e-15)
-    before, after = codes.steering(60, 17).weight, codes.steering(61, 17).weight
+    # the code runs, idles at its neighbour and comes back three quarters of a period before the launch
+    before, after = codes.steering(61, 17).weight, codes.steering(60, 17).weight
     unit = next(unit for unit in range(codes.STEPS) if before[unit] != after[unit])
     weight = re.search(rf"^Vmw{unit} mw{unit} 0 (.*)$", body, re.M)[1]
-    assert pwl_level(weight, launches[2] - 0.75 * period - 1 * PS) == pytest.approx(0.7 * before[unit])
-    assert pwl_level(weight, launches[2] - 0.75 * period + blocks.EDGE_S) == pytest.approx(0.7 * after[unit])
-    assert pwl_level(gate, launches[2] - 0.75 * period) == pytest.approx(0.0)
+    assert pwl_level(weight, running + period) == pytest.approx(0.7 * after[unit])
+    assert pwl_level(weight, running + 1.25 * period + blocks.EDGE_S) == pytest.approx(0.7 * before[unit])
+    assert pwl_level(weight, launch - 0.75 * period - 1 * PS) == pytest.approx(0.7 * before[unit])
+    assert pwl_level(weight, launch - 0.75 * period + blocks.EDGE_S) == pytest.approx(0.7 * after[unit])
+    assert pwl_level(weight, launch) == pytest.approx(0.7 * after[unit])
 
 
-@pytest.mark.parametrize("lock, expected", [([60, 61], [120, 60, 61]), ([119, 120], [120, 119]),
-                                            ([120, 121], [120, 121])])
-def test_the_gated_codes_start_on_the_band_search_code(lock, expected):
-    assert blocks.gated_codes(lock) == expected
-
-
-def gated_table(period, launches, delays, glitch=None, buffer=15 * PS):
-    """WCK running from 100 ps, ref buffer after each edge and fb delays after each launch's edge, with the
-    running edges before the first launch arriving a period after theirs."""
-    stop = launches[-1] + max(delays) + period
+def launch_table(period, delays, idle=None, lead=blocks.RUNNING_LEAD_S):
+    """WCK from the deck's times with the gate's edges only, fb delays after the running edges and the
+    launch, and an optional fb edge in the idle."""
+    running = [lead, lead + period]
+    launch = lead + (1 + blocks.GATED_SPACING) * period
+    stop = launch + 1.25 * period
     time = np.arange(0, stop, 0.25 * PS)
-    wck = blocks.RUNNING_LEAD_S + 10 * PS + period * np.arange(int(stop / period) + 1)
+    wck = lead + period * np.arange(int(stop / period))
     wck = wck[wck < stop - period / 2]
-    fb = [edge + buffer + period for edge in wck if edge + period < launches[0] - period]
-    fb += [launch + 10 * PS + buffer + delay for launch, delay in zip(launches, delays)]
-    if glitch is not None:
-        fb.append(glitch)
-    fb = sorted(fb)
+    fb = [edge + delay for edge, delay in zip([*running, launch], delays)]
+    if idle is not None:
+        fb.append(idle)
     return {"time": time, "wck": square(time, [(edge, edge + period / 2) for edge in wck]),
-            "ref": square(time, [(edge + buffer, edge + buffer + period / 2) for edge in wck]),
-            "fb": square(time, [(edge, edge + 0.4 * period) for edge in fb])}
+            "fb": square(time, [(edge, edge + 0.4 * period) for edge in sorted(fb)])}, running[-1], launch
 
 
-def test_gated_delays_read_fb_less_the_launch_and_the_reference_buffer():
+@pytest.mark.parametrize("running, gated", [(316.95 * PS, 318.59 * PS), (318.59 * PS, 316.95 * PS)])
+def test_launch_delays_read_the_last_running_edge_and_the_gated_one(running, gated):
     period = 312.5 * PS
-    launches = list(blocks.RUNNING_LEAD_S + period * np.array([8, 10, 13]))
-    for delays in ([313.2 * PS, 314.7 * PS, 421.9 * PS], [421.9 * PS, 310.1 * PS, 316.3 * PS]):
-        found = blocks.gated_delays(gated_table(period, launches, delays), launches, period, 0.35)
-        assert found == pytest.approx(delays, abs=0.05 * PS)
+    table, last, launch = launch_table(period, [running - 0.2 * PS, running, gated])
+    found = blocks.launch_delays(table, last, launch, period, 0.35)
+    assert found == pytest.approx((running, gated), abs=0.02 * PS)
 
 
-def test_gated_delays_fail_on_a_missing_doubled_or_early_fb():
+def test_launch_delays_fail_on_a_missing_doubled_or_idle_fb():
     period = 312.5 * PS
-    launches = list(blocks.RUNNING_LEAD_S + period * np.array([8, 10, 13]))
-    delays = [313.2 * PS, 314.7 * PS, 421.9 * PS]
-    glitch = launches[2] - 0.4 * period
-    for table in (gated_table(period, launches, delays, glitch=glitch),
-                  gated_table(period, launches, delays, glitch=launches[0] + 150 * PS)):
-        with pytest.raises(spice.SimulationError):
-            blocks.gated_delays(table, launches, period, 0.35)
-    table = gated_table(period, launches, delays)
+    delays = [316.8 * PS, 316.95 * PS, 318.59 * PS]
+    table, last, launch = launch_table(period, delays, idle=last_idle(period))
+    with pytest.raises(spice.SimulationError):
+        blocks.launch_delays(table, last, launch, period, 0.35)
+    table, last, launch = launch_table(period, delays, idle=blocks.RUNNING_LEAD_S + 9.6 * period)
+    with pytest.raises(spice.SimulationError):
+        blocks.launch_delays(table, last, launch, period, 0.35)
+    table, last, launch = launch_table(period, delays)
     table["fb"] = np.zeros_like(table["fb"])
     with pytest.raises(spice.SimulationError):
-        blocks.gated_delays(table, launches, period, 0.35)
-    table = gated_table(period, launches, delays)
+        blocks.launch_delays(table, last, launch, period, 0.35)
+    table, last, launch = launch_table(period, delays)
     with pytest.raises(spice.SimulationError):
-        blocks.gated_delays(table, [launch + period / 2 for launch in launches], period, 0.35)
+        blocks.launch_delays(table, last, launch + period / 2, period, 0.35)
+    table, last, launch = launch_table(period, [316.8 * PS, 316.95 * PS, 1.4 * period])
+    with pytest.raises(spice.SimulationError):
+        blocks.launch_delays(table, last, launch, period, 0.35)
 
 
-def test_the_launch_offset_is_the_mean_of_gated_less_table():
-    table = 250 * PS + 2.5 * PS * np.arange(129)
-    launched = {60: table[60] + 1.4 * PS, 61: table[61] + 1.2 * PS, 120: table[120] + 2.2 * PS}
-    assert blocks.launch_offset(table, launched) == pytest.approx(1.6 * PS, abs=1e-18)
-    assert blocks.launch_offset(table, dict(reversed(launched.items()))) == pytest.approx(1.6 * PS, abs=1e-18)
-    assert blocks.launch_offset(table, {60: table[60] - 0.66 * PS}) == pytest.approx(-0.66 * PS, abs=1e-18)
-    with pytest.raises(ValueError):
-        blocks.launch_offset(table, {})
-    with pytest.raises(ValueError):
-        blocks.launch_offset(table, {60: math.nan})
+def last_idle(period):
+    return blocks.RUNNING_LEAD_S + 5.3 * period
+
+
+def test_the_launch_offset_is_the_mean_over_the_lock_codes():
+    assert blocks.launch_offset({60: 1.567 * PS, 61: 1.456 * PS}) == pytest.approx(1.5115 * PS, abs=1e-18)
+    assert blocks.launch_offset({61: 1.456 * PS, 60: 1.567 * PS}) == pytest.approx(1.5115 * PS, abs=1e-18)
+    assert blocks.launch_offset({60: -0.66 * PS}) == pytest.approx(-0.66 * PS, abs=1e-18)
+    for garbled in ({}, {60: math.nan}, {60: 1.5 * PS, 61: math.inf}):
+        with pytest.raises(ValueError):
+            blocks.launch_offset(garbled)
 
 
 def test_master_anchor_holds_must_fit_the_codes():
     env = spice.Env(None, None, None, "ss", 0.665, 110.0, {"fwck": 3.2e9})
-    body, windows, _ = blocks.master_anchor_deck(env, 0, [19, 20, 21], holds=[3, 1, 2])
+    body, windows = blocks.master_anchor_deck(env, 0, [19, 20, 21], holds=[3, 1, 2])
     assert [count for _, _, count in windows] == [2, 1, 2]
     for holds in ([3, 1], [3, 0, 2], [1, 1, 1]):
         with pytest.raises(ValueError):

@@ -6,8 +6,6 @@ Vwck wck_src 0 $wck
 Rwck wck_src wck {200*rscale}
 Vgate gate_src 0 {vdd}
 Rgate gate_src gate {200*rscale}
-Vgate_m gate_m_src 0 $gate
-Rgate_m gate_m_src gate_m {200*rscale}
 Vband0 b0 0 $band0
 Vband1 b1 0 $band1
 
@@ -15,7 +13,7 @@ Vband1 b1 0 $band1
 $codes
 
 * master path and detector
-Xmaster wck gate_m vss $master_bits b0 b1 out vdd vss master_line
+Xmaster wck gate vss $master_bits b0 b1 out vdd vss master_line
 Xfeedback out fb vdd vss ckbuf
 Xreference wck ref vdd vss ckbuf
 Xdetector ref fb wck vss up vdd vss bbpd
