@@ -762,8 +762,8 @@ def launch_delays(table, running, launch, period, level):
 
 def measure_launch_offset(env, band, lock, step=LAUNCH_STEP_S):
     """{code: gated less running delay} at the lock code below the period, set after the one above it.
-    Only that code is launched, because its acquisition decision is the one that an offset of a step or
-    less can turn."""
+    Only that code is launched. Dm there falls short of the period by less than a step, so a late launch
+    can turn its acquisition decision, and it cannot turn the decision at the code above."""
     code, before = lock
     body, running, launch = launch_deck(env, band, code, before, step)
     run = spice.run(env, f"launch_band{band}_code{code}", body, includes=("master_line.sp",))
