@@ -14,6 +14,7 @@ from strobe_dll.model import Blocks
 TEMPLATE = spice.ROOT / "benches" / "model" / "lines.sp"
 ANCHOR_TEMPLATE = spice.ROOT / "benches" / "model" / "anchors.sp"
 MASTER_ANCHOR_TEMPLATE = spice.ROOT / "benches" / "model" / "master_anchors.sp"
+LAUNCH_TEMPLATE = spice.ROOT / "benches" / "model" / "launch.sp"
 MASTER_CELLS = line.MASTER_CELLS
 SLAVE_CELLS = line.SLAVE_CELLS
 MASTER_TOP = codes.top_code(MASTER_CELLS)
@@ -45,13 +46,26 @@ LOOP_EDGE_S = 20e-12
 # next ref edge. The deck reads crossings to the step ceiling, so the bench then asks for half of it on the
 # composed delay, and a band inside that margin is measured in full.
 SEARCH_MARGIN_S = 2e-12
-# The master anchor reads two launches of its first code and one of every later code: two launches a code
-# moved no step by more than 0.012 ps at ss.
-FIRST_HOLD = 3
+# The master anchor reads the second launch of its first code and one launch of every later code: two
+# launches a code moved no step by more than 0.012 ps at ss.
+FIRST_HOLD = 2
 HOLD = 1
 AVERAGED = 2
+# en_m crosses half supply this long after WCK does when it opens and closes in an acquisition update
+# (div8 at tt, 3.2 GHz)
+GATE_OPEN_S = 32e-12
+GATE_CLOSE_S = 37e-12
+GATE_EDGE_S = 20e-12
+# The gated launch's delay grows with the line's idle time for about eight periods, and an acquisition
+# update launches once in eight WCK cycles.
+GATED_SPACING = 8
+# the first running edge after power-up comes early, so the launch deck reads the second
+LAUNCH_RUNNING = 2
+LAUNCH_STEP_S = 1e-12
 
 WATCHED = ["wck", "out", "fb", "ref", "strobe"]
+MASTER_BITS = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
+               + [f"mw{unit}" for unit in range(STEPS)])
 MASTER_FORWARD = [f"xmaster.out{cell}" for cell in range(MASTER_CELLS - 1)]
 MASTER_CHAINS = {"a": [f"xmaster.ret_a{cell}" for cell in range(MASTER_CELLS)],
                  "b": [f"xmaster.ret_b{cell}" for cell in range(MASTER_CELLS - 1)]}
@@ -613,33 +627,35 @@ def master_anchor_deck(env, band, sequence, step=1e-12, holds=None):
     """WCK runs from the start and every code holds for a few periods, changing a quarter period after a
     rising edge as the update clock does. The edge launched just before a change counts with the new code,
     as in the loop, and its delay was found settled. Dm of a code comes from the last launches of its hold,
-    read at the ref edges one period later. holds gives each code's periods; by default the first code holds
-    FIRST_HOLD and the rest HOLD."""
+    read at the ref edges one period later, and the first launch of the first hold is not read. holds gives
+    each code's periods; by default the first code holds FIRST_HOLD and the rest HOLD."""
     period = env.period
 
-    # the first edge after power-up comes out about 0.7 ps early at ss, so the first hold is one period longer
+    # the first edge after power-up comes out about 0.7 ps early at ss, so it is never read
     holds = [FIRST_HOLD] + [HOLD] * (len(sequence) - 1) if holds is None else list(holds)
-    if len(holds) != len(sequence) or min(holds) < 1:
+    if len(holds) != len(sequence) or min(holds) < 1 or holds[0] < 2:
         raise ValueError(f"holds {holds} do not fit {len(sequence)} codes")
     starts = RUNNING_LEAD_S + period * np.concatenate([[0], np.cumsum(holds)])
     changes = [float(start + period / 4) for start in starts[1:-1]]
-    windows = [(float(end - (min(hold, AVERAGED) - 1) * period), float(end + period), min(hold, AVERAGED))
-               for end, hold in zip(starts[1:], holds)]
-    master = ([f"mturn{cell}" for cell in range(MASTER_CELLS)] + [f"men{cell}" for cell in range(MASTER_CELLS)]
-              + [f"mw{unit}" for unit in range(STEPS)])
+    reads = [min(holds[0] - 1, AVERAGED)] + [min(hold, AVERAGED) for hold in holds[1:]]
+    windows = [(float(end - (count - 1) * period), float(end + period), count) for end, count in zip(starts[1:], reads)]
     fields = {
-        "wck": f"PULSE(0 {{vdd}} {RUNNING_LEAD_S:.6e} {LOOP_EDGE_S:.3e} {LOOP_EDGE_S:.3e} "
-               f"{period / 2 - LOOP_EDGE_S:.6e} {period:.6e})",
+        "wck": wck_pulse(period),
         "band0": f"{(band & 1) * env.vdd:.4g}",
         "band1": f"{(band >> 1) * env.vdd:.4g}",
         "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"
                            for name, points in master_anchor_sources(sequence, changes).items()),
-        "master_bits": " ".join(master),
+        "master_bits": " ".join(MASTER_BITS),
         "stop": f"{starts[-1] + period / 2:.6e}",
         "step": f"{step:.3g}",
         "control": spice.control(spice.wrdata_line("detector.txt", ["v(wck)", "v(ref)", "v(fb)"])),
     }
     return Template(MASTER_ANCHOR_TEMPLATE.read_text()).substitute(fields), windows
+
+
+def wck_pulse(period):
+    return (f"PULSE(0 {{vdd}} {RUNNING_LEAD_S:.6e} {LOOP_EDGE_S:.3e} {LOOP_EDGE_S:.3e} "
+            f"{period / 2 - LOOP_EDGE_S:.6e} {period:.6e})")
 
 
 def running_delays(table, windows, period, level):
@@ -691,6 +707,80 @@ def measure_master_anchor(env, band, sequence, step=1e-12, holds=None):
     run = spice.run(env, f"master_anchors_band{band}", body, includes=("master_line.sp",))
     found = running_delays(run.table("detector.txt", ["wck", "ref", "fb"]), windows, env.period, env.vdd / 2)
     return dict(zip(sequence, found))
+
+
+def launch_deck(env, band, code, before, step=LAUNCH_STEP_S):
+    """WCK runs through the open gate at code for LAUNCH_RUNNING periods. The gate then shuts and opens for
+    a single edge GATED_SPACING periods after the last running one, crossing half supply as div8's en_m
+    does. The line idles at the code before and takes code three quarters of a period ahead of the launch,
+    as the update clock sets it. Returns the deck and the WCK times of the last running edge and of the
+    gated launch."""
+    period = env.period
+    running = RUNNING_LEAD_S + (LAUNCH_RUNNING - 1) * period
+    launch = running + GATED_SPACING * period
+    gate = [(0.0, 1)]
+    for edge in (running, launch):
+        fall = edge + period / 2 + LOOP_EDGE_S / 2
+        if edge == launch:
+            gate.append((fall - period + GATE_OPEN_S - GATE_EDGE_S / 2, 1))
+        gate.append((fall + GATE_CLOSE_S - GATE_EDGE_S / 2, 0))
+    changes = [running + 1.25 * period, launch - 0.75 * period]
+    fields = {
+        "wck": wck_pulse(period),
+        "gate": spice.pwl(gate, env.vdd, GATE_EDGE_S),
+        "band0": f"{(band & 1) * env.vdd:.4g}",
+        "band1": f"{(band >> 1) * env.vdd:.4g}",
+        "codes": "\n".join(f"V{name} {name} 0 {spice.pwl(points, env.vdd, EDGE_S)}"
+                           for name, points in master_anchor_sources([code, before, code], changes).items()),
+        "master_bits": " ".join(MASTER_BITS),
+        "stop": f"{launch + 1.25 * period:.6e}",
+        "step": f"{step:.3g}",
+        "control": spice.control(spice.wrdata_line("launch.txt", ["v(wck)", "v(fb)"])),
+    }
+    return Template(LAUNCH_TEMPLATE.read_text()).substitute(fields), running, launch
+
+
+def launch_delays(table, running, launch, period, level):
+    """WCK to fb, both rising, of the last running edge and of the gated launch. Each fb edge must come
+    alone between half a period and 1.25 periods after its WCK edge, and fb must stay still in the idle
+    between them."""
+    time = table["time"]
+    wck = measure.crossings(time, table["wck"], level, "rise")
+    fb = measure.crossings(time, table["fb"], level, "rise")
+    found = []
+    for nominal in (running, launch):
+        edge = wck[np.abs(wck - nominal) < LOOP_EDGE_S + WINDOW_AHEAD_S]
+        if edge.size != 1:
+            raise spice.SimulationError(f"no single WCK edge at {nominal * 1e12:.0f} ps")
+        arrived = fb[(fb > edge[0] + period / 2) & (fb < edge[0] + 1.25 * period)]
+        if arrived.size != 1:
+            raise spice.SimulationError(f"{arrived.size} fb edges after the WCK edge at {nominal * 1e12:.0f} ps, not 1")
+        found.append(float(arrived[0] - edge[0]))
+    idle = fb[(fb > running + 1.25 * period) & (fb < launch + period / 2)]
+    if idle.size:
+        raise spice.SimulationError(f"fb rose at {idle[0] * 1e12:.0f} ps while the gate was shut")
+    return found[0], found[1]
+
+
+def measure_launch_offset(env, band, lock, step=LAUNCH_STEP_S):
+    """{code: gated less running delay} at the lock code below the period, set after the one above it.
+    Only that code is launched. Dm there falls short of the period by less than a step, so a late launch
+    can turn its acquisition decision, and it cannot turn the decision at the code above."""
+    code, before = lock
+    body, running, launch = launch_deck(env, band, code, before, step)
+    run = spice.run(env, f"launch_band{band}_code{code}", body, includes=("master_line.sp",))
+    early, gated = launch_delays(run.table("launch.txt", ["wck", "fb"]), running, launch, env.period, env.vdd / 2)
+    return {code: gated - early}
+
+
+def launch_offset(offsets):
+    """Mean of the offsets measured at the lock codes."""
+    values = list(offsets.values())
+    if not values:
+        raise ValueError("no launch offset was measured")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a launch offset is not a number")
+    return float(np.mean(values))
 
 
 def boundary_errors(table, running, boundaries):
@@ -842,12 +932,22 @@ def measure_blocks(env, bands, enough=None, anchor_step=1e-12, search=False, sla
     checks["boundary_step_err_ps"] = measure.worst(list(errors.values())) * 1e12
     usage["master_anchor_cpu_s"] = spice.child_cpu() - started
 
+    # A single edge let through the gate after an acquisition update's idle comes later than running edges,
+    # and the model adds the mean at the lock codes to Dm in acquisition decisions.
+    started = spice.child_cpu()
+    offsets = measure_launch_offset(env, last, lock)
+    for code, late in offsets.items():
+        print(f"band {last} master code {code}: gated launch {late * 1e12:+.3f} ps on running edges", file=sys.stderr)
+    gated_offset = launch_offset(offsets)
+    checks["launch_offset_ps"] = gated_offset * 1e12
+    usage["launch_cpu_s"] = spice.child_cpu() - started
+
     started = spice.child_cpu()
     threshold, window = measure_detector(env)
     usage["detector_cpu_s"] = spice.child_cpu() - started
     about = {"corner": env.corner, "fwck": env.params["fwck"], "vdd": env.vdd, "temp": env.temp,
              "interpolator_band": last, "interpolator_fwck": env.params["fwck"], "slave_anchored": slave_anchors}
-    return Blocks(master, rise, fall, threshold, window, about, frozenset(passed)), {**usage, **checks}
+    return Blocks(master, rise, fall, threshold, window, gated_offset, about, frozenset(passed)), {**usage, **checks}
 
 
 def write(blocks, folder):

@@ -538,6 +538,7 @@ def test_the_slave_search_deck_launches_once_after_the_settling_lead():
 
 # near the delay of line_run() at the search code
 SEARCH_PERIOD = 530 * PS
+LAUNCH_LATE = 1.7 * PS
 
 
 def fake_blocks_bench(monkeypatch, answers):
@@ -569,6 +570,8 @@ def fake_blocks_bench(monkeypatch, answers):
     monkeypatch.setattr(blocks, "measure_anchors", measure_anchors)
     monkeypatch.setattr(blocks, "measure_master_anchor", lambda env, band, sequence, step, holds=None:
                         {code: line_run().master(LINEAR)[code] for code in sequence})
+    monkeypatch.setattr(blocks, "measure_launch_offset", lambda env, band, lock:
+                        {lock[0]: LAUNCH_LATE + 0.1 * PS})
     monkeypatch.setattr(blocks, "measure_detector", lambda env: (0.0, 0.0))
     return calls, slaves
 
@@ -589,6 +592,8 @@ def test_the_band_loop_passes_over_bands_and_measures_the_rest_in_full(monkeypat
     # the table takes code 0's end stage from the band measured in full, shorter than the top code's
     assert found.master[0][blocks.SEARCH_CODE] == pytest.approx(SEARCH_PERIOD - 5 * PS - TOP_LONGER, abs=1e-18)
     assert found.strobe_delay(0, 0) == 40 * PS
+    assert found.launch_offset == pytest.approx(LAUNCH_LATE + 0.1 * PS, abs=1e-18)
+    assert usage["launch_offset_ps"] == pytest.approx(1.8) and "launch_cpu_s" in usage
     assert np.all(np.isfinite(found.master[1])) and found.about["interpolator_band"] == 2
     assert "lines_cpu_s" in usage
 
@@ -636,11 +641,105 @@ def test_boundary_errors_are_table_steps_less_launched_steps():
         blocks.boundary_errors(table, {8: 312.6 * PS, 15: 328.0 * PS, 16: 331.0 * PS}, [8, 16])
 
 
+def pwl_level(text, when):
+    values = [float(value) for value in re.search(r"PWL\(([^)]*)\)", text)[1].split()]
+    return float(np.interp(when, values[0::2], values[1::2]))
+
+
+def test_the_launch_deck_runs_then_passes_one_edge_after_an_acquisition_idle():
+    env = spice.Env(None, None, None, "tt", 0.7, 25.0, {"fwck": 3.2e9})
+    period = env.period
+    body, running, launch = blocks.launch_deck(env, 0, 60, 61)
+    assert "$" not in body and "master_line" in body and "div8" not in body
+    assert running == pytest.approx(blocks.RUNNING_LEAD_S + period, abs=1e-18)
+    assert launch - running == pytest.approx(8 * period, abs=1e-18)
+    stop = float(re.search(r"^\.tran 1p (\S+) ", body, re.M)[1])
+    assert launch + period < stop < launch + 1.5 * period
+
+    # open at both running edges and at the launch, shut at every edge between
+    gate = re.search(r"^Vgate gate_src 0 (.*)$", body, re.M)[1]
+    edges = blocks.RUNNING_LEAD_S + period * np.arange(10)
+    for index, edge in enumerate(edges):
+        assert pwl_level(gate, edge + 0.1 * period) == pytest.approx(0.7 if index in (0, 1, 9) else 0.0)
+    # en_m opens 32 ps and shuts 37 ps after WCK falls
+    fall = launch + period / 2 + blocks.LOOP_EDGE_S / 2
+    assert pwl_level(gate, fall - period + 32 * PS) == pytest.approx(0.35)
+    assert pwl_level(gate, fall + 37 * PS) == pytest.approx(0.35)
+
+    # the code runs, idles at its neighbour and comes back three quarters of a period before the launch
+    before, after = codes.steering(61, 17).weight, codes.steering(60, 17).weight
+    unit = next(unit for unit in range(codes.STEPS) if before[unit] != after[unit])
+    weight = re.search(rf"^Vmw{unit} mw{unit} 0 (.*)$", body, re.M)[1]
+    assert pwl_level(weight, running + period) == pytest.approx(0.7 * after[unit])
+    assert pwl_level(weight, running + 1.25 * period + blocks.EDGE_S) == pytest.approx(0.7 * before[unit])
+    assert pwl_level(weight, launch - 0.75 * period - 1 * PS) == pytest.approx(0.7 * before[unit])
+    assert pwl_level(weight, launch - 0.75 * period + blocks.EDGE_S) == pytest.approx(0.7 * after[unit])
+    assert pwl_level(weight, launch) == pytest.approx(0.7 * after[unit])
+
+
+def launch_table(period, delays, idle=None, lead=blocks.RUNNING_LEAD_S):
+    """WCK from the deck's times with the gate's edges only, fb delays after the running edges and the
+    launch, and an optional fb edge in the idle."""
+    running = [lead, lead + period]
+    launch = lead + (1 + blocks.GATED_SPACING) * period
+    stop = launch + 1.25 * period
+    time = np.arange(0, stop, 0.25 * PS)
+    wck = lead + period * np.arange(int(stop / period))
+    wck = wck[wck < stop - period / 2]
+    fb = [edge + delay for edge, delay in zip([*running, launch], delays)]
+    if idle is not None:
+        fb.append(idle)
+    return {"time": time, "wck": square(time, [(edge, edge + period / 2) for edge in wck]),
+            "fb": square(time, [(edge, edge + 0.4 * period) for edge in sorted(fb)])}, running[-1], launch
+
+
+@pytest.mark.parametrize("running, gated", [(316.95 * PS, 318.59 * PS), (318.59 * PS, 316.95 * PS)])
+def test_launch_delays_read_the_last_running_edge_and_the_gated_one(running, gated):
+    period = 312.5 * PS
+    table, last, launch = launch_table(period, [running - 0.2 * PS, running, gated])
+    found = blocks.launch_delays(table, last, launch, period, 0.35)
+    assert found == pytest.approx((running, gated), abs=0.02 * PS)
+
+
+def test_launch_delays_fail_on_a_missing_doubled_or_idle_fb():
+    period = 312.5 * PS
+    delays = [316.8 * PS, 316.95 * PS, 318.59 * PS]
+    table, last, launch = launch_table(period, delays, idle=last_idle(period))
+    with pytest.raises(spice.SimulationError):
+        blocks.launch_delays(table, last, launch, period, 0.35)
+    table, last, launch = launch_table(period, delays, idle=blocks.RUNNING_LEAD_S + 9.6 * period)
+    with pytest.raises(spice.SimulationError):
+        blocks.launch_delays(table, last, launch, period, 0.35)
+    table, last, launch = launch_table(period, delays)
+    table["fb"] = np.zeros_like(table["fb"])
+    with pytest.raises(spice.SimulationError):
+        blocks.launch_delays(table, last, launch, period, 0.35)
+    table, last, launch = launch_table(period, delays)
+    with pytest.raises(spice.SimulationError):
+        blocks.launch_delays(table, last, launch + period / 2, period, 0.35)
+    table, last, launch = launch_table(period, [316.8 * PS, 316.95 * PS, 1.4 * period])
+    with pytest.raises(spice.SimulationError):
+        blocks.launch_delays(table, last, launch, period, 0.35)
+
+
+def last_idle(period):
+    return blocks.RUNNING_LEAD_S + 5.3 * period
+
+
+def test_the_launch_offset_is_the_mean_over_the_lock_codes():
+    assert blocks.launch_offset({60: 1.567 * PS, 61: 1.456 * PS}) == pytest.approx(1.5115 * PS, abs=1e-18)
+    assert blocks.launch_offset({61: 1.456 * PS, 60: 1.567 * PS}) == pytest.approx(1.5115 * PS, abs=1e-18)
+    assert blocks.launch_offset({60: -0.66 * PS}) == pytest.approx(-0.66 * PS, abs=1e-18)
+    for garbled in ({}, {60: math.nan}, {60: 1.5 * PS, 61: math.inf}):
+        with pytest.raises(ValueError):
+            blocks.launch_offset(garbled)
+
+
 def test_master_anchor_holds_must_fit_the_codes():
     env = spice.Env(None, None, None, "ss", 0.665, 110.0, {"fwck": 3.2e9})
     body, windows = blocks.master_anchor_deck(env, 0, [19, 20, 21], holds=[3, 1, 2])
     assert [count for _, _, count in windows] == [2, 1, 2]
-    for holds in ([3, 1], [3, 0, 2]):
+    for holds in ([3, 1], [3, 0, 2], [1, 1, 1]):
         with pytest.raises(ValueError):
             blocks.master_anchor_deck(env, 0, [19, 20, 21], holds=holds)
 

@@ -143,3 +143,11 @@ The target for the loop bench (about 600 CPU s a corner at the speed of 0ddc0b1)
 The check run costs its 9500 time points at the ceiling times 3.7 iterations of 1558 devices, and each
 lever that would change one of these factors is either refused above (the step ceiling, fewer updates) or
 moves the agreement figure.
+
+## Master anchor deck
+
+The master anchor's first hold is now two periods, read at its second launch. At 3.2 GHz with the loop bench's
+1.25 ps ceiling the deck took 110.4 against 117.5 CPU s at tt, 87.3 against 99.3 s at ss and 110.4 against
+133.7 s at ff, with running Dm moved by at most 0.005 ps (table in the note on the model bench's CPU time). The
+deck then launches single gated edges for the model's acquisition decisions, which adds 7.4 ns of simulated
+time at 3.2 GHz.
