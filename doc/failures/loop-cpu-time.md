@@ -86,5 +86,7 @@ In the CI run at 42bcd3d (clean clone, 8 cores, schematic) the bench took 813 CP
 The master anchor's first hold is now two periods, read at its second launch. At 3.2 GHz with the loop bench's
 1.25 ps ceiling the deck took 110.4 against 117.5 CPU s at tt, 87.3 against 99.3 s at ss and 110.4 against
 133.7 s at ff, with running Dm moved by at most 0.005 ps (table in the note on the model bench's CPU time). The
-deck then launches single gated edges for the model's acquisition decisions, which adds 7.4 ns of simulated
-time at 3.2 GHz.
+launch offset for the model's acquisition decisions comes from a deck of its own (note on the model's
+acquisition launch). On commit 8228a1e at tt (schematic) the master anchor deck took 66.9 CPU s, against 331.5 s
+with gated launches at its end at 9280424, and the launch deck 63.8 s. The bench took 804.1 CPU s against 750 s
+at 0ddc0b1, with the same figures but one update more to lock.

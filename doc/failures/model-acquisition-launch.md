@@ -44,16 +44,26 @@ agrees, and no row's figure comes from an acquisition decision this close to T.
 
 ## Fix
 
-The master anchor deck (``benches/model/master_anchors.sp``) now ends with single gated launches. After the
-running holds the master's entry gate is driven from its own source, which shuts after the last running launch
-and opens for one WCK edge at a time, crossing half supply 32 ps after WCK falls to open and 37 ps to close.
-These are the times of div8's en_m in an acquisition update at tt, 3.2 GHz. The deck launches once at code 120
-and once at each lock code, eight periods apart. Code 120 is set a quarter period after the last running
-launch, and each lock code three quarters of a period before its launch with the gate shut. The launch offset
-is the mean of the three gated Dm less the anchored master table at the same codes. It is stored in the block
-data as ``launch_offset_ps``, which is required and must be a number within ±20 ps. The model adds it to Dm in
-acquisition decisions only, and tracking still reads the table. The logic bench's expected band takes it too,
-and its block measurement (``logic_blocks``) runs the same deck in the band that the band search takes.
+The model adds a launch offset to Dm in acquisition decisions only, and tracking still reads the table. The
+offset is stored in the block data as ``launch_offset_ps``, which is required and must be a number within
+±20 ps. The logic bench's expected band and the loop bench's band choice take it too, against the detector's
+threshold, and the loop bench fails if the band search would stop in a band that its block measurement passed
+over.
+
+The offset comes from a deck of its own (``benches/model/launch.sp``), which holds the master path alone (the
+master line with its replicas and the fb clock buffer). WCK runs through the open entry gate for two periods at
+the lock code below the period. The gate then shuts and opens for one edge eight periods after the last running
+one, crossing half supply 32 ps after WCK falls to open and 37 ps after to close, as div8's en_m does in an
+acquisition update at tt, 3.2 GHz. The line idles at the lock code above and takes the launch code three
+quarters of a period before the launch, as the update clock sets it. The offset is the gated edge's delay from
+WCK to fb less that of the second running edge, so the path ahead of the master and the buffers cancel. The
+master anchor deck runs its holds only again.
+
+Only the lock code below the period is launched. Dm there falls short of the period by less than a step, so a
+late launch can turn its decision, as it did at code 60 on transistors. At the code above, Dm is past the period
+and a late launch cannot turn it. The band search's check at code 120 and the coarse search sit tens of ps from
+the period at 3.2 GHz and are not launched. At tt, 2.4 GHz the band search's code is the code after lock, 3.2 ps
+past the period, and the lock code's offset is taken for it.
 
 ## Checks of the gated launch
 
@@ -82,41 +92,72 @@ has idled since its last edge, and not on the hold pulse.
 | eight periods, with a hold pulse timed as div8's hold_m | 313.223 |
 | the next launch, 4.5 periods after that hold ended | 312.946 |
 
-Eight periods come within 0.05 ps of the launches through div8. The form first tried, with launches two periods
-apart right after the holds, came 1.13, 0.95 and 0.39 ps earlier than div8 at codes 60, 61 and 120 and was not
-kept. The first reference run also showed that changing the code from 61 to 120 on the idle line drove fb high
-90 ps later and held it past the launch, so code 120 is launched first and set while the last running edge is
-still in the line.
+Eight periods come within 0.05 ps of the launches through div8. Launches two periods apart right after the holds of the master anchor deck
+came 1.13, 0.95 and 0.39 ps earlier than div8 at codes 60, 61 and 120. The first reference run also showed
+that changing the code from 61 to 120 on the idle line drove fb high 90 ps later and held it past the launch.
+
+## Checks of the launch deck
+
+The runs below are schematic at tt, 3.2 GHz in band 0, from scratch runs of the launch deck and of its
+variants on this branch before commit 8228a1e, one ngspice run a line.
+
+| form | code 60 (ps) | code 61 (ps) | CPU (s) |
+|---|---|---|---|
+| through div8 (reference above) | +1.567 | +1.456 | about 400 |
+| three running edges, one code throughout, 1 ps | +1.633 | | 79.8 |
+| two running edges, one code throughout, 1 ps | +1.634 | +1.716 | 81.1, 88.4 |
+| two running edges, idle at the other lock code, 1 ps (the deck as kept) | +1.661 | +1.732 | 79.8, 86.5 |
+| the same with the reference buffer and the detector on fb | +1.686 | +1.730 | 86.7, 87.6 |
+| one code, 2 ps ceiling | +1.702 | | 47.5 |
+| one code, 3 ps ceiling | +1.176 | | 34.1 |
+
+At code 60 the deck comes 0.09 ps above the launches through div8. At code 61 it comes 0.28 ps above them, and
+the cause was not found. The detector's load and the code change before the launch move neither code by more
+than 0.03 ps. Ceilings of 2 and 3 ps moved the delays themselves by 1.2 and 3.7 ps, and ceilings of 5 and 10 ps
+(also with trtol=1) stopped with "timestep too small", so the deck keeps 1 ps, and its idle costs as much as a
+running period.
+
+In the first run each stage's output was read. The gated edge's lateness grows along the whole path, 0.11 ps
+after the entry gate's cell, 0.23, 0.46 and 0.69 ps after the three replicas, 0.81 ps at the line's first cell,
+1.09 ps at its fifth and 1.63 ps at fb. The idle dependence does not sit in the gate and first cells, so a deck
+with fewer cells would not give it.
+
+| corner, 3.2 GHz, band 0 | code | offset (ps) | CPU (s) |
+|---|---|---|---|
+| tt | 60 | +1.661 | 79.8 |
+| ss | 8 | +0.397 | 73.6 |
+| ff | 116 | +1.959 | 79.3 |
 
 ## CPU
 
-The gated launches add 23.75 periods to the deck (7.4 ns at 3.2 GHz and 9.9 ns at 2.4 GHz), which costs well
-over the 30 CPU s wanted for them. Because the offset grows with the idle time up to about eight periods, a
-shorter spacing gives a smaller offset than the loop sees, and no spacing that held the 0.1 ps agreement with
-div8 was found.
+The launch deck simulates 11.25 periods at 1 ps, which took 74 to 83 CPU s at the three corners at 3.2 GHz and
+82.5 s at tt, 2.4 GHz, against about 420 s for the gated launches at the end of the master anchor deck in the
+model bench and 265 s in the loop bench. The 30 CPU s wanted for the offset is not met. The idle must last
+eight periods, the ceiling cannot be raised, and the lateness builds up along every stage of the path.
 
 ## Bench runs
 
-The model bench at tt, 2.4 GHz (commit 9280424, schematic, load average about 13 on 8 cores) gave
-launch_offset_ps = +2.47 in band 0 (gated 422.29, 418.59 and 420.74 ps at codes 120, 118 and 119 against
-the table's 419.89, 416.02 and 418.29 ps). The loop bench's block measurement at tt, 3.2 GHz on the same commit,
-at its 1.25 ps ceiling, gave gated 422.62, 313.66 and 315.25 ps at codes 120, 60 and 61 against 420.27, 311.78
-and 313.56 ps, a mean of +1.97 ps.
+The model bench at tt, 2.4 GHz on commit 8228a1e (schematic) gave launch_offset_ps = +2.474 at code 118,
+against +2.47 from the three gated launches in the master anchor deck at 9280424.
 
-| model bench, tt, 2.4 GHz | 0ddc0b1 | 9280424 |
-|---|---|---|
-| lock_cycles | 24 | 25 |
-| relock_cycles | 12 | 12 |
-| dither_pp_ps | 2.309 | 2.309 |
-| flag_strobe_err_ps | −1.591 | −1.591 |
-| boundary_step_err_ps | 0.178 | 0.178 |
-| master_anchor_cpu_s | 98.8 | 520.7 |
-| cpu_s | 308 | 807.7 |
+| model bench, tt, 2.4 GHz | 0ddc0b1 | 9280424 | 8228a1e |
+|---|---|---|---|
+| lock_cycles | 24 | 25 | 25 |
+| relock_cycles | 12 | 12 | 12 |
+| dither_pp_ps | 2.309 | 2.309 | 2.309 |
+| flag_strobe_err_ps | −1.591 | −1.591 | −1.591 |
+| boundary_step_err_ps | 0.178 | 0.178 | 0.178 |
+| launch_offset_ps | | +2.47 | +2.474 |
+| master_anchor_cpu_s | 98.8 | 520.7 | 95.0 |
+| launch_cpu_s | | | 82.5 |
+| cpu_s | 308 | 807.7 | 391.2 |
 
-The loop bench at tt (3.2 GHz, same commit and load) locked in 25 updates against 24 at 0ddc0b1, with relock
-12, dither 2.305 ps, flag 1.910 ps, quarter_err 3.029 ps, agree_pct 2.015 % and 864.95 µW, all as before.
-Its master anchor deck took 331.5 CPU s against 65.9 s.
+The loop bench at tt, 3.2 GHz on the same commit gave launch_offset_ps = +1.661 at code 60. It locked in 25
+updates against 24 at 0ddc0b1, with relock 12, dither 2.305 ps, flag 1.910 ps, quarter_err 3.029 ps, agree_pct
+2.015 % and 864.95 µW, all as before. Its master anchor deck took 66.9 CPU s against 331.5 s at 9280424 and
+65.9 s at 0ddc0b1, its launch deck 63.8 s and the bench 804.1 s against 750 s at 0ddc0b1, where the check run
+carries most of the difference.
 
-The lock took one update more, since acquisition now follows the gated launch as the transistor loop does.
-Tracking, relock and the dither did not move. The master anchor deck took 520.7 CPU s, about 420 s more than
-before at this load, which CI cannot afford, so the fix is not fit to merge in this form.
+The lock takes one update more, since acquisition now follows the gated launch as the transistor loop does.
+Tracking, relock and the dither did not move. The bench at ss and ff and the model bench at 3.2 GHz were not
+run on this commit.

@@ -113,3 +113,13 @@ at 3.2 GHz as in the loop bench and 1 ps at 2.4 GHz as in the model bench.
 master_anchor_ps, which takes the lock codes, moves by at most 0.001 ps, and the boundary steps by at most
 0.0056 ps (ss, 3.2 GHz, 7 to 8). The cut was kept. The ff run at 2.4 GHz took longer with the cut, which is the
 load. The other five saved 7 to 24 CPU s.
+
+## Launch offset
+
+The model's acquisition decisions take a launch offset from a deck of its own (note on the model's
+acquisition launch), not from gated launches at the end of the master anchor deck. On commit 8228a1e at tt,
+2.4 GHz (schematic) the master anchor deck took 95.0 CPU s, against 520.7 s with the gated launches at 9280424
+and 98.8 s at 0ddc0b1, and the launch deck took 82.5 s. The bench took 391.2 CPU s against 807.7 s and 308 s.
+Lock, relock, dither, flag and boundary figures were those of 9280424. The launch deck was not run at ss and
+ff at 2.4 GHz, and the 30 CPU s wanted for it is not met.
+
