@@ -25,6 +25,7 @@ module dll_ctrl (
   localparam int HISTORY = 12;
   localparam int WINDOW = 16;
   localparam int RUN_LIMIT = 16;
+  localparam int CONFIRM_LIMIT = 8;
 
   localparam logic [3:0] ADDR_CTRL    = 4'd0;
   localparam logic [3:0] ADDR_BAND    = 4'd1;
@@ -36,21 +37,23 @@ module dll_ctrl (
   localparam logic [3:0] ADDR_SCODE   = 4'd10;
   localparam logic [3:0] ADDR_BANDNOW = 4'd11;
 
-  typedef enum logic [2:0] {
-    START   = 3'd0,
-    BAND    = 3'd1,
-    ZERO    = 3'd2,
-    COARSE  = 3'd3,
-    FINE    = 3'd4,
-    TRACK   = 3'd5,
-    STANDBY = 3'd6,
-    FAIL    = 3'd7
+  typedef enum logic [3:0] {
+    START   = 4'd0,
+    BAND    = 4'd1,
+    ZERO    = 4'd2,
+    COARSE  = 4'd3,
+    FINE    = 4'd4,
+    TRACK   = 4'd5,
+    STANDBY = 4'd6,
+    FAIL    = 4'd7,
+    RELOCK  = 4'd8
   } state_t;
 
   state_t                  state;
 
   // control registers
   logic                    standby_request;
+  logic                    fast;
   logic [1:0]              forced_band;
   logic                    force_band;
   logic [7:0]              band_offset;
@@ -91,6 +94,11 @@ module dll_ctrl (
   logic [4:0]              run;
   logic [4:0]              clamp;
 
+  // windowed relock
+  logic [2:0]              stride;
+  logic                    agreeing;
+  logic [2:0]              confirms;
+
   // flags
   logic                    armed;
   logic                    resume;
@@ -112,6 +120,9 @@ module dll_ctrl (
     logic [4:0]              reversal_count;
     logic [4:0]              run;
     logic [4:0]              clamp;
+    logic [2:0]              stride;
+    logic                    agreeing;
+    logic [2:0]              confirms;
     logic                    locked;
     logic                    cal_fail;
     logic                    armed;
@@ -133,6 +144,7 @@ module dll_ctrl (
   always_ff @(posedge uclk or negedge rst_n) begin
     if (!rst_n) begin
       standby_request <= 1'b0;
+      fast            <= 1'b1;
       forced_band     <= 2'd0;
       force_band      <= 1'b0;
       band_offset     <= 8'd8;
@@ -140,7 +152,7 @@ module dll_ctrl (
       hysteresis      <= 8'd30;
     end else if (we) begin
       case (addr)
-        ADDR_CTRL:   standby_request <= wdata[1];
+        ADDR_CTRL:   {fast, standby_request} <= wdata[2:1];
         ADDR_BAND:   {force_band, forced_band} <= wdata[2:0];
         ADDR_OFFSET: band_offset <= wdata;
         ADDR_LOCK:   lock_reversals <= wdata[3:0];
@@ -153,12 +165,12 @@ module dll_ctrl (
   // register reads
   always_comb begin
     case (addr)
-      ADDR_CTRL:    rdata = {6'd0, standby_request, 1'b0};
+      ADDR_CTRL:    rdata = {5'd0, fast, standby_request, 1'b0};
       ADDR_BAND:    rdata = {5'd0, force_band, forced_band};
       ADDR_OFFSET:  rdata = band_offset;
       ADDR_LOCK:    rdata = {4'd0, lock_reversals};
       ADDR_HYST:    rdata = hysteresis;
-      ADDR_STATUS:  rdata = {1'b0, state, 1'b0, gates_off, cal_fail, locked};
+      ADDR_STATUS:  rdata = {state, 1'b0, gates_off, cal_fail, locked};
       ADDR_MCODE:   rdata = m_code;
       ADDR_SCODE:   rdata = {2'd0, s_code};
       ADDR_BANDNOW: rdata = {6'd0, band};
@@ -215,6 +227,15 @@ module dll_ctrl (
     logic                    out_of_range;
     logic                    lost;
     logic                    lock_seen;
+    logic [7:0]              reach_m;
+    logic [7:0]              relock_m;
+    logic [5:0]              relock_target;
+    logic [5:0]              ramp_s;
+    logic                    beyond;
+    logic                    confirmed;
+    logic                    fill;
+    logic signed [9:0]       relock_error;
+    logic signed [9:0]       held_error;
     state_t                  state_next;
     logic [7:0]              m_next;
     logic [1:0]              band_next;
@@ -230,6 +251,9 @@ module dll_ctrl (
     logic [4:0]              reversal_count_next;
     logic [4:0]              run_next;
     logic [4:0]              clamp_next;
+    logic [2:0]              stride_next;
+    logic                    agreeing_next;
+    logic [2:0]              confirms_next;
     logic                    locked_next;
     logic                    cal_fail_next;
     logic                    armed_next;
@@ -288,6 +312,38 @@ module dll_ctrl (
     assign lock_seen         = step_count >= 5'(lock_reversals)
                                && settled_error < 10'(threshold) && settled_error > -10'(threshold);
 
+    // windowed search, then single steps once stride is 0
+    always_comb begin
+      if (UP)
+        reach_m = (9'(m_code) + 9'(stride) > 9'(M_TOP)) ? 8'(M_TOP) : m_code + 8'(stride);
+      else
+        reach_m = (m_code < 8'(stride)) ? 8'd0 : m_code - 8'(stride);
+    end
+
+    assign relock_m      = (stride == 0) ? step_m : reach_m;
+    assign relock_target = 6'((9'(relock_m) + 9'd2) >> 2);
+
+    // S ramps one code an update, because a jump across a pair boundary moves the weighted input and
+    // puts a runt on the strobe
+    always_comb begin
+      if (relock_target > s_code)
+        ramp_s = s_code + 6'd1;
+      else if (relock_target < s_code)
+        ramp_s = s_code - 6'd1;
+      else
+        ramp_s = s_code;
+    end
+
+    // Three agreeing decisions put the crossing beyond the 4 + 2 + 1 window. Otherwise the codes either
+    // side of the last search code were both tried and read opposite ways, which stands for the first
+    // reversal at the confirming decision.
+    assign beyond    = stride == 3'd1 && agreeing && UP == last_up;
+    assign confirmed = ramp_s == relock_target && (confirms == 0 || UP != last_up);
+
+    // history filled with M as the relock ends, with the error of the S actually held
+    assign relock_error = 10'(12 * $signed({4'b0, relock_m}) - 48 * $signed({6'b0, ramp_s}));
+    assign held_error   = 10'(12 * $signed({4'b0, m_code}) - 48 * $signed({6'b0, s_code}));
+
     always_comb begin
       state_next          = state;
       m_next              = m_code;
@@ -304,12 +360,16 @@ module dll_ctrl (
       reversal_count_next = reversal_count;
       run_next            = run;
       clamp_next          = clamp;
+      stride_next         = stride;
+      agreeing_next       = agreeing;
+      confirms_next       = confirms;
       locked_next         = locked;
       cal_fail_next       = cal_fail;
       armed_next          = armed;
       resume_next         = resume;
       out_once_next       = out_once;
       load                = 1'b0;
+      fill                = 1'b0;
 
       if (restore) begin
         state_next    = state_t'(standby_wanted ? STANDBY : TRACK);
@@ -419,11 +479,41 @@ module dll_ctrl (
             end
           end
 
+          RELOCK: begin
+            m_next        = relock_m;
+            s_next        = ramp_s;
+            last_up_next  = UP;
+            stride_next   = stride >> 1;
+            agreeing_next = (stride == 3'd4) || (agreeing && UP == last_up);
+
+            if (stride == 0) begin
+              confirms_next = confirms + 3'd1;
+              if (confirmed) begin
+                state_next    = TRACK;
+                fill          = 1'b1;
+                locked_next   = 1'b1;
+                out_once_next = 1'b0;
+              end else if (confirms == 3'(CONFIRM_LIMIT - 1)) begin
+                state_next = TRACK;
+                fill       = 1'b1;
+              end
+            end else begin
+              confirms_next = '0;
+              if (beyond) begin
+                state_next = TRACK;
+                fill       = 1'b1;
+              end
+            end
+          end
+
           STANDBY: begin
             if (!standby_wanted) begin
               locked_next = 1'b0;
               if (cal_fail) begin
                 state_next = FAIL;
+              end else if (armed && fast) begin
+                state_next  = RELOCK;
+                stride_next = 3'd4;
               end else if (resume) begin
                 state_next = TRACK;
               end else begin
@@ -447,6 +537,17 @@ module dll_ctrl (
         slave_error_next = load_error;
       end
 
+      // history fill as the relock ends, or at the codes held when standby interrupts it
+      if (fill) begin
+        oldest_next      = relock_m;
+        steps_next       = '0;
+        slave_error_next = relock_error;
+      end else if (state == RELOCK && state_next == STANDBY && !restore && !restart) begin
+        oldest_next      = m_code;
+        steps_next       = '0;
+        slave_error_next = held_error;
+      end
+
       // fresh decisions whenever tracking starts
       if (restore || (state_next == TRACK && state != TRACK)) begin
         decided_next        = 1'b0;
@@ -459,7 +560,8 @@ module dll_ctrl (
 
     assign next = {state_next, m_next, band_next, s_next, settled_next, probe_next, oldest_next, steps_next,
                    slave_error_next, last_up_next, decided_next, reversals_next, reversal_count_next, run_next,
-                   clamp_next, locked_next, cal_fail_next, armed_next, resume_next, out_once_next};
+                   clamp_next, stride_next, agreeing_next, confirms_next, locked_next, cal_fail_next, armed_next,
+                   resume_next, out_once_next};
   end
 
   assign next = up ? branch[1].next : branch[0].next;
@@ -482,6 +584,9 @@ module dll_ctrl (
       reversal_count <= '0;
       run            <= '0;
       clamp          <= '0;
+      stride         <= '0;
+      agreeing       <= 1'b0;
+      confirms       <= '0;
       locked         <= 1'b0;
       cal_fail       <= 1'b0;
       armed          <= 1'b0;
@@ -503,6 +608,9 @@ module dll_ctrl (
       reversal_count <= next.reversal_count;
       run            <= next.run;
       clamp          <= next.clamp;
+      stride         <= next.stride;
+      agreeing       <= next.agreeing;
+      confirms       <= next.confirms;
       locked         <= next.locked;
       cal_fail       <= next.cal_fail;
       armed          <= next.armed;

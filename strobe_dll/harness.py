@@ -16,6 +16,7 @@ STATUS, MCODE, SCODE, BANDNOW = 8, 9, 10, 11
 RESTORE = 12
 RESTART = 0x01
 STANDBY_REQUEST = 0x02
+FAST = 0x04
 FORCE_BAND = 0x04
 RESET_UPDATES = 2
 
@@ -112,7 +113,7 @@ class Harness:
         dut.we.value = 0
         dut.addr.value = STATUS
         await Timer(1, unit="ps")
-        state = (int(dut.rdata.value) >> 4) & 7
+        state = (int(dut.rdata.value) >> 4) & 15
         decided = self.up
         self.up = self.loop.after_edge(outputs)
         update = Update(len(self.trace), outputs.m, outputs.s, outputs.band, outputs.acq, outputs.gates_off, locked,

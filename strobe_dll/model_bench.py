@@ -10,8 +10,10 @@ from strobe_dll import blocks as block_bench
 from strobe_dll import codes, harness, measure, model, model_runs, spice
 
 BANDS = (0, 1, 2, 3)
-STATES = {1: "band_search", 2: "zero_check", 3: "coarse", 4: "fine", 5: "tracking"}
-RUNS = ("lock", "relock_up", "relock_down", "dither")
+STATES = {1: "band_search", 2: "zero_check", 3: "coarse", 4: "fine", 5: "tracking", 8: "relock"}
+FAST_STEPS = ("up", "down")
+FAST_RUNS = tuple(f"fast_relock_{step}" for step in FAST_STEPS) + ("fast_relock_unchanged",)
+RUNS = ("lock", "relock_up", "relock_down", *FAST_RUNS, "dither")
 
 
 def run_model(blocks_path, period, folder):
@@ -54,7 +56,7 @@ def summary(results, blocks):
     figures["lock_cycles"] = float(lock["updates"])
     if not lock["locked"]:
         print(f"model: no lock within {model_runs.LOCK_LIMIT} updates (cal_fail {lock['cal_fail']})", file=sys.stderr)
-        return figures, ["relock_cycles", "dither_pp_ps"]
+        return figures, ["relock_cycles", "fast_relock_cycles", "fast_relock_unchanged_cycles", "dither_pp_ps"]
     band = lock["band"]
     figures.update(band=float(band), lock_code=float(lock["code"]), **phases(lock["trace"]))
 
@@ -66,6 +68,8 @@ def summary(results, blocks):
             print(f"model: relock {direction}: {record['error']}", file=sys.stderr)
             missing.append("relock_cycles")
             continue
+        if record.get("fast") is not False:
+            raise ValueError(f"the model run relock_{direction} did not run with FAST = 0")
         figures[f"relock_{direction}_cycles"] = float(record["updates"])
         relocks.append(record["updates"])
         if record["locked"]:
@@ -75,6 +79,9 @@ def summary(results, blocks):
         figures["relock_cycles"] = float(max(relocks))
     figures["flag_strobe_err_ps"] = measure.worst(errors) / model.PS
     figures["flag_strobe_fall_err_ps"] = measure.worst(fall_errors) / model.PS
+    fast_figures, fast_missing = fast_summary(results)
+    figures.update(fast_figures)
+    missing += fast_missing
 
     dither = results["dither"]
     if "error" in dither:
@@ -93,6 +100,39 @@ def summary(results, blocks):
     figures["master_boundary_dnl_lsb"] = max(abs(value) for value in boundaries["master"].values())
     figures["slave_boundary_dnl_lsb"] = max(abs(value) for name in ("slave rise", "slave fall")
                                             for value in boundaries[name].values())
+    return figures, missing
+
+
+def fast_summary(results):
+    """Relock counts of the FAST = 1 runs, the worse of the two steps, and both strobe edges at their flags;
+    a run that did not relock counts one past the lock limit and gives no strobe figure."""
+    figures, missing = {}, []
+    rise, fall = [], []
+    for name in FAST_RUNS:
+        record = results[name]
+        if "error" in record:
+            print(f"model: {name.replace('_', ' ')}: {record['error']}", file=sys.stderr)
+            missing.append("fast_relock_unchanged_cycles" if name.endswith("unchanged") else "fast_relock_cycles")
+            continue
+        if record.get("fast") is not True:
+            raise ValueError(f"the model run {name} did not run with FAST = 1")
+        figures[f"{name}_cycles"] = float(record["updates"])
+        if record["locked"]:
+            rise.append(record["strobe_error"])
+            fall.append(record["strobe_fall_error"])
+    steps = [figures[f"fast_relock_{step}_cycles"] for step in FAST_STEPS if f"fast_relock_{step}_cycles" in figures]
+    if len(steps) == len(FAST_STEPS):
+        figures["fast_relock_cycles"] = max(steps)
+    if rise:
+        figures["fast_flag_strobe_err_ps"] = measure.worst(rise) / model.PS
+        figures["fast_flag_strobe_fall_err_ps"] = measure.worst(fall) / model.PS
+    else:
+        missing.append("fast_flag_strobe_err_ps")
+    record = results["fast_relock_up"]
+    if "trace" in record and "released" in record:
+        for name, count in phases(record["trace"][record["released"]:]).items():
+            if count:
+                figures[f"fast_relock_up_{name}"] = count
     return figures, missing
 
 

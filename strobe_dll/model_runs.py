@@ -73,47 +73,70 @@ async def lock_from_reset(dut):
     save("lock", record, trace)
 
 
-async def relock(dut, direction):
+async def relock(dut, name, step, fast):
+    """Lock from reset, FAST written in the first held update, standby through the pin with the period
+    stepped inside it, then updates to the new flag counted from the pin's release."""
     blocks, period, _ = settings()
     bench = harness.Harness(dut, blocks, period, seed=SEED)
     updates, trace = await lock(bench)
     if updates is None:
-        save(f"relock_{direction}", {"error": "no lock from reset"}, trace)
+        save(name, {"error": "no lock from reset"}, trace)
         return
-    await bench.run(HELD_UPDATES)
+    await bench.write(harness.CTRL, harness.FAST if fast else 0)
+    await bench.run(HELD_UPDATES - 1)
 
     bench.standby(True)
     held = await bench.run(STANDBY_UPDATES)
     if not held[-1].gates_off:
-        save(f"relock_{direction}", {"error": "standby did not close the gates"}, bench.trace)
+        save(name, {"error": "standby did not close the gates"}, bench.trace)
         return
     code = held[-1].m
-    step = FREQUENCY_STEP if direction == "up" else -FREQUENCY_STEP
     bench.set_period(period / (1 + step))
     bench.standby(False)
+    released = len(bench.trace)
 
     # the exit must clear the flag before it can count as a relock
     after = await bench.run(FLAG_CLEAR_LIMIT, until=lambda update: not update.locked)
     if after[-1].locked:
-        save(f"relock_{direction}", {"error": "the lock flag stayed high through the standby exit"}, bench.trace)
+        save(name, {"error": "the lock flag stayed high through the standby exit"}, bench.trace)
         return
     rest = await bench.run(LOCK_LIMIT, until=lambda update: update.locked or update.cal_fail)
     relocked = bool(rest[-1].locked)
     record = {"locked": relocked, "updates": len(after) + len(rest) if relocked else LOCK_LIMIT + 1,
-              "retained_code": code, "code": rest[-1].m, "band": rest[-1].band, **strobe_errors(rest[-1])}
-    save(f"relock_{direction}", record, bench.trace)
+              "fast": fast, "released": released, "retained_code": code, "code": rest[-1].m,
+              "band": rest[-1].band, **strobe_errors(rest[-1])}
+    save(name, record, bench.trace)
 
 
+# the locked relock rows run with FAST = 0, so that they keep the ordinary tracking relock
 @cocotb.test()
 @reporting("relock_up")
 async def relock_up(dut):
-    await relock(dut, "up")
+    await relock(dut, "relock_up", FREQUENCY_STEP, fast=False)
 
 
 @cocotb.test()
 @reporting("relock_down")
 async def relock_down(dut):
-    await relock(dut, "down")
+    await relock(dut, "relock_down", -FREQUENCY_STEP, fast=False)
+
+
+@cocotb.test()
+@reporting("fast_relock_up")
+async def fast_relock_up(dut):
+    await relock(dut, "fast_relock_up", FREQUENCY_STEP, fast=True)
+
+
+@cocotb.test()
+@reporting("fast_relock_down")
+async def fast_relock_down(dut):
+    await relock(dut, "fast_relock_down", -FREQUENCY_STEP, fast=True)
+
+
+@cocotb.test()
+@reporting("fast_relock_unchanged")
+async def fast_relock_unchanged(dut):
+    await relock(dut, "fast_relock_unchanged", 0.0, fast=True)
 
 
 def drift(blocks, band, period, rate):

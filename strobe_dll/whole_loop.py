@@ -17,6 +17,8 @@ STANDBY_UPDATES = 8
 FREQUENCY_STEP = 0.02
 # updates past the model's count before a run that has not reached its flag is given up
 SLACK_UPDATES = 12
+# the transistor relock runs with FAST at its reset value of 1, so it is set beside the FAST = 1 model run
+MODEL_RELOCK = "fast_relock_up"
 RESTORE_UPDATES = 16
 CYCLES = 8
 PROBES = loop.PROBES + ["b0", "b1", "acq", "gates_off", "stby"]
@@ -231,9 +233,11 @@ def model_record(folder, name):
 
 
 def model_figures(folder):
-    """The model's lock from reset and relock after +2 % on the same blocks, for the record beside the
-    transistor run."""
-    lock, relock = model_record(folder, "lock"), model_record(folder, "relock_up")
+    """The model's lock from reset and relock after +2 % with FAST = 1 on the same blocks, for the record
+    beside the transistor run."""
+    lock, relock = model_record(folder, "lock"), model_record(folder, MODEL_RELOCK)
+    if relock.get("fast") is not True:
+        raise spice.SimulationError(f"the model run {MODEL_RELOCK} did not run with FAST = 1")
     if not lock["locked"] or not relock["locked"]:
         raise spice.SimulationError("the model did not lock or relock")
     return {"model_lock_updates": float(lock["updates"]), "model_relock_updates": float(relock["updates"]),
@@ -270,7 +274,7 @@ def main(relock=False):
     if missing:
         raise spice.SimulationError(f"the model runs did not give {', '.join(sorted(set(missing)))}")
     model_lock = model_record(env.folder, "lock")
-    model_relock = model_record(env.folder, "relock_up")
+    model_relock = model_record(env.folder, MODEL_RELOCK)
     figures = model_figures(env.folder)
     print_codes("model lock: master codes", [update["m"] for update in model_lock["trace"]])
 

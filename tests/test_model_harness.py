@@ -30,7 +30,7 @@ def update(state=5, locked=0):
     return {"state": state, "locked": locked}
 
 
-def results(lock_updates=30, up=11, down=14, locked=True, dither_error=None):
+def results(lock_updates=30, up=11, down=14, locked=True, dither_error=None, fast_up=7, fast_down=8):
     lock = {"locked": locked, "updates": lock_updates if locked else model_runs.LOCK_LIMIT + 1, "cal_fail": 0,
             "trace": [update(1), update(1), update(3), update(4), update(5)]}
     if locked:
@@ -38,9 +38,17 @@ def results(lock_updates=30, up=11, down=14, locked=True, dither_error=None):
     dither = {"error": dither_error} if dither_error else {"largest_step": 2.6e-12, "slave_low": 1, "slave_high": 31,
                                                            "unlocked_updates": 0}
     return {"lock": lock, "dither": dither,
-            "relock_up": {"locked": True, "updates": up, "strobe_error": -2.5e-12, "strobe_fall_error": 1e-12},
-            "relock_down": {"locked": True, "updates": down, "strobe_error": 0.5e-12,
-                            "strobe_fall_error": -5e-12}}
+            "relock_up": {"locked": True, "updates": up, "fast": False, "strobe_error": -2.5e-12,
+                          "strobe_fall_error": 1e-12},
+            "relock_down": {"locked": True, "updates": down, "fast": False, "strobe_error": 0.5e-12,
+                            "strobe_fall_error": -5e-12},
+            "fast_relock_up": {"locked": True, "updates": fast_up, "fast": True, "strobe_error": 1.5e-12,
+                               "strobe_fall_error": -3.5e-12, "released": 2,
+                               "trace": [update(5, 1), update(6, 1), update(6), update(8), update(8), update(5, 1)]},
+            "fast_relock_down": {"locked": True, "updates": fast_down, "fast": True, "strobe_error": -2e-12,
+                                 "strobe_fall_error": 3e-12},
+            "fast_relock_unchanged": {"locked": True, "updates": 7, "fast": True, "strobe_error": 0.5e-12,
+                                      "strobe_fall_error": 0.5e-12}}
 
 
 @pytest.mark.parametrize("up, down", [(11, 14), (14, 11)])
@@ -55,10 +63,45 @@ def test_relock_takes_the_worse_step(up, down):
     assert not missing
 
 
+@pytest.mark.parametrize("up, down", [(7, 9), (9, 7)])
+def test_fast_relock_takes_the_worse_step_and_both_edges_of_every_flag(up, down):
+    figures, missing = model_bench.summary(results(fast_up=up, fast_down=down), ideal_blocks())
+    assert figures["fast_relock_cycles"] == 9 and figures["fast_relock_unchanged_cycles"] == 7
+    assert figures["fast_relock_up_cycles"] == up and figures["fast_relock_down_cycles"] == down
+    assert figures["fast_flag_strobe_err_ps"] == pytest.approx(-2.0)
+    assert figures["fast_flag_strobe_fall_err_ps"] == pytest.approx(-3.5)
+    assert figures["flag_strobe_err_ps"] == pytest.approx(-2.5)
+    assert figures["fast_relock_up_relock_updates"] == 2 and figures["fast_relock_up_tracking_updates"] == 1
+    assert "fast_relock_up_band_search_updates" not in figures
+    assert not missing
+
+
+def test_a_relock_run_in_the_wrong_mode_fails():
+    for name, fast in (("relock_up", True), ("fast_relock_down", False)):
+        found = results()
+        found[name]["fast"] = fast
+        with pytest.raises(ValueError):
+            model_bench.summary(found, ideal_blocks())
+        del found[name]["fast"]
+        with pytest.raises(ValueError):
+            model_bench.summary(found, ideal_blocks())
+
+
+def test_a_fast_relock_that_failed_is_named():
+    found = results()
+    found["fast_relock_unchanged"] = {"error": "the lock flag stayed high through the standby exit"}
+    figures, missing = model_bench.summary(found, ideal_blocks())
+    assert missing == ["fast_relock_unchanged_cycles"] and "fast_relock_unchanged_cycles" not in figures
+    assert figures["fast_relock_cycles"] == 8
+    found["fast_relock_up"] = {"error": "no lock from reset"}
+    figures, missing = model_bench.summary(found, ideal_blocks())
+    assert "fast_relock_cycles" in missing and "fast_relock_cycles" not in figures
+
+
 def test_no_lock_prints_a_failing_count_and_judges_nothing_else():
     figures, missing = model_bench.summary(results(locked=False), ideal_blocks())
     assert figures["lock_cycles"] > 128
-    assert set(missing) == {"relock_cycles", "dither_pp_ps"}
+    assert set(missing) == {"relock_cycles", "fast_relock_cycles", "fast_relock_unchanged_cycles", "dither_pp_ps"}
 
 
 def test_a_slave_that_never_moved_is_not_judged():

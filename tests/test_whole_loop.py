@@ -130,14 +130,20 @@ def test_a_finished_run_is_judged_again_from_its_folder(tmp_path):
     lock = {"locked": True, "updates": 24, "band": 0, "code": 61, "strobe_error": 0.4e-12,
             "strobe_fall_error": 2.7e-12}
     (results / "lock.json").write_text(json.dumps(lock))
-    (results / "relock_up.json").write_text(json.dumps({**lock, "updates": 12, "code": 56}))
+    (results / "relock_up.json").write_text(json.dumps({**lock, "updates": 12, "code": 56, "fast": False}))
+    (results / "fast_relock_up.json").write_text(json.dumps({**lock, "updates": 7, "code": 57, "fast": True}))
     (tmp_path / "relock").mkdir()
     (tmp_path / "relock" / "updates.json").write_text(
         json.dumps({"updates": [asdict(update) for update in relock_records()]}))
     found = whole_loop.judged(tmp_path)
-    assert found["model_relock_updates"] == 12 and found["relock_updates"] == 7
-    assert found["model_flag_fall_ps"] == pytest.approx(2.7)
-    (results / "relock_up.json").unlink()
+    assert found["model_relock_updates"] == 7 and found["relock_updates"] == 7
+    assert found["model_relock_code"] == 57 and found["model_flag_fall_ps"] == pytest.approx(2.7)
+
+    # a FAST = 0 record in place of the FAST = 1 run, then none at all
+    (results / "fast_relock_up.json").write_text(json.dumps({**lock, "updates": 12, "code": 56, "fast": False}))
+    with pytest.raises(whole_loop.spice.SimulationError):
+        whole_loop.judged(tmp_path)
+    (results / "fast_relock_up.json").unlink()
     with pytest.raises(whole_loop.spice.SimulationError):
         whole_loop.judged(tmp_path)
 

@@ -7,6 +7,7 @@ module tb_dll_ctrl;
   localparam int HISTORY = 12;
   localparam int RUN_LIMIT = 16;
   localparam int LOCK_LIMIT = 20;
+  localparam int CONFIRM_LIMIT = 8;
   localparam int HALF_PERIOD = 1250;
 
   localparam int ADDR_CTRL = 0;
@@ -28,6 +29,7 @@ module tb_dll_ctrl;
   localparam int ST_TRACK = 5;
   localparam int ST_STANDBY = 6;
   localparam int ST_FAIL = 7;
+  localparam int ST_RELOCK = 8;
 
   logic        uclk = 1'b0;
   logic        rst_n;
@@ -93,6 +95,7 @@ module tb_dll_ctrl;
   bit         prev_locked;
   bit         prev_cal_fail;
   bit         prev_wanted;
+  bit         prev_fast;
   int         hyst_used;
   int         reversals_needed;
   int         history [HISTORY];
@@ -104,6 +107,11 @@ module tb_dll_ctrl;
   bit         mon_armed;
   bit         mon_resume;
   bit         mon_out_once;
+  int         mon_stride;
+  bit         mon_agreeing;
+  int         mon_confirms;
+  int         relock_flags;
+  int         relock_handovers;
   int         held;
   int         start_update;
   int         track_update;
@@ -342,6 +350,52 @@ module tb_dll_ctrl;
     end
   endtask
 
+  // relock reference
+  task automatic relock_update_check(input int state);
+    int  expected_m;
+    int  target;
+    int  expected_s;
+    bit  beyond;
+    bit  confirmed;
+    bit  flag;
+    bit  ended;
+
+    if (mon_stride == 0)
+      expected_m = up ? ((prev_m == M_TOP) ? M_TOP : prev_m + 1) : ((prev_m == 0) ? 0 : prev_m - 1);
+    else
+      expected_m = up ? ((prev_m + mon_stride > M_TOP) ? M_TOP : prev_m + mon_stride)
+                      : ((prev_m < mon_stride) ? 0 : prev_m - mon_stride);
+    target = (expected_m + 2) / 4;
+    expected_s = prev_s + (target > prev_s) - (target < prev_s);
+    beyond = mon_stride == 1 && mon_agreeing && up == mon_last_up;
+    confirmed = expected_s == target && (mon_confirms == 0 || up != mon_last_up);
+    flag = mon_stride == 0 && confirmed;
+    ended = beyond || flag || (mon_stride == 0 && mon_confirms == CONFIRM_LIMIT - 1);
+
+    check(m_code == expected_m && s_code == expected_s,
+          $sformatf("relock with stride %0d from M = %0d, S = %0d and up = %0b gave M = %0d, S = %0d, expected %0d, %0d",
+                    mon_stride, prev_m, prev_s, up, m_code, s_code, expected_m, expected_s));
+    check(int'(s_code) - prev_s <= 1 && prev_s - int'(s_code) <= 1, $sformatf("S moved from %0d to %0d in one update", prev_s, s_code));
+    check(state == (ended ? ST_TRACK : ST_RELOCK) && locked === flag,
+          $sformatf("relock with stride %0d, %0d confirms: state %0d, locked = %b, expected state %0d, locked = %b",
+                    mon_stride, mon_confirms, state, locked, ended ? ST_TRACK : ST_RELOCK, flag));
+
+    mon_confirms = (mon_stride == 0) ? mon_confirms + 1 : 0;
+    mon_agreeing = mon_stride == 4 || (mon_agreeing && up == mon_last_up);
+    mon_last_up = up;
+    mon_stride = mon_stride / 2;
+    if (flag)
+      relock_flags++;
+    if (beyond)
+      relock_handovers++;
+    if (state == ST_TRACK) begin
+      check(dut.oldest == m_code && dut.steps == 0 && int'(dut.slave_error) == 12 * int'(m_code) - 48 * int'(s_code),
+            $sformatf("slave history not filled with M = %0d at the end of the relock", m_code));
+      load_history(m_code);
+      clear_decisions();
+    end
+  endtask
+
   // per-update monitor
   // It runs on the falling edge, so `up` still holds the value sampled at the rising edge before.
   always @(negedge uclk) begin
@@ -358,9 +412,10 @@ module tb_dll_ctrl;
       check(acq === searching(state) && gates_off === (state == ST_STANDBY),
             $sformatf("acq = %b, gates_off = %b in state %0d", acq, gates_off, state));
       check(!locked || state == ST_TRACK || state == ST_STANDBY, $sformatf("locked in state %0d", state));
+      check(state <= ST_RELOCK, $sformatf("unknown state %0d", state));
       check(!cal_fail || state == ST_FAIL || state == ST_STANDBY, $sformatf("cal_fail in state %0d", state));
       if (addr === 4'(ADDR_STATUS))
-        check(rdata === {1'b0, 3'(state), 1'b0, gates_off, cal_fail, locked}, $sformatf("STATUS reads %h", rdata));
+        check(rdata === {4'(state), 1'b0, gates_off, cal_fail, locked}, $sformatf("STATUS reads %h", rdata));
 
       if (edge_restore) begin
         expected = (edge_wdata > M_TOP) ? M_TOP : edge_wdata;
@@ -385,16 +440,26 @@ module tb_dll_ctrl;
         if (!searching(state))
           check(m_code == prev_m && s_code == prev_s && band == prev_band, "codes moved in standby");
         if (state != ST_STANDBY) begin
-          expected = prev_cal_fail ? ST_FAIL : mon_resume ? ST_TRACK : first_state();
+          expected = prev_cal_fail ? ST_FAIL : (mon_armed && prev_fast) ? ST_RELOCK : mon_resume ? ST_TRACK
+                     : first_state();
           check(state == expected && locked === 1'b0,
                 $sformatf("standby exit to state %0d with locked = %b, expected state %0d", state, locked, expected));
           clear_decisions();
+          mon_stride = 4;
+          mon_confirms = 0;
         end else begin
           check(locked === prev_locked && cal_fail === prev_cal_fail, "flags changed in standby");
         end
       end else if (state == ST_STANDBY) begin
         check(m_code == prev_m && s_code == prev_s && band == prev_band && locked === prev_locked,
               "standby entry moved a code or the lock flag");
+        if (prev_state == ST_RELOCK) begin
+          check(dut.oldest == m_code && dut.steps == 0 && int'(dut.slave_error) == 12 * int'(m_code) - 48 * int'(s_code),
+                "slave history not filled with M as standby interrupts the relock");
+          load_history(m_code);
+        end
+      end else if (prev_state == ST_RELOCK) begin
+        relock_update_check(state);
       end else if (prev_state == ST_TRACK) begin
         track_update_check(state);
       end else if (prev_state == ST_FINE && state == ST_TRACK) begin
@@ -427,6 +492,7 @@ module tb_dll_ctrl;
       prev_locked = locked;
       prev_cal_fail = cal_fail;
       prev_wanted = dut.standby_wanted;
+      prev_fast = dut.fast;
       hyst_used = dut.hysteresis;
       reversals_needed = dut.lock_reversals;
     end
@@ -459,6 +525,7 @@ module tb_dll_ctrl;
     prev_locked = 1'b0;
     prev_cal_fail = 1'b0;
     prev_wanted = 1'b0;
+    prev_fast = 1'b1;
     hyst_used = 30;
     reversals_needed = 4;
     load_history(0);
@@ -473,6 +540,8 @@ module tb_dll_ctrl;
     fail_update = 0;
     guard_blocked = 0;
     restarts = 0;
+    relock_flags = 0;
+    relock_handovers = 0;
     rst_n = 1'b1;
     monitor_on = 1'b1;
     @(posedge uclk);
@@ -812,7 +881,7 @@ module tb_dll_ctrl;
     check(dut.state == ST_FAIL && acq === 1'b0 && gates_off === 1'b0, {"FAIL did not hold, ", label});
   endtask
 
-  // standby after lock: codes kept, 2 % period step, relock from the kept codes
+  // standby after lock with FAST = 0: codes kept, 2 % period step, relock by tracking from the kept codes
   task automatic standby_locked_case();
     int waited;
     int kept_m;
@@ -823,6 +892,8 @@ module tb_dll_ctrl;
     closed = 1'b1;
     reset_dut(1'b0, 0, 0);
     wait_lock(40, waited);
+    write_register(ADDR_CTRL, 0);
+    check(dut.fast == 1'b0, "CTRL write of 0 left FAST set");
     check_dither(boundary_code(band), "before standby");
 
     #(HALF_PERIOD / 3);
@@ -842,6 +913,112 @@ module tb_dll_ctrl;
     wait_lock(32, waited);
     check(waited > 0 && restarts == 0, $sformatf("relock after standby and a 2 %% step took %0d updates", waited));
     check_dither(boundary_code(band), "after standby");
+  endtask
+
+  // Standby after lock with FAST = 1 and a period step, counted from the first rising edge after stby falls.
+  // A step inside the window relocks by the windowed search and its flag, one beyond it by tracking.
+  task automatic fast_relock_case(input real new_insertion, input real new_step, input real new_period,
+                                  input int start, input int start_band, input real factor, input bit in_window,
+                                  input int limit, input string label);
+    int waited;
+    int relock;
+    int kept_m;
+    int first_m;
+
+    uniform_line(new_insertion, new_step);
+    period = new_period;
+    closed = 1'b1;
+    reset_dut(1'b1, start, start_band);
+    wait_lock(40, waited);
+    check(waited > 0 && dut.fast == 1'b1, {"no lock before standby, ", label});
+    repeat (8) @(negedge uclk);
+
+    #(HALF_PERIOD / 3);
+    stby = 1'b1;
+    wait_state(ST_STANDBY, 4, waited);
+    kept_m = m_code;
+    period *= factor;
+    repeat (8) @(negedge uclk);
+
+    #(HALF_PERIOD / 3);
+    stby = 1'b0;
+    wait_state(ST_RELOCK, 4, waited);
+    check(waited == 3 && m_code == kept_m && locked === 1'b0,
+          $sformatf("%s: RELOCK entered at update %0d from the pin, M = %0d, kept %0d", label, waited, m_code, kept_m));
+
+    // the first decision is the exit update's sample at the kept code
+    first_m = tracking_up(master_delay(band, kept_m)) ? kept_m + 4 : kept_m - 4;
+    first_m = first_m > M_TOP ? M_TOP : first_m < 0 ? 0 : first_m;
+    @(negedge uclk);
+    #1;
+    check(m_code == first_m, $sformatf("%s: M = %0d at update 4, expected %0d from the exit update's sample",
+                                       label, m_code, first_m));
+
+    wait_lock(limit - 4, relock);
+    relock = relock > 0 ? relock + 4 : relock;
+    check(relock > 0 && restarts == 0 && (in_window ? relock_flags == 1 && relock_handovers == 0
+                                                 : relock_flags == 0 && relock_handovers == 1),
+          $sformatf("%s: flag at update %0d, %0d relock flags, %0d handovers", label, relock, relock_flags,
+                    relock_handovers));
+    $display("%s: flag at update %0d", label, relock);
+    check_dither(boundary_code(band), {"after the relock, ", label});
+  endtask
+
+  // standby during the windowed search, then FAST written during the relock that follows
+  task automatic fast_interrupt_case();
+    int waited;
+
+    uniform_line(250.0, 2.0);
+    period = 416.7;
+    closed = 1'b1;
+    reset_dut(1'b1, 80, 1);
+    wait_lock(40, waited);
+    #(HALF_PERIOD / 3);
+    stby = 1'b1;
+    wait_state(ST_STANDBY, 4, waited);
+    period *= 0.98;
+    repeat (4) @(negedge uclk);
+    #(HALF_PERIOD / 3);
+    stby = 1'b0;
+    wait_state(ST_RELOCK, 4, waited);
+    @(negedge uclk);
+    #(HALF_PERIOD / 3);
+    stby = 1'b1;
+    wait_state(ST_STANDBY, 4, waited);
+    check(waited > 0, "stby during the relock did not enter standby");
+    #(HALF_PERIOD / 3);
+    stby = 1'b0;
+    wait_state(ST_RELOCK, 4, waited);
+    check(waited == 3, "no relock after standby within a relock");
+    write_register(ADDR_CTRL, 0);
+    check(dut.state == ST_RELOCK && dut.fast == 1'b0, "FAST written during the relock stopped it");
+    wait_lock(12, waited);
+    check(waited > 0 && relock_flags == 1, "no flag from the relock after FAST was cleared");
+    #(HALF_PERIOD / 3);
+    stby = 1'b1;
+    wait_state(ST_STANDBY, 4, waited);
+    #(HALF_PERIOD / 3);
+    stby = 1'b0;
+    wait_state(ST_TRACK, 4, waited);
+    check(waited == 3, "FAST = 0 did not exit standby to tracking");
+    wait_lock(32, waited);
+    check(waited > 0, "no lock by tracking with FAST = 0");
+
+    // reset during the relock
+    #(HALF_PERIOD / 3);
+    stby = 1'b1;
+    write_register(ADDR_CTRL, 4);
+    wait_state(ST_STANDBY, 4, waited);
+    #(HALF_PERIOD / 3);
+    stby = 1'b0;
+    wait_state(ST_RELOCK, 4, waited);
+    @(negedge uclk);
+    #(HALF_PERIOD / 5);
+    rst_n = 1'b0;
+    monitor_on = 1'b0;
+    #1;
+    check_reset_values("after a reset during the relock");
+    check(dut.state == ST_START && dut.fast == 1'b1, "reset during the relock");
   endtask
 
   // standby from the register during the coarse search: acquisition restarts at the exit
@@ -911,7 +1088,7 @@ module tb_dll_ctrl;
 
   task automatic register_case();
     int value;
-    int expected [16] = '{0, 0, 8, 4, 30, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+    int expected [16] = '{4, 0, 8, 4, 30, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
 
     closed = 1'b0;
     for (int a = 0; a < 16; a++) begin
@@ -929,7 +1106,7 @@ module tb_dll_ctrl;
     expected[ADDR_LOCK] = 8'h07;
     expected[ADDR_HYST] = 8'h3c;
     expected[ADDR_BAND] = 8'h03;
-    expected[ADDR_CTRL] = 8'h00;
+    expected[ADDR_CTRL] = 8'h04;
     for (int a = 0; a < 8; a++) begin
       read_register(a, value);
       check(value == expected[a], $sformatf("register %0d reads %h, written %h", a, value, expected[a]));
@@ -1052,6 +1229,14 @@ module tb_dll_ctrl;
 
     // standby and RESTORE
     standby_locked_case();
+    fast_relock_case(250.0, 2.0, 416.7, 83, 1, 1.0, 1'b1, 7, "FAST relock with no step");
+    fast_relock_case(250.0, 2.0, 416.7, 83, 1, 1.02, 1'b1, 9, "FAST relock after -2 %");
+    fast_relock_case(250.0, 2.0, 416.7, 83, 1, 0.98, 1'b1, 9, "FAST relock after +2 %");
+    fast_relock_case(250.0, 2.0, 416.7, 83, 1, 1.05, 1'b0, 40, "FAST relock after -5 %");
+    fast_relock_case(250.0, 2.0, 416.7, 83, 1, 0.95, 1'b0, 40, "FAST relock after +5 %");
+    fast_relock_case(250.0, 2.0, 501.0, 126, 2, 505.2 / 501.0, 1'b1, 9, "FAST relock window at code 128");
+    fast_relock_case(250.0, 2.0, 255.0, 3, 0, 250.8 / 255.0, 1'b1, 9, "FAST relock window at code 0");
+    fast_interrupt_case();
     standby_search_case();
     restore_case();
 
