@@ -64,6 +64,14 @@ PARAMETERS = {
     "model_boundary_steps": "master table boundary step against launched, 2.4 GHz",
     "loop_boundary_steps": "master table boundary step against launched, 3.2 GHz",
     "dither_jitter_ss": "dither jitter in lock, ss, 2.4 GHz (planted-fault row)",
+    "model_fast_relock": "FAST relock after a 2 % step in standby, 2.4 GHz",
+    "loop_fast_relock": "FAST relock after a 2 % step in standby, 3.2 GHz",
+    "model_fast_relock_unchanged": "FAST relock with no step, 2.4 GHz",
+    "loop_fast_relock_unchanged": "FAST relock with no step, 3.2 GHz",
+    "model_fast_flag_strobe": "rising strobe − T/4 at every FAST relock flag, 2.4 GHz",
+    "model_fast_flag_strobe_fall": "falling strobe − T/4 at every FAST relock flag, 2.4 GHz",
+    "loop_fast_flag_strobe": "rising strobe − T/4 at every FAST relock flag, 3.2 GHz",
+    "loop_fast_flag_strobe_fall": "falling strobe − T/4 at every FAST relock flag, 3.2 GHz",
 }
 
 
@@ -83,6 +91,10 @@ EXTRAS = {
     "lock_from_reset_fast": [Extra("in ns", in_ns=True)],
     "relock_2pct": [Extra("in ns", in_ns=True)],
     "relock_2pct_fast": [Extra("in ns", in_ns=True)],
+    "model_fast_relock": [Extra("in ns", in_ns=True)],
+    "loop_fast_relock": [Extra("in ns", in_ns=True)],
+    "model_fast_relock_unchanged": [Extra("in ns", in_ns=True)],
+    "loop_fast_relock_unchanged": [Extra("in ns", in_ns=True)],
     "quarter_error": [Extra("rising edge", "loop.quarter_err_rise_ps"),
                       Extra("falling edge", "loop.quarter_err_fall_ps")],
     "model_flag_strobe": [Extra("falling strobe − T/4, no limit", "model.flag_strobe_fall_err_ps", False)],

@@ -12,7 +12,7 @@ from strobe_dll import spice
 from strobe_dll.logic_checks import SWEEP_CORNERS, SWEEP_FILE, load_flags, sweep_figures
 
 BENCH = spice.ROOT / "benches" / "logic" / "tb_reset.sv"
-TESTS = ("sweep_cases", "standby_cases", "loss_of_lock_cases", "band_three_case",
+TESTS = ("sweep_cases", "standby_cases", "fast_relock_cases", "loss_of_lock_cases", "band_three_case",
          "calibration_failure_cases", "clamp_cases", "hysteresis_case", "register_cases", "random_sequences")
 TIMEOUT_S = 600
 BLOCK_DATA_SOURCES = ("cells/*.sp", "benches/model/*.sp", "benches/interp.sp", "strobe_dll/blocks.py",

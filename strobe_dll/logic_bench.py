@@ -22,7 +22,8 @@ BAND_TEST_CODE = 128 - 8
 
 ADDR_CTRL, ADDR_BAND, ADDR_OFFSET, ADDR_LOCK, ADDR_HYST = 0, 1, 2, 3, 4
 ADDR_STATUS, ADDR_MCODE, ADDR_SCODE, ADDR_BANDNOW, ADDR_RESTORE = 8, 9, 10, 11, 12
-RESET_VALUES = {ADDR_CTRL: 0x00, ADDR_BAND: 0x00, ADDR_OFFSET: 8, ADDR_LOCK: 4, ADDR_HYST: 30}
+FAST = 0x04
+RESET_VALUES = {ADDR_CTRL: FAST, ADDR_BAND: 0x00, ADDR_OFFSET: 8, ADDR_LOCK: 4, ADDR_HYST: 30}
 OUTPUTS = ("m_turn", "m_en", "m_w", "band", "s_d", "acq", "gates_off", "locked", "cal_fail", "m_code",
            "s_code", "rdata")
 
@@ -62,6 +63,7 @@ class Rig(harness.Harness):
         self.updates = []
         self.unknown = ()
         self.released = None
+        self.fast = True
         self.steps = {band: max(blocks.fine_steps(band)) for band in blocks.bands}
 
     def check(self, name, passed, detail=""):
@@ -75,6 +77,7 @@ class Rig(harness.Harness):
     async def reset(self):
         await super().reset()
         self.updates = []
+        self.fast = True
 
     async def update(self, write=None):
         """One uclk edge; an optional register write lands on it."""
@@ -83,11 +86,14 @@ class Rig(harness.Harness):
             event = "restore"
         elif write is not None and write[0] == ADDR_CTRL and write[1] & 1:
             event = "restart"
+        if write is not None and write[0] == ADDR_CTRL:
+            self.fast = bool(write[1] & FAST)
         step = await self.step(write)
         tolerance = checks.LOCK_STEPS * self.steps[step.band] + self.blocks.window / 2
         self.updates.append(Update(step.index + 1, step.period, step.m, step.s, step.band, step.acq, step.gates_off,
                                    step.locked, step.cal_fail, step.error + step.period, step.strobe_rise,
-                                   step.strobe_fall, tolerance, self.blocks.threshold, self.unknown, event, step.up))
+                                   step.strobe_fall, tolerance, self.blocks.threshold, self.unknown, event, step.up,
+                                   step.state))
         return self.updates[-1]
 
     async def run(self, count):
@@ -117,11 +123,15 @@ class Rig(harness.Harness):
         await Timer(1, unit="ps")
         return int(value) if value.is_resolvable else None
 
+    def ctrl(self, bits=0):
+        """A CTRL value that keeps FAST as it is."""
+        return bits | (FAST if self.fast else 0)
+
     async def standby_for(self, updates, by_register=False, period=None):
         """Standby for a number of updates, with an optional new period while in it; the trace
         positions of entry and exit, where gates_off rose and fell."""
         if by_register:
-            await self.write(ADDR_CTRL, 0x02)
+            await self.write(ADDR_CTRL, self.ctrl(0x02))
         else:
             self.standby(True)
         entry = await self.run_until("gates_off", STANDBY_LATENCY)
@@ -130,7 +140,7 @@ class Rig(harness.Harness):
             self.set_period(period)
         self.released = len(self.updates)
         if by_register:
-            await self.write(ADDR_CTRL, 0x00)
+            await self.write(ADDR_CTRL, self.ctrl())
         else:
             self.standby(False)
         exit = await self.run_until("gates_off", STANDBY_LATENCY, value=0)
@@ -155,6 +165,8 @@ class Rig(harness.Harness):
         self.check(f"{name}: codes inside their range", not found, checks.summary(found))
         found = checks.history_errors(trace)
         self.check(f"{name}: |A - 4S| < 2.5 whenever locked", not found, checks.summary(found))
+        found = checks.slave_jumps(trace)
+        self.check(f"{name}: S moves one code at a time", not found, checks.summary(found))
         found = checks.false_locks(trace)
         self.check(f"{name}: no false lock", not found, checks.summary(found))
 
@@ -210,7 +222,32 @@ async def hold(rig, position, name):
                   all(update.locked for update in rig.updates[position:]))
 
 
-async def relock_after_standby(rig, period, event):
+def exit_sample(rig, kept):
+    """The decision that the exit update's sample gives at the kept code in the current period, or None
+    inside the detector's window."""
+    skew = rig.blocks.master_delay(kept.band, kept.m) - rig.period - rig.blocks.threshold
+    if abs(skew) < rig.blocks.window / 2:
+        return None
+    return int(skew < 0)
+
+
+def check_windowed_start(rig, exit, kept, name):
+    """With FAST = 1 the exit enters RELOCK at the kept codes, and the first search step of 4 codes follows
+    the exit update's own sample."""
+    rig.check(f"{name}: RELOCK from the kept codes at the exit", rig.updates[exit].state == checks.RELOCK_STATE
+              and rig.updates[exit].m == kept.m, f"state {rig.updates[exit].state}, M = {rig.updates[exit].m}")
+    if exit + 1 >= len(rig.updates):
+        rig.check(f"{name}: first decision is the exit update's sample", False, "no update after the exit")
+        return
+    expected = exit_sample(rig, kept)
+    first = rig.updates[exit + 1]
+    moved = {min(kept.m + 4, checks.MASTER_TOP): 1, max(kept.m - 4, 0): 0}
+    rig.check(f"{name}: first decision is the exit update's sample",
+              first.m in moved and first.up == moved[first.m] and expected in (None, first.up),
+              f"kept M = {kept.m}, M = {first.m} at update 4 on up = {first.up}, sample gives {expected}")
+
+
+async def relock_after_standby(rig, period, event, limit=checks.RELOCK_UPDATES):
     """Standby through the stby pin with a new period set inside it, then updates to the relock flag,
     counted from the pin's release as the model bench counts them."""
     entry, exit = await rig.standby_for(STANDBY_UPDATES, period=period)
@@ -218,25 +255,29 @@ async def relock_after_standby(rig, period, event):
     if entry is None or exit is None:
         return {}
     kept = rig.updates[entry]
-    relock = await rig.run_until("locked", checks.RELOCK_UPDATES - (exit - rig.released + 1))
+    relock = await rig.run_until("locked", limit - (exit - rig.released + 1))
     found = flag_at(rig, relock, rig.released)
-    rig.check(f"{event}: relock within 32 updates of the standby release",
-              found and found["updates"] <= checks.RELOCK_UPDATES,
+    rig.check(f"{event}: relock within {limit} updates of the standby release",
+              found and found["updates"] <= limit,
               f"flag at update {found['updates']} after the release" if found else "no flag")
     rig.lock_at(relock, event)
     after = rig.updates[exit:]
     rig.check(f"{event}: tracks from the kept codes", not any(update.acq for update in after)
               and after[0].band == kept.band and abs(after[0].m - kept.m) <= 1,
               f"kept M = {kept.m} band {kept.band}, after exit M = {after[0].m} band {after[0].band}")
+    if rig.fast:
+        check_windowed_start(rig, exit, kept, event)
     await hold(rig, relock, event)
     return found
 
 
 @cocotb.test()
 async def sweep_cases(dut):
-    """Lock from reset at every rate of the sweep, then relock through standby after +2 %, after the
-    return to the rate and after -2 %. A second lock from reset would repeat the first exactly, because
-    the detector's window is far below a picosecond, so the loop returns to the rate through standby."""
+    """Lock from reset at every rate of the sweep, then relock through standby with FAST = 0 after +2 %,
+    after the return to the rate and after -2 %, and with FAST = 1 after the return from -2 %, with no
+    step, after +2 %, after the return from it and after -2 %, so that every FAST step is 2 % or none. A
+    second lock from reset would repeat the first exactly, because the detector's window is far below a
+    picosecond, so the loop returns to the rate through standby."""
     case = Case("sweep_cases")
     flags = []
     points = [(corner, rate) for corner in checks.SWEEP_CORNERS for rate in checks.SWEEP_RATES]
@@ -250,8 +291,13 @@ async def sweep_cases(dut):
         rig.check("band as the band search rule gives", band == expected, f"band {band}, expected {expected}")
         await hold(rig, position, "lock")
 
-        for factor, event in zip((1 + STEP, 1, 1 - STEP), checks.SWEEP_EVENTS[1:]):
+        await rig.write(ADDR_CTRL, 0x00)
+        for factor, event in zip((1 + STEP, 1, 1 - STEP), checks.SWEEP_EVENTS[1:4]):
             found = await relock_after_standby(rig, period / factor, event)
+            flags.append(checks.Flag(corner, rate, event, **found))
+        await rig.write(ADDR_CTRL, FAST)
+        for factor, event in zip((1, 1, 1 + STEP, 1, 1 - STEP), checks.SWEEP_EVENTS[4:]):
+            found = await relock_after_standby(rig, period / factor, event, checks.flag_limit(event))
             flags.append(checks.Flag(corner, rate, event, **found))
         rig.check("no cal_fail", not any(update.cal_fail for update in rig.updates))
         rig.finish()
@@ -262,10 +308,13 @@ async def sweep_cases(dut):
 @cocotb.test()
 async def standby_cases(dut):
     case = Case("standby_cases")
+    # the pin with FAST = 0 relocks by tracking, and the register with FAST = 1 by the windowed search
     for number, by_register in enumerate((False, True)):
         how = "CTRL bit 1" if by_register else "stby pin"
         rig = case.rig(dut, "tt", HIGH_RATE, 300 + number, f"standby after lock by the {how}")
         await lock_from_reset(rig)
+        if not by_register:
+            await rig.write(ADDR_CTRL, 0x00)
         await rig.run(20)
         entry, exit = await rig.standby_for(24, by_register=by_register)
         rig.check("gates_off asserted within 4 updates of the request", entry is not None)
@@ -283,8 +332,9 @@ async def standby_cases(dut):
         await rig.run(checks.RELOCK_UPDATES + 8)
         after = rig.updates[exit:]
         moved = next((update for update in after if update.m != kept.m), None)
+        stride = 4 if by_register else 1
         rig.check("tracking resumes from the kept codes", not any(update.acq for update in after)
-                  and moved is not None and abs(moved.m - kept.m) == 1 and moved.band == kept.band,
+                  and moved is not None and abs(moved.m - kept.m) == stride and moved.band == kept.band,
                   f"kept M {kept.m}, first move to {moved.m if moved else None}")
         relock = checks.rises(rig.updates, "locked", exit)
         rig.check("lock declared again after exit", relock is not None)
@@ -309,6 +359,179 @@ async def standby_cases(dut):
         rig.check("lock within 128 updates of exit", position is not None)
         rig.lock_at(position)
     rig.finish()
+    case.save()
+
+
+async def release_standby(rig, period=None, updates=STANDBY_UPDATES):
+    """Standby through the stby pin with an optional new period, released at the end; the trace positions
+    of the entry and the exit, or None where gates_off did not follow the pin."""
+    rig.standby(True)
+    entry = await rig.run_until("gates_off", STANDBY_LATENCY)
+    await rig.run(updates)
+    if period is not None:
+        rig.set_period(period)
+    rig.released = len(rig.updates)
+    rig.standby(False)
+    exit = await rig.run_until("gates_off", STANDBY_LATENCY, value=0)
+    if entry is None or exit is None:
+        rig.check("standby entered and left", False)
+        return None, None
+    return entry, exit
+
+
+def relock_flag(rig):
+    """Trace position of the first flag after the last standby release, or None."""
+    return checks.first(rig.updates, "locked", rig.released)
+
+
+async def windowed_relock(rig, factor, limit, name):
+    """Standby after lock with FAST = 1 and the period divided by factor inside it: the windowed search
+    from the kept codes and its flag within limit updates of the pin."""
+    entry, exit = await release_standby(rig, rig.period / factor)
+    if entry is None:
+        return None
+    kept = rig.updates[entry]
+    position = await rig.run_until("locked", limit - (exit - rig.released + 1))
+    check_windowed_start(rig, exit, kept, name)
+    found = flag_at(rig, position, rig.released)
+    rig.check(f"{name}: flag within {limit} updates of the pin", found and found["updates"] <= limit,
+              f"flag at update {found['updates']}" if found else "no flag")
+    rig.check(f"{name}: flag as the relock ends", position is not None
+              and rig.updates[position - 1].state == checks.RELOCK_STATE)
+    rig.lock_at(position, name)
+    await hold(rig, position, name)
+    return position
+
+
+@cocotb.test()
+async def fast_relock_cases(dut):
+    case = Case("fast_relock_cases")
+
+    # steps inside the window at both ends of the range and every corner
+    for number, (corner, rate) in enumerate((corner, rate) for corner in CORNERS for rate in (LOW_RATE, HIGH_RATE)):
+        rig = case.rig(dut, corner, rate, 1200 + number, f"FAST relock, {corner}, {rate / 1e9:.1f} GHz")
+        await lock_from_reset(rig)
+        await rig.run(HELD_UPDATES)
+        for factor, limit, name in ((1, checks.FAST_UNCHANGED_UPDATES, "no step"),
+                                    (1 + STEP, checks.FAST_RELOCK_UPDATES, "+2 %"),
+                                    (1 / (1 + STEP), checks.FAST_RELOCK_UPDATES, "back to the rate"),
+                                    (1 - STEP, checks.FAST_RELOCK_UPDATES, "-2 %")):
+            await windowed_relock(rig, factor, limit, name)
+        rig.check("no cal_fail", not any(update.cal_fail for update in rig.updates))
+        rig.finish()
+
+    # steps beyond the window: three agreeing decisions hand over to tracking, whose own rule raises the flag
+    for number, factor in enumerate((1 + 2.5 * STEP, 1 - 2.5 * STEP)):
+        rig = case.rig(dut, "tt", HIGH_RATE, 1210 + number, f"FAST relock, {factor - 1:+.0%} step, tt, 3.2 GHz")
+        await lock_from_reset(rig)
+        await rig.run(HELD_UPDATES)
+        entry, exit = await release_standby(rig, rig.period / factor)
+        if entry is not None:
+            kept = rig.updates[entry]
+            position = await rig.run_until("locked", checks.RELOCK_UPDATES - (exit - rig.released + 1))
+            check_windowed_start(rig, exit, kept, "beyond the window")
+            search = rig.updates[exit:exit + 4]
+            rig.check("three agreeing decisions reach 7 codes", [update.m - kept.m for update in search]
+                      in ([0, 4, 6, 7], [0, -4, -6, -7]) and rig.updates[exit + 3].state == 5
+                      and not rig.updates[exit + 3].locked, f"M {[update.m for update in search]}")
+            found = flag_at(rig, position, rig.released)
+            rig.check("ordinary lock within 32 updates of the pin", found and found["updates"] <= checks.RELOCK_UPDATES,
+                      f"flag at update {found['updates']}" if found else "no flag")
+            rig.check("no flag before the ordinary lock rule", position is not None and position > exit + 3
+                      and all(update.state == 5 for update in rig.updates[exit + 3:position + 1]),
+                      f"flag {position - exit if position is not None else None} updates after the exit")
+            rig.lock_at(position, "beyond the window")
+            await hold(rig, position, "beyond the window")
+        rig.check("no band search", not any(update.acq for update in rig.updates[exit or 0:]))
+        rig.finish()
+
+    # stby again during the relock, then a relock from the codes held there
+    rig = case.rig(dut, "tt", LOW_RATE, 1220, "stby during the relock, tt, 2.4 GHz")
+    await lock_from_reset(rig)
+    await rig.run(HELD_UPDATES)
+    entry, exit = await release_standby(rig, rig.period / (1 + STEP))
+    if entry is not None:
+        # raised at once, so that standby is entered at edge 6, before the search has ended
+        first_exit = exit
+        entry, exit = await release_standby(rig)
+        if entry is not None:
+            held = rig.updates[entry]
+            states = [update.state for update in rig.updates[first_exit:entry]]
+            rig.check("standby entered from RELOCK", states and set(states) == {checks.RELOCK_STATE}
+                      and not any(update.locked for update in rig.updates[first_exit:rig.released]), f"states {states}")
+            position = await rig.run_until("locked", checks.FAST_RELOCK_UPDATES - (exit - rig.released + 1))
+            check_windowed_start(rig, exit, held, "after the second standby")
+            found = flag_at(rig, position, rig.released)
+            rig.check("flag within 9 updates of the second release", found and found["updates"]
+                      <= checks.FAST_RELOCK_UPDATES, f"flag at update {found['updates']}" if found else "no flag")
+            rig.lock_at(position, "after the second standby")
+            await hold(rig, position, "after the second standby")
+    rig.finish()
+
+    # FAST cleared during the relock: this relock ends as it began, and the next exit tracks
+    rig = case.rig(dut, "ss", HIGH_RATE, 1221, "FAST written during the relock, ss, 3.2 GHz")
+    await lock_from_reset(rig)
+    await rig.run(HELD_UPDATES)
+    entry, exit = await release_standby(rig, rig.period / (1 - STEP))
+    if entry is not None:
+        await rig.write(ADDR_CTRL, 0x00)
+        rig.check("the relock goes on after FAST is cleared", rig.updates[-1].state == checks.RELOCK_STATE)
+        position = await rig.run_until("locked", checks.FAST_RELOCK_UPDATES)
+        found = flag_at(rig, position, rig.released)
+        rig.check("flag within 9 updates of the pin", found and found["updates"] <= checks.FAST_RELOCK_UPDATES,
+                  f"flag at update {found['updates']}" if found else "no flag")
+        await hold(rig, position, "FAST cleared")
+        entry, exit = await release_standby(rig, rig.period * (1 - STEP))
+        if entry is not None:
+            kept = rig.updates[entry]
+            await rig.run(1)
+            rig.check("FAST = 0 exits to tracking", rig.updates[exit].state == 5
+                      and abs(rig.updates[exit + 1].m - kept.m) == 1, f"M {kept.m}, then {rig.updates[exit + 1].m}")
+            position = await rig.run_until("locked", checks.RELOCK_UPDATES)
+            rig.check("ordinary relock within 32 updates", position is not None
+                      and position - rig.released + 1 <= checks.RELOCK_UPDATES)
+            rig.lock_at(position, "FAST = 0")
+    rig.finish()
+
+    # reset during the relock: every output and register back to its reset value, then a lock from reset
+    rig = case.rig(dut, "ff", HIGH_RATE, 1222, "reset during the relock, ff, 3.2 GHz")
+    await lock_from_reset(rig)
+    await rig.run(HELD_UPDATES)
+    entry, exit = await release_standby(rig, rig.period / (1 + STEP))
+    if entry is not None:
+        await rig.run(1)
+        rig.check("reset lands during the relock", rig.updates[-1].state == checks.RELOCK_STATE)
+        rig.finish("before the reset")
+        await rig.reset()
+        outputs = [int(getattr(dut, name).value) for name in ("m_code", "s_code", "band", "locked", "gates_off")]
+        control = await rig.read(ADDR_CTRL)
+        status = await rig.read(ADDR_STATUS)
+        rig.check("reset during the relock clears the codes and the state and sets FAST",
+                  outputs == [0, 0, 0, 0, 0] and control == FAST and status == 0,
+                  f"M, S, band, locked, gates_off {outputs}, CTRL {control}, STATUS {status}")
+        position = await rig.run_until("locked", checks.LOCK_UPDATES)
+        rig.check("lock from reset after it", position is not None)
+        rig.lock_at(position, "after the reset")
+    rig.finish()
+
+    # the window reaching code 128 and code 0
+    blocks = load_blocks("tt")
+    for number, (band, start, crossing, clamp) in enumerate(((1, 125, 127.5, checks.MASTER_TOP), (2, 3, 0.5, 0))):
+        low, high = int(crossing), int(crossing) + 1
+        period = (blocks.master_delay(band, start) + blocks.master_delay(band, start + 1)) / 2 - blocks.threshold
+        rig = Rig(dut, blocks, period, 1230 + number, f"window reaching code {clamp}, tt, band {band}", case.results)
+        await rig.reset()
+        await rig.restore(band, start)
+        position = await rig.run_until("locked", checks.RELOCK_UPDATES)
+        rig.check("locked before the standby", position is not None)
+        await rig.run(HELD_UPDATES)
+        target = (blocks.master_delay(band, low) + blocks.master_delay(band, high)) / 2 - blocks.threshold
+        position = await windowed_relock(rig, period / target, checks.FAST_RELOCK_UPDATES, f"to code {clamp}")
+        search = [update.m for update in rig.updates[rig.released + 2:rig.released + 6]]
+        rig.check(f"search clamped at code {clamp}", clamp in search, f"M {search}")
+        rig.check("flag at the crossing", position is not None and rig.updates[position].m in (low, high),
+                  f"M {rig.updates[position].m if position is not None else None}")
+        rig.finish()
     case.save()
 
 
@@ -559,10 +782,16 @@ async def register_cases(dut):
 
     await rig.write(ADDR_CTRL, 0x02)
     read = await rig.read(ADDR_CTRL)
-    rig.check("CTRL standby bit reads back", read == 0x02, f"read {read}")
+    rig.check("CTRL standby bit reads back and the same write clears FAST", read == 0x02, f"read {read}")
     await rig.write(ADDR_CTRL, 0x00)
     read = await rig.read(ADDR_CTRL)
     rig.check("CTRL standby bit clears", read == 0x00, f"read {read}")
+    await rig.write(ADDR_CTRL, 0x06)
+    read = await rig.read(ADDR_CTRL)
+    rig.check("CTRL FAST and standby bits read back", read == 0x06, f"read {read}")
+    await rig.write(ADDR_CTRL, FAST)
+    read = await rig.read(ADDR_CTRL)
+    rig.check("CTRL FAST bit reads back alone", read == FAST, f"read {read}")
 
     # read-only registers
     await rig.run_until("locked", checks.LOCK_UPDATES)
@@ -574,9 +803,9 @@ async def register_cases(dut):
                   and update.cal_fail == before.cal_fail and not update.gates_off)
     update = rig.updates[-1]
     status = await rig.read(ADDR_STATUS)
-    rig.check("STATUS shows the flags", status is not None and status & 1 == update.locked
-              and (status >> 1) & 1 == update.cal_fail and (status >> 2) & 1 == update.gates_off,
-              f"STATUS {status}")
+    rig.check("STATUS shows the flags and the tracking state", status is not None and status & 1 == update.locked
+              and (status >> 1) & 1 == update.cal_fail and (status >> 2) & 1 == update.gates_off
+              and (status >> 3) & 1 == 0 and status >> 4 == 5, f"STATUS {status}")
     for address, expected in ((ADDR_MCODE, update.m), (ADDR_SCODE, update.s), (ADDR_BANDNOW, update.band)):
         read = await rig.read(address)
         rig.check(f"register {address} reads the output", read == expected, f"read {read}, output {expected}")
@@ -636,7 +865,7 @@ async def random_sequence(rig, generator):
             period = stepped_period(rig, generator) if generator.random() < 0.5 else None
             await rig.standby_for(generator.randrange(1, 40), by_register=kind.endswith("register"), period=period)
         elif kind == "restart":
-            await rig.write(ADDR_CTRL, 0x01)
+            await rig.write(ADDR_CTRL, rig.ctrl(0x01))
         elif kind == "restore retained":
             retained = next((update for update in reversed(rig.updates) if update.locked and not update.gates_off),
                             rig.updates[-1])

@@ -14,13 +14,18 @@ QUARTER_LIMIT = 5 * PS
 LOCK_STEPS = 3
 LOCK_UPDATES = 128
 RELOCK_UPDATES = 32
+FAST_RELOCK_UPDATES = 9
+FAST_UNCHANGED_UPDATES = 7
+RELOCK_STATE = 8
 SETTLE_UPDATES = 256
 LOSS_DECISIONS = 16
 DECISION_LATENCY = 2
 SWEEP_FILE = "sweep.jsonl"
 SWEEP_CORNERS = ("tt", "ss", "ff")
 SWEEP_RATES = tuple(round(2.4 + 0.1 * step, 1) for step in range(9))
-SWEEP_EVENTS = ("lock", "relock after +2 %", "relock after the return", "relock after -2 %")
+SWEEP_EVENTS = ("lock", "relock after +2 %", "relock after the return", "relock after -2 %",
+                "fast relock after the return", "fast relock with no step", "fast relock after +2 %",
+                "fast relock after the second return", "fast relock after -2 %")
 
 
 @dataclass
@@ -43,6 +48,7 @@ class Update:
     unknown: tuple = ()
     event: str = ""
     up: int = 0
+    state: int = None
 
     @property
     def phase_error(self):
@@ -158,16 +164,17 @@ def false_locks(trace, settle=HISTORY + 4):
 
 def history_errors(trace):
     """Updates where the flag is up and |A - 4S| is 2.5 or more, with A the mean of the last 12 master
-    codes that tracking took. The history is loaded with M at a RESTORE write and where acquisition
-    ends, and stands still in standby and on the edges that enter and leave it."""
+    codes that tracking took. The history is loaded with M at a RESTORE write, where acquisition ends and
+    where a relock ends, and stands still in standby and on the edges that enter and leave it."""
     found = []
     history = []
     for position, update in enumerate(trace):
         before = trace[position - 1] if position else None
         ended = before is not None and before.acq and not update.acq
+        relocked = before is not None and before.state == RELOCK_STATE and update.state != RELOCK_STATE
         tracking = before is not None and not (before.acq or before.gates_off or before.cal_fail
                                                or update.gates_off)
-        if update.event == "restore" or ended or not history:
+        if update.event == "restore" or ended or relocked or not history:
             history = [update.m] * HISTORY
         elif tracking:
             history = history[1:] + [update.m]
@@ -175,6 +182,13 @@ def history_errors(trace):
         if update.locked and abs(average - 4 * update.s) >= HYSTERESIS:
             found.append((update.index, f"A = {average:.2f}, S = {update.s}"))
     return found
+
+
+def slave_jumps(trace):
+    """Updates where S moved by more than one code, other than the loads at a RESTORE write and where
+    acquisition ends."""
+    return [(update.index, f"S = {before.s} then {update.s}") for before, update in zip(trace, trace[1:])
+            if abs(update.s - before.s) > 1 and update.event != "restore" and not before.acq]
 
 
 def range_errors(trace):
@@ -262,17 +276,30 @@ def load_flags(path):
     return list(flags.values())
 
 
+def flag_limit(event):
+    """Updates allowed to the flag of a sweep event."""
+    if event == "lock":
+        return LOCK_UPDATES
+    if event == "fast relock with no step":
+        return FAST_UNCHANGED_UPDATES
+    return FAST_RELOCK_UPDATES if event.startswith("fast") else RELOCK_UPDATES
+
+
 def sweep_figures(flags):
-    """The largest lock and relock counts, a missing flag counting as one past its limit, and the worst
-    rising and falling strobe errors at a flag with their sign, each with where it came from."""
+    """The largest lock, relock and FAST relock counts, a missing flag counting as one past its limit, and
+    the worst rising and falling strobe errors at a flag with their sign, each with where it came from."""
     def count(flag):
-        limit = LOCK_UPDATES if flag.event == "lock" else RELOCK_UPDATES
-        return limit + 1 if flag.updates is None else flag.updates
+        return flag_limit(flag.event) + 1 if flag.updates is None else flag.updates
+
+    def largest(test):
+        chosen = max((flag for flag in flags if test(flag.event)), key=count)
+        return count(chosen), chosen
 
     raised = [flag for flag in flags if flag.updates is not None]
-    lock = max((flag for flag in flags if flag.event == "lock"), key=count)
-    relock = max((flag for flag in flags if flag.event != "lock"), key=count)
     rise = max(raised, key=lambda flag: abs(flag.rise))
     fall = max(raised, key=lambda flag: abs(flag.fall))
-    return {"sweep_lock_updates": (count(lock), lock), "sweep_relock_updates": (count(relock), relock),
+    return {"sweep_lock_updates": largest(lambda event: event == "lock"),
+            "sweep_relock_updates": largest(lambda event: event.startswith("relock")),
+            "sweep_fast_relock_updates": largest(lambda event: event.startswith("fast relock after")),
+            "sweep_fast_relock_unchanged_updates": largest(lambda event: event == "fast relock with no step"),
             "sweep_rise_err_ps": (rise.rise / PS, rise), "sweep_fall_err_ps": (fall.fall / PS, fall)}

@@ -15,7 +15,10 @@ from strobe_dll.wire_table import limit_text, limits, list_table, margin, number
 # rows whose figures come from the loop model, built on block figures measured on the schematic
 MODEL_FIGURES = {"model.lock_cycles", "loop.lock_cycles", "model.relock_cycles", "loop.relock_cycles",
                  "model.dither_pp_ps", "loop.dither_pp_ps", "model.flag_strobe_err_ps",
-                 "loop.flag_strobe_err_ps", "logic.failures", "logic.checks"}
+                 "loop.flag_strobe_err_ps", "logic.failures", "logic.checks", "model.fast_relock_cycles",
+                 "loop.fast_relock_cycles", "model.fast_relock_unchanged_cycles", "loop.fast_relock_unchanged_cycles",
+                 "model.fast_flag_strobe_err_ps", "loop.fast_flag_strobe_err_ps", "model.fast_flag_strobe_fall_err_ps",
+                 "loop.fast_flag_strobe_fall_err_ps"}
 BOUNDARY_FIGURES = {"model.boundary_step_err_ps", "loop.boundary_step_err_ps", "loop.agree_pct"}
 LOGIC_BENCHES = {"flow": "routed logic", "logic": "logic"}
 

@@ -1,4 +1,6 @@
 import json
+import re
+from dataclasses import replace
 
 import pytest
 
@@ -104,6 +106,35 @@ def test_the_history_is_loaded_at_restore_and_at_the_end_of_acquisition():
     assert checks.history_errors(trace) == []
     trace = [update(1, m=60, s=15), update(2, m=100, s=25, locked=1)]
     assert checks.history_errors(trace) != []
+
+
+def test_the_history_is_filled_where_a_relock_ends():
+    relock = checks.RELOCK_STATE
+    codes = [60] * 14
+    trace = [update(index + 1, m=code, s=15, state=5) for index, code in enumerate(codes)]
+    trace += [update(15, m=64, s=16, state=relock), update(16, m=66, s=16, state=relock),
+              update(17, m=67, s=17, state=relock), update(18, m=68, s=17, locked=1, state=5)]
+    assert checks.history_errors(trace) == []
+    # the same codes without the RELOCK state leave A near 60 at the flag
+    plain = [replace(entry, state=5) for entry in trace]
+    assert [index for index, _ in checks.history_errors(plain)] == [18]
+
+
+def test_a_slave_step_of_two_codes_is_caught_but_not_at_a_load():
+    trace = [update(1, s=20), update(2, s=21), update(3, s=22)]
+    assert checks.slave_jumps(trace) == []
+    trace = [update(1, s=20), update(2, s=22)]
+    assert [index for index, _ in checks.slave_jumps(trace)] == [2]
+    trace = [update(1, s=22), update(2, s=20)]
+    assert [index for index, _ in checks.slave_jumps(trace)] == [2]
+    assert checks.slave_jumps([update(1, s=20), update(2, s=25, event="restore")]) == []
+    assert checks.slave_jumps([update(1, s=20, acq=1), update(2, s=25)]) == []
+
+
+@pytest.mark.parametrize("event, limit", [("lock", 128), ("relock after the return", 32), ("fast relock after +2 %", 9),
+                                          ("fast relock after the return", 9), ("fast relock with no step", 7)])
+def test_each_sweep_event_has_its_own_limit(event, limit):
+    assert checks.flag_limit(event) == limit
 
 
 @pytest.mark.parametrize("fields", [dict(m=129), dict(m=-1), dict(s=33), dict(band=4)])
@@ -220,13 +251,15 @@ def test_the_run_at_a_clamp_counts_outward_decisions_there_only():
 
 
 def sweep_flags(**changes):
-    """A flag for every point of the sweep, 20 updates to lock, 10 to relock and 1 ps on either edge,
-    with the changes given as {(corner, rate, event): fields}."""
+    """A flag for every point of the sweep, 20 updates to lock, 10 to relock, 7 to a FAST relock after a step,
+    6 to one with no step and 1 ps on either edge, with the changes given as {(corner, rate, event): fields}."""
+    counts = {"lock": 20, "fast relock with no step": 6}
     flags = []
     for corner in checks.SWEEP_CORNERS:
         for rate in checks.SWEEP_RATES:
             for event in checks.SWEEP_EVENTS:
-                fields = {"updates": 20 if event == "lock" else 10, "rise": 1 * PS, "fall": 1 * PS}
+                updates = counts.get(event, 7 if event.startswith("fast") else 10)
+                fields = {"updates": updates, "rise": 1 * PS, "fall": 1 * PS}
                 fields.update(changes.get("points", {}).get((corner, rate, event), {}))
                 flags.append(checks.Flag(corner, rate, event, **fields))
     return flags
@@ -239,6 +272,7 @@ def test_the_sweep_figures_pick_the_largest_counts_and_the_worst_errors():
     figures = checks.sweep_figures(sweep_flags(points=points))
     assert figures["sweep_lock_updates"][0] == 31
     assert figures["sweep_relock_updates"][0] == 14
+    assert figures["sweep_fast_relock_updates"][0] == 7 and figures["sweep_fast_relock_unchanged_updates"][0] == 6
     assert figures["sweep_rise_err_ps"][0] == pytest.approx(-4.2)
     assert figures["sweep_fall_err_ps"][0] == pytest.approx(-5.6)
     assert figures["sweep_fall_err_ps"][1].where == "ff, 3.1 GHz, relock after -2 %"
@@ -255,6 +289,20 @@ def test_the_worst_strobe_error_keeps_its_sign_in_either_order(first, second):
     assert figures["sweep_fall_err_ps"][0] == pytest.approx(worst)
 
 
+@pytest.mark.parametrize("first, second", [(8, 9), (9, 8)])
+def test_the_fast_relock_counts_are_kept_apart(first, second):
+    points = {("ss", 2.6, "fast relock after +2 %"): {"updates": first},
+              ("ff", 3.0, "fast relock after the return"): {"updates": second},
+              ("tt", 3.2, "fast relock with no step"): {"updates": 7},
+              ("tt", 2.4, "relock after +2 %"): {"updates": 12}}
+    figures = checks.sweep_figures(sweep_flags(points=points))
+    assert figures["sweep_fast_relock_updates"][0] == 9
+    assert figures["sweep_fast_relock_updates"][1].where == ("ss, 2.6 GHz, fast relock after +2 %" if first == 9
+                                                             else "ff, 3.0 GHz, fast relock after the return")
+    assert figures["sweep_fast_relock_unchanged_updates"][0] == 7
+    assert figures["sweep_relock_updates"][0] == 12
+
+
 def test_a_missing_flag_counts_one_past_its_limit():
     points = {("tt", 2.4, "lock"): {"updates": None, "rise": None, "fall": None},
               ("ss", 3.0, "relock after -2 %"): {"updates": None, "rise": None, "fall": None}}
@@ -262,6 +310,11 @@ def test_a_missing_flag_counts_one_past_its_limit():
     assert figures["sweep_lock_updates"][0] == checks.LOCK_UPDATES + 1
     assert figures["sweep_relock_updates"][0] == checks.RELOCK_UPDATES + 1
     assert figures["sweep_relock_updates"][1].where == "ss, 3.0 GHz, relock after -2 %"
+    points = {("tt", 2.4, "fast relock with no step"): {"updates": None, "rise": None, "fall": None},
+              ("ff", 2.9, "fast relock after -2 %"): {"updates": None, "rise": None, "fall": None}}
+    figures = checks.sweep_figures(sweep_flags(points=points))
+    assert figures["sweep_fast_relock_unchanged_updates"][0] == checks.FAST_UNCHANGED_UPDATES + 1
+    assert figures["sweep_fast_relock_updates"][0] == checks.FAST_RELOCK_UPDATES + 1
 
 
 def test_the_sweep_file_round_trip(tmp_path):
@@ -281,7 +334,7 @@ def garble(lines, kind):
     if kind == "unknown field":
         return lines[:-1] + [lines[-1].replace('"fall"', '"edge"')]
     if kind == "count as text":
-        return lines[:-1] + [lines[-1].replace('"updates": 10', '"updates": "10"')]
+        return lines[:-1] + [re.sub(r'"updates": (\d+)', r'"updates": "\1"', lines[-1])]
     if kind == "flag without error":
         return lines[:-1] + [lines[-1].replace('"rise": 1e-12', '"rise": null')]
     raise ValueError(kind)
@@ -318,4 +371,5 @@ def test_the_sweep_prints_every_figure_and_each_corner(capsys):
     assert "sweep_rise_err_ps_ff = -2.50" in lines
     assert "sweep_lock_updates_tt = 20" in lines
     assert "sweep_relock_updates_ss = 10" in lines
-    assert len(lines) == 8 + 4 * len(checks.SWEEP_CORNERS)
+    assert "sweep_fast_relock_updates = 7" in lines and "sweep_fast_relock_unchanged_updates_ff = 6" in lines
+    assert len(lines) == 12 + 6 * len(checks.SWEEP_CORNERS)
