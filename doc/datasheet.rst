@@ -539,7 +539,7 @@ Sequencer
 .. list-table::
    :header-rows: 1
 
-   * - state (STATUS 6:4)
+   * - state (STATUS 7:4)
      - action
      - acq, gates_off
      - exit
@@ -570,12 +570,18 @@ Sequencer
    * - STANDBY (6)
      - holds every code and flag
      - 0, 1
-     - when the request ends, to FAIL if cal_fail is set, to TRACK if the codes are kept from a lock or a
-       RESTORE, and to BAND (or ZERO) otherwise
+     - when the request ends, to FAIL if cal_fail is set, to RELOCK if FAST is set and lock has been
+       declared since the codes were last loaded, to TRACK if the codes are kept from a lock or a RESTORE,
+       and to BAND (or ZERO) otherwise
    * - FAIL (7)
      - holds the codes with cal_fail asserted
      - 0, 0
      - only by a restart, a RESTORE or reset
+   * - RELOCK (8)
+     - windowed search of 4, 2 and 1 codes around the kept master code, then a confirming decision
+     - 0, 0
+     - to TRACK with the flag once the search has bracketed the code and S has reached round(M/4), or to
+       TRACK without it when the three search decisions agree
 
 A standby request (the synchronised ``stby`` pin or CTRL bit 1) moves every state except STANDBY to
 STANDBY at the next edge, without a code change. A RESTORE write goes to TRACK, or stays in STANDBY while
@@ -629,7 +635,8 @@ Tracking, lock and range
 Each tracking decision moves M by one step, and M clamps at 0 and 128. The slave keeps the last 12 master
 codes as the oldest code and eleven single steps, and holds E = 12·A − 48·S, where A is their average.
 S steps by one towards round(A/4) when E reaches ±HYST (30, so 2.5 steps), and S clamps at 0 and 32. At
-the end of the fine search and at a RESTORE the history is filled with M and S = round(M/4).
+the end of the fine search and at a RESTORE the history is filled with M and S = round(M/4), and at the
+end of RELOCK it is filled with M while S keeps its code.
 
 Lock is declared when the last 16 tracking updates hold at least LOCK reversals (4) and the updated E lies
 within ±HYST. The flag stays until loss of lock, a clamp run, standby exit, a RESTORE, a restart or reset.
@@ -647,7 +654,66 @@ Standby
 ``stby`` passes two uclk flops, so standby is entered two or three edges after the pin rises. In standby
 ``div8`` closes both entry gates and issues no sel, so up holds its last value and is ignored. The exit
 clears the lock flag, the reversal window and the last decision, and keeps the codes, the history and E.
-When it returns to TRACK, the first decision is the tracking sample of the exit update.
+Whether it goes to TRACK or to RELOCK, the first decision is the tracking sample of the exit update.
+
+Fast relock
+~~~~~~~~~~~
+
+With FAST set (CTRL bit 2, its reset value) a standby exit after a lock relocks by a windowed search
+around the kept master code M0. The exit goes to RELOCK when FAST is set at the exit edge and lock has
+been declared since the codes were last loaded by a search or a RESTORE, which is when loss of lock is
+armed. Otherwise the exit goes to TRACK and the loop relocks one step an update, exactly as with FAST
+clear.
+
+Relock is counted from the first uclk edge after the ``stby`` pin falls, as ``relock_2pct`` counts it.
+Edges 1 and 2 synchronise the pin and edge 3 leaves STANDBY. The first decision is the exit update's own
+tracking sample, taken at M0 in the new period and used at edge 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - master code after the edge
+     - decision used
+   * - 3
+     - M0, RELOCK entered
+     -
+   * - 4
+     - M0 ± 4
+     - the exit update's sample at M0
+   * - 5
+     - ± 2
+     - the sample at M0 ± 4
+   * - 6
+     - ± 1, the last search code
+     - the sample at M0 ± 4 ± 2
+   * - 7
+     - ± 1, a tracking step
+     - the confirming decision at the last search code
+
+M clamps at 0 and 128. From edge 4 on, S moves one code an update towards round(M/4) of the code set at
+the same edge. It never moves by two, because a jump across a pair boundary moves the weighted input and
+puts a runt on the strobe. The master may move 4 or 2 codes in one update, because no decision is taken
+within three WCK cycles of a code change and the master's output is not a product clock.
+
+The strides add up to 7, so three agreeing decisions leave M exactly 7 codes from M0 (fewer at a clamp),
+and the crossing then lies beyond the window. At edge 6 RELOCK hands over to TRACK without the flag, which
+then waits for the ordinary lock rule. When the decisions do not all agree, the codes one below and one
+above the last search code have both been tried and read opposite ways, so the crossing lies within one
+code of it. That bracket stands for the first reversal. The confirming decision at edge 7 raises the flag
+if S has reached round(M/4), and otherwise the flag rises at the first later reversal with S there. After
+eight confirming decisions without the flag RELOCK hands over to TRACK without it. Whenever RELOCK ends, the
+history is filled with M and E is set to 12·M − 48·S, with the S then held.
+
+Standby requested during RELOCK is entered at once, as from any state, with the history filled at the
+codes held, and the next exit relocks from them. A CTRL write during RELOCK sets FAST for the next exit,
+and the relock in progress goes on. A restart, a RESTORE and reset take precedence as in every state.
+
+The flag therefore rises at edge 7 when S is at its target by then, whatever the step inside the window,
+which is 23.3 ns at 2.4 GHz and 17.5 ns at 3.2 GHz. The limits are 9 updates after a 2 % step (30.0 and
+22.5 ns at the two rates) and 7 with no step, with both strobe edges within ±5 ps of T/4 at the flag. The goals are 8 and 6
+updates and ±3 ps. The count of 6 is out of reach by construction, since the search sets its last code at
+edge 6 and the flag waits for the confirming decision.
 
 Registers
 ~~~~~~~~~
@@ -663,8 +729,9 @@ Registers
    * - 0
      - CTRL
      - rw
-     - 0x00
-     - 0 restart (write 1 for a new acquisition from START, reads 0), 1 standby request (OR-ed with ``stby``)
+     - 0x04
+     - 0 restart (write 1 for a new acquisition from START, reads 0), 1 standby request (OR-ed with
+       ``stby``), 2 FAST (a standby exit after a lock relocks through RELOCK)
    * - 1
      - BAND
      - rw
@@ -689,7 +756,7 @@ Registers
      - STATUS
      - ro
      - 0x00
-     - 0 locked, 1 cal_fail, 2 in standby, 6:4 sequencer state
+     - 0 locked, 1 cal_fail, 2 in standby, 3 reads 0, 7:4 sequencer state
    * - 9
      - MCODE
      - ro
@@ -713,7 +780,8 @@ Registers
        S = round(M/4), clears the lock flag, the reversal window and the last decision, and tracks
 
 Unused addresses read 0 and ignore writes. A setting written at edge n acts from edge n + 1, and OFFSET
-and FORCE act at the next band search. HYST below 24 can step S past round(A/4), and the slave then
+and FORCE act at the next band search. Every CTRL write sets FAST from bit 2, so a write that requests or
+ends standby or restarts must carry bit 2 to keep it. HYST below 24 can step S past round(A/4), and the slave then
 oscillates.
 
 RESTORE must only be given a band and code read back (BANDNOW, MCODE) from a lock at the same WCK rate
@@ -745,8 +813,11 @@ runs from the given codes in the first update. dout stays 0 until that edge, and
 
 The testbench ``tests/rtl/tb_dll_ctrl.sv`` closes the logic around an ideal master line per band and the
 detector and divider timing above, in which a launch one cycle after a code change reads inverted. It
-checks every tracking update against a reference of the rules above, and the searches' band, code and
-update count at 26 periods from 300 to 441 ps.
+checks every tracking and RELOCK update against a reference of the rules above, and the searches' band,
+code and update count at 26 periods from 300 to 441 ps. Its FAST relocks (no step, ±2 %, ±5 % and the
+window clamped at 128 and at 0) check the first search step against the exit update's sample and the flag
+within 7 or 9 updates of the pin, or the hand-over without a flag beyond the window. Standby during a
+relock, FAST cleared during one and reset during one are checked too.
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
@@ -945,8 +1016,8 @@ Model bench
 The model bench measures the blocks at the corner and runs the loop model around the logic at 2.4 GHz, the
 one rate at which the sign-off runs it. The same runs at 3.2 GHz, the corners' own rate, are made by the
 loop bench on its block measurement before its settling and transistor runs, and the rows at that rate
-(``lock_from_reset_fast``, ``relock_2pct_fast``, ``dither_jitter_fast`` and ``loop_flag_strobe``) take the
-loop bench's figures. Both benches make the runs and add the bands they reach in the same way, and print
+(``lock_from_reset_fast``, ``relock_2pct_fast``, ``dither_jitter_fast``, ``loop_flag_strobe`` and the
+``loop_fast_*`` rows) take the loop bench's figures. Both benches make the runs and add the bands they reach in the same way, and print
 the figures below under the same names.
 
 .. list-table::
@@ -957,20 +1028,29 @@ the figures below under the same names.
    * - ``lock_cycles``
      - updates from reset release to the lock flag, band search and binary searches included
    * - ``relock_cycles``
-     - the worse of two runs that lock, enter standby through the stby pin, step WCK by +2 % or −2 % and
-       leave standby, counted from the pin's release to the lock flag
+     - the worse of two runs that lock, write CTRL 0x00 (FAST = 0) in the first of 32 held updates, enter
+       standby through the stby pin, step WCK by +2 % or −2 % and leave standby, counted from the pin's
+       release to the lock flag
+   * - ``fast_relock_cycles``
+     - the same two runs with CTRL written 0x04 (FAST = 1), the worse; each is also printed
+       (``fast_relock_up_cycles``, ``fast_relock_down_cycles``)
+   * - ``fast_relock_unchanged_cycles``
+     - the same run with FAST = 1 and no step
    * - ``dither_pp_ps``
      - in lock, T drifts by 1/64 of a mean fine step an update from the lock period up to the band's code
        125, down to code 3 and back, and the figure is the largest strobe step of either edge; the run
        fails if S never moves
    * - ``flag_strobe_err_ps``
-     - rising strobe delay less T/4 at the lock flag of each of the three runs, the worst
+     - rising strobe delay less T/4 at the lock flag of each of the three runs with FAST = 0, the worst
    * - ``flag_strobe_fall_err_ps``
      - the same for the falling edge against the WCK falling edge, which carries the strobe path's duty-cycle
        distortion and gates nothing
+   * - ``fast_flag_strobe_err_ps``, ``fast_flag_strobe_fall_err_ps``
+     - either edge at the flag of each of the three FAST = 1 runs, the worst
 
 A lock that has not come after 1000 updates prints 1001. The bench also prints the band, the lock code,
-the updates of each sequencer state, the largest fine step of the band and of the slave, the threshold,
+the updates of each sequencer state (and, for the FAST run after +2 %, of each state it passed through from
+the pin's release, as ``fast_relock_up_relock_search_updates`` and so on), the largest fine step of the band and of the slave, the threshold,
 the window, the bands measured in full and passed over, and the CPU time of each block. It prints the DNL
 of every step into a pair's first code in the band's master and slave tables, in the interp bench's form,
 with the worst of each as ``master_boundary_dnl_lsb`` and ``slave_boundary_dnl_lsb``.
@@ -991,15 +1071,19 @@ model, with the block data of every band at each corner from ``tests/cases/block
 check, on a cocotb test that stops with an error or records no check, and on a sweep that misses a point.
 
 The sweep covers every 100 MHz from 2.4 to 3.2 GHz at each corner. At each rate the loop locks from reset
-and holds the flag for 16 updates. It then passes through standby three times, eight updates each through
-the ``stby`` pin, with WCK stepped inside it by +2 %, back to the rate and by −2 %, and each relock is held
-for 16 updates. The return to the rate stands in for a second lock from reset, which would repeat the
-first exactly. The checks are as follows:
+and holds the flag for 16 updates. With FAST = 0 it then passes through standby three times, eight updates
+each through the ``stby`` pin, with WCK stepped inside it by +2 %, back to the rate and by −2 %. With
+FAST = 1 it then passes through standby five times, stepped back to the rate from −2 %, not stepped, by
++2 %, back to the rate and by −2 %, so that every FAST step is 2 % or none. Each relock is held for 16
+updates. The returns to the rate stand in for a second lock from reset, which would repeat the first
+exactly. The checks are as follows:
 
 - the lock comes within 128 updates of reset release, in the band that the band search rule gives (the
   fastest band whose Dm − T at code 120 is at or above the detector's threshold)
-- every relock comes within 32 updates of the pin's release, counted as the model bench counts them, and
-  tracks from the kept codes without a band search
+- every relock with FAST = 0 comes within 32 updates of the pin's release, counted as the model bench counts
+  them, and tracks from the kept codes without a band search
+- every relock with FAST = 1 comes within 9 updates (7 with no step), enters RELOCK at the kept codes, and
+  its first search step of 4 codes follows the exit update's own sample
 - cal_fail never rises, including at the steps just outside the range
 - the rising strobe lies within ±5 ps of T/4 at every flag
 
@@ -1013,8 +1097,17 @@ occurred, and then for each corner.
    * - test
      - checks
    * - ``standby_cases``
-     - standby through the pin and CTRL bit 1 is entered and left within four updates, keeps the codes,
-       clears the flag at exit and resumes tracking, and standby before lock restarts acquisition
+     - standby through the pin (FAST = 0) and CTRL bit 1 (FAST = 1) is entered and left within four updates,
+       keeps the codes, clears the flag at exit and resumes with a first step of 1 or 4 codes, and standby
+       before lock restarts acquisition
+   * - ``fast_relock_cases``
+     - at each corner at 2.4 and 3.2 GHz, FAST relocks with no step, after ±2 % and after the return raise
+       the flag as RELOCK ends, within 7 or 9 updates, with the first decision the exit update's sample;
+       ±5 % at tt, 3.2 GHz, beyond the window, ends the search 7 codes out and locks by the ordinary rule
+       within 32 updates with no flag before it; stby raised at the exit relocks again from the held codes;
+       FAST cleared during a relock leaves it to finish and the next exit tracks; reset during a relock
+       restores every reset value; kept codes 125 and 3 with the crossing moved to 127.5 and 0.5 clamp the
+       search at 128 and 0 and still raise the flag at the crossing
    * - ``loss_of_lock_cases``
      - a step from 2.4 to 2.8 GHz in lock restarts the band search at the 16th equal decision, and a start
        24 codes off lock before any lock tracks in without a restart
@@ -1029,13 +1122,15 @@ occurred, and then for each corner.
    * - ``hysteresis_case``
      - the slave follows a slow drift in lock and the flag holds
    * - ``register_cases``
-     - reset values, writes and reads, read-only registers, RESTORE, restart and a forced band
+     - reset values, writes and reads (FAST included), read-only registers, the state in STATUS, RESTORE,
+       restart and a forced band
    * - ``random_sequences``
-     - 200 seeded sequences of standby, restart, RESTORE and 2 % steps end locked within 256 updates,
-       with no cal_fail
+     - 200 seeded sequences of standby, restart, RESTORE and 2 % steps, with FAST kept at 1, end locked
+       within 256 updates, with no cal_fail
 
 Every case also checks its whole trace for unknown outputs, codes out of range, \|A − 4S\| of 2.5 or
-more while locked, and a flag raised while Dm − T lies more than three of the band's largest fine steps
+more while locked (with the history filled where RELOCK ends), S moving by more than one code other than at
+a RESTORE or the end of acquisition, and a flag raised while Dm − T lies more than three of the band's largest fine steps
 from the threshold or the rising strobe more than 5 ps from T/4.
 
 ``make logic-cases`` runs the ``logic_blocks`` bench at the three corners at once and writes the case files

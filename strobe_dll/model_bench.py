@@ -10,7 +10,7 @@ from strobe_dll import blocks as block_bench
 from strobe_dll import codes, harness, measure, model, model_runs, spice
 
 BANDS = (0, 1, 2, 3)
-STATES = {1: "band_search", 2: "zero_check", 3: "coarse", 4: "fine", 5: "tracking", 8: "relock"}
+STATES = {1: "band_search", 2: "zero_check", 3: "coarse", 4: "fine", 5: "tracking", 8: "relock_search"}
 FAST_STEPS = ("up", "down")
 FAST_RUNS = tuple(f"fast_relock_{step}" for step in FAST_STEPS) + ("fast_relock_unchanged",)
 RUNS = ("lock", "relock_up", "relock_down", *FAST_RUNS, "dither")

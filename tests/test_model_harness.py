@@ -71,7 +71,7 @@ def test_fast_relock_takes_the_worse_step_and_both_edges_of_every_flag(up, down)
     assert figures["fast_flag_strobe_err_ps"] == pytest.approx(-2.0)
     assert figures["fast_flag_strobe_fall_err_ps"] == pytest.approx(-3.5)
     assert figures["flag_strobe_err_ps"] == pytest.approx(-2.5)
-    assert figures["fast_relock_up_relock_updates"] == 2 and figures["fast_relock_up_tracking_updates"] == 1
+    assert figures["fast_relock_up_relock_search_updates"] == 2 and figures["fast_relock_up_tracking_updates"] == 1
     assert "fast_relock_up_band_search_updates" not in figures
     assert not missing
 
