@@ -1049,9 +1049,10 @@ the figures below under the same names.
      - either edge at the flag of each of the three FAST = 1 runs, the worst
 
 A lock that has not come after 1000 updates prints 1001. The bench also prints the band, the lock code,
-the updates of each sequencer state (and, for the FAST run after +2 %, of each state it passed through from
-the pin's release, as ``fast_relock_up_relock_search_updates`` and so on), the largest fine step of the band and of the slave, the threshold,
-the window, the bands measured in full and passed over, and the CPU time of each block. It prints the DNL
+the updates of each sequencer state in the lock from reset, and for the FAST run after +2 % those of each
+state it passed through from the pin's release (``fast_relock_up_relock_search_updates`` and so on). It
+prints the largest fine step of the band and of the slave, the threshold, the window, the bands measured in
+full and passed over, and the CPU time of each block. It prints the DNL
 of every step into a pair's first code in the band's master and slave tables, in the interp bench's form,
 with the worst of each as ``master_boundary_dnl_lsb`` and ``slave_boundary_dnl_lsb``.
 

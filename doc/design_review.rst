@@ -387,3 +387,36 @@ bench runs at rates inside the range. One reviewer then read the plan's repairs 
      - ``line_mismatch`` bench at ff in band 0 at code 116 (slave 29) in the CI run at 5cc7fee, where
        quarter_mismatch reads 4.02 ps. ``tests/test_mismatch.py`` gives the
        two rules different bands on a synthetic table, in both orders.
+
+Review of the modes beyond the specification
+--------------------------------------------
+
+The plan for the modes beyond the specification was reviewed before the fast relock was built. Nothing was
+simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Relock counts from the first uclk edge after stby falls. Two edges synchronise stby, edge 3 leaves
+       STANDBY and the first decision is used at edge 4, so a search of 4, 2 and 1 codes sets its last
+       code at edge 6 and a confirming decision comes at edge 7. The flag could not rise within the first
+       limits of 4 updates with no frequency change and 6 after 2 %, and a flag held for a reversal after
+       edge 7 would come at update 7 or 8 with no change.
+     - The fast-relock rows fail by construction.
+     - Counted as relock_2pct counts. Limits of 9 updates after ±2 % and 7 with no change (goals 8 and 6).
+       S ramps during the search, so the ramp overlaps the confirming decision, and the search's bracket of
+       the last code stands for the first reversal, so the confirming decision at edge 7 raises the flag
+       once S has reached round(M/4).
+     - ``model`` bench rows ``model_fast_relock``, ``model_fast_relock_unchanged`` and both strobe edges at
+       2.4 GHz (7 and 7 updates at tt, ss and ff, at 9d5a9d8), and the model runs of ``whole_relock`` at
+       tt, 3.2 GHz (7, 7 and 7 updates after +2 %, −2 % and no step). The ``logic`` bench's sweep with
+       FAST = 1 at every corner and rate, and ``fast_relock_cases``, which check that the first decision is
+       the exit update's sample. The RTL testbench's FAST relocks. ``whole_relock`` with FAST = 1 on
+       transistors at tt, 3.2 GHz is recorded against the model's count in the datasheet.
