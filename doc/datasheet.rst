@@ -715,6 +715,54 @@ which is 23.3 ns at 2.4 GHz and 17.5 ns at 3.2 GHz. The limits are 9 updates aft
 updates and ±3 ps. The count of 6 is out of reach by construction, since the search sets its last code at
 edge 6 and the flag waits for the confirming decision.
 
+The table gives the FAST figures of the ``model`` bench at 2.4 GHz (tt at 8cbd7b0, ss and ff at 9d5a9d8,
+which differs from it in documents alone) and of the model runs of ``whole_relock`` at tt, 3.2 GHz at
+4c9aba0, whose RTL and model runs are the same. All are model figures on blocks measured on the schematic
+with doubled wire loads, and the margin is to the limit. The loop bench, which gives these rows at 3.2 GHz
+at every corner, was not run on this code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt, 2.4 GHz
+     - ss, 2.4 GHz
+     - ff, 2.4 GHz
+     - tt, 3.2 GHz
+   * - updates after +2 % and −2 %, the worse (margin)
+     - ≤ 9
+     - 7 (2)
+     - 7 (2)
+     - 7 (2)
+     - 7 (2)
+   * - updates with no step (margin)
+     - ≤ 7
+     - 7 (0)
+     - 7 (0)
+     - 7 (0)
+     - 7 (0)
+   * - rising strobe − T/4 at the flag, worst of the three runs (ps)
+     - ±5
+     - +0.64
+     - −2.49
+     - −1.01
+     - +0.38
+   * - falling strobe − T/4 at the flag, worst of the three runs (ps)
+     - ±5
+     - +3.09
+     - +1.76
+     - −1.15
+     - +2.82
+
+In the ``logic`` bench's sweep at 8cbd7b0 (model, on the block data of every band in ``tests/cases``) every
+one of the 135 FAST relocks raised its flag at update 7, from 2.4 to 3.2 GHz at each corner. The worst
+rising strobe error at those flags was −1.44, −2.81 and +2.04 ps at tt, ss and ff, and the worst falling
+one +3.49, +4.81 and +3.25 ps (ss, 2.7 GHz, after the return from −2 %). The ±3 ps goal is thus met by the
+rising edge and missed by the falling one, which carries the strobe path's duty-cycle distortion.
+In the model bench's runs a 2 % step moved the crossing by 2 to 5 codes, inside the 7-code window. A step beyond it (5 % at tt, 3.2 GHz in the logic bench) hands over to tracking
+and locks by the ordinary rule.
+
 Registers
 ~~~~~~~~~
 
@@ -1147,8 +1195,9 @@ and ff.
 
 At tt and ss the band search takes band 0 at every rate of the sweep. At ff it takes bands 3, 2, 2, 1, 1,
 1, 1, 1 and 0 from 2.4 to 3.2 GHz, and at 3.1 GHz band 0's block data read 3.93 ps short of T at code 120.
-The table gives the sweep's figures from the ``logic`` bench in the CI run at 9135359 (model, on the block
-data above), which made 2068 checks with no failure.
+The table gives the sweep's figures from the ``logic`` bench at 8cbd7b0 (model, on the block data above),
+which made 3553 checks with no failure. The FAST = 0 relocks follow a CTRL write in the first held update,
+so their counts differ by an update or so from the runs before FAST existed.
 
 .. list-table::
    :header-rows: 1
@@ -1163,26 +1212,35 @@ data above), which made 2068 checks with no failure.
      - 24
      - 24
      - 30
-   * - largest relock count (updates)
+   * - largest relock count, FAST = 0 (updates)
      - ≤ 32
-     - 14
+     - 13
      - 12
      - 12
+   * - largest FAST relock count after a 2 % step (updates)
+     - ≤ 9
+     - 7
+     - 7
+     - 7
+   * - largest FAST relock count with no step (updates)
+     - ≤ 7
+     - 7
+     - 7
+     - 7
    * - worst rising strobe − T/4 at a flag (ps)
      - ±5
-     - −2.01
-     - −3.97
-     - −3.33
+     - +1.80
+     - −3.12
+     - −3.41
    * - worst falling strobe − T/4 at a flag (ps)
      - none
-     - 4.38
-     - 5.40
-     - 3.72
+     - 4.21
+     - 5.23
+     - 3.59
 
 The largest lock count at ff comes at 2.4 GHz, where the search runs through all four bands. At ss the
-falling edge is more than 5 ps late at one of the 36 flags, at 2.6 GHz after the +2 % step; on the block
-data before the interpolator's split tails it was late at seven, by up to 6.45 ps. The rising edge moved
-the other way, to −3.97 ps at 2.8 GHz after the return to the rate.
+falling edge is more than 5 ps late at one of the 81 flags, at 2.6 GHz after the +2 % step with FAST = 0;
+on the block data before the interpolator's split tails it was late at seven of 36 flags, by up to 6.45 ps.
 
 Lock and relock on transistors
 ------------------------------

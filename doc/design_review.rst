@@ -414,9 +414,9 @@ simulated in the review.
        S ramps during the search, so the ramp overlaps the confirming decision, and the search's bracket of
        the last code stands for the first reversal, so the confirming decision at edge 7 raises the flag
        once S has reached round(M/4).
-     - ``model`` bench rows ``model_fast_relock``, ``model_fast_relock_unchanged`` and both strobe edges at
-       2.4 GHz (7 and 7 updates at tt, ss and ff, at 9d5a9d8), and the model runs of ``whole_relock`` at
-       tt, 3.2 GHz (7, 7 and 7 updates after +2 %, −2 % and no step). The ``logic`` bench's sweep with
+     - ``model`` bench rows ``model_fast_relock``, ``model_fast_relock_unchanged`` and both strobe edges
+       at 2.4 GHz (7 and 7 updates at tt, ss and ff, at 8cbd7b0 and 9d5a9d8), and the model runs of
+       ``whole_relock`` at tt, 3.2 GHz (7, 7 and 7 updates after +2 %, −2 % and no step). The ``logic`` bench's sweep with
        FAST = 1 at every corner and rate, and ``fast_relock_cases``, which check that the first decision is
        the exit update's sample. The RTL testbench's FAST relocks. ``whole_relock`` with FAST = 1 on
        transistors at tt, 3.2 GHz is recorded against the model's count in the datasheet.
