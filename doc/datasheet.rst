@@ -34,17 +34,17 @@ gives the runs.
      - 25 updates, 62.5 ns
      - 24 updates, 60.0 ns
      - ``whole_lock`` at 2741696 (``make``)
-   * - relock after +2 % through standby
-     - 11 updates, 27.0 ns
-     - 12 updates, 29.4 ns
-     - ``whole_relock`` at 51bba24 (``make relock``)
+   * - relock after +2 % through standby, FAST = 1
+     - 7 updates, 17.2 ns
+     - 7 updates, 17.2 ns
+     - ``whole_relock`` at 4c9aba0 (``make relock``)
    * - strobe − T/4 at the lock flag, rising / falling
      - +0.78 / +3.03 ps
      - +0.38 / +2.67 ps
      - ``whole_lock``
    * - strobe − T/4 at the relock flag, rising / falling
-     - +2.31 / +4.56 ps
-     - +1.91 / +4.20 ps
+     - +0.10 / +2.28 ps
+     - −0.38 / +1.94 ps
      - ``whole_relock``
 
 Operation
@@ -1251,22 +1251,24 @@ transistor run (``strobe_dll/whole_loop.py``). ``make`` runs ``whole_lock`` from
 written, through the band search, the zero check, the coarse and fine searches and tracking, to the lock
 flag and four updates beyond. ``make relock`` runs ``whole_relock``. It writes the model's lock codes
 through RESTORE at the first update and runs to the lock flag, holds it for two updates and then asserts
-``stby`` for eight. In the WCK low phase in which ``stby`` is released, the WCK source steps by +2 %, and
+``stby`` for eight. CTRL keeps its reset value, so FAST = 1 and the exit relocks through RELOCK. In the WCK low phase in which ``stby`` is released, the WCK source steps by +2 %, and
 the run goes on to the new flag and four updates beyond. The source is replaced a quarter period before
 its next rising edge, with its delay set to that edge, so no WCK pulse is cut short.
 
 Each bench first measures the blocks at the corner and rate as the loop bench does and runs the model's
-lock from reset and relock after +2 % on them, so the transistor run is recorded beside the model's counts.
+lock from reset and FAST relock after +2 % on them, so the transistor run is recorded beside the model's
+counts.
 Updates are counted as the model counts them: from the first uclk edge after reset release to the one that
 raises the flag, and for the relock from the first uclk edge after the ``stby`` pin falls. Each edge's
 strobe delay less T/4 is printed for the update that raised the flag, as the model gives it, and as a mean
 over the updates after the flag. The table gives the former.
 
-The figures below come from ``whole_lock`` at 2741696 and ``whole_relock`` at 51bba24, both schematic, tt,
-3.2 GHz, doubled wire loads. The relock bench's first run, on the code of 2741696, stopped after its
-transistor run because its strobe figure before standby took in the gated updates. Its figures were read
-again from the same run's record with ``python -m strobe_dll.whole_loop --judge`` after the fix. The bench
-at 51bba24 ran through and repeated every figure and code exactly.
+The figures below come from ``whole_lock`` at 2741696 and ``whole_relock`` at 4c9aba0 (FAST = 1), both
+schematic, tt, 3.2 GHz, doubled wire loads. Before FAST existed, ``whole_relock`` at 51bba24 relocked by
+tracking in 11 updates (27.0 ns) against the model's 12. The relock bench's first run, on the code of
+2741696, stopped after its transistor run because its strobe figure before standby took in the gated
+updates. Its figures were read again from the same run's record with ``python -m strobe_dll.whole_loop
+--judge`` after the fix, and the bench at 51bba24 ran through and repeated every figure and code exactly.
 
 .. list-table::
    :header-rows: 1
@@ -1289,21 +1291,24 @@ at 51bba24 ran through and repeated every figure and code exactly.
    * - updates from the RESTORE write to the flag
      - 6
      -
-   * - updates from the ``stby`` release to the new flag, after +2 %
-     - 11
-     - 12
+   * - updates from the ``stby`` release to the new flag, after +2 %, FAST = 1
+     - 7
+     - 7
    * - relock time (ns)
-     - 27.0
-     - 29.4
+     - 17.2
+     - 17.2
+   * - master codes from the kept code to the new flag (edges 3 to 7)
+     - 60, 56, 58, 57, 56
+     - 61, 57, 55, 56, 57
    * - master and slave code at the new flag
-     - 56, 15
-     - 56, 15
+     - 56, 14
+     - 57, 14
    * - rising / falling strobe − T/4 at the new flag (ps)
-     - +2.31 / +4.56
-     - +1.91 / +4.20
+     - +0.10 / +2.28
+     - −0.38 / +1.94
    * - CPU of the transistor run, and of the bench with its block measurement and model runs
-     - 4122 s and 4695 s (lock), 3452 s and 3770 s (relock)
-     - 16 s and 8 s (model runs)
+     - 4122 s and 4695 s (lock), 3252 s and 3661 s (relock)
+     - 16 s and 13 s (model runs)
 
 The sequence from reset matches the model's through the band search (code 120 in band 0), the zero check
 and the coarse search (64, 32, 48, 56). At code 60 the fine search went down on transistors and up in the
@@ -1311,9 +1316,11 @@ model, so the transistor loop ended its search at 59 and reached the model's 60/
 In tracking the transistor loop's Dm − T at the detector's pins agrees with the model's table within
 0.03 ps (−0.70 and +1.04 ps against −0.72 and +1.06 ps), and within 0.13 ps after the 2 % step. In
 acquisition a single launched edge arrives 0.6 to 2.0 ps later than the table, which the model does not
-hold yet (failure note on the model's acquisition launch; the item stands in ``signoff/pending``). After
-the relock flag the slave code moved from 15 to 14, as the hysteresis allows at the new period, and the
-rising strobe came to +0.09 ps and the falling one to +2.28 ps.
+hold yet (failure note on the model's acquisition launch; the item stands in ``signoff/pending``). The
+transistor run kept code 60, where the model kept 61, because the RESTORE start left its dither one code
+lower at the standby request, so both searches ended one code apart around the same crossing. Over edges
+4 to 7 S stepped 14, 15, 14, 14 on transistors, following round(M/4) one code an update as the search
+passed 58, and 14 throughout in the model. Both flags rose at edge 7 with S at round(M/4).
 
 .. image:: plots/lock_transient_tt_0p70v_25c.png
 
