@@ -709,10 +709,10 @@ Standby requested during RELOCK is entered at once, as from any state, with the 
 codes held, and the next exit relocks from them. A CTRL write during RELOCK sets FAST for the next exit,
 and the relock in progress goes on. A restart, a RESTORE and reset take precedence as in every state.
 
-The flag therefore rises at edge 7 when S is at its target by then, whatever the step inside the window,
-which is 23.3 ns at 2.4 GHz and 17.5 ns at 3.2 GHz. The limits are 9 updates after a 2 % step (30.0 and
-22.5 ns at the two rates) and 7 with no step, with both strobe edges within ±5 ps of T/4 at the flag. The goals are 8 and 6
-updates and ±3 ps. The count of 6 is out of reach by construction, since the search sets its last code at
+The flag therefore rises at edge 7 when S is at its target by then, whatever the step inside the window, which
+is 23.3 ns at 2.4 GHz and 17.5 ns at 3.2 GHz. The limits are 9 updates after a 2 % step (30.0 and 22.5 ns at
+the two rates) and 7 with no step, with both strobe edges within ±5 ps of T/4 at the flag. The goals are 8 and
+6 updates and ±3 ps. The count of 6 is out of reach by construction, since the search sets its last code at
 edge 6 and the flag waits for the confirming decision.
 
 The table gives the FAST figures of the ``model`` bench at 2.4 GHz (tt at 8cbd7b0, ss and ff at 9d5a9d8,
@@ -756,12 +756,12 @@ at every corner, was not run on this code.
      - +2.82
 
 In the ``logic`` bench's sweep at 8cbd7b0 (model, on the block data of every band in ``tests/cases``) every
-one of the 135 FAST relocks raised its flag at update 7, from 2.4 to 3.2 GHz at each corner. The worst
-rising strobe error at those flags was −1.44, −2.81 and +2.04 ps at tt, ss and ff, and the worst falling
-one +3.49, +4.81 and +3.25 ps (ss, 2.7 GHz, after the return from −2 %). The ±3 ps goal is thus met by the
-rising edge and missed by the falling one, which carries the strobe path's duty-cycle distortion.
-In the model bench's runs a 2 % step moved the crossing by 2 to 5 codes, inside the 7-code window. A step beyond it (5 % at tt, 3.2 GHz in the logic bench) hands over to tracking
-and locks by the ordinary rule.
+one of the 135 FAST relocks raised its flag at update 7, from 2.4 to 3.2 GHz at each corner. The worst rising
+strobe error at those flags was −1.44, −2.81 and +2.04 ps at tt, ss and ff, and the worst falling one +3.49,
++4.81 and +3.25 ps (ss, 2.7 GHz, after the return from −2 %). The ±3 ps goal is thus met by the rising edge
+and missed by the falling one, which carries the strobe path's duty-cycle distortion. In the model bench's
+runs a 2 % step moved the crossing by 2 to 5 codes, inside the 7-code window. A step beyond it (5 % at tt, 3.2
+GHz in the logic bench) hands over to tracking and locks by the ordinary rule.
 
 Registers
 ~~~~~~~~~
@@ -827,9 +827,9 @@ Registers
      - writing M at 12 + b loads band b and M (128 above 128), fills the history with M and
        S = round(M/4), clears the lock flag, the reversal window and the last decision, and tracks
 
-Unused addresses read 0 and ignore writes. A setting written at edge n acts from edge n + 1, and OFFSET
-and FORCE act at the next band search. Every CTRL write sets FAST from bit 2, so a write that requests or
-ends standby or restarts must carry bit 2 to keep it. HYST below 24 can step S past round(A/4), and the slave then
+Unused addresses read 0 and ignore writes. A setting written at edge n acts from edge n + 1, and OFFSET and
+FORCE act at the next band search. Every CTRL write sets FAST from bit 2, so a write that requests or ends
+standby or restarts must carry bit 2 to keep it. HYST below 24 can step S past round(A/4), and the slave then
 oscillates.
 
 RESTORE must only be given a band and code read back (BANDNOW, MCODE) from a lock at the same WCK rate
@@ -1061,12 +1061,12 @@ the one the search stops in without either.
 Model bench
 ~~~~~~~~~~~
 
-The model bench measures the blocks at the corner and runs the loop model around the logic at 2.4 GHz, the
-one rate at which the sign-off runs it. The same runs at 3.2 GHz, the corners' own rate, are made by the
-loop bench on its block measurement before its settling and transistor runs, and the rows at that rate
+The model bench measures the blocks at the corner and runs the loop model around the logic at 2.4 GHz, the one
+rate at which the sign-off runs it. The same runs at 3.2 GHz, the corners' own rate, are made by the loop
+bench on its block measurement before its settling and transistor runs, and the rows at that rate
 (``lock_from_reset_fast``, ``relock_2pct_fast``, ``dither_jitter_fast``, ``loop_flag_strobe`` and the
-``loop_fast_*`` rows) take the loop bench's figures. Both benches make the runs and add the bands they reach in the same way, and print
-the figures below under the same names.
+``loop_fast_*`` rows) take the loop bench's figures. Both benches make the runs and add the bands they reach
+in the same way, and print the figures below under the same names.
 
 .. list-table::
    :header-rows: 1
@@ -1177,10 +1177,10 @@ occurred, and then for each corner.
      - 200 seeded sequences of standby, restart, RESTORE and 2 % steps, with FAST kept at 1, end locked
        within 256 updates, with no cal_fail
 
-Every case also checks its whole trace for unknown outputs, codes out of range, \|A − 4S\| of 2.5 or
-more while locked (with the history filled where RELOCK ends), S moving by more than one code other than at
-a RESTORE or the end of acquisition, and a flag raised while Dm − T lies more than three of the band's largest fine steps
-from the threshold or the rising strobe more than 5 ps from T/4.
+Every case also checks its whole trace for unknown outputs, codes out of range, \|A − 4S\| of 2.5 or more
+while locked (with the history filled where RELOCK ends), S moving by more than one code other than at a
+RESTORE or the end of acquisition, and a flag raised while Dm − T lies more than three of the band's largest
+fine steps from the threshold or the rising strobe more than 5 ps from T/4.
 
 ``make logic-cases`` runs the ``logic_blocks`` bench at the three corners at once and writes the case files
 with ``tests/gen_logic_cases.py``. The bench measures every band with its own line run and interpolator
@@ -1248,12 +1248,13 @@ Lock and relock on transistors
 Two benches outside CI run the whole macro on transistors at tt and 3.2 GHz: ``dll_analog`` (1846 devices,
 every analog block) with the logic cosimulated in Icarus through ``d_cosim``, as in the loop bench's
 transistor run (``strobe_dll/whole_loop.py``). ``make`` runs ``whole_lock`` from reset release with nothing
-written, through the band search, the zero check, the coarse and fine searches and tracking, to the lock
-flag and four updates beyond. ``make relock`` runs ``whole_relock``. It writes the model's lock codes
-through RESTORE at the first update and runs to the lock flag, holds it for two updates and then asserts
-``stby`` for eight. CTRL keeps its reset value, so FAST = 1 and the exit relocks through RELOCK. In the WCK low phase in which ``stby`` is released, the WCK source steps by +2 %, and
-the run goes on to the new flag and four updates beyond. The source is replaced a quarter period before
-its next rising edge, with its delay set to that edge, so no WCK pulse is cut short.
+written, through the band search, the zero check, the coarse and fine searches and tracking, to the lock flag
+and four updates beyond. ``make relock`` runs ``whole_relock``. It writes the model's lock codes through
+RESTORE at the first update and runs to the lock flag, holds it for two updates and then asserts ``stby`` for
+eight. CTRL keeps its reset value, so FAST = 1 and the exit relocks through RELOCK. In the WCK low phase in
+which ``stby`` is released, the WCK source steps by +2 %, and the run goes on to the new flag and four updates
+beyond. The source is replaced a quarter period before its next rising edge, with its delay set to that edge,
+so no WCK pulse is cut short.
 
 Each bench first measures the blocks at the corner and rate as the loop bench does and runs the model's
 lock from reset and FAST relock after +2 % on them, so the transistor run is recorded beside the model's
