@@ -716,10 +716,9 @@ the two rates) and 7 with no step, with both strobe edges within ±5 ps of T/4 a
 edge 6 and the flag waits for the confirming decision.
 
 The table gives the FAST figures of the ``model`` bench at 2.4 GHz (tt at 8cbd7b0, ss and ff at 9d5a9d8,
-which differs from it in documents alone) and of the model runs of ``whole_relock`` at tt, 3.2 GHz at
-4c9aba0, whose RTL and model runs are the same. All are model figures on blocks measured on the schematic
-with doubled wire loads, and the margin is to the limit. The loop bench, which gives these rows at 3.2 GHz
-at every corner, was not run on this code.
+which differs from it in documents alone) and of the ``loop`` bench's model runs at 3.2 GHz at 86497d3.
+All are model figures on blocks measured on the schematic with doubled wire loads, and the margin to the
+limit is given in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -730,14 +729,20 @@ at every corner, was not run on this code.
      - ss, 2.4 GHz
      - ff, 2.4 GHz
      - tt, 3.2 GHz
-   * - updates after +2 % and −2 %, the worse (margin)
+     - ss, 3.2 GHz
+     - ff, 3.2 GHz
+   * - updates after +2 % and −2 %, the worse
      - ≤ 9
      - 7 (2)
      - 7 (2)
      - 7 (2)
      - 7 (2)
-   * - updates with no step (margin)
+     - 7 (2)
+     - 7 (2)
+   * - updates with no step
      - ≤ 7
+     - 7 (0)
+     - 7 (0)
      - 7 (0)
      - 7 (0)
      - 7 (0)
@@ -748,12 +753,16 @@ at every corner, was not run on this code.
      - −2.49
      - −1.01
      - +0.38
+     - −1.63
+     - +0.32
    * - falling strobe − T/4 at the flag, worst of the three runs (ps)
      - ±5
      - +3.09
      - +1.76
      - −1.15
      - +2.82
+     - +3.28
+     - +2.30
 
 In the ``logic`` bench's sweep at 8cbd7b0 (model, on the block data of every band in ``tests/cases``) every
 one of the 135 FAST relocks raised its flag at update 7, from 2.4 to 3.2 GHz at each corner. The worst rising

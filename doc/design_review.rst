@@ -415,8 +415,10 @@ simulated in the review.
        the last code stands for the first reversal, so the confirming decision at edge 7 raises the flag
        once S has reached round(M/4).
      - ``model`` bench rows ``model_fast_relock``, ``model_fast_relock_unchanged`` and both strobe edges
-       at 2.4 GHz (7 and 7 updates at tt, ss and ff, at 8cbd7b0 and 9d5a9d8), and the model runs of
-       ``whole_relock`` at tt, 3.2 GHz (7, 7 and 7 updates after +2 %, −2 % and no step). The ``logic`` bench's sweep with
+       at 2.4 GHz (7 and 7 updates at tt, ss and ff, at 8cbd7b0 and 9d5a9d8), and the ``loop`` bench's
+       rows ``loop_fast_relock`` and ``loop_fast_relock_unchanged`` at 3.2 GHz (7 and 7 at every corner,
+       at 86497d3). The ``logic`` bench's sweep with
        FAST = 1 at every corner and rate, and ``fast_relock_cases``, which check that the first decision is
-       the exit update's sample. The RTL testbench's FAST relocks. ``whole_relock`` with FAST = 1 on
-       transistors at tt, 3.2 GHz is recorded against the model's count in the datasheet.
+       the exit update's sample (3553 checks, no failure, at 8cbd7b0). The RTL testbench's FAST relocks.
+       ``whole_relock`` with FAST = 1 on transistors at tt, 3.2 GHz at 4c9aba0 relocked in 7 updates,
+       equal to the model's count.
