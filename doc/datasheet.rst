@@ -34,17 +34,17 @@ gives the runs.
      - 25 updates, 62.5 ns
      - 24 updates, 60.0 ns
      - ``whole_lock`` at 2741696 (``make``)
-   * - relock after +2 % through standby
-     - 11 updates, 27.0 ns
-     - 12 updates, 29.4 ns
-     - ``whole_relock`` at 51bba24 (``make relock``)
+   * - relock after +2 % through standby, FAST = 1
+     - 7 updates, 17.2 ns
+     - 7 updates, 17.2 ns
+     - ``whole_relock`` at 4c9aba0 (``make relock``)
    * - strobe − T/4 at the lock flag, rising / falling
      - +0.78 / +3.03 ps
      - +0.38 / +2.67 ps
      - ``whole_lock``
    * - strobe − T/4 at the relock flag, rising / falling
-     - +2.31 / +4.56 ps
-     - +1.91 / +4.20 ps
+     - +0.10 / +2.28 ps
+     - −0.38 / +1.94 ps
      - ``whole_relock``
 
 Operation
@@ -539,7 +539,7 @@ Sequencer
 .. list-table::
    :header-rows: 1
 
-   * - state (STATUS 6:4)
+   * - state (STATUS 7:4)
      - action
      - acq, gates_off
      - exit
@@ -570,12 +570,18 @@ Sequencer
    * - STANDBY (6)
      - holds every code and flag
      - 0, 1
-     - when the request ends, to FAIL if cal_fail is set, to TRACK if the codes are kept from a lock or a
-       RESTORE, and to BAND (or ZERO) otherwise
+     - when the request ends, to FAIL if cal_fail is set, to RELOCK if FAST is set and lock has been
+       declared since the codes were last loaded, to TRACK if the codes are kept from a lock or a RESTORE,
+       and to BAND (or ZERO) otherwise
    * - FAIL (7)
      - holds the codes with cal_fail asserted
      - 0, 0
      - only by a restart, a RESTORE or reset
+   * - RELOCK (8)
+     - windowed search of 4, 2 and 1 codes around the kept master code, then a confirming decision
+     - 0, 0
+     - to TRACK with the flag once the search has bracketed the code and S has reached round(M/4), or to
+       TRACK without it when the three search decisions agree
 
 A standby request (the synchronised ``stby`` pin or CTRL bit 1) moves every state except STANDBY to
 STANDBY at the next edge, without a code change. A RESTORE write goes to TRACK, or stays in STANDBY while
@@ -629,7 +635,8 @@ Tracking, lock and range
 Each tracking decision moves M by one step, and M clamps at 0 and 128. The slave keeps the last 12 master
 codes as the oldest code and eleven single steps, and holds E = 12·A − 48·S, where A is their average.
 S steps by one towards round(A/4) when E reaches ±HYST (30, so 2.5 steps), and S clamps at 0 and 32. At
-the end of the fine search and at a RESTORE the history is filled with M and S = round(M/4).
+the end of the fine search and at a RESTORE the history is filled with M and S = round(M/4), and at the
+end of RELOCK it is filled with M while S keeps its code.
 
 Lock is declared when the last 16 tracking updates hold at least LOCK reversals (4) and the updated E lies
 within ±HYST. The flag stays until loss of lock, a clamp run, standby exit, a RESTORE, a restart or reset.
@@ -647,7 +654,123 @@ Standby
 ``stby`` passes two uclk flops, so standby is entered two or three edges after the pin rises. In standby
 ``div8`` closes both entry gates and issues no sel, so up holds its last value and is ignored. The exit
 clears the lock flag, the reversal window and the last decision, and keeps the codes, the history and E.
-When it returns to TRACK, the first decision is the tracking sample of the exit update.
+Whether it goes to TRACK or to RELOCK, the first decision is the tracking sample of the exit update.
+
+Fast relock
+~~~~~~~~~~~
+
+With FAST set (CTRL bit 2, its reset value) a standby exit after a lock relocks by a windowed search
+around the kept master code M0. The exit goes to RELOCK when FAST is set at the exit edge and lock has
+been declared since the codes were last loaded by a search or a RESTORE, which is when loss of lock is
+armed. Otherwise the exit goes to TRACK and the loop relocks one step an update, exactly as with FAST
+clear.
+
+Relock is counted from the first uclk edge after the ``stby`` pin falls, as ``relock_2pct`` counts it.
+Edges 1 and 2 synchronise the pin and edge 3 leaves STANDBY. The first decision is the exit update's own
+tracking sample, taken at M0 in the new period and used at edge 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - master code after the edge
+     - decision used
+   * - 3
+     - M0, RELOCK entered
+     -
+   * - 4
+     - M0 ± 4
+     - the exit update's sample at M0
+   * - 5
+     - ± 2
+     - the sample at M0 ± 4
+   * - 6
+     - ± 1, the last search code
+     - the sample at M0 ± 4 ± 2
+   * - 7
+     - ± 1, a tracking step
+     - the confirming decision at the last search code
+
+M clamps at 0 and 128. From edge 4 on, S moves one code an update towards round(M/4) of the code set at
+the same edge. It never moves by two, because a jump across a pair boundary moves the weighted input and
+puts a runt on the strobe. The master may move 4 or 2 codes in one update, because no decision is taken
+within three WCK cycles of a code change and the master's output is not a product clock.
+
+The strides add up to 7, so three agreeing decisions leave M exactly 7 codes from M0 (fewer at a clamp),
+and the crossing then lies beyond the window. At edge 6 RELOCK hands over to TRACK without the flag, which
+then waits for the ordinary lock rule. When the decisions do not all agree, the codes one below and one
+above the last search code have both been tried and read opposite ways, so the crossing lies within one
+code of it. That bracket stands for the first reversal. The confirming decision at edge 7 raises the flag
+if S has reached round(M/4), and otherwise the flag rises at the first later reversal with S there. After
+eight confirming decisions without the flag RELOCK hands over to TRACK without it. Whenever RELOCK ends, the
+history is filled with M and E is set to 12·M − 48·S, with the S then held.
+
+Standby requested during RELOCK is entered at once, as from any state, with the history filled at the
+codes held, and the next exit relocks from them. A CTRL write during RELOCK sets FAST for the next exit,
+and the relock in progress goes on. A restart, a RESTORE and reset take precedence as in every state.
+
+The flag therefore rises at edge 7 when S is at its target by then, whatever the step inside the window, which
+is 23.3 ns at 2.4 GHz and 17.5 ns at 3.2 GHz. The limits are 9 updates after a 2 % step (30.0 and 22.5 ns at
+the two rates) and 7 with no step, with both strobe edges within ±5 ps of T/4 at the flag. The goals are 8 and
+6 updates and ±3 ps. The count of 6 is out of reach by construction, since the search sets its last code at
+edge 6 and the flag waits for the confirming decision.
+
+The table gives the FAST figures of the ``model`` bench at 2.4 GHz (tt at 8cbd7b0, ss and ff at 9d5a9d8,
+which differs from it in documents alone) and of the ``loop`` bench's model runs at 3.2 GHz at 86497d3.
+All are model figures on blocks measured on the schematic with doubled wire loads, and the margin to the
+limit is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt, 2.4 GHz
+     - ss, 2.4 GHz
+     - ff, 2.4 GHz
+     - tt, 3.2 GHz
+     - ss, 3.2 GHz
+     - ff, 3.2 GHz
+   * - updates after +2 % and −2 %, the worse
+     - ≤ 9
+     - 7 (2)
+     - 7 (2)
+     - 7 (2)
+     - 7 (2)
+     - 7 (2)
+     - 7 (2)
+   * - updates with no step
+     - ≤ 7
+     - 7 (0)
+     - 7 (0)
+     - 7 (0)
+     - 7 (0)
+     - 7 (0)
+     - 7 (0)
+   * - rising strobe − T/4 at the flag, worst of the three runs (ps)
+     - ±5
+     - +0.64
+     - −2.49
+     - −1.01
+     - +0.38
+     - −1.63
+     - +0.32
+   * - falling strobe − T/4 at the flag, worst of the three runs (ps)
+     - ±5
+     - +3.09
+     - +1.76
+     - −1.15
+     - +2.82
+     - +3.28
+     - +2.30
+
+In the ``logic`` bench's sweep at 8cbd7b0 (model, on the block data of every band in ``tests/cases``) every
+one of the 135 FAST relocks raised its flag at update 7, from 2.4 to 3.2 GHz at each corner. The worst rising
+strobe error at those flags was −1.44, −2.81 and +2.04 ps at tt, ss and ff, and the worst falling one +3.49,
++4.81 and +3.25 ps (ss, 2.7 GHz, after the return from −2 %). The ±3 ps goal is thus met by the rising edge
+and missed by the falling one, which carries the strobe path's duty-cycle distortion. In the model bench's
+runs a 2 % step moved the crossing by 2 to 5 codes, inside the 7-code window. A step beyond it (5 % at tt, 3.2
+GHz in the logic bench) hands over to tracking and locks by the ordinary rule.
 
 Registers
 ~~~~~~~~~
@@ -663,8 +786,9 @@ Registers
    * - 0
      - CTRL
      - rw
-     - 0x00
-     - 0 restart (write 1 for a new acquisition from START, reads 0), 1 standby request (OR-ed with ``stby``)
+     - 0x04
+     - 0 restart (write 1 for a new acquisition from START, reads 0), 1 standby request (OR-ed with
+       ``stby``), 2 FAST (a standby exit after a lock relocks through RELOCK)
    * - 1
      - BAND
      - rw
@@ -689,7 +813,7 @@ Registers
      - STATUS
      - ro
      - 0x00
-     - 0 locked, 1 cal_fail, 2 in standby, 6:4 sequencer state
+     - 0 locked, 1 cal_fail, 2 in standby, 3 reads 0, 7:4 sequencer state
    * - 9
      - MCODE
      - ro
@@ -712,8 +836,9 @@ Registers
      - writing M at 12 + b loads band b and M (128 above 128), fills the history with M and
        S = round(M/4), clears the lock flag, the reversal window and the last decision, and tracks
 
-Unused addresses read 0 and ignore writes. A setting written at edge n acts from edge n + 1, and OFFSET
-and FORCE act at the next band search. HYST below 24 can step S past round(A/4), and the slave then
+Unused addresses read 0 and ignore writes. A setting written at edge n acts from edge n + 1, and OFFSET and
+FORCE act at the next band search. Every CTRL write sets FAST from bit 2, so a write that requests or ends
+standby or restarts must carry bit 2 to keep it. HYST below 24 can step S past round(A/4), and the slave then
 oscillates.
 
 RESTORE must only be given a band and code read back (BANDNOW, MCODE) from a lock at the same WCK rate
@@ -745,8 +870,11 @@ runs from the given codes in the first update. dout stays 0 until that edge, and
 
 The testbench ``tests/rtl/tb_dll_ctrl.sv`` closes the logic around an ideal master line per band and the
 detector and divider timing above, in which a launch one cycle after a code change reads inverted. It
-checks every tracking update against a reference of the rules above, and the searches' band, code and
-update count at 26 periods from 300 to 441 ps.
+checks every tracking and RELOCK update against a reference of the rules above, and the searches' band,
+code and update count at 26 periods from 300 to 441 ps. Its FAST relocks (no step, ±2 %, ±5 % and the
+window clamped at 128 and at 0) check the first search step against the exit update's sample and the flag
+within 7 or 9 updates of the pin, or the hand-over without a flag beyond the window. Standby during a
+relock, FAST cleared during one and reset during one are checked too.
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
@@ -942,12 +1070,12 @@ the one the search stops in without either.
 Model bench
 ~~~~~~~~~~~
 
-The model bench measures the blocks at the corner and runs the loop model around the logic at 2.4 GHz, the
-one rate at which the sign-off runs it. The same runs at 3.2 GHz, the corners' own rate, are made by the
-loop bench on its block measurement before its settling and transistor runs, and the rows at that rate
-(``lock_from_reset_fast``, ``relock_2pct_fast``, ``dither_jitter_fast`` and ``loop_flag_strobe``) take the
-loop bench's figures. Both benches make the runs and add the bands they reach in the same way, and print
-the figures below under the same names.
+The model bench measures the blocks at the corner and runs the loop model around the logic at 2.4 GHz, the one
+rate at which the sign-off runs it. The same runs at 3.2 GHz, the corners' own rate, are made by the loop
+bench on its block measurement before its settling and transistor runs, and the rows at that rate
+(``lock_from_reset_fast``, ``relock_2pct_fast``, ``dither_jitter_fast``, ``loop_flag_strobe`` and the
+``loop_fast_*`` rows) take the loop bench's figures. Both benches make the runs and add the bands they reach
+in the same way, and print the figures below under the same names.
 
 .. list-table::
    :header-rows: 1
@@ -957,21 +1085,31 @@ the figures below under the same names.
    * - ``lock_cycles``
      - updates from reset release to the lock flag, band search and binary searches included
    * - ``relock_cycles``
-     - the worse of two runs that lock, enter standby through the stby pin, step WCK by +2 % or −2 % and
-       leave standby, counted from the pin's release to the lock flag
+     - the worse of two runs that lock, write CTRL 0x00 (FAST = 0) in the first of 32 held updates, enter
+       standby through the stby pin, step WCK by +2 % or −2 % and leave standby, counted from the pin's
+       release to the lock flag
+   * - ``fast_relock_cycles``
+     - the same two runs with CTRL written 0x04 (FAST = 1), the worse; each is also printed
+       (``fast_relock_up_cycles``, ``fast_relock_down_cycles``)
+   * - ``fast_relock_unchanged_cycles``
+     - the same run with FAST = 1 and no step
    * - ``dither_pp_ps``
      - in lock, T drifts by 1/64 of a mean fine step an update from the lock period up to the band's code
        125, down to code 3 and back, and the figure is the largest strobe step of either edge; the run
        fails if S never moves
    * - ``flag_strobe_err_ps``
-     - rising strobe delay less T/4 at the lock flag of each of the three runs, the worst
+     - rising strobe delay less T/4 at the lock flag of each of the three runs with FAST = 0, the worst
    * - ``flag_strobe_fall_err_ps``
      - the same for the falling edge against the WCK falling edge, which carries the strobe path's duty-cycle
        distortion and gates nothing
+   * - ``fast_flag_strobe_err_ps``, ``fast_flag_strobe_fall_err_ps``
+     - either edge at the flag of each of the three FAST = 1 runs, the worst
 
 A lock that has not come after 1000 updates prints 1001. The bench also prints the band, the lock code,
-the updates of each sequencer state, the largest fine step of the band and of the slave, the threshold,
-the window, the bands measured in full and passed over, and the CPU time of each block. It prints the DNL
+the updates of each sequencer state in the lock from reset, and for the FAST run after +2 % those of each
+state it passed through from the pin's release (``fast_relock_up_relock_search_updates`` and so on). It
+prints the largest fine step of the band and of the slave, the threshold, the window, the bands measured in
+full and passed over, and the CPU time of each block. It prints the DNL
 of every step into a pair's first code in the band's master and slave tables, in the interp bench's form,
 with the worst of each as ``master_boundary_dnl_lsb`` and ``slave_boundary_dnl_lsb``.
 
@@ -991,15 +1129,19 @@ model, with the block data of every band at each corner from ``tests/cases/block
 check, on a cocotb test that stops with an error or records no check, and on a sweep that misses a point.
 
 The sweep covers every 100 MHz from 2.4 to 3.2 GHz at each corner. At each rate the loop locks from reset
-and holds the flag for 16 updates. It then passes through standby three times, eight updates each through
-the ``stby`` pin, with WCK stepped inside it by +2 %, back to the rate and by −2 %, and each relock is held
-for 16 updates. The return to the rate stands in for a second lock from reset, which would repeat the
-first exactly. The checks are as follows:
+and holds the flag for 16 updates. With FAST = 0 it then passes through standby three times, eight updates
+each through the ``stby`` pin, with WCK stepped inside it by +2 %, back to the rate and by −2 %. With
+FAST = 1 it then passes through standby five times, stepped back to the rate from −2 %, not stepped, by
++2 %, back to the rate and by −2 %, so that every FAST step is 2 % or none. Each relock is held for 16
+updates. The returns to the rate stand in for a second lock from reset, which would repeat the first
+exactly. The checks are as follows:
 
 - the lock comes within 128 updates of reset release, in the band that the band search rule gives (the
   fastest band whose Dm − T at code 120 is at or above the detector's threshold)
-- every relock comes within 32 updates of the pin's release, counted as the model bench counts them, and
-  tracks from the kept codes without a band search
+- every relock with FAST = 0 comes within 32 updates of the pin's release, counted as the model bench counts
+  them, and tracks from the kept codes without a band search
+- every relock with FAST = 1 comes within 9 updates (7 with no step), enters RELOCK at the kept codes, and
+  its first search step of 4 codes follows the exit update's own sample
 - cal_fail never rises, including at the steps just outside the range
 - the rising strobe lies within ±5 ps of T/4 at every flag
 
@@ -1013,8 +1155,17 @@ occurred, and then for each corner.
    * - test
      - checks
    * - ``standby_cases``
-     - standby through the pin and CTRL bit 1 is entered and left within four updates, keeps the codes,
-       clears the flag at exit and resumes tracking, and standby before lock restarts acquisition
+     - standby through the pin (FAST = 0) and CTRL bit 1 (FAST = 1) is entered and left within four updates,
+       keeps the codes, clears the flag at exit and resumes with a first step of 1 or 4 codes, and standby
+       before lock restarts acquisition
+   * - ``fast_relock_cases``
+     - at each corner at 2.4 and 3.2 GHz, FAST relocks with no step, after ±2 % and after the return raise
+       the flag as RELOCK ends, within 7 or 9 updates, with the first decision the exit update's sample;
+       ±5 % at tt, 3.2 GHz, beyond the window, ends the search 7 codes out and locks by the ordinary rule
+       within 32 updates with no flag before it; stby raised at the exit relocks again from the held codes;
+       FAST cleared during a relock leaves it to finish and the next exit tracks; reset during a relock
+       restores every reset value; kept codes 125 and 3 with the crossing moved to 127.5 and 0.5 clamp the
+       search at 128 and 0 and still raise the flag at the crossing
    * - ``loss_of_lock_cases``
      - a step from 2.4 to 2.8 GHz in lock restarts the band search at the 16th equal decision, and a start
        24 codes off lock before any lock tracks in without a restart
@@ -1029,14 +1180,16 @@ occurred, and then for each corner.
    * - ``hysteresis_case``
      - the slave follows a slow drift in lock and the flag holds
    * - ``register_cases``
-     - reset values, writes and reads, read-only registers, RESTORE, restart and a forced band
+     - reset values, writes and reads (FAST included), read-only registers, the state in STATUS, RESTORE,
+       restart and a forced band
    * - ``random_sequences``
-     - 200 seeded sequences of standby, restart, RESTORE and 2 % steps end locked within 256 updates,
-       with no cal_fail
+     - 200 seeded sequences of standby, restart, RESTORE and 2 % steps, with FAST kept at 1, end locked
+       within 256 updates, with no cal_fail
 
-Every case also checks its whole trace for unknown outputs, codes out of range, \|A − 4S\| of 2.5 or
-more while locked, and a flag raised while Dm − T lies more than three of the band's largest fine steps
-from the threshold or the rising strobe more than 5 ps from T/4.
+Every case also checks its whole trace for unknown outputs, codes out of range, \|A − 4S\| of 2.5 or more
+while locked (with the history filled where RELOCK ends), S moving by more than one code other than at a
+RESTORE or the end of acquisition, and a flag raised while Dm − T lies more than three of the band's largest
+fine steps from the threshold or the rising strobe more than 5 ps from T/4.
 
 ``make logic-cases`` runs the ``logic_blocks`` bench at the three corners at once and writes the case files
 with ``tests/gen_logic_cases.py``. The bench measures every band with its own line run and interpolator
@@ -1051,8 +1204,9 @@ and ff.
 
 At tt and ss the band search takes band 0 at every rate of the sweep. At ff it takes bands 3, 2, 2, 1, 1,
 1, 1, 1 and 0 from 2.4 to 3.2 GHz, and at 3.1 GHz band 0's block data read 3.93 ps short of T at code 120.
-The table gives the sweep's figures from the ``logic`` bench in the CI run at 9135359 (model, on the block
-data above), which made 2068 checks with no failure.
+The table gives the sweep's figures from the ``logic`` bench at 8cbd7b0 (model, on the block data above),
+which made 3553 checks with no failure. The FAST = 0 relocks follow a CTRL write in the first held update,
+so their counts differ by an update or so from the runs before FAST existed.
 
 .. list-table::
    :header-rows: 1
@@ -1067,26 +1221,35 @@ data above), which made 2068 checks with no failure.
      - 24
      - 24
      - 30
-   * - largest relock count (updates)
+   * - largest relock count, FAST = 0 (updates)
      - ≤ 32
-     - 14
+     - 13
      - 12
      - 12
+   * - largest FAST relock count after a 2 % step (updates)
+     - ≤ 9
+     - 7
+     - 7
+     - 7
+   * - largest FAST relock count with no step (updates)
+     - ≤ 7
+     - 7
+     - 7
+     - 7
    * - worst rising strobe − T/4 at a flag (ps)
      - ±5
-     - −2.01
-     - −3.97
-     - −3.33
+     - +1.80
+     - −3.12
+     - −3.41
    * - worst falling strobe − T/4 at a flag (ps)
      - none
-     - 4.38
-     - 5.40
-     - 3.72
+     - 4.21
+     - 5.23
+     - 3.59
 
 The largest lock count at ff comes at 2.4 GHz, where the search runs through all four bands. At ss the
-falling edge is more than 5 ps late at one of the 36 flags, at 2.6 GHz after the +2 % step; on the block
-data before the interpolator's split tails it was late at seven, by up to 6.45 ps. The rising edge moved
-the other way, to −3.97 ps at 2.8 GHz after the return to the rate.
+falling edge is more than 5 ps late at one of the 81 flags, at 2.6 GHz after the +2 % step with FAST = 0;
+on the block data before the interpolator's split tails it was late at seven of 36 flags, by up to 6.45 ps.
 
 Lock and relock on transistors
 ------------------------------
@@ -1094,25 +1257,28 @@ Lock and relock on transistors
 Two benches outside CI run the whole macro on transistors at tt and 3.2 GHz: ``dll_analog`` (1846 devices,
 every analog block) with the logic cosimulated in Icarus through ``d_cosim``, as in the loop bench's
 transistor run (``strobe_dll/whole_loop.py``). ``make`` runs ``whole_lock`` from reset release with nothing
-written, through the band search, the zero check, the coarse and fine searches and tracking, to the lock
-flag and four updates beyond. ``make relock`` runs ``whole_relock``. It writes the model's lock codes
-through RESTORE at the first update and runs to the lock flag, holds it for two updates and then asserts
-``stby`` for eight. In the WCK low phase in which ``stby`` is released, the WCK source steps by +2 %, and
-the run goes on to the new flag and four updates beyond. The source is replaced a quarter period before
-its next rising edge, with its delay set to that edge, so no WCK pulse is cut short.
+written, through the band search, the zero check, the coarse and fine searches and tracking, to the lock flag
+and four updates beyond. ``make relock`` runs ``whole_relock``. It writes the model's lock codes through
+RESTORE at the first update and runs to the lock flag, holds it for two updates and then asserts ``stby`` for
+eight. CTRL keeps its reset value, so FAST = 1 and the exit relocks through RELOCK. In the WCK low phase in
+which ``stby`` is released, the WCK source steps by +2 %, and the run goes on to the new flag and four updates
+beyond. The source is replaced a quarter period before its next rising edge, with its delay set to that edge,
+so no WCK pulse is cut short.
 
 Each bench first measures the blocks at the corner and rate as the loop bench does and runs the model's
-lock from reset and relock after +2 % on them, so the transistor run is recorded beside the model's counts.
+lock from reset and FAST relock after +2 % on them, so the transistor run is recorded beside the model's
+counts.
 Updates are counted as the model counts them: from the first uclk edge after reset release to the one that
 raises the flag, and for the relock from the first uclk edge after the ``stby`` pin falls. Each edge's
 strobe delay less T/4 is printed for the update that raised the flag, as the model gives it, and as a mean
 over the updates after the flag. The table gives the former.
 
-The figures below come from ``whole_lock`` at 2741696 and ``whole_relock`` at 51bba24, both schematic, tt,
-3.2 GHz, doubled wire loads. The relock bench's first run, on the code of 2741696, stopped after its
-transistor run because its strobe figure before standby took in the gated updates. Its figures were read
-again from the same run's record with ``python -m strobe_dll.whole_loop --judge`` after the fix. The bench
-at 51bba24 ran through and repeated every figure and code exactly.
+The figures below come from ``whole_lock`` at 2741696 and ``whole_relock`` at 4c9aba0 (FAST = 1), both
+schematic, tt, 3.2 GHz, doubled wire loads. Before FAST existed, ``whole_relock`` at 51bba24 relocked by
+tracking in 11 updates (27.0 ns) against the model's 12. The relock bench's first run, on the code of
+2741696, stopped after its transistor run because its strobe figure before standby took in the gated
+updates. Its figures were read again from the same run's record with ``python -m strobe_dll.whole_loop
+--judge`` after the fix, and the bench at 51bba24 ran through and repeated every figure and code exactly.
 
 .. list-table::
    :header-rows: 1
@@ -1135,21 +1301,24 @@ at 51bba24 ran through and repeated every figure and code exactly.
    * - updates from the RESTORE write to the flag
      - 6
      -
-   * - updates from the ``stby`` release to the new flag, after +2 %
-     - 11
-     - 12
+   * - updates from the ``stby`` release to the new flag, after +2 %, FAST = 1
+     - 7
+     - 7
    * - relock time (ns)
-     - 27.0
-     - 29.4
+     - 17.2
+     - 17.2
+   * - master codes from the kept code to the new flag (edges 3 to 7)
+     - 60, 56, 58, 57, 56
+     - 61, 57, 55, 56, 57
    * - master and slave code at the new flag
-     - 56, 15
-     - 56, 15
+     - 56, 14
+     - 57, 14
    * - rising / falling strobe − T/4 at the new flag (ps)
-     - +2.31 / +4.56
-     - +1.91 / +4.20
+     - +0.10 / +2.28
+     - −0.38 / +1.94
    * - CPU of the transistor run, and of the bench with its block measurement and model runs
-     - 4122 s and 4695 s (lock), 3452 s and 3770 s (relock)
-     - 16 s and 8 s (model runs)
+     - 4122 s and 4695 s (lock), 3252 s and 3661 s (relock)
+     - 16 s and 13 s (model runs)
 
 The sequence from reset matches the model's through the band search (code 120 in band 0), the zero check
 and the coarse search (64, 32, 48, 56). At code 60 the fine search went down on transistors and up in the
@@ -1157,9 +1326,11 @@ model, so the transistor loop ended its search at 59 and reached the model's 60/
 In tracking the transistor loop's Dm − T at the detector's pins agrees with the model's table within
 0.03 ps (−0.70 and +1.04 ps against −0.72 and +1.06 ps), and within 0.13 ps after the 2 % step. In
 acquisition a single launched edge arrives 0.6 to 2.0 ps later than the table, which the model does not
-hold yet (failure note on the model's acquisition launch; the item stands in ``signoff/pending``). After
-the relock flag the slave code moved from 15 to 14, as the hysteresis allows at the new period, and the
-rising strobe came to +0.09 ps and the falling one to +2.28 ps.
+hold yet (failure note on the model's acquisition launch; the item stands in ``signoff/pending``). The
+transistor run kept code 60, where the model kept 61, because the RESTORE start left its dither one code
+lower at the standby request, so both searches ended one code apart around the same crossing. Over edges
+4 to 7 S stepped 14, 15, 14, 14 on transistors, following round(M/4) one code an update as the search
+passed 58, and 14 throughout in the model. Both flags rose at edge 7 with S at round(M/4).
 
 .. image:: plots/lock_transient_tt_0p70v_25c.png
 
