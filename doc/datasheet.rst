@@ -32,8 +32,8 @@ gives the runs.
      - run
    * - lock from reset
      - 25 updates, 62.5 ns
-     - 24 updates, 60.0 ns
-     - ``whole_lock`` at 2741696 (``make``)
+     - 25 updates, 62.5 ns
+     - ``whole_lock`` at 73caa4b (``make``)
    * - relock after +2 % through standby, FAST = 1
      - 7 updates, 17.2 ns
      - 7 updates, 17.2 ns
@@ -1056,11 +1056,23 @@ pair and of the even pair nearest the lock code, each with the code below it, an
 worse difference between the table's step into them and the launched step as ``boundary_step_err_ps``. A
 project row holds it within ±0.3 ps in the model and loop benches, and a wrong table fails that row
 without ending the bench. Steps are compared, because the offset that an isolated launch carries cancels
-in them. The codes run in ascending order with the divider on WCK, the first held three periods and read
-in its last two, every later one held one period and read once. The model bench runs it at the 1 ps step of
+in them. The codes run in ascending order with the divider on WCK, the first held two periods and read
+in its second, every later one held one period and read once. The model bench runs it at the 1 ps step of
 every block deck. The loop bench runs it at its transistor run's 1.25 ps ceiling, because the comparison
 needs both to carry the same numerical error (+0.12 to +0.45 ps on Dm against 1 ps, loop bench runs at every
 corner, schematic). The loop bench's model runs read the same table.
+
+In acquisition the loop launches one edge an update through the master's entry gate, after the line has
+idled for most of an update, and that edge reaches the detector later than the running edges of the table.
+The lateness builds up along the whole path (0.11 ps after the gate's cell, 0.81 ps after line cell 0 and
+1.63 ps at fb at tt, 3.2 GHz) and grows with the idle time up to about eight periods. The launch deck
+(``benches/model/launch.sp``) holds the master path alone, runs two periods at the lock code below the
+period, shuts the gate as div8's en_m does and passes one edge eight periods after the last running one.
+The gated delay less the running delay in the same deck is ``launch_offset_ps``, which the model adds to
+Dm in its acquisition decisions (band search, zero check, coarse and fine searches) and nowhere else. It
+was +1.66, +0.40 and +1.96 ps at tt, ss and ff at 3.2 GHz (logic block data at 73caa4b, schematic), and
+came within 0.1 ps of launches through div8 at code 60 at tt, 3.2 GHz (failure note on the model's
+acquisition launch).
 
 The tables are written to ``blocks.json`` in the run folder, with the band and rate of the fractions. The
 model and loop benches each measure the blocks once a run in this way, with the band-search check and the
@@ -1273,7 +1285,7 @@ raises the flag, and for the relock from the first uclk edge after the ``stby`` 
 strobe delay less T/4 is printed for the update that raised the flag, as the model gives it, and as a mean
 over the updates after the flag. The table gives the former.
 
-The figures below come from ``whole_lock`` at 2741696 and ``whole_relock`` at 4c9aba0 (FAST = 1), both
+The figures below come from ``whole_lock`` at 73caa4b and ``whole_relock`` at 4c9aba0 (FAST = 1), both
 schematic, tt, 3.2 GHz, doubled wire loads. Before FAST existed, ``whole_relock`` at 51bba24 relocked by
 tracking in 11 updates (27.0 ns) against the model's 12. The relock bench's first run, on the code of
 2741696, stopped after its transistor run because its strobe figure before standby took in the gated
@@ -1288,10 +1300,10 @@ updates. Its figures were read again from the same run's record with ``python -m
      - model
    * - updates from reset release to the lock flag
      - 25
-     - 24
+     - 25
    * - lock time from reset (ns)
      - 62.5
-     - 60.0
+     - 62.5
    * - band, master and slave code at the flag
      - 0, 61, 15
      - 0, 61, 15
@@ -1317,16 +1329,18 @@ updates. Its figures were read again from the same run's record with ``python -m
      - +0.10 / +2.28
      - −0.38 / +1.94
    * - CPU of the transistor run, and of the bench with its block measurement and model runs
-     - 4122 s and 4695 s (lock), 3252 s and 3661 s (relock)
+     - 3113 s and 3516 s (lock), 3252 s and 3661 s (relock)
      - 16 s and 13 s (model runs)
 
-The sequence from reset matches the model's through the band search (code 120 in band 0), the zero check
-and the coarse search (64, 32, 48, 56). At code 60 the fine search went down on transistors and up in the
-model, so the transistor loop ended its search at 59 and reached the model's 60/61 dither one update later.
-In tracking the transistor loop's Dm − T at the detector's pins agrees with the model's table within
-0.03 ps (−0.70 and +1.04 ps against −0.72 and +1.06 ps), and within 0.13 ps after the 2 % step. In
-acquisition a single launched edge arrives 0.6 to 2.0 ps later than the table, which the model does not
-hold yet (failure note on the model's acquisition launch; the item stands in ``signoff/pending``). The
+The model's acquisition decisions take the tracking table plus the launch offset, the delay a single gated
+edge gains after the line has idled for an update (+1.66 ps at tt, 3.2 GHz, from the block measurement's
+launch deck at code 60). With it the transistor loop went through exactly the model's master codes in every
+update: the band search at code 120 in band 0, the zero check, the coarse search (64, 32, 48, 56) and the
+fine search (60, 58, 59), then tracking to the 60/61 dither and the flag in update 25 in both. Before the
+offset the model's fine search went up at code 60 (table −0.72 ps, transistors +0.76 ps) and its lock came
+one update earlier (failure note on the model's acquisition launch). In tracking the transistor loop's
+Dm − T at the detector's pins agrees with the model's table within 0.03 ps (−0.70 and +1.04 ps against
+−0.72 and +1.06 ps), and within 0.13 ps after the 2 % step. The
 transistor run kept code 60, where the model kept 61, because the RESTORE start left its dither one code
 lower at the standby request, so both searches ended one code apart around the same crossing. Over edges
 4 to 7 S stepped 14, 15, 14, 14 on transistors, following round(M/4) one code an update as the search

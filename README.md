@@ -10,7 +10,10 @@ code-0 path in front of its own coarse line, so the master insertion is four tim
 slave, steered by a quarter of the master code, lands on a quarter period at every corner and band. After
 reset the logic calibrates itself: a band search picks the fastest of four delay bands that reaches one
 period, binary searches of the coarse tap and the fine weight follow through single launched edges, and
-bang-bang tracking takes over. Standby keeps every code, so the loop relocks from them in a few updates.
+bang-bang tracking takes over. Standby keeps every code. With the register bit FAST set, as it is after reset,
+the loop relocks from them by a windowed search of 4, 2 and 1 master codes around the kept code, one decision
+an update, while the slave code steps one code an update to a quarter of the master's, and the flag rises 7
+updates after the standby pin falls. With FAST clear it relocks by tracking, as before.
 
 ```
  wck ─┬─► master: 3 × slave code-0 replica (17.5 fF each) ─► dcell0 + 16 dcell + dummy (band) ═A/B═► dcei ─► strobe_buf (20 fF) ─► ckbuf ─► bbpd.fb
@@ -23,7 +26,7 @@ bang-bang tracking takes over. Standby keeps every code, so the loop relocks fro
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone (commit 82d81fa), in which `signoff run`
+Every figure comes from one run of `make test` on a clean clone (commit 8eb156f), in which `signoff run`
 took each bench at the corners tt (0.70 V, 25 °C), ss (0.665 V, 110 °C) and ff (0.735 V, −40 °C), at 3.2 GHz
 unless a rate is given. Figures marked schematic are simulated on the transistor netlists at the layout step
 of this kit: nothing analog is drawn on ASAP7, so every local net carries the doubled wire load, 0.30 fF
@@ -35,18 +38,22 @@ logic with the kit's slow, fast and typical libraries.
 
 | figure | limit | tt | ss | ff | bench | from |
 |---|---|---|---|---|---|---|
-| shortest master delay (ps) | ≤ 300 | 204.1 | 290.0 | 149.3 | `line` | schematic |
-| longest master delay (ps) | ≥ 430 | 696.9 | 1022.3 | 490.2 | `line` | schematic |
-| least overlap of adjacent bands (ps) | ≥ 20 | 229.6 | 304.2 | 179.5 | `line` | schematic |
+| shortest master delay (ps) | ≤ 300 | 204.5 | 290.2 | 149.9 | `line` | schematic |
+| longest master delay (ps) | ≥ 430 | 697.6 | 1022.8 | 491.2 | `line` | schematic |
+| least overlap of adjacent bands (ps) | ≥ 20 | 230.1 | 304.6 | 180.0 | `line` | schematic |
 | insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.38 | −0.11 | 0.64 | `insertion` | schematic |
 | interpolator monotonic | 1 | 1 | 1 | 1 | `interp` | schematic |
 | interpolator DNL over both lines' codes 0 to 32, across pair boundaries and into the top code (LSB) | ≤ 0.5 | 0.34 | 0.35 | 0.35 | `interp` | schematic |
-| interpolator INL over the same sequences (LSB), stretch | ≤ 0.5 | 1.14 | 1.63 | 0.81 | `interp` (missed) | schematic |
+| interpolator INL over the same sequences (LSB), stretch | ≤ 0.5 | 1.13 | 1.63 | 0.81 | `interp` (missed) | schematic |
 | quarter error under mismatch, worse strobe edge, largest \|mean ± 3σ\| of 20 seeds (ps) | ≤ 8 | 4.64 | 3.67 | 4.02 | `line_mismatch` | schematic |
-| lock from reset at 2.4 GHz (updates) | ≤ 128 | 24 | 24 | 30 | `model` | model |
-| lock from reset at 3.2 GHz (updates) | ≤ 128 | 24 | 24 | 24 | `loop`, model runs | model |
+| lock from reset at 2.4 GHz (updates) | ≤ 128 | 25 | 24 | 30 | `model` | model |
+| lock from reset at 3.2 GHz (updates) | ≤ 128 | 25 | 24 | 25 | `loop`, model runs | model |
 | relock after ±2 % through standby, the worse, at 2.4 GHz (updates) | ≤ 32 | 12 | 11 | 11 | `model` | model |
 | relock after ±2 % through standby, the worse, at 3.2 GHz (updates) | ≤ 32 | 12 | 10 | 12 | `loop`, model runs | model |
+| relock after ±2 % through standby with FAST = 1, the worse, at 2.4 and 3.2 GHz (updates), project row | ≤ 9 | 7 | 7 | 7 | `model`, `loop` model runs | model |
+| relock with no frequency change, FAST = 1, at 2.4 and 3.2 GHz (updates), project row | ≤ 7 | 7 | 7 | 7 | `model`, `loop` model runs | model |
+| rising / falling strobe − T/4 at the FAST relock flag, 2.4 GHz (ps), project row | ±5 | +0.64 / +3.09 | −2.49 / +1.76 | −1.01 / −1.15 | `model` | model |
+| rising / falling strobe − T/4 at the FAST relock flag, 3.2 GHz (ps), project row | ±5 | +0.38 / +2.82 | −1.63 / +3.28 | +0.32 / +2.30 | `loop`, model runs | model |
 | dither jitter, largest strobe step, at 2.4 GHz (ps) | ≤ 4 | 2.31 | 3.21 | 3.17 | `model` | model |
 | dither jitter, largest strobe step, at 3.2 GHz (ps) | ≤ 4 | 2.31 | 3.16 | 1.77 | `loop`, model runs | model |
 | dither jitter at ss, 2.4 GHz alone, the planted slip's row (ps) | ≤ 4 | | 3.21 | | `model` | model |
@@ -56,15 +63,15 @@ logic with the kit's slow, fast and typical libraries.
 | the same at 3.2 GHz (ps) | ±0.3 | 0.13 | −0.08 | 0.19 | `loop` | model and schematic |
 | closed loop on transistors reaches and holds lock | 1 | 1 | 1 | 1 | `loop` | schematic and model |
 | quarter error in lock, worse edge, before any trim (ps) | ±5 | 3.03 | 2.37 | 2.42 | `loop`, transistor run | schematic |
-| model against transistors on a phase step (%) | ≤ 20 | 2.0 | 4.5 | 6.1 | `loop` | model and schematic |
+| model against transistors on a phase step (%) | ≤ 20 | 2.0 | 4.7 | 6.1 | `loop` | model and schematic |
 | supply power of the analog blocks in lock (µW) | ≤ 2000 at tt | 865 |  |  | `loop`, transistor run | schematic |
-| power of the routed logic in tracking, 400 MHz (µW) | ≤ 2000 | 242 |  |  | `flow` | typical library |
-| power of the analog blocks and the logic (µW) | ≤ 2000 | 1107 |  |  | goal | schematic and typical library |
-| worst setup slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 65.7 |  |  | `flow` | routed logic |
-| worst hold slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 20.0 |  |  | `flow` | routed logic |
+| power of the routed logic in tracking, 400 MHz (µW) | ≤ 2000 | 283 |  |  | `flow` | typical library |
+| power of the analog blocks and the logic (µW) | ≤ 2000 | 1148 |  |  | goal | schematic and typical library |
+| worst setup slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 93.7 |  |  | `flow` | routed logic |
+| worst hold slack, slow and fast libraries, 5 % derate (ps) | ≥ 0 | 22.4 |  |  | `flow` | routed logic |
 | violations left by the detailed router | 0 | 0 |  |  | `flow` | routed logic |
 | acquisition decisions right, launched through div8 | 1 | 1 | 1 | 1 | `acquisition` | schematic |
-| strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.23 |  |  | `ripple` | schematic |
+| strobe shift for 14 mV pp of 100 MHz ripple (ps) | ≤ 6 | 1.34 |  |  | `ripple` | schematic |
 | detector threshold, tracking (ps) | ±3 | −0.84 | −1.24 | −0.39 | `bbpd` | schematic |
 | detector threshold, acquisition against tracking (ps) | ≤ 1 | 0.02 | 0.01 | 0.02 | `bbpd` | schematic |
 | detector resolve time for 1 ps of skew (ps) | ≤ 156 | 40.8 | 56.3 | 30.6 | `bbpd` | schematic |
@@ -72,11 +79,12 @@ logic with the kit's slow, fast and typical libraries.
 | divider correct at 4 GHz | 1 | 1 | 1 | 1 | `div8` | schematic |
 | slave register setup plus hold (ps) | ≤ 15 | 5.0 | 8.0 | 3.0 | `code_reg` | schematic |
 | strobe running after reset release, worst bad start (WCK cycles) | ≤ 2 | 0.45 | 0.52 | 0.41 | `slave_reset` | schematic |
-| logic bench failures, of 2068 checks | 0 | 0 |  |  | `logic` (cocotb) | model |
+| logic bench failures, of 3553 checks | 0 | 0 |  |  | `logic` (cocotb) | model |
 | logic outputs unknown after reset | 0 | 0 |  |  | `logic` (Icarus) | logic |
-| added strobe random jitter, worse edge, rms (ps), stretch | ≤ 0.5 | 0.096 | 0.105 | 0.072 | `noise` | schematic, estimate |
+| added strobe random jitter, worse edge, rms (ps), stretch | ≤ 0.5 | 0.097 | 0.104 | 0.069 | `noise` | schematic, estimate |
 
-The random jitter is an estimate from device noise and simulated edge sensitivities (`noise` bench), not a
+The specification's relock rows run with FAST = 0, written after the lock, so that they keep the tracking
+relock they were met with; the project rows marked FAST run the windowed relock. The random jitter is an estimate from device noise and simulated edge sensitivities (`noise` bench), not a
 measured spread. Limits without a number in the specification's list are the project's own rows, taken from the plan's
 budgets and the design review. The datasheet (`doc/datasheet.rst`) describes the blocks, ports, registers,
 sequencer and model. Open rows and parts not built yet are listed in `signoff/pending`, which CI prints.
@@ -105,13 +113,16 @@ edges, and it and the power come from the transistor run.
 Two benches outside CI run every analog block on transistors (1846 devices) with the logic cosimulated at
 tt and 3.2 GHz, each after the same block measurement and model runs as the loop bench. `make` runs
 `whole_lock` from reset release through the band search, the binary searches and tracking to the lock flag.
-At 2741696 it locked in 25 updates (62.5 ns) where the model locked in 24, in band 0 at the model's codes
-61 and 15, with the rising strobe at +0.78 ps and the falling one at +3.03 ps from T/4. Its transistor run
-took 4122 CPU s. `make relock` runs `whole_relock`, which writes the model's lock codes through RESTORE,
-locks, enters standby, steps WCK by +2 % and leaves standby. At 51bba24 it relocked in 11 updates (27.0 ns)
-where the model took 12. In acquisition a single launched edge reached the detector 0.6 to 2.0 ps later
-than the model's table, which moved the end of the fine search by two codes; in tracking the two agree
-within 0.03 ps. The datasheet gives both runs, and the acquisition offset stands in `signoff/pending`.
+The model takes its acquisition decisions from the tracking table plus the delay a single gated edge
+gains after the line has idled for an update, measured by the block measurement's launch deck at the lock
+code below the period (+1.66 ps at tt, 3.2 GHz). At 73caa4b `whole_lock` went through exactly the model's
+master codes in every update (band search at 120, zero check, coarse 64, 32, 48, 56, fine 60, 58, 59) and
+locked in 25 updates (62.5 ns) as the model did, in band 0 at codes 61 and 15, with the rising strobe at
++0.78 ps and the falling one at +3.03 ps from T/4 (model +0.38 and +2.67 ps). Its transistor run took 3113
+CPU s and the bench 3516 s. `make relock` runs `whole_relock`, which writes the model's lock codes through
+RESTORE, locks, enters standby, steps WCK by +2 % and leaves standby with FAST = 1. At 4c9aba0 it relocked
+in 7 updates (17.2 ns), as the model did, with the strobe at +0.10 and +2.28 ps from T/4; its transistor
+run took 3252 CPU s and the bench 3661 s. The datasheet gives both runs.
 
 `doc/plots/` holds the lock transient of the whole loop from reset and its relock (drawn by `make` and
 `make relock` from the runs above), the model's lock from reset at tt, 3.2 GHz (the loop bench's model
@@ -123,43 +134,47 @@ both at the estimated and the doubled wire loads, come from `make tuning-curves`
 
 ### CI time
 
-The last CI run, at commit 82d81fa (`time bash .ci/run` in a clean clone with an empty HOME and nothing
-beside it), passed with SIGNOFF PASS, 648 tests, 41 of 41 rows and 4 of 4 planted faults caught. It took 38.6
-minutes on 8 cores and 224.3 CPU minutes in all: 0.7 minutes of setup and tests, 31.6 minutes of rows (212.1
-CPU minutes over 39 runs) and 6.4 minutes of planted faults. CI must stay within 200 CPU minutes, so that a
-machine with two cores stays inside the 120-minute cut, and is budgeted at 155 CPU minutes on a machine as
-fast as the one of the run at e03ddca (173.8 CPU minutes, `flow` bench 775 CPU s). **This run missed the 200
-CPU minutes and the 30-minute aim**, and `signoff/pending` holds the miss with its phase times.
+The last CI run, at commit 8eb156f (`time bash .ci/run` in a clean clone with an empty HOME and nothing
+beside it), passed with SIGNOFF PASS, 711 tests, 49 of 49 rows and 4 of 4 planted faults caught. It took 39.9
+minutes on 8 cores and 220.9 CPU minutes in all: 0.6 minutes of setup and tests, 32.3 minutes of rows (209.0
+CPU minutes over 39 runs) and 7.0 minutes of planted faults. `whole_lock` ran beside it on one core for its
+first 44 minutes. CI must stay within 200 CPU minutes, so that a machine with two cores stays inside the
+120-minute cut, and is budgeted at 130 CPU minutes before the modes and 160 with them on a machine as fast as
+the one of the run at 0ddc0b1 (172.2 CPU minutes, `flow` bench 822 CPU s). **This run missed the 200 CPU
+minutes and the 30-minute aim**, and `signoff/pending` holds the miss with its phase times.
 
-The `flow` bench, the speed reference, took 1176 CPU s against 1678 s at 5cc7fee and 775 s at e03ddca, but its
-logic's code map changed at 5cc7fee. The unchanged `div8`, `code_reg` and `bbpd` benches took 1.31 times their
-CPU at d32c07c, when the flow bench took 775 s. By that ratio the run comes to about 171 CPU minutes at
-e03ddca's speed, and to 148 by the flow bench's. The `noise` bench, new in this run, kicks every node of the
-active slave path and took 22.6 CPU minutes, against the plan's 2 minutes a corner. The cuts that were
-measured, taken or not, are in the CPU notes on CI's budget and on the noise bench. `make signoff` ends with
-the CPU of each run, from the `cpu_s` figure that every command bench prints (`strobe_dll/cpu_table.py`). In
-the run at 82d81fa:
+The `flow` bench took 1507 CPU s, but its logic grew from 1941 to 2660 cells with fast relock, so it is no
+longer the speed reference for this run. The loop and model benches, whose work changed only by the launch
+deck and a few model runs, took 1.32 and 1.39 times their CPU at 0ddc0b1 once those are taken out, which puts
+the run at about 160 to 167 CPU minutes at 0ddc0b1's speed, against 172.2 then. The cuts of this run (the
+noise bench's staggered kicks, step ceilings of the small benches and the line bench, one interpolator probe a
+band, the seed runs' ceiling at ff, decks that save only what they write, the master anchor's shorter first
+hold) took out about a quarter of those benches' CPU (about 27 CPU minutes at 0ddc0b1's speed, from
+before and after runs of each bench by hand), and the acquisition launch deck, the fast relock runs and the larger logic
+put about half of it back. The cuts measured, taken or not, are in the CPU notes under
+`doc/failures/`. `make signoff` ends with the CPU of each run, from the `cpu_s` figure that every command
+bench prints (`strobe_dll/cpu_table.py`). In the run at 8eb156f:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` (with the model runs at 3.2 GHz) | 975 s | 860 s | 996 s |
-| `interp` (both lines to the top code) | 580 s | 563 s | 601 s |
-| `line_mismatch` (both strobe edges) | 522 s | 470 s | 711 s |
-| `model` at 2.4 GHz | 420 s | 423 s | 536 s |
-| `noise` (random jitter estimate) | 324 s | 361 s | 671 s |
-| `flow` | 1176 s | | |
-| `acquisition` | 259 s | 265 s | 244 s |
-| `line` | 217 s | 248 s | 203 s |
-| `div8` | 124 s | 142 s | 129 s |
-| `slave_reset` | 88 s | 93 s | 83 s |
-| `code_reg` | 73 s | 70 s | 60 s |
-| `bbpd` | 43 s | 46 s | 42 s |
-| `logic` | 37 s | | |
-| `insertion` | 19 s | 20 s | 17 s |
-| `ripple` | 14 s | | |
+| `loop` (with the model runs at 3.2 GHz) | 1046 s | 959 s | 1082 s |
+| `model` at 2.4 GHz | 548 s | 568 s | 699 s |
+| `interp` (both lines to the top code) | 590 s | 572 s | 602 s |
+| `line_mismatch` (both strobe edges) | 549 s | 492 s | 623 s |
+| `flow` (speed reference until this run) | 1507 s | | |
+| `noise` (random jitter estimate) | 172 s | 197 s | 359 s |
+| `acquisition` | 243 s | 240 s | 228 s |
+| `line` | 175 s | 199 s | 161 s |
+| `div8` | 66 s | 78 s | 69 s |
+| `logic` | 60 s | | |
+| `bbpd` | 51 s | 48 s | 45 s |
+| `code_reg` | 38 s | 38 s | 39 s |
+| `slave_reset` | 37 s | 38 s | 36 s |
+| `ripple` | 26 s | | |
+| `insertion` | 18 s | 23 s | 15 s |
 
-Outside CI, `whole_lock` took 4695 CPU s at tt (4122 s of it the
-transistor run), and `whole_relock` 3770 CPU s (3452 s of it the transistor run).
+Outside CI, `whole_lock` took 3516 CPU s at tt (3113 s of it the transistor run) at 73caa4b, and
+`whole_relock` 3661 CPU s (3252 s of it the transistor run) at 4c9aba0.
 
 The earlier runs and their CPU cuts are recorded in the CPU notes under `doc/failures/`.
 
@@ -168,13 +183,13 @@ The earlier runs and their CPU cuts are recorded in the CPU notes under `doc/fai
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with OSDI,
 Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with OpenROAD under
 `$FLOW_HOME`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed
-off. In the CI run at 82d81fa every row that it judges was met and its verdict was SIGNOFF PASS, with the
+off. In the CI run at 8eb156f every row that it judges was met and its verdict was SIGNOFF PASS, with the
 stretch row random_jitter met and the stretch row interp_inl missed. The project's own open items stand in
 `signoff/pending`, which CI prints and signoff does not judge: the stretch INL row (out of reach after three
-recorded attempts), the model's acquisition launch offset, and the plan budgets for CPU and cell count,
-which gate nothing.
+recorded attempts), the duty-cycle corrector and the lane array of the plan's modes, which are not built
+yet, and the plan budgets for CPU and cell count, which gate nothing.
 
-Set up and run the whole loop on transistors at tt, 3.2 GHz, from reset to the lock flag (about 80 CPU
+Set up and run the whole loop on transistors at tt, 3.2 GHz, from reset to the lock flag (about 60 CPU
 minutes on one core), with its lock-transient plot in `doc/plots/`:
 
     make
@@ -184,7 +199,7 @@ Run the tests and the whole sign-off (this is what CI runs):
     make test
 
 `make relock` runs the whole loop on transistors from a RESTORE write through standby and a 2 % WCK step to
-the new lock flag (about 65 CPU minutes), with its plot. `make bench BENCH=line CORNER=ss_0p665v_110c` runs
+the new lock flag with FAST = 1 (about 60 CPU minutes), with its plot. `make bench BENCH=line CORNER=ss_0p665v_110c` runs
 one bench at one corner, `make flow` the logic through the flow, `make loop CORNER=...` the loop bench, and `make model-plot CORNER=...` the model and loop benches with
 the model's lock-from-reset plots at 2.4 and 3.2 GHz, and `make noise-plot` the noise bench at tt with its
 plot of the jitter by source. After `make test`, `make margins` writes the datasheet's characteristics, margin

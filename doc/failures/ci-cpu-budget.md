@@ -54,3 +54,31 @@ At e03ddca's speed the run at 5cc7fee came to about 135 to 170 CPU minutes by th
 small benches, and to 130 by the flow bench's, and the run at 82d81fa, with the noise bench, to about 171 and
 148, against the budget of 155. On this machine both missed 200. The miss stays in `signoff/pending` with
 each phase's time.
+
+## The run at 8eb156f
+
+The cuts were aimed at 130 CPU minutes at 0ddc0b1's speed (172.2 CPU minutes then, flow bench 822 CPU s).
+Each was measured before and after on its bench at tt, ss and ff and taken where no row's figure moved by
+more than 0.05 of its limit. The CPU notes of each bench give the runs.
+
+| cut | measured | taken |
+|---|---|---|
+| noise: every node kicked in one staggered run against one kick-free run, five kicks an edge | 404, 481, 754 → 221, 232, 378 CPU s on a loaded machine, estimate within 2 % (ff moved −4.2 % with its stale slave code 29 → 28) | yes |
+| div8, slave_reset, code_reg at 2, 3 and 2 ps step ceilings; the acquisition run's long launch first and its end two periods after the last launch | 31 % less over those benches, every figure within 0.3 ps of no limit and within 0.002 of its row | yes |
+| interp: one probe a band at codes 0 and 32, the slave deck's gaps taken from it | 13.6 % fewer time points, INL moved 0.0023 LSB at most | yes |
+| line: band decks at 1.5 ps | 32 % fewer time points, overlap moved 0.47 ps at ff against 1 ps allowed | yes |
+| line_mismatch: seed runs at 1.5 ps at ff as at tt and ss, decks save their probes alone | 0.82 of the ff CPU, the row moved 0.005 ps | yes |
+| loop and model: decks save only the vectors they write | about 10 CPU s a check run, figures identical | yes |
+| master anchor: first hold of two periods, read once | deck 10 to 20 % less at five of six corner and rate pairs, Dm moved 0.005 ps at most | yes |
+| loop check run: WCK from a source without breakpoints | 4.6 % fewer time points, but agree moved 6.12 → 7.96 % at ff and tt stopped | no |
+| interp: WCK from a source without breakpoints | 5.2 % fewer time points, INL at ff moved 0.022 LSB and single steps 0.05 LSB | no |
+| noise: four kicks an edge | 24 to 46 cycles less, below the five kick times of the design review's fix | no |
+
+The same run added the acquisition launch deck to the model and loop benches (64 to 89 CPU s a bench), five
+fast relock model runs a bench and 1485 logic bench checks, and the logic grew from 1941 to 2660 cells, which
+took the flow bench to 1507 CPU s. The CI run at 8eb156f took 220.9 CPU minutes and 39.9 minutes on 8 cores,
+with `whole_lock` beside it on one core for 44 minutes. The loop and model benches took 1.32 and 1.39 times their
+CPU at 0ddc0b1 for the same work, which puts the run at about 160 to 167 CPU minutes at that speed: the cuts
+took out about 27 minutes, the additions put back about half, and 130 was missed. What is left is device
+evaluation at step ceilings that the rows need (loop check run, interp sequences, mismatch seeds), and the
+miss stands in `signoff/pending`.

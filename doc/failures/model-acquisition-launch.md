@@ -161,3 +161,12 @@ carries most of the difference.
 The lock takes one update more, since acquisition now follows the gated launch as the transistor loop does.
 Tracking, relock and the dither did not move. The bench at ss and ff and the model bench at 3.2 GHz were not
 run on this commit.
+
+## The whole loop with the offset
+
+`whole_lock` at 73caa4b (`make`, tt, 3.2 GHz, schematic) measured +1.661 ps at code 60 and went through
+exactly the model's master codes in every update: 120, 0, 64, 32, 48, 56, 60, 58, 59, then 59, 60, 61 and
+the 60/61 dither. Both locked in 25 updates (62.5 ns) in band 0 at codes 61 and 15. The strobe at the flag was
++0.78 / +3.03 ps on transistors against +0.38 / +2.67 ps in the model. The transistor run took 3113 CPU s and
+the bench 3516 s. In the CI run at 8eb156f the model and loop benches locked in 25, 24 and 30 updates at 2.4
+GHz and 25, 24 and 25 at 3.2 GHz (tt, ss, ff), against 24, 24, 30 and 24, 24, 24 before the offset.
