@@ -64,7 +64,7 @@ more than 0.05 of its limit. The CPU notes of each bench give the runs.
 | cut | measured | taken |
 |---|---|---|
 | noise: every node kicked in one staggered run against one kick-free run, five kicks an edge | 404, 481, 754 → 221, 232, 378 CPU s on a loaded machine, estimate within 2 % (ff moved −4.2 % with its stale slave code 29 → 28) | yes |
-| div8, slave_reset, code_reg at 2, 3 and 2 ps step ceilings; the acquisition run's long launch first and its end two periods after the last launch | 31 % less over those benches, every figure within 0.3 ps of no limit and within 0.002 of its row | yes |
+| div8, slave_reset, code_reg at 2, 3 and 2 ps step ceilings; the acquisition run's long launch first and its end two periods after the last launch | 31 % less over those benches, no row figure moved by more than 0.0015 WCK cycles or 0.004 ps | yes |
 | interp: one probe a band at codes 0 and 32, the slave deck's gaps taken from it | 13.6 % fewer time points, INL moved 0.0023 LSB at most | yes |
 | line: band decks at 1.5 ps | 32 % fewer time points, overlap moved 0.47 ps at ff against 1 ps allowed | yes |
 | line_mismatch: seed runs at 1.5 ps at ff as at tt and ss, decks save their probes alone | 0.82 of the ff CPU, the row moved 0.005 ps | yes |
