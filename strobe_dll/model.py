@@ -24,8 +24,9 @@ class Blocks:
     to its clock pin. slave_rise and slave_fall hold the strobe delay of either edge against S. The
     detector decides up (fb early) when fb minus ref at its pins is below threshold, and at random inside
     the metastable window centred on it. A single edge let through the gate after the line has idled, as in
-    an acquisition update, comes launch_offset later than the master table. A band in passed_over was measured only at the codes the band
-    search reads while it passes over the band, and holds NaN at every other code.
+    an acquisition update, comes launch_offset later than the master table. A band in passed_over was
+    measured only at the codes the band search reads while it passes over the band, and holds NaN at every
+    other code.
     """
     master: dict
     slave_rise: dict
@@ -224,11 +225,10 @@ class Loop:
         early = self.history[-2] if len(self.history) > 1 else outputs
         late = outputs
         source = self.history[max(len(self.history) - self.latency, 0)]
-        delay = self.blocks.master_delay(source.band, source.m)
         if early.acq and not early.gates_off:
-            self.up = self.detector.acquisition(delay + self.blocks.launch_offset, self.period)
+            self.up = self.detector.acquisition(self.blocks.acquisition_delay(source.band, source.m), self.period)
         if not late.acq and not late.gates_off:
-            self.up = self.detector.tracking(delay, self.period)
+            self.up = self.detector.tracking(self.blocks.master_delay(source.band, source.m), self.period)
         return self.up
 
     def error(self, outputs):
