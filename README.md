@@ -176,7 +176,7 @@ bench prints (`strobe_dll/cpu_table.py`). In the run at 8eb156f:
 A second clean-clone run at 91cf24f, after a model change that moves no figure and with nothing beside it,
 passed with SIGNOFF PASS and the same 49 rows and 4 faults in 36.3 minutes on 8 cores and 217.7 CPU minutes
 (rows 28.7 minutes with 205.8 CPU minutes over 39 runs, planted faults 6.8 minutes, `flow` bench 1381 CPU s),
-with every bench within 10 % of the table above.
+with the loop, model, interp, line_mismatch and noise benches within 10 % of the table above at every corner.
 
 Outside CI, `whole_lock` took 3516 CPU s at tt (3113 s of it the transistor run) at 73caa4b, and
 `whole_relock` 3661 CPU s (3252 s of it the transistor run) at 4c9aba0.
