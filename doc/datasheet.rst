@@ -66,13 +66,17 @@ set four bands of t_c. Band 0 carries only a light fixed load, so its fine step 
 
 Each replica in the master path drives 17.5 fF where the strobe drives 20 fF and the code register's clock
 pin. A replica's successor is driven by a strobe-buffer edge, which is slower than WCK through its source,
-and the lighter load brings the replicas back to four times the slave's insertion.
+and the lighter load brings the replicas back to four times the slave's insertion. The replica loads are
+capacitors of the macro and spread with cscale, so the match, and the quarter with it, holds for a strobe
+load that spreads with them (20 fF × cscale in every bench). With the strobe held at 20 fF while the macro's
+capacitors are 20 % light, the falling strobe fails the quarter-error limit at ss.
 
 The insertion bench holds that match to ±1 ps (row ``insertion_match``). It launches one WCK edge into both
-paths at code 0 in band 0, 300 ps after the supply ramp as the line bench does, and stops once the master's
-edge is out. It prints ins_m, ins_s and the error ins_s − ins_m/4. In ``make wire-loads`` at 5794100
-(schematic, doubled wire loads) the error is 0.38, −0.11 and 0.65 ps at tt, ss and ff, and each run took 24
-to 29 CPU s. Before the interpolator's split tails it was 0.31, −0.24 and 0.63 ps.
+paths at code 0 in band 0, 300 ps after the supply ramp as the line bench does, with WCK from an 18 ps edge
+through 200 Ω × rscale and the strobe loaded by 20 fF × cscale, and stops once the master's edge is out. It
+prints ins_m, ins_s and the error ins_s − ins_m/4. In ``make wire-loads`` at 5794100 (schematic, doubled wire
+loads) the error is 0.38, −0.11 and 0.65 ps at tt, ss and ff, and each run took 24 to 29 CPU s. Before the
+interpolator's split tails it was 0.31, −0.24 and 0.63 ps.
 
 The interpolator (dcei) is contention-free on both edges. Each of its eight legs pulls the output through
 its selected input in series with an arming tail, and a retention cell (a C-element on both inputs and the
@@ -1357,8 +1361,8 @@ Nothing analog is drawn on ASAP7, so the layout step of strobe_dll doubles the w
 of every cell, and every bench net that stands for a net of the IP, carries wire_factor·cwire to ground,
 0.15 fF with the estimated loads and 0.30 fF at the layout step. Every corner of the sign-off sets
 wire_factor = 2. The loads that stand for real pins (the 20 fF strobe load and the replica loads) do not
-scale. ``make wire-loads`` runs every row's bench at every corner with wire_factor = 1 and 2 and writes the
-table under Both wire loads below.
+scale with wire_factor, and they spread with cscale as every capacitor does. ``make wire-loads`` runs every
+row's bench at every corner with wire_factor = 1 and 2 and writes the table under Both wire loads below.
 
 The doubled loads slowed the blocks built of one-fin devices most, and three were resized for them. Each
 change has a failure note with its runs.
@@ -1441,9 +1445,9 @@ Crossings
 ~~~~~~~~~
 
 ``make crossings`` runs each block's shortest bench once with the doubled loads at the crossings of the
-specification's ranges: ss at −40 °C, ff at 0.665 V and 110 °C, ss with the passives 20 % light (cscale 0.8)
-and ff with them 20 % heavy (cscale 1.2). The strobe buffer runs inside the line and interp benches. These
-runs are outside CI.
+specification's ranges: ss at −40 °C, ff at 0.665 V and 110 °C, ss with the passives 20 % light (cscale 0.8,
+the strobe load with them) and ff with them 20 % heavy (cscale 1.2). The strobe buffer runs inside the line
+and interp benches. These runs are outside CI.
 
 .. include:: crossings.rst
 

@@ -7,13 +7,14 @@ at 0.7 V ±5 % from −40 to 110 °C, in hand-written SPICE with the loop logic 
 
 The master path is locked to one WCK period. Its fixed delay is built from three replicas of the slave's
 code-0 path in front of its own coarse line, so the master insertion is four times the slave's and the
-slave, steered by a quarter of the master code, lands on a quarter period at every corner and band. After
-reset the logic calibrates itself: a band search picks the fastest of four delay bands that reaches one
-period, binary searches of the coarse tap and the fine weight follow through single launched edges, and
-bang-bang tracking takes over. Standby keeps every code. With the register bit FAST set, as it is after reset,
-the loop relocks from them by a windowed search of 4, 2 and 1 master codes around the kept code, one decision
-an update, while the slave code steps one code an update to a quarter of the master's, and the flag rises 7
-updates after the standby pin falls. With FAST clear it relocks by tracking, as before.
+slave, steered by a quarter of the master code, lands on a quarter period at every corner and band for a
+strobe load that spreads with the macro's capacitors. After reset the logic calibrates itself: a band search
+picks the fastest of four delay bands that reaches one period, binary searches of the coarse tap and the fine
+weight follow through single launched edges, and bang-bang tracking takes over. Standby keeps every code.
+With the register bit FAST set, as it is after reset, the loop relocks from them by a windowed search of 4,
+2 and 1 master codes around the kept code, one decision an update, while the slave code steps one code an
+update to a quarter of the master's, and the flag rises 7 updates after the standby pin falls. With FAST clear
+it relocks by tracking, as before.
 
 ```
  wck ─┬─► master: 3 × slave code-0 replica (17.5 fF each) ─► dcell0 + 16 dcell + dummy (band) ═A/B═► dcei ─► strobe_buf (20 fF) ─► ckbuf ─► bbpd.fb
@@ -41,7 +42,7 @@ logic with the kit's slow, fast and typical libraries.
 | shortest master delay (ps) | ≤ 300 | 204.5 | 290.2 | 149.9 | `line` | schematic |
 | longest master delay (ps) | ≥ 430 | 697.6 | 1022.8 | 491.2 | `line` | schematic |
 | least overlap of adjacent bands (ps) | ≥ 20 | 230.1 | 304.6 | 180.0 | `line` | schematic |
-| insertion error ins_s − ins_m/4 (ps) | ±1.0 | 0.38 | −0.11 | 0.64 | `insertion` | schematic |
+| insertion error ins_s − ins_m/4, strobe load 20 fF × cscale (ps) | ±1.0 | 0.38 | −0.11 | 0.64 | `insertion` | schematic |
 | interpolator monotonic | 1 | 1 | 1 | 1 | `interp` | schematic |
 | interpolator DNL over both lines' codes 0 to 32, across pair boundaries and into the top code (LSB) | ≤ 0.5 | 0.34 | 0.35 | 0.35 | `interp` | schematic |
 | interpolator INL over the same sequences (LSB), stretch | ≤ 0.5 | 1.13 | 1.63 | 0.81 | `interp` (missed) | schematic |
