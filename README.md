@@ -178,6 +178,11 @@ A second clean-clone run at 91cf24f, after a model change that moves no figure a
 passed with SIGNOFF PASS and the same 49 rows and 4 faults in 36.3 minutes on 8 cores and 217.7 CPU minutes
 (rows 28.7 minutes with 205.8 CPU minutes over 39 runs, planted faults 6.8 minutes, `flow` bench 1381 CPU s),
 with the loop, model, interp, line_mismatch and noise benches within 10 % of the table above at every corner.
+A third clean-clone run at 3495671, which changed only documents, passed with SIGNOFF PASS and the same 49
+rows and 4 faults in 12.3 minutes on 8 cores and 67.6 CPU minutes (setup and tests 0.2 minutes, rows 9.4
+minutes with 63.3 CPU minutes over 39 runs, planted faults 2.8 minutes, `flow` bench 456 CPU s) on a faster
+machine: every bench of the table above took 0.28 to 0.34 of its CPU there, so the work is the same and the
+estimate at 0ddc0b1's speed stands.
 
 Outside CI, `whole_lock` took 3516 CPU s at tt (3113 s of it the transistor run) at 73caa4b, and
 `whole_relock` 3661 CPU s (3252 s of it the transistor run) at 4c9aba0.
