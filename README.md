@@ -181,8 +181,27 @@ with the loop, model, interp, line_mismatch and noise benches within 10 % of the
 A third clean-clone run at 3495671, which changed only documents, passed with SIGNOFF PASS and the same 49
 rows and 4 faults in 12.3 minutes on 8 cores and 67.6 CPU minutes (setup and tests 0.2 minutes, rows 9.4
 minutes with 63.3 CPU minutes over 39 runs, planted faults 2.8 minutes, `flow` bench 456 CPU s) on a faster
-machine: every bench of the table above took 0.28 to 0.34 of its CPU there, so the work is the same and the
-estimate at 0ddc0b1's speed stands.
+machine. Every simulation bench took 0.27 to 0.40 of its CPU at 8eb156f (0.27 to 0.34 for those above 100 CPU
+s there), the `flow` bench 0.30 and the `logic` bench, which runs in Icarus, 0.18, and every row's figure
+printed as before, so the work is the same and the estimate at 0ddc0b1's speed stands. In the run at 3495671:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` | 350 s | 316 s | 368 s |
+| `model` | 157 s | 160 s | 208 s |
+| `interp` | 166 s | 161 s | 170 s |
+| `line_mismatch` | 157 s | 138 s | 188 s |
+| `flow` | 456 s | | |
+| `noise` | 54 s | 60 s | 105 s |
+| `acquisition` | 70 s | 68 s | 70 s |
+| `line` | 47 s | 56 s | 43 s |
+| `div8` | 24 s | 24 s | 24 s |
+| `logic` | 11 s | | |
+| `bbpd` | 16 s | 16 s | 15 s |
+| `code_reg` | 12 s | 12 s | 12 s |
+| `slave_reset` | 11 s | 11 s | 11 s |
+| `ripple` | 8 s | | |
+| `insertion` | 7 s | 7 s | 6 s |
 
 Outside CI, `whole_lock` took 3516 CPU s at tt (3113 s of it the transistor run) at 73caa4b, and
 `whole_relock` 3661 CPU s (3252 s of it the transistor run) at 4c9aba0.
